@@ -1,0 +1,83 @@
+ringclock loop: the whole PLL in transistors at N = 16 (4.0 GHz) from preset codes and VCTRL
+* The bench script sets the .params below for each run (band, preset VCTRL, reference
+* delay, which pumps are on, the run's length). Every analog block is its transistor
+* schematic with stated wire loads; the logic's outputs are static levels here, since the
+* logic (rtl/) holds them still through a locked run: BAND and PCODE preset, NSEL = 4
+* (N = 16), SSEN high, DZW wide, FLLEN high, FRC released, PRE low, CNTEN low.
+.include header.spice
+.include cells.spice
+.include ip/ring.sp
+.include ip/ringclock.sp
+.param band4=1 band3=0 band2=0 band1=0 band0=0 vc0=0.35
+.param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n
+VDD vdd 0 {vdd}
+* the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
+Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
+Rref refs ref 200
+* the logic's static outputs: levels through 1 kohm, a logic driver's output resistance
+.param p4='floor(pcode/16)' p3='floor(pcode/8)-2*floor(pcode/16)' p2='floor(pcode/4)-2*floor(pcode/8)'
+.param p1='floor(pcode/2)-2*floor(pcode/4)' p0='pcode-2*floor(pcode/2)'
+Vb4 b4s 0 {band4*vdd}
+Rb4 b4s b4 1k
+Vb3 b3s 0 {band3*vdd}
+Rb3 b3s b3 1k
+Vb2 b2s 0 {band2*vdd}
+Rb2 b2s b2 1k
+Vb1 b1s 0 {band1*vdd}
+Rb1 b1s b1 1k
+Vb0 b0s 0 {band0*vdd}
+Rb0 b0s b0 1k
+Vp4 p4s 0 {p4*vdd}
+Rp4 p4s pc4 1k
+Vp3 p3s 0 {p3*vdd}
+Rp3 p3s pc3 1k
+Vp2 p2s 0 {p2*vdd}
+Rp2 p2s pc2 1k
+Vp1 p1s 0 {p1*vdd}
+Rp1 p1s pc1 1k
+Vp0 p0s 0 {p0*vdd}
+Rp0 p0s pc0 1k
+* NSEL = 4: N = 12 + 4 = 16
+Vns2 ns2s 0 {vdd}
+Rns2 ns2s ns2 1k
+Vns1 ns1s 0 0
+Rns1 ns1s ns1 1k
+Vns0 ns0s 0 0
+Rns0 ns0s ns0 1k
+Vssen ssens 0 {ssen*vdd}
+Rssen ssens ssen 1k
+Vfllen fllens 0 {fllen*vdd}
+Rfllen fllens fllen 1k
+Vdzw dzws 0 {vdd}
+Rdzw dzws dzw 1k
+Vlow lows 0 0
+Rfrc1 lows frc1 1k
+Rfrc0 lows frc0 1k
+Rpre lows pre 1k
+Rcnten lows cnten 1k
+Xpll ref clkp clkn vctrl b4 b3 b2 b1 b0 pc4 pc3 pc2 pc1 pc0 ns2 ns1 ns0
++ ssen fllen dzw frc1 frc0 pre cnten sserr vclo vchi flag divck cntck refck vdd 0 ringclock
+* the ADC sampler's 30 fF on each side
+Cclkp clkp 0 30f
+Cclkn clkn 0 30f
+* the logic's inputs: a flip-flop's D or clock pin each (about 0.6 fF)
+Csserr sserr 0 0.6f
+Cvclo vclo 0 0.6f
+Cvchi vchi 0 0.6f
+Cflag flag 0 0.6f
+Cdivck divck 0 0.6f
+Ccntck cntck 0 0.6f
+Crefck refck 0 0.6f
+* preset: VCTRL and the filter's plate at the 4.0 GHz value; a kick starts the ring
+.ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
+.save v(clkp) v(ref) v(divck) v(vctrl) i(vdd) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
+.option method=trap
+.tran 1p {tstop} 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(clkp) v(ref) v(divck) v(vctrl) i(vdd) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
+echo RINGCLOCK DONE
+.endc
+.end
