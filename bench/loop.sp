@@ -68,16 +68,20 @@ Cflag flag 0 0.6f
 Cdivck divck 0 0.6f
 Ccntck cntck 0 0.6f
 Crefck refck 0 0.6f
-* preset: VCTRL and the filter's plate at the 4.0 GHz value; a kick starts the ring
+* preset: VCTRL and the filter's plate at the 4.0 GHz value; a kick starts the ring.
+* The run starts from these initial conditions (uic) with the supply on: the whole loop
+* has no operating point worth solving (an oscillator, dynamic flops) and ngspice spends
+* minutes failing to find one.
 .ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
-.save v(clkp) v(ref) v(divck) v(vctrl) i(vdd) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
+.save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
++ v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
 .option method=trap
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 2p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clkp) v(ref) v(divck) v(vctrl) i(vdd) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
+wrdata loop.txt v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn)
 echo RINGCLOCK DONE
 .endc
 .end

@@ -14,7 +14,6 @@ bench/ include both, and ip/ring.sp and ip/ringclock.sp through ngspice's source
 Every figure printed here comes from transistor schematics with their stated wire loads.
 A simulation that fails, aborts or prints an error stops the bench with a non-zero exit.
 """
-import math
 import os
 import re
 import subprocess
@@ -24,6 +23,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+
 from bench import measure  # noqa: E402
 
 KIT = "asap7"
@@ -32,10 +33,10 @@ N_LOCK = 16            # the locked run's ratio: 16 x 250 MHz = 4.0 GHz
 F_TARGET = N_LOCK * F_REF
 BANDS = range(32)
 
-# Lines of an ngspice log that void its results (known-traps: an aborted run can exit 0).
-FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error|^\s*ERROR|error:|"
-                   r"Unable to open|no such command|not a valid|Too (few|many) parameters|"
-                   r"^Undefined parameter|singular matrix|doAnalyses: iteration limit", re.I | re.M)
+# Lines of an ngspice log that void its results beyond measure.check_log's (known-traps:
+# an aborted run can exit 0).
+FATAL = re.compile(r"Unable to open|no such command|not a valid|Too (few|many) parameters|"
+                   r"^Undefined parameter|doAnalyses: iteration limit|error:", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -64,7 +65,7 @@ class Run:
                 (self.dir / name).write_text(path.read_text())
         self.seconds = {}
 
-    def ngspice(self, name, deck, minutes):
+    def ngspice(self, name, deck, minutes, transient=True):
         """Runs one deck in the run folder; returns its log text, or raises on any failure."""
         (self.dir / f"{name}.sp").write_text(deck)
         log = self.dir / f"{name}.log"
@@ -83,6 +84,8 @@ class Run:
                              f"see {log}")
         if "RINGCLOCK DONE" not in text:
             raise BenchError(f"{name}: the analysis did not finish; see {log}")
+        if transient:
+            measure.check_log(text)
         return text
 
 
@@ -102,12 +105,12 @@ def band_bits(band):
 
 def window(run):
     """VLO and VHI as the bias block makes them at this corner (operating point)."""
-    text = run.ngspice("window", deck("ring_window"), minutes=2)
+    text = run.ngspice("window", deck("ring_window"), minutes=2, transient=False)
     got = measure.parse_figures(text)
     return got["vlo"], got["vhi"], got["vsw"]
 
 
-def ring_table(run, bands, volts, tag, t_stop="6n"):
+def ring_table(run, bands, volts, tag, t_stop="5n"):
     """Frequency of the loaded ring at each (band, VCTRL): a list of (band, vctrl, f_hz)."""
     points = [(band, volt) for band in bands for volt in volts]
     body = (ROOT / "bench" / "ring_tune.sp").read_text()
@@ -133,10 +136,17 @@ def ring_table(run, bands, volts, tag, t_stop="6n"):
 
 def bench_ring(run):
     vlo, vhi, vsw = window(run)
-    rows = ring_table(run, BANDS, [vlo, (vlo + vhi) / 2, vhi], "ring")
+    # Every band at the window's two ends gives coverage and overlap; the bands that hold
+    # 4.0 GHz get the window's middle too, for the local Kvco there.
+    rows = ring_table(run, BANDS, [vlo, vhi], "ring")
+    f_at = {(b, v): f for b, v, f in rows}
+    near = [b for b in BANDS if min(f_at[b, vlo], f_at[b, vhi]) <= F_TARGET <= max(f_at[b, vlo], f_at[b, vhi])]
+    if not near:
+        raise BenchError("no band holds 4.0 GHz inside the window")
+    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid")
     table = measure.band_table(rows)
     cover = measure.coverage(table, vlo, vhi)
-    kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET)
+    kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET, vlo, vhi)
     with open(run.dir / "ring_table.csv", "w") as out:
         out.write("band,vctrl_v,f_hz\n")
         out.writelines(f"{b},{v:.5f},{f:.6e}\n" for b, v, f in rows)
@@ -148,87 +158,169 @@ def bench_ring(run):
     print(f"kvco_4g_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"kvco_4g_per_v = {kvco_rel:.4f}")
     print(f"band_4g = {band}")
-    print(f"ring_sweep_s = {run.seconds['ring']:.1f}")
+    print(f"ring_sweep_s = {run.seconds['ring'] + run.seconds['ringmid']:.1f}")
 
 
-# ---------------------------------------------------------------- the transistor loop
+# ---------------------------------------------------------------- the loop
+
+# The whole loop in transistors runs at about 20 s of CPU a nanosecond at tt (docs/runtime.md):
+# hours for a settling run. So the specification's two-run scheme serves, each figure naming
+# its run:
+#   lock run     (bench/loop.sp, transistors alone): ten reference cycles started in lock
+#                -> spur_dbc, power_mw, div_count_min/max, the correction's sign
+#   settle run   (bench/loop_settle.sp, behavioural oscillator and divider fitted to this
+#                corner's ring and divider, every other block transistors), from a phase
+#                error -> start_err_deg, phase_wander_deg, freq_err_ppm
+LOCK_CYCLES = 10
+SETTLE_NS = 260
+T_OUT = 1 / F_TARGET
+
 
 def preset(run):
-    """The band and VCTRL for 4.0 GHz at this corner, searched like the logic does (at VMID,
-    binary over BAND), then VCTRL by secant steps."""
+    """The band and VCTRL for 4.0 GHz at this corner: binary search over BAND at VMID, as
+    the logic's band search does, then VCTRL between the window's ends, then one secant."""
     vlo, vhi, _ = window(run)
     vmid = (vlo + vhi) / 2
-    rows = ring_table(run, BANDS, [vmid], "search")
-    band = min(rows, key=lambda row: abs(row[2] - F_TARGET))[0]
-    volts = [vlo, vmid, vhi]
-    rows = ring_table(run, [band], volts, "fine")
-    f = [row[2] for row in rows]
-    if not (min(f) <= F_TARGET <= max(f)):
-        raise BenchError(f"band {band} does not reach 4.0 GHz inside {vlo:.3f}-{vhi:.3f} V: {f}")
-    # linear between the two points around the target, then one refinement
-    order = sorted(zip(f, volts))
-    for (f0, v0), (f1, v1) in zip(order, order[1:]):
-        if f0 <= F_TARGET <= f1:
-            vc = v0 + (F_TARGET - f0) * (v1 - v0) / (f1 - f0)
-    (_, _, f_vc), = ring_table(run, [band], [vc], "refine")
-    slope = (f[2] - f[0]) / (vhi - vlo)
-    vc = vc + (F_TARGET - f_vc) / slope
-    return band, vc, slope, (vlo, vmid, vhi)
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        (_, _, f), = ring_table(run, [trial], [vmid], f"search{bit}")
+        if f <= F_TARGET:          # frequency rises with the band code
+            band = trial
+    candidates = [b for b in (band, band + 1) if b < 32]
+    for b in candidates:
+        rows = ring_table(run, [b], [vlo, vmid, vhi], f"band{b}")
+        f = [row[2] for row in rows]
+        if min(f) <= F_TARGET <= max(f):
+            break
+    else:
+        raise BenchError(f"no band reaches 4.0 GHz inside {vlo:.3f}-{vhi:.3f} V near band {band}")
+    volts = [row[1] for row in rows]
+    fit = np.polyfit(volts, f, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
+    vc = roots[0]
+    (_, _, f_vc), = ring_table(run, [b], [vc], "refine")
+    slope = np.polyval(np.polyder(fit), vc)
+    vc += (F_TARGET - f_vc) / slope
+    fit = np.polyfit(volts + [vc - (F_TARGET - f_vc) / slope], f + [f_vc], 2)
+    return b, vc, fit, (vlo, vmid, vhi)
+
+
+def edges(wave, name, level, direction="rise"):
+    return measure.crossings(wave["time"], wave[name], level, direction)
+
+
+def diff_edges(wave, p, n):
+    return measure.crossings(wave["time"], wave[p] - wave[n], 0.0, "rise")
+
+
+def after(times, t):
+    later = times[times > t]
+    if not len(later):
+        raise BenchError(f"no edge after {t:.3e} s")
+    return later[0]
+
+
+LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)", "i(vdd)",
+                "v(xpll.p0)", "v(xpll.n0)", "v(xpll.isop)", "v(xpll.ison)", "v(xpll.smp)",
+                "v(xpll.vsp)", "v(xpll.vsn)"]
 
 
 def bench_loop(run):
-    band, vc, slope, (vlo, vmid, vhi) = preset(run)
+    band, vc, fit, (vlo, vmid, vhi) = preset(run)
+    kvco = np.polyval(np.polyder(fit), vc)
     print(f"band_preset = {band}")
     print(f"vctrl_preset_v = {vc:.4f}")
-    print(f"kvco_ghz_per_v = {slope / 1e9:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     codes = {**band_bits(band), "vc0": f"{vc:.5f}"}
-    # A short run with both pumps off gives the ring's phase and the divider's edges
-    # against a reference that starts at 0; the reference delay of the locked run then
-    # puts the divided edge inside the helper's wide zone and the sampler's error at
-    # about 100 degrees.
-    text = run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop="40n", tref0="1n", **codes), minutes=20)
-    wave = measure.read_wrdata(run.dir / "loop.txt", ["time", "v(clkp)", "v(ref)", "v(divck)",
-                                                      "v(xpll.isop)", "v(xpll.ison)", "v(xpll.smp)"])
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], run.vdd / 2, "rise")
-    smp_fall = measure.crossings(t, wave["v(xpll.smp)"], run.vdd / 2, "fall")
-    iso = measure.crossings(t, wave["v(xpll.isop)"] - wave["v(xpll.ison)"], 0.0, "rise")
-    div = measure.crossings(t, wave["v(divck)"], run.vdd / 2, "rise")
-    t_out = 1 / F_TARGET
-    hold_delay = smp_fall[-1] - ref[-1]      # REF edge to the sampling instant
-    # divided edge position within the reference period (late edges, past start-up)
-    d_late = div[-1]
-    # the reference edge that lines up with this divided edge, then a fraction of an
-    # output period so that the sampled zero crossing is ~100 degrees away
-    iso_late = iso[iso < d_late][-1]
-    x = (iso_late + 0.28 * t_out) - hold_delay   # a REF edge here samples 100 deg off
-    shift = round((d_late - x) / t_out)          # whole output cycles toward the divided edge
-    t_ref = x + shift * t_out
-    tref0 = t_ref % (1 / F_REF)
+
+    # 1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
+    #    It gives the ring's phase against time from its preset start, the sampling
+    #    instant after a REF edge, the isobuf delay and the divider's edges.
+    run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop="14n", tref0="1n", **codes), minutes=30)
+    w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
+    vdd = run.vdd
+    ref = edges(w, "v(ref)", vdd / 2)
+    hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
+    refck = edges(w, "v(refck)", vdd / 2)
+    tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
+    iso = diff_edges(w, "v(xpll.isop)", "v(xpll.ison)")
+    div = edges(w, "v(divck)", vdd / 2)
+    d_hold = after(hold, ref[-1]) - ref[-1]            # REF edge -> sampling instant
+    d_refck = after(refck, ref[-1]) - ref[-1]          # REF edge -> REFCK edge
+    d_iso = after(iso, tap[-4]) - tap[-4]              # ring tap -> isobuf output
+    late = w["time"] > w["time"][-1] / 2
+    vamp = (np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2
+    vcm = np.mean(w["v(xpll.p0)"][late])
+    tdiv = (div[-1] - tap[tap < div[-1]][-1]) % T_OUT  # divider delay modulo an output cycle
+    print(f"hold_delay_ps = {d_hold * 1e12:.1f}")
+    print(f"isobuf_delay_ps = {d_iso * 1e12:.1f}")
+    print(f"tap_amp_mv = {vamp * 1e3:.1f}")
     print(f"phase_run_s = {run.seconds['phase']:.1f}")
-    text = run.ngspice("loop", deck("loop", ssen=1, fllen=1, tstop="600n", tref0=f"{tref0:.6e}", **codes),
-                       minutes=80)
-    wave = measure.read_wrdata(run.dir / "loop.txt", ["time", "v(clkp)", "v(ref)", "v(vctrl)", "i(vdd)"])
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], run.vdd / 2, "rise")
-    out = measure.crossings(t, wave["v(clkp)"], run.vdd / 2, "rise")
-    times, phases = measure.phase_at(ref, out)
-    phases = measure.unwrap_deg(phases)
-    settled = phases[-1]
-    t0, t1 = ref[-21], ref[-1]
-    power = measure.avg_power(t, wave["i(vdd)"], run.vdd, t0, t1)
+
+    # 2. Lock run (transistors alone): REF placed so that the first sample sees the isobuf
+    #    output 30 degrees past its zero crossing, and the divided edge lies next to REFCK.
+    t_iso = iso[iso > 8e-9][0]
+    base = (t_iso + 30 / 360 * T_OUT - d_hold) % (1 / F_REF)
+    shifts = [base + j * T_OUT for j in range(N_LOCK)]
+    def div_gap(t0):                                   # divided edge against REFCK, late in the run
+        k = (div[-1] - t0) // (1 / F_REF)
+        return abs(div[-1] - (t0 + k / F_REF + d_refck))
+    tref0 = min((t for t in shifts if t > 0.5e-9), key=div_gap) % (1 / F_REF)
+    tref0 = tref0 if tref0 > 0.5e-9 else tref0 + 1 / F_REF
+    tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
+    run.ngspice("lock", deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **codes),
+                minutes=45)
+    w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
+    t = w["time"]
+    ref = edges(w, "v(ref)", vdd / 2)
+    out = edges(w, "v(clkp)", vdd / 2)
+    div = edges(w, "v(divck)", vdd / 2)
+    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div, div[1:])]
+    if len(counts) < LOCK_CYCLES - 2:
+        raise BenchError(f"lock run: only {len(counts) + 1} divided edges in {LOCK_CYCLES} reference cycles")
+    held = []
+    hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
+    for th in hold:
+        k = min(len(t) - 1, t.searchsorted(th + 20e-12))
+        held.append(w["v(xpll.vsp)"][k] - w["v(xpll.vsn)"][k])
+    t0, t1 = ref[1], ref[-1]
+    power = measure.avg_power(t, w["i(vdd)"], vdd, t0, t1)
     spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF)
-    with open(run.dir / "loop_phase.csv", "w") as csv:
-        csv.write("t_s,phase_deg,vctrl_v\n")
-        vct = wave["v(vctrl)"]
-        for tt, ph in zip(times, phases):
-            csv.write(f"{tt:.6e},{ph:.4f},{vct[min(len(t) - 1, t.searchsorted(tt))]:.5f}\n")
-    print(f"start_err_deg = {measure.start_error(phases, settled):.3f}")
-    print(f"phase_wander_deg = {measure.wander(phases, 20):.4f}")
-    print(f"freq_err_ppm = {measure.freq_err_ppm(out, F_TARGET, t0, t1):.3f}")
+    print(f"div_count_min = {min(counts)}")
+    print(f"div_count_max = {max(counts)}")
+    print(f"held_first_mv = {held[0] * 1e3:.2f}")
+    print(f"held_last_mv = {held[-1] * 1e3:.2f}")
+    print(f"correction_ok = {int(abs(held[-1]) < 0.8 * abs(held[0]))}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"loop_run_s = {run.seconds['loop']:.1f}")
+    print(f"lock_run_s = {run.seconds['lock']:.1f}")
+
+    # 3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
+    #    divider; the oscillator starts 90 degrees off its lock point.
+    tref0 = 1e-9
+    t_h = tref0 + d_hold
+    phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
+    k1, k2 = np.polyval(np.polyder(fit), vc), fit[0]
+    params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
+                  phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
+                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n")
+    run.ngspice("settle", deck("loop_settle", **params), minutes=45)
+    w = measure.read_wrdata(run.dir / "settle.txt", ["time", "v(phi)", "v(ref)", "v(vctrl)"])
+    t = w["time"]
+    ref = edges(w, "v(ref)", vdd / 2)
+    out = measure.crossings(t, np.sin(2 * np.pi * w["v(phi)"]), 0.0, "rise")
+    times, phases = measure.phase_at(ref, out)
+    phases = measure.unwrap_deg(phases)
+    t0, t1 = ref[-21], ref[-1]
+    with open(run.dir / "loop_phase.csv", "w") as csv:
+        csv.write("t_s,phase_deg,vctrl_v\n")
+        for tt, ph in zip(times, phases):
+            csv.write(f"{tt:.6e},{ph:.4f},{w['v(vctrl)'][min(len(t) - 1, t.searchsorted(tt))]:.5f}\n")
+    print(f"start_err_deg = {measure.start_error(phases, phases[-1]):.3f}")
+    print(f"phase_wander_deg = {measure.wander(phases, 20):.4f}")
+    print(f"freq_err_ppm = {measure.freq_err_ppm(out, F_TARGET, t0, t1):.3f}")
+    print(f"settle_run_s = {run.seconds['settle']:.1f}")
 
 
 def main(argv):

@@ -1,0 +1,83 @@
+ringclock settling run: behavioural oscillator and divider, every other block in transistors
+* The specification's two-run scheme (the whole transistor loop takes hours a corner at
+* ASAP7's time steps, docs/runtime.md): this run settles the loop from a phase error with
+* the ring and the divider replaced by behaviour fitted to the ring bench at this corner;
+* bench/loop.sp runs ten reference cycles on transistors alone, started in lock.
+* Transistors here: bias, refbuf, isobuf, sspd, sscp, lpf, sscmp, vmon, pfd, fllcp.
+.include header.spice
+.include cells.spice
+.param vc0=0.35 f0=4e9 k1=2e9 k2=0 phi0=0 vcm=0.17 vamp=0.17 rout=1k tdiv=30p
+.param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n
+VDD vdd 0 {vdd}
+* the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
+Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
+Rref refs ref 200
+* --- behavioural oscillator (fitted to the ring bench at this corner): the phase in
+* cycles integrates f(VCTRL) = f0 + k1 (VCTRL - vc0) + k2 (VCTRL - vc0)^2; the tap is a
+* differential sine of the ring's amplitude and common mode behind the ring's output
+* resistance, loaded by isobuf as in the loop.
+Cphi phi 0 1
+Bphi 0 phi I = {f0} + {k1}*(v(vctrl)-{vc0}) + {k2}*(v(vctrl)-{vc0})*(v(vctrl)-{vc0})
+Bp tps 0 V = {vcm} + {vamp}*sin(2*pi*v(phi))
+Bn tns 0 V = {vcm} - {vamp}*sin(2*pi*v(phi))
+Rp tps p0 {rout}
+Rn tns n0 {rout}
+Cp0 p0 0 0.5f
+Cn0 n0 0 0.5f
+* --- behavioural divider by 16: a rising DIVCK edge where the phase passes a multiple of
+* 16 cycles, delayed by the transistor divider's CK-to-DIVCK time (tdiv), about 20 ps edges
+Bdiv divck 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*(v(phi) - {tdiv}*{f0})/16)))
+* the logic's static outputs: levels through 1 kohm (a logic driver's output resistance)
+.param p4='floor(pcode/16)' p3='floor(pcode/8)-2*floor(pcode/16)' p2='floor(pcode/4)-2*floor(pcode/8)'
+.param p1='floor(pcode/2)-2*floor(pcode/4)' p0='pcode-2*floor(pcode/2)'
+Vp4 p4s 0 {p4*vdd}
+Rp4 p4s pc4 1k
+Vp3 p3s 0 {p3*vdd}
+Rp3 p3s pc3 1k
+Vp2 p2s 0 {p2*vdd}
+Rp2 p2s pc2 1k
+Vp1 p1s 0 {p1*vdd}
+Rp1 p1s pc1 1k
+Vp0 p0s 0 {p0*vdd}
+Rp0 p0s pc0 1k
+Vssen ssens 0 {ssen*vdd}
+Rssen ssens ssen 1k
+Vfllen fllens 0 {fllen*vdd}
+Rfllen fllens fllen 1k
+Vdzw dzws 0 {vdd}
+Rdzw dzws dzw 1k
+Vlow lows 0 0
+Rfrc1 lows frc1 1k
+Rfrc0 lows frc0 1k
+Rpre lows pre 1k
+* --- the transistor blocks, wired as in ip/ringclock.sp
+Xbias vlo vmid vhi vsw vbn vdd 0 bias
+Xref ref smp smpb pen refck vdd 0 refbuf
+Xiso p0 n0 vsw isop ison vdd 0 isobuf
+Xsspd isop ison smp smpb vsp vsn vdd 0 sspd
+Xsscp vsp vsn pen ssen pc4 pc3 pc2 pc1 pc0 vctrl vbn vdd 0 sscp
+Xcmp vsp vsn pen sserr vdd 0 sscmp
+Xlpf vctrl frc1 frc0 pre vlo vmid vhi vdd 0 lpf
+Xmon vctrl vlo vhi refck vclo vchi vdd 0 vmon
+Xpfd refck divck dzw up dn flag vdd 0 pfd
+Xfcp up dn fllen vctrl vbn vdd 0 fllcp
+* the ring's VCTRL gates (the four cells' and the replica's), as one gate load
+Cvcg vctrl 0 1f
+* the logic's inputs: a flip-flop's pin each (about 0.6 fF)
+Csserr sserr 0 0.6f
+Cvclo vclo 0 0.6f
+Cvchi vchi 0 0.6f
+Cflag flag 0 0.6f
+Crefck refck 0 0.6f
+.ic v(vctrl)={vc0} v(xlpf.plate)={vc0} v(phi)={phi0}
+.save v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr)
+.option method=trap
+.tran 1p {tstop} 0 4p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn)
+echo RINGCLOCK DONE
+.endc
+.end

@@ -1,0 +1,563 @@
+"""Measurements on ngspice output: edges, frequency, phase, lock, spur, power, bands.
+
+Every function either returns a finite figure or raises MeasureError: a measurement
+that cannot be made is never a zero, a NaN or an empty result handed on.
+"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data it was given."""
+
+
+# --------------------------------------------------------------------------------
+# Input checks shared by the functions below
+
+
+def _vec(x, name, min_len=1):
+    """1-D finite float array of at least min_len values."""
+    try:
+        a = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as e:
+        raise MeasureError(f"{name}: not numeric ({e})") from None
+    if a.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D sequence, got shape {a.shape}")
+    if a.size < min_len:
+        raise MeasureError(f"{name}: {a.size} values, need at least {min_len}")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{name}: holds NaN or inf")
+    return a
+
+
+def _increasing(a, name):
+    if a.size > 1 and np.any(np.diff(a) <= 0):
+        i = int(np.argmax(np.diff(a) <= 0))
+        raise MeasureError(f"{name}: not strictly increasing at index {i + 1}")
+    return a
+
+
+def _positive(x, name):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a number: {x!r}") from None
+    if not math.isfinite(v) or v <= 0:
+        raise MeasureError(f"{name}: must be a positive finite number, got {x!r}")
+    return v
+
+
+def _wrap_deg(x):
+    """Wrap degrees into (-180, 180]."""
+    w = np.mod(np.asarray(x, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(w == -180.0, 180.0, w)
+
+
+# --------------------------------------------------------------------------------
+# ngspice output
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file (wr_singlescale, wr_vecnames): dict name -> array, scale under 'time'.
+
+    Names match case-insensitively (ngspice lower-cases vector names); keys are
+    returned as asked. Raises on a missing or empty file, a header that is not
+    'time ...', duplicate header names, a non-numeric, non-finite or ragged row, a
+    non-increasing time, or a requested name that is absent.
+    """
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p}: no such file")
+    lines = p.read_text(errors="replace").splitlines()
+    rows = [(i + 1, ln.split()) for i, ln in enumerate(lines) if ln.strip()]
+    if not rows:
+        raise MeasureError(f"{p}: empty")
+    header = [h.lower() for h in rows[0][1]]
+    if header[0] != "time":
+        raise MeasureError(f"{p}: first header name is {rows[0][1][0]!r}, not 'time' "
+                           "(written without wr_vecnames, or not a transient?)")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{p}: duplicate names in the header {rows[0][1]} "
+                           "(written without wr_singlescale?)")
+    data = []
+    for lineno, tok in rows[1:]:
+        if len(tok) != len(header):
+            raise MeasureError(f"{p}:{lineno}: {len(tok)} columns, header has {len(header)}")
+        try:
+            vals = [float(x) for x in tok]
+        except ValueError:
+            raise MeasureError(f"{p}:{lineno}: non-numeric row: {' '.join(tok)}") from None
+        if not all(math.isfinite(v) for v in vals):
+            raise MeasureError(f"{p}:{lineno}: NaN or inf in row")
+        data.append(vals)
+    if not data:
+        raise MeasureError(f"{p}: header but no data rows")
+    arr = np.array(data, dtype=float)
+    t = arr[:, 0]
+    bad = np.nonzero(np.diff(t) <= 0)[0]
+    if bad.size:
+        raise MeasureError(f"{p}: time not increasing at data row {bad[0] + 2}")
+    out = {"time": t}
+    for name in names:
+        key = name.lower()
+        if key not in header:
+            raise MeasureError(f"{p}: no column {name!r}; header is {rows[0][1]}")
+        out[name] = arr[:, header.index(key)]
+    return out
+
+
+_NAME = r"[A-Za-z_][A-Za-z0-9_.#()\[\]:]*"
+_FIG_RE = re.compile(r"^\s*(" + _NAME + r")\s*=\s*(.*?)\s*$")
+_KV_RE = re.compile(r"([A-Za-z_]\w*)=\s*(\S+)")
+# ngspice's own report lines that have the figure form but are no figure.
+_NGSPICE_OWN = (re.compile(r"^\s*Stack\s*=\s*\d+\s+bytes\.\s*$"),)
+
+
+def _number(s):
+    try:
+        v = float(s)
+    except ValueError:
+        return None
+    return v if math.isfinite(v) else None
+
+
+def parse_figures(text):
+    """Parse `name = number` lines (.meas output, echo, print) from an ngspice log.
+
+    A .meas line may carry trailing `targ= trig= at= from= to=` pairs, which are
+    checked to be numbers and dropped. A `name = x` line whose value is not a finite
+    number (`failed`, `nan`, a number followed by other words) raises; so does a name
+    that appears twice with different values. Lines whose left side is not one word
+    (e.g. `Doing analysis at TEMP = 27`) are not figures.
+    """
+    if not isinstance(text, str):
+        raise MeasureError(f"parse_figures: expected the log's text, got {type(text).__name__}")
+    figs = {}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        m = _FIG_RE.match(line)
+        if not m or any(r.match(line) for r in _NGSPICE_OWN):
+            continue
+        name, rest = m.group(1), m.group(2)
+        tok = rest.split(None, 1)
+        value = _number(tok[0]) if tok else None
+        if value is None:
+            raise MeasureError(f"line {lineno}: {name!r} has no numeric value: {line.strip()!r}")
+        tail = tok[1] if len(tok) > 1 else ""
+        pairs = _KV_RE.findall(tail)
+        if _KV_RE.sub("", tail).strip() or any(_number(v) is None for _, v in pairs):
+            raise MeasureError(f"line {lineno}: unexpected text after {name!r}: {line.strip()!r}")
+        if name in figs and figs[name] != value:
+            raise MeasureError(f"line {lineno}: {name!r} = {value!r} again, "
+                               f"earlier {figs[name]!r}")
+        figs[name] = value
+    return figs
+
+
+_LOG_FATAL = (
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"^\s*Error\b(?!: measure)", re.I),
+)
+_MEAS_FAIL = re.compile(r"^\s*Error: measure\s+(\S+)", re.I)
+
+
+def check_log(text, may_fail=()):
+    """Raise unless an ngspice log shows a finished analysis with no error.
+
+    Fatal: 'Timestep too small', 'singular matrix', an aborted run, any 'Error' line,
+    no 'No. of Data Rows' line. A failed .meas (`Error: measure NAME`) is fatal unless
+    NAME is in may_fail.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise MeasureError("check_log: empty log")
+    allowed = {n.lower() for n in may_fail}
+    for lineno, line in enumerate(text.splitlines(), 1):
+        for r in _LOG_FATAL:
+            if r.search(line):
+                raise MeasureError(f"log line {lineno}: {line.strip()}")
+        m = _MEAS_FAIL.match(line)
+        if m and m.group(1).lower() not in allowed:
+            raise MeasureError(f"log line {lineno}: measure failed: {line.strip()}")
+    if not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
+        raise MeasureError("log: no analysis finished (no 'No. of Data Rows' line)")
+
+
+# --------------------------------------------------------------------------------
+# Edges, frequency, phase
+
+
+def crossings(t, v, level, direction):
+    """Times where v crosses level, linearly interpolated; direction 'rise' or 'fall'.
+
+    A rise is a step from below level to at-or-above it, a fall the reverse, so
+    rises and falls alternate even where a sample sits exactly on the level.
+    Returns an array, which may be empty.
+    """
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"crossings: direction must be 'rise' or 'fall', got {direction!r}")
+    t = _vec(t, "t", 2)
+    v = _vec(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"crossings: {t.size} times against {v.size} values")
+    _increasing(t, "t")
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasureError("crossings: level is not finite")
+    below = v < level
+    if direction == "rise":
+        i = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        i = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = v[i], v[i + 1]
+    return t[i] + (level - v0) / (v1 - v0) * (t[i + 1] - t[i])
+
+
+def frequency(edges):
+    """Mean frequency from same-direction edge times: (n - 1) / (last - first)."""
+    e = _increasing(_vec(edges, "edges", 2), "edges")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def phase_at(ref_edges, out_edges):
+    """Output phase (degrees, (-180, 180]) at each reference edge that output edges bracket.
+
+    phase = 360 (t_ref - t_prev_out) / (t_next_out - t_prev_out), wrapped: positive
+    when the nearest output edge comes before the reference edge (output leads).
+    Returns (times of those reference edges, phases).
+    """
+    r = _increasing(_vec(ref_edges, "ref_edges", 1), "ref_edges")
+    o = _increasing(_vec(out_edges, "out_edges", 2), "out_edges")
+    j = np.searchsorted(o, r, side="right")
+    ok = (j >= 1) & (j < o.size)
+    if not np.any(ok):
+        raise MeasureError("phase_at: no reference edge lies between two output edges")
+    r, j = r[ok], j[ok]
+    prev, nxt = o[j - 1], o[j]
+    ph = 360.0 * (r - prev) / (nxt - prev)
+    return r, _wrap_deg(ph)
+
+
+def unwrap_deg(phases):
+    """Unwrap a sequence of phases in degrees (steps over 180 taken as wraps)."""
+    p = _vec(phases, "phases", 1)
+    return np.unwrap(p, period=360.0)
+
+
+def wander(phases, last):
+    """Peak-to-peak (max - min) of the unwrapped phase over the last `last` values (deg)."""
+    if int(last) != last:
+        raise MeasureError(f"wander: last must be a whole number, got {last!r}")
+    last = int(last)
+    if last < 2:
+        raise MeasureError(f"wander: last must be at least 2, got {last}")
+    u = unwrap_deg(phases)
+    if u.size < last:
+        raise MeasureError(f"wander: {u.size} phases, need the last {last}")
+    tail = u[-last:]
+    return float(tail.max() - tail.min())
+
+
+def _window_edges(out_edges, t_from, t_to):
+    e = _increasing(_vec(out_edges, "out_edges", 2), "out_edges")
+    t_from, t_to = float(t_from), float(t_to)
+    if not (math.isfinite(t_from) and math.isfinite(t_to)) or t_to <= t_from:
+        raise MeasureError(f"window [{t_from}, {t_to}] is empty or not finite")
+    w = e[(e >= t_from) & (e <= t_to)]
+    if w.size < 2:
+        raise MeasureError(f"{w.size} edges in [{t_from:.4g}, {t_to:.4g}] s, need 2")
+    period = (w[-1] - w[0]) / (w.size - 1)
+    if w[0] - t_from > 1.5 * period or t_to - w[-1] > 1.5 * period:
+        raise MeasureError(f"edges cover only [{w[0]:.4g}, {w[-1]:.4g}] s of the window "
+                           f"[{t_from:.4g}, {t_to:.4g}] s (clock stopped or run ended early)")
+    return w
+
+
+def freq_offset_ppm(out_edges, f_target, t_from, t_to):
+    """Signed (f_mean - f_target) / f_target in ppm over the edges in [t_from, t_to]."""
+    f_target = _positive(f_target, "f_target")
+    f = frequency(_window_edges(out_edges, t_from, t_to))
+    return (f - f_target) / f_target * 1e6
+
+
+def freq_err_ppm(out_edges, f_target, t_from, t_to):
+    """abs(freq_offset_ppm): mean output frequency's error against f_target, ppm."""
+    return abs(freq_offset_ppm(out_edges, f_target, t_from, t_to))
+
+
+def start_error(phases, settled):
+    """abs of the wrapped difference between the first phase and the settled one (deg)."""
+    p = _vec(phases, "phases", 1)
+    s = float(settled)
+    if not math.isfinite(s):
+        raise MeasureError("start_error: settled phase is not finite")
+    return float(abs(_wrap_deg(p[0] - s)))
+
+
+# --------------------------------------------------------------------------------
+# Reference spur from edge times
+
+
+def spur_dbc(out_edges, f_out, f_ref, harmonics=3):
+    """Reference spur (dBc) from edge times: returns (worst, [dBc at m f_ref, m = 1..]).
+
+    The edges used span an integer number M >= 2 of reference periods from the first.
+    Their times are fitted by least squares to t_k = a + k / f_fit plus cos/sin at
+    m f_ref (m = 1..harmonics) together, so the frequency fit does not absorb part of
+    the sinusoid over few periods; TIE_m is the amplitude of the m-th pair. The phase
+    modulation is beta = 2 pi f_out |TIE_m| and each sideband is 20 log10(beta / 2).
+    """
+    f_out = _positive(f_out, "f_out")
+    f_ref = _positive(f_ref, "f_ref")
+    harmonics = int(harmonics)
+    if harmonics < 1:
+        raise MeasureError(f"spur_dbc: harmonics must be at least 1, got {harmonics}")
+    if harmonics * f_ref >= f_out / 2:
+        raise MeasureError(f"spur_dbc: {harmonics} x f_ref is not below f_out / 2; "
+                           "the edges cannot resolve it")
+    e = _increasing(_vec(out_edges, "out_edges", 2), "out_edges")
+    periods = int(math.floor((e[-1] - e[0]) * f_ref + 1e-6))
+    if periods < 2:
+        raise MeasureError(f"spur_dbc: edges span {(e[-1] - e[0]) * f_ref:.3g} reference "
+                           "periods, need 2")
+    t = e[e - e[0] < periods / f_ref - 0.5 / f_out] - e[0]
+    k = np.arange(t.size, dtype=float)
+    f_fit = (t.size - 1) / t[-1]
+    if abs(f_fit / f_out - 1) > 0.01:
+        raise MeasureError(f"spur_dbc: edges run at {f_fit:.6g} Hz, not near f_out "
+                           f"{f_out:.6g} Hz (mixed edge directions or the wrong clock?)")
+    y = t - k / f_out  # the ideal grid taken out first keeps the fit well conditioned
+    cols = [np.ones_like(k), k]
+    for m in range(1, harmonics + 1):
+        w = 2 * math.pi * m * f_ref * t
+        cols += [np.cos(w), np.sin(w)]
+    a = np.column_stack(cols)
+    scale = np.abs(a).max(axis=0)
+    coef, *_ = np.linalg.lstsq(a / scale, y, rcond=None)
+    coef = coef / scale
+    per = []
+    for m in range(harmonics):
+        tie = math.hypot(coef[2 + 2 * m], coef[3 + 2 * m])
+        beta = 2 * math.pi * f_out * tie
+        if not (beta > 0 and math.isfinite(beta)):
+            raise MeasureError(f"spur_dbc: no measurable TIE at {m + 1} x f_ref")
+        per.append(20 * math.log10(beta / 2))
+    return max(per), per
+
+
+# --------------------------------------------------------------------------------
+# Supply power
+
+
+def avg_power(t, i_supply, vdd, t_from, t_to):
+    """Mean power (W) a supply delivers over [t_from, t_to]: -vdd * mean(i), trapezoid.
+
+    ngspice's source current flows from + through the source, so a supply that
+    delivers power reads negative. Raises if the window leaves the data or the power
+    is not positive (a sign or probe error).
+    """
+    t = _increasing(_vec(t, "t", 2), "t")
+    i = _vec(i_supply, "i_supply", 2)
+    if t.size != i.size:
+        raise MeasureError(f"avg_power: {t.size} times against {i.size} currents")
+    vdd = _positive(vdd, "vdd")
+    t_from, t_to = float(t_from), float(t_to)
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise MeasureError(f"avg_power: window [{t_from:.4g}, {t_to:.4g}] s is not inside "
+                           f"the data [{t[0]:.4g}, {t[-1]:.4g}] s")
+    inside = (t > t_from) & (t < t_to)
+    tt = np.concatenate(([t_from], t[inside], [t_to]))
+    ii = np.concatenate(([np.interp(t_from, t, i)], i[inside], [np.interp(t_to, t, i)]))
+    mean_i = float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (t_to - t_from))
+    p = -vdd * mean_i
+    if not p > 0:
+        raise MeasureError(f"avg_power: {p:.4g} W is not positive: the supply does not "
+                           "deliver power (sign, probe or source wrong)")
+    return p
+
+
+# --------------------------------------------------------------------------------
+# Ring bands: coverage, overlap, gain
+
+
+def band_table(rows):
+    """Rows (band, vctrl, f_hz) -> {band: (vctrl array, f array)}, sorted by vctrl.
+
+    Raises on no rows, a malformed or non-finite row, f <= 0, or a (band, vctrl)
+    given twice.
+    """
+    tab = {}
+    n = 0
+    for r in rows:
+        n += 1
+        try:
+            band, vc, f = r
+            vc, f = float(vc), float(f)
+        except (TypeError, ValueError):
+            raise MeasureError(f"band_table: row {n} is not (band, vctrl, f_hz): {r!r}") from None
+        if not (math.isfinite(vc) and math.isfinite(f)) or f <= 0:
+            raise MeasureError(f"band_table: row {n} has a bad value: {r!r}")
+        tab.setdefault(band, {})
+        if vc in tab[band]:
+            raise MeasureError(f"band_table: band {band} has vctrl {vc} twice")
+        tab[band][vc] = f
+    if not tab:
+        raise MeasureError("band_table: no rows")
+    out = {}
+    for band, pts in tab.items():
+        v = np.array(sorted(pts))
+        out[band] = (v, np.array([pts[x] for x in v]))
+    return out
+
+
+def _f_at(v, f, x, band):
+    """f at vctrl x by linear interpolation between the band's points; x must be spanned."""
+    if not (v[0] <= x <= v[-1]):
+        raise MeasureError(f"band {band}: points span vctrl {v[0]:.4g}..{v[-1]:.4g} V, "
+                           f"not {x:.4g} V")
+    return float(np.interp(x, v, f))
+
+
+def _monotonic_in(v, f, vlo, vhi, band):
+    sel = (v > vlo) & (v < vhi)
+    ff = np.concatenate(([_f_at(v, f, vlo, band)], f[sel], [_f_at(v, f, vhi, band)]))
+    d = np.diff(ff)
+    if not (np.all(d > 0) or np.all(d < 0)):
+        raise MeasureError(f"band {band}: frequency is not monotonic in vctrl over "
+                           f"{vlo:.4g}..{vhi:.4g} V")
+    return ff
+
+
+def coverage(table, vlo, vhi):
+    """Each band's (f_min, f_max) over vctrl in [vlo, vhi], the overall reach and overlaps.
+
+    Returns dict: 'bands' {band: (f_min, f_max)}, 'cover_lo', 'cover_hi' (Hz),
+    'overlap_min_pct' and 'overlaps' [(lower band, upper band, pct)] for adjacent
+    bands in order of centre frequency (f_min + f_max) / 2. overlap = (f_max of the
+    lower - f_min of the upper) / their mean * 100, negative for a gap.
+    """
+    vlo, vhi = float(vlo), float(vhi)
+    if not (math.isfinite(vlo) and math.isfinite(vhi)) or vhi <= vlo:
+        raise MeasureError(f"coverage: window {vlo}..{vhi} V is empty")
+    if not isinstance(table, dict) or not table:
+        raise MeasureError("coverage: empty band table")
+    bands = {}
+    for band, (v, f) in table.items():
+        ff = _monotonic_in(v, f, vlo, vhi, band)
+        bands[band] = (float(min(ff[0], ff[-1])), float(max(ff[0], ff[-1])))
+    if len(bands) < 2:
+        raise MeasureError("coverage: overlap needs at least two bands")
+    order = sorted(bands, key=lambda b: (bands[b][0] + bands[b][1]) / 2)
+    overlaps = []
+    for lo_b, hi_b in zip(order, order[1:]):
+        top, bottom = bands[lo_b][1], bands[hi_b][0]
+        overlaps.append((lo_b, hi_b, (top - bottom) / ((top + bottom) / 2) * 100))
+    return {
+        "bands": bands,
+        "cover_lo": min(b[0] for b in bands.values()),
+        "cover_hi": max(b[1] for b in bands.values()),
+        "overlap_min_pct": min(o[2] for o in overlaps),
+        "overlaps": overlaps,
+    }
+
+
+def _union(cov):
+    spans = sorted(cov["bands"].values())
+    merged = [list(spans[0])]
+    for a, b in spans[1:]:
+        if a <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    return [tuple(m) for m in merged]
+
+
+def gaps(cov, lo_hz, hi_hz):
+    """Frequency intervals inside [lo_hz, hi_hz] that no band reaches; [] when covered."""
+    lo, hi = float(lo_hz), float(hi_hz)
+    if not hi > lo:
+        raise MeasureError(f"gaps: range {lo}..{hi} Hz is empty")
+    holes, x = [], lo
+    for a, b in _union(cov):
+        if b < x:
+            continue
+        if a > x:
+            holes.append((x, min(a, hi)))
+        x = max(x, b)
+        if x >= hi:
+            break
+    if x < hi:
+        holes.append((x, hi))
+    return [h for h in holes if h[1] > h[0]]
+
+
+def span_around(cov, f_hz):
+    """The continuous covered interval (lo, hi) that holds f_hz; raises if f_hz is in a gap."""
+    f = float(f_hz)
+    for a, b in _union(cov):
+        if a <= f <= b:
+            return a, b
+    raise MeasureError(f"span_around: {f:.6g} Hz is in no band")
+
+
+def _band_window(v, vlo, vhi):
+    lo = v[0] if vlo is None else float(vlo)
+    hi = v[-1] if vhi is None else float(vhi)
+    if not hi > lo:
+        raise MeasureError(f"window {lo}..{hi} V is empty")
+    return lo, hi
+
+
+def _crossing(v, f, f_target, lo, hi, band):
+    """(vctrl, df/dvctrl) where the band's f passes f_target inside [lo, hi]."""
+    for i in range(v.size - 1):
+        if (f[i] - f_target) * (f[i + 1] - f_target) <= 0 and f[i + 1] != f[i]:
+            slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+            vc = v[i] + (f_target - f[i]) / slope
+            if lo <= vc <= hi:
+                return float(vc), float(slope)
+    raise MeasureError(f"band {band} does not reach {f_target:.6g} Hz in {lo:.4g}..{hi:.4g} V")
+
+
+def _pick_band(table, f_target, vlo, vhi):
+    """The band whose window holds f_target nearest its centre (f_min + f_max) / 2."""
+    if not isinstance(table, dict) or not table:
+        raise MeasureError("empty band table")
+    best = None
+    for band, (v, f) in table.items():
+        lo, hi = _band_window(v, vlo, vhi)
+        ff = _monotonic_in(v, f, lo, hi, band)
+        fmin, fmax = min(ff[0], ff[-1]), max(ff[0], ff[-1])
+        if fmin <= f_target <= fmax:
+            d = abs(f_target - (fmin + fmax) / 2)
+            if best is None or d < best[0]:
+                best = (d, band)
+    if best is None:
+        raise MeasureError(f"no band reaches {f_target:.6g} Hz in its window")
+    return best[1]
+
+
+def kvco_at(table, f_target, vlo=None, vhi=None):
+    """(kvco, kvco / f_target, band) at f_target, in the band whose window holds it
+    nearest the band's centre.
+
+    kvco is df/dvctrl (Hz/V, signed) between the two points around f_target; the window
+    is vctrl in [vlo, vhi] (default: each band's swept range).
+    """
+    f_target = _positive(f_target, "f_target")
+    band = _pick_band(table, f_target, vlo, vhi)
+    v, f = table[band]
+    _, slope = _crossing(v, f, f_target, *_band_window(v, vlo, vhi), band)
+    return slope, slope / f_target, band
+
+
+def vctrl_at(table, f_target, vlo=None, vhi=None):
+    """(vctrl, band): the control voltage for f_target in the band kvco_at picks."""
+    f_target = _positive(f_target, "f_target")
+    band = _pick_band(table, f_target, vlo, vhi)
+    v, f = table[band]
+    vc, _ = _crossing(v, f, f_target, *_band_window(v, vlo, vhi), band)
+    return vc, band

@@ -1,0 +1,138 @@
+tb_div: divbuf + div, division ratios at 4.0 and 6.5 GHz, CNTCK ratio, power, DIVCK delay
+* The clock comes from the ring's stand-in: a differential sine of 0-0.35 V a side
+* through 2 kohm a side (the ring tap's output impedance), into divbuf, whose CK drives
+* div. NSEL and CNTEN come from kit inverters (the logic's drivers), DIVCK loads one kit
+* flip-flop clock pin (the PFD's, the same kit cell), CNTCK another (the logic's counter).
+* Power is the VDD current of divbuf and div only; loads and drivers have their own supply.
+* The divider's start state is set by .ic on its flop outputs (a state that is not
+* in the divide cycle); the ratios are read after 3 ns, the settling from the start.
+.include header.spice
+.include cells.spice
+.param fck=4e9 n2=0 n1=0 n0=0 en=1
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+Vp sp 0 sin({0.175} {0.175} {fck} 0 0 -90)
+Vn sn 0 sin({0.175} {0.175} {fck} 0 0 90)
+Rp sp inp 2k
+Rn sn inn 2k
+Xb inp inn ck vdd 0 divbuf
+Xd ck nsel2 nsel1 nsel0 cnten divck cntck vdd 0 div
+* static controls from the logic's output inverters
+V2 s2 0 {vdd*(1-n2)}
+V1 s1 0 {vdd*(1-n1)}
+V0 s0 0 {vdd*(1-n0)}
+Ve se 0 {vdd*(1-en)}
+Xi2 0 vddl s2 nsel2 INVx1_ASAP7_75t_R
+Xi1 0 vddl s1 nsel1 INVx1_ASAP7_75t_R
+Xi0 0 vddl s0 nsel0 INVx1_ASAP7_75t_R
+Xie 0 vddl se cnten INVx1_ASAP7_75t_R
+* next stages: one kit flip-flop clock pin on each output
+Xl1 0 vddl divck vddl vddl vddl ql1 DFFASRHQNx1_ASAP7_75t_R
+Xl2 0 vddl cntck 0 ql2 DFFHQNx1_ASAP7_75t_R
+* start state: u1 u2 u3 = 0 0 1 (mid /5 extension), counter k = 11 (outside P = 3), /8 at 000
+.ic v(xd.u1)=0 v(xd.u2b)=0.7 v(xd.u3)=0.7 v(xd.dq)=0.7 v(xd.nb0)=0 v(xd.nb1)=0
+.ic v(xd.c1q)=0 v(xd.c2q)=0 v(xd.c3q)=0
+* The TSPC flops' dynamic nodes leave the DC operating point nearly singular: a 1 Gohm
+* shunt on every node (0.7 nA at most, under 1% of a held charge) lets it converge.
+.options method=trap rshunt=1e9
+.control
+set noaskquit
+* each case: alterparam, reset, tran; ratios from DIVCK periods after the first
+* ---- N = 12 at 4.0 GHz (CNTEN high): ratio, CNTCK ratio, power, DIVCK delay
+alterparam fck=4e9
+alterparam n2=0
+alterparam n1=0
+alterparam n0=0
+alterparam en=1
+reset
+tran 2p 12n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=4
+meas tran c1 when v(ck)=0.35 rise=20
+meas tran c2 when v(ck)=0.35 rise=40
+meas tran k1 when v(cntck)=0.35 rise=2
+meas tran k2 when v(cntck)=0.35 rise=5
+meas tran ia avg i(VDD) from=d1 to=d3
+meas tran vs avg v(vdd) from=d1 to=d3
+meas tran d0 when v(divck)=0.35 rise=1
+let tck = (c2-c1)/20
+let n_ratio_12_4g0 = (d3-d1)/2/tck
+let cnt_ratio_4g0 = (k2-k1)/3/tck
+let p_div_4g0_uw = -ia*vs*1e6
+print n_ratio_12_4g0
+print cnt_ratio_4g0
+print p_div_4g0_uw
+let first_period_12 = (d1-d0)/tck
+print first_period_12
+let tb = d3 - 0.9*tck
+meas tran ckb when v(ck)=0.35 rise=1 td=tb
+let divck_delay_4g0_ps = (d3-ckb)*1e12
+print divck_delay_4g0_ps
+* ---- N = 12 at 4.0 GHz with CNTEN low: power with the counting clock off
+alterparam en=0
+reset
+tran 2p 12n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=4
+meas tran ia avg i(VDD) from=d1 to=d3
+meas tran vs avg v(vdd) from=d1 to=d3
+meas tran kmin min v(cntck) from=d1 to=d3
+meas tran kmax max v(cntck) from=d1 to=d3
+let p_div_4g0_cntoff_uw = -ia*vs*1e6
+let cntck_swing_off_mv = (kmax-kmin)*1e3
+print p_div_4g0_cntoff_uw
+print cntck_swing_off_mv
+* ---- N = 16 at 4.0 GHz
+alterparam en=1
+alterparam n2=1
+reset
+tran 2p 15n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=3
+meas tran c1 when v(ck)=0.35 rise=20
+meas tran c2 when v(ck)=0.35 rise=40
+let tck = (c2-c1)/20
+let n_ratio_16_4g0 = (d3-d1)/tck
+print n_ratio_16_4g0
+* ---- N = 16 at 6.5 GHz
+alterparam fck=6.5e9
+reset
+tran 1.5p 10n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=4
+meas tran c1 when v(ck)=0.35 rise=20
+meas tran c2 when v(ck)=0.35 rise=40
+let tck = (c2-c1)/20
+let n_ratio_16_6g5 = (d3-d1)/2/tck
+print n_ratio_16_6g5
+* ---- N = 15 at 6.5 GHz: three of three prescaler cycles swallowed
+alterparam n2=0
+alterparam n1=1
+alterparam n0=1
+reset
+tran 1.5p 10n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=4
+meas tran c1 when v(ck)=0.35 rise=20
+meas tran c2 when v(ck)=0.35 rise=40
+let tck = (c2-c1)/20
+let n_ratio_15_6g5 = (d3-d1)/2/tck
+print n_ratio_15_6g5
+* ---- N = 12 at 6.5 GHz, CNTCK ratio at 6.5 GHz
+alterparam n1=0
+alterparam n0=0
+reset
+tran 1.5p 8n
+meas tran d1 when v(divck)=0.35 rise=2
+meas tran d3 when v(divck)=0.35 rise=4
+meas tran c1 when v(ck)=0.35 rise=20
+meas tran c2 when v(ck)=0.35 rise=40
+meas tran k1 when v(cntck)=0.35 rise=3
+meas tran k2 when v(cntck)=0.35 rise=7
+let tck = (c2-c1)/20
+let n_ratio_12_6g5 = (d3-d1)/2/tck
+let cnt_ratio_6g5 = (k2-k1)/4/tck
+print n_ratio_12_6g5
+print cnt_ratio_6g5
+.endc
+.end

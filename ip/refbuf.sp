@@ -1,0 +1,99 @@
+* refbuf: 250 MHz reference buffer and sampling-pulse generator
+* REF   reference in, 0..VDD square wave behind the source's 200 ohm
+* SMP   sampling pulse, 40-80 ps, on REF's rising edge (sspd switch gates)
+* SMPB  complement for sspd's dummy switches, break-before-make against SMP
+* PEN   pump enable: low from SMP's rise to >= 150 ps after SMP's fall
+* REFCK full-swing reference clock (PFD, vmon, logic)
+.subckt refbuf REF SMP SMPB PEN REFCK VDD VSS
+* --- input: DC-coupled inverter (REF is full swing); the AC-coupled self-biased version
+*     left ngspice without an operating point (docs/notes/sampler.md, F1)
+Nin0n ea REF VSS VSS nmos_lvt nfin=2   ; 2 fins: ~0.5 fF on REF, 200 ohm x ~1 fF << 25 ps edge
+Nin0p ea REF VDD VDD pmos_lvt nfin=2   ; equal fins: trip point near VDD/2, the middle of REF's edge
+Xin1 VSS VDD ea eb INVx2_ASAP7_75t_R    ; restores full swing
+Xin2 VSS VDD eb ec INVx2_ASAP7_75t_R    ; edge sharpening
+Xin3 VSS VDD ec e0 INVx2_ASAP7_75t_R    ; e0 rises with REF; fans out to REFCK, pulse and window gates
+* --- REFCK: two-stage taper into two flip-flop clock pins and ~1 fF of route
+Xrk1 VSS VDD e0 rk1 INVx2_ASAP7_75t_R
+Xrk2 VSS VDD rk1 REFCK INVx4_ASAP7_75t_R  ; REFCK rises with REF
+* --- pulse delay: three inverters and one RC (RC and device delays spread differently over corners)
+Xd1 VSS VDD e0 d1 INVx1_ASAP7_75t_R
+Xd2 VSS VDD d1 d2 INVx1_ASAP7_75t_R     ; d2: early edge of SMP (REF polarity)
+Rdl d2 d2r {7k*rscale}                  ; RC part of the pulse width: centres 40-80 ps between ff_cold and ss_cold
+Cdl d2r VSS {2f*cscale}
+Xd3 VSS VDD d2r d3 INVx1_ASAP7_75t_R
+Xd4 VSS VDD d3 d4 INVx1_ASAP7_75t_R
+Xd5 VSS VDD d4 d5 INVx1_ASAP7_75t_R     ; d5: late edge of SMP (inverted polarity)
+Xd6 VSS VDD d5 d6 INVx1_ASAP7_75t_R
+Xd7 VSS VDD d6 d7 INVx1_ASAP7_75t_R     ; d7: late edge of the SMPB window (two stages after d5)
+* --- SMP = d2 AND NOT d5
+Xsn VSS VDD d2 d5 smpn NAND2x1_ASAP7_75t_R
+Xsd VSS VDD smpn SMP INVx3_ASAP7_75t_R  ; drives two 16-fin switch gates plus route
+* --- SMPB = NOT(e0 AND NOT d7): low from before SMP rises to after it falls
+Xbn VSS VDD e0 d7 smbn NAND2x1_ASAP7_75t_R
+Xb1 VSS VDD smbn smb1 INVx1_ASAP7_75t_R
+Xb2 VSS VDD smb1 SMPB INVx2_ASAP7_75t_R ; drives two 8-fin dummy gates plus route
+* --- PEN window: e0 AND NOT p16, p18 = d5 delayed by eighteen weak inverters (>= 150 ps at ff_cold)
+Xp1 VSS VDD d5 p1 INVxp33_ASAP7_75t_R
+Xp2 VSS VDD p1 p2 INVxp33_ASAP7_75t_R
+Xp3 VSS VDD p2 p3 INVxp33_ASAP7_75t_R
+Xp4 VSS VDD p3 p4 INVxp33_ASAP7_75t_R
+Xp5 VSS VDD p4 p5 INVxp33_ASAP7_75t_R
+Xp6 VSS VDD p5 p6 INVxp33_ASAP7_75t_R
+Xp7 VSS VDD p6 p7 INVxp33_ASAP7_75t_R
+Xp8 VSS VDD p7 p8 INVxp33_ASAP7_75t_R
+Xp9 VSS VDD p8 p9 INVxp33_ASAP7_75t_R
+Xp10 VSS VDD p9 p10 INVxp33_ASAP7_75t_R
+Xp11 VSS VDD p10 p11 INVxp33_ASAP7_75t_R
+Xp12 VSS VDD p11 p12 INVxp33_ASAP7_75t_R
+Xp13 VSS VDD p12 p13 INVxp33_ASAP7_75t_R
+Xp14 VSS VDD p13 p14 INVxp33_ASAP7_75t_R
+Xp15 VSS VDD p14 p15 INVxp33_ASAP7_75t_R
+Xp16 VSS VDD p15 p16 INVxp33_ASAP7_75t_R
+Xp17 VSS VDD p16 p17 INVxp33_ASAP7_75t_R
+Xp18 VSS VDD p17 p18 INVxp33_ASAP7_75t_R
+Xpn VSS VDD e0 p18 penn NAND2x1_ASAP7_75t_R
+Xpb VSS VDD penn pen1 INVx1_ASAP7_75t_R
+Xpd VSS VDD pen1 PEN INVx2_ASAP7_75t_R  ; PEN routes to sscp and sscmp
+* --- wire loads (fF, estimated from fanout and length; wscale = 2 stands in for layout)
+C_w_REF REF 0 {0.3f*wscale}
+C_w_ea ea 0 {0.2f*wscale}
+C_w_eb eb 0 {0.2f*wscale}
+C_w_ec ec 0 {0.2f*wscale}
+C_w_e0 e0 0 {0.4f*wscale}
+C_w_rk1 rk1 0 {0.2f*wscale}
+C_w_REFCK REFCK 0 {1.0f*wscale}
+C_w_d1 d1 0 {0.15f*wscale}
+C_w_d2 d2 0 {0.2f*wscale}
+C_w_d2r d2r 0 {0.15f*wscale}
+C_w_d3 d3 0 {0.15f*wscale}
+C_w_d4 d4 0 {0.15f*wscale}
+C_w_d5 d5 0 {0.25f*wscale}
+C_w_d6 d6 0 {0.15f*wscale}
+C_w_d7 d7 0 {0.2f*wscale}
+C_w_smpn smpn 0 {0.15f*wscale}
+C_w_SMP SMP 0 {0.6f*wscale}
+C_w_smbn smbn 0 {0.15f*wscale}
+C_w_smb1 smb1 0 {0.15f*wscale}
+C_w_SMPB SMPB 0 {0.6f*wscale}
+C_w_p1 p1 0 {0.15f*wscale}
+C_w_p2 p2 0 {0.15f*wscale}
+C_w_p3 p3 0 {0.15f*wscale}
+C_w_p4 p4 0 {0.15f*wscale}
+C_w_p5 p5 0 {0.15f*wscale}
+C_w_p6 p6 0 {0.15f*wscale}
+C_w_p7 p7 0 {0.15f*wscale}
+C_w_p8 p8 0 {0.15f*wscale}
+C_w_p9 p9 0 {0.15f*wscale}
+C_w_p10 p10 0 {0.15f*wscale}
+C_w_p11 p11 0 {0.15f*wscale}
+C_w_p12 p12 0 {0.15f*wscale}
+C_w_p13 p13 0 {0.15f*wscale}
+C_w_p14 p14 0 {0.15f*wscale}
+C_w_p15 p15 0 {0.15f*wscale}
+C_w_p16 p16 0 {0.15f*wscale}
+C_w_p17 p17 0 {0.15f*wscale}
+C_w_p18 p18 0 {0.2f*wscale}
+C_w_penn penn 0 {0.15f*wscale}
+C_w_pen1 pen1 0 {0.15f*wscale}
+C_w_PEN PEN 0 {0.8f*wscale}
+.ends refbuf

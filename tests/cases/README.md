@@ -1,0 +1,37 @@
+# tests/cases: test inputs the project writes itself
+
+None of these is a design block or a bench; each serves the test named beside it.
+
+## ngspice outputs (tests/test_measure.py)
+
+Written by ngspice 45 (`ngspice -b`) through `make_cases.sh`, which runs the decks
+below in a temporary folder; rerun it to regenerate them. The logs hold ngspice's own
+lines as written, machine-dependent memory figures included.
+
+| file | written from | used by |
+|---|---|---|
+| `wrdata_rc.txt` | `wrdata_rc.sp` (250 MHz, 10 ps edges, into 1k and 20 fF): its `wrdata` file with `wr_singlescale` and `wr_vecnames`, header and rows up to 150 ps | `read_wrdata`, `crossings` |
+| `meas_rc.log` | `meas_rc.sp`: `.meas` lines with `targ/trig`, `at=` and `from/to` tails, one `.meas` that fails (`t_never`), a control `meas`, `echo` and `print` | `parse_figures`, `check_log` |
+| `meas_rc_twice.log` | `meas_rc.sp` without its closing `quit`: `ngspice -b` runs the deck a second time, and the second pass prints `f_a_hz = failed` | `parse_figures` must raise |
+
+## Leaf netlists (tests/test_structure.py)
+
+Written by hand; each file's first line says what it holds. `leaf_good.sp` keeps every
+rule of ip/README.md; each `leaf_bad_*.sp` is that leaf with one planted violation,
+which the checker must report, alone:
+
+| file | planted violation |
+|---|---|
+| `leaf_bad_vsource.sp` | a V element inside the leaf |
+| `leaf_bad_nowire.sp` | net `s1` has no wire load |
+| `leaf_bad_thinwire.sp` | the wire load on `s1` is 0.1 fF |
+| `leaf_bad_split.sp` | one device split into two parallel lines, d and s swapped (DR-11) |
+| `leaf_bad_nonfin.sp` | a FinFET without `nfin=` |
+| `leaf_bad_rscale.sp` | a resistor that does not scale with `rscale` |
+| `leaf_bad_kitpins.sp` | a kit cell instance with a pin missing |
+| `leaf_bad_param.sp` | a `.param` line inside the leaf |
+| `leaf_bad_nocomment.sp` | a FinFET with no comment on its size |
+
+`leaf_good.sp`, `leaf_bad_split.sp` and `leaf_bad_thinwire.sp` were loaded and run in
+ngspice 45 at tt with the kit's cells (their M devices renamed N and `w=` dropped, as
+signoff does for ASAP7), in a 400 ps transient: they are valid netlists.
