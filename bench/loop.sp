@@ -73,6 +73,9 @@ Crefck refck 0 0.6f
 * has no operating point worth solving (an oscillator, dynamic flops) and ngspice spends
 * minutes failing to find one.
 .ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
+* the slow bias nodes start at their settled values: VSW's ladder has a 400 ns time
+* constant (100 k x 2 pF x 2), the isobuf replicas' VBP a servo of their own
+.ic v(xpll.vsw)={vdd/2} v(xpll.xiso.vbp)={vdd-0.46} v(xpll.xisod.vbp)={vdd-0.46}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
 + v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
 .option method=trap

@@ -32,6 +32,7 @@ F_REF = 250e6          # reference, Hz
 N_LOCK = 16            # the locked run's ratio: 16 x 250 MHz = 4.0 GHz
 F_TARGET = N_LOCK * F_REF
 BANDS = range(32)
+RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
 
 # Lines of an ngspice log that void its results beyond measure.check_log's (known-traps:
 # an aborted run can exit 0).
@@ -67,26 +68,42 @@ class Run:
 
     def ngspice(self, name, deck, minutes, transient=True):
         """Runs one deck in the run folder; returns its log text, or raises on any failure."""
-        (self.dir / f"{name}.sp").write_text(deck)
-        log = self.dir / f"{name}.log"
-        start = time.monotonic()
+        return self.ngspice_many({name: deck}, minutes, transient)[name]
+
+    def ngspice_many(self, decks, minutes, transient=True):
+        """Runs several decks side by side (one thread each); returns {name: log text}."""
+        start, procs = time.monotonic(), {}
+        for name, text in decks.items():
+            (self.dir / f"{name}.sp").write_text(text)
+            log = open(self.dir / f"{name}.log", "w")
+            procs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=log,
+                                            stderr=subprocess.STDOUT), log)
+        logs = {}
         try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, capture_output=True,
-                                  text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-        self.seconds[name] = time.monotonic() - start
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        bad = FATAL.search(text)
-        if done.returncode != 0 or bad:
-            raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else done.returncode}); "
-                             f"see {log}")
-        if "RINGCLOCK DONE" not in text:
-            raise BenchError(f"{name}: the analysis did not finish; see {log}")
-        if transient:
-            measure.check_log(text)
-        return text
+            for name, (proc, log) in procs.items():
+                left = minutes * 60 - (time.monotonic() - start)
+                try:
+                    proc.wait(timeout=max(left, 1))
+                except subprocess.TimeoutExpired:
+                    raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+                log.close()
+                self.seconds[name] = time.monotonic() - start
+                text = (self.dir / f"{name}.log").read_text()
+                bad = FATAL.search(text)
+                if proc.returncode != 0 or bad:
+                    raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else proc.returncode}); "
+                                     f"see {self.dir / name}.log")
+                if "RINGCLOCK DONE" not in text:
+                    raise BenchError(f"{name}: the analysis did not finish; see {self.dir / name}.log")
+                if transient:
+                    measure.check_log(text)
+                logs[name] = text
+        finally:
+            for proc, log in procs.values():
+                if proc.poll() is None:
+                    proc.kill()
+                log.close()
+        return logs
 
 
 def deck(name, **params):
@@ -110,18 +127,25 @@ def window(run):
     return got["vlo"], got["vhi"], got["vsw"]
 
 
-def ring_table(run, bands, volts, tag, t_stop="5n"):
-    """Frequency of the loaded ring at each (band, VCTRL): a list of (band, vctrl, f_hz)."""
+def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
+    """Frequency of the loaded ring at each (band, VCTRL): a list of (band, vctrl, f_hz).
+    The points are shared among `jobs` ngspice processes."""
     points = [(band, volt) for band in bands for volt in volts]
     body = (ROOT / "bench" / "ring_tune.sp").read_text()
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for k, (band, volt) in enumerate(points):
-        sets = " ".join(f"{key}={value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items())
-        control += [f"alterparam {sets}", "reset", f"tran 1p {t_stop} 0 2p",
-                    f"wrdata {tag}_{k:03d}.txt v(p0) v(n0)", "destroy all"]
-    control += ["echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
-    run.ngspice(tag, text, minutes=25)
+    decks = {}
+    for j in range(jobs):
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for k, (band, volt) in enumerate(points):
+            if k % jobs != j:
+                continue
+            # alterparam takes one parameter a command
+            control += [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
+            control += ["reset", f"tran 1p {t_stop} 0 2p",
+                        f"wrdata {tag}_{k:03d}.txt v(p0) v(n0)", "destroy all"]
+        control += ["echo RINGCLOCK DONE", ".endc"]
+        name = tag if jobs == 1 else f"{tag}{j}"
+        decks[name] = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
+    run.ngspice_many(decks, minutes=25)
     rows = []
     for k, (band, volt) in enumerate(points):
         wave = measure.read_wrdata(run.dir / f"{tag}_{k:03d}.txt", ["time", "v(p0)", "v(n0)"])
@@ -138,12 +162,12 @@ def bench_ring(run):
     vlo, vhi, vsw = window(run)
     # Every band at the window's two ends gives coverage and overlap; the bands that hold
     # 4.0 GHz get the window's middle too, for the local Kvco there.
-    rows = ring_table(run, BANDS, [vlo, vhi], "ring")
+    rows = ring_table(run, BANDS, [vlo, vhi], "ring", jobs=RING_JOBS)
     f_at = {(b, v): f for b, v, f in rows}
     near = [b for b in BANDS if min(f_at[b, vlo], f_at[b, vhi]) <= F_TARGET <= max(f_at[b, vlo], f_at[b, vhi])]
     if not near:
         raise BenchError("no band holds 4.0 GHz inside the window")
-    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid")
+    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid", jobs=min(RING_JOBS, len(near)))
     table = measure.band_table(rows)
     cover = measure.coverage(table, vlo, vhi)
     kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET, vlo, vhi)
@@ -158,7 +182,7 @@ def bench_ring(run):
     print(f"kvco_4g_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"kvco_4g_per_v = {kvco_rel:.4f}")
     print(f"band_4g = {band}")
-    print(f"ring_sweep_s = {run.seconds['ring'] + run.seconds['ringmid']:.1f}")
+    print(f"ring_sweep_s = {sum(run.seconds.values()):.1f}")
 
 
 # ---------------------------------------------------------------- the loop
@@ -172,7 +196,9 @@ def bench_ring(run):
 #                corner's ring and divider, every other block transistors), from a phase
 #                error -> start_err_deg, phase_wander_deg, freq_err_ppm
 LOCK_CYCLES = 10
-SETTLE_NS = 260
+SETTLE_NS = 320
+PCODE_NOMINAL = 16
+KVCO_PLAN = 2.3e9      # Hz/V at the nominal code (architecture.md, loop budget)
 T_OUT = 1 / F_TARGET
 
 
@@ -203,7 +229,11 @@ def preset(run):
     slope = np.polyval(np.polyder(fit), vc)
     vc += (F_TARGET - f_vc) / slope
     fit = np.polyfit(volts + [vc - (F_TARGET - f_vc) / slope], f + [f_vc], 2)
-    return b, vc, fit, (vlo, vmid, vhi)
+    # The bandwidth trim's rule (plan: PCODE = round(K0 / dcount), clipped to 4..31): the
+    # chord gain over the window against the plan's 2.3 GHz/V at the nominal code 16.
+    chord = (f[-1] - f[0]) / (vhi - vlo)
+    pcode = int(min(31, max(4, round(PCODE_NOMINAL * KVCO_PLAN / chord))))
+    return b, vc, fit, pcode, (vlo, vmid, vhi)
 
 
 def edges(wave, name, level, direction="rise"):
@@ -227,12 +257,13 @@ LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)",
 
 
 def bench_loop(run):
-    band, vc, fit, (vlo, vmid, vhi) = preset(run)
+    band, vc, fit, pcode, (vlo, vmid, vhi) = preset(run)
     kvco = np.polyval(np.polyder(fit), vc)
     print(f"band_preset = {band}")
+    print(f"pcode_preset = {pcode}")
     print(f"vctrl_preset_v = {vc:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    codes = {**band_bits(band), "vc0": f"{vc:.5f}"}
+    codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
 
     # 1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
     #    It gives the ring's phase against time from its preset start, the sampling
@@ -269,16 +300,30 @@ def bench_loop(run):
     tref0 = min((t for t in shifts if t > 0.5e-9), key=div_gap) % (1 / F_REF)
     tref0 = tref0 if tref0 > 0.5e-9 else tref0 + 1 / F_REF
     tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
-    run.ngspice("lock", deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **codes),
-                minutes=45)
+    lock_deck = deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **codes)
+
+    # 3. Settle run, side by side with the lock run: behavioural oscillator and divider
+    #    fitted to this corner's ring and divider; the oscillator starts 90 degrees off
+    #    its lock point.
+    tref0 = 1e-9
+    t_h = tref0 + d_hold
+    phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
+    k1, k2 = np.polyval(np.polyder(fit), vc), fit[0]
+    params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
+                  phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
+                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode)
+    run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=50)
+
+    # lock run figures
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
     t = w["time"]
     ref = edges(w, "v(ref)", vdd / 2)
     out = edges(w, "v(clkp)", vdd / 2)
     div = edges(w, "v(divck)", vdd / 2)
-    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div, div[1:])]
-    if len(counts) < LOCK_CYCLES - 2:
-        raise BenchError(f"lock run: only {len(counts) + 1} divided edges in {LOCK_CYCLES} reference cycles")
+    # from the second divided edge on: the first follows the divider's power-up state
+    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div[1:], div[2:])]
+    if len(counts) < LOCK_CYCLES - 3:
+        raise BenchError(f"lock run: only {len(div)} divided edges in {LOCK_CYCLES} reference cycles")
     held = []
     hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
     for th in hold:
@@ -289,23 +334,16 @@ def bench_loop(run):
     spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF)
     print(f"div_count_min = {min(counts)}")
     print(f"div_count_max = {max(counts)}")
-    print(f"held_first_mv = {held[0] * 1e3:.2f}")
+    # the sampler's held error after the second sample and after the last: the loop
+    # corrects with the right sign when it shrinks
+    print("note: lock run (transistors alone): div_count, held, correction_ok, spur_dbc, power_mw")
+    print(f"held_first_mv = {held[1] * 1e3:.2f}")
     print(f"held_last_mv = {held[-1] * 1e3:.2f}")
-    print(f"correction_ok = {int(abs(held[-1]) < 0.8 * abs(held[0]))}")
+    print(f"correction_ok = {int(abs(held[-1]) < 0.8 * abs(held[1]))}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"lock_run_s = {run.seconds['lock']:.1f}")
 
-    # 3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
-    #    divider; the oscillator starts 90 degrees off its lock point.
-    tref0 = 1e-9
-    t_h = tref0 + d_hold
-    phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
-    k1, k2 = np.polyval(np.polyder(fit), vc), fit[0]
-    params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
-                  phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
-                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n")
-    run.ngspice("settle", deck("loop_settle", **params), minutes=45)
     w = measure.read_wrdata(run.dir / "settle.txt", ["time", "v(phi)", "v(ref)", "v(vctrl)"])
     t = w["time"]
     ref = edges(w, "v(ref)", vdd / 2)
@@ -317,6 +355,7 @@ def bench_loop(run):
         csv.write("t_s,phase_deg,vctrl_v\n")
         for tt, ph in zip(times, phases):
             csv.write(f"{tt:.6e},{ph:.4f},{w['v(vctrl)'][min(len(t) - 1, t.searchsorted(tt))]:.5f}\n")
+    print("note: settle run (behavioural oscillator and divider): start_err_deg, phase_wander_deg, freq_err_ppm")
     print(f"start_err_deg = {measure.start_error(phases, phases[-1]):.3f}")
     print(f"phase_wander_deg = {measure.wander(phases, 20):.4f}")
     print(f"freq_err_ppm = {measure.freq_err_ppm(out, F_TARGET, t0, t1):.3f}")

@@ -7,6 +7,9 @@ pfd bench: UP/DN width against phase error, dead-zone edges, FLAG
 * clock of the same cycle, UP (e > 0) is read one cycle later. flag_clear
 * reads FLAG one cycle after that: 0 when the next cycle is in the zone.
 * UP/DN are loaded by the helper pump (fllcp) on its loop filter.
+* Starts from all-zero node voltages (uic, as the loop runs) with the
+* filter set by .ic: the operating point of the kit-cell drivers failed at
+* ff_cold and ss_cold. rshunt stays for the kit drivers.
 * Widths: area of UP (DN) over +-2 ns about the cycle's REFCK edge / vdd.
 * dz_*: e - width at |e| = 150 ps (narrow) and 1200 ps (wide); the width
 * grows with slope 1 beyond the zone (checked by the 300/1500 ps points).
@@ -76,7 +79,7 @@ C_w_vbn vbn 0 {0.15f*wscale}
 C_w_flagl flagl 0 {0.15f*wscale}
 .ic v(vf)=0.35 v(vctrl)=0.35
 .options method=trap rshunt=1e10
-.tran 2p 74.6n
+.tran 2p 74.6n 0 2p uic
 .meas tran aup_narrow_m300 integ v(up) from=4.000n to=8.000n
 .meas tran adn_narrow_m300 integ v(dn) from=4.000n to=8.000n
 .meas tran up_ps_narrow_m300 param='aup_narrow_m300/vdd*1e12'

@@ -125,43 +125,43 @@ Nc1p5 C1Q C1B VDD VDD pmos_lvt nfin=2    $ output: own stage 1 and the next cloc
 Nc1n5 C1Q GCK C1W VSS nmos_lvt nfin=2    $ output clock device
 Nc1n6 C1W C1B VSS VSS nmos_lvt nfin=2    $ output pull-down
 Nc1ip C1K C1Q VDD VDD pmos_lvt nfin=2    $ static inverter: the next flop's clock
-Nc1in C1K C1Q VSS VSS nmos_lvt nfin=2
+Nc1in C1K C1Q VSS VSS nmos_lvt nfin=2   $ 2 fins as its PMOS: C1K drives the next flop's four clock gates and a keeper
 Nkc1p1 Kc1P C1K VDD VDD pmos_lvt nfin=1   $ keeper of C1Q: two stacked single fins (a doubled L),
 Nkc1p2 C1Q C1K Kc1P VDD pmos_lvt nfin=1   $ weak against the output stage; holds the /8 while CNTEN is low
-Nkc1n1 C1Q C1K Kc1N VSS nmos_lvt nfin=1
-Nkc1n2 Kc1N C1K VSS VSS nmos_lvt nfin=1
+Nkc1n1 C1Q C1K Kc1N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
+Nkc1n2 Kc1N C1K VSS VSS nmos_lvt nfin=1 $ same as Nkc1n1
 Nc2p1 C2X C2Q VDD VDD pmos_lvt nfin=1    $ /2 at up to 3.25 GHz: minimum fins
-Nc2p2 C2A C1K C2X VDD pmos_lvt nfin=1
-Nc2n1 C2A C2Q VSS VSS nmos_lvt nfin=1
-Nc2p4 C2B C1K VDD VDD pmos_lvt nfin=1
-Nc2n3 C2B C2A C2Z VSS nmos_lvt nfin=1
-Nc2n4 C2Z C1K VSS VSS nmos_lvt nfin=1
-Nc2p5 C2Q C2B VDD VDD pmos_lvt nfin=2
-Nc2n5 C2Q C1K C2W VSS nmos_lvt nfin=2
-Nc2n6 C2W C2B VSS VSS nmos_lvt nfin=2
+Nc2p2 C2A C1K C2X VDD pmos_lvt nfin=1   $ clock device, minimum fins
+Nc2n1 C2A C2Q VSS VSS nmos_lvt nfin=1   $ pull-down, minimum fins
+Nc2p4 C2B C1K VDD VDD pmos_lvt nfin=1   $ precharge, minimum fins
+Nc2n3 C2B C2A C2Z VSS nmos_lvt nfin=1   $ evaluate, minimum fins
+Nc2n4 C2Z C1K VSS VSS nmos_lvt nfin=1   $ evaluate clock, minimum fins
+Nc2p5 C2Q C2B VDD VDD pmos_lvt nfin=2   $ output: 2 fins, drives its own stage 1, the clock inverter and the keeper
+Nc2n5 C2Q C1K C2W VSS nmos_lvt nfin=2   $ output clock device, as Nc2p5
+Nc2n6 C2W C2B VSS VSS nmos_lvt nfin=2   $ output pull-down, as Nc2p5
 Nc2ip C2K C2Q VDD VDD pmos_lvt nfin=1    $ static inverter: the third flop's clock
-Nc2in C2K C2Q VSS VSS nmos_lvt nfin=1
+Nc2in C2K C2Q VSS VSS nmos_lvt nfin=1   $ minimum fins: C2K clocks the third flop, at most 1.6 GHz
 Nkc2p1 Kc2P C2K VDD VDD pmos_lvt nfin=1   $ keeper of C2Q: two stacked single fins (a doubled L),
 Nkc2p2 C2Q C2K Kc2P VDD pmos_lvt nfin=1   $ weak against the output stage; as Nkc1
-Nkc2n1 C2Q C2K Kc2N VSS nmos_lvt nfin=1
-Nkc2n2 Kc2N C2K VSS VSS nmos_lvt nfin=1
+Nkc2n1 C2Q C2K Kc2N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
+Nkc2n2 Kc2N C2K VSS VSS nmos_lvt nfin=1 $ same as Nkc2n1
 Nc3p1 C3X C3Q VDD VDD pmos_lvt nfin=1    $ /2 at up to 1.6 GHz: minimum fins
-Nc3p2 C3A C2K C3X VDD pmos_lvt nfin=1
-Nc3n1 C3A C3Q VSS VSS nmos_lvt nfin=1
-Nc3p4 C3B C2K VDD VDD pmos_lvt nfin=1
-Nc3n3 C3B C3A C3Z VSS nmos_lvt nfin=1
-Nc3n4 C3Z C2K VSS VSS nmos_lvt nfin=1
-Nc3p5 C3Q C3B VDD VDD pmos_lvt nfin=2
-Nc3n5 C3Q C2K C3W VSS nmos_lvt nfin=2
-Nc3n6 C3W C3B VSS VSS nmos_lvt nfin=2
+Nc3p2 C3A C2K C3X VDD pmos_lvt nfin=1   $ clock device, minimum fins
+Nc3n1 C3A C3Q VSS VSS nmos_lvt nfin=1   $ pull-down, minimum fins
+Nc3p4 C3B C2K VDD VDD pmos_lvt nfin=1   $ precharge, minimum fins
+Nc3n3 C3B C3A C3Z VSS nmos_lvt nfin=1   $ evaluate, minimum fins
+Nc3n4 C3Z C2K VSS VSS nmos_lvt nfin=1   $ evaluate clock, minimum fins
+Nc3p5 C3Q C3B VDD VDD pmos_lvt nfin=2   $ output: 2 fins, drives its own stage 1, the CNTCK buffer and the keeper
+Nc3n5 C3Q C2K C3W VSS nmos_lvt nfin=2   $ output clock device, as Nc3p5
+Nc3n6 C3W C3B VSS VSS nmos_lvt nfin=2   $ output pull-down, as Nc3p5
 Nc3ip C3K C3Q VDD VDD pmos_lvt nfin=1    $ CNTCK buffer: static output
-Nc3in C3K C3Q VSS VSS nmos_lvt nfin=1
+Nc3in C3K C3Q VSS VSS nmos_lvt nfin=1   $ minimum fins: C3K drives only Nc4 and a keeper
 Nkc3p1 Kc3P C3K VDD VDD pmos_lvt nfin=1   $ keeper of C3Q: two stacked single fins (a doubled L),
 Nkc3p2 C3Q C3K Kc3P VDD pmos_lvt nfin=1   $ weak against the output stage; as Nkc1
-Nkc3n1 C3Q C3K Kc3N VSS nmos_lvt nfin=1
-Nkc3n2 Kc3N C3K VSS VSS nmos_lvt nfin=1
+Nkc3n1 C3Q C3K Kc3N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
+Nkc3n2 Kc3N C3K VSS VSS nmos_lvt nfin=1 $ same as Nkc3n1
 Nc4p CNTCK C3K VDD VDD pmos_lvt nfin=3   $ drives the logic's counter flop and its route
-Nc4n CNTCK C3K VSS VSS nmos_lvt nfin=2
+Nc4n CNTCK C3K VSS VSS nmos_lvt nfin=2  $ pull-down of the CNTCK driver: 2 fins, an NMOS fin is the stronger (43 vs 38 uA, tt)
 *
 * --- wire loads (estimated from fanout and length; the flops sit in one row) ---
 C_w_CK CK 0 {0.5f*wscale}

@@ -16,7 +16,7 @@ N1ta s1a VBP VDD VDD pmos_lvt nfin=5    ; I0 = 40 uA a side (5/24 of a stage-2 t
 N1tb s1b VBP VDD VDD pmos_lvt nfin=5    ; one tail a side: degeneration costs no headroom
 R1S s1a s1b {4k*rscale}                 ; 4k beside 2/gm1 ~ 7.5k (as run): gain ~ 0.87, signal current < 32 uA < I0
 R1La o1n VSS {5k*rscale}                ; 5k: output common mode 0.2 V, like the tap's; gain 10k/11k ~ 0.9
-R1Lb o1p VSS {5k*rscale}
+R1Lb o1p VSS {5k*rscale}                ; same as R1La
 * --- stage 2: drives the holds (no fin limit here)
 N2a ISOP o1n s2a VDD pmos_slvt nfin=24  ; 24 fins: 1/gm2 ~ 0.2k << R2S/2 at I0 = 200 uA
 N2b ISON o1p s2b VDD pmos_slvt nfin=24
@@ -24,7 +24,7 @@ N2ta s2a VBP VDD VDD pmos_lvt nfin=24   ; I0 = 200 uA a side at Vsd ~ 0.12 V
 N2tb s2b VBP VDD VDD pmos_lvt nfin=24
 R2S s2a s2b {300*rscale}               ; 300 beside 2/gm2 ~ 1.3k (as run): gain ~ 0.88
 R2La ISOP VSS {700*rscale}              ; 700 ohm + 400 ohm switch into ~12 fF: track pole ~ 12 GHz
-R2Lb ISON VSS {700*rscale}
+R2Lb ISON VSS {700*rscale}              ; same as R2La
 * --- replica servo: tail copy at 1/8 into 8 x R2L / 0.4 = 14k, held at VSW
 N3t rep VBP VDD VDD pmos_lvt nfin=3     ; 3/24 of a stage-2 tail: 25 uA
 R3 rep VSS {14k*rscale}                 ; 25 uA x 14k = 0.35 V = VSW at the set point

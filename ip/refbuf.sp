@@ -19,11 +19,11 @@ Xrk2 VSS VDD rk1 REFCK INVx4_ASAP7_75t_R  ; REFCK rises with REF
 Xd1 VSS VDD e0 d1 INVx1_ASAP7_75t_R
 Xd2 VSS VDD d1 d2 INVx1_ASAP7_75t_R     ; d2: early edge of SMP (REF polarity)
 Rdl d2 d2r {7k*rscale}                  ; RC part of the pulse width: centres 40-80 ps between ff_cold and ss_cold
-Cdl d2r VSS {2f*cscale}
-Xd3 VSS VDD d2r d3 INVx1_ASAP7_75t_R
-Xd4 VSS VDD d3 d4 INVx1_ASAP7_75t_R
+Cdl d2r VSS {2f*cscale}                 ; 2 fF: with Rdl a 14 ps RC, the share of the width that follows R x C, not gate delay
+Xd3 VSS VDD d2r d3 INVx1_ASAP7_75t_R    ; x1 delay stage after the RC: restores the edge, loads d2r with one small gate
+Xd4 VSS VDD d3 d4 INVx1_ASAP7_75t_R     ; x1 delay stage: the minimum cell, part of the d2-to-d5 delay that is SMP's width
 Xd5 VSS VDD d4 d5 INVx1_ASAP7_75t_R     ; d5: late edge of SMP (inverted polarity)
-Xd6 VSS VDD d5 d6 INVx1_ASAP7_75t_R
+Xd6 VSS VDD d5 d6 INVx1_ASAP7_75t_R     ; x1 delay stage of the SMPB window (d5 to d7)
 Xd7 VSS VDD d6 d7 INVx1_ASAP7_75t_R     ; d7: late edge of the SMPB window (two stages after d5)
 * --- SMP = d2 AND NOT d5
 Xsn VSS VDD d2 d5 smpn NAND2x1_ASAP7_75t_R

@@ -1,0 +1,238 @@
+# Design failures
+
+Each failure met so far, one entry each: symptom, cause, fix. Figures are schematic
+(ngspice 45, ASAP7 BSIM-CMG through OSDI, wscale = 1) unless marked model, and name the
+deck and corner that made them. "Not fixed" entries are open; the block's open list in
+docs/blocks.md carries them.
+
+## Kit cells (every block and deck that holds them)
+
+- **Kit cells would not load.** Symptom: "incorrect model type" (or "model type
+  mismatch") on every transistor of the kit's cells, then "unknown parameter (w)".
+  Cause: asap7sc7p5t_28_R.sp writes `M` lines with `W=`; the OSDI BSIM-CMG models need
+  `N` lines and take `nfin`, not `w`. Fix: a run folder's cells.spice takes a copy with
+  M renamed to N and W dropped, as signoff does to the cells it supplies. sscp's decode
+  gates were written as FinFET lines instead.
+- **Operating point fails with kit cells.** Symptom: "Transient op failed, timestep too
+  small" at ss_cold on the helper's benches with kit cells (tb_pfd.sp, tb_sscmp.sp,
+  tb_vmon.sp); a 5 ps maximum step aborted at the first edge. Cause: not analysed
+  (the same extracted cells stop refbuf's operating point, below). Fix: `.options
+  rshunt=1e10` (tb_fllcp.sp too) and a step of 2 ps or less.
+
+## refbuf
+
+- **No operating point.** Symptom: every bench with refbuf stopped before time zero
+  ("Transient op failed, timestep too small", NaN on every node), with the AC-coupled
+  self-biased input of the plan. Cause: ngspice's operating-point search (gmin, source
+  stepping, pseudo-transient) did not converge on the chain of extracted kit cells with
+  internal wire loads; a self-biased inverter at its trip point feeding four more made it
+  worse. Fix: the input inverter is two FinFET lines, DC-coupled (REF is full swing); the
+  benches start from `uic`. The plan's AC-coupled input is not in this cut.
+- **PEN released too early at ff_cold.** Symptom: PEN high 145 ps after SMP's fall
+  (tb_refbuf.sp, ff_cold; Rdl 8 k, 16 weak inverters; limit >= 150 ps). Cause: the
+  inverter chain runs at 0.70x its tt delay at ff_cold. Fix: 18 stages; Rdl 7 k
+  centres SMP's width (42.1 ps ff_cold to 73.5 ps ss_cold, tb_refbuf.sp).
+
+## isobuf
+
+- **Gain a third of the target.** Symptom: differential gain 0.33 at tt (isobuf alone,
+  4 GHz, 12 fF loads; a deck not committed): held amplitude near 0.12 V against
+  0.25 V/rad. Cause: gm overestimated: the 4-fin slvt pair at 40 uA runs at gm/ID ~ 7
+  (2/gm ~ 7.5 k), larger than the 8 k degeneration. Fix: R1S 8 k -> 4 k, R2S 1.4 k ->
+  300 ohm; A_d 0.236 V/rad at tt (tb_sampler.sp). gm now sets most of the gain, so A_d
+  moves with gm over corners (not fixed, DR-2).
+- **Held samples 0.0 mV at start (bench).** Symptom: the first tb_sampler.sp runs held
+  0.0 mV for 9-11 of 16 samples, then a lopsided curve. Cause: under `uic` the servo
+  started with VBP at VDD (tails off); an `.ic` on VBP alone was undone by VDD's step
+  through Ccomp; the bench's VSW ladder (50 k x 1 pF) ramped for ~50 ns. Fix: `.ic` on
+  VBP, VSW and the supply nodes; VBP reads 0.2848 V at 9 ns and at 70 ns (tt).
+
+## ring_cell, ring_bias, ring
+
+- **Ring at 30-38 GHz.** Cause: with device and wire capacitance only (~5 fF a node) a
+  1 kohm load gives a 3-4 ps stage. Fix: a 49 fF node capacitor a side, so 4 GHz falls
+  at the budget current (~0.45 mA a cell); wire load becomes a small part of the node.
+- **Ring did not start** (outputs parked at 0.06-0.14 V). Cause: a 16-fin pair at high
+  overdrive, gm/ID too low for a stage gain above sqrt(2) at 0.35 V swing. Fix: pair of
+  48, then 56 fins (moderate inversion).
+- **Min-Jeong stack tuned far too much.** Symptom: with an lvt bottom device at VCTRL
+  the stack current moved 20-50x over 0.21-0.49 V (subthreshold at VLO). Fix: slvt
+  bottom device, two upper devices at VHIG, and a fixed triode stack beside it carrying
+  the base current: +-7 % over the window (chord 1.93 GHz/V, band 17, tb_ring.sp, tt).
+- **VCTRL stack in every band segment did not fit.** Cause: a stack of one-fin devices
+  already changes ~5 uA over the window, while the LSB segment carries ~13.5 uA with
+  ~2 uA of tuning. Fix (compromise): VCTRL acts in the base load only; Kvco in Hz/V is
+  nearly flat over bands and Kvco/f falls as 1/f (not fixed, DR-3).
+- **Top band compressed at ss_hot.** Symptom: band 31 at 4.00-4.20 GHz, replica 11 mV
+  short of VSW, VBP 0.18-0.21 V. Cause: a 64-fin tail starved at 105 C and 0.665 V.
+  Fix: tail 96 fins, pair 56: band 31 at 4.13-4.50 GHz, VBP 0.27 V (reduced tb_ring.sp
+  run, ss_hot).
+- **Band placement off-centre.** Symptom: with 46 fF, ff_cold's band 0 at VLO sat only
+  4.9 % under 3.0 GHz (2.86 GHz), against 22 % over 4.0 GHz at ss_cold. Fix: 49 fF:
+  margins 10.4 % (ff_cold, low end) and 12.5 % (ss_hot, high end).
+- **Bench read f = 0 and stale values.** Symptom: a 2.3 ns window with four rises
+  printed f = 0 under 1.74 GHz; `let` vectors vanished when each `tran` opened a new
+  plot. Fix: two periods (valid above ~1.3 GHz); codes and levels in shell variables
+  (`set`); `let f = 0` before every point.
+
+## bias, lpf, sscp
+
+- **lpf: force through the ladder too slow.** Symptom: an estimate from tau = R C
+  (no run): 1.3-1.5 us to settle C1 = 30 pF through a 10 k tap, against 32 ns. Cause:
+  30 pF behind a ladder carrying 17.5 uA. Fix: a series gate isolates C1 while forced
+  (VCTRL, C2 and the ring's gates move alone); PRE drives the plate from a switched
+  local 1.5 k/1.5 k divider.
+- **lpf: released drift at ss_hot.** Symptom: 0.33 mV/us (10 nA) (tb_lpf.sp, ss_hot).
+  Cause: single rvt PRE switches (24 and 16 fins) leaking into C1 at Vgs = 0. Fix:
+  stacked switches: 4.2 nA, 0.14 mV/us.
+- **sscp: PMOS lines named P...** Symptom: "model type mismatch". Cause: a FinFET line
+  must start with N. Fix: PMOS names begin NP.
+- **sscp: offset and gain off in the first cut.** Symptom: output offset 0.29 uA and
+  gm_eff 2.64 uA/V (target 1.75) at tt. Cause: single-device mirrors in weak inversion
+  with drains at 0.18 V (diode) against 0.52 V (copy): DIBL gave the up path +11 %.
+  Fix: two-device stacks, drain-side device 4x wider; a 38-fin up copy against 40-fin
+  diodes: offset 2.9 nA, gm_eff 1.76 uA/V (tb_sscp.sp, tt).
+- **sscp: gm x R spread.** Symptom: -6.6 % to +8.2 % over corners (rscale-corrected)
+  with a VDD-referenced bias. Cause: the tails' output conductance adds to 2/Rg (+6 % at
+  ff_hot); the pair's 2/gm (~10 % of Rg) followed a bias current that does not scale as
+  UT/R; the mirror ratio moved +-3 % with VDD. Fix: self-cascode tails and mirrors, a
+  constant-gm reference in bias: -3.7 % to +3.1 % (tb_sscp.sp, five corners).
+- **sscp under mismatch.** Symptom: twenty delvtrand draws (sigma 15 mV, tt, code 16, a
+  DC check not committed): offset sd 0.82 uA, gm_eff sd 62 %. Cause: the output copies
+  run at 25 nA a fin in weak inversion, where 15 mV moves a copy by 45 %; the up path
+  has two copies in series. Not fixed.
+- **Bench control (tb_sscp.sp, tb_lpf.sp).** Symptom: `if $run eq name` never matched,
+  so settle figures printed empty; a vector made in the op plot was not visible in the
+  tran plot. Fix: runs unrolled in the deck; the DC current carried as a variable.
+
+## pfd
+
+- **Narrow zone too wide.** Symptom: 102 ps at tt (limit 40-80). Cause: the zone was
+  the R-C delay plus every gate on the starting path less the ending path's (none);
+  those gates alone spread 2x over corners. Fix: matched INV + AO22 copies on the
+  ending path; R 16 k -> 19 k -> 12 k: 55.9/61.9 ps (tb_pfd.sp cut, tt).
+- **Wide zone too wide.** Symptom: 0.86 ns at tt, 0.96 ns at ss_cold (limit 0.9).
+  Fix: 64 k -> 47 k a section: 700 ps at tt.
+- **Bench too slow.** Symptom: tb_pfd.sp took 12-25 s per simulated ns. Cause: the kit
+  flip-flops' extracted networks at a 1 ps step. Fix: 2 ps step (v(UP) at 2.5 ns within
+  0.1 % of the 1 ps run on a 3 ns check, tt; widths not compared), 18 cycles instead
+  of 50. The loop's run time (loop, below) led to the redraw in progress.
+
+## fllcp
+
+- **Pump off when enabled.** Symptom: pump current 1.7 nA. Cause: the PMOS that parks
+  the source gate at VDD when disabled had its gate on !FLLEN. Fix: gate on FLLEN.
+- **Up/down mismatch.** Symptom: 16 % at VCTRL 0.55 V (tt), 16.6 % (ss_hot). Cause:
+  equal-size stacks of low output resistance, 0.115 V of PMOS headroom at 0.665 V. Fix:
+  self-cascodes (narrow source device, 4x wider drain device), wider switches, up ratio
+  5.2x: 5.9-8.2 % over five corners (tb_fllcp.sp).
+- **Off leakage.** Symptom: 1.32 nA at ss_hot, VCTRL 0.55 V (limit 0.5). Cause:
+  subthreshold current of the lvt PMOS steering switch. Fix: rvt steering switches:
+  0.225 nA (tb_fllcp.sp, ss_hot).
+- **Transient current misread (bench).** Symptom: 66 / 126 uA. Cause: VCTRL read 2.5 ns
+  after the last pulse, before C2's charge had shared into C1 (R C2 = 3 ns). Fix: read
+  18 ns after each train: 11.8 / 12.1 uA (tb_fllcp.sp, tt).
+
+## sscmp
+
+- **Threshold follows the input common mode.** Symptom: +175 / 155 / 210 mV at common
+  mode 0.20 / 0.15 / 0.25 V (tb_sscmp.sp, tt, 2-fin pairs). Cause: in a shared-tail
+  two-pair comparator the signal pair's transconductance follows its own common mode,
+  the reference pair's sits at the ladder's 0.2 V. slvt inputs and a wider tail gave no
+  change. Not fixed.
+- **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
+  a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
+  2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
+
+## vmon
+
+- **Kick on the ladder taps.** Symptom: 287 mV on VLO/VHI from a bare 1 Mohm bench
+  ladder, 81-89 mV from a copy of bias's 40 k ladder; VCLO never tripped. Cause: the
+  StrongARM's drain swings couple through the input gates onto an undecoupled tap at
+  the decision. Fix: 100 k into 200 fF inside vmon between each tap port and its gate:
+  0.026 / 0.021 mV, trips 19-21 mV inside the window (tb_vmon.sp, tt).
+
+## divbuf, div
+
+- **div had no operating point.** Symptom: "Transient op failed, timestep too small",
+  every node NaN, CK held at a rail. Cause: a TSPC flop's output floats while its clock
+  is low; a floating output that clocks the next toggle flop puts that clock at
+  mid-rail, where the flop's three stages form a ring oscillator, and the DC problem is
+  near singular. Fix: weak keepers (two stacked single fins a side) on U1, DQ, C1Q, C2Q,
+  C3Q; they fixed the /8 alone, so decks with div also set the start state by `.ic` and
+  use `.option rshunt=1e9` (at most 0.7 nA, under 1 % of a held charge).
+- **tb_div.sp printed no ratios.** Cause: `print` of several vectors gave a table, and
+  `vdd` in .control is the node vector v(vdd). Fix: one `print` a figure; the supply
+  voltage from a `meas avg`.
+- **tb_divbuf.sp read the 2 GHz duty on the wrong edge** at tt. Fixed in the bench
+  before the ss_cold and ff_hot runs; tt not rerun.
+
+## outbuf
+
+- **Duty spread too wide with one self-biased stage.** Symptom: sigma 0.75 % / 0.64 %
+  (P/N) over 10 seeds, tt, mean +- 3 sigma 48.0-52.5 % (first cut: CC 10 fF, RF 500 k).
+  Cause: S1's output clipped, so its feedback biased it at VDD x duty, not at its trip;
+  its offset reached the duty. Fix: S1 kept linear (CC1 1 fF, RF1 100 k), a second
+  AC-coupled stage S2 that clips, faster S3/S4, cross pairs on the outputs: sigma
+  0.51 / 0.48 % (tb_outbuf.sp with delvtrand, tt).
+- **Both outputs high too long.** Symptom: duty 50.56 / 50.57 %, CLKN falling 1.4 ps
+  after CLKP rises (tt). Cause: the driver's rise and fall cross VDD/2 at different
+  delays, after the last cross pair. Fix: S4's P:N fins set for equal edges (70:56).
+- **Duty trimmed on a shaped input.** Symptom: trimmed to 50.0 % with a 10 % second
+  harmonic, the duty read 49.57 % on a pure sine. Cause: the cross pairs remove only
+  ~85 % of a shape error. Fix: trim on a pure sine (h2 = 0, the bench default).
+- **Bench read the wrong edges.** Symptom: duty_n 299 % and 149 %, rise -242 ps
+  (ff_hot). Cause: `rise=k` counted from a moving `td`; a 20-80 % pair started on a
+  half-finished edge. Fix: CLKN's low time is the first rise after each fall; edge
+  points taken in order after the first full crossing.
+
+## Measurement code (bench/measure.py) and tests
+
+- **Phase at half a period.** Symptom: a clock 125 ps late at 4 GHz read -180 at some
+  edges, +180 at others. Cause: the wrap boundary and edge-time rounding. Fix: the
+  tests check 124 and 126 ps; a locked loop sits near 0.
+- **Spur read low over few periods.** Symptom: beta = 0.01 read -47.4 dBc over 2
+  reference periods, -46.23 over 5 (true -46.02; synthetic edges). Cause: over a short
+  record a sinusoid is not orthogonal to a ramp, so a period fitted first absorbs part
+  of it. Fix: line and sinusoids fitted together by least squares: exact to 0.01 dB
+  from M = 2.
+- **ngspice -b ran a deck twice.** Symptom: every figure printed twice, the second
+  `failed`. Cause: in batch mode a deck with `.meas` cards and a `.control` section that
+  runs the analysis is simulated again after it (ngspice 45). Fix: end the control
+  section with `quit`; `parse_figures` raises on a doubled, different value.
+- **kvco_at's return type.** Symptom: bench/ringclock.py unpacks a tuple, the first
+  version returned a dict. Fix: (kvco, kvco / f, band); the control voltage moved to
+  `vctrl_at`.
+- **Group comments.** Symptom: outbuf's CCN and RFN failed the size-comment check
+  though a `*` line above each pair gives the reason. Fix: a `*` line covers the run of
+  like cards under it.
+
+## Loop model (model/loop.py)
+
+- **Spread 8-23 MHz (model).** Symptom: the first `--spread` of the plan gave bw
+  8.03-22.98 MHz against the review's 10.5-18.9. Cause: gm_eff held fixed while R moved
+  +-20 %; the plan's gm ~ 1/Rb cancels the resistor spread in gm R. Fix: the spread
+  divides gm_eff and Icp by rscale (`--fixed-gm` keeps the other case): 10.34-18.50 MHz.
+- **Decay test failed on overshoot.** Cause: at 14 MHz the 90 degree response crosses
+  zero at cycle 9 (-4.4 degrees). Fix: the test holds the first 5 cycles and the final
+  value.
+- **ODE cross-check warning.** Symptom: LSODA "illegal input". Cause: a 1e-24 s
+  interval where a pulse ends on the next edge in floating point. Fix: cuts closer than
+  1e-6 T merge; Radau; each piece asserts success.
+
+## Loop (bench/loop.sp, bench/loop_settle.sp)
+
+- **No operating point for the whole loop.** Symptom: the operating point ran 10
+  minutes and failed (singular matrix at a MOS capacitor's internal node in pfd, in the
+  dynamic flops, in an oscillator). Cause: a PLL with dynamic TSPC flops and a
+  free-running ring has no meaningful DC point. Fix: the loop decks start from initial
+  conditions with the supply on (`uic`), the presets set by `.ic`.
+- **Transistor loop too slow.** Symptom: 20 ns of the whole transistor loop took 7
+  minutes at tt (about 20 s of CPU a nanosecond): the settling run would take hours a
+  corner. Cause: about 800 BSIM-CMG devices at 2-4 ps steps; the three kit flip-flops of
+  pfd (extracted netlists: 33 devices, ~530 parasitic resistors and ~420 coupling caps
+  each) cost more than all the other transistor blocks of the settling run together.
+  Fix: the specification's two-run scheme (bench/loop_settle.sp: settling with a
+  behavioural oscillator and divider; bench/loop.sp: ten reference cycles on
+  transistors alone), and pfd's storage redrawn as the project's own transistors (in
+  progress).

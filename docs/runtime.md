@@ -1,0 +1,46 @@
+# ringclock: run times (DR-8)
+
+Wall-clock times on this project's 8-core machine, one ngspice thread a run
+(`set num_threads=1`), with other runs sharing the cores at the same time (so each time
+is an upper figure for a quiet machine). Schematic netlists at wscale = 1.
+
+## The whole transistor loop (measured first, at tt)
+
+| run | what | time |
+|---|---|---|
+| operating point of the whole loop (bench/loop.sp, tt) | gmin and source stepping, then the transient fallback | 9 min 52 s, and it failed (singular matrix in pfd's MOS capacitors; dynamic flops) |
+| 20 ns of bench/loop.sp from initial conditions (`uic`), tt, first-cut pfd with kit flip-flops | the whole loop, about 800 FinFETs and the kit cells' extracted networks | 7 min 2 s (about 21 s a nanosecond) |
+| 50 ns of bench/loop.sp at ss_cold | DR-8's run | SS_COLD_50NS |
+
+At about 20 s a nanosecond, a settling run from a phase error (300 ns or more, about
+75 reference cycles) takes about 2 hours a corner. That is past the specification's 30
+minutes, so the `loop` bench uses the specification's two-run scheme, and each figure
+names its run:
+
+- **lock run** (bench/loop.sp, transistors alone): ten reference cycles started in lock
+  (REF placed so the first sample sits 30 degrees past the isobuf output's zero crossing,
+  the divided edge beside REFCK): the divider's count, the sign of the correction, the
+  reference spur and the power.
+- **settle run** (bench/loop_settle.sp): the oscillator and the divider as behaviour
+  fitted to the corner's ring bench (f(VCTRL) as a quadratic through the band's points,
+  the tap's amplitude and common mode, the divider's delay) and every other block in
+  transistors: start error, phase wander and frequency error.
+
+## Parts of the loop
+
+| run | time |
+|---|---|
+| pfd alone, 40 ns, tt, first cut (three kit DFFASRHQNx1: extracted netlists, ~530 parasitic R and ~420 coupling C each) | 105 s |
+| settling deck without pfd and fllcp, 20 ns, tt | 46 s |
+| settling deck with the first-cut pfd and fllcp, 20 ns, tt | 160-180 s |
+| settling deck without pfd and fllcp, 200 ns, tt | 9 min 53 s |
+| PFD_SECOND_CUT | |
+
+## Benches (signoff sim signoff/ringclock.toml BENCH --corner tt)
+
+| bench | time at tt |
+|---|---|
+| ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | RING_TT |
+| loop: preset search, phase run, then lock run beside settle run | LOOP_TT |
+| one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
+| whole CI (.ci/run) | CI_TOTAL |
