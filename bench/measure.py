@@ -66,7 +66,8 @@ def read_wrdata(path, names):
     Names match case-insensitively (ngspice lower-cases vector names); keys are
     returned as asked. Raises on a missing or empty file, a header that is not
     'time ...', duplicate header names, a non-numeric, non-finite or ragged row, a
-    non-increasing time, or a requested name that is absent.
+    decreasing time, or a requested name that is absent; rows that repeat a time
+    (ngspice's steps at a breakpoint, finer than its printed digits) are one instant.
     """
     p = Path(path)
     if not p.is_file():
@@ -97,9 +98,13 @@ def read_wrdata(path, names):
         raise MeasureError(f"{p}: header but no data rows")
     arr = np.array(data, dtype=float)
     t = arr[:, 0]
-    bad = np.nonzero(np.diff(t) <= 0)[0]
+    bad = np.nonzero(np.diff(t) < 0)[0]
     if bad.size:
         raise MeasureError(f"{p}: time not increasing at data row {bad[0] + 2}")
+    # ngspice steps at a breakpoint in intervals below the printed precision, so a time
+    # can repeat: such rows are one instant, and the last one is kept.
+    keep = np.append(np.diff(t) > 0, True)
+    arr, t = arr[keep], t[keep]
     out = {"time": t}
     for name in names:
         key = name.lower()

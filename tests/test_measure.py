@@ -49,6 +49,19 @@ def test_read_wrdata_garbled(tmp_path, edit, msg):
         m.read_wrdata(_variant(tmp_path, edit), ["v(a)"])
 
 
+def test_read_wrdata_repeated_time_is_one_instant(tmp_path):
+    """ngspice prints breakpoint steps finer than its digits: equal times, last row kept."""
+    lines = WRDATA.read_text().splitlines()
+    t5 = lines[5].split()[0]
+    extra = " ".join([t5] + ["9.0"] * (len(lines[5].split()) - 1))
+    p = tmp_path / "w.txt"
+    p.write_text("\n".join(lines[:5] + [lines[5], extra] + lines[6:]) + "\n")
+    got = m.read_wrdata(p, ["v(a)"])
+    base = m.read_wrdata(WRDATA, ["v(a)"])
+    assert len(got["time"]) == len(base["time"])
+    assert got["v(a)"][4] == 9.0 and base["v(a)"][4] != 9.0
+
+
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         m.read_wrdata(tmp_path / "none.txt", ["v(a)"])
