@@ -4,9 +4,10 @@
     python3 bench/ringclock.py ring    the ring's tuning table over the 32 bands:
                                        cover_lo_ghz, cover_hi_ghz, overlap_min_pct, Kvco at 4.0 GHz
     python3 bench/ringclock.py loop    the band and VCTRL for 4.0 GHz at this corner, then the whole
-                                       loop in transistors at N = 16 from preset codes with a phase
-                                       error: phase_wander_deg, freq_err_ppm, start_err_deg,
-                                       spur_dbc, power_mw
+                                       loop at N = 16 from preset codes with a phase error (the
+                                       specification's two-run scheme, below): phase_wander_deg,
+                                       freq_err_ppm, start_err_deg, spur_dbc, power_mw
+    python3 bench/ringclock.py pump    the pump's full-scale current and linearity at code 16
 
 Under signoff each run has its own folder ($SIGNOFF_DIR) holding header.spice (models,
 temperature, the corner's parameters) and cells.spice (the leaf blocks); the decks in
@@ -145,7 +146,7 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
         control += ["echo RINGCLOCK DONE", ".endc"]
         name = tag if jobs == 1 else f"{tag}{j}"
         decks[name] = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
-    run.ngspice_many(decks, minutes=25)
+    run.ngspice_many(decks, minutes=50)
     rows = []
     for k, (band, volt) in enumerate(points):
         wave = measure.read_wrdata(run.dir / f"{tag}_{k:03d}.txt", ["time", "v(p0)", "v(n0)"])
@@ -312,7 +313,7 @@ def bench_loop(run):
     params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
                   phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
                   tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode)
-    run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=50)
+    run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=80)
 
     # lock run figures
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
@@ -362,14 +363,43 @@ def bench_loop(run):
     print(f"settle_run_s = {run.seconds['settle']:.1f}")
 
 
+# ---------------------------------------------------------------- the pump's linear range
+
+def figure(text, name):
+    """One `name = number` line of a log; raises if it is missing or not a number."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"the log has {len(found)} lines '{name} = ...', not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"'{name} = {found[0]}' is not a number") from None
+
+
+def bench_pump(run):
+    """sscp at code 16 (bench/tb_sscp.sp, DC): the current at +-0.3 V and the linearity at
+    +-0.25 V (about +-A_d): the second review's case that the pump must stay linear to the
+    sampler's swing, so that handover's frequency error is inside the loop's pull-in."""
+    text = deck("tb_sscp")
+    text = re.sub(r"(?im)^\.endc\s*$", "echo RINGCLOCK DONE\n.endc", text, count=1)
+    log = run.ngspice("pump", text, minutes=20)
+    ifp, ifm = figure(log, "ifs_code16_p300mV_uA"), figure(log, "ifs_code16_m300mV_uA")
+    lin = min(figure(log, "lin_ratio_p250mV"), figure(log, "lin_ratio_m250mV"))
+    if ifp <= 0 or ifm >= 0:
+        raise BenchError(f"pump current has the wrong sign: {ifp} uA at +0.3 V, {ifm} uA at -0.3 V")
+    print(f"gm16_ua_per_v = {figure(log, 'gm_eff_code16_uA_per_V'):.4f}")
+    print(f"fs_min_ua = {min(ifp, -ifm):.4f}")
+    print(f"lin_min = {lin:.4f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ring", "loop"):
-        raise BenchError("usage: ringclock.py ring|loop")
+    if len(argv) != 2 or argv[1] not in ("ring", "loop", "pump"):
+        raise BenchError("usage: ringclock.py ring|loop|pump")
     kit = os.environ.get("RINGCLOCK_KIT", KIT)
     if kit != KIT:
         raise BenchError(f"unknown kit {kit!r}: this IP is built on {KIT} only")
     run = Run()
-    {"ring": bench_ring, "loop": bench_loop}[argv[1]](run)
+    {"ring": bench_ring, "loop": bench_loop, "pump": bench_pump}[argv[1]](run)
 
 
 if __name__ == "__main__":
