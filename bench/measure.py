@@ -168,19 +168,41 @@ _LOG_FATAL = (
     re.compile(r"^\s*Error\b(?!: measure)", re.I),
 )
 _MEAS_FAIL = re.compile(r"^\s*Error: measure\s+(\S+)", re.I)
+_SINGULAR = re.compile(r"singular matrix", re.I)
+_STEPPING = re.compile(r"^\s*Note: (Starting|.*stepping (completed|failed))|^\s*Warning: .*stepping failed", re.I)
+
+
+def _op_recovered(rest):
+    """A singular matrix in the first Newton try of an operating point is harmless when the
+    stepping that follows completes: True if the next stepping notes end in 'completed'."""
+    for line in rest:
+        if _SINGULAR.search(line) or not line.strip():
+            continue
+        m = _STEPPING.search(line)
+        if not m:
+            return False
+        if "completed" in line.lower():
+            return True
+        if "failed" in line.lower():
+            return False
+    return False
 
 
 def check_log(text, may_fail=()):
     """Raise unless an ngspice log shows a finished analysis with no error.
 
-    Fatal: 'Timestep too small', 'singular matrix', an aborted run, any 'Error' line,
+    Fatal: 'Timestep too small', 'singular matrix' (unless it is an operating point's first
+    try and the gmin or source stepping right after it completes), an aborted run, any 'Error' line,
     no 'No. of Data Rows' line. A failed .meas (`Error: measure NAME`) is fatal unless
     NAME is in may_fail.
     """
     if not isinstance(text, str) or not text.strip():
         raise MeasureError("check_log: empty log")
     allowed = {n.lower() for n in may_fail}
-    for lineno, line in enumerate(text.splitlines(), 1):
+    lines = text.splitlines()
+    for lineno, line in enumerate(lines, 1):
+        if _SINGULAR.search(line) and _op_recovered(lines[lineno:]):
+            continue
         for r in _LOG_FATAL:
             if r.search(line):
                 raise MeasureError(f"log line {lineno}: {line.strip()}")

@@ -488,3 +488,17 @@ def test_check_log():
         m.check_log(log.replace("No. of Data Rows : 2101", ""), may_fail=["t_never"])
     with pytest.raises(MeasureError, match="empty"):
         m.check_log("")
+
+
+def test_check_log_singular_op_recovered_or_not():
+    """A singular first try of the operating point is harmless only when stepping completes."""
+    log = (CASES / "meas_rc.log").read_text()
+    head = "Warning: singular matrix:  check nodes n.x1.m1#di and vdd#branch\n\n"
+    m.check_log(head + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + log,
+                may_fail=["t_never"])
+    failed = head + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                     "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    with pytest.raises(MeasureError, match="singular"):
+        m.check_log(failed + log, may_fail=["t_never"])
+    with pytest.raises(MeasureError, match="singular"):
+        m.check_log(log + "\n" + head + "No. of Data Rows : 10\n", may_fail=["t_never"])

@@ -234,5 +234,25 @@ docs/blocks.md carries them.
   each) cost more than all the other transistor blocks of the settling run together.
   Fix: the specification's two-run scheme (bench/loop_settle.sp: settling with a
   behavioural oscillator and divider; bench/loop.sp: ten reference cycles on
-  transistors alone), and pfd's storage redrawn as the project's own transistors (in
-  progress).
+  transistors alone), and pfd's storage redrawn as the project's own transistors:
+  5.2 times faster alone (115 s against 22 s for 40 ns at tt, docs/notes/helper.md).
+- **Sampler held nothing for 130 ns.** Symptom: in the first settling run (tt) VSP-VSN
+  stayed at 0.0 mV for the first 30 reference cycles, then the loop started. Cause: the
+  run starts from `uic`, and VSW (bias block: 200 k / 200 k with 2 pF) rises with a
+  400 ns time constant, so isobuf had no swing reference. Fix: the loop decks start VSW
+  and the isobuf replicas' VBP at their settled values (`.ic`); the next run locked
+  from 126 degrees (bench/loop_settle.sp, tt, pumps of the helper left out).
+- **Every ring point gave the same frequency.** Symptom: the ring bench's table showed
+  two values for all 64 points. Cause: `alterparam a=1 b=2` on one line sets nothing
+  (ngspice takes one parameter a command). Fix: one `alterparam` line a parameter.
+- **Loop waveform refused as garbled.** Symptom: `time not increasing at data row 3532`
+  on the lock run's wrdata file. Cause: ngspice steps at a breakpoint in intervals finer
+  than its printed digits, so a time repeats. Fix: measure.read_wrdata takes repeated
+  times as one instant (the last row); a decreasing time still fails.
+- **Loop gain below the plan.** Symptom: in the phase run (bench/loop.sp, tt, pumps
+  off) the isobuf output swings 0.197 V peak to peak differential, an A_d of about
+  0.10 V/rad against the plan's 0.25, so the loop's K is about 0.5 of the plan even
+  after the Kvco trim (PCODE 19). Cause: isobuf's gain was set on a stand-in tap of
+  0.05-0.40 V; the ring's real tap swings 0.03-0.29 V, and the replica holds the
+  output's common mode, not its slope (DR-2). Fix: open (isobuf's replica must set the
+  gain); the settling run is made long enough for the slower loop.
