@@ -9,7 +9,7 @@ ringclock loop: the whole PLL in transistors at N = 16 (4.0 GHz) from preset cod
 .include ip/ring.sp
 .include ip/ringclock.sp
 .param band4=1 band3=0 band2=0 band1=0 band0=0 vc0=0.35
-.param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n
+.param pcode=16 ssen=1 fllen=1 tref0=1n ton=0.5n tstop=600n
 VDD vdd 0 {vdd}
 * the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
 Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
@@ -44,9 +44,12 @@ Vns1 ns1s 0 0
 Rns1 ns1s ns1 1k
 Vns0 ns0s 0 0
 Rns0 ns0s ns0 1k
-Vssen ssens 0 {ssen*vdd}
+* SSEN and FLLEN rise at ton, just before the first reference edge: the loop powers up
+* from its initial conditions with both pumps off, as the logic holds them until the
+* reference runs
+Vssen ssens 0 pwl(0 0 {ton} 0 {ton+20p} {ssen*vdd})
 Rssen ssens ssen 1k
-Vfllen fllens 0 {fllen*vdd}
+Vfllen fllens 0 pwl(0 0 {ton} 0 {ton+20p} {fllen*vdd})
 Rfllen fllens fllen 1k
 Vdzw dzws 0 {vdd}
 Rdzw dzws dzw 1k
@@ -73,9 +76,12 @@ Crefck refck 0 0.6f
 * has no operating point worth solving (an oscillator, dynamic flops) and ngspice spends
 * minutes failing to find one.
 .ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
-* the slow bias nodes start at their settled values: VSW's ladder has a 400 ns time
-* constant (100 k x 2 pF x 2), the isobuf replicas' VBP a servo of their own
-.ic v(xpll.vsw)={vdd/2} v(xpll.xiso.vbp)={vdd-0.46} v(xpll.xisod.vbp)={vdd-0.46}
+* the slow bias nodes start at their operating point (the bench script reads it from the
+* ring's deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2), the ring's
+* replica loop (VBP, 200 fF) and the isobuf replicas' VBP take tens of ns from zero
+.param vsw0=0.35 vbp0=0.3 vhig0=0.7 isovbp0=0.24
+.ic v(xpll.vsw)={vsw0} v(xpll.xiso.vbp)={isovbp0} v(xpll.xisod.vbp)={isovbp0}
+.ic v(xpll.xring.vbp)={vbp0} v(xpll.xring.vhig)={vhig0}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
 + v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
 .option method=trap

@@ -328,8 +328,11 @@ def start_error(phases, settled):
 # Reference spur from edge times
 
 
-def spur_dbc(out_edges, f_out, f_ref, harmonics=3):
+def spur_dbc(out_edges, f_out, f_ref, harmonics=3, trend=1):
     """Reference spur (dBc) from edge times: returns (worst, [dBc at m f_ref, m = 1..]).
+
+    trend: order of the polynomial in k fitted beside the sinusoids (1: a line; 3 takes a
+    loop's slow settling out of a short window, which a line would leak into m = 1).
 
     The edges used span an integer number M >= 2 of reference periods from the first.
     Their times are fitted by least squares to t_k = a + k / f_fit plus cos/sin at
@@ -339,7 +342,9 @@ def spur_dbc(out_edges, f_out, f_ref, harmonics=3):
     """
     f_out = _positive(f_out, "f_out")
     f_ref = _positive(f_ref, "f_ref")
-    harmonics = int(harmonics)
+    harmonics, trend = int(harmonics), int(trend)
+    if not 1 <= trend <= 4:
+        raise MeasureError(f"spur_dbc: trend order must be 1 to 4, got {trend}")
     if harmonics < 1:
         raise MeasureError(f"spur_dbc: harmonics must be at least 1, got {harmonics}")
     if harmonics * f_ref >= f_out / 2:
@@ -357,7 +362,7 @@ def spur_dbc(out_edges, f_out, f_ref, harmonics=3):
         raise MeasureError(f"spur_dbc: edges run at {f_fit:.6g} Hz, not near f_out "
                            f"{f_out:.6g} Hz (mixed edge directions or the wrong clock?)")
     y = t - k / f_out  # the ideal grid taken out first keeps the fit well conditioned
-    cols = [np.ones_like(k), k]
+    cols = [(k / k[-1]) ** p for p in range(trend + 1)]
     for m in range(1, harmonics + 1):
         w = 2 * math.pi * m * f_ref * t
         cols += [np.cos(w), np.sin(w)]
@@ -367,7 +372,7 @@ def spur_dbc(out_edges, f_out, f_ref, harmonics=3):
     coef = coef / scale
     per = []
     for m in range(harmonics):
-        tie = math.hypot(coef[2 + 2 * m], coef[3 + 2 * m])
+        tie = math.hypot(coef[trend + 1 + 2 * m], coef[trend + 2 + 2 * m])
         beta = 2 * math.pi * f_out * tie
         if not (beta > 0 and math.isfinite(beta)):
             raise MeasureError(f"spur_dbc: no measurable TIE at {m + 1} x f_ref")

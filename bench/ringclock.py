@@ -15,6 +15,7 @@ bench/ include both, and ip/ring.sp and ip/ringclock.sp through ngspice's source
 Every figure printed here comes from transistor schematics with their stated wire loads.
 A simulation that fails, aborts or prints an error stops the bench with a non-zero exit.
 """
+import math
 import os
 import re
 import subprocess
@@ -159,6 +160,22 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
     return rows
 
 
+def ring_bias_point(run, band, vc):
+    """The ring's bias nodes at its operating point (band, VCTRL), for the loop's initial
+    conditions: the replica loop (VBP), VHIG, VSW and the isobuf replica's VBP start there,
+    since from zero they take tens of ns at the slow corners."""
+    body = (ROOT / "bench" / "ring_tune.sp").read_text()
+    nodes = {"vbp": "xring.vbp", "vhig": "xring.vhig", "vsw": "vsw", "isovbp": "xiso.vbp"}
+    control = [".control"] + [f"alterparam {k} = {v}" for k, v in {**band_bits(band), "vc": f"{vc:.5f}"}.items()]
+    control += ["reset", "op"]
+    for name, node in nodes.items():
+        control += [f"let {name}_v = v({node})", f"echo {name} = $&{name}_v"]
+    control += ["echo RINGCLOCK DONE", ".endc"]
+    text = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
+    log = run.ngspice("ringop", text, minutes=10, transient=False)
+    return {name: figure(log, name) for name in nodes}
+
+
 def bench_ring(run):
     vlo, vhi, vsw = window(run)
     # Every band at the window's two ends gives coverage and overlap; the bands that hold
@@ -198,6 +215,9 @@ def bench_ring(run):
 #                error -> start_err_deg, phase_wander_deg, freq_err_ppm
 LOCK_CYCLES = 10
 SETTLE_NS = 320
+PHASE_NS = 18          # the phase run: the start from initial conditions and a few settled cycles
+START_NS = 11          # the lock run's first reference edge comes after this
+LOCK_ERR_DEG = 10      # the lock run's starting phase error
 PCODE_NOMINAL = 16
 KVCO_PLAN = 2.3e9      # Hz/V at the nominal code (architecture.md, loop budget)
 T_OUT = 1 / F_TARGET
@@ -265,43 +285,55 @@ def bench_loop(run):
     print(f"vctrl_preset_v = {vc:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
+    bias = ring_bias_point(run, band, vc)
+    codes.update({f"{name}0": f"{value:.5f}" for name, value in bias.items()})
 
     # 1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
     #    It gives the ring's phase against time from its preset start, the sampling
     #    instant after a REF edge, the isobuf delay and the divider's edges.
-    run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop="14n", tref0="1n", **codes), minutes=30)
+    run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop=f"{PHASE_NS}n", tref0="1n", **codes), minutes=40)
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
     vdd = run.vdd
     ref = edges(w, "v(ref)", vdd / 2)
     hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
     refck = edges(w, "v(refck)", vdd / 2)
     tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
-    iso = diff_edges(w, "v(xpll.isop)", "v(xpll.ison)")
+    # The loop's stable point is the isobuf output's falling zero crossing: VSP > VSN
+    # charges VCTRL up, the ring gains phase, and the next sample lands later on the wave.
+    iso = measure.crossings(w["time"], w["v(xpll.isop)"] - w["v(xpll.ison)"], 0.0, "fall")
     div = edges(w, "v(divck)", vdd / 2)
     d_hold = after(hold, ref[-1]) - ref[-1]            # REF edge -> sampling instant
     d_refck = after(refck, ref[-1]) - ref[-1]          # REF edge -> REFCK edge
-    d_iso = after(iso, tap[-4]) - tap[-4]              # ring tap -> isobuf output
+    d_iso = (after(iso, tap[-4]) - tap[-4]) % T_OUT    # ring tap -> isobuf output
     late = w["time"] > w["time"][-1] / 2
     vamp = (np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2
     vcm = np.mean(w["v(xpll.p0)"][late])
+    div = div[div > START_NS * 1e-9]
+    if len(div) < 2:
+        raise BenchError(f"phase run: the divider gives {len(div)} edges after {START_NS} ns")
     tdiv = (div[-1] - tap[tap < div[-1]][-1]) % T_OUT  # divider delay modulo an output cycle
     print(f"hold_delay_ps = {d_hold * 1e12:.1f}")
+    print(f"refck_delay_ps = {d_refck * 1e12:.1f}")
     print(f"isobuf_delay_ps = {d_iso * 1e12:.1f}")
     print(f"tap_amp_mv = {vamp * 1e3:.1f}")
     print(f"phase_run_s = {run.seconds['phase']:.1f}")
 
-    # 2. Lock run (transistors alone): REF placed so that the first sample sees the isobuf
-    #    output 30 degrees past its zero crossing, and the divided edge lies next to REFCK.
-    t_iso = iso[iso > 8e-9][0]
-    base = (t_iso + 30 / 360 * T_OUT - d_hold) % (1 / F_REF)
-    shifts = [base + j * T_OUT for j in range(N_LOCK)]
+    # 2. Lock run (transistors alone): the same start, pumps off until the reference's
+    #    first edge at tref0 >= START_NS (the ring and the divider have settled from their
+    #    initial conditions by then, in the phase run); REF placed so that the first sample
+    #    sees the isobuf output LOCK_ERR_DEG past its stable zero crossing (in lock, with an
+    #    error small enough to leave the spur's window nearly settled), and the divided
+    #    edge lies next to REFCK.
+    t_iso = iso[iso > START_NS * 1e-9][0]
+    base = (t_iso + LOCK_ERR_DEG / 360 * T_OUT - d_hold) % (1 / F_REF)
     def div_gap(t0):                                   # divided edge against REFCK, late in the run
         k = (div[-1] - t0) // (1 / F_REF)
         return abs(div[-1] - (t0 + k / F_REF + d_refck))
-    tref0 = min((t for t in shifts if t > 0.5e-9), key=div_gap) % (1 / F_REF)
-    tref0 = tref0 if tref0 > 0.5e-9 else tref0 + 1 / F_REF
+    tref0 = min((base + j * T_OUT for j in range(N_LOCK)), key=div_gap) % (1 / F_REF)
+    tref0 += math.ceil((START_NS * 1e-9 - tref0) * F_REF) / F_REF
     tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
-    lock_deck = deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}", **codes)
+    lock_deck = deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}",
+                     ton=f"{tref0 - 0.3e-9:.6e}", **codes)
 
     # 3. Settle run, side by side with the lock run: behavioural oscillator and divider
     #    fitted to this corner's ring and divider; the oscillator starts 90 degrees off
@@ -312,7 +344,8 @@ def bench_loop(run):
     k1, k2 = np.polyval(np.polyder(fit), vc), fit[0]
     params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
                   phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
-                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode)
+                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode,
+                  vsw0=codes["vsw0"], isovbp0=codes["isovbp0"])
     run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=80)
 
     # lock run figures
@@ -332,7 +365,8 @@ def bench_loop(run):
         held.append(w["v(xpll.vsp)"][k] - w["v(xpll.vsn)"][k])
     t0, t1 = ref[1], ref[-1]
     power = measure.avg_power(t, w["i(vdd)"], vdd, t0, t1)
-    spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF)
+    # a cubic trend takes the remaining settling out of the short window (measure.spur_dbc)
+    spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF, trend=3)
     print(f"div_count_min = {min(counts)}")
     print(f"div_count_max = {max(counts)}")
     # the sampler's held error after the second sample and after the last: the loop

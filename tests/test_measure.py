@@ -502,3 +502,20 @@ def test_check_log_singular_op_recovered_or_not():
         m.check_log(failed + log, may_fail=["t_never"])
     with pytest.raises(MeasureError, match="singular"):
         m.check_log(log + "\n" + head + "No. of Data Rows : 10\n", may_fail=["t_never"])
+
+
+def test_spur_dbc_trend_takes_out_settling():
+    """A slow settling curve over a short window: a line leaks it into the spur, a cubic does not."""
+    f_ref, n_out, beta = 250e6, 16, 0.001
+    f_out = n_out * f_ref
+    k = np.arange(8 * n_out + 1)
+    t_ideal = k / f_out
+    settle = 20e-12 * np.exp(-t_ideal / 15e-9)              # 29 degrees at 4 GHz, decaying
+    tie = beta / (2 * np.pi * f_out) * np.sin(2 * np.pi * f_ref * t_ideal)
+    edges = t_ideal + settle + tie
+    line, _ = m.spur_dbc(edges, f_out, f_ref, trend=1)
+    cubic, _ = m.spur_dbc(edges, f_out, f_ref, trend=3)
+    assert abs(cubic - (-66.02)) < 0.5
+    assert line > cubic + 3
+    with pytest.raises(MeasureError, match="trend"):
+        m.spur_dbc(edges, f_out, f_ref, trend=0)
