@@ -29,7 +29,7 @@ DC-coupled 2+2-fin inverter and a kit-cell chain. SMP is a pulse on REF's rise s
 three inverters and an RC; SMPB its break-before-make complement; PEN is low from before
 SMP's rise to >= 150 ps after its fall; REFCK rises with REF. One cycle read at 9 ns.
 
-| bench/tb_refbuf.sp | SMP width (ps) | PEN high after SMP fall (ps) | PEN lead (ps) | BBM on / off (ps) | REF to REFCK (ps) | power (uW) |
+| bench/tb_refbuf.sp | SMP width (ps) | PEN high after SMP fall (ps) | PEN fall to SMP rise (ps) | BBM on / off (ps) | REF to REFCK (ps) | power (uW) |
 |---|---|---|---|---|---|---|
 | tt | 57.3 | 232 | 17.2 | 18.7 / 19.4 | 55.2 | 7.6 |
 | ff_cold | 42.1 | 162 | 10.9 | 11.7 / 13.6 | 41.2 | 8.9 |
@@ -51,8 +51,10 @@ linear range track VSW. VSW meets one gate.
 
 Open: A_d over corners (DR-2, +-8 %) is not met: the gain is mostly gm x R and the
 replica holds I x R, not gm (a gain replica or a limiter is the next step); A_d at tt is
-6 % under 0.25 V/rad; ff_hot, 3.0 GHz and reverse isolation (3 fC kick) not run; the
-tap-load dummy isobuf in ringclock.sp doubles the power (stage 1 alone would do).
+6 % under 0.25 V/rad, and with the real ring tap 0.18 V/rad at tt, 0.17 at ss_cold
+(bench/tb_dr7.sp, under sspd), as A_d follows the tap's amplitude; ff_hot, 3.0 GHz and
+reverse isolation (3 fC kick) not run; the tap-load dummy isobuf in ringclock.sp doubles
+the power (stage 1 alone would do).
 
 ## sspd
 Ports `ISOP ISON SMP SMPB VSP VSN VDD VSS`. NMOS switches (lvt, 16 fins) into 10 fF holds,
@@ -64,8 +66,57 @@ common mode, so their loads are PMOS-input. VDD is unused inside.
 | tt | 0.907 | < 0.01 |
 | ss_cold | 0.765 | - |
 
-Open: track bandwidth (budget > 12 GHz) not simulated; the DR-7 case (ring + isobuf +
-sspd, edge shift per reference cycle) not run.
+Open: track bandwidth (budget > 12 GHz) not simulated (in the DR-7 run below the
+sampled slope is 7-9 % under isobuf's open slope at tt, 17 % at ss_cold).
+
+### sampling path with the real ring (bench/tb_dr7.sp)
+DR-7's case: ring (real tap loads as in ringclock.sp: isobuf, divbuf, outbuf, a dummy
+isobuf), bias, refbuf from REF (25 ps edges, 200 ohm), isobuf on tap 0, sspd; VSP/VSN
+loaded by a PMOS gate stand-in of 24 + 6 fins a side (heavier than sscp's and sscmp's
+2 + 4); VCTRL held through 10k with 0.3 pF, no pump. Run 1: REF low, 14 ns (ring period,
+isobuf's open slope). Run 2: REF period 16 T0 (1 + 1/256), so the sampling instant walks
+22.5 degrees a cycle, 16 samples over one ring period (69.6 ns). Edge shift of sample k:
+the line through the ring's quiet zero crossings after it against the line before it,
+read at SMP's fall (lines fit to 0.3-0.4 fs rms; 2.3 fs in the first, settling interval).
+
+| bench/tb_dr7.sp, first version (below), schematic | tt | ss_cold |
+|---|---|---|
+| band, VCTRL | 17, 0.332 V | 28, 0.303 V |
+| ring frequency (GHz) | 4.00308 | 4.00279 |
+| tap 0 / isobuf output, peak differential, free (mV) | 262.1 / 162.7 | 233.6 / 173.0 |
+| isobuf open slope at its zero crossing (V/rad) | 0.1986 | 0.2107 |
+| SMP width (ps) | 57.0 | 73.4 |
+| A_d, held curve, secant at rising / falling zero crossing (V/rad) | 0.1846 / 0.1813 | 0.1737 / 0.1749 |
+| held peaks; mean over the 16 phases (mV) | +158.31 / -158.16; +0.164 | +163.91 / -163.43; +0.50 |
+| held zero crossings, tap phase (deg) | 32.90 / 213.25 (180.35 apart) | 40.17 / 220.20 (180.03 apart) |
+| edge shift a sample: mean; range (fs) | 0.00; -0.85 .. +2.11 | 0.62; -0.28 .. +6.74 (c) |
+| edge shift at the lock points (fs); spur if repeated each cycle | -0.65 / +0.03; < -110 dBc | 0.40 / 0.47; < -114 dBc |
+| run time (s) | 1243 | 1285 |
+
+(c) +6.74 fs is sample 1, in the settling interval (line residual 5.7 fs; 1.13 fs against
+the free run); samples 2-15: -0.24 .. +0.75 fs. At tt the 1-2 fs of samples 0 and 1 are
+also at their interval's residual.
+
+The figures come from the deck's first version, with the same circuit, sources and
+transients; its figure block failed after the runs (failures.md, sspd) and was then
+rewritten, so the committed deck was not re-run end to end. The phases, A_d and edge
+shifts were read from that version's waveforms by a short script outside the repository,
+with the committed deck's definitions. The committed figure block, run in ngspice on the
+tt waveforms (`load`), prints the same held curve, A_d 0.1847 / 0.1813 V/rad and zero
+crossings 32.90 / 213.26 deg, but shifts of -3.5 .. +3.3 fs (line residual 2.6 fs rms):
+ngspice's interpolated crossings resolve about 3 fs, so the fine edge-shift figures are
+the script's.
+
+Reading: the sampler leaves no offset at this resolution (mean 0.16 mV, 0.05 degree at
+0.18 V/rad; mismatch not included) and does not move the ring: under 2.1 fs at any phase,
+under 0.7 fs at the lock points, with no structure against phase above 0.3-0.4 fs (spur
+limit -32 dBc). The sampled slope is 7-9 % under isobuf's open slope at tt and 17 % at
+ss_cold, consistent with the track pole (about 14 ps, (700 ohm + ~400 ohm switch) x
+~12.5 fF, an estimate with no run). With the real tap (262 mV peak differential at tt
+against tb_sampler.sp's 350 mV stand-in) A_d is about 25 % under tb_sampler.sp's: A_d
+follows the ring's amplitude (isobuf's open item). Not run: ss_hot, ff_cold, ff_hot;
+N = 12 (3.0 GHz); a second SMP width at one corner; mismatch; the real sscp/sscmp on
+VSP/VSN; a free run as long as the kicked run; a separate reverse-isolation (3 fC) bench.
 
 ## sscp
 Ports `VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCTRL VBN VDD VSS`. A PMOS slvt
@@ -169,23 +220,67 @@ Open: decks with div need `.option rshunt=1e9` or `.ic` on its flop outputs; NSE
 give N = 16, not 17-19; start-up from arbitrary states ran only in a deck not committed;
 ss_hot, ff_cold and wscale = 2 not run.
 
-## pfd: first cut (kit flip-flops), being redrawn
-Ports `REFCK DIVCK DZW UP DN FLAG VDD VSS`. Two kit DFFASRHQNx1 reset through a NAND2 and
-inverters; UP/DN pass only beyond a dead zone set by an R into MOS gate capacitance
-(narrow 12k into 48 fins; DZW = 1 wide, two 47k sections into 160 fins), so the zone
-follows rscale; FLAG, a kit flip-flop, latches an out-of-zone pulse once a cycle.
+## pfd
+Ports `REFCK DIVCK DZW UP DN FLAG VDD VSS`. REFCK (from refbuf) and DIVCK (a full-swing high
+pulse from div; the bench uses 300 ps) are full swing, rising edges compared; DZW is a
+static level (0 narrow zone, 1 wide); UP and DN drive fllcp's 2-fin NAND gates; FLAG is
+CMOS, updated once a reference cycle. No kit cells: 132 FinFET lines, 7 resistors, 5
+designed capacitors. Two resettable TSPC-style flops (10 devices each, D high, a 1-fin
+keeper on QN so no node floats while DIVCK sits low) and a NAND + three inverters give
+RSTN, which gates UP/DN; one more inverter clears the flops, so the outputs close first.
+UP = QA . QAS . !QB' . RSTN (DN the mirror): QAS is QA through the zone delay and a
+transmission-gate mux, !QB' is QB through the same inverter and an always-on copy of the
+mux, so the zone is the delay plus one inverter and a pulse is max(0, |e| - Tdz) wide.
+Narrow delay: 23k into the gate of the 24-fin squaring inverter (spreads with R only,
+0.8-1.2). Wide (DZW = 1): two 61k sections into 5.7 fF designed capacitors (spreads with
+R x C, 0.72-1.32). FLAG: a sticky flop (the same cell, clocked by CKF = REFCK through 27k
+into 3.7 fF and two inverters) set by any UP/DN pulse, loaded each CKF edge into a static
+master-slave flop.
 
-| bench/tb_pfd.sp, errors +-150 and +-1200 ps only, R = 12k | narrow zone DN / UP (ps) | wide zone DN / UP (ps) |
-|---|---|---|
-| tt | 55.9 / 61.9 | 699.6 / 705.9 |
-| ss_hot | 67.8 / 76.4 | 746.2 / 754.8 |
-| ff_cold | 46.1 / 50.5 | 658.6 / 663.3 |
+| bench/tb_pfd.sp (uic), schematic, narrow R 23k; dz = e - width at abs(e) = 150 / 1200 ps | wide R a section | narrow zone DN / UP (ps) | wide zone DN / UP (ps) | FLAG over the 15 points (d) |
+|---|---|---|---|---|
+| tt | 61k | 57.9 / 61.0 | 635 / 638 | as expected |
+| ss_cold | 61k | 63.8 / 68.3 | 887 / 896 | 0 at +-90 ps (runts) |
+| ff_cold | 61k | 50.7 / 52.9 | 461 / 463 | as expected |
+| tt (e) | 63k | 57.8 / 60.9 | 652 / 656 | as expected |
+| ss_hot (e) | 63k | 65.7 / 70.8 | 721 / 727 | 0 at +-90 ps (runts) |
+| ff_hot (e) | 63k | 53.2 / 55.7 | 558 / 561 | as expected |
+| ss_cold | 63k | 63.6 / 68.2 | 911 / 921 (over 900) | - |
+| ff_cold | 63k | 50.6 / 52.8 | 474 / 477 | as expected |
 
-Open (budgets: narrow 40-80 ps, wide 450-900 ps): the storage is being redrawn as the
-project's own transistors (docs/failures.md, loop); ss_hot's UP edge 3.6 ps
-inside its budget; ss_cold and ff_hot not run; the full sweep ran at tt with the earlier
-R = 19k only; UP/DN differ by ~6 ps (REFCK's extra load); FLAG misses pulses under about
-10 ps and stayed low for the first out-of-zone DN pulse in the tt cut (not explained).
+Budgets: narrow 40-80 ps, wide 450-900 ps. The committed pfd has 61k (63k was the first
+full set; failures.md, pfd P5); ss_hot and ff_hot ran with 63k only, and their wide zones
+with 61k are an estimate from the R scaling (no run): about 700 and 540 ps. (d) points
+e = 0, +-30, +-90, +-150, +-300 ps narrow and +-600, +-1200, +-1500 ps wide; "as
+expected" is 1 outside the zone, 0 inside; flag_clear read 0 in every run. (e) the bench
+without `uic` (its earlier form). Every corner run used the netlist with 18 unused
+wire-load lines since removed (P6); the speed deck below gave the same waveforms at tt
+after the removal, bench/tb_pfd.sp was not re-run. Beyond the zone the width grows with
+slope 0.98-1.01 at every corner run; the other output carries no pulse (area < 0.03 ps);
+UP's zone is 2.5-5 ps wider than DN's (REFCK also carries the CKF R-C). From all-zero node
+voltages (speed deck, tt, ss_hot, ss_cold, ff_hot) the reset fires within ~5 ps, every
+cycle ends with QA and QB low, FLAG reads 1 in the first cycle and 0 after.
+
+Run time, a speed deck outside the repository (pfd alone, REFCK and DIVCK at 250 MHz from
+PULSE sources through 6-fin inverters, DIVCK period 4.01 ns so the error steps +10 to
++100 ps, DZW = 0, 0.5 fF on UP/DN, `.tran 1p 40n 0 4p uic`, tt, one process on the
+shared machine, the two runs back to back): first cut (kit DFFASRHQNx1 flops, AO22, AND4)
+115.0 s, 24398 iterations; this cut 22.1 s, 23022 iterations: 5.2x (an earlier pair
+126.3 / 23.8 s, 5.3x); 21.3 s after P6. bench/tb_pfd.sp (74.6 ns, 2 ps step): 96-110 s
+a corner (tt 98 s), against about 8 min for the first cut at tt.
+
+Open: wide-zone margins of a few ps at ss_cold (UP 896 ps, 4 ps under 900) and ff_cold
+(DN 461 ps, 11 ps over 450), as R x C's 1.83x corner spread nearly fills the 2x window;
+the step to try is the narrow path's gate-capacitor delay (R into a ~40-fin restoring
+inverter), which spreads with R only; ss_hot's narrow UP zone 70.8 ps (9 ps under 80).
+The speed deck at ff_cold (uic from all-zero voltages, PULSE sources) stopped at
+1.614 ns with "Timestep too small" at DIVCK's fall after a first cycle that ended with
+QA = QB = 0; bench/tb_pfd.sp ran ff_cold to the end; cause not found. FLAG misses pulses
+under about 20 ps: near the zone edge (e = +-90 ps at ss_hot and ss_cold) UP/DN are runts
+that do not reach the rail (ss_hot: UP area 0.4 ps, DN 4.7 ps). Not run: ss_hot and
+ff_hot with 61k; bench/tb_pfd.sp after P6; wscale = 2; mismatch; the whole loop with
+this pfd (the loop's run-time figures are the first cut's). Run times are wall and CPU
+seconds on a shared machine.
 
 ## fllcp
 Ports `UP DN FLLEN VCTRL VBN VDD VSS`. VBN (2 uA at tt) mirrored into self-cascode

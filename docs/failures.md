@@ -14,7 +14,7 @@ docs/blocks.md carries them.
   M renamed to N and W dropped, as signoff does to the cells it supplies. sscp's decode
   gates were written as FinFET lines instead.
 - **Operating point fails with kit cells.** Symptom: "Transient op failed, timestep too
-  small" at ss_cold on the helper's benches with kit cells (tb_pfd.sp, tb_sscmp.sp,
+  small" at ss_cold on the benches with kit cells (tb_pfd.sp, tb_sscmp.sp,
   tb_vmon.sp); a 5 ps maximum step aborted at the first edge. Cause: not analysed
   (the same extracted cells stop refbuf's operating point, below). Fix: `.options
   rshunt=1e10` (tb_fllcp.sp too) and a step of 2 ps or less.
@@ -46,6 +46,24 @@ docs/blocks.md carries them.
   started with VBP at VDD (tails off); an `.ic` on VBP alone was undone by VDD's step
   through Ccomp; the bench's VSW ladder (50 k x 1 pF) ramped for ~50 ns. Fix: `.ic` on
   VBP, VSW and the supply nodes; VBP reads 0.2848 V at 9 ns and at 70 ns (tt).
+
+## sspd (bench/tb_dr7.sp, DR-7)
+
+- **Phases and shifts printed as 0.** Symptom: the deck's first version printed the
+  held values right but every phase ~0 degrees and every edge shift 0. Cause: the
+  control block defined `tkick` before the second `tran`; the new run's plot did not
+  hold it, the crossing loop's condition found no vector and the loop never ran. Fix:
+  the committed deck re-defines every scalar it needs after the second `tran` (`let
+  tkick = $tkicks`, run 1's vectors read as `tran1.<name>`); that run's waveforms were
+  read with the same definitions by a short script outside the repository, and the
+  committed deck was not re-run end to end.
+- **False edge shift of 40-67 fs.** Symptom: against a 14 ns free run extended by a
+  fitted line, every sample seemed to shift the ring by 40-67 fs, nearly the same at
+  every phase (tt). Cause: the ring still settles after `uic`: its period grows by
+  0.003 ps over 5-13 ns and 0.0004 ps over 13-69 ns (tt), so a line fitted to 4-14 ns
+  drifts from the real free ring by ~50 fs per 16 cycles. Fix: shifts from lines fitted
+  to each quiet interval of the kicked run (residual 0.3-0.4 fs rms), checked against
+  the free run where both exist (sample 1: 1.80 against 2.11 fs).
 
 ## ring_cell, ring_bias, ring
 
@@ -107,6 +125,8 @@ docs/blocks.md carries them.
 
 ## pfd
 
+First cut (kit flip-flops):
+
 - **Narrow zone too wide.** Symptom: 102 ps at tt (limit 40-80). Cause: the zone was
   the R-C delay plus every gate on the starting path less the ending path's (none);
   those gates alone spread 2x over corners. Fix: matched INV + AO22 copies on the
@@ -116,7 +136,47 @@ docs/blocks.md carries them.
 - **Bench too slow.** Symptom: tb_pfd.sp took 12-25 s per simulated ns. Cause: the kit
   flip-flops' extracted networks at a 1 ps step. Fix: 2 ps step (v(UP) at 2.5 ns within
   0.1 % of the 1 ps run on a 3 ns check, tt; widths not compared), 18 cycles instead
-  of 50. The loop's run time (loop, below) led to the redraw in progress.
+  of 50. The loop's run time (loop, below) led to the second cut.
+
+Second cut (own resettable TSPC-style flops, no kit cells; "speed deck" is the pfd-alone
+run-time deck outside the repository, docs/blocks.md):
+
+- **P1. Speed deck stopped at a PWL corner.** Symptom: "Timestep too small" (trouble at
+  refck, xdr.n_m0_d or vdzw#branch) at a PWL corner (e.g. 34.99 ns) while every node was
+  static, with the first and the second cut alike, with and without rshunt, trap or
+  gear. Cause not found; the stop followed the PWL corner when every PWL time was
+  shifted by 0.37 ps. Fix: PULSE sources in the speed deck (DIVCK period 4.01 ns for the
+  stepping error).
+- **P2. Bench stopped at time zero.** Symptom: bench/tb_pfd.sp stopped at the initial
+  time point at ff_cold and ss_cold ("trouble with node xdr.n_m0_d", a kit INVx2
+  driver). Cause: the operating point with the new flops' latches and the kit drivers.
+  Fix: the bench starts with `uic` (filter set by `.ic`), as the loop decks do.
+- **P3. Narrow zone spread with R x C.** Symptom: with 1.7 fF designed capacitors the
+  narrow zone was 38.7 / 41.7 ps at tt with 17k and 62.5 / 65.6 ps with 29k; a zone
+  that is all R x C spreads 0.72-1.32, about 82 ps at ss_cold (an estimate, no run).
+  Cause: a `{C*cscale}` capacitor adds cscale's spread to rscale's. Fix: the narrow
+  capacitor is the gate of the 24-fin squaring inverter (spreads with R only; a used
+  device, so the "singular matrix ... #di" warnings of the stand-alone MOS capacitors
+  are gone), R 23k: 57.8 / 60.9 ps at tt, 50.6-70.8 ps over five corners (tb_pfd.sp).
+- **P4. Own flops alone not fast enough.** Symptom: with the kit AO22 and AND4 kept,
+  3.9x faster, not 5x (speed deck, tt). Cause: every kit cell is an extracted network
+  too. Fix: no kit cell at all (transmission-gate mux, own NAND4 + inverter, own FLAG
+  flops); cutting the device count from 200 to 132 alone did not change the run time
+  within the machine's noise (25-39 s for the same deck).
+- **P5. Wide zone over 900 ps at ss_cold.** Symptom: 911 / 921 ps at ss_cold with 63k a
+  section (limit 900), 474 / 477 ps at ff_cold (tb_pfd.sp). Cause: the R x C spread
+  0.72-1.32 (1.83x) nearly fills the 2x window, centred a little high. Fix: 61k:
+  887 / 896 ps at ss_cold, 461 / 463 ps at ff_cold; margins of a few ps stay open.
+- **P6. Wire loads on unused nets.** Symptom: 18 wire-load lines (C_w_XAB, C_w_NA1X, ...)
+  on nets no device used, each a node held by one capacitor only. Cause: left from the
+  first own-flop version (static AOI flops). Fix: removed. Every corner run of
+  tb_pfd.sp was made with them in; after the removal the speed deck at tt gave the same
+  waveforms (UP 3.9 / 24.4 ps at +80 / +90 ps) in 21.3 s, and the ff_cold speed deck
+  still stopped at 1.614 ns (below).
+- **Speed deck stops at ff_cold.** Symptom: from all-zero node voltages (uic, PULSE
+  sources) the speed deck stopped at 1.614 ns, "Timestep too small" at DIVCK's fall,
+  after a first cycle that ended with QA = QB = 0; tb_pfd.sp (uic, kit drivers, rshunt)
+  ran ff_cold to the end. Cause not found. Not fixed.
 
 ## fllcp
 
@@ -234,14 +294,15 @@ docs/blocks.md carries them.
   each) cost more than all the other transistor blocks of the settling run together.
   Fix: the specification's two-run scheme (bench/loop_settle.sp: settling with a
   behavioural oscillator and divider; bench/loop.sp: ten reference cycles on
-  transistors alone), and pfd's storage redrawn as the project's own transistors:
-  5.2 times faster alone (115 s against 22 s for 40 ns at tt, docs/notes/helper.md).
+  transistors alone), and pfd redrawn as the project's own transistors with no kit
+  cell: 5.2 times faster alone (115 s against 22 s for 40 ns at tt, a speed deck
+  outside the repository; docs/blocks.md, pfd).
 - **Sampler held nothing for 130 ns.** Symptom: in the first settling run (tt) VSP-VSN
   stayed at 0.0 mV for the first 30 reference cycles, then the loop started. Cause: the
   run starts from `uic`, and VSW (bias block: 200 k / 200 k with 2 pF) rises with a
   400 ns time constant, so isobuf had no swing reference. Fix: the loop decks start VSW
   and the isobuf replicas' VBP at their settled values (`.ic`); the next run locked
-  from 126 degrees (bench/loop_settle.sp, tt, pumps of the helper left out).
+  from 126 degrees (bench/loop_settle.sp, tt, helper-loop pumps left out).
 - **Every ring point gave the same frequency.** Symptom: the ring bench's table showed
   two values for all 64 points. Cause: `alterparam a=1 b=2` on one line sets nothing
   (ngspice takes one parameter a command). Fix: one `alterparam` line a parameter.

@@ -30,11 +30,11 @@ names its run:
 
 | run | time |
 |---|---|
-| pfd alone, 40 ns, tt, first cut (three kit DFFASRHQNx1: extracted netlists, ~530 parasitic R and ~420 coupling C each) | 105 s |
+| pfd alone, 40 ns, tt, first cut (three kit DFFASRHQNx1: extracted netlists, ~530 parasitic R and ~420 coupling C each) | 105 s (115 s in the speed deck below) |
 | settling deck without pfd and fllcp, 20 ns, tt | 46 s |
 | settling deck with the first-cut pfd and fllcp, 20 ns, tt | 160-180 s |
 | settling deck without pfd and fllcp, 200 ns, tt | 9 min 53 s |
-| PFD_SECOND_CUT | |
+| pfd alone, 40 ns, tt, second cut (own flops, no kit cell), in one speed deck beside the first cut | 22.1 s against 115.0 s (5.2 times) |
 
 ## Benches (signoff sim signoff/ringclock.toml BENCH --corner tt)
 
