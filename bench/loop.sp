@@ -76,12 +76,12 @@ Crefck refck 0 0.6f
 * has no operating point worth solving (an oscillator, dynamic flops) and ngspice spends
 * minutes failing to find one.
 .ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
-* the slow bias nodes start at their operating point (the bench script reads it from the
-* ring's deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2), the ring's
-* replica loop (VBP, 200 fF) and the isobuf replicas' VBP take tens of ns from zero
-.param vsw0=0.35 vbp0=0.3 vhig0=0.7 isovbp0=0.24
-.ic v(xpll.vsw)={vsw0} v(xpll.xiso.vbp)={isovbp0} v(xpll.xisod.vbp)={isovbp0}
-.ic v(xpll.xring.vbp)={vbp0} v(xpll.xring.vhig)={vhig0}
+* VSW and VHIG start at their operating point (the bench script reads it from the ring's
+* deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2). The replica loops'
+* VBP nodes are left to their amplifiers: forced at t = 0 against amplifiers starting from
+* zero, isobuf's replica latched with no output at ss_cold (docs/failures.md).
+.param vsw0=0.35 vhig0=0.7
+.ic v(xpll.vsw)={vsw0} v(xpll.xring.vhig)={vhig0}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
 + v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
 .option method=trap

@@ -69,12 +69,11 @@ Cvclo vclo 0 0.6f
 Cvchi vchi 0 0.6f
 Cflag flag 0 0.6f
 Crefck refck 0 0.6f
-* the slow bias nodes start at their operating point (read by the bench script from the
-* ring's deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2), the isobuf
-* replica's VBP a servo of its own
+* VSW starts at its operating point (read by the bench script from the ring's deck): its
+* ladder has a 400 ns time constant (100 k x 2 pF x 2)
 .ic v(vctrl)={vc0} v(xlpf.plate)={vc0} v(phi)={phi0}
-.param vsw0=0.35 isovbp0=0.24
-.ic v(vsw)={vsw0} v(xiso.vbp)={isovbp0}
+.param vsw0=0.35
+.ic v(vsw)={vsw0}
 .save v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr)
 .option method=trap
 .tran 1p {tstop} 0 4p uic

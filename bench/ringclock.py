@@ -161,11 +161,10 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 
 
 def ring_bias_point(run, band, vc):
-    """The ring's bias nodes at its operating point (band, VCTRL), for the loop's initial
-    conditions: the replica loop (VBP), VHIG, VSW and the isobuf replica's VBP start there,
-    since from zero they take tens of ns at the slow corners."""
+    """VHIG and VSW at the ring's operating point (band, VCTRL), for the loop's initial
+    conditions: from zero, VSW's ladder takes 400 ns to settle."""
     body = (ROOT / "bench" / "ring_tune.sp").read_text()
-    nodes = {"vbp": "xring.vbp", "vhig": "xring.vhig", "vsw": "vsw", "isovbp": "xiso.vbp"}
+    nodes = {"vhig": "xring.vhig", "vsw": "vsw"}
     control = [".control"] + [f"alterparam {k} = {v}" for k, v in {**band_bits(band), "vc": f"{vc:.5f}"}.items()]
     control += ["reset", "op"]
     for name, node in nodes.items():
@@ -309,8 +308,8 @@ def bench_loop(run):
     vamp = (np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2
     vcm = np.mean(w["v(xpll.p0)"][late])
     div = div[div > START_NS * 1e-9]
-    if len(div) < 2:
-        raise BenchError(f"phase run: the divider gives {len(div)} edges after {START_NS} ns")
+    if not len(div):
+        raise BenchError(f"phase run: the divider gives no edge after {START_NS} ns")
     tdiv = (div[-1] - tap[tap < div[-1]][-1]) % T_OUT  # divider delay modulo an output cycle
     print(f"hold_delay_ps = {d_hold * 1e12:.1f}")
     print(f"refck_delay_ps = {d_refck * 1e12:.1f}")
@@ -345,7 +344,7 @@ def bench_loop(run):
     params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
                   phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
                   tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode,
-                  vsw0=codes["vsw0"], isovbp0=codes["isovbp0"])
+                  vsw0=codes["vsw0"])
     run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=80)
 
     # lock run figures

@@ -11,7 +11,7 @@ their stated wire loads at wscale = 1; "model" figures from `model/loop.py`.
 |---|---|---|---|---|
 | DR-1 | first-cut loop at the 20 MHz ceiling | `python3 -m model.loop --params model/params_first_cut.json` against `model/params_plan.json` (model, tt, N = 16, plan gains typed in) | first cut 18.9 MHz, 0.94 dB; fix 14.1 MHz, 0.42 dB; fix over +-20% K and the four R/C corners with gm tracking 1/R: 10.3-18.5 MHz, <= 0.65 dB (`--spread`) | settled on the plan's gains; the model bench with measured gains is open (signoff/pending: model-bench) |
 | DR-2 | trim could not hold the bandwidth window | model trim over Kvco x A_d x N x counter phase at each corner | not run: needs the logic's trim and the model bench. Block facts so far: sscp gm_eff x rscale within -3.7/+3.1% over the five corners (bench/tb_sscp.sp, schematic); isobuf A_d 0.236 V/rad at tt, 0.249 at ss_cold (bench/tb_sampler.sp, schematic), but -30/+26% over corners in a scratch isobuf-only deck that is not committed: the +-8% budget is not met | open |
-| DR-3 | Kvco and band plan contradicted each other | `ring` bench at each corner prints `kvco_4g_ghz_per_v` and `kvco_4g_per_v` beside `overlap_min_pct` | RING_RESULT | RING_STATUS |
+| DR-3 | Kvco and band plan contradicted each other | `ring` bench at each corner prints `kvco_4g_ghz_per_v` and `kvco_4g_per_v` beside `overlap_min_pct` | `signoff run` in CI (schematic; figures of the ring bench): cover 1.73-5.98 GHz (tt), 1.16-4.61 (ss_cold), 1.36-4.53 (ss_hot), 2.72-9.15 (ff_cold), 2.17-6.57 (ff_hot); overlap >= 7.2 % at every corner; Kvco at 4.0 GHz 1.90 / 1.96 / 1.60 / 3.12 / 1.69 GHz/V, Kvco/f 0.47 / 0.49 / 0.40 / 0.78 / 0.42 /V | coverage and overlap met with margin; Kvco/f misses the plan's 0.5-0.65 /V at four corners (VCTRL trims only the base load, so Kvco is about constant across bands while f grows): open, the trim's code range carries it (PCODE 12-23 in the loop bench's presets) |
 | DR-4 | handover at one dead zone | model with RTL, handover phase swept at N = 12, 16, both zones, slip injected | not run: needs the logic (rtl/) and the model bench. The pfd has the two zones (bench/tb_pfd.sp, schematic, second cut, tt: narrow 57.9/61.0 ps, wide 635/638 ps; docs/blocks.md gives every corner) | open |
 | DR-5 | helper zeta 0.3 | `python3 -m model.loop --params model/params_plan.json --spread` (model); bench/tb_fllcp.sp (schematic) | model: zeta >= 0.758 over Kvco 1.7-2.3 GHz/V, N 12-16 and the R/C corners with Icp tracking 1/R (0.678 at ff_cold with a fixed Icp); fllcp measured 8.2-17.8 uA over the five corners, zeta from the measured current 0.97-1.34 (tb_fllcp.sp) | zeta settled; the cold-start run at ss_cold and ff_hot waits for the logic and the model bench (open) |
 | DR-6 | a band's reach did not cover search error and drift | model calibrated at 25 C, ramped to 105 C and -40 C, then NSEL 16 to 15 | not run: needs the logic and the model bench | open |

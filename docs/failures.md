@@ -317,3 +317,14 @@ run-time deck outside the repository, docs/blocks.md):
   0.05-0.40 V; the ring's real tap swings 0.03-0.29 V, and the replica holds the
   output's common mode, not its slope (DR-2). Fix: open (isobuf's replica must set the
   gain); the settling run is made long enough for the slower loop.
+
+- **isobuf dead in the loop at ss_cold.** Symptom: in the phase run at ss_cold the isobuf
+  output swung 3 mV; the ring swung normally. Cause: the loop decks forced the replica
+  loops' VBP nodes to their operating-point values at t = 0 while the amplifiers driving
+  them started from zero; isobuf's replica latched with no output (a ring-and-loads deck
+  at ss_cold: 0.000 V with the forced VBP, 0.131 V without). Fix: only VSW and VHIG start
+  at their operating point; the VBP nodes are left to their amplifiers.
+- **Lock run refused for a missing divided edge.** Symptom: "the divider gives 1 edges
+  after 11 ns" at tt, ss_cold and ss_hot in CI. Cause: the bench asked for two divided
+  edges in the phase run's last 7 ns, where a 4 ns period leaves one or two. Fix: one
+  edge is enough (only the last is used).

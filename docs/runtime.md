@@ -40,7 +40,7 @@ names its run:
 
 | bench | time at tt |
 |---|---|
-| ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | RING_TT |
+| ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | about 9 min wall alone at tt; 18 min a corner in CI with all ten bench runs sharing 8 cores (`ring_sweep_s`, summed over the two processes, 1075-1113 s) |
 | loop: preset search, phase run, then lock run beside settle run | LOOP_TT |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
 | whole CI (.ci/run) | CI_TOTAL |
