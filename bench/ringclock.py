@@ -311,6 +311,15 @@ def bench_loop(run):
     if not len(div):
         raise BenchError(f"phase run: the divider gives no edge after {START_NS} ns")
     tdiv = (div[-1] - tap[tap < div[-1]][-1]) % T_OUT  # divider delay modulo an output cycle
+    # The ring in the whole loop runs a little off the ring bench's 4.0 GHz (its loads and
+    # VCTRL's differ): the preset moves by that error over the local gain, and the phase
+    # run's edge times are scaled to the corrected frequency for the lock run's alignment.
+    f_loop = measure.frequency(tap[tap > START_NS * 1e-9])
+    vc_lock = vc + (F_TARGET - f_loop) / kvco
+    scale = f_loop / F_TARGET
+    iso, div = iso * scale, div * scale
+    print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
+    print(f"vctrl_lock_v = {vc_lock:.5f}")
     print(f"hold_delay_ps = {d_hold * 1e12:.1f}")
     print(f"refck_delay_ps = {d_refck * 1e12:.1f}")
     print(f"isobuf_delay_ps = {d_iso * 1e12:.1f}")
@@ -332,7 +341,7 @@ def bench_loop(run):
     tref0 += math.ceil((START_NS * 1e-9 - tref0) * F_REF) / F_REF
     tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
     lock_deck = deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}",
-                     ton=f"{tref0 - 0.3e-9:.6e}", **codes)
+                     ton=f"{tref0 - 0.3e-9:.6e}", **{**codes, "vc0": f"{vc_lock:.5f}"})
 
     # 3. Settle run, side by side with the lock run: behavioural oscillator and divider
     #    fitted to this corner's ring and divider; the oscillator starts 90 degrees off
@@ -340,8 +349,9 @@ def bench_loop(run):
     tref0 = 1e-9
     t_h = tref0 + d_hold
     phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
-    k1, k2 = np.polyval(np.polyder(fit), vc), fit[0]
-    params = dict(vc0=f"{vc:.5f}", f0=f"{np.polyval(fit, vc):.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
+    # f(VCTRL) about the corrected preset: 4.0 GHz there, the fit's slope and curvature
+    k1, k2 = np.polyval(np.polyder(fit), vc_lock), fit[0]
+    params = dict(vc0=f"{vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
                   phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
                   tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode,
                   vsw0=codes["vsw0"])
@@ -353,8 +363,9 @@ def bench_loop(run):
     ref = edges(w, "v(ref)", vdd / 2)
     out = edges(w, "v(clkp)", vdd / 2)
     div = edges(w, "v(divck)", vdd / 2)
-    # from the second divided edge on: the first follows the divider's power-up state
-    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div[1:], div[2:])]
+    # divided periods from the first reference edge on (before it the ring is starting up)
+    div = div[div > ref[0]]
+    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div, div[1:])]
     if len(counts) < LOCK_CYCLES - 3:
         raise BenchError(f"lock run: only {len(div)} divided edges in {LOCK_CYCLES} reference cycles")
     held = []

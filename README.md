@@ -35,7 +35,20 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
+From `signoff run signoff/ringclock.toml` as CI runs it (`.ci/run` on a clean clone),
+every figure from schematic netlists at wscale = 1. The loop rows come from the
+specification's two-run scheme (docs/runtime.md): the whole transistor loop takes about
+20 s of CPU a nanosecond, so the settling figures come from a run with a behavioural
+oscillator and divider fitted to the corner's ring bench (every other block transistors),
+and the spur, the power, the divider's count and the correction's sign from ten reference
+cycles on transistors alone, started in lock. Rows not in this table (bandwidth, peaking,
+cold start, jitter, duty, model agreement, the logic) have no bench yet and stand in
+`signoff/pending`.
+
 RESULTS_TABLE
+
+The blocks' own figures are in docs/blocks.md, the design review's runs in
+docs/design-review.md, the failures met in docs/failures.md.
 
 ## Sign-off
 
