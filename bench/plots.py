@@ -2,9 +2,11 @@
 """Small PNG plots from a `make demo` run (signoff sim ring loop --corner tt):
 
     docs/tuning_tt.png   the ring's 32 bands over the control window (schematic, tt)
-    docs/lock_tt.png     output phase against the reference and VCTRL in the locked run (schematic, tt)
+    docs/lock_tt.png     output phase against the reference and VCTRL in the loop bench's settle run
+                         (behavioural oscillator and divider, other blocks schematic, tt)
 
-usage: plots.py RUN_FOLDER OUT_FOLDER. A missing table fails: nothing is drawn from nothing.
+usage: plots.py RUN_FOLDER OUT_FOLDER, RUN_FOLDER holding spec/ring/tt and spec/loop/tt (from
+make demo, or a signoff run's build/signoff/ringclock). A missing table fails.
 """
 import csv
 import sys
@@ -38,7 +40,7 @@ def tuning(run, out):
     ax.axhspan(3.0, 4.0, color="0.9", zorder=0)
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("f (GHz)")
-    ax.set_title("ring bands, tt, schematic (signoff sim ring --corner tt)", fontsize=8)
+    ax.set_title("ring bands over VCTRL, tt, schematic (ring bench)", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "tuning_tt.png")
 
@@ -52,7 +54,8 @@ def lock(run, out):
     a2.plot(t, [float(r["vctrl_v"]) * 1e3 for r in rows], lw=0.8)
     a2.set_ylabel("VCTRL (mV)")
     a2.set_xlabel("time (ns)")
-    a1.set_title("transistor loop at 4.0 GHz, tt, schematic (signoff sim loop --corner tt)", fontsize=8)
+    a1.set_title("loop at 4.0 GHz, tt: settle run (behavioural ring and divider, other blocks schematic)",
+                 fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "lock_tt.png")
 

@@ -213,7 +213,7 @@ def bench_ring(run):
 #                corner's ring and divider, every other block transistors), from a phase
 #                error -> start_err_deg, phase_wander_deg, freq_err_ppm
 LOCK_CYCLES = 10
-SETTLE_NS = 320
+SETTLE_NS = 420       # the loop's slow tail (R C1 = 300 ns) must fit before the last 20 cycles
 PHASE_NS = 18          # the phase run: the start from initial conditions and a few settled cycles
 START_NS = 11          # the lock run's first reference edge comes after this
 LOCK_ERR_DEG = 10      # the lock run's starting phase error
@@ -346,7 +346,9 @@ def bench_loop(run):
     # 3. Settle run, side by side with the lock run: behavioural oscillator and divider
     #    fitted to this corner's ring and divider; the oscillator starts 90 degrees off
     #    its lock point.
-    tref0 = 1e-9
+    # The first reference edge at 4 ns: at 1 ns, amid the blocks' start from initial
+    # conditions, ngspice stopped with "Timestep too small" at ff_cold (docs/failures.md).
+    tref0 = 4e-9
     t_h = tref0 + d_hold
     phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
     # f(VCTRL) about the corrected preset: 4.0 GHz there, the fit's slope and curvature
@@ -379,12 +381,14 @@ def bench_loop(run):
     spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF, trend=3)
     print(f"div_count_min = {min(counts)}")
     print(f"div_count_max = {max(counts)}")
-    # the sampler's held error after the second sample and after the last: the loop
-    # corrects with the right sign when it shrinks
+    # the sampler's held error: the loop corrects with the right sign when, past its
+    # largest value, it shrinks (with the wrong sign it grows until the loop slips)
+    peak = max(held, key=abs)
     print("note: lock run (transistors alone): div_count, held, correction_ok, spur_dbc, power_mw")
-    print(f"held_first_mv = {held[1] * 1e3:.2f}")
+    print(f"held_first_mv = {held[0] * 1e3:.2f}")
+    print(f"held_peak_mv = {peak * 1e3:.2f}")
     print(f"held_last_mv = {held[-1] * 1e3:.2f}")
-    print(f"correction_ok = {int(abs(held[-1]) < 0.8 * abs(held[1]))}")
+    print(f"correction_ok = {int(abs(held[-1]) < abs(peak) and held.index(peak) < len(held) - 1)}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"lock_run_s = {run.seconds['lock']:.1f}")

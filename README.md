@@ -45,7 +45,30 @@ cycles on transistors alone, started in lock. Rows not in this table (bandwidth,
 cold start, jitter, duty, model agreement, the logic) have no bench yet and stand in
 `signoff/pending`.
 
-RESULTS_TABLE
+Figures of the CI run of commit "Loop bench: preset corrected to the ring's frequency in
+the whole loop" (`.ci/run` on a clean clone, `signoff run` at all five corners; its settle
+runs lasted 320 ns and started the reference at 1 ns). "-" means no figure: at ff_cold the
+settle run stopped with "Timestep too small" at the first reference edge, so the loop bench
+gave no figure there (1). Since that run, the settle run lasts 420 ns and starts the
+reference at 4 ns (docs/failures.md): at tt a 420 ns run of the same settle deck gave
+S400_RESULT; the other corners have not been re-run.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| band_low | <= 3.0 GHz | 1.7306 | 1.1554 | 1.3619 | 2.7185 | 2.1653 | schematic, ring bench |
+| band_high | >= 4.0 GHz | 5.9812 | 4.6112 | 4.5256 | 9.1475 | 6.5734 | schematic, ring bench |
+| band_overlap | >= 3 % | 8.007 | 8.367 | 7.579 | 7.865 | 7.225 | schematic, ring bench |
+| (Kvco at 4.0 GHz, GHz/V) | plan 1.7-2.3 | 1.8996 | 1.9648 | 1.6010 | 3.1175 | 1.6938 | schematic, ring bench |
+| lock_typical / lock_corners | <= 1.0 deg | 1.0161 | 0.6030 | 4.5528 | stopped (1) | 1.5479 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100 ppm | 9.227 | 5.505 | 44.081 | - | 14.150 | settle run |
+| lock_start | >= 45 deg | 94.773 | 87.896 | 104.854 | - | 89.453 | settle run |
+| spur | <= -32 dBc | -73.07 | -81.89 | -65.55 | - | -87.24 | lock run: schematic, transistors alone |
+| power (tt) | <= 20 mW | 2.5256 | 2.1849 | 2.1009 | - | 3.2827 | lock run: schematic |
+| (divider count in lock) | 16 | 16 | 16 | 16 | - | 16 | lock run: schematic |
+| (correction sign right) | 1 | 0 | 0 | 0 | - | 0 | lock run: schematic |
+| pump_full_scale | >= 0.45 uA | 0.5109 | 0.3933 | 0.3978 | 0.6521 | 0.6138 | schematic, pump bench |
+| pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
+
 
 The blocks' own figures are in docs/blocks.md, the design review's runs in
 docs/design-review.md, the failures met in docs/failures.md.

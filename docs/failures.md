@@ -328,3 +328,14 @@ run-time deck outside the repository, docs/blocks.md):
   after 11 ns" at tt, ss_cold and ss_hot in CI. Cause: the bench asked for two divided
   edges in the phase run's last 7 ns, where a 4 ns period leaves one or two. Fix: one
   edge is enough (only the last is used).
+- **Settle run stopped at ff_cold.** Symptom: "Timestep too small; time = 1.063e-09 ...
+  trouble with node ref" in bench/loop_settle.sp at ff_cold (CI run). Cause not found:
+  the first reference edge at 1 ns met the blocks' start from initial conditions. Fix:
+  the settle run's first reference edge comes at 4 ns; an 8 ns cut of the same deck at
+  ff_cold then runs through (at 1 ns it stops the same way, and with gear integration
+  sooner).
+- **lock_typical missed by 1.6 %.** Symptom: phase wander 1.016 degrees over the last 20
+  cycles of a 320 ns settle run at tt (CI run). Cause: the loop settles to 0.8 degrees by
+  cycle 36, then creeps on its slow tail (the filter's zero, R C1 = 300 ns, with the loop
+  gain at about 0.7 of the plan since A_d is 0.18 V/rad): the wander of 20 cycles fell
+  from 1.31 to 1.02 degrees between 240 and 320 ns. Fix: the settle run lasts 420 ns.

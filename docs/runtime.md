@@ -10,7 +10,7 @@ is an upper figure for a quiet machine). Schematic netlists at wscale = 1.
 |---|---|---|
 | operating point of the whole loop (bench/loop.sp, tt) | gmin and source stepping, then the transient fallback | 9 min 52 s, and it failed (singular matrix in pfd's MOS capacitors; dynamic flops) |
 | 20 ns of bench/loop.sp from initial conditions (`uic`), tt, first-cut pfd with kit flip-flops | the whole loop, about 800 FinFETs and the kit cells' extracted networks | 7 min 2 s (about 21 s a nanosecond) |
-| 50 ns of bench/loop.sp at ss_cold | DR-8's run | SS_COLD_50NS |
+| 50 ns of bench/loop.sp at ss_cold | DR-8's run | not run as such; in CI the ss_cold lock run (bench/loop.sp, 51 ns, the whole loop in transistors, second-cut pfd) took 757 s and its 18 ns phase run 356 s, with the cores shared by ten bench runs |
 
 At about 20 s a nanosecond, a settling run from a phase error (300 ns or more, about
 75 reference cycles) takes about 2 hours a corner. That is past the specification's 30
@@ -41,6 +41,6 @@ names its run:
 | bench | time at tt |
 |---|---|
 | ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | about 9 min wall alone at tt; 18 min a corner in CI with all ten bench runs sharing 8 cores (`ring_sweep_s`, summed over the two processes, 1075-1113 s) |
-| loop: preset search, phase run, then lock run beside settle run | LOOP_TT |
+| loop: preset search, phase run (18 ns), then the lock run (51 ns) beside the settle run (320 ns) | in CI, tt: phase 378 s, lock 743 s, settle 910 s; about 25 min a corner with the preset search |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
-| whole CI (.ci/run) | CI_TOTAL |
+| whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 29 min 51 s (21:45:46 to 22:15:37), with 320 ns settle runs; the settle run now lasts 420 ns (about 4 min more a corner) |
