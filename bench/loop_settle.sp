@@ -6,7 +6,7 @@ ringclock settling run: behavioural oscillator and divider, every other block in
 * Transistors here: bias, refbuf, isobuf, sspd, sscp, lpf, sscmp, vmon, pfd, fllcp.
 .include header.spice
 .include cells.spice
-.param vc0=0.35 f0=4e9 k1=2e9 k2=0 phi0=0 vcm=0.17 vamp=0.17 rout=1k tdiv=30p
+.param vc0=0.35 f0=4e9 k1=2e9 k2=0 phi0=0 phidiv0=-100 vcm=0.17 vamp=0.17 rout=1k tdiv=30p
 .param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n
 VDD vdd 0 {vdd}
 * the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
@@ -25,8 +25,11 @@ Rn tns n0 {rout}
 Cp0 p0 0 0.5f
 Cn0 n0 0 0.5f
 * --- behavioural divider by 16: a rising DIVCK edge where the phase passes a multiple of
-* 16 cycles, delayed by the transistor divider's CK-to-DIVCK time (tdiv), about 20 ps edges
+* 16 cycles, delayed by the transistor divider's CK-to-DIVCK time (tdiv), about 20 ps edges;
+* held low while the phase is below phidiv0 (half a divided cycle before the first edge
+* that meets the reference), so that no divided edge comes before the first REF edge
 Bdiv divck 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*(v(phi) - {tdiv}*{f0})/16)))
++ *(0.5 + 0.5*tanh(100*(v(phi) - {phidiv0})))
 * the logic's static outputs: levels through 1 kohm (a logic driver's output resistance)
 .param p4='floor(pcode/16)' p3='floor(pcode/8)-2*floor(pcode/16)' p2='floor(pcode/4)-2*floor(pcode/8)'
 .param p1='floor(pcode/2)-2*floor(pcode/4)' p0='pcode-2*floor(pcode/2)'

@@ -351,10 +351,13 @@ def bench_loop(run):
     tref0 = 4e-9
     t_h = tref0 + d_hold
     phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
+    phi_th = phi0 + F_TARGET * t_h                     # the phase at the first sample
+    phi_e = N_LOCK * math.ceil((phi_th - N_LOCK / 2 - tdiv * F_TARGET) / N_LOCK) + tdiv * F_TARGET
+    phidiv0 = phi_e - N_LOCK / 2                       # the divided edge next to that sample, less half
     # f(VCTRL) about the corrected preset: 4.0 GHz there, the fit's slope and curvature
     k1, k2 = np.polyval(np.polyder(fit), vc_lock), fit[0]
     params = dict(vc0=f"{vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
-                  phi0=f"{phi0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
+                  phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
                   tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode,
                   vsw0=codes["vsw0"])
     run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=80)
