@@ -166,6 +166,10 @@ _LOG_FATAL = (
     re.compile(r"singular matrix", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"^\s*Error\b(?!: measure)", re.I),
+    # a deck that ngspice read wrongly: it can still run and exit 0
+    re.compile(r"Unable to open|no such command|not a valid|Too (few|many) parameters", re.I),
+    re.compile(r"^\s*Undefined parameter|doAnalyses: iteration limit", re.I),
+    re.compile(r"\berror:(?! measure)", re.I),
 )
 _MEAS_FAIL = re.compile(r"^\s*Error: measure\s+(\S+)", re.I)
 _SINGULAR = re.compile(r"singular matrix", re.I)
@@ -188,13 +192,15 @@ def _op_recovered(rest):
     return False
 
 
-def check_log(text, may_fail=()):
+def check_log(text, may_fail=(), analysis=True):
     """Raise unless an ngspice log shows a finished analysis with no error.
 
     Fatal: 'Timestep too small', 'singular matrix' (unless it is an operating point's first
     try and the gmin or source stepping right after it completes), an aborted run, any 'Error' line,
-    no 'No. of Data Rows' line. A failed .meas (`Error: measure NAME`) is fatal unless
-    NAME is in may_fail.
+    a deck line ngspice could not read (a missing file, an unknown command or parameter, a
+    wrong count of parameters), no 'No. of Data Rows' line (when analysis is True: an
+    operating point run from .control prints none). A failed .meas (`Error: measure NAME`)
+    is fatal unless NAME is in may_fail.
     """
     if not isinstance(text, str) or not text.strip():
         raise MeasureError("check_log: empty log")
@@ -209,7 +215,7 @@ def check_log(text, may_fail=()):
         m = _MEAS_FAIL.match(line)
         if m and m.group(1).lower() not in allowed:
             raise MeasureError(f"log line {lineno}: measure failed: {line.strip()}")
-    if not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
+    if analysis and not re.search(r"No\. of Data Rows\s*:\s*[1-9]", text):
         raise MeasureError("log: no analysis finished (no 'No. of Data Rows' line)")
 
 

@@ -490,6 +490,23 @@ def test_check_log():
         m.check_log("")
 
 
+def test_check_log_deck_read_wrongly_and_op_runs():
+    """Lines of a deck that ngspice read wrongly void the run even when it exits 0; an
+    operating point from .control prints no data rows, which only analysis=False accepts."""
+    log = (CASES / "meas_rc.log").read_text()
+    for bad in ("Unable to open file cells.spice", "tb.sp: no such command: alterparm",
+                "Undefined parameter [vc0]", "Too many parameters for subcircuit type",
+                "doAnalyses: iteration limit reached", "line 12: syntax error: unknown"):
+        with pytest.raises(MeasureError, match="log line"):
+            m.check_log(log + "\n" + bad + "\n", may_fail=["t_never"])
+    op = "Circuit: ring window\nvlo = 0.21\nvhi = 0.52\nRINGCLOCK DONE\n"
+    m.check_log(op, analysis=False)
+    with pytest.raises(MeasureError, match="no analysis finished"):
+        m.check_log(op)
+    with pytest.raises(MeasureError, match="Error: ngspice"):
+        m.check_log(op + "Error: ngspice.dll cannot be loaded\n", analysis=False)
+
+
 def test_check_log_singular_op_recovered_or_not():
     """A singular first try of the operating point is harmless only when stepping completes."""
     log = (CASES / "meas_rc.log").read_text()
