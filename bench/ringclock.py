@@ -22,6 +22,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -36,10 +37,6 @@ F_TARGET = N_LOCK * F_REF
 BANDS = range(32)
 RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
 
-# Lines of an ngspice log that void its results beyond measure.check_log's (known-traps:
-# an aborted run can exit 0).
-FATAL = re.compile(r"Unable to open|no such command|not a valid|Too (few|many) parameters|"
-                   r"^Undefined parameter|doAnalyses: iteration limit|error:", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -91,14 +88,16 @@ class Run:
                 log.close()
                 self.seconds[name] = time.monotonic() - start
                 text = (self.dir / f"{name}.log").read_text()
-                bad = FATAL.search(text)
-                if proc.returncode != 0 or bad:
-                    raise BenchError(f"{name}: ngspice failed ({bad[0].strip() if bad else proc.returncode}); "
+                # known-traps: an aborted run can exit 0, so the log is judged as well
+                if proc.returncode != 0:
+                    raise BenchError(f"{name}: ngspice exited with {proc.returncode}; "
                                      f"see {self.dir / name}.log")
+                try:
+                    measure.check_log(text, analysis=transient)
+                except measure.MeasureError as error:
+                    raise BenchError(f"{name}: ngspice failed ({error}); see {self.dir / name}.log") from None
                 if "RINGCLOCK DONE" not in text:
                     raise BenchError(f"{name}: the analysis did not finish; see {self.dir / name}.log")
-                if transient:
-                    measure.check_log(text)
                 logs[name] = text
         finally:
             for proc, log in procs.values():
@@ -129,24 +128,27 @@ def window(run):
     return got["vlo"], got["vhi"], got["vsw"]
 
 
+def ring_deck(steps):
+    """bench/ring_tune.sp with a .control block: for each (band, VCTRL, lines) the point is
+    set (alterparam takes one parameter a command), the circuit reset and the lines run."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for band, volt, lines in steps:
+        control += [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
+        control += ["reset", *lines]
+    control += ["echo RINGCLOCK DONE", ".endc"]
+    body = (ROOT / "bench" / "ring_tune.sp").read_text()
+    return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
+
+
 def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
     """Frequency of the loaded ring at each (band, VCTRL): a list of (band, vctrl, f_hz).
     The points are shared among `jobs` ngspice processes."""
     points = [(band, volt) for band in bands for volt in volts]
-    body = (ROOT / "bench" / "ring_tune.sp").read_text()
     decks = {}
     for j in range(jobs):
-        control = [".control", "set wr_singlescale", "set wr_vecnames"]
-        for k, (band, volt) in enumerate(points):
-            if k % jobs != j:
-                continue
-            # alterparam takes one parameter a command
-            control += [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
-            control += ["reset", f"tran 1p {t_stop} 0 2p",
-                        f"wrdata {tag}_{k:03d}.txt v(p0) v(n0)", "destroy all"]
-        control += ["echo RINGCLOCK DONE", ".endc"]
-        name = tag if jobs == 1 else f"{tag}{j}"
-        decks[name] = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
+        steps = [(band, volt, [f"tran 1p {t_stop} 0 2p", f"wrdata {tag}_{k:03d}.txt v(p0) v(n0)", "destroy all"])
+                 for k, (band, volt) in enumerate(points) if k % jobs == j]
+        decks[tag if jobs == 1 else f"{tag}{j}"] = ring_deck(steps)
     run.ngspice_many(decks, minutes=50)
     rows = []
     for k, (band, volt) in enumerate(points):
@@ -163,15 +165,10 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 def ring_bias_point(run, band, vc):
     """VHIG and VSW at the ring's operating point (band, VCTRL), for the loop's initial
     conditions: from zero, VSW's ladder takes 400 ns to settle."""
-    body = (ROOT / "bench" / "ring_tune.sp").read_text()
     nodes = {"vhig": "xring.vhig", "vsw": "vsw"}
-    control = [".control"] + [f"alterparam {k} = {v}" for k, v in {**band_bits(band), "vc": f"{vc:.5f}"}.items()]
-    control += ["reset", "op"]
-    for name, node in nodes.items():
-        control += [f"let {name}_v = v({node})", f"echo {name} = $&{name}_v"]
-    control += ["echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
-    log = run.ngspice("ringop", text, minutes=10, transient=False)
+    lines = ["op"] + [line for name, node in nodes.items()
+                      for line in (f"let {name}_v = v({node})", f"echo {name} = $&{name}_v")]
+    log = run.ngspice("ringop", ring_deck([(band, vc, lines)]), minutes=10, transient=False)
     return {name: figure(log, name) for name in nodes}
 
 
@@ -277,19 +274,25 @@ LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)",
 
 
 def bench_loop(run):
-    band, vc, fit, pcode, (vlo, vmid, vhi) = preset(run)
-    kvco = np.polyval(np.polyder(fit), vc)
+    band, vc, fit, pcode, _ = preset(run)
     print(f"band_preset = {band}")
     print(f"pcode_preset = {pcode}")
     print(f"vctrl_preset_v = {vc:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"kvco_ghz_per_v = {np.polyval(np.polyder(fit), vc) / 1e9:.4f}")
     codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
     bias = ring_bias_point(run, band, vc)
     codes.update({f"{name}0": f"{value:.5f}" for name, value in bias.items()})
+    ph = phase_run(run, codes, vc, fit)
+    # the lock and the settle runs side by side
+    run.ngspice_many({"lock": lock_deck(codes, ph), "settle": settle_deck(codes, ph, fit, pcode)}, minutes=80)
+    lock_figures(run)
+    settle_figures(run)
 
-    # 1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
-    #    It gives the ring's phase against time from its preset start, the sampling
-    #    instant after a REF edge, the isobuf delay and the divider's edges.
+
+def phase_run(run, codes, vc, fit):
+    """1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
+    It gives the ring's phase against time from its preset start, the sampling instant
+    after a REF edge, the isobuf delay and the divider's edges."""
     run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop=f"{PHASE_NS}n", tref0="1n", **codes), minutes=40)
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
     vdd = run.vdd
@@ -301,68 +304,76 @@ def bench_loop(run):
     # charges VCTRL up, the ring gains phase, and the next sample lands later on the wave.
     iso = measure.crossings(w["time"], w["v(xpll.isop)"] - w["v(xpll.ison)"], 0.0, "fall")
     div = edges(w, "v(divck)", vdd / 2)
-    d_hold = after(hold, ref[-1]) - ref[-1]            # REF edge -> sampling instant
-    d_refck = after(refck, ref[-1]) - ref[-1]          # REF edge -> REFCK edge
-    d_iso = (after(iso, tap[-4]) - tap[-4]) % T_OUT    # ring tap -> isobuf output
     late = w["time"] > w["time"][-1] / 2
-    vamp = (np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2
-    vcm = np.mean(w["v(xpll.p0)"][late])
     div = div[div > START_NS * 1e-9]
     if not len(div):
         raise BenchError(f"phase run: the divider gives no edge after {START_NS} ns")
-    tdiv = (div[-1] - tap[tap < div[-1]][-1]) % T_OUT  # divider delay modulo an output cycle
     # The ring in the whole loop runs a little off the ring bench's 4.0 GHz (its loads and
     # VCTRL's differ): the preset moves by that error over the local gain, and the phase
     # run's edge times are scaled to the corrected frequency for the lock run's alignment.
     f_loop = measure.frequency(tap[tap > START_NS * 1e-9])
-    vc_lock = vc + (F_TARGET - f_loop) / kvco
     scale = f_loop / F_TARGET
-    iso, div = iso * scale, div * scale
+    ph = SimpleNamespace(
+        d_hold=after(hold, ref[-1]) - ref[-1],               # REF edge -> sampling instant
+        d_refck=after(refck, ref[-1]) - ref[-1],             # REF edge -> REFCK edge
+        d_iso=(after(iso, tap[-4]) - tap[-4]) % T_OUT,       # ring tap -> isobuf output
+        tdiv=(div[-1] - tap[tap < div[-1]][-1]) % T_OUT,     # divider delay modulo an output cycle
+        vamp=(np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2,
+        vcm=np.mean(w["v(xpll.p0)"][late]),
+        vc_lock=vc + (F_TARGET - f_loop) / np.polyval(np.polyder(fit), vc),
+        iso=iso * scale, div=div * scale)
     print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
-    print(f"vctrl_lock_v = {vc_lock:.5f}")
-    print(f"hold_delay_ps = {d_hold * 1e12:.1f}")
-    print(f"refck_delay_ps = {d_refck * 1e12:.1f}")
-    print(f"isobuf_delay_ps = {d_iso * 1e12:.1f}")
-    print(f"tap_amp_mv = {vamp * 1e3:.1f}")
+    print(f"vctrl_lock_v = {ph.vc_lock:.5f}")
+    print(f"hold_delay_ps = {ph.d_hold * 1e12:.1f}")
+    print(f"refck_delay_ps = {ph.d_refck * 1e12:.1f}")
+    print(f"isobuf_delay_ps = {ph.d_iso * 1e12:.1f}")
+    print(f"tap_amp_mv = {ph.vamp * 1e3:.1f}")
     print(f"phase_run_s = {run.seconds['phase']:.1f}")
+    return ph
 
-    # 2. Lock run (transistors alone): the same start, pumps off until the reference's
-    #    first edge at tref0 >= START_NS (the ring and the divider have settled from their
-    #    initial conditions by then, in the phase run); REF placed so that the first sample
-    #    sees the isobuf output LOCK_ERR_DEG past its stable zero crossing (in lock, with an
-    #    error small enough to leave the spur's window nearly settled), and the divided
-    #    edge lies next to REFCK.
-    t_iso = iso[iso > START_NS * 1e-9][0]
-    base = (t_iso + LOCK_ERR_DEG / 360 * T_OUT - d_hold) % (1 / F_REF)
+
+def lock_deck(codes, ph):
+    """2. Lock run (transistors alone): the same start, pumps off until the reference's
+    first edge at tref0 >= START_NS (the ring and the divider have settled from their
+    initial conditions by then, in the phase run); REF placed so that the first sample
+    sees the isobuf output LOCK_ERR_DEG past its stable zero crossing (in lock, with an
+    error small enough to leave the spur's window nearly settled), and the divided edge
+    lies next to REFCK."""
+    t_iso = ph.iso[ph.iso > START_NS * 1e-9][0]
+    base = (t_iso + LOCK_ERR_DEG / 360 * T_OUT - ph.d_hold) % (1 / F_REF)
+
     def div_gap(t0):                                   # divided edge against REFCK, late in the run
-        k = (div[-1] - t0) // (1 / F_REF)
-        return abs(div[-1] - (t0 + k / F_REF + d_refck))
+        k = (ph.div[-1] - t0) // (1 / F_REF)
+        return abs(ph.div[-1] - (t0 + k / F_REF + ph.d_refck))
     tref0 = min((base + j * T_OUT for j in range(N_LOCK)), key=div_gap) % (1 / F_REF)
     tref0 += math.ceil((START_NS * 1e-9 - tref0) * F_REF) / F_REF
     tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
-    lock_deck = deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}",
-                     ton=f"{tref0 - 0.3e-9:.6e}", **{**codes, "vc0": f"{vc_lock:.5f}"})
+    return deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}",
+                ton=f"{tref0 - 0.3e-9:.6e}", **{**codes, "vc0": f"{ph.vc_lock:.5f}"})
 
-    # 3. Settle run, side by side with the lock run: behavioural oscillator and divider
-    #    fitted to this corner's ring and divider; the oscillator starts 90 degrees off
-    #    its lock point.
-    # The first reference edge at 4 ns: at 1 ns, amid the blocks' start from initial
-    # conditions, ngspice stopped with "Timestep too small" at ff_cold (docs/failures.md).
+
+def settle_deck(codes, ph, fit, pcode):
+    """3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
+    divider; the oscillator starts 90 degrees off its lock point. The first reference edge
+    at 4 ns: at 1 ns, amid the blocks' start from initial conditions, ngspice stopped with
+    "Timestep too small" at ff_cold (docs/failures.md)."""
     tref0 = 4e-9
-    t_h = tref0 + d_hold
-    phi0 = (F_TARGET * d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
+    t_h = tref0 + ph.d_hold
+    phi0 = (F_TARGET * ph.d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
     phi_th = phi0 + F_TARGET * t_h                     # the phase at the first sample
-    phi_e = N_LOCK * math.ceil((phi_th - N_LOCK / 2 - tdiv * F_TARGET) / N_LOCK) + tdiv * F_TARGET
+    phi_e = N_LOCK * math.ceil((phi_th - N_LOCK / 2 - ph.tdiv * F_TARGET) / N_LOCK) + ph.tdiv * F_TARGET
     phidiv0 = phi_e - N_LOCK / 2                       # the divided edge next to that sample, less half
     # f(VCTRL) about the corrected preset: 4.0 GHz there, the fit's slope and curvature
-    k1, k2 = np.polyval(np.polyder(fit), vc_lock), fit[0]
-    params = dict(vc0=f"{vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}", k2=f"{k2:.6e}",
-                  phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{vcm:.5f}", vamp=f"{vamp:.5f}", tdiv=f"{tdiv:.4e}",
-                  tref0=f"{tref0:.4e}", tstop=f"{SETTLE_NS}n", pcode=pcode,
-                  vsw0=codes["vsw0"])
-    run.ngspice_many({"lock": lock_deck, "settle": deck("loop_settle", **params)}, minutes=80)
+    k1, k2 = np.polyval(np.polyder(fit), ph.vc_lock), fit[0]
+    return deck("loop_settle", vc0=f"{ph.vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}",
+                k2=f"{k2:.6e}", phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{ph.vcm:.5f}",
+                vamp=f"{ph.vamp:.5f}", tdiv=f"{ph.tdiv:.4e}", tref0=f"{tref0:.4e}",
+                tstop=f"{SETTLE_NS}n", pcode=pcode, vsw0=codes["vsw0"])
 
-    # lock run figures
+
+def lock_figures(run):
+    """The lock run's figures: divider count, the sampler's held error, spur, power."""
+    vdd = run.vdd
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
     t = w["time"]
     ref = edges(w, "v(ref)", vdd / 2)
@@ -374,8 +385,7 @@ def bench_loop(run):
     if len(counts) < LOCK_CYCLES - 3:
         raise BenchError(f"lock run: only {len(div)} divided edges in {LOCK_CYCLES} reference cycles")
     held = []
-    hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
-    for th in hold:
+    for th in edges(w, "v(xpll.smp)", vdd / 2, "fall"):
         k = min(len(t) - 1, t.searchsorted(th + 20e-12))
         held.append(w["v(xpll.vsp)"][k] - w["v(xpll.vsn)"][k])
     t0, t1 = ref[1], ref[-1]
@@ -396,9 +406,13 @@ def bench_loop(run):
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"lock_run_s = {run.seconds['lock']:.1f}")
 
+
+def settle_figures(run):
+    """The settle run's figures: start error, phase wander, frequency error; the output
+    phase against time goes to loop_phase.csv (docs/lock_tt.png)."""
     w = measure.read_wrdata(run.dir / "settle.txt", ["time", "v(phi)", "v(ref)", "v(vctrl)"])
     t = w["time"]
-    ref = edges(w, "v(ref)", vdd / 2)
+    ref = edges(w, "v(ref)", run.vdd / 2)
     out = measure.crossings(t, np.sin(2 * np.pi * w["v(phi)"]), 0.0, "rise")
     times, phases = measure.phase_at(ref, out)
     phases = measure.unwrap_deg(phases)
