@@ -78,8 +78,10 @@ Crefck refck 0 0.6f
 .param vsw0=0.35
 .ic v(vsw)={vsw0}
 .save v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr)
+* steps of 2 ps at most, as the lock run's: with 4 ps the run stopped at ff_cold
+* ("Timestep too small" as REFCK and DIVCK met in pfd, docs/failures.md)
 .option method=trap
-.tran 1p {tstop} 0 4p uic
+.tran 1p {tstop} 0 2p uic
 .control
 run
 set wr_singlescale

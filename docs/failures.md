@@ -333,7 +333,21 @@ run-time deck outside the repository, docs/blocks.md):
   the first reference edge at 1 ns met the blocks' start from initial conditions. Fix:
   the settle run's first reference edge comes at 4 ns; an 8 ns cut of the same deck at
   ff_cold then runs through (at 1 ns it stops the same way, and with gear integration
-  sooner).
+  sooner). That fix did not hold: see the next entry.
+- **Settle run stopped at ff_cold again.** Symptom: in the CI run of commit "README and
+  pending: the 420 ns settle run at tt" the settle run stopped at ff_cold with "Timestep
+  too small; time = 4.4055e-08 ... trouble with node ref", 55 ps after the eleventh
+  reference edge; the same deck stopped at the same instant alone. Cause, as far as
+  found: at that instant REFCK rises and the behavioural DIVCK rises within a few ps of
+  it (in lock the two edges meet at pfd by design), pfd's QBM falls, and Newton found no
+  solution however short the step; node ref (behind the source's 200 ohm, a 0.2 ps RC)
+  rang step to step by +-0.3 mV under trap integration with 4 ps steps through the whole
+  run. Tried on the deck cut at 50 ns, each stopping: itl4 = 50 (same instant),
+  rshunt = 1e10 (48.055 ns), xmu = 0.45 (4.063 ns), 5 fF more on REF (4.283 ns), gear
+  (22 ps). Fix: the settle run steps at 2 ps at most, as the lock run (bench/loop.sp)
+  always has: the ff_cold deck then ran its 420 ns through (phase wander 0.491 degrees,
+  start error 94.2 degrees, 4.41 ppm; with 3 ps steps also through, 0.495 degrees), at
+  about 1.9 times the run time of 4 ps steps.
 - **lock_typical missed by 1.6 %.** Symptom: phase wander 1.016 degrees over the last 20
   cycles of a 320 ns settle run at tt (CI run). Cause: the loop settles to 0.8 degrees by
   cycle 36, then creeps on its slow tail (the filter's zero, R C1 = 300 ns, with the loop

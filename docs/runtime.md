@@ -41,6 +41,8 @@ names its run:
 | bench | time at tt |
 |---|---|
 | ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | about 9 min wall alone at tt; 18 min a corner in CI with all ten bench runs sharing 8 cores (`ring_sweep_s`, summed over the two processes, 1075-1113 s) |
-| loop: preset search, phase run (18 ns), then the lock run (51 ns) beside the settle run (320 ns) | in CI, tt: phase 378 s, lock 743 s, settle 910 s; about 25 min a corner with the preset search |
+| loop: preset search, phase run (18 ns), then the lock run (51 ns) beside the settle run (320 ns, 4 ps steps) | in CI, tt: phase 378 s, lock 743 s, settle 910 s; about 25 min a corner with the preset search |
+| loop, settle run alone (bench/loop_settle.sp, 420 ns), ff_cold, with three other ngspice runs on the machine | 4 ps steps: stopped at 44 ns (docs/failures.md); 3 ps steps: about 23 min; 2 ps steps (the committed deck): about 34 min |
+| loop at tt (`signoff sim ... loop --corner tt`, 420 ns settle run with 4 ps steps, beside an ff_cold loop bench) | phase 217 s, lock 649 s, settle 1025 s |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
 | whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 29 min 51 s (21:45:46 to 22:15:37), with 320 ns settle runs; the settle run now lasts 420 ns (about 4 min more a corner) |
