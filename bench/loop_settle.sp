@@ -27,9 +27,12 @@ Cn0 n0 0 0.5f
 * --- behavioural divider by 16: a rising DIVCK edge where the phase passes a multiple of
 * 16 cycles, delayed by the transistor divider's CK-to-DIVCK time (tdiv), about 20 ps edges;
 * held low while the phase is below phidiv0 (half a divided cycle before the first edge
-* that meets the reference), so that no divided edge comes before the first REF edge
-Bdiv divck 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*(v(phi) - {tdiv}*{f0})/16)))
+* that meets the reference), so that no divided edge comes before the first REF edge;
+* DIVCK behind 1 kohm (div's output driver): driven straight from the B-source, pfd's gate
+* currents followed the phase's rounding error and ngspice stopped (docs/failures.md)
+Bdiv divs 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*(v(phi) - {tdiv}*{f0})/16)))
 + *(0.5 + 0.5*tanh(100*(v(phi) - {phidiv0})))
+Rdiv divs divck 1k
 * the logic's static outputs: levels through 1 kohm (a logic driver's output resistance)
 .param p4='floor(pcode/16)' p3='floor(pcode/8)-2*floor(pcode/16)' p2='floor(pcode/4)-2*floor(pcode/8)'
 .param p1='floor(pcode/2)-2*floor(pcode/4)' p0='pcode-2*floor(pcode/2)'

@@ -348,6 +348,17 @@ run-time deck outside the repository, docs/blocks.md):
   always has: the ff_cold deck then ran its 420 ns through (phase wander 0.491 degrees,
   start error 94.2 degrees, 4.41 ppm; with 3 ps steps also through, 0.495 degrees), at
   about 1.9 times the run time of 4 ps steps.
+- **Settle run stopped at ss_hot with 2 ps steps.** Symptom: in the CI run of commit
+  "Settle run steps at 2 ps at most" the settle run stopped at ss_hot with "Timestep too
+  small; time = 6e-09, timestep = 2.5e-24: trouble with node bdiv#branch", at the first
+  reference edge's fall (a breakpoint); a 20 ns cut of that deck stopped the same way.
+  Cause: the behavioural divider's B-source drove pfd's input gates with no resistance,
+  so its branch current is C/h times the rounding error of its voltage (a function of the
+  phase node, tens to hundreds of volts): once the step shrank, the current's Newton test
+  failed the harder the shorter the step, down to 2.5e-24 s. Fix: DIVCK behind 1 kohm, as
+  the transistor divider's output driver and the deck's other logic-level sources; the
+  20 ns cut at ss_hot then ran through. The same resistor alone did not cure the ff_cold
+  stop with 4 ps steps (still at 44.055 ns), so both fixes stay.
 - **lock_typical missed by 1.6 %.** Symptom: phase wander 1.016 degrees over the last 20
   cycles of a 320 ns settle run at tt (CI run). Cause: the loop settles to 0.8 degrees by
   cycle 36, then creeps on its slow tail (the filter's zero, R C1 = 300 ns, with the loop
