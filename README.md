@@ -45,13 +45,12 @@ cycles on transistors alone, started in lock. Rows not in this table (bandwidth,
 cold start, jitter, duty, model agreement, the logic) have no bench yet and stand in
 `signoff/pending`.
 
-Figures of the CI run of commit "Loop bench: preset corrected to the ring's frequency in
-the whole loop" (`.ci/run` on a clean clone, `signoff run` at all five corners; its settle
-runs lasted 320 ns and started the reference at 1 ns). "-" means no figure: at ff_cold the
-settle run stopped with "Timestep too small" at the first reference edge, so the loop bench
-gave no figure there (1). Since that run, the settle run lasts 420 ns and starts the
-reference at 4 ns (docs/failures.md): at tt a 420 ns run of the same settle deck gave
-a phase wander of 0.703 degrees over the last 20 cycles, a start error of 93.8 degrees and a frequency error of 6.4 ppm (reference from 1 ns, schematic blocks with the behavioural oscillator and divider); the other corners have not been re-run.
+Figures of the CI run of commit "Settle run: the behavioural divider drives DIVCK through
+1 kohm" (`.ci/run` on a clean clone with an empty HOME, `signoff run` at all five corners,
+56 min 56 s; verdict SIGNOFF OPEN, every miss on signoff/pending). Its settle runs last
+420 ns with steps of 2 ps at most and start the reference at 4 ns; the lock runs last ten
+reference cycles. docs/tuning_tt.png and docs/lock_tt.png are drawn from this run's tt
+folders (`python3 bench/plots.py <run>/build/signoff/ringclock docs`).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -59,15 +58,23 @@ a phase wander of 0.703 degrees over the last 20 cycles, a start error of 93.8 d
 | band_high | >= 4.0 GHz | 5.9812 | 4.6112 | 4.5256 | 9.1475 | 6.5734 | schematic, ring bench |
 | band_overlap | >= 3 % | 8.007 | 8.367 | 7.579 | 7.865 | 7.225 | schematic, ring bench |
 | (Kvco at 4.0 GHz, GHz/V) | plan 1.7-2.3 | 1.8996 | 1.9648 | 1.6010 | 3.1175 | 1.6938 | schematic, ring bench |
-| lock_typical / lock_corners | <= 1.0 deg | 1.0161 | 0.6030 | 4.5528 | stopped (1) | 1.5479 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_frequency | <= 100 ppm | 9.227 | 5.505 | 44.081 | - | 14.150 | settle run |
-| lock_start | >= 45 deg | 94.773 | 87.896 | 104.854 | - | 89.453 | settle run |
-| spur | <= -32 dBc | -73.07 | -81.89 | -65.55 | - | -87.24 | lock run: schematic, transistors alone |
-| power (tt) | <= 20 mW | 2.5256 | 2.1849 | 2.1009 | - | 3.2827 | lock run: schematic |
-| (divider count in lock) | 16 | 16 | 16 | 16 | - | 16 | lock run: schematic |
-| (correction sign right) | 1 | 0 | 0 | 0 | - | 0 | lock run: schematic |
+| lock_typical / lock_corners | <= 1.0 deg | 0.7052 | 0.4735 | 1.0127 | 0.4911 | 1.0455 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100 ppm | 6.367 | 4.304 | 8.323 | 4.412 | 9.569 | settle run |
+| lock_start | >= 45 deg | 92.496 | 85.322 | 103.461 | 94.232 | 88.848 | settle run |
+| spur | <= -32 dBc | -73.07 | -81.89 | -65.55 | -66.84 | -87.24 | lock run: schematic, transistors alone |
+| power (tt) | <= 20 mW | 2.5256 | 2.1849 | 2.1009 | 2.8285 | 3.2827 | lock run: schematic |
+| (divider count in lock) | 16 | 16 | 16 | 16 | 16 | 16 | lock run: schematic |
+| (held error shrinks past its peak) | 1 | 1 | 0 (1) | 0 (1) | 1 | 1 | lock run: schematic |
 | pump_full_scale | >= 0.45 uA | 0.5109 | 0.3933 | 0.3978 | 0.6521 | 0.6138 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
+
+lock_corners is missed at ss_hot (1.0127 degrees) and ff_hot (1.0455 degrees) and stays
+on signoff/pending; pump_full_scale is missed at both ss corners (pending too).
+(1) The sampler's held error in the ten-cycle lock run: at ss_cold it grows from -1.18 to
+-18.72 mV and at ss_hot it swings from -8.34 to +13.25 mV, each largest at the run's last
+sample, so the ten cycles do not show it turning. The settle runs at those corners end
+4.3 and 8.3 ppm off 4.0 GHz with 0.47 and 1.01 degrees of wander. The lock run is too short
+to judge the correction there, and this figure is not a row of the specification.
 
 
 The blocks' own figures are in docs/blocks.md, the design review's runs in
@@ -89,7 +96,7 @@ and pytest (`.ci/run` installs them).
 | folder | what |
 |---|---|
 | `ip/` | one block a file (the fifteen leaves), and the parents `ring.sp` and `ringclock.sp`; rules in `ip/README.md` |
-| `bench/` | the plain ngspice decks, the one bench script `ringclock.py` (benches `ring` and `loop`), the measurement code `measure.py`, the block decks `tb_*.sp` |
+| `bench/` | the plain ngspice decks, the one bench script `ringclock.py` (benches `ring`, `loop` and `pump`), the measurement code `measure.py`, the block decks `tb_*.sp` |
 | `model/` | the sampled z-domain loop model (`python3 -m model.loop --params model/params_plan.json`) |
 | `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`docs/devtables.md`) |
 | `tests/` | pytest: measurement code, model, structural rules of every leaf; `tests/cases/` inputs the project writes |

@@ -363,4 +363,6 @@ run-time deck outside the repository, docs/blocks.md):
   cycles of a 320 ns settle run at tt (CI run). Cause: the loop settles to 0.8 degrees by
   cycle 36, then creeps on its slow tail (the filter's zero, R C1 = 300 ns, with the loop
   gain at about 0.7 of the plan since A_d is 0.18 V/rad): the wander of 20 cycles fell
-  from 1.31 to 1.02 degrees between 240 and 320 ns. Fix: the settle run lasts 420 ns.
+  from 1.31 to 1.02 degrees between 240 and 320 ns. Fix: the settle run lasts 420 ns;
+  in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
+  1 kohm" lock_typical is met at 0.7052 degrees.

@@ -45,4 +45,5 @@ names its run:
 | loop, settle run alone (bench/loop_settle.sp, 420 ns), ff_cold, with three other ngspice runs on the machine | 4 ps steps: stopped at 44 ns (docs/failures.md); 3 ps steps: about 23 min; 2 ps steps (the committed deck): about 34 min |
 | loop at tt (`signoff sim ... loop --corner tt`, 420 ns settle run with 4 ps steps, beside an ff_cold loop bench) | phase 217 s, lock 649 s, settle 1025 s |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
-| whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 29 min 51 s (21:45:46 to 22:15:37), with 320 ns settle runs; the settle run now lasts 420 ns (about 4 min more a corner) |
+| loop in CI, 420 ns settle runs with 2 ps steps (commit "Settle run: the behavioural divider drives DIVCK through 1 kohm") | phase 244-381 s, lock 800-897 s, settle 2362-2473 s a corner, the five corners side by side |
+| whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 56 min 56 s (01:10:52 to 02:07:48) with 420 ns settle runs at 2 ps steps; earlier 29 min 51 s with 320 ns settle runs at 4 ps steps |
