@@ -7,7 +7,8 @@
                                        loop at N = 16 from preset codes with a phase error (the
                                        specification's two-run scheme, below): phase_wander_deg,
                                        freq_err_ppm, start_err_deg, spur_dbc, power_mw
-    python3 bench/ringclock.py pump    the pump's full-scale current and linearity at code 16
+    python3 bench/ringclock.py pump    the pump's full-scale current and linearity at code 16, and
+                                       the spread of its gain over mismatch seeds of sscp and bias
 
 Under signoff each run has its own folder ($SIGNOFF_DIR) holding header.spice (models,
 temperature, the corner's parameters) and cells.spice (the leaf blocks); the decks in
@@ -455,6 +456,97 @@ def bench_pump(run):
     print(f"gm16_ua_per_v = {figure(log, 'gm_eff_code16_uA_per_V'):.4f}")
     print(f"fs_min_ua = {min(ifp, -ifm):.4f}")
     print(f"lin_min = {lin:.4f}")
+    pump_mismatch(run)
+
+
+# ---------------------------------------------------------------- the pump's gain under mismatch
+
+MC_SEED0 = 1000        # seed k draws from numpy's default_rng(MC_SEED0 + k): fixed, the same at every corner
+
+
+def finfet_line(tokens):
+    """True for a FinFET instance line of a leaf: N<name> d g s b <nmos_*|pmos_*> ..."""
+    return (len(tokens) >= 6 and tokens[0][:1] in "Nn"
+            and re.match(r"[np]mos_", tokens[5], re.I) is not None)
+
+
+def mismatch_copies(netlist, cells, sigma, rng, tag):
+    """Copies of the subcircuits `cells` of a netlist, renamed NAME_tag, with one threshold
+    draw (delvtrand, normal with `sigma` volts) on each FinFET line: the specification's
+    mismatch, one draw a transistor line. Calls between the copied cells are renamed too;
+    kit cells they call stay shared and unmatched."""
+    blocks = dict(re.findall(r"(?ims)^\.subckt\s+(\S+)\b(.*?^\.ends\b[^\n]*)", netlist))
+    blocks = {name.lower(): (name, body) for name, body in blocks.items()}
+    out = []
+    for cell in cells:
+        if cell.lower() not in blocks:
+            raise BenchError(f"mismatch: no subcircuit {cell} in the netlist")
+        name, body = blocks[cell.lower()]
+        lines = []
+        for line in f".subckt {name}{body}".splitlines():
+            tokens = line.split()
+            if tokens and tokens[0].lower() in (".subckt", ".ends"):
+                line = re.sub(rf"(?i)^(\S+\s+){re.escape(name)}\b", rf"\g<1>{name}_{tag}", line)
+            elif finfet_line(tokens):
+                if any(t.lower().startswith("delvtrand") for t in tokens):
+                    raise BenchError(f"mismatch: {tokens[0]} of {name} has a delvtrand already")
+                line = f"{line} delvtrand={rng.normal(0.0, sigma):.6f}"
+            elif tokens and tokens[0][:1] in "Xx":
+                called = [t for t in tokens[1:] if "=" not in t][-1]
+                if called.lower() in (c.lower() for c in cells):
+                    line = re.sub(rf"(?i)\b{re.escape(called)}\b", f"{called}_{tag}", line)
+            lines.append(line)
+        out.append("\n".join(lines))
+    return "\n".join(out) + "\n"
+
+
+def pump_mismatch(run):
+    """The second review's case R2-1: sscp's gain at code 16 for $SIGNOFF_MC_SAMPLES fixed
+    seeds of threshold mismatch on sscp and bias (bias sets VBN), beside the matched pump,
+    in one DC sweep (+-10 mV, as tb_sscp.sp's gm_eff). The loop budget holds gm x R to
+    +-3 %; R does not move with mismatch, so the gain's spread is gm's."""
+    samples = int(os.environ.get("SIGNOFF_MC_SAMPLES", "0"))
+    sigma = float(os.environ.get("SIGNOFF_SIGMA_VT", "nan"))
+    if samples < 2 or not sigma > 0:
+        raise BenchError(f"pump mismatch: SIGNOFF_MC_SAMPLES {samples} and SIGNOFF_SIGMA_VT {sigma} "
+                         "do not make a mismatch run")
+    netlist = run.netlist.read_text()
+    copies = [mismatch_copies(netlist, ["sscp", "bias"], sigma, np.random.default_rng(MC_SEED0 + k), f"m{k}")
+              for k in range(samples)]
+    (run.dir / "pump_mc_cells.spice").write_text(
+        "* sscp and bias with one threshold draw a FinFET line (written by bench/ringclock.py)\n"
+        + "".join(copies))
+    pumps = [("nom", "sscp", "bias")] + [(f"m{k}", f"sscp_m{k}", f"bias_m{k}") for k in range(samples)]
+    lines = [f"pump gain under mismatch: {samples} seeds of sscp and bias beside the matched pair (written by bench/ringclock.py)",
+             ".include header.spice", ".include cells.spice", ".include pump_mc_cells.spice",
+             "VDD VDD 0 {vdd}",
+             "* held inputs as tb_sscp.sp: common mode 0.2 V, each side through 5k; code 16 through 1k",
+             "Vd vdn 0 0", "Vcm cm 0 0.2", "Esp spx cm vdn 0 0.5", "Esn snx cm vdn 0 -0.5",
+             "Rsp spx VSP 5k", "Rsn snx VSN 5k",
+             "Vhi his 0 {vdd}", "Vlo los 0 0", "R4 his PCODE4 1k", "R3 los PCODE3 1k", "R2 los PCODE2 1k",
+             "R1 los PCODE1 1k", "R0 los PCODE0 1k", "Rpe his PEN 1k", "Rss his SSEN 1k"]
+    for tag, pump, bias in pumps:
+        lines += [f"Xb{tag} VLO{tag} VMID{tag} VHI{tag} VSW{tag} VBN{tag} VDD 0 {bias}",
+                  f"Xp{tag} VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VC{tag} VBN{tag} VDD 0 {pump}",
+                  f"Vo{tag} VC{tag} 0 0.35"]
+    lines += [".control", "dc Vd -0.01 0.01 0.01"]
+    for tag, _, _ in pumps:                            # gm_eff as tb_sscp.sp takes it, uA/V
+        lines += [f"let i{tag} = i(vo{tag})*1e6", f"meas dc ip{tag} FIND i{tag} AT=0.01",
+                  f"meas dc im{tag} FIND i{tag} AT=-0.01", f"let g{tag} = (ip{tag}-im{tag})/0.02",
+                  f"echo gm_{tag} = $&g{tag}"]
+    lines += ["echo RINGCLOCK DONE", ".endc", ".end"]
+    log = run.ngspice("pump_mc", "\n".join(lines) + "\n", minutes=10)
+    gm = {tag: figure(log, f"gm_{tag}") for tag, _, _ in pumps}
+    nominal = gm.pop("nom")
+    if not nominal > 0:
+        raise BenchError(f"pump mismatch: the matched pump's gain is {nominal} uA/V")
+    rel = np.array(list(gm.values())) / nominal - 1
+    print(f"gm16_mc_nominal_ua_per_v = {nominal:.4f}")
+    print(f"gm16_mc_samples = {samples}")
+    print(f"gm16_mc_sigma_pct = {100 * np.std(rel, ddof=1):.3f}")
+    print(f"gm16_mc_3sigma_pct = {300 * np.std(rel, ddof=1):.3f}")
+    print(f"gm16_mc_min_pct = {100 * rel.min():.3f}")
+    print(f"gm16_mc_max_pct = {100 * rel.max():.3f}")
 
 
 def main(argv):

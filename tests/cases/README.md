@@ -35,3 +35,9 @@ which the checker must report, alone:
 `leaf_good.sp`, `leaf_bad_split.sp` and `leaf_bad_thinwire.sp` were loaded and run in
 ngspice 45 at tt with the kit's cells (their M devices renamed N and `w=` dropped, as
 signoff does for ASAP7), in a 400 ps transient: they are valid netlists.
+
+## Netlists for the bench script (tests/test_bench.py)
+
+| file | what | used by |
+|---|---|---|
+| `mc_cells.spice` | written by hand: two small subcircuits (`pair` calls `ref` and a kit inverter) and a third that is not asked for; FinFET lines in both letter cases, a resistor and a wire load | `mismatch_copies` |
