@@ -45,12 +45,14 @@ cycles on transistors alone, started in lock. Rows not in this table (bandwidth,
 cold start, jitter, duty, model agreement, the logic) have no bench yet and stand in
 `signoff/pending`.
 
-Figures of the CI run of commit "Settle run: the behavioural divider drives DIVCK through
-1 kohm" (`.ci/run` on a clean clone with an empty HOME, `signoff run` at all five corners,
-56 min 56 s; verdict SIGNOFF OPEN, every miss on signoff/pending). Its settle runs last
+Figures of the CI run of commit "Pump bench: gm_eff over mc_samples fixed seeds of
+threshold mismatch on sscp and bias" (`.ci/run` on a clean clone with an empty HOME,
+`signoff run` at all five corners, 62 min 16 s; verdict SIGNOFF OPEN, every miss on
+signoff/pending). The CI run of the commit before it ("Settle run: the behavioural divider
+drives DIVCK through 1 kohm", 56 min 56 s) gave the same figures for every row it had. The settle runs last
 420 ns with steps of 2 ps at most and start the reference at 4 ns; the lock runs last ten
-reference cycles. docs/tuning_tt.png and docs/lock_tt.png are drawn from this run's tt
-folders (`python3 bench/plots.py <run>/build/signoff/ringclock docs`).
+reference cycles. docs/tuning_tt.png and docs/lock_tt.png are drawn from the tt folders of the
+earlier of the two runs (`python3 bench/plots.py <run>/build/signoff/ringclock docs`).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -66,10 +68,13 @@ folders (`python3 bench/plots.py <run>/build/signoff/ringclock docs`).
 | (divider count in lock) | 16 | 16 | 16 | 16 | 16 | 16 | lock run: schematic |
 | (held error shrinks past its peak) | 1 | 1 | 0 (1) | 0 (1) | 1 | 1 | lock run: schematic |
 | pump_full_scale | >= 0.45 uA | 0.5109 | 0.3933 | 0.3978 | 0.6521 | 0.6138 | schematic, pump bench |
+| pump_gain_mismatch (3 sigma of gm_eff, 30 seeds) | <= 3 % | 158.28 | 227.98 | 123.89 | 214.34 | 115.84 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
 
 lock_corners is missed at ss_hot (1.0127 degrees) and ff_hot (1.0455 degrees) and stays
-on signoff/pending; pump_full_scale is missed at both ss corners (pending too).
+on signoff/pending; pump_full_scale is missed at both ss corners and pump_gain_mismatch
+at every corner (gm_eff's sigma 39-76 % over 30 seeds of 15 mV threshold mismatch; both
+pending too).
 (1) The sampler's held error in the ten-cycle lock run: at ss_cold it grows from -1.18 to
 -18.72 mV and at ss_hot it swings from -8.34 to +13.25 mV, each largest at the run's last
 sample, so the ten cycles do not show it turning. The settle runs at those corners end

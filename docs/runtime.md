@@ -46,4 +46,4 @@ names its run:
 | loop at tt (`signoff sim ... loop --corner tt`, 420 ns settle run with 4 ps steps, beside an ff_cold loop bench) | phase 217 s, lock 649 s, settle 1025 s |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
 | loop in CI, 420 ns settle runs with 2 ps steps (commit "Settle run: the behavioural divider drives DIVCK through 1 kohm") | phase 244-381 s, lock 800-897 s, settle 2362-2473 s a corner, the five corners side by side |
-| whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 56 min 56 s (01:10:52 to 02:07:48) with 420 ns settle runs at 2 ps steps; earlier 29 min 51 s with 320 ns settle runs at 4 ps steps |
+| whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 62 min 16 s (02:15:54 to 03:18:10) with the pump's mismatch run added (settle 2463-2682 s a corner); 56 min 56 s (01:10:52 to 02:07:48) with 420 ns settle runs at 2 ps steps; earlier 29 min 51 s with 320 ns settle runs at 4 ps steps |
