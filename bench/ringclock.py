@@ -516,27 +516,24 @@ def pump_mismatch(run):
     (run.dir / "pump_mc_cells.spice").write_text(
         "* sscp and bias with one threshold draw a FinFET line (written by bench/ringclock.py)\n"
         + "".join(copies))
-    pumps = [("nom", "sscp", "bias")] + [(f"m{k}", f"sscp_m{k}", f"bias_m{k}") for k in range(samples)]
-    lines = [f"pump gain under mismatch: {samples} seeds of sscp and bias beside the matched pair (written by bench/ringclock.py)",
-             ".include header.spice", ".include cells.spice", ".include pump_mc_cells.spice",
-             "VDD VDD 0 {vdd}",
-             "* held inputs as tb_sscp.sp: common mode 0.2 V, each side through 5k; code 16 through 1k",
-             "Vd vdn 0 0", "Vcm cm 0 0.2", "Esp spx cm vdn 0 0.5", "Esn snx cm vdn 0 -0.5",
-             "Rsp spx VSP 5k", "Rsn snx VSN 5k",
-             "Vhi his 0 {vdd}", "Vlo los 0 0", "R4 his PCODE4 1k", "R3 los PCODE3 1k", "R2 los PCODE2 1k",
-             "R1 los PCODE1 1k", "R0 los PCODE0 1k", "Rpe his PEN 1k", "Rss his SSEN 1k"]
-    for tag, pump, bias in pumps:
-        lines += [f"Xb{tag} VLO{tag} VMID{tag} VHI{tag} VSW{tag} VBN{tag} VDD 0 {bias}",
-                  f"Xp{tag} VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VC{tag} VBN{tag} VDD 0 {pump}",
-                  f"Vo{tag} VC{tag} 0 0.35"]
-    lines += [".control", "dc Vd -0.01 0.01 0.01"]
-    for tag, _, _ in pumps:                            # gm_eff as tb_sscp.sp takes it, uA/V
-        lines += [f"let i{tag} = i(vo{tag})*1e6", f"meas dc ip{tag} FIND i{tag} AT=0.01",
+    # bench/tb_sscp.sp's sources and its matched pump (code 16, VCTRL 0.35 V), with one copy
+    # of bias and sscp a seed on the same inputs and a VCTRL source of its own
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp"), count=1)
+    extra = [".include pump_mc_cells.spice"]
+    for k in range(samples):
+        extra += [f"Xbm{k} VLOm{k} VMIDm{k} VHIm{k} VSWm{k} VBNm{k} VDD 0 bias_m{k}",
+                  f"Xpm{k} VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCm{k} VBNm{k} VDD 0 sscp_m{k}",
+                  f"Vom{k} VCm{k} 0 {{vc}}"]
+    meters = {"nom": "Vout", **{f"m{k}": f"Vom{k}" for k in range(samples)}}
+    extra += [".control", "dc Vd -0.01 0.01 0.01"]
+    for tag, meter in meters.items():                  # gm_eff as tb_sscp.sp takes it, uA/V
+        extra += [f"let i{tag} = i({meter})*1e6", f"meas dc ip{tag} FIND i{tag} AT=0.01",
                   f"meas dc im{tag} FIND i{tag} AT=-0.01", f"let g{tag} = (ip{tag}-im{tag})/0.02",
                   f"echo gm_{tag} = $&g{tag}"]
-    lines += ["echo RINGCLOCK DONE", ".endc", ".end"]
-    log = run.ngspice("pump_mc", "\n".join(lines) + "\n", minutes=10)
-    gm = {tag: figure(log, f"gm_{tag}") for tag, _, _ in pumps}
+    extra += ["echo RINGCLOCK DONE", ".endc"]
+    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
+    log = run.ngspice("pump_mc", text, minutes=10)
+    gm = {tag: figure(log, f"gm_{tag}") for tag in meters}
     nominal = gm.pop("nom")
     if not nominal > 0:
         raise BenchError(f"pump mismatch: the matched pump's gain is {nominal} uA/V")
