@@ -7,7 +7,7 @@ model where marked. The specification's rows, with the run that made each figure
 in the README's results table (a CI run of `signoff run` at the five corners); the
 blocks' own figures are in docs/blocks.md.
 
-## Operating point at tt, 4.0 GHz (CI run, loop bench)
+## Operating point at tt, 4.0 GHz (schematic; loop bench in the CI run of commit "Pump bench: gm_eff over mc_samples fixed seeds of threshold mismatch on sscp and bias")
 
 | quantity | value | run |
 |---|---|---|

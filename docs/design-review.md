@@ -36,7 +36,7 @@ gave gm_eff a 62% sigma and an offset of 0.82 uA sigma: the output mirrors run a
 a fin, where 15 mV moves each copy by about 45%. The case is now the project's own row
 `pump_gain_mismatch` (signoff/ringclock.toml, bench `pump`): 30 fixed seeds of one
 15 mV draw a FinFET line on sscp and bias, beside the matched pump in one DC sweep; at tt
-(`signoff sim signoff/ringclock.toml pump --corner tt`) gm_eff's sigma is 52.8% (3 sigma
+(`signoff sim signoff/ringclock.toml pump --corner tt`, schematic) gm_eff's sigma is 52.8% (3 sigma
 158% against 3%; seeds from -69% to +126%), unmet and on signoff/pending. So the case is
 still open: the mirrors need larger overdrive (more current a fin, or degeneration), or
 the trim must measure the pump with the filter. The run through the model's bandwidth

@@ -345,7 +345,8 @@ run-time deck outside the repository, docs/blocks.md):
   run. Tried on the deck cut at 50 ns, each stopping: itl4 = 50 (same instant),
   rshunt = 1e10 (48.055 ns), xmu = 0.45 (4.063 ns), 5 fF more on REF (4.283 ns), gear
   (22 ps). Fix: the settle run steps at 2 ps at most, as the lock run (bench/loop.sp)
-  always has: the ff_cold deck then ran its 420 ns through (phase wander 0.491 degrees,
+  always has: the ff_cold deck, run alone outside the bench script (behavioural
+  oscillator and divider, other blocks schematic), then ran its 420 ns through (phase wander 0.491 degrees,
   start error 94.2 degrees, 4.41 ppm; with 3 ps steps also through, 0.495 degrees), at
   about 1.9 times the run time of 4 ps steps.
 - **Settle run stopped at ss_hot with 2 ps steps.** Symptom: in the CI run of commit
@@ -365,4 +366,5 @@ run-time deck outside the repository, docs/blocks.md):
   gain at about 0.7 of the plan since A_d is 0.18 V/rad): the wander of 20 cycles fell
   from 1.31 to 1.02 degrees between 240 and 320 ns. Fix: the settle run lasts 420 ns;
   in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
-  1 kohm" lock_typical is met at 0.7052 degrees.
+  1 kohm" lock_typical is met at 0.7052 degrees (settle run: behavioural oscillator and
+  divider, other blocks schematic).
