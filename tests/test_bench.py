@@ -1,12 +1,12 @@
-"""The bench script's netlist code: mismatch copies of the leaves (bench/ringclock.py)."""
+"""The bench script's netlist code: mismatch copies of the leaves (bench/run.py)."""
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bench import ringclock as rc
-from bench.ringclock import BenchError
+from bench import run as rc
+from bench.run import BenchError
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = (CASES / "mc_cells.spice").read_text()

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Bench `ring`: the ring's tuning table over the 32 bands and the control window VLO..VHI
+(cover_lo_ghz, cover_hi_ghz, overlap_min_pct, and Kvco at 4.0 GHz beside them)."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bench import measure  # noqa: E402
+from bench.run import BANDS, F_TARGET, BenchError, main, ring_table, window  # noqa: E402
+
+RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
+
+
+def bench_ring(run):
+    vlo, vhi, vsw = window(run)
+    # Every band at the window's two ends gives coverage and overlap; the bands that hold
+    # 4.0 GHz get the window's middle too, for the local Kvco there.
+    rows = ring_table(run, BANDS, [vlo, vhi], "ring", jobs=RING_JOBS)
+    f_at = {(b, v): f for b, v, f in rows}
+    near = [b for b in BANDS if min(f_at[b, vlo], f_at[b, vhi]) <= F_TARGET <= max(f_at[b, vlo], f_at[b, vhi])]
+    if not near:
+        raise BenchError("no band holds 4.0 GHz inside the window")
+    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid", jobs=min(RING_JOBS, len(near)))
+    table = measure.band_table(rows)
+    cover = measure.coverage(table, vlo, vhi)
+    kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET, vlo, vhi)
+    with open(run.dir / "ring_table.csv", "w") as out:
+        out.write("band,vctrl_v,f_hz\n")
+        out.writelines(f"{b},{v:.5f},{f:.6e}\n" for b, v, f in rows)
+    print(f"vlo_v = {vlo:.4f}")
+    print(f"vhi_v = {vhi:.4f}")
+    print(f"cover_lo_ghz = {cover['cover_lo'] / 1e9:.4f}")
+    print(f"cover_hi_ghz = {cover['cover_hi'] / 1e9:.4f}")
+    print(f"overlap_min_pct = {cover['overlap_min_pct']:.3f}")
+    print(f"kvco_4g_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"kvco_4g_per_v = {kvco_rel:.4f}")
+    print(f"band_4g = {band}")
+    print(f"ring_sweep_s = {sum(run.seconds.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main(bench_ring, sys.argv)

@@ -101,7 +101,7 @@ and pytest (`.ci/run` installs them).
 | folder | what |
 |---|---|
 | `ip/` | one block a file (the fifteen leaves), and the parents `ring.sp` and `ringclock.sp`; rules in `ip/README.md` |
-| `bench/` | the plain ngspice decks, the one bench script `ringclock.py` (benches `ring`, `loop` and `pump`), the measurement code `measure.py`, the block decks `tb_*.sp` |
+| `bench/` | the plain ngspice decks; one script a bench (`ring.py`, `loop.py` with `loop_lock.py` and `loop_settle.py`, `pump.py`) over the shared run module `run.py`; the measurement code `measure.py`; the block decks `tb_*.sp` |
 | `model/` | the sampled z-domain loop model (`python3 -m model.loop --params model/params_plan.json`) |
 | `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`docs/devtables.md`) |
 | `tests/` | pytest: measurement code, model, structural rules of every leaf; `tests/cases/` inputs the project writes |

@@ -16,7 +16,7 @@ their stated wire loads at wscale = 1; "model" figures from `model/loop.py`.
 | DR-5 | helper zeta 0.3 | `python3 -m model.loop --params model/params_plan.json --spread` (model); bench/tb_fllcp.sp (schematic) | model: zeta >= 0.758 over Kvco 1.7-2.3 GHz/V, N 12-16 and the R/C corners with Icp tracking 1/R (0.678 at ff_cold with a fixed Icp); fllcp measured 8.2-17.8 uA over the five corners, zeta from the measured current 0.97-1.34 (tb_fllcp.sp) | zeta settled; the cold-start run at ss_cold and ff_hot waits for the logic and the model bench (open) |
 | DR-6 | a band's reach did not cover search error and drift | model calibrated at 25 C, ramped to 105 C and -40 C, then NSEL 16 to 15 | not run: needs the logic and the model bench | open |
 | DR-7 | antiphase dummy sampler dumped charge | ring + isobuf + sspd at 4.0 GHz: held VSP-VSN against phase, and the ring's edge shift per reference cycle (bench/tb_dr7.sp) | tt and ss_cold (schematic; the figures come from the deck's first version, same circuit and transients, whose figure block was then rewritten: the committed deck was not re-run end to end; run-folder figures read by a short script outside the repository, the committed deck's own figure block resolves about 3 fs): held curve mean +0.16 / +0.50 mV over one period (no offset), its zero crossings 180.35 degrees apart; edge shift per sample -0.31 to +0.14 fs (tt), -0.24 to +0.75 fs (ss_cold), sub-fs at the lock points, below -110 dBc as a spur; sampled A_d 0.185 / 0.181 V/rad (tt) against isobuf's own 0.199, 8-17 % under it from the track bandwidth. Runs 1243 s (tt) and 1285 s (ss_cold) | settled: no offset, no kick at the zero crossing. New finding: A_d follows the ring's amplitude (0.18 V/rad at tt against 0.25), which is DR-2's open item |
-| DR-8 | verification did not fit 30 minutes | run times in docs/runtime.md | the whole transistor loop runs at about 20 s of CPU a nanosecond at tt: the settling run would take hours, so the two-run scheme serves (docs/runtime.md) | settled: two-run scheme in `bench/ringclock.py loop` |
+| DR-8 | verification did not fit 30 minutes | run times in docs/runtime.md | the whole transistor loop runs at about 20 s of CPU a nanosecond at tt: the settling run would take hours, so the two-run scheme serves (docs/runtime.md) | settled: two-run scheme in `bench/loop.py` |
 | DR-9 | kT/C budget line | bench/tb_sampler.sp prints `ktc_mv` | 0.907 mV rms differential at tt, 0.765 at ss_cold (schematic; 10 fF a side) | settled at tt and ss_cold; 105 C not run (1.02 mV by the formula) |
 | DR-10 | a count that never ends hung the search | RTL time-out to cal_fail, tested in the logic bench | not run: needs the logic | open |
 | DR-11 | splitting devices averages mismatch | tests/test_structure.py: no two FinFET lines of a leaf with the same terminals and model | passes on all fifteen leaves | settled |
