@@ -1,0 +1,65 @@
+// lock_det: handover from the helper to the sub-sampling loop, lock and loss of lock.
+// ACQ: DZW narrow, SSEN low; FLAG low for N_QUIET cycles hands over (frequency error
+// then under 2 x 60 ps / (32 T_ref), DR-4). SETTLE: DZW wide, SSEN high, SSERR ignored
+// for N_SETTLE cycles. TRACK: lock after SSERR stays low N_LOCK cycles. Loss (in
+// SETTLE, TRACK or LOCKED): FLAG, or SSERR in 2 of the last 8 cycles after SETTLE;
+// it drops SSEN and lock and re-acquires through the helper.
+module lock_det #(
+  parameter int N_QUIET  = 32,
+  parameter int N_SETTLE = 64,
+  parameter int N_LOCK   = 32
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,      // acquisition allowed; low holds ACQ's state cleared
+  input  logic restart, // pulse: back to ACQ (band step)
+  input  logic flag,
+  input  logic sserr,
+  output logic dzw,
+  output logic ssen,
+  output logic lock,
+  output logic lost     // pulse
+);
+  typedef enum logic [1:0] {ACQ, SETTLE, TRACK, LOCKED} st_t;
+  st_t        st;
+  logic [6:0] n;
+  logic [7:0] hist;
+  logic [3:0] nerr;   // SSERR among the 7 cycles before this one
+
+  always_comb begin
+    nerr = '0;
+    for (int i = 0; i < 7; i++) nerr = nerr + {3'b000, hist[i]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st <= ACQ; n <= '0; hist <= '0; lost <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+      if (!en || restart) begin
+        st <= ACQ; n <= '0; hist <= '0;
+      end else case (st)
+        ACQ: if (flag) n <= '0;
+             else if (n == 7'(N_QUIET - 1)) begin n <= '0; st <= SETTLE; end
+             else n <= n + 7'd1;
+        SETTLE: if (flag) begin lost <= 1'b1; st <= ACQ; n <= '0; end
+                else if (n == 7'(N_SETTLE - 1)) begin n <= '0; hist <= '0; st <= TRACK; end
+                else n <= n + 7'd1;
+        TRACK, LOCKED: begin
+          hist <= {hist[6:0], sserr};
+          if (flag || (nerr + {3'b000, sserr}) >= 4'd2) begin   // 2 of the last 8
+            lost <= 1'b1; st <= ACQ; n <= '0; hist <= '0;
+          end else if (st == TRACK) begin
+            if (sserr) n <= '0;
+            else if (n == 7'(N_LOCK - 1)) begin n <= '0; st <= LOCKED; end
+            else n <= n + 7'd1;
+          end
+        end
+        default: st <= ACQ;
+      endcase
+    end
+
+  assign dzw  = (st != ACQ);
+  assign ssen = (st != ACQ);
+  assign lock = (st == LOCKED);
+endmodule

@@ -1,0 +1,66 @@
+// ringclock_ctrl: start-up and lock logic of ringclock (REFCK domain, async rst_n).
+module ringclock_ctrl (
+  input  logic       refck,
+  input  logic       rst_n,
+  input  logic       cntck,       // f_out / 8, gated by cnten
+  input  logic       flag,        // PFD: divided edge outside the dead zone
+  input  logic       sserr,       // sscmp: |held| > 0.7 A_d
+  input  logic       vclo, vchi,  // vmon window comparators
+  input  logic [2:0] nsel_strap,
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
+  output logic [4:0] band,
+  output logic [4:0] pcode,
+  output logic [2:0] nsel,
+  output logic       ssen, fllen, dzw,
+  output logic [1:0] frc,
+  output logic       pre, cnten, pcal, psgn, lock, cal_fail
+);
+  localparam int W = 10;
+  // two-flop synchronisers for the analog comparators' outputs
+  logic [3:0] s1, s2;
+  always_ff @(posedge refck or negedge rst_n)
+    if (!rst_n) begin s1 <= '0; s2 <= '0; end
+    else begin s1 <= {flag, sserr, vclo, vchi}; s2 <= s1; end
+  logic flag_s, sserr_s, vclo_s, vchi_s;
+  assign {flag_s, sserr_s, vclo_s, vchi_s} = s2;
+
+  logic band_ov, pcode_ov, nsel_wr;
+  logic [4:0] band_val, pcode_val, bs_band, seq_band, tr_pcode;
+  logic bs_start, bs_busy, bs_done, bs_fail, bs_fc_start;
+  logic tr_start, tr_busy, tr_done, tr_fail, tr_fc_start;
+  logic fc_done, fc_tmo, fc_busy, ld_en, ld_restart, lost, searching;
+  logic [W-1:0] fc_count;
+
+  regs u_regs (.clk(refck), .rst_n, .addr, .wdata, .we, .rdata, .nsel_strap,
+    .lock, .cal_fail, .ssen, .band, .pcode, .band_ov, .pcode_ov, .band_val,
+    .pcode_val, .nsel, .nsel_wr);
+
+  freq_count #(.W(W)) u_fc (.clk(refck), .rst_n, .cntck,
+    .start(bs_fc_start | tr_fc_start), .len(tr_busy ? 8'd128 : 8'd32),
+    .busy(fc_busy), .done(fc_done), .tmo(fc_tmo), .count(fc_count));
+
+  band_search #(.W(W)) u_bs (.clk(refck), .rst_n, .start(bs_start), .nsel,
+    .band(bs_band), .busy(bs_busy), .done(bs_done), .fail(bs_fail),
+    .fc_start(bs_fc_start), .fc_done, .fc_tmo, .fc_count);
+
+  bw_trim #(.W(W)) u_tr (.clk(refck), .rst_n, .start(tr_start), .pcal, .psgn,
+    .pcode(tr_pcode), .busy(tr_busy), .done(tr_done), .fail(tr_fail),
+    .fc_start(tr_fc_start), .fc_done, .fc_tmo, .fc_count);
+
+  seq u_seq (.clk(refck), .rst_n, .restart(nsel_wr), .band_ov, .pcode_ov,
+    .bs_done, .bs_fail, .bs_band, .tr_done, .tr_fail, .lock, .vclo(vclo_s),
+    .vchi(vchi_s), .bs_start, .tr_start, .ld_en, .ld_restart, .band(seq_band),
+    .pre, .frc, .fllen, .cal_fail, .searching);
+
+  lock_det u_ld (.clk(refck), .rst_n, .en(ld_en), .restart(ld_restart),
+    .flag(flag_s), .sserr(sserr_s), .dzw, .ssen, .lock, .lost);
+
+  assign band  = band_ov ? band_val : (searching ? bs_band : seq_band);
+  assign pcode = pcode_ov ? pcode_val : tr_pcode;
+  assign cnten = fc_busy;
+  logic unused;
+  assign unused = &{1'b0, bs_busy, lost};
+endmodule
