@@ -47,3 +47,9 @@ names its run:
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
 | loop in CI, 420 ns settle runs with 2 ps steps (commit "Settle run: the behavioural divider drives DIVCK through 1 kohm") | phase 244-381 s, lock 800-897 s, settle 2362-2473 s a corner, the five corners side by side |
 | whole CI (.ci/run on a clean clone: installs, pytest, signoff run at five corners) | 62 min 16 s (02:15:54 to 03:18:10) with the pump's mismatch run added (settle 2463-2682 s a corner); 56 min 56 s (01:10:52 to 02:07:48) with 420 ns settle runs at 2 ps steps; earlier 29 min 51 s with 320 ns settle runs at 4 ps steps |
+
+## CPU budget (R3-14): 240 CPU-minutes for the whole of .ci/run
+
+| run | CPU | wall |
+|---|---|---|
+| CI rehearsal of commit 4c00c34 (`.ci/run` on a clean clone, empty HOME, wscale = 2 at every corner; `/usr/bin/time` around `make check`) | 311.6 CPU-minutes (user 18660 s, system 37 s): over the 240 budget, listed in signoff/pending as ci-cpu-budget | 54.7 min on 8 cores |
