@@ -37,7 +37,8 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 Note: the corners now carry wscale = 2 (the locked limits); the table below is still the
 last landed CI run at wscale = 1. The CI rehearsal of commit 4c00c34 at wscale = 2 gave
-the figures named in signoff/pending (lock_typical 0.7504 deg at tt; the loop bench stops at
+the figures named in signoff/pending (lock_typical 0.7504 deg at tt from the settle run:
+behavioural oscillator and divider, other blocks schematic; the loop bench stops at
 ss_hot). From `signoff run signoff/ringclock.toml` as CI runs it (`.ci/run` on a clean clone),
 every figure from schematic netlists at wscale = 1. The loop rows come from the
 specification's two-run scheme (docs/runtime.md): the whole transistor loop takes about
