@@ -10,18 +10,19 @@ from bench import measure  # noqa: E402
 from bench.run import BANDS, F_TARGET, BenchError, main, ring_table, window  # noqa: E402
 
 RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
+RING_NS = "4n"         # a point's run: 1 ns of start-up, then 3 ns read (3 rising edges at 1.12 GHz)
 
 
 def bench_ring(run):
     vlo, vhi, vsw = window(run)
     # Every band at the window's two ends gives coverage and overlap; the bands that hold
     # 4.0 GHz get the window's middle too, for the local Kvco there.
-    rows = ring_table(run, BANDS, [vlo, vhi], "ring", jobs=RING_JOBS)
+    rows = ring_table(run, BANDS, [vlo, vhi], "ring", t_stop=RING_NS, jobs=RING_JOBS)
     f_at = {(b, v): f for b, v, f in rows}
     near = [b for b in BANDS if min(f_at[b, vlo], f_at[b, vhi]) <= F_TARGET <= max(f_at[b, vlo], f_at[b, vhi])]
     if not near:
         raise BenchError("no band holds 4.0 GHz inside the window")
-    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid", jobs=min(RING_JOBS, len(near)))
+    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid", t_stop=RING_NS, jobs=min(RING_JOBS, len(near)))
     table = measure.band_table(rows)
     cover = measure.coverage(table, vlo, vhi)
     kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET, vlo, vhi)

@@ -139,9 +139,12 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
     for k, (band, volt) in enumerate(points):
         wave = measure.read_wrdata(run.dir / f"{tag}_{k:03d}.txt", ["time", "v(p0)", "v(n0)"])
         t, diff = wave["time"], wave["v(p0)"] - wave["v(n0)"]
-        late = t >= 0.4 * t[-1]        # past the start-up from .ic (the first edge comes by 0.6 ns)
+        # past the start-up from .ic: the first edge comes by 0.6 ns and the amplitude has
+        # settled within 1 ns (band 0 at VLO, ss_cold, 1.12 GHz); from 1 ns the frequency
+        # agrees within 130 ppm with the 2-5 ns window at tt and ss_cold (docs/runtime.md)
+        late = t >= 0.25 * t[-1]
         edges = measure.crossings(t[late], diff[late], 0.0, "rise")
-        if len(edges) < 3:             # two periods at least: 1.15 GHz gives 3 edges in 3 ns
+        if len(edges) < 3:             # two periods at least: 1.12 GHz gives 3 edges in 3 ns
             raise BenchError(f"ring does not oscillate at band {band}, VCTRL {volt:.3f} V")
         rows.append((band, volt, measure.frequency(edges)))
     return rows
