@@ -53,3 +53,16 @@ names its run:
 | run | CPU | wall |
 |---|---|---|
 | CI rehearsal of commit 4c00c34 (`.ci/run` on a clean clone, empty HOME, wscale = 2 at every corner; `/usr/bin/time` around `make check`) | 311.6 CPU-minutes (user 18660 s, system 37 s): over the 240 budget, listed in signoff/pending as ci-cpu-budget | 54.7 min on 8 cores |
+
+## The ring's tuning table: 4 ns a point (R3-14)
+
+| run | CPU | figures |
+|---|---|---|
+| `signoff sim signoff/ringclock.toml ring --corner tt` (schematic, wscale = 2), 5 ns a point read from 2 ns, two ngspice processes beside five other helpers' runs | 11.6 CPU-minutes (user 695.8 s), 5 min 55 s wall | cover 1.6773-5.7780 GHz, overlap 8.205 % |
+| the same with 4 ns a point read from 1 ns (commit "Ring table: 4 ns a point") | 9.9 CPU-minutes (user 594.8 s), 5 min 1 s wall | cover 1.6774-5.7779 GHz, overlap 8.206 % |
+
+The 1-4 ns read agrees with the 2-5 ns read within 130 ppm on six points at tt (bands 0,
+10, 18, 31) and on band 0 at VLO and VHI at ss_cold (1.12 GHz, the slowest point: three
+rising edges from 1 ns, amplitude settled within 1 ns), from one 2 ps-step run of each
+point read over both windows. A 5 ps step cap instead reads up to 2362 ppm low at the
+top band (trapezoidal phase error), so the 2 ps cap stays.
