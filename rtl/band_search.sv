@@ -1,8 +1,9 @@
 // band_search: binary search over BAND[4:0], MSB first, with VCTRL forced to VMID.
 // Each trial settles 2 REFCK cycles, then counts CNTCK over 32 REFCK cycles; the
 // target is 4*N counts (f = N * f_ref gives f/8 * 32 T_ref = 4 N). A bit is kept when
-// the count is at or below target. The final band is counted once more; more than
-// TOL_PCT off target, or a count that never ends, is cal_fail.
+// the count is at or below target. The final band is the last trial whose bit was kept,
+// so its count is already known: more than TOL_PCT off target, or a count that never
+// ends, is cal_fail. Only when no bit was kept is band 0 counted once more.
 module band_search #(
   parameter int W       = 10,
   parameter int TOL_PCT = 8
@@ -27,10 +28,21 @@ module band_search #(
   logic [2:0] bitn;    // 4..0 trial bits, 5 = final check
   logic [1:0] s;
   logic [W-1:0] target;
-  logic [W-1:0] err;
+  logic [W-1:0] kcnt;     // count of the last trial whose bit was kept
+  logic         kept;
+  logic [4:0]   keep_n;
+  logic [W-1:0] cnt_n;
 
   assign target = (W'(nsel) + W'(12)) << 2;
-  assign err    = (fc_count > target) ? fc_count - target : target - fc_count;
+  assign kept   = (fc_count <= target);
+  assign keep_n = kept ? (keep | (5'd1 << bitn)) : keep;
+  assign cnt_n  = kept ? fc_count : kcnt;
+
+  function automatic logic off_target(input logic [W-1:0] c, input logic [W-1:0] t);
+    logic [W-1:0] e;
+    e = (c > t) ? c - t : t - c;
+    return (32'(e) * 100) > (32'(t) * TOL_PCT);
+  endfunction
 
   always_comb begin
     band = keep;
@@ -39,7 +51,7 @@ module band_search #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= '0;
+      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= '0; kcnt <= '0;
       done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
     end else begin
       done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
@@ -52,14 +64,22 @@ module band_search #(
         COUNT: if (fc_tmo) begin
           done <= 1'b1; fail <= 1'b1; bitn <= 3'd5; st <= IDLE;
         end else if (fc_done) begin
-          if (bitn == 3'd5) begin
+          if (bitn == 3'd5) begin                 // band 0, counted last
             done <= 1'b1;
-            fail <= (32'(err) * 100) > (32'(target) * TOL_PCT);
+            fail <= off_target(fc_count, target);
             st   <= IDLE;
           end else begin
-            if (fc_count <= target) keep <= keep | (5'd1 << bitn);
-            bitn <= (bitn == 3'd0) ? 3'd5 : bitn - 3'd1;
-            s <= '0; st <= SETTLE;
+            keep <= keep_n;
+            kcnt <= cnt_n;
+            if (bitn == 3'd0 && keep_n != 5'd0) begin
+              bitn <= 3'd5;                      // band keep_n was counted as a trial
+              done <= 1'b1;
+              fail <= off_target(cnt_n, target);
+              st   <= IDLE;
+            end else begin
+              bitn <= (bitn == 3'd0) ? 3'd5 : bitn - 3'd1;
+              s <= '0; st <= SETTLE;
+            end
           end
         end
         default: st <= IDLE;

@@ -3,8 +3,8 @@
 // calibration resistor to VMID, which tunes the ring. At PCODE 16, count CNTCK over
 // 128 REFCK cycles with PSGN = 1 (Cp) and PSGN = 0 (Cm), each after 8 settling cycles.
 // D = Cp - Cm; PCODE = round(16 * D_NOM / D) = floor((32 D_NOM + D) / 2D), found by
-// repeated subtraction (at most 32 steps); clipped to 4..31 and cal_fail outside, or
-// when D <= 0, or when a count never ends.
+// restoring division, one quotient bit a cycle (6 cycles); clipped to 4..31 and
+// cal_fail outside, or when D <= 0, or when a count never ends.
 module bw_trim #(
   parameter int W     = 10,
   parameter int D_NOM = 24   // D at the loop's design gain (bench: 4 GHz, gm 0.11 uA/V a code)
@@ -24,19 +24,25 @@ module bw_trim #(
   input  logic [W-1:0] fc_count
 );
   localparam int NW = W + 8;
-  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIV} st_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIV, CLIP} st_t;
   st_t          st;
   logic [3:0]   s;
   logic [W-1:0] cp;
   logic [NW-1:0] num, den;
   logic [5:0]   q;
+  logic [2:0]   qb;      // quotient bit being decided, 5..0
   logic [4:0]   code;
+  logic [NW-1:0] den_sh;
+  logic [NW+5:0] den_wide;
+
+  assign den_wide = {6'b0, den} << qb;
+  assign den_sh   = den_wide[NW-1:0];
 
   assign pcode = busy ? 5'd16 : code;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; s <= '0; cp <= '0; num <= '0; den <= '0; q <= '0; code <= 5'd16;
+      st <= IDLE; s <= '0; cp <= '0; num <= '0; den <= '0; q <= '0; qb <= '0; code <= 5'd16;
       pcal <= 1'b0; psgn <= 1'b0; done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
     end else begin
       done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
@@ -59,13 +65,20 @@ module bw_trim #(
               den <= NW'(cp - fc_count) << 1;
               num <= NW'(32 * D_NOM) + NW'(cp - fc_count);
               q   <= '0;
+              qb  <= 3'd5;
               st  <= DIV;
             end
           end
         end
-        DIV: if (num >= den && q != 6'd32) begin
-          num <= num - den; q <= q + 6'd1;
-        end else begin
+        DIV: begin
+          // bit qb of the quotient; den << qb never overflows a wider vector
+          if (den_wide[NW+5:NW] == 6'd0 && num >= den_sh) begin
+            num <= num - den_sh; q <= q | (6'd1 << qb);
+          end
+          if (qb != 3'd0) qb <= qb - 3'd1;
+          else st <= CLIP;
+        end
+        CLIP: begin
           done <= 1'b1;
           if (q > 6'd31)     begin code <= 5'd31; fail <= 1'b1; end
           else if (q < 6'd4) begin code <= 5'd4;  fail <= 1'b1; end

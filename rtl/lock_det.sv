@@ -1,13 +1,15 @@
 // lock_det: handover from the helper to the sub-sampling loop, lock and loss of lock.
 // ACQ: DZW narrow, SSEN low; FLAG low for N_QUIET cycles hands over (frequency error
 // then under 2 x 60 ps / (32 T_ref), DR-4). SETTLE: DZW wide, SSEN high, SSERR ignored
-// for N_SETTLE cycles. TRACK: lock after SSERR stays low N_LOCK cycles. Loss (in
+// for N_SETTLE cycles; FLAG ignored for its first N_BLANK cycles, which still bring the
+// narrow zone's FLAG through the pfd's latch and the two-flop synchroniser. TRACK: lock after SSERR stays low N_LOCK cycles. Loss (in
 // SETTLE, TRACK or LOCKED): FLAG, or SSERR in 2 of the last 8 cycles after SETTLE;
 // it drops SSEN and lock and re-acquires through the helper.
 module lock_det #(
   parameter int N_QUIET  = 32,
   parameter int N_SETTLE = 64,
-  parameter int N_LOCK   = 32
+  parameter int N_LOCK   = 32,
+  parameter int N_BLANK  = 4    // FLAG latency: pfd latch 1 + synchroniser 2, and 1 spare
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -42,7 +44,7 @@ module lock_det #(
         ACQ: if (flag) n <= '0;
              else if (n == 7'(N_QUIET - 1)) begin n <= '0; st <= SETTLE; end
              else n <= n + 7'd1;
-        SETTLE: if (flag) begin lost <= 1'b1; st <= ACQ; n <= '0; end
+        SETTLE: if (flag && n >= 7'(N_BLANK)) begin lost <= 1'b1; st <= ACQ; n <= '0; end
                 else if (n == 7'(N_SETTLE - 1)) begin n <= '0; hist <= '0; st <= TRACK; end
                 else n <= n + 7'd1;
         TRACK, LOCKED: begin

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Bench `logic`: rtl/ringclock_ctrl in Icarus under cocotb, its loops closed around the
+plant of bench/logic_tb/plant.py (the loop model's equations, per reference cycle).
+
+    python3 bench/logic.py [--params FILE] [--case NAME ...] [--out DIR]
+    python3 bench/logic.py --case cold_start --params FILE --n 16
+
+Prints `cases = N`, `failures = N` and a `note:` line for each failed case (the
+figures of the rows logic_bench and logic_cases, RTL). Exits non-zero when the RTL does
+not build, the simulator does not run, or a case crashes (writes no result): a check
+that can't run fails. The parameter file defaults to model/params_plan.json.
+
+cold_start(params, n) runs one cold start at N = n around the plant with the given
+model parameters and returns the lock time in us (inf if it never locks), for the
+model bench.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TB = ROOT / "bench" / "logic_tb"
+DEFAULT_PARAMS = ROOT / "model" / "params_plan.json"
+TOP = "ringclock_ctrl"
+
+# the named cases, in run order (bench/logic_tb/cases.py); cold_start is the model
+# bench's entry and not one of them
+CASES = ("reset_xz", "cold_start_n12", "cold_start_n16", "cal_fail_dead_ring",
+         "cal_fail_out_of_band", "handover_freq_error", "handover_phase_sweep",
+         "slip_after_lock", "drift_band_step", "nsel_16_to_12", "loss_and_recovery")
+
+
+class LogicError(Exception):
+    pass
+
+
+def sources(rtl=None):
+    rtl = Path(rtl) if rtl else ROOT / "rtl"
+    files = sorted(rtl.glob("*.sv"))
+    if not files:
+        raise LogicError(f"no SystemVerilog in {rtl}")
+    return files
+
+
+def simulate(names, params_path, work, n=16, rtl=None):
+    """Builds the RTL in work/ and runs the cases `names`; returns {name: result dict}.
+    Raises LogicError if the build or the simulator fails or a case writes no result."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as exc:
+        raise LogicError(f"cocotb is not installed: {exc}") from exc
+    work = Path(work)
+    results = work / "results"
+    results.mkdir(parents=True, exist_ok=True)
+    for old in results.glob("*.json"):
+        old.unlink()
+    log = work / "sim.log"
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(rtl), hdl_toplevel=TOP, build_dir=work / "build",
+                     timescale=("1ns", "1ps"), always=True, log_file=work / "build.log")
+    except (SystemExit, Exception) as exc:                          # noqa: BLE001
+        raise LogicError(f"the RTL did not build in Icarus: {exc}; see {work / 'build.log'}") from exc
+    env = {"LOGIC_PARAMS": str(Path(params_path).resolve()), "LOGIC_RESULTS": str(results),
+           "LOGIC_N": str(n)}
+    # the runner passes the caller's PYTHONPATH on to the simulator's Python
+    path = [str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p]
+    os.environ["PYTHONPATH"] = os.pathsep.join(dict.fromkeys(path))
+    try:
+        runner.test(test_module="bench.logic_tb.cases", hdl_toplevel=TOP, build_dir=work / "build",
+                    test_dir=work, testcase=list(names), extra_env=env, log_file=log,
+                    results_xml=str(work / "results.xml"))
+    except (SystemExit, Exception) as exc:                          # noqa: BLE001
+        raise LogicError(f"the simulator did not run: {exc}; see {log}") from exc
+    out = {}
+    for name in names:
+        path = results / f"{name}.json"
+        if not path.is_file():
+            tail = log.read_text(errors="replace")[-3000:] if log.is_file() else ""
+            raise LogicError(f"case {name} crashed (no result); end of {log}:\n{tail}")
+        out[name] = json.loads(path.read_text())
+    return out
+
+
+def cold_start(params: dict, n: int) -> float:
+    """Lock time in us of one cold start at N = n (RTL in Icarus around the plant with
+    these model parameters); inf if it never locks."""
+    from bench.logic_tb import plant
+    plant.check(params)                       # a garbled set fails here, not in the simulator
+    with tempfile.TemporaryDirectory(prefix="logic_cold_") as tmp:
+        path = Path(tmp) / "params.json"
+        path.write_text(json.dumps(params))
+        res = simulate(["cold_start"], path, tmp, n=n)["cold_start"]
+    return float(res["figures"]["lock_us"])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 bench/logic.py", description=__doc__.split("\n")[0])
+    ap.add_argument("--params", default=str(DEFAULT_PARAMS), help="JSON parameter file")
+    ap.add_argument("--case", action="append", help="a case (repeatable); default: all")
+    ap.add_argument("--n", type=int, default=16, help="ratio for --case cold_start")
+    ap.add_argument("--out", help="work folder (default: $SIGNOFF_DIR/logic or a temporary one)")
+    ap.add_argument("--rtl", help="RTL folder (default: rtl/)")
+    args = ap.parse_args(argv)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    names = args.case or list(CASES)
+    unknown = [c for c in names if c not in CASES + ("cold_start",)]
+    if unknown:
+        print(f"error: unknown case {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    if not 12 <= args.n <= 19:
+        print("error: --n must be 12..19 (N = 12 + NSEL)", file=sys.stderr)
+        return 2
+    try:
+        from bench.logic_tb import plant
+        plant.load(args.params)
+        if args.out or os.environ.get("SIGNOFF_DIR"):
+            work = Path(args.out or Path(os.environ["SIGNOFF_DIR"]) / "logic")
+            work.mkdir(parents=True, exist_ok=True)
+            res = simulate(names, args.params, work, n=args.n, rtl=args.rtl)
+        else:
+            with tempfile.TemporaryDirectory(prefix="logic_") as tmp:
+                res = simulate(names, args.params, tmp, n=args.n, rtl=args.rtl)
+    except (LogicError, ValueError, OSError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    if names == ["cold_start"]:
+        lock = res["cold_start"]["figures"]["lock_us"]
+        print(f"lock_us = {lock:.4f}" if math.isfinite(lock) else "lock_us = inf")
+        return 0
+    failed = [r for r in res.values() if not r["passed"]]
+    for name in names:
+        r = res[name]
+        print(f"# {name}: {'pass' if r['passed'] else 'FAIL'}: {r['note']}")
+    for r in failed:
+        print(f"note: case {r['case']} failed: {r['note']}")
+    print(f"cases = {len(res)}")
+    print(f"failures = {len(failed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

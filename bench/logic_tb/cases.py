@@ -1,0 +1,488 @@
+"""cocotb cases of the logic bench: rtl/ringclock_ctrl in Icarus around the plant.
+
+Run by bench/logic.py, never alone. Environment: LOGIC_PARAMS (the parameter file),
+LOGIC_RESULTS (a folder: each case writes NAME.json with passed, note and figures; a
+case that crashes writes nothing, and bench/logic.py counts it as a crash), LOGIC_N
+(the cold_start case's ratio).
+
+Timing: at each falling REFCK edge the bench reads the logic's outputs (registered at
+the rising edge before), advances the plant over that reference cycle, writes SSERR,
+VCLO and VCHI as sampled at that cycle's edge and FLAG of the cycle before (the pfd
+latches it at the next edge), and plays the cycle's CNTCK edges half a cycle late.
+"""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.logic_tb import plant as P  # noqa: E402
+
+OUTS = ("band", "pcode", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
+        "psgn", "lock", "cal_fail", "rdata")
+US = 1e-6
+LIMIT_US = 5.0          # cold-start limit (specification), also used for each re-lock
+SETTLE_DEG = 1.0        # locked: within 1 degree of the settled phase
+
+
+def params(**extra):
+    p = json.loads(Path(os.environ["LOGIC_PARAMS"]).read_text())
+    p.update(extra)
+    return P.check(p)
+
+
+class XZError(Exception):
+    pass
+
+
+class Bench:
+    def __init__(self, dut, p, n=16, div_offset=0.37):
+        self.dut, self.p = dut, p
+        self.plant = P.Plant(p, div_offset=div_offset)
+        self.T = 1 / p["f_ref"]
+        self.tps = int(round(self.T * 1e12))
+        self.nsel = n - 12
+        self.k = 0                       # cycles since reset release
+        self.flag_prev = 0
+        self.writes = []                 # register writes waiting: (addr, data)
+        self.we_on = False
+        self.tr = {k: [] for k in ("err", "lock", "ssen", "band", "v2", "flag", "sserr",
+                                   "cal_fail", "nsel", "freq", "pcode")}
+        self.check_xz = False
+        self.xz = []
+
+    async def start(self, reset_cycles=4):
+        d = self.dut
+        Clock(d.refck, self.tps, unit="ps").start()
+        for name in ("cntck", "flag", "sserr", "vclo", "vchi", "we"):
+            getattr(d, name).value = 0
+        d.addr.value = 0
+        d.wdata.value = 0
+        d.nsel_strap.value = self.nsel
+        d.rst_n.value = 0
+        await Timer(1, unit="ns")
+        if self.check_xz:
+            self.xz_check("in reset, before the first clock edge")
+        for _ in range(reset_cycles):
+            await FallingEdge(d.refck)
+            if self.check_xz:
+                self.xz_check("in reset")
+        d.rst_n.value = 1
+        self.k = 0
+
+    def xz_check(self, where):
+        for name in OUTS:
+            val = getattr(self.dut, name).value
+            if not val.is_resolvable:
+                self.xz.append(f"{name} = {val} {where} (cycle {self.k})")
+
+    def outputs(self):
+        d = self.dut
+        o = {}
+        for name in OUTS:
+            val = getattr(d, name).value
+            if not val.is_resolvable:
+                raise XZError(f"{name} = {val} at cycle {self.k}")
+            o[name] = int(val)
+        return o
+
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    async def step(self, hook=None):
+        """One reference cycle: returns the logic's outputs for that cycle."""
+        d = self.dut
+        await FallingEdge(d.refck)
+        if self.check_xz:
+            self.xz_check("after reset")
+        if self.we_on:
+            d.we.value = 0
+            self.we_on = False
+        elif self.writes:
+            a, v = self.writes.pop(0)
+            d.addr.value, d.wdata.value, d.we.value = a, v, 1
+            self.we_on = True
+        o = self.outputs()
+        if hook:
+            hook(self, o)
+        pl = self.plant
+        self.tr["err"].append(math.degrees(pl.phase_error_rad()))
+        sserr, vclo, vchi, flag, toggles = pl.cycle(o)
+        d.sserr.value, d.vclo.value, d.vchi.value = sserr, vclo, vchi
+        d.flag.value = self.flag_prev
+        self.flag_prev = flag
+        for key, val in (("lock", o["lock"]), ("ssen", o["ssen"]), ("band", o["band"]),
+                         ("v2", pl.v2), ("flag", flag), ("sserr", sserr),
+                         ("cal_fail", o["cal_fail"]), ("nsel", o["nsel"]),
+                         ("pcode", o["pcode"]), ("freq", pl.ring_hz(o["band"], pl.v2))):
+            self.tr[key].append(val)
+        elapsed = 0
+        for t, lvl in toggles:
+            tp = min(int(round(t * 1e12)), self.tps - 1)
+            if tp > elapsed:
+                await Timer(tp - elapsed, unit="ps")
+                elapsed = tp
+            d.cntck.value = lvl
+        if not o["cnten"] and not toggles:
+            d.cntck.value = 0
+        self.k += 1
+        return o
+
+    async def run(self, cycles, hook=None, until=None):
+        try:
+            for _ in range(cycles):
+                o = await self.step(hook)
+                if until and until(self, o):
+                    return True
+            return False
+        finally:
+            if os.environ.get("LOGIC_TRACE"):      # debugging: the last run's trace
+                Path(os.environ["LOGIC_TRACE"]).write_text(json.dumps(self.tr))
+
+    # ---------------------------------------------------------------- figures
+    def settle(self, k0=0, k1=None, tail=100):
+        """(settled phase, first cycle from which |err - settled| < 1 degree for good),
+        over cycles k0..k1; cycle None if the tail is not settled or never inside."""
+        err = self.tr["err"][k0:k1]
+        if len(err) < 2 * tail:
+            return math.nan, None
+        last = err[-tail:]
+        ref = sum(last) / tail
+        if max(last) - min(last) > 0.2 * SETTLE_DEG:
+            return ref, None
+        out = [i for i, e in enumerate(err) if abs(e - ref) >= SETTLE_DEG]
+        first = (out[-1] + 1) if out else 0
+        return ref, k0 + first
+
+    def lock_from(self, k0=0):
+        """First cycle >= k0 from which the logic's lock stays high to the end, or None."""
+        lk = self.tr["lock"]
+        if not lk or not lk[-1]:
+            return None
+        i = len(lk) - 1
+        while i > k0 and lk[i - 1]:
+            i -= 1
+        return i
+
+    def locked_at(self, k0=0):
+        """Cycle from which the loop is locked for good (phase within 1 degree of its
+        settled value and the logic's lock high), or None."""
+        _, kp = self.settle(k0)
+        kl = self.lock_from(k0)
+        if kp is None or kl is None:
+            return None
+        return max(kp, kl)
+
+    def us(self, k):
+        return k * self.T / US
+
+
+def record(name, passed, note, **figures):
+    out = Path(os.environ["LOGIC_RESULTS"]) / f"{name}.json"
+    out.write_text(json.dumps({"case": name, "passed": bool(passed), "note": note,
+                               "figures": figures}, indent=1))
+    assert passed, note
+
+
+def first(seq, pred, k0=0):
+    for i in range(k0, len(seq)):
+        if pred(seq[i]):
+            return i
+    return None
+
+
+async def cold(dut, p, n, cycles=3000, div_offset=0.37, hook=None):
+    b = Bench(dut, p, n, div_offset)
+    await b.start()
+    await b.run(cycles, hook)
+    return b
+
+
+def cold_figures(b):
+    k = b.locked_at()
+    ho = first(b.tr["ssen"], bool)
+    return {"lock_us": b.us(k) if k is not None else math.inf,
+            "handover_us": b.us(ho) if ho is not None else math.inf,
+            "handover_err_deg": b.tr["err"][ho] if ho is not None else math.nan,
+            "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1],
+            "losses": sum(1 for a, c in zip(b.tr["ssen"], b.tr["ssen"][1:]) if a and not c),
+            "flags_after_ssen": sum(f for f, s in zip(b.tr["flag"], b.tr["ssen"]) if s),
+            "freq_err_ppm": (b.tr["freq"][-1] / (b.tr["nsel"][-1] + 12) / b.p["f_ref"] - 1) * 1e6}
+
+
+# ====================================================================== cases
+
+@cocotb.test()
+async def cold_start(dut):
+    """The model bench's entry: one cold start at LOGIC_N, lock_us in the result."""
+    n = int(os.environ.get("LOGIC_N", "16"))
+    b = await cold(dut, params(), n, div_offset=float(os.environ.get("LOGIC_DIV_OFFSET", "0.37")))
+    f = cold_figures(b)
+    record("cold_start", math.isfinite(f["lock_us"]), f"N = {n}: lock_us {f['lock_us']:.3f}", **f)
+
+
+async def cold_case(dut, n, name):
+    b = await cold(dut, params(), n)
+    f = cold_figures(b)
+    ok = f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(f["freq_err_ppm"]) < 1
+    record(name, ok, f"cold start N = {n}: locked within 1 degree at {f['lock_us']:.3f} us "
+           f"(limit {LIMIT_US}), band {f['band']}, PCODE {f['pcode']}, {f['losses']} losses of lock",
+           **f)
+
+
+@cocotb.test()
+async def cold_start_n12(dut):
+    await cold_case(dut, 12, "cold_start_n12")
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold_case(dut, 16, "cold_start_n16")
+
+
+@cocotb.test()
+async def cal_fail_dead_ring(dut):
+    """A ring that never starts: no CNTCK edge, the count times out (DR-10)."""
+    b = Bench(dut, params(ring_scale=0.0), 16)
+    await b.start()
+    await b.run(1500)
+    kf = first(b.tr["cal_fail"], bool)
+    ok = (kf is not None and all(b.tr["cal_fail"][kf:]) and not any(b.tr["ssen"])
+          and not any(b.tr["lock"]))
+    record("cal_fail_dead_ring", ok,
+           f"ring never starts: cal_fail at {b.us(kf) if kf is not None else 'never'} us, "
+           f"SSEN ever high: {any(b.tr['ssen'])}",
+           cal_fail_us=b.us(kf) if kf is not None else math.inf)
+
+
+@cocotb.test()
+async def cal_fail_out_of_band(dut):
+    """Target out of every band: the ring at half and at three times its plan."""
+    notes, ok = [], True
+    for scale in (0.5, 3.0):
+        b = Bench(dut, params(ring_scale=scale), 16)
+        await b.start()
+        await b.run(1500)
+        kf = first(b.tr["cal_fail"], bool)
+        good = (kf is not None and all(b.tr["cal_fail"][kf:]) and not any(b.tr["ssen"])
+                and not any(b.tr["lock"]))
+        ok &= good
+        notes.append(f"ring x{scale}: band {b.tr['band'][-1]}, cal_fail at "
+                     f"{b.us(kf) if kf is not None else 'never'} us, SSEN ever high {any(b.tr['ssen'])}")
+    record("cal_fail_out_of_band", ok, "; ".join(notes))
+
+
+@cocotb.test()
+async def reset_xz(dut):
+    """No X or Z on any output: in reset, through a cold start, every read address, and
+    a reset while locked."""
+    b = Bench(dut, params(), 16)
+    b.check_xz = True
+    await b.start()
+    await b.run(1500)
+    for a in range(8):
+        dut.addr.value = a
+        await Timer(1, unit="ns")
+        b.xz_check(f"reading address {a}")
+    dut.addr.value = 0
+    locked = bool(b.tr["lock"][-1])
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    b.xz_check("reset while running")
+    o = b.outputs()
+    rst_ok = (o["pre"] == 1 and o["ssen"] == 0 and o["lock"] == 0 and o["cal_fail"] == 0
+              and o["fllen"] == 0 and o["cnten"] == 0 and o["pcode"] == 16)
+    await FallingEdge(dut.refck)
+    dut.rst_n.value = 1
+    b.xz_check("after reset")
+    ok = not b.xz and locked and rst_ok
+    record("reset_xz", ok, f"{len(b.xz)} unknown outputs{': ' + b.xz[0] if b.xz else ''}; "
+           f"locked before the reset: {locked}; reset values right: {rst_ok}",
+           unknown_outputs=len(b.xz))
+
+
+def inject_at_handover(action):
+    state = {"done": False}
+
+    def hook(b, o):
+        if o["ssen"] and not state["done"]:
+            state["done"] = True
+            state["k"] = b.k
+            action(b, o)
+    return hook, state
+
+
+@cocotb.test()
+async def handover_freq_error(dut):
+    """Second review R2-2: handover at +-0.13 % frequency error with the pump's measured
+    curve (ss_hot, the smallest full scale: bench/tb_sscp.sp, docs/blocks.md). The
+    sub-sampling loop must capture it: no loss of lock after handover, locked within
+    1 degree of its settled phase before the run ends (time printed)."""
+    curve = {"pump_curve_v": [-0.3, -0.25, 0.0, 0.25, 0.3],
+             "pump_curve_a": [-0.398e-6, -0.332e-6, 0.0197e-6, 0.3715e-6, 0.437e-6]}
+    notes, ok, figs = [], True, {}
+    for n in (12, 16):
+        for sign in (+1, -1):
+            def act(b, o, sign=sign, n=n):
+                pl = b.plant
+                target = n * b.p["f_ref"] * (1 + sign * 0.0013)
+                fc = pl.fc[o["band"]]
+                v = pl.vmid + (target / fc - 1) / pl.kn
+                pl.v1 = pl.v2 = v
+            hook, st = inject_at_handover(act)
+            b = await cold(dut, params(**curve), n, cycles=3500, hook=hook)
+            k0 = st.get("k")
+            k = b.locked_at(k0 or 0)
+            losses = sum(1 for a, c in zip(b.tr["ssen"][k0 or 0:], b.tr["ssen"][(k0 or 0) + 1:])
+                         if a and not c)
+            t = b.us(k - k0) if (k is not None and k0 is not None) else math.inf
+            good = k0 is not None and k is not None and losses == 0
+            ok &= good
+            tag = f"n{n}_{'p' if sign > 0 else 'm'}"
+            figs[f"{tag}_lock_after_handover_us"] = t
+            figs[f"{tag}_losses"] = losses
+            notes.append(f"N {n} {sign * 0.13:+.2f} %: locked {t:.3f} us after handover, "
+                         f"{losses} losses")
+    record("handover_freq_error", ok, "; ".join(notes), **figs)
+
+
+@cocotb.test()
+async def handover_phase_sweep(dut):
+    """Second review R2-3 and DR-4: the sampler's phase at handover swept over a full
+    output cycle (the divider's offset against the sampler's zero, 8 steps), N = 12 and
+    16; each must lock within the cold-start limit with no loss of lock."""
+    notes, ok, worst, flags = [], True, 0.0, 0
+    for n in (12, 16):
+        for j in range(8):
+            b = await cold(dut, params(), n, cycles=2500, div_offset=j / 8)
+            f = cold_figures(b)
+            good = f["lock_us"] <= LIMIT_US and f["losses"] == 0
+            ok &= good
+            worst = max(worst, f["lock_us"])
+            flags += f["flags_after_ssen"]
+            if not good:
+                notes.append(f"N {n} offset {j}/8 (handover at {f['handover_us']:.3f} us, "
+                             f"{f['handover_err_deg']:.0f} deg): "
+                             f"lock {f['lock_us']:.3f} us, {f['losses']} losses")
+    record("handover_phase_sweep", ok,
+           (f"worst lock {worst:.3f} us, FLAG after SSEN {flags} cycles"
+            + ("; " + "; ".join(notes) if notes else "")),
+           worst_lock_us=worst, flags_after_ssen=flags)
+
+
+def relock(b, k0):
+    k = b.locked_at(k0)
+    drop = first(b.tr["lock"], lambda v: not v, k0)
+    t = b.us(k - k0) if k is not None else math.inf
+    return k, drop, t
+
+
+@cocotb.test()
+async def slip_after_lock(dut):
+    """DR-4: one output-cycle slip after lock (the ring gains a cycle over 8 reference
+    cycles); the slip must be seen (lock drops) and the loop lock again."""
+    b = Bench(dut, params(), 16)
+    await b.start()
+    await b.run(3000, until=lambda b, o: b.k > 400 and sum(b.tr["lock"][-300:]) == 300)
+    if not b.tr["lock"][-1]:
+        record("slip_after_lock", False, "never locked before the slip")
+        return
+    k0 = b.k
+    left = [8]
+
+    def hook(b, o):
+        if left[0]:
+            b.plant.ph = (b.plant.ph + 1 / 8) % 1.0
+            b.plant.dacc += 1 / 8
+            left[0] -= 1
+    await b.run(3000, hook)
+    k, drop, t = relock(b, k0)
+    ok = drop is not None and drop - k0 <= 20 and t <= LIMIT_US
+    record("slip_after_lock", ok,
+           f"slip seen (lock low) {('after ' + str(drop - k0) + ' cycles') if drop else 'never'}; "
+           f"locked again {t:.3f} us after the slip",
+           relock_us=t, seen_cycles=(drop - k0) if drop else -1)
+
+
+@cocotb.test()
+async def drift_band_step(dut):
+    """DR-6: the ring drifts 10 % slow (then 10 % fast) over 16 us while locked, more than
+    a band's reach from the lock point; VCHI (VCLO) steps the band up (down) and the loop
+    locks again with VCTRL inside the window."""
+    notes, ok, figs = [], True, {}
+    for end in (0.90, 1.10):
+        b = Bench(dut, params(), 16)
+        await b.start()
+        await b.run(3000, until=lambda b, o: b.k > 400 and sum(b.tr["lock"][-300:]) == 300)
+        if not b.tr["lock"][-1]:
+            ok = False
+            notes.append(f"drift to x{end}: never locked before it")
+            continue
+        k0, band0, ramp = b.k, b.tr["band"][-1], 4000
+
+        def hook(b, o, k0=k0, end=end):
+            i = min(b.k - k0, ramp)
+            b.plant.freq_scale = 1 + (end - 1) * i / ramp
+        await b.run(ramp + 3000, hook)
+        band1 = b.tr["band"][-1]
+        k = b.locked_at(k0 + ramp)
+        v2 = b.tr["v2"][-1]
+        inside = b.plant.vlo + 0.02 < v2 < b.plant.vhi - 0.02
+        want = 1 if end < 1 else -1
+        good = (band1 - band0) * want >= 1 and k is not None and inside
+        ok &= good
+        tag = "slow" if end < 1 else "fast"
+        figs[f"{tag}_band_steps"] = band1 - band0
+        figs[f"{tag}_vctrl_v"] = v2
+        notes.append(f"x{end}: band {band0} -> {band1}, "
+                     f"{'locked' if k is not None else 'not locked'} at the end, VCTRL {v2:.3f} V")
+    record("drift_band_step", ok, "; ".join(notes), **figs)
+
+
+@cocotb.test()
+async def nsel_16_to_12(dut):
+    """DR-6: NSEL written from 16 to 12 while locked; the logic searches again and locks at
+    3.0 GHz within the cold-start limit of the write."""
+    b = Bench(dut, params(), 16)
+    await b.start()
+    await b.run(3000, until=lambda b, o: b.k > 400 and sum(b.tr["lock"][-300:]) == 300)
+    if not b.tr["lock"][-1]:
+        record("nsel_16_to_12", False, "never locked at N = 16")
+        return
+    b.write(3, 0)          # NSEL override value 0: N = 12
+    b.write(0, 0x04)       # NSEL override on
+    k0 = b.k
+    await b.run(3000)
+    k = b.locked_at(k0 + 4)
+    t = b.us(k - k0) if k is not None else math.inf
+    f_end = b.tr["freq"][-1]
+    ok = t <= LIMIT_US and b.tr["nsel"][-1] == 0 and abs(f_end / (12 * b.p["f_ref"]) - 1) < 1e-6
+    record("nsel_16_to_12", ok, f"locked at N = {12 + b.tr['nsel'][-1]} {t:.3f} us after the "
+           f"write, band {b.tr['band'][k0 - 1]} -> {b.tr['band'][-1]}, ring {f_end / 1e9:.4f} GHz",
+           relock_us=t)
+
+
+@cocotb.test()
+async def loss_and_recovery(dut):
+    """A disturbance while locked: VCTRL and C1 jump 60 mV (the ring 3.5 % fast). The loss
+    must be seen and the loop lock again within the cold-start limit."""
+    b = Bench(dut, params(), 16)
+    await b.start()
+    await b.run(3000, until=lambda b, o: b.k > 400 and sum(b.tr["lock"][-300:]) == 300)
+    if not b.tr["lock"][-1]:
+        record("loss_and_recovery", False, "never locked")
+        return
+    k0 = b.k
+    b.plant.v1 += 0.06
+    b.plant.v2 += 0.06
+    await b.run(3000)
+    k, drop, t = relock(b, k0)
+    ok = drop is not None and drop - k0 <= 20 and t <= LIMIT_US
+    record("loss_and_recovery", ok,
+           f"loss seen {('after ' + str(drop - k0) + ' cycles') if drop else 'never'}; "
+           f"locked again {t:.3f} us after the disturbance", relock_us=t)

@@ -1,0 +1,346 @@
+"""The analog side of ringclock around its logic, one REFCK cycle at a time.
+
+The logic bench (bench/logic.py, cocotb on Icarus) closes the RTL's loops around this
+plant. Its equations are the loop model's (model/loop.py) with the pieces the model
+linearises written out:
+
+Filter and ring. x = [V_C1, VCTRL, S] with S = integral of VCTRL over the step:
+
+    C1 dV_C1/dt  = (VCTRL - V_C1) / R
+    C2 dVCTRL/dt = i - (VCTRL - V_C1) / R
+    dS/dt        = VCTRL
+
+discretised exactly for a current i held over each piece of the cycle (the pieces end
+at the pump pulse's edges Td and Td + d T and at every eighth of T).
+
+Ring. Band centres at VMID are geometric from ring_f0_hz (band 0) to ring_f31_hz
+(band 31), times ring_scale (0: a ring that never starts). Within a band
+
+    f(b, v) = f_c(b) (1 + k_n (v - VMID)),    k_n = Kvco_hz_per_v / (N f_ref)
+
+(the plan's one normalised gain, DR-3: Kvco_hz_per_v is the gain at N f_ref), so the
+ring's phase advance over a piece is f_c(b) (dt (1 - k_n VMID) + k_n S), never negative.
+
+Dividers. DIVCK = f/N with N = 12 + NSEL, CNTCK = f/8 while CNTEN is high (the /8
+restarts from zero when CNTEN rises, a 50 % clock: it toggles every 4 ring cycles).
+
+Sampler and sscmp. At each reference edge the sampler holds v = A_d sin(e), e the
+output phase error (phi_ref - phi_out, radians of the output); the reference's phase
+is the ring's phase 0. SSERR = |v| > 0.7 A_d at that edge.
+
+Sub-sampling pump. i(v) = curve(v) PCODE / 16 while SSEN is high, on [Td, Td + d T]
+after the edge. curve is the pump's current at code 16 against its input, linear
+between table points and flat beyond the end points (saturation). The default table
+is the shape measured at tt (bench/tb_sscp.sp, docs/blocks.md: linearity 0.98 at
++-0.25 V, 0.976 and 0.969 of gm x 0.3 V at +0.3 and -0.3 V) scaled to gm_eff; a
+parameter file may give the measured table itself (pump_curve_v, pump_curve_a).
+
+Pump trim (PCAL). The ring's control is the calibration node, VMID + i(+-0.1 V) Rcal
+at code 16 (PSGN picks the sign), Rcal = rcal_ratio R rscale, a resistor of the
+filter's kind (second review R4-1). rcal_ratio's default puts the logic's D_NOM = 24
+counts at the plan's gains (Kvco 2.3 GHz/V, gm_eff 1.75 uA/V): D = 16 f_c k_n Rcal
+(i(+0.1) - i(-0.1)) / f_ref. The filter holds its charge while PCAL is high.
+
+Helper (pfd, fllcp). Tri-state PFD on the reference edge (t = 0 of each cycle) and
+the divided edges. As ip/pfd.sp is built, the pump's pulse is the part of the edges'
+distance beyond the zone, max(0, w - Tdz), Tdz = dz_narrow_s (DZW low) or dz_wide_s
+(DZW high). A runt shorter than pfd_min_pulse_s (10 ps, assumed: the pfd bench measures
+the zones, not the narrowest pulse that passes its output gates) sets nothing. FLAG is
+high for the cycle in which a pulse ends and for each whole cycle it runs through. The
+charge Icp (w - Tdz) enters VCTRL as an impulse at the end of the piece in which the
+pulse ended (the model's impulse form), while FLLEN is high.
+
+vmon. VCLO = VCTRL < VLO + 20 mV, VCHI = VCTRL > VHI - 20 mV at the reference edge;
+VLO, VMID, VHI = 0.3, 0.5, 0.7 of VDD (the bias block's ladder).
+
+lpf force path. FRC = 01 holds both plates at VMID (the plan's 8-cycle force path,
+taken as settled at once); PRE comes with it.
+
+Parameter names are the model's (model/params_*.json); the plant's own, with their
+defaults, are in PLANT_DEFAULTS.
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT_PARAMS = ROOT / "model" / "params_plan.json"
+
+# The model's parameters the plant uses (model/loop.py REQUIRED and OPTIONAL).
+MODEL_KEYS = ("Kvco_hz_per_v", "A_d", "gm_eff", "d", "Td", "R", "C1", "C2", "N",
+              "f_ref", "Icp", "rscale", "cscale", "dz_narrow_s", "dz_wide_s", "k_spread",
+              "Kvco_range_hz_per_v", "N_range")
+
+D_NOM = 24            # rtl/bw_trim.sv's D_NOM
+PCAL_STEP_V = 0.1     # the trim's input step (rtl/bw_trim.sv)
+
+# Shape of the pump's measured curve at tt, code 16, in units of gm_eff x v (bench/tb_sscp.sp,
+# docs/blocks.md): 0.969 at -0.3 V, 0.98 at -0.25 and +0.25 V, 0.976 at +0.3 V.
+_SHAPE_V = (-0.3, -0.25, 0.0, 0.25, 0.3)
+_SHAPE_G = (0.969, 0.98, 1.0, 0.98, 0.976)
+
+PLANT_DEFAULTS = {
+    "vdd_v": 0.7,              # supply
+    "vmon_margin_v": 0.02,     # vmon trips 20 mV inside VLO..VHI (DR-6)
+    "ring_f0_hz": 2.0e9,       # band 0 at VMID (architecture.md, band plan, tt)
+    "ring_f31_hz": 6.0e9,      # band 31 at VMID
+    "ring_scale": 1.0,         # every band's frequency times this; 0: the ring never starts
+    "rcal_ratio": None,        # Rcal / R; None: D_NOM at the plan's gains (module docstring)
+    "sserr_frac": 0.7,         # sscmp threshold, share of A_d (DR-4)
+    "pfd_min_pulse_s": 10e-12, # a PFD output runt shorter than this sets neither pump nor FLAG
+    "pump_curve_v": None,      # the pump's curve at code 16: inputs (V) ...
+    "pump_curve_a": None,      # ... and currents (A); None: the tt shape times gm_eff
+}
+
+# The plan's gains that rcal_ratio's default is set from (architecture.md).
+_PLAN_KVCO, _PLAN_GM, _PLAN_R = 2.3e9, 1.75e-6, 10e3
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _num(name, v):
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise PlantError(f"parameter {name} is not a finite number: {v!r}")
+    return float(v)
+
+
+def load(path=None) -> dict:
+    """The parameter file (default model/params_plan.json) as a checked dict."""
+    path = Path(path) if path else DEFAULT_PARAMS
+    try:
+        raw = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise PlantError(f"{path}: {exc}") from exc
+    return check(raw)
+
+
+def check(raw) -> dict:
+    """Model keys through model.loop.check_params, the plant's own keys with defaults."""
+    from model import loop  # the model's own check of its parameters
+    if not isinstance(raw, dict):
+        raise PlantError("parameters must be a mapping of name to number")
+    own = {k: v for k, v in raw.items() if k in PLANT_DEFAULTS}
+    other = {k: v for k, v in raw.items() if k not in PLANT_DEFAULTS}
+    try:
+        p = loop.check_params(other)
+    except ValueError as exc:
+        raise PlantError(str(exc)) from exc
+    for k, default in PLANT_DEFAULTS.items():
+        v = own.get(k, default)
+        if k in ("pump_curve_v", "pump_curve_a"):
+            if v is not None:
+                if not isinstance(v, (list, tuple)) or len(v) < 2:
+                    raise PlantError(f"parameter {k} must be a list of at least 2 numbers")
+                v = [_num(k, x) for x in v]
+        elif v is not None:
+            v = _num(k, v)
+        p[k] = v
+    if (p["pump_curve_v"] is None) != (p["pump_curve_a"] is None):
+        raise PlantError("pump_curve_v and pump_curve_a go together")
+    if p["pump_curve_v"] is not None:
+        if len(p["pump_curve_v"]) != len(p["pump_curve_a"]):
+            raise PlantError("pump_curve_v and pump_curve_a differ in length")
+        if any(b <= a for a, b in zip(p["pump_curve_v"], p["pump_curve_v"][1:])):
+            raise PlantError("pump_curve_v must rise")
+    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "sserr_frac", "pfd_min_pulse_s"):
+        if p[k] <= 0:
+            raise PlantError(f"parameter {k} must be positive, got {p[k]}")
+    if p["ring_scale"] < 0:
+        raise PlantError("parameter ring_scale must not be negative")
+    if p["Td"] + p["d"] / p["f_ref"] > 1 / p["f_ref"] * (1 + 1e-9):
+        raise PlantError("the pump pulse Td + d T must end within the reference cycle")
+    return p
+
+
+def expm_int(A, B, t):
+    """(e^{A t}, integral_0^t e^{A tau} dtau B) by one exponential of [[A, B], [0, 0]]."""
+    n = A.shape[0]
+    M = np.zeros((n + 1, n + 1))
+    M[:n, :n] = A
+    M[:n, n] = B
+    E = expm(M * t)
+    return E[:n, :n], E[:n, n]
+
+
+def band_centres(p):
+    """f_c(b) at VMID for b = 0..31, Hz."""
+    r = (p["ring_f31_hz"] / p["ring_f0_hz"]) ** (1 / 31)
+    return [p["ring_scale"] * p["ring_f0_hz"] * r ** b for b in range(32)]
+
+
+def count_window(f_hz, cycles, f_ref):
+    """CNTCK = f/8 periods in a window of `cycles` reference cycles (closed form)."""
+    return f_hz / 8 * cycles / f_ref
+
+
+class Plant:
+    """State of the analog side; cycle() advances it by one REFCK period."""
+
+    def __init__(self, params, div_offset=0.0):
+        p = self.p = params
+        self.T = 1 / p["f_ref"]
+        self.R = p["R"] * p["rscale"]
+        self.C1 = p["C1"] * p["cscale"]
+        self.C2 = p["C2"] * p["cscale"]
+        self.vlo, self.vhi = 0.3 * p["vdd_v"], 0.7 * p["vdd_v"]
+        self.vmid = 0.5 * p["vdd_v"]
+        self.kn = p["Kvco_hz_per_v"] / (p["N"] * p["f_ref"])
+        self.fc = band_centres(p)
+        if p["pump_curve_v"] is None:
+            self.cv = list(_SHAPE_V)
+            self.ca = [p["gm_eff"] * v * g for v, g in zip(_SHAPE_V, _SHAPE_G)]
+        else:
+            self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
+        ratio = p["rcal_ratio"]
+        if ratio is None:
+            ratio = D_NOM * p["f_ref"] / (16 * _PLAN_KVCO * 2 * PCAL_STEP_V * _PLAN_GM * _PLAN_R)
+        self.rcal = ratio * self.R
+        # the cycle's pieces: (duration, pump on, Phi, Gamma)
+        R, C1, C2 = self.R, self.C1, self.C2
+        A = np.array([[-1 / (R * C1), 1 / (R * C1), 0.0],
+                      [1 / (R * C2), -1 / (R * C2), 0.0],
+                      [0.0, 1.0, 0.0]])
+        B = np.array([0.0, 1 / C2, 0.0])
+        t_on, t_off = p["Td"], p["Td"] + p["d"] * self.T
+        cuts = sorted({0.0, self.T, min(t_on, self.T), min(t_off, self.T),
+                       *(k * self.T / 8 for k in range(1, 8))})
+        cuts = [c for i, c in enumerate(cuts) if i == 0 or c - cuts[i - 1] > 1e-15]
+        cache = {}
+        self.pieces = []
+        for a, b in zip(cuts, cuts[1:]):
+            key = round((b - a) * 1e15)
+            if key not in cache:
+                Phi, G = expm_int(A, B, b - a)
+                Phi[:, 2] = 0.0                        # S restarts at each piece
+                cache[key] = (tuple(map(tuple, Phi)), tuple(G))
+            on = t_on - 1e-15 <= a < t_off - 1e-15
+            self.pieces.append((a, b - a, on) + cache[key])
+        # state
+        self.v1 = self.v2 = self.vmid
+        self.ph = 0.0                  # ring phase mod 1 (cycles); the sampler's zero at 0
+        self.dacc = float(div_offset) % 1.0   # ring cycles since the last divided edge
+        self.cacc = 0.0                # ring cycles since CNTEN rose
+        self.cnten = 0
+        self.cntck = 0
+        self.up = None                 # PFD: time (s, from this cycle's edge) UP began
+        self.dn = None
+        self.t = 0.0                   # time of this cycle's reference edge, s
+        self.freq_scale = 1.0          # drift (DR-6 case): every band times this
+
+    # ------------------------------------------------------------------ pieces
+    def pump16(self, v):
+        """Sub-sampling pump current at code 16 for input v (A), saturating at the ends."""
+        cv, ca = self.cv, self.ca
+        if v <= cv[0]:
+            return ca[0]
+        if v >= cv[-1]:
+            return ca[-1]
+        i = 1
+        while cv[i] < v:
+            i += 1
+        w = (v - cv[i - 1]) / (cv[i] - cv[i - 1])
+        return ca[i - 1] + w * (ca[i] - ca[i - 1])
+
+    def ring_hz(self, band, v):
+        return max(0.0, self.freq_scale * self.fc[band] * (1 + self.kn * (v - self.vmid)))
+
+    def phase_error_rad(self):
+        """Output phase error e = phi_ref - phi_out at this edge, wrapped to (-pi, pi]."""
+        w = self.ph - math.floor(self.ph + 0.5)       # -0.5 .. 0.5 cycles
+        return -2 * math.pi * w
+
+    def held(self):
+        return self.p["A_d"] * math.sin(self.phase_error_rad())
+
+    def cal_node(self, psgn):
+        return self.vmid + self.pump16(PCAL_STEP_V if psgn else -PCAL_STEP_V) * self.rcal
+
+    # ------------------------------------------------------------------ one cycle
+    def cycle(self, o):
+        """Advance one REFCK cycle with the logic's outputs o (dict of ints).
+
+        Returns (sserr, vclo, vchi, flag, toggles): the comparators at this cycle's
+        reference edge, FLAG for this cycle, and CNTCK's toggles as (s after the edge,
+        level)."""
+        p = self.p
+        n_div = 12 + o["nsel"]
+        if o["frc"] == 1 or o["pre"]:
+            self.v1 = self.v2 = self.vmid
+        v = self.held()
+        sserr = int(abs(v) > p["sserr_frac"] * p["A_d"])
+        vclo = int(self.v2 < self.vlo + p["vmon_margin_v"])
+        vchi = int(self.v2 > self.vhi - p["vmon_margin_v"])
+        i_ss = self.pump16(v) * o["pcode"] / 16 if (o["ssen"] and not o["pcal"]) else 0.0
+        dz = p["dz_wide_s"] if o["dzw"] else p["dz_narrow_s"]
+        icp = p["Icp"] if o["fllen"] else 0.0
+        flag = 0
+
+        def pulse(width, sign):
+            nonlocal flag
+            if width > dz + p["pfd_min_pulse_s"]:
+                flag = 1
+                self.v2 += sign * icp * (width - dz) / self.C2
+        # the reference edge at t = 0
+        if self.dn is not None:
+            pulse(-self.dn, -1)
+            self.dn = None
+        elif self.up is None:
+            self.up = 0.0
+        if not o["cnten"]:
+            self.cacc, self.cntck = 0.0, 0
+        toggles = []
+        fc = self.freq_scale * self.fc[o["band"]]
+        kn = self.kn
+        for (t0, dt, on, Phi, G) in self.pieces:
+            x0, x1 = self.v1, self.v2
+            if o["pcal"]:                       # ring on the calibration node, filter held
+                dth = fc * (1 + kn * (self.cal_node(o["psgn"]) - self.vmid)) * dt
+            else:
+                u = i_ss if on else 0.0
+                self.v1 = Phi[0][0] * x0 + Phi[0][1] * x1 + G[0] * u
+                self.v2 = Phi[1][0] * x0 + Phi[1][1] * x1 + G[1] * u
+                s = Phi[2][0] * x0 + Phi[2][1] * x1 + G[2] * u
+                dth = fc * (dt * (1 - kn * self.vmid) + kn * s)
+            if dth <= 0.0:
+                continue
+            rate = dt / dth                     # s per ring cycle in this piece
+            # divided edges (the charge lands at the piece's end, an impulse)
+            need = max(0.0, n_div - self.dacc)
+            pos = 0.0
+            while need <= dth - pos:
+                pos += need
+                te = t0 + pos * rate
+                if self.up is not None:
+                    pulse(te - self.up, +1)
+                    self.up = None
+                elif self.dn is None:
+                    self.dn = te
+                need = n_div
+            self.dacc = n_div - need + (dth - pos)
+            # CNTCK toggles every 4 ring cycles while enabled
+            if o["cnten"]:
+                k = math.floor(self.cacc / 4) + 1
+                while 4 * k <= self.cacc + dth:
+                    self.cntck ^= 1
+                    toggles.append((t0 + (4 * k - self.cacc) * rate, self.cntck))
+                    k += 1
+                self.cacc += dth
+            self.ph = (self.ph + dth) % 1.0
+        # a pulse flags the cycle it ends in, and each whole cycle it runs through
+        for start in (self.up, self.dn):
+            if start is not None and start < 0.0:
+                flag = 1
+        # move the PFD's pending times into the next cycle's frame
+        if self.up is not None:
+            self.up -= self.T
+        if self.dn is not None:
+            self.dn -= self.T
+        self.t += self.T
+        return sserr, vclo, vchi, flag, toggles

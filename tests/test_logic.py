@@ -1,0 +1,192 @@
+"""The logic bench's plant (bench/logic_tb/plant.py) against closed forms, and the bench
+script's refusals (bench/logic.py). The cocotb run itself is the signoff bench `logic`."""
+import json
+import math
+
+import pytest
+
+from bench import logic as bench_logic
+from bench.logic_tb import plant as P
+
+IDLE = dict(nsel=4, band=20, pcode=16, ssen=0, fllen=0, dzw=0, frc=0, pre=0, cnten=0,
+            pcal=0, psgn=0)
+
+
+@pytest.fixture
+def p():
+    return P.load()
+
+
+def run(pl, o, cycles):
+    flags, tog = [], []
+    for k in range(cycles):
+        _, _, _, flag, t = pl.cycle(o)
+        flags.append(flag)
+        tog += [(k * pl.T + x, lvl) for x, lvl in t]
+    return flags, tog
+
+
+def test_band_centres_geometric(p):
+    fc = P.band_centres(p)
+    assert fc[0] == pytest.approx(2.0e9) and fc[31] == pytest.approx(6.0e9)
+    r = [b / a for a, b in zip(fc, fc[1:])]
+    assert max(r) == pytest.approx(min(r)) == pytest.approx(3 ** (1 / 31))
+    assert P.band_centres(dict(p, ring_scale=0.0)) == [0.0] * 32
+
+
+@pytest.mark.parametrize("band", [3, 20])
+def test_cntck_counts_f_over_8(p, band):
+    """CNTCK rising edges over 32 reference cycles at VMID: f/8 * 32 T (+-1)."""
+    pl = P.Plant(p)
+    _, tog = run(pl, dict(IDLE, band=band, cnten=1), 32)
+    rises = sum(1 for _, lvl in tog if lvl == 1)
+    want = P.count_window(P.band_centres(p)[band], 32, p["f_ref"])
+    assert abs(rises - want) <= 1
+    assert want == pytest.approx(4 * P.band_centres(p)[band] / p["f_ref"])
+    times = [t for t, lvl in tog if lvl == 1]                  # period 8 / f
+    assert (times[-1] - times[0]) / (len(times) - 1) == pytest.approx(8 / P.band_centres(p)[band], rel=1e-6)
+    pl2 = P.Plant(p)
+    assert run(pl2, dict(IDLE, band=band, cnten=0), 8)[1] == []  # held while CNTEN is low
+
+
+@pytest.mark.parametrize("nsel", [0, 4])
+def test_divider_edges_and_pfd_sign(p, nsel):
+    """DIVCK = f / N: the divided edge drifts against REFCK at f/N - f_ref; a slow ring
+    (helper on) gets UP charge, a fast one DN, each in its own direction."""
+    n = 12 + nsel
+    for band, sign in ((10, +1), (31, -1)):                    # 3.0 GHz-ish slow/fast for N
+        f = P.band_centres(p)[band]
+        if (f < n * p["f_ref"]) != (sign > 0):
+            continue
+        pl = P.Plant(p)
+        v0 = pl.v2
+        run(pl, dict(IDLE, band=band, nsel=nsel, fllen=1), 6)
+        assert (pl.v2 - v0) * sign > 0
+
+
+@pytest.mark.parametrize("nsel", [0, 4])
+def test_divider_count_closed_form(p, nsel):
+    """After 100 reference cycles at VMID the divider holds (f 100 T) mod N ring cycles."""
+    pl = P.Plant(p, div_offset=0.0)
+    run(pl, dict(IDLE, band=20, nsel=nsel), 100)
+    cycles = P.band_centres(p)[20] * 100 / p["f_ref"]
+    assert pl.dacc == pytest.approx(cycles % (12 + nsel), abs=1e-6)
+    assert pl.ph == pytest.approx(cycles % 1.0, abs=1e-6)
+
+
+def test_sampler_and_sserr(p):
+    pl = P.Plant(p)
+    pl.ph = -0.25 % 1.0                      # output a quarter cycle behind: e = +pi/2
+    assert pl.phase_error_rad() == pytest.approx(math.pi / 2)
+    assert pl.held() == pytest.approx(p["A_d"])
+    sserr, *_ = pl.cycle(IDLE)
+    assert sserr == 1
+    pl.ph = 0.25                              # ahead: e = -pi/2
+    assert pl.held() == pytest.approx(-p["A_d"])
+    for deg, want in ((40.0, 0), (-40.0, 0), (50.0, 1), (-50.0, 1)):   # asin(0.7) = 44.4 deg
+        pl.ph = (-deg / 360) % 1.0
+        assert pl.cycle(IDLE)[0] == want
+
+
+def test_pump_curve_interpolates_and_saturates(p):
+    q = P.check(dict(json.loads(P.DEFAULT_PARAMS.read_text()),
+                     pump_curve_v=[-0.3, 0.0, 0.2], pump_curve_a=[-0.5e-6, 0.1e-6, 0.3e-6]))
+    pl = P.Plant(q)
+    assert pl.pump16(-0.15) == pytest.approx(-0.2e-6)
+    assert pl.pump16(0.1) == pytest.approx(0.2e-6)
+    assert pl.pump16(0.5) == pytest.approx(0.3e-6) and pl.pump16(-1.0) == pytest.approx(-0.5e-6)
+    d = P.Plant(p)                             # default: the tt shape times gm_eff
+    assert d.pump16(0.25) == pytest.approx(0.98 * p["gm_eff"] * 0.25)
+    assert d.pump16(-0.3) == pytest.approx(-0.969 * p["gm_eff"] * 0.3)
+    assert d.pump16(1.0) == d.pump16(0.3)
+
+
+def test_filter_keeps_charge(p):
+    """The sub-sampling pump's charge per cycle lands on C1 + C2: i d T each cycle."""
+    pl = P.Plant(p)
+    pl.ph = -0.1 % 1.0
+    q0 = pl.C1 * pl.v1 + pl.C2 * pl.v2
+    o = dict(IDLE, ssen=1, pcode=16)
+    i = pl.pump16(pl.held())
+    pl.cycle(o)
+    q1 = pl.C1 * pl.v1 + pl.C2 * pl.v2
+    assert q1 - q0 == pytest.approx(i * p["d"] / p["f_ref"], rel=1e-6)
+    pl2 = P.Plant(p)
+    pl2.ph = 0.1                                # the other sign: charge leaves
+    q0 = pl2.C1 * pl2.v1 + pl2.C2 * pl2.v2
+    i = pl2.pump16(pl2.held()) * 31 / 16
+    pl2.cycle(dict(o, pcode=31))
+    assert pl2.C1 * pl2.v1 + pl2.C2 * pl2.v2 - q0 == pytest.approx(i * p["d"] / p["f_ref"], rel=1e-6)
+
+
+@pytest.mark.parametrize("early", [40e-12, 65e-12, 100e-12, 300e-12])
+def test_pfd_dead_zone(p, early):
+    """Ring at 16 f_ref, divided edge `early` before each REFCK edge: a DN pulse of that
+    width. Inside the narrow zone (60 ps) or within the 10 ps runt past it: no charge and
+    no FLAG; beyond: charge -Icp (early - 60 ps) at the edge, and FLAG."""
+    pl = P.Plant(p)
+    pl.freq_scale = 16 * p["f_ref"] / P.band_centres(p)[20]
+    pl.dacc = early * 16 * p["f_ref"]            # the last divided edge `early` before t = 0
+    pl.dn = -early                               # ... opened DN
+    o = dict(IDLE, band=20, nsel=4)
+    q0 = pl.C1 * pl.v1 + pl.C2 * pl.v2
+    _, _, _, flag, _ = pl.cycle(dict(o, fllen=1))
+    q1 = pl.C1 * pl.v1 + pl.C2 * pl.v2
+    beyond = early - p["dz_narrow_s"]
+    on = beyond > p["pfd_min_pulse_s"]
+    assert flag == int(on)
+    assert q1 - q0 == pytest.approx(-p["Icp"] * beyond if on else 0.0, rel=1e-6, abs=1e-22)
+    _, _, _, flag_wide, _ = pl.cycle(dict(o, fllen=1, dzw=1))   # 0.675 ns: inside
+    assert flag_wide == int(early > p["dz_wide_s"] + p["pfd_min_pulse_s"])
+
+
+def test_vmon_window(p):
+    pl = P.Plant(p)
+    for v, lo, hi in ((0.35, 0, 0), (0.225, 1, 0), (0.235, 0, 0), (0.475, 0, 1), (0.465, 0, 0)):
+        pl.v1 = pl.v2 = v
+        _, vclo, vchi, _, _ = pl.cycle(IDLE)
+        assert (vclo, vchi) == (lo, hi)
+
+
+def test_pcal_counts_give_d_nom_at_plan_gains(p):
+    """Trim counts over 128 cycles at +-0.1 V: D = D_NOM (24) at the plan's gains, and it
+    follows Kvco (half the gain, half the counts)."""
+    def d_counts(q):
+        out = []
+        for psgn in (1, 0):
+            pl = P.Plant(q)
+            pl.freq_scale = 4.0e9 / P.band_centres(q)[20]
+            _, tog = run(pl, dict(IDLE, band=20, cnten=1, pcal=1, psgn=psgn), 128)
+            out.append(sum(1 for _, lvl in tog if lvl == 1))
+        return out[0] - out[1]
+    assert abs(d_counts(p) - 24) <= 2
+    assert abs(d_counts(dict(p, Kvco_hz_per_v=p["Kvco_hz_per_v"] / 2)) - 12) <= 2
+
+
+def test_garbled_parameters_fail(p):
+    raw = json.loads(P.DEFAULT_PARAMS.read_text())
+    with pytest.raises(P.PlantError, match="missing"):
+        P.check({k: v for k, v in raw.items() if k != "A_d"})
+    with pytest.raises(P.PlantError, match="unknown"):
+        P.check(dict(raw, nosuch=1.0))
+    with pytest.raises(P.PlantError, match="differ in length"):
+        P.check(dict(raw, pump_curve_v=[0.0, 0.1], pump_curve_a=[0.0, 1e-7, 2e-7]))
+    with pytest.raises(P.PlantError, match="rise"):
+        P.check(dict(raw, pump_curve_v=[0.1, 0.0], pump_curve_a=[0.0, 1e-7]))
+    with pytest.raises(P.PlantError, match="go together"):
+        P.check(dict(raw, pump_curve_v=[0.0, 0.1]))
+    with pytest.raises(P.PlantError, match="finite"):
+        P.check(dict(raw, ring_scale="fast"))
+
+
+def test_bench_script_refuses(tmp_path, capsys):
+    assert bench_logic.main(["--case", "nosuch"]) == 2
+    assert bench_logic.main(["--params", str(tmp_path / "missing.json")]) == 1
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    assert bench_logic.main(["--params", str(bad)]) == 1
+    assert bench_logic.main(["--n", "20", "--case", "cold_start"]) == 2
+    with pytest.raises(ValueError):
+        bench_logic.cold_start({"A_d": 0.25}, 16)
+    assert set(bench_logic.CASES) >= {"reset_xz", "cold_start_n12", "cold_start_n16",
+                                      "cal_fail_dead_ring", "cal_fail_out_of_band"}
