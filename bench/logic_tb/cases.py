@@ -27,6 +27,7 @@ OUTS = ("band", "pcode", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", 
         "psgn", "lock", "cal_fail", "rdata")
 US = 1e-6
 LIMIT_US = 5.0          # cold-start limit (specification), also used for each re-lock
+HANDOVER_PPM = 1300     # DR-4: the helper hands over inside 0.13 % frequency error
 SETTLE_DEG = 1.0        # locked: within 1 degree of the settled phase
 
 
@@ -209,6 +210,8 @@ def cold_figures(b):
     return {"lock_us": b.us(k) if k is not None else math.inf,
             "handover_us": b.us(ho) if ho is not None else math.inf,
             "handover_err_deg": b.tr["err"][ho] if ho is not None else math.nan,
+            "handover_ferr_ppm": ((b.tr["freq"][ho - 1] / (b.tr["nsel"][ho] + 12) / b.p["f_ref"] - 1) * 1e6
+                                  if ho else math.nan),
             "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1],
             "losses": sum(1 for a, c in zip(b.tr["ssen"], b.tr["ssen"][1:]) if a and not c),
             "flags_after_ssen": sum(f for f, s in zip(b.tr["flag"], b.tr["ssen"]) if s),
@@ -229,10 +232,11 @@ async def cold_start(dut):
 async def cold_case(dut, n, name):
     b = await cold(dut, params(), n)
     f = cold_figures(b)
-    ok = f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(f["freq_err_ppm"]) < 1
+    ok = (f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(f["freq_err_ppm"]) < 1
+          and abs(f["handover_ferr_ppm"]) < HANDOVER_PPM)
     record(name, ok, f"cold start N = {n}: locked within 1 degree at {f['lock_us']:.3f} us "
-           f"(limit {LIMIT_US}), band {f['band']}, PCODE {f['pcode']}, {f['losses']} losses of lock",
-           **f)
+           f"(limit {LIMIT_US}), band {f['band']}, PCODE {f['pcode']}, {f['losses']} losses of lock, "
+           f"handover at {f['handover_us']:.3f} us with {f['handover_ferr_ppm']:.0f} ppm", **f)
 
 
 @cocotb.test()
@@ -356,23 +360,25 @@ async def handover_phase_sweep(dut):
     """Second review R2-3 and DR-4: the sampler's phase at handover swept over a full
     output cycle (the divider's offset against the sampler's zero, 8 steps), N = 12 and
     16; each must lock within the cold-start limit with no loss of lock."""
-    notes, ok, worst, flags = [], True, 0.0, 0
+    notes, ok, worst, flags, ferr = [], True, 0.0, 0, 0.0
     for n in (12, 16):
         for j in range(8):
             b = await cold(dut, params(), n, cycles=2500, div_offset=j / 8)
             f = cold_figures(b)
-            good = f["lock_us"] <= LIMIT_US and f["losses"] == 0
+            good = (f["lock_us"] <= LIMIT_US and f["losses"] == 0
+                    and abs(f["handover_ferr_ppm"]) < HANDOVER_PPM)
             ok &= good
             worst = max(worst, f["lock_us"])
+            ferr = max(ferr, abs(f["handover_ferr_ppm"]))
             flags += f["flags_after_ssen"]
             if not good:
                 notes.append(f"N {n} offset {j}/8 (handover at {f['handover_us']:.3f} us, "
-                             f"{f['handover_err_deg']:.0f} deg): "
+                             f"{f['handover_err_deg']:.0f} deg, {f['handover_ferr_ppm']:.0f} ppm): "
                              f"lock {f['lock_us']:.3f} us, {f['losses']} losses")
     record("handover_phase_sweep", ok,
-           (f"worst lock {worst:.3f} us, FLAG after SSEN {flags} cycles"
-            + ("; " + "; ".join(notes) if notes else "")),
-           worst_lock_us=worst, flags_after_ssen=flags)
+           (f"worst lock {worst:.3f} us, largest frequency error at handover {ferr:.0f} ppm, "
+            f"FLAG after SSEN {flags} cycles" + ("; " + "; ".join(notes) if notes else "")),
+           worst_lock_us=worst, flags_after_ssen=flags, handover_ferr_max_ppm=ferr)
 
 
 def relock(b, k0):
