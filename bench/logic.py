@@ -69,9 +69,10 @@ def simulate(names, params_path, work, n=16, rtl=None):
         raise LogicError(f"the RTL did not build in Icarus: {exc}; see {work / 'build.log'}") from exc
     env = {"LOGIC_PARAMS": str(Path(params_path).resolve()), "LOGIC_RESULTS": str(results),
            "LOGIC_N": str(n)}
-    # the runner passes the caller's PYTHONPATH on to the simulator's Python
-    path = [str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p]
-    os.environ["PYTHONPATH"] = os.pathsep.join(dict.fromkeys(path))
+    # the runner hands the caller's sys.path to the simulator's Python as PYTHONPATH;
+    # the simulator runs in work/, so the project's root goes in as an absolute path
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     try:
         runner.test(test_module="bench.logic_tb.cases", hdl_toplevel=TOP, build_dir=work / "build",
                     test_dir=work, testcase=list(names), extra_env=env, log_file=log,

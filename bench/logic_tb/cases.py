@@ -190,6 +190,10 @@ def record(name, passed, note, **figures):
     assert passed, note
 
 
+def when(b, k):
+    return f"{b.us(k):.3f} us" if k is not None else "never"
+
+
 def first(seq, pred, k0=0):
     for i in range(k0, len(seq)):
         if pred(seq[i]):
@@ -259,7 +263,7 @@ async def cal_fail_dead_ring(dut):
     ok = (kf is not None and all(b.tr["cal_fail"][kf:]) and not any(b.tr["ssen"])
           and not any(b.tr["lock"]))
     record("cal_fail_dead_ring", ok,
-           f"ring never starts: cal_fail at {b.us(kf) if kf is not None else 'never'} us, "
+           f"ring never starts: cal_fail at {when(b, kf)}, "
            f"SSEN ever high: {any(b.tr['ssen'])}",
            cal_fail_us=b.us(kf) if kf is not None else math.inf)
 
@@ -276,8 +280,8 @@ async def cal_fail_out_of_band(dut):
         good = (kf is not None and all(b.tr["cal_fail"][kf:]) and not any(b.tr["ssen"])
                 and not any(b.tr["lock"]))
         ok &= good
-        notes.append(f"ring x{scale}: band {b.tr['band'][-1]}, cal_fail at "
-                     f"{b.us(kf) if kf is not None else 'never'} us, SSEN ever high {any(b.tr['ssen'])}")
+        notes.append(f"ring x{scale}: band {b.tr['band'][-1]}, cal_fail at {when(b, kf)}, "
+                     f"SSEN ever high {any(b.tr['ssen'])}")
     record("cal_fail_out_of_band", ok, "; ".join(notes))
 
 

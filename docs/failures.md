@@ -368,3 +368,27 @@ run-time deck outside the repository, docs/blocks.md):
   in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
   1 kohm" lock_typical is met at 0.7052 degrees (settle run: behavioural oscillator and
   divider, other blocks schematic).
+
+## Logic (rtl/, found by the logic bench)
+
+RTL in Icarus under cocotb around the plant of bench/logic_tb/plant.py at
+model/params_plan.json (`python3 bench/logic.py`, RTL).
+
+- **Cold start over 5 us.** Symptom: first run of the bench: lock within 1 degree at
+  5.160 us (N = 16) and 5.112 us (N = 12); handover at about 4.8 us. Cause: mostly the
+  helper's tail: the pfd passes only the part of a pulse past its zone, so the divided
+  edge settles onto the narrow zone's edge and keeps making short pulses every few
+  cycles long after the frequency is right (under 100 ppm); 32 FLAG-low cycles in a row
+  came only once the error was about 5 ppm, some 300 cycles later. Also the band
+  search counted its final band again (34 cycles) and the trim divided by repeated
+  subtraction (up to 32 cycles; the plan gives the trim 2). Fix: lock_det also hands
+  over after 64 cycles with no two FLAG cycles in a row (the bound is in lock_det.sv;
+  the bench checks the frequency error at handover, at most 27 ppm); band_search reuses
+  the last kept trial's count; bw_trim divides one quotient bit a cycle. Cold start now
+  3.996 us (N = 16), 4.108 us (N = 12), at most 4.408 us over the handover sweep.
+- **Loss of lock right after handover.** Symptom: N = 16 cold start, one loss 3 cycles
+  after SSEN rose, then re-acquisition (0.2 us lost, 16 FLAG cycles from the kick).
+  Cause: FLAG reaches lock_det 3 cycles late (the pfd's per-cycle latch and the
+  two-flop synchroniser), so a narrow-zone FLAG made just before handover arrived in
+  SETTLE and counted as a wide-zone FLAG. Fix: lock_det ignores FLAG for the first
+  N_BLANK = 4 cycles of SETTLE.

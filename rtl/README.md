@@ -4,7 +4,8 @@ Synthesisable SystemVerilog, one module a file, REFCK domain, active-low async r
 `rst_n`. Top: `ringclock_ctrl`. Modules: `seq`, `band_search`, `freq_count`, `bw_trim`,
 `lock_det`, `regs`. Checked: `verilator --lint-only -Wall rtl/*.sv --top-module
 ringclock_ctrl` (clean) and Yosys `read_slang`/`synth` with no `$dlatch`/`$sr` cells.
-Not yet simulated: the cocotb bench (tests/logic/, bench/logic.py) is not written.
+Simulated by the logic bench (below): RTL in Icarus under cocotb around a plant of the
+loop model.
 
 ## Ports
 
@@ -47,12 +48,57 @@ Not yet simulated: the cocotb bench (tests/logic/, bench/logic.py) is not writte
 
 ## Sequence
 
-PRE (25 cycles, PRE high, FRC VMID) -> band search (5 trials MSB first and one final
-count, each settle 2 + count 32; keep a bit when count <= 4N; final count more than
-8 % off 4N is cal_fail) -> pump trim (PCAL; Cp and Cm at PCODE 16, settle 8 + count 128
-each; PCODE = round(16 D_NOM / D), clipped to 4..31, cal_fail outside or D <= 0) ->
-helper acquisition (DZW narrow), handover after 32 FLAG-low cycles (DZW wide, SSEN
-high), SSERR ignored 64 cycles, lock after 32 SSERR-low cycles. Loss of lock (FLAG, or
-SSERR in 2 of the last 8 cycles) re-acquires through the helper. While locked VCLO/VCHI
-step the band down/up by one and re-acquire. A count with no CNTCK echo times out in
-the REFCK domain and raises cal_fail (DR-10).
+PRE (25 cycles, PRE high, FRC VMID) -> band search (5 trials MSB first, each settle 2 +
+count 32; keep a bit when count <= 4N; the final band is the last kept trial, whose
+count is reused; only when no bit is kept is band 0 counted once more; a final count
+more than 8 % off 4N is cal_fail) -> pump trim (PCAL; Cp and Cm at PCODE 16, settle 8 +
+count 128 each; PCODE = round(16 D_NOM / D) by restoring division in 6 cycles, clipped
+to 4..31, cal_fail outside or D <= 0) -> helper acquisition (DZW narrow). Handover
+(DZW wide, SSEN high) after 32 FLAG-low cycles, or after 64 cycles with no two FLAG
+cycles in a row (the helper's tail, where the divided edge sits on the zone's edge with
+sparse short pulses; both bound the frequency error well inside 0.13 %, reasoning in
+lock_det.sv). After handover FLAG is ignored 4 cycles (the narrow zone's FLAG still in
+the pfd's latch and the synchroniser) and SSERR 64 cycles; lock after 32 SSERR-low
+cycles. Loss of lock (FLAG, or SSERR in 2 of the last 8 cycles) re-acquires through the
+helper. While locked VCLO/VCHI step the band down/up by one and re-acquire. A count
+with no CNTCK echo times out in the REFCK domain and raises cal_fail (DR-10).
+
+## Logic bench (`logic`)
+
+`python3 bench/logic.py [--params FILE] [--case NAME]` (signoff bench `logic`, rows
+logic_bench and logic_cases, RTL): builds rtl/*.sv in Icarus (cocotb 2.x runner) and
+runs the cases of bench/logic_tb/cases.py around the plant of bench/logic_tb/plant.py,
+the loop model's equations (model/loop.py) per reference cycle: ring f(BAND, VCTRL) per
+band, divider (N = 12 + NSEL) and CNTCK = f/8, the sampler (A_d sin of the phase error),
+the sub-sampling pump's current curve with saturation, the pfd's dead zones (pulse past
+the zone, FLAG) and fllcp, sscmp (0.7 A_d), vmon's window, the filter R, C1, C2 exactly
+discretised. Gains come from a model parameter file (default model/params_plan.json);
+the plant's own keys and defaults are in plant.py. Prints `cases`, `failures` and a
+`note:` line per failed case; exits non-zero when the simulator can't run or a case
+crashes. `--case cold_start --n 16 --params FILE` prints `lock_us` (also
+`bench.logic.cold_start(params, n)`, for the model bench).
+
+Cases (each pass/fail): `reset_xz` (no X/Z on any output in reset, through a cold start,
+at every read address, and in a reset while locked), `cold_start_n12`, `cold_start_n16`
+(within 1 degree of the settled phase and lock high within 5 us; frequency error at
+handover under 0.13 %), `cal_fail_dead_ring` and `cal_fail_out_of_band` (cal_fail with
+SSEN low), `handover_freq_error` (R2-2: +-0.13 % at handover with the pump's measured
+ss_hot curve, no loss of lock), `handover_phase_sweep` (R2-3, DR-4: 8 handover phases
+over an output cycle at N = 12 and 16, each a cold start within 5 us with no loss),
+`slip_after_lock` (DR-4: one output cycle gained over 8 cycles must drop lock and lock
+again), `drift_band_step` (DR-6: the ring drifts -10 % and +10 % while locked; the band
+steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`.
+
+Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.toml logic
+--out /tmp/runs/logic/x`, commit "Logic bench: cold_start() puts the project's root on
+the runner's path"): 11 cases, 0 failures; cold start 4.108 us (N = 12) and 3.996 us
+(N = 16); worst over the handover sweep 4.408 us, frequency error at handover at most
+27 ppm, no FLAG after SSEN; +-0.13 % handovers lock 0.87-1.02 us after handover with no
+loss. About 30 CPU-seconds. The plant's assumed 10 ps runt (pfd_min_pulse_s) moved the
+sweep's worst to 4.516 us at 5 ps and 4.240 us at 20 ps (same command, --params with
+that key). `cold_start` at the plan's gains with rscale 1.2, cscale 1.1: 4.704 us.
+
+Plant simplifications: FRC VMID settles at once; while PCAL is high the filter holds its
+charge and the ring runs on the calibration node (VMID + i(+-0.1 V) Rcal, Rcal a
+resistor of the filter's kind, R4-1); helper charge lands as an impulse; the pump's
+offset is only in a measured curve; no noise, no mismatch.
