@@ -3,7 +3,9 @@
 Run by bench/logic.py, never alone. Environment: LOGIC_PARAMS (the parameter file),
 LOGIC_RESULTS (a folder: each case writes NAME.json with passed, note and figures; a
 case that crashes writes nothing, and bench/logic.py counts it as a crash), LOGIC_N
-(the cold_start case's ratio).
+(the cold_start case's ratio); for debugging only, LOGIC_DIV_OFFSET (the cold_start
+case's divider offset against the sampler's zero, output cycles) and LOGIC_TRACE (a
+file for the last run's per-cycle trace, JSON).
 
 Timing: at each falling REFCK edge the bench reads the logic's outputs (registered at
 the rising edge before), advances the plant over that reference cycle, writes SSERR,
