@@ -105,7 +105,13 @@ def phase_run(run, codes, vc, fit):
     # The ring in the whole loop runs a little off the ring bench's 4.0 GHz (its loads and
     # VCTRL's differ): the preset moves by that error over the local gain, and the phase
     # run's edge times are scaled to the corrected frequency for the lock run's alignment.
-    f_loop = measure.frequency(tap[tap > START_NS * 1e-9])
+    # The frequency is read once the ring has stopped moving: its start from the initial
+    # conditions pulls it by hundreds of ppm for some ns after the amplitude has settled
+    # (second review R3-2), so only the tail of 1 ns groups that agree within 50 ppm counts.
+    try:
+        f_loop, t_settled = measure.settled_frequency(tap, group=4, tol_ppm=50, min_groups=4)
+    except measure.MeasureError as error:
+        raise BenchError(f"phase run: {error}; lengthen PHASE_NS") from None
     scale = f_loop / F_TARGET
     ph = SimpleNamespace(
         d_hold=after(hold, ref[-1]) - ref[-1],               # REF edge -> sampling instant
@@ -115,8 +121,10 @@ def phase_run(run, codes, vc, fit):
         vamp=(np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2,
         vcm=np.mean(w["v(xpll.p0)"][late]),
         vc_lock=vc + (F_TARGET - f_loop) / np.polyval(np.polyder(fit), vc),
+        t_settled=t_settled,
         iso=iso * scale, div=div * scale)
     print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
+    print(f"f_settled_from_ns = {t_settled * 1e9:.2f}")
     print(f"vctrl_lock_v = {ph.vc_lock:.5f}")
     print(f"hold_delay_ps = {ph.d_hold * 1e12:.1f}")
     print(f"refck_delay_ps = {ph.d_refck * 1e12:.1f}")

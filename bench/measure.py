@@ -599,3 +599,146 @@ def vctrl_at(table, f_target, vlo=None, vhi=None):
     v, f = table[band]
     vc, _ = _crossing(v, f, f_target, *_band_window(v, vlo, vhi), band)
     return vc, band
+
+
+# --------------------------------------------------------------------------------
+# The lock run on transistors alone: the ring's frequency once settled, its count
+# between samples and the sign of the correction
+
+
+def settled_frequency(edges, group=4, tol_ppm=50.0, min_groups=4):
+    """(f, t_from): the mean frequency of same-direction edges from the point where the
+    oscillator has stopped moving, and that point's time.
+
+    The edges are taken in groups of `group` periods; the settled part is the longest
+    tail of groups whose frequencies all lie within tol_ppm of one another (max - min),
+    so a slow drift fails as well as a jump. It must hold min_groups groups at least,
+    else the run is too short for a settled frequency and this raises.
+    """
+    e = _increasing(_vec(edges, "edges", 2), "edges")
+    group, min_groups = int(group), int(min_groups)
+    if group < 1 or min_groups < 2:
+        raise MeasureError(f"settled_frequency: group {group} and min_groups {min_groups} "
+                           "must be at least 1 and 2")
+    tol = _positive(tol_ppm, "tol_ppm") * 1e-6
+    n = (e.size - 1) // group
+    if n < min_groups:
+        raise MeasureError(f"settled_frequency: {e.size} edges make {n} groups of {group} "
+                           f"periods, need {min_groups}")
+    start = e.size - 1 - n * group             # the last edge closes the last group
+    f = np.array([group / (e[start + (j + 1) * group] - e[start + j * group]) for j in range(n)])
+    s = n - 1
+    while s > 0:
+        tail = f[s - 1:]
+        if tail.max() - tail.min() > tol * np.median(tail):
+            break
+        s -= 1
+    if n - s < min_groups:
+        raise MeasureError(f"settled_frequency: only the last {n - s} groups of {group} periods "
+                           f"(from {e[start + s * group]:.4g} s) agree within {tol_ppm} ppm, "
+                           f"need {min_groups}: the oscillator is still moving; groups' "
+                           f"ppm against the last: {np.round((f / f[-1] - 1) * 1e6, 1).tolist()}")
+    return frequency(e[start + s * group:]), float(e[start + s * group])
+
+
+def ring_phase_deg(out_edges, instants):
+    """The oscillator's phase (degrees, [0, 360)) at each instant, from its rising edges:
+    360 (t - t_prev) / (t_next - t_prev). Every instant must lie between two edges."""
+    o = _increasing(_vec(out_edges, "out_edges", 2), "out_edges")
+    t = _vec(instants, "instants", 1)
+    j = np.searchsorted(o, t, side="right")
+    if np.any(j < 1) or np.any(j >= o.size):
+        bad = t[(j < 1) | (j >= o.size)][0]
+        raise MeasureError(f"ring_phase_deg: instant {bad:.4g} s is not between two edges "
+                           f"[{o[0]:.4g}, {o[-1]:.4g}] s (the oscillator stopped?)")
+    return np.mod(360.0 * (t - o[j - 1]) / (o[j] - o[j - 1]), 360.0)
+
+
+def circular_median_deg(phases):
+    """The median of phases (degrees) taken around their circular mean, in [0, 360)."""
+    p = _vec(phases, "phases", 1)
+    z = np.mean(np.exp(1j * np.radians(p)))
+    if abs(z) < 0.5:
+        raise MeasureError(f"circular_median_deg: the phases spread over the circle "
+                           f"(resultant {abs(z):.2f}); no common phase")
+    mean = math.degrees(math.atan2(z.imag, z.real))
+    return float(np.mod(mean + np.median(_wrap_deg(p - mean)), 360.0))
+
+
+def start_errors_deg(phases, held, lock_deg, slope_v_per_deg):
+    """(offset_deg, errors_deg): the ring's phase error at each sampling instant.
+
+    phases: the ring's phase at the sampling clock's edges (ring_phase_deg); lock_deg: its
+    phase at the isobuf output's falling zero crossing, the loop's stable point; held: the
+    sampler's held voltage at each edge; slope_v_per_deg: the isobuf output's falling
+    slope at its crossing, a positive V per degree of the ring. The sampler takes its value
+    a fixed delay before its clock's edge: offset_deg is that delay (the circular median
+    over the samples of phase - lock + held / slope, since a positive held voltage is a
+    sample before the crossing). errors_deg = phase - offset - lock, wrapped: positive when
+    the ring leads, which the loop corrects by lowering VCTRL.
+    """
+    p = _vec(phases, "phases", 1)
+    h = _vec(held, "held", 1)
+    if p.size != h.size:
+        raise MeasureError(f"start_errors_deg: {p.size} phases against {h.size} held values")
+    slope = _positive(slope_v_per_deg, "slope_v_per_deg")
+    lock = float(lock_deg)
+    if not math.isfinite(lock):
+        raise MeasureError("start_errors_deg: lock_deg is not finite")
+    offset = circular_median_deg(p - lock + h / slope)
+    return float(_wrap_deg(offset)), _wrap_deg(p - offset - lock)
+
+
+def lock_counts(instants, out_edges, lock_deg, t_out):
+    """The oscillator's rising edges between successive sampling instants, each window
+    shifted from the instant to half an output period from the lock point (the ring's
+    edge lies lock_deg before an instant in lock), so that a locked loop counts N with a
+    margin of half a cycle either way and a slip counts N - 1 or N + 1."""
+    t = _increasing(_vec(instants, "instants", 2), "instants")
+    o = _increasing(_vec(out_edges, "out_edges", 2), "out_edges")
+    t_out = _positive(t_out, "t_out")
+    lock = float(lock_deg)
+    if not math.isfinite(lock):
+        raise MeasureError("lock_counts: lock_deg is not finite")
+    b = t - np.mod(lock, 360.0) / 360.0 * t_out + t_out / 2
+    if o[0] > b[0] or o[-1] < b[-1]:
+        raise MeasureError(f"lock_counts: the edges [{o[0]:.4g}, {o[-1]:.4g}] s do not cover "
+                           f"the windows [{b[0]:.4g}, {b[-1]:.4g}] s")
+    n = np.searchsorted(o, b, side="right")
+    return np.diff(n).astype(int)
+
+
+def count_error(counts, n):
+    """max |count - n| over the windows: 0 in lock, 1 or more after a slip."""
+    c = _vec(counts, "counts", 1)
+    if np.any(c != np.round(c)) or np.any(c < 0):
+        raise MeasureError(f"count_error: counts must be whole numbers >= 0, got {c.tolist()}")
+    return int(np.max(np.abs(c - int(n))))
+
+
+def correction_sign(start_err_deg, step_v, min_err_deg=1.0):
+    """1 when VCTRL moved against the starting phase error (a leading ring, a positive
+    error, needs VCTRL lower), else 0. A starting error under min_err_deg gives no sign to
+    judge and raises."""
+    try:
+        err, step = float(start_err_deg), float(step_v)
+    except (TypeError, ValueError):
+        raise MeasureError(f"correction_sign: error {start_err_deg!r} or step {step_v!r} "
+                           "is not a number") from None
+    if not (math.isfinite(err) and math.isfinite(step)):
+        raise MeasureError(f"correction_sign: error {start_err_deg!r} or step {step_v!r} "
+                           "is not finite")
+    if abs(err) < _positive(min_err_deg, "min_err_deg"):
+        raise MeasureError(f"correction_sign: a starting error of {err:.3g} degrees is under "
+                           f"{min_err_deg} degrees; its sign cannot be judged")
+    return int(err * step < 0)
+
+
+def expected_vctrl_step(held, gm, d, t_ref, c1, r):
+    """VCTRL's step (V) at a sampling instant after the pump's pulses on `held` (V, one a
+    reference cycle, the last one's pulse still on): the plate's share gm d t_ref / C1
+    times their sum, plus the last pulse's current through R."""
+    h = _vec(held, "held", 1)
+    gm, d, t_ref, c1, r = (_positive(x, name) for x, name in
+                           ((gm, "gm"), (d, "d"), (t_ref, "t_ref"), (c1, "c1"), (r, "r")))
+    return float(gm * (d * t_ref / c1 * h.sum() + r * h[-1]))
