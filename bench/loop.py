@@ -4,16 +4,18 @@ N = 16 from preset codes with a phase error (the specification's two-run scheme,
 the phase run here, the lock run in bench/loop_lock.py, the settle run in
 bench/loop_settle.py."""
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import threading  # noqa: E402
 from types import SimpleNamespace  # noqa: E402
 
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.loop_lock import LOOP_VECTORS, START_NS, T_OUT, lock_deck, lock_figures  # noqa: E402
+from bench.loop_lock import T_OUT, LockRun, lock_figures, model_agreement  # noqa: E402
 from bench.loop_settle import settle_deck, settle_figures  # noqa: E402
 from bench.run import (F_TARGET, BenchError, after, band_bits, deck, diff_edges, edges,  # noqa: E402
                        main, ring_bias_point, ring_table, window)
@@ -23,12 +25,18 @@ from bench.run import (F_TARGET, BenchError, after, band_bits, deck, diff_edges,
 # The whole loop in transistors runs at about 20 s of CPU a nanosecond at tt (docs/runtime.md):
 # hours for a settling run. So the specification's two-run scheme serves, each figure naming
 # its run:
-#   lock run     (bench/loop.sp, transistors alone): ten reference cycles started in lock
-#                -> spur_dbc, power_mw, div_count_min/max, the correction's sign
+#   phase and lock run (bench/loop.sp, transistors alone, one ngspice run): the phase part
+#                until the ring's frequency settles, then ten reference cycles started in lock
+#                -> count_err, correction_sign, spur_dbc, power_mw, model_err_pct
 #   settle run   (bench/loop_settle.sp, behavioural oscillator and divider fitted to this
 #                corner's ring and divider, every other block transistors), from a phase
 #                error -> start_err_deg, phase_wander_deg, freq_err_ppm
-PHASE_NS = 18          # the phase run: the start from initial conditions and a few settled cycles
+# The phase part: the start from initial conditions until the ring's frequency has settled
+# (at ss_hot the amplitude settles by about 15 ns and the frequency within 50 ppm from about
+# 17 ns, second review R3-2): a first look, then PHASE_STEP_NS more at a time up to PHASE_MAX_NS.
+PHASE_NS = 14
+PHASE_STEP_NS = 2
+PHASE_MAX_NS = 30
 PCODE_NOMINAL = 16
 KVCO_PLAN = 2.3e9      # Hz/V at the nominal code (architecture.md, loop budget)
 
@@ -76,43 +84,79 @@ def bench_loop(run):
     codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
     bias = ring_bias_point(run, band, vc)
     codes.update({f"{name}0": f"{value:.5f}" for name, value in bias.items()})
-    ph = phase_run(run, codes, vc, fit)
-    # the lock and the settle runs side by side
-    run.ngspice_many({"lock": lock_deck(codes, ph), "settle": settle_deck(codes, ph, fit, pcode)}, minutes=80)
-    lock_figures(run)
+    lock = LockRun(run, codes, PHASE_NS)
+    try:
+        ph = phase_run(run, lock, vc, fit)
+        # the settle run beside the lock part, once the phase part has given its figures
+        failed = []
+
+        def settle():
+            try:
+                run.ngspice_many({"settle": settle_deck(codes, ph, fit, pcode)}, minutes=80)
+            except Exception as error:                     # handed to the main thread
+                failed.append(error)
+        side = threading.Thread(target=settle)
+        side.start()
+        try:
+            lock.lock_part(ph)
+        finally:
+            side.join()
+        if failed:
+            raise failed[0]
+    finally:
+        lock.close()
+    res = lock_figures(run, lock, ph, fit)
+    model_agreement(run, ph, fit, band, pcode, res, lock)
     settle_figures(run)
 
 
-def phase_run(run, codes, vc, fit):
-    """1. Phase run: the whole transistor loop with both pumps off, reference from 1 ns.
-    It gives the ring's phase against time from its preset start, the sampling instant
-    after a REF edge, the isobuf delay and the divider's edges."""
-    run.ngspice("phase", deck("loop", ssen=0, fllen=0, tstop=f"{PHASE_NS}n", tref0="1n", **codes), minutes=40)
-    w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
+def phase_run(run, lock, vc, fit):
+    """1. Phase part: the whole transistor loop with both pumps off, reference from 1 ns,
+    run on until the ring's frequency has settled. It gives the ring's frequency at the
+    preset, the sampling instant after a REF edge, the isobuf delay, the tap and the
+    divider's edges."""
+    t_look = PHASE_NS
+    while True:
+        w = lock.wave
+        tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
+        # The frequency is read once the ring has stopped moving: its start from the initial
+        # conditions pulls it by hundreds of ppm for some ns after the amplitude has settled
+        # (second review R3-2), so only the tail of 1 ns groups that agree within 50 ppm counts.
+        try:
+            f_loop, t_settled = measure.settled_frequency(tap, group=4, tol_ppm=50, min_groups=4)
+            div = edges(w, "v(divck)", run.vdd / 2)
+            if not np.any(div > t_settled):
+                raise measure.MeasureError(f"no divided edge after {t_settled:.4g} s")
+            break
+        except measure.MeasureError as error:
+            if t_look + PHASE_STEP_NS > PHASE_MAX_NS:
+                raise BenchError(f"phase run: {error} at {t_look} ns; lengthen PHASE_MAX_NS") from None
+            t_look += PHASE_STEP_NS
+            lock.advance(t_look * 1e-9)
+    run.seconds["phase"] = time.monotonic() - lock.start
+    lock.cpu["phase"] = lock.cpu_seconds()
     vdd = run.vdd
     ref = edges(w, "v(ref)", vdd / 2)
     hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
     refck = edges(w, "v(refck)", vdd / 2)
-    tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
     # The loop's stable point is the isobuf output's falling zero crossing: VSP > VSN
     # charges VCTRL up, the ring gains phase, and the next sample lands later on the wave.
-    iso = measure.crossings(w["time"], w["v(xpll.isop)"] - w["v(xpll.ison)"], 0.0, "fall")
-    div = edges(w, "v(divck)", vdd / 2)
-    late = w["time"] > w["time"][-1] / 2
-    div = div[div > START_NS * 1e-9]
-    if not len(div):
-        raise BenchError(f"phase run: the divider gives no edge after {START_NS} ns")
-    # The ring in the whole loop runs a little off the ring bench's 4.0 GHz (its loads and
-    # VCTRL's differ): the preset moves by that error over the local gain, and the phase
-    # run's edge times are scaled to the corrected frequency for the lock run's alignment.
-    # The frequency is read once the ring has stopped moving: its start from the initial
-    # conditions pulls it by hundreds of ppm for some ns after the amplitude has settled
-    # (second review R3-2), so only the tail of 1 ns groups that agree within 50 ppm counts.
-    try:
-        f_loop, t_settled = measure.settled_frequency(tap, group=4, tol_ppm=50, min_groups=4)
-    except measure.MeasureError as error:
-        raise BenchError(f"phase run: {error}; lengthen PHASE_NS") from None
-    scale = f_loop / F_TARGET
+    iso_v = w["v(xpll.isop)"] - w["v(xpll.ison)"]
+    iso = measure.crossings(w["time"], iso_v, 0.0, "fall")
+    div = div[div > t_settled]
+    late = w["time"] > t_settled
+    # A_d from the real tap: the isobuf output's slope at its falling zero crossings (V a
+    # radian of the ring), away from the sampler's edges, once settled
+    calm = iso[(iso > t_settled) & (np.min(np.abs(iso[:, None] - hold[None, :]), axis=1) > T_OUT)]
+    if not calm.size:
+        raise BenchError("phase run: no isobuf crossing away from the sampler's edges once settled")
+    # PEN's rise after the sampling edge: the lock part raises SSEN between the two
+    pen = edges(w, "v(xpll.pen)", vdd / 2)
+    held = hold[(hold > ref[0]) & (hold < pen[-1])] if pen.size else hold[:0]
+    if not held.size:
+        raise BenchError("phase run: no PEN rise after a sampling edge")
+    d_pen = after(pen, held[-1]) - held[-1]
+    a_d = -np.median(np.interp(calm, w["time"], np.gradient(iso_v, w["time"]))) / (2 * np.pi * f_loop)
     ph = SimpleNamespace(
         d_hold=after(hold, ref[-1]) - ref[-1],               # REF edge -> sampling instant
         d_refck=after(refck, ref[-1]) - ref[-1],             # REF edge -> REFCK edge
@@ -121,16 +165,20 @@ def phase_run(run, codes, vc, fit):
         vamp=(np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2,
         vcm=np.mean(w["v(xpll.p0)"][late]),
         vc_lock=vc + (F_TARGET - f_loop) / np.polyval(np.polyder(fit), vc),
-        t_settled=t_settled,
-        iso=iso * scale, div=div * scale)
+        t_settled=t_settled, f_loop=f_loop, a_d=a_d, vc0=vc, d_pen=d_pen,
+        kvco_fit=np.polyval(np.polyder(fit), vc))
     print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
     print(f"f_settled_from_ns = {t_settled * 1e9:.2f}")
+    print(f"phase_run_ns = {lock.t_now * 1e9:.2f}")
     print(f"vctrl_lock_v = {ph.vc_lock:.5f}")
     print(f"hold_delay_ps = {ph.d_hold * 1e12:.1f}")
     print(f"refck_delay_ps = {ph.d_refck * 1e12:.1f}")
     print(f"isobuf_delay_ps = {ph.d_iso * 1e12:.1f}")
+    print(f"pen_delay_ps = {d_pen * 1e12:.1f}")
     print(f"tap_amp_mv = {ph.vamp * 1e3:.1f}")
+    print(f"ad_tap_v_per_rad = {a_d:.4f}")
     print(f"phase_run_s = {run.seconds['phase']:.1f}")
+    print(f"phase_run_cpu_s = {lock.cpu['phase']:.1f}")
     return ph
 
 

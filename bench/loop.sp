@@ -1,15 +1,19 @@
 ringclock loop: the whole PLL in transistors at N = 16 (4.0 GHz) from preset codes and VCTRL
-* The bench script sets the .params below for each run (band, preset VCTRL, reference
-* delay, which pumps are on, the run's length). Every analog block is its transistor
-* schematic with stated wire loads; the logic's outputs are static levels here, since the
-* logic (rtl/) holds them still through a locked run: BAND and PCODE preset, NSEL = 4
+* One run, driven by bench/loop_lock.py through ngspice's pipe mode: the phase part (pumps
+* off, reference from 1 ns) runs until the ring's frequency has settled; the script then
+* presets VCTRL and C1's plate to the value that gives 4.0 GHz (the switches below, closed
+* for a moment), lets the ring run free, places REF's next edge for the lock part's
+* starting error, raises SSEN and FLLEN just before it, and runs the ten locked cycles.
+* The bench script sets the .params below (band, preset VCTRL, codes). Every analog block
+* is its transistor schematic with stated wire loads; the logic's outputs are static levels
+* here, since the logic (rtl/) holds them still through a locked run: BAND and PCODE preset, NSEL = 4
 * (N = 16), SSEN high, DZW wide, FLLEN high, FRC released, PRE low, CNTEN low.
 .include header.spice
 .include cells.spice
 .include ip/ring.sp
 .include ip/ringclock.sp
 .param band4=1 band3=0 band2=0 band1=0 band0=0 vc0=0.35
-.param pcode=16 ssen=1 fllen=1 tref0=1n ton=0.5n tstop=600n
+.param pcode=16 ssen=1 fllen=1 tref0=1n ton=1 tstop=100n
 VDD vdd 0 {vdd}
 * the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
 Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
@@ -44,12 +48,13 @@ Vns1 ns1s 0 0
 Rns1 ns1s ns1 1k
 Vns0 ns0s 0 0
 Rns0 ns0s ns0 1k
-* SSEN and FLLEN rise at ton, just before the first reference edge: the loop powers up
-* from its initial conditions with both pumps off, as the logic holds them until the
-* reference runs
-Vssen ssens 0 pwl(0 0 {ton} 0 {ton+20p} {ssen*vdd})
+* SSEN and FLLEN rise at ton, after the lock part's first sampling instant and before PEN's
+* pulse (sscp pumps on PEN and SSEN, so its first pulse takes that sample): the loop powers
+* up from its initial conditions with both pumps off, as the logic holds them until the
+* reference runs (pulses, not PWL, so that the script can move ton in the paused run)
+Vssen ssens 0 pulse(0 {ssen*vdd} {ton} 20p 20p 1 2)
 Rssen ssens ssen 1k
-Vfllen fllens 0 pwl(0 0 {ton} 0 {ton+20p} {fllen*vdd})
+Vfllen fllens 0 pulse(0 {fllen*vdd} {ton} 20p 20p 1 2)
 Rfllen fllens fllen 1k
 Vdzw dzws 0 {vdd}
 Rdzw dzws dzw 1k
@@ -60,6 +65,16 @@ Rpre lows pre 1k
 Rcnten lows cnten 1k
 Xpll ref clkp clkn vctrl b4 b3 b2 b1 b0 pc4 pc3 pc2 pc1 pc0 ns2 ns1 ns0
 + ssen fllen dzw frc1 frc0 pre cnten sserr vclo vchi flag divck cntck refck vdd 0 ringclock
+* The bench's preset of VCTRL and C1's plate between the phase and the lock part (as the
+* .ic below presets them at the start): a source through two ideal switches, closed for
+* wpre from tpre (the script sets both in the paused run; until then they stay open).
+* Off, each leaks under 1 fA (1e15 ohm); on, 1 ohm charges C1 (30 pF) in 30 ps.
+.param vpre=0.35 tpre=1 wpre=0.3n
+Vpre vpres 0 {vpre}
+Spv vpres vctrl prec 0 swpre
+Spp vpres xpll.xlpf.plate prec 0 swpre
+Vprec prec 0 pulse(0 1 {tpre} 10p 10p {wpre} 2)
+.model swpre sw vt=0.5 vh=0 ron=1 roff=1e15
 * the ADC sampler's 30 fF on each side
 Cclkp clkp 0 30f
 Cclkn clkn 0 30f
@@ -83,14 +98,16 @@ Crefck refck 0 0.6f
 .param vsw0=0.35 vhig0=0.7
 .ic v(xpll.vsw)={vsw0} v(xpll.xring.vhig)={vhig0}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
-+ v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag)
++ v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag) v(xpll.pen)
 .option method=trap
 .tran 1p {tstop} 0 2p uic
 .control
+* the phase part's first look; bench/loop_lock.py sends the rest through the pipe
+stop when time > 14n
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn)
-echo RINGCLOCK DONE
+wrdata loop.txt v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(xpll.pen)
+echo RINGCLOCK PAUSED
 .endc
 .end

@@ -1,66 +1,223 @@
-"""The loop bench's lock run: ten reference cycles on transistors alone, started in lock (bench/loop.sp), called from bench/loop.py."""
+"""The loop bench's phase and lock runs as one ngspice run (bench/loop.sp), called from
+bench/loop.py: the phase part (pumps off) until the ring's frequency has settled, then the
+preset of VCTRL, the reference placed for the starting error, and ten reference cycles
+on transistors alone, started in lock.
+
+ngspice runs in pipe mode (`ngspice -p`): the deck's control block runs the phase part to
+its first look and writes the waveform; this script reads it and sends the next commands
+(`delete all`, a new `stop when`, `alter` of the preset and reference sources, `resume`),
+so the lock part goes on from the phase part's state instead of starting the whole loop
+again from initial conditions (second review R3-2, R3-14)."""
 import json
 import math
 import os
+import queue
 import re
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import F_REF, F_TARGET, N_LOCK, BenchError, deck, diff_edges, edges  # noqa: E402
+from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, deck, diff_edges,  # noqa: E402
+                       edges, figure)
 
 LOCK_CYCLES = 10
-START_NS = 11          # the lock run's first reference edge comes after this
-LOCK_ERR_DEG = 10      # the lock run's starting phase error
+# The lock part's aimed starting phase error, inside the sampler's linear range, and its
+# sign: the ring lags, so the loop must raise VCTRL against the pump's dump onto VCTRL each
+# cycle (second review R3-5), which pulls it down; one sign only (the CPU budget, R3-14).
+LOCK_ERR_DEG = -10
 T_OUT = 1 / F_TARGET
+HOLD_NS = 0.3          # the preset switches' closing time
+FREE_NS = 2.0          # after each preset the ring runs free this long (0.5 ns to settle, then its edges fitted)
+MODEL_CYCLES = 10      # the model comparison: the phase error at ten sampling instants
 
 LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)", "i(vdd)",
                 "v(xpll.p0)", "v(xpll.n0)", "v(xpll.isop)", "v(xpll.ison)", "v(xpll.smp)",
-                "v(xpll.vsp)", "v(xpll.vsn)"]
+                "v(xpll.vsp)", "v(xpll.vsn)", "v(xpll.pen)"]
+WRDATA = "wrdata loop.txt " + " ".join(LOOP_VECTORS[1:])
 
 
-def lock_deck(codes, ph):
-    """2. Lock run (transistors alone): the same start, pumps off until the reference's
-    first edge at tref0 >= START_NS and after the ring's frequency settled in the phase
-    run (the ring and the divider have settled from their initial conditions by then); REF placed so that the first sample
-    sees the isobuf output LOCK_ERR_DEG past its stable zero crossing (in lock, with an
-    error small enough to leave the spur's window nearly settled), and the divided edge
-    lies next to REFCK."""
-    start = max(START_NS * 1e-9, ph.t_settled)         # the ring settled in the phase run
-    t_iso = ph.iso[ph.iso > start][0]
-    base = (t_iso + LOCK_ERR_DEG / 360 * T_OUT - ph.d_hold) % (1 / F_REF)
+class LockRun:
+    """One ngspice process in pipe mode on bench/loop.sp: advance() runs it to a time and
+    returns the waveform so far; close() ends it. Its log is lock.log in the run folder."""
 
-    def div_gap(t0):                                   # divided edge against REFCK, late in the run
-        k = (ph.div[-1] - t0) // (1 / F_REF)
-        return abs(ph.div[-1] - (t0 + k / F_REF + ph.d_refck))
-    tref0 = min((base + j * T_OUT for j in range(N_LOCK)), key=div_gap) % (1 / F_REF)
-    tref0 += math.ceil((start - tref0) * F_REF) / F_REF
-    tstop = tref0 + (LOCK_CYCLES + 0.25) / F_REF
-    return deck("loop", ssen=1, fllen=1, tstop=f"{tstop:.6e}", tref0=f"{tref0:.6e}",
-                ton=f"{tref0 - 0.3e-9:.6e}", **{**codes, "vc0": f"{ph.vc_lock:.5f}"})
+    def __init__(self, run, codes, first_look_ns, minutes=100):
+        self.run, self.minutes, self.start = run, minutes, time.monotonic()
+        text = deck("loop", ssen=1, fllen=1, tref0="1n", ton="1", **codes)
+        text, n = re.subn(r"(?m)^stop when time > \S+$", f"stop when time > {first_look_ns}n", text)
+        if n != 1:
+            raise BenchError("bench/loop.sp: no single 'stop when time > ...' line in its control block")
+        (run.dir / "lock.sp").write_text(text)
+        self.log = open(run.dir / "lock.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", "lock.sp"], cwd=run.dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.t_now = 0.0
+        self.cpu = {}
+        self._wait("RINGCLOCK PAUSED", first_look_ns * 1e-9)
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.log.write(line)
+            self.log.flush()
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def cpu_seconds(self):
+        """ngspice's user and system CPU so far (from /proc; the process still runs)."""
+        fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def _wait(self, marker, t_stop):
+        while True:
+            left = self.minutes * 60 - (time.monotonic() - self.start)
+            try:
+                line = self.lines.get(timeout=max(left, 1))
+            except queue.Empty:
+                raise BenchError(f"lock: ngspice ran past {self.minutes} minutes") from None
+            if line is None:
+                raise BenchError(f"lock: ngspice ended before '{marker}'; see {self.run.dir / 'lock.log'}")
+            if line.strip() == marker:
+                break
+        text = (self.run.dir / "lock.log").read_text()
+        try:
+            measure.check_log(text, analysis=False)
+        except measure.MeasureError as error:
+            raise BenchError(f"lock: ngspice failed ({error}); see {self.run.dir / 'lock.log'}") from None
+        self.wave = measure.read_wrdata(self.run.dir / "loop.txt", LOOP_VECTORS)
+        self.t_now = self.wave["time"][-1]
+        # a stop lands on the first time step past its time: short of it, the run ended early
+        if self.t_now < t_stop:
+            raise BenchError(f"lock: the run reached {self.t_now:.4e} s, not {t_stop:.4e} s; "
+                             f"see {self.run.dir / 'lock.log'}")
+        return self.wave
+
+    def advance(self, t_stop, alters=(), marker="RINGCLOCK PAUSED"):
+        """Sends the alters, runs on to t_stop (s) and returns the waveform from t = 0."""
+        if t_stop <= self.t_now:
+            raise BenchError(f"lock: asked to run to {t_stop:.4e} s, already at {self.t_now:.4e} s")
+        cmds = [*alters, "delete all", f"stop when time > {t_stop:.6e}", "resume", WRDATA, f"echo {marker}"]
+        self.proc.stdin.write("\n".join(cmds) + "\n")
+        self.proc.stdin.flush()
+        return self._wait(marker, t_stop)
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+    # ------------------------------------------------------------ the lock part
+
+    def free_run(self, vc, t_stop=None):
+        """Presets VCTRL and C1's plate to vc (the switches closed HOLD_NS), lets the ring run
+        free to t_stop (at least FREE_NS) and fits its edges there: (t_fit0, t0, period, wave),
+        the line through the tap's edges from t_fit0 on."""
+        t_pre = self.t_now + 10e-12
+        t_free = t_pre + HOLD_NS * 1e-9
+        t_stop = max(t_stop or 0.0, t_free + FREE_NS * 1e-9)
+        w = self.advance(t_stop, [f"alter @vpre[dc] = {vc:.6f}",
+                                  f"alter @vprec[pulse] = [ 0 1 {t_pre:.6e} 10p 10p {HOLD_NS}n 2 ]"])
+        tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
+        t_fit0 = t_free + 0.5e-9                        # the ring after the preset's step
+        t0, period = measure.edge_line(tap, t_fit0, t_stop, T_OUT)
+        return t_fit0, t0, period, w
+
+    def lock_part(self, ph):
+        """From the paused phase part: VCTRL and C1's plate preset to ph.vc_lock, the ring
+        free for FREE_NS and its frequency read; a second preset by the secant through the
+        phase part's and that frequency (the whole loop's ring has its own gain, not the ring
+        bench's), the ring free again, its frequency and phase read; REF's next edge placed
+        LOCK_ERR_DEG past the isobuf output's stable zero crossing with the divided edge next
+        to REFCK, SSEN and FLLEN raised after its first sampling instant and before PEN's
+        pulse (the pump's first pulse takes the first sample, not the phase part's last),
+        then LOCK_CYCLES cycles."""
+        vdd = self.run.vdd
+        _, _, period, _ = self.free_run(ph.vc_lock)
+        f1 = 1 / period
+        self.kvco_loop = (f1 - ph.f_loop) / (ph.vc_lock - ph.vc0)
+        if not 0.3 * ph.kvco_fit < self.kvco_loop < 3 * ph.kvco_fit:
+            raise BenchError(f"lock: the whole loop's ring moved {(f1 - ph.f_loop) / 1e6:.3f} MHz for "
+                             f"{(ph.vc_lock - ph.vc0) * 1e3:.3f} mV: {self.kvco_loop / 1e9:.3f} GHz/V against "
+                             f"the ring bench's {ph.kvco_fit / 1e9:.3f}")
+        self.vc_start = ph.vc_lock + (F_TARGET - f1) / self.kvco_loop
+        self.f_first = f1
+        # REF's old waveform (edges at 1 ns + k 4 ns, high for 2 ns) is low where the run
+        # pauses again, so moving its delay past that point leaves no step in it
+        t2 = self.t_now + 10e-12 + (HOLD_NS + FREE_NS) * 1e-9
+        low = (t2 - 1e-9) % (1 / F_REF)
+        if not 2.1e-9 <= low <= 3.95e-9:
+            t2 += (2.1e-9 - low) % (1 / F_REF)
+        t_fit0, t0, period, w = self.free_run(self.vc_start, t2)
+        t2 = self.t_now
+        f_free = 1 / period
+        t = w["time"]
+        tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
+        iso = measure.crossings(t, w["v(xpll.isop)"] - w["v(xpll.ison)"], 0.0, "fall")
+        iso = iso[(iso > t_fit0) & (iso <= t2)]
+        smp = edges(w, "v(xpll.smp)", vdd / 2, "fall")
+        iso = iso[np.min(np.abs(iso[:, None] - smp[None, :]), axis=1) > T_OUT] if smp.size else iso
+        if not iso.size:
+            raise BenchError("lock: no isobuf crossing in the free-running part")
+        # the crossings' place on the ring's line (circular mean of their offsets from it)
+        off = np.angle(np.mean(np.exp(2j * np.pi * (iso - t0) / period))) / (2 * np.pi) * period
+        t_iso = t0 + off % period
+        # the divided edge: the divider counts the ring's cycles through the preset, so its
+        # edges follow the ring's line every N_LOCK edges, each its delay after the ring's
+        # edge that made it
+        div = edges(w, "v(divck)", vdd / 2)
+        div = div[div > ph.t_settled]
+        if not div.size:
+            raise BenchError("lock: no divided edge after the ring settled")
+        j_div = int(np.searchsorted(tap, div[-1])) - 1
+        j_fit = int(np.searchsorted(tap, t_fit0))
+        div_edge = t0 + period * (j_div - j_fit) + (div[-1] - tap[j_div])
+        t_min = t2 + 0.1e-9
+        tref0, gap = measure.lock_start_ref(t_iso, period, div_edge, t_min, ph.d_hold, ph.d_refck,
+                                            LOCK_ERR_DEG, N_LOCK, 1 / F_REF)
+        ton = tref0 + ph.d_hold + ph.d_pen / 3          # EN = PEN and SSEN: PEN is low there
+        t_end = tref0 + (LOCK_CYCLES + 0.25) / F_REF
+        self.tref0, self.f_free, self.gap = tref0, f_free, gap
+        self.cpu["preset"] = self.cpu_seconds()
+        self.advance(t_end, [f"alter @vref[pulse] = [ 0 {vdd} {tref0:.6e} 25p 25p {2e-9 - 25e-12:.6e} 4n ]",
+                             f"alter @vssen[pulse] = [ 0 {vdd} {ton:.6e} 20p 20p 1 2 ]",
+                             f"alter @vfllen[pulse] = [ 0 {vdd} {ton:.6e} 20p 20p 1 2 ]"],
+                     marker="RINGCLOCK DONE")
+        self.cpu["lock"] = self.cpu_seconds()
+        self.run.seconds["lock"] = time.monotonic() - self.start
 
 
-def lock_figures(run):
-    """The lock run's figures: the ring's count between samples, the correction's sign
+def lock_figures(run, lock, ph, fit):
+    """The lock part's figures: the ring's count between samples, the correction's sign
     against the starting error (both measured from the ring against REF), the divided
-    count, the sampler's held error, spur, power."""
+    count, the sampler's held error, spur, power; then the model against it."""
     vdd = run.vdd
     w = measure.read_wrdata(run.dir / "loop.txt", LOOP_VECTORS)
     t = w["time"]
+    t_lock = lock.tref0 - 0.1e-9
     ref = edges(w, "v(ref)", vdd / 2)
+    ref = ref[ref > t_lock]
     if len(ref) < LOCK_CYCLES:
         raise BenchError(f"lock run: {len(ref)} reference edges, not {LOCK_CYCLES}")
     out = edges(w, "v(clkp)", vdd / 2)
     div = edges(w, "v(divck)", vdd / 2)
-    # divided periods from the first reference edge on (before it the ring is starting up)
     div = div[div > ref[0]]
     counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(div, div[1:])]
     if len(counts) < LOCK_CYCLES - 3:
         raise BenchError(f"lock run: only {len(div)} divided edges in {LOCK_CYCLES} reference cycles")
-    # the sampling clock's edges from the first reference edge on, and the voltage held
+    # the sampling clock's edges from the lock part's first reference edge on, and the voltage held
     smp = edges(w, "v(xpll.smp)", vdd / 2, "fall")
     smp = smp[smp > ref[0]]
     held = np.array([w["v(xpll.vsp)"][k] - w["v(xpll.vsn)"][k] for k in t.searchsorted(smp + 20e-12)])
@@ -83,21 +240,38 @@ def lock_figures(run):
     vct = np.interp(smp, t, w["v(vctrl)"])
     step = vct[-1] - vct[0]
     sign = measure.correction_sign(errors[0], step)
+    # VCTRL's mean over the first locked cycle against its mean over the 2 ns before it (the
+    # ring free at the preset): the first pulse's effect, whose sign should be the held
+    # voltage's (the pump's first enable after the phase part can add its own step)
+    def mean_v(a, b):
+        k = (t >= a) & (t <= b)
+        return np.trapezoid(w["v(vctrl)"][k], t[k]) / (t[k][-1] - t[k][0])
+    first = mean_v(ref[0], ref[1]) - mean_v(ref[0] - 2e-9, ref[0])
     pump = pump_plan(run)
     expected = measure.expected_vctrl_step(held[:-1], pump["gm"], pump["d"], 1 / F_REF, pump["c1"], pump["r"])
     t0, t1 = ref[1], ref[-1]
     power = measure.avg_power(t, w["i(vdd)"], vdd, t0, t1)
     # a cubic trend takes the remaining settling out of the short window (measure.spur_dbc)
     spur, _ = measure.spur_dbc(out[(out >= t0) & (out <= t1)], F_TARGET, F_REF, trend=3)
-    print("note: lock run (transistors alone): count_err, correction_sign, start_err_deg, "
-          "vctrl_step_mv, div_count, held, spur_dbc, power_mw")
+    print("note: lock run (transistors alone, the phase run's ngspice run resumed): count_err, "
+          "correction_sign, lock_start_err_deg, vctrl_step_mv, div_count, held, spur_dbc, power_mw")
+    print("note: the lock run starts at one sign of error (the ring lagging, so that VCTRL must rise "
+          "against the pump's dump each cycle, R3-5): a start at the other sign costs another ten cycles "
+          "of the whole loop (about 45 ns, some 8 CPU-minutes a corner at tt), past the CI budget of R3-14")
+    print(f"lock_ref_ns = {lock.tref0 * 1e9:.4f}")
+    print(f"lock_first_preset_ppm = {(lock.f_first / F_TARGET - 1) * 1e6:.1f}")
+    print(f"kvco_loop_ghz_per_v = {lock.kvco_loop / 1e9:.4f}")
+    print(f"vctrl_start_v = {lock.vc_start:.5f}")
+    print(f"lock_free_ppm = {(lock.f_free / F_TARGET - 1) * 1e6:.1f}")
+    print(f"lock_div_gap_ps = {lock.gap * 1e12:.1f}")
     print(f"count_err = {count_err}")
     print(f"ring_count_min = {ring_counts.min()}")
     print(f"ring_count_max = {ring_counts.max()}")
     print(f"correction_sign = {sign}")
-    print(f"start_err_deg = {errors[0]:.2f}")
-    print(f"end_err_deg = {errors[-1]:.2f}")
+    print(f"lock_start_err_deg = {errors[0]:.2f}")
+    print(f"lock_end_err_deg = {errors[-1]:.2f}")
     print(f"vctrl_step_mv = {step * 1e3:.3f}")
+    print(f"vctrl_first_cycle_mv = {first * 1e3:.3f}")
     print(f"note: expected step from the plan's pump and filter (gm_eff {pump['gm'] * 1e6:.2f} uA/V "
           f"at code {pump['pcode']}, d {pump['d']}, C1 {pump['c1'] * 1e12:.1f} pF, R {pump['r'] / 1e3:.1f} kohm) "
           "on the held voltages")
@@ -112,17 +286,100 @@ def lock_figures(run):
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"lock_run_s = {run.seconds['lock']:.1f}")
+    print(f"lock_run_cpu_s = {lock.cpu['lock']:.1f}")
+    return SimpleNamespace(errors=errors, smp=smp, held=held, vcm=float(np.mean(
+        [(w["v(xpll.vsp)"][k] + w["v(xpll.vsn)"][k]) / 2 for k in t.searchsorted(smp + 20e-12)])),
+        pen=(t, w["v(xpll.pen)"]))
 
 
 def pump_plan(run):
     """The plan's pump and filter (model/params_plan.json, architecture.md's loop budget):
     gm_eff at code 16 scaled to this run's PCODE (binary slices), PEN's duty d, R and C1
     with this corner's spread."""
-    plan = json.loads((Path(__file__).resolve().parents[1] / "model" / "params_plan.json").read_text())
+    plan = json.loads((ROOT / "model" / "params_plan.json").read_text())
     pcode = int(re.search(r"(?m)^\.param pcode=(\d+)\s*$", (run.dir / "lock.sp").read_text()).group(1))
-    try:
-        rscale, cscale = float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"])
-    except KeyError as missing:
-        raise BenchError(f"lock run: {missing} is not set (run by signoff)") from None
+    rscale, cscale = corner_scales()
     return {"gm": plan["gm_eff"] * pcode / 16, "pcode": pcode, "d": plan["d"],
             "r": plan["R"] * rscale, "c1": plan["C1"] * cscale}
+
+
+def corner_scales():
+    try:
+        return float(os.environ["SIGNOFF_RSCALE"]), float(os.environ["SIGNOFF_CSCALE"])
+    except KeyError as missing:
+        raise BenchError(f"lock run: {missing} is not set (run by signoff)") from None
+
+
+# ---------------------------------------------------------------- the model against it
+
+def pump_dc(run, pcode, vcm, vc):
+    """The pump's gm (A/V) and offset (A) at the loop's code, held common mode and VCTRL: a
+    short DC run of bench/tb_sscp.sp (its sources and pump, +-10 mV as its gm_eff)."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck(
+        "tb_sscp", **{f"b{bit}": (pcode >> bit) & 1 for bit in range(5)}, vcm=f"{vcm:.5f}", vc=f"{vc:.5f}"),
+        count=1)
+    control = [".control", "dc Vd -0.01 0.01 0.01", "let iout = i(Vout)",
+               "meas dc ip FIND iout AT=0.01", "meas dc im FIND iout AT=-0.01", "meas dc i0 FIND iout AT=0",
+               "let gm = (ip-im)/0.02", "echo gm_loop = $&gm", "echo ioff_loop = $&i0",
+               "echo RINGCLOCK DONE", ".endc"]
+    text = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", text, count=1)
+    log = run.ngspice("pumpdc", text, minutes=5, transient=False)
+    return figure(log, "gm_loop"), figure(log, "ioff_loop")
+
+
+def model_agreement(run, ph, fit, band, pcode, res, lock):
+    """model_err_pct: the model (model/loop.py) against the lock part on the same phase
+    step. Both start from the lock part's first sampling instant with its measured error
+    and the ring's residual frequency error after the preset (read while it ran free);
+    the model takes this corner's gains: Kvco from the preset's fit at the lock VCTRL, A_d
+    from the isobuf output's slope in the phase part, gm and the pump's offset from a DC
+    run of sscp at the loop's code, held common mode and VCTRL, PEN's duty and delay from
+    the lock part, R, C1 and C2 from ip/lpf.sp with this corner's spread. The figure is the
+    largest gap of the phase error over MODEL_CYCLES sampling instants, as a share of the
+    starting error."""
+    from model import loop as model
+    kvco = float(np.polyval(np.polyder(fit), lock.vc_start))
+    gm, ioff = pump_dc(run, pcode, res.vcm, lock.vc_start)
+    if not gm > 0:
+        raise BenchError(f"model agreement: the pump's gm at code {pcode} is {gm} A/V")
+    t, pen = res.pen
+    duty, delay = measure.pulse_timing(t, pen, run.vdd / 2, res.smp[:-1], 1 / F_REF)
+    r, c1, c2 = measure.lpf_values((ROOT / "ip" / "lpf.sp").read_text())
+    rscale, cscale = corner_scales()
+    plan = json.loads((ROOT / "model" / "params_plan.json").read_text())
+    p = dict(plan, Kvco_hz_per_v=kvco, A_d=ph.a_d, gm_eff=gm, d=duty, Td=delay, R=r, C1=c1, C2=c2,
+             rscale=rscale, cscale=cscale)
+    err = res.errors[:MODEL_CYCLES]
+    if err.size < MODEL_CYCLES:
+        raise BenchError(f"model agreement: {err.size} sampling instants in the lock part, not {MODEL_CYCLES}")
+    f_err = lock.f_free - F_TARGET
+
+    def model_error(kv):
+        try:
+            # the model's error is phi_ref - phi_out (positive: the ring lags); the lock
+            # part's is positive when the ring leads
+            _, mod = model.step_response(model.check_params(dict(p, Kvco_hz_per_v=kv)), start_err_deg=-err[0],
+                                         cycles=MODEL_CYCLES - 1, detector="linear", f_err_hz=f_err)
+        except ValueError as error:
+            raise BenchError(f"model agreement: {error}") from None
+        return -mod
+    mod = model_error(kvco)
+    gap = measure.model_gap_pct(err, mod)
+    gap_loop = measure.model_gap_pct(err, model_error(lock.kvco_loop))
+    print(f"note: model_err_pct: model/loop.py's step response (linear detector) against the lock part's "
+          f"phase error at {MODEL_CYCLES} sampling instants from the same start and residual frequency, "
+          "largest gap as a share of the starting error (model against schematic)")
+    print(f"model_kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"model_ad_v_per_rad = {ph.a_d:.4f}")
+    print(f"model_gm_ua_per_v = {gm * 1e6:.4f}")
+    print(f"pump_offset_na = {ioff * 1e9:.2f}")
+    print(f"pump_offset_deg = {math.degrees(ioff / (gm * ph.a_d)):.2f}")
+    print(f"model_duty = {duty:.4f}")
+    print(f"model_td_ps = {delay * 1e12:.1f}")
+    print(f"model_held_cm_mv = {res.vcm * 1e3:.1f}")
+    print(f"model_f_err_ppm = {f_err / F_TARGET * 1e6:.1f}")
+    print("note: phase error (deg) at each sampling instant, lock part | model: "
+          + " ".join(f"{a:.2f}|{b:.2f}" for a, b in zip(err, mod)))
+    print(f"note: with the whole loop's Kvco from the two presets ({lock.kvco_loop / 1e9:.4f} GHz/V) "
+          f"in place of the preset's fit the gap is {gap_loop:.2f} %")
+    print(f"model_err_pct = {gap:.2f}")

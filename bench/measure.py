@@ -716,10 +716,10 @@ def count_error(counts, n):
     return int(np.max(np.abs(c - int(n))))
 
 
-def correction_sign(start_err_deg, step_v, min_err_deg=1.0):
+def correction_sign(start_err_deg, step_v, min_err_deg=1.0, min_step_v=0.0):
     """1 when VCTRL moved against the starting phase error (a leading ring, a positive
-    error, needs VCTRL lower), else 0. A starting error under min_err_deg gives no sign to
-    judge and raises."""
+    error, needs VCTRL lower), -1 when it moved with it, 0 when it moved by min_step_v or
+    less. A starting error under min_err_deg gives no sign to judge and raises."""
     try:
         err, step = float(start_err_deg), float(step_v)
     except (TypeError, ValueError):
@@ -731,7 +731,9 @@ def correction_sign(start_err_deg, step_v, min_err_deg=1.0):
     if abs(err) < _positive(min_err_deg, "min_err_deg"):
         raise MeasureError(f"correction_sign: a starting error of {err:.3g} degrees is under "
                            f"{min_err_deg} degrees; its sign cannot be judged")
-    return int(err * step < 0)
+    if abs(step) <= float(min_step_v):
+        return 0
+    return 1 if err * step < 0 else -1
 
 
 def expected_vctrl_step(held, gm, d, t_ref, c1, r):
@@ -742,3 +744,110 @@ def expected_vctrl_step(held, gm, d, t_ref, c1, r):
     gm, d, t_ref, c1, r = (_positive(x, name) for x, name in
                            ((gm, "gm"), (d, "d"), (t_ref, "t_ref"), (c1, "c1"), (r, "r")))
     return float(gm * (d * t_ref / c1 * h.sum() + r * h[-1]))
+
+
+def edge_line(edges, t_from, t_to, period_guess):
+    """(t0, period): the straight line t = t0 + period * j through a periodic edge train's
+    edges inside [t_from, t_to], each numbered j from its distance to the first edge of the
+    window over period_guess, which must be within a quarter period (no edge missed or
+    doubled). Least squares; raises with fewer than four edges."""
+    e = _increasing(_vec(edges, "edges", 1), "edges")
+    guess = _positive(period_guess, "period_guess")
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < 4:
+        raise MeasureError(f"edge_line: {e.size} edges in [{t_from:.4g}, {t_to:.4g}] s, need 4")
+    steps = np.diff(e) / guess
+    if np.any(np.abs(steps - 1.0) > 0.25):
+        raise MeasureError(f"edge_line: edge spacings {np.round(steps, 3).tolist()} periods "
+                           "are not one period each (a missed or extra edge)")
+    j = np.arange(e.size, dtype=float)
+    period, t0 = np.polyfit(j, e, 1)
+    return float(t0), float(period)
+
+
+def lock_start_ref(t_iso, period, div_edge, t_min, hold_delay, refck_delay, aim_deg,
+                   n=16, t_ref=4e-9):
+    """The lock part's first reference edge, from a free-running ring's extrapolated
+    isobuf zero crossings t_iso + period * k (the loop's stable point).
+
+    The sampling instant (the edge plus hold_delay) is placed aim_deg of an output period
+    past a crossing; of the n crossings a reference period allows, the one that puts a
+    divided edge (div_edge + m * n * period) nearest a REFCK edge (the reference edge plus
+    refck_delay) is taken, and then whole periods of n crossings are added until the edge
+    comes at t_min or later. Returns (t_edge, gap_s), gap_s the divided edge's distance
+    from REFCK (signed, divided edge minus REFCK)."""
+    period = _positive(period, "period")
+    t_ref = _positive(t_ref, "t_ref")
+    n = int(n)
+    for name, x in (("t_iso", t_iso), ("div_edge", div_edge), ("t_min", t_min),
+                    ("hold_delay", hold_delay), ("refck_delay", refck_delay), ("aim_deg", aim_deg)):
+        if not math.isfinite(float(x)):
+            raise MeasureError(f"lock_start_ref: {name} is not finite")
+    if n < 1 or abs(n * period / t_ref - 1) > 0.01:
+        raise MeasureError(f"lock_start_ref: {n} periods of {period:.4g} s are not one reference "
+                           f"period ({t_ref:.4g} s) within 1 %")
+
+    def gap(t_edge):
+        g = (div_edge - (t_edge + refck_delay)) % (n * period)
+        return g - n * period if g > n * period / 2 else g
+
+    base = t_iso + aim_deg / 360.0 * period - hold_delay
+    k0 = math.ceil((t_min - base) / period)
+    k = min(range(k0, k0 + n), key=lambda j: abs(gap(base + j * period)))
+    t_edge = base + k * period
+    return float(t_edge), float(gap(t_edge))
+
+
+def pulse_timing(t, v, level, starts, t_ref):
+    """(duty, delay): a pulse train's mean high time over t_ref and its mean rise after each
+    of the instants `starts` (the next rise after each), for the pulses that lie inside the
+    waveform. Raises when no whole pulse follows a start."""
+    t = _increasing(_vec(t, "t", 2), "t")
+    s = _vec(starts, "starts", 1)
+    t_ref = _positive(t_ref, "t_ref")
+    rise, fall = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    highs, delays = [], []
+    for t0 in s:
+        r = rise[rise > t0]
+        if not r.size or r[0] - t0 > t_ref:
+            continue
+        f = fall[fall > r[0]]
+        if not f.size:
+            continue
+        highs.append(f[0] - r[0])
+        delays.append(r[0] - t0)
+    if not highs:
+        raise MeasureError("pulse_timing: no whole pulse follows a start")
+    return float(np.mean(highs) / t_ref), float(np.mean(delays))
+
+
+def model_gap_pct(measured, modelled):
+    """The largest gap between two phase-step responses over their common cycles, as a
+    share (%) of the step (the measured first value), both in the same units and signs."""
+    a = _vec(measured, "measured", 2)
+    b = _vec(modelled, "modelled", 2)
+    if a.size != b.size:
+        raise MeasureError(f"model_gap_pct: {a.size} measured against {b.size} modelled cycles")
+    if abs(a[0]) < 1e-12:
+        raise MeasureError("model_gap_pct: the step is zero")
+    return float(np.max(np.abs(a - b)) / abs(a[0]) * 100.0)
+
+
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def lpf_values(text):
+    """(R, C1, C2) of ip/lpf.sp's filter as written, before the corner's rscale and cscale:
+    the devices R1 {<R>*rscale}, C1 {<C1>*cscale}, C2 {<C2>*cscale}. Raises unless each is
+    there once in that form."""
+    out = []
+    for name, scale in (("R1", "rscale"), ("C1", "cscale"), ("C2", "cscale")):
+        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*([0-9.eE+-]+)(meg|[fpnumkg]?)\s*\*\s*{scale}\s*\}}",
+                           text)
+        if len(found) != 1:
+            raise MeasureError(f"lpf_values: {len(found)} lines '{name} a b {{value*{scale}}}', not one")
+        value = _number(found[0][0])
+        if value is None or value <= 0:
+            raise MeasureError(f"lpf_values: {name}'s value {found[0][0]!r} is not a positive number")
+        out.append(value * _SPICE_SCALE.get(found[0][1].lower(), 1.0))
+    return tuple(out)

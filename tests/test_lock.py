@@ -147,9 +147,11 @@ def test_lock_counts_refuses():
 def test_correction_sign():
     assert m.correction_sign(6.0, -0.9e-3) == 1           # ring leads, VCTRL falls
     assert m.correction_sign(-6.0, 0.9e-3) == 1           # ring lags, VCTRL rises
-    assert m.correction_sign(6.0, 0.9e-3) == 0            # a swapped sign is caught
-    assert m.correction_sign(-6.0, -0.9e-3) == 0
+    assert m.correction_sign(6.0, 0.9e-3) == -1           # a swapped sign is caught
+    assert m.correction_sign(-6.0, -0.9e-3) == -1
     assert m.correction_sign(6.0, 0.0) == 0               # no correction at all
+    assert m.correction_sign(-6.0, 5e-6, min_step_v=10e-6) == 0     # under the step's floor
+    assert m.correction_sign(-6.0, 20e-6, min_step_v=10e-6) == 1
     with pytest.raises(MeasureError, match="cannot be judged"):
         m.correction_sign(0.3, -1e-3)
     with pytest.raises(MeasureError):
@@ -169,3 +171,102 @@ def test_expected_vctrl_step_known_answer():
         m.expected_vctrl_step([], 2e-6, 0.94, 4e-9, 30e-12, 10e3)
     with pytest.raises(MeasureError):
         m.expected_vctrl_step(held, 2e-6, 0.94, 4e-9, -30e-12, 10e3)
+
+
+# --------------------------------------------------------------------------------
+# the merged run: the ring's line, REF's placement, PEN's timing, the model's gap, lpf
+
+
+def test_edge_line_known_answer_and_window():
+    e = ring(40, 4e9 * (1 + 300e-6), t0=0.013e-9)
+    t0, period = m.edge_line(e, e[10] - 1e-12, e[30] + 1e-12, T)
+    assert period == pytest.approx(1 / (4e9 * (1 + 300e-6)), rel=1e-9)
+    assert t0 == pytest.approx(e[10])
+
+
+def test_edge_line_refuses():
+    e = ring(40)
+    with pytest.raises(MeasureError, match="need 4"):
+        m.edge_line(e, e[0], e[2], T)                                 # too few in the window
+    with pytest.raises(MeasureError, match="missed or extra"):
+        m.edge_line(np.delete(e, 12), e[5], e[20], T)                  # a missed edge
+    with pytest.raises(MeasureError):
+        m.edge_line(e[::-1], 0.0, 1.0, T)
+    with pytest.raises(MeasureError):
+        m.edge_line(e, e[0], e[-1], 0.0)
+
+
+def test_lock_start_ref_aims_and_aligns():
+    period = T * (1 + 50e-6)
+    t_iso, hold, refck = 20.03e-9, 0.155e-9, 0.063e-9
+    div_edge = 20.11e-9 + 5 * period                       # a divided edge on the ring's line
+    t_edge, gap = m.lock_start_ref(t_iso, period, div_edge, 25e-9, hold, refck, 10.0, 16, TREF)
+    assert t_edge >= 25e-9
+    # the sampling instant sits 10 degrees past a crossing
+    k = (t_edge + hold - t_iso) / period
+    assert (k - round(k)) * 360 == pytest.approx(10.0, abs=1e-6)
+    # the divided edge nearest REFCK: within half a ring period, and the gap is as stated
+    assert abs(gap) <= period / 2
+    g = (div_edge - t_edge - refck) % (16 * period)
+    assert min(g, 16 * period - g) == pytest.approx(abs(gap), abs=1e-18)
+    # the earliest such edge: one reference period earlier is before t_min
+    assert t_edge - 16 * period < 25e-9
+
+
+def test_lock_start_ref_both_aims_differ_by_their_angle():
+    args = (20.03e-9, T, 20.2e-9, 25e-9, 0.155e-9, 0.063e-9)
+    a, _ = m.lock_start_ref(*args, 10.0)
+    b, _ = m.lock_start_ref(*args, -10.0)
+    assert (a - b) % T == pytest.approx(20 / 360 * T, rel=1e-6)
+
+
+def test_lock_start_ref_refuses():
+    with pytest.raises(MeasureError, match="reference"):
+        m.lock_start_ref(20e-9, 0.3e-9, 20e-9, 25e-9, 0.1e-9, 0.06e-9, 10.0, 16, TREF)   # 16 x 0.3 ns
+    with pytest.raises(MeasureError):
+        m.lock_start_ref(float("nan"), T, 20e-9, 25e-9, 0.1e-9, 0.06e-9, 10.0)
+    with pytest.raises(MeasureError):
+        m.lock_start_ref(20e-9, -T, 20e-9, 25e-9, 0.1e-9, 0.06e-9, 10.0)
+
+
+def test_pulse_timing_known_answer():
+    # PEN: low for 0.24 ns after each sampling edge, then high to the next: d 0.94, Td 0.24 ns
+    t = np.arange(0, 40e-9, 1e-12)
+    starts = np.arange(1e-9, 36e-9, TREF)
+    phase = (t - 1e-9) % TREF
+    pen = np.where((t >= 1e-9) & (phase >= 0.24e-9), 0.7, 0.0)
+    duty, delay = m.pulse_timing(t, pen, 0.35, starts, TREF)
+    assert duty == pytest.approx(0.94, abs=1e-3)
+    assert delay == pytest.approx(0.24e-9, abs=2e-12)
+    with pytest.raises(MeasureError, match="no whole pulse"):
+        m.pulse_timing(t, np.zeros_like(t), 0.35, starts, TREF)
+    with pytest.raises(MeasureError):
+        m.pulse_timing(t[::-1], pen, 0.35, starts, TREF)
+
+
+def test_model_gap_pct_known_answer_both_orders():
+    a = [10.0, 8.0, 6.0, 4.0]
+    b = [10.0, 7.0, 6.5, 4.0]
+    assert m.model_gap_pct(a, b) == pytest.approx(10.0)
+    assert m.model_gap_pct(b, a) == pytest.approx(10.0)
+    assert m.model_gap_pct([-10.0, -8.0], [-10.0, -6.0]) == pytest.approx(20.0)
+    with pytest.raises(MeasureError, match="zero"):
+        m.model_gap_pct([0.0, 1.0], [0.0, 1.0])
+    with pytest.raises(MeasureError):
+        m.model_gap_pct([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        m.model_gap_pct([1.0, float("nan")], [1.0, 2.0])
+
+
+def test_lpf_values_reads_the_filter():
+    from pathlib import Path
+    r, c1, c2 = m.lpf_values((Path(__file__).resolve().parents[1] / "ip" / "lpf.sp").read_text())
+    assert (r, c1, c2) == pytest.approx((10e3, 30e-12, 0.3e-12))
+    text = "R1 VCTRL RB {4.7k*rscale}\nC1 PLATE VSS {20p*cscale}\nC2 VCTRL VSS {0.5p*cscale}\n"
+    assert m.lpf_values(text) == pytest.approx((4.7e3, 20e-12, 0.5e-12))
+    with pytest.raises(MeasureError, match="not one"):
+        m.lpf_values(text.replace("C2", "C3"))
+    with pytest.raises(MeasureError, match="not one"):
+        m.lpf_values(text.replace("{20p*cscale}", "20p"))
+    with pytest.raises(MeasureError, match="not one"):
+        m.lpf_values(text + text)
