@@ -368,3 +368,35 @@ run-time deck outside the repository, docs/blocks.md):
   in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
   1 kohm" lock_typical is met at 0.7052 degrees (settle run: behavioural oscillator and
   divider, other blocks schematic).
+- **Lock run started off lock at ss_hot (second review R3-2).** Symptom: in the CI
+  rehearsal of commit 4c00c34 the ss_hot lock run's ring ran at 3.939 GHz and spur_dbc
+  refused its edges. Cause: the phase run read the ring's frequency from 11 ns while the
+  ring was still starting (at ss_hot its 1 ns groups of periods agree within 50 ppm only
+  from 16.9 ns), and the lock run started the whole loop again from initial conditions.
+  Fix: the phase part runs on, 2 ns at a time, until the ring's frequency has settled
+  (14 ns at tt, 22 ns at ss_hot), and the lock part goes on in the same ngspice run
+  (pipe mode) from there (bench/loop_lock.py).
+- **The first preset missed 4.0 GHz by about 290 ppm.** Symptom: VCTRL moved by the
+  phase part's frequency error over the ring bench's gain left the whole loop's ring at
+  +287 ppm at tt and +294 ppm at ss_hot (preset, phase and lock parts of bench/loop.py
+  run by a driver outside the repository, no settle run: /tmp/runs/lock/d2_tt and d2_ss,
+  schematic). Cause: the whole loop's ring gains 2.39 GHz/V at tt and 2.10 at ss_hot
+  against the ring bench's 1.90 and 1.56 (its loads differ, R3-11). Fix: a second preset
+  by the secant through the two frequencies read while the ring ran free: +12.8 ppm at
+  tt, -22.2 ppm at ss_hot (same runs).
+- **The lock run printed the settle run's figure name.** Symptom: commit 17e86eb's lock
+  run printed `start_err_deg` (6.08 degrees at tt), the name the settle run prints for the
+  row lock_start (min 45 degrees). Cause: two runs of one bench, one name. Fix: the lock
+  run prints `lock_start_err_deg`.
+- **The pump's first pulse pulls VCTRL down whatever the held sign (not fixed).**
+  Symptom: in the lock part at tt (/tmp/runs/lock/d2_tt, schematic) the first sample held
+  +35.2 mV (ring lagging 11.45 degrees), yet VCTRL fell 0.6 mV as PEN rose about 0.5 ns
+  after REF and stayed down: its mean over the first cycle was 0.60 mV under the free
+  ring's, the ring ran -338 and -349 ppm in the first two cycles and the error grew to
+  -15.6 degrees before the loop turned it (-8.95 after ten cycles). The model from the same
+  start corrects at once, so model_err_pct is 82 % at tt (8.0 % at ss_hot, d2_ss). In
+  /tmp/runs/lock/d1_tt (SSEN raised 0.3 ns before REF, ring leading 7.5 degrees) VCTRL had
+  fallen 0.67 mV before the first sample. Cause: not isolated; the likely one is sscp's
+  slices parked at the dump node sharing charge with VCTRL as PEN returns (R3-5), largest
+  at the first enable after SSEN was low. Fix: open (sscp, R3-5); the bench now raises
+  SSEN after the first sampling instant, so the first pulse takes the first sample.
