@@ -100,6 +100,7 @@ def bench_loop(run):
         try:
             lock.lock_part(ph)
         finally:
+            lock.close()                                   # ngspice ends; the settle run goes on
             side.join()
         if failed:
             raise failed[0]

@@ -58,7 +58,8 @@ class LockRun:
         self.proc = subprocess.Popen(["ngspice", "-p", "lock.sp"], cwd=run.dir, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
         self.t_now = 0.0
         self.cpu = {}
         self._wait("RINGCLOCK PAUSED", first_look_ns * 1e-9)
@@ -117,6 +118,7 @@ class LockRun:
             except (OSError, subprocess.TimeoutExpired):
                 self.proc.kill()
                 self.proc.wait()
+        self.reader.join(timeout=30)                      # the log's last lines
         self.log.close()
 
     # ------------------------------------------------------------ the lock part
