@@ -115,7 +115,10 @@ def phase_run(run, codes, vc, fit):
         vamp=(np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2,
         vcm=np.mean(w["v(xpll.p0)"][late]),
         vc_lock=vc + (F_TARGET - f_loop) / np.polyval(np.polyder(fit), vc),
-        iso=iso * scale, div=div * scale)
+        iso=iso * scale, div=div * scale,
+        # the tap's differential slope at its zero crossings in the last 3 ns, once the ring's
+        # amplitude has settled: the settle run's behavioural tap is compared with it (R3-3)
+        tap_slope=measure.crossing_slope(w["time"], w["v(xpll.p0)"] - w["v(xpll.n0)"], w["time"][-1] - 3e-9))
     print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
     print(f"vctrl_lock_v = {ph.vc_lock:.5f}")
     print(f"hold_delay_ps = {ph.d_hold * 1e12:.1f}")

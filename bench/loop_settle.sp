@@ -6,20 +6,23 @@ ringclock settling run: behavioural oscillator and divider, every other block in
 * Transistors here: bias, refbuf, isobuf, sspd, sscp, lpf, sscmp, vmon, pfd, fllcp.
 .include header.spice
 .include cells.spice
-.param vc0=0.35 f0=4e9 k1=2e9 k2=0 phi0=0 phidiv0=-100 vcm=0.17 vamp=0.17 rout=1k tdiv=30p
-.param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n
+.param vc0=0.35 f0=4e9 k1=2e9 k2=0 phi0=0 phidiv0=-100 vcm=0.17 vamp=0.17 rout=1k cvctrl=1f tdiv=30p
+.param pcode=16 ssen=1 fllen=1 tref0=1n tstop=600n tmax=2p ring_slope=0
 VDD vdd 0 {vdd}
 * the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
 Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
 Rref refs ref 200
-* --- behavioural oscillator (fitted to the ring bench at this corner): the phase in
-* cycles integrates f(VCTRL) = f0 + k1 (VCTRL - vc0) + k2 (VCTRL - vc0)^2; the tap is a
+* --- behavioural oscillator (fitted to the ring bench at this corner): the output phase in
+* cycles is f0 time + phi0 + v(phi); the node phi integrates only the deviation
+* f(VCTRL) - f0 = k1 (VCTRL - vc0) + k2 (VCTRL - vc0)^2 from zero. (Integrating the whole
+* phase, the node grew to about 1700 cycles, and ngspice's relative tolerances on it let
+* the phase drift unless the step was capped at 2 ps: docs/failures.md.) The tap is a
 * differential sine of the ring's amplitude and common mode behind the ring's output
 * resistance, loaded by isobuf as in the loop.
 Cphi phi 0 1
-Bphi 0 phi I = {f0} + {k1}*(v(vctrl)-{vc0}) + {k2}*(v(vctrl)-{vc0})*(v(vctrl)-{vc0})
-Bp tps 0 V = {vcm} + {vamp}*sin(2*pi*v(phi))
-Bn tns 0 V = {vcm} - {vamp}*sin(2*pi*v(phi))
+Bphi 0 phi I = {k1}*(v(vctrl)-{vc0}) + {k2}*(v(vctrl)-{vc0})*(v(vctrl)-{vc0})
+Bp tps 0 V = {vcm} + {vamp}*sin(2*pi*({f0}*time + {phi0} + v(phi)))
+Bn tns 0 V = {vcm} - {vamp}*sin(2*pi*({f0}*time + {phi0} + v(phi)))
 Rp tps p0 {rout}
 Rn tns n0 {rout}
 Cp0 p0 0 0.5f
@@ -30,8 +33,8 @@ Cn0 n0 0 0.5f
 * that meets the reference), so that no divided edge comes before the first REF edge;
 * DIVCK behind 1 kohm (div's output driver): driven straight from the B-source, pfd's gate
 * currents followed the phase's rounding error and ngspice stopped (docs/failures.md)
-Bdiv divs 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*(v(phi) - {tdiv}*{f0})/16)))
-+ *(0.5 + 0.5*tanh(100*(v(phi) - {phidiv0})))
+Bdiv divs 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*({f0}*time + {phi0} + v(phi) - {tdiv}*{f0})/16)))
++ *(0.5 + 0.5*tanh(100*({f0}*time + {phi0} + v(phi) - {phidiv0})))
 Rdiv divs divck 1k
 * the logic's static outputs: levels through 1 kohm (a logic driver's output resistance)
 .param p4='floor(pcode/16)' p3='floor(pcode/8)-2*floor(pcode/16)' p2='floor(pcode/4)-2*floor(pcode/8)'
@@ -68,7 +71,7 @@ Xmon vctrl vlo vhi refck vclo vchi vdd 0 vmon
 Xpfd refck divck dzw up dn flag vdd 0 pfd
 Xfcp up dn fllen vctrl vbn vdd 0 fllcp
 * the ring's VCTRL gates (the four cells' and the replica's), as one gate load
-Cvcg vctrl 0 1f
+Cvcg vctrl 0 {cvctrl}
 * the logic's inputs: a flip-flop's pin each (about 0.6 fF)
 Csserr sserr 0 0.6f
 Cvclo vclo 0 0.6f
@@ -77,19 +80,23 @@ Cflag flag 0 0.6f
 Crefck refck 0 0.6f
 * VSW starts at its operating point (read by the bench script from the ring's deck): its
 * ladder has a 400 ns time constant (100 k x 2 pF x 2)
-.ic v(vctrl)={vc0} v(xlpf.plate)={vc0} v(phi)={phi0}
+* The filter's integrating plate (lpf's node PLATE) and VCTRL start at the loop's settled
+* state, vc0, where the oscillator runs at f0: the run starts with a phase error only
+.ic v(vctrl)={vc0} v(xlpf.plate)={vc0} v(phi)=0
 .param vsw0=0.35
 .ic v(vsw)={vsw0}
-.save v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr)
-* steps of 2 ps at most, as the lock run's: with 4 ps the run stopped at ff_cold
-* ("Timestep too small" as REFCK and DIVCK met in pfd, docs/failures.md)
+.save v(phi) v(ref) v(vctrl) v(xlpf.plate) v(smp) v(p0) v(n0) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr)
+* steps of at most tmax (the bench script's 5 ps: 50 a 4 GHz cycle). With the whole phase on
+* node phi the run needed 2 ps (at 4 ps it stopped at ff_cold); with the deviation only,
+* 5 ps runs through at ff_cold, while 8 and 10 ps stop at the first reference edge
+* ("Timestep too small", node ref; docs/failures.md)
 .option method=trap
-.tran 1p {tstop} 0 2p uic
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(phi) v(ref) v(vctrl) v(divck) v(vsp) v(vsn) v(up) v(dn)
+wrdata settle.txt v(phi) v(ref) v(vctrl) v(xlpf.plate) v(smp) v(p0) v(n0) v(divck) v(vsp) v(vsn) v(up) v(dn)
 echo RINGCLOCK DONE
 .endc
 .end

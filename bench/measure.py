@@ -599,3 +599,163 @@ def vctrl_at(table, f_target, vlo=None, vhi=None):
     v, f = table[band]
     vc, _ = _crossing(v, f, f_target, *_band_window(v, vlo, vhi), band)
     return vc, band
+
+
+# --------------------------------------------------------------------------------
+# Settling: a loop's settled value from its tail (second review R3-1)
+#
+# A loop is locked when its phase sits within 1 degree of its settled value. The last
+# cycles of a run do not give that value (a slow tail still moves them), so it comes from
+# a fit of the tail, y = y_inf + a exp(-(t - t_end) / tau), and from the sampler's held
+# error, which goes to its lock value as the phase does.
+
+
+def _tail_basis(t, tau):
+    return np.exp(-(t - t[-1]) / tau)
+
+
+def _tail_lsq(t, y, tau):
+    """(sum of squared residuals, y_inf, a) of the best y_inf + a exp(-(t - t_end) / tau)."""
+    e = _tail_basis(t, tau)
+    a_mat = np.column_stack((np.ones_like(t), e))
+    coef, *_ = np.linalg.lstsq(a_mat, y, rcond=None)
+    r = y - a_mat @ coef
+    return float(r @ r), float(coef[0]), float(coef[1])
+
+
+def exp_tail(t, y, tau_min=None, tau_max=None, points=240):
+    """Least-squares fit of y = y_inf + a exp(-(t - t_end) / tau) (t_end the last time).
+
+    tau is searched on a logarithmic grid from tau_min (default: the window / 100) to
+    tau_max (default: 10 x the window), then refined by golden section between the grid
+    points beside the best. Returns dict y_inf, a (the fit's distance from y_inf at t_end),
+    tau, rms (residual). When the exponential moves the fit by less than 3 x the residual
+    over the window the tail has settled: tau is None, y_inf the mean and a 0. Raises when
+    the best tau is the largest allowed (a ramp: where it ends cannot be told from this
+    window), or on fewer than 6 points, a time that does not increase, NaN or inf.
+    """
+    t = _increasing(_vec(t, "t", 6), "t")
+    y = _vec(y, "y", 6)
+    if t.size != y.size:
+        raise MeasureError(f"exp_tail: {t.size} times against {y.size} values")
+    span = float(t[-1] - t[0])
+    lo = span / 100 if tau_min is None else _positive(tau_min, "tau_min")
+    hi = 10 * span if tau_max is None else _positive(tau_max, "tau_max")
+    if not hi > lo:
+        raise MeasureError(f"exp_tail: tau range {lo:.4g}..{hi:.4g} is empty")
+    y0 = float(np.mean(y))
+    flat_rms = float(np.sqrt(np.mean((y - y0) ** 2)))
+    grid = np.geomspace(lo, hi, int(points))
+    sse = np.array([_tail_lsq(t, y, tau)[0] for tau in grid])
+    k = int(np.argmin(sse))
+    # golden section on log(tau) between the neighbours of the best grid point
+    a_, b_ = math.log(grid[max(k - 1, 0)]), math.log(grid[min(k + 1, grid.size - 1)])
+    g = (math.sqrt(5) - 1) / 2
+    c_, d_ = b_ - g * (b_ - a_), a_ + g * (b_ - a_)
+    fc, fd = _tail_lsq(t, y, math.exp(c_))[0], _tail_lsq(t, y, math.exp(d_))[0]
+    for _ in range(60):
+        if fc < fd:
+            b_, d_, fd = d_, c_, fc
+            c_ = b_ - g * (b_ - a_)
+            fc = _tail_lsq(t, y, math.exp(c_))[0]
+        else:
+            a_, c_, fc = c_, d_, fd
+            d_ = a_ + g * (b_ - a_)
+            fd = _tail_lsq(t, y, math.exp(d_))[0]
+    tau = math.exp((a_ + b_) / 2)
+    s, y_inf, a = _tail_lsq(t, y, tau)
+    rms = math.sqrt(s / t.size)
+    move = abs(a) * (math.exp(span / tau) - 1)        # the exponential's travel over the window
+    if move < 3 * max(rms, 1e-12 * max(1.0, abs(y0))) or flat_rms <= 1e-12 * max(1.0, abs(y0)):
+        return {"y_inf": y0, "a": 0.0, "tau": None, "rms": flat_rms}
+    if k == grid.size - 1 and tau >= 0.9 * hi:
+        raise MeasureError(f"exp_tail: the best time constant is the largest allowed "
+                           f"({hi:.4g}): the tail is a ramp over this window, its end unknown")
+    return {"y_inf": y_inf, "a": a, "tau": tau, "rms": rms}
+
+
+def settled_phase(t, phases, window):
+    """The phase's settled value from an exponential fit of its last `window` seconds
+    (unwrapped degrees). Returns dict end (the last phase), settled, err (abs(end -
+    settled)), tau (None when the tail has settled), rms, points."""
+    t = _increasing(_vec(t, "t", 6), "t")
+    p = unwrap_deg(phases)
+    if t.size != p.size:
+        raise MeasureError(f"settled_phase: {t.size} times against {p.size} phases")
+    window = _positive(window, "window")
+    sel = t >= t[-1] - window
+    if np.count_nonzero(sel) < 6:
+        raise MeasureError(f"settled_phase: {np.count_nonzero(sel)} phases in the last "
+                           f"{window:.4g} s, need 6")
+    fit = exp_tail(t[sel], p[sel])
+    end = float(p[-1])
+    return {"end": end, "settled": fit["y_inf"], "err": abs(end - fit["y_inf"]),
+            "tau": fit["tau"], "rms": fit["rms"], "points": int(np.count_nonzero(sel))}
+
+
+def held_slope(phases, held, span_deg):
+    """Held error against output phase (V/deg): the least-squares slope over the samples
+    whose phase lies within span_deg of the last one (where the sampler is linear).
+    Raises on fewer than 5 such samples, a phase range under 2 degrees there, or a
+    correlation under 0.9 (no measurable slope)."""
+    p = unwrap_deg(phases)
+    h = _vec(held, "held", 1)
+    if p.size != h.size:
+        raise MeasureError(f"held_slope: {p.size} phases against {h.size} held values")
+    span_deg = _positive(span_deg, "span_deg")
+    sel = np.abs(p - p[-1]) <= span_deg
+    x, y = p[sel], h[sel]
+    if x.size < 5 or x.max() - x.min() < 2.0:
+        raise MeasureError(f"held_slope: {x.size} samples within {span_deg} deg of the end "
+                           f"span {x.max() - x.min() if x.size else 0:.3g} deg; need 5 over 2 deg")
+    r = np.corrcoef(x, y)[0, 1]
+    if not abs(r) >= 0.9:
+        raise MeasureError(f"held_slope: held error and phase correlate by {r:.3f} only")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def settled_from_held(t, phases, held, window, span_deg=20.0):
+    """The phase's settled value from the sampler's held error: the held error's lock value
+    from an exponential fit of its last `window` seconds, the phase's distance from its
+    settled value = (held_end - held_lock) / slope (held_slope). Returns dict end, settled,
+    err, held_end, held_lock, slope (V/deg), tau."""
+    t = _increasing(_vec(t, "t", 6), "t")
+    p = unwrap_deg(phases)
+    h = _vec(held, "held", 6)
+    if not (t.size == p.size == h.size):
+        raise MeasureError(f"settled_from_held: {t.size} times, {p.size} phases, {h.size} held")
+    window = _positive(window, "window")
+    slope = held_slope(p, h, span_deg)
+    sel = t >= t[-1] - window
+    if np.count_nonzero(sel) < 6:
+        raise MeasureError(f"settled_from_held: {np.count_nonzero(sel)} samples in the last "
+                           f"{window:.4g} s, need 6")
+    fit = exp_tail(t[sel], h[sel])
+    end = float(p[-1])
+    settled = end - (float(h[-1]) - fit["y_inf"]) / slope
+    return {"end": end, "settled": settled, "err": abs(end - settled), "held_end": float(h[-1]),
+            "held_lock": fit["y_inf"], "slope": slope, "tau": fit["tau"]}
+
+
+def crossing_slope(t, v, t_from, half_width=15e-12):
+    """Mean slope (V/s) of v at its rising crossings of zero after t_from: the linear term of
+    a cubic fitted to the points within half_width of each crossing (a tap's differential
+    voltage: the sampler's gain follows it, second review R3-3). Raises on no crossing
+    after t_from or fewer than 5 points beside one."""
+    t = _increasing(_vec(t, "t", 2), "t")
+    v = _vec(v, "v", 2)
+    if t.size != v.size:
+        raise MeasureError(f"crossing_slope: {t.size} times against {v.size} values")
+    tc = crossings(t, v, 0.0, "rise")
+    tc = tc[tc >= float(t_from)]
+    if not tc.size:
+        raise MeasureError(f"crossing_slope: no rising crossing after {float(t_from):.4g} s")
+    slopes = []
+    for c in tc:
+        sel = np.abs(t - c) <= half_width
+        if np.count_nonzero(sel) < 5:
+            raise MeasureError(f"crossing_slope: {np.count_nonzero(sel)} points within "
+                               f"{half_width:.3g} s of the crossing at {c:.4g} s, need 5")
+        x = (t[sel] - c) / half_width
+        slopes.append(np.polyfit(x, v[sel], 3)[-2] / half_width)
+    return float(np.mean(slopes))

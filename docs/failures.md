@@ -368,3 +368,36 @@ run-time deck outside the repository, docs/blocks.md):
   in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
   1 kohm" lock_typical is met at 0.7052 degrees (settle run: behavioural oscillator and
   divider, other blocks schematic).
+- **Settle run needed 2 ps steps (R3-14).** Symptom: the settle run took 1844-2016 s of
+  CPU a corner at 2 ps steps, about 70 % of CI; at 4 ps it stopped at ff_cold (above).
+  Cause: the behavioural oscillator's node phi held the whole phase, about 1700 cycles at
+  420 ns, and ngspice's relative tolerances (reltol x |v|) on that node then allowed
+  errors of a cycle or more, so only a small step kept the phase right. Fix: phi
+  integrates only the deviation k1 (VCTRL - vc0) + k2 (VCTRL - vc0)^2 from zero; the
+  taps and the divider read f0 time + phi0 + v(phi), and the bench adds F_TARGET t + phi0
+  back when it reads the output edges (interpolated on the phase, not on the sine's
+  samples); the step cap is 5 ps (50 a 4 GHz cycle). At ff_cold 8 and 10 ps stopped at
+  the first reference edge (4.04 and 4.10 ns, "Timestep too small", node ref), 4, 5 and
+  6 ps ran an 8 ns cut through, 5 ps the whole 420 ns. Runs (settle deck alone on one
+  preset and phase run a corner, behavioural oscillator and divider, other blocks
+  schematic, wscale = 2; folders /tmp/runs/settle/base_CORNER at 2 ps with the old deck,
+  v2_ff_cold and v3_CORNER at 5 ps with the new one):
+  tt 1999 -> 761 s CPU, ff_cold 1844 -> 912 s, ss_hot 2016 -> 646 s. Figures old / new:
+  tt start 88.665 / 90.292 deg, wander 0.7504 / 0.7647 deg, 6.724 / 6.856 ppm;
+  ff_cold 86.075 / 87.467, 0.4433 / 0.4494, 3.978 / 4.035; ss_hot 60.725 / 62.062,
+  2.1939 / 2.2715, 20.978 / 21.711. The new deck's phase sits 1.4-1.7 deg from the old
+  one's from the pull-in on (tt: -0.10 deg at 44 ns, -1.70 at 164 ns, -1.65 at 416 ns),
+  so the tail is the same and the start error moves by that offset.
+- **The settle run ends on the loop's tail (R3-1, R4-3; not fixed).** Symptom:
+  settle_err_deg (the end phase's distance from its settled value, from an exponential
+  fit of the last 200 ns and from the held error's lock value) 2.34 deg at tt, 1.01 at
+  ff_cold, 2.57 at ss_hot (v3_tt, v2_ff_cold, v3_ss_hot above). Cause: not the preset:
+  the plate (lpf's node PLATE, `.ic v(xlpf.plate)`) and VCTRL already start at vc0,
+  where the behavioural oscillator runs at f0, and the plate ends within 0.1 mV of it
+  (ff_cold: 384.056 mV at the start, 383.999 mV at 420 ns against vc0 = 384.07 mV).
+  The tail is the phase step's own: the pull-in's held error charges the plate (ff_cold:
+  down 0.38 mV by 60 ns), which the loop returns with tau about R C1 (fits: 266 ns at
+  tt, 204 ns at ff_cold); at ff_cold the tail starts 5.5 deg (6 % of the 87 deg step)
+  from the settled value and is 1.0 deg at 420 ns. At ss_hot the loop's gain is so low
+  that the pull-in itself lasts the whole run. Fix: in the loop (R3-7's gain trim, then
+  the zero, R4-3), or a longer run.
