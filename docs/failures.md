@@ -387,11 +387,17 @@ run-time deck outside the repository, docs/blocks.md):
   ff_cold 86.075 / 87.467, 0.4433 / 0.4494, 3.978 / 4.035; ss_hot 60.725 / 62.062,
   2.1939 / 2.2715, 20.978 / 21.711. The new deck's phase sits 1.4-1.7 deg from the old
   one's from the pull-in on (tt: -0.10 deg at 44 ns, -1.70 at 164 ns, -1.65 at 416 ns),
-  so the tail is the same and the start error moves by that offset.
+  so the tail is the same and the start error moves by that offset. The offset comes from
+  the step in the transistor blocks, not from the phase node: 170 ns cuts of the new deck
+  at tt (q_tt_Np_170) sit 0.002, 0.41, 0.95 and 1.70 deg from the old 2 ps deck at 168 ns
+  with 2, 3, 4 and 5 ps steps (613, 547 and 456 s of CPU for 2, 3 and 4 ps). At ff_hot
+  the new deck (v4_ff_hot, 843 s) gives start 86.151 deg, wander 1.1119 deg, 10.163 ppm
+  (CI rehearsal at 2 ps: 84.8, 1.0995, 10.050).
 - **The settle run ends on the loop's tail (R3-1, R4-3; not fixed).** Symptom:
   settle_err_deg (the end phase's distance from its settled value, from an exponential
   fit of the last 200 ns and from the held error's lock value) 2.34 deg at tt, 1.01 at
-  ff_cold, 2.57 at ss_hot (v3_tt, v2_ff_cold, v3_ss_hot above). Cause: not the preset:
+  ff_cold, 2.57 at ss_hot, 3.86 at ff_hot (v3_tt, v2_ff_cold, v3_ss_hot, v4_ff_hot
+  above); at ff_hot the wander stays over 1 deg (1.1119) with the same preset. Cause: not the preset:
   the plate (lpf's node PLATE, `.ic v(xlpf.plate)`) and VCTRL already start at vc0,
   where the behavioural oscillator runs at f0, and the plate ends within 0.1 mV of it
   (ff_cold: 384.056 mV at the start, 383.999 mV at 420 ns against vc0 = 384.07 mV).
