@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 from bench import measure  # noqa: E402
 from bench.loop_lock import T_OUT, LockRun, lock_figures, model_agreement  # noqa: E402
 from bench.loop_settle import settle_deck, settle_figures  # noqa: E402
-from bench.run import (F_TARGET, BenchError, after, band_bits, deck, diff_edges, edges,  # noqa: E402
+from bench.run import (F_TARGET, BenchError, after, band_bits, diff_edges, edges,  # noqa: E402
                        main, ring_bias_point, ring_table, window)
 
 # ---------------------------------------------------------------- the loop
@@ -167,7 +167,10 @@ def phase_run(run, lock, vc, fit):
         vcm=np.mean(w["v(xpll.p0)"][late]),
         vc_lock=vc + (F_TARGET - f_loop) / np.polyval(np.polyder(fit), vc),
         t_settled=t_settled, f_loop=f_loop, a_d=a_d, vc0=vc, d_pen=d_pen,
-        kvco_fit=np.polyval(np.polyder(fit), vc))
+        kvco_fit=np.polyval(np.polyder(fit), vc),
+        # the tap's differential slope at its zero crossings in the last 3 ns, once the ring's
+        # amplitude has settled: the settle run's behavioural tap is compared with it (R3-3)
+        tap_slope=measure.crossing_slope(w["time"], w["v(xpll.p0)"] - w["v(xpll.n0)"], w["time"][-1] - 3e-9))
     print(f"f_phase_run_ghz = {f_loop / 1e9:.6f}")
     print(f"f_settled_from_ns = {t_settled * 1e9:.2f}")
     print(f"phase_run_ns = {lock.t_now * 1e9:.2f}")
