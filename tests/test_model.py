@@ -318,3 +318,15 @@ def test_discretization_matches_direct_integration(td):
             x = sol.y[:, -1]
     _, model = loop.step_response(p, 30.0, cycles=cycles, detector="linear")
     np.testing.assert_allclose(model, np.degrees(err), rtol=1e-5, atol=1e-5)
+
+
+@pytest.mark.parametrize("name", ["params_bad_units.json", "params_truncated.json"])
+def test_garbled_case_files_fail(name):
+    """tests/cases: parameter files in the model bench's format, garbled: both must fail,
+    in the loader and in the CLI, and print no figure."""
+    path = ROOT / "tests" / "cases" / name
+    with pytest.raises(ValueError):
+        loop.load_params(path)
+    res = subprocess.run([sys.executable, "-m", "model.loop", "--params", str(path)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode != 0 and "bw_mhz" not in res.stdout

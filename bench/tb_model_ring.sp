@@ -1,0 +1,55 @@
+tb_model_ring: the ring with its loads in the loop, isobuf into the sampler held in track
+* The bench script (bench/model.py) appends the .control block that steps BAND and VCTRL
+* (alterparam) and writes p0/n0 and the sampler's outputs for each point. One point:
+* frequency from the tap's differential crossings, and A_d from the tracked VSP-VSN: with
+* SMP held high the hold capacitors follow isobuf through the switch, so the slope of
+* VSP-VSN at its zero crossings, times T/(2 pi), is the held voltage per radian of a
+* sample taken at the lock point (the charge the switch injects when it opens is an
+* offset, not a gain). Loads as at the top level (ip/ringclock.sp), sscp and sscmp input
+* gates on VSP/VSN as bench/tb_dr7.sp takes them.
+.include header.spice
+.include cells.spice
+.include ip/ring.sp
+.param band4=1 band3=0 band2=0 band1=0 band0=0 vc=0.35
+VDD vdd 0 {vdd}
+Xbias vlo vmid vhi vsw vbn vdd 0 bias
+* BAND bits: static logic levels through 1 kohm (a logic driver's output resistance)
+Vb4 b4s 0 {band4*vdd}
+Rb4 b4s b4 1k
+Vb3 b3s 0 {band3*vdd}
+Rb3 b3s b3 1k
+Vb2 b2s 0 {band2*vdd}
+Rb2 b2s b2 1k
+Vb1 b1s 0 {band1*vdd}
+Rb1 b1s b1 1k
+Vb0 b0s 0 {band0*vdd}
+Rb0 b0s b0 1k
+* VCTRL held: the filter's C2 on the node, the source behind 100 ohm (C1 holds it in the loop)
+Vc vcs 0 {vc}
+Rc vcs vctrl 100
+Cc vctrl 0 {0.3p*cscale}
+Xring vctrl b4 b3 b2 b1 b0 vsw p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring
+Xiso p0 n0 vsw isop ison vdd 0 isobuf
+Xdbuf p1 n1 ck vdd 0 divbuf
+Xout p2 n2 clkp clkn vdd 0 outbuf
+Xisod p3 n3 vsw isodp isodn vdd 0 isobuf
+* divbuf's load: the divider's clock network, ~4 fF (as tb_dr7.sp); outbuf's: the ADC, 30 fF a side
+Cckl ck 0 4f
+Cclkp clkp 0 30f
+Cclkn clkn 0 30f
+C_w_ISODP isodp 0 {0.15f*wscale}
+C_w_ISODN isodn 0 {0.15f*wscale}
+* the sampler tracking: SMP high, SMPB low, as logic levels
+Vsmp smp 0 {vdd}
+Vsmpb smpb 0 0
+Xpd isop ison smp smpb vsp vsn vdd 0 sspd
+* sscp and sscmp input gates (as tb_dr7.sp: 24 + 6 fins a side, heavier than the blocks' 2 + 4)
+Vcp cps 0 0.55
+Ncpp cps vsp cps vdd pmos_lvt nfin=24
+Ncpn cps vsn cps vdd pmos_lvt nfin=24
+Ncmp cps vsp cps vdd pmos_lvt nfin=6
+Ncmn cps vsn cps vdd pmos_lvt nfin=6
+* a kick to start the ring away from its balanced operating point
+.ic v(p0)=0.3 v(n0)=0.05
+.options method=trap
+.end

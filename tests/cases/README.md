@@ -41,3 +41,14 @@ signoff does for ASAP7), in a 400 ps transient: they are valid netlists.
 | file | what | used by |
 |---|---|---|
 | `mc_cells.spice` | written by hand: two small subcircuits (`pair` calls `ref` and a kit inverter) and a third that is not asked for; FinFET lines in both letter cases, a resistor and a wire load | `mismatch_copies` |
+
+## Model parameter files (tests/test_model.py)
+
+Written by hand in the format bench/model.py dumps ($SIGNOFF_DIR/model_params.json, the
+format of model/params_first_cut.json); each must be refused by `model.loop.load_params`
+and by `python3 -m model.loop --params`:
+
+| file | garbled |
+|---|---|
+| `params_bad_units.json` | the pump's gain typed as a string with a SPICE suffix (`"1.73u"`) |
+| `params_truncated.json` | the file cut off mid-write (no closing brace) |
