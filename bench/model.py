@@ -4,8 +4,9 @@ bandwidth trim as the logic runs it and the sampled loop model for N = 12 to 16,
 and over mc_samples fixed seeds of threshold mismatch.
 
 Measured here (schematic, this corner's header and netlist):
-  ring      f(BAND, VCTRL) at VMID for the band search and at VMID -+ 0.1 V in each band
-            it picks (N = 12..16): the lock point, the local Kvco and the trim's chord
+  ring      f(BAND, VCTRL) at VMID for the band search and at VLO and VHI in each band
+            it picks (N = 12..16): a parabola gives the lock point, the local Kvco and
+            the trim's counts
   A_d       the slope of VSP - VSN, the sampler tracking the real ring tap through
             isobuf (bench/tb_model_ring.sp), times T / 2 pi, at the same points
   pump      sscp's current against VSP - VSN for each of its five slices (codes 1, 2, 4,
@@ -16,7 +17,7 @@ Measured here (schematic, this corner's header and netlist):
 The trim (rtl/bw_trim.sv): at PCODE 16 the pump's input steps to +-0.1 V and its output
 drives a calibration resistor to VMID; CNTCK = f/8 is counted over 128 REFCK cycles each
 way; D = Cp - Cm; PCODE = round(16 D_NOM / D), clipped to 4..31, cal_fail outside or at
-D <= 0. The calibration resistor is not in ip/ yet: R_CAL_OVER_R below is the plan's (R4-1,
+D <= 0. The calibration resistor is not in ip/ yet: R_CAL below is the plan's (R4-1,
 "about 60 R", of the filter's kind, so it carries rscale).
 """
 import json
@@ -43,7 +44,8 @@ N_RANGE = range(12, 17)        # N = 12 + NSEL
 D_NOM = 24                     # rtl/bw_trim.sv's parameter: D at the loop's design gain
 CODE_TRIM = 16                 # the code the trim measures at
 TRIM_VIN = 0.1                 # the pump's input during the trim, V (each sign)
-R_CAL_OVER_R = 60              # calibration resistor against the filter's R (plan, R4-1)
+R_CAL = 600e3                  # calibration resistor, ohm: "about 60 R" of the plan's 10 k (R4-1); a
+                               # resistor of the filter's kind, so it carries rscale, but its own part
 COUNT_CYCLES = 128             # REFCK cycles a trim count (rtl/bw_trim.sv)
 CNT_DIV = 8                    # CNTCK = f / 8
 SEARCH_CYCLES = 32             # REFCK cycles a band-search count (rtl/README.md)
@@ -54,8 +56,9 @@ PHASES = (0.0, 0.5, 0.999)     # counter phases: where the first CNTCK edge fall
 RING_STOP = 2e-9               # ring point: start-up by 0.5 ns (settled to 0.01 ps a period)
 RING_FROM = 0.6e-9
 RING_STEP = "4p"               # 60 steps a cycle at 4 GHz (frequency 0.1 % of the 1 ps run)
-V_STEP = 0.1                   # the band's points at VMID -+ V_STEP (the trim's swing)
-MC_DV = 0.03                   # a seed's ring at its 4 GHz lock point -+ MC_DV
+VC_COMPLIANCE = (0.15, 0.55)   # sscp's output compliance (ip/sscp.sp): the trim's VCTRL stops there
+DV_LOCAL = 0.02                # the ring at each lock point -+ DV_LOCAL: local Kvco and A_d (the
+                               # band's parabola through VLO, VMID, VHI misread the local slope by 11 % at tt)
 PEAK_UNSTABLE_DB = 1000.0     # an unstable loop's row: bandwidth 0 MHz, peaking 1000 dB (both fail)
 MC_SEED0 = 2000                # seed k draws from numpy's default_rng(MC_SEED0 + k)
 # Every block that sets the loop's gain, offset or thresholds: one draw a FinFET line, each
@@ -515,33 +518,26 @@ class Ring:
         raise BenchError("band search did not finish in six rounds")
 
     def bands(self, picked):
-        pts = [(b, v) for b in set(picked.values()) for v in
-               (max(self.vlo, self.vmid - V_STEP), self.vmid, min(self.vhi, self.vmid + V_STEP))]
+        pts = [(b, v) for b in set(picked.values()) for v in (self.vlo, self.vmid, self.vhi)]
         self.measure(pts, "bands")
         return {b: sorted((v, *fig) for (bb, v), fig in self.points.items() if bb == b)
                 for b in set(picked.values())}
-
-
-def interp_rows(rows, v, col):
-    """Column `col` of a band's rows (v, f, curve, cm) at VCTRL v, linear between points."""
-    vs = np.array([r[0] for r in rows])
-    j = int(np.clip(np.searchsorted(vs, v), 1, len(vs) - 1))
-    x = (v - vs[j - 1]) / (vs[j] - vs[j - 1])
-    return (1 - x) * np.asarray(rows[j - 1][col]) + x * np.asarray(rows[j][col])
 
 
 def loop_params(base, n, kvco, a_d, gm):
     return dict(base, N=n, Kvco_hz_per_v=kvco, A_d=a_d, gm_eff=gm)
 
 
-def evaluate(base, n, fit, vlock, curve, bits_a, vmid, r_cal, phases=PHASES):
+def evaluate(base, n, fit, kvco, curve, bits_a, vmid, r_cal, phases=PHASES):
     """One die at one N: the trim at every counter phase pair, the lock point at each code
     it picks, the sampled model. Returns a list of result dicts (one per distinct code),
     or a string saying why the die never locks."""
     ip = pump_current(bits_a, CODE_TRIM, TRIM_VIN)
     im = pump_current(bits_a, CODE_TRIM, -TRIM_VIN)
-    fp, fm = np.polyval(fit, vmid + ip * r_cal), np.polyval(fit, vmid + im * r_cal)
-    kvco = float(np.polyval(np.polyder(fit), vlock))
+    # VCTRL in the trim: VMID + I R_cal, held inside the pump's compliance (a seed's pump
+    # offset of 0.5 uA alone moves it 0.3 V); beyond the window the band's parabola is
+    # extrapolated by at most 0.06 V
+    fp, fm = (np.polyval(fit, float(np.clip(vmid + i * r_cal, *VC_COMPLIANCE))) for i in (ip, im))
     results, codes = [], {}
     for up in phases:
         for um in phases:
@@ -577,7 +573,7 @@ def bench_model(run):
     vlo, vhi, vsw = window(run)
     vmid = (vlo + vhi) / 2
     r_filt, c1, c2 = filter_values(netlist, 1.0, 1.0)
-    r_cal = R_CAL_OVER_R * r_filt * rscale
+    r_cal = R_CAL * rscale
 
     # ---- the matched ring: band search, then each picked band at VMID -+ 0.1 V
     ring = Ring(run, vlo, vmid, vhi)
@@ -593,8 +589,12 @@ def bench_model(run):
             raise BenchError(f"N = {n}: band {b} (the band search's pick) does not reach "
                              f"{n * F_REF / 1e9:.2f} GHz inside {vlo:.3f}-{vhi:.3f} V")
         lock[n] = (b, v)
-    b16 = picked[16]
-    cm = float(interp_rows(rows[b16], lock[16][1], 3))
+    # each lock point's own slope and sampler gain, from the ring at v -+ DV_LOCAL
+    near = {n: [(b, v - DV_LOCAL), (b, v + DV_LOCAL)] for n, (b, v) in lock.items()}
+    ring.measure([pt for pts in near.values() for pt in pts], "local")
+    kvco_at = {n: (ring.points[hi][0] - ring.points[lo][0]) / (2 * DV_LOCAL) for n, (lo, hi) in near.items()}
+    curve_at = {n: (ring.points[lo][1] + ring.points[hi][1]) / 2 for n, (lo, hi) in near.items()}
+    cm = (ring.points[near[16][0]][2] + ring.points[near[16][1]][2]) / 2
 
     # ---- the seeds' copies (fixed seeds, the same draws at every corner)
     with_ring = netlist + "\n" + (ROOT / "ip" / "ring.sp").read_text()
@@ -618,7 +618,7 @@ def bench_model(run):
     rows_nom = []
     for n in N_RANGE:
         b, v = lock[n]
-        got = evaluate(base, n, fits[b], v, interp_rows(rows[b], v, 2), bits_nom, vmid, r_cal)
+        got = evaluate(base, n, fits[b], kvco_at[n], curve_at[n], bits_nom, vmid, r_cal)
         if isinstance(got, str):
             raise BenchError(f"the matched die does not lock: {got}")
         for r in got:
@@ -628,17 +628,17 @@ def bench_model(run):
         rows_nom += got
     lo, hi, peak = worst_over(rows_nom, 0)
 
-    # ---- seeds: each ring at the matched 4.0 GHz lock point -+ MC_DV and at the 3.0 GHz one
+    # ---- seeds: each ring at the matched 4.0 GHz lock point -+ DV_LOCAL and at the 3.0 GHz one
     b12, v12 = lock[12]
-    b16, v16 = lock[16]
-    pts = [(b16, v16 - MC_DV), (b16, v16 + MC_DV), (b12, v12)]
+    pts = near[16] + [(b12, v12)]
     mc = mc_ring_points(run, samples, pts, "mcring")
-    nom_at = ring_points(run, pts, "mcnom")     # the matched ring at the same points
-    rows_mc, misses = [], []
+    nom_at = ring.points                        # the matched ring at the same points
+    rows_mc, misses, mc_params = [], [], []
     for k in range(samples):
         got_k = [mc[p][k] for p in pts]
         if any(g is None for g in got_k):
             misses.append(f"seed {k}: the ring does not oscillate with a held wave at its lock points")
+            mc_params.append({"_seed": k, "_miss": misses[-1]})
             continue
         (fa, ca), (fb, cb), (f12, c12) = got_k
         na, nb = nom_at[pts[0]], nom_at[pts[1]]
@@ -656,13 +656,19 @@ def bench_model(run):
                 die = None
                 break
             w = (n - 12) / 4
-            got = evaluate(base, n, fit, vs, (1 - w) * c12 + w * c16, bits_mc[k], vmid, r_cal, phases=(0.5,))
+            got = evaluate(base, n, fit, kap * kvco_at[n], (1 - w) * c12 + w * c16, bits_mc[k], vmid, r_cal,
+                           phases=(0.5,))
             if isinstance(got, str):
                 misses.append(f"seed {k}: {got}")
                 die = None
                 break
             die += got
-        if die is not None:
+        if die is None:
+            mc_params.append({"_seed": k, "_miss": misses[-1]})
+        else:
+            r = die[-1]
+            mc_params.append(dict(base, _seed=k, N=16, Kvco_hz_per_v=r["kvco"], A_d=r["a_d"], gm_eff=r["gm"],
+                                  Icp=min(helper[k + 1]), N_range=[12, 16], _pcode=r["code"], _v_offset=r["v0"]))
             rows_mc += die
             bws = [r["bw_mhz"] for r in die]
             print(f"# seed {k}: f {100 * eps:+.2f} %, Kvco x{kap:.3f}, A_d {min(r['a_d'] for r in die):.4f}-"
@@ -674,13 +680,7 @@ def bench_model(run):
     mlo, mhi, mpeak = worst_over(rows_mc, len(misses))
     llo = min(r["bw_mhz"] for r in rows_mc)
 
-    # ---- the params for the cold start (format of model/params_first_cut.json), N = 16
     r16 = [r for r in rows_nom if r["n"] == 16][0]
-    params = dict(base, N=16, Kvco_hz_per_v=r16["kvco"], A_d=r16["a_d"], gm_eff=r16["gm"],
-                  N_range=[12, 16])
-    loop.check_params(params)
-    (run.dir / "model_params.json").write_text(json.dumps(params, indent=2) + "\n")
-
     print(f"vlo_v = {vlo:.4f}")
     print(f"vhi_v = {vhi:.4f}")
     print(f"held_cm_v = {cm:.4f}")
@@ -704,6 +704,23 @@ def bench_model(run):
     print(f"bw_mc_hi_mhz = {mhi:.4f}")
     print(f"peak_mc_db = {mpeak:.4f}")
     print(f"bw_mc_locked_lo_mhz = {llo:.4f}")
+    # ---- the params for the cold start (format of model/params_first_cut.json), N = 16
+    params = dict(base, N=16, Kvco_hz_per_v=r16["kvco"], A_d=r16["a_d"], gm_eff=r16["gm"],
+                  N_range=[12, 16],
+                  _band_by_n={n: lock[n][0] for n in N_RANGE},
+                  _vctrl_by_n={n: round(lock[n][1], 5) for n in N_RANGE},
+                  _pcodes_by_n={n: sorted({r["code"] for r in rows_nom if r["n"] == n}) for n in N_RANGE},
+                  _window_v=[vlo, vmid, vhi],
+                  _ring_points=[[b, round(v, 5), f] for (b, v), (f, *_) in sorted(ring.points.items())],
+                  _not_measured="dz_narrow_s and dz_wide_s (pfd), sscmp's and vmon's thresholds: "
+                                "not measured by this bench yet (the loop model's defaults stand)")
+    loop.check_params(params)
+    (run.dir / "model_params.json").write_text(json.dumps(params, indent=2) + "\n")
+    for q in mc_params:
+        if "_miss" not in q and q["Icp"] > 0:     # a seed whose helper gives no current has Icp <= 0
+            loop.check_params(q)
+    (run.dir / "model_params_mc.json").write_text(json.dumps(mc_params, indent=1) + "\n")
+
     print(f"cpu_s = {cpu_seconds() - cpu0:.1f}")
 
 

@@ -6,7 +6,7 @@ tb_model_ring: the ring with its loads in the loop, isobuf into the sampler held
 * VSP-VSN at its zero crossings, times T/(2 pi), is the held voltage per radian of a
 * sample taken at the lock point (the charge the switch injects when it opens is an
 * offset, not a gain). Loads as at the top level (ip/ringclock.sp), sscp and sscmp input
-* gates on VSP/VSN as bench/tb_dr7.sp takes them.
+* gates on VSP/VSN as bench/tb_dr7.sp sizes them.
 .include header.spice
 .include cells.spice
 .include ip/ring.sp
@@ -43,12 +43,11 @@ C_w_ISODN isodn 0 {0.15f*wscale}
 Vsmp smp 0 {vdd}
 Vsmpb smpb 0 0
 Xpd isop ison smp smpb vsp vsn vdd 0 sspd
-* sscp and sscmp input gates (as tb_dr7.sp: 24 + 6 fins a side, heavier than the blocks' 2 + 4)
-Vcp cps 0 0.55
-Ncpp cps vsp cps vdd pmos_lvt nfin=24
-Ncpn cps vsn cps vdd pmos_lvt nfin=24
-Ncmp cps vsp cps vdd pmos_lvt nfin=6
-Ncmn cps vsn cps vdd pmos_lvt nfin=6
+* sscp and sscmp input gates as tb_dr7.sp sizes them (24 + 6 fins a side at ~50 aF a fin,
+* docs/devtables.md), as capacitors: the same devices with drain and source tied left
+* ngspice without an operating point at ff_cold (singular at their internal nodes)
+Ccpp vsp 0 1.5f
+Ccpn vsn 0 1.5f
 * a kick to start the ring away from its balanced operating point
 .ic v(p0)=0.3 v(n0)=0.05
 .options method=trap

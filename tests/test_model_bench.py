@@ -202,7 +202,7 @@ def test_evaluate_plan_die_by_hand():
     # PCODE = floor((768 + 32) / 64) = 12
     fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
     bits = linear_pump(0.11e-6)
-    rows = mb.evaluate(PLAN_BASE, 16, fit, 0.35, sine_curve(0.25, 0.0), bits, 0.35, 600e3, phases=(0.5,))
+    rows = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.25, 0.0), bits, 0.35, 600e3, phases=(0.5,))
     (r,) = rows
     assert (r["d"], r["code"]) == (32, 12)
     assert r["gm"] == pytest.approx(12 * 0.11e-6, rel=1e-9)
@@ -214,21 +214,21 @@ def test_evaluate_plan_die_by_hand():
 
 def test_evaluate_counter_phases_give_neighbouring_codes():
     fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
-    rows = mb.evaluate(PLAN_BASE, 16, fit, 0.35, sine_curve(0.25, 0.0), linear_pump(0.11e-6), 0.35, 600e3)
+    rows = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.25, 0.0), linear_pump(0.11e-6), 0.35, 600e3)
     assert {r["d"] for r in rows} <= {30, 31, 32} and len(rows) >= 2
 
 
 def test_evaluate_misses_and_unstable():
     fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
     # the pump's offset (0.12 V) beyond a 0.1 V held swing: no lock point
-    got = mb.evaluate(PLAN_BASE, 16, fit, 0.35, sine_curve(0.1, 0.0), linear_pump(0.11e-6, v0=0.12), 0.35, 600e3)
+    got = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.1, 0.0), linear_pump(0.11e-6, v0=0.12), 0.35, 600e3)
     assert isinstance(got, str) and "never reaches" in got
     # a flat ring: D = 0, cal_fail
-    got = mb.evaluate(PLAN_BASE, 16, np.array([0.0, 0.0, 4e9]), 0.35, sine_curve(0.25, 0.0),
+    got = mb.evaluate(PLAN_BASE, 16, np.array([0.0, 0.0, 4e9]), 2.3e9, sine_curve(0.25, 0.0),
                       linear_pump(0.11e-6), 0.35, 600e3)
     assert isinstance(got, str) and "cal_fail" in got
     # a resistor 1000 times too small: the loop is unstable, a row of 0 MHz and 1000 dB
-    rows = mb.evaluate(dict(PLAN_BASE, R=10.0), 16, fit, 0.35, sine_curve(0.25, 0.0), linear_pump(0.11e-6),
+    rows = mb.evaluate(dict(PLAN_BASE, R=10.0), 16, fit, 2.3e9, sine_curve(0.25, 0.0), linear_pump(0.11e-6),
                        0.35, 600e3, phases=(0.5,))
     assert rows[0]["bw_mhz"] == 0.0 and rows[0]["peak_db"] == mb.PEAK_UNSTABLE_DB
 
