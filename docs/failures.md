@@ -368,3 +368,29 @@ run-time deck outside the repository, docs/blocks.md):
   in the CI run of commit "Settle run: the behavioural divider drives DIVCK through
   1 kohm" lock_typical is met at 0.7052 degrees (settle run: behavioural oscillator and
   divider, other blocks schematic).
+- **Model bench: thirty seeds in one ring deck found no operating point in minutes.**
+  Symptom: the first cut of the model bench's mismatch run put thirty copies of ring,
+  isobuf, sspd and bias (one threshold draw a FinFET line) in one deck; at tt its
+  operating point was still in dynamic gmin stepping after more than four minutes of CPU,
+  and the run was stopped. Cause: thirty rings with their bias loops in one matrix (a
+  single copy finds its operating point at once). Fix: one deck a seed
+  (bench/model.py, `seed_ring_deck`), two at a time: about 9 s of CPU a seed for three
+  ring points.
+- **Model bench: a seed's operating point judged failed though source stepping found it.**
+  Symptom: at tt seed 8's ring deck stopped the bench with "singular matrix" although
+  ngspice went on (dynamic and true gmin stepping failed, source stepping completed) and
+  ran the transient. Cause: bench/measure.py's `check_log` accepts a singular matrix only
+  when the first stepping after it completes. Fix: bench/model.py judges its ring decks
+  with `judge_log`, which accepts any later stepping of the same operating point that
+  completes (tests/test_model_bench.py); bench/measure.py is unchanged.
+- **Model bench: no operating point at ff_cold.** Symptom: the ring point of the band
+  search at ff_cold stopped with "Transient op failed" after gmin and source stepping
+  failed, singular at the internal nodes of the sscp/sscmp gate-load devices (FinFETs
+  with drain and source tied, as bench/tb_dr7.sp loads VSP/VSN). Fix: the loads as
+  1.5 fF capacitors a side (30 fins at about 50 aF a fin, docs/devtables.md).
+- **Model bench: the band's parabola misread the local Kvco.** Symptom: at tt the Kvco
+  at 4.0 GHz read 2.149 GHz/V from a parabola through VMID -+ 0.1 V and 1.923 GHz/V from
+  one through VLO, VMID and VHI (11 % apart; the loop's bandwidth moves with it). Cause:
+  f(VCTRL) of a band is not a parabola over the window. Fix: the ring is also run at each
+  lock point -+ 20 mV and Kvco and A_d are read there; the parabola serves only the
+  band search's and the trim's counts (the trim's own chord).
