@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ringclock.toml
 DEMO := build/demo
 
-.PHONY: check test signoff demo plots tables clean
+.PHONY: check test signoff demo plots tables crossings clean
 
 # What CI runs: the project's own tests, then the whole sign-off on every corner.
 check: test signoff
@@ -28,6 +28,12 @@ plots:
 # gm/ID and delay tables of the kit's devices, used to size the blocks.
 tables:
 	$(PYTHON) tools/devtables.py --corner tt --out docs/devtables.md
+
+# Each block's short deck at the corner crossings the specification's ranges allow, beside
+# tt, ss_cold and ff_hot (not part of CI; about 30 CPU-minutes). Writes build/crossings/;
+# docs/crossings.md records the table.
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
