@@ -40,6 +40,8 @@ import subprocess
 import sys
 import time
 import tomllib
+
+import numpy as np
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,24 +53,31 @@ OUT = ROOT / "build" / "crossings"
 KIT_NETLIST = MODELS.parent / "netlist" / "asap7sc7p5t_28_R.sp"
 GUARD_MINUTES = 20          # a deck still running after this fails (no deck takes near it)
 
-CROSSINGS = [
-    {"name": "x1_ss_cold_rclow", "process": "ss", "vdd": 0.665, "temp": -40,
-     "params": {"rscale": 0.8, "cscale": 0.9},
-     "why": "slow devices, -40 C, low supply; R and C against the devices"},
-    {"name": "x2_ff_hot_lowv", "process": "ff", "vdd": 0.665, "temp": 105,
-     "params": {"rscale": 1.2, "cscale": 1.1},
-     "why": "fast devices, 105 C, low supply; R and C against the devices"},
-    {"name": "x3_ss_hot_chigh", "process": "ss", "vdd": 0.665, "temp": 105,
-     "params": {"rscale": 1.2, "cscale": 1.1},
-     "why": "the ring's top band is lowest at ss_hot, which the locked corners give cscale 0.9"},
-]
-NEIGHBOURS = ["tt", "ss_cold", "ff_hot"]
-
 # Each block's short deck, in run order. tb_dr7.sp is not run: it takes about 21 minutes a
 # corner (docs/blocks.md: 1243 s at tt), so five corners would be 100 minutes; the sampling
 # path (refbuf, isobuf, sspd) is run by tb_sampler.sp instead.
 DECKS = ["bias", "refbuf", "sampler", "sscp", "lpf", "ring", "ring_op", "ring_load",
          "divbuf", "div", "pfd", "fllcp", "sscmp", "vmon", "outbuf"]
+# tb_ring.sp runs 32 codes x 5 points in about 13 minutes a corner (795 s at tt); the other
+# corners run the same deck on the codes below: the bottom and top pairs (lowest and highest
+# frequency; the top pair's overlap is the smallest at tt) and three between.
+RING_CODES = [0, 1, 8, 16, 24, 30, 31]
+CROSSINGS = [
+    {"name": "x1_ss_cold_rclow", "process": "ss", "vdd": 0.665, "temp": -40,
+     "params": {"rscale": 0.8, "cscale": 0.9},
+     "why": "slow devices, -40 C, low supply; R and C against the devices",
+     # div and divbuf hold no R or C (ip/ and their decks): at x1 they are ss_cold's circuit
+     "decks": [d for d in DECKS if d not in ("divbuf", "div")]},
+    {"name": "x2_ff_hot_lowv", "process": "ff", "vdd": 0.665, "temp": 105,
+     "params": {"rscale": 1.2, "cscale": 1.1},
+     "why": "fast devices, 105 C, low supply; R and C against the devices"},
+    {"name": "x3_ss_hot_chigh", "process": "ss", "vdd": 0.665, "temp": 105,
+     "params": {"rscale": 1.2, "cscale": 1.1},
+     "why": "the ring's top band is lowest at ss_hot, which the locked corners give cscale 0.9",
+     "decks": ["ring", "ring_op", "ring_load"]},
+]
+NEIGHBOURS = ["tt", "ss_cold", "ff_hot"]
+
 NOT_RUN = {"dr7": "about 21 minutes a corner (1243 s at tt); tb_sampler.sp runs the same sampling path"}
 
 
@@ -172,14 +181,25 @@ def figures_of(text):
 def ring_band_4g(figs):
     """The band whose point at 50 % of VDD is nearest 4.0 GHz, from tb_ring.sp's figures."""
     mid = {int(m.group(1)): v for k, v in figs.items()
-           if (m := re.fullmatch(r"f_b(\d\d)_v0(\d{4})", k)) and int(m.group(2)) == math.floor(figs["vdd_mv"] / 2 + 0.5)}
-    if len(mid) != 32:
-        raise ValueError(f"tb_ring.sp gave {len(mid)} of 32 points at 0.5 VDD")
-    return min(mid, key=lambda b: abs(mid[b] - 4e9))
+           if (m := re.fullmatch(r"f_b(\d\d)_v(\d{4})", k)) and int(m.group(2)) == math.floor(figs["vdd_mv"] / 2 + 0.5)}
+    if len(mid) < 2 or any(not f > 0 for f in mid.values()):
+        raise ValueError(f"tb_ring.sp gave {len(mid)} good points at 0.5 VDD")
+    if len(mid) == 32:
+        return min(mid, key=lambda b: abs(mid[b] - 4e9))
+    # codes left out: log f interpolated in the code between the codes run
+    codes = sorted(mid)
+    logs = [math.log(mid[k]) for k in codes]
+    est = {c: math.exp(float(np.interp(c, codes, logs))) for c in range(32)}
+    return min(est, key=lambda b: abs(est[b] - 4e9))
 
 
 def deck_text(name, extra):
     text = (ROOT / "bench" / f"tb_{name}.sp").read_text()
+    if name == "ring" and RING_CODES:
+        # the deck's loop over all 32 codes, cut to RING_CODES (its points and figures unchanged)
+        text, n = re.subn(r"(?m)^foreach c 0 1 2 3 .* 31$", "foreach c " + " ".join(map(str, RING_CODES)), text)
+        if n != 1:
+            raise SystemExit("tb_ring.sp: the loop over the 32 codes was not found")
     if extra:
         lines = "\n".join(f".param {k}={v}" for k, v in extra.items())
         text = re.sub(r"(?im)^\.end\s*$", lines + "\n.end", text, count=1)
@@ -229,7 +249,7 @@ def run(selected_corners, selected_decks):
         cdir.mkdir(parents=True, exist_ok=True)
         (cdir / "header.spice").write_text(header(corner))
         (cdir / "cells.spice").write_text(cells())
-        for deck in selected_decks:
+        for deck in selected_decks or table[cname].get("decks", DECKS):
             extra = None
             if deck == "ring_op":
                 ring = {r["name"]: float(r["value"]) for r in figures
@@ -274,19 +294,28 @@ def ring_summary(figs):
     """cover_lo, cover_hi (GHz), smallest overlap (%) and points that did not oscillate,
     over the window 0.30-0.70 VDD, with bench.measure's definitions."""
     pts = [(int(m.group(1)), int(m.group(2)) / 1000, v) for k, v in figs.items()
-           if (m := re.fullmatch(r"f_b(\d\d)_v0(\d{4})", k))]
-    if len(pts) != 160:
+           if (m := re.fullmatch(r"f_b(\d\d)_v(\d{4})", k))]
+    if not pts or len(pts) % 5:
         return None
     dead = sum(1 for _, _, f in pts if not f > 0)
-    vdd = figs["vdd_mv"] / 1000
     vlo, vhi = min(v for _, v, _ in pts), max(v for _, v, _ in pts)
+    codes = sorted({b for b, _, _ in pts})
+    out = {"dead": dead, "codes": len(codes)}
     try:
         cov = measure.coverage(measure.band_table([p for p in pts if p[2] > 0]), vlo, vhi)
     except measure.MeasureError:
-        return {"dead": dead}
-    gap = measure.gaps(cov, 3.0e9, 4.0e9)
-    return {"gap_mhz": sum(b - a for a, b in gap) / 1e6, "cover_lo_ghz": cov["cover_lo"] / 1e9, "cover_hi_ghz": cov["cover_hi"] / 1e9,
-            "overlap_min_pct": cov["overlap_min_pct"], "dead": dead, "vdd": vdd}
+        return out
+    out.update(cover_lo_ghz=cov["cover_lo"] / 1e9, cover_hi_ghz=cov["cover_hi"] / 1e9)
+    # overlaps of adjacent codes only (with codes left out, the pairs that were run)
+    bands = cov["bands"]
+    pairs = [(b, b + 1) for b in codes if b in bands and b + 1 in bands]
+    if pairs:
+        out["overlap_min_pct"] = min((bands[a][1] - bands[b][0]) / ((bands[a][1] + bands[b][0]) / 2) * 100
+                                     for a, b in pairs)
+    if len(codes) == 32:
+        gap = measure.gaps(cov, 3.0e9, 4.0e9)
+        out["gap_mhz"] = sum(b - a for a, b in gap) / 1e6
+    return out
 
 
 # (block, deck, label, how to get it, low, high, budget words). A value outside [low, high]
@@ -379,11 +408,12 @@ ROWS = [
     ("lpf", "lpf", "force error at 39 ns, largest (mV)", _max("err_end_mv_lo_from_hi", "err_end_mv_hi_from_lo", "err_end_mv_mid_from_hi", "err_end_mv_mid_from_lo", "err_end_mv_lo_from_lo", "err_end_mv_hi_from_hi"), None, 2, "<= 2 mV"),
     ("lpf", "lpf", "PRE: plate within 2 mV (ns)", _f("pre_settle_plate_ns"), None, None, "(100 ns plan, open)"),
     ("lpf", "lpf", "released leakage, larger (nA)", _absmax("leak_at_055_na", "leak_at_015_na"), None, None, "(no budget)"),
-    ("ring", "ring", "points not oscillating (of 160)", _ring("dead"), None, 0, "0"),
+    ("ring", "ring", "codes run (of 32)", _ring("codes"), None, None, "(5 points each)"),
+    ("ring", "ring", "points not oscillating", _ring("dead"), None, 0, "0"),
     ("ring", "ring", "lowest frequency in the window (GHz)", _ring("cover_lo_ghz"), None, 3.0, "<= 3.0 GHz (band_low)"),
     ("ring", "ring", "highest frequency in the window (GHz)", _ring("cover_hi_ghz"), 4.0, None, ">= 4.0 GHz (band_high)"),
-    ("ring", "ring", "3.0-4.0 GHz not reached by any band (MHz)", _ring("gap_mhz"), None, 0, "0 (covered)"),
-    ("ring", "ring", "smallest adjacent-band overlap (%)", _ring("overlap_min_pct"), 5.0, None, ">= 5 % plan (3 % limit)"),
+    ("ring", "ring", "3.0-4.0 GHz not reached by any band (MHz; all 32 codes only)", _ring("gap_mhz"), None, 0, "0 (covered)"),
+    ("ring", "ring", "smallest adjacent-band overlap (%; pairs run)", _ring("overlap_min_pct"), 5.0, None, ">= 5 % plan (3 % limit)"),
     ("ring", "ring_op", "band at 4.0 GHz", _f("band"), None, None, ""),
     ("ring", "ring_op", "VCTRL at 4.0 GHz (V)", _f("vctrl_4g"), None, None, ""),
     ("ring", "ring_op", "frequency reached (GHz)", _f("f_4g", 1e-9), 3.96, 4.04, "4.0 GHz (+-1 %, one secant step)"),
@@ -442,7 +472,8 @@ def fmt(v):
 
 def table_md(figures, runs):
     all_corners = corners()
-    order = [c for c in NEIGHBOURS[:1] + ["ss_cold", "x1_ss_cold_rclow", "x3_ss_hot_chigh", "ff_hot", "x2_ff_hot_lowv"]]
+    ran = {r["corner"] for r in runs}
+    order = [c for c in ["tt", "ss_cold", "x1_ss_cold_rclow", "x3_ss_hot_chigh", "ff_hot", "x2_ff_hot_lowv"] if c in ran]
     allfigs = {}
     for r in figures:
         allfigs.setdefault((r["corner"], r["deck"]), {})[r["name"]] = float(r["value"])
@@ -489,15 +520,16 @@ def table_md(figures, runs):
 
 def main(argv):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    p.add_argument("--corners", nargs="+", default=list(NEIGHBOURS) + [c["name"] for c in CROSSINGS])
-    p.add_argument("--decks", nargs="+", default=DECKS)
+    p.add_argument("--corners", nargs="+", default=[c["name"] for c in CROSSINGS],
+                   help="default: the crossings; the neighbours " + ", ".join(NEIGHBOURS) + " on request")
+    p.add_argument("--decks", nargs="+", default=None, help="default: each corner's list")
     p.add_argument("--table-only", action="store_true")
     a = p.parse_args(argv)
     known = corners()
     for c in a.corners:
         if c not in known:
             p.error(f"unknown corner {c}; known: {', '.join(known)}")
-    for d in a.decks:
+    for d in a.decks or []:
         if d in NOT_RUN:
             p.error(f"tb_{d}.sp is not run here: {NOT_RUN[d]}")
         if not (ROOT / "bench" / f"tb_{d}.sp").is_file():
