@@ -1,13 +1,18 @@
-* fllcp: helper-loop charge pump, current steering, 10 uA up and down.
-* The bias block's VBN (gate of an nmos_lvt nfin=2 diode at 2 uA) sets a
-* 2 uA reference (NR). It is copied into a stacked PMOS diode (PD1/PD2),
-* mirrored 1:1 into a stacked NMOS diode (NM1/NM2 -> ND1/ND2), and the two
-* stacked diodes feed 5x stacked output devices: the up source (PS1/PS2)
-* and the down sink (NK1/NK2). Up and down are copies of the same 2 uA, so
-* they match to the mirrors' Vds error. Each current device is a two-high
+* fllcp: helper-loop charge pump, current steering, 10-12 uA up and down.
+* Reference (review R3-9): about 2.3 uA defined by a resistor, RREF from the stacked PMOS
+* diode's gate (VDD less the diode's VSG, about 0.44 V at tt) to VSS, so a 15 mV threshold
+* offset of the diode moves the reference about 15/440 (3 %) instead of the 45 % a copy of
+* VBN in weak inversion moved. VBN, the bias block's constant-gm reference (0.075-5.3 uA
+* over mismatch, R3-4), is no longer used and stays in the port list only.
+* The PMOS diode (PD1/PD2) is mirrored 1:1 into a stacked NMOS diode (NM1/NM2 -> ND1/ND2),
+* and the two stacked diodes feed 5x stacked output devices: the up source (PS1/PS2)
+* and the down sink (NK1/NK2). Each current device is a two-high
 * self-cascode (L doubled): a narrow source-side device in triode under a
 * 4x wider drain-side device, which raises the output resistance within
 * the 0.15-0.55 V compliance (0.115 V of PMOS headroom at ss, 0.665 V).
+* Resistor degeneration in place of the triode devices (35-60 mV) halved the up/down
+* spread over mismatch but lost the compliance at ss_hot (docs/failures.md): the
+* mirrors' own mismatch (about 30 % sigma up/down) is open.
 * Steering: each output current always flows, into VCTRL while UP (DN) is
 * high and otherwise into a dump diode that sits near mid-rail, so the
 * source nodes stay in saturation and switching moves no large charge.
@@ -31,13 +36,12 @@ NEB5 DNE DNBE VSS VSS nmos_lvt nfin=2     $ inverter: DNE = DN.FLLEN
 NEB6 DNE DNBE VDD VDD pmos_lvt nfin=2     $ inverter pull-up
 NEC1 ENB FLLEN VSS VSS nmos_lvt nfin=1    $ ENB = !FLLEN, static, one fin
 NEC2 ENB FLLEN VDD VDD pmos_lvt nfin=1    $ inverter pull-up
-* --- 2 uA reference from VBN (same device as the bias diode) ---
-NR NRD VBN NRS VSS nmos_lvt nfin=2        $ copies the bias diode: 2 uA at tt
-NRE NRS FLLEN VSS VSS nmos_lvt nfin=8     $ enable switch, wide: ~5 mV drop
-* --- stacked PMOS diode, 2 uA ---
+* --- reference, resistor-defined (R3-9); VBN unused ---
+RREF PB NRD {190k*rscale}                  $ 0.44 V / 190k = 2.3 uA at tt: a large voltage over R
+NRE NRD FLLEN VSS VSS nmos_rvt nfin=8      $ enable switch, wide: ~5 mV drop; rvt: less leak with FLLEN low
+* --- stacked PMOS diode, 2.3 uA ---
 NPD1 PX PB VDD VDD pmos_lvt nfin=4         $ source side of the self-cascode, triode
 NPD2 PB PB PX VDD pmos_lvt nfin=16        $ drain side, 4x: diode, gate at its drain
-NRC PB VDD NRD VSS nmos_lvt nfin=2         $ VDD-gated series device: NR sees Vds near the bias diode's
 NPO PB FLLEN VDD VDD pmos_lvt nfin=1       $ FLLEN low: PB to VDD, sources off
 * --- 1:1 PMOS copy into a stacked NMOS diode ---
 NPM1 PMX PB VDD VDD pmos_lvt nfin=4        $ copy of NPD1
@@ -71,7 +75,6 @@ C_w_NX1 NX1 0 {0.15f*wscale}
 C_w_NX2 NX2 0 {0.15f*wscale}
 C_w_ENB ENB 0 {0.2f*wscale}
 C_w_NRD NRD 0 {0.15f*wscale}
-C_w_NRS NRS 0 {0.15f*wscale}
 C_w_PX PX 0 {0.15f*wscale}
 C_w_PB PB 0 {0.4f*wscale}
 C_w_PMX PMX 0 {0.15f*wscale}

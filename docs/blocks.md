@@ -283,22 +283,47 @@ this pfd (the loop's run-time figures are the first cut's). Run times are wall a
 seconds on a shared machine.
 
 ## fllcp
-Ports `UP DN FLLEN VCTRL VBN VDD VSS`. VBN (2 uA at tt) mirrored into self-cascode
+Ports `UP DN FLLEN VCTRL VBN VDD VSS`. Reference of about 2.3 uA defined by a resistor
+(RREF, 190k, from the stacked PMOS diode's gate at about 0.44 V to VSS, review R3-9); VBN is
+no longer used and stays in the port list. The diode is mirrored into self-cascode
 sources, up ~5.2x and down 5x, always on, steered to VCTRL (rvt switches) or to a dump
-diode; FLLEN low parks the source and sink gates at their rails, both switches off.
+diode; FLLEN low opens the reference and parks the source and sink gates at their rails.
 
-| bench/tb_fllcp.sp | Iup / Idn at 0.35 V (uA) | up/down mismatch, max over 0.15-0.55 V | off leakage, max (nA) | zeta N = 16 / 12 (Kvco 2.3 GHz/V) |
+Nominal: bench/tb_fllcp.sp on ip/fllcp.sp (schematic, wscale = 2), each corner's header
+as `signoff sim signoff/ringclock.toml pump --corner C --out /tmp/runs/repair/hdr_C`
+writes it; runs in /tmp/runs/repair/tb_fllcp_after_C.
+
+| bench/tb_fllcp.sp | Iup / Idn at 0.35 V (uA) | up/down mismatch, max over 0.15-0.55 V | off leakage, max (nA) | zeta N = 16 / 12 (Kvco 2.3 GHz/V) | Iup / Idn into the filter (uA) |
+|---|---|---|---|---|---|
+| tt | 12.20 / 11.91 | 6.6 % | 0.189 | 1.13 / 1.31 | 12.08 / 12.40 |
+| ss_hot | 10.34 / 10.09 | 8.2 % | 0.389 | 1.19 / 1.37 | 10.37 / 10.91 |
+| ff_hot | 17.98 / 17.66 | 8.3 % | 0.242 | 1.16 / 1.34 | 17.56 / 17.68 |
+| ff_cold | 15.31 / 14.97 | 5.9 % | 0.198 | 0.96 / 1.11 | 14.85 / 14.76 |
+| ss_cold | 8.57 / 8.31 | 6.0 % | 0.182 | 1.19 / 1.38 | 9.46 / 10.67 |
+
+Over mismatch: `python3 bench/tb_fllcp_mc.py HEADER_DIR OUT_DIR [--ip FILE] [--bias]`
+(30 fixed seeds, numpy default_rng(1000 + k), 15 mV a FinFET line on fllcp; VBN from the
+bench's unmatched resistor-fed diode; schematic, wscale = 2). "Before" is ip/fllcp.sp at
+commit d9d78c0 (VBN copied by one nmos_lvt nfin=2), "after" this schematic.
+
+| run (folder under /tmp/runs/repair/) | Iup at 0.35 V: sigma, min (uA) | Idn: sigma, min (uA) | up/down mismatch at 0.35 V: sigma, worst | zeta N = 16: matched, min (seeds < 0.7) |
 |---|---|---|---|---|
-| tt | 11.88 / 11.60 | 6.6 % | 0.026 | 1.12 / 1.29 |
-| ss_hot | 9.60 / 9.37 | 8.0 % | 0.225 | 1.14 / 1.32 |
-| ff_hot | 17.76 / 17.45 | 8.2 % | 0.242 | 1.15 / 1.33 |
-| ff_cold | 15.50 / 15.15 | 5.9 % | 0.198 | 0.97 / 1.12 |
-| ss_cold | 8.19 / 7.94 | 6.0 % | 0.182 | 1.16 / 1.34 |
+| tt, before (fllcp_mc_before_tt) | 5.44, 2.95 | 7.42, 1.03 | 53.6 %, -101.6 % | 1.118, 0.334 (3) |
+| tt, before, bias drawn too (fllcp_mc_before_bias_tt) | 14.33, 0.17 | 14.93, 0.06 | 58.3 %, -115.4 % | 1.118, 0.077 (8) |
+| tt, after (fllcp_mc_after_tt) | 3.88, 5.69 | 5.45, 3.76 | 48.7 %, +113.8 % | 1.133, 0.637 (3) |
+| tt, after, bias drawn too (fllcp_mc_after_bias_tt) | same as after: VBN unused | | | |
+| ff_cold, before (fllcp_mc_before_ff_cold) | 8.31, 2.82 | 11.26, 0.71 | 63.3 %, +119.4 % | 0.970, 0.210 (8) |
+| ff_cold, after (fllcp_mc_after_ff_cold) | 5.98, 5.64 | 8.29, 3.56 | 57.8 %, +132.9 % | 0.964, 0.470 (9) |
 
-Open: at ss_cold the current from filter charge (9.0 / 10.2 uA) exceeds the DC one
-(switching charge, not analysed); zeta at Kvco 1.7 GHz/V is 0.96 (tt, N = 16), and with
-the ring's measured Kvco not yet computed; the leakage holds up to 55 pA of the bench's
-rshunt.
+ff_cold is the worst corner (lowest nominal zeta). The resistor-defined reference removes
+the bias block's spread and the VBN copy's (the worst seed's current rose from 0.06 to
+3.6 uA), but the mirrors' own mismatch (about 30 % sigma each of up and down, 49-58 %
+sigma up/down) is not reduced. Open: helper zeta >= 0.7 and up/down mismatch < 10 %
+over mismatch are not met (3 seeds of 30 at tt and 9 at ff_cold under 0.7; 28-29 of 30
+over 10 %). A degenerated version (resistors of 35-60 mV in place of the triode source
+devices) gave at tt sigma 27.6 % up/down and zeta min 0.896 but broke the nominal
+compliance (docs/failures.md); the cure left is a trim or a calibrated (current-copier)
+sink. The leakage holds up to 55 pA of the bench's rshunt; the loop bench was not rerun.
 
 ## sscmp
 Ports `VSP VSN PEN SSERR VDD VSS`. Two PMOS-input StrongARM comparators (2-fin pairs)

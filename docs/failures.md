@@ -392,3 +392,23 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
   two-flop synchroniser), so a narrow-zone FLAG made just before handover arrived in
   SETTLE and counted as a wide-zone FLAG. Fix: lock_det ignores FLAG for the first
   N_BLANK = 4 cycles of SETTLE.
+
+## fllcp (review R3-9)
+
+bench/tb_fllcp_mc.py (30 seeds, 15 mV a FinFET line) and bench/tb_fllcp.sp on each
+corner's signoff header, schematic, wscale = 2; runs in /tmp/runs/repair/.
+
+- **Helper current set by the bias block's reference.** Symptom: over 30 seeds at tt the
+  up current ran 2.9-21.5 uA on fllcp's own mismatch and 0.17-63.6 uA with bias drawn
+  too; zeta (N = 16) fell to 0.33 (0.08 with bias). Cause: the 2 uA reference was a
+  one-device copy of VBN in weak inversion (about 45 % a 15 mV offset) from a constant-gm
+  reference defined by about 43 mV (R3-4). Fix: the reference is RREF (190k) from the
+  PMOS diode's gate, about 0.44 V over a resistor; VBN is unused. Worst seed's zeta now
+  0.64 at tt, 0.47 at ff_cold (still open: the mirrors).
+- **Source degeneration lost the compliance.** Symptom: resistors in place of the triode
+  source devices (60 mV, then 35-40 mV) halved the up/down spread at tt (sigma 27.6 %,
+  zeta min 0.90) but the nominal up/down mismatch at 0.55 V reached -11.8 % at tt and
+  -17.1 % at ss_hot (budget 10 %). Cause: a plain device on a resistor has less output
+  resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
+  headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
+  is open (trim or a calibrated sink).
