@@ -492,12 +492,12 @@ def table_md(figures, runs):
                 continue
             v = get(allfigs.get((c, deck), {}), allfigs)
             text = fmt(v)
+            if v is not None and ((lo is not None and v < lo) or (hi is not None and v > hi)):
+                text = f"**{text} miss**"
             if st["status"] != "ok":
                 text += " (deck fails)" if v is not None else "deck fails"
             elif v is None:
                 text = "no figure"
-            elif (lo is not None and v < lo) or (hi is not None and v > hi):
-                text = f"**{text} miss**"
             cells_.append(text)
         lines.append(f"| {block} | {label} (tb_{deck}) | " + " | ".join(cells_) + f" | {words} |")
     lines += ["", "| corner | process | temp (C) | VDD (V) | rscale | cscale | wscale | why |",
