@@ -1,0 +1,234 @@
+ringclock: design review table
+==============================
+
+Each fault the plan's review found (DR-1 to DR-11), each case of the second review of
+the plan (R2-1 to R2-3), each finding of the review of the first loop (R3-1 to R3-14)
+and of the review of the plan's changes (R4-1 to R4-5), with the test or run that settles
+it and its result, or "open" with what it waits for. The findings are stated in the
+specification's design review; this table holds the project's answers. "Schematic" figures come from transistor netlists with their stated
+wire loads, "model" figures from ``model/loop.py``, "RTL" figures from the logic bench.
+Figures in the DR and R2 rows were made at wscale = 1 unless they say otherwise; the
+R3 and R4 rows at wscale = 2 (the locked corners).
+
+First review (DR-1 to DR-11)
+----------------------------
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 6 18 28 34 14
+
+   * - #
+     - fault
+     - run that settles it
+     - result
+     - status
+   * - DR-1
+     - first-cut loop at the 20 MHz ceiling
+     - ``python3 -m model.loop --params model/params_first_cut.json`` against ``model/params_plan.json`` (model, tt, N = 16, plan gains typed in)
+     - first cut 18.9 MHz, 0.94 dB; fix 14.1 MHz, 0.42 dB; fix over +-20% K and the four R/C corners with gm tracking 1/R: 10.3-18.5 MHz, <= 0.65 dB (``--spread``)
+     - settled on the plan's gains; the model bench with measured gains is open (signoff/pending: model-bench)
+   * - DR-2
+     - trim could not hold the bandwidth window
+     - model trim over Kvco x A_d x N x counter phase at each corner
+     - not run: needs the logic's trim and the model bench. Block facts so far: sscp gm_eff x rscale within -3.7/+3.1% over the five corners (bench/tb_sscp.sp, schematic); isobuf A_d 0.236 V/rad at tt, 0.249 at ss_cold (bench/tb_sampler.sp, schematic), but -30/+26% over corners in a scratch isobuf-only deck that is not committed: the +-8% budget is not met
+     - open
+   * - DR-3
+     - Kvco and band plan contradicted each other
+     - ``ring`` bench at each corner prints ``kvco_4g_ghz_per_v`` and ``kvco_4g_per_v`` beside ``overlap_min_pct``
+     - ``signoff run`` in CI (schematic; figures of the ring bench): cover 1.73-5.98 GHz (tt), 1.16-4.61 (ss_cold), 1.36-4.53 (ss_hot), 2.72-9.15 (ff_cold), 2.17-6.57 (ff_hot); overlap >= 7.2 % at every corner; Kvco at 4.0 GHz 1.90 / 1.96 / 1.60 / 3.12 / 1.69 GHz/V, Kvco/f 0.47 / 0.49 / 0.40 / 0.78 / 0.42 /V
+     - coverage and overlap met with margin; Kvco/f misses the plan's 0.5-0.65 /V at four corners (VCTRL trims only the base load, so Kvco is about constant across bands while f grows): open, the trim's code range carries it (PCODE 12-23 in the loop bench's presets)
+   * - DR-4
+     - handover at one dead zone
+     - model with RTL, handover phase swept at N = 12, 16, both zones, slip injected
+     - logic bench (cocotb on Icarus around the plant of model/loop.py at the plan's gains, RTL): cases handover_phase_sweep (8 phases x N = 12, 16) and slip_after_lock pass: worst lock 4.408 us, at most 27 ppm at handover, lock drops 4 cycles after a slip and returns in 1.268 us. A second handover rule (64 cycles with no two FLAG cycles in a row) was added in rtl/lock_det.sv: with 32 quiet cycles alone the cold start took 5.16 us
+     - settled around the plant (RTL); at each corner's measured gains open with the model bench's cold start
+   * - DR-5
+     - helper zeta 0.3
+     - ``python3 -m model.loop --params model/params_plan.json --spread`` (model); bench/tb_fllcp.sp (schematic)
+     - model: zeta >= 0.758 over Kvco 1.7-2.3 GHz/V, N 12-16 and the R/C corners with Icp tracking 1/R (0.678 at ff_cold with a fixed Icp); fllcp measured 8.2-17.8 uA over the five corners, zeta from the measured current 0.97-1.34 (tb_fllcp.sp)
+     - zeta settled; the cold-start run at ss_cold and ff_hot waits for the logic and the model bench (open)
+   * - DR-6
+     - a band's reach did not cover search error and drift
+     - model calibrated at 25 C, ramped to 105 C and -40 C, then NSEL 16 to 15
+     - logic bench case drift_band_step (RTL): a ring at x0.9 steps band 20 -> 22 and relocks at VCTRL 0.383 V, x1.1 steps 20 -> 18 and relocks at 0.282 V
+     - settled around the plant (RTL); the temperature ramp at corner gains is open
+   * - DR-7
+     - antiphase dummy sampler dumped charge
+     - ring + isobuf + sspd at 4.0 GHz: held VSP-VSN against phase, and the ring's edge shift per reference cycle (bench/tb_dr7.sp)
+     - tt and ss_cold (schematic; the figures come from the deck's first version, same circuit and transients, whose figure block was then rewritten: the committed deck was not re-run end to end; run-folder figures read by a short script outside the repository, the committed deck's own figure block resolves about 3 fs): held curve mean +0.16 / +0.50 mV over one period (no offset), its zero crossings 180.35 degrees apart; edge shift per sample -0.31 to +0.14 fs (tt), -0.24 to +0.75 fs (ss_cold), sub-fs at the lock points, below -110 dBc as a spur; sampled A_d 0.185 / 0.181 V/rad (tt) against isobuf's own 0.199, 8-17 % under it from the track bandwidth. Runs 1243 s (tt) and 1285 s (ss_cold)
+     - settled: no offset, no kick at the zero crossing. New finding: A_d follows the ring's amplitude (0.18 V/rad at tt against 0.25), which is DR-2's open item
+   * - DR-8
+     - verification did not fit 30 minutes
+     - run times in docs/runtime.md
+     - the whole transistor loop runs at about 20 s of CPU a nanosecond at tt: the settling run would take hours, so the two-run scheme serves (docs/runtime.md)
+     - settled: two-run scheme in ``bench/loop.py``
+   * - DR-9
+     - kT/C budget line
+     - bench/tb_sampler.sp prints ``ktc_mv``
+     - 0.907 mV rms differential at tt, 0.765 at ss_cold (schematic; 10 fF a side)
+     - settled at tt and ss_cold; 105 C not run (1.02 mV by the formula)
+   * - DR-10
+     - a count that never ends hung the search
+     - RTL time-out to cal_fail, tested in the logic bench
+     - logic bench case cal_fail_dead_ring (RTL): the count time-out raises cal_fail at 0.248 us with SSEN never high
+     - settled (RTL)
+   * - DR-11
+     - splitting devices averages mismatch
+     - tests/test_structure.py: no two FinFET lines of a leaf with the same terminals and model
+     - passes on all fifteen leaves
+     - settled
+
+Second review of the plan (R2-1 to R2-3)
+----------------------------------------
+
+Cases found by reading the plan; each was checked against the design as it now stands.
+
+**R2-1 Mismatch moves the loop gain outside the trim budget, and no row sees it.** The
+plan's weak-inversion pair from a constant-gm reference gives gm = I/(n kT/q); two
+devices at 15 mV sigma in series with a 39 mV drop move it about 50% at one sigma, while
+the trim measures only Kvco. It held for the plan. The pump was built instead with its
+gain set by a resistor (a PMOS pair degenerated by 390 k, gm_eff ~ 1/Rs), so gm x R
+tracks the filter's R over corners (-3.7/+3.1%, tb_sscp.sp, schematic). A 20-draw check
+of sscp at tt (15 mV a device; a script outside the repository, not committed) still
+gave gm_eff a 62% sigma and an offset of 0.82 uA sigma: the output mirrors run at 25 nA
+a fin, where 15 mV moves each copy by about 45%. The case is now the project's own row
+``pump_gain_mismatch`` (signoff/ringclock.toml, bench ``pump``): 30 fixed seeds of one
+15 mV draw a FinFET line on sscp and bias, beside the matched pump in one DC sweep; at tt
+(``signoff sim signoff/ringclock.toml pump --corner tt``, schematic) gm_eff's sigma is 52.8% (3 sigma
+158% against 3%; seeds from -69% to +126%), unmet and on signoff/pending. So the case is
+still open: the mirrors need larger overdrive (more current a fin, or degeneration), or
+the trim must measure the pump with the filter. The run through the model's bandwidth
+and peaking (seeds of bias, sscp and isobuf) waits for the model bench; listed in
+signoff/pending.
+
+**R2-2 A saturating pump lets handover admit more error than the loop captures.** A
+weak-inversion pair at code 16 saturates near 0.1 uA, so the sub-sampling loop can pull
+only about 2.3 MHz, while handover admits 0.13% (5.2 MHz at 4 GHz). It held for the
+plan. The resistor-degenerated pump stays linear to the sampler's swing: +0.515/-0.511 uA
+at code 16 for +-0.3 V at tt, +0.437/-0.398 uA at ss_hot, linearity 0.98 at +-0.25 V
+(tb_sscp.sp, schematic); ss_hot's -0.398 uA is under the 0.45 uA the case asks for.
+The logic bench's case handover_freq_error (RTL, around the plant with the pump's ss_hot
+curve from docs/blocks.md typed in) passes at +-0.13 % at N = 12 and 16: lock 0.87-1.02 us
+after handover with no loss of lock. The same case at each corner's measured gains waits
+for the model bench's cold start (signoff/pending: handover-cases).
+
+**R2-3 Loss-of-lock detection aborts normal settling right after handover.** After
+handover the sampler can start at any phase (the helper leaves up to +-115 degrees); at
+90 degrees the held voltage is A_d, above the 0.7 A_d threshold, for about 3.7 cycles,
+so "SSERR in 2 of 8" drops SSEN during correct settling. It holds for the plan's rule.
+The rule is in rtl/lock_det.sv (rtl/README.md): SSERR is ignored for 64 cycles after
+SSEN rises, lock is declared once SSERR has stayed low for 32 cycles, and FLAG (wide zone)
+stays active throughout, ignored only for the 4 cycles its synchroniser and the pfd's
+latch take after handover. The logic bench's case handover_phase_sweep (RTL, 8 phases
+over a full output cycle at N = 12 and 16) passes with no FLAG after SSEN; the fault
+sserr_window_off (tests/faults/sserr_window_off.patch, the ignore window off) fails 6 of
+the bench's 11 cases. Sweeps at each corner's measured gains wait for the model bench's
+cold start (signoff/pending: lock-detect-rule).
+
+Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5)
+-------------------------------------------------------------------------------
+
+.. list-table:: Third and fourth reviews
+   :header-rows: 1
+   :widths: 6 18 28 34 14
+
+   * - #
+     - finding
+     - run that settles it
+     - result
+     - status
+   * - R3-1
+     - the lock figure is a drift rate, not settling
+     - loop bench, settle run (behavioural oscillator and divider, other blocks schematic): ``settle_err_deg`` from an exponential fit of the phase's last 200 ns and from the held error's tail, the larger of the two (bench/measure.py, tests/test_settle.py)
+     - tt 2.34, ff_cold 1.01, ss_hot 2.57, ff_hot 3.86 deg against 1.0 (helper runs of the settle deck, 5 ps steps). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt)
+     - open: lock_settled on signoff/pending; needs R3-7 then R4-3
+   * - R3-2
+     - the ten-cycle transistor run's count and sign gate nothing
+     - loop bench, lock run (transistors alone): phase and lock parts as one ngspice run, the ring's frequency read once settled (1 ns groups within 50 ppm), VCTRL preset twice by the secant; ``count_err`` and ``correction_sign`` (bench/measure.py, tests/test_lock.py)
+     - tt: ring +12.8 ppm after the second preset, count_err 0, correction_sign 1, start -11.45 deg, VCTRL step +0.360 mV; ss_hot: phase part to 22 ns, -22.2 ppm, count_err 0, correction_sign 1 (schematic). One sign of start error only (CPU)
+     - rows lock_count and lock_sign built; the other corners are judged by CI
+   * - R3-3
+     - the settle run's oscillator is only partly fitted
+     - settle run prints the tap's slope at its zero crossings in the real ring (phase run), in the deck's sine and at isobuf's input
+     - settle/ring slope 0.975 (tt), 0.999 (ss_hot), 0.982 (ff_hot); output resistance (1 kohm) and VCTRL's load (1 fF) are still the deck's values, printed as such
+     - partly done: review-r3 on signoff/pending
+   * - R3-4
+     - bias: the reference is defined by about 43 mV
+     - not run
+     - fllcp no longer takes its reference from VBN (R3-9); sscp still does
+     - open
+   * - R3-5
+     - sscp: offset under mismatch beyond full scale
+     - model bench seeds; lock run's first pump pulse
+     - the model bench's seeds show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock; at tt the pump's first turn-on moves VCTRL -0.6 mV against a +35 mV held sample (model_agreement 82 %)
+     - open
+   * - R3-6
+     - sscmp can never assert SSERR
+     - not run
+     - none yet
+     - open
+   * - R3-7
+     - ring_bias: replica misses the tail headroom at ss_hot
+     - model bench: A_d at the real tap per corner
+     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold) V/rad; bandwidth_low missed at tt and ss_hot
+     - open
+   * - R3-8
+     - vmon: comparator offset swamps its margin
+     - a 30-seed trip-point script was drafted, not committed (the kit's cells stopped its transient)
+     - none yet
+     - open
+   * - R3-9
+     - fllcp: mirrors move about 40 % under mismatch
+     - bench/tb_fllcp.sp at five corners; bench/tb_fllcp_mc.py, 30 seeds (schematic)
+     - reference now a 190 kohm-defined current in the block (15 mV moves it about 3 %); budget met at all five corners (zeta 0.96-1.19, up/down <= 8.3 %); over seeds up/down sigma 53.6 -> 48.7 % and the worst zeta 0.334 -> 0.637 at tt: the mirrors' own spread remains
+     - partly done
+   * - R3-10
+     - the bench's measurements have no tests
+     - tests/test_lock.py, tests/test_settle.py, tests/test_model_bench.py, tests/test_logic.py
+     - settled frequency, count between samples, correction sign, tail fit, held-error settled value, model gap, the model bench's gain measures and the logic plant are functions with closed-form and garbled-input cases
+     - settled for the functions added; older printing code in bench/pump.py keeps its arithmetic inline
+   * - R3-11
+     - the ring bench does not load blocks with their next stage
+     - not run
+     - none yet
+     - open
+   * - R3-12
+     - the linearized load is not linear as built
+     - not run (issue 7)
+     - none yet
+     - open
+   * - R3-13
+     - outbuf duty at the real ss_hot tap
+     - not run (issue 8's duty bench)
+     - none yet
+     - open
+   * - R3-14
+     - CI time
+     - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table 4 ns a point; CI's CPU under /usr/bin/time
+     - settle run at tt 1999 -> 761 CPU-s; the whole of CI: see docs/runtime.md
+     - see signoff/pending ci-cpu-budget
+   * - R4-1
+     - a trim integrating into the filter is too slow and measures the wrong path
+     - model bench runs the trim as rtl/bw_trim.sv does
+     - rtl/bw_trim.sv still counts at code 16 into the filter; the model bench shows its misses over seeds
+     - open
+   * - R4-2
+     - A_d is in the loop gain and nothing measures it
+     - model bench measures A_d at the real tap
+     - measured in the bench, not in the logic
+     - open
+   * - R4-3
+     - the zero moved toward the crossover costs peaking
+     - model bench peaking
+     - peaking 0.634 (tt), 1.474 (ss_hot), 0.525 (ff_cold) dB at the trimmed code; C1 unchanged
+     - open until R3-7
+   * - R4-4
+     - strong-inversion pump mirrors neither fit nor beat the offset
+     - not built (offset null in the logic)
+     - none yet
+     - open
+   * - R4-5
+     - a replica threshold for sscmp still fails at ss_hot
+     - not built
+     - none yet
+     - open

@@ -87,7 +87,7 @@ to judge the correction there, and this figure is not a row of the specification
 
 
 The blocks' own figures are in docs/blocks.md, the design review's runs in
-docs/design-review.md, the failures met in docs/failures.md.
+doc/design_review.rst, the failures met in docs/failures.md.
 
 ## Sign-off
 

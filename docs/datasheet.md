@@ -24,7 +24,7 @@ blocks' own figures are in docs/blocks.md.
 REF is driven as a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm into
 refbuf's 2+2-fin input inverter; the source is taken as noiseless. Its transfer to the
 output phase is the loop's jitter transfer (model/loop.py: 14.1 MHz, 0.42 dB with the
-plan's gains; the measured gains are lower, see docs/design-review.md, DR-2).
+plan's gains; the measured gains are lower, see doc/design_review.rst, DR-2).
 
 ## Not yet characterised
 
