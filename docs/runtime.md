@@ -66,3 +66,27 @@ The 1-4 ns read agrees with the 2-5 ns read within 130 ppm on six points at tt (
 rising edges from 1 ns, amplitude settled within 1 ns), from one 2 ps-step run of each
 point read over both windows. A 5 ps step cap instead reads up to 2362 ppm low at the
 top band (trapezoidal phase error), so the 2 ps cap stays.
+
+## The loop bench after R3-14 (settle run and lock run)
+
+ngspice's own user + system seconds (one thread a run), schematic, wscale = 2, runs of the
+settle deck and of the loop bench from the branches merged in commit 621e01f:
+
+| run | before | after | figures before -> after |
+|---|---|---|---|
+| settle run at tt (420 ns; the phase node holds only the deviation from f0 t, step cap 2 -> 5 ps) | 1999 CPU-s | 761 CPU-s | start 88.665 -> 90.292 deg, wander 0.7504 -> 0.7647 deg, 6.724 -> 6.856 ppm |
+| settle run at ff_cold | 1844 CPU-s | 912 CPU-s | 86.075 -> 87.467 deg, 0.4433 -> 0.4494 deg, 3.978 -> 4.035 ppm |
+| settle run at ss_hot | 2016 CPU-s | 646 CPU-s | 60.725 -> 62.062 deg, 2.1939 -> 2.2715 deg, 20.978 -> 21.711 ppm |
+| phase + lock at tt (two runs, each from initial conditions -> one ngspice run in pipe mode: the phase part until the ring's frequency settles, two presets of VCTRL, ten locked cycles) | about 870 CPU-s (CI rehearsal of 4c00c34, not re-measured) | 641-709 CPU-s | lock figures in signoff/pending and the README |
+| phase + lock at ss_hot | not measured (estimated 900) | 756 CPU-s (phase part to 22 ns) | |
+
+The 5 ps step moves the settle run's lock point: 170 ns cuts at tt sit 0.41, 0.95 and
+1.70 deg from the 2 ps deck at 3, 4 and 5 ps (the new deck at 2 ps matches the old one
+within 0.002 deg). Every settle figure keeps its side of its limit; 8 and 10 ps stopped at
+ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the record.
+
+| bench | CPU a corner (helper runs) |
+|---|---|
+| model (block gains, trim, model, 30 seeds) | tt 517.7 s, ss_hot 449.8 s, ff_cold 512.3 s |
+| logic (11 cases, Icarus, no corners) | 28 s |
+| pump (DC, 30 seeds) | 110 s at tt |
