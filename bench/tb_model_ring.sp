@@ -1,5 +1,5 @@
 tb_model_ring: the ring with its loads in the loop, isobuf into the sampler held in track
-* The bench script (bench/model.py) appends the .control block that steps BAND and VCTRL
+* The bench script (bench/model_bench.py) appends the .control block that steps BAND and VCTRL
 * (alterparam) and writes p0/n0 and the sampler's outputs for each point. One point:
 * frequency from the tap's differential crossings, and A_d from the tracked VSP-VSN: with
 * SMP held high the hold capacitors follow isobuf through the switch, so the slope of

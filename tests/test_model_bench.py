@@ -1,11 +1,11 @@
-"""Known answers for the model bench's measurement functions (bench/model.py; R3-10)."""
+"""Known answers for the model bench's measurement functions (bench/model_bench.py; R3-10)."""
 import math
 
 import numpy as np
 import pytest
 
 from bench import measure
-from bench import model as mb
+from bench import model_bench as mb
 from bench.run import BenchError
 
 

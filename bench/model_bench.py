@@ -600,7 +600,7 @@ def bench_model(run):
     with_ring = netlist + "\n" + (ROOT / "ip" / "ring.sp").read_text()
     for k in range(samples):
         (run.dir / f"mc_cells_m{k}.spice").write_text(
-            f"* seed {k}: the loop's blocks with one threshold draw a FinFET line (written by bench/model.py)\n"
+            f"* seed {k}: the loop's blocks with one threshold draw a FinFET line (written by bench/model_bench.py)\n"
             + mismatch_copies(with_ring, MC_CELLS, sigma, np.random.default_rng(MC_SEED0 + k), f"m{k}"))
 
     # ---- pump, delays, helper
@@ -609,7 +609,7 @@ def bench_model(run):
     helper = helper_currents(run, vmid, samples)
     icp = min(helper[0])
 
-    base = {"_source": f"bench/model.py at {run.corner} (schematic block figures; see the bench's docstring)",
+    base = {"_source": f"bench/model_bench.py at {run.corner} (schematic block figures; see the bench's docstring)",
             "Kvco_hz_per_v": 0.0, "A_d": 0.0, "gm_eff": 0.0, "d": duty, "Td": td,
             "R": r_filt, "C1": c1, "C2": c2, "N": 16, "f_ref": F_REF, "Icp": icp,
             "rscale": rscale, "cscale": cscale}

@@ -472,13 +472,13 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
   operating point was still in dynamic gmin stepping after more than four minutes of CPU,
   and the run was stopped. Cause: thirty rings with their bias loops in one matrix (a
   single copy finds its operating point at once). Fix: one deck a seed
-  (bench/model.py, `seed_ring_deck`), two at a time: about 9 s of CPU a seed for three
+  (bench/model_bench.py, `seed_ring_deck`), two at a time: about 9 s of CPU a seed for three
   ring points.
 - **Model bench: a seed's operating point judged failed though source stepping found it.**
   Symptom: at tt seed 8's ring deck stopped the bench with "singular matrix" although
   ngspice went on (dynamic and true gmin stepping failed, source stepping completed) and
   ran the transient. Cause: bench/measure.py's `check_log` accepts a singular matrix only
-  when the first stepping after it completes. Fix: bench/model.py judges its ring decks
+  when the first stepping after it completes. Fix: bench/model_bench.py judges its ring decks
   with `judge_log`, which accepts any later stepping of the same operating point that
   completes (tests/test_model_bench.py); bench/measure.py is unchanged.
 - **Model bench: no operating point at ff_cold.** Symptom: the ring point of the band

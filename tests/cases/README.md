@@ -44,7 +44,7 @@ signoff does for ASAP7), in a 400 ps transient: they are valid netlists.
 
 ## Model parameter files (tests/test_model.py)
 
-Written by hand in the format bench/model.py dumps ($SIGNOFF_DIR/model_params.json, the
+Written by hand in the format bench/model_bench.py dumps ($SIGNOFF_DIR/model_params.json, the
 format of model/params_first_cut.json); each must be refused by `model.loop.load_params`
 and by `python3 -m model.loop --params`:
 
