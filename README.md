@@ -35,56 +35,66 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Note: the corners now carry wscale = 2 (the locked limits); the table below is still the
-last landed CI run at wscale = 1. The CI rehearsal of commit 4c00c34 at wscale = 2 gave
-the figures named in signoff/pending (lock_typical 0.7504 deg at tt from the settle run:
-behavioural oscillator and divider, other blocks schematic; the loop bench stops at
-ss_hot). From `signoff run signoff/ringclock.toml` as CI runs it (`.ci/run` on a clean clone),
-every figure from schematic netlists at wscale = 1. The loop rows come from the
-specification's two-run scheme (docs/runtime.md): the whole transistor loop takes about
-20 s of CPU a nanosecond, so the settling figures come from a run with a behavioural
-oscillator and divider fitted to the corner's ring bench (every other block transistors),
-and the spur, the power, the divider's count and the correction's sign from ten reference
-cycles on transistors alone, started in lock. Rows not in this table (bandwidth, peaking,
-cold start, jitter, duty, model agreement, the logic) have no bench yet and stand in
-`signoff/pending`.
+Figures of the CI run of commit 855f3a0 ("Model bench renamed bench/model_bench.py",
+`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/ringclock.toml` at the
+five corners of the locked limits, every corner at wscale = 2: doubled wire loads stand
+in for layout). The CI rehearsal of commit c6a392c gave the same figure in every cell.
+Written from that run's folder by `python3 tools/results_table.py
+build/signoff/ringclock` (its spec/values.csv, or the figure as the bench printed it
+where a bench stopped at one corner). Every row not met stands in `signoff/pending` with
+its reason; "-" is a corner with no value. power and lock_typical are judged at tt alone
+(their other cells are the same runs' printed figures).
 
-Figures of the CI run of commit "Pump bench: gm_eff over mc_samples fixed seeds of
-threshold mismatch on sscp and bias" (`.ci/run` on a clean clone with an empty HOME,
-`signoff run` at all five corners, 62 min 16 s; verdict SIGNOFF OPEN, every miss on
-signoff/pending). The CI run of the commit before it ("Settle run: the behavioural divider
-drives DIVCK through 1 kohm", 56 min 56 s) gave the same figures for every row it had. The settle runs last
-420 ns with steps of 2 ps at most and start the reference at 4 ns; the lock runs last ten
-reference cycles. docs/tuning_tt.png and docs/lock_tt.png are drawn from the tt folders of the
-earlier of the two runs (`python3 bench/plots.py <run>/build/signoff/ringclock docs`).
+The loop rows come from the specification's two-run scheme (docs/runtime.md): the
+settle run has a behavioural oscillator and divider fitted to the corner (every other
+block transistors, 420 ns, 5 ps steps); the lock run is ten reference cycles of the whole
+loop on transistors alone, started in lock from a lagging error after a phase part that
+runs until the ring's frequency has settled. The model rows come from the model bench:
+the blocks that set the loop measured on the schematic at the corner, the trim as
+rtl/bw_trim.sv runs it, and model/loop.py's sampled loop; its mismatch rows take 30 fixed
+seeds of 15 mV a FinFET line. At ss_cold the model bench stops: its pump deck (sscp and
+bias, matched and 30 seed copies) finds no operating point (signoff/pending,
+bandwidth_high).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| band_low | <= 3.0 GHz | 1.7306 | 1.1554 | 1.3619 | 2.7185 | 2.1653 | schematic, ring bench |
-| band_high | >= 4.0 GHz | 5.9812 | 4.6112 | 4.5256 | 9.1475 | 6.5734 | schematic, ring bench |
-| band_overlap | >= 3 % | 8.007 | 8.367 | 7.579 | 7.865 | 7.225 | schematic, ring bench |
-| (Kvco at 4.0 GHz, GHz/V) | plan 1.7-2.3 | 1.8996 | 1.9648 | 1.6010 | 3.1175 | 1.6938 | schematic, ring bench |
-| lock_typical / lock_corners | <= 1.0 deg | 0.7052 | 0.4735 | 1.0127 | 0.4911 | 1.0455 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_frequency | <= 100 ppm | 6.367 | 4.304 | 8.323 | 4.412 | 9.569 | settle run |
-| lock_start | >= 45 deg | 92.496 | 85.322 | 103.461 | 94.232 | 88.848 | settle run |
-| spur | <= -32 dBc | -73.07 | -81.89 | -65.55 | -66.84 | -87.24 | lock run: schematic, transistors alone |
-| power (tt) | <= 20 mW | 2.5256 | 2.1849 | 2.1009 | 2.8285 | 3.2827 | lock run: schematic |
-| (divider count in lock) | 16 | 16 | 16 | 16 | 16 | 16 | lock run: schematic |
-| (held error shrinks past its peak) | 1 | 1 | 0 (1) | 0 (1) | 1 | 1 | lock run: schematic |
+| band_low | <= 3.0 GHz | 1.6774 | 1.1227 | 1.3155 | 2.6291 | 2.1045 | schematic, ring bench |
+| band_high | >= 4.0 GHz | 5.7779 | 4.4641 | 4.3407 | 8.8205 | 6.3665 | schematic, ring bench |
+| band_overlap | >= 3.0 % | 8.206 | 8.575 | 7.662 | 8.067 | 7.396 | schematic, ring bench |
+| bandwidth_low | >= 10.0 MHz | 7.2992 | - | 2.2825 | 14.4863 | 5.6984 | model (block gains from the schematic) |
+| bandwidth_high | <= 20.0 MHz | 10.4760 | - | 4.4118 | 19.6815 | 7.9031 | model (block gains from the schematic) |
+| peaking | <= 1.5 dB | 0.6337 | - | 1.4743 | 0.5254 | 0.8408 | model (block gains from the schematic) |
+| cold_start | <= 5.0 us | - | - | - | - | - | model (block gains from the schematic) |
+| bandwidth_mismatch_low | >= 10.0 MHz | 0.0000 | - | 0.0000 | 0.0000 | 0.0000 | model (block gains from the schematic) |
+| bandwidth_mismatch_high | <= 20.0 MHz | 16.4632 | - | 7.4864 | 93.7716 | 10.5409 | model (block gains from the schematic) |
+| peaking_mismatch | <= 1.5 dB | 1.2808 | - | 1.8502 | 19.9933 | 0.9752 | model (block gains from the schematic) |
+| cold_start_mismatch | <= 5.0 us | - | - | - | - | - | model (block gains from the schematic) |
+| jitter | <= 4.0 ps | - | - | - | - | - | noise |
+| jitter_stretch | <= 3.0 ps | - | - | - | - | - | noise |
+| spur | <= -32.0 dBc | -64.94 | -67.82 | -66.92 | -62.21 | -72.69 | lock run: schematic, transistors alone |
+| spur_stretch | <= -35.0 dBc | -64.94 | -67.82 | -66.92 | -62.21 | -72.69 | lock run: schematic, transistors alone |
+| duty_low | >= 47.0 % | - | - | - | - | - | duty |
+| duty_high | <= 53.0 % | - | - | - | - | - | duty |
+| power | <= 20.0 mW | 2.6267 | 2.2607 | 2.1931 | 2.9461 | 3.3996 | lock run: schematic, transistors alone |
+| lock_typical | <= 1.0 deg | 0.7645 | 0.4986 | 0.5827 | 0.4488 | 1.1090 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_corners | <= 1.0 deg | 0.7645 | 0.4986 | 0.5827 | 0.4488 | 1.109 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100.0 ppm | 6.854 | 4.475 | 4.622 | 4.029 | 10.136 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_start | >= 45.0 deg | 90.267 | 82.714 | 90.537 | 87.452 | 86.147 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_settled | <= 1.0 deg | 2.3407 | 1.8123 | 0.9594 | 1.0068 | 3.8376 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_count | <= 0 cycles | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | lock run: schematic, transistors alone |
+| lock_sign | >= 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | lock run: schematic, transistors alone |
+| model_agreement | <= 20.0 % | 82.11 | 17.78 | 8.02 | 127.09 | 41.51 | model against the lock run (schematic) |
+| logic_bench | <= 0 cases | 0.0 | - | - | - | - | RTL, logic bench |
+| logic_cases | >= 6 cases | 11.0 | - | - | - | - | RTL, logic bench |
+| logic_routed | <= 0 violations | - | - | - | - | - | flow |
+| logic_setup | >= 0.0 ns | - | - | - | - | - | flow |
+| logic_hold | >= 0.0 ns | - | - | - | - | - | flow |
 | pump_full_scale | >= 0.45 uA | 0.5109 | 0.3933 | 0.3978 | 0.6521 | 0.6138 | schematic, pump bench |
-| pump_gain_mismatch (3 sigma of gm_eff, 30 seeds) | <= 3 % | 158.28 | 227.98 | 123.89 | 214.34 | 115.84 | schematic, pump bench |
+| pump_gain_mismatch | <= 3 % | 158.275 | 227.978 | 123.89 | 214.334 | 115.84 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
 
-lock_corners is missed at ss_hot (1.0127 degrees) and ff_hot (1.0455 degrees) and stays
-on signoff/pending; pump_full_scale is missed at both ss corners and pump_gain_mismatch
-at every corner (gm_eff's sigma 39-76 % over 30 seeds of 15 mV threshold mismatch; both
-pending too).
-(1) The sampler's held error in the ten-cycle lock run: at ss_cold it grows from -1.18 to
--18.72 mV and at ss_hot it swings from -8.34 to +13.25 mV, each largest at the run's last
-sample, so the ten cycles do not show it turning. The settle runs at those corners end
-4.3 and 8.3 ppm off 4.0 GHz with 0.47 and 1.01 degrees of wander. The lock run is too short
-to judge the correction there, and this figure is not a row of the specification.
-
+Not built yet (signoff/pending): the cold start through the RTL at the corner's gains,
+the noise bench (jitter), the duty bench, the logic's layout (flow).
 
 The blocks' own figures are in docs/blocks.md, the design review's runs in
 doc/design_review.rst, the failures met in docs/failures.md.

@@ -90,3 +90,15 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 | model (block gains, trim, model, 30 seeds) | tt 517.7 s, ss_hot 449.8 s, ff_cold 512.3 s |
 | logic (11 cases, Icarus, no corners) | 28 s |
 | pump (DC, 30 seeds) | 110 s at tt |
+
+## CPU budget after R3-14 (whole CI)
+
+| run | CPU | wall |
+|---|---|---|
+| CI rehearsal of commit c6a392c (`.ci/run` on a clean clone, empty HOME; the model bench and its fault added; the model bench's ss_cold pump deck ran to its 10-minute limit twice, in the sign-off and in the fault) | 275.2 CPU-minutes (user 16468.8 s, system 43.5 s) | 48.3 min on 8 cores |
+| CI run of commit 855f3a0 (the same, with its first 12 minutes beside the rehearsal's last, which shared the 8 cores) | 337.2 CPU-minutes (user 20172.8 s, system 56.3 s) | 56.2 min on 8 cores |
+
+Both are over the 240 CPU-minute budget (signoff/pending: ci-cpu-budget). Per corner in
+the rehearsal: ring bench 963-1054 s of ngspice time (two processes), model bench 431-493 CPU-s
+(ss_cold: stopped at 10 minutes), and the loop bench's settle run at 5 ps steps with the
+merged phase and lock run. The model bench runs twice (its fault reruns it at every corner).
