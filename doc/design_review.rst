@@ -140,17 +140,17 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-1
      - the lock figure is a drift rate, not settling
      - loop bench, settle run (behavioural oscillator and divider, other blocks schematic): ``settle_err_deg`` from an exponential fit of the phase's last 200 ns and from the held error's tail, the larger of the two (bench/measure.py, tests/test_settle.py)
-     - tt 2.34, ff_cold 1.01, ss_hot 2.57, ff_hot 3.86 deg against 1.0 (helper runs of the settle deck, 5 ps steps). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt)
+     - tt 2.3407, ss_cold 1.8123, ss_hot 0.9594, ff_cold 1.0068, ff_hot 3.8376 deg against 1.0 (settle run: behavioural oscillator and divider, other blocks schematic, 5 ps steps; CI run of commit 855f3a0). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt)
      - open: lock_settled on signoff/pending; needs R3-7 then R4-3
    * - R3-2
      - the ten-cycle transistor run's count and sign gate nothing
      - loop bench, lock run (transistors alone): phase and lock parts as one ngspice run, the ring's frequency read once settled (1 ns groups within 50 ppm), VCTRL preset twice by the secant; ``count_err`` and ``correction_sign`` (bench/measure.py, tests/test_lock.py)
-     - tt: ring +12.8 ppm after the second preset, count_err 0, correction_sign 1, start -11.45 deg, VCTRL step +0.360 mV; ss_hot: phase part to 22 ns, -22.2 ppm, count_err 0, correction_sign 1 (schematic). One sign of start error only (CPU)
+     - tt: ring +12.8 ppm after the second preset, count_err 0, correction_sign 1, start -11.45 deg, VCTRL step +0.360 mV; ss_hot: phase part to 22 ns, -22.2 ppm, count_err 0, correction_sign 1 (schematic). (lock run on transistors, schematic, runs outside CI). In the CI run of commit 855f3a0: count_err 0 and correction_sign 1 at all five corners (schematic). One sign of start error only (CPU)
      - rows lock_count and lock_sign built; the other corners are judged by CI
    * - R3-3
      - the settle run's oscillator is only partly fitted
      - settle run prints the tap's slope at its zero crossings in the real ring (phase run), in the deck's sine and at isobuf's input
-     - settle/ring slope 0.975 (tt), 0.999 (ss_hot), 0.982 (ff_hot); output resistance (1 kohm) and VCTRL's load (1 fF) are still the deck's values, printed as such
+     - settle/ring slope 0.975 (tt), 0.999 (ss_hot), 0.982 (ff_hot) (settle and phase runs outside CI, schematic); output resistance (1 kohm) and VCTRL's load (1 fF) are still the deck's values, printed as such
      - partly done: review-r3 on signoff/pending
    * - R3-4
      - bias: the reference is defined by about 43 mV
@@ -160,7 +160,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-5
      - sscp: offset under mismatch beyond full scale
      - model bench seeds; lock run's first pump pulse
-     - the model bench's seeds show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock; at tt the pump's first turn-on moves VCTRL -0.6 mV against a +35 mV held sample (model_agreement 82 %)
+     - the model bench's seeds (model with block gains from the schematic, CI run of commit 855f3a0) show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock; at tt the pump's first turn-on moves VCTRL -0.6 mV against a +35 mV held sample (model_agreement 82.11 %, lock run on transistors against the model)
      - open
    * - R3-6
      - sscmp can never assert SSERR
@@ -170,7 +170,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-7
      - ring_bias: replica misses the tail headroom at ss_hot
      - model bench: A_d at the real tap per corner
-     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold) V/rad; bandwidth_low missed at tt and ss_hot
+     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot
      - open
    * - R3-8
      - vmon: comparator offset swamps its margin
@@ -205,7 +205,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-14
      - CI time
      - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table 4 ns a point; CI's CPU under /usr/bin/time
-     - settle run at tt 1999 -> 761 CPU-s; the whole of CI: see docs/runtime.md
+     - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes (docs/runtime.md), over 240
      - see signoff/pending ci-cpu-budget
    * - R4-1
      - a trim integrating into the filter is too slow and measures the wrong path
@@ -220,7 +220,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R4-3
      - the zero moved toward the crossover costs peaking
      - model bench peaking
-     - peaking 0.634 (tt), 1.474 (ss_hot), 0.525 (ff_cold) dB at the trimmed code; C1 unchanged
+     - peaking 0.6337 (tt), 1.4743 (ss_hot), 0.5254 (ff_cold), 0.8408 (ff_hot) dB at the trimmed code (model, CI run of commit 855f3a0; ss_cold has no value); C1 unchanged
      - open until R3-7
    * - R4-4
      - strong-inversion pump mirrors neither fit nor beat the offset

@@ -290,8 +290,8 @@ sources, up ~5.2x and down 5x, always on, steered to VCTRL (rvt switches) or to 
 diode; FLLEN low opens the reference and parks the source and sink gates at their rails.
 
 Nominal: bench/tb_fllcp.sp on ip/fllcp.sp (schematic, wscale = 2), each corner's header
-as `signoff sim signoff/ringclock.toml pump --corner C --out /tmp/runs/repair/hdr_C`
-writes it; runs in /tmp/runs/repair/tb_fllcp_after_C.
+as `signoff sim signoff/ringclock.toml pump --corner C` writes it (a run outside CI of
+the commit "fllcp: resistor-defined reference"; its folders are not kept).
 
 | bench/tb_fllcp.sp | Iup / Idn at 0.35 V (uA) | up/down mismatch, max over 0.15-0.55 V | off leakage, max (nA) | zeta N = 16 / 12 (Kvco 2.3 GHz/V) | Iup / Idn into the filter (uA) |
 |---|---|---|---|---|---|
@@ -306,7 +306,7 @@ Over mismatch: `python3 bench/tb_fllcp_mc.py HEADER_DIR OUT_DIR [--ip FILE] [--b
 bench's unmatched resistor-fed diode; schematic, wscale = 2). "Before" is ip/fllcp.sp at
 commit d9d78c0 (VBN copied by one nmos_lvt nfin=2), "after" this schematic.
 
-| run (folder under /tmp/runs/repair/) | Iup at 0.35 V: sigma, min (uA) | Idn: sigma, min (uA) | up/down mismatch at 0.35 V: sigma, worst | zeta N = 16: matched, min (seeds < 0.7) |
+| run (bench/tb_fllcp_mc.py, outside CI; folders not kept) | Iup at 0.35 V: sigma, min (uA) | Idn: sigma, min (uA) | up/down mismatch at 0.35 V: sigma, worst | zeta N = 16: matched, min (seeds < 0.7) |
 |---|---|---|---|---|
 | tt, before (fllcp_mc_before_tt) | 5.44, 2.95 | 7.42, 1.03 | 53.6 %, -101.6 % | 1.118, 0.334 (3) |
 | tt, before, bias drawn too (fllcp_mc_before_bias_tt) | 14.33, 0.17 | 14.93, 0.06 | 58.3 %, -115.4 % | 1.118, 0.077 (8) |

@@ -404,8 +404,7 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
 - **The first preset missed 4.0 GHz by about 290 ppm.** Symptom: VCTRL moved by the
   phase part's frequency error over the ring bench's gain left the whole loop's ring at
   +287 ppm at tt and +294 ppm at ss_hot (preset, phase and lock parts of bench/loop.py
-  run by a driver outside the repository, no settle run: /tmp/runs/lock/d2_tt and d2_ss,
-  schematic). Cause: the whole loop's ring gains 2.39 GHz/V at tt and 2.10 at ss_hot
+  run by a driver outside the repository, no settle run, schematic). Cause: the whole loop's ring gains 2.39 GHz/V at tt and 2.10 at ss_hot
   against the ring bench's 1.90 and 1.56 (its loads differ, R3-11). Fix: a second preset
   by the secant through the two frequencies read while the ring ran free: +12.8 ppm at
   tt, -22.2 ppm at ss_hot (same runs).
@@ -414,13 +413,13 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
   row lock_start (min 45 degrees). Cause: two runs of one bench, one name. Fix: the lock
   run prints `lock_start_err_deg`.
 - **The pump's first pulse pulls VCTRL down whatever the held sign (not fixed).**
-  Symptom: in the lock part at tt (/tmp/runs/lock/d2_tt, schematic) the first sample held
+  Symptom: in the lock part at tt (driver run outside the repository, schematic) the first sample held
   +35.2 mV (ring lagging 11.45 degrees), yet VCTRL fell 0.6 mV as PEN rose about 0.5 ns
   after REF and stayed down: its mean over the first cycle was 0.60 mV under the free
   ring's, the ring ran -338 and -349 ppm in the first two cycles and the error grew to
   -15.6 degrees before the loop turned it (-8.95 after ten cycles). The model from the same
   start corrects at once, so model_err_pct is 82 % at tt (8.0 % at ss_hot, d2_ss). In
-  /tmp/runs/lock/d1_tt (SSEN raised 0.3 ns before REF, ring leading 7.5 degrees) VCTRL had
+  an earlier driver run (SSEN raised 0.3 ns before REF, ring leading 7.5 degrees) VCTRL had
   fallen 0.67 mV before the first sample. Cause: not isolated; the likely one is sscp's
   slices parked at the dump node sharing charge with VCTRL as PEN returns (R3-5), largest
   at the first enable after SSEN was low. Fix: open (sscp, R3-5); the bench now raises
@@ -438,8 +437,8 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
   the first reference edge (4.04 and 4.10 ns, "Timestep too small", node ref), 4, 5 and
   6 ps ran an 8 ns cut through, 5 ps the whole 420 ns. Runs (settle deck alone on one
   preset and phase run a corner, behavioural oscillator and divider, other blocks
-  schematic, wscale = 2; folders /tmp/runs/settle/base_CORNER at 2 ps with the old deck,
-  v2_ff_cold and v3_CORNER at 5 ps with the new one):
+  schematic, wscale = 2; runs outside CI at 2 ps with the old deck and at 5 ps with the
+  new one, folders not kept):
   tt 1999 -> 761 s CPU, ff_cold 1844 -> 912 s, ss_hot 2016 -> 646 s. Figures old / new:
   tt start 88.665 / 90.292 deg, wander 0.7504 / 0.7647 deg, 6.724 / 6.856 ppm;
   ff_cold 86.075 / 87.467, 0.4433 / 0.4494, 3.978 / 4.035; ss_hot 60.725 / 62.062,
@@ -496,7 +495,7 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
 ## fllcp (review R3-9)
 
 bench/tb_fllcp_mc.py (30 seeds, 15 mV a FinFET line) and bench/tb_fllcp.sp on each
-corner's signoff header, schematic, wscale = 2; runs in /tmp/runs/repair/.
+corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kept.
 
 - **Helper current set by the bias block's reference.** Symptom: over 30 seeds at tt the
   up current ran 2.9-21.5 uA on fllcp's own mismatch and 0.17-63.6 uA with bias drawn

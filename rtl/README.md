@@ -90,7 +90,7 @@ again), `drift_band_step` (DR-6: the ring drifts -10 % and +10 % while locked; t
 steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`.
 
 Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.toml logic
---out /tmp/runs/logic/x`, commit "Logic bench: cold_start() puts the project's root on
+`, commit "Logic bench: cold_start() puts the project's root on
 the runner's path"): 11 cases, 0 failures; cold start 4.108 us (N = 12) and 3.996 us
 (N = 16); worst over the handover sweep 4.408 us, frequency error at handover at most
 27 ppm, no FLAG after SSEN; +-0.13 % handovers lock 0.87-1.02 us after handover with no
