@@ -25,9 +25,7 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -292,7 +290,7 @@ def ring_points(run, points, tag, jobs=2):
         name = f"{tag}{j}"
         decks[name] = ring_deck(body, [(b, v, RING_VECTORS) for b, v in mine], name)
         where.update({pt: f"{name}_{k:03d}.txt" for k, pt in enumerate(mine)})
-    run_decks(run, decks, minutes=20)
+    run.ngspice_many(decks, minutes=20, judge=judge_log)
     out = {}
     for pt, path in where.items():
         w = measure.read_wrdata(run.dir / path, ["time"] + RING_VECTORS)
@@ -342,41 +340,6 @@ def judge_log(text, transient=True):
     measure.check_log("\n".join(keep), analysis=transient)
 
 
-def run_decks(run, decks, minutes):
-    """Run.ngspice_many judged by judge_log (bench/run.py is not this bench's to change):
-    the decks side by side, one thread each; {name: log}, or BenchError on any failure."""
-    start, procs = time.monotonic(), {}
-    for name, text in decks.items():
-        (run.dir / f"{name}.sp").write_text(text)
-        log = open(run.dir / f"{name}.log", "w")
-        procs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run.dir, stdout=log,
-                                        stderr=subprocess.STDOUT), log)
-    logs = {}
-    try:
-        for name, (proc, log) in procs.items():
-            try:
-                proc.wait(timeout=max(minutes * 60 - (time.monotonic() - start), 1))
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
-            log.close()
-            text = (run.dir / f"{name}.log").read_text()
-            if proc.returncode != 0:
-                raise BenchError(f"{name}: ngspice exited with {proc.returncode}; see {run.dir / name}.log")
-            try:
-                judge_log(text)
-            except measure.MeasureError as error:
-                raise BenchError(f"{name}: ngspice failed ({error}); see {run.dir / name}.log") from None
-            if "RINGCLOCK DONE" not in text:
-                raise BenchError(f"{name}: the analysis did not finish; see {run.dir / name}.log")
-            logs[name] = text
-    finally:
-        for proc, log in procs.values():
-            if proc.poll() is None:
-                proc.kill()
-            log.close()
-    return logs
-
-
 def mc_ring_points(run, samples, points, tag):
     """The same figures for each seed's ring + isobuf + sspd + bias, one deck a seed (30
     copies in one deck spent minutes in gmin stepping for its operating point), two at a
@@ -384,8 +347,9 @@ def mc_ring_points(run, samples, points, tag):
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
     names = [f"{tag}{k}" for k in range(samples)]
     for j in range(0, samples, 2):
-        run_decks(run, {names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
-                                            names[k]) for k in range(j, min(j + 2, samples))}, minutes=10)
+        run.ngspice_many({names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
+                                              names[k]) for k in range(j, min(j + 2, samples))},
+                         minutes=10, judge=judge_log)
     out = {pt: [] for pt in points}
     for k in range(samples):
         for i, pt in enumerate(points):

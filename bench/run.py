@@ -56,8 +56,13 @@ class Run:
         """Runs one deck in the run folder; returns its log text, or raises on any failure."""
         return self.ngspice_many({name: deck}, minutes, transient)[name]
 
-    def ngspice_many(self, decks, minutes, transient=True):
-        """Runs several decks side by side (one thread each); returns {name: log text}."""
+    def ngspice_many(self, decks, minutes, transient=True, judge=None):
+        """Runs several decks side by side (one thread each); returns {name: log text}.
+        Each log is judged by measure.check_log, or by `judge(text)` where a bench gives one
+        (it must raise measure.MeasureError on a failed run)."""
+        if judge is None:
+            def judge(text):
+                measure.check_log(text, analysis=transient)
         start, procs = time.monotonic(), {}
         for name, text in decks.items():
             (self.dir / f"{name}.sp").write_text(text)
@@ -80,7 +85,7 @@ class Run:
                     raise BenchError(f"{name}: ngspice exited with {proc.returncode}; "
                                      f"see {self.dir / name}.log")
                 try:
-                    measure.check_log(text, analysis=transient)
+                    judge(text)
                 except measure.MeasureError as error:
                     raise BenchError(f"{name}: ngspice failed ({error}); see {self.dir / name}.log") from None
                 if "RINGCLOCK DONE" not in text:
