@@ -37,6 +37,7 @@ Vref refs 0 pwl(
 + 65.9900n {vdd} 66.0100n 0 67.9900n 0 68.0100n {vdd}
 + 69.9900n {vdd} 70.0100n 0 71.9900n 0 72.0100n {vdd}
 + 73.9900n {vdd} 74.0100n 0 75.9900n 0 76.0100n {vdd}
++ 77.9900n {vdd} 78.0100n 0 79.9900n 0 80.0100n {vdd}
 + )
 Vdiv divs 0 pwl(
 + 0 {vdd}
@@ -58,6 +59,7 @@ Vdiv divs 0 pwl(
 + 62.5900n {vdd} 62.6100n 0 62.8900n 0 62.9100n {vdd}
 + 67.1900n {vdd} 67.2100n 0 67.4900n 0 67.5100n {vdd}
 + 71.4900n {vdd} 71.5100n 0 71.7900n 0 71.8100n {vdd}
++ 73.9900n {vdd} 74.0100n 0 74.2900n 0 74.3100n {vdd}
 + )
 Vdzw dzw 0 pwl(0 0 41.000n 0 41.020n {vdd})
 XDR 0 vdd refs refck INVx2_ASAP7_75t_R
@@ -79,7 +81,7 @@ C_w_vbn vbn 0 {0.15f*wscale}
 C_w_flagl flagl 0 {0.15f*wscale}
 .ic v(vf)=0.35 v(vctrl)=0.35
 .options method=trap rshunt=1e10
-.tran 2p 74.6n 0 2p uic
+.tran 2p 78.6n 0 2p uic
 .meas tran aup_narrow_m300 integ v(up) from=4.000n to=8.000n
 .meas tran adn_narrow_m300 integ v(dn) from=4.000n to=8.000n
 .meas tran up_ps_narrow_m300 param='aup_narrow_m300/vdd*1e12'

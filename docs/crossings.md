@@ -191,7 +191,12 @@ Run time: 70.0 CPU-minutes in all (tt 30.5, x1 15.1, x2 21.0, x3 3.4): over the 
 - bench/tb_pfd.sp fails at every corner run: `.meas tran fc_wide_p1500 find v(flag)
   at=78.500n` reads past the deck's `.tran 2p 74.6n`, so ngspice prints `Error: measure
   fc_wide_p1500 find(AT) : out of interval`. The zone and FLAG figures before it are
-  unaffected; the last flag_clear reading is lost. The stop time or that measure needs to move.
+  unaffected; the last flag_clear reading is lost. Mended after this table: the deck now runs
+  to 78.6 ns with one more REF cycle and an aligned DIV edge at 74 ns, so that cycle clears
+  FLAG. `python3 tools/crossings.py --corners tt --decks pfd` then ran clean (69 CPU-s,
+  schematic): narrow zone 58.85 / 63.25 ps and the wide zone as in the table, FLAG at +1500 ps
+  1.000 and cleared the cycle after (1.5e-7). The crossings' columns above are from the deck
+  before the mend and were not re-run.
 - bench/tb_lpf.sp at x1: ngspice finds no operating point for the first `op` (bias block
   and lpf with the 4-fin gate loads on VLO/VHI, whose source, drain and bulk all sit at 0:
   "singular matrix: check node nglo#t", then gmin and source stepping fail, "Timestep too
