@@ -1,34 +1,38 @@
 #!/usr/bin/env python3
 """Bench `ring`: the ring's tuning table over the 32 bands and the control window VLO..VHI
-(cover_lo_ghz, cover_hi_ghz, overlap_min_pct, and Kvco at 4.0 GHz beside them)."""
+(cover_lo_ghz, cover_hi_ghz, overlap_min_pct, and Kvco at 4.0 GHz beside them).
+
+Each point runs from its own operating point and kick, read from 1 ns until at least
+three periods agree with themselves (bench/run.py, ring_sweep): a fast band stops at 2 ns,
+the slowest at 4 ns or later. ring_split_ppm_max is the largest gap between the frequency
+over a read's first and second half: the ring had settled that far."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import measure  # noqa: E402
-from bench.run import BANDS, F_TARGET, BenchError, main, ring_table, window  # noqa: E402
+from bench.run import BANDS, F_TARGET, BenchError, main, ring_sweep, window  # noqa: E402
 
 RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
-RING_NS = "4n"         # a point's run: 1 ns of start-up, then 3 ns read (3 rising edges at 1.12 GHz)
 
 
 def bench_ring(run):
     vlo, vhi, vsw = window(run)
     # Every band at the window's two ends gives coverage and overlap; the bands that hold
     # 4.0 GHz get the window's middle too, for the local Kvco there.
-    rows = ring_table(run, BANDS, [vlo, vhi], "ring", t_stop=RING_NS, jobs=RING_JOBS)
-    f_at = {(b, v): f for b, v, f in rows}
+    rows = ring_sweep(run, [(b, v) for b in BANDS for v in (vlo, vhi)], "ring", jobs=RING_JOBS)
+    f_at = {(b, v): f for b, v, f, _, _ in rows}
     near = [b for b in BANDS if min(f_at[b, vlo], f_at[b, vhi]) <= F_TARGET <= max(f_at[b, vlo], f_at[b, vhi])]
     if not near:
         raise BenchError("no band holds 4.0 GHz inside the window")
-    rows += ring_table(run, near, [(vlo + vhi) / 2], "ringmid", t_stop=RING_NS, jobs=min(RING_JOBS, len(near)))
-    table = measure.band_table(rows)
+    rows += ring_sweep(run, [(b, (vlo + vhi) / 2) for b in near], "ringmid", jobs=min(RING_JOBS, len(near)))
+    table = measure.band_table([(b, v, f) for b, v, f, _, _ in rows])
     cover = measure.coverage(table, vlo, vhi)
     kvco, kvco_rel, band = measure.kvco_at(table, F_TARGET, vlo, vhi)
     with open(run.dir / "ring_table.csv", "w") as out:
-        out.write("band,vctrl_v,f_hz\n")
-        out.writelines(f"{b},{v:.5f},{f:.6e}\n" for b, v, f in rows)
+        out.write("band,vctrl_v,f_hz,split_ppm,t_end_ns\n")
+        out.writelines(f"{b},{v:.5f},{f:.6e},{s:.1f},{t * 1e9:.3f}\n" for b, v, f, s, t in rows)
     print(f"vlo_v = {vlo:.4f}")
     print(f"vhi_v = {vhi:.4f}")
     print(f"cover_lo_ghz = {cover['cover_lo'] / 1e9:.4f}")
@@ -37,6 +41,8 @@ def bench_ring(run):
     print(f"kvco_4g_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"kvco_4g_per_v = {kvco_rel:.4f}")
     print(f"band_4g = {band}")
+    print(f"ring_split_ppm_max = {max(abs(s) for _, _, _, s, _ in rows):.1f}")
+    print(f"ring_sim_ns = {sum(t for _, _, _, _, t in rows) * 1e9:.1f}")
     print(f"ring_sweep_s = {sum(run.seconds.values()):.1f}")
 
 

@@ -8,15 +8,19 @@ bench/ include both, and ip/ring.sp and ip/ringclock.sp through ngspice's source
 A simulation that fails, aborts or prints an error stops the bench with a non-zero exit.
 """
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+
 from bench import measure  # noqa: E402
 
 KIT = "asap7"
@@ -118,14 +122,18 @@ def window(run):
     return got["vlo"], got["vhi"], got["vsw"]
 
 
-def ring_deck(steps):
+def ring_point(band, volt):
+    """The commands that set one point (alterparam takes one parameter a command)."""
+    return [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
+
+
+def ring_deck(steps, last="echo RINGCLOCK DONE"):
     """bench/ring_tune.sp with a .control block: for each (band, VCTRL, lines) the point is
-    set (alterparam takes one parameter a command), the circuit reset and the lines run."""
+    set, the circuit reset and the lines run; then `last`."""
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, volt, lines in steps:
-        control += [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
-        control += ["reset", *lines]
-    control += ["echo RINGCLOCK DONE", ".endc"]
+        control += [*ring_point(band, volt), "reset", *lines]
+    control += [last, ".endc"]
     body = (ROOT / "bench" / "ring_tune.sp").read_text()
     return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
 
@@ -153,6 +161,170 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
             raise BenchError(f"ring does not oscillate at band {band}, VCTRL {volt:.3f} V")
         rows.append((band, volt, measure.frequency(edges)))
     return rows
+
+
+# ---------------------------------------------------------------- the ring bench's table
+
+# Each point runs from its own operating point and .ic kick (the operating point sets the
+# replica bias loop's VBP for the point at once; a step of VCTRL or BAND inside one run
+# leaves that loop 1.5-2 ns to settle, longer than the start-up: docs/runtime.md). The run
+# pauses at looks and goes on only until its read has settled, so a fast band stops early.
+RING_FROM = 1e-9        # start-up from the .ic kick, never read (first edge by 0.6 ns at 1.12 GHz)
+RING_LOOKS = [t * 1e-9 for t in (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)]   # the last is the run's end
+RING_PERIODS = 3        # periods read at least (1.12 GHz, band 0 at VLO, ss_cold: to 3.7 ns)
+RING_SPLIT_PPM = 200.0  # the read's first and second half agree within this: the ring has settled
+
+
+def ring_read(t, diff, t_from):
+    """The ring's frequency from the rising zero crossings of its differential tap after
+    t_from: (f_hz, split_ppm, periods). f is over every whole period read; split_ppm is the
+    frequency over the second half of those periods less that over the first half, in ppm
+    of f (a ring still settling shows it). Raises MeasureError on a garbled waveform or
+    fewer than two periods."""
+    t, diff = np.asarray(t, dtype=float), np.asarray(diff, dtype=float)
+    if t.shape != diff.shape or t.ndim != 1:
+        raise measure.MeasureError(f"ring_read: {t.shape} times against {diff.shape} values")
+    late = t >= t_from
+    edges = measure.crossings(t[late], diff[late], 0.0, "rise")
+    periods = len(edges) - 1
+    if periods < 2:
+        raise measure.MeasureError(f"ring_read: {max(periods, 0)} periods after {t_from:.3e} s, need 2")
+    f = measure.frequency(edges)
+    m = periods // 2
+    first, second = measure.frequency(edges[:m + 1]), measure.frequency(edges[m:])
+    return f, (second - first) / f * 1e6, periods
+
+
+def ring_settled(read):
+    """True once a read (f, split_ppm, periods) holds RING_PERIODS and agrees with itself."""
+    _, split, periods = read
+    return periods >= RING_PERIODS and abs(split) <= RING_SPLIT_PPM
+
+
+class RingPipe:
+    """One ngspice process in pipe mode (`ngspice -p`) on bench/ring_tune.sp. point() sets a
+    (band, VCTRL), resets the circuit and runs it from its operating point and kick to each
+    look of RING_LOOKS in turn (`stop when`, `resume`) until the read has settled; its log
+    is NAME.log in the run folder."""
+
+    def __init__(self, run, name, minutes):
+        self.run, self.name, self.minutes = run, name, minutes
+        self.start = time.monotonic()
+        (run.dir / f"{name}.sp").write_text(ring_deck([], last="echo RINGCLOCK READY"))
+        self.log = open(run.dir / f"{name}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=run.dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.marks = 0
+        self._send([])
+
+    def _read(self):
+        for line in self.proc.stdout:
+            self.log.write(line)
+            self.log.flush()
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def _send(self, cmds):
+        """Sends the commands and a marker echo; waits for the marker; judges the log so far."""
+        self.marks += 1
+        marker = f"RINGCLOCK MARK {self.marks}"
+        if self.marks == 1:
+            marker = "RINGCLOCK READY"
+        else:
+            self.proc.stdin.write("\n".join([*cmds, f"echo {marker}"]) + "\n")
+            self.proc.stdin.flush()
+        while True:
+            left = self.minutes * 60 - (time.monotonic() - self.start)
+            try:
+                line = self.lines.get(timeout=max(left, 1))
+            except queue.Empty:
+                raise BenchError(f"{self.name}: ngspice ran past {self.minutes} minutes") from None
+            if line is None:
+                raise BenchError(f"{self.name}: ngspice ended before '{marker}'; see {self.run.dir / self.name}.log")
+            if line.strip() == marker:
+                break
+        try:
+            measure.check_log((self.run.dir / f"{self.name}.log").read_text(), analysis=False)
+        except measure.MeasureError as error:
+            raise BenchError(f"{self.name}: ngspice failed ({error}); see {self.run.dir / self.name}.log") from None
+
+    def point(self, band, volt, path):
+        """Runs one point to the first look at which its read has settled; returns the read
+        (f_hz, split_ppm, periods) and the look's time. Raises if it never settles."""
+        wrdata = f"wrdata {path.name} v(p0) v(n0)"
+        cmds = ["delete all", "destroy all", *ring_point(band, volt), "reset"]
+        for k, look in enumerate(RING_LOOKS):
+            if k == 0:
+                cmds += [f"stop when time > {look:.4e}", f"tran 1p {RING_LOOKS[-1]:.4e} 0 2p", wrdata]
+            else:
+                cmds += ["delete all", f"stop when time > {look:.4e}", "resume", wrdata]
+            self._send(cmds)
+            cmds = []
+            wave = measure.read_wrdata(path, ["time", "v(p0)", "v(n0)"])
+            # a stop lands on the first step past its time; the last look is the run's end
+            if wave["time"][-1] < look * (1 - 1e-9):
+                raise BenchError(f"{self.name}: band {band}, VCTRL {volt:.3f} V reached "
+                                 f"{wave['time'][-1]:.4e} s, not {look:.4e} s")
+            try:
+                read = ring_read(wave["time"], wave["v(p0)"] - wave["v(n0)"], RING_FROM)
+            except measure.MeasureError:
+                if look < RING_LOOKS[-1]:
+                    continue                    # under two periods yet
+                raise BenchError(f"ring does not oscillate at band {band}, VCTRL {volt:.3f} V") from None
+            if ring_settled(read):
+                return read, wave["time"][-1]
+        raise BenchError(f"ring at band {band}, VCTRL {volt:.3f} V has not settled by {RING_LOOKS[-1]:.1e} s: "
+                         f"{read[2]} periods read, halves {read[1]:+.0f} ppm apart "
+                         f"(at least {RING_PERIODS} periods within {RING_SPLIT_PPM:.0f} ppm)")
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("echo RINGCLOCK DONE\nquit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.reader.join(timeout=30)
+        self.log.close()
+
+
+def ring_sweep(run, points, tag, jobs=1, minutes=50):
+    """The ring bench's table: each (band, VCTRL) of `points` read until settled, shared among
+    `jobs` ngspice processes. Returns a list of (band, vctrl, f_hz, split_ppm, t_end_s)."""
+    points = list(points)
+    found, errors = {}, []
+
+    def work(j):
+        name = tag if jobs == 1 else f"{tag}{j}"
+        pipe = None
+        try:
+            pipe = RingPipe(run, name, minutes)
+            for k, (band, volt) in enumerate(points):
+                if k % jobs == j:
+                    (f, split, _), t_end = pipe.point(band, volt, run.dir / f"{tag}_{k:03d}.txt")
+                    found[k] = (band, volt, f, split, t_end)
+        except (BenchError, measure.MeasureError, OSError) as error:
+            errors.append(error)
+        finally:
+            if pipe is not None:
+                pipe.close()
+                run.seconds[name] = time.monotonic() - pipe.start
+        if not errors and "RINGCLOCK DONE" not in (run.dir / f"{name}.log").read_text():
+            errors.append(BenchError(f"{name}: ngspice did not finish; see {run.dir / name}.log"))
+
+    threads = [threading.Thread(target=work, args=(j,)) for j in range(jobs)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise BenchError(str(errors[0]))
+    return [found[k] for k in range(len(points))]
 
 
 def ring_bias_point(run, band, vc):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench import measure
 from bench import run as rc
 from bench.run import BenchError
 
@@ -46,3 +47,47 @@ def test_mismatch_copies_refuses():
     twice = NETLIST.replace("nmos_lvt nfin=2\nN2", "nmos_lvt nfin=2 delvtrand=0.01\nN2")
     with pytest.raises(BenchError, match="delvtrand already"):
         rc.mismatch_copies(twice, ["pair"], 0.015, np.random.default_rng(0), "m0")
+
+
+# ---------------------------------------------------------------- the ring bench's read
+
+def tap(f0, slope=0.0, t_stop=4e-9, step=2e-12):
+    """A differential tap of 0.3 V whose frequency is f0 + slope t (Hz, Hz/s)."""
+    t = np.arange(0.0, t_stop + step / 2, step)
+    return t, 0.3 * np.sin(2 * np.pi * (f0 * t + slope * t * t / 2))
+
+
+def test_ring_read_known_frequency():
+    f, split, periods = rc.ring_read(*tap(3.0e9), 1e-9)
+    assert f == pytest.approx(3.0e9, rel=2e-6)
+    assert abs(split) < 2 and periods == 8                 # rises at 1.0, 1.33, ... 3.67 ns
+    assert rc.ring_settled((f, split, periods))
+
+
+def test_ring_read_sees_a_ring_still_settling():
+    # 1000 ppm/ns upward: the halves' centres sit (last - first edge) / 2 apart
+    t, v = tap(2.0e9, slope=2.0e9 * 1e-3 / 1e-9)
+    f, split, periods = rc.ring_read(t, v, 1e-9)
+    edges = 1e-9 + np.arange(periods + 1) * 0.5e-9       # about: a 2 GHz ring from 1 ns
+    assert split == pytest.approx(1e3 * 1e9 * (edges[-1] - edges[0]) / 2, rel=0.05)
+    assert not rc.ring_settled((f, split, periods))
+    assert not rc.ring_settled((f, 0.0, rc.RING_PERIODS - 1))     # too few periods read
+    assert rc.ring_settled((f, -rc.RING_SPLIT_PPM, rc.RING_PERIODS))
+
+
+def test_ring_read_refuses_garbled_input():
+    t, v = tap(3.0e9)
+    with pytest.raises(measure.MeasureError, match="need 2"):
+        rc.ring_read(*tap(1.0e9, t_stop=2.5e-9), 1e-9)           # 1.5 ns of 1 GHz: one period
+    with pytest.raises(measure.MeasureError, match="need 2"):
+        rc.ring_read(t, np.zeros_like(v), 1e-9)                  # a ring that does not oscillate
+    bad = v.copy()
+    bad[1000] = np.nan
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        rc.ring_read(t, bad, 1e-9)
+    back = t.copy()
+    back[900] = back[899] - 1e-12
+    with pytest.raises(measure.MeasureError, match="increasing"):
+        rc.ring_read(back, v, 1e-9)
+    with pytest.raises(measure.MeasureError, match="against"):
+        rc.ring_read(t, v[:-1], 1e-9)
