@@ -165,12 +165,15 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 
 # ---------------------------------------------------------------- the ring bench's table
 
-# Each point runs from its own operating point and .ic kick (the operating point sets the
-# replica bias loop's VBP for the point at once; a step of VCTRL or BAND inside one run
-# leaves that loop 1.5-2 ns to settle, longer than the start-up: docs/runtime.md). The run
-# pauses at looks and goes on only until its read has settled, so a fast band stops early.
+# Each point runs from its own operating point and .ic kick: the operating point (about
+# 0.6 s of CPU) sets the replica bias loop's VBP for the point at once, whereas a step of
+# VCTRL inside one run leaves that loop 1.3-2 ns to settle, longer than the 1 ns start-up
+# (docs/failures.md, ring bench). The run pauses at looks and goes on only until its read
+# has settled, so a fast band stops at 2 ns; a fixed run had to last for the slowest point.
+# The split gate (200 ppm) sits under the 1-4 ns reads' own worst split (173 ppm at tt,
+# 237 ppm at ss_cold), which no check held before.
 RING_FROM = 1e-9        # start-up from the .ic kick, never read (first edge by 0.6 ns at 1.12 GHz)
-RING_LOOKS = [t * 1e-9 for t in (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)]   # the last is the run's end
+RING_LOOKS = [t * 1e-9 for t in (2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)]   # the last: the run's end
 RING_PERIODS = 3        # periods read at least (1.12 GHz, band 0 at VLO, ss_cold: to 3.7 ns)
 RING_SPLIT_PPM = 200.0  # the read's first and second half agree within this: the ring has settled
 
@@ -305,6 +308,8 @@ def ring_sweep(run, points, tag, jobs=1, minutes=50):
         try:
             pipe = RingPipe(run, name, minutes)
             for k, (band, volt) in enumerate(points):
+                if errors:
+                    break                       # another process has failed: the table is lost
                 if k % jobs == j:
                     (f, split, _), t_end = pipe.point(band, volt, run.dir / f"{tag}_{k:03d}.txt")
                     found[k] = (band, volt, f, split, t_end)

@@ -511,3 +511,32 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+
+## ring bench's CPU (R3-14)
+
+`signoff sim signoff/ringclock.toml ring --corner tt` and `--corner ss_cold`, schematic,
+wscale = 2, branch h-ringcost (before: commit 8502a84); CPU is user + system of the whole
+command under /usr/bin/time, with other runs sharing the machine. The VCTRL step ran in
+a deck outside the bench (bench/ring_tune.sp with a PWL VCTRL and a 30 ohm path across
+its 10 kohm during the step), not kept.
+
+- **The ring table paid a fixed 4 ns a point.** Symptom: 567.8 and 614.9 CPU-s at tt,
+  577.3 and 536.2 at ss_cold (two runs each of commit 8502a84) for 68-69 points, each a
+  4 ns transient at 2 ps steps (about 2 CPU-s a simulated ns; a point's operating point
+  0.6 s). Cause: the run's length was set by the slowest point (band 0 at VLO, 1.12 GHz
+  at ss_cold, three rising edges from 1 ns), so the fast bands ran on well past a
+  settled read (from 1 ns their 1.5 ns halves agree within 40 ppm at tt). Tried first: one run a band with VCTRL stepped VLO -> VHI
+  (tt, bands 0 and 18): after the step the ring took 1.3 ns (band 18) to 2 ns (band 0)
+  to come within 20-50 ppm, the replica bias loop moving VBP and the tail, longer than
+  the 1 ns start-up from the point's own operating point, so it saved nothing. Fix:
+  each point keeps its operating point and kick and runs in an ngspice pipe (stop
+  when, resume) until its read from 1 ns holds three periods or more whose first and
+  second half agree within 200 ppm (looks every 0.25 ns from 2 to 3 ns, then 3.5, 4, 5,
+  6 and 8 ns; past 8 ns the bench fails). The 1-4 ns reads' own worst split was 173 ppm
+  at tt and 237 ppm at ss_cold; no check held it. Result (each run just after the
+  second run above): tt 308.8 CPU-s, 151.3 simulated ns against 272; ss_cold 393.7
+  CPU-s, 175.5 ns against 276 (band 0 at VLO runs to 6 ns). Against the 4 ns runs every
+  point agrees within 66 ppm at tt and 203 ppm at ss_cold (its top bands still rise about
+  100 ppm a ns at 2 ns; split at most 186 and 193 ppm); cover_hi 5.7779 -> 5.7776 and
+  4.4641 -> 4.4633 GHz, overlap 8.206 -> 8.208 and 8.575 -> 8.577 %, Kvco at 4 GHz
+  1.8743 -> 1.8736 and 1.9462 -> 1.9461 GHz/V (tt, ss_cold); cover_lo, band_4g same.
