@@ -190,3 +190,17 @@ def test_bench_script_refuses(tmp_path, capsys):
         bench_logic.cold_start({"A_d": 0.25}, 16)
     assert set(bench_logic.CASES) >= {"reset_xz", "cold_start_n12", "cold_start_n16",
                                       "cal_fail_dead_ring", "cal_fail_out_of_band"}
+
+
+def test_pfd_zones_default_to_the_plan_where_unmeasured():
+    """The model bench's file has no pfd zones; the model's default of 0 would make the
+    wide zone flag every edge and drop the sub-sampling loop at once (docs/failures.md)."""
+    raw = json.loads((P.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    assert "dz_wide_s" not in raw
+    q = P.check(raw)
+    assert (q["dz_narrow_s"], q["dz_wide_s"]) == (P.PFD_ZONES["dz_narrow_s"], P.PFD_ZONES["dz_wide_s"])
+    plan = json.loads(P.DEFAULT_PARAMS.read_text())
+    with pytest.raises(P.PlantError, match="zones"):
+        P.check(dict(plan, dz_wide_s=0.0))
+    with pytest.raises(P.PlantError, match="zones"):
+        P.check(dict(plan, dz_narrow_s=0.7e-9))

@@ -44,7 +44,9 @@ counts at the plan's gains (Kvco 2.3 GHz/V, gm_eff 1.75 uA/V): D = 16 f_c k_n Rc
 Helper (pfd, fllcp). Tri-state PFD on the reference edge (t = 0 of each cycle) and
 the divided edges. As ip/pfd.sp is built, the pump's pulse is the part of the edges'
 distance beyond the zone, max(0, w - Tdz), Tdz = dz_narrow_s (DZW low) or dz_wide_s
-(DZW high). A runt shorter than pfd_min_pulse_s (10 ps, assumed: the pfd bench measures
+(DZW high), from the parameter file or, where it gives none, the plan's 60 ps and
+0.675 ns (PFD_ZONES; the model's own default of 0 is no pfd the plant can hand over
+with, and the plant refuses zones outside 0 < narrow < wide). A runt shorter than pfd_min_pulse_s (10 ps, assumed: the pfd bench measures
 the zones, not the narrowest pulse that passes its output gates) sets nothing. FLAG is
 high for the cycle in which a pulse ends and for each whole cycle it runs through. The
 charge Icp (w - Tdz) enters VCTRL as an impulse at the end of the piece in which the
@@ -97,6 +99,11 @@ PLANT_DEFAULTS = {
     "pump_curve_a": None,      # ... and currents (A); None: the tt shape times gm_eff
 }
 
+# The pfd's dead zones (half widths) where the parameter file gives none: the plan's
+# 60 ps narrow and 0.675 ns wide (architecture.md, pfd: +-40-80 ps and +-0.45-0.9 ns, DR-4;
+# model/params_plan.json).
+PFD_ZONES = {"dz_narrow_s": 60e-12, "dz_wide_s": 0.675e-9}
+
 # The plan's gains that rcal_ratio's default is set from (architecture.md).
 _PLAN_KVCO, _PLAN_GM, _PLAN_R = 2.3e9, 1.75e-6, 10e3
 
@@ -142,6 +149,16 @@ def check(raw) -> dict:
         elif v is not None:
             v = _num(k, v)
         p[k] = v
+    # The pfd's zones: the model's default of 0 means "no zone" to the linear model, but a
+    # pfd with no wide zone flags every divided edge more than a runt off the reference
+    # and drops the sub-sampling loop at once (docs/failures.md). A file without them
+    # (the model bench does not measure the pfd yet) gets the pfd's design values.
+    for k in PFD_ZONES:
+        if k not in raw:
+            p[k] = PFD_ZONES[k]
+    if not 0 < p["dz_narrow_s"] < p["dz_wide_s"]:
+        raise PlantError(f"the pfd's zones must satisfy 0 < dz_narrow_s < dz_wide_s, got "
+                         f"{p['dz_narrow_s']} and {p['dz_wide_s']} s")
     if (p["pump_curve_v"] is None) != (p["pump_curve_a"] is None):
         raise PlantError("pump_curve_v and pump_curve_a go together")
     if p["pump_curve_v"] is not None:

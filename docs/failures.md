@@ -511,3 +511,23 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+
+## Logic bench at the model bench's gains (bench/logic_tb/plant.py, RTL)
+
+`python3 bench/logic.py --case cold_start --params tests/cases/model_params_<corner>.json
+--n 12|16` (RTL in Icarus around the plant; the files are the model bench's output of a
+CI run of main at 8502a84, wscale = 2, see tests/cases/README.md).
+
+- **No cold start ever locked at a corner's gains.** Symptom: lock_us = inf at N = 12
+  and 16 at tt, ss_hot, ff_cold and ff_hot. At tt, N = 16: band 20, PCODE 17, handover
+  at 3.664 us (36 ppm), then 34 losses of lock, each 5 cycles after SSEN rose, with FLAG
+  every cycle though DZW was wide. Cause: the model bench's file carries no pfd zones
+  (it does not measure the pfd yet) and the plant took the loop model's default of 0
+  for both, so a wide zone of 0 flagged every divided edge more than the 10 ps runt
+  from the reference: the sub-sampling loop's first pull (the helper leaves the output
+  about 120 degrees from the sampler's zero) moved the edge past it within 3 cycles.
+  model/loop.py alone locks these gains from 90 degrees in 0.43-1.03 us (its
+  step_response), so the loop itself was never the fault. Fix: the plant takes the
+  plan's zones (60 ps, 0.675 ns) where the file gives none and refuses zones outside
+  0 < narrow < wide. Cold start now 4.144 (tt), 4.664 (ss_hot), 3.700 (ff_cold) and
+  3.972 us (ff_hot) at N = 16; 4.220, 4.744, 3.640 and 4.068 us at N = 12.

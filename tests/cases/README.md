@@ -52,3 +52,16 @@ and by `python3 -m model.loop --params`:
 |---|---|
 | `params_bad_units.json` | the pump's gain typed as a string with a SPICE suffix (`"1.73u"`) |
 | `params_truncated.json` | the file cut off mid-write (no closing brace) |
+
+## Model bench parameters (tests/test_logic.py, bench/logic.py's cold_start)
+
+Copied unchanged from a CI run of main as this branch was cut from it (commit 8502a84,
+`wscale = 2`, schematic): the files bench/model_bench.py wrote at each corner it
+finished (ss_cold stopped in that run, see signoff/pending).
+
+| file | the model bench's output |
+|---|---|
+| `model_params_<corner>.json` | `model_params.json`: the matched die's gains at N = 16 (tt, ss_hot, ff_cold, ff_hot) |
+| `model_params_mc_<corner>.json` | `model_params_mc.json`: the 30 seeds, each its gains or `_miss` with the reason it never locks |
+
+They carry no pfd zones (`_not_measured`): the plant gives them the plan's (bench/logic_tb/plant.py, PFD_ZONES).
