@@ -7,7 +7,8 @@
 // cal_fail outside, or when D <= 0, or when a count never ends.
 module bw_trim #(
   parameter int W     = 10,
-  parameter int D_NOM = 24   // D at the loop's design gain (bench: 4 GHz, gm 0.11 uA/V a code)
+  parameter int D_NOM = 31   // D at the plan's gain: 16 Kvco gm 0.2 V Rcal / f_ref, 2.3 GHz/V,
+                             // 1.75 uA/V at code 16, Rcal 60 R = 600 kohm (R4-1): 30.9 counts
 ) (
   input  logic         clk,
   input  logic         rst_n,

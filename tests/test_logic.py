@@ -149,7 +149,7 @@ def test_vmon_window(p):
 
 
 def test_pcal_counts_give_d_nom_at_plan_gains(p):
-    """Trim counts over 128 cycles at +-0.1 V: D = D_NOM (24) at the plan's gains, and it
+    """Trim counts over 128 cycles at +-0.1 V: D = D_NOM (31) at the plan's gains, and it
     follows Kvco (half the gain, half the counts)."""
     def d_counts(q):
         out = []
@@ -159,8 +159,9 @@ def test_pcal_counts_give_d_nom_at_plan_gains(p):
             _, tog = run(pl, dict(IDLE, band=20, cnten=1, pcal=1, psgn=psgn), 128)
             out.append(sum(1 for _, lvl in tog if lvl == 1))
         return out[0] - out[1]
-    assert abs(d_counts(p) - 24) <= 2
-    assert abs(d_counts(dict(p, Kvco_hz_per_v=p["Kvco_hz_per_v"] / 2)) - 12) <= 2
+    assert P.D_NOM == 31
+    assert abs(d_counts(p) - P.D_NOM) <= 2
+    assert abs(d_counts(dict(p, Kvco_hz_per_v=p["Kvco_hz_per_v"] / 2)) - P.D_NOM / 2) <= 2
 
 
 def test_garbled_parameters_fail(p):
@@ -204,3 +205,49 @@ def test_pfd_zones_default_to_the_plan_where_unmeasured():
         P.check(dict(plan, dz_wide_s=0.0))
     with pytest.raises(P.PlantError, match="zones"):
         P.check(dict(plan, dz_narrow_s=0.7e-9))
+
+
+def test_rtl_d_nom_is_the_plants():
+    import re
+    sv = (P.ROOT / "rtl" / "bw_trim.sv").read_text()
+    assert int(re.search(r"parameter int D_NOM\s*=\s*(\d+)", sv).group(1)) == P.D_NOM
+
+
+def test_measured_ring_from_the_model_bench():
+    """A model bench file runs the plant on its measured ring: f at VMID of a measured
+    band, the band's points, and a local gain near the measured one at 3 and 4 GHz."""
+    raw = json.loads((P.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    q = P.check(raw)
+    pl = P.Plant(q)
+    assert (pl.vlo, pl.vmid, pl.vhi) == tuple(raw["_window_v"])
+    for b, v, f in raw["_ring_points"]:
+        assert pl.ring_hz(b, v) == pytest.approx(f, rel=1e-9)
+    fc = P.band_centres(q)
+    assert fc[19] == pytest.approx(math.sqrt(fc[18] * fc[20]))          # log-linear between
+    for n in (12, 16):
+        b = raw["_band_by_n"][str(n)]
+        v = pl.vctrl_for(b, n * q["f_ref"])
+        assert v == pytest.approx(raw["_vctrl_by_n"][str(n)], abs=0.012)
+        assert pl.ring_hz(b, v) == pytest.approx(n * q["f_ref"], rel=1e-9)
+    k12 = pl.ring_lin(raw["_band_by_n"]["12"], pl.vctrl_for(raw["_band_by_n"]["12"], 3e9))[1]
+    assert k12 == pytest.approx(2.475e9, rel=0.02)      # not 0.75 of the 4 GHz gain
+    with pytest.raises(P.PlantError, match="ring_points"):
+        P.check(dict(raw, _ring_points=[[17, 0.2, 3.9e9], [17, 0.35, 4.0e9]]))
+
+
+def test_pump_offset_and_gain_code_from_the_model_bench():
+    """A seed's file: the pump's curve is zero at _v_offset, its gain at code 16 is
+    gm_eff 16 / _pcode, and the held wave's amplitude puts A_d's slope at the offset."""
+    seeds = json.loads((P.ROOT / "tests" / "cases" / "model_params_mc_tt.json").read_text())
+    s = next(x for x in seeds if "_miss" not in x and abs(x["_v_offset"]) > 0.05)
+    q = P.check(s)
+    pl = P.Plant(q)
+    v0 = s["_v_offset"]
+    assert pl.pump16(v0) == pytest.approx(0.0, abs=1e-15)
+    h = 1e-3
+    slope = (pl.pump16(v0 + h) - pl.pump16(v0 - h)) / (2 * h)     # the tt shape: chord 0.98 to 0.25 V
+    assert slope == pytest.approx(0.98 * s["gm_eff"] * 16 / s["_pcode"], rel=1e-6)
+    e0 = math.asin(v0 / pl.amp)
+    assert pl.amp * math.cos(e0) == pytest.approx(s["A_d"], rel=1e-9)
+    plan = P.load()
+    assert P.Plant(plan).amp == plan["A_d"] and P.Plant(plan).v0 == 0.0

@@ -341,9 +341,7 @@ async def handover_freq_error(dut):
             def act(b, o, sign=sign, n=n):
                 pl = b.plant
                 target = n * b.p["f_ref"] * (1 + sign * 0.0013)
-                fc = pl.fc[o["band"]]
-                v = pl.vmid + (target / fc - 1) / pl.kn
-                pl.v1 = pl.v2 = v
+                pl.v1 = pl.v2 = pl.vctrl_for(o["band"], target)
             hook, st = inject_at_handover(act)
             b = await cold(dut, params(**curve), n, cycles=3500, hook=hook)
             k0 = st.get("k")

@@ -18,15 +18,30 @@ Ring. Band centres at VMID are geometric from ring_f0_hz (band 0) to ring_f31_hz
 
     f(b, v) = f_c(b) (1 + k_n (v - VMID)),    k_n = Kvco_hz_per_v / (N f_ref)
 
-(the plan's one normalised gain, DR-3: Kvco_hz_per_v is the gain at N f_ref), so the
-ring's phase advance over a piece is f_c(b) (dt (1 - k_n VMID) + k_n S), never negative.
+(the plan's one normalised gain, DR-3: Kvco_hz_per_v is the gain at N f_ref).
+
+Measured ring. A file from the model bench (bench/model_bench.py) carries the ring it
+measured, `_ring_points` ([band, VCTRL, f]) and `_window_v` (VLO, VMID, VHI); the plant
+then runs on them instead (ring_points, window_v): f_c(b) is the measured f at VMID,
+log-linear between measured bands and geometric past the end ones; within a band that
+was run at several VCTRL, f(b, v) is linear between its points (the lock point -+ 20 mV,
+VLO, VMID, VHI) and on the end chords beyond; a band run at VMID alone takes the nearest
+such band's curve times f_c(b) / f_c(nearest). That ring's gain is near a constant in
+Hz/V from 3 to 4 GHz (tt 2.48 GHz/V at 3.0 GHz, 2.24 at 4.0), not the normalised law's
+0.75 of the 4 GHz gain at 3 GHz. Ring scale and drift (freq_scale) multiply it too.
+
+Over each piece the ring is linear about the piece's starting VCTRL v_a, f(v_a) +
+K (v - v_a), K = df/dv there, so its phase advance is (f(v_a) - K v_a) dt + K S, never
+negative.
 
 Dividers. DIVCK = f/N with N = 12 + NSEL, CNTCK = f/8 while CNTEN is high (the /8
 restarts from zero when CNTEN rises, a 50 % clock: it toggles every 4 ring cycles).
 
-Sampler and sscmp. At each reference edge the sampler holds v = A_d sin(e), e the
+Sampler and sscmp. At each reference edge the sampler holds v = A sin(e), e the
 output phase error (phi_ref - phi_out, radians of the output); the reference's phase
-is the ring's phase 0. SSERR = |v| > 0.7 A_d at that edge.
+is the ring's phase 0. A = hypot(A_d, v0): the model's A_d is the held wave's slope
+where the loop settles, at the pump's input offset v0 (the model bench reads it there),
+so A = A_d for a pump with no offset. SSERR = |v| > 0.7 A at that edge.
 
 Sub-sampling pump. i(v) = curve(v) PCODE / 16 while SSEN is high, on [Td, Td + d T]
 after the edge. curve is the pump's current at code 16 against its input, linear
@@ -34,12 +49,18 @@ between table points and flat beyond the end points (saturation). The default ta
 is the shape measured at tt (bench/tb_sscp.sp, docs/blocks.md: linearity 0.98 at
 +-0.25 V, 0.976 and 0.969 of gm x 0.3 V at +0.3 and -0.3 V) scaled to gm_eff; a
 parameter file may give the measured table itself (pump_curve_v, pump_curve_a).
+The model's gm_eff is the pump's gain at the code the model was run at (gm_code: the
+model bench's `_pcode`, or the least of its `_pcodes_by_n` at N, else 16); the plant
+scales it to code 16. The pump's input offset v0 (pump_offset_v: the model bench's
+`_v_offset` where the file has it, else 0) shifts the curve: i(v) = curve(v - v0).
 
 Pump trim (PCAL). The ring's control is the calibration node, VMID + i(+-0.1 V) Rcal
-at code 16 (PSGN picks the sign), Rcal = rcal_ratio R rscale, a resistor of the
-filter's kind (second review R4-1). rcal_ratio's default puts the logic's D_NOM = 24
-counts at the plan's gains (Kvco 2.3 GHz/V, gm_eff 1.75 uA/V): D = 16 f_c k_n Rcal
-(i(+0.1) - i(-0.1)) / f_ref. The filter holds its charge while PCAL is high.
+at code 16 (PSGN picks the sign), held inside the pump's output compliance
+(pump_vmin_v..pump_vmax_v), Rcal = rcal_ratio R rscale, a resistor of the
+filter's kind (second review R4-1: about 60 R; rcal_ratio's default 60, the model
+bench's R_CAL of 600 kohm). D = 16 (f(VMID + i(+0.1) Rcal) - f(VMID + i(-0.1) Rcal)) /
+f_ref counts; at the plan's gains (Kvco 2.3 GHz/V, gm_eff 1.75 uA/V) that is 30.9, the
+logic's D_NOM = 31. The filter holds its charge while PCAL is high.
 
 Helper (pfd, fllcp). Tri-state PFD on the reference edge (t = 0 of each cycle) and
 the divided edges. As ip/pfd.sp is built, the pump's pulse is the part of the edges'
@@ -78,7 +99,7 @@ MODEL_KEYS = ("Kvco_hz_per_v", "A_d", "gm_eff", "d", "Td", "R", "C1", "C2", "N",
               "f_ref", "Icp", "rscale", "cscale", "dz_narrow_s", "dz_wide_s", "k_spread",
               "Kvco_range_hz_per_v", "N_range")
 
-D_NOM = 24            # rtl/bw_trim.sv's D_NOM
+D_NOM = 31            # rtl/bw_trim.sv's D_NOM
 PCAL_STEP_V = 0.1     # the trim's input step (rtl/bw_trim.sv)
 
 # Shape of the pump's measured curve at tt, code 16, in units of gm_eff x v (bench/tb_sscp.sp,
@@ -92,11 +113,17 @@ PLANT_DEFAULTS = {
     "ring_f0_hz": 2.0e9,       # band 0 at VMID (architecture.md, band plan, tt)
     "ring_f31_hz": 6.0e9,      # band 31 at VMID
     "ring_scale": 1.0,         # every band's frequency times this; 0: the ring never starts
-    "rcal_ratio": None,        # Rcal / R; None: D_NOM at the plan's gains (module docstring)
+    "rcal_ratio": 60.0,        # Rcal / R (R4-1, the model bench's R_CAL = 600 kohm at R = 10 k)
     "sserr_frac": 0.7,         # sscmp threshold, share of A_d (DR-4)
     "pfd_min_pulse_s": 10e-12, # a PFD output runt shorter than this sets neither pump nor FLAG
     "pump_curve_v": None,      # the pump's curve at code 16: inputs (V) ...
     "pump_curve_a": None,      # ... and currents (A); None: the tt shape times gm_eff
+    "pump_offset_v": None,     # the pump's input offset v0 (V); None: the file's _v_offset, else 0
+    "pump_vmin_v": 0.15,       # the pump's output compliance (ip/sscp.sp; bench/model_bench.py's
+    "pump_vmax_v": 0.55,       # VC_COMPLIANCE): the calibration node stops there
+    "ring_points": None,       # measured ring [[band, VCTRL, f], ...]; None: the file's _ring_points, else bands
+    "window_v": None,          # VLO, VMID, VHI (V); None: the file's _window_v, else 0.3, 0.5, 0.7 of vdd_v
+    "gm_code": None,           # the code gm_eff was read at; None: _pcode, _pcodes_by_n at N, else 16
 }
 
 # The pfd's dead zones (half widths) where the parameter file gives none: the plan's
@@ -104,8 +131,6 @@ PLANT_DEFAULTS = {
 # model/params_plan.json).
 PFD_ZONES = {"dz_narrow_s": 60e-12, "dz_wide_s": 0.675e-9}
 
-# The plan's gains that rcal_ratio's default is set from (architecture.md).
-_PLAN_KVCO, _PLAN_GM, _PLAN_R = 2.3e9, 1.75e-6, 10e3
 
 
 class PlantError(ValueError):
@@ -159,6 +184,42 @@ def check(raw) -> dict:
     if not 0 < p["dz_narrow_s"] < p["dz_wide_s"]:
         raise PlantError(f"the pfd's zones must satisfy 0 < dz_narrow_s < dz_wide_s, got "
                          f"{p['dz_narrow_s']} and {p['dz_wide_s']} s")
+    # the model bench's measured ring and window
+    if p["ring_points"] is None and raw.get("_ring_points") is not None:
+        p["ring_points"] = raw["_ring_points"]
+    if p["ring_points"] is not None:
+        pts = p["ring_points"]
+        if not isinstance(pts, (list, tuple)) or not pts or any(
+                not isinstance(r, (list, tuple)) or len(r) != 3 for r in pts):
+            raise PlantError("ring_points must be a list of [band, VCTRL, f] rows")
+        pts = [(int(_num("ring_points", b)), _num("ring_points", v), _num("ring_points", fr))
+               for b, v, fr in pts]
+        if any(not 0 <= b <= 31 or fr <= 0 for b, _, fr in pts):
+            raise PlantError("ring_points: bands 0..31 and positive frequencies")
+        p["ring_points"] = pts
+    if p["window_v"] is None:
+        w = raw.get("_window_v")
+        p["window_v"] = (list(w) if w is not None else
+                         [0.3 * p["vdd_v"], 0.5 * p["vdd_v"], 0.7 * p["vdd_v"]])
+    w = p["window_v"] = [_num("window_v", x) for x in p["window_v"]]
+    if len(w) != 3 or not 0 < w[0] < w[1] < w[2] < p["vdd_v"]:
+        raise PlantError(f"window_v must be VLO < VMID < VHI inside the supply, got {w}")
+    if p["ring_points"] is not None:
+        at_mid = {b for b, v, _ in p["ring_points"] if abs(v - w[1]) < 1e-6}
+        curved = {b for b, v, _ in p["ring_points"] if abs(v - w[1]) >= 1e-6}
+        if len(at_mid) < 2 or not curved or not curved <= at_mid:
+            raise PlantError("ring_points need two bands at VMID and each band run off VMID "
+                             "also at VMID")
+    # the model bench's notes on its pump: the offset and the code gm_eff was read at
+    if p["pump_offset_v"] is None:
+        p["pump_offset_v"] = _num("_v_offset", raw.get("_v_offset", 0.0))
+    if p["gm_code"] is None:
+        by_n = raw.get("_pcodes_by_n") or {}
+        codes = by_n.get(str(int(p["N"]))) if isinstance(by_n, dict) else None
+        p["gm_code"] = _num("_pcode", raw["_pcode"]) if "_pcode" in raw else (
+            _num("_pcodes_by_n", min(codes)) if codes else 16.0)
+    if not 1 <= p["gm_code"] <= 31:
+        raise PlantError(f"gm_code must be a pump code 1..31, got {p['gm_code']}")
     if (p["pump_curve_v"] is None) != (p["pump_curve_a"] is None):
         raise PlantError("pump_curve_v and pump_curve_a go together")
     if p["pump_curve_v"] is not None:
@@ -166,9 +227,11 @@ def check(raw) -> dict:
             raise PlantError("pump_curve_v and pump_curve_a differ in length")
         if any(b <= a for a, b in zip(p["pump_curve_v"], p["pump_curve_v"][1:])):
             raise PlantError("pump_curve_v must rise")
-    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "sserr_frac", "pfd_min_pulse_s"):
+    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "sserr_frac", "pfd_min_pulse_s", "rcal_ratio"):
         if p[k] <= 0:
             raise PlantError(f"parameter {k} must be positive, got {p[k]}")
+    if not 0 <= p["pump_vmin_v"] < p["pump_vmax_v"] <= p["vdd_v"]:
+        raise PlantError("the pump's compliance must satisfy 0 <= pump_vmin_v < pump_vmax_v <= vdd_v")
     if p["ring_scale"] < 0:
         raise PlantError("parameter ring_scale must not be negative")
     if p["Td"] + p["d"] / p["f_ref"] > 1 / p["f_ref"] * (1 + 1e-9):
@@ -187,9 +250,41 @@ def expm_int(A, B, t):
 
 
 def band_centres(p):
-    """f_c(b) at VMID for b = 0..31, Hz."""
-    r = (p["ring_f31_hz"] / p["ring_f0_hz"]) ** (1 / 31)
-    return [p["ring_scale"] * p["ring_f0_hz"] * r ** b for b in range(32)]
+    """f_c(b) at VMID for b = 0..31, Hz: the plant's geometric bands, or the measured
+    ring's (ring_points) log-linear between its bands and geometric past the end ones."""
+    pts = p.get("ring_points")
+    if not pts:
+        r = (p["ring_f31_hz"] / p["ring_f0_hz"]) ** (1 / 31)
+        return [p["ring_scale"] * p["ring_f0_hz"] * r ** b for b in range(32)]
+    vmid = p["window_v"][1]
+    mid = sorted({b: f for b, v, f in pts if abs(v - vmid) < 1e-6}.items())
+    bs = [b for b, _ in mid]
+    lf = [math.log(f) for _, f in mid]
+    out = []
+    for b in range(32):
+        if b <= bs[0]:
+            j = 0
+        elif b >= bs[-1]:
+            j = len(bs) - 2
+        else:
+            j = max(i for i in range(len(bs) - 1) if bs[i] <= b)
+        x = lf[j] + (lf[j + 1] - lf[j]) * (b - bs[j]) / (bs[j + 1] - bs[j])
+        out.append(p["ring_scale"] * math.exp(x))
+    return out
+
+
+def band_curves(p):
+    """{band: sorted [(VCTRL, f / f_c)]} for each band the ring was run at off VMID
+    (ring_points), or {} for the plant's normalised law."""
+    pts = p.get("ring_points")
+    if not pts:
+        return {}
+    vmid = p["window_v"][1]
+    fmid = {b: f for b, v, f in pts if abs(v - vmid) < 1e-6}
+    curves = {}
+    for b, v, f in pts:
+        curves.setdefault(b, {})[v] = f / fmid[b]
+    return {b: sorted(c.items()) for b, c in curves.items() if len(c) >= 2}
 
 
 def count_window(f_hz, cycles, f_ref):
@@ -206,18 +301,28 @@ class Plant:
         self.R = p["R"] * p["rscale"]
         self.C1 = p["C1"] * p["cscale"]
         self.C2 = p["C2"] * p["cscale"]
-        self.vlo, self.vhi = 0.3 * p["vdd_v"], 0.7 * p["vdd_v"]
-        self.vmid = 0.5 * p["vdd_v"]
+        self.vlo, self.vmid, self.vhi = p["window_v"]
         self.kn = p["Kvco_hz_per_v"] / (p["N"] * p["f_ref"])
         self.fc = band_centres(p)
+        curves = band_curves(p)
+        # each band's curve f / f_c against VCTRL: its own, the nearest measured band's,
+        # or the normalised law's line (two points)
+        self.curve = []
+        for b in range(32):
+            if curves:
+                nb = min(curves, key=lambda c: (abs(c - b), c))
+                self.curve.append(curves[nb])
+            else:
+                self.curve.append([(self.vmid - 1.0, 1 - self.kn), (self.vmid + 1.0, 1 + self.kn)])
         if p["pump_curve_v"] is None:
             self.cv = list(_SHAPE_V)
-            self.ca = [p["gm_eff"] * v * g for v, g in zip(_SHAPE_V, _SHAPE_G)]
+            gm16 = p["gm_eff"] * 16 / p["gm_code"]
+            self.ca = [gm16 * v * g for v, g in zip(_SHAPE_V, _SHAPE_G)]
         else:
             self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
+        self.v0 = p["pump_offset_v"]
+        self.amp = math.hypot(p["A_d"], self.v0)
         ratio = p["rcal_ratio"]
-        if ratio is None:
-            ratio = D_NOM * p["f_ref"] / (16 * _PLAN_KVCO * 2 * PCAL_STEP_V * _PLAN_GM * _PLAN_R)
         self.rcal = ratio * self.R
         # the cycle's pieces: (duration, pump on, Phi, Gamma)
         R, C1, C2 = self.R, self.C1, self.C2
@@ -253,8 +358,10 @@ class Plant:
 
     # ------------------------------------------------------------------ pieces
     def pump16(self, v):
-        """Sub-sampling pump current at code 16 for input v (A), saturating at the ends."""
+        """Sub-sampling pump current at code 16 for input v (A), saturating at the ends;
+        zero at the input offset v0."""
         cv, ca = self.cv, self.ca
+        v = v - self.v0
         if v <= cv[0]:
             return ca[0]
         if v >= cv[-1]:
@@ -265,8 +372,27 @@ class Plant:
         w = (v - cv[i - 1]) / (cv[i] - cv[i - 1])
         return ca[i - 1] + w * (ca[i] - ca[i - 1])
 
+    def ring_lin(self, band, v):
+        """(f, df/dv) of the ring in this band at VCTRL v, before the drift and the floor at 0."""
+        c = self.curve[band]
+        j = 0
+        while j < len(c) - 2 and v > c[j + 1][0]:
+            j += 1
+        (va, ga), (vb, gb) = c[j], c[j + 1]
+        k = (gb - ga) / (vb - va)
+        return self.fc[band] * (ga + k * (v - va)), self.fc[band] * k
+
     def ring_hz(self, band, v):
-        return max(0.0, self.freq_scale * self.fc[band] * (1 + self.kn * (v - self.vmid)))
+        return max(0.0, self.freq_scale * self.ring_lin(band, v)[0])
+
+    def vctrl_for(self, band, f_hz):
+        """VCTRL at which this band runs at f_hz (on the curve's segment about VMID)."""
+        f0, k = self.ring_lin(band, self.vmid)
+        v = self.vmid + (f_hz / self.freq_scale - f0) / k
+        for _ in range(4):                     # onto the right segment
+            fv, k = self.ring_lin(band, v)
+            v += (f_hz / self.freq_scale - fv) / k
+        return v
 
     def phase_error_rad(self):
         """Output phase error e = phi_ref - phi_out at this edge, wrapped to (-pi, pi]."""
@@ -274,10 +400,11 @@ class Plant:
         return -2 * math.pi * w
 
     def held(self):
-        return self.p["A_d"] * math.sin(self.phase_error_rad())
+        return self.amp * math.sin(self.phase_error_rad())
 
     def cal_node(self, psgn):
-        return self.vmid + self.pump16(PCAL_STEP_V if psgn else -PCAL_STEP_V) * self.rcal
+        v = self.vmid + self.pump16(PCAL_STEP_V if psgn else -PCAL_STEP_V) * self.rcal
+        return min(max(v, self.p["pump_vmin_v"]), self.p["pump_vmax_v"])
 
     # ------------------------------------------------------------------ one cycle
     def cycle(self, o):
@@ -291,7 +418,7 @@ class Plant:
         if o["frc"] == 1 or o["pre"]:
             self.v1 = self.v2 = self.vmid
         v = self.held()
-        sserr = int(abs(v) > p["sserr_frac"] * p["A_d"])
+        sserr = int(abs(v) > p["sserr_frac"] * self.amp)
         vclo = int(self.v2 < self.vlo + p["vmon_margin_v"])
         vchi = int(self.v2 > self.vhi - p["vmon_margin_v"])
         i_ss = self.pump16(v) * o["pcode"] / 16 if (o["ssen"] and not o["pcal"]) else 0.0
@@ -313,18 +440,18 @@ class Plant:
         if not o["cnten"]:
             self.cacc, self.cntck = 0.0, 0
         toggles = []
-        fc = self.freq_scale * self.fc[o["band"]]
-        kn = self.kn
+        fs = self.freq_scale
         for (t0, dt, on, Phi, G) in self.pieces:
             x0, x1 = self.v1, self.v2
             if o["pcal"]:                       # ring on the calibration node, filter held
-                dth = fc * (1 + kn * (self.cal_node(o["psgn"]) - self.vmid)) * dt
+                dth = fs * self.ring_lin(o["band"], self.cal_node(o["psgn"]))[0] * dt
             else:
                 u = i_ss if on else 0.0
                 self.v1 = Phi[0][0] * x0 + Phi[0][1] * x1 + G[0] * u
                 self.v2 = Phi[1][0] * x0 + Phi[1][1] * x1 + G[1] * u
                 s = Phi[2][0] * x0 + Phi[2][1] * x1 + G[2] * u
-                dth = fc * (dt * (1 - kn * self.vmid) + kn * s)
+                f0, k = self.ring_lin(o["band"], x1)      # linear about the piece's start
+                dth = fs * ((f0 - k * x1) * dt + k * s)
             if dth <= 0.0:
                 continue
             rate = dt / dth                     # s per ring cycle in this piece
