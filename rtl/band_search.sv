@@ -3,7 +3,9 @@
 // target is 4*N counts (f = N * f_ref gives f/8 * 32 T_ref = 4 N). A bit is kept when
 // the count is at or below target. The final band is the last trial whose bit was kept,
 // so its count is already known: more than TOL_PCT off target, or a count that never
-// ends, is cal_fail. Only when no bit was kept is band 0 counted once more.
+// ends, is cal_fail. Only when no bit was kept is band 0 counted once more. The final
+// band's count (VMID, 32 cycles) is kept for the trim's offset estimate (bw_trim), valid
+// once a search has ended without cal_fail.
 module band_search #(
   parameter int W       = 10,
   parameter int TOL_PCT = 8
@@ -16,6 +18,8 @@ module band_search #(
   output logic         busy,
   output logic         done,     // pulse
   output logic         fail,     // pulse, with done
+  output logic [W-1:0] fcount,   // the final band's count
+  output logic         fvalid,   // fcount is a finished search's
   // to freq_count
   output logic         fc_start,
   input  logic         fc_done,
@@ -51,13 +55,13 @@ module band_search #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= '0; kcnt <= '0;
+      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= '0; kcnt <= '0; fcount <= '0; fvalid <= 1'b0;
       done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
     end else begin
       done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
       case (st)
         IDLE: if (start) begin
-          keep <= '0; bitn <= 3'd4; s <= '0; st <= SETTLE;
+          keep <= '0; bitn <= 3'd4; s <= '0; fvalid <= 1'b0; st <= SETTLE;
         end
         SETTLE: if (s == 2'd1) begin fc_start <= 1'b1; st <= COUNT; end
                 else s <= s + 2'd1;
@@ -67,6 +71,7 @@ module band_search #(
           if (bitn == 3'd5) begin                 // band 0, counted last
             done <= 1'b1;
             fail <= off_target(fc_count, target);
+            fcount <= fc_count; fvalid <= !off_target(fc_count, target);
             st   <= IDLE;
           end else begin
             keep <= keep_n;
@@ -75,6 +80,7 @@ module band_search #(
               bitn <= 3'd5;                      // band keep_n was counted as a trial
               done <= 1'b1;
               fail <= off_target(cnt_n, target);
+              fcount <= cnt_n; fvalid <= !off_target(cnt_n, target);
               st   <= IDLE;
             end else begin
               bitn <= (bitn == 3'd0) ? 3'd5 : bitn - 3'd1;

@@ -13,6 +13,7 @@ module ringclock_ctrl (
   output logic [7:0] rdata,
   output logic [4:0] band,
   output logic [4:0] pcode,
+  output logic [5:0] onull,       // sscp input offset null, 5 mV a step, two's complement
   output logic [2:0] nsel,
   output logic       ssen, fllen, dzw,
   output logic [1:0] frc,
@@ -32,7 +33,8 @@ module ringclock_ctrl (
   logic bs_start, bs_busy, bs_done, bs_fail, bs_fc_start;
   logic tr_start, tr_busy, tr_done, tr_fail, tr_fc_start;
   logic fc_done, fc_tmo, fc_busy, ld_en, ld_restart, lost, searching;
-  logic [W-1:0] fc_count;
+  logic [W-1:0] fc_count, bs_fcount;
+  logic bs_fvalid;
 
   regs u_regs (.clk(refck), .rst_n, .addr, .wdata, .we, .rdata, .nsel_strap,
     .lock, .cal_fail, .ssen, .band, .pcode, .band_ov, .pcode_ov, .band_val,
@@ -44,10 +46,11 @@ module ringclock_ctrl (
 
   band_search #(.W(W)) u_bs (.clk(refck), .rst_n, .start(bs_start), .nsel,
     .band(bs_band), .busy(bs_busy), .done(bs_done), .fail(bs_fail),
+    .fcount(bs_fcount), .fvalid(bs_fvalid),
     .fc_start(bs_fc_start), .fc_done, .fc_tmo, .fc_count);
 
-  bw_trim #(.W(W)) u_tr (.clk(refck), .rst_n, .start(tr_start), .pcal, .psgn,
-    .pcode(tr_pcode), .busy(tr_busy), .done(tr_done), .fail(tr_fail),
+  bw_trim #(.W(W)) u_tr (.clk(refck), .rst_n, .start(tr_start),
+    .c32(bs_fcount), .c32_ok(bs_fvalid && !band_ov), .pcal, .psgn, .pcode(tr_pcode), .onull(onull), .busy(tr_busy), .done(tr_done), .fail(tr_fail),
     .fc_start(tr_fc_start), .fc_done, .fc_tmo, .fc_count);
 
   seq u_seq (.clk(refck), .rst_n, .restart(nsel_wr), .band_ov, .pcode_ov,

@@ -251,3 +251,14 @@ def test_pump_offset_and_gain_code_from_the_model_bench():
     assert pl.amp * math.cos(e0) == pytest.approx(s["A_d"], rel=1e-9)
     plan = P.load()
     assert P.Plant(plan).amp == plan["A_d"] and P.Plant(plan).v0 == 0.0
+
+
+def test_offset_null_shifts_the_pump(p):
+    """ONULL (six bits, two's complement, 5 mV a step) moves the pump's zero: a +100 mV
+    offset nulled by ONULL = 20, a -60 mV one by ONULL = -12 (code 52)."""
+    for v0, code in ((0.1, 20), (-0.06, 64 - 12)):
+        pl = P.Plant(dict(p, pump_offset_v=v0))
+        assert pl.pump16(0.0) != pytest.approx(0.0, abs=1e-9)
+        pl.cycle(dict(IDLE, onull=code))
+        assert pl.pump16(0.0) == pytest.approx(0.0, abs=1e-15)
+        assert pl.cal_node(1) + pl.cal_node(0) == pytest.approx(2 * pl.vmid, abs=1e-6)

@@ -25,7 +25,7 @@ from cocotb.triggers import FallingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bench.logic_tb import plant as P  # noqa: E402
 
-OUTS = ("band", "pcode", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
+OUTS = ("band", "pcode", "onull", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
         "psgn", "lock", "cal_fail", "rdata")
 US = 1e-6
 LIMIT_US = 5.0          # cold-start limit (specification), also used for each re-lock
@@ -55,7 +55,7 @@ class Bench:
         self.writes = []                 # register writes waiting: (addr, data)
         self.we_on = False
         self.tr = {k: [] for k in ("err", "lock", "ssen", "band", "v2", "flag", "sserr",
-                                   "cal_fail", "nsel", "freq", "pcode")}
+                                   "cal_fail", "nsel", "freq", "pcode", "onull")}
         self.check_xz = False
         self.xz = []
 
@@ -122,7 +122,7 @@ class Bench:
         for key, val in (("lock", o["lock"]), ("ssen", o["ssen"]), ("band", o["band"]),
                          ("v2", pl.v2), ("flag", flag), ("sserr", sserr),
                          ("cal_fail", o["cal_fail"]), ("nsel", o["nsel"]),
-                         ("pcode", o["pcode"]), ("freq", pl.ring_hz(o["band"], pl.v2))):
+                         ("pcode", o["pcode"]), ("onull", o["onull"] - 64 * (o["onull"] >> 5)), ("freq", pl.ring_hz(o["band"], pl.v2))):
             self.tr[key].append(val)
         elapsed = 0
         for t, lvl in toggles:
@@ -218,7 +218,7 @@ def cold_figures(b):
             "handover_err_deg": b.tr["err"][ho] if ho is not None else math.nan,
             "handover_ferr_ppm": ((b.tr["freq"][ho - 1] / (b.tr["nsel"][ho] + 12) / b.p["f_ref"] - 1) * 1e6
                                   if ho else math.nan),
-            "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1],
+            "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1], "onull": b.tr["onull"][-1],
             "losses": sum(1 for a, c in zip(b.tr["ssen"], b.tr["ssen"][1:]) if a and not c),
             "flags_after_ssen": sum(f for f, s in zip(b.tr["flag"], b.tr["ssen"]) if s),
             "freq_err_ppm": (b.tr["freq"][-1] / (b.tr["nsel"][-1] + 12) / b.p["f_ref"] - 1) * 1e6}

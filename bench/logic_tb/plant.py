@@ -52,7 +52,9 @@ parameter file may give the measured table itself (pump_curve_v, pump_curve_a).
 The model's gm_eff is the pump's gain at the code the model was run at (gm_code: the
 model bench's `_pcode`, or the least of its `_pcodes_by_n` at N, else 16); the plant
 scales it to code 16. The pump's input offset v0 (pump_offset_v: the model bench's
-`_v_offset` where the file has it, else 0) shifts the curve: i(v) = curve(v - v0).
+`_v_offset` where the file has it, else 0) shifts the curve: i(v) = curve(v - v0 +
+ONULL 5 mV), ONULL the logic's offset null (R4-4; six bits, two's complement), taken as
+an input-referred trim of the pump's pair (not in ip/ yet).
 
 Pump trim (PCAL). The ring's control is the calibration node, VMID + i(+-0.1 V) Rcal
 at code 16 (PSGN picks the sign), held inside the pump's output compliance
@@ -101,6 +103,7 @@ MODEL_KEYS = ("Kvco_hz_per_v", "A_d", "gm_eff", "d", "Td", "R", "C1", "C2", "N",
 
 D_NOM = 31            # rtl/bw_trim.sv's D_NOM
 PCAL_STEP_V = 0.1     # the trim's input step (rtl/bw_trim.sv)
+ONULL_STEP_V = 0.005  # the pump's offset null, input-referred, a step (rtl/bw_trim.sv)
 
 # Shape of the pump's measured curve at tt, code 16, in units of gm_eff x v (bench/tb_sscp.sp,
 # docs/blocks.md): 0.969 at -0.3 V, 0.98 at -0.25 and +0.25 V, 0.976 at +0.3 V.
@@ -321,6 +324,7 @@ class Plant:
         else:
             self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
         self.v0 = p["pump_offset_v"]
+        self.vnull = 0.0               # the logic's offset null, V (ONULL)
         self.amp = math.hypot(p["A_d"], self.v0)
         ratio = p["rcal_ratio"]
         self.rcal = ratio * self.R
@@ -361,7 +365,7 @@ class Plant:
         """Sub-sampling pump current at code 16 for input v (A), saturating at the ends;
         zero at the input offset v0."""
         cv, ca = self.cv, self.ca
-        v = v - self.v0
+        v = v - self.v0 + self.vnull
         if v <= cv[0]:
             return ca[0]
         if v >= cv[-1]:
@@ -415,6 +419,8 @@ class Plant:
         level)."""
         p = self.p
         n_div = 12 + o["nsel"]
+        code = o.get("onull", 0) & 0x3F
+        self.vnull = ONULL_STEP_V * (code - 64 if code & 0x20 else code)
         if o["frc"] == 1 or o["pre"]:
             self.v1 = self.v2 = self.vmid
         v = self.held()

@@ -531,3 +531,31 @@ CI run of main at 8502a84, wscale = 2, see tests/cases/README.md).
   plan's zones (60 ps, 0.675 ns) where the file gives none and refuses zones outside
   0 < narrow < wide. Cold start now 4.144 (tt), 4.664 (ss_hot), 3.700 (ff_cold) and
   3.972 us (ff_hot) at N = 16; 4.220, 4.744, 3.640 and 4.068 us at N = 12.
+- **The plant's ring was not the measured one.** Symptom: with the zones in, N = 12 at
+  the tt file picked PCODE 24 where the model bench's own trim picks 15-16, and a tt
+  seed (17) that locks at N = 16 failed its trim at N = 12 (PCODE past 31). Cause: the
+  plant ran the plan's normalised gain (DR-3: the gain at 3 GHz 0.75 of the 4 GHz one)
+  on geometric bands from 2 to 6 GHz; the measured ring's gain is about constant in
+  Hz/V (tt 2.48 GHz/V at 3.0 GHz, 2.24 at 4.0; ss_hot 1.94 and 1.95) and its bands sit
+  elsewhere (ss_hot reaches 4.0 GHz at band 29, ff_cold 3.0 GHz at band 0). Fix: the
+  plant runs on the file's `_ring_points` and `_window_v` where it has them. The seeds'
+  files carry no ring, so their N = 12 runs still use the normalised law (open: the
+  model bench could write each seed's ring points).
+- **D_NOM aimed below the plan's gain.** Symptom: the model bench's trim with its
+  600 kohm calibration resistor (R4-1's 60 R) reads D = 30.9 counts at the plan's gains,
+  so D_NOM = 24 trimmed the loop to 0.78 of the plan's gain; the logic bench hid it by
+  choosing its own Rcal (466 kohm) to fit D_NOM. Fix: D_NOM = 31 in rtl/bw_trim.sv and
+  Rcal = 60 R in the plant (bench/model_bench.py keeps its own D_NOM = 24 until it is
+  changed with it).
+- **Pump offsets beyond sscmp's threshold never locked (R4-4).** Symptom: at the seeds'
+  gains and offsets (tests/cases/model_params_mc_<corner>.json, their `_v_offset`), tt
+  seeds 11 (-102 mV, A_d 0.080) and 22 (+149 mV, 0.052), ss_hot 5 and ff_hot 5 never
+  locked: the loop settles where the held error equals the pump's input offset, beyond
+  0.7 of the held wave's amplitude, so SSERR fired while locked. Fix: bw_trim sets an
+  input-referred offset null ONULL (5 mV a step) from the trim's sum count against the
+  band search's count at VMID, when the estimate is 50 mV or more, and counts the gain
+  again with the null in only when the first D is below D_NOM / 2 (the offset clipped
+  the trim's node); figures in rtl/README.md. Not done: the re-null while locked from
+  the held error's sign (a 5 mV step moves the locked phase 1.7 degrees at tt's
+  amplitude and 5.8 at ss_hot's, beyond the 1-degree lock; it needs a finer step and an
+  auto-zeroed sign comparator, R4-5).

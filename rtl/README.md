@@ -22,6 +22,7 @@ loop model.
 | rdata[7:0] | out | register read data (combinational) |
 | band[4:0] | out | ring band |
 | pcode[4:0] | out | sub-sampling pump code (16 during trim) |
+| onull[5:0] | out | sub-sampling pump's input offset null, 5 mV a step, two's complement (R4-4; set by the trim, 0 from reset and at each trim's start; not readable on the register bus) |
 | nsel[2:0] | out | divider setting in use |
 | ssen | out | sub-sampling pump enable |
 | fllen | out | helper pump enable |
@@ -52,8 +53,12 @@ PRE (25 cycles, PRE high, FRC VMID) -> band search (5 trials MSB first, each set
 count 32; keep a bit when count <= 4N; the final band is the last kept trial, whose
 count is reused; only when no bit is kept is band 0 counted once more; a final count
 more than 8 % off 4N is cal_fail) -> pump trim (PCAL; Cp and Cm at PCODE 16, settle 8 +
-count 128 each; PCODE = round(16 D_NOM / D) by restoring division in 6 cycles, clipped
-to 4..31, cal_fail outside or D <= 0) -> helper acquisition (DZW narrow). Handover
+count 128 each; the offset's count S = Cp + Cm - 8 C32, C32 the band search's final
+count at VMID; ONULL estimate E = round(20 |S| / max(D, D_NOM / 2)) steps of 5 mV, 6
+cycles; when E >= 10 (50 mV, above C32's quantisation of about 32 mV) and the band
+search ran, ONULL takes it and Cp and Cm are counted again with the null in; PCODE =
+round(16 D_NOM / D), D_NOM = 31, by restoring division in 6 cycles, clipped to 4..31,
+cal_fail outside or D <= 0) -> helper acquisition (DZW narrow). Handover
 (DZW wide, SSEN high) after 32 FLAG-low cycles, or after 64 cycles with no two FLAG
 cycles in a row (the helper's tail, where the divided edge sits on the zone's edge with
 sparse short pulses; both bound the frequency error well inside 0.13 %, reasoning in
