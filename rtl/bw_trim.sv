@@ -11,11 +11,12 @@
 // D_NOM / 2) (a node clipped at the pump's compliance shrinks D). C0's quantisation
 // (+-4 counts) leaves +-32 mV at D = 31, so the null is applied only when E >= E_MIN
 // (50 mV), where the offset would hold the locked held error near sscmp's threshold.
-// Only when that D is also below D_NOM / 2 (a code past 31: the offset clipped the
+// Only when that D is also below (D_NOM + 1) / 2 (a code past 31: the offset clipped the
 // trim's node at the pump's compliance) are Cp and Cm counted again with the null in,
 // PCODE then coming from the second D (1.1 us more); otherwise PCODE is the first D's.
-// Each quotient by restoring division, one bit a cycle (6 cycles). PCODE clipped to 4..31, cal_fail outside, or when D <= 0 after the
-// null's round, or when a count never ends.
+// Each quotient by restoring division, one bit a cycle (6 cycles). PCODE clipped to
+// 4..31, cal_fail outside, or when D <= 0 after the null's round, or when a count never
+// ends.
 module bw_trim #(
   parameter int W     = 10,
   parameter int D_NOM = 31,  // D at the plan's gain: 16 Kvco gm 0.2 V Rcal / f_ref, 2.3 GHz/V,
@@ -55,9 +56,9 @@ module bw_trim #(
   logic [NW+5:0] den_wide;
   logic signed [NW-1:0] dd, ss, sabs, dden;
   logic signed [6:0] onext;
-  logic          dlow;    // D < D_NOM / 2: a code past 31, or a node clipped by the offset
+  logic          dlow;    // D < (D_NOM + 1) / 2: a code past 31 (a node clipped by the offset)
 
-  assign dlow = cp[W-1] || (cp < W'(D_NOM / 2));
+  assign dlow = cp[W-1] || (cp < W'((D_NOM + 1) / 2));
 
   assign den_wide = {6'b0, den} << qb;
   assign den_sh   = den_wide[NW-1:0];

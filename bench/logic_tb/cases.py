@@ -496,3 +496,23 @@ async def loss_and_recovery(dut):
     record("loss_and_recovery", ok,
            f"loss seen {('after ' + str(drop - k0) + ' cycles') if drop else 'never'}; "
            f"locked again {t:.3f} us after the disturbance", relock_us=t)
+
+
+@cocotb.test()
+async def offset_null(dut):
+    """Second review R4-4: a pump input offset of -+0.12 V with the held wave's slope at
+    0.1 V/rad (amplitude 0.156 V), so the locked held error would sit past sscmp's
+    0.7 of it: the trim's null (ONULL, 5 mV a step) must bring it within 40 mV, and the
+    loop lock within the cold-start limit with no loss."""
+    notes, ok, figs = [], True, {}
+    for v0 in (0.12, -0.12):
+        b = await cold(dut, params(A_d=0.1, pump_offset_v=v0), 16)
+        f = cold_figures(b)
+        resid = v0 - f["onull"] * P.ONULL_STEP_V
+        good = f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(resid) <= 0.04
+        ok &= good
+        tag = "p" if v0 > 0 else "m"
+        figs[f"{tag}_lock_us"], figs[f"{tag}_onull"] = f["lock_us"], f["onull"]
+        notes.append(f"offset {1e3 * v0:+.0f} mV: ONULL {f['onull']} (residual {1e3 * resid:+.0f} mV), "
+                     f"lock {f['lock_us']:.3f} us, PCODE {f['pcode']}, {f['losses']} losses")
+    record("offset_null", ok, "; ".join(notes), **figs)

@@ -554,8 +554,8 @@ CI run of main at 8502a84, wscale = 2, see tests/cases/README.md).
   0.7 of the held wave's amplitude, so SSERR fired while locked. Fix: bw_trim sets an
   input-referred offset null ONULL (5 mV a step) from the trim's sum count against the
   band search's count at VMID, when the estimate is 50 mV or more, and counts the gain
-  again with the null in only when the first D is below D_NOM / 2 (the offset clipped
-  the trim's node); figures in rtl/README.md. Not done: the re-null while locked from
+  again with the null in only when the first D would give a code past 31 (the offset
+  clipped the trim's node); figures in rtl/README.md. Not done: the re-null while locked from
   the held error's sign (a 5 mV step moves the locked phase 1.7 degrees at tt's
   amplitude and 5.8 at ss_hot's, beyond the 1-degree lock; it needs a finer step and an
   auto-zeroed sign comparator, R4-5).

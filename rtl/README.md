@@ -56,7 +56,8 @@ more than 8 % off 4N is cal_fail) -> pump trim (PCAL; Cp and Cm at PCODE 16, set
 count 128 each; the offset's count S = Cp + Cm - 8 C32, C32 the band search's final
 count at VMID; ONULL estimate E = round(20 |S| / max(D, D_NOM / 2)) steps of 5 mV, 6
 cycles; when E >= 10 (50 mV, above C32's quantisation of about 32 mV) and the band
-search ran, ONULL takes it and Cp and Cm are counted again with the null in; PCODE =
+search ran, ONULL takes it, and only if D < (D_NOM + 1) / 2 as well (a code past 31: the offset clipped the
+calibration node) are Cp and Cm counted again with the null in (1.1 us more); PCODE =
 round(16 D_NOM / D), D_NOM = 31, by restoring division in 6 cycles, clipped to 4..31,
 cal_fail outside or D <= 0) -> helper acquisition (DZW narrow). Handover
 (DZW wide, SSEN high) after 32 FLAG-low cycles, or after 64 cycles with no two FLAG
@@ -76,9 +77,13 @@ runs the cases of bench/logic_tb/cases.py around the plant of bench/logic_tb/pla
 the loop model's equations (model/loop.py) per reference cycle: ring f(BAND, VCTRL) per
 band, divider (N = 12 + NSEL) and CNTCK = f/8, the sampler (A_d sin of the phase error),
 the sub-sampling pump's current curve with saturation, the pfd's dead zones (pulse past
-the zone, FLAG) and fllcp, sscmp (0.7 A_d), vmon's window, the filter R, C1, C2 exactly
-discretised. Gains come from a model parameter file (default model/params_plan.json);
-the plant's own keys and defaults are in plant.py. Prints `cases`, `failures` and a
+the zone, FLAG) and fllcp, sscmp (0.7 of the held wave's amplitude), vmon's window, the
+filter R, C1, C2 exactly discretised. Gains come from a model parameter file (default
+model/params_plan.json); the plant's own keys and defaults are in plant.py. A file from
+the model bench (bench/model_bench.py's model_params.json, or a seed of its
+model_params_mc.json) also brings its measured ring (`_ring_points`, `_window_v`), the
+pump's offset (`_v_offset`) and the code its gm_eff was read at (`_pcode`,
+`_pcodes_by_n`); the pfd's zones, which it does not measure, are then the plan's. Prints `cases`, `failures` and a
 `note:` line per failed case; exits non-zero when the simulator can't run or a case
 crashes. `--case cold_start --n 16 --params FILE` prints `lock_us` (also
 `bench.logic.cold_start(params, n)`, for the model bench).
@@ -92,7 +97,9 @@ ss_hot curve, no loss of lock), `handover_phase_sweep` (R2-3, DR-4: 8 handover p
 over an output cycle at N = 12 and 16, each a cold start within 5 us with no loss),
 `slip_after_lock` (DR-4: one output cycle gained over 8 cycles must drop lock and lock
 again), `drift_band_step` (DR-6: the ring drifts -10 % and +10 % while locked; the band
-steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`.
+steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`, `offset_null`
+(R4-4: a pump offset of -+0.12 V at A_d 0.1 V/rad, past sscmp's threshold unless
+nulled: ONULL within 40 mV of it, lock within 5 us, no loss).
 
 Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.toml logic
 `, commit "Logic bench: cold_start() puts the project's root on
