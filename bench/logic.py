@@ -4,6 +4,7 @@ plant of bench/logic_tb/plant.py (the loop model's equations, per reference cycl
 
     python3 bench/logic.py [--params FILE] [--case NAME ...] [--out DIR]
     python3 bench/logic.py --case cold_start --params FILE --n 16
+    python3 bench/logic.py --seeds MC_FILE --n 16 [--ring-from FILE] [--jobs 2]
 
 Prints `cases = N`, `failures = N` and a `note:` line for each failed case (the
 figures of the rows logic_bench and logic_cases, RTL). Exits non-zero when the RTL does
@@ -13,6 +14,13 @@ that can't run fails. The parameter file defaults to model/params_plan.json.
 cold_start(params, n) runs one cold start at N = n around the plant with the given
 model parameters and returns the lock time in us (inf if it never locks), for the
 model bench.
+
+--seeds runs that cold start for each seed of a model bench seeds file
+(model_params_mc.json): a seed the model bench gave no gains (`_miss`) counts as not
+locked, with its reason. The seeds' files carry no ring, so without --ring-from their
+ring is the plant's normalised law; --ring-from FILE puts the measured ring of a
+model_params.json (the same corner's matched die) under every seed. Prints a line a
+seed, `seeds`, `seeds_locked` and `seeds_locked_5us`.
 """
 from __future__ import annotations
 
@@ -102,6 +110,43 @@ def cold_start(params: dict, n: int) -> float:
     return float(res["figures"]["lock_us"])
 
 
+def _seed_one(job):
+    params, n = job
+    try:
+        return cold_start(params, n), ""
+    except (LogicError, ValueError) as exc:
+        return math.inf, str(exc)
+
+
+def seeds(path, n, ring_from=None, jobs=1):
+    """[(seed, lock_us or inf, note)] for each seed of a model bench seeds file."""
+    rows = json.loads(Path(path).read_text())
+    if not isinstance(rows, list) or not rows:
+        raise LogicError(f"{path}: not a list of seeds")
+    ring = {}
+    if ring_from:
+        nom = json.loads(Path(ring_from).read_text())
+        ring = {k: nom[k] for k in ("_ring_points", "_window_v") if k in nom}
+        if len(ring) != 2:
+            raise LogicError(f"{ring_from}: no _ring_points and _window_v")
+    todo = [(i, dict(r, **ring)) for i, r in enumerate(rows) if "_miss" not in r]
+    if jobs > 1:
+        from concurrent.futures import ProcessPoolExecutor
+        with ProcessPoolExecutor(jobs) as ex:
+            got = list(ex.map(_seed_one, [(p, n) for _, p in todo]))
+    else:
+        got = [_seed_one((p, n)) for _, p in todo]
+    done = {i: g for (i, _), g in zip(todo, got)}
+    out = []
+    for i, r in enumerate(rows):
+        seed = r.get("_seed", i)
+        if i in done:
+            out.append((seed,) + done[i])
+        else:
+            out.append((seed, math.inf, f"no gains from the model bench: {r['_miss']}"))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 bench/logic.py", description=__doc__.split("\n")[0])
     ap.add_argument("--params", default=str(DEFAULT_PARAMS), help="JSON parameter file")
@@ -109,9 +154,28 @@ def main(argv=None):
     ap.add_argument("--n", type=int, default=16, help="ratio for --case cold_start")
     ap.add_argument("--out", help="work folder (default: $SIGNOFF_DIR/logic or a temporary one)")
     ap.add_argument("--rtl", help="RTL folder (default: rtl/)")
+    ap.add_argument("--seeds", help="a model bench seeds file: a cold start at --n for each seed")
+    ap.add_argument("--ring-from", help="with --seeds: the model_params.json whose measured ring the seeds run on")
+    ap.add_argument("--jobs", type=int, default=1, help="with --seeds: simulators at once (default 1)")
     args = ap.parse_args(argv)
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
+    if args.seeds:
+        if not 12 <= args.n <= 19 or args.jobs < 1:
+            print("error: --n must be 12..19 and --jobs at least 1", file=sys.stderr)
+            return 2
+        try:
+            res = seeds(args.seeds, args.n, args.ring_from, args.jobs)
+        except (LogicError, ValueError, OSError) as exc:
+            print(f"error: {exc}", file=sys.stderr)
+            return 1
+        for seed, t, note in res:
+            print(f"# seed {seed}: lock_us {t:.3f}" if math.isfinite(t) else f"# seed {seed}: never locks"
+                  + (f" ({note})" if note else ""))
+        print(f"seeds = {len(res)}")
+        print(f"seeds_locked = {sum(1 for _, t, _ in res if math.isfinite(t))}")
+        print(f"seeds_locked_5us = {sum(1 for _, t, _ in res if t <= 5.0)}")
+        return 0
     names = args.case or list(CASES)
     unknown = [c for c in names if c not in CASES + ("cold_start",)]
     if unknown:

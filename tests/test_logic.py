@@ -262,3 +262,17 @@ def test_offset_null_shifts_the_pump(p):
         pl.cycle(dict(IDLE, onull=code))
         assert pl.pump16(0.0) == pytest.approx(0.0, abs=1e-15)
         assert pl.cal_node(1) + pl.cal_node(0) == pytest.approx(2 * pl.vmid, abs=1e-6)
+
+
+def test_seeds_refuses_garbled_files(tmp_path):
+    bad = tmp_path / "mc.json"
+    bad.write_text("{}")
+    assert bench_logic.main(["--seeds", str(bad)]) == 1
+    assert bench_logic.main(["--seeds", str(tmp_path / "missing.json")]) == 1
+    assert bench_logic.main(["--seeds", str(bad), "--jobs", "0"]) == 2
+    only_misses = tmp_path / "misses.json"
+    only_misses.write_text(json.dumps([{"_seed": 0, "_miss": "seed 0: cal_fail"}]))
+    res = bench_logic.seeds(only_misses, 16)
+    assert res[0][0] == 0 and math.isinf(res[0][1]) and "cal_fail" in res[0][2]
+    with pytest.raises(bench_logic.LogicError, match="ring"):
+        bench_logic.seeds(only_misses, 16, ring_from=P.DEFAULT_PARAMS)

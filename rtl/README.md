@@ -86,7 +86,11 @@ pump's offset (`_v_offset`) and the code its gm_eff was read at (`_pcode`,
 `_pcodes_by_n`); the pfd's zones, which it does not measure, are then the plan's. Prints `cases`, `failures` and a
 `note:` line per failed case; exits non-zero when the simulator can't run or a case
 crashes. `--case cold_start --n 16 --params FILE` prints `lock_us` (also
-`bench.logic.cold_start(params, n)`, for the model bench).
+`bench.logic.cold_start(params, n)`, for the model bench). `--seeds MC_FILE --n N
+[--ring-from FILE] [--jobs 2]` runs it for each seed of a model bench seeds file and
+prints `seeds_locked` and `seeds_locked_5us` (a seed without gains counts as not
+locked; the seeds' files carry no ring, so --ring-from puts the matched die's measured
+ring under them).
 
 Cases (each pass/fail): `reset_xz` (no X/Z on any output in reset, through a cold start,
 at every read address, and in a reset while locked), `cold_start_n12`, `cold_start_n16`
@@ -102,15 +106,34 @@ steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`, `offset_n
 nulled: ONULL within 40 mV of it, lock within 5 us, no loss).
 
 Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.toml logic
-`, commit "Logic bench: cold_start() puts the project's root on
-the runner's path"): 11 cases, 0 failures; cold start 4.108 us (N = 12) and 3.996 us
-(N = 16); worst over the handover sweep 4.408 us, frequency error at handover at most
-27 ppm, no FLAG after SSEN; +-0.13 % handovers lock 0.87-1.02 us after handover with no
-loss. About 30 CPU-seconds. The plant's assumed 10 ps runt (pfd_min_pulse_s) moved the
-sweep's worst to 4.516 us at 5 ps and 4.240 us at 20 ps (same command, --params with
-that key). `cold_start` at the plan's gains with rscale 1.2, cscale 1.1: 4.704 us.
+`, branch h-coldstart, commit "Logic bench: offset_null case ..."): 12 cases, 0
+failures; cold start 4.160 us (N = 12) and 4.132 us (N = 16); worst over the handover
+sweep 4.472 us, frequency error at handover at most 33 ppm, no FLAG after SSEN; +-0.13 %
+handovers lock 0.88-1.02 us after handover with no loss; offset_null: ONULL 20 and -29
+for +-120 mV, lock 4.096 and 3.952 us. About 41 CPU-seconds (62 s wall on a shared
+machine). Earlier (commit "Logic bench: cold_start() puts the project's root on the
+runner's path", D_NOM 24 with its own Rcal): the plant's assumed 10 ps runt
+(pfd_min_pulse_s) moved the sweep's worst to 4.516 us at 5 ps and 4.240 us at 20 ps;
+`cold_start` at the plan's gains with rscale 1.2, cscale 1.1: 4.704 us.
+
+At the corners' measured gains (`python3 bench/logic.py --case cold_start --params
+tests/cases/model_params_<corner>.json --n 12|16`, the model bench's files of a CI run
+of main at 8502a84, wscale = 2, schematic gains; same commit), lock within 1 degree:
+
+| corner | N = 12 | N = 16 | band (12 / 16) | PCODE (12 / 16) |
+|---|---|---|---|---|
+| tt | 4.088 us | 3.964 us | 9 / 18 | 20 / 19 |
+| ss_hot | 4.876 us | 4.492 us | 18 / 30 | 25 / 28 |
+| ff_cold | 3.760 us | 3.604 us | 0 / 5 | 13 / 12 |
+| ff_hot | 3.268 us | 4.044 us | 5 / 14 | 20 / 20 |
+
+One such call of `bench.logic.cold_start(params, n)`: about 12 s wall and 13 CPU-s
+(tt, N = 16). Before the plant took the plan's pfd zones for a file without them, none
+of these locked (docs/failures.md).
 
 Plant simplifications: FRC VMID settles at once; while PCAL is high the filter holds its
-charge and the ring runs on the calibration node (VMID + i(+-0.1 V) Rcal, Rcal a
-resistor of the filter's kind, R4-1); helper charge lands as an impulse; the pump's
-offset is only in a measured curve; no noise, no mismatch.
+charge and the ring runs on the calibration node (VMID + i(+-0.1 V) Rcal, Rcal = 60 R of
+the filter's kind, R4-1, inside the pump's compliance 0.15-0.55 V); helper charge lands
+as an impulse; the pump is linear in its code (no slice errors) and its offset null an
+input-referred shift; the pfd's zones are the plan's unless the file gives them; no
+noise; mismatch only as a seed's gains and offset.
