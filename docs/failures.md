@@ -559,3 +559,17 @@ CI run of main at 8502a84, wscale = 2, see tests/cases/README.md).
   the held error's sign (a 5 mV step moves the locked phase 1.7 degrees at tt's
   amplitude and 5.8 at ss_hot's, beyond the 1-degree lock; it needs a finer step and an
   auto-zeroed sign comparator, R4-5).
+- **Not fixed: the logic bench's cases at the corners' gains.** `python3 bench/logic.py
+  --params tests/cases/model_params_<corner>.json` (RTL, branch h-coldstart, commit
+  "Logic bench: --seeds ..."): tt passes all 12 cases; ss_hot fails 4, ff_cold 2,
+  ff_hot 2. At ss_hot's A_d (0.049 V/rad, a fifth of the plan's) the sub-sampling loop
+  does not capture a +-0.13 % handover with the pump's ss_hot curve (15-25 losses a
+  run, R2-2), the handover sweep's worst start is 5.720 us, and 4.0 GHz sits at band
+  30 of 31, so a 10 % slow drift runs out of bands (VCTRL 0.530 V): R4-2 and R3-7 (the
+  gain with A_d in it is not trimmed) and the ring's band plan. ff_hot loses lock once
+  in one +-0.13 % handover. offset_null's residual is 35-45 mV at ss_hot and ff_hot
+  against 40: where D is small (PCODE 26-31) C32's +-1 count is +-44 mV of offset; a
+  128-cycle count at VMID would cut it to about +-11 mV for 0.54 us more. At ff_cold
+  the ring spans 3.0-7.3 GHz at VMID, so cal_fail_out_of_band's half-speed ring still
+  finds band 28 and drift_band_step's 10 % fast drift stays inside one band's window
+  (Kvco 3.8 GHz/V): the cases' premises, not the logic.
