@@ -276,3 +276,10 @@ def test_seeds_refuses_garbled_files(tmp_path):
     assert res[0][0] == 0 and math.isinf(res[0][1]) and "cal_fail" in res[0][2]
     with pytest.raises(bench_logic.LogicError, match="ring"):
         bench_logic.seeds(only_misses, 16, ring_from=P.DEFAULT_PARAMS)
+
+
+def test_gm_code_from_the_model_bench_in_memory_or_in_file():
+    raw = json.loads((P.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    assert P.check(raw)["gm_code"] == min(raw["_pcodes_by_n"]["16"])
+    mem = dict(raw, _pcodes_by_n={int(k): v for k, v in raw["_pcodes_by_n"].items()})
+    assert P.check(mem)["gm_code"] == min(raw["_pcodes_by_n"]["16"])

@@ -218,7 +218,8 @@ def check(raw) -> dict:
         p["pump_offset_v"] = _num("_v_offset", raw.get("_v_offset", 0.0))
     if p["gm_code"] is None:
         by_n = raw.get("_pcodes_by_n") or {}
-        codes = by_n.get(str(int(p["N"]))) if isinstance(by_n, dict) else None
+        n = int(p["N"])                       # keys are strings in the file, ints in memory
+        codes = (by_n.get(str(n)) or by_n.get(n)) if isinstance(by_n, dict) else None
         p["gm_code"] = _num("_pcode", raw["_pcode"]) if "_pcode" in raw else (
             _num("_pcodes_by_n", min(codes)) if codes else 16.0)
     if not 1 <= p["gm_code"] <= 31:

@@ -110,8 +110,8 @@ Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.to
 failures; cold start 4.160 us (N = 12) and 4.132 us (N = 16); worst over the handover
 sweep 4.472 us, frequency error at handover at most 33 ppm, no FLAG after SSEN; +-0.13 %
 handovers lock 0.88-1.02 us after handover with no loss; offset_null: ONULL 20 and -29
-for +-120 mV, lock 4.096 and 3.952 us. About 41 CPU-seconds (62 s wall on a shared
-machine). Earlier (commit "Logic bench: cold_start() puts the project's root on the
+for +-120 mV, lock 4.096 and 3.952 us. About 33 CPU-seconds (40 s wall, with other
+work on the machine). Earlier (commit "Logic bench: cold_start() puts the project's root on the
 runner's path", D_NOM 24 with its own Rcal): the plant's assumed 10 ps runt
 (pfd_min_pulse_s) moved the sweep's worst to 4.516 us at 5 ps and 4.240 us at 20 ps;
 `cold_start` at the plan's gains with rscale 1.2, cscale 1.1: 4.704 us.
@@ -126,6 +126,15 @@ of main at 8502a84, wscale = 2, schematic gains; same commit), lock within 1 deg
 | ss_hot | 4.876 us | 4.492 us | 18 / 30 | 25 / 28 |
 | ff_cold | 3.760 us | 3.604 us | 0 / 5 | 13 / 12 |
 | ff_hot | 3.268 us | 4.044 us | 5 / 14 | 20 / 20 |
+
+Seeds (`python3 bench/logic.py --seeds tests/cases/model_params_mc_<corner>.json --n 16
+--jobs 2`, and `--n 12 --ring-from tests/cases/model_params_<corner>.json`; commit
+"Logic bench: --seeds ..."): every seed the model bench gave gains locks, at N = 16
+within 5 us (tt 7, ss_hot 3, ff_cold 12, ff_hot 6 of 30; worst 4.312, 4.452, 3.756,
+4.012 us), at N = 12 on the matched die's ring the same counts, tt's seed 22 at 5.364 us
+(+149 mV offset: the null's second round). The other seeds have no gains from the model
+bench (its trim's cal_fail, mostly offset-clipped counts, a few with no lock point or
+no oscillation), so they count as never locking here.
 
 One such call of `bench.logic.cold_start(params, n)`: about 12 s wall and 13 CPU-s
 (tt, N = 16). Before the plant took the plan's pfd zones for a file without them, none
