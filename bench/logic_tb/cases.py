@@ -25,7 +25,7 @@ from cocotb.triggers import FallingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bench.logic_tb import plant as P  # noqa: E402
 
-OUTS = ("band", "pcode", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
+OUTS = ("band", "pcode", "onull", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
         "psgn", "lock", "cal_fail", "rdata")
 US = 1e-6
 LIMIT_US = 5.0          # cold-start limit (specification), also used for each re-lock
@@ -55,7 +55,7 @@ class Bench:
         self.writes = []                 # register writes waiting: (addr, data)
         self.we_on = False
         self.tr = {k: [] for k in ("err", "lock", "ssen", "band", "v2", "flag", "sserr",
-                                   "cal_fail", "nsel", "freq", "pcode")}
+                                   "cal_fail", "nsel", "freq", "pcode", "onull")}
         self.check_xz = False
         self.xz = []
 
@@ -122,7 +122,7 @@ class Bench:
         for key, val in (("lock", o["lock"]), ("ssen", o["ssen"]), ("band", o["band"]),
                          ("v2", pl.v2), ("flag", flag), ("sserr", sserr),
                          ("cal_fail", o["cal_fail"]), ("nsel", o["nsel"]),
-                         ("pcode", o["pcode"]), ("freq", pl.ring_hz(o["band"], pl.v2))):
+                         ("pcode", o["pcode"]), ("onull", o["onull"] - 64 * (o["onull"] >> 5)), ("freq", pl.ring_hz(o["band"], pl.v2))):
             self.tr[key].append(val)
         elapsed = 0
         for t, lvl in toggles:
@@ -218,7 +218,7 @@ def cold_figures(b):
             "handover_err_deg": b.tr["err"][ho] if ho is not None else math.nan,
             "handover_ferr_ppm": ((b.tr["freq"][ho - 1] / (b.tr["nsel"][ho] + 12) / b.p["f_ref"] - 1) * 1e6
                                   if ho else math.nan),
-            "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1],
+            "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1], "onull": b.tr["onull"][-1],
             "losses": sum(1 for a, c in zip(b.tr["ssen"], b.tr["ssen"][1:]) if a and not c),
             "flags_after_ssen": sum(f for f, s in zip(b.tr["flag"], b.tr["ssen"]) if s),
             "freq_err_ppm": (b.tr["freq"][-1] / (b.tr["nsel"][-1] + 12) / b.p["f_ref"] - 1) * 1e6}
@@ -341,9 +341,7 @@ async def handover_freq_error(dut):
             def act(b, o, sign=sign, n=n):
                 pl = b.plant
                 target = n * b.p["f_ref"] * (1 + sign * 0.0013)
-                fc = pl.fc[o["band"]]
-                v = pl.vmid + (target / fc - 1) / pl.kn
-                pl.v1 = pl.v2 = v
+                pl.v1 = pl.v2 = pl.vctrl_for(o["band"], target)
             hook, st = inject_at_handover(act)
             b = await cold(dut, params(**curve), n, cycles=3500, hook=hook)
             k0 = st.get("k")
@@ -498,3 +496,23 @@ async def loss_and_recovery(dut):
     record("loss_and_recovery", ok,
            f"loss seen {('after ' + str(drop - k0) + ' cycles') if drop else 'never'}; "
            f"locked again {t:.3f} us after the disturbance", relock_us=t)
+
+
+@cocotb.test()
+async def offset_null(dut):
+    """Second review R4-4: a pump input offset of -+0.12 V with the held wave's slope at
+    0.1 V/rad (amplitude 0.156 V), so the locked held error would sit past sscmp's
+    0.7 of it: the trim's null (ONULL, 5 mV a step) must bring it within 40 mV, and the
+    loop lock within the cold-start limit with no loss."""
+    notes, ok, figs = [], True, {}
+    for v0 in (0.12, -0.12):
+        b = await cold(dut, params(A_d=0.1, pump_offset_v=v0), 16)
+        f = cold_figures(b)
+        resid = v0 - f["onull"] * P.ONULL_STEP_V
+        good = f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(resid) <= 0.04
+        ok &= good
+        tag = "p" if v0 > 0 else "m"
+        figs[f"{tag}_lock_us"], figs[f"{tag}_onull"] = f["lock_us"], f["onull"]
+        notes.append(f"offset {1e3 * v0:+.0f} mV: ONULL {f['onull']} (residual {1e3 * resid:+.0f} mV), "
+                     f"lock {f['lock_us']:.3f} us, PCODE {f['pcode']}, {f['losses']} losses")
+    record("offset_null", ok, "; ".join(notes), **figs)

@@ -540,3 +540,65 @@ its 10 kohm during the step), not kept.
   100 ppm a ns at 2 ns; split at most 186 and 193 ppm); cover_hi 5.7779 -> 5.7776 and
   4.4641 -> 4.4633 GHz, overlap 8.206 -> 8.208 and 8.575 -> 8.577 %, Kvco at 4 GHz
   1.8743 -> 1.8736 and 1.9462 -> 1.9461 GHz/V (tt, ss_cold); cover_lo, band_4g same.
+
+## Logic bench at the model bench's gains (bench/logic_tb/plant.py, RTL)
+
+`python3 bench/logic.py --case cold_start --params tests/cases/model_params_<corner>.json
+--n 12|16` (RTL in Icarus around the plant; the files are the model bench's output of a
+CI run of main at 8502a84, wscale = 2, see tests/cases/README.md).
+
+- **No cold start ever locked at a corner's gains.** Symptom: lock_us = inf at N = 12
+  and 16 at tt, ss_hot, ff_cold and ff_hot. At tt, N = 16: band 20, PCODE 17, handover
+  at 3.664 us (36 ppm), then 34 losses of lock, each 5 cycles after SSEN rose, with FLAG
+  every cycle though DZW was wide. Cause: the model bench's file carries no pfd zones
+  (it does not measure the pfd yet) and the plant took the loop model's default of 0
+  for both, so a wide zone of 0 flagged every divided edge more than the 10 ps runt
+  from the reference: the sub-sampling loop's first pull (the helper leaves the output
+  about 120 degrees from the sampler's zero) moved the edge past it within 3 cycles.
+  model/loop.py alone locks these gains from 90 degrees in 0.43-1.03 us (its
+  step_response), so the loop itself was never the fault. Fix: the plant takes the
+  plan's zones (60 ps, 0.675 ns) where the file gives none and refuses zones outside
+  0 < narrow < wide. Cold start now 4.144 (tt), 4.664 (ss_hot), 3.700 (ff_cold) and
+  3.972 us (ff_hot) at N = 16; 4.220, 4.744, 3.640 and 4.068 us at N = 12.
+- **The plant's ring was not the measured one.** Symptom: with the zones in, N = 12 at
+  the tt file picked PCODE 24 where the model bench's own trim picks 15-16, and a tt
+  seed (17) that locks at N = 16 failed its trim at N = 12 (PCODE past 31). Cause: the
+  plant ran the plan's normalised gain (DR-3: the gain at 3 GHz 0.75 of the 4 GHz one)
+  on geometric bands from 2 to 6 GHz; the measured ring's gain is about constant in
+  Hz/V (tt 2.48 GHz/V at 3.0 GHz, 2.24 at 4.0; ss_hot 1.94 and 1.95) and its bands sit
+  elsewhere (ss_hot reaches 4.0 GHz at band 29, ff_cold 3.0 GHz at band 0). Fix: the
+  plant runs on the file's `_ring_points` and `_window_v` where it has them. The seeds'
+  files carry no ring, so their N = 12 runs still use the normalised law (open: the
+  model bench could write each seed's ring points).
+- **D_NOM aimed below the plan's gain.** Symptom: the model bench's trim with its
+  600 kohm calibration resistor (R4-1's 60 R) reads D = 30.9 counts at the plan's gains,
+  so D_NOM = 24 trimmed the loop to 0.78 of the plan's gain; the logic bench hid it by
+  choosing its own Rcal (466 kohm) to fit D_NOM. Fix: D_NOM = 31 in rtl/bw_trim.sv and
+  Rcal = 60 R in the plant (bench/model_bench.py keeps its own D_NOM = 24 until it is
+  changed with it).
+- **Pump offsets beyond sscmp's threshold never locked (R4-4).** Symptom: at the seeds'
+  gains and offsets (tests/cases/model_params_mc_<corner>.json, their `_v_offset`), tt
+  seeds 11 (-102 mV, A_d 0.080) and 22 (+149 mV, 0.052), ss_hot 5 and ff_hot 5 never
+  locked: the loop settles where the held error equals the pump's input offset, beyond
+  0.7 of the held wave's amplitude, so SSERR fired while locked. Fix: bw_trim sets an
+  input-referred offset null ONULL (5 mV a step) from the trim's sum count against the
+  band search's count at VMID, when the estimate is 50 mV or more, and counts the gain
+  again with the null in only when the first D would give a code past 31 (the offset
+  clipped the trim's node); figures in rtl/README.md. Not done: the re-null while locked from
+  the held error's sign (a 5 mV step moves the locked phase 1.7 degrees at tt's
+  amplitude and 5.8 at ss_hot's, beyond the 1-degree lock; it needs a finer step and an
+  auto-zeroed sign comparator, R4-5).
+- **Not fixed: the logic bench's cases at the corners' gains.** `python3 bench/logic.py
+  --params tests/cases/model_params_<corner>.json` (RTL, branch h-coldstart, commit
+  "Logic bench: --seeds ..."): tt passes all 12 cases; ss_hot fails 4, ff_cold 2,
+  ff_hot 2. At ss_hot's A_d (0.049 V/rad, a fifth of the plan's) the sub-sampling loop
+  does not capture a +-0.13 % handover with the pump's ss_hot curve (15-25 losses a
+  run, R2-2), the handover sweep's worst start is 5.720 us, and 4.0 GHz sits at band
+  30 of 31, so a 10 % slow drift runs out of bands (VCTRL 0.530 V): R4-2 and R3-7 (the
+  gain with A_d in it is not trimmed) and the ring's band plan. ff_hot loses lock once
+  in one +-0.13 % handover. offset_null's residual is 35-45 mV at ss_hot and ff_hot
+  against 40: where D is small (PCODE 26-31) C32's +-1 count is +-44 mV of offset; a
+  128-cycle count at VMID would cut it to about +-11 mV for 0.54 us more. At ff_cold
+  the ring spans 3.0-7.3 GHz at VMID, so cal_fail_out_of_band's half-speed ring still
+  finds band 28 and drift_band_step's 10 % fast drift stays inside one band's window
+  (Kvco 3.8 GHz/V): the cases' premises, not the logic.
