@@ -204,7 +204,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - open
    * - R3-14
      - CI time
-     - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table 4 ns a point; CI's CPU under /usr/bin/time
+     - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table read a point until settled (commit caae78f); CI's CPU under /usr/bin/time
      - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes (docs/runtime.md), over 240
      - see signoff/pending ci-cpu-budget
    * - R4-1

@@ -54,7 +54,7 @@ names its run:
 |---|---|---|
 | CI rehearsal of commit 4c00c34 (`.ci/run` on a clean clone, empty HOME, wscale = 2 at every corner; `/usr/bin/time` around `make check`) | 311.6 CPU-minutes (user 18660 s, system 37 s): over the 240 budget, listed in signoff/pending as ci-cpu-budget | 54.7 min on 8 cores |
 
-## The ring's tuning table: 4 ns a point (R3-14)
+## The ring's tuning table: 4 ns a point, then each point read until settled (R3-14)
 
 | run | CPU | figures |
 |---|---|---|
@@ -66,6 +66,29 @@ The 1-4 ns read agrees with the 2-5 ns read within 130 ppm on six points at tt (
 rising edges from 1 ns, amplitude settled within 1 ns), from one 2 ps-step run of each
 point read over both windows. A 5 ps step cap instead reads up to 2362 ppm low at the
 top band (trapezoidal phase error), so the 2 ps cap stays.
+
+Each point read until it has settled (commit caae78f, "Ring bench: looks every 0.25 ns
+from 2 to 3 ns"): the point still starts from its own operating point and kick, but its
+ngspice runs in pipe mode and stops at the first look (every 0.25 ns from 2 to 3 ns, then
+3.5, 4, 5, 6 and 8 ns) where the read from 1 ns holds at least three periods and its two
+halves agree within 200 ppm; a point not settled by 8 ns fails the bench. The fixed 4 ns
+had to fit the slowest point (band 0 at VLO at ss_cold), so the fast bands ran about 2 ns
+past a settled read. One transient a band with VCTRL stepped VLO -> VHI saves nothing:
+after the step the ring's bias loop takes 1.3-2 ns to come within 20-50 ppm (run at tt,
+bands 18 and 0), longer than a point's own 1 ns start-up.
+
+| run (`signoff sim signoff/ringclock.toml ring --corner C`, schematic, wscale = 2, user + sys, machine shared) | before (commit 8502a84) | after (commit caae78f) | simulated ns |
+|---|---|---|---|
+| tt | 614.9 CPU-s (an earlier run 567.8) | 308.8 CPU-s | 272 -> 151.3 |
+| ss_cold | 536.2 CPU-s (an earlier run 577.3) | 393.7 CPU-s | 276 -> 175.5 |
+
+Against the 4 ns table at every point: worst +66.4 ppm at tt (band 7 at VLO) and -202.7
+ppm at ss_cold (band 27 at VLO, whose top bands still rise about 100 ppm a ns at 2 ns).
+The largest split between a read's halves is 186 ppm (tt) and 193 ppm (ss_cold), printed
+as ring_split_ppm_max; the old 1-4 ns reads, measured the same way, reached 173 and 237
+ppm. Figures at tt before -> after: cover 1.6774-5.7779 -> 1.6774-5.7776 GHz, overlap
+8.206 -> 8.208 %, Kvco 1.8743 -> 1.8736 GHz/V, band 18 both; at ss_cold cover
+1.1227-4.4641 -> 1.1226-4.4633 GHz, overlap 8.575 -> 8.577 %, band 28 both.
 
 ## The loop bench after R3-14 (settle run and lock run)
 
@@ -89,6 +112,8 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 |---|---|
 | model (block gains, trim, model, 30 seeds) | tt 517.7 s, ss_hot 449.8 s, ff_cold 512.3 s |
 | logic (11 cases, Icarus, no corners) | 28 s |
+| logic (12 cases with offset_null, commit abeed25) | 33 CPU-s (40 s wall) |
+| one cold start through the RTL (`bench.logic.cold_start(params, 16)`, tt's model bench parameters) | 13.2 CPU-s (12.1 s wall) |
 | pump (DC, 30 seeds) | 110 s at tt |
 
 ## CPU budget after R3-14 (whole CI)
