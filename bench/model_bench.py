@@ -22,6 +22,7 @@ D <= 0. The calibration resistor is not in ip/ yet: R_CAL below is the plan's (R
 """
 import json
 import math
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import os
 import re
 import resource
@@ -309,12 +310,7 @@ MC_RING_CALLS = {"Xbias": "bias", "Xring": "ring", "Xiso": "isobuf", "Xisod": "i
 
 def seed_ring_deck(body, k):
     """bench/tb_model_ring.sp with seed k's bias, ring, isobufs and sampler (mc_cells_mK.spice)."""
-    text = body
-    for inst, cell in MC_RING_CALLS.items():
-        text, n = re.subn(rf"(?im)^({inst}\s.*\s){cell}\s*$", rf"\g<1>{cell}_m{k}", text)
-        if n != 1:
-            raise BenchError(f"tb_model_ring.sp: {n} lines '{inst} ... {cell}', not one")
-    return re.sub(r"(?im)^\.end\s*$", f".include mc_cells_m{k}.spice\n.end", text, count=1)
+    return seed_cells(body, k, MC_RING_CALLS)
 
 
 def judge_log(text, transient=True):
@@ -340,18 +336,49 @@ def judge_log(text, transient=True):
     measure.check_log("\n".join(keep), analysis=transient)
 
 
+NO_POINT = re.compile(r"(?i)(gmin stepping failed|source stepping failed|transient op failed|"
+                      r"no convergence|iteration limit|timestep too small)")
+SEED_JOBS = 2                  # ngspice processes at once for the seeds' decks
+
+
+def seed_decks(run, decks, minutes, transient=True, jobs=SEED_JOBS):
+    """Runs one deck a seed, `jobs` at a time, so that a seed whose circuit has no operating
+    point cannot stop the others: {name: None} for a deck that ran, {name: reason} for one
+    whose ngspice log says it found no solution (the seed is then a miss: that die never
+    locks). Any other failure (a time-out, a crash, an error that is not convergence)
+    stops the bench, as a check that can't run fails."""
+    def one(name):
+        try:
+            run.ngspice_many({name: decks[name]}, minutes, transient, judge=lambda text: judge_log(text, transient))
+            return name, None
+        except BenchError as error:
+            log = run.dir / f"{name}.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            found = NO_POINT.findall(text)
+            if "ran past" in str(error) or not found:
+                raise
+            nodes = sorted(set(re.findall(r"(?i)check node (\S+)", text)))
+            return name, f"no solution ({found[-1].lower()}{'; nodes ' + ', '.join(nodes[:4]) if nodes else ''})"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, list(decks)))
+
+
 def mc_ring_points(run, samples, points, tag):
     """The same figures for each seed's ring + isobuf + sspd + bias, one deck a seed (30
     copies in one deck spent minutes in gmin stepping for its operating point), two at a
-    time; {(band, vctrl): [(f, A(level)) or None for a ring that does not oscillate, ...]}."""
+    time; {(band, vctrl): [(f, A(level)) or None for a ring that does not oscillate or has
+    no operating point, ...]}."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
     names = [f"{tag}{k}" for k in range(samples)]
-    for j in range(0, samples, 2):
-        run.ngspice_many({names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
-                                              names[k]) for k in range(j, min(j + 2, samples))},
-                         minutes=10, judge=judge_log)
+    failed = seed_decks(run, {names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
+                                                  names[k]) for k in range(samples)}, minutes=10)
     out = {pt: [] for pt in points}
     for k in range(samples):
+        if failed[names[k]]:
+            print(f"# seed {k}: the ring deck: {failed[names[k]]}")
+            for pt in points:
+                out[pt].append(None)
+            continue
         for i, pt in enumerate(points):
             w = measure.read_wrdata(run.dir / f"{names[k]}_{i:03d}.txt", ["time"] + RING_VECTORS)
             try:
@@ -362,18 +389,29 @@ def mc_ring_points(run, samples, points, tag):
     return out
 
 
+def seed_cells(text, k, calls):
+    """A deck with seed k's copies in place of the matched cells: calls {instance: cell}."""
+    for inst, cell in calls.items():
+        text, n = re.subn(rf"(?im)^({inst}\s.*\s){cell}\s*$", rf"\g<1>{cell}_m{k}", text)
+        if n != 1:
+            raise BenchError(f"{n} lines '{inst} ... {cell}' in the deck, not one")
+    return re.sub(r"(?im)^\.end\s*$", f".include mc_cells_m{k}.spice\n.end", text, count=1)
+
+
 PUMP_CODES = BITS                # step k of the code sweep (k = 1..5) sets PUMP_CODES[k - 1]
 
 
 def pump_curves(run, vcm, vc, samples):
     """sscp's output current against VSP - VSN (-+PUMP_SWEEP) for each slice alone, for
     the matched pump and each seed's (bias and sscp copies). bench/tb_sscp.sp's sources,
-    with its five code sources made one swept selector (Vsel = 1..5 picks a code of
-    PUMP_CODES), so that one DC analysis walks every slice. The slices add: at tt the
+    with its five code sources made one selector (Vsel = 1..5 picks a code of
+    PUMP_CODES), one DC sweep a code. The slices add: at tt the
     sum of the five matched slices met code 31's own sweep to 1.6e-5 of its full scale
     (a run with code 31 in the selector; the check costs a sixth of this deck, about
-    25 s, so it is not repeated at every corner). Returns ({bit: (v, i)} matched,
-    [{bit: (v, i)} per seed])."""
+    25 s, so it is not repeated at every corner). One deck a die (the matched one, then
+    a seed's bias and sscp in place of the matched; 31 copies in one deck took 120 s at
+    tt and found no operating point at ss_cold), SEED_JOBS at a time. Returns
+    ({bit: (v, i)} matched, [{bit: (v, i)} or a string saying why it has none, per seed])."""
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp", vcm=f"{vcm:.4f}", vc=f"{vc:.4f}"), count=1)
     for bit in range(5):
         on = " || ".join(f"abs(v(sel) - {k + 1}) < 0.5" for k, c in enumerate(PUMP_CODES) if c >> bit & 1)
@@ -381,31 +419,43 @@ def pump_curves(run, vcm, vc, samples):
                           f"Bb{bit} p{bit}s 0 V = ({on}) ? vdd : 0", text)
         if n != 1:
             raise BenchError(f"tb_sscp.sp: no line 'Vb{bit} p{bit}s 0 {{b{bit}*vdd}}' to make a selector of")
-    extra = ["Vsel sel 0 1"] + [f".include mc_cells_m{k}.spice" for k in range(samples)]
-    for k in range(samples):
-        extra += [f"Xbm{k} VLOm{k} VMIDm{k} VHIm{k} VSWm{k} VBNm{k} VDD 0 bias_m{k}",
-                  f"Xpm{k} VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCm{k} VBNm{k} VDD 0 sscp_m{k}",
-                  f"Vom{k} VCm{k} 0 {{vc}}"]
-    meters = ["Vout"] + [f"Vom{k}" for k in range(samples)]
-    extra += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc Vd {-PUMP_SWEEP} {PUMP_SWEEP} {PUMP_STEP} Vsel 1 {len(PUMP_CODES)} 1",
-              "wrdata pump_codes.txt " + " ".join(f"i({m})" for m in meters),
-              "echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
-    run.ngspice("pump_codes", text, minutes=10, transient=False)
-    names = [f"i({m.lower()})" for m in meters]
-    w = read_sweep(run.dir / "pump_codes.txt", names)
+
+    def sweep(body, name):
+        # one DC sweep a code, each from its own operating point: a nested sweep carried
+        # the solution from +PUMP_SWEEP at one code to -PUMP_SWEEP at the next, and seed 16
+        # at ss_cold found no point there (trouble at bias's VX), though every point solves
+        # from scratch
+        extra = ["Vsel sel 0 1", ".control", "set wr_singlescale", "set wr_vecnames"]
+        for j in range(1, len(PUMP_CODES) + 1):
+            extra += [f"alter Vsel dc = {j}", f"dc Vd {-PUMP_SWEEP} {PUMP_SWEEP} {PUMP_STEP}",
+                      f"wrdata {name}_c{j}.txt i(Vout)", "destroy all"]
+        extra += ["echo RINGCLOCK DONE", ".endc"]
+        return re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", body, count=1)
+
+    calls = {"Xb": "bias", "Xp": "sscp"}
+    decks = {"pump_codes": sweep(text, "pump_codes")}
+    decks.update({f"pump_m{k}": sweep(seed_cells(text, k, calls), f"pump_m{k}") for k in range(samples)})
+    failed = seed_decks(run, decks, minutes=5, transient=False)
+    if failed["pump_codes"]:
+        raise BenchError(f"the matched pump deck: {failed['pump_codes']}; see {run.dir / 'pump_codes.log'}")
     points = int(round(2 * PUMP_SWEEP / PUMP_STEP)) + 1
-    if len(w["v-sweep"]) != points * len(PUMP_CODES):
-        raise BenchError(f"pump_codes.txt: {len(w['v-sweep'])} rows, not {points} x {len(PUMP_CODES)}")
-    nominal, seeds = {}, [{} for _ in range(samples)]
-    for j, code in enumerate(PUMP_CODES):
-        part = slice(j * points, (j + 1) * points)
-        v = w["v-sweep"][part]
-        nominal[code] = (v, w[names[0]][part])
-        for k in range(samples):
-            seeds[k][code] = (v, w[names[k + 1]][part])
-    return nominal, seeds
+
+    def curves(name):
+        out = {}
+        for j, code in enumerate(PUMP_CODES, start=1):
+            w = read_sweep(run.dir / f"{name}_c{j}.txt", ["i(vout)"])
+            if len(w["v-sweep"]) != points:
+                raise BenchError(f"{name}_c{j}.txt: {len(w['v-sweep'])} rows, not {points}")
+            out[code] = (w["v-sweep"], w["i(vout)"])
+        return out
+
+    seeds = []
+    for k in range(samples):
+        why = failed[f"pump_m{k}"]
+        if why:
+            print(f"# seed {k}: the pump deck (bias and sscp): {why}")
+        seeds.append(f"the pump deck (bias and sscp) has {why}" if why else curves(f"pump_m{k}"))
+    return curves("pump_codes"), seeds
 
 
 def refbuf_delays(run):
@@ -425,24 +475,33 @@ def refbuf_delays(run):
 
 def helper_currents(run, vc, samples):
     """fllcp's up and down currents into VCTRL held at vc (bench/tb_model_fllcp.sp), the
-    matched pump and each seed's (fllcp and bias copies): [(up, down) A], matched first."""
+    matched pump and each seed's (fllcp and bias copies), one deck a die as pump_curves:
+    [(up, down) A, or a string saying why the seed has none], matched first."""
     body = deck("tb_model_fllcp", vc=f"{vc:.4f}")
-    extra = [f".include mc_cells_m{k}.spice" for k in range(samples)]
-    for k in range(samples):
-        extra += [f"Xbm{k} vlom{k} vmidm{k} vhim{k} vswm{k} vbnm{k} vdd 0 bias_m{k}",
-                  f"Xfm{k} up dn en vcm{k} vbnm{k} vdd 0 fllcp_m{k}",
-                  f"Vom{k} vcm{k} 0 {{vc}}"]
-    meters = ["Vout"] + [f"Vom{k}" for k in range(samples)]
-    extra += [".control"]
+    extra = [".control"]
     for tag, (u, d) in (("up", (1, 0)), ("dn", (0, 1))):
-        extra += [f"alterparam upon = {u}", f"alterparam dnon = {d}", "reset", "op"]
-        extra += [f"let i_{tag}_{k} = i({m})" for k, m in enumerate(meters)]
-        extra += [f"echo i_{tag}_{k} = $&i_{tag}_{k}" for k in range(len(meters))]
+        extra += [f"alterparam upon = {u}", f"alterparam dnon = {d}", "reset", "op",
+                  f"let i_{tag} = i(Vout)", f"echo i_{tag} = $&i_{tag}"]
     extra += ["echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", body, count=1)
-    log = run.ngspice("fllcp", text, minutes=5, transient=False)
-    # i(V) flows into the source's + node, VCTRL: the up current is +i, the down current -i
-    return [(figure(log, f"i_up_{k}"), -figure(log, f"i_dn_{k}")) for k in range(len(meters))]
+
+    def ops(text):
+        return re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
+
+    decks = {"fllcp": ops(body)}
+    decks.update({f"fllcp_m{k}": ops(seed_cells(body, k, {"Xb": "bias", "Xf": "fllcp"})) for k in range(samples)})
+    failed = seed_decks(run, decks, minutes=5, transient=False)
+    if failed["fllcp"]:
+        raise BenchError(f"the matched helper deck: {failed['fllcp']}; see {run.dir / 'fllcp.log'}")
+    out = []
+    for name in decks:
+        if failed[name]:
+            print(f"# seed {name[len('fllcp_m'):]}: the helper deck (bias and fllcp): {failed[name]}")
+            out.append(f"the helper deck (bias and fllcp) has {failed[name]}")
+            continue
+        log = (run.dir / f"{name}.log").read_text()
+        # i(V) flows into the source's + node, VCTRL: the up current is +i, the down current -i
+        out.append((figure(log, "i_up"), -figure(log, "i_dn")))
+    return out
 
 
 # ================================================================ the bench
@@ -600,6 +659,11 @@ def bench_model(run):
     rows_mc, misses, mc_params = [], [], []
     for k in range(samples):
         got_k = [mc[p][k] for p in pts]
+        lacking = [x for x in (bits_mc[k], helper[k + 1]) if isinstance(x, str)]
+        if lacking:
+            misses.append(f"seed {k}: {'; '.join(lacking)}")
+            mc_params.append({"_seed": k, "_miss": misses[-1]})
+            continue
         if any(g is None for g in got_k):
             misses.append(f"seed {k}: the ring does not oscillate with a held wave at its lock points")
             mc_params.append({"_seed": k, "_miss": misses[-1]})
@@ -685,7 +749,77 @@ def bench_model(run):
             loop.check_params(q)
     (run.dir / "model_params_mc.json").write_text(json.dumps(mc_params, indent=1) + "\n")
 
+    # ---- the cold start: the RTL in Icarus around the plant at these parameters
+    cold_starts(params, mc_params)
     print(f"cpu_s = {cpu_seconds() - cpu0:.1f}")
+
+
+COLD_N = (12, 16)              # the cold start's rows take the worse of N = 12 and 16
+COLD_JOBS = 2                  # cold starts at once (each one Icarus build and run)
+
+
+def _cold_start(args):
+    from bench.logic import cold_start     # noqa: E402 (the logic bench's entry, as it is)
+    params, n = args
+    return cold_start(params, n)
+
+
+def cold_start_figures(matched, seeds):
+    """The rows' figures from the cold starts' lock times (us, inf for one that never
+    locks): matched {n: us}; seeds [{n: us} or a string saying why the seed has no cold
+    start]. Returns (lock_us, lock_mc_us, misses): the worse N of the matched die; the
+    slowest seed (inf if any seed never locks); the seeds that never lock, as text."""
+    lock = max(matched.values())
+    misses, worst = [], 0.0
+    for k, got in enumerate(seeds):
+        if isinstance(got, str):
+            misses.append(f"seed {k}: {got}")
+            continue
+        never = [n for n, us in got.items() if not math.isfinite(us)]
+        if never:
+            misses.append(f"seed {k}: the cold start never locks at N = {', '.join(map(str, never))}")
+        else:
+            worst = max(worst, max(got.values()))
+    return lock, (math.inf if misses else worst), misses
+
+
+def print_lock(name, us):
+    """A row's figure: the number when finite; `name = inf` otherwise, which signoff reads
+    as no value, so the row fails (never a finite stand-in that could pass)."""
+    print(f"{name} = {us:.4f}" if math.isfinite(us) else f"{name} = inf")
+
+
+def cold_starts(params, mc_params):
+    """bench/logic.py's cold_start at N = 12 and 16 for the matched die and each seed that
+    trims (a seed that never locks in the loop model, or whose helper gives no current,
+    has no cold start: a miss), COLD_JOBS at a time."""
+    jobs = [(params, n) for n in COLD_N]
+    runs = {}
+    for k, q in enumerate(mc_params):
+        if "_miss" in q:
+            runs[k] = f"no cold start ({q['_miss'].split(': ', 1)[-1]})"
+        elif not q["Icp"] > 0:
+            runs[k] = f"no cold start (the helper gives {q['Icp']:.3g} A)"
+        else:
+            runs[k] = len(jobs)
+            jobs += [(q, n) for n in COLD_N]
+    cpu0 = cpu_seconds()
+    with ProcessPoolExecutor(max_workers=COLD_JOBS) as pool:
+        got = list(pool.map(_cold_start, jobs))
+    matched = dict(zip(COLD_N, got[:len(COLD_N)]))
+    seeds = [r if isinstance(r, str) else dict(zip(COLD_N, got[r:r + len(COLD_N)])) for r in runs.values()]
+    for k, r in enumerate(seeds):
+        if not isinstance(r, str):
+            print(f"# seed {k}: cold start " + ", ".join(f"N {n} {us:.3f} us" for n, us in r.items()))
+    lock, lock_mc, misses = cold_start_figures(matched, seeds)
+    for m in misses:
+        print(f"# cold start miss: {m}")
+    print("# cold start (RTL in Icarus around the plant, bench/logic.py): "
+          + ", ".join(f"N {n} {us:.3f} us" for n, us in matched.items())
+          + f"; {len(jobs)} runs, {cpu_seconds() - cpu0:.0f} CPU-s, {COLD_JOBS} at a time")
+    print_lock("lock_us", lock)
+    print(f"lock_mc_misses = {len(misses)}")
+    print_lock("lock_mc_us", lock_mc)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,13 @@ echo "ibn_copy_ua = $&ibn_ua"
 echo "ifll_ua = $&ifll_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "pbias_uw = $&pbias_uw"
+* the reference's defining voltage (VDD - VX across Rb) and the amplifier's error (VX - VRF)
+let vdef = v(VDD) - v(xb.vx)
+let verr_mv = (v(xb.vx) - v(xb.vrf))*1e3
+let irb_ua = vdef/@r.xb.rb[resistance]*1e6
+echo "vdef_v = $&vdef"
+echo "vx_err_mv = $&verr_mv"
+echo "irb_ua = $&irb_ua"
 * start-up: supply ramps 0 -> vdd over 100 ns from 200 ns; the reference must come up alone
 tran 1n 2u 0 1n
 meas tran vbn_end FIND v(SBN) AT=1.9u
