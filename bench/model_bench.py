@@ -357,23 +357,27 @@ def seed_decks(run, decks, minutes, transient=True, jobs=SEED_JOBS):
             found = NO_POINT.findall(text)
             if "ran past" in str(error) or not found:
                 raise
-            nodes = sorted(set(re.findall(r"(?i)check node (\S+)", text)))
+            nodes = sorted(set(re.findall(r'(?i)(?:check node|trouble with node)\s+"?([^"\s]+)', text)))
             return name, f"no solution ({found[-1].lower()}{'; nodes ' + ', '.join(nodes[:4]) if nodes else ''})"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, list(decks)))
 
 
-def mc_ring_points(run, samples, points, tag):
+def mc_ring_points(run, samples, points, tag, skip=()):
     """The same figures for each seed's ring + isobuf + sspd + bias, one deck a seed (30
     copies in one deck spent minutes in gmin stepping for its operating point), two at a
-    time; {(band, vctrl): [(f, A(level)) or None for a ring that does not oscillate or has
-    no operating point, ...]}."""
+    time; {(band, vctrl): [(f, A(level)) or None for a ring that does not oscillate, has
+    no operating point or is not run (a seed in `skip`), ...]}."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
     names = [f"{tag}{k}" for k in range(samples)]
     failed = seed_decks(run, {names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
-                                                  names[k]) for k in range(samples)}, minutes=10)
+                                                  names[k]) for k in range(samples) if k not in skip}, minutes=10)
     out = {pt: [] for pt in points}
     for k in range(samples):
+        if k in skip:
+            for pt in points:
+                out[pt].append(None)
+            continue
         if failed[names[k]]:
             print(f"# seed {k}: the ring deck: {failed[names[k]]}")
             for pt in points:
@@ -551,16 +555,29 @@ def loop_params(base, n, kvco, a_d, gm):
     return dict(base, N=n, Kvco_hz_per_v=kvco, A_d=a_d, gm_eff=gm)
 
 
+def trim_vctrl(bits_a, vmid, r_cal):
+    """VCTRL in the trim's two counts: VMID + I R_cal at the pump's input +-TRIM_VIN, held
+    inside the pump's compliance (a seed's pump offset of 0.5 uA alone moves it 0.3 V);
+    beyond the window the band's parabola is extrapolated by at most 0.06 V."""
+    return tuple(float(np.clip(vmid + pump_current(bits_a, CODE_TRIM, v) * r_cal, *VC_COMPLIANCE))
+                 for v in (TRIM_VIN, -TRIM_VIN))
+
+
+def trim_fails_on_pump(bits_a, vmid, r_cal):
+    """Why a die's trim fails whatever its ring, or None: when both counts hold VCTRL at the
+    same compliance limit (the pump's offset beyond its swing at +-TRIM_VIN), the ring runs
+    at one frequency in both, D = 0 at one counter phase, and the trim fails (cal_fail)."""
+    vp, vm = trim_vctrl(bits_a, vmid, r_cal)
+    if vp == vm:
+        return f"cal_fail (D = 0 counts: VCTRL held at {vp:.2f} V in both trim counts)"
+    return None
+
+
 def evaluate(base, n, fit, kvco, curve, bits_a, vmid, r_cal, phases=PHASES):
     """One die at one N: the trim at every counter phase pair, the lock point at each code
     it picks, the sampled model. Returns a list of result dicts (one per distinct code),
     or a string saying why the die never locks."""
-    ip = pump_current(bits_a, CODE_TRIM, TRIM_VIN)
-    im = pump_current(bits_a, CODE_TRIM, -TRIM_VIN)
-    # VCTRL in the trim: VMID + I R_cal, held inside the pump's compliance (a seed's pump
-    # offset of 0.5 uA alone moves it 0.3 V); beyond the window the band's parabola is
-    # extrapolated by at most 0.06 V
-    fp, fm = (np.polyval(fit, float(np.clip(vmid + i * r_cal, *VC_COMPLIANCE))) for i in (ip, im))
+    fp, fm = (np.polyval(fit, v) for v in trim_vctrl(bits_a, vmid, r_cal))
     results, codes = [], {}
     for up in phases:
         for um in phases:
@@ -654,14 +671,22 @@ def bench_model(run):
     # ---- seeds: each ring at the matched 4.0 GHz lock point -+ DV_LOCAL and at the 3.0 GHz one
     b12, v12 = lock[12]
     pts = near[16] + [(b12, v12)]
-    mc = mc_ring_points(run, samples, pts, "mcring")
+    # a die whose pump or helper has no solution, or whose trim fails on the pump alone,
+    # never locks whatever its ring: its ring is not run
+    before = {}
+    for k in range(samples):
+        why = [x for x in (bits_mc[k], helper[k + 1]) if isinstance(x, str)]
+        if not why and (trim := trim_fails_on_pump(bits_mc[k], vmid, r_cal)):
+            why = [f"{trim} at every N"]
+        if why:
+            before[k] = "; ".join(why)
+    mc = mc_ring_points(run, samples, pts, "mcring", skip=set(before))
     nom_at = ring.points                        # the matched ring at the same points
     rows_mc, misses, mc_params = [], [], []
     for k in range(samples):
         got_k = [mc[p][k] for p in pts]
-        lacking = [x for x in (bits_mc[k], helper[k + 1]) if isinstance(x, str)]
-        if lacking:
-            misses.append(f"seed {k}: {'; '.join(lacking)}")
+        if k in before:
+            misses.append(f"seed {k}: {before[k]}")
             mc_params.append({"_seed": k, "_miss": misses[-1]})
             continue
         if any(g is None for g in got_k):

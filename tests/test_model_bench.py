@@ -1,5 +1,6 @@
 """Known answers for the model bench's measurement functions (bench/model_bench.py; R3-10)."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -255,3 +256,95 @@ def test_judge_log_refuses_failed_or_transient_singular():
         mb.judge_log("Initial Transient Solution\nWarning: singular matrix:  check node a\n" + RAN)
     with pytest.raises(measure.MeasureError):
         mb.judge_log("Error: no such vector v(x)\n" + RAN)
+
+
+# ---------------------------------------------------------------- one deck a seed
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class FakeRun:
+    """Run's place in seed_decks: ngspice_many writes each deck's log from `logs` and
+    raises as run.py does when the log holds an error."""
+
+    def __init__(self, folder, logs, late=()):
+        self.dir, self.logs, self.late = Path(folder), logs, set(late)
+
+    def ngspice_many(self, decks, minutes, transient=True, judge=None):
+        (name, _), = decks.items()
+        if name in self.late:
+            raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+        (self.dir / f"{name}.log").write_text(self.logs[name])
+        try:
+            judge(self.logs[name])
+        except measure.MeasureError as error:
+            raise BenchError(f"{name}: ngspice failed ({error})") from None
+        return {name: self.logs[name]}
+
+
+def test_seed_decks_a_deck_with_no_solution_is_a_miss(tmp_path):
+    bad = (CASES / "model_seed_no_point.log").read_text()
+    good = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + RAN
+    run = FakeRun(tmp_path, {"pump_m0": good, "pump_m1": bad, "pump_m2": good})
+    got = mb.seed_decks(run, {k: "" for k in run.logs}, minutes=5, transient=False)
+    assert got["pump_m0"] is None and got["pump_m2"] is None
+    assert got["pump_m1"] == "no solution (timestep too small; nodes xb.vx)"
+
+
+def test_seed_decks_other_failures_stop_the_bench(tmp_path):
+    good = RAN
+    with pytest.raises(BenchError, match="ran past"):           # a time-out is no miss
+        mb.seed_decks(FakeRun(tmp_path, {"a": good, "b": good}, late={"b"}), {"a": "", "b": ""}, minutes=5)
+    with pytest.raises(BenchError, match="no such vector"):     # nor is any other error
+        mb.seed_decks(FakeRun(tmp_path, {"a": "Error: no such vector v(x)\nRINGCLOCK DONE\n"}), {"a": ""}, minutes=5)
+
+
+def test_seed_cells_swaps_the_matched_cells():
+    body = "t\nXb a b bias\nXp c d sscp\n.end\n"
+    text = mb.seed_cells(body, 7, {"Xb": "bias", "Xp": "sscp"})
+    assert "Xb a b bias_m7\n" in text and "Xp c d sscp_m7\n" in text
+    assert text.rstrip().endswith(".include mc_cells_m7.spice\n.end")
+    with pytest.raises(BenchError, match="0 lines 'Xf"):
+        mb.seed_cells(body, 7, {"Xf": "fllcp"})
+
+
+# ---------------------------------------------------------------- cold start rows
+
+def test_cold_start_figures_worst_n_and_slowest_seed():
+    for a, b in ((3.5, 4.25), (4.25, 3.5)):                        # unequal, both orders
+        lock, lock_mc, misses = mb.cold_start_figures({12: a, 16: b}, [{12: 1.0, 16: 2.0}, {12: 4.5, 16: 0.5}])
+        assert (lock, lock_mc, misses) == (4.25, 4.5, [])
+
+
+def test_cold_start_figures_a_seed_that_never_locks_is_a_miss():
+    lock, lock_mc, misses = mb.cold_start_figures(
+        {12: math.inf, 16: 4.0}, [{12: 1.0, 16: math.inf}, "no cold start (cal_fail)", {12: 2.0, 16: 3.0}])
+    assert math.isinf(lock) and math.isinf(lock_mc)
+    assert misses == ["seed 0: the cold start never locks at N = 16", "seed 1: no cold start (cal_fail)"]
+
+
+def test_print_lock_never_prints_a_finite_stand_in(capsys):
+    mb.print_lock("lock_us", 4.123456)
+    mb.print_lock("lock_mc_us", math.inf)
+    assert capsys.readouterr().out == "lock_us = 4.1235\nlock_mc_us = inf\n"
+
+
+def offset_pump(g_bit, i_off):
+    v = np.arange(-0.2, 0.2001, 0.02)
+    return {bit: (v, bit * (g_bit * v + i_off / 31)) for bit in mb.BITS}
+
+
+def test_trim_fails_on_pump_alone_only_at_one_compliance_limit():
+    # matched pump: 16 x 0.11 uA/V x 0.1 V x 600k = 106 mV each way about VMID, no failure
+    assert mb.trim_vctrl(linear_pump(0.11e-6), 0.35, 600e3) == pytest.approx((0.35 + 0.10560, 0.35 - 0.10560))
+    assert mb.trim_fails_on_pump(linear_pump(0.11e-6), 0.35, 600e3) is None
+    # an offset of +-1 uA at code 16 holds VCTRL at one limit in both counts
+    for i_off, limit in ((31 * 1e-6 / 16, 0.55), (-31 * 1e-6 / 16, 0.15)):
+        why = mb.trim_fails_on_pump(offset_pump(0.11e-6, i_off), 0.35, 600e3)
+        assert why == f"cal_fail (D = 0 counts: VCTRL held at {limit:.2f} V in both trim counts)"
+        # evaluate() agrees whatever the ring: D = 0 at one counter phase
+        fit = np.array([0.0, 2.3e9, 3.2e9])
+        assert mb.evaluate({}, 12, fit, 2.3e9, np.ones(len(mb.LEVELS)), offset_pump(0.11e-6, i_off), 0.35, 600e3,
+                           phases=(0.5,)) == "cal_fail (D = 0 counts at N = 12)"
+    # an offset that leaves one count inside the window does not fail here
+    assert mb.trim_fails_on_pump(offset_pump(0.11e-6, 31 * 0.25e-6 / 16), 0.35, 600e3) is None

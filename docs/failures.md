@@ -511,3 +511,36 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+
+## bias and the model bench's seeds (review R3-4)
+
+Runs outside CI on the branch h-model: bench/tb_bias.sp on each corner's header, and the
+bias block alone over the model bench's 30 seeds (rng 2000 + k, its draws for bias), the
+reference current read in the VBN diode; schematic, wscale = 2; folders not kept.
+
+- **Model bench stopped at ss_cold in its pump deck.** Symptom: `signoff sim
+  signoff/ringclock.toml model --corner ss_cold` stopped in pump_codes (sscp and bias,
+  matched and 30 seed copies, one DC sweep nested over the five codes): gmin and source
+  stepping failed and the transient operating point ran past 10 minutes. Cause: the
+  sweep carried each solution from +0.2 V at one code to -0.2 V at the next; a seed
+  whose bias loop sits far from the matched one found no point there (seed 16 at ss_cold
+  alone: "trouble with node xb.vx" at vsel = 2, though every point solves from
+  scratch), and one seed stopped all 31 dies. With the constant-gm bias the 31-copy
+  operating point alone took 39 s at ss_cold and every seed's own deck solved. Fix: one
+  deck a die (pump, helper and ring), two at a time; one DC sweep a code, each from its
+  own operating point; a deck whose log says it found no solution is that seed's miss,
+  any other failure stops the bench.
+- **bias: the reference was defined by about 43 mV.** Symptom: the diode current over
+  the 30 seeds ran 0.056-3.45 uA at ss_cold (matched 1.15 uA; sigma 96 %) and
+  0.21-4.62 uA at tt (matched 1.99; sigma 73 %). Cause: I Rb = n UT ln 4 (36-43 mV)
+  against the offset of four devices (3 sigma 90 mV). Fix: I = 0.3 VDD / Rb, Rb's foot
+  held at the swing ladder's 0.7 VDD tap by a two-stage resistor-loaded NMOS amplifier,
+  a PMOS pass device into the VBN diode: 198-226 mV against the first pair's 64 mV
+  (3 sigma). Now 1.35-1.86 uA at ss_cold (matched 1.57, sigma 8.8 %) and 1.73-2.41 uA at
+  tt (matched 2.01, sigma 8.9 %); no start-up circuit (all of its biases come from
+  resistors).
+- **One stage left 25 mV.** Symptom: with a single resistor-loaded pair VX sat 25 mV
+  above its tap at ss_cold and 22 mV below at ff_hot (the matched current 12 % low at
+  ss_cold). Cause: a resistor load's gain is its drop over n UT (about 10), and the pass
+  gate needs its own voltage. Fix: a second differential stage; VX now within
+  -6.9..+1.1 mV of the tap at the five corners.
