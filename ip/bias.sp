@@ -12,8 +12,8 @@
 *   is two resistor-loaded NMOS pairs on resistor tails: its offset is the first pair's two devices'
 *   (3 sigma 64 mV against 200-220 mV), and every bias in it comes from resistors, so there is no
 *   zero-current equilibrium and no start-up circuit (with no current VX = VDD: stage 1 steers its
-*   tail into Na, PB rises, N2b pulls PG down and turns the pass device on). It settles with the
-*   swing ladder's VSW (Csw, 200 ns): 0.35-0.8 us after the supply ramp ends.
+*   tail into Na, PB rises, N2b pulls PG down and turns the pass device on). VBN is within 1 % of
+*   its value 0.19-0.50 us after a 100 ns supply ramp ends, at the five corners (tb_bias.sp).
 * Static current at tt: ladder 17.5 uA + swing ladder 1.75 uA + reference 2 uA + amplifier 2 uA = 23 uA (16 uW).
 .subckt bias VLO VMID VHI VSW VBN VDD VSS
 * tap ladder, total 40k: 17.5 uA keeps the force path's source impedance near 10k (see lpf)
@@ -30,13 +30,14 @@ Csw VSW VSS {2p*cscale}    $ 100k x 2p: keeps ring-bias kicks and resistor noise
 Crf VRF VDD {1p*cscale}    $ 84k x 1p (pole 1.9 MHz) to VDD: the tap follows supply steps as Rb's top does
 * reference: Rb from VDD to VX; the loop holds VX = VRF, so I = (VDD - VRF) / Rb = 0.3 VDD / Rb
 Rb VDD VX {105k*rscale}    $ 0.21 V / 105k = 2.0 uA at tt (1.58 uA at ss, 2.63 uA at ff: 1/rscale)
-Npass VBN PG VX VDD pmos_slvt nfin=8    $ pass device, 0.25 uA a fin: |VGS| about 0.15 V, so its
-*                                         gate sits inside the amplifier's output range; Vt is in the loop
+Npass VBN PG VX VDD pmos_lvt nfin=16    $ pass device, 0.125 uA a fin: |VGS| about 0.17 V, so its gate
+*                                         sits inside the amplifier's output range; Vt is in the loop. Not slvt:
+*                                         with slvt the ring deck's operating point failed at ss_cold
 Nref VBN VBN VSS VSS nmos_lvt nfin=2   $ the reference diode named by the plan: pumps mirror its gate
 * amplifier, two resistor-loaded NMOS pairs on resistor tails. Stage 1 compares VX with VRF; its
 * offset is its two input devices' alone. Stage 2 is differential too, so at balance its inputs sit
-* alike and the pass gate's need (PG near VX - 0.15 V) is met by stage 2's imbalance, divided by
-* stage 1's gain (VX within a few mV of VRF at every corner; one stage left 25 mV at ss_cold).
+* alike and the pass gate's need (PG near VX - 0.17 V) is met by stage 2's imbalance, divided by
+* stage 1's gain (VX within -3.2..+5.1 mV of VRF at the five corners; one stage left 25 mV).
 * VX above VRF pulls PA down and PB up, N2b pulls PG down and Npass opens.
 Na PA VX T1 VSS nmos_rvt nfin=1        $ stage 1 input on VX; rvt: VGS about 0.3 V keeps T1 near 0.15 V
 Nb PB VRF T1 VSS nmos_rvt nfin=1       $ stage 1 input on the tap; these two set the offset
@@ -46,10 +47,10 @@ Rt1 T1 VSS {200k*rscale}   $ tail about 0.8 uA at tt; a resistor, so no low equi
 N2a QA PA T2 VSS nmos_lvt nfin=1       $ stage 2; lvt, as its common mode (PA) is 0.2 V under VDD
 N2b PG PB T2 VSS nmos_lvt nfin=1       $ output side: PB up pulls PG down; offset divided by stage 1's gain
 R2a VDD QA {700k*rscale}   $ dummy side's load, as R2b
-R2b VDD PG {700k*rscale}   $ 0.5 uA x 700k = 0.35 V drop: PG near VX - 0.15 V
+R2b VDD PG {700k*rscale}   $ 0.5 uA x 700k = 0.35 V drop: PG near VX - 0.17 V
 Rt2 T2 VSS {200k*rscale}   $ tail about 1 uA at tt
-Cc PG VDD {1p*cscale}      $ dominant pole 700k x 1p (0.23 MHz); a 20 uA x 1 ns kick on VBN recovers in
-*                                         25-55 ns with no ring at the five corners (tb_bias.sp's start-up copy)
+Cc PG VDD {1p*cscale}      $ dominant pole 700k x 1p (0.23 MHz); 50 ns after a 20 uA x 1 ns kick VBN is
+*                                         within 0.2-2.4 mV of its value at the five corners (tb_bias.sp)
 Cbn VBN VSS {1p*cscale}    $ holds VBN against gate kicks from the pumps' mirrors (pole 10 MHz)
 * wire loads: taps run to lpf and vmon (long), VSW to ring_bias and isobuf, VBN to two pumps
 C_w_VLO VLO 0 {1.0f*wscale}

@@ -544,3 +544,11 @@ reference current read in the VBN diode; schematic, wscale = 2; folders not kept
   ss_cold). Cause: a resistor load's gain is its drop over n UT (about 10), and the pass
   gate needs its own voltage. Fix: a second differential stage; VX now within
   -6.9..+1.1 mV of the tap at the five corners.
+- **A pmos_slvt pass device broke the ring deck's operating point.** Symptom: with the
+  new reference's pass device a pmos_slvt (8 fins), the model bench's band search at
+  ss_cold stopped: the transient operating point of bench/tb_model_ring.sp (band 22,
+  VMID, .ic on the ring) failed after gmin and source stepping, every node nan; the
+  same point solved with `op` alone, and with the constant-gm bias. Cause: not found
+  (neither the amplifier's gain nor its impedances: both cut five times still failed);
+  only the pass device's flavour mattered. Fix: pmos_lvt, 16 fins (|VGS| about 0.17 V);
+  that deck's six search decks then solved.
