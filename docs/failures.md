@@ -552,3 +552,10 @@ reference current read in the VBN diode; schematic, wscale = 2; folders not kept
   (neither the amplifier's gain nor its impedances: both cut five times still failed);
   only the pass device's flavour mattered. Fix: pmos_lvt, 16 fins (|VGS| about 0.17 V);
   that deck's six search decks then solved.
+- **Seeds without a ring operating point at ss_cold.** Symptom: with the new bias, the
+  ring decks of seeds 0 and 25 at ss_cold (bench/tb_model_ring.sp, the ring held by
+  .ic) found no operating point at one point (gmin and source stepping and the
+  transient op failed, "trouble" at vsw and xbias.vrf), though seed 0 solved at the
+  same band 40 mV lower in VCTRL. Cause: Newton's first guess, not the circuit. Fix: the
+  deck sets .nodeset on the swing ladder's two nodes at their DC values (0.5 and 0.7
+  VDD; gates only, so exact); both decks then ran all three points.
