@@ -280,21 +280,52 @@ def ring_deck(body, steps, name):
 RING_VECTORS = ["v(p0)", "v(n0)", "v(vsp)", "v(vsn)"]
 
 
-def ring_points(run, points, tag, jobs=2):
+def ring_point_files(run, jobs):
+    """Runs each ring point as its own deck, SEED_JOBS at a time; jobs {name: (deck body,
+    (band, vctrl))}; returns {name: wrdata file, or a string saying why it has none}. A
+    point whose deck finds no solution runs once more with the swing ladder's DC values as
+    Newton's first guess (NODESET_LADDER). At ss_cold some points of the ring deck (the
+    ring held by .ic) found no operating point from the default guess and some from that
+    one, each the other way about; no point met failed both."""
+    failed = seed_decks(run, {n: ring_deck(body, [(*pt, RING_VECTORS)], n) for n, (body, pt) in jobs.items()},
+                        minutes=10)
+    again = [n for n, why in failed.items() if why]
+    retry = seed_decks(run, {f"{n}g": ring_deck(nodeset_ladder(jobs[n][0]), [(*jobs[n][1], RING_VECTORS)], f"{n}g")
+                             for n in again}, minutes=10) if again else {}
+    out = {}
+    for n in jobs:
+        if not failed[n]:
+            out[n] = run.dir / f"{n}_000.txt"
+        elif not retry[f"{n}g"]:
+            out[n] = run.dir / f"{n}g_000.txt"
+        else:
+            out[n] = f"{failed[n]}; with the ladder's first guess {retry[f'{n}g']}"
+    return out
+
+
+NODESET_LADDER = ".nodeset v(vsw)={0.5*vdd} v(xbias.vrf)={0.7*vdd}"
+
+
+def nodeset_ladder(body):
+    """The ring deck with the bias block's swing ladder nodes (ip/bias.sp: VSW at 0.5 VDD,
+    the reference's tap VRF at 0.7 VDD; gates only, so these are their DC values) as
+    Newton's first guess."""
+    return re.sub(r"(?im)^\.end\s*$", NODESET_LADDER + "\n.end", body, count=1)
+
+
+def ring_points(run, points, tag):
     """{(band, vctrl): (f, A(level) as tap_figures gives it, held common mode)} for each
-    point, shared among `jobs` ngspice processes."""
+    point of the matched ring, one deck a point, SEED_JOBS at a time."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
     points = list(dict.fromkeys(points))
-    decks, where = {}, {}
-    for j in range(min(jobs, len(points))):
-        mine = [pt for k, pt in enumerate(points) if k % jobs == j]
-        name = f"{tag}{j}"
-        decks[name] = ring_deck(body, [(b, v, RING_VECTORS) for b, v in mine], name)
-        where.update({pt: f"{name}_{k:03d}.txt" for k, pt in enumerate(mine)})
-    run.ngspice_many(decks, minutes=20, judge=judge_log)
+    names = {f"{tag}{i}": pt for i, pt in enumerate(points)}
+    files = ring_point_files(run, {n: (body, pt) for n, pt in names.items()})
     out = {}
-    for pt, path in where.items():
-        w = measure.read_wrdata(run.dir / path, ["time"] + RING_VECTORS)
+    for n, pt in names.items():
+        path = files[n]
+        if isinstance(path, str):
+            raise BenchError(f"the matched ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {path}")
+        w = measure.read_wrdata(path, ["time"] + RING_VECTORS)
         held = w["v(vsp)"] - w["v(vsn)"]
         try:
             f, curve = tap_figures(w["time"], w["v(p0)"] - w["v(n0)"], held, RING_FROM)
@@ -364,27 +395,26 @@ def seed_decks(run, decks, minutes, transient=True, jobs=SEED_JOBS):
 
 
 def mc_ring_points(run, samples, points, tag, skip=()):
-    """The same figures for each seed's ring + isobuf + sspd + bias, one deck a seed (30
-    copies in one deck spent minutes in gmin stepping for its operating point), two at a
-    time; {(band, vctrl): [(f, A(level)) or None for a ring that does not oscillate, has
-    no operating point or is not run (a seed in `skip`), ...]}."""
+    """The same figures for each seed's ring + isobuf + sspd + bias (30 copies in one deck
+    spent minutes in gmin stepping for its operating point), one deck a point as
+    ring_point_files; {(band, vctrl): [(f, A(level)) or None for a ring that does not
+    oscillate, has no operating point or is not run (a seed in `skip`), ...]}."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
-    names = [f"{tag}{k}" for k in range(samples)]
-    failed = seed_decks(run, {names[k]: ring_deck(seed_ring_deck(body, k), [(b, v, RING_VECTORS) for b, v in points],
-                                                  names[k]) for k in range(samples) if k not in skip}, minutes=10)
+    seeds = {k: seed_ring_deck(body, k) for k in range(samples) if k not in skip}
+    files = ring_point_files(run, {f"{tag}{k}p{i}": (seeds[k], pt) for k in seeds for i, pt in enumerate(points)})
     out = {pt: [] for pt in points}
     for k in range(samples):
         if k in skip:
             for pt in points:
                 out[pt].append(None)
             continue
-        if failed[names[k]]:
-            print(f"# seed {k}: the ring deck: {failed[names[k]]}")
-            for pt in points:
-                out[pt].append(None)
-            continue
         for i, pt in enumerate(points):
-            w = measure.read_wrdata(run.dir / f"{names[k]}_{i:03d}.txt", ["time"] + RING_VECTORS)
+            path = files[f"{tag}{k}p{i}"]
+            if isinstance(path, str):
+                print(f"# seed {k}: ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {path}")
+                out[pt].append(None)
+                continue
+            w = measure.read_wrdata(path, ["time"] + RING_VECTORS)
             try:
                 out[pt].append(tap_figures(w["time"], w["v(p0)"] - w["v(n0)"], w["v(vsp)"] - w["v(vsn)"], RING_FROM))
             except measure.MeasureError as error:

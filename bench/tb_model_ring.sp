@@ -50,10 +50,5 @@ Ccpp vsp 0 1.5f
 Ccpn vsn 0 1.5f
 * a kick to start the ring away from its balanced operating point
 .ic v(p0)=0.3 v(n0)=0.05
-* the bias block's swing ladder at its DC values (gates only, so exact), as a first guess: with
-* the ring held by .ic, seeds 0 and 25 at ss_cold found no operating point without it (gmin and
-* source stepping and the transient op failed at vsw and xbias.vrf), though the same seed
-* solved 40 mV away in VCTRL
-.nodeset v(vsw)={0.5*vdd} v(xbias.vrf)={0.7*vdd}
 .options method=trap
 .end

@@ -13,21 +13,22 @@
 *   (3 sigma 64 mV against 200-220 mV), and every bias in it comes from resistors, so there is no
 *   zero-current equilibrium and no start-up circuit (with no current VX = VDD: stage 1 steers its
 *   tail into Na, PB rises, N2b pulls PG down and turns the pass device on). VBN is within 1 % of
-*   its value 0.19-0.50 us after a 100 ns supply ramp ends, at the five corners (tb_bias.sp).
-* Static current at tt: ladder 17.5 uA + swing ladder 1.75 uA + reference 2 uA + amplifier 2 uA = 23 uA (16 uW).
+*   its value 0.17-0.49 us after a 100 ns supply ramp ends, at the five corners (tb_bias.sp).
+* Static current at tt: ladder 17.5 uA + swing ladder 7 uA + reference 2 uA + amplifier 2 uA = 28.5 uA (20 uW).
 .subckt bias VLO VMID VHI VSW VBN VDD VSS
 * tap ladder, total 40k: 17.5 uA keeps the force path's source impedance near 10k (see lpf)
 Rl4 VDD VHI {12k*rscale}   $ 0.30 VDD drop: 12k of 40k
 Rl3 VHI VMID {8k*rscale}   $ 0.20 VDD: 8k of 40k
 Rl2 VMID VLO {8k*rscale}   $ 0.20 VDD: 8k of 40k
 Rl1 VLO VSS {12k*rscale}   $ 0.30 VDD: 12k of 40k
-* swing ladder, 400k (1.75 uA), gates only: VSW at 0.5 VDD and the reference's tap VRF at 0.7 VDD.
-* Kept apart from the tap ladder, so the force path's pulls on VLO/VMID/VHI move neither.
-Rs3 VDD VRF {120k*rscale}  $ 0.30 VDD of 400k: the reference's defining drop
-Rs2 VRF VSW {80k*rscale}   $ 0.20 VDD: VSW stays at half of 400k (Thevenin 100k, as before)
-Rs1 VSW VSS {200k*rscale}  $ half of 400k
-Csw VSW VSS {2p*cscale}    $ 100k x 2p: keeps ring-bias kicks and resistor noise off the swing
-Crf VRF VDD {1p*cscale}    $ 84k x 1p (pole 1.9 MHz) to VDD: the tap follows supply steps as Rb's top does
+* swing ladder, 100k (7 uA), gates only: VSW at 0.5 VDD and the reference's tap VRF at 0.7 VDD.
+* Kept apart from the tap ladder, so the force path's pulls on VLO/VMID/VHI move neither. At 400k
+* the ring decks at ss_cold lost their operating point (stepping failed at VRF and VSW).
+Rs3 VDD VRF {30k*rscale}   $ 0.30 VDD of 100k: the reference's defining drop
+Rs2 VRF VSW {20k*rscale}   $ 0.20 VDD: VSW at half of 100k (Thevenin 25k)
+Rs1 VSW VSS {50k*rscale}   $ half of 100k
+Csw VSW VSS {8p*cscale}    $ 25k x 8p (0.8 MHz): keeps ring-bias kicks and resistor noise off the swing
+Crf VRF VDD {1p*cscale}    $ 21k x 1p (7.5 MHz) to VDD: the tap follows supply steps as Rb's top does
 * reference: Rb from VDD to VX; the loop holds VX = VRF, so I = (VDD - VRF) / Rb = 0.3 VDD / Rb
 Rb VDD VX {105k*rscale}    $ 0.21 V / 105k = 2.0 uA at tt (1.58 uA at ss, 2.63 uA at ff: 1/rscale)
 Npass VBN PG VX VDD pmos_lvt nfin=16    $ pass device, 0.125 uA a fin: |VGS| about 0.17 V, so its gate
@@ -50,7 +51,7 @@ R2a VDD QA {700k*rscale}   $ dummy side's load, as R2b
 R2b VDD PG {700k*rscale}   $ 0.5 uA x 700k = 0.35 V drop: PG near VX - 0.17 V
 Rt2 T2 VSS {200k*rscale}   $ tail about 1 uA at tt
 Cc PG VDD {1p*cscale}      $ dominant pole 700k x 1p (0.23 MHz); 50 ns after a 20 uA x 1 ns kick VBN is
-*                                         within 0.2-2.4 mV of its value at the five corners (tb_bias.sp)
+*                                         within 0.2-2.5 mV of its value at the five corners (tb_bias.sp)
 Cbn VBN VSS {1p*cscale}    $ holds VBN against gate kicks from the pumps' mirrors (pole 10 MHz)
 * wire loads: taps run to lpf and vmon (long), VSW to ring_bias and isobuf, VBN to two pumps
 C_w_VLO VLO 0 {1.0f*wscale}

@@ -348,3 +348,14 @@ def test_trim_fails_on_pump_alone_only_at_one_compliance_limit():
                            phases=(0.5,)) == "cal_fail (D = 0 counts at N = 12)"
     # an offset that leaves one count inside the window does not fail here
     assert mb.trim_fails_on_pump(offset_pump(0.11e-6, 31 * 0.25e-6 / 16), 0.35, 600e3) is None
+
+
+def test_ring_point_files_retries_with_the_ladder_guess(tmp_path):
+    bad = (CASES / "model_seed_no_point.log").read_text()
+    run = FakeRun(tmp_path, {"a": RAN, "b": bad, "bg": RAN, "c": bad, "cg": bad})
+    body = "t\nXbias vlo vmid vhi vsw vbn vdd 0 bias\n.end\n"
+    got = mb.ring_point_files(run, {n: (body, (16, 0.35)) for n in ("a", "b", "c")})
+    assert got["a"] == tmp_path / "a_000.txt" and got["b"] == tmp_path / "bg_000.txt"
+    assert got["c"] == ("no solution (timestep too small; nodes xb.vx); "
+                        "with the ladder's first guess no solution (timestep too small; nodes xb.vx)")
+    assert mb.nodeset_ladder(body).endswith(mb.NODESET_LADDER + "\n.end")

@@ -559,3 +559,12 @@ reference current read in the VBN diode; schematic, wscale = 2; folders not kept
   same band 40 mV lower in VCTRL. Cause: Newton's first guess, not the circuit. Fix: the
   deck sets .nodeset on the swing ladder's two nodes at their DC values (0.5 and 0.7
   VDD; gates only, so exact); both decks then ran all three points.
+- **The .nodeset above moved the failure, it did not end it.** Symptom: with the deck's
+  .nodeset, the band search's decks at ss_cold found no point at band 22 (trouble at
+  xbias.vrf), which had solved without it; seed 14 then failed at its first point with
+  either guess alone. Cause: the swing ladder at 400k with the reference's amplifier on
+  VRF; which first guess converges varies point to point. Fix: the swing ladder at 100k
+  (7 uA; Csw 8 pF keeps its 0.8 MHz pole), one ring deck a point, and a point that finds
+  no solution runs once more with the ladder's DC values as first guess (the .nodeset
+  left the deck); at ss_cold seed 14's first point needed the second try, and no point
+  failed both.
