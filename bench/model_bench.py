@@ -19,6 +19,11 @@ drives a calibration resistor to VMID; CNTCK = f/8 is counted over 128 REFCK cyc
 way; D = Cp - Cm; PCODE = round(16 D_NOM / D), clipped to 4..31, cal_fail outside or at
 D <= 0. The calibration resistor is not in ip/ yet: R_CAL below is the plan's (R4-1,
 "about 60 R", of the filter's kind, so it carries rscale).
+The cold start (rows cold_start and cold_start_mismatch): bench/logic.py's cold_start,
+the RTL in Icarus around the plant, at N = 12 and 16 with the matched die's parameters
+and with each seed's that trims; a die that never locks prints inf (no value, a failed
+row). Each die's pump, helper and each ring point run as decks of their own, two at a
+time: a deck that finds no solution is that seed's miss and never stops the others.
 """
 import json
 import math
