@@ -1,8 +1,10 @@
 """Known answers for the model bench's measurement functions (bench/model_bench.py; R3-10)."""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+
 import pytest
 
 from bench import measure
@@ -74,15 +76,27 @@ def test_band_search_geometric_plan():
 
 
 def test_trim_code_rtl_rounding_and_clips():
-    assert mb.trim_code(24) == (16, False)
-    assert mb.trim_code(48) == (8, False)
-    assert mb.trim_code(25) == (15, False)          # 16 * 24 / 25 = 15.36
-    assert mb.trim_code(23) == (17, False)          # 16.70 -> 17
-    assert mb.trim_code(13) == (30, False)          # 29.54 -> 30
-    assert mb.trim_code(12) == (31, True)           # 32 -> clipped, cal_fail
-    assert mb.trim_code(200) == (4, True)           # 1.92 -> 2 -> clipped, cal_fail
-    assert mb.trim_code(0) == (16, True)
-    assert mb.trim_code(-3) == (16, True)
+    # the formula at D_NOM = 24 (the RTL's earlier parameter), each rounding by hand
+    assert mb.trim_code(24, d_nom=24) == (16, False)
+    assert mb.trim_code(48, d_nom=24) == (8, False)
+    assert mb.trim_code(25, d_nom=24) == (15, False)          # 16 * 24 / 25 = 15.36
+    assert mb.trim_code(23, d_nom=24) == (17, False)          # 16.70 -> 17
+    assert mb.trim_code(13, d_nom=24) == (30, False)          # 29.54 -> 30
+    assert mb.trim_code(12, d_nom=24) == (31, True)           # 32 -> clipped, cal_fail
+    assert mb.trim_code(200, d_nom=24) == (4, True)           # 1.92 -> 2 -> clipped, cal_fail
+    assert mb.trim_code(0, d_nom=24) == (16, True)
+    assert mb.trim_code(-3, d_nom=24) == (16, True)
+
+
+def test_d_nom_is_read_from_the_rtl(tmp_path):
+    text = (mb.ROOT / "rtl" / "bw_trim.sv").read_text()
+    want = int(re.search(r"parameter\s+int\s+D_NOM\s*=\s*(\d+)", text).group(1))
+    assert mb.D_NOM == want == 31
+    assert mb.trim_code(31) == (16, False)          # the plan's gain gives the middle code
+    bad = tmp_path / "bw_trim.sv"
+    bad.write_text(text.replace("D_NOM = 31", "D_NOM = thirty-one"))
+    with pytest.raises(mb.BenchError):
+        mb.rtl_parameter("D_NOM", bad)
 
 
 # ---------------------------------------------------------------- pump and lock point
@@ -200,13 +214,13 @@ def test_evaluate_plan_die_by_hand():
     # linear ring 2.3 GHz/V through 4.0 GHz at 0.35 V; pump 0.11 uA/V a code, no offset;
     # R_cal 600k: +-0.1 V at code 16 moves VCTRL -+0.1056 V, 4.0 -+ 0.2429 GHz:
     # counts f x 64 ns: 271.54 and 240.46, at phase 0.5 272 and 240, D = 32,
-    # PCODE = floor((768 + 32) / 64) = 12
+    # PCODE = floor((32 x 31 + 32) / 64) = 16 (D_NOM = 31)
     fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
     bits = linear_pump(0.11e-6)
     rows = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.25, 0.0), bits, 0.35, 600e3, phases=(0.5,))
     (r,) = rows
-    assert (r["d"], r["code"]) == (32, 12)
-    assert r["gm"] == pytest.approx(12 * 0.11e-6, rel=1e-9)
+    assert (r["d"], r["code"]) == (32, 16)
+    assert r["gm"] == pytest.approx(16 * 0.11e-6, rel=1e-9)
     assert r["kvco"] == pytest.approx(2.3e9) and r["a_d"] == pytest.approx(0.25, rel=1e-3)
     p = mb.loop.check_params(dict(PLAN_BASE, Kvco_hz_per_v=2.3e9, A_d=r["a_d"], gm_eff=r["gm"]))
     bw, pk = mb.loop.sampled_bw_peak(p)
