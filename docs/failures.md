@@ -511,3 +511,55 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+
+## ring_cell, ring_bias: A_d over corners (review R3-7)
+
+bench/tb_ring_op.sp (the ring with its loop loads, isobuf into sspd tracking; the deck
+finds the corner's 4.0 GHz band and VCTRL itself) with `ngspice -b` on a header of each
+locked corner (model card, temperature, supply, rscale, cscale, wscale = 2, as
+tools/crossings.py writes it), schematic; runs outside CI, folders not kept. "Before" is
+the circuit of commit 8502a84, "after" that of d52ea6f. A_d is the tracked hold's slope
+at its zero crossings over 2 pi f (the model bench's A(0)); tap slope is the same on the
+tap itself; isobuf gain is their ratio.
+
+| corner | band | A_d before | A_d after | tap slope before | tap slope after | isobuf gain after |
+|---|---|---|---|---|---|---|
+| tt | 18 / 17 | 0.169 | 0.175 | 0.266 | 0.278 | 0.629 |
+| ss_cold | 29 / 27 | 0.169 | 0.174 | 0.235 | 0.249 | 0.701 |
+| ss_hot | 29 / 28 | 0.051 | 0.101 | 0.116 | 0.249 | 0.406 |
+| ff_cold | 5 / 5 | 0.277 | 0.268 | 0.307 | 0.289 | 0.928 |
+| ff_hot | 13 / 13 | 0.136 | 0.149 | 0.258 | 0.289 | 0.518 |
+
+- **The ring's swing collapsed at ss_hot; the replica's headroom was not the cause.**
+  Symptom: at ss_hot the tap swung 0.117 V differential peak (tt 0.259) and A_d was
+  0.051 V/rad, as the model bench found (0.049). Cause: the review's suspect, the
+  replica's on-gate at VSS while the cells' inputs sit higher, was checked and is not it:
+  the replica's tail node sat at 0.489 V and the cells' at 0.484 V (lowest 0.481), and
+  the replica held VSW within 1 mV (0.3315 against 0.3325). The taps did not reach the
+  low rail (lowest 0.087 V, tt 0.030): the 56-fin pair, about 8 uA a fin, had too little
+  gm/I at 105 C to steer the whole tail within a stage delay at 4 GHz, so the stage gain
+  sat near sqrt(2) and the amplitude settled where the pair is nearly linear. Tried at
+  ss_hot: an slvt pair of 56 fins, 0.107 V (no help); 112 fins, 0.234 V; 168 fins,
+  0.246 V. Fix: the pair (and the replica's) 168 fins, the node capacitor 49 -> 46.5 fF
+  so that the bands stay where they were (tt's 4.0 GHz band 17). Tap slope 0.249-0.289
+  V/rad over the five corners (0.116-0.307 before); ring and bias 1.61 mW at tt (1.64).
+  Ring bench after (`signoff sim signoff/ringclock.toml ring --corner tt` and
+  `--corner ss_hot`, commit d52ea6f): cover 1.6883-5.8612 GHz, overlap 7.765 % (tt);
+  1.3406-4.3794 GHz, 7.578 % (ss_hot).
+- **A_d follows isobuf's gain (not fixed).** Symptom: with the tap held, A_d still runs
+  0.101 (ss_hot) to 0.268 V/rad (ff_cold) against 0.25 +-8 %. Cause: isobuf's gain from
+  the tap to the tracked hold is 0.41-0.93; at ss_hot both stages fall (stage 1 0.82 ->
+  0.67, stage 2 0.77 -> 0.62 at 4 GHz, tt -> ss_hot). Each stage is loaded by a resistor
+  at a fixed output common mode (0.2 V, 0.14 V), so its gain is about gm/I times that
+  voltage, and gm/I follows temperature (-40 to 105 C: about 1.6x) and process. A bias
+  that holds gm (a constant-gm reference) would be defined by a few n UT, which mismatch
+  swamps (R3-4). Fix: open; the trim measures A_d and the code takes it up (R4-2), or a
+  stage whose gain is a resistor ratio (gm R_S >> 2) within the current and bandwidth.
+- **ring_bias: the amplifier's offset sets the swing (not fixed).** Symptom: a 3-sigma
+  offset on the amplifier's pair alone (63.6 mV: two device lines at 15 mV, on NaA) moved
+  the replica's level to 0.290 / 0.415 V against VSW 0.350 V and A_d to 0.141 / 0.206
+  V/rad against 0.175 (tt, tb_ring_op.sp, circuit of d52ea6f; -19 / +18 %), outside the swing budget
+  0.30-0.40 V. Cause: the defining voltage is VSW itself (0.33-0.37 V) against an offset
+  of at least 21 mV sigma (the pair; the mirror adds about half its own through gm
+  ratio); more fins do not reduce it. Fix: open; offset cancellation of the amplifier
+  (auto-zero in the bias-settle step) or the A_d trim above.
