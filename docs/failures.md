@@ -563,3 +563,19 @@ tap itself; isobuf gain is their ratio.
   of at least 21 mV sigma (the pair; the mirror adds about half its own through gm
   ratio); more fins do not reduce it. Fix: open; offset cancellation of the amplifier
   (auto-zero in the bias-settle step) or the A_d trim above.
+- **ring_bias: the replica's tail device sets every cell's current (not fixed).** Symptom:
+  in the model bench's mismatch seeds (`signoff sim signoff/ringclock.toml model --corner
+  tt`, commit a77f024, schematic) the tap's peak ran 0.146-0.388 V differential over the
+  seeds that lock (0.276 matched); seed 1 (0.146 V, held mean -52 mV at the pump's
+  offset) read A_d 0.044-0.092 V/rad and set peaking_mismatch to 1.569 dB at tt
+  (1.2808 in the CI run of 855f3a0). Cause: the replica's tail (one line, 96 fins, about
+  6 uA a fin in moderate inversion) copies its current into the four cells' tails through
+  VBP; 45 mV on it (3 sigma of one line) moved the tap slope from 0.278 to 0.129 V/rad
+  (tb_ring_op.sp, tt). Tried: a source resistor under every tail and the replica's, 200 ohm:
+  0.278 -> 0.202 with the same 45 mV, but at ss_hot the amplifier reaches its floor
+  (VBP 0.200 V, replica 13 mV short of VSW); 100 ohm: 0.177, and 4 mV short at ss_hot.
+  At 0.665 V the tail can hold about 0.1 V of degeneration, far from the 0.5 V a +-8 %
+  swing would need at 3 sigma, so it was not kept. Fix: open; with the amplifier's offset
+  above, the swing is held over corners but not over mismatch: the trim must measure A_d
+  (R4-2; the amplitude sscmp's threshold is taken from, R4-5) or the replica be
+  auto-zeroed against the ring's own level.
