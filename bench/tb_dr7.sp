@@ -16,14 +16,12 @@ tb_dr7: ring + isobuf + sspd at 4.0 GHz (DR-7): held VSP-VSN against sampling ph
 * would show a false shift of ~50 fs a sample; each line fits its crossings to < 0.5 fs rms.
 * Loads as at the top level (ip/ringclock.sp): isobuf on tap 0, divbuf on tap 1, outbuf on
 * tap 2 (30 fF a side), a dummy isobuf on tap 3; bias makes VSW; refbuf makes SMP/SMPB from
-* REF behind 200 ohm. BAND and VCTRL: .param below (tt: band 17 = 10001 at 0.346 V, ss_cold band
-* 27 = 11011 at 0.317 V, from bench/tb_ring_op.sp on the 168-fin pair of commit d52ea6f; the
-* figures in docs/blocks.md came from the 56-fin ring at band 17, 0.332 V (tt) and band 28,
-* 0.303 V (ss_cold)). Run time at tt: about 21 minutes (14.9 s a simulated ns).
+* REF behind 200 ohm. BAND and VCTRL: .param below (tt: band 17 = 10001 at 0.332 V; ss_cold
+* was run with band 28 = 11100 at 0.303 V). Run time at tt: about 21 minutes (14.9 s a simulated ns).
 .include header.spice
 .include cells.spice
 .include ip/ring.sp
-.param band4=1 band3=0 band2=0 band1=0 band0=1 vc=0.346
+.param band4=1 band3=0 band2=0 band1=0 band0=1 vc=0.332
 * t1: first REF rise (after start-up); tref: REF period (set by the control block); refon: 0 holds REF low
 .param t1=5n tref=4.015625n refon=0
 VDD vdd 0 {vdd}
@@ -82,7 +80,7 @@ C_w_q2 q2 0 0.15f
 * the loop has no useful DC point (and refbuf's cells none at all: sampler notes F1): uic, with
 * the slow nodes started near their values and one ring tap kicked.
 .ic v(vdd)={vdd} v(p0)=0.3 v(n0)=0.05 v(vsw)={vdd/2} v(vctrl)={vc} v(xring.vhig)={vdd}
-+ v(xring.vbp)={vdd-0.36} v(xiso.vbp)={vdd-0.46} v(xisod.vbp)={vdd-0.46}
++ v(xring.vbp)={vdd-0.37} v(xiso.vbp)={vdd-0.46} v(xisod.vbp)={vdd-0.46}
 + v(b4s)={band4*vdd} v(b3s)={band3*vdd} v(b2s)={band2*vdd} v(b1s)={band1*vdd} v(b0s)={band0*vdd}
 + v(b4)={band4*vdd} v(b3)={band3*vdd} v(b2)={band2*vdd} v(b1)={band1*vdd} v(b0)={band0*vdd} v(vcs)={vc}
 .options method=trap

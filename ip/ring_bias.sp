@@ -17,8 +17,8 @@ NhP VHIG VSS VDD VDD pmos_lvt nfin=2   ; about 4 kohm on-resistance, the R of th
 CH VHIG VSS {150f*cscale}              ; 150 fF: corner about 300 MHz
 * ---- replica half-cell (copy of ring_cell, one side) ----
 NtR TR VBP VDD VDD pmos_lvt nfin=96      ; = ring_cell tail
-NonR REP VSS TR VDD pmos_lvt nfin=168    ; on side: gate at the low level (VSS); TR sits within 25 mV of the cells' tail
-NoffR VSS VSW TR VDD pmos_lvt nfin=168   ; node at 4 GHz in every corner (tb_ring_op.sp), so the replica's tail sees their headroom
+NonR REP VSS TR VDD pmos_lvt nfin=56     ; on side: gate at the low level (VSS)
+NoffR VSS VSW TR VDD pmos_lvt nfin=56    ; off side: gate at the high level VSW, drain to VSS
 NdR REP REP VSS VSS nmos_slvt nfin=6     ; = ring_cell load, device for device
 Nu1R REP VHIG xu1R VSS nmos_lvt nfin=7
 Nu2R xu1R VHIG xu2R VSS nmos_lvt nfin=7
@@ -41,7 +41,7 @@ Nr1bR xr1R VHIG VSS VSS nmos_rvt nfin=2
 Ns0R REP BAND0 xs0R VSS nmos_lvt nfin=1
 Nr0aR xs0R VHIG xr0R VSS nmos_rvt nfin=1
 Nr0bR xr0R VHIG VSS VSS nmos_rvt nfin=1
-CLR REP VSS {46.5f*cscale}               ; = ring_cell node capacitor (replica pole with the cell's)
+CLR REP VSS {49f*cscale}                 ; = ring_cell node capacitor (replica pole with the cell's)
 * ---- amplifier: slvt NMOS pair (inputs near 0.35 V), PMOS mirror, out = VBP ----
 NaA DA REP SA VSS nmos_slvt nfin=4       ; REP side, into the mirror diode
 NaB VBP VSW SA VSS nmos_slvt nfin=4      ; VSW side, output
@@ -59,7 +59,7 @@ C_w_BAND3 BAND3 0 {0.15f*wscale}
 C_w_BAND2 BAND2 0 {0.15f*wscale}
 C_w_BAND1 BAND1 0 {0.15f*wscale}
 C_w_BAND0 BAND0 0 {0.15f*wscale}
-C_w_TR TR 0 {0.8f*wscale}
+C_w_TR TR 0 {0.5f*wscale}
 C_w_REP REP 0 {0.5f*wscale}
 C_w_DA DA 0 {0.2f*wscale}
 C_w_SA SA 0 {0.2f*wscale}

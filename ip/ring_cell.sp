@@ -17,8 +17,8 @@
 * docs/devtables.md agrees on the per-fin currents used (lvt 5.8, slvt 11.2 uA at 0.35 V).
 .subckt ring_cell INP INN OUTP OUTN VCTRL VHIG BAND4 BAND3 BAND2 BAND1 BAND0 VBP VDD VSS
 Ntail T VBP VDD VDD pmos_lvt nfin=96         ; tail: top band at ss_hot (about 0.9 mA) with VBP near 0.27 V, clear of the amplifier floor
-NinA OUTN INP T VDD pmos_lvt nfin=168        ; pair: about 3 uA a fin, near weak inversion: stage gain well above sqrt(2) at 105 C, so the
-NinB OUTP INN T VDD pmos_lvt nfin=168        ; pair steers the whole tail at 4 GHz in every corner (56 fins: 0.117 V diff. at ss_hot)
+NinA OUTN INP T VDD pmos_lvt nfin=56         ; pair: wide, moderate inversion, stage gain above sqrt(2) at the 0.35 V swing
+NinB OUTP INN T VDD pmos_lvt nfin=56         ; (matches NinA)
 * ---- load, OUTP ----
 NdP OUTP OUTP VSS VSS nmos_slvt nfin=6          ; diode: conducts in the upper half of the swing, straightens the stacks' compressive curve
 Nu1P OUTP VHIG xu1P VSS nmos_lvt nfin=7       ; VCTRL stack, upper: deep triode at VHIG
@@ -42,7 +42,7 @@ Nr1bP xr1P VHIG VSS VSS nmos_rvt nfin=2     ; band 1 stack
 Ns0P OUTP BAND0 xs0P VSS nmos_lvt nfin=1     ; band 0 switch, 1 LSB unit
 Nr0aP xs0P VHIG xr0P VSS nmos_rvt nfin=1   ; band 0 stack
 Nr0bP xr0P VHIG VSS VSS nmos_rvt nfin=1     ; band 0 stack
-CLP OUTP VSS {46.5f*cscale}               ; node capacitor: 4 GHz near the budget current (about 0.45 mA a cell); 49 fF less the wider pair's gate
+CLP OUTP VSS {49f*cscale}                 ; node capacitor: 4 GHz near the budget current (about 0.45 mA a cell)
 * ---- load, OUTN ----
 NdN OUTN OUTN VSS VSS nmos_slvt nfin=6          ; diode: conducts in the upper half of the swing, straightens the stacks' compressive curve
 Nu1N OUTN VHIG xu1N VSS nmos_lvt nfin=7       ; VCTRL stack, upper: deep triode at VHIG
@@ -66,13 +66,13 @@ Nr1bN xr1N VHIG VSS VSS nmos_rvt nfin=2     ; band 1 stack
 Ns0N OUTN BAND0 xs0N VSS nmos_lvt nfin=1     ; band 0 switch, 1 LSB unit
 Nr0aN xs0N VHIG xr0N VSS nmos_rvt nfin=1   ; band 0 stack
 Nr0bN xr0N VHIG VSS VSS nmos_rvt nfin=1     ; band 0 stack
-CLN OUTN VSS {46.5f*cscale}               ; node capacitor: 4 GHz near the budget current (about 0.45 mA a cell); 49 fF less the wider pair's gate
-* ---- wire loads (cell about 4 um x 2 um with the 168-fin pair; outputs run to the next cell and a tap) ----
+CLN OUTN VSS {49f*cscale}                 ; node capacitor: 4 GHz near the budget current (about 0.45 mA a cell)
+* ---- wire loads (cell about 3 um x 2 um; outputs run to the next cell and a tap) ----
 C_w_OUTP OUTP 0 {1.0f*wscale}
 C_w_OUTN OUTN 0 {1.0f*wscale}
-C_w_INP INP 0 {0.3f*wscale}
-C_w_INN INN 0 {0.3f*wscale}
-C_w_T T 0 {0.8f*wscale}
+C_w_INP INP 0 {0.2f*wscale}
+C_w_INN INN 0 {0.2f*wscale}
+C_w_T T 0 {0.5f*wscale}
 C_w_VCTRL VCTRL 0 {0.3f*wscale}
 C_w_VHIG VHIG 0 {0.3f*wscale}
 C_w_VBP VBP 0 {0.2f*wscale}

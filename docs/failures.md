@@ -518,11 +518,11 @@ bench/tb_ring_op.sp (the ring with its loop loads, isobuf into sspd tracking; th
 finds the corner's 4.0 GHz band and VCTRL itself) with `ngspice -b` on a header of each
 locked corner (model card, temperature, supply, rscale, cscale, wscale = 2, as
 tools/crossings.py writes it), schematic; runs outside CI, folders not kept. "Before" is
-the circuit of commit 8502a84, "after" that of d52ea6f. A_d is the tracked hold's slope
+the circuit of commit 8502a84 (the one kept), "168 fins" that of d52ea6f (not kept, below). A_d is the tracked hold's slope
 at its zero crossings over 2 pi f (the model bench's A(0)); tap slope is the same on the
 tap itself; isobuf gain is their ratio.
 
-| corner | band | A_d before | A_d after | tap slope before | tap slope after | isobuf gain after |
+| corner | band | A_d before | A_d 168 fins | tap slope before | tap slope 168 fins | isobuf gain 168 fins |
 |---|---|---|---|---|---|---|
 | tt | 18 / 17 | 0.169 | 0.175 | 0.266 | 0.278 | 0.629 |
 | ss_cold | 29 / 27 | 0.169 | 0.174 | 0.235 | 0.249 | 0.701 |
@@ -540,13 +540,21 @@ tap itself; isobuf gain is their ratio.
   gm/I at 105 C to steer the whole tail within a stage delay at 4 GHz, so the stage gain
   sat near sqrt(2) and the amplitude settled where the pair is nearly linear. Tried at
   ss_hot: an slvt pair of 56 fins, 0.107 V (no help); 112 fins, 0.234 V; 168 fins,
-  0.246 V. Fix: the pair (and the replica's) 168 fins, the node capacitor 49 -> 46.5 fF
-  so that the bands stay where they were (tt's 4.0 GHz band 17). Tap slope 0.249-0.289
-  V/rad over the five corners (0.116-0.307 before); ring and bias 1.61 mW at tt (1.64).
-  Ring bench after (`signoff sim signoff/ringclock.toml ring --corner tt` and
-  `--corner ss_hot`, commit d52ea6f): cover 1.6883-5.8612 GHz, overlap 7.765 % (tt);
-  1.3406-4.3794 GHz, 7.578 % (ss_hot).
-- **A_d follows isobuf's gain (not fixed).** Symptom: with the tap held, A_d still runs
+  0.246 V. Tried: the pair (and the replica's) 168 fins, the node capacitor 49 -> 46.5 fF
+  so that the bands stay where they were (tt's 4.0 GHz band 17): tap slope 0.249-0.289
+  V/rad over the five corners (0.116-0.307 before); ring and bias 1.61 mW at tt (1.64);
+  ring bench (`signoff sim signoff/ringclock.toml ring --corner C`, commit d52ea6f):
+  cover 1.6883-5.8612 GHz, overlap 7.765 % (tt); 1.3406-4.3794, 7.578 % (ss_hot);
+  2.6091-9.0073, 8.008 % (ff_cold); 2.1578-6.3785, 6.837 % (ff_hot). Not kept: at
+  ss_cold the ring bench stopped, "Transient op failed, timestep too small" at band 0,
+  VHI (gmin and source stepping failed); 112 fins failed at the same point, 144 fins
+  (47 fF) at bands 4, 5 and 9 at VLO. The 56-fin ring needs dynamic gmin stepping there
+  too; with either isobuf (tap 0 or the dummy on tap 3) left out of the deck the 168-fin
+  operating point converges, so the point is marginal, not a second state. Fix: open;
+  the wider pair comes back with an operating point that converges at every band and
+  corner (isobuf's servo, or the ring deck's start), then the ring bench at all five
+  corners.
+- **A_d follows isobuf's gain (not fixed).** Symptom: with the tap held (168 fins), A_d still runs
   0.101 (ss_hot) to 0.268 V/rad (ff_cold) against 0.25 +-8 %. Cause: isobuf's gain from
   the tap to the tracked hold is 0.41-0.93; at ss_hot both stages fall (stage 1 0.82 ->
   0.67, stage 2 0.77 -> 0.62 at 4 GHz, tt -> ss_hot). Each stage is loaded by a resistor
@@ -558,20 +566,20 @@ tap itself; isobuf gain is their ratio.
 - **ring_bias: the amplifier's offset sets the swing (not fixed).** Symptom: a 3-sigma
   offset on the amplifier's pair alone (63.6 mV: two device lines at 15 mV, on NaA) moved
   the replica's level to 0.290 / 0.415 V against VSW 0.350 V and A_d to 0.141 / 0.206
-  V/rad against 0.175 (tt, tb_ring_op.sp, circuit of d52ea6f; -19 / +18 %), outside the swing budget
+  V/rad against 0.175 (tt, tb_ring_op.sp, the 168-fin circuit of d52ea6f; -19 / +18 %), outside the swing budget
   0.30-0.40 V. Cause: the defining voltage is VSW itself (0.33-0.37 V) against an offset
   of at least 21 mV sigma (the pair; the mirror adds about half its own through gm
   ratio); more fins do not reduce it. Fix: open; offset cancellation of the amplifier
   (auto-zero in the bias-settle step) or the A_d trim above.
 - **ring_bias: the replica's tail device sets every cell's current (not fixed).** Symptom:
   in the model bench's mismatch seeds (`signoff sim signoff/ringclock.toml model --corner
-  tt`, commit a77f024, schematic) the tap's peak ran 0.146-0.388 V differential over the
+  tt`, the 168-fin ring of commit a77f024, schematic) the tap's peak ran 0.146-0.388 V differential over the
   seeds that lock (0.276 matched); seed 1 (0.146 V, held mean -52 mV at the pump's
   offset) read A_d 0.044-0.092 V/rad and set peaking_mismatch to 1.569 dB at tt
   (1.2808 in the CI run of 855f3a0). Cause: the replica's tail (one line, 96 fins, about
   6 uA a fin in moderate inversion) copies its current into the four cells' tails through
   VBP; 45 mV on it (3 sigma of one line) moved the tap slope from 0.278 to 0.129 V/rad
-  (tb_ring_op.sp, tt). Tried: a source resistor under every tail and the replica's, 200 ohm:
+  (tb_ring_op.sp, tt, 168 fins). Tried: a source resistor under every tail and the replica's, 200 ohm:
   0.278 -> 0.202 with the same 45 mV, but at ss_hot the amplifier reaches its floor
   (VBP 0.200 V, replica 13 mV short of VSW); 100 ohm: 0.177, and 4 mV short at ss_hot.
   At 0.665 V the tail can hold about 0.1 V of degeneration, far from the 0.5 V a +-8 %
