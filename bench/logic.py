@@ -12,8 +12,8 @@ not build, the simulator does not run, or a case crashes (writes no result): a c
 that can't run fails. The parameter file defaults to model/params_plan.json.
 
 cold_start(params, n) runs one cold start at N = n around the plant with the given
-model parameters and returns the lock time in us (inf if it never locks), for the
-model bench.
+model parameters and returns the lock time in us (inf if it never locks);
+cold_starts([(params, n), ...]) runs many in one simulator run, for the model bench.
 
 --seeds runs that cold start for each seed of a model bench seeds file
 (model_params_mc.json): a seed the model bench gave no gains (`_miss`) counts as not
@@ -57,7 +57,7 @@ def sources(rtl=None):
     return files
 
 
-def simulate(names, params_path, work, n=16, rtl=None):
+def simulate(names, params_path, work, n=16, rtl=None, extra_env=None):
     """Builds the RTL in work/ and runs the cases `names`; returns {name: result dict}.
     Raises LogicError if the build or the simulator fails or a case writes no result."""
     try:
@@ -77,7 +77,7 @@ def simulate(names, params_path, work, n=16, rtl=None):
     except (SystemExit, Exception) as exc:                          # noqa: BLE001
         raise LogicError(f"the RTL did not build in Icarus: {exc}; see {work / 'build.log'}") from exc
     env = {"LOGIC_PARAMS": str(Path(params_path).resolve()), "LOGIC_RESULTS": str(results),
-           "LOGIC_N": str(n)}
+           "LOGIC_N": str(n), **(extra_env or {})}
     # the runner hands the caller's sys.path to the simulator's Python as PYTHONPATH;
     # the simulator runs in work/, so the project's root goes in as an absolute path
     if str(ROOT) not in sys.path:
@@ -108,6 +108,34 @@ def cold_start(params: dict, n: int) -> float:
         path.write_text(json.dumps(params))
         res = simulate(["cold_start"], path, tmp, n=n)["cold_start"]
     return float(res["figures"]["lock_us"])
+
+
+def cold_starts(jobs) -> list[float]:
+    """Lock times in us (inf where one never locks) of the cold starts jobs = [(params,
+    n), ...], all in one simulator run (one build, one start-up): the model bench's entry.
+    Each job starts from reset with its own plant; the same job gives the same time as
+    cold_start alone (tests/test_logic.py). Every parameter set is checked first."""
+    from bench.logic_tb import plant
+    jobs = [(p, int(n)) for p, n in jobs]
+    for p, _ in jobs:
+        plant.check(dict(p))                  # a garbled set fails here, not in the simulator
+    if not jobs:
+        return []
+    with tempfile.TemporaryDirectory(prefix="logic_batch_") as tmp:
+        path = Path(tmp) / "jobs.json"
+        path.write_text(json.dumps([{"params": p, "n": n} for p, n in jobs]))
+        res = simulate(["cold_start_batch"], _params_file(tmp, jobs[0][0]), tmp,
+                       extra_env={"LOGIC_JOBS": str(path)})["cold_start_batch"]
+    got = [float(t) for t in res["figures"]["lock_us"]]
+    if len(got) != len(jobs):
+        raise LogicError(f"cold_start_batch gave {len(got)} lock times for {len(jobs)} jobs")
+    return got
+
+
+def _params_file(tmp, params):
+    path = Path(tmp) / "params.json"
+    path.write_text(json.dumps(params))
+    return path
 
 
 def _seed_one(job):

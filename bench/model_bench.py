@@ -19,10 +19,11 @@ drives a calibration resistor to VMID; CNTCK = f/8 is counted over 128 REFCK cyc
 way; D = Cp - Cm; PCODE = round(16 D_NOM / D), clipped to 4..31, cal_fail outside or at
 D <= 0. The calibration resistor is not in ip/ yet: R_CAL below is the plan's (R4-1,
 "about 60 R", of the filter's kind, so it carries rscale).
-The cold start (rows cold_start and cold_start_mismatch): bench/logic.py's cold_start,
+The cold start (rows cold_start and cold_start_mismatch): bench/logic.py's cold_starts,
 the RTL in Icarus around the plant, at N = 12 and 16 with the matched die's parameters
-and with each seed's that trims; a die that never locks prints inf (no value, a failed
-row). Each die's pump, helper and each ring point run as decks of their own, two at a
+and with each seed's that trims (on the matched die's measured ring); a die that never
+locks prints inf (no value, a failed row). The logic's offset null (ONULL, R4-4) acts
+in the plant only: sscp has no null input yet, and the bench's own trim applies none. Each die's pump, helper and each ring point run as decks of their own, two at a
 time: a deck that finds no solution is that seed's miss and never stops the others.
 """
 import json
@@ -826,13 +827,12 @@ def bench_model(run):
 
 
 COLD_N = (12, 16)              # the cold start's rows take the worse of N = 12 and 16
-COLD_JOBS = 2                  # cold starts at once (each one Icarus build and run)
+COLD_JOBS = 2                  # Icarus runs at once, the cold starts shared among them
 
 
-def _cold_start(args):
-    from bench.logic import cold_start     # noqa: E402 (the logic bench's entry, as it is)
-    params, n = args
-    return cold_start(params, n)
+def _cold_batch(jobs):
+    from bench.logic import cold_starts    # noqa: E402 (the logic bench's entry)
+    return cold_starts(jobs)
 
 
 def cold_start_figures(matched, seeds):
@@ -865,6 +865,10 @@ def cold_starts(params, mc_params):
     trims (a seed that never locks in the loop model, or whose helper gives no current,
     has no cold start: a miss), COLD_JOBS at a time."""
     jobs = [(params, n) for n in COLD_N]
+    # a seed's parameters carry its gains and pump offset but no ring table: it runs on
+    # the matched die's measured ring (bands, window, curve), as `bench/logic.py --seeds
+    # --ring-from` does, not on the plant's normalised law
+    ring = {key: params[key] for key in ("_ring_points", "_window_v") if key in params}
     runs = {}
     for k, q in enumerate(mc_params):
         if "_miss" in q:
@@ -873,10 +877,16 @@ def cold_starts(params, mc_params):
             runs[k] = f"no cold start (the helper gives {q['Icp']:.3g} A)"
         else:
             runs[k] = len(jobs)
-            jobs += [(q, n) for n in COLD_N]
+            jobs += [(dict(q, **ring), n) for n in COLD_N]
     cpu0 = cpu_seconds()
+    # COLD_JOBS simulator runs, each with its share of the cold starts (one build and one
+    # start-up a run; each cold start from reset, bench/logic.py's cold_starts)
+    shares = [jobs[j::COLD_JOBS] for j in range(COLD_JOBS)]
     with ProcessPoolExecutor(max_workers=COLD_JOBS) as pool:
-        got = list(pool.map(_cold_start, jobs))
+        parts = list(pool.map(_cold_batch, shares))
+    got = [None] * len(jobs)
+    for j, part in enumerate(parts):
+        got[j::COLD_JOBS] = part
     matched = dict(zip(COLD_N, got[:len(COLD_N)]))
     seeds = [r if isinstance(r, str) else dict(zip(COLD_N, got[r:r + len(COLD_N)])) for r in runs.values()]
     for k, r in enumerate(seeds):

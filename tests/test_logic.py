@@ -283,3 +283,16 @@ def test_gm_code_from_the_model_bench_in_memory_or_in_file():
     assert P.check(raw)["gm_code"] == min(raw["_pcodes_by_n"]["16"])
     mem = dict(raw, _pcodes_by_n={int(k): v for k, v in raw["_pcodes_by_n"].items()})
     assert P.check(mem)["gm_code"] == min(raw["_pcodes_by_n"]["16"])
+
+
+def test_cold_starts_in_one_run_match_single_runs():
+    """Many cold starts in one simulator run (the model bench's entry): each starts from
+    reset with its own plant, so a job after another gives the time it gives alone."""
+    tt = json.loads((bench_logic.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
+    hot = json.loads((bench_logic.ROOT / "tests" / "cases" / "model_params_ss_hot.json").read_text())
+    alone = bench_logic.cold_start(tt, 16)
+    both = bench_logic.cold_starts([(hot, 12), (tt, 16)])
+    assert both[1] == pytest.approx(alone, abs=1e-9) and math.isfinite(alone)
+    assert math.isfinite(both[0])
+    with pytest.raises(ValueError):
+        bench_logic.cold_starts([(tt, 16), ({"A_d": 0.25}, 16)])   # garbled: fails before the run

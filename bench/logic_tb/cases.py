@@ -61,7 +61,8 @@ class Bench:
 
     async def start(self, reset_cycles=4):
         d = self.dut
-        Clock(d.refck, self.tps, unit="ps").start()
+        self.clock = Clock(d.refck, self.tps, unit="ps")
+        self.clock.start()
         for name in ("cntck", "flag", "sserr", "vclo", "vchi", "we"):
             getattr(d, name).value = 0
         d.addr.value = 0
@@ -233,6 +234,21 @@ async def cold_start(dut):
     b = await cold(dut, params(), n, div_offset=float(os.environ.get("LOGIC_DIV_OFFSET", "0.37")))
     f = cold_figures(b)
     record("cold_start", math.isfinite(f["lock_us"]), f"N = {n}: lock_us {f['lock_us']:.3f}", **f)
+
+
+@cocotb.test()
+async def cold_start_batch(dut):
+    """The model bench's entry for many cold starts in one simulator run: LOGIC_JOBS is a
+    JSON file of [{"params": {...}, "n": N}, ...]; each job is a cold start from reset
+    (four reset cycles clear every register, and the plant is built afresh), its clock
+    stopped before the next job's starts; the lock times in us (inf if never) in order."""
+    jobs = json.loads(Path(os.environ["LOGIC_JOBS"]).read_text())
+    got = []
+    for job in jobs:
+        b = await cold(dut, P.check(dict(job["params"])), int(job["n"]))
+        b.clock.stop()
+        got.append(cold_figures(b)["lock_us"])
+    record("cold_start_batch", len(got) == len(jobs), f"{len(got)} cold starts", lock_us=got)
 
 
 async def cold_case(dut, n, name):
