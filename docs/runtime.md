@@ -111,6 +111,8 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 | bench | CPU a corner (helper runs) |
 |---|---|
 | model (block gains, trim, model, 30 seeds) | tt 517.7 s, ss_hot 449.8 s, ff_cold 512.3 s |
+| model, each die's pump, helper and ring point as decks of their own (commit 41420ca of the model bench's branch: the 31-copy pump deck gave way to 31 small decks, a seed whose pump alone fails the trim skips its ring deck; cold starts added, one Icarus build and run each) | tt 461 -> 442 user-s (the cold starts 117 CPU-s of it); ss_cold 408 user-s (it ran past 10 minutes before) |
+| model, the cold starts in two Icarus runs (bench/logic.py cold_starts, commit "Cold starts for the model bench in one Icarus run each"), D_NOM 31 | tt 320.4 user-s, 179.8 s wall (10 cold starts 20 CPU-s) |
 | logic (11 cases, Icarus, no corners) | 28 s |
 | logic (12 cases with offset_null, commit abeed25) | 33 CPU-s (40 s wall) |
 | one cold start through the RTL (`bench.logic.cold_start(params, 16)`, tt's model bench parameters) | 13.2 CPU-s (12.1 s wall) |
