@@ -107,8 +107,8 @@ def bench_loop(run):
     finally:
         lock.close()
     res = lock_figures(run, lock, ph, fit)
-    model_agreement(run, ph, fit, band, pcode, res, lock)
-    settle_figures(run)
+    held = settle_figures(run)
+    model_agreement(run, ph, fit, band, pcode, res, lock, held["held_lock"])
 
 
 def phase_run(run, lock, vc, fit):

@@ -1,9 +1,10 @@
 ringclock loop: the whole PLL in transistors at N = 16 (4.0 GHz) from preset codes and VCTRL
 * One run, driven by bench/loop_lock.py through ngspice's pipe mode: the phase part (pumps
 * off, reference from 1 ns) runs until the ring's frequency has settled; the script then
-* presets VCTRL and C1's plate to the value that gives 4.0 GHz (the switches below, closed
-* for a moment), lets the ring run free, places REF's next edge for the lock part's
-* starting error, raises SSEN and FLLEN just before it, and runs the ten locked cycles.
+* closes the switches below, which hold VCTRL and C1's plate at the value that gives
+* 4.0 GHz while the ring runs free, raises SSEN with them (the pump's current goes into the
+* preset source), places REF's next edge for the lock part's starting error, opens the
+* switches and raises FLLEN after that edge's sample, and runs the ten locked cycles.
 * The bench script sets the .params below (band, preset VCTRL, codes). Every analog block
 * is its transistor schematic with stated wire loads; the logic's outputs are static levels
 * here, since the logic (rtl/) holds them still through a locked run: BAND and PCODE preset, NSEL = 4
@@ -48,10 +49,12 @@ Vns1 ns1s 0 0
 Rns1 ns1s ns1 1k
 Vns0 ns0s 0 0
 Rns0 ns0s ns0 1k
-* SSEN and FLLEN rise at ton, after the lock part's first sampling instant and before PEN's
-* pulse (sscp pumps on PEN and SSEN, so its first pulse takes that sample): the loop powers
-* up from its initial conditions with both pumps off, as the logic holds them until the
-* reference runs (pulses, not PWL, so that the script can move ton in the paused run)
+* SSEN and FLLEN low from the start: the loop powers up from its initial conditions with
+* both pumps off, as the logic holds them until the reference runs. The script raises SSEN
+* at the first preset, with the switches closed (sscp's first enable dumps charge onto
+* VCTRL, which the preset source takes), and FLLEN at ton, after the lock part's first
+* sampling instant and before PEN's pulse (pulses, not PWL, so that the script can move
+* their edges in the paused run)
 Vssen ssens 0 pulse(0 {ssen*vdd} {ton} 20p 20p 1 2)
 Rssen ssens ssen 1k
 Vfllen fllens 0 pulse(0 {fllen*vdd} {ton} 20p 20p 1 2)
@@ -67,7 +70,8 @@ Xpll ref clkp clkn vctrl b4 b3 b2 b1 b0 pc4 pc3 pc2 pc1 pc0 ns2 ns1 ns0
 + ssen fllen dzw frc1 frc0 pre cnten sserr vclo vchi flag divck cntck refck vdd 0 ringclock
 * The bench's preset of VCTRL and C1's plate between the phase and the lock part (as the
 * .ic below presets them at the start): a source through two ideal switches, closed for
-* wpre from tpre (the script sets both in the paused run; until then they stay open).
+* wpre from tpre (the script closes them at the first preset and opens them at ton; until
+* then they stay open).
 * Off, each leaks under 1 fA (1e15 ohm); on, 1 ohm charges C1 (30 pF) in 30 ps.
 .param vpre=0.35 tpre=1 wpre=0.3n
 Vpre vpres 0 {vpre}
@@ -99,8 +103,11 @@ Crefck refck 0 0.6f
 .ic v(xpll.vsw)={vsw0} v(xpll.xring.vhig)={vhig0}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
 + v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag) v(xpll.pen)
+* steps of at most 3 ps (83 a 4 GHz cycle; every step at 2 ps took 709 s of CPU at tt):
+* the ring's frequency moves with the step, but every figure of this run reads the ring
+* against itself in the same run (presets, Kvco, the step), never against the ring bench
 .option method=trap
-.tran 1p {tstop} 0 2p uic
+.tran 1p {tstop} 0 3p uic
 .control
 * the phase part's first look; bench/loop_lock.py sends the rest through the pipe
 stop when time > 14n

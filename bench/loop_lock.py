@@ -28,12 +28,15 @@ from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, deck, diff_edg
                        edges, figure)
 
 LOCK_CYCLES = 10
-# The lock part's aimed starting phase error, inside the sampler's linear range, and its
-# sign: the ring lags, so the loop must raise VCTRL against the pump's dump onto VCTRL each
-# cycle (second review R3-5), which pulls it down; one sign only (the CPU budget, R3-14).
-LOCK_ERR_DEG = -10
+# The lock part's aimed starting phase error off the isobuf output's zero crossing, inside
+# the sampler's linear range, and its sign: the ring lags, so the loop must raise VCTRL
+# against the pump's dump onto VCTRL each cycle (second review R3-5), which pulls it down;
+# one sign only (the CPU budget, R3-14). The pump's offset holds the settled loop some
+# degrees off that crossing (tt: about -5, ff_hot +7.5), so the step about the settled
+# error is 15 degrees give or take that (model_agreement).
+LOCK_ERR_DEG = -15
 T_OUT = 1 / F_TARGET
-HOLD_NS = 0.3          # the preset switches' closing time
+HOLD_NS = 0.3          # from a preset of VCTRL to the start of the ring's free run
 FREE_NS = 2.0          # after each preset the ring runs free this long (0.5 ns to settle, then its edges fitted)
 MODEL_CYCLES = 10      # the model comparison: the phase error at ten sampling instants
 
@@ -123,15 +126,21 @@ class LockRun:
 
     # ------------------------------------------------------------ the lock part
 
-    def free_run(self, vc, t_stop=None):
-        """Presets VCTRL and C1's plate to vc (the switches closed HOLD_NS), lets the ring run
-        free to t_stop (at least FREE_NS) and fits its edges there: (t_fit0, t0, period, wave),
-        the line through the tap's edges from t_fit0 on."""
+    def free_run(self, vc, t_stop=None, first=False):
+        """Presets VCTRL and C1's plate to vc, lets the ring run free to t_stop (at least
+        HOLD_NS + FREE_NS on) and fits its edges there: (t_fit0, t0, period, wave), the line
+        through the tap's edges from t_fit0 on. The first preset closes the preset switches
+        and raises SSEN; both stay so through the free runs (the pump runs, its current into
+        the preset source) until the lock part's step opens the switches (lock_part)."""
         t_pre = self.t_now + 10e-12
         t_free = t_pre + HOLD_NS * 1e-9
         t_stop = max(t_stop or 0.0, t_free + FREE_NS * 1e-9)
-        w = self.advance(t_stop, [f"alter @vpre[dc] = {vc:.6f}",
-                                  f"alter @vprec[pulse] = [ 0 1 {t_pre:.6e} 10p 10p {HOLD_NS}n 2 ]"])
+        alters = [f"alter @vpre[dc] = {vc:.6f}"]
+        if first:
+            self.t_switch = t_pre
+            alters += [f"alter @vprec[pulse] = [ 0 1 {t_pre:.6e} 10p 10p 1 2 ]",
+                       f"alter @vssen[pulse] = [ 0 {self.run.vdd} {t_pre + 20e-12:.6e} 20p 20p 1 2 ]"]
+        w = self.advance(t_stop, alters)
         tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
         t_fit0 = t_free + 0.5e-9                        # the ring after the preset's step
         t0, period = measure.edge_line(tap, t_fit0, t_stop, T_OUT)
@@ -143,11 +152,14 @@ class LockRun:
         phase part's and that frequency (the whole loop's ring has its own gain, not the ring
         bench's), the ring free again, its frequency and phase read; REF's next edge placed
         LOCK_ERR_DEG past the isobuf output's stable zero crossing with the divided edge next
-        to REFCK, SSEN and FLLEN raised after its first sampling instant and before PEN's
-        pulse (the pump's first pulse takes the first sample, not the phase part's last),
-        then LOCK_CYCLES cycles."""
+        to REFCK (and its edge one period before, which samples the free ring at the same
+        phase), the preset switches opened and FLLEN raised after the step's first sampling
+        instant and before PEN's pulse, then LOCK_CYCLES cycles. SSEN rises at the first preset, with
+        the switches closed: the pump's first enable after the phase part dumps charge onto
+        VCTRL (0.6 mV at tt, docs/failures.md), which the preset source takes, so that the
+        step starts with the pump running as in a locked loop, a phase error only."""
         vdd = self.run.vdd
-        _, _, period, _ = self.free_run(ph.vc_lock)
+        _, _, period, _ = self.free_run(ph.vc_lock, first=True)
         f1 = 1 / period
         self.kvco_loop = (f1 - ph.f_loop) / (ph.vc_lock - ph.vc0)
         if not 0.3 * ph.kvco_fit < self.kvco_loop < 3 * ph.kvco_fit:
@@ -186,15 +198,22 @@ class LockRun:
         j_div = int(np.searchsorted(tap, div[-1])) - 1
         j_fit = int(np.searchsorted(tap, t_fit0))
         div_edge = t0 + period * (j_div - j_fit) + (div[-1] - tap[j_div])
-        t_min = t2 + 0.1e-9
+        # REF's new waveform starts one period before the step's edge: that edge samples the
+        # free ring (VCTRL still held) at the step's phase, so the pump has settled to the
+        # step's held voltage when the switches open. Its mirrors, at about 25 nA a fin
+        # (R3-5), lag a jump of the held voltage by about 1.5 ns (from the free run's sample,
+        # -115 mV at tt, to the step's +49 mV the pump sank current for most of the first
+        # pulse, docs/failures.md), which a loop stepped from lock does not see.
+        t_min = t2 + 0.1e-9 + 1 / F_REF
         tref0, gap = measure.lock_start_ref(t_iso, period, div_edge, t_min, ph.d_hold, ph.d_refck,
                                             LOCK_ERR_DEG, N_LOCK, 1 / F_REF)
-        ton = tref0 + ph.d_hold + ph.d_pen / 3          # EN = PEN and SSEN: PEN is low there
+        ton = tref0 + ph.d_hold + ph.d_pen / 3          # after the first sample, PEN still low
         t_end = tref0 + (LOCK_CYCLES + 0.25) / F_REF
         self.tref0, self.f_free, self.gap = tref0, f_free, gap
         self.cpu["preset"] = self.cpu_seconds()
-        self.advance(t_end, [f"alter @vref[pulse] = [ 0 {vdd} {tref0:.6e} 25p 25p {2e-9 - 25e-12:.6e} 4n ]",
-                             f"alter @vssen[pulse] = [ 0 {vdd} {ton:.6e} 20p 20p 1 2 ]",
+        t_prior = tref0 - 1 / F_REF
+        self.advance(t_end, [f"alter @vref[pulse] = [ 0 {vdd} {t_prior:.6e} 25p 25p {2e-9 - 25e-12:.6e} 4n ]",
+                             f"alter @vprec[pulse] = [ 0 1 {self.t_switch:.6e} 10p 10p {ton - self.t_switch:.6e} 2 ]",
                              f"alter @vfllen[pulse] = [ 0 {vdd} {ton:.6e} 20p 20p 1 2 ]"],
                      marker="RINGCLOCK DONE")
         self.cpu["lock"] = self.cpu_seconds()
@@ -289,7 +308,7 @@ def lock_figures(run, lock, ph, fit):
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"lock_run_s = {run.seconds['lock']:.1f}")
     print(f"lock_run_cpu_s = {lock.cpu['lock']:.1f}")
-    return SimpleNamespace(errors=errors, smp=smp, held=held, vcm=float(np.mean(
+    return SimpleNamespace(errors=errors, smp=smp, held=held, slope=slope, vcm=float(np.mean(
         [(w["v(xpll.vsp)"][k] + w["v(xpll.vsn)"][k]) / 2 for k in t.searchsorted(smp + 20e-12)])),
         pen=(t, w["v(xpll.pen)"]))
 
@@ -329,18 +348,40 @@ def pump_dc(run, pcode, vcm, vc):
     return figure(log, "gm_loop"), figure(log, "ioff_loop")
 
 
-def model_agreement(run, ph, fit, band, pcode, res, lock):
+def equilibrium_deg(held_lock_v, slope_v_per_deg):
+    """The loop's settled phase error (degrees, the lock part's sign: positive when the ring
+    leads) from the sampler's held voltage once settled: the held voltage is -slope x error
+    about the isobuf output's zero crossing, and the pump's offset, DC and the charge its
+    slices move at each enable, holds the settled loop at -held_lock / slope, not at zero."""
+    try:
+        h, s = float(held_lock_v), float(slope_v_per_deg)
+    except (TypeError, ValueError):
+        raise BenchError(f"equilibrium_deg: held {held_lock_v!r} or slope {slope_v_per_deg!r} "
+                         "is not a number") from None
+    if not (math.isfinite(h) and math.isfinite(s)) or not s > 0:
+        raise BenchError(f"equilibrium_deg: held {h!r} V and slope {s!r} V/deg (a positive slope)")
+    if abs(h / s) >= 90:
+        raise BenchError(f"equilibrium_deg: {h * 1e3:.2f} mV over {s * 1e3:.3f} mV/deg is past the "
+                         "sampler's range")
+    return -h / s
+
+
+def model_agreement(run, ph, fit, band, pcode, res, lock, held_lock):
     """model_err_pct: the model (model/loop.py) against the lock part on the same phase
     step. Both start from the lock part's first sampling instant with its measured error
-    and the ring's residual frequency error after the preset (read while it ran free);
-    the model takes this corner's gains: Kvco from the preset's fit at the lock VCTRL, A_d
-    from the isobuf output's slope in the phase part, gm and the pump's offset from a DC
-    run of sscp at the loop's code, held common mode and VCTRL, PEN's duty and delay from
-    the lock part, R, C1 and C2 from ip/lpf.sp with this corner's spread. The figure is the
-    largest gap of the phase error over MODEL_CYCLES sampling instants, as a share of the
-    starting error."""
+    and the ring's residual frequency error after the preset (read while it ran free),
+    each error taken about the loop's own settled error (equilibrium_deg, from the settle
+    run's held voltage at lock, held_lock, over the lock part's isobuf slope): the pump's
+    offset holds the loop there, which the model, with no offset, puts at zero. The model
+    takes this corner's gains: Kvco of the whole loop's ring (the secant through the lock
+    part's two presets; the ring bench's fit, whose loads differ (R3-11), is printed beside),
+    A_d from the isobuf output's slope in the phase part, gm from a DC run of sscp at the
+    loop's code, held common mode and VCTRL, PEN's duty and delay from the lock part, R,
+    C1 and C2 from ip/lpf.sp with this corner's spread. The figure is the largest gap of
+    the phase error over MODEL_CYCLES sampling instants, as a share of the step."""
     from model import loop as model
-    kvco = float(np.polyval(np.polyder(fit), lock.vc_start))
+    kvco_fit = float(np.polyval(np.polyder(fit), lock.vc_start))
+    kvco = lock.kvco_loop
     gm, ioff = pump_dc(run, pcode, res.vcm, lock.vc_start)
     if not gm > 0:
         raise BenchError(f"model agreement: the pump's gm at code {pcode} is {gm} A/V")
@@ -355,23 +396,28 @@ def model_agreement(run, ph, fit, band, pcode, res, lock):
     if err.size < MODEL_CYCLES:
         raise BenchError(f"model agreement: {err.size} sampling instants in the lock part, not {MODEL_CYCLES}")
     f_err = lock.f_free - F_TARGET
+    eq = equilibrium_deg(held_lock, res.slope)
 
-    def model_error(kv):
+    def model_error(kv, start):
         try:
             # the model's error is phi_ref - phi_out (positive: the ring lags); the lock
             # part's is positive when the ring leads
-            _, mod = model.step_response(model.check_params(dict(p, Kvco_hz_per_v=kv)), start_err_deg=-err[0],
+            _, mod = model.step_response(model.check_params(dict(p, Kvco_hz_per_v=kv)), start_err_deg=-start,
                                          cycles=MODEL_CYCLES - 1, detector="linear", f_err_hz=f_err)
         except ValueError as error:
             raise BenchError(f"model agreement: {error}") from None
         return -mod
-    mod = model_error(kvco)
-    gap = measure.model_gap_pct(err, mod)
-    gap_loop = measure.model_gap_pct(err, model_error(lock.kvco_loop))
+    step = err - eq
+    mod = model_error(kvco, step[0])
+    gap = measure.model_gap_pct(step, mod)
+    gap_fit = measure.model_gap_pct(step, model_error(kvco_fit, step[0]))
+    gap_zero = measure.model_gap_pct(err, model_error(kvco, err[0]))
     print(f"note: model_err_pct: model/loop.py's step response (linear detector) against the lock part's "
-          f"phase error at {MODEL_CYCLES} sampling instants from the same start and residual frequency, "
-          "largest gap as a share of the starting error (model against schematic)")
+          f"phase error at {MODEL_CYCLES} sampling instants from the same start and residual frequency, both "
+          "about the loop's settled error (from the settle run's held voltage at lock), largest gap as a share "
+          "of the step (model against schematic)")
     print(f"model_kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"model_kvco_fit_ghz_per_v = {kvco_fit / 1e9:.4f}")
     print(f"model_ad_v_per_rad = {ph.a_d:.4f}")
     print(f"model_gm_ua_per_v = {gm * 1e6:.4f}")
     print(f"pump_offset_na = {ioff * 1e9:.2f}")
@@ -380,8 +426,11 @@ def model_agreement(run, ph, fit, band, pcode, res, lock):
     print(f"model_td_ps = {delay * 1e12:.1f}")
     print(f"model_held_cm_mv = {res.vcm * 1e3:.1f}")
     print(f"model_f_err_ppm = {f_err / F_TARGET * 1e6:.1f}")
-    print("note: phase error (deg) at each sampling instant, lock part | model: "
-          + " ".join(f"{a:.2f}|{b:.2f}" for a, b in zip(err, mod)))
-    print(f"note: with the whole loop's Kvco from the two presets ({lock.kvco_loop / 1e9:.4f} GHz/V) "
-          f"in place of the preset's fit the gap is {gap_loop:.2f} %")
+    print(f"held_lock_mv = {held_lock * 1e3:.3f}")
+    print(f"lock_equilibrium_deg = {eq:.2f}")
+    print(f"model_step_deg = {step[0]:.2f}")
+    print("note: phase error (deg) about the settled error at each sampling instant, lock part | model: "
+          + " ".join(f"{a:.2f}|{b:.2f}" for a, b in zip(step, mod)))
+    print(f"note: with the ring bench's Kvco ({kvco_fit / 1e9:.4f} GHz/V) in place of the whole loop's the gap "
+          f"is {gap_fit:.2f} %; with the errors taken about zero (no pump offset) {gap_zero:.2f} %")
     print(f"model_err_pct = {gap:.2f}")

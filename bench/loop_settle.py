@@ -15,15 +15,22 @@ TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-
 OSC_ROUT = 1000        # ohm: the tap's output resistance in the settle deck (Rp, Rn)
 OSC_CVCTRL = 1e-15     # F: the ring's VCTRL gates in the settle deck (Cvcg)
 TMAX = "5p"           # the largest step: 50 a 4 GHz cycle (bench/loop_settle.sp)
+# The starting phase error, off the isobuf output's zero crossing: lock_start asks 45 degrees
+# or more; CI's starts fell 0.5 to 7.3 degrees short of their aim (the pump's offset moves the
+# lock point), so 60 keeps the row with margin. Past the sampler's linear range (about 45
+# degrees) the held error saturates and the pull-in charges the plate the longer: from 90
+# degrees 72 % of the held error's integral at tt came before the phase reached 45
+# (docs/failures.md), and the loop's tail (tau about R C1) grows with that charge.
+START_DEG = 60
 
 def settle_deck(codes, ph, fit, pcode):
     """3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
-    divider; the oscillator starts 90 degrees off its lock point. The first reference edge
+    divider; the oscillator starts START_DEG off its lock point. The first reference edge
     at 4 ns: at 1 ns, amid the blocks' start from initial conditions, ngspice stopped with
     "Timestep too small" at ff_cold (docs/failures.md)."""
     tref0 = 4e-9
     t_h = tref0 + ph.d_hold
-    phi0 = (F_TARGET * ph.d_iso + 0.25 - F_TARGET * t_h) % N_LOCK
+    phi0 = (F_TARGET * ph.d_iso + START_DEG / 360 - F_TARGET * t_h) % N_LOCK
     phi_th = phi0 + F_TARGET * t_h                     # the phase at the first sample
     phi_e = N_LOCK * math.ceil((phi_th - N_LOCK / 2 - ph.tdiv * F_TARGET) / N_LOCK) + ph.tdiv * F_TARGET
     phidiv0 = phi_e - N_LOCK / 2                       # the divided edge next to that sample, less half
@@ -105,6 +112,7 @@ def settle_figures(run):
     print(f"plate_end_v = {w['v(xlpf.plate)'][-1]:.5f}")
     oscillator_fit(run, w)
     print(f"settle_run_s = {run.seconds['settle']:.1f}")
+    return hf
 
 
 def oscillator_fit(run, w):

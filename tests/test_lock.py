@@ -270,3 +270,26 @@ def test_lpf_values_reads_the_filter():
         m.lpf_values(text.replace("{20p*cscale}", "20p"))
     with pytest.raises(MeasureError, match="not one"):
         m.lpf_values(text + text)
+
+
+# --------------------------------------------------------------------------------
+# the loop's settled error from the held voltage at lock (bench/loop_lock.py)
+
+
+def test_equilibrium_deg_known_answer_and_sign():
+    from bench.loop_lock import equilibrium_deg
+    # the held voltage is -slope x error: +16 mV held at lock at 3.36 mV/deg is a ring
+    # settled 4.76 degrees behind the isobuf output's crossing; -18 mV at 2.4 mV/deg ahead
+    assert equilibrium_deg(16e-3, 3.36e-3) == pytest.approx(-4.7619, abs=1e-4)
+    assert equilibrium_deg(-18e-3, 2.4e-3) == pytest.approx(7.5)
+    assert equilibrium_deg(0.0, 1e-3) == 0.0
+
+
+@pytest.mark.parametrize("held, slope", [(16e-3, 0.0), (16e-3, -3e-3), (float("nan"), 3e-3),
+                                         (16e-3, float("inf")), ("16 mV", 3e-3), (None, 3e-3),
+                                         (0.3, 3e-3)])
+def test_equilibrium_deg_garbled(held, slope):
+    from bench.loop_lock import equilibrium_deg
+    from bench.run import BenchError
+    with pytest.raises(BenchError):
+        equilibrium_deg(held, slope)
