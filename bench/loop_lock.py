@@ -278,7 +278,7 @@ def lock_figures(run, lock, ph, fit):
           "correction_sign, lock_start_err_deg, vctrl_step_mv, div_count, held, spur_dbc, power_mw")
     print("note: the lock run starts at one sign of error (the ring lagging, so that VCTRL must rise "
           "against the pump's dump each cycle, R3-5): a start at the other sign costs another ten cycles "
-          "of the whole loop (about 45 ns, some 8 CPU-minutes a corner at tt), past the CI budget of R3-14")
+          "of the whole loop (about 45 ns, some 6 CPU-minutes a corner at tt at 3 ps steps), past the CI budget of R3-14")
     print(f"lock_ref_ns = {lock.tref0 * 1e9:.4f}")
     print(f"lock_first_preset_ppm = {(lock.f_first / F_TARGET - 1) * 1e6:.1f}")
     print(f"kvco_loop_ghz_per_v = {lock.kvco_loop / 1e9:.4f}")

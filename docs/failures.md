@@ -511,3 +511,86 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+
+## Loop bench: CPU (R3-14) and the lock rows (R3-1, R4-3)
+
+Runs, schematic, wscale = 2, each with `set num_threads=1`, CPU as user + system seconds:
+"before" is `signoff sim signoff/ringclock.toml loop --corner tt` on commit 8502a84,
+"after" the same on commit 326d4a7; "driver" runs call bench/loop.py's own functions
+from a script outside the repository (preset, phase and lock parts alone, or the whole
+bench serially, or the settle deck the bench wrote, alone), on the header and netlist
+signoff writes for the corner; their folders are not kept.
+
+- **Every step of the phase and lock run sat at the 2 ps cap (R3-14).** Symptom: the
+  phase and lock run (bench/loop.sp, transistors alone) took 778.6 CPU-s at tt, the
+  largest part of the bench after the settle run; its 30557 time points over 60.7 ns
+  have a median step of 2.000 ps (before run). Cause: the cap, not the error control, set
+  the steps. Fix: 3 ps (83 steps a 4 GHz cycle; after run: 21775 points over 64.7 ns,
+  median 3.000 ps). The transistor ring runs 318 ppm slower at 3 ps (phase part:
+  3.995503 -> 3.994231 GHz), but every figure of the run reads the ring against itself in
+  the same run. Same code (commit 326d4a7) at 2 and 3 ps, tt, driver run of the lock part
+  alone against the after run: count_err 0 / 0, correction_sign 1 / 1, spur_dbc -64.74 /
+  -64.64 dBc, power_mw 2.6268 / 2.6280, lock_start_err_deg -16.44 / -16.35, lock_end_err_deg
+  -7.17 / -7.17, ad_loop 0.1926 / 0.1923 V/rad, hold, REFCK, isobuf and PEN delays within
+  0.5 ps, model_err_pct 38.10 / 37.06; phase part 161.9 -> 121.6 CPU-s, phase and lock
+  774.9 -> 548.8 CPU-s. The settle run takes the phase part's VCTRL at 4.0 GHz (0.38290 ->
+  0.38357 V) as its vc0 (where its oscillator runs at f0 by construction): the after run's
+  settle deck alone with the 2 ps run's vc0, k1 and phi0 gave start 59.523 / 59.319 deg,
+  wander 0.5103 / 0.5092 deg, 4.513 / 4.500 ppm, settle_err 1.5568 / 1.5512 deg.
+  Whole bench at tt, before -> after: 1775.9 -> 1507.8 CPU-s (1210.9 -> 1196.7 s wall,
+  beside other helpers' runs); the settle run's CPU is unchanged by this.
+- **The lock part's pump turned on at the step (model_agreement, tt 82.11 %).** Symptom:
+  from a lagging start (-11.44 deg, held +35.2 mV) the ring's error grew to -15.61 deg in
+  three cycles before the loop turned it (before run). Causes found, in the bench: (1)
+  SSEN rose at the step, and sscp's first enable after the phase part moved VCTRL -0.6 mV
+  and the plate with it; (2) the free run's samples held -115 mV, and the pump's mirrors
+  (about 25 nA a fin, R3-5) lag such a jump of the held voltage by about 1.5 ns: in the
+  first pulse after the step the pump sank current (VCTRL fell 0.42 mV and went on
+  falling for 1.5 ns with +48.5 mV held, driver run of the lock part, tt); (3) the model
+  settles at zero error while the pump's offset (DC and the charge its slices move at each
+  enable) holds the loop at -4.9 deg at tt (the settle run's held voltage at lock, 16.3 mV,
+  over the isobuf slope, 3.36 mV/deg) and +6.3 deg at ff_hot; (4) the model took the ring
+  bench's Kvco (1.90 GHz/V at tt) where the whole loop's ring gains 2.39 (R3-11).
+  Attempts:
+  1. SSEN raised at the first preset with the preset switches held closed until the step's
+     first sample (the pump runs, its current into the preset source), errors about the
+     settled error, the whole loop's Kvco, LOCK_ERR_DEG -10 -> -15: 70.04 % at tt (driver
+     run of the lock part, 2 ps; the pump's lag of cause 2 remained).
+  2. As 1, and REF's new waveform starts one period before the step's edge, so that the
+     free ring is sampled at the step's phase and the pump has settled when the switches
+     open (commit 326d4a7): tt 37.06 % (after run; 38.10 % at 2 ps), ff_hot 14.46 %
+     (driver run of the whole bench, serial), met there (41.51 % in CI). At tt the loop's
+     first correction still lags the model's by about a cycle: about the settled error
+     -11.49, -11.90, -11.45, -10.36, -9.00 ... -3.09 deg against the model's -11.49, -10.43,
+     -8.44, -6.45, -4.74 ... -0.49; VCTRL's mean over the first cycle falls 0.13 mV where
+     the pump's +53.8 mV held should raise it about 0.69 mV. VCTRL ramps almost linearly
+     through the first pulse and settles with R C2 = 3.0-3.1 ns only from the fourth
+     (fits of each pulse, after run). With the ring bench's Kvco the gap is 26.78 %.
+  3. As 2, and FLLEN raised with SSEN at the first preset (the helper's enable kept away
+     from the step too): 38.04 % at tt (driver run of the lock part): not the helper.
+  Not met at tt after three attempts; the remaining cause is in sscp's first pulses after
+  the switches open (likely its weak-inversion output mirrors and dump node, R3-5, R4-4),
+  not found.
+- **The settle run's tail (lock_settled, R3-1, R4-3).** Symptom: settle_err_deg 2.34 at
+  tt, 3.84 at ff_hot (CI rehearsal of commit c6a392c). Cause: the plate and VCTRL already
+  start at the settled state (vc0), but from 90 degrees the sampler's held error stays
+  past -100 mV (its limit about -150 mV at tt) for some 40 ns: 72 % of the held error's
+  integral over the pull-in came before the phase reached 45 degrees (before run). That
+  integral is the plate's excursion (-0.40 mV at tt), which returns with tau about R C1
+  (266 ns) as the tail. Attempts:
+  1. The plate and VCTRL preset to the loop's settled state (already in the deck; the
+     earlier entry): tt 2.3407, ff_hot 3.8376 deg (CI rehearsal of commit c6a392c).
+  2. The step from 60 degrees (START_DEG; lock_start asks 45 or more, CI's starts fell up
+     to 7.3 degrees short of their aim; the plate's excursion at tt -0.28 mV against
+     -0.40): tt 1.5512 deg (after run; start 59.319, wander
+     0.5092 deg, 4.500 ppm), ff_hot 2.3174 deg (driver run, serial; start 54.852, wander
+     0.7239 deg, 6.586 ppm). lock_corners at ff_hot: 0.7239 deg against 1.1090 in CI.
+  3. As 2, the run 540 ns long in place of 420 (the after run's settle deck alone, tt):
+     1.0570 deg (start 58.753, wander 0.3300 deg, 2.850 ppm; settled value -13.164 deg
+     from the fit, -13.150 from the held error, against -13.240 and -13.222 at 420 ns),
+     1061.6 CPU-s (1090.7 s wall; the after run's 420 ns: 959.9 s wall, another load on the
+     machine). The tail would need about 560 ns
+     at tt and 650 ns at ff_hot (tau 266 and 269 ns), a third to a half more of the
+     largest run, against R3-14's budget: not kept.
+  Not met after three attempts: tt 1.5512, ff_hot 2.3174 deg (ss_cold, ss_hot, ff_cold not
+  rerun). The fix is the loop's (R3-7's gain, then the zero, R4-3).
