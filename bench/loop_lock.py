@@ -32,7 +32,7 @@ LOCK_CYCLES = 10
 # the sampler's linear range, and its sign: the ring lags, so the loop must raise VCTRL
 # against the pump's dump onto VCTRL each cycle (second review R3-5), which pulls it down;
 # one sign only (the CPU budget, R3-14). The pump's offset holds the settled loop some
-# degrees off that crossing (tt: about -5, ff_hot +7.5), so the step about the settled
+# degrees off that crossing (tt: about -5, ff_hot +6), so the step about the settled
 # error is 15 degrees give or take that (model_agreement).
 LOCK_ERR_DEG = -15
 T_OUT = 1 / F_TARGET
@@ -154,10 +154,10 @@ class LockRun:
         LOCK_ERR_DEG past the isobuf output's stable zero crossing with the divided edge next
         to REFCK (and its edge one period before, which samples the free ring at the same
         phase), the preset switches opened and FLLEN raised after the step's first sampling
-        instant and before PEN's pulse, then LOCK_CYCLES cycles. SSEN rises at the first preset, with
-        the switches closed: the pump's first enable after the phase part dumps charge onto
-        VCTRL (0.6 mV at tt, docs/failures.md), which the preset source takes, so that the
-        step starts with the pump running as in a locked loop, a phase error only."""
+        instant and before PEN's pulse, then LOCK_CYCLES cycles. SSEN rises at the first
+        preset, with the switches closed: the pump's first enable after the phase part dumps
+        charge onto VCTRL (0.6 mV at tt, docs/failures.md), which the preset source takes, so
+        that the step starts with the pump running as in a locked loop, a phase error only."""
         vdd = self.run.vdd
         _, _, period, _ = self.free_run(ph.vc_lock, first=True)
         f1 = 1 / period
@@ -201,8 +201,8 @@ class LockRun:
         # REF's new waveform starts one period before the step's edge: that edge samples the
         # free ring (VCTRL still held) at the step's phase, so the pump has settled to the
         # step's held voltage when the switches open. Its mirrors, at about 25 nA a fin
-        # (R3-5), lag a jump of the held voltage by about 1.5 ns (from the free run's sample,
-        # -115 mV at tt, to the step's +49 mV the pump sank current for most of the first
+        # (R3-5), lag a jump of the held voltage (from the free run's sample, -115 mV at tt,
+        # to the step's +49 mV the pump sank current for the first 1.5 ns of its first
         # pulse, docs/failures.md), which a loop stepped from lock does not see.
         t_min = t2 + 0.1e-9 + 1 / F_REF
         tref0, gap = measure.lock_start_ref(t_iso, period, div_edge, t_min, ph.d_hold, ph.d_refck,
