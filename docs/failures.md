@@ -594,3 +594,16 @@ signoff writes for the corner; their folders are not kept.
      largest run, against R3-14's budget: not kept.
   Not met after three attempts: tt 1.5512, ff_hot 2.3174 deg (ss_cold, ss_hot, ff_cold not
   rerun). The fix is the loop's (R3-7's gain, then the zero, R4-3).
+- **The same code at ss_cold, ss_hot and ff_hot (commit 326d4a7, driver runs of the whole
+  bench, serial; ff_cold not run).** The 3 ps lock run kept count_err 0 and correction_sign
+  1 at all three; spur_dbc -67.58 / -66.53 / -72.24 dBc and power_mw 2.2616 / 2.1937 /
+  3.4017 (CI rehearsal of commit c6a392c at 2 ps: -67.82 / -66.92 / -72.69, 2.2607 /
+  2.1931 / 3.3996). Settle run from 60 degrees: start_err_deg 51.866 / 56.520 / 54.852
+  (lock_start met), phase_wander_deg 0.3147 / 0.2644 / 0.7239 (lock_corners met at ff_hot,
+  1.1090 in CI), settle_err_deg 1.3007 / 0.5452 / 2.3174 (CI: 1.8123 / 0.9594 / 3.8376).
+  model_err_pct 25.12 / 26.12 / 14.46 % (CI: 17.78 / 8.02 / 41.51): worse at both ss
+  corners, where the loop sits -4.3 and -9.3 deg off the isobuf crossing (at ss_hot A_d is
+  0.056 V/rad, so 0.5 mV of held offset is a degree); with the ring bench's Kvco 8.48 /
+  36.70 / 4.76 %, with the errors about zero 36.04 / 6.28 / 21.92 %. No one comparison
+  meets 20 % at every corner: the model's pump has neither the offset's dynamics nor the
+  first pulses' lag (attempt 2 above).
