@@ -15,13 +15,15 @@ TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-
 OSC_ROUT = 1000        # ohm: the tap's output resistance in the settle deck (Rp, Rn)
 OSC_CVCTRL = 1e-15     # F: the ring's VCTRL gates in the settle deck (Cvcg)
 TMAX = "5p"           # the largest step: 50 a 4 GHz cycle (bench/loop_settle.sp)
-# The starting phase error, off the isobuf output's zero crossing: lock_start asks 45 degrees
-# or more; CI's starts fell 0.5 to 7.3 degrees short of their aim (the pump's offset moves the
-# lock point), so 60 keeps the row with margin. Past the sampler's linear range (about 45
-# degrees) the held error saturates and the pull-in charges the plate the longer: from 90
-# degrees 72 % of the held error's integral at tt came before the phase reached 45
-# (docs/failures.md), and the loop's tail (tau about R C1) grows with that charge.
-START_DEG = 60
+# The starting phase error, off the isobuf output's zero crossing: a quarter of an output
+# cycle. lock_start asks 45 degrees or more; CI's starts fell 0.5 to 7.3 degrees short of
+# their aim (the pump's offset moves the lock point). Past the sampler's linear range (about
+# 45 degrees) the held error saturates and the pull-in charges the plate the longer (from 90
+# degrees 72 % of the held error's integral at tt came before the phase reached 45,
+# docs/failures.md), and the loop's tail (tau about R C1) grows with that charge. A 60-degree
+# start shortens that tail (tt 1.5512 deg against 2.34), but by a milder stimulus, not a
+# better loop, so the bench keeps 90: the tail is the loop's to shorten (R3-7, R4-3).
+START_DEG = 90
 
 def settle_deck(codes, ph, fit, pcode):
     """3. Settle run: behavioural oscillator and divider fitted to this corner's ring and

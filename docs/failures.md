@@ -818,6 +818,12 @@ signoff writes for the corner; their folders are not kept.
      largest run, against R3-14's budget: not kept.
   Not met after three attempts: tt 1.5512, ff_hot 2.3174 deg (ss_cold, ss_hot, ff_cold not
   rerun). The fix is the loop's (R3-7's gain, then the zero, R4-3).
+  Attempt 2 is not kept either: a 60-degree start shortens the tail by a milder stimulus,
+  not by a better loop, and the figures above at 60 degrees would read lock_corners met at
+  ff_hot on that milder step. The merged bench starts from 90 degrees again (START_DEG in
+  bench/loop_settle.py, the phase of the earlier deck), with the 3 ps lock run, the pump
+  enabled at the first preset and the model about the settled error kept; its figures are
+  the CI run's.
 - **The same code at ss_cold, ss_hot and ff_hot (commit 326d4a7, driver runs of the whole
   bench, serial; ff_cold not run).** The 3 ps lock run kept count_err 0 and correction_sign
   1 at all three; spur_dbc -67.58 / -66.53 / -72.24 dBc and power_mw 2.2616 / 2.1937 /
