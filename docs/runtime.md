@@ -102,6 +102,8 @@ settle deck and of the loop bench from the branches merged in commit 621e01f:
 | settle run at ss_hot | 2016 CPU-s | 646 CPU-s | 60.725 -> 62.062 deg, 2.1939 -> 2.2715 deg, 20.978 -> 21.711 ppm |
 | phase + lock at tt (two runs, each from initial conditions -> one ngspice run in pipe mode: the phase part until the ring's frequency settles, two presets of VCTRL, ten locked cycles) | about 870 CPU-s (CI rehearsal of 4c00c34, not re-measured) | 641-709 CPU-s | lock figures in signoff/pending and the README |
 | phase + lock at ss_hot | not measured (estimated 900) | 756 CPU-s (phase part to 22 ns) | |
+| phase + lock at tt, step cap 2 -> 3 ps (every step sat at the 2 ps cap: 30557 points over 60.7 ns, median 2.000 ps; commit 326d4a7) | 778.6 CPU-s (phase part 161.4) | 548.8 CPU-s (phase part 121.6) | count 0 / 0, sign 1 / 1, spur -64.74 / -64.64 dBc, power 2.6268 / 2.6280 mW, lock start -16.44 / -16.35 deg; the transistor ring 318 ppm slower, read against itself in the same run |
+| whole loop bench at tt (`signoff sim signoff/ringclock.toml loop --corner tt`, commits 8502a84 -> 326d4a7) | 1775.9 CPU-s | 1507.8 CPU-s | the settle run (about 900 CPU-s, every step at its 5 ps cap) is now the largest part |
 
 The 5 ps step moves the settle run's lock point: 170 ns cuts at tt sit 0.41, 0.95 and
 1.70 deg from the 2 ps deck at 3, 4 and 5 ps (the new deck at 2 ps matches the old one
