@@ -83,7 +83,10 @@ def bench_loop(run):
     print(f"kvco_ghz_per_v = {np.polyval(np.polyder(fit), vc) / 1e9:.4f}")
     codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
     bias = ring_bias_point(run, band, vc)
-    codes.update({f"{name}0": f"{value:.5f}" for name, value in bias.items()})
+    codes.update({f"{name}0": f"{bias[name]:.5f}" for name in ("vhig", "vsw")})
+    # the bias block at its operating point from t = 0, as on a die whose sequencer let it
+    # settle before any lock (its reference's amplifier takes 0.17-0.49 us from zero)
+    codes["bias_op"] = bias["bias"]
     lock = LockRun(run, codes, PHASE_NS)
     try:
         ph = phase_run(run, lock, vc, fit)

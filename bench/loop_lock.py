@@ -24,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, deck, diff_edges,  # noqa: E402
+from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, bias_ic, deck, diff_edges,  # noqa: E402
                        edges, figure)
 
 LOCK_CYCLES = 10
@@ -52,7 +52,10 @@ class LockRun:
 
     def __init__(self, run, codes, first_look_ns, minutes=100):
         self.run, self.minutes, self.start = run, minutes, time.monotonic()
-        text = deck("loop", ssen=1, fllen=1, tref0="1n", ton="1", **codes)
+        params = {k: v for k, v in codes.items() if k != "bias_op"}
+        text = deck("loop", ssen=1, fllen=1, tref0="1n", ton="1", **params)
+        if "bias_op" in codes:
+            text = re.sub(r"(?im)^\.end\s*$", bias_ic(codes["bias_op"], "xpll.") + "\n.end", text, count=1)
         text, n = re.subn(r"(?m)^stop when time > \S+$", f"stop when time > {first_look_ns}n", text)
         if n != 1:
             raise BenchError("bench/loop.sp: no single 'stop when time > ...' line in its control block")

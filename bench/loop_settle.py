@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import F_TARGET, N_LOCK, BenchError, deck, edges  # noqa: E402
+from bench.run import F_TARGET, N_LOCK, BenchError, bias_ic, deck, edges  # noqa: E402
 
 SETTLE_NS = 420       # the loop's slow tail (R C1 = 300 ns) must fit before the last 20 cycles
 TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-1)
@@ -38,11 +38,14 @@ def settle_deck(codes, ph, fit, pcode):
     phidiv0 = phi_e - N_LOCK / 2                       # the divided edge next to that sample, less half
     # f(VCTRL) about the corrected preset: 4.0 GHz there, the fit's slope and curvature
     k1, k2 = np.polyval(np.polyder(fit), ph.vc_lock), fit[0]
-    return deck("loop_settle", vc0=f"{ph.vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}",
+    text = deck("loop_settle", vc0=f"{ph.vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}",
                 k2=f"{k2:.6e}", phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{ph.vcm:.5f}",
                 vamp=f"{ph.vamp:.5f}", tdiv=f"{ph.tdiv:.4e}", tref0=f"{tref0:.4e}",
                 tstop=f"{SETTLE_NS}n", tmax=TMAX, pcode=pcode, vsw0=codes["vsw0"],
                 rout=OSC_ROUT, cvctrl=OSC_CVCTRL, ring_slope=f"{ph.tap_slope:.6e}")
+    if "bias_op" in codes:
+        text = re.sub(r"(?im)^\.end\s*$", bias_ic(codes["bias_op"]) + "\n.end", text, count=1)
+    return text
 
 
 def deck_param(path, name):

@@ -332,14 +332,47 @@ def ring_sweep(run, points, tag, jobs=1, minutes=50):
     return [found[k] for k in range(len(points))]
 
 
+def bias_nodes(path=ROOT / "ip" / "bias.sp"):
+    """The bias block's own nets: every net of its device lines (R, C: two; N, M: four)
+    that is not one of the subcircuit's ports or ground. Fails on a line it can't read."""
+    text = Path(path).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+bias\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{path}: no '.subckt bias' ... '.ends'")
+    ports = {p.lower() for p in body.group(1).split()}
+    nets = []
+    for line in body.group(2).splitlines():
+        tokens = line.split("$", 1)[0].split()
+        if not tokens or tokens[0][0] in "*+":
+            continue
+        count = {"r": 2, "c": 2, "n": 4, "m": 4}.get(tokens[0][0].lower())
+        if count is None or len(tokens) < count + 1:
+            raise BenchError(f"{path}: can't read the nets of '{line.strip()}'")
+        nets += [t.lower() for t in tokens[1:count + 1]]
+    return sorted({n for n in nets if n not in ports and n not in ("0", "vss", "vdd")})
+
+
 def ring_bias_point(run, band, vc):
-    """VHIG and VSW at the ring's operating point (band, VCTRL), for the loop's initial
-    conditions: from zero, VSW's ladder takes 400 ns to settle."""
+    """VHIG, VSW, VBN and the bias block's own nets at the ring's operating point (band,
+    VCTRL), for the loop's initial conditions: from zero, VSW's ladder takes 200 ns to
+    settle and the bias reference's amplifier 0.17-0.49 us (ip/bias.sp), longer than the
+    loop's runs. Returns {"vhig": v, "vsw": v, "bias": {net: v}} (VBN under "vbn")."""
     nodes = {"vhig": "xring.vhig", "vsw": "vsw"}
-    lines = ["op"] + [line for name, node in nodes.items()
+    inner = {"vbn": "vbn", **{f"b_{n}": f"xbias.{n}" for n in bias_nodes()}}
+    lines = ["op"] + [line for name, node in {**nodes, **inner}.items()
                       for line in (f"let {name}_v = v({node})", f"echo {name} = $&{name}_v")]
     log = run.ngspice("ringop", ring_deck([(band, vc, lines)]), minutes=10, transient=False)
-    return {name: figure(log, name) for name in nodes}
+    out = {name: figure(log, name) for name in nodes}
+    out["bias"] = {node: figure(log, name) for name, node in inner.items()}
+    return out
+
+
+def bias_ic(values, prefix=""):
+    """A .ic line presetting the bias block's nets (ring_bias_point's "bias"), the block's
+    instance under `prefix` (for instance "xpll.")."""
+    if not values:
+        raise BenchError("no bias operating point to preset")
+    return ".ic " + " ".join(f"v({prefix}{node})={v:.5f}" for node, v in sorted(values.items()))
 
 
 def figure(text, name):
