@@ -7,7 +7,7 @@ spice/.spiceinit itself with tools/crossings.py's functions, and runs ngspice on
     python3 bench/tb_vmon_mc.py CORNER OUT_DIR [--ip ip/vmon.sp] [--step-mv 2] [--span-mv 50] [--tmax-ps 2]
 CORNER is a corner of signoff/ringclock.limits.toml (tt, ss_cold, ss_hot, ff_cold, ff_hot).
 Every copy sees the same ideal VLO = 0.3 VDD, VHI = 0.7 VDD and REFCK (4 ns, rising at
-0.5 ns, 20 ps edges). VCTRL is a staircase of --step-mv steps, one step a cycle, changed
+0.5 ns, 50 ps edges). VCTRL is a staircase of --step-mv steps, one step a cycle, changed
 1.5 ns before each rising edge (in the REFCK-low half): first from VLO + 20 mV - span up to
 VLO + 20 mV + span, then from VHI - 20 mV - span up to VHI - 20 mV + span. The low trip is VCTRL - VLO where VCLO first falls,
 the high trip VHI - VCTRL where VCHI first rises (both read from the step that made the
@@ -51,7 +51,7 @@ def staircase(vlo, vhi, step, span):
     t, v = [0.0], [levels[0]]
     for k in range(1, len(levels)):
         ts = EDGE + k * PERIOD - LEAD
-        t += [ts, ts + 20e-12]
+        t += [ts, ts + 100e-12]
         v += [levels[k - 1], levels[k]]
     return np.array(t), np.array(v), levels, len(lo)
 
@@ -89,6 +89,7 @@ def main():
     ap.add_argument("--step-mv", type=float, default=2.0)
     ap.add_argument("--span-mv", type=float, default=50.0)
     ap.add_argument("--tmax-ps", type=float, default=2.0)
+    ap.add_argument("--method", default="trap", choices=["trap", "gear"])
     args = ap.parse_args()
     locked = tomllib.loads((ROOT / "signoff" / "ringclock.limits.toml").read_text())["corner"]
     by_name = {c["name"]: dict(c, why="locked corner") for c in locked}
@@ -118,13 +119,13 @@ def main():
     lines = ["vmon mismatch run (written by bench/tb_vmon_mc.py)",
              ".include header.spice", ".include cells.spice", ".include mc_cells.spice",
              "VDD vdd 0 {vdd}", "Vlo vlo 0 {0.3*vdd}", "Vhi vhi 0 {0.7*vdd}",
-             "Vck refck 0 pulse({vdd} 0 0.5n 20p 20p 2n 4n)",
+             "Vck refck 0 pulse({vdd} 0 0.5n 50p 50p 2n 4n)",
              f"Vvc vctrl 0 pwl({pwl})"]
     for k, n in enumerate(names):
         cell = "vmon" if n == "nom" else f"vmon_{n}"
         lines.append(f"X{n} vctrl vlo vhi refck lo_{n} hi_{n} vdd 0 {cell}")
     vecs = " ".join(f"v(lo_{n}) v(hi_{n})" for n in names)
-    lines += [".options method=trap rshunt=1e10", ".control",
+    lines += [f".options method={args.method} rshunt=1e10", ".control",
               f"save v(vctrl) {vecs}", f"tran 0.1n {tstop:.4e} 0 {args.tmax_ps:g}p", "linearize", f"wrdata trips.txt v(vctrl) {vecs}",
               "echo RINGCLOCK DONE", ".endc", ".end"]
     (out / "vmon_mc.sp").write_text("\n".join(lines) + "\n")
