@@ -211,6 +211,28 @@ run-time deck outside the repository, docs/blocks.md):
   StrongARM's drain swings couple through the input gates onto an undecoupled tap at
   the decision. Fix: 100 k into 200 fF inside vmon between each tap port and its gate:
   0.026 / 0.021 mV, trips 19-21 mV inside the window (tb_vmon.sp, tt).
+- **Offset swamps the 20 mV margin (review R3-8, not fixed).** Symptom (review, not
+  measured here): four input lines at 15 mV give about 30 mV sigma, so at 3 sigma VCHI
+  trips near the tt lock points (0.35-0.42 V) and VCLO below the pump's compliance (0.15 V).
+  Cause: a defining voltage of 20 mV against an offset of at least 21 mV sigma (one pair);
+  no trip point can hold both sides (VCHI's would need VHI - 20 mV - 90 mV > 0.42 V and
+  + 90 mV < 0.55 V). Tried (commit d5a9140, reverted): each side a resistor-loaded preamp
+  (gain about 5) with output offset storage on 2 fF in the REFCK-low half, a StrongARM
+  on REFCK delayed 0.7 ns. Schematic, tb_vmon.sp (VCTRL up / down, mV inside the window):
+  tt VCLO 20.5 / 23.8, VCHI 21.9 / 20.5; ss_cold VCLO 11.3 / 29.4, VCHI 29.1 / 11.1;
+  ff_hot VCLO 9.6 / 29.2, VCHI 37.3 / 11.1 (18-28 mV of hysteresis, not traced), and
+  VCTRL's mean load 27-34 nA against 0.2 nA (the signal gate is switched between VCTRL
+  and VLO each cycle: C (VCTRL - VLO) a cycle), its kick 0.18-0.30 mV against 0.005-0.04.
+  Not kept. The kept (unchanged) block, matched (tb_vmon.sp with steps in the REFCK-low
+  half, headers written by hand as tools/crossings.py does, schematic, commit d5a9140's
+  bench): VCLO up / down, VCHI up / down (mV inside): tt 20.3 / 19.7, 19.7 / 20.3;
+  ss_cold 19.8 / 18.2, 18.2 / 19.8; ss_hot 20.2 / 17.8, 17.8 / 20.2; ff_cold 22.7 / 21.2,
+  19.2 / 20.7; ff_hot 22.5 / 21.5, 19.5 / 20.5; VCTRL load 0.17-0.22 nA. The mismatch
+  run (bench/tb_vmon_mc.py, 31 copies in one transient) did not finish at either
+  design: with steps over 2 ps it stops at the first edges ("timestep too small" at
+  the matched copy's VLOF), at 2 ps it ran past 28 minutes at tt and was stopped, so
+  no before/after over seeds exists yet. Fix: open; a switched-gate cure needs VCTRL's
+  load budgeted with the pump's offset, or the logic's consecutive trips (rtl/ change).
 
 ## divbuf, div
 
