@@ -91,3 +91,24 @@ def test_ring_read_refuses_garbled_input():
         rc.ring_read(back, v, 1e-9)
     with pytest.raises(measure.MeasureError, match="against"):
         rc.ring_read(t, v[:-1], 1e-9)
+
+
+def test_bias_nodes_reads_the_blocks_own_nets(tmp_path):
+    from bench import run as brun
+    got = brun.bias_nodes()
+    assert {"vrf", "vx", "pg"} <= set(got)                  # the reference's amplifier
+    assert not {"vlo", "vmid", "vhi", "vsw", "vbn", "vdd", "vss", "0"} & set(got)   # ports, rails
+    sub = tmp_path / "bias.sp"
+    sub.write_text(".subckt bias VLO VMID VHI VSW VBN VDD VSS\nR1 VDD A {1k}\nNa VBN A VSS VSS nmos_lvt nfin=1\n"
+                   "C1 A VSS 1f $ a comment\n.ends\n")
+    assert brun.bias_nodes(sub) == ["a"]
+    assert brun.bias_ic({"xbias.a": 0.25, "vbn": 0.3}, "xpll.") == ".ic v(xpll.vbn)=0.30000 v(xpll.xbias.a)=0.25000"
+    bad = tmp_path / "bad.sp"
+    bad.write_text(".subckt bias VLO VMID VHI VSW VBN VDD VSS\nR1 VDD\n.ends\n")
+    with pytest.raises(brun.BenchError):
+        brun.bias_nodes(bad)
+    bad.write_text("* no subcircuit here\n")
+    with pytest.raises(brun.BenchError):
+        brun.bias_nodes(bad)
+    with pytest.raises(brun.BenchError):
+        brun.bias_ic({})

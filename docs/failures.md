@@ -859,3 +859,22 @@ signoff writes for the corner; their folders are not kept.
   36.70 / 4.76 %, with the errors about zero 36.04 / 6.28 / 21.92 %. No one comparison
   meets 20 % at every corner: the model's pump has neither the offset's dynamics nor the
   first pulses' lag (attempt 2 above).
+
+## sscp: the offset null in the circuit (R3-5, R4-4), attempt 1, not merged
+
+Symptom: under 15 mV a device line the pump's input offset spreads far past the sampler's
+held swing (R3-5). Tried (a helper branch, schematic, wscale = 2, `signoff sim
+signoff/ringclock.toml pump --corner tt`): ports ONULL5..ONULL0 taking rtl/bw_trim.sv's
+code as it is (two's complement, 5 mV a step), each unit two rail-switched resistors of
+46 Mohm x rscale into the pair's sources, so no transistor mismatch enters the step
+(measured 4.93 mV at tt, 4.66 at ss_cold, 4.72 at ss_hot); Rg 390k -> 420k and the tails
+1 -> 1.33 uA for full scale at ss (pump_full_scale 0.614 uA tt, 0.499 ss_cold, 0.465
+ss_hot, met; linearity 0.983 tt). Result: the offset is sigma 264 mV, 3 sigma 792 mV at tt
+(one 15 mV line each: about 145 mV from slice 4's down and up mirrors and the up path's
+NMOS copy, 92 mV from each mirror diode, 58 mV from the tails, 15 mV from the input pair;
+root sum about 317 mV), so 20 of 30 seeds lie beyond the null's +-160 mV; the 10 in range
+null to 2.42 mV at most. pump_gain_mismatch rose from 153 to 320 % (3 sigma), and the
+bench's mismatch decks found no operating point at ss_cold, so that corner's pump rows
+would have had no value. Not merged: the null's range is a sixth of what the mirrors'
+offset needs. Next: a coarse null at the mirror diodes with a wider code, or fewer
+mirrors in series (R4-4); the model bench applies no null until the circuit has one.
