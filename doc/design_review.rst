@@ -154,14 +154,14 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - partly done: review-r3 on signoff/pending
    * - R3-4
      - bias: the reference is defined by about 43 mV
-     - not run
-     - fllcp no longer takes its reference from VBN (R3-9); sscp still does
-     - open
+     - bench/tb_bias.sp at five corners; the reference current over the model bench's 30 seeds (bias alone, schematic, runs outside CI); the model bench at ss_cold
+     - I = 0.3 VDD / Rb through a two-stage resistor-loaded amplifier into the VBN diode, defined by 194-223 mV against 64 mV (3 sigma of its two input devices); no start-up circuit, no low equilibrium. Over 30 seeds at ss_cold 0.056-3.45 -> 1.34-1.78 uA (sigma 96 -> 8.0 %), at tt 0.21-4.62 -> 1.71-2.36 uA (73 -> 8.7 %). The model bench now runs at ss_cold (its pump deck had stopped there; the stop was the 31-copy deck's sweep, now a deck a die). The amplifier settles in 0.17-0.49 us from zero, so the loop bench presets the block's nets at their operating point
+     - repaired
    * - R3-5
      - sscp: offset under mismatch beyond full scale
      - model bench seeds; lock run's first pump pulse
-     - the model bench's seeds (model with block gains from the schematic, CI run of commit 855f3a0) show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock; at tt the pump's first turn-on moves VCTRL -0.6 mV against a +35 mV held sample (model_agreement 82.11 %, lock run on transistors against the model)
-     - open
+     - the model bench's seeds (model with block gains from the schematic, CI run of commit 855f3a0) show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock. Attempt 1 (docs/failures.md, not merged): a resistor null ONULL5..0 on rtl/bw_trim.sv's code, 4.93 mV a step, with full scale met at ss; the offset is 3 sigma 792 mV at tt against the null's +-160 mV (20 of 30 seeds beyond it), one 15 mV line on slice 4's mirrors alone giving about 145 mV
+     - open: the mirrors' offset (R4-4)
    * - R3-6
      - sscmp can never assert SSERR
      - not run
@@ -170,12 +170,12 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-7
      - ring_bias: replica misses the tail headroom at ss_hot
      - model bench: A_d at the real tap per corner
-     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot
+     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot. The replica's tail sits 5 mV from the cells' at ss_hot: headroom is not the cause; the 56-fin pair steers only part of the tail at 4 GHz there (bench/tb_ring_op.sp, schematic, outside CI). Attempt 1: 168-fin pairs, tap slope 0.249-0.289 V/rad over corners, not kept (the ring bench's ss_cold point at band 0, VHI found no operating point). isobuf's gain (0.41-0.93 over corners) was the larger term: see isobuf-ad on signoff/pending and docs/failures.md
      - open
    * - R3-8
      - vmon: comparator offset swamps its margin
-     - a 30-seed trip-point script was drafted, not committed (the kit's cells stopped its transient)
-     - none yet
+     - bench/tb_vmon.sp at five corners; bench/tb_vmon_mc.py (30 seeds in one transient) committed with tests of its functions, its run not finished (2 ps steps ran past 28 minutes at tt)
+     - matched trips 17.8-22.7 mV inside the window at five corners (schematic, outside CI). Attempt 1, an auto-zeroed preamp before each StrongARM, not kept: 18-28 mV of hysteresis at ss_cold and ff_hot and 27-34 nA drawn from VCTRL (docs/failures.md)
      - open
    * - R3-9
      - fllcp: mirrors move about 40 % under mismatch
@@ -210,7 +210,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R4-1
      - a trim integrating into the filter is too slow and measures the wrong path
      - model bench runs the trim as rtl/bw_trim.sv does
-     - rtl/bw_trim.sv still counts at code 16 into the filter; the model bench shows its misses over seeds
+     - rtl/bw_trim.sv still counts at code 16 into the calibration resistor (Kvco gm, not A_d); D_NOM 24 -> 31, the plan's gain at code 16 with the 600 kohm resistor, read by the model bench from the RTL. The model bench's bandwidth_high misses at ff_cold (A_d 0.277 there, unseen by the count)
      - open
    * - R4-2
      - A_d is in the loop gain and nothing measures it
@@ -224,9 +224,9 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - open until R3-7
    * - R4-4
      - strong-inversion pump mirrors neither fit nor beat the offset
-     - not built (offset null in the logic)
-     - none yet
-     - open
+     - logic bench case offset_null (RTL around the plant, +-120 mV past sscmp's threshold at A_d 0.1)
+     - rtl/bw_trim.sv sets ONULL (5 mV a step) from the trim's sum count against the band search's count at VMID; the case locks at 4.096 and 3.952 us with ONULL 20 and -29 (RTL). sscp has no null input yet (R3-5's attempt 1 was not merged), so the null acts in the plant only; the re-null while locked is not built (one 5 mV step moves the locked phase 1.7 deg at tt)
+     - partly built: RTL
    * - R4-5
      - a replica threshold for sscmp still fails at ss_hot
      - not built
