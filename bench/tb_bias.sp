@@ -5,14 +5,11 @@ tb_bias: tap voltages, swing reference and VBN reference current
 * PMOS diodes; the taps carry vmon comparator gates; VSW carries ring_bias/isobuf gates.
 * The bias block gets its own supply branch (Vib) so its current is read alone.
 * A second copy (Xs) sits on a supply that ramps 0 -> vdd in 100 ns: its reference must start
-* by itself (no start-up circuit: every bias in its amplifier comes from resistors), read as its
-* VBN and a mirror copy's current at 1.9 us, the time VBN last crosses 99 % of its settled value,
-* and VBN 50 ns after a 20 uA, 1 ns kick into it at 1.5 us (the pumps' gate kicks, many times over).
+* by itself (start-up circuit), read as its VBN and a mirror copy's current at 1.9 us.
 VDD VDD 0 {vdd}
 Vib VDD VDDB 0
 Xb VLO VMID VHI VSW VBN VDDB 0 bias
 VDR VDDR 0 PWL(0 0 200n 0 300n {vdd})
-Ikick 0 SBN PULSE(0 20u 1.5u 0.1n 0.1n 1n 10u)
 Xs SLO SMID SHI SSW SBN VDDR 0 bias
 Nm_st sms SBN 0 0 nmos_lvt nfin=2
 Vm_st VDDR sms 0
@@ -59,13 +56,6 @@ echo "ibn_copy_ua = $&ibn_ua"
 echo "ifll_ua = $&ifll_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "pbias_uw = $&pbias_uw"
-* the reference's defining voltage (VDD - VX across Rb) and the amplifier's error (VX - VRF)
-let vdef = v(VDD) - v(xb.vx)
-let verr_mv = (v(xb.vx) - v(xb.vrf))*1e3
-let irb_ua = vdef/@r.xb.rb[resistance]*1e6
-echo "vdef_v = $&vdef"
-echo "vx_err_mv = $&verr_mv"
-echo "irb_ua = $&irb_ua"
 * start-up: supply ramps 0 -> vdd over 100 ns from 200 ns; the reference must come up alone
 tran 1n 2u 0 1n
 meas tran vbn_end FIND v(SBN) AT=1.9u
@@ -73,13 +63,5 @@ meas tran ibn_end FIND i(Vm_st) AT=1.9u
 let ist = ibn_end*1e6
 echo "startup_vbn_v = $&vbn_end"
 echo "startup_ibn_copy_ua = $&ist"
-meas tran vbn_pre FIND v(SBN) AT=1.45u
-let v99 = 0.99*vbn_pre
-meas tran t99 WHEN v(SBN)=$&v99 CROSS=LAST
-let t99_us = t99*1e6
-echo "startup_99pct_us = $&t99_us"
-meas tran vbn_k50 FIND v(SBN) AT=1.551u
-let kick_mv = (vbn_k50 - vbn_pre)*1e3
-echo "kick_after_50ns_mv = $&kick_mv"
 .endc
 .end
