@@ -96,7 +96,7 @@ def test_ring_read_refuses_garbled_input():
 def test_bias_nodes_reads_the_blocks_own_nets(tmp_path):
     from bench import run as brun
     got = brun.bias_nodes()
-    assert {"vrf", "vx", "pg"} <= set(got)                  # the reference's amplifier
+    assert {"pbm", "rs", "su"} <= set(got)                  # the reference and its start-up
     assert not {"vlo", "vmid", "vhi", "vsw", "vbn", "vdd", "vss", "0"} & set(got)   # ports, rails
     sub = tmp_path / "bias.sp"
     sub.write_text(".subckt bias VLO VMID VHI VSW VBN VDD VSS\nR1 VDD A {1k}\nNa VBN A VSS VSS nmos_lvt nfin=1\n"

@@ -878,3 +878,20 @@ bench's mismatch decks found no operating point at ss_cold, so that corner's pum
 would have had no value. Not merged: the null's range is a sixth of what the mirrors'
 offset needs. Next: a coarse null at the mirror diodes with a wider code, or fewer
 mirrors in series (R4-4); the model bench applies no null until the circuit has one.
+
+## bias: the resistor-defined reference (R3-4), attempt 1, not kept
+
+The reference of the model bench's branch (I = 0.3 VDD / Rb through a two-stage
+resistor-loaded amplifier into the VBN diode, 194-223 mV against 64 mV of 3-sigma offset;
+over 30 seeds at ss_cold 1.34-1.78 uA against 0.056-3.45 uA before; entries above) was
+merged and run through the loop bench at tt (`signoff sim signoff/ringclock.toml loop
+--corner tt`, schematic). Symptom: the lock run's correction came out of sign (-1, VCTRL
+-0.135 mV) and the settle run ended 4.40 deg from settled with 2.87 deg of wander. Cause,
+first part: its amplifier takes 0.17-0.49 us from zero, longer than the loop's runs, which
+start from initial conditions; fix: the loop bench presets the bias block's nets at their
+operating point (bench/run.py bias_nodes, kept). With that, the lock run was right again
+(count 0, sign 1, step +0.458 mV), but the settle run still did not settle: wander 9.517
+deg and 86.3 ppm at 420 ns, and the tail fit found no end. Cause not traced (the
+amplifier's response to the pumps' kicks on VBN is the first suspect: 0.2-2.5 mV 50 ns after
+a 20 uA x 1 ns kick, tb_bias.sp). The constant-gm reference of commit 8502a84 is back; the
+model bench's deck split, which ended its stop at ss_cold, does not depend on it.
