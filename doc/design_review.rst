@@ -154,9 +154,9 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - partly done: review-r3 on signoff/pending
    * - R3-4
      - bias: the reference is defined by about 43 mV
-     - bench/tb_bias.sp at five corners; the reference current over the model bench's 30 seeds (bias alone, schematic, runs outside CI); the model bench at ss_cold
-     - I = 0.3 VDD / Rb through a two-stage resistor-loaded amplifier into the VBN diode, defined by 194-223 mV against 64 mV (3 sigma of its two input devices); no start-up circuit, no low equilibrium. Over 30 seeds at ss_cold 0.056-3.45 -> 1.34-1.78 uA (sigma 96 -> 8.0 %), at tt 0.21-4.62 -> 1.71-2.36 uA (73 -> 8.7 %). The model bench now runs at ss_cold (its pump deck had stopped there; the stop was the 31-copy deck's sweep, now a deck a die). The amplifier settles in 0.17-0.49 us from zero, so the loop bench presets the block's nets at their operating point
-     - repaired
+     - bench/tb_bias.sp at five corners; the reference current over the model bench's 30 seeds (bias alone, schematic, runs outside CI); the loop bench at tt
+     - attempt 1 (docs/failures.md): I = 0.3 VDD / Rb through a two-stage resistor-loaded amplifier, defined by 194-223 mV against 64 mV of 3-sigma offset; over 30 seeds at ss_cold 0.056-3.45 -> 1.34-1.78 uA. Not kept: the loop's settle run at tt did not settle with it (wander 9.5 deg, 86 ppm at 420 ns, the block's nets preset at their operating point). The model bench's stop at ss_cold was its 31-copy pump deck's sweep, now a deck a die, and does not depend on it
+     - open
    * - R3-5
      - sscp: offset under mismatch beyond full scale
      - model bench seeds; lock run's first pump pulse
