@@ -320,13 +320,12 @@ def ring_point_files(run, jobs):
     return out
 
 
-NODESET_LADDER = ".nodeset v(vsw)={0.5*vdd} v(xbias.vrf)={0.7*vdd}"
+NODESET_LADDER = ".nodeset v(vsw)={0.5*vdd}"
 
 
 def nodeset_ladder(body):
-    """The ring deck with the bias block's swing ladder nodes (ip/bias.sp: VSW at 0.5 VDD,
-    the reference's tap VRF at 0.7 VDD; gates only, so these are their DC values) as
-    Newton's first guess."""
+    """The ring deck with the bias block's swing ladder node (ip/bias.sp: VSW at 0.5 VDD on
+    its own ladder, gates only, so that is its DC value) as Newton's first guess."""
     return re.sub(r"(?im)^\.end\s*$", NODESET_LADDER + "\n.end", body, count=1)
 
 
