@@ -895,3 +895,23 @@ deg and 86.3 ppm at 420 ns, and the tail fit found no end. Cause not traced (the
 amplifier's response to the pumps' kicks on VBN is the first suspect: 0.2-2.5 mV 50 ns after
 a 20 uA x 1 ns kick, tb_bias.sp). The constant-gm reference of commit 8502a84 is back; the
 model bench's deck split, which ended its stop at ss_cold, does not depend on it.
+
+## isobuf: gain by a ratio (R3-7, attempt 2), not merged
+
+Symptom: A_d spreads 0.05-0.28 V/rad over the corners (isobuf-ad); bench/tb_ring_op.sp
+(schematic, outside CI) put isobuf's gain at 0.41-0.93 over the corners, the larger term
+beside the ring's swing at ss_hot. Tried (a helper branch): two source followers (a PMOS
+follower from the tap, an NMOS follower into the holds) in place of the resistor-loaded
+pairs, so the gain is a ratio of conductances; the replica servo kept. Result: isobuf's
+gain 0.74-0.87 (+-8.3 %), A_d 0.210 tt, 0.181 ss_cold, 0.087 ss_hot, 0.268 ff_cold, 0.204
+ff_hot V/rad; its output common mode 0.16-0.23 V, inside the sampler's range. The model
+bench gave bw_lo 12.19 MHz at tt (met) and 5.17 at ss_hot; the loop bench at tt
+(`signoff sim signoff/ringclock.toml loop --corner tt` on the branch merged with main):
+lock_settled 1.7327 deg (2.3164 without it), wander 0.5309 deg, model_agreement 3.06 %.
+Costs: the pseudo-differential followers pass each side's offsets (held offset sigma 36 mV
+against 23 mV over 30 seeds on isobuf alone at tt) and isolate the ring 8-12 times less
+(3 fC moves the tap 1.5-2.5 mV; tb_dr7.sp at tt: edge shift 6.3 fs, spur -92 dBc). Not
+merged: at ss_hot the loop bench's settle run ended on a ramp (wander 1.5635 deg at 420
+ns, the tail fit found no end), so that corner's loop rows would have had no value. Cause
+not traced (A_d at ss_hot rose from 0.05 to 0.09 V/rad, which moves the tail's time
+constant; the run may simply need to be longer there).
