@@ -170,7 +170,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-7
      - ring_bias: replica misses the tail headroom at ss_hot
      - model bench: A_d at the real tap per corner
-     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot. The replica's tail sits 5 mV from the cells' at ss_hot: headroom is not the cause; the 56-fin pair steers only part of the tail at 4 GHz there (bench/tb_ring_op.sp, schematic, outside CI). Attempt 1: 168-fin pairs, tap slope 0.249-0.289 V/rad over corners, not kept (the ring bench's ss_cold point at band 0, VHI found no operating point). isobuf's gain (0.41-0.93 over corners) was the larger term: see isobuf-ad on signoff/pending and docs/failures.md
+     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot. The replica's tail sits 5 mV from the cells' at ss_hot: headroom is not the cause; the 56-fin pair steers only part of the tail at 4 GHz there (bench/tb_ring_op.sp, schematic, outside CI). Attempt 1: 168-fin pairs, tap slope 0.249-0.289 V/rad over corners, not kept (the ring bench's ss_cold point at band 0, VHI found no operating point). isobuf's gain (0.41-0.93 over corners) was the larger term. Attempt 2: isobuf as two source followers, gain 0.74-0.87, A_d 0.087-0.268 V/rad, bw_lo met at tt; not merged, its ss_hot settle run ended on a ramp (docs/failures.md)
      - open
    * - R3-8
      - vmon: comparator offset swamps its margin
