@@ -173,7 +173,11 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 # The split gate (200 ppm) sits under the 1-4 ns reads' own worst split (173 ppm at tt,
 # 237 ppm at ss_cold), which no check held before.
 RING_FROM = 1e-9        # start-up from the .ic kick, never read (first edge by 0.6 ns at 1.12 GHz)
-RING_LOOKS = [t * 1e-9 for t in (2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)]   # the last: the run's end
+RING_LOOKS = [t * 1e-9 for t in (2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0)]  # the last: the run's end
+# A look reads the last RING_WINDOW of the run (from RING_FROM up to 5 ns): a point still
+# drifting at 5 ns is judged on its late periods, not on its start. In CI at ss_hot band 0
+# at VLO read from 1 ns was -256 ppm split at 8 ns, and at ff_hot band 31 at VHI +500 ppm.
+RING_WINDOW = 4e-9
 RING_PERIODS = 3        # periods read at least (1.12 GHz, band 0 at VLO, ss_cold: to 3.7 ns)
 RING_SPLIT_PPM = 200.0  # the read's first and second half agree within this: the ring has settled
 
@@ -196,6 +200,11 @@ def ring_read(t, diff, t_from):
     m = periods // 2
     first, second = measure.frequency(edges[:m + 1]), measure.frequency(edges[m:])
     return f, (second - first) / f * 1e6, periods
+
+
+def read_from(look):
+    """Where a look's read starts: RING_FROM, or RING_WINDOW before the look once that is later."""
+    return max(RING_FROM, look - RING_WINDOW)
 
 
 def ring_settled(read):
@@ -272,7 +281,7 @@ class RingPipe:
                 raise BenchError(f"{self.name}: band {band}, VCTRL {volt:.3f} V reached "
                                  f"{wave['time'][-1]:.4e} s, not {look:.4e} s")
             try:
-                read = ring_read(wave["time"], wave["v(p0)"] - wave["v(n0)"], RING_FROM)
+                read = ring_read(wave["time"], wave["v(p0)"] - wave["v(n0)"], read_from(look))
             except measure.MeasureError:
                 if look < RING_LOOKS[-1]:
                     continue                    # under two periods yet

@@ -112,3 +112,12 @@ def test_bias_nodes_reads_the_blocks_own_nets(tmp_path):
         brun.bias_nodes(bad)
     with pytest.raises(brun.BenchError):
         brun.bias_ic({})
+
+
+def test_ring_read_window_slides_only_past_five_ns():
+    from bench import run as brun
+    assert brun.read_from(2e-9) == brun.RING_FROM == 1e-9
+    assert brun.read_from(5e-9) == 1e-9
+    assert brun.read_from(8e-9) == pytest.approx(4e-9)
+    assert brun.read_from(16e-9) == pytest.approx(12e-9)
+    assert brun.RING_LOOKS == sorted(brun.RING_LOOKS)
