@@ -35,57 +35,60 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Figures of the CI run of commit 855f3a0 ("Model bench renamed bench/model_bench.py",
+Figures of the CI run of commit 0bf82d3 ("pending from the final tree's bench runs",
 `.ci/run` on a clean clone with an empty HOME, `signoff run signoff/ringclock.toml` at the
 five corners of the locked limits, every corner at wscale = 2: doubled wire loads stand
-in for layout). The CI rehearsal of commit c6a392c gave the same figure in every cell.
-Written from that run's folder by `python3 tools/results_table.py
-build/signoff/ringclock` (its spec/values.csv, or the figure as the bench printed it
-where a bench stopped at one corner). Every row not met stands in `signoff/pending` with
-its reason; "-" is a corner with no value. power and lock_typical are judged at tt alone
-(their other cells are the same runs' printed figures).
+in for layout), written from that run's folder by `python3 tools/results_table.py
+build/signoff/ringclock`. That run ended SIGNOFF FAIL: the ring bench stopped at ss_hot
+and ff_hot on its own settling gate (a point read from 1 ns still drifting at 8 ns), so
+the band rows had no value there. The next commit (89422bc) reads a late point's last 4
+ns and looks on to 16 ns; the cells marked * are from `signoff sim signoff/ringclock.toml
+ring --corner ss_hot|ff_hot` on that commit (schematic), and the same command at tt,
+ss_cold and ff_cold gave the CI run's figures exactly. No whole CI run has been made of
+89422bc. Every row not met stands in `signoff/pending` with its reason; "-" is a corner
+with no value. power and lock_typical are judged at tt alone (their other cells are the
+same runs' printed figures); cold_start_mismatch prints inf where a seed never locks.
 
 The loop rows come from the specification's two-run scheme (docs/runtime.md): the
 settle run has a behavioural oscillator and divider fitted to the corner (every other
-block transistors, 420 ns, 5 ps steps); the lock run is ten reference cycles of the whole
-loop on transistors alone, started in lock from a lagging error after a phase part that
-runs until the ring's frequency has settled. The model rows come from the model bench:
-the blocks that set the loop measured on the schematic at the corner, the trim as
-rtl/bw_trim.sv runs it, and model/loop.py's sampled loop; its mismatch rows take 30 fixed
-seeds of 15 mV a FinFET line. At ss_cold the model bench stops: its pump deck (sscp and
-bias, matched and 30 seed copies) finds no operating point (signoff/pending,
-bandwidth_high).
+block transistors, 420 ns from 90 degrees, 5 ps steps); the lock run is ten reference
+cycles of the whole loop on transistors alone (3 ps steps), started in lock from a
+-15 degree step after a phase part that runs until the ring's frequency has settled. The
+model rows come from the model bench: the blocks that set the loop measured on the
+schematic at the corner, the trim as rtl/bw_trim.sv runs it, model/loop.py's sampled
+loop, and the cold start through the RTL in Icarus around the plant at the corner's
+gains; its mismatch rows take 30 fixed seeds of 15 mV a FinFET line.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| band_low | <= 3.0 GHz | 1.6774 | 1.1227 | 1.3155 | 2.6291 | 2.1045 | schematic, ring bench |
-| band_high | >= 4.0 GHz | 5.7779 | 4.4641 | 4.3407 | 8.8205 | 6.3665 | schematic, ring bench |
-| band_overlap | >= 3.0 % | 8.206 | 8.575 | 7.662 | 8.067 | 7.396 | schematic, ring bench |
-| bandwidth_low | >= 10.0 MHz | 7.2992 | - | 2.2825 | 14.4863 | 5.6984 | model (block gains from the schematic) |
-| bandwidth_high | <= 20.0 MHz | 10.4760 | - | 4.4118 | 19.6815 | 7.9031 | model (block gains from the schematic) |
-| peaking | <= 1.5 dB | 0.6337 | - | 1.4743 | 0.5254 | 0.8408 | model (block gains from the schematic) |
-| cold_start | <= 5.0 us | - | - | - | - | - | model (block gains from the schematic) |
-| bandwidth_mismatch_low | >= 10.0 MHz | 0.0000 | - | 0.0000 | 0.0000 | 0.0000 | model (block gains from the schematic) |
-| bandwidth_mismatch_high | <= 20.0 MHz | 16.4632 | - | 7.4864 | 93.7716 | 10.5409 | model (block gains from the schematic) |
-| peaking_mismatch | <= 1.5 dB | 1.2808 | - | 1.8502 | 19.9933 | 0.9752 | model (block gains from the schematic) |
-| cold_start_mismatch | <= 5.0 us | - | - | - | - | - | model (block gains from the schematic) |
+| band_low | <= 3.0 GHz | 1.6774 | 1.1226 | 1.3153* | 2.6290 | 2.1042* | schematic, ring bench |
+| band_high | >= 4.0 GHz | 5.7776 | 4.4633 | 4.3560* | 8.8205 | 6.3700* | schematic, ring bench |
+| band_overlap | >= 3.0 % | 8.208 | 8.577 | 8.219* | 8.067 | 7.390* | schematic, ring bench |
+| bandwidth_low | >= 10.0 MHz | 9.6073 | 12.0453 | 2.8786 | 20.761 | 7.757 | model (block gains from the schematic) |
+| bandwidth_high | <= 20.0 MHz | 14.8695 | 17.0673 | 5.9715 | 28.0225 | 10.7054 | model (block gains from the schematic) |
+| peaking | <= 1.5 dB | 0.5267 | 0.3707 | 1.2121 | 0.4275 | 0.6727 | model (block gains from the schematic) |
+| cold_start | <= 5.0 us | 4.088 | 4.832 | 4.876 | 3.76 | 4.02 | model (block gains from the schematic) |
+| bandwidth_mismatch_low | >= 10.0 MHz | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | model (block gains from the schematic) |
+| bandwidth_mismatch_high | <= 20.0 MHz | 22.8289 | 31.9823 | 6.1299 | 61.3782 | 15.4881 | model (block gains from the schematic) |
+| peaking_mismatch | <= 1.5 dB | 0.6762 | 1.0239 | 1.1852 | 3.3912 | 0.6504 | model (block gains from the schematic) |
+| cold_start_mismatch | <= 5.0 us | inf | inf | inf | inf | inf | model (block gains from the schematic) |
 | jitter | <= 4.0 ps | - | - | - | - | - | noise |
 | jitter_stretch | <= 3.0 ps | - | - | - | - | - | noise |
-| spur | <= -32.0 dBc | -64.94 | -67.82 | -66.92 | -62.21 | -72.69 | lock run: schematic, transistors alone |
-| spur_stretch | <= -35.0 dBc | -64.94 | -67.82 | -66.92 | -62.21 | -72.69 | lock run: schematic, transistors alone |
+| spur | <= -32.0 dBc | -63.46 | -65.78 | -65.17 | -64.69 | -69.38 | lock run: schematic, transistors alone |
+| spur_stretch | <= -35.0 dBc | -63.46 | -65.78 | -65.17 | -64.69 | -69.38 | lock run: schematic, transistors alone |
 | duty_low | >= 47.0 % | - | - | - | - | - | duty |
 | duty_high | <= 53.0 % | - | - | - | - | - | duty |
-| power | <= 20.0 mW | 2.6267 | 2.2607 | 2.1931 | 2.9461 | 3.3996 | lock run: schematic, transistors alone |
-| lock_typical | <= 1.0 deg | 0.7645 | 0.4986 | 0.5827 | 0.4488 | 1.1090 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_corners | <= 1.0 deg | 0.7645 | 0.4986 | 0.5827 | 0.4488 | 1.109 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_frequency | <= 100.0 ppm | 6.854 | 4.475 | 4.622 | 4.029 | 10.136 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_start | >= 45.0 deg | 90.267 | 82.714 | 90.537 | 87.452 | 86.147 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_settled | <= 1.0 deg | 2.3407 | 1.8123 | 0.9594 | 1.0068 | 3.8376 | settle run: behavioural oscillator and divider, other blocks schematic |
+| power | <= 20.0 mW | 2.6328 | 2.2644 | 2.1986 | 2.9519 | 3.4100 | lock run: schematic, transistors alone |
+| lock_typical | <= 1.0 deg | 0.7244 | 0.4774 | 1.1778 | 0.4237 | 1.0310 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_corners | <= 1.0 deg | 0.7244 | 0.4774 | 1.1778 | 0.4237 | 1.031 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100.0 ppm | 6.481 | 4.278 | 10.097 | 3.792 | 9.416 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_start | >= 45.0 deg | 88.571 | 82.027 | 89.1 | 85.752 | 84.113 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_settled | <= 1.0 deg | 2.3164 | 2.1577 | 0.9277 | 0.9515 | 3.1296 | settle run: behavioural oscillator and divider, other blocks schematic |
 | lock_count | <= 0 cycles | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | lock run: schematic, transistors alone |
 | lock_sign | >= 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | lock run: schematic, transistors alone |
-| model_agreement | <= 20.0 % | 82.11 | 17.78 | 8.02 | 127.09 | 41.51 | model against the lock run (schematic) |
+| model_agreement | <= 20.0 % | 4.09 | 5.28 | 79.96 | 3.77 | 4.53 | model against the lock run (schematic) |
 | logic_bench | <= 0 cases | 0.0 | - | - | - | - | RTL, logic bench |
-| logic_cases | >= 6 cases | 11.0 | - | - | - | - | RTL, logic bench |
+| logic_cases | >= 6 cases | 12.0 | - | - | - | - | RTL, logic bench |
 | logic_routed | <= 0 violations | - | - | - | - | - | flow |
 | logic_setup | >= 0.0 ns | - | - | - | - | - | flow |
 | logic_hold | >= 0.0 ns | - | - | - | - | - | flow |
@@ -93,8 +96,8 @@ bandwidth_high).
 | pump_gain_mismatch | <= 3 % | 158.275 | 227.978 | 123.89 | 214.334 | 115.84 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
 
-Not built yet (signoff/pending): the cold start through the RTL at the corner's gains,
-the noise bench (jitter), the duty bench, the logic's layout (flow).
+Not built yet (signoff/pending): the noise bench (jitter), the duty bench, the logic's
+layout (flow).
 
 The blocks' own figures are in docs/blocks.md, the design review's runs in
 doc/design_review.rst, the failures met in docs/failures.md.

@@ -127,7 +127,17 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 | CI rehearsal of commit c6a392c (`.ci/run` on a clean clone, empty HOME; the model bench and its fault added; the model bench's ss_cold pump deck ran to its 10-minute limit twice, in the sign-off and in the fault) | 275.2 CPU-minutes (user 16468.8 s, system 43.5 s) | 48.3 min on 8 cores |
 | CI run of commit 855f3a0 (the same, with its first 12 minutes beside the rehearsal's last, which shared the 8 cores) | 337.2 CPU-minutes (user 20172.8 s, system 56.3 s) | 56.2 min on 8 cores |
 
-Both are over the 240 CPU-minute budget (signoff/pending: ci-cpu-budget). Per corner in
+| CI run of commit 0bf82d3 (`.ci/run` on a clean clone, empty HOME; /usr/bin/time around `make check`; the ring table read until settled, the lock run at 3 ps, the model bench's decks a die and batched cold starts) | 226.0 CPU-minutes (user 13494.5 s, system 63.2 s) | 35.8 min on 8 cores |
+
+Both earlier runs are over the 240 CPU-minute budget (signoff/pending: ci-cpu-budget). The
+run of commit 0bf82d3 is under it, but its ring bench stopped early at two corners (at
+ss_hot on the first point, at ff_hot on the 61st of 68: a point still drifting at 8 ns;
+commit 89422bc mends it). The mended ring bench run alone at those corners (`signoff sim
+signoff/ringclock.toml ring --corner ss_hot|ff_hot`, beside other runs) summed 634.7 and
+376.6 ngspice seconds over its two processes, so a whole run of 89422bc is estimated at
+about 235 CPU-minutes; it has not been measured. Per corner in the run of 0bf82d3: the
+lock run 574-614 CPU-s, the model bench 321-374 CPU-s (each run twice, the second time in
+the lpf_r_ohms fault), the faults 561 s wall in all. Per corner in
 the rehearsal: ring bench 963-1054 s of ngspice time (two processes), model bench 431-493 CPU-s
 (ss_cold: stopped at 10 minutes), and the loop bench's settle run at 5 ps steps with the
 merged phase and lock run. The model bench runs twice (its fault reruns it at every corner).
