@@ -140,12 +140,12 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-1
      - the lock figure is a drift rate, not settling
      - loop bench, settle run (behavioural oscillator and divider, other blocks schematic): ``settle_err_deg`` from an exponential fit of the phase's last 200 ns and from the held error's tail, the larger of the two (bench/measure.py, tests/test_settle.py)
-     - tt 2.3407, ss_cold 1.8123, ss_hot 0.9594, ff_cold 1.0068, ff_hot 3.8376 deg against 1.0 (settle run: behavioural oscillator and divider, other blocks schematic, 5 ps steps; CI run of commit 855f3a0). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt)
+     - tt 2.3164, ss_cold 2.1577, ss_hot 0.9277, ff_cold 0.9515, ff_hot 3.1296 deg against 1.0 (settle run: behavioural oscillator and divider, other blocks schematic, 5 ps steps; CI run of commit 0bf82d3). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt). Three recorded attempts in docs/failures.md (preset; a 60-degree start and a 540 ns run, neither kept)
      - open: lock_settled on signoff/pending; needs R3-7 then R4-3
    * - R3-2
      - the ten-cycle transistor run's count and sign gate nothing
      - loop bench, lock run (transistors alone): phase and lock parts as one ngspice run, the ring's frequency read once settled (1 ns groups within 50 ppm), VCTRL preset twice by the secant; ``count_err`` and ``correction_sign`` (bench/measure.py, tests/test_lock.py)
-     - tt: ring +12.8 ppm after the second preset, count_err 0, correction_sign 1, start -11.45 deg, VCTRL step +0.360 mV; ss_hot: phase part to 22 ns, -22.2 ppm, count_err 0, correction_sign 1 (schematic). (lock run on transistors, schematic, runs outside CI). In the CI run of commit 855f3a0: count_err 0 and correction_sign 1 at all five corners (schematic). One sign of start error only (CPU)
+     - tt: ring +12.8 ppm after the second preset, count_err 0, correction_sign 1, start -11.45 deg, VCTRL step +0.360 mV; ss_hot: phase part to 22 ns, -22.2 ppm, count_err 0, correction_sign 1 (schematic). (lock run on transistors, schematic, runs outside CI). In the CI runs of commits 855f3a0 and 0bf82d3: count_err 0 and correction_sign 1 at all five corners (schematic; the latter with the pump enabled at the preset and a -15 degree step). One sign of start error only (CPU)
      - rows lock_count and lock_sign built; the other corners are judged by CI
    * - R3-3
      - the settle run's oscillator is only partly fitted
@@ -205,7 +205,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-14
      - CI time
      - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table read a point until settled (commit caae78f); CI's CPU under /usr/bin/time
-     - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes (docs/runtime.md), over 240
+     - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes, then 226.0 in the CI run of commit 0bf82d3 with the ring table read until settled, the lock run at 3 ps and the model bench's decks a die; that run's ring bench stopped early at two corners, so a whole run of the mended tree is estimated at about 235 (docs/runtime.md)
      - see signoff/pending ci-cpu-budget
    * - R4-1
      - a trim integrating into the filter is too slow and measures the wrong path
