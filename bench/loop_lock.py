@@ -11,11 +11,8 @@ again from initial conditions (second review R3-2, R3-14)."""
 import json
 import math
 import os
-import queue
 import re
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -24,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, bias_ic, deck, diff_edges,  # noqa: E402
+from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, NgspicePipe, bias_ic, deck, diff_edges,  # noqa: E402
                        edges, figure)
 
 LOCK_CYCLES = 10
@@ -46,12 +43,11 @@ LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)",
 WRDATA = "wrdata loop.txt " + " ".join(LOOP_VECTORS[1:])
 
 
-class LockRun:
-    """One ngspice process in pipe mode on bench/loop.sp: advance() runs it to a time and
-    returns the waveform so far; close() ends it. Its log is lock.log in the run folder."""
+class LockRun(NgspicePipe):
+    """bench/loop.sp in an NgspicePipe named lock: advance() runs it to a time and returns
+    the waveform so far; close() ends it. Its log is lock.log in the run folder."""
 
     def __init__(self, run, codes, first_look_ns, minutes=100):
-        self.run, self.minutes, self.start = run, minutes, time.monotonic()
         params = {k: v for k, v in codes.items() if k != "bias_op"}
         text = deck("loop", ssen=1, fllen=1, tref0="1n", ton="1", **params)
         if "bias_op" in codes:
@@ -59,45 +55,13 @@ class LockRun:
         text, n = re.subn(r"(?m)^stop when time > \S+$", f"stop when time > {first_look_ns}n", text)
         if n != 1:
             raise BenchError("bench/loop.sp: no single 'stop when time > ...' line in its control block")
-        (run.dir / "lock.sp").write_text(text)
-        self.log = open(run.dir / "lock.log", "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", "lock.sp"], cwd=run.dir, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.lines = queue.Queue()
-        self.reader = threading.Thread(target=self._read, daemon=True)
-        self.reader.start()
+        super().__init__(run, "lock", text, minutes)
         self.t_now = 0.0
         self.cpu = {}
         self._wait("RINGCLOCK PAUSED", first_look_ns * 1e-9)
 
-    def _read(self):
-        for line in self.proc.stdout:
-            self.log.write(line)
-            self.log.flush()
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def cpu_seconds(self):
-        """ngspice's user and system CPU so far (from /proc; the process still runs)."""
-        fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
     def _wait(self, marker, t_stop):
-        while True:
-            left = self.minutes * 60 - (time.monotonic() - self.start)
-            try:
-                line = self.lines.get(timeout=max(left, 1))
-            except queue.Empty:
-                raise BenchError(f"lock: ngspice ran past {self.minutes} minutes") from None
-            if line is None:
-                raise BenchError(f"lock: ngspice ended before '{marker}'; see {self.run.dir / 'lock.log'}")
-            if line.strip() == marker:
-                break
-        text = (self.run.dir / "lock.log").read_text()
-        try:
-            measure.check_log(text, analysis=False)
-        except measure.MeasureError as error:
-            raise BenchError(f"lock: ngspice failed ({error}); see {self.run.dir / 'lock.log'}") from None
+        self.wait(marker)
         self.wave = measure.read_wrdata(self.run.dir / "loop.txt", LOOP_VECTORS)
         self.t_now = self.wave["time"][-1]
         # a stop lands on the first time step past its time: short of it, the run ended early
@@ -110,22 +74,8 @@ class LockRun:
         """Sends the alters, runs on to t_stop (s) and returns the waveform from t = 0."""
         if t_stop <= self.t_now:
             raise BenchError(f"lock: asked to run to {t_stop:.4e} s, already at {self.t_now:.4e} s")
-        cmds = [*alters, "delete all", f"stop when time > {t_stop:.6e}", "resume", WRDATA, f"echo {marker}"]
-        self.proc.stdin.write("\n".join(cmds) + "\n")
-        self.proc.stdin.flush()
+        self.send([*alters, "delete all", f"stop when time > {t_stop:.6e}", "resume", WRDATA, f"echo {marker}"])
         return self._wait(marker, t_stop)
-
-    def close(self):
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.flush()
-                self.proc.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        self.reader.join(timeout=30)                      # the log's last lines
-        self.log.close()
 
     # ------------------------------------------------------------ the lock part
 

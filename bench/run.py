@@ -213,24 +213,22 @@ def ring_settled(read):
     return periods >= RING_PERIODS and abs(split) <= RING_SPLIT_PPM
 
 
-class RingPipe:
-    """One ngspice process in pipe mode (`ngspice -p`) on bench/ring_tune.sp. point() sets a
-    (band, VCTRL), resets the circuit and runs it from its operating point and kick to each
-    look of RING_LOOKS in turn (`stop when`, `resume`) until the read has settled; its log
-    is NAME.log in the run folder."""
+class NgspicePipe:
+    """One ngspice process in pipe mode (`ngspice -p`) on a deck written to NAME.sp in the
+    run folder; its output goes to NAME.log. send() writes commands; wait(marker) reads
+    to a line equal to marker within the time left and judges the log so far (a check
+    that can't run fails). The ring bench's points and the loop bench's lock run use it."""
 
-    def __init__(self, run, name, minutes):
+    def __init__(self, run, name, text, minutes):
         self.run, self.name, self.minutes = run, name, minutes
         self.start = time.monotonic()
-        (run.dir / f"{name}.sp").write_text(ring_deck([], last="echo RINGCLOCK READY"))
+        (run.dir / f"{name}.sp").write_text(text)
         self.log = open(run.dir / f"{name}.log", "w")
         self.proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=run.dir, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()
-        self.marks = 0
-        self._send([])
 
     def _read(self):
         for line in self.proc.stdout:
@@ -239,15 +237,13 @@ class RingPipe:
             self.lines.put(line)
         self.lines.put(None)
 
-    def _send(self, cmds):
-        """Sends the commands and a marker echo; waits for the marker; judges the log so far."""
-        self.marks += 1
-        marker = f"RINGCLOCK MARK {self.marks}"
-        if self.marks == 1:
-            marker = "RINGCLOCK READY"
-        else:
-            self.proc.stdin.write("\n".join([*cmds, f"echo {marker}"]) + "\n")
-            self.proc.stdin.flush()
+    def send(self, cmds):
+        self.proc.stdin.write("\n".join(cmds) + "\n")
+        self.proc.stdin.flush()
+
+    def wait(self, marker):
+        """Reads to the line `marker`; returns the log so far, judged by measure.check_log."""
+        path = self.run.dir / f"{self.name}.log"
         while True:
             left = self.minutes * 60 - (time.monotonic() - self.start)
             try:
@@ -255,13 +251,50 @@ class RingPipe:
             except queue.Empty:
                 raise BenchError(f"{self.name}: ngspice ran past {self.minutes} minutes") from None
             if line is None:
-                raise BenchError(f"{self.name}: ngspice ended before '{marker}'; see {self.run.dir / self.name}.log")
+                raise BenchError(f"{self.name}: ngspice ended before '{marker}'; see {path}")
             if line.strip() == marker:
                 break
+        text = path.read_text()
         try:
-            measure.check_log((self.run.dir / f"{self.name}.log").read_text(), analysis=False)
+            measure.check_log(text, analysis=False)
         except measure.MeasureError as error:
-            raise BenchError(f"{self.name}: ngspice failed ({error}); see {self.run.dir / self.name}.log") from None
+            raise BenchError(f"{self.name}: ngspice failed ({error}); see {path}") from None
+        return text
+
+    def cpu_seconds(self):
+        """ngspice's user and system CPU so far (from /proc; the process still runs)."""
+        fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self, last=()):
+        """Sends `last` and quit, waits for the process (kills it past a minute) and the log."""
+        if self.proc.poll() is None:
+            try:
+                self.send([*last, "quit"])
+                self.proc.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.reader.join(timeout=30)                      # the log's last lines
+        self.log.close()
+
+
+class RingPipe(NgspicePipe):
+    """bench/ring_tune.sp in an NgspicePipe: point() sets a (band, VCTRL), resets the
+    circuit and runs it from its operating point and kick to each look of RING_LOOKS in
+    turn (`stop when`, `resume`) until the read has settled; its log is NAME.log."""
+
+    def __init__(self, run, name, minutes):
+        super().__init__(run, name, ring_deck([], last="echo RINGCLOCK READY"), minutes)
+        self.marks = 0
+        self.wait("RINGCLOCK READY")
+
+    def _send(self, cmds):
+        """Sends the commands and a marker echo; waits for the marker; judges the log so far."""
+        self.marks += 1
+        marker = f"RINGCLOCK MARK {self.marks}"
+        self.send([*cmds, f"echo {marker}"])
+        self.wait(marker)
 
     def point(self, band, volt, path):
         """Runs one point to the first look at which its read has settled; returns the read
@@ -293,16 +326,7 @@ class RingPipe:
                          f"(at least {RING_PERIODS} periods within {RING_SPLIT_PPM:.0f} ppm)")
 
     def close(self):
-        if self.proc.poll() is None:
-            try:
-                self.proc.stdin.write("echo RINGCLOCK DONE\nquit\n")
-                self.proc.stdin.flush()
-                self.proc.wait(timeout=60)
-            except (OSError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
-        self.reader.join(timeout=30)
-        self.log.close()
+        super().close(last=["echo RINGCLOCK DONE"])
 
 
 def ring_sweep(run, points, tag, jobs=1, minutes=50):
