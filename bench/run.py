@@ -103,6 +103,30 @@ class Run:
         return logs
 
 
+def ngspice_batch(folder, name, env, minutes):
+    """`ngspice -b NAME.sp` in folder (log NAME.log) with the environment env, for the
+    scripts that run a deck outside signoff (bench/tb_*_mc.py); returns the log text.
+    Raises BenchError on a non-zero exit, a log measure.check_log rejects, no 'RINGCLOCK
+    DONE' line, or a run past `minutes`."""
+    folder = Path(folder)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, timeout=minutes * 60).returncode
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    text = (folder / f"{name}.log").read_text()
+    try:
+        if rc != 0:
+            raise measure.MeasureError(f"exit {rc}")
+        measure.check_log(text)
+        if "RINGCLOCK DONE" not in text:
+            raise measure.MeasureError("the analysis did not finish")
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: ngspice failed ({error}); see {folder / name}.log") from None
+    return text
+
+
 def deck(name, **params):
     """A deck of bench/ with its .param defaults replaced by this run's values."""
     text = (ROOT / "bench" / f"{name}.sp").read_text()

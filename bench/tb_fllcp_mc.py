@@ -14,7 +14,6 @@ cscale, Kvco = 2.3 GHz/V x 2 pi, N = 16 (as bench/tb_fllcp.sp).
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from bench.run import mismatch_copies  # noqa: E402
+from bench.run import BenchError, mismatch_copies, ngspice_batch  # noqa: E402
 
 MC_SEED0 = 1000        # as bench/pump.py: seed k draws from default_rng(MC_SEED0 + k)
 
@@ -90,12 +89,10 @@ def main():
     env = dict(os.environ, SPICE_USERINIT_DIR=str(hdir.parents[2] / "spice"))
     if not (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
         sys.exit(f"tb_fllcp_mc: no .spiceinit under {env['SPICE_USERINIT_DIR']}")
-    with open(out / "fllcp_mc.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "fllcp_mc.sp"], cwd=out, stdout=log,
-                            stderr=subprocess.STDOUT, env=env, timeout=1200).returncode
-    text = (out / "fllcp_mc.log").read_text()
-    if rc != 0 or "RINGCLOCK DONE" not in text or re.search(r"(?im)^error", text):
-        sys.exit(f"tb_fllcp_mc: ngspice failed (exit {rc}); see {out / 'fllcp_mc.log'}")
+    try:
+        ngspice_batch(out, "fllcp_mc", env, minutes=20)
+    except BenchError as error:
+        sys.exit(f"tb_fllcp_mc: {error}")
     up = np.loadtxt(out / "up.txt")
     dn = np.loadtxt(out / "dn.txt")
     vc = up[:, 0]

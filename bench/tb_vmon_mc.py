@@ -18,7 +18,6 @@ docs/failures.md has it for decks with kit cells (10 ps stops at the first edges
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -28,7 +27,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from bench.run import mismatch_copies  # noqa: E402
+from bench.run import BenchError, mismatch_copies, ngspice_batch  # noqa: E402
 from bench.tb_fllcp_mc import spread  # noqa: E402
 from tools import crossings  # noqa: E402
 
@@ -131,12 +130,10 @@ def main():
     (out / "vmon_mc.sp").write_text("\n".join(lines) + "\n")
     sdir = crossings.spiceinit(out / "spice")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(sdir))
-    with open(out / "vmon_mc.log", "w") as log:
-        rc = subprocess.run(["ngspice", "-b", "vmon_mc.sp"], cwd=out, stdout=log,
-                            stderr=subprocess.STDOUT, env=env, timeout=3000).returncode
-    text = (out / "vmon_mc.log").read_text()
-    if rc != 0 or "RINGCLOCK DONE" not in text or re.search(r"(?im)^error", text):
-        sys.exit(f"tb_vmon_mc: ngspice failed (exit {rc}); see {out / 'vmon_mc.log'}")
+    try:
+        ngspice_batch(out, "vmon_mc", env, minutes=50)
+    except BenchError as error:
+        sys.exit(f"tb_vmon_mc: {error}")
     data = np.loadtxt(out / "trips.txt")
     wt = data[:, 0]
     lo_trip, hi_trip, missing = [], [], []

@@ -121,3 +121,17 @@ def test_ring_read_window_slides_only_past_five_ns():
     assert brun.read_from(8e-9) == pytest.approx(4e-9)
     assert brun.read_from(16e-9) == pytest.approx(12e-9)
     assert brun.RING_LOOKS == sorted(brun.RING_LOOKS)
+
+
+def test_ngspice_batch_judges_the_run(tmp_path):
+    import os
+    from bench import run as brun
+    good = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\necho RINGCLOCK DONE\n.endc\n.end\n"
+    (tmp_path / "good.sp").write_text(good)
+    assert "RINGCLOCK DONE" in brun.ngspice_batch(tmp_path, "good", dict(os.environ), minutes=1)
+    (tmp_path / "short.sp").write_text(good.replace("echo RINGCLOCK DONE\n", ""))
+    with pytest.raises(brun.BenchError, match="did not finish"):
+        brun.ngspice_batch(tmp_path, "short", dict(os.environ), minutes=1)
+    (tmp_path / "bad.sp").write_text(good.replace("R2 b 0 1k", "R2 b 0 xyz"))
+    with pytest.raises(brun.BenchError):
+        brun.ngspice_batch(tmp_path, "bad", dict(os.environ), minutes=1)
