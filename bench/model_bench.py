@@ -43,21 +43,13 @@ import numpy as np  # noqa: E402
 from bench import measure  # noqa: E402
 from bench.run import (F_REF, BenchError, band_bits, deck, figure, main,  # noqa: E402
                        mismatch_copies, window)
+from bench.logic_tb import plant  # noqa: E402
 from model import loop  # noqa: E402
 
 N_RANGE = range(12, 17)        # N = 12 + NSEL
 
 
-def rtl_parameter(name, path=ROOT / "rtl" / "bw_trim.sv"):
-    """An integer parameter of the RTL, read from its source, so that the bench's trim and
-    the logic's cannot drift apart; fails when the line is not there."""
-    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(path).read_text())
-    if not found:
-        raise BenchError(f"{path}: no 'parameter int {name} = <number>'")
-    return int(found.group(1))
-
-
-D_NOM = rtl_parameter("D_NOM")   # rtl/bw_trim.sv's parameter: D at the loop's design gain
+D_NOM = plant.D_NOM             # rtl/bw_trim.sv's parameter (the logic bench's plant reads it from the RTL)
 CODE_TRIM = 16                 # the code the trim measures at
 TRIM_VIN = 0.1                 # the pump's input during the trim, V (each sign)
 R_CAL = 600e3                  # calibration resistor, ohm: "about 60 R" of the plan's 10 k (R4-1); a

@@ -91,12 +91,12 @@ def test_trim_code_rtl_rounding_and_clips():
 def test_d_nom_is_read_from_the_rtl(tmp_path):
     text = (mb.ROOT / "rtl" / "bw_trim.sv").read_text()
     want = int(re.search(r"parameter\s+int\s+D_NOM\s*=\s*(\d+)", text).group(1))
-    assert mb.D_NOM == want == 31
+    assert mb.D_NOM == mb.plant.D_NOM == want == 31
     assert mb.trim_code(31) == (16, False)          # the plan's gain gives the middle code
     bad = tmp_path / "bw_trim.sv"
     bad.write_text(text.replace("D_NOM = 31", "D_NOM = thirty-one"))
-    with pytest.raises(mb.BenchError):
-        mb.rtl_parameter("D_NOM", bad)
+    with pytest.raises(ValueError):
+        mb.plant.rtl_parameter("D_NOM", bad)
 
 
 # ---------------------------------------------------------------- pump and lock point

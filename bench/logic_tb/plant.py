@@ -88,6 +88,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -101,7 +102,6 @@ MODEL_KEYS = ("Kvco_hz_per_v", "A_d", "gm_eff", "d", "Td", "R", "C1", "C2", "N",
               "f_ref", "Icp", "rscale", "cscale", "dz_narrow_s", "dz_wide_s", "k_spread",
               "Kvco_range_hz_per_v", "N_range")
 
-D_NOM = 31            # rtl/bw_trim.sv's D_NOM
 PCAL_STEP_V = 0.1     # the trim's input step (rtl/bw_trim.sv)
 ONULL_STEP_V = 0.005  # the pump's offset null, input-referred, a step (rtl/bw_trim.sv)
 
@@ -138,6 +138,20 @@ PFD_ZONES = {"dz_narrow_s": 60e-12, "dz_wide_s": 0.675e-9}
 
 class PlantError(ValueError):
     pass
+
+
+def rtl_parameter(name, path=None):
+    """An integer parameter of rtl/bw_trim.sv (or `path`), read from its source, so that the
+    plant's trim, the model bench's and the logic's cannot drift apart; fails when the line
+    is not there."""
+    path = Path(path) if path else ROOT / "rtl" / "bw_trim.sv"
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", path.read_text())
+    if not found:
+        raise PlantError(f"{path}: no 'parameter int {name} = <number>'")
+    return int(found.group(1))
+
+
+D_NOM = rtl_parameter("D_NOM")   # D at the plan's gains (rtl/bw_trim.sv)
 
 
 def _num(name, v):
