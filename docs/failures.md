@@ -784,7 +784,7 @@ signoff writes for the corner; their folders are not kept.
   settle deck alone with the 2 ps run's vc0, k1 and phi0 gave start 59.523 / 59.319 deg,
   wander 0.5103 / 0.5092 deg, 4.513 / 4.500 ppm, settle_err 1.5568 / 1.5512 deg.
   Whole bench at tt, before -> after: 1775.9 -> 1507.8 CPU-s (1210.9 -> 1196.7 s wall,
-  beside other helpers' runs); the settle run's CPU is unchanged by this.
+  beside other runs); the settle run's CPU is unchanged by this.
 - **The lock part's pump turned on at the step (model_agreement, tt 82.11 %).** Symptom:
   from a lagging start (-11.44 deg, held +35.2 mV) the ring's error grew to -15.61 deg in
   three cycles before the loop turned it (before run). Causes found, in the bench: (1)
@@ -863,7 +863,7 @@ signoff writes for the corner; their folders are not kept.
 ## sscp: the offset null in the circuit (R3-5, R4-4), attempt 1, not merged
 
 Symptom: under 15 mV a device line the pump's input offset spreads far past the sampler's
-held swing (R3-5). Tried (a helper branch, schematic, wscale = 2, `signoff sim
+held swing (R3-5). Tried (an unmerged branch, schematic, wscale = 2, `signoff sim
 signoff/ringclock.toml pump --corner tt`): ports ONULL5..ONULL0 taking rtl/bw_trim.sv's
 code as it is (two's complement, 5 mV a step), each unit two rail-switched resistors of
 46 Mohm x rscale into the pair's sources, so no transistor mismatch enters the step
@@ -900,7 +900,7 @@ model bench's deck split, which ended its stop at ss_cold, does not depend on it
 
 Symptom: A_d spreads 0.05-0.28 V/rad over the corners (isobuf-ad); bench/tb_ring_op.sp
 (schematic, outside CI) put isobuf's gain at 0.41-0.93 over the corners, the larger term
-beside the ring's swing at ss_hot. Tried (a helper branch): two source followers (a PMOS
+beside the ring's swing at ss_hot. Tried (an unmerged branch): two source followers (a PMOS
 follower from the tap, an NMOS follower into the holds) in place of the resistor-loaded
 pairs, so the gain is a ratio of conductances; the replica servo kept. Result: isobuf's
 gain 0.74-0.87 (+-8.3 %), A_d 0.210 tt, 0.181 ss_cold, 0.087 ss_hot, 0.268 ff_cold, 0.204

@@ -58,7 +58,7 @@ names its run:
 
 | run | CPU | figures |
 |---|---|---|
-| `signoff sim signoff/ringclock.toml ring --corner tt` (schematic, wscale = 2), 5 ns a point read from 2 ns, two ngspice processes beside five other helpers' runs | 11.6 CPU-minutes (user 695.8 s), 5 min 55 s wall | cover 1.6773-5.7780 GHz, overlap 8.205 % |
+| `signoff sim signoff/ringclock.toml ring --corner tt` (schematic, wscale = 2), 5 ns a point read from 2 ns, two ngspice processes beside five other runs | 11.6 CPU-minutes (user 695.8 s), 5 min 55 s wall | cover 1.6773-5.7780 GHz, overlap 8.205 % |
 | the same with 4 ns a point read from 1 ns (commit "Ring table: 4 ns a point") | 9.9 CPU-minutes (user 594.8 s), 5 min 1 s wall | cover 1.6774-5.7779 GHz, overlap 8.206 % |
 
 The 1-4 ns read agrees with the 2-5 ns read within 130 ppm on six points at tt (bands 0,
@@ -113,7 +113,7 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 | bench | CPU a corner (helper runs) |
 |---|---|
 | model (block gains, trim, model, 30 seeds) | tt 517.7 s, ss_hot 449.8 s, ff_cold 512.3 s |
-| model, each die's pump, helper and ring point as decks of their own (commit 41420ca of the model bench's branch: the 31-copy pump deck gave way to 31 small decks, a seed whose pump alone fails the trim skips its ring deck; cold starts added, one Icarus build and run each) | tt 461 -> 442 user-s (the cold starts 117 CPU-s of it); ss_cold 408 user-s (it ran past 10 minutes before) |
+| model, each die's pump, helper and ring point as decks of their own (commit 41420ca: the 31-copy pump deck gave way to 31 small decks, a seed whose pump alone fails the trim skips its ring deck; cold starts added, one Icarus build and run each) | tt 461 -> 442 user-s (the cold starts 117 CPU-s of it); ss_cold 408 user-s (it ran past 10 minutes before) |
 | model, the cold starts in two Icarus runs (bench/logic.py cold_starts, commit "Cold starts for the model bench in one Icarus run each"), D_NOM 31 | tt 320.4 user-s, 179.8 s wall (10 cold starts 20 CPU-s) |
 | logic (11 cases, Icarus, no corners) | 28 s |
 | logic (12 cases with offset_null, commit abeed25) | 33 CPU-s (40 s wall) |
