@@ -127,6 +127,7 @@ ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the r
 | CI rehearsal of commit c6a392c (`.ci/run` on a clean clone, empty HOME; the model bench and its fault added; the model bench's ss_cold pump deck ran to its 10-minute limit twice, in the sign-off and in the fault) | 275.2 CPU-minutes (user 16468.8 s, system 43.5 s) | 48.3 min on 8 cores |
 | CI run of commit 855f3a0 (the same, with its first 12 minutes beside the rehearsal's last, which shared the 8 cores) | 337.2 CPU-minutes (user 20172.8 s, system 56.3 s) | 56.2 min on 8 cores |
 
+| CI run of commit db4e397 (the same, with the ring bench mended; its last 30 minutes beside bench runs at tt of ring, loop, model and logic, which share the cores) | 281.3 CPU-minutes (user 16802.3 s, system 77.9 s): over the 240 budget; SIGNOFF OPEN, rc 0 | 50.4 min on 8 cores |
 | CI run of commit 0bf82d3 (`.ci/run` on a clean clone, empty HOME; /usr/bin/time around `make check`; the ring table read until settled, the lock run at 3 ps, the model bench's decks a die and batched cold starts) | 226.0 CPU-minutes (user 13494.5 s, system 63.2 s) | 35.8 min on 8 cores |
 
 Both earlier runs are over the 240 CPU-minute budget (signoff/pending: ci-cpu-budget). The
