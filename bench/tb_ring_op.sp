@@ -1,7 +1,7 @@
 tb_ring_op: ring at 4.0 GHz with its loop loads: band, VCTRL, amplitude, tail headroom, A_d
-* The ring as the loop has it (bench/tb_model_ring.sp's loads): isobuf on tap 0 into sspd
-* tracking (SMP held high), divbuf on tap 1, outbuf on tap 2 (30 fF a side), a dummy
-* isobuf on tap 3, bias making VSW, VCTRL through the filter's 10 kohm with C2.
+* The ring as the loop has it: sspd on tap 0 tracking (SMP held high), divbuf on tap 1,
+* outbuf on tap 2 (30 fF a side), a second sspd on tap 3 as the dummy load (its antiphase
+* sampler tracking: SMP low), bias making VSW, VCTRL through the filter's 10 kohm with C2.
 * Band: from .param band (a first guess), one step band' = (16 + band) x 4.0 GHz / f - 16
 * from the frequency at VMID (f follows the load's 16 + code LSB units), twice, clipped to
 * 0..31. VCTRL: one secant step from VMID and VMID - 50 mV to 4.0 GHz in that band.
@@ -9,13 +9,11 @@ tb_ring_op: ring at 4.0 GHz with its loop loads: band, VCTRL, amplitude, tail he
 *   band_4g, vctrl_4g, f_4g, amp_diff (peak differential of tap 0, V), vcm, swing_se,
 *   t_rise / t_fall (20-80 % of P0), i_ring / p_ring (ring + ring_bias from VDD; loads and
 *   bias on VDDL), v_rep, v_sw, v_bp, v_hig, the replica's tail node v_tr and the cell's
-*   tail node (mean v_t, lowest v_t_min), the taps' lowest level tap_min, isobuf's mean
-*   node levels (iso_s1, iso_o1: stage 1 source and output; iso_s2, iso_out: stage 2;
-*   iso_vbp: its tail gate), and
+*   tail node (mean v_t, lowest v_t_min), the taps' lowest level tap_min, and
 *   ad_4g: the sampler's slope at the real tap, |d(VSP-VSN)/dt| at its zero crossings
 *   (secant +-2 ps, 3 rising and 3 falling) over 2 pi f, V/rad (bench/model_bench.py's
 *   A(0); a matched die settles with the held voltage at zero), tap_slope: the same on
-*   tap 0 itself, and iso_gain = ad_4g / tap_slope (isobuf and the sampler's tracking).
+*   tap 0 itself, and track_gain = ad_4g / tap_slope (the sampler's tracking).
 .include header.spice
 .include cells.spice
 .include ip/ring.sp
@@ -42,19 +40,18 @@ Rc vcs vctrl {10k*rscale}
 Cc vctrl 0 {0.3p*cscale}
 Xring vctrl b4 b3 b2 b1 b0 vsw p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring
 * each tap carries its load in the loop (supplied from VDDL, so i(VDD) is the ring's own)
-Xiso p0 n0 vsw isop ison vddl 0 isobuf
 Xdbuf p1 n1 ck vddl 0 divbuf
 Xout p2 n2 clkp clkn vddl 0 outbuf
-Xisod p3 n3 vsw isodp isodn vddl 0 isobuf
 Cckl ck 0 4f
 Cclkp clkp 0 30f
 Cclkn clkn 0 30f
-C_w_ISODP isodp 0 {0.15f*wscale}
-C_w_ISODN isodn 0 {0.15f*wscale}
-* the sampler tracking: SMP high, SMPB low
+* the sampler tracking: SMP high, SMPB low; the tap-3 copy's antiphase sampler tracking
 Vsmp smp 0 {vdd}
 Vsmpb smpb 0 0
-Xpd isop ison smp smpb vsp vsn vddl 0 sspd
+Xpd p0 n0 smp smpb vsp vsn vddl 0 sspd
+Xpdd p3 n3 smpb smp vdp vdn vddl 0 sspd
+C_w_VDP vdp 0 {0.15f*wscale}
+C_w_VDN vdn 0 {0.15f*wscale}
 * sscp and sscmp input gates (as bench/tb_model_ring.sp)
 Ccpp vsp 0 1.5f
 Ccpn vsn 0 1.5f
@@ -144,12 +141,6 @@ meas tran v_t_min min v(xring.xc0.t) from=1.5n to=3.5n
 meas tran v_sw avg v(vsw) from=1.5n to=3.5n
 meas tran v_bp avg v(xring.vbp) from=1.5n to=3.5n
 meas tran v_hig avg v(xring.vhig) from=1.5n to=3.5n
-* isobuf on tap 0: stage 1's source and output, stage 2's source and output, its VBP
-meas tran iso_s1 avg v(xiso.s1a) from=1.5n to=3.5n
-meas tran iso_o1 avg v(xiso.o1n) from=1.5n to=3.5n
-meas tran iso_s2 avg v(xiso.s2a) from=1.5n to=3.5n
-meas tran iso_out avg v(isop) from=1.5n to=3.5n
-meas tran iso_vbp avg v(xiso.vbp) from=1.5n to=3.5n
 let tap_min = pmin
 let swing_se = pmax - pmin
 * A_d: the tracked held difference's slope at its zero crossings
@@ -172,8 +163,7 @@ while k < 4
   let k = k + 1
 end
 let ad_4g = ssum/6/(2*pi*f_4g)
-* the same slope on the tap itself (isobuf's input), V/rad: ad_4g / tap_slope is isobuf's
-* gain with the sampler's track attenuation
+* the same slope on the tap itself, V/rad: ad_4g / tap_slope is the sampler's track attenuation
 let tsum = 0
 let k = 1
 while k < 4
@@ -192,11 +182,11 @@ while k < 4
   let k = k + 1
 end
 let tap_slope = tsum/6/(2*pi*f_4g)
-let iso_gain = ad_4g/tap_slope
+let track_gain = ad_4g/tap_slope
 let band_4g = floor((16*v(b4s)[0] + 8*v(b3s)[0] + 4*v(b2s)[0] + 2*v(b1s)[0] + v(b0s)[0])/$vddv + 0.5)
 echo vctrl_4g = $vx
 echo f_vmid = $fa
 echo f_vmid_m50mv = $fb
-print band_4g f_4g amp_diff ad_4g tap_slope iso_gain vcm swing_se tap_min t_rise t_fall i_ring p_ring v_rep v_sw v_bp v_hig v_tr v_t v_t_min iso_s1 iso_o1 iso_s2 iso_out iso_vbp
+print band_4g f_4g amp_diff ad_4g tap_slope track_gain vcm swing_se tap_min t_rise t_fall i_ring p_ring v_rep v_sw v_bp v_hig v_tr v_t v_t_min
 .endc
 .end

@@ -1,4 +1,4 @@
-* tb_sampler: ring-tap stand-in + isobuf + sspd + refbuf; held VSP-VSN against phase, A_d, kT/C
+* tb_sampler: ring-tap stand-in + sspd + refbuf; held VSP-VSN against phase, A_d, kT/C
 .include header.spice
 .include cells.spice
 * ftap = 16 x 250 MHz + fdet: the tap's phase at each reference edge steps by 2*pi*fdet/fref,
@@ -17,14 +17,12 @@ Rtp tps tp 2k
 Rtn tns tn 2k
 C_w_tp tp 0 1f
 C_w_tn tn 0 1f
-* VSW: the bias ladder's high-impedance tap (~0.5 VDD, 50 k Thevenin) with its decoupling
-Rsw1 vdd vsw 100k
-Rsw2 vsw 0 100k
-Csw vsw 0 1p
-Xrb ref smp smpb pen refck vdd 0 refbuf
-Vdda vdda 0 {vdd}
-Xib tp tn vsw isop ison vdda 0 isobuf
-Xpd isop ison smp smpb vsp vsn vdd 0 sspd
+* CK: divbuf's output at the tap's frequency (300 ohm, 15 ps edges, the divider's 4 fF)
+Vck cks 0 pulse(0 {vdd} 0.9n 15p 15p {0.5/ftap-15p} {1/ftap})
+Rck cks ck 300
+Cckl ck 0 4f
+Xrb ref ck smp smpb pen refck vdd 0 refbuf
+Xpd tp tn smp smpb vsp vsn vdd 0 sspd
 * next stages (transistor stand-ins, channel at a pair's source ~0.55 V; Cgg ~50 aF/fin, docs/devtables.md):
 * sscp's PMOS input pair, ~1 fF a side (20 fins); sscmp's two 3-fin PMOS gates a side (6 fins, ~0.3 fF)
 Vcp cps 0 0.55
@@ -39,13 +37,12 @@ Xff1 0 vdd refck 0 q1 DFFHQNx1_ASAP7_75t_R
 Xff2 0 vdd refck 0 q2 DFFHQNx1_ASAP7_75t_R
 C_w_q1 q1 0 0.15f
 C_w_q2 q2 0 0.15f
-* temperature and Cs for kT/C, read by the deck
+* temperature and the hold (fF, without its wire) for kT/C, read by the deck
 Btk tk 0 V=temper+273.15
-Bcs cs 0 V={10*cscale}
+Bcs cs 0 V={8.5*cscale}
 Bft ft 0 V={ftap/1e9}
-* uic: ngspice found no operating point with the kit cells (notes, F1). Without a DC point the
-* isobuf servo would start with VBP at VDD and VSW at 0 (50 k x 1 pF) (notes, F3): start both near their values.
-.ic v(xib.vbp)={vdd-0.46} v(vdd)={vdd} v(vdda)={vdd} v(vsw)={vdd/2}
+* uic: ngspice found no operating point with the kit cells (failures.md, refbuf)
+.ic v(vdd)={vdd}
 .option method=trap
 .tran 1p 72n 0 1p uic
 .control
@@ -77,8 +74,6 @@ while k < 16
   echo "phase_deg_$&k = $&pk"
   let k = k + 1
 end
-meas tran vbp_early find v(xib.vbp) at=9n
-meas tran vbp_late find v(xib.vbp) at=70n
 * A_d: secant slope across each zero crossing of the held curve, 2*pi/16 rad apart
 let dphi = 2*pi/16
 let ad_up = 0
@@ -99,9 +94,6 @@ let held_offset_mv = 1e3*mean(held)
 meas tran tk_k find v(tk) at=70n
 meas tran cs_ff find v(cs) at=70n
 let ktc_mv = 1e3*sqrt(2*1.380649e-23*tk_k/(cs_ff*1e-15))
-meas tran iib avg i(vdda) from=60n to=68n
-meas tran vsup avg v(vdda) from=60n to=68n
-let isobuf_power_uw = -iib*vsup*1e6
 echo "figures"
 echo "ad_up = $&ad_up"
 echo "ad_dn = $&ad_dn"
@@ -109,6 +101,5 @@ echo "held_max = $&held_max"
 echo "held_min = $&held_min"
 echo "held_offset_mv = $&held_offset_mv"
 echo "ktc_mv = $&ktc_mv"
-echo "isobuf_power_uw = $&isobuf_power_uw"
 .endc
 .end

@@ -2,9 +2,11 @@
 * REF   reference in, 0..VDD square wave behind the source's 200 ohm
 * SMP   sampling pulse, 40-80 ps, on REF's rising edge (sspd switch gates)
 * SMPB  complement for sspd's dummy switches, break-before-make against SMP
-* PEN   pump enable: low from SMP's rise to >= 150 ps after SMP's fall
+* CK    divbuf's full-swing ring clock, 3-4 GHz
+* PEN   pump enable: high for one CK period from the first CK rise after SMP's fall,
+*       so its duty is 1/N (two kit flip-flops; PEN = q1 AND NOT q2, no race at either edge)
 * REFCK full-swing reference clock (PFD, vmon, logic)
-.subckt refbuf REF SMP SMPB PEN REFCK VDD VSS
+.subckt refbuf REF CK SMP SMPB PEN REFCK VDD VSS
 * --- input: DC-coupled inverter (REF is full swing); the AC-coupled self-biased version
 *     left ngspice without an operating point (docs/notes/sampler.md, F1)
 Nin0n ea REF VSS VSS nmos_lvt nfin=2   ; 2 fins: ~0.5 fF on REF, 200 ohm x ~1 fF << 25 ps edge
@@ -32,28 +34,12 @@ Xsd VSS VDD smpn SMP INVx3_ASAP7_75t_R  ; drives two 16-fin switch gates plus ro
 Xbn VSS VDD e0 d7 smbn NAND2x1_ASAP7_75t_R
 Xb1 VSS VDD smbn smb1 INVx1_ASAP7_75t_R
 Xb2 VSS VDD smb1 SMPB INVx2_ASAP7_75t_R ; drives two 8-fin dummy gates plus route
-* --- PEN window: e0 AND NOT p16, p18 = d5 delayed by eighteen weak inverters (>= 150 ps at ff_cold)
-Xp1 VSS VDD d5 p1 INVxp33_ASAP7_75t_R
-Xp2 VSS VDD p1 p2 INVxp33_ASAP7_75t_R
-Xp3 VSS VDD p2 p3 INVxp33_ASAP7_75t_R
-Xp4 VSS VDD p3 p4 INVxp33_ASAP7_75t_R
-Xp5 VSS VDD p4 p5 INVxp33_ASAP7_75t_R
-Xp6 VSS VDD p5 p6 INVxp33_ASAP7_75t_R
-Xp7 VSS VDD p6 p7 INVxp33_ASAP7_75t_R
-Xp8 VSS VDD p7 p8 INVxp33_ASAP7_75t_R
-Xp9 VSS VDD p8 p9 INVxp33_ASAP7_75t_R
-Xp10 VSS VDD p9 p10 INVxp33_ASAP7_75t_R
-Xp11 VSS VDD p10 p11 INVxp33_ASAP7_75t_R
-Xp12 VSS VDD p11 p12 INVxp33_ASAP7_75t_R
-Xp13 VSS VDD p12 p13 INVxp33_ASAP7_75t_R
-Xp14 VSS VDD p13 p14 INVxp33_ASAP7_75t_R
-Xp15 VSS VDD p14 p15 INVxp33_ASAP7_75t_R
-Xp16 VSS VDD p15 p16 INVxp33_ASAP7_75t_R
-Xp17 VSS VDD p16 p17 INVxp33_ASAP7_75t_R
-Xp18 VSS VDD p17 p18 INVxp33_ASAP7_75t_R
-Xpn VSS VDD e0 p18 penn NAND2x1_ASAP7_75t_R
-Xpb VSS VDD penn pen1 INVx1_ASAP7_75t_R
-Xpd VSS VDD pen1 PEN INVx2_ASAP7_75t_R  ; PEN routes to sscp and sscmp
+* --- PEN: arm = d6, high from one inverter after SMP's fall until after REF falls (2 ns)
+Xf1 VSS VDD CK d6 qn1 DFFHQNx1_ASAP7_75t_R  ; qn1 falls at the first CK rise with the arm high
+Xf2 VSS VDD CK qn1 q2 DFFHQNx1_ASAP7_75t_R  ; q2 = NOT qn1 one CK period later
+Xpn VSS VDD qn1 q2 pen0 NOR2x1_ASAP7_75t_R  ; high from edge k (qn1 falls) to edge k+1 (q2 rises)
+Xpb VSS VDD pen0 pen1 INVx1_ASAP7_75t_R
+Xpd VSS VDD pen1 PEN INVx2_ASAP7_75t_R      ; PEN routes to sscp and sscmp
 * --- wire loads (fF, estimated from fanout and length; wscale = 2 stands in for layout)
 C_w_REF REF 0 {0.3f*wscale}
 C_w_ea ea 0 {0.2f*wscale}
@@ -68,32 +54,17 @@ C_w_d2r d2r 0 {0.15f*wscale}
 C_w_d3 d3 0 {0.15f*wscale}
 C_w_d4 d4 0 {0.15f*wscale}
 C_w_d5 d5 0 {0.25f*wscale}
-C_w_d6 d6 0 {0.15f*wscale}
+C_w_d6 d6 0 {0.2f*wscale}
 C_w_d7 d7 0 {0.2f*wscale}
 C_w_smpn smpn 0 {0.15f*wscale}
 C_w_SMP SMP 0 {0.6f*wscale}
 C_w_smbn smbn 0 {0.15f*wscale}
 C_w_smb1 smb1 0 {0.15f*wscale}
 C_w_SMPB SMPB 0 {0.6f*wscale}
-C_w_p1 p1 0 {0.15f*wscale}
-C_w_p2 p2 0 {0.15f*wscale}
-C_w_p3 p3 0 {0.15f*wscale}
-C_w_p4 p4 0 {0.15f*wscale}
-C_w_p5 p5 0 {0.15f*wscale}
-C_w_p6 p6 0 {0.15f*wscale}
-C_w_p7 p7 0 {0.15f*wscale}
-C_w_p8 p8 0 {0.15f*wscale}
-C_w_p9 p9 0 {0.15f*wscale}
-C_w_p10 p10 0 {0.15f*wscale}
-C_w_p11 p11 0 {0.15f*wscale}
-C_w_p12 p12 0 {0.15f*wscale}
-C_w_p13 p13 0 {0.15f*wscale}
-C_w_p14 p14 0 {0.15f*wscale}
-C_w_p15 p15 0 {0.15f*wscale}
-C_w_p16 p16 0 {0.15f*wscale}
-C_w_p17 p17 0 {0.15f*wscale}
-C_w_p18 p18 0 {0.2f*wscale}
-C_w_penn penn 0 {0.15f*wscale}
+C_w_CK CK 0 {0.4f*wscale}
+C_w_qn1 qn1 0 {0.2f*wscale}
+C_w_q2 q2 0 {0.15f*wscale}
+C_w_pen0 pen0 0 {0.15f*wscale}
 C_w_pen1 pen1 0 {0.15f*wscale}
 C_w_PEN PEN 0 {0.8f*wscale}
 .ends refbuf

@@ -1,18 +1,32 @@
-* sspd: differential sub-sampling phase detector, NMOS track-and-hold
-* ISOP/ISON from isobuf (common mode ~0.14 V); SMP samples (40-80 ps), SMPB drives the dummies
-* VSP/VSN held voltages, A_d x phase error, to sscp (~1 fF a side) and sscmp (~0.5 fF a side)
-* No antiphase dummy sampler (DR-7): only half-size dummies that take back the switch's own charge.
-.subckt sspd ISOP ISON SMP SMPB VSP VSN VDD VSS
-Nsp ISOP SMP VSP VSS nmos_lvt nfin=16   ; Ron ~ 6.4k/16 = 400 ohm at Vgs 0.55 V: 400 ohm x 12 fF -> 33 GHz alone
-Nsn ISON SMP VSN VSS nmos_lvt nfin=16   ; same as Nsp: the two sides match
-Ndp VSP SMPB VSP VSS nmos_lvt nfin=8    ; half size: absorbs the half of the channel charge that goes to the hold
+* sspd: differential sub-sampling phase detector on ring tap 0, NMOS track-and-hold
+* INP/INN: the ring tap P0/N0 itself, each side about 0-0.35 V (VSS to VSW), 3-4 GHz
+* SMP tracks (40-80 ps); SMPB, its break-before-make complement, drives the dummies
+* VSP/VSN: held voltages, A_d x phase error, to sscp and sscmp (PMOS-input)
+* Antiphase dummy sampler (R6-1): tracks the tap while SMP is low, so the tap carries one
+* hold a side through the whole cycle. Its holds are shorted together while SMP is high:
+* at SMP's fall it reconnects at the tap's common mode and dumps no charge at the crossing.
+* VDD is unused inside.
+.subckt sspd INP INN SMP SMPB VSP VSN VDD VSS
+* --- sampler
+Nsp INP SMP VSP VSS nmos_lvt nfin=16    ; Ron ~ 6.4k/16 = 400 ohm at Vgs 0.5 V: 4 ps with the hold
+Nsn INN SMP VSN VSS nmos_lvt nfin=16    ; same as Nsp: the two sides match
+Ndp VSP SMPB VSP VSS nmos_lvt nfin=8    ; half size: takes back the hold's half of the channel charge
 Ndn VSN SMPB VSN VSS nmos_lvt nfin=8    ; same as Ndp
-Csp VSP VSS {10f*cscale}                ; kT/C: 0.91 mV rms differential at 25 C (DR-9)
-Csn VSN VSS {10f*cscale}                ; same as Csp
-C_w_ISOP ISOP 0 {0.3f*wscale}
-C_w_ISON ISON 0 {0.3f*wscale}
+Csp VSP VSS {8.5f*cscale}               ; 7.65 fF at cscale 0.9: kT/C <= 1.2 mV rms differential at 105 C
+Csn VSN VSS {8.5f*cscale}               ; same as Csp
+* --- antiphase dummy sampler
+Nap INP SMPB DP VSS nmos_lvt nfin=16    ; same switch as Nsp: same load on the tap
+Nan INN SMPB DN VSS nmos_lvt nfin=16    ; same as Nap
+Nsh DP SMP DN VSS nmos_lvt nfin=4       ; shorts the dummy holds during SMP; 4 fins settle 8.5 fF/2 in < 10 ps
+Cdp DP VSS {8.5f*cscale}                ; equal to Csp: the tap's load is the same in track and hold
+Cdn DN VSS {8.5f*cscale}                ; same as Cdp
+* --- wire loads
+C_w_INP INP 0 {0.5f*wscale}
+C_w_INN INN 0 {0.5f*wscale}
 C_w_VSP VSP 0 {0.5f*wscale}
 C_w_VSN VSN 0 {0.5f*wscale}
-C_w_SMP SMP 0 {0.3f*wscale}
-C_w_SMPB SMPB 0 {0.3f*wscale}
+C_w_DP DP 0 {0.3f*wscale}
+C_w_DN DN 0 {0.3f*wscale}
+C_w_SMP SMP 0 {0.4f*wscale}
+C_w_SMPB SMPB 0 {0.4f*wscale}
 .ends sspd

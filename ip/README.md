@@ -1,7 +1,7 @@
 # ip/: the analog blocks of ringclock
 
 One block a file, `ip/<cell>.sp`, holding one hand-written ngspice subcircuit
-`.subckt <cell> <ports> ... .ends <cell>`. The fifteen leaves are listed in
+`.subckt <cell> <ports> ... .ends <cell>`. The fourteen leaves are listed in
 `signoff/ringclock.toml` (`[library] cells`); the parents `ring.sp` (four
 `ring_cell`s and `ring_bias`) and `ringclock.sp` (the whole loop) are included by
 the benches, never listed.
@@ -30,9 +30,8 @@ the benches, never listed.
 
 | cell | ports |
 |---|---|
-| refbuf | REF SMP SMPB PEN REFCK VDD VSS |
-| isobuf | INP INN VSW ISOP ISON VDD VSS |
-| sspd | ISOP ISON SMP SMPB VSP VSN VDD VSS |
+| refbuf | REF CK SMP SMPB PEN REFCK VDD VSS |
+| sspd | INP INN SMP SMPB VSP VSN VDD VSS |
 | sscp | VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCTRL VBN VDD VSS |
 | lpf | VCTRL FRC1 FRC0 PRE VLO VMID VHI VDD VSS |
 | ring_cell | INP INN OUTP OUTN VCTRL VHIG BAND4 BAND3 BAND2 BAND1 BAND0 VBP VDD VSS |
@@ -45,6 +44,11 @@ the benches, never listed.
 | vmon | VCTRL VLO VHI REFCK VCLO VCHI VDD VSS |
 | outbuf | INP INN CLKP CLKN VDD VSS |
 | bias | VLO VMID VHI VSW VBN VDD VSS |
+
+Ring taps at the top (ip/ringclock.sp): P0/N0 to sspd (the sampler and its antiphase
+dummy), P1/N1 to divbuf, P2/N2 to outbuf, P3/N3 to an equal dummy load (an sspd copy),
+so every tap is loaded alike. The top's logic side adds the inputs PCAL PSGN ONULL7..0
+THR6..0 and the outputs CMPA SGN CNTQ1 CNTQ0.
 
 Departures from the plan's port list, each with its reason:
 - `lpf` has VDD: its force switches are transmission gates, whose PMOS needs a well.
