@@ -326,19 +326,33 @@ compliance (docs/failures.md); the cure left is a trim or a calibrated (current-
 sink. The leakage holds up to 55 pA of the bench's rshunt; the loop bench was not rerun.
 
 ## sscmp
-Ports `VSP VSN PEN SSERR VDD VSS`. Two PMOS-input StrongARM comparators (2-fin pairs)
-against a reference pair on an internal 700k ladder (threshold VDD/4, 0.175 V at 0.7 V,
-centred on 0.2 V common mode), NOR latches; SSERR = A or B, evaluated on PEN's rise.
+Ports `VSP VSN PEN THR6 THR5 THR4 THR3 THR2 THR1 THR0 SSERR CMPA SGN VDD VSS`.
+Threshold DAC: a 129-tap ladder from VSS to VDD/2 (2.7k units, 128 units above it, 1 uA);
+two 7-level NMOS tree muxes take VRP = tap THR and VRN = tap 128 - THR, so
+VRP - VRN = (THR - 64) VDD/128 about VDD/4, monotonic by construction. Three PMOS-input
+StrongARMs (2-fin signal and reference pairs on one tail): A trips on VSP - VSN > VRP -
+VRN (CMPA), B on VSN - VSP > VRP - VRN, S on VSP - VSN > 0 (reference pair on the VDD/4
+tap; SGN); NOR latches hold each decision; SSERR = A or B. Evaluate window: from PEN's
+rise (NOR of PEN and a node S charged while PEN is high) until S decays through 120k /
+6 fF, then reset for the rest of the cycle, so the reset's kick lands after the pump's
+window.
 
-| bench/tb_sscmp.sp, tt (threshold within one 5-10 mV step under the value) | +threshold / -threshold (mV) | kick, common / differential (mV) |
-|---|---|---|
-| common mode 0.20 V | +175 / -175 | 8.7 / -2.4 |
-| common mode 0.15 / 0.25 V | +155 / +210 (positive side only) | - |
+| bench/tb_sscmp.sp, schematic, wscale 2 | tt |
+|---|---|
+| DAC LSB (mV); over VDD/128 | 5.424; 0.992 |
+| DAC range (mV), code 0 / 127; code 64 | -347.1 / +341.7; -0.003 |
+| DAC steps (LSB), min / max; INL (LSB) | 0.997 / 1.003; 0.046 |
+| CMPA trip, code 10 / 64 / 118 at 0.16 V common mode (mV; nominal -295.3 / 0 / +295.3) | -290.0 / -0.3 / +290.0 |
+| CMPA trip at code 118, common mode 0.12 / 0.20 V (mV) | < 275.6 / > 315.0 (outside the +-20 mV bracket) |
+| SSERR lower trip, code 118 (mV) | -288.8 |
+| SGN trip (mV) | -0.3 |
+| decision, PEN's rise to the latch, 1 mV over the trip at code 118 (ps) | 94 |
+| evaluate window, PEN's rise to reset (ps) | 960 |
 
-SSERR clears on the first evaluation at zero input after each ramp. Open: the threshold
-follows the common mode (0.7 A_d met near 0.2 V only); each evaluation kicks the 10 fF
-holds; ss_cold and ff_hot ran with the earlier 3-fin pairs only, ss_hot and ff_cold not
-at all; the bench does not print the input load (budget 0.5 fF); no mismatch run.
+All 128 codes at tt (a run of the deck's first version): steps 0.997-1.004 LSB,
+monotonic. Trip points to 0.6 mV (six bisection steps).
+Open: the threshold's gain follows the input common mode (failures.md); the other
+corners; the offsets over seeds (bench/tb_sscmp_mc.py, not yet run).
 
 ## vmon
 Ports `VCTRL VLO VHI REFCK VCLO VCHI VDD VSS`. A PMOS-input (low) and an NMOS-input (high)
