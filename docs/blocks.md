@@ -139,22 +139,37 @@ offset sd of 0.82 uA and a gm_eff sd of 62 %: neither is held. Input common mode
 0.20 V; no .noise; no wscale = 2.
 
 ## lpf
-Ports `VCTRL FRC1 FRC0 PRE VLO VMID VHI VDD VSS`. R 10k and a series transmission gate to
-C1 30 pF (`PLATE`), C2 0.3 pF on VCTRL. FRC != 00 opens the series gate (C1 keeps its
-charge) and ties VCTRL to a tap; PRE drives VCTRL from VMID and the plate from a switched
-1.5k/1.5k divider. Bias block on the taps, a 96-fin gate load on VCTRL; budget 32 ns.
+Ports `VCTRL FRC1 FRC0 PRE PCAL VLO VMID VHI VDD VSS`. R 10k and a series transmission gate
+to C1 15 pF (`PLATE`), C2 0.3 pF behind its own series gate (`P2`). Priority PRE > PCAL >
+FRC. FRC != 00 opens C1's gate and ties VCTRL to a tap. PCAL opens both gates (C1 and C2
+keep their charge) and returns VCTRL to VMID through Rcal, 318k x rscale (330k x rscale
+at VCTRL with the ladder's VMID tap), so the pump at code 16 moves VCTRL about +-60 mV.
+PRE drives VCTRL from VMID and the plate from a switched 1.5k/1.5k divider whose switch
+stacks have their middle node clamped to the far rail while PRE is low (off leakage).
 
-| bench/tb_lpf.sp | tt | ss_hot | ff_hot |
-|---|---|---|---|
-| settle to VLO from 0.55 V / to VHI from 0.15 V (ns) | 8.1 / 9.3 | 9.5 / 10.6 | 7.0 / 8.0 |
-| settle to VMID from 0.55 / 0.15 V (ns) | 7.8 / 7.4 | 9.6 / 8.4 | 6.2 / 6.5 |
-| PRE from 0 V: plate / VCTRL within 2 mV (ns) | 128 / 71 | 205 / 97 | 106 / 62 |
-| plate offset from VMID after PRE (mV) | 2.3 | -0.7 | 4.2 |
-| released leakage at 0.55 / 0.15 V (nA) | -0.14 / 0.10 | 1.0 / 4.2 | 2.8 / 5.2 |
+Bench: bias block on the taps; VCTRL loaded by 20 fF (ring gates) and 16 gate fins;
+PCAL run with FRC = 11 held (PCAL must win) and a pump stand-in of 0.25 ns pulses each
+4 ns, 0.185 uA average, +56 then -56 cycles; leakage at DC with VCTRL held.
 
-Open: the force path moves VCTRL only, not C1 (a departure from the plan, for speed);
-PRE takes 130-210 ns against the plan's 100 ns; charge injection at release not measured;
-the series gate adds to R and does not follow rscale; ss_cold and ff_cold not run.
+| bench/tb_lpf.sp (schematic, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| force to a tap, within 2 mV, worst of six runs (ns; budget 32) | 10.2 | 13.9 | 11.8 | 7.1 | 8.7 |
+| PRE from 0 V: plate / VCTRL within 2 mV of VMID (ns) | 93 / 56 | 129 / 83 | 175 / 83 | 50 / 32 | 74 / 47 |
+| plate offset from VMID at the end of PRE (mV) | 4.0 | 3.7 | -0.9 | 8.1 | 6.7 |
+| released leakage into VCTRL, largest over VLO..VHI / over 0.15-0.55 V (nA) | 0.13 / 0.16 | 0.08 / 0.11 | 0.26 / 2.17 | 0.15 / 0.17 | 0.33 / 0.75 |
+| PCAL: VCTRL - VMID at +0.185 / -0.185 uA (mV) | 61.1 / -61.0 | 73.5 / -73.3 | 73.4 / -73.3 | 48.8 / -48.8 | 48.8 / -48.8 |
+| PCAL: resistance seen at VCTRL (kohm; 330 x rscale) | 330.0 | 396.7 | 396.4 | 263.7 | 263.8 |
+| PCAL: residual of the -120 mV reversal in cycle 9 (% of the swing) | 2.4 | 4.3 | 4.3 | 1.0 | 1.0 |
+| PCAL: error of a settle 8 + count 48 window from that tail (%) | 0.15 | 0.30 | 0.31 | 0.05 | 0.05 |
+| PCAL: ripple on VCTRL (mV p-p) | 23.9 | 24.3 | 24.2 | 23.4 | 23.4 |
+| PCAL: C2 / plate drift while parked, 448 ns (mV) | -0.12 / 0.02 | -0.07 / 0.02 | -0.05 / 0.03 | -0.24 / 0.01 | -0.17 / 0.01 |
+| plate step at the release (mV) | -0.10 | -0.14 | -0.19 | -0.04 | -0.05 |
+
+The leakage in the window, 0.33 nA at most, holds a static error of about 0.04 degree
+(0.27 V/rad x 1.85 uA/V); the plain PRE stacks gave 4.2 nA at ss_hot. 2.17 nA at 0.55 V
+(ss_hot) is the PMOS force gates with VCTRL above VHI, outside the window.
+Open: PRE takes 175 ns at ss_hot to 2 mV against the plan's 100 ns (the divider's offset
+is pulled in through R C1); the series gates add about 1 % to R and do not follow rscale.
 
 ## ring_cell, ring_bias, ring
 Ports: ring_cell `INP INN OUTP OUTN VCTRL VHIG BAND4 BAND3 BAND2 BAND1 BAND0 VBP VDD VSS`;

@@ -103,6 +103,16 @@ docs/blocks.md carries them.
 - **lpf: released drift at ss_hot.** Symptom: 0.33 mV/us (10 nA) (tb_lpf.sp, ss_hot).
   Cause: single rvt PRE switches (24 and 16 fins) leaking into C1 at Vgs = 0. Fix:
   stacked switches: 4.2 nA, 0.14 mV/us.
+- **lpf: 4.2 nA into C1 at ss_hot (0.15 V).** Cause: the stacked PMOS PRE switch (24 fins
+  rvt) still leaked 4.3 nA at Vgs = 0 (found by removing device groups at DC). Fix: the
+  stacks' middle nodes clamped to the far rail while PRE is low (1-fin switch), half the
+  fins for the 15 pF C1: 0.26 nA in VLO..VHI at ss_hot (tb_lpf.sp).
+- **lpf: Rcal read 3.6 % high.** Symptom: 342k at VCTRL for 330k (tb_lpf.sp, tt). Cause:
+  the ladder's VMID tap (about 10k x rscale) and the switch in series. Fix: Rcal 318k:
+  330.0k at tt, within 0.2 % at every corner.
+- **tb_lpf.sp: no operating point at ss_cold; precharge aborted at ff_cold.** Cause: VCTRL
+  floating at DC (pA of leakage); "timestep too small" at PRE's edge with a 20 ps
+  maximum step. Fix: VCTRL held through Rk = 1 ohm for the operating points; 10 ps.
 - **sscp: PMOS lines named P...** Symptom: "model type mismatch". Cause: a FinFET line
   must start with N. Fix: PMOS names begin NP.
 - **sscp: offset and gain off in the first cut.** Symptom: output offset 0.29 uA and
