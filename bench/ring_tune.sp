@@ -22,14 +22,21 @@ Vc vcs 0 {vc}
 Rc vcs vctrl {10k*rscale}
 Cc vctrl 0 {0.3p*cscale}
 Xring vctrl b4 b3 b2 b1 b0 vsw p0 n0 p1 n1 p2 n2 p3 n3 vdd 0 ring
-* each tap carries its load in the loop: isobuf, divbuf, outbuf (30 fF a side), dummy isobuf
-Xiso p0 n0 vsw isop ison vdd 0 isobuf
+* each tap carries its next stage as in the top level: sspd on P0/N0 (SMP low, SMPB high:
+* the antiphase dummy tracks), divbuf, outbuf (30 fF a side), a second sspd as the dummy
+Vsmp smp 0 0
+Vsmpb smpb 0 {vdd}
+Xpd p0 n0 smp smpb vsp vsn vdd 0 sspd
 Xdbuf p1 n1 ck vdd 0 divbuf
 Xout p2 n2 clkp clkn vdd 0 outbuf
-Xisod p3 n3 vsw isodp isodn vdd 0 isobuf
-Cckl ck 0 0.5f
+Xpdd p3 n3 smp smpb vspd vsnd vdd 0 sspd
+* divbuf's clock into the divider's first TSPC gate and its wire
+Cck ck 0 1f
 Cclkp clkp 0 30f
 Cclkn clkn 0 30f
+* the ring's balanced point has a high DC loop gain: 10 Gohm to ground at every node lets
+* the operating point converge (35 pA at 0.35 V)
+.options rshunt=1e10
 * a kick to start the ring away from its balanced operating point
 .ic v(p0)=0.3 v(n0)=0.05
 .end

@@ -4,7 +4,7 @@ ring window: the control window VLO..VHI and the swing reference VSW from the bi
 VDD vdd 0 {vdd}
 Xbias vlo vmid vhi vsw vbn vdd 0 bias
 * loads on the taps: the gates that sit on them in the loop (lpf force switches, vmon,
-* ring_bias, isobuf replicas) are at DC only gates; nothing else is needed for the op.
+* ring_bias, sspd) are at DC only gates; nothing else is needed for the op.
 .control
 op
 let vlo_v = v(vlo)

@@ -226,6 +226,30 @@ def ring_read(t, diff, t_from):
     return f, (second - first) / f * 1e6, periods
 
 
+def tap_swing(t, diff, t_from):
+    """The tap's amplitude and slope over the whole periods of a differential tap after
+    t_from: (amp_v, a_d_v_per_rad, f_hz). amp_v is half the peak-to-peak; a_d is the mean
+    magnitude of dv/dt at the rising and falling zero crossings (from the two samples
+    about each) over 2 pi f, the sampler's gain per radian of phase. Raises MeasureError
+    on a garbled waveform or fewer than two whole periods."""
+    t, diff = np.asarray(t, dtype=float), np.asarray(diff, dtype=float)
+    if t.shape != diff.shape or t.ndim != 1 or not np.all(np.isfinite(diff)):
+        raise measure.MeasureError(f"tap_swing: {t.shape} times against {diff.shape} values")
+    late = t >= t_from
+    t, v = t[late], diff[late]
+    rises = measure.crossings(t, v, 0.0, "rise")
+    if len(rises) < 3:
+        raise measure.MeasureError(f"tap_swing: {max(len(rises) - 1, 0)} periods after {t_from:.3e} s, need 2")
+    f = measure.frequency(rises)
+    whole = (t >= rises[0]) & (t <= rises[-1])
+    amp = (v[whole].max() - v[whole].min()) / 2
+    slopes = []
+    for k in range(len(t) - 1):
+        if rises[0] <= t[k] < rises[-1] and (v[k] < 0) != (v[k + 1] < 0):
+            slopes.append(abs(v[k + 1] - v[k]) / (t[k + 1] - t[k]))
+    return amp, float(np.mean(slopes)) / (2 * np.pi * f), f
+
+
 def read_from(look):
     """Where a look's read starts: RING_FROM, or RING_WINDOW before the look once that is later."""
     return max(RING_FROM, look - RING_WINDOW)
