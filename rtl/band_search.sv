@@ -1,13 +1,12 @@
 // band_search: binary search over BAND[4:0], MSB first, with VCTRL forced to VMID.
-// Each trial settles 2 REFCK cycles, then counts CNTCK over 32 REFCK cycles; the
-// target is 4*N counts (f = N * f_ref gives f/8 * 32 T_ref = 4 N). A bit is kept when
-// the count is at or below target. The final band is the last trial whose bit was kept,
-// so its count is already known: more than TOL_PCT off target, or a count that never
-// ends, is cal_fail. Only when no bit was kept is band 0 counted once more. The final
-// band's count (VMID, 32 cycles) is kept for the trim's offset estimate (bw_trim), valid
-// once a search has ended without cal_fail.
+// Each trial settles 2 REFCK cycles, then counts 8 cycles at f/2 (freq_count); the
+// target is 4N counts (f = N f_ref gives f/2 x 8 T_ref = 4N). A bit is kept when the
+// count is at or below target. The final band is the last trial whose bit was kept,
+// so its count is already known: more than TOL_PCT off target, or a count with no
+// CNTCK edge, is cal_fail. Only when no bit was kept is band 0 counted once more. The
+// final band's count (C_mid: VMID, 8 cycles) is kept for the trim's offset and beat.
 module band_search #(
-  parameter int W       = 10,
+  parameter int W       = 12,
   parameter int TOL_PCT = 8
 ) (
   input  logic         clk,
@@ -18,7 +17,7 @@ module band_search #(
   output logic         busy,
   output logic         done,     // pulse
   output logic         fail,     // pulse, with done
-  output logic [W-1:0] fcount,   // the final band's count
+  output logic [W-1:0] fcount,   // C_mid: the final band's count
   output logic         fvalid,   // fcount is a finished search's
   // to freq_count
   output logic         fc_start,
@@ -30,7 +29,7 @@ module band_search #(
   st_t        st;
   logic [4:0] keep;
   logic [2:0] bitn;    // 4..0 trial bits, 5 = final check
-  logic [1:0] s;
+  logic       s;
   logic [W-1:0] target;
   logic [W-1:0] kcnt;     // count of the last trial whose bit was kept
   logic         kept;
@@ -55,19 +54,20 @@ module band_search #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= '0; kcnt <= '0; fcount <= '0; fvalid <= 1'b0;
-      done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
+      st <= IDLE; keep <= '0; bitn <= 3'd5; s <= 1'b0; kcnt <= '0; fcount <= '0;
+      fvalid <= 1'b0; done <= 1'b0; fail <= 1'b0;
     end else begin
-      done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
+      done <= 1'b0; fail <= 1'b0;
       case (st)
         IDLE: if (start) begin
-          keep <= '0; bitn <= 3'd4; s <= '0; fvalid <= 1'b0; st <= SETTLE;
+          keep <= '0; bitn <= 3'd4; s <= 1'b0; fvalid <= 1'b0; st <= SETTLE;
         end
-        SETTLE: if (s == 2'd1) begin fc_start <= 1'b1; st <= COUNT; end
-                else s <= s + 2'd1;
+        SETTLE: if (s) st <= COUNT;
+                else s <= 1'b1;
         COUNT: if (fc_tmo) begin
           done <= 1'b1; fail <= 1'b1; bitn <= 3'd5; st <= IDLE;
         end else if (fc_done) begin
+          s <= 1'b0;
           if (bitn == 3'd5) begin                 // band 0, counted last
             done <= 1'b1;
             fail <= off_target(fc_count, target);
@@ -84,7 +84,7 @@ module band_search #(
               st   <= IDLE;
             end else begin
               bitn <= (bitn == 3'd0) ? 3'd5 : bitn - 3'd1;
-              s <= '0; st <= SETTLE;
+              st <= SETTLE;
             end
           end
         end
@@ -92,5 +92,6 @@ module band_search #(
       endcase
     end
 
+  assign fc_start = (st == SETTLE) && s;
   assign busy = (st != IDLE);
 endmodule

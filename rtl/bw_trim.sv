@@ -1,144 +1,273 @@
-// bw_trim: sets the sub-sampling pump's code PCODE from its measured gain, and its
-// offset null ONULL from its measured offset (second review R4-1, R4-4).
-// PCAL high: the pump's input steps +-0.1 V on a ladder, its output drives a
-// calibration resistor to VMID, which tunes the ring. At PCODE 16, count CNTCK over
-// 128 REFCK cycles with PSGN = 1 (Cp) and PSGN = 0 (Cm), each after 8 settling cycles.
-// Gain: D = Cp - Cm; PCODE = round(16 * D_NOM / D) = floor((32 D_NOM + D) / 2D).
-// Offset: with the pump at zero input the node sits at VMID, whose count is C0 = 4 C32
-// (C32: the band search's final count at VMID over 32 cycles), so S = Cp + Cm - 2 C0
-// is the offset's count and the pump's input offset is v0 = -0.1 V S / D. ONULL steps
-// of 5 mV null it: E = round(20 |S| / D') = floor((40 |S| + D') / 2D'), D' = max(D,
-// D_NOM / 2) (a node clipped at the pump's compliance shrinks D). C0's quantisation
-// (+-4 counts) leaves +-32 mV at D = 31, so the null is applied only when E >= E_MIN
-// (50 mV), where the offset would hold the locked held error near sscmp's threshold.
-// Only when that D is also below (D_NOM + 1) / 2 (a code past 31: the offset clipped the
-// trim's node at the pump's compliance) are Cp and Cm counted again with the null in,
-// PCODE then coming from the second D (1.1 us more); otherwise PCODE is the first D's.
-// Each quotient by restoring division, one bit a cycle (6 cycles). PCODE clipped to
-// 4..31, cal_fail outside, or when D <= 0 after the null's round, or when a count never
-// ends.
+// bw_trim: the pump's offset null, A_d, the pump code and sscmp's window (R4-1, R4-2, R4-4, R5-3, R6-2, R6-3).
+// PCAL high: the pump's input is +-VDD/7 from a ladder (PSGN), its output drives Rcal to
+// VMID, which tunes the ring. Counts are f/2 over a window (freq_count).
+// Pick pair, PCODE 16, ONULL 128: settle 8 + count 48 at PSGN 1 (Cp) and 0 (Cm).
+//   D = Cp - Cm; S = Cp + Cm - 12 C_mid (C_mid: the band search's 8-cycle count at VMID).
+//   ONULL_null = 128 - round(40 S / D)          (VDD/7 is 40 null LSBs of 2.5 mV)
+// A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref:
+//   ONULL = 128 + round((1920 N + 96 - 80 Cp) / D)   (an LSB moves Cp by D / 80;
+//   12.5 MHz is 1.2 counts over 48 cycles), settle 8, then CMPA's period at THR 64
+//   is checked: 17..24 cycles (10.4-14.7 MHz); else ONULL moves by
+//   round((96 P - 1920) / (P D)) (the 12.5 MHz left over) and the check repeats.
+// Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
+// synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
+// which it fires in all 24 (a step ends at the sample that decides it); each a 4-step search about the nominal, repeated 15 codes
+// on when it ends at its range's edge. A2 = P+ - P- (twice A in THR LSBs; both offsets
+// cancel).
+// Picked code P1 = round(16 KA_NOM / (A D 128/48)) = round(12 KA_NOM / (A2 D)), 1..31.
+// Final pair at P1 and ONULL_null: settle 8 + count 128 each way, D1. PCAL falls and done
+// rises as the last count ends (the helper starts); the code follows within 11 cycles,
+// long before handover, PCODE reading P1 until then:
+//   PCODE = round(P1 KA_NOM / (A D1)) = round(2 P1 KA_NOM / (A2 D1)); outside 1..31 a
+//   fail pulse (cal_fail) after done.
+// Window THR = 64 + round(0.7 A) = 64 + round(7 A2 / 20); mid code (P+ + P-) / 2 for the
+// re-null while locked (renull), which steps ONULL by one (up, dn).
 module bw_trim #(
-  parameter int W     = 10,
-  parameter int D_NOM = 31,  // D at the plan's gain: 16 Kvco gm 0.2 V Rcal / f_ref, 2.3 GHz/V,
-                             // 1.75 uA/V at code 16, Rcal 60 R = 600 kohm (R4-1): 30.9 counts
-  parameter int E_MIN = 10   // null steps (5 mV) below which the estimate is C0's quantisation
+  parameter int W      = 12,
+  parameter int KA_NOM = 3295, // A D for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref) = 1066.3 x 18.29 x 330e3 x 5.12e-7
+  parameter int A_NOM  = 48,   // the peak search's seed, THR LSBs: A_d 0.25-0.29 V over VDD / 128
+  parameter int P_LO   = 17,   // CMPA period, REFCK cycles, at a beat of 14.7 MHz
+  parameter int P_HI   = 24,   // ... and at 10.4 MHz
+  parameter int P_TMO  = 48,   // no period within this: a beat under 5.2 MHz
+  parameter int N_TRY  = 3     // beat checks before cal_fail
 ) (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         start,
-  input  logic [W-1:0] c32,     // the band search's final count (VMID, 32 cycles)
-  input  logic         c32_ok,  // c32 is this start's (no band override): else no null
+  input  logic [2:0]   nsel,
+  input  logic [W-1:0] cmid,     // C_mid
+  input  logic         cmid_ok,  // C_mid is this start's (no band override): else no null
+  input  logic         cmpa,     // synchronised
+  input  logic         rn_sel,   // renull: THR at the mid code this cycle
+  input  logic         rn_up,    // renull: ONULL one up
+  input  logic         rn_dn,    // renull: ONULL one down
   output logic         pcal,
   output logic         psgn,
-  output logic [4:0]   pcode,   // 16 while measuring, then the trimmed code
-  output logic signed [5:0] onull, // pump input offset null, 5 mV a step, two's complement
+  output logic [4:0]   pcode,    // 16, then P1 while measuring, then the trimmed code
+  output logic [7:0]   onull,    // offset binary, 128 = none, 2.5 mV a step
+  output logic [6:0]   thr,      // offset binary, 64 = 0, VDD / 128 a step
+  output logic         win_en,   // sscmp's window set: SSERR means a loss of lock
   output logic         busy,
-  output logic         done,    // pulse
-  output logic         fail,    // pulse, with done
+  output logic         done,     // pulse: PCAL released
+  output logic         fail,     // pulse: with done, or after it (the code out of range)
   output logic         fc_start,
+  output logic [7:0]   fc_len,
   input  logic         fc_done,
   input  logic         fc_tmo,
   input  logic [W-1:0] fc_count
 );
-  localparam int NW = W + 12;   // 40 |S| + D' < 40 (2^(W+1) + 2^(W+3)) < 2^(W+12)
-  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DIV, NULL, CLIP} st_t;
-  st_t           st;
-  logic [3:0]    s;
-  logic [W-1:0]  cp;
-  logic [NW-1:0] num, den;
-  logic [5:0]    q;
-  logic [2:0]    qb;      // quotient bit being decided, 5..0
-  logic [4:0]    code;
-  logic          rnd2;    // the second round, with the null in
-  logic          qnull;   // the division under way is the offset's
-  logic          sneg;    // S < 0
-  logic [NW-1:0] den_sh;
-  logic [NW+5:0] den_wide;
-  logic signed [NW-1:0] dd, ss, sabs, dden;
-  logic signed [6:0] onext;
-  logic          dlow;    // D < (D_NOM + 1) / 2: a code past 31 (a node clipped by the offset)
+  localparam int DW = 24;       // divider width
+  localparam int QW = 9;
+  typedef enum logic [3:0] {IDLE, SETTLE, COUNT, DIV, BEAT, PER, PEAK, FAIL} st_t;
+  typedef enum logic [2:0] {D_BEAT, D_NULL, D_CORR, D_P1, D_CODE} dj_t;
+  st_t   st;
+  dj_t   dj;                    // the division under way
+  logic  fin;                   // the final pair (else the pick pair)
+  logic  nul_pend;              // the null's division still to run (beat settle)
+  logic [3:0]   s;
+  logic [W-1:0] cp;
+  logic signed [W+1:0]  dd;     // D of the pair just counted
+  logic signed [W+1:0]  d48;    // the pick pair's D
+  logic [W-1:0] d1;             // the final pair's D
+  logic signed [W+5:0]  ss;     // the pick pair's S
+  logic [7:0]   onn;            // ONULL_null
+  logic [4:0]   p1, code;
+  logic [6:0]   pp, pm;         // P+, P-
+  logic [7:0]   a2;
+  logic [6:0]   win, mid;
+  logic [6:0]   thr_t;          // THR while trimming
+  logic [1:0]   tries;
+  // CMPA's period
+  logic         cmpa_d, per_on;
+  logic [5:0]   t;
+  // peak search
+  logic         sp;             // 0: P+, 1: P-
+  logic [6:0]   lo, lo0;
+  logic [1:0]   j;              // step 8, 4, 2, 1
+  logic [1:0]   rep;
+  logic [4:0]   c;
+  logic         any_f, all_f, any_n, all_n, pred, decided;
+  logic [6:0]   lo_n;
+  // division
+  logic          dv_start, dv_busy, dv_done;
+  logic [DW-1:0] n_num, n_den;
+  logic [QW-1:0] dv_q;
+  logic          n_neg;
 
-  assign dlow = cp[W-1] || (cp < W'((D_NOM + 1) / 2));
 
-  assign den_wide = {6'b0, den} << qb;
-  assign den_sh   = den_wide[NW-1:0];
+  function automatic logic [7:0] onull_add(input logic [7:0] o, input logic neg,
+                                           input logic [QW-1:0] q);
+    logic signed [QW+2:0] v;
+    v = $signed({3'b000, o}) + (neg ? -$signed({3'b000, q}) : $signed({3'b000, q}));
+    return (v < 0) ? 8'd0 : (v > 255) ? 8'd255 : v[7:0];
+  endfunction
 
-  // this round's D and S, as the last count (Cm) ends
-  assign dd   = $signed(NW'(cp)) - $signed(NW'(fc_count));
-  assign ss   = $signed(NW'(cp)) + $signed(NW'(fc_count)) - $signed(NW'(c32) << 3);
-  assign sabs = ss[NW-1] ? -ss : ss;
-  assign dden = (dd < $signed(NW'(D_NOM / 2))) ? $signed(NW'(D_NOM / 2)) : dd;
-  // the null after this estimate, held to its range
-  assign onext = sneg ? 7'(onull) + 7'(q) : 7'(onull) - 7'(q);
+  // the pair just counted
+  assign dd = $signed({2'b00, cp}) - $signed({2'b00, fc_count});
 
-  assign pcode = busy ? 5'd16 : code;
+  // the next division's operands (rounded: floor((2 num + den) / 2 den)) and sign
+  logic signed [W+7:0] bnum;    // 1920 N + 96 - 80 Cp
+  logic [W+7:0]        babs;
+  logic [W+7:0]        nabs;    // 40 |S|
+  logic [W+5:0]        sabs;
+  logic [12:0]         cnum;    // |96 P - 1920|
+  logic [19:0]         mul;     // A2 D (D48 or D1), or P D48 (the beat's correction)
+  logic [DW-1:0]       dv_num_n, dv_den_n;
+  assign bnum = $signed((W+8)'(1920 * 12 + 96)) + $signed((W+8)'(1920) * (W+8)'(nsel))
+              - $signed((W+8)'(80) * (W+8)'(cp));
+  assign babs = bnum[W+7] ? (W+8)'(-bnum) : (W+8)'(bnum);
+  assign sabs = ss[W+5] ? (W+6)'(-ss) : (W+6)'(ss);
+  assign nabs = (W+8)'(40) * (W+8)'(sabs);
+  assign cnum = (t > 6'd20) ? 13'(96) * 13'(t) - 13'd1920 : 13'd1920 - 13'(96) * 13'(t);
+  assign mul  = 20'((dj == D_CORR) ? 8'(t) : a2) * 20'(fin ? d1 : d48[W-1:0]);
+  assign dv_num_n = (n_num << 1) + n_den;
+  assign dv_den_n = n_den << 1;
+
+  udiv #(.NW(DW), .QW(QW)) u_div (.clk, .rst_n, .start(dv_start), .num(dv_num_n), .den(dv_den_n),
+    .busy(dv_busy), .done(dv_done), .q(dv_q));
+
+  always_comb begin
+    n_num = '0; n_den = '0; n_neg = 1'b0;
+    case (dj)
+      D_BEAT: begin n_num = DW'(babs); n_den = DW'(d48); n_neg = bnum[W+7]; end
+      D_NULL: begin n_num = DW'(nabs); n_den = DW'(d48); n_neg = !ss[W+5]; end
+      D_CORR: begin n_num = DW'(cnum); n_den = DW'(mul); n_neg = (t < 6'd20); end
+      D_P1:   begin n_num = DW'(12 * KA_NOM); n_den = DW'(mul); end
+      D_CODE: begin n_num = DW'(20'(2 * KA_NOM) * 20'(p1)); n_den = DW'(mul); end
+      default: ;
+    endcase
+  end
+
+  // a peak-search step's samples, the first three after a THR change dropped
+  assign any_n = any_f | (c >= 5'd3 && cmpa);
+  assign all_n = all_f & (c < 5'd3 || cmpa);
+  assign pred  = sp ? all_n : any_n;
+  assign decided = (c == 5'd26) || (sp ? !all_n : any_n);
+  assign lo_n  = pred ? thr_t : lo;
+  // a search that ended at its range's edge goes on 15 codes further (THR 0..127)
+  logic [6:0] up15, dn15;
+  assign up15 = (lo0 > 7'd97) ? 7'd112 : lo0 + 7'd15;
+  assign dn15 = (lo0 < 7'd15) ? 7'd0 : lo0 - 7'd15;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; s <= '0; cp <= '0; num <= '0; den <= '0; q <= '0; qb <= '0; code <= 5'd16;
-      onull <= '0; rnd2 <= 1'b0; qnull <= 1'b0; sneg <= 1'b0;
-      pcal <= 1'b0; psgn <= 1'b0; done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
+      st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
+      d48 <= '0; d1 <= '0; ss <= '0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
+      pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
+      mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; t <= '0;
+      sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
+      all_f <= 1'b1; dv_start <= 1'b0;
+      pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
     end else begin
-      done <= 1'b0; fail <= 1'b0; fc_start <= 1'b0;
+      done <= 1'b0; fail <= 1'b0; dv_start <= 1'b0;
+      cmpa_d <= cmpa;
+      if (st == IDLE && win_en) begin      // re-null while locked
+        if (rn_up && onull != 8'd255) onull <= onull + 8'd1;
+        if (rn_dn && onull != 8'd0)   onull <= onull - 8'd1;
+      end
       case (st)
         IDLE: if (start) begin
-          pcal <= 1'b1; psgn <= 1'b1; s <= '0; onull <= '0; rnd2 <= 1'b0; st <= SETTLE;
+          pcal <= 1'b1; psgn <= 1'b1; fin <= 1'b0; s <= '0; onull <= 8'd128; thr_t <= 7'd64;
+          win_en <= 1'b0; tries <= '0; st <= SETTLE;
         end
-        SETTLE: if (s == 4'd7) begin fc_start <= 1'b1; st <= COUNT; end
+        SETTLE: if (s == 4'd7) st <= COUNT;
                 else s <= s + 4'd1;
-        COUNT: if (fc_tmo) begin
-          pcal <= 1'b0; psgn <= 1'b0; done <= 1'b1; fail <= 1'b1; st <= IDLE;
-        end else if (fc_done) begin
+        COUNT: if (fc_tmo) st <= FAIL;
+        else if (fc_done) begin
+          s <= '0;
           if (psgn) begin
-            cp <= fc_count; psgn <= 1'b0; s <= '0; st <= SETTLE;
-          end else begin
-            // the offset's estimate first: E = round(20 |S| / D')
-            den   <= NW'(dden) << 1;
-            num   <= (NW'(sabs) * NW'(40)) + NW'(dden);
-            sneg  <= ss[NW-1];
-            cp    <= cp - fc_count;            // D, kept for the gain's division
-            q     <= '0;
-            qb    <= 3'd5;
-            qnull <= 1'b1;
-            st    <= DIV;
+            cp <= fc_count; psgn <= 1'b0; st <= SETTLE;
+          end else if (dd <= 0) st <= FAIL;
+          else if (!fin) begin               // pick pair: the beat's ONULL first
+            d48 <= dd;
+            ss  <= cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count})
+                           - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
+            dj <= D_BEAT; st <= DIV;
+          end else begin                     // final pair: release, then the code
+            d1 <= dd[W-1:0]; dj <= D_CODE; st <= DIV;
+            pcal <= 1'b0; onull <= onn; done <= 1'b1;
           end
         end
-        DIV: begin
-          // bit qb of the quotient; den << qb never overflows a wider vector
-          if (den_wide[NW+5:NW] == 6'd0 && num >= den_sh) begin
-            num <= num - den_sh; q <= q | (6'd1 << qb);
-          end
-          if (qb != 3'd0) qb <= qb - 3'd1;
-          else if (qnull) st <= NULL;
-          else st <= CLIP;
+        DIV: if (!dv_busy && !dv_start && !dv_done) begin
+          dv_start <= 1'b1;                  // the operands hold until done
+        end else if (dv_done) begin
+          case (dj)
+            D_BEAT: begin
+              onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1;
+              dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
+            end
+            D_CORR: begin
+              onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
+              s <= '0; st <= BEAT;
+            end
+            D_P1: begin
+              p1 <= (dv_q == '0) ? 5'd1 : (dv_q > 9'd31) ? 5'd31 : dv_q[4:0];
+              onull <= onn; psgn <= 1'b1; fin <= 1'b1; s <= '0; st <= SETTLE;
+            end
+            default: begin                   // D_CODE
+              code <= (dv_q == '0) ? 5'd1 : (dv_q > 9'd31) ? 5'd31 : dv_q[4:0];
+              win  <= 7'd64 + 7'((19'(a2) * 19'd717 + 19'd1024) >> 11);   // round(7 A2 / 20)
+              mid  <= 7'((32'(pp) + 32'(pm) + 1) / 2);
+              win_en <= 1'b1; fail <= (dv_q == '0) || (dv_q > 9'd31); st <= IDLE;
+            end
+          endcase
         end
-        NULL: begin
-          qnull <= 1'b0;
-          if (!rnd2 && c32_ok && q >= 6'(E_MIN))
-            onull <= (onext > 7'sd31) ? 6'sd31 : (onext < -7'sd32) ? -6'sd32 : onext[5:0];
-          if (!rnd2 && c32_ok && q >= 6'(E_MIN) && dlow) begin  // clipped: count again
-            rnd2 <= 1'b1; psgn <= 1'b1; s <= '0; st <= SETTLE;
-          end else if (cp[W-1] || cp == '0) begin   // D <= 0 (|D| < 2^(W-1): counts under 384)
-            pcal <= 1'b0; done <= 1'b1; fail <= 1'b1; st <= IDLE;
-          end else begin
-            pcal <= 1'b0;
-            den  <= NW'(cp) << 1;
-            num  <= NW'(32 * D_NOM) + NW'(cp);
-            q    <= '0;
-            qb   <= 3'd5;
-            st   <= DIV;
+        BEAT: begin                          // settle 8 with the null's division beside it
+          if (s != 4'd8) s <= s + 4'd1;
+          if (nul_pend && !dv_busy && !dv_start && !dv_done) begin
+            dv_start <= 1'b1;
+          end
+          if (nul_pend && dv_done) begin
+            onn <= onull_add(8'd128, n_neg, dv_q); nul_pend <= 1'b0;
+          end
+          if (s == 4'd8 && !nul_pend) begin
+            thr_t <= 7'd64; per_on <= 1'b0; t <= '0; st <= PER;
           end
         end
-        CLIP: begin
-          done <= 1'b1;
-          if (q > 6'd31)     begin code <= 5'd31; fail <= 1'b1; end
-          else if (q < 6'd4) begin code <= 5'd4;  fail <= 1'b1; end
-          else                     code <= q[4:0];
-          st <= IDLE;
+        PER: begin                           // CMPA's period at THR 64
+          if (cmpa && !cmpa_d && !per_on) begin per_on <= 1'b1; t <= 6'd1; end
+          else if (per_on && cmpa && !cmpa_d || t == 6'(P_TMO)) begin
+            if (t >= 6'(P_LO) && t <= 6'(P_HI)) begin
+              sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
+              thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
+              any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
+            end else if (tries == 2'(N_TRY - 1)) st <= FAIL;
+            else begin
+              tries <= tries + 2'd1; dj <= D_CORR; st <= DIV;
+            end
+          end else t <= t + 6'd1;
+        end
+        PEAK: begin
+          c <= c + 5'd1; any_f <= any_n; all_f <= all_n;
+          if (decided) begin
+            c <= '0; any_f <= 1'b0; all_f <= 1'b1;
+            if (j != 2'd0) begin
+              lo <= lo_n; j <= j - 2'd1; thr_t <= lo_n + (7'd4 >> (2'd3 - j));
+            end else if (lo_n == lo0 + 7'd15 && lo0 < 7'd112 && rep != 2'd2) begin
+              rep <= rep + 2'd1; lo0 <= up15; lo <= up15; thr_t <= up15 + 7'd8; j <= 2'd3;
+            end else if (lo_n == lo0 && lo0 != 7'd0 && rep != 2'd2) begin
+              rep <= rep + 2'd1; lo0 <= dn15; lo <= dn15; thr_t <= dn15 + 7'd8; j <= 2'd3;
+            end else if (!sp) begin
+              pp <= lo_n; sp <= 1'b1; rep <= '0; j <= 2'd3;
+              lo0 <= 7'(64 - A_NOM - 8); lo <= 7'(64 - A_NOM - 8); thr_t <= 7'(64 - A_NOM);
+            end else begin
+              pm <= lo_n; a2 <= 8'(pp) - 8'(lo_n);
+              if (pp <= lo_n) st <= FAIL;
+              else begin dj <= D_P1; st <= DIV; end
+            end
+          end
+        end
+        FAIL: begin
+          pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; code <= 5'd16;
+          done <= 1'b1; fail <= 1'b1; st <= IDLE;
         end
         default: st <= IDLE;
       endcase
     end
 
-  assign busy = (st != IDLE);
+  assign fc_start = (st == SETTLE) && (s == 4'd7);
+  assign fc_len   = fin ? 8'd128 : 8'd48;
+  assign pcode    = (st == IDLE) ? code : (fin ? p1 : 5'd16);
+  assign thr      = (st != IDLE) ? thr_t : (rn_sel ? mid : win);
+  assign busy     = (st != IDLE);
 endmodule

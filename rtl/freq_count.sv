@@ -1,68 +1,68 @@
-// freq_count: counts CNTCK (f_out/8) over a window of REFCK cycles.
-// REFCK side raises req for len cycles (start toggle, stop toggle); the CNTCK side
-// syncs req with two flops, clears on its rising edge, counts while it is high and
-// echoes it back as ack, which REFCK syncs with two flops. The count is read once the
-// echo has fallen, when the CNTCK side has stopped and the count is static.
-// A ring that never starts gives no echo: a REFCK-domain time-out (DR-10).
+// freq_count: counts the ring over a window of REFCK cycles at f/2 resolution.
+// CNTEN gates div's counting chain, an up-counter of ring cycles, CK/2 (CNTQ0), CK/4
+// (CNTQ1), CK/8 (CNTCK); with CNTEN low all three hold statically (R6-3). The CNTCK
+// side counts CNTCK's rising edges and is never cleared, so the REFCK side reads it
+// and the chain's state only while they stand still: at the window's start (CNTEN
+// rising) and one cycle after its end. Ring cycles in the window:
+//   K = 8 (E1 - E0) + u1 - u0,   u = {~CNTCK, CNTQ1, CNTQ0} (cycles since CNTCK rose)
+// and the count is K / 2 (f/2 units: 4N at N f_ref over 8 cycles). No CNTCK edge in
+// the window is a ring that never started: a time-out in the REFCK domain (DR-10).
 module freq_count #(
-  parameter int W   = 10,  // 6 GHz / 8 over 128 REFCK cycles is 384 counts
-  parameter int TMO = 16   // REFCK cycles allowed for the stop echo
+  parameter int W  = 12,  // 6.5 GHz / 2 over 128 REFCK cycles is 1664 counts
+  parameter int EW = 10   // CNTCK edges: 6.5 GHz / 8 over 128 cycles is 416
 ) (
   input  logic         clk,      // REFCK
   input  logic         rst_n,
   input  logic         cntck,
+  input  logic         cntq1,
+  input  logic         cntq0,
   input  logic         start,    // one-cycle pulse
   input  logic [7:0]   len,      // window in REFCK cycles
-  output logic         busy,     // also the CNTCK divider's enable
-  output logic         done,     // one-cycle pulse, count valid
-  output logic         tmo,      // one-cycle pulse: a count that never ended
+  output logic         cnten,
+  output logic         busy,
+  output logic         done,     // one cycle, count valid (combinational: the chain stands still)
+  output logic         tmo,      // with done: no CNTCK edge in the window
   output logic [W-1:0] count
 );
-  typedef enum logic [1:0] {IDLE, RUN, WAIT} st_t;
-  st_t        st;
-  logic       req, a1, a2, seen;
-  logic [7:0] n;
-
-  // CNTCK side: all flops reset asynchronously, so a dead clock leaves them cleared
-  logic       r1, r2, r3;
-  logic [W-1:0] cnt;
+  // CNTCK side
+  logic [EW-1:0] e;
   always_ff @(posedge cntck or negedge rst_n)
-    if (!rst_n) begin
-      r1 <= 1'b0; r2 <= 1'b0; r3 <= 1'b0; cnt <= '0;
-    end else begin
-      r1 <= req; r2 <= r1; r3 <= r2;
-      if (r2 && !r3)                 cnt <= {{(W-1){1'b0}}, 1'b1};
-      else if (r2 && r3 && ~&cnt)    cnt <= cnt + 1'b1;
-    end
+    if (!rst_n) e <= '0;
+    else        e <= e + 1'b1;
 
   // REFCK side
+  typedef enum logic [1:0] {IDLE, RUN, STOP} st_t;
+  st_t           st;
+  logic [7:0]    n;
+  logic [EW-1:0] e0;
+  logic [2:0]    u0;
+  logic [2:0]    u;
+  logic [EW-1:0] de;
+  logic [W:0]    k;
+
+  assign u  = {~cntck, cntq1, cntq0};
+  assign de = e - e0;
+  assign k  = ((W+1)'(de) << 3) + (W+1)'(u) - (W+1)'(u0);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; req <= 1'b0; a1 <= 1'b0; a2 <= 1'b0; seen <= 1'b0;
-      n <= '0; done <= 1'b0; tmo <= 1'b0; count <= '0;
+      st <= IDLE; n <= '0; e0 <= '0; u0 <= '0; cnten <= 1'b0;
     end else begin
-      a1 <= r3; a2 <= a1;
-      done <= 1'b0; tmo <= 1'b0;
       case (st)
         IDLE: if (start) begin
-          req <= 1'b1; n <= len; seen <= 1'b0; st <= RUN;
+          e0 <= e; u0 <= u; n <= len - 8'd1; cnten <= 1'b1; st <= RUN;
         end
-        RUN: begin
-          if (a2) seen <= 1'b1;
-          if (n == 8'd1) begin
-            req <= 1'b0; n <= '0;
-            if (!seen && !a2) begin tmo <= 1'b1; st <= IDLE; end
-            else st <= WAIT;
-          end else n <= n - 8'd1;
-        end
-        WAIT: begin
-          if (!a2) begin count <= cnt; done <= 1'b1; st <= IDLE; end
-          else if (n == 8'(TMO)) begin tmo <= 1'b1; st <= IDLE; end
-          else n <= n + 8'd1;
-        end
+        RUN: if (n == 8'd0) begin cnten <= 1'b0; st <= STOP; end
+             else n <= n - 8'd1;
+        STOP: st <= IDLE;                // the chain stopped within the cycle before
         default: st <= IDLE;
       endcase
     end
 
-  assign busy = (st != IDLE);
+  assign busy  = (st != IDLE);
+  assign done  = (st == STOP);
+  assign tmo   = done && (de == '0);
+  assign count = k[W:1];
+  logic unused;
+  assign unused = k[0];
 endmodule

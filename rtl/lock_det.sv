@@ -13,7 +13,9 @@
 // first N_BLANK cycles, which still bring the narrow zone's FLAG through the pfd's latch
 // and the two-flop synchroniser. TRACK: lock after SSERR stays low N_LOCK cycles. Loss
 // (in SETTLE, TRACK or LOCKED): FLAG, or SSERR in 2 of the last 8 cycles after SETTLE;
-// it drops SSEN and lock and re-acquires through the helper.
+// it drops SSEN and lock and re-acquires through the helper. SSERR counts only once
+// sscmp's window is set after the trim's null (win_en), and not in the cycles renull
+// masks (THR at the mid code).
 module lock_det #(
   parameter int N_QUIET  = 32,
   parameter int N_ISO    = 64,
@@ -27,6 +29,8 @@ module lock_det #(
   input  logic restart, // pulse: back to ACQ (band step)
   input  logic flag,
   input  logic sserr,
+  input  logic win_en,  // sscmp's window set (after the null)
+  input  logic mask,    // renull: this SSERR sample was taken at the mid code
   output logic dzw,
   output logic ssen,
   output logic lock,
@@ -39,6 +43,9 @@ module lock_det #(
   logic       fprev;  // FLAG in the cycle before
   logic [7:0] hist;
   logic [3:0] nerr;   // SSERR among the 7 cycles before this one
+  logic       err;    // SSERR as counted
+
+  assign err = sserr && win_en && !mask;
 
   always_comb begin
     nerr = '0;
@@ -65,11 +72,11 @@ module lock_det #(
                 else if (n == 7'(N_SETTLE - 1)) begin n <= '0; hist <= '0; st <= TRACK; end
                 else n <= n + 7'd1;
         TRACK, LOCKED: begin
-          hist <= {hist[6:0], sserr};
-          if (flag || (nerr + {3'b000, sserr}) >= 4'd2) begin   // 2 of the last 8
+          hist <= {hist[6:0], err};
+          if (flag || (nerr + {3'b000, err}) >= 4'd2) begin     // 2 of the last 8
             lost <= 1'b1; st <= ACQ; n <= '0; m <= '0; hist <= '0;
           end else if (st == TRACK) begin
-            if (sserr) n <= '0;
+            if (err) n <= '0;
             else if (n == 7'(N_LOCK - 1)) begin n <= '0; st <= LOCKED; end
             else n <= n + 7'd1;
           end

@@ -55,9 +55,10 @@ module seq #(
                 if (tr_fail) begin cal_fail <= 1'b1; st <= FAIL; end
                 else st <= RUN;
               end
-        RUN: if (lock && vchi && !band_ov && band != 5'd31) begin
-               band <= band + 5'd1; ld_restart <= 1'b1;
-             end else if (lock && vclo && !band_ov && band != 5'd0) begin
+        RUN: if (tr_fail) begin cal_fail <= 1'b1; st <= FAIL; end   // the code, after release
+             else if (lock && !ld_restart && vchi && !band_ov && band != 5'd31) begin
+               band <= band + 5'd1; ld_restart <= 1'b1;   // lock falls an edge after ld_restart (R5-10)
+             end else if (lock && !ld_restart && vclo && !band_ov && band != 5'd0) begin
                band <= band - 5'd1; ld_restart <= 1'b1;
              end
         FAIL: ;

@@ -9,7 +9,7 @@ from bench import logic as bench_logic
 from bench.logic_tb import plant as P
 
 IDLE = dict(nsel=4, band=20, pcode=16, ssen=0, fllen=0, dzw=0, frc=0, pre=0, cnten=0,
-            pcal=0, psgn=0)
+            pcal=0, psgn=0, onull=128, thr=96)     # THR 96: T = 32 VDD / 128 = 0.7 x 0.25 V
 
 
 @pytest.fixture
@@ -75,6 +75,7 @@ def test_divider_count_closed_form(p, nsel):
 
 
 def test_sampler_and_sserr(p):
+    """sscmp at THR 96 (T = 0.175 V = 0.7 A_d): SSERR outside +-T, CMPA above T, SGN above 0."""
     pl = P.Plant(p)
     pl.ph = -0.25 % 1.0                      # output a quarter cycle behind: e = +pi/2
     assert pl.phase_error_rad() == pytest.approx(math.pi / 2)
@@ -86,6 +87,16 @@ def test_sampler_and_sserr(p):
     for deg, want in ((40.0, 0), (-40.0, 0), (50.0, 1), (-50.0, 1)):   # asin(0.7) = 44.4 deg
         pl.ph = (-deg / 360) % 1.0
         assert pl.cycle(IDLE)[0] == want
+        assert pl.cmpa == int(deg > 0 and want) and pl.sgn == int(deg > 0)
+    # a comparator offset moves both thresholds, SGN has its own
+    q = P.Plant(dict(p, cmp_offset_v=0.05, sgn_offset_v=0.02))
+    for deg, sserr, cmpa, sgn in ((40.0, 0, 0, 1), (-35.0, 1, 0, 0), (53.0, 0, 0, 1),
+                                  (70.0, 1, 1, 1), (3.0, 0, 0, 0)):
+        q.ph = (-deg / 360) % 1.0
+        assert (q.cycle(IDLE)[0], q.cmpa, q.sgn) == (sserr, cmpa, sgn), deg
+    q.ph = (-70 / 360) % 1.0
+    q.cycle(dict(IDLE, thr=127))                  # T = 0.345 V: above the peak
+    assert q.cmpa == 0
 
 
 def test_pump_curve_interpolates_and_saturates(p):
@@ -148,20 +159,53 @@ def test_vmon_window(p):
         assert (vclo, vchi) == (lo, hi)
 
 
-def test_pcal_counts_give_d_nom_at_plan_gains(p):
-    """Trim counts over 128 cycles at +-0.1 V: D = D_NOM (31) at the plan's gains, and it
-    follows Kvco (half the gain, half the counts)."""
-    def d_counts(q):
+def rtl_count(pl, o, cycles):
+    """freq_count's count over `cycles` at f/2: K = 8 (CNTCK rises) + u1 - u0, u = {~CNTCK,
+    CNTQ1, CNTQ0}, count K / 2 (rtl/freq_count.sv), from the plant's chain."""
+    def u():
+        ck, q1, q0 = pl.chain()
+        return 4 * (1 - ck) + 2 * q1 + q0
+    u0 = u()
+    _, tog = run(pl, dict(o, cnten=1), cycles)
+    rises = sum(1 for _, lvl in tog if lvl == 1)
+    run(pl, dict(o, cnten=0), 1)                  # the chain holds
+    return (8 * rises + u() - u0) // 2
+
+
+@pytest.mark.parametrize("start", [0.0, 2.7, 5.3])
+def test_chain_count_at_f_over_2(p, start):
+    """The logic's count from CNTCK's edges and the low bits is f/2 over the window, to one
+    count, from any held state of the chain; a held chain gives no edges."""
+    pl = P.Plant(p)
+    pl.cacc = start
+    pl.cntck = pl.chain()[0]
+    f = P.band_centres(p)[20]
+    assert abs(rtl_count(pl, IDLE, 8) - f / 2 * 8 / p["f_ref"]) < 1
+    assert abs(rtl_count(pl, IDLE, 48) - f / 2 * 48 / p["f_ref"]) < 1
+    held = pl.chain()
+    assert run(pl, IDLE, 5)[1] == [] and pl.chain() == held
+
+
+def test_pcal_pair_and_ka_nom(p):
+    """The trim's pair over 128 cycles at +-VDD/7 into Rcal (330 k): D is f/2 of the nodes'
+    difference, d gm (2 VDD/7) Rcal Kvco / 2 x 128 T, and KA_NOM (rtl/bw_trim.sv) is A D
+    for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7) Rcal (128 / f_ref)."""
+    def pair(q, code=16):
         out = []
         for psgn in (1, 0):
             pl = P.Plant(q)
             pl.freq_scale = 4.0e9 / P.band_centres(q)[20]
-            _, tog = run(pl, dict(IDLE, band=20, cnten=1, pcal=1, psgn=psgn), 128)
-            out.append(sum(1 for _, lvl in tog if lvl == 1))
+            out.append(rtl_count(pl, dict(IDLE, band=20, pcal=1, psgn=psgn, pcode=code), 128))
         return out[0] - out[1]
-    assert P.D_NOM == 31
-    assert abs(d_counts(p) - P.D_NOM) <= 2
-    assert abs(d_counts(dict(p, Kvco_hz_per_v=p["Kvco_hz_per_v"] / 2)) - P.D_NOM / 2) <= 2
+    pl = P.Plant(p)
+    dv = pl.cal_node(1) - pl.cal_node(0)
+    assert dv == pytest.approx(p["d"] * 0.98 * p["gm_eff"] * 2 * 0.1 * 330e3, rel=1e-6)
+    kv = pl.ring_lin(20, pl.vmid)[1] * 4.0e9 / P.band_centres(p)[20]
+    want = dv * kv / 2 * 128 / p["f_ref"]
+    assert abs(pair(p) - want) <= 1
+    assert abs(pair(p, 24) - want * 24 / 16) <= 1.5
+    ka = 6.7e3 / (2 * math.pi) * 128 / 7 * 330e3 * 128 / 250e6
+    assert P.KA_NOM == round(ka)
 
 
 def test_garbled_parameters_fail(p):
@@ -207,10 +251,14 @@ def test_pfd_zones_default_to_the_plan_where_unmeasured():
         P.check(dict(plan, dz_narrow_s=0.7e-9))
 
 
-def test_rtl_d_nom_is_the_plants():
+def test_rtl_ka_nom_is_the_plants(tmp_path):
     import re
     sv = (P.ROOT / "rtl" / "bw_trim.sv").read_text()
-    assert int(re.search(r"parameter int D_NOM\s*=\s*(\d+)", sv).group(1)) == P.D_NOM
+    assert int(re.search(r"parameter int KA_NOM\s*=\s*(\d+)", sv).group(1)) == P.KA_NOM
+    bad = tmp_path / "bw_trim.sv"
+    bad.write_text(sv.replace(f"KA_NOM = {P.KA_NOM}", "KA_NOM = nominal"))
+    with pytest.raises(P.PlantError):
+        P.rtl_parameter("KA_NOM", bad)
 
 
 def test_measured_ring_from_the_model_bench():
@@ -247,21 +295,24 @@ def test_pump_offset_and_gain_code_from_the_model_bench():
     h = 1e-3
     slope = (pl.pump16(v0 + h) - pl.pump16(v0 - h)) / (2 * h)     # the tt shape: chord 0.98 to 0.25 V
     assert slope == pytest.approx(0.98 * s["gm_eff"] * 16 / s["_pcode"], rel=1e-6)
-    e0 = math.asin(v0 / pl.amp)
-    assert pl.amp * math.cos(e0) == pytest.approx(s["A_d"], rel=1e-9)
+    assert pl.amp == s["A_d"]                  # the held wave's peak and crossing slope
     plan = P.load()
     assert P.Plant(plan).amp == plan["A_d"] and P.Plant(plan).v0 == 0.0
 
 
 def test_offset_null_shifts_the_pump(p):
-    """ONULL (six bits, two's complement, 5 mV a step) moves the pump's zero: a +100 mV
-    offset nulled by ONULL = 20, a -60 mV one by ONULL = -12 (code 52)."""
-    for v0, code in ((0.1, 20), (-0.06, 64 - 12)):
+    """ONULL (offset binary, 128 none, 2.5 mV a step) moves the pump's zero: a +100 mV
+    offset nulled by ONULL = 168, a -60 mV one by ONULL = 104; the settled phase follows."""
+    for v0, code in ((0.1, 168), (-0.06, 104)):
         pl = P.Plant(dict(p, pump_offset_v=v0))
         assert pl.pump16(0.0) != pytest.approx(0.0, abs=1e-9)
         pl.cycle(dict(IDLE, onull=code))
         assert pl.pump16(0.0) == pytest.approx(0.0, abs=1e-15)
         assert pl.cal_node(1) + pl.cal_node(0) == pytest.approx(2 * pl.vmid, abs=1e-6)
+        assert pl.settled_phase_deg() == pytest.approx(0.0, abs=1e-6)
+        pl.cycle(dict(IDLE, onull=code - 4))      # 10 mV short of the null
+        assert pl.settled_phase_deg() == pytest.approx(math.degrees(math.asin(0.01 / p["A_d"])),
+                                                       rel=1e-3)
 
 
 def test_seeds_refuses_garbled_files(tmp_path):
@@ -287,12 +338,32 @@ def test_gm_code_from_the_model_bench_in_memory_or_in_file():
 
 def test_cold_starts_in_one_run_match_single_runs():
     """Many cold starts in one simulator run (the model bench's entry): each starts from
-    reset with its own plant, so a job after another gives the time it gives alone."""
-    tt = json.loads((bench_logic.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
-    hot = json.loads((bench_logic.ROOT / "tests" / "cases" / "model_params_ss_hot.json").read_text())
+    reset with its own plant, so a job after another gives the time it gives alone. (The
+    committed corner files are the old design's, A_d 0.05-0.17 V/rad, below the trim's
+    codes; the plan's gains and a variant stand in.)"""
+    tt = json.loads(P.DEFAULT_PARAMS.read_text())
+    hot = dict(tt, A_d=0.28, Kvco_hz_per_v=2.0e9, pump_offset_v=0.05)
     alone = bench_logic.cold_start(tt, 16)
     both = bench_logic.cold_starts([(hot, 12), (tt, 16)])
     assert both[1] == pytest.approx(alone, abs=1e-9) and math.isfinite(alone)
     assert math.isfinite(both[0])
     with pytest.raises(ValueError):
         bench_logic.cold_starts([(tt, 16), ({"A_d": 0.25}, 16)])   # garbled: fails before the run
+
+
+def test_settle_follows_the_null_steps():
+    """The bench's settled phase (cases.Bench.settle) moves with each re-null step: a
+    phase that steps 0.6 degree with the null is settled from where it entered 1 degree,
+    and a step in the run's last cycles is judged before it."""
+    from bench.logic_tb import cases as C
+    b = object.__new__(C.Bench)
+    err = [10.0 * 0.97 ** k for k in range(300)] + [0.6] * 400
+    nd = [0.0] * 300 + [0.6] * 400
+    b.tr = {"err": err, "null_deg": nd}
+    ref, k = b.settle()
+    assert ref == pytest.approx(0.6) and k == next(i for i, e in enumerate(err) if e < 1.0)
+    b.tr = {"err": [0.0] * 600 + [0.6] * 50, "null_deg": [0.0] * 600 + [0.6] * 50}
+    ref, k = b.settle()
+    assert ref == pytest.approx(0.0) and k == 0
+    b.tr = {"err": [0.0] * 600 + [1.5] * 400, "null_deg": [0.0] * 1000}   # not the null's
+    assert b.settle()[1] == 600

@@ -9,8 +9,9 @@ file for the last run's per-cycle trace, JSON).
 
 Timing: at each falling REFCK edge the bench reads the logic's outputs (registered at
 the rising edge before), advances the plant over that reference cycle, writes SSERR,
-VCLO and VCHI as sampled at that cycle's edge and FLAG of the cycle before (the pfd
-latches it at the next edge), and plays the cycle's CNTCK edges half a cycle late.
+CMPA, SGN, VCLO and VCHI as sampled at that cycle's edge and FLAG of the cycle before
+(the pfd latches it at the next edge), and plays the cycle's CNTCK edges half a cycle
+late, then the counting chain's low bits (CNTQ1, CNTQ0) as the cycle leaves them.
 """
 import json
 import math
@@ -25,8 +26,8 @@ from cocotb.triggers import FallingEdge, Timer
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from bench.logic_tb import plant as P  # noqa: E402
 
-OUTS = ("band", "pcode", "onull", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten", "pcal",
-        "psgn", "lock", "cal_fail", "rdata")
+OUTS = ("band", "pcode", "onull", "thr", "nsel", "ssen", "fllen", "dzw", "frc", "pre", "cnten",
+        "pcal", "psgn", "lock", "cal_fail", "rdata")
 US = 1e-6
 LIMIT_US = 5.0          # cold-start limit (specification), also used for each re-lock
 HANDOVER_PPM = 1300     # DR-4: the helper hands over inside 0.13 % frequency error
@@ -44,9 +45,10 @@ class XZError(Exception):
 
 
 class Bench:
-    def __init__(self, dut, p, n=16, div_offset=0.37):
+    def __init__(self, dut, p, n=16, div_offset=0.37, ph0=0.0):
         self.dut, self.p = dut, p
         self.plant = P.Plant(p, div_offset=div_offset)
+        self.plant.ph = ph0 % 1.0        # the ring's phase at reset against the sampler's zero
         self.T = 1 / p["f_ref"]
         self.tps = int(round(self.T * 1e12))
         self.nsel = n - 12
@@ -54,8 +56,8 @@ class Bench:
         self.flag_prev = 0
         self.writes = []                 # register writes waiting: (addr, data)
         self.we_on = False
-        self.tr = {k: [] for k in ("err", "lock", "ssen", "band", "v2", "flag", "sserr",
-                                   "cal_fail", "nsel", "freq", "pcode", "onull")}
+        self.tr = {k: [] for k in ("err", "null_deg", "lock", "ssen", "band", "v2", "flag", "sserr",
+                                   "cal_fail", "nsel", "freq", "pcode", "onull", "thr", "pcal")}
         self.check_xz = False
         self.xz = []
 
@@ -63,7 +65,7 @@ class Bench:
         d = self.dut
         self.clock = Clock(d.refck, self.tps, unit="ps")
         self.clock.start()
-        for name in ("cntck", "flag", "sserr", "vclo", "vchi", "we"):
+        for name in ("cntck", "cntq1", "cntq0", "flag", "sserr", "cmpa", "sgn", "vclo", "vchi", "we"):
             getattr(d, name).value = 0
         d.addr.value = 0
         d.wdata.value = 0
@@ -116,14 +118,17 @@ class Bench:
             hook(self, o)
         pl = self.plant
         self.tr["err"].append(math.degrees(pl.phase_error_rad()))
+        self.tr["null_deg"].append(pl.settled_phase_deg())
         sserr, vclo, vchi, flag, toggles = pl.cycle(o)
         d.sserr.value, d.vclo.value, d.vchi.value = sserr, vclo, vchi
+        d.cmpa.value, d.sgn.value = pl.cmpa, pl.sgn
         d.flag.value = self.flag_prev
         self.flag_prev = flag
         for key, val in (("lock", o["lock"]), ("ssen", o["ssen"]), ("band", o["band"]),
                          ("v2", pl.v2), ("flag", flag), ("sserr", sserr),
                          ("cal_fail", o["cal_fail"]), ("nsel", o["nsel"]),
-                         ("pcode", o["pcode"]), ("onull", o["onull"] - 64 * (o["onull"] >> 5)), ("freq", pl.ring_hz(o["band"], pl.v2))):
+                         ("pcode", o["pcode"]), ("onull", o["onull"] - P.ONULL_ZERO), ("thr", o["thr"]),
+                         ("pcal", o["pcal"]), ("freq", pl.ring_hz(o["band"], pl.v2))):
             self.tr[key].append(val)
         elapsed = 0
         for t, lvl in toggles:
@@ -132,8 +137,7 @@ class Bench:
                 await Timer(tp - elapsed, unit="ps")
                 elapsed = tp
             d.cntck.value = lvl
-        if not o["cnten"] and not toggles:
-            d.cntck.value = 0
+        d.cntck.value, d.cntq1.value, d.cntq0.value = pl.chain()
         self.k += 1
         return o
 
@@ -151,8 +155,16 @@ class Bench:
     # ---------------------------------------------------------------- figures
     def settle(self, k0=0, k1=None, tail=100):
         """(settled phase, first cycle from which |err - settled| < 1 degree for good),
-        over cycles k0..k1; cycle None if the tail is not settled or never inside."""
-        err = self.tr["err"][k0:k1]
+        over cycles k0..k1; cycle None if the tail is not settled or never inside. The
+        settled phase moves with each step of the re-null (renull, 2.5 mV, about 0.6
+        degree): the phase is judged against the tail's, moved by the steps since."""
+        if k1 is None:                     # a null step at the very end: judge before it
+            nd = self.tr["null_deg"]
+            last = next((i for i in range(len(nd) - 1, 0, -1) if nd[i] != nd[i - 1]), 0)
+            if len(nd) - last < 3 * tail:
+                k1 = last
+        nd = self.tr["null_deg"][k0:k1]
+        err = [e - (n - nd[-1]) for e, n in zip(self.tr["err"][k0:k1], nd)]
         if len(err) < 2 * tail:
             return math.nan, None
         last = err[-tail:]
@@ -516,19 +528,108 @@ async def loss_and_recovery(dut):
 
 @cocotb.test()
 async def offset_null(dut):
-    """Second review R4-4: a pump input offset of -+0.12 V with the held wave's slope at
-    0.1 V/rad (amplitude 0.156 V), so the locked held error would sit past sscmp's
-    0.7 of it: the trim's null (ONULL, 5 mV a step) must bring it within 40 mV, and the
-    loop lock within the cold-start limit with no loss."""
+    """R4-4, R5-1: a pump input offset of -+0.2 V (about 3 sigma before the null) at the
+    plan's gains. The trim's null (ONULL, 2.5 mV a step, from the pick pair's sum count)
+    must leave no more than its counts' quantization, (12 + 2) / D counts of VDD / 7 (C_mid's
+    one count weighs 12 in S), and the loop lock within the cold-start limit with no loss."""
     notes, ok, figs = [], True, {}
-    for v0 in (0.12, -0.12):
-        b = await cold(dut, params(A_d=0.1, pump_offset_v=v0), 16)
+    for v0 in (0.2, -0.2):
+        b = Bench(dut, params(pump_offset_v=v0), 16)
+        await b.start()
+        onull_trim = []
+
+        def hook(b, o):
+            if o["pcal"] == 0 and b.tr["pcal"] and b.tr["pcal"][-1] == 1:
+                onull_trim.append(o["onull"] - P.ONULL_ZERO)
+        await b.run(3000, hook)
         f = cold_figures(b)
-        resid = v0 - f["onull"] * P.ONULL_STEP_V
-        good = f["lock_us"] <= LIMIT_US and f["losses"] == 0 and abs(resid) <= 0.04
+        d48 = int(dut.u_tr.d48.value.to_signed())
+        bound = 14 / d48 * b.p["vdd_v"] * P.PCAL_FRAC + P.ONULL_STEP_V / 2
+        got = onull_trim[0] if onull_trim else 0
+        resid = v0 - got * P.ONULL_STEP_V
+        good = (bool(onull_trim) and f["lock_us"] <= LIMIT_US and f["losses"] == 0
+                and abs(resid) <= bound)
         ok &= good
         tag = "p" if v0 > 0 else "m"
-        figs[f"{tag}_lock_us"], figs[f"{tag}_onull"] = f["lock_us"], f["onull"]
-        notes.append(f"offset {1e3 * v0:+.0f} mV: ONULL {f['onull']} (residual {1e3 * resid:+.0f} mV), "
+        figs[f"{tag}_lock_us"], figs[f"{tag}_onull"] = f["lock_us"], got
+        figs[f"{tag}_residual_mv"] = 1e3 * resid
+        notes.append(f"offset {1e3 * v0:+.0f} mV: ONULL {got:+d} after trim (residual "
+                     f"{1e3 * resid:+.1f} mV, bound {1e3 * bound:.1f}), {f['onull']:+d} at the end, "
                      f"lock {f['lock_us']:.3f} us, PCODE {f['pcode']}, {f['losses']} losses")
     record("offset_null", ok, "; ".join(notes), **figs)
+
+
+@cocotb.test()
+async def trim_ad(dut):
+    """R4-2, R5-3, R6-2: the trim's A_d read (A = (P+ - P-) / 2 THR LSBs of VDD / 128)
+    against the plant's A_d, within 2 %, at three beat start phases (the ring's phase at
+    reset, 0, 1/3 and 2/3 of a cycle) and both signs of the pump's and the comparator's
+    offsets (-+0.1 V, -+20 mV); the beat the peak search ran at, and PCODE against the
+    plant's exact code for K0 (16 KA_NOM / (A D) with the plant's own A_d, gm, d, Kvco)."""
+    notes, ok, figs, worst = [], True, {}, 0.0
+    for vp, vc in ((0.1, 0.02), (-0.1, -0.02)):
+        for j, ph0 in enumerate((0.0, 1 / 3, 2 / 3)):
+            p = params(pump_offset_v=vp, cmp_offset_v=vc)
+            b = Bench(dut, p, 16, ph0=ph0)
+            await b.start()
+            seen = {}
+
+            def hook(b, o, seen=seen):
+                pl = b.plant
+                if o["pcal"] and o["thr"] != P.THR_ZERO and "beat" not in seen:
+                    f = pl.freq_scale * pl.ring_lin(o["band"], pl.cal_node(1, o["pcode"]))[0]
+                    fr = b.p["f_ref"]
+                    seen["beat"] = (f - fr * round(f / fr))
+                if "beat" in seen and not o["pcal"]:
+                    seen["end"] = b.k
+            await b.run(1200, hook, until=lambda b, o: "end" in seen and b.k > seen["end"] + 20)
+            tr = dut.u_tr
+            a2 = int(tr.a2.value)
+            a = a2 / 2 * b.p["vdd_v"] / 128
+            err = a / b.plant.amp - 1
+            worst = max(worst, abs(err))
+            good = "end" in seen and abs(err) <= 0.02 and not b.tr["cal_fail"][-1]
+            ok &= good
+            pl = b.plant
+            band, code = b.tr["band"][-1], b.tr["pcode"][-1]
+            kv = pl.ring_lin(band, pl.vctrl_for(band, 16 * b.p["f_ref"]))[1]
+            gm16 = (pl.pump16(0.01) - pl.pump16(-0.01)) / 0.02
+            k16 = b.p["A_d"] * gm16 * b.p["d"] * 2 * math.pi * kv
+            exact = 16 * 6.7e3 / k16
+            tag = f"{'p' if vp > 0 else 'm'}{j}"
+            figs[f"{tag}_a_err_pct"] = 100 * err
+            figs[f"{tag}_beat_mhz"] = seen.get("beat", math.nan) / 1e6
+            figs[f"{tag}_pcode"] = code
+            notes.append(f"offsets {1e3 * vp:+.0f}/{1e3 * vc:+.0f} mV, phase {j}/3: A {1e3 * a:.1f} mV "
+                         f"({100 * err:+.2f} %), P+ {int(tr.pp.value)} P- {int(tr.pm.value)}, beat "
+                         f"{seen.get('beat', math.nan) / 1e6:.1f} MHz, PCODE {code} (exact {exact:.2f})")
+    figs["worst_a_err_pct"] = 100 * worst
+    record("trim_ad", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
+
+
+@cocotb.test()
+async def renull_locked(dut):
+    """R6-4: the re-null while locked. After a cold start at the plan's gains the trim's
+    null leaves its count quantization (here several 2.5 mV steps); locked, renull reads
+    SGN in one cycle of 16 (THR at the mid code, SSERR masked) and steps ONULL by one on a
+    majority of 64 reads. Lock must hold through every step (no loss, lock high from the
+    first lock to the end), and the phase stay within 1 degree of where it stood before
+    each step for the 1000 cycles after it."""
+    b = Bench(dut, params(), 16)
+    await b.start()
+    await b.run(4200)
+    kl = first(b.tr["lock"], bool)
+    on = b.tr["onull"]
+    steps = [k for k in range(1, len(on)) if on[k] != on[k - 1] and kl is not None and k > kl]
+    held = kl is not None and all(b.tr["lock"][kl:]) and all(b.tr["ssen"][kl:])
+    jumps = []
+    for ks in steps:
+        before = sum(b.tr["err"][ks - 50:ks]) / 50
+        after = b.tr["err"][ks:min(ks + 1000, len(on))]
+        jumps.append(max(abs(e - before) for e in after))
+    ok = held and bool(steps) and all(j < SETTLE_DEG for j in jumps)
+    record("renull_locked", ok,
+           f"lock from {when(b, kl)}, held to the end: {held}; ONULL steps while locked at "
+           f"{', '.join(f'{b.us(k):.2f} us ({on[k - 1]:+d} -> {on[k]:+d})' for k in steps) or 'none'}; "
+           f"largest phase move after a step {max(jumps, default=math.nan):.2f} deg",
+           steps=len(steps), largest_move_deg=max(jumps, default=math.nan))

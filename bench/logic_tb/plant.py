@@ -34,14 +34,19 @@ Over each piece the ring is linear about the piece's starting VCTRL v_a, f(v_a) 
 K (v - v_a), K = df/dv there, so its phase advance is (f(v_a) - K v_a) dt + K S, never
 negative.
 
-Dividers. DIVCK = f/N with N = 12 + NSEL, CNTCK = f/8 while CNTEN is high (the /8
-restarts from zero when CNTEN rises, a 50 % clock: it toggles every 4 ring cycles).
+Dividers. DIVCK = f/N with N = 12 + NSEL. The counting chain is an up-counter of ring
+cycles, q = cycles mod 8 with CNTQ0 its bit 0 (f/2), CNTQ1 bit 1 (f/4) and CNTCK bit 2
+(f/8); it runs while CNTEN is high and holds its state while CNTEN is low.
 
-Sampler and sscmp. At each reference edge the sampler holds v = A sin(e), e the
+Sampler and sscmp. At each reference edge the sampler holds v = A_d sin(e), e the
 output phase error (phi_ref - phi_out, radians of the output); the reference's phase
-is the ring's phase 0. A = hypot(A_d, v0): the model's A_d is the held wave's slope
-where the loop settles, at the pump's input offset v0 (the model bench reads it there),
-so A = A_d for a pump with no offset. SSERR = |v| > 0.7 A at that edge.
+is the ring's phase 0 (A_d is the tap's slope at the crossing and the held wave's
+peak). With THR's threshold T = (THR - 64) VDD / 128 and the comparator's offset v_c
+(cmp_offset_v), latched at that edge:
+
+    CMPA = v > T + v_c,   SSERR = CMPA or v < -T + v_c,   SGN = v > v_s
+
+(v_s: sgn_offset_v, SGN's own latch).
 
 Sub-sampling pump. i(v) = curve(v) PCODE / 16 while SSEN is high, on [Td, Td + d T]
 after the edge. curve is the pump's current at code 16 against its input, linear
@@ -53,16 +58,16 @@ The model's gm_eff is the pump's gain at the code the model was run at (gm_code:
 model bench's `_pcode`, or the least of its `_pcodes_by_n` at N, else 16); the plant
 scales it to code 16. The pump's input offset v0 (pump_offset_v: the model bench's
 `_v_offset` where the file has it, else 0) shifts the curve: i(v) = curve(v - v0 +
-ONULL 5 mV), ONULL the logic's offset null (R4-4; six bits, two's complement), taken as
-an input-referred trim of the pump's pair (not in ip/ yet).
+(ONULL - 128) 2.5 mV), ONULL the logic's offset null (offset binary).
 
-Pump trim (PCAL). The ring's control is the calibration node, VMID + i(+-0.1 V) Rcal
-at code 16 (PSGN picks the sign), held inside the pump's output compliance
-(pump_vmin_v..pump_vmax_v), Rcal = rcal_ratio R rscale, a resistor of the
-filter's kind (second review R4-1: about 60 R; rcal_ratio's default 60, the model
-bench's R_CAL of 600 kohm). D = 16 (f(VMID + i(+0.1) Rcal) - f(VMID + i(-0.1) Rcal)) /
-f_ref counts; at the plan's gains (Kvco 2.3 GHz/V, gm_eff 1.75 uA/V) that is 30.9, the
-logic's D_NOM = 31. The filter holds its charge while PCAL is high.
+Pump trim (PCAL). The pump's input is +-VDD/7 from a ladder (PSGN picks the sign) and
+the ring's control is the calibration node, its average current into Rcal:
+
+    v_cal = VMID + d curve(+-VDD/7 - v0 + vnull) PCODE / 16 Rcal
+
+held inside the pump's output compliance (pump_vmin_v..pump_vmax_v), taken as settled
+at once (lpf: within 8 cycles); Rcal = rcal_ratio R rscale, a resistor of the filter's
+kind (lpf: 330 kohm, rcal_ratio 33). The filter holds its charge while PCAL is high.
 
 Helper (pfd, fllcp). Tri-state PFD on the reference edge (t = 0 of each cycle) and
 the divided edges. As ip/pfd.sp is built, the pump's pulse is the part of the edges'
@@ -102,8 +107,10 @@ MODEL_KEYS = ("Kvco_hz_per_v", "A_d", "gm_eff", "d", "Td", "R", "C1", "C2", "N",
               "f_ref", "Icp", "rscale", "cscale", "dz_narrow_s", "dz_wide_s", "k_spread",
               "Kvco_range_hz_per_v", "N_range")
 
-PCAL_STEP_V = 0.1     # the trim's input step (rtl/bw_trim.sv)
-ONULL_STEP_V = 0.005  # the pump's offset null, input-referred, a step (rtl/bw_trim.sv)
+PCAL_FRAC = 1 / 7          # the trim's input, a share of VDD (sscp's ladder)
+ONULL_STEP_V = 2.5e-3      # the pump's offset null, input-referred, a step (sscp)
+ONULL_ZERO = 128           # ONULL's code for no null
+THR_ZERO = 64              # THR's code for T = 0; VDD / 128 a step (sscmp)
 
 # Shape of the pump's measured curve at tt, code 16, in units of gm_eff x v (bench/tb_sscp.sp,
 # docs/blocks.md): 0.969 at -0.3 V, 0.98 at -0.25 and +0.25 V, 0.976 at +0.3 V.
@@ -116,8 +123,9 @@ PLANT_DEFAULTS = {
     "ring_f0_hz": 2.0e9,       # band 0 at VMID (architecture.md, band plan, tt)
     "ring_f31_hz": 6.0e9,      # band 31 at VMID
     "ring_scale": 1.0,         # every band's frequency times this; 0: the ring never starts
-    "rcal_ratio": 60.0,        # Rcal / R (R4-1, the model bench's R_CAL = 600 kohm at R = 10 k)
-    "sserr_frac": 0.7,         # sscmp threshold, share of A_d (DR-4)
+    "rcal_ratio": 33.0,        # Rcal / R (lpf: 330 kohm at R = 10 k)
+    "cmp_offset_v": 0.0,       # sscmp's CMPA/SSERR latch offset, input-referred
+    "sgn_offset_v": 0.0,       # sscmp's SGN latch offset
     "pfd_min_pulse_s": 10e-12, # a PFD output runt shorter than this sets neither pump nor FLAG
     "pump_curve_v": None,      # the pump's curve at code 16: inputs (V) ...
     "pump_curve_a": None,      # ... and currents (A); None: the tt shape times gm_eff
@@ -151,7 +159,7 @@ def rtl_parameter(name, path=None):
     return int(found.group(1))
 
 
-D_NOM = rtl_parameter("D_NOM")   # D at the plan's gains (rtl/bw_trim.sv)
+KA_NOM = rtl_parameter("KA_NOM")   # A D at K0 (rtl/bw_trim.sv)
 
 
 def _num(name, v):
@@ -245,7 +253,7 @@ def check(raw) -> dict:
             raise PlantError("pump_curve_v and pump_curve_a differ in length")
         if any(b <= a for a, b in zip(p["pump_curve_v"], p["pump_curve_v"][1:])):
             raise PlantError("pump_curve_v must rise")
-    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "sserr_frac", "pfd_min_pulse_s", "rcal_ratio"):
+    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "pfd_min_pulse_s", "rcal_ratio"):
         if p[k] <= 0:
             raise PlantError(f"parameter {k} must be positive, got {p[k]}")
     if not 0 <= p["pump_vmin_v"] < p["pump_vmax_v"] <= p["vdd_v"]:
@@ -340,7 +348,9 @@ class Plant:
             self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
         self.v0 = p["pump_offset_v"]
         self.vnull = 0.0               # the logic's offset null, V (ONULL)
-        self.amp = math.hypot(p["A_d"], self.v0)
+        self.amp = p["A_d"]
+        self.lsb_thr = p["vdd_v"] / 128
+        self.cmpa = self.sgn = 0       # sscmp's latches at the last edge
         ratio = p["rcal_ratio"]
         self.rcal = ratio * self.R
         # the cycle's pieces: (duration, pump on, Phi, Gamma)
@@ -367,7 +377,7 @@ class Plant:
         self.v1 = self.v2 = self.vmid
         self.ph = 0.0                  # ring phase mod 1 (cycles); the sampler's zero at 0
         self.dacc = float(div_offset) % 1.0   # ring cycles since the last divided edge
-        self.cacc = 0.0                # ring cycles since CNTEN rose
+        self.cacc = 0.0                # ring cycles the counting chain has run (held while CNTEN is low)
         self.cnten = 0
         self.cntck = 0
         self.up = None                 # PFD: time (s, from this cycle's edge) UP began
@@ -418,12 +428,37 @@ class Plant:
         w = self.ph - math.floor(self.ph + 0.5)       # -0.5 .. 0.5 cycles
         return -2 * math.pi * w
 
+    def settled_phase_deg(self):
+        """The phase error at which the locked loop settles with the null in force: the held
+        voltage at which the pump's current is zero, asin(v / A_d)."""
+        key = (self.vnull, self.v0)
+        if getattr(self, "_settled_key", None) != key:
+            lo, hi = -self.amp, self.amp
+            if self.pump16(lo) * self.pump16(hi) > 0:
+                v = lo if abs(self.pump16(lo)) < abs(self.pump16(hi)) else hi
+            else:
+                for _ in range(60):
+                    v = (lo + hi) / 2
+                    if (self.pump16(v) > 0) == (self.pump16(hi) > 0):
+                        hi = v
+                    else:
+                        lo = v
+            self._settled_key = key
+            self._settled = math.degrees(math.asin(max(-1.0, min(1.0, v / self.amp))))
+        return self._settled
+
     def held(self):
         return self.amp * math.sin(self.phase_error_rad())
 
-    def cal_node(self, psgn):
-        v = self.vmid + self.pump16(PCAL_STEP_V if psgn else -PCAL_STEP_V) * self.rcal
+    def cal_node(self, psgn, pcode=16):
+        vin = self.p["vdd_v"] * PCAL_FRAC * (1 if psgn else -1)
+        v = self.vmid + self.p["d"] * self.pump16(vin) * pcode / 16 * self.rcal
         return min(max(v, self.p["pump_vmin_v"]), self.p["pump_vmax_v"])
+
+    def chain(self):
+        """(CNTCK, CNTQ1, CNTQ0): the counting chain's state, ring cycles mod 8."""
+        q = int(math.floor(self.cacc)) % 8
+        return (q >> 2) & 1, (q >> 1) & 1, q & 1
 
     # ------------------------------------------------------------------ one cycle
     def cycle(self, o):
@@ -431,15 +466,18 @@ class Plant:
 
         Returns (sserr, vclo, vchi, flag, toggles): the comparators at this cycle's
         reference edge, FLAG for this cycle, and CNTCK's toggles as (s after the edge,
-        level)."""
+        level); sscmp's CMPA and SGN at the edge are left in self.cmpa, self.sgn."""
         p = self.p
         n_div = 12 + o["nsel"]
-        code = o.get("onull", 0) & 0x3F
-        self.vnull = ONULL_STEP_V * (code - 64 if code & 0x20 else code)
+        self.vnull = ONULL_STEP_V * (o.get("onull", ONULL_ZERO) - ONULL_ZERO)
         if o["frc"] == 1 or o["pre"]:
             self.v1 = self.v2 = self.vmid
         v = self.held()
-        sserr = int(abs(v) > p["sserr_frac"] * self.amp)
+        t = (o.get("thr", THR_ZERO) - THR_ZERO) * self.lsb_thr
+        vc = p["cmp_offset_v"]
+        self.cmpa = int(v > t + vc)
+        sserr = int(self.cmpa or v < -t + vc)
+        self.sgn = int(v > p["sgn_offset_v"])
         vclo = int(self.v2 < self.vlo + p["vmon_margin_v"])
         vchi = int(self.v2 > self.vhi - p["vmon_margin_v"])
         i_ss = self.pump16(v) * o["pcode"] / 16 if (o["ssen"] and not o["pcal"]) else 0.0
@@ -458,14 +496,12 @@ class Plant:
             self.dn = None
         elif self.up is None:
             self.up = 0.0
-        if not o["cnten"]:
-            self.cacc, self.cntck = 0.0, 0
         toggles = []
         fs = self.freq_scale
         for (t0, dt, on, Phi, G) in self.pieces:
             x0, x1 = self.v1, self.v2
             if o["pcal"]:                       # ring on the calibration node, filter held
-                dth = fs * self.ring_lin(o["band"], self.cal_node(o["psgn"]))[0] * dt
+                dth = fs * self.ring_lin(o["band"], self.cal_node(o["psgn"], o["pcode"]))[0] * dt
             else:
                 u = i_ss if on else 0.0
                 self.v1 = Phi[0][0] * x0 + Phi[0][1] * x1 + G[0] * u

@@ -13,32 +13,37 @@ loop model.
 |---|---|---|
 | refck | in | reference clock, 250 MHz |
 | rst_n | in | active-low asynchronous reset |
-| cntck | in | f_out/8 from the divider, enabled by cnten |
+| cntck | in | div's counting chain, f/8 (its bit 2); runs while cnten is high, holds when low |
+| cntq1, cntq0 | in | the chain's f/4 and f/2 stages (bits 1, 0); read only while the chain stands still |
 | flag | in | PFD: divided edge outside the dead zone (two-flop synchronised) |
-| sserr | in | sscmp: held voltage beyond 0.7 A_d (synchronised) |
+| sserr | in | sscmp: held voltage above T or below -T (synchronised) |
+| cmpa | in | sscmp: held voltage above T (synchronised) |
+| sgn | in | sscmp: held voltage above zero (synchronised) |
 | vclo, vchi | in | vmon: VCTRL below / above its window (synchronised) |
 | nsel_strap[2:0] | in | NSEL at reset, N = 12 + NSEL |
 | addr[2:0], wdata[7:0], we | in | register bus |
 | rdata[7:0] | out | register read data (combinational) |
 | band[4:0] | out | ring band |
-| pcode[4:0] | out | sub-sampling pump code (16 during trim) |
-| onull[5:0] | out | sub-sampling pump's input offset null, 5 mV a step, two's complement (R4-4; set by the trim, 0 from reset and at each trim's start; not readable on the register bus) |
+| pcode[4:0] | out | sub-sampling pump code (16 in the pick pair and the A_d dwell, P1 in the final pair) |
+| onull[7:0] | out | sscp's input offset null, offset binary (128 none), 2.5 mV a step; a code above 128 adds (code - 128) x 2.5 mV to VSP - VSN as the pump sees it; 128 from reset and at each trim's start |
+| thr[6:0] | out | sscmp's threshold, offset binary (64 = 0), T = (THR - 64) VDD / 128 |
 | nsel[2:0] | out | divider setting in use |
 | ssen | out | sub-sampling pump enable |
 | fllen | out | helper pump enable |
 | dzw | out | PFD dead zone: 0 narrow, 1 wide |
 | frc[1:0] | out | VCTRL force: 00 free, 01 VMID (10 VLO, 11 VHI reserved) |
 | pre | out | C1 precharge (first 25 cycles) |
-| cnten | out | CNTCK divider enable (while a count runs) |
-| pcal, psgn | out | pump calibration mode and input sign |
+| cnten | out | counting chain enable (exactly the count's window) |
+| pcal | out | pump calibration: inputs from the +-VDD/7 ladder, output into Rcal, C1 and C2 parked |
+| psgn | out | with pcal: +VDD/7 (1) or -VDD/7 (0) |
 | lock | out | locked |
-| cal_fail | out | calibration failed (band, trim or count time-out) |
+| cal_fail | out | calibration failed (band, trim, beat, count with no CNTCK edge) |
 
 ## Registers
 
 | Addr | Access | Bits |
 |---|---|---|
-| 0 | rw | [0] BAND override, [1] PCODE override, [2] NSEL override (a change restarts from band search) |
+| 0 | rw | [0] BAND override, [1] PCODE override (no trim: ONULL 128, THR window from A_NOM), [2] NSEL override (a change restarts from band search) |
 | 1 | rw | [4:0] BAND override value |
 | 2 | rw | [4:0] PCODE override value (reset 16) |
 | 3 | rw | [2:0] NSEL override value; a write restarts from band search |
@@ -47,27 +52,44 @@ loop model.
 | 6 | ro | [4:0] pcode in use |
 | 7 | ro | [2:0] nsel in use |
 
+## Counts
+
+A count is the ring over a window of REFCK cycles at f/2 (freq_count): CNTEN is high for
+exactly the window; the CNTCK side counts CNTCK's rising edges E and is never cleared;
+at the window's start and one cycle after its end (the chain static) the logic reads E
+and u = {~CNTCK, CNTQ1, CNTQ0}; ring cycles K = 8 (E1 - E0) + u1 - u0 and the count is
+K / 2, so N f_ref gives 4N over 8 cycles, 24N over 48 and 64N over 128. No CNTCK edge in
+a window is a dead ring: cal_fail (DR-10).
+
 ## Sequence
 
-PRE (25 cycles, PRE high, FRC VMID) -> band search (5 trials MSB first, each settle 2 +
-count 32; keep a bit when count <= 4N; the final band is the last kept trial, whose
-count is reused; only when no bit is kept is band 0 counted once more; a final count
-more than 8 % off 4N is cal_fail) -> pump trim (PCAL; Cp and Cm at PCODE 16, settle 8 +
-count 128 each; the offset's count S = Cp + Cm - 8 C32, C32 the band search's final
-count at VMID; ONULL estimate E = round(20 |S| / max(D, D_NOM / 2)) steps of 5 mV, 6
-cycles; when E >= 10 (50 mV, above C32's quantisation of about 32 mV) and the band
-search ran, ONULL takes it, and only if D < (D_NOM + 1) / 2 as well (a code past 31: the offset clipped the
-calibration node) are Cp and Cm counted again with the null in (1.1 us more); PCODE =
-round(16 D_NOM / D), D_NOM = 31, by restoring division in 6 cycles, clipped to 4..31,
-cal_fail outside or D <= 0) -> helper acquisition (DZW narrow). Handover
-(DZW wide, SSEN high) after 32 FLAG-low cycles, or after 64 cycles with no two FLAG
-cycles in a row (the helper's tail, where the divided edge sits on the zone's edge with
-sparse short pulses; both bound the frequency error well inside 0.13 %, reasoning in
-lock_det.sv). After handover FLAG is ignored 4 cycles (the narrow zone's FLAG still in
-the pfd's latch and the synchroniser) and SSERR 64 cycles; lock after 32 SSERR-low
-cycles. Loss of lock (FLAG, or SSERR in 2 of the last 8 cycles) re-acquires through the
-helper. While locked VCLO/VCHI step the band down/up by one and re-acquire. A count
-with no CNTCK echo times out in the REFCK domain and raises cal_fail (DR-10).
+| Step | REFCK cycles (plan gains, N = 16) | Outputs | What |
+|---|---|---|---|
+| PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
+| band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
+| pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
+| beat | 11 + 11 + 25-40 | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 80 Cp) / D): the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P from rise to rise: 17..24 cycles (10.4-14.7 MHz) passes, else ONULL += round((96 P - 1920) / (P D)) and again, cal_fail after 3 |
+| A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
+| P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
+| final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
+| code | 11, beside the helper | FLLEN | PCODE = round(2 P1 KA_NOM / (A2 D1)), cal_fail outside 1..31; THR window 64 + round(7 A2 / 20) (0.7 A), mid code (P+ + P-) / 2; SSERR counts from here (win_en) |
+| helper | about 370 (plan file, C1 30 pF) | FLLEN, DZW narrow | handover (DZW wide, SSEN) after 32 FLAG-low cycles, or 64 with no two FLAG cycles in a row |
+| settle, lock | 96 and on | SSEN | FLAG ignored 4 cycles, SSERR 64; lock after 32 SSERR-low cycles; loss: FLAG, or SSERR in 2 of the last 8 counted cycles |
+| locked | | | re-null: one cycle in 16 THR at the mid code, SSERR of that sample and the next masked, SGN read; after 64 reads ONULL + 1 on at least 41 high, - 1 on at most 23; VCLO/VCHI step the band by exactly one (R5-10) and re-acquire |
+
+A write of NSEL restarts from band search (band override: from the trim).
+
+## Design constants
+
+| Constant | Where | Value | Meaning |
+|---|---|---|---|
+| KA_NOM | bw_trim.sv | 3295 | A D (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref); the model designer sets it |
+| A_NOM | bw_trim.sv | 48 | peak search seed and the window without a trim: A_d 0.25-0.29 V over VDD / 128 |
+| P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 3 | the beat's CMPA period, REFCK cycles |
+| TIE | renull.sv | 8 | re-null tie band (of 64 reads) |
+| N_QUIET, N_ISO, N_SETTLE, N_LOCK, N_BLANK | lock_det.sv | 32, 64, 64, 32, 4 | handover and lock |
+| TOL_PCT | band_search.sv | 8 | band search's final count against 4N |
+| VDD/7, 2.5 mV, VDD/128 | sscp, sscmp (bench/logic_tb/plant.py PCAL_FRAC, ONULL_STEP_V) | | the arithmetic's 40, 80, 1920, 96 and 7/20 follow from them |
 
 ## Logic bench (`logic`)
 
@@ -75,74 +97,68 @@ with no CNTCK echo times out in the REFCK domain and raises cal_fail (DR-10).
 logic_bench and logic_cases, RTL): builds rtl/*.sv in Icarus (cocotb 2.x runner) and
 runs the cases of bench/logic_tb/cases.py around the plant of bench/logic_tb/plant.py,
 the loop model's equations (model/loop.py) per reference cycle: ring f(BAND, VCTRL) per
-band, divider (N = 12 + NSEL) and CNTCK = f/8, the sampler (A_d sin of the phase error),
-the sub-sampling pump's current curve with saturation, the pfd's dead zones (pulse past
-the zone, FLAG) and fllcp, sscmp (0.7 of the held wave's amplitude), vmon's window, the
-filter R, C1, C2 exactly discretised. Gains come from a model parameter file (default
-model/params_plan.json); the plant's own keys and defaults are in plant.py. A file from
-the model bench (bench/model_bench.py's model_params.json, or a seed of its
-model_params_mc.json) also brings its measured ring (`_ring_points`, `_window_v`), the
-pump's offset (`_v_offset`) and the code its gm_eff was read at (`_pcode`,
-`_pcodes_by_n`); the pfd's zones, which it does not measure, are then the plan's. Prints `cases`, `failures` and a
-`note:` line per failed case; exits non-zero when the simulator can't run or a case
-crashes. `--case cold_start --n 16 --params FILE` prints `lock_us` (also
-`bench.logic.cold_start(params, n)`, for the model bench). `--seeds MC_FILE --n N
-[--ring-from FILE] [--jobs 2]` runs it for each seed of a model bench seeds file and
-prints `seeds_locked` and `seeds_locked_5us` (a seed without gains counts as not
-locked; the seeds' files carry no ring, so --ring-from puts the matched die's measured
-ring under them).
+band, divider (N = 12 + NSEL) and the counting chain (ring cycles mod 8, CNTCK its bit 2,
+held while CNTEN is low), the sampler (A_d sin of the phase error), the pulsed pump (its
+current curve times PCODE / 16 for d T each cycle, its input offset and ONULL's 2.5 mV
+steps), PCAL (the average current from +-VDD/7 into Rcal = 33 R to VMID, the filter
+parked), sscmp (CMPA, SSERR, SGN against THR's signed threshold with a comparator offset),
+the pfd's dead zones (pulse past the zone, FLAG) and fllcp, vmon's window, the filter R,
+C1, C2 exactly discretised. Gains come from a model parameter file (default
+model/params_plan.json); the plant's own keys and defaults are in plant.py. Prints
+`cases`, `failures` and a `note:` line per failed case (a failing case stays in as a
+listed miss); exits non-zero when the simulator can't run or a case crashes.
+`--case cold_start --n 16 --params FILE` prints `lock_us` (also
+`bench.logic.cold_start(params, n)`, for the model bench); `--seeds` as before.
 
-Cases (each pass/fail): `reset_xz` (no X/Z on any output in reset, through a cold start,
-at every read address, and in a reset while locked), `cold_start_n12`, `cold_start_n16`
-(within 1 degree of the settled phase and lock high within 5 us; frequency error at
-handover under 0.13 %), `cal_fail_dead_ring` and `cal_fail_out_of_band` (cal_fail with
-SSEN low), `handover_freq_error` (R2-2: +-0.13 % at handover with the pump's measured
-ss_hot curve, no loss of lock), `handover_phase_sweep` (R2-3, DR-4: 8 handover phases
-over an output cycle at N = 12 and 16, each a cold start within 5 us with no loss),
-`slip_after_lock` (DR-4: one output cycle gained over 8 cycles must drop lock and lock
-again), `drift_band_step` (DR-6: the ring drifts -10 % and +10 % while locked; the band
-steps and the loop locks again), `nsel_16_to_12`, `loss_and_recovery`, `offset_null`
-(R4-4: a pump offset of -+0.12 V at A_d 0.1 V/rad, past sscmp's threshold unless
-nulled: ONULL within 40 mV of it, lock within 5 us, no loss).
+Lock is judged as the phase within 1 degree of its settled value, the settled value
+moved by each re-null step (asin of the held voltage at which the pump's current is zero,
+with the null in force), and lock high.
 
-Results (RTL, plant at model/params_plan.json, `signoff sim signoff/ringclock.toml logic
-`, branch h-coldstart, commit "Logic bench: offset_null case ..."): 12 cases, 0
-failures; cold start 4.160 us (N = 12) and 4.132 us (N = 16); worst over the handover
-sweep 4.472 us, frequency error at handover at most 33 ppm, no FLAG after SSEN; +-0.13 %
-handovers lock 0.88-1.02 us after handover with no loss; offset_null: ONULL 20 and -29
-for +-120 mV, lock 4.096 and 3.952 us. About 33 CPU-seconds (40 s wall, with other
-work on the machine). Earlier (commit "Logic bench: cold_start() puts the project's root on the
-runner's path", D_NOM 24 with its own Rcal): the plant's assumed 10 ps runt
-(pfd_min_pulse_s) moved the sweep's worst to 4.516 us at 5 ps and 4.240 us at 20 ps;
-`cold_start` at the plan's gains with rscale 1.2, cscale 1.1: 4.704 us.
+| Case | Checks |
+|---|---|
+| reset_xz | no X/Z on any output in reset, through a cold start, at every read address, in a reset while locked |
+| cold_start_n12, cold_start_n16 | lock within 5 us, no loss, frequency error at handover under 0.13 % |
+| cal_fail_dead_ring, cal_fail_out_of_band | cal_fail with SSEN low (no CNTCK edge; ring x0.5, x3) |
+| handover_freq_error | +-0.13 % at handover with ss_hot's measured pump curve, N = 12 and 16: no loss |
+| handover_phase_sweep | 8 handover phases, N = 12 and 16, each locked within 5 us with no loss |
+| slip_after_lock | one output cycle gained over 8 cycles drops lock, and the loop locks again |
+| drift_band_step | the ring drifts -10 % and +10 % while locked: the band steps, the loop locks again |
+| nsel_16_to_12 | NSEL written while locked: locks at 3.0 GHz within 5 us |
+| loss_and_recovery | VCTRL and C1 jump 60 mV: loss seen, lock again within 5 us |
+| offset_null | pump offset -+0.2 V (3 sigma before the null): null residual within (12 + 2) / D counts of VDD/7, lock within 5 us, no loss |
+| trim_ad | A = A2 / 2 THR LSBs against the plant's A_d within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
+| renull_locked | locked at the plan's gains, the re-null steps ONULL; lock held to the end, the phase within 1 degree of its value before each step for 1000 cycles after it |
 
-At the corners' measured gains (`python3 bench/logic.py --case cold_start --params
-tests/cases/model_params_<corner>.json --n 12|16`, the model bench's files of a CI run
-of main at 8502a84, wscale = 2, schematic gains; same commit), lock within 1 degree:
+Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.25 V/rad,
+gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
 
-| corner | N = 12 | N = 16 | band (12 / 16) | PCODE (12 / 16) |
-|---|---|---|---|---|
-| tt | 4.088 us | 3.964 us | 9 / 18 | 20 / 19 |
-| ss_hot | 4.876 us | 4.492 us | 18 / 30 | 25 / 28 |
-| ff_cold | 3.760 us | 3.604 us | 0 / 5 | 13 / 12 |
-| ff_hot | 3.268 us | 4.044 us | 5 / 14 | 20 / 20 |
+| Figure | Value |
+|---|---|
+| cases, failures | 14, 0 |
+| cold start N = 12 / 16 | 4.064 / 4.648 us (band 11 / 19, PCODE 25 / 19) |
+| handover sweep, worst | 4.752 us; frequency error at handover at most 499 ppm; no FLAG after SSEN |
+| trim end (PCAL falls), N = 16 | cycle 718 (2.87 us); helper to handover 369 cycles, lock 96 after |
+| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5-14.5 MHz; PCODE 19 against the exact 18.77 |
+| offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.884 / 4.952 us |
+| renull_locked | ONULL +5 -> +2 in three steps at 8.56, 12.65, 16.75 us; largest phase move 0.60 degree; no loss |
+| run time | 107 CPU-s (105 s wall) |
+| fault sserr_window_off (tests/faults) | 11 of 14 cases fail |
 
-Seeds (`python3 bench/logic.py --seeds tests/cases/model_params_mc_<corner>.json --n 16
---jobs 2`, and `--n 12 --ring-from tests/cases/model_params_<corner>.json`; commit
-"Logic bench: --seeds ..."): every seed the model bench gave gains locks, at N = 16
-within 5 us (tt 7, ss_hot 3, ff_cold 12, ff_hot 6 of 30; worst 4.312, 4.452, 3.756,
-4.012 us), at N = 12 on the matched die's ring the same counts, tt's seed 22 at 5.364 us
-(+149 mV offset: the null's second round). The other seeds have no gains from the model
-bench (its trim's cal_fail, mostly offset-clipped counts, a few with no lock point or
-no oscillation), so they count as never locking here.
+At C1 = 15 pF (the plan after R5, the file not yet moved): cold start N = 16 4.192 us,
+N = 12 3.956 us (`--params` with C1 changed alone).
 
-One such call of `bench.logic.cold_start(params, n)`: about 12 s wall and 13 CPU-s
-(tt, N = 16). Before the plant took the plan's pfd zones for a file without them, none
-of these locked (docs/failures.md).
+The committed corner files (tests/cases/model_params_<corner>.json) are the design before
+R5 (A_d 0.05-0.17 V/rad): the trim now reads that A_d and asks a code past 31, cal_fail
+(tt: P1 29, PCODE 31+). They come back with the model bench's files of the new blocks.
 
-Plant simplifications: FRC VMID settles at once; while PCAL is high the filter holds its
-charge and the ring runs on the calibration node (VMID + i(+-0.1 V) Rcal, Rcal = 60 R of
-the filter's kind, R4-1, inside the pump's compliance 0.15-0.55 V); helper charge lands
-as an impulse; the pump is linear in its code (no slice errors) and its offset null an
-input-referred shift; the pfd's zones are the plan's unless the file gives them; no
-noise; mismatch only as a seed's gains and offset.
+The null's residual: S = Cp + Cm - 12 C_mid carries C_mid's one count (8 cycles at f/2)
+times 12: up to 12 / D counts of VDD/7, about +-50 mV at D = 24 (the plan file's gains),
+-12.5 mV in these runs; the re-null then walks it out at one step (0.6 degree) in about
+4.1 us.
+
+Plant simplifications: FRC VMID and the calibration node settle at once; the filter holds
+its charge while PCAL is high; helper charge lands as an impulse; the pump is linear in its
+code (no slice errors); its offset null an input-referred shift; the pfd's zones are the
+plan's unless the file gives them; SGN's latch its own offset (sgn_offset_v); no DAC
+settling (the trim drops the first 3 samples after a THR change anyway); no noise;
+mismatch only as a seed's gains and offset.
