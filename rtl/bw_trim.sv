@@ -7,13 +7,17 @@
 // A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref:
 //   ONULL = 128 + round((1920 N + 96 - 80 Cp) / D)   (an LSB moves Cp by D / 80;
 //   12.5 MHz is 1.2 counts over 48 cycles), settle 8, then CMPA's period at THR 64
-//   is checked: 17..24 cycles (10.4-14.7 MHz); else ONULL moves by
-//   round((96 P - 1920) / (P D)) (the 12.5 MHz left over) and the check repeats.
+//   is checked: 17..24 cycles (10.4-14.7 MHz). On the first miss the node is counted
+//   (48 cycles, Cq) and ONULL moves along the secant through (128, Cp) and (ONULL, Cq)
+//   to the target count (the pick pair's D misleads where the pump saturates); on a
+//   later one by round((96 P - 1920) / (P D)) (the 12.5 MHz left over, the beat taken
+//   above N f_ref); N_TRY checks at most.
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
-// which it fires in all 24 (a step ends at the sample that decides it); each a 4-step search about the nominal, repeated 15 codes
-// on when it ends at its range's edge. A2 = P+ - P- (twice A in THR LSBs; both offsets
-// cancel).
+// which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
+// search over 16 codes seeded at 64 +- A_NOM, repeated 15 codes on when it ends at its
+// range's edge (twice at most). A2 = P+ - P-
+// (twice A in THR LSBs; both offsets cancel).
 // Picked code P1 = round(16 KA_NOM / (A D 128/48)) = round(12 KA_NOM / (A2 D)), 1..31.
 // Final pair at P1 and ONULL_null: settle 8 + count 128 each way, D1. PCAL falls and done
 // rises as the last count ends (the helper starts); the code follows within 11 cycles,
@@ -29,7 +33,7 @@ module bw_trim #(
   parameter int P_LO   = 17,   // CMPA period, REFCK cycles, at a beat of 14.7 MHz
   parameter int P_HI   = 24,   // ... and at 10.4 MHz
   parameter int P_TMO  = 48,   // no period within this: a beat under 5.2 MHz
-  parameter int N_TRY  = 3     // beat checks before cal_fail
+  parameter int N_TRY  = 5     // beat checks before cal_fail
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -59,13 +63,15 @@ module bw_trim #(
   localparam int DW = 24;       // divider width
   localparam int QW = 9;
   typedef enum logic [3:0] {IDLE, SETTLE, COUNT, DIV, BEAT, PER, PEAK, FAIL} st_t;
-  typedef enum logic [2:0] {D_BEAT, D_NULL, D_CORR, D_P1, D_CODE} dj_t;
+  typedef enum logic [2:0] {D_BEAT, D_NULL, D_SEC, D_CORR, D_P1, D_CODE} dj_t;
   st_t   st;
   dj_t   dj;                    // the division under way
   logic  fin;                   // the final pair (else the pick pair)
   logic  nul_pend;              // the null's division still to run (beat settle)
   logic [3:0]   s;
   logic [W-1:0] cp;
+  logic [W-1:0] cq;             // the beat's check count (PSGN 1, 48 cycles, ONULL moved)
+  logic         bq;             // that count under way
   logic signed [W+1:0]  dd;     // D of the pair just counted
   logic signed [W+1:0]  d48;    // the pick pair's D
   logic [W-1:0] d1;             // the final pair's D
@@ -76,7 +82,7 @@ module bw_trim #(
   logic [7:0]   a2;
   logic [6:0]   win, mid;
   logic [6:0]   thr_t;          // THR while trimming
-  logic [1:0]   tries;
+  logic [2:0]   tries;
   // CMPA's period
   logic         cmpa_d, per_on;
   logic [5:0]   t;
@@ -106,20 +112,28 @@ module bw_trim #(
   assign dd = $signed({2'b00, cp}) - $signed({2'b00, fc_count});
 
   // the next division's operands (rounded: floor((2 num + den) / 2 den)) and sign
-  logic signed [W+7:0] bnum;    // 1920 N + 96 - 80 Cp
+  logic signed [W+7:0] bnum;    // 1920 N + 96 - 80 Cp (or Cq)
   logic [W+7:0]        babs;
   logic [W+7:0]        nabs;    // 40 |S|
   logic [W+5:0]        sabs;
   logic [12:0]         cnum;    // |96 P - 1920|
-  logic [19:0]         mul;     // A2 D (D48 or D1), or P D48 (the beat's correction)
+  logic [27:0]         mul;     // A2 D (D48 or D1), P D48, or |ONULL - 128| |bnum|
+  logic [7:0]          mx;
+  logic [W+7:0]        my;
+  logic [7:0]          odev;    // |ONULL - 128|
+  logic [W-1:0]        cqp;     // |Cq - Cp|
   logic [DW-1:0]       dv_num_n, dv_den_n;
   assign bnum = $signed((W+8)'(1920 * 12 + 96)) + $signed((W+8)'(1920) * (W+8)'(nsel))
-              - $signed((W+8)'(80) * (W+8)'(cp));
+              - $signed((W+8)'(80) * (W+8)'((dj == D_SEC) ? cq : cp));
   assign babs = bnum[W+7] ? (W+8)'(-bnum) : (W+8)'(bnum);
   assign sabs = ss[W+5] ? (W+6)'(-ss) : (W+6)'(ss);
   assign nabs = (W+8)'(40) * (W+8)'(sabs);
   assign cnum = (t > 6'd20) ? 13'(96) * 13'(t) - 13'd1920 : 13'd1920 - 13'(96) * 13'(t);
-  assign mul  = 20'((dj == D_CORR) ? 8'(t) : a2) * 20'(fin ? d1 : d48[W-1:0]);
+  assign odev = onull[7] ? onull - 8'd128 : 8'd128 - onull;
+  assign cqp  = (cq > cp) ? cq - cp : cp - cq;
+  assign mx   = (dj == D_CORR) ? 8'(t) : (dj == D_SEC) ? odev : a2;
+  assign my   = (dj == D_SEC) ? babs : (W+8)'(fin ? d1 : d48[W-1:0]);
+  assign mul  = 28'(mx) * 28'(my);
   assign dv_num_n = (n_num << 1) + n_den;
   assign dv_den_n = n_den << 1;
 
@@ -131,6 +145,10 @@ module bw_trim #(
     case (dj)
       D_BEAT: begin n_num = DW'(babs); n_den = DW'(d48); n_neg = bnum[W+7]; end
       D_NULL: begin n_num = DW'(nabs); n_den = DW'(d48); n_neg = !ss[W+5]; end
+      D_SEC:  begin                      // secant through (128, Cp) and (ONULL, Cq)
+        n_num = (mul[27:DW-2] != '0) ? {2'b0, {(DW-2){1'b1}}} : DW'(mul);
+        n_den = DW'(80) * DW'(cqp); n_neg = bnum[W+7] ^ !onull[7] ^ (cq < cp);
+      end
       D_CORR: begin n_num = DW'(cnum); n_den = DW'(mul); n_neg = (t < 6'd20); end
       D_P1:   begin n_num = DW'(12 * KA_NOM); n_den = DW'(mul); end
       D_CODE: begin n_num = DW'(20'(2 * KA_NOM) * 20'(p1)); n_den = DW'(mul); end
@@ -152,7 +170,7 @@ module bw_trim #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
-      d48 <= '0; d1 <= '0; ss <= '0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
+      d48 <= '0; d1 <= '0; ss <= '0; cq <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
       mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
@@ -175,7 +193,11 @@ module bw_trim #(
         COUNT: if (fc_tmo) st <= FAIL;
         else if (fc_done) begin
           s <= '0;
-          if (psgn) begin
+          if (bq) begin                      // the beat's check count
+            cq <= fc_count; bq <= 1'b0; st <= DIV;
+            if (fc_count == cp) dj <= D_CORR;
+            else                dj <= D_SEC;
+          end else if (psgn) begin
             cp <= fc_count; psgn <= 1'b0; st <= SETTLE;
           end else if (dd <= 0) st <= FAIL;
           else if (!fin) begin               // pick pair: the beat's ONULL first
@@ -196,7 +218,7 @@ module bw_trim #(
               onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
             end
-            D_CORR: begin
+            D_SEC, D_CORR: begin
               onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
               s <= '0; st <= BEAT;
             end
@@ -231,9 +253,11 @@ module bw_trim #(
               sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
               thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
               any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
-            end else if (tries == 2'(N_TRY - 1)) st <= FAIL;
-            else begin
-              tries <= tries + 2'd1; dj <= D_CORR; st <= DIV;
+            end else if (tries == 3'(N_TRY - 1)) st <= FAIL;
+            else if (tries == '0 && onull != 8'd128) begin   // first miss: count where the node is
+              tries <= tries + 3'd1; bq <= 1'b1; s <= 4'd7; st <= SETTLE;
+            end else begin
+              tries <= tries + 3'd1; dj <= D_CORR; st <= DIV;
             end
           end else t <= t + 6'd1;
         end

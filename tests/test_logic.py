@@ -367,3 +367,6 @@ def test_settle_follows_the_null_steps():
     assert ref == pytest.approx(0.0) and k == 0
     b.tr = {"err": [0.0] * 600 + [1.5] * 400, "null_deg": [0.0] * 1000}   # not the null's
     assert b.settle()[1] == 600
+    assert b.end() == 1000
+    b.tr = {"null_deg": [0.0] * 900 + [0.6] * 100}
+    assert b.end() == 900 and b.end(quiet=50) == 1000

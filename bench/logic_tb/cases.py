@@ -118,8 +118,8 @@ class Bench:
             hook(self, o)
         pl = self.plant
         self.tr["err"].append(math.degrees(pl.phase_error_rad()))
-        self.tr["null_deg"].append(pl.settled_phase_deg())
         sserr, vclo, vchi, flag, toggles = pl.cycle(o)
+        self.tr["null_deg"].append(pl.settled_phase_deg())     # with this cycle's ONULL
         d.sserr.value, d.vclo.value, d.vchi.value = sserr, vclo, vchi
         d.cmpa.value, d.sgn.value = pl.cmpa, pl.sgn
         d.flag.value = self.flag_prev
@@ -158,11 +158,8 @@ class Bench:
         over cycles k0..k1; cycle None if the tail is not settled or never inside. The
         settled phase moves with each step of the re-null (renull, 2.5 mV, about 0.6
         degree): the phase is judged against the tail's, moved by the steps since."""
-        if k1 is None:                     # a null step at the very end: judge before it
-            nd = self.tr["null_deg"]
-            last = next((i for i in range(len(nd) - 1, 0, -1) if nd[i] != nd[i - 1]), 0)
-            if len(nd) - last < 3 * tail:
-                k1 = last
+        if k1 is None:
+            k1 = self.end(3 * tail)
         nd = self.tr["null_deg"][k0:k1]
         err = [e - (n - nd[-1]) for e, n in zip(self.tr["err"][k0:k1], nd)]
         if len(err) < 2 * tail:
@@ -174,6 +171,13 @@ class Bench:
         out = [i for i, e in enumerate(err) if abs(e - ref) >= SETTLE_DEG]
         first = (out[-1] + 1) if out else 0
         return ref, k0 + first
+
+    def end(self, quiet=300):
+        """The run's end for judging its settled state: before a re-null step that falls in
+        its last `quiet` cycles (the phase still moving to the step's new value)."""
+        nd = self.tr["null_deg"]
+        last = next((i for i in range(len(nd) - 1, 0, -1) if nd[i] != nd[i - 1]), 0)
+        return last if len(nd) - last < quiet else len(nd)
 
     def lock_from(self, k0=0):
         """First cycle >= k0 from which the logic's lock stays high to the end, or None."""
@@ -234,7 +238,7 @@ def cold_figures(b):
             "band": b.tr["band"][-1], "pcode": b.tr["pcode"][-1], "onull": b.tr["onull"][-1],
             "losses": sum(1 for a, c in zip(b.tr["ssen"], b.tr["ssen"][1:]) if a and not c),
             "flags_after_ssen": sum(f for f, s in zip(b.tr["flag"], b.tr["ssen"]) if s),
-            "freq_err_ppm": (b.tr["freq"][-1] / (b.tr["nsel"][-1] + 12) / b.p["f_ref"] - 1) * 1e6}
+            "freq_err_ppm": (b.tr["freq"][b.end() - 1] / (b.tr["nsel"][-1] + 12) / b.p["f_ref"] - 1) * 1e6}
 
 
 # ====================================================================== cases

@@ -68,7 +68,7 @@ a window is a dead ring: cal_fail (DR-10).
 | PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
 | band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
-| beat | 11 + 11 + 25-40 | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 80 Cp) / D): the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P from rise to rise: 17..24 cycles (10.4-14.7 MHz) passes, else ONULL += round((96 P - 1920) / (P D)) and again, cal_fail after 3 |
+| beat | 11 + 11 + 25-40 | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 80 Cp) / D): the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P from rise to rise: 17..24 cycles (10.4-14.7 MHz) passes; on the first miss a 48-cycle count Cq there and ONULL along the secant through (128, Cp) and (ONULL, Cq), on later ones ONULL += round((96 P - 1920) / (P D)); cal_fail after 5 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
@@ -85,7 +85,7 @@ A write of NSEL restarts from band search (band override: from the trim).
 |---|---|---|---|
 | KA_NOM | bw_trim.sv | 3295 | A D (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref); the model designer sets it |
 | A_NOM | bw_trim.sv | 48 | peak search seed and the window without a trim: A_d 0.25-0.29 V over VDD / 128 |
-| P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 3 | the beat's CMPA period, REFCK cycles |
+| P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 5 | the beat's CMPA period, REFCK cycles, and checks before cal_fail |
 | TIE | renull.sv | 8 | re-null tie band (of 64 reads) |
 | N_QUIET, N_ISO, N_SETTLE, N_LOCK, N_BLANK | lock_det.sv | 32, 64, 64, 32, 4 | handover and lock |
 | TOL_PCT | band_search.sv | 8 | band search's final count against 4N |
@@ -138,14 +138,18 @@ gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
 | cold start N = 12 / 16 | 4.064 / 4.648 us (band 11 / 19, PCODE 25 / 19) |
 | handover sweep, worst | 4.752 us; frequency error at handover at most 499 ppm; no FLAG after SSEN |
 | trim end (PCAL falls), N = 16 | cycle 718 (2.87 us); helper to handover 369 cycles, lock 96 after |
-| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5-14.5 MHz; PCODE 19 against the exact 18.77 |
+| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5-14.5 MHz; PCODE 18-19 against the exact 18.77 |
 | offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.884 / 4.952 us |
 | renull_locked | ONULL +5 -> +2 in three steps at 8.56, 12.65, 16.75 us; largest phase move 0.60 degree; no loss |
-| run time | 107 CPU-s (105 s wall) |
+| run time | 113 CPU-s (113 s wall) |
 | fault sserr_window_off (tests/faults) | 11 of 14 cases fail |
 
-At C1 = 15 pF (the plan after R5, the file not yet moved): cold start N = 16 4.192 us,
-N = 12 3.956 us (`--params` with C1 changed alone).
+Cold starts off the plan (bench.logic.cold_starts, one run; N = 12 / 16, us): C1 15 pF (the
+plan after R5, the file not yet moved) 3.948 / 4.084; A_d 0.29 4.736 / 4.428; A_d 0.21 (past
+the search's seeded range) 4.860 / 5.324; rscale 1.2 cscale 1.1 5.496 / 5.364; pump +0.25 V
+and comparator -40 mV 5.236 / 5.700, -0.25 V and +40 mV 6.228 / 6.380 (beyond 3 sigma, the
+pump's curve saturating in the pick pair); tt's measured ring at A_d 0.27 4.672 / 5.288;
+Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) cal_fail at N = 12 (a code past 31), 4.604 at 16.
 
 The committed corner files (tests/cases/model_params_<corner>.json) are the design before
 R5 (A_d 0.05-0.17 V/rad): the trim now reads that A_d and asks a code past 31, cal_fail
