@@ -144,12 +144,19 @@ gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
 | run time | 113 CPU-s (113 s wall) |
 | fault sserr_window_off (tests/faults) | 11 of 14 cases fail |
 
-Cold starts off the plan (bench.logic.cold_starts, one run; N = 12 / 16, us): C1 15 pF (the
-plan after R5, the file not yet moved) 3.948 / 4.084; A_d 0.29 4.736 / 4.428; A_d 0.21 (past
-the search's seeded range) 4.860 / 5.324; rscale 1.2 cscale 1.1 5.496 / 5.364; pump +0.25 V
-and comparator -40 mV 5.236 / 5.700, -0.25 V and +40 mV 6.228 / 6.380 (beyond 3 sigma, the
-pump's curve saturating in the pick pair); tt's measured ring at A_d 0.27 4.672 / 5.288;
-Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) cal_fail at N = 12 (a code past 31), 4.604 at 16.
+Cold starts off the plan (bench.logic.cold_starts, one run, commit "Trim: the beat's first
+miss ..."):
+
+| Plant | N = 12 | N = 16 |
+|---|---|---|
+| C1 15 pF (the plan after R5; the file not yet moved) | 3.896 us | 4.012 us |
+| A_d 0.29 V/rad | 4.704 us | 4.380 us |
+| A_d 0.21 V/rad (past the seeded range: both searches go on 15 codes) | 5.564 us | 5.760 us |
+| rscale 1.2, cscale 1.1 | 5.556 us | 5.648 us |
+| pump +0.25 V, comparator -40 mV (past 3 sigma; the pick pair's -VDD/7 side saturates) | 5.236 us | 5.700 us |
+| pump -0.25 V, comparator +40 mV | 5.420 us | 6.104 us |
+| tt's measured ring (tests/cases), A_d 0.27 | 4.604 us | 5.172 us |
+| Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) | cal_fail (a code past 31) | 4.600 us |
 
 The committed corner files (tests/cases/model_params_<corner>.json) are the design before
 R5 (A_d 0.05-0.17 V/rad): the trim now reads that A_d and asks a code past 31, cal_fail
