@@ -89,14 +89,43 @@ def test_pulse_across_an_edge_keeps_its_charge():
 
 
 def test_continuous_estimate_reproduces_review_figure():
-    # design-review.md DR-1: K = 6.0e3, R 10 k, C1 30 p, C2 0.3 p, delay 2.1 ns:
-    # 14.4 MHz and 0.4 dB (continuous estimate).
-    p = loop.check_params(PLAN)
+    # design-review.md DR-1, the old pump: K = 6.0e3, R 10 k, C1 30 p, C2 0.3 p, pulse
+    # from 0.24 ns over 0.94 T (centroid 2.12 ns): 14.4 MHz and 0.4 dB (continuous estimate).
+    p = loop.check_params(dict(PLAN, C1=30e-12, Td=0.24e-9, d=0.94))
     p["gm_eff"] *= 6.0e3 / loop.ct_gain(p)
     bw, pk = loop.ct_bw_peak(p)
     assert loop.ct_delay(p) == pytest.approx(2.12e-9, rel=1e-3)
     assert bw / 1e6 == pytest.approx(14.4, rel=0.03)
     assert pk == pytest.approx(0.4, abs=0.05)
+
+
+def test_continuous_estimate_reproduces_r6_5():
+    # design-review.md R6-5, the pulsed pump: the same K = 6.0e3 with the charge centred
+    # 0.3 ns after the sample gives 12.2 MHz, not 14.4
+    p = loop.check_params(dict(PLAN, C1=30e-12, Td=0.3e-9 - PLAN["d"] / PLAN["f_ref"] / 2))
+    p["gm_eff"] *= 6.0e3 / loop.ct_gain(p)
+    assert loop.ct_delay(p) == pytest.approx(0.3e-9, rel=1e-9)
+    bw, _ = loop.ct_bw_peak(p)
+    assert bw / 1e6 == pytest.approx(12.2, rel=0.01)
+
+
+def test_plan_gain_is_k0():
+    # K = A_d gm_eff 2 pi Kvco = 0.27 x 1.72 uA/V x 2 pi x 2.3 GHz/V = 6.711e3 /s (R6-5's K0)
+    assert loop.ct_gain(loop.check_params(PLAN)) == pytest.approx(6.711e3, rel=1e-3)
+
+
+def test_pulse_carries_the_average_charge():
+    # gm_eff is the cycle's average: the pulse of width d T carries gm_eff / d, so one
+    # cycle's charge per volt of held error is gm_eff T whatever d
+    p = loop.check_params(PLAN)
+    A, B, _ = loop.plant(p)
+    T = 1 / p["f_ref"]
+    for d in (1 / 12, 1 / 16, 0.5):
+        q = dict(p, d=d)
+        g = loop.pulse_gammas(A, B, T, q["Td"], d * T)
+        u = loop.loop_gain_per_rad(q) / q["A_d"]            # A per volt on the pulse
+        charge = sum(q["C1"] * gm[0, 0] + q["C2"] * gm[1, 0] for gm in g) * u
+        assert charge == pytest.approx(p["gm_eff"] * T, rel=1e-9)
 
 
 # (b) the helper's damping by hand -----------------------------------------------------
@@ -109,9 +138,9 @@ def test_helper_zeta_by_hand():
     wn, zeta = loop.helper_wn_zeta(p)
     assert wn == pytest.approx(6.1237e6, rel=1e-4)
     assert zeta == pytest.approx(0.30619, rel=1e-4)
-    # 10 uA, 10 k, 30 p, 2.3 GHz/V, N 12: 5000 * sqrt(5.75e-8) = 1.1990
+    # 10 uA, 10 k, 15 p, 2.3 GHz/V, N 12: 5000 * sqrt(2.875e-8) = 0.84779
     q = loop.check_params(dict(PLAN, N=12))
-    assert loop.helper_wn_zeta(q)[1] == pytest.approx(1.1990, rel=1e-4)
+    assert loop.helper_wn_zeta(q)[1] == pytest.approx(0.84779, rel=1e-4)
 
 
 def test_helper_sampled_matches_its_second_order():
@@ -130,7 +159,7 @@ def test_helper_spread_picks_worst_case():
     (zmin, corner, kv, n), (zmax, _, _, _) = loop.helper_spread(
         loop.check_params(PLAN), track_r=False)
     assert (corner, kv, n) == ("ff_cold", 1.7e9, 16)
-    assert zmin == pytest.approx(5000 * 0.8 * math.sqrt(0.9 * 10e-6 * 1.7e9 * 30e-12 / 16),
+    assert zmin == pytest.approx(5000 * 0.8 * math.sqrt(0.9 * 10e-6 * 1.7e9 * 15e-12 / 16),
                                  rel=1e-9)
     assert zmax > zmin
 
@@ -279,7 +308,8 @@ def test_cli_prints_figures():
                           "peak_ct_db"]
     vals = {k: float(v) for k, v in figs.items()}
     assert 10 < vals["bw_mhz"] < 20 and vals["peak_db"] < 1.5
-    assert vals["helper_zeta"] == pytest.approx(1.038, rel=1e-3)
+    # 5000 * sqrt(10 uA * 2.3 GHz/V * 15 pF / 16) = 0.73422
+    assert vals["helper_zeta"] == pytest.approx(0.73422, rel=1e-3)
 
 
 @pytest.mark.parametrize("item", ["Rx=10e3", "R=ten", "R"])
@@ -330,3 +360,13 @@ def test_garbled_case_files_fail(name):
     res = subprocess.run([sys.executable, "-m", "model.loop", "--params", str(path)],
                          cwd=ROOT, capture_output=True, text=True)
     assert res.returncode != 0 and "bw_mhz" not in res.stdout
+
+
+def test_plan_spread_meets_the_plan():
+    # architecture.md R5: the plan's gains, K x0.8-1.2 and the R/C corners: about
+    # 11.5-18.9 MHz and at most about 1.05 dB (sampled model)
+    p = loop.check_params(PLAN)
+    w = loop.worst([loop.run(q) for _, _, q in loop.spread_cases(p)])
+    assert w["bw_lo_mhz"] == pytest.approx(11.54, abs=0.05)
+    assert w["bw_hi_mhz"] == pytest.approx(18.98, abs=0.05)
+    assert w["peak_max_db"] == pytest.approx(1.045, abs=0.01)
