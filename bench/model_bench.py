@@ -1,78 +1,112 @@
 #!/usr/bin/env python3
 """Bench `model`: the blocks that set the loop, measured at this corner, then the
-bandwidth trim as the logic runs it and the sampled loop model for N = 12 to 16, matched
-and over mc_samples fixed seeds of threshold mismatch.
+bandwidth trim as rtl/bw_trim.sv runs it and the sampled loop model for N = 12 to 16,
+matched and over mc_samples fixed seeds of threshold mismatch.
 
 Measured here (schematic, this corner's header and netlist):
-  ring      f(BAND, VCTRL) at VMID for the band search and at VLO and VHI in each band
-            it picks (N = 12..16): a parabola gives the lock point, the local Kvco and
-            the trim's counts
-  A_d       the slope of VSP - VSN, the sampler tracking the real ring tap through
-            isobuf (bench/tb_model_ring.sp), times T / 2 pi, at the same points
-  pump      sscp's current against VSP - VSN for each of its five slices (codes 1, 2, 4,
-            8, 16), at the held common mode measured above and VCTRL = VMID
-  filter    R, C1, C2 of ip/lpf.sp as the netlist states them, times rscale and cscale
-  delays    PEN's start after SMP's fall and its duty (bench/tb_refbuf.sp, shortened)
-  helper    fllcp's up and down currents at VMID (bench/tb_model_fllcp.sp)
-The trim (rtl/bw_trim.sv): at PCODE 16 the pump's input steps to +-0.1 V and its output
-drives a calibration resistor to VMID; CNTCK = f/8 is counted over 128 REFCK cycles each
-way; D = Cp - Cm; PCODE = round(16 D_NOM / D), clipped to 4..31, cal_fail outside or at
-D <= 0. The calibration resistor is not in ip/ yet: R_CAL below is the plan's (R4-1,
-"about 60 R", of the filter's kind, so it carries rscale).
-The cold start (rows cold_start and cold_start_mismatch): bench/logic.py's cold_starts,
-the RTL in Icarus around the plant, at N = 12 and 16 with the matched die's parameters
-and with each seed's that trims (on the matched die's measured ring); a die that never
-locks prints inf (no value, a failed row). The logic's offset null (ONULL, R4-4) acts
-in the plant only: sscp has no null input yet, and the bench's own trim applies none. Each die's pump, helper and each ring point run as decks of their own, two at a
-time: a deck that finds no solution is that seed's miss and never stops the others.
+  ring      f(BAND, VCTRL) at VMID for the band search, at VLO, VMID and VHI in each band
+            the search can pick, and at each lock point -+ DV_LOCAL (bench/tb_model_ring.sp,
+            one ngspice process in pipe mode): the band's parabola, the local Kvco
+  A_d       the sampler on the real tap (sspd on P0/N0, held in track): the slope of VSP -
+            VSN where it crosses, times T / 2 pi, and the held wave over a period, whose
+            peaks the trim's search reads; CK's rise after the crossing the loop locks on
+  pump      sscp's current at DC (PEN high) against VSP - VSN for each slice, with PCAL at
+            +-VDD/7 and at two null codes (bench/tb_model_fllcp.sp, one deck a die); for the
+            matched die the same pump with PEN pulsed, one ring period a reference cycle,
+            gives the average over a cycle against the DC current and the charge's centre
+  filter    R, C1, C2 of ip/lpf.sp as the netlist states them; Rcal as lpf holds VCTRL
+            with PCAL high (its current-to-voltage at DC)
+  helper    fllcp's up and down currents at VMID (the same deck)
+The trim (the RTL's arithmetic on these blocks): band search at VMID, 5 trials of 8 counted
+cycles (f/2 resolution); pick pair at PCODE 16 through Rcal, 2 x 48 cycles: D, the offset S
+and ONULL; A from the held beat's peaks on sscmp (24 samples a step, seeded 4-step
+searches, THR steps VDD/128); P1 = round(16 KA_NOM / (A D 128/48)); final pair at P1, 2 x
+128 cycles: D1; PCODE = round(P1 KA_NOM / (A D1)), cal_fail outside 1..31. Locked, the
+re-null holds the pump's zero at the held level 0, where A_d and gm are read.
+Each seed: the same trim and model on its own ring at the matched 4.0 GHz lock point (its
+frequency shift scales the matched ring's table; its A_d scales the matched A_d at each N),
+its own pump and helper. sscmp's copies are drawn, but sscmp is not simulated: its offset
+cancels in A, and the threshold DAC is a resistor ladder.
+The cold start (rows cold_start and cold_start_mismatch): bench/logic.py's cold_starts, the
+RTL in Icarus around the plant, at N = 12 and 16 for the matched die and N = 16 for each
+seed that trims; a die that never locks prints inf (no value, a failed row).
 """
 import json
 import math
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import os
 import re
 import resource
+import shutil
 import sys
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
+from scipy.interpolate import PchipInterpolator  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import (F_REF, BenchError, band_bits, deck, figure, main,  # noqa: E402
+from bench.run import (F_REF, BenchError, NgspicePipe, deck, figure, main,  # noqa: E402
                        mismatch_copies, window)
-from bench.logic_tb import plant  # noqa: E402
 from model import loop  # noqa: E402
 
 N_RANGE = range(12, 17)        # N = 12 + NSEL
-
-
-D_NOM = plant.D_NOM             # rtl/bw_trim.sv's parameter (the logic bench's plant reads it from the RTL)
-CODE_TRIM = 16                 # the code the trim measures at
-TRIM_VIN = 0.1                 # the pump's input during the trim, V (each sign)
-R_CAL = 600e3                  # calibration resistor, ohm: "about 60 R" of the plan's 10 k (R4-1); a
-                               # resistor of the filter's kind, so it carries rscale, but its own part
-COUNT_CYCLES = 128             # REFCK cycles a trim count (rtl/bw_trim.sv)
-CNT_DIV = 8                    # CNTCK = f / 8
-SEARCH_CYCLES = 32             # REFCK cycles a band-search count (rtl/README.md)
-CODE_MIN, CODE_MAX = 4, 31
+K0 = 6.7e3                     # the loop gain the trim aims at with R = 10 kohm (R6-5), /s
+R0 = 10e3
+CODE_TRIM = 16                 # the code the pick pair counts at
+CODE_MIN, CODE_MAX = 1, 31
 BITS = (1, 2, 4, 8, 16)
-PUMP_SWEEP, PUMP_STEP = 0.2, 0.04  # the pump's input sweep, V: the trim's +-0.1 V and the held swing
-PHASES = (0.0, 0.5, 0.999)     # counter phases: where the first CNTCK edge falls in a count
-RING_STOP = 2e-9               # ring point: start-up by 0.5 ns (settled to 0.01 ps a period)
-RING_FROM = 0.6e-9
-RING_STEP = "4p"               # 60 steps a cycle at 4 GHz (frequency 0.1 % of the 1 ps run)
-VC_COMPLIANCE = (0.15, 0.55)   # sscp's output compliance (ip/sscp.sp): the trim's VCTRL stops there
-DV_LOCAL = 0.02                # the ring at each lock point -+ DV_LOCAL: local Kvco and A_d (the
-                               # band's parabola through VLO, VMID, VHI misread the local slope by 11 % at tt)
-PEAK_UNSTABLE_DB = 1000.0     # an unstable loop's row: bandwidth 0 MHz, peaking 1000 dB (both fail)
+ONULL_MID = 128                # offset binary: 128 is no null
+NULL_RATIO = 40                # (VDD/7) / LSB_null in the RTL's ONULL arithmetic: 0.1 V / 2.5 mV
+THR_MID = 64                   # sscmp's threshold code for T = 0; T = (THR - 64) VDD/128
+SEARCH_CYCLES, PICK_CYCLES, FINAL_CYCLES = 8, 48, 128
+BEAT_HZ = (10e6, 12.5e6, 15e6) # the A search's beat: lowest, aimed, highest
+PEAK_SAMPLES = 24              # samples a threshold step
+PEAK_STEPS = (8, 4, 2, 1)      # the seeded 4-step searches
+SSERR_FRAC = 0.7
+PHASES = (0.0, 0.5, 0.999)     # counter phases: where the first f/2 edge falls in a count
+VC_COMPLIANCE = (0.15, 0.55)   # sscp's output compliance: the calibration node stops there
+DV_LOCAL = 0.02                # the ring at each lock point -+ DV_LOCAL: local Kvco
+RING_STOP, RING_FROM = 1.3e-9, 0.35e-9  # a ring point: from the kick, read from 0.35 ns
+SEED_STOP = 1.0e-9             # a seed's ring point: 2.6 periods at 4 GHz read; the matched
+                               # point's frequency is read over the same window
+OWN_N = (12, 14, 16)           # the lock bands measured across VCTRL; the others' shape interpolated
+CAL_DV = 0.1                   # an own band's points beside VMID: where the trim's counts run
+RING_STEP = "6p"               # 42 steps a period at 4 GHz: f 0.17 % under a 2 ps run (tt), the
+                               # same for every die, so a seed's shift against the matched holds
+PUMP_SWEEP, PUMP_STEP = 0.3, 0.05    # sscp's input sweep at DC, V
+NULL_PROBE = 32                # null codes 128 -+ 32 measure the null's step
+RCAL_PROBE_A = 0.5e-6          # the current that measures Rcal
+PULSE_VIN = (-0.1, 0.0, 0.1)   # the matched pump's pulsed points (V)
+PULSE_N = (16,)                # ... at these ratios (at tt 12 gave a gain 0.5 % above 16's)
+PULSE_RISE = 40e-12            # PEN's edges in the pulsed run (15 ps stopped ngspice at the first
+                               # edge with max steps of 20 ps: timestep too small)
+CK_TO_PEN_S = 40e-12           # refbuf's CK rise to PEN rise: two kit flip-flops' clock to Q
+                               # and a gate (an estimate; refbuf is not run here)
+PEAK_UNSTABLE_DB = 1000.0      # an unstable loop's row: bandwidth 0 MHz, peaking 1000 dB
 MC_SEED0 = 2000                # seed k draws from numpy's default_rng(MC_SEED0 + k)
+SEED_JOBS = 2                  # ngspice processes at once
 # Every block that sets the loop's gain, offset or thresholds: one draw a FinFET line, each
-# seed's copies written once and included by every mismatch deck, so that a seed's bias is
-# the same die in the ring's, the pump's and the helper's decks.
-MC_CELLS = ["ring", "ring_cell", "ring_bias", "isobuf", "sspd", "bias", "sscp", "fllcp", "sscmp"]
+# seed's copies written once and included by each of its decks.
+MC_CELLS = ["ring", "ring_cell", "ring_bias", "sspd", "bias", "sscp", "fllcp", "sscmp"]
+RING_VECTORS = ["v(p0)", "v(n0)", "v(vsp)", "v(vsn)", "v(ck)"]
+
+
+def rtl_parameter(name, path=None):
+    """An integer parameter of rtl/bw_trim.sv, or None when the RTL has no such line."""
+    path = Path(path) if path else ROOT / "rtl" / "bw_trim.sv"
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", path.read_text()) if path.is_file() else None
+    return int(found.group(1)) if found else None
+
+
+# KA_NOM: A x D1 at code 16 (A in THR steps, D1 over 128 cycles at f/2) that gives K0 with
+# R = 10 kohm, from tt's matched blocks (this bench prints ka_nom at each corner). The RTL's
+# parameter wins where rtl/bw_trim.sv has one.
+KA_NOM_BENCH = 3600
+KA_NOM = rtl_parameter("KA_NOM") or KA_NOM_BENCH
 
 
 # ================================================================ measurement functions
@@ -85,13 +119,12 @@ def tap_figures(t, tap, held, t_from, levels=LEVELS):
     """Frequency (Hz) of the tap's differential wave, and the sampler's gain at each held
     level: A(level) = the held difference's slope where it crosses `level` (rising and
     falling crossings, magnitudes averaged) times T / 2 pi, in V/rad; NaN where the held
-    wave does not cross the level twice each way. The loop settles where the held voltage
-    equals the pump's input offset, so its A_d is A at that level (A(0) for a matched die)."""
+    wave does not cross the level twice each way."""
     t, tap, held = (np.asarray(x, dtype=float) for x in (t, tap, held))
     late = t >= t_from
     edges = measure.crossings(t[late], tap[late], 0.0, "rise")
-    if len(edges) < 3:
-        raise measure.MeasureError(f"tap: {len(edges)} rising crossings after {t_from:.3g} s, need 3")
+    if len(edges) < 2:
+        raise measure.MeasureError(f"tap: {len(edges)} rising crossings after {t_from:.3g} s, need 2")
     f = measure.frequency(edges)
     h = 0.005 / f                  # secant across the crossing: +-0.5 % of a period (-0.016 %)
     tl, hl = t[late], held[late]
@@ -111,18 +144,63 @@ def tap_figures(t, tap, held, t_from, levels=LEVELS):
     return f, curve
 
 
-def count(f_hz, phase, cycles=COUNT_CYCLES, f_ref=F_REF, div=CNT_DIV):
-    """CNTCK edges in `cycles` reference cycles, the first edge `phase` of a CNTCK period
-    into the window (0 <= phase < 1)."""
+def period_frequency(t, tap):
+    """Frequency from the differential tap's zero crossings, rising to rising and falling to
+    falling (an offset makes the halves unequal: seed 0 at tt crossed 129 and 114 ps apart
+    in turn), the whole periods of both directions pooled; two crossings of one direction
+    at least."""
+    spans, periods = 0.0, 0
+    for d in ("rise", "fall"):
+        x = measure.crossings(t, tap, 0.0, d)
+        if len(x) >= 2:
+            spans += x[-1] - x[0]
+            periods += len(x) - 1
+    if not periods:
+        raise measure.MeasureError("tap: under two crossings in either direction")
+    return periods / spans
+
+
+def held_wave(t, tap, held, t_from, points=64):
+    """The held difference over one period against the phase (0..1 from the tap's rising
+    crossing), averaged over the whole periods after t_from: `points` values."""
+    t, tap, held = (np.asarray(x, dtype=float) for x in (t, tap, held))
+    late = t >= t_from
+    edges = measure.crossings(t[late], tap[late], 0.0, "rise")
+    if len(edges) < 2:
+        raise measure.MeasureError(f"tap: {len(edges)} rising crossings after {t_from:.3g} s, need 2")
+    phase = (np.arange(points) + 0.5) / points
+    waves = [np.interp(a + phase * (b - a), t, held) for a, b in zip(edges[:-1], edges[1:])]
+    return np.mean(waves, axis=0)
+
+
+def ck_after_crossing(t, tap, ck, vdd, t_from):
+    """Mean time from each falling crossing of the tap (where the loop locks: a lagging
+    output holds VSP > VSN, which speeds the ring) to CK's next rise through VDD/2."""
+    t, tap, ck = (np.asarray(x, dtype=float) for x in (t, tap, ck))
+    late = t >= t_from
+    falls = measure.crossings(t[late], tap[late], 0.0, "fall")
+    rises = measure.crossings(t[late], ck[late], vdd / 2, "rise")
+    gaps = [rises[rises > x][0] - x for x in falls if np.any(rises > x)]
+    if not gaps:
+        raise measure.MeasureError("no CK rise after a falling crossing of the tap")
+    return float(np.mean(gaps))
+
+
+def count(f_hz, phase, cycles, f_ref=F_REF):
+    """The logic's count of `cycles` reference cycles at f/2 resolution (CNTCK edges x 4
+    plus the latched low bits), the first f/2 edge `phase` of its period into the window."""
     if not 0 <= phase < 1:
         raise ValueError(f"counter phase {phase} outside [0, 1)")
-    return math.floor(f_hz * cycles / (div * f_ref) + phase)
+    return math.floor(f_hz * cycles / (2 * f_ref) + phase)
+
+
+def round_half_up(x):
+    return math.floor(x + 0.5)
 
 
 def band_search(f_vmid, n, phase=0.5):
-    """rtl/band_search.sv: five trials MSB first at VMID, a bit kept when the count over
-    32 cycles is <= 4N. f_vmid: {band: Hz} (only the bands visited are read). Returns
-    (band, list of the bands tried)."""
+    """Five trials MSB first at VMID, a bit kept when the 8-cycle count is <= 4N.
+    f_vmid: {band: Hz} (only the bands visited are read). Returns (band, tried)."""
     band, tried = 0, []
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
@@ -134,60 +212,129 @@ def band_search(f_vmid, n, phase=0.5):
     return band, tried
 
 
-def trim_code(d, d_nom=D_NOM):
-    """rtl/bw_trim.sv: PCODE = floor((32 D_NOM + D) / 2D), clipped to 4..31; returns
-    (code, fail). D <= 0 fails at the old code (16)."""
-    if d <= 0:
-        return CODE_TRIM, True
-    q = min((32 * d_nom + d) // (2 * d), 32)     # the RTL's divider stops at 32
-    if q > CODE_MAX:
-        return CODE_MAX, True
-    if q < CODE_MIN:
-        return CODE_MIN, True
-    return int(q), False
+def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
+    """sscmp's seeded 4-step search on the held beat: wave is the held difference over one
+    ring period (uniform in phase), sampled once a reference cycle, so sample k sits at
+    phase0 + k f_beat / f_ref. A step tests THR on PEAK_SAMPLES new samples: `above` True
+    asks CMPA to fire at least once (P+), False in all of them (P-). From seed_thr the
+    steps 8, 4, 2, 1 go up on a pass and down on a fail; the answer is the largest THR
+    that passed. Returns (THR, samples used)."""
+    w = np.asarray(wave, dtype=float)
+    k = [0]
+
+    def test(thr):
+        idx = k[0] + np.arange(PEAK_SAMPLES)
+        k[0] += PEAK_SAMPLES
+        ph = (phase0 + idx * f_beat / f_ref) % 1.0
+        v = np.interp(ph * len(w), np.arange(len(w) + 1), np.append(w, w[0]))
+        fired = v > (thr - THR_MID) * lsb
+        return bool(fired.any() if above else fired.all())
+
+    thr = seed_thr
+    for step in PEAK_STEPS:
+        thr += step if test(thr) else -step
+    if not test(thr):
+        thr -= 1
+    return thr, k[0]
 
 
-def pump_current(bits_a, code, v):
-    """The pump's current at `code` and input v: the sum of its slices' currents
-    (each slice is a separate pair of mirror outputs; the sum was checked at tt
-    against code 31). bits_a: {1: (volts, amps), 2: ..., 16: ...}."""
-    total = 0.0
-    for bit in BITS:
-        if code & bit:
-            vv, ii = bits_a[bit]
-            total = total + np.interp(v, vv, ii)
-    return total
+def trim_codes(a, d, d1=None, ka_nom=None):
+    """P1 = round(16 KA_NOM / (A D 128/48)) from the pick pair; with the final pair's D1,
+    PCODE = round(P1 KA_NOM / (A D1)). Returns (P1, PCODE or None, fail)."""
+    ka_nom = KA_NOM if ka_nom is None else ka_nom
+    if a <= 0 or d <= 0:
+        return CODE_TRIM, None, True
+    p1 = round_half_up(CODE_TRIM * ka_nom * PICK_CYCLES / (a * d * FINAL_CYCLES))
+    p1 = min(max(p1, CODE_MIN), CODE_MAX)
+    if d1 is None:
+        return p1, None, False
+    if d1 <= 0:
+        return p1, None, True
+    code = round_half_up(p1 * ka_nom / (a * d1))
+    return p1, code, not CODE_MIN <= code <= CODE_MAX
 
 
-def lock_point(bits_a, code, curve, levels=LEVELS):
-    """Where the loop settles and its small-signal gains there: the pump's current is zero
-    at its input offset v0, and the held voltage must sit there, so A_d is the sampler's
-    gain at the level v0 (curve: A at each of `levels`). Returns (gm at v0 in A/V, A_d in
-    V/rad, v0 in V), or None when there is no lock point: the pump's curve has no zero
-    inside its sweep, or the held wave never reaches v0."""
-    vv = bits_a[BITS[0]][0]
-    i = np.array([pump_current(bits_a, code, x) for x in vv])
-    sign = np.nonzero(np.diff(np.sign(i)))[0]
-    if not len(sign):
-        return None
-    k = sign[np.argmin(np.abs(vv[sign]))]          # the zero nearest zero input
-    v0 = vv[k] - i[k] * (vv[k + 1] - vv[k]) / (i[k + 1] - i[k])
-    if not levels[0] <= v0 <= levels[-1]:
-        return None
-    j = min(np.searchsorted(levels, v0), len(levels) - 1)
-    if not (np.isfinite(curve[j]) and np.isfinite(curve[max(j - 1, 0)])):
-        return None
-    a_d = float(np.interp(v0, levels, curve))
-    h = 0.01
-    gm = (pump_current(bits_a, code, v0 + h) - pump_current(bits_a, code, v0 - h)) / (2 * h)
-    return float(gm), a_d, float(v0)
+def onull_code(s, d):
+    """ONULL = 128 - round((S / D) (VDD/7) / LSB_null), held to 0..255."""
+    return min(max(ONULL_MID - round_half_up(s / d * NULL_RATIO), 0), 255)
+
+
+class Pump:
+    """One die's sscp: the average current over a reference cycle at each code, input and
+    null, from its DC curves: average = gain d I_dc + injection x (slices on), with the
+    matched pulsed run's gain and injection (pulse_map). bits {1: (v, i), ...} at DC;
+    cal {+1: i, -1: i} at code 16 with PCAL high; null_lsb in V (input-referred)."""
+
+    def __init__(self, bits, cal, null_lsb, pulse=None):
+        self.bits, self.cal, self.null_lsb = bits, cal, null_lsb
+        # {N: (gain, injection)} at two ratios, linear in N between (and beyond) them
+        self.pulse = pulse or {16: (1.0, 0.0)}
+        v16, i16 = bits[16]
+        # the ladder's input as the pair sees it: where the code-16 curve meets the PCAL current
+        self.v_cal = {s: self._invert(v16, i16, cal[s]) for s in (1, -1)}
+
+    @staticmethod
+    def _invert(v, i, target):
+        if not (min(i) <= target <= max(i)):
+            raise ValueError(f"PCAL current {target:.3g} A outside the code-16 sweep")
+        order = np.argsort(i)
+        return float(np.interp(target, np.asarray(i)[order], np.asarray(v)[order]))
+
+    def dc(self, code, v):
+        total = 0.0
+        for bit in BITS:
+            if code & bit:
+                vv, ii = self.bits[bit]
+                total = total + np.interp(v, vv, ii)
+        return total
+
+    def avg(self, code, v, onull, d):
+        """Average current (A) at `code`, held input v, null code onull, pulse duty d."""
+        vin = v + (onull - ONULL_MID) * self.null_lsb
+        gain, inject = self.at(1 / d)
+        return gain * d * self.dc(code, vin) + inject * bin(code).count("1")
+
+    def at(self, n):
+        """The pulsed map's (gain, injection) at ratio n."""
+        ns = sorted(self.pulse)
+        if len(ns) == 1:
+            return self.pulse[ns[0]][:2]
+        (n0, n1) = ns[0], ns[-1]
+        w = (n - n0) / (n1 - n0)
+        return tuple((1 - w) * a + w * b for a, b in zip(self.pulse[n0][:2], self.pulse[n1][:2]))
+
+    def avg_cal(self, code, sign, onull, d):
+        return self.avg(code, self.v_cal[sign], onull, d)
+
+    def zero(self, code, onull, d):
+        """The held input at which the average current is zero, or None inside no sweep."""
+        vv = self.bits[16][0]
+        i = np.array([self.avg(code, x, onull, d) for x in vv])
+        sign = np.nonzero(np.diff(np.sign(i)))[0]
+        if not len(sign):
+            return None
+        k = sign[np.argmin(np.abs(vv[sign]))]
+        return float(vv[k] - i[k] * (vv[k + 1] - vv[k]) / (i[k + 1] - i[k]))
+
+    def gm(self, code, v, onull, d, h=0.01):
+        return (self.avg(code, v + h, onull, d) - self.avg(code, v - h, onull, d)) / (2 * h)
+
+
+def pulse_map(dc_pairs, avg_pairs, d):
+    """Average current against d x DC current (least squares over the pulsed points):
+    returns (gain, injection a slice on at code 16)."""
+    x = d * np.asarray(dc_pairs, dtype=float)
+    y = np.asarray(avg_pairs, dtype=float)
+    if len(x) < 2 or np.ptp(x) <= 0:
+        raise ValueError("the pulsed points do not span the pump's current")
+    gain, inject = np.polyfit(x, y, 1)
+    return float(gain), float(inject)
 
 
 def read_sweep(path, names):
-    """A wrdata file of a DC sweep (wr_singlescale, wr_vecnames; bench/measure.py's reader
-    takes transients only): {'v-sweep': array, name: array}. Raises on a missing file, a
-    header that does not start with v-sweep, a missing name, a ragged, non-numeric or
-    non-finite row, or no rows."""
+    """A wrdata file of a DC sweep (wr_singlescale, wr_vecnames): {'v-sweep': array, name:
+    array}. Raises on a missing file, a header that does not start with v-sweep, a missing
+    name, a ragged, non-numeric or non-finite row, or no rows."""
     p = Path(path)
     if not p.is_file():
         raise measure.MeasureError(f"{p}: no such file")
@@ -217,21 +364,91 @@ def read_sweep(path, names):
     return out
 
 
-def quad_fit(volts, freqs):
-    """f(V) as the parabola through a band's points (three or more)."""
-    if len(volts) < 3:
-        raise ValueError("a band needs three points for its parabola")
-    return np.polyfit(volts, freqs, 2)
+class BandCurve:
+    """One band's f(VCTRL): monotone cubic (PCHIP) through its measured points."""
+
+    def __init__(self, points):
+        pts = sorted(dict(points).items())
+        if len(pts) < 3:
+            raise ValueError("a band needs three points for its curve")
+        v, f = (np.array(x, dtype=float) for x in zip(*pts))
+        self.v, self.f = v, f
+        self.p = PchipInterpolator(v, f, extrapolate=True)
+        self.dp = self.p.derivative()
+
+    def __call__(self, v):
+        return float(self.p(v))
+
+    def slope(self, v):
+        return float(self.dp(v))
 
 
-def lock_vctrl(fit, f_target, vlo, vhi):
-    """VCTRL in [vlo, vhi] where the band's parabola gives f_target, or None."""
-    roots = np.roots(np.asarray(fit) - np.array([0, 0, f_target]))
-    found = [r.real for r in roots if abs(r.imag) < 1e-9 and vlo - 1e-9 <= r.real <= vhi + 1e-9]
-    if not found:
+class ShapedCurve:
+    """A band measured at VMID only: the shape f / f(VMID) of the measured bands on either
+    side, interpolated by band, times the band's own f at VMID."""
+
+    def __init__(self, lo, hi, w, f_mid, vmid):
+        self.parts = ((lo, (1 - w) * f_mid / lo(vmid)), (hi, w * f_mid / hi(vmid)))
+
+    def __call__(self, v):
+        return sum(c(v) * k for c, k in self.parts)
+
+    def slope(self, v):
+        return sum(c.slope(v) * k for c, k in self.parts)
+
+
+def complete_vmid(f_vmid, bands=range(32)):
+    """f at VMID for every band: the measured ones, the others log-linear in band between
+    (or beyond) the nearest measured bands (the bands are geometric)."""
+    keys = sorted(f_vmid)
+    if len(keys) < 2:
+        raise ValueError("two bands at VMID at least")
+    out = {}
+    for b in bands:
+        if b in f_vmid:
+            out[b] = f_vmid[b]
+            continue
+        lo = max([k for k in keys if k < b], default=keys[0])
+        hi = min([k for k in keys if k > b], default=keys[-1])
+        if lo == hi:
+            lo, hi = (keys[0], keys[1]) if b < keys[0] else (keys[-2], keys[-1])
+        w = (b - lo) / (hi - lo)
+        out[b] = math.exp((1 - w) * math.log(f_vmid[lo]) + w * math.log(f_vmid[hi]))
+    return out
+
+
+class BandCurves(dict):
+    """{band: curve}: a BandCurve for each band with measured points ({band: [(V, f), ...]}),
+    any other band a ShapedCurve from the measured bands on either side, made when asked."""
+
+    def __init__(self, measured, f_vmid, vmid):
+        super().__init__({b: BandCurve(pts) for b, pts in measured.items()})
+        self.own, self.f_vmid, self.vmid = sorted(self), complete_vmid(f_vmid), vmid
+
+    def __missing__(self, b):
+        if b not in self.f_vmid:
+            raise KeyError(b)
+        keys = self.own
+        lo = max([k for k in keys if k < b], default=keys[0])
+        hi = min([k for k in keys if k > b], default=keys[-1])
+        w = 0.0 if hi == lo else (b - lo) / (hi - lo)
+        self[b] = ShapedCurve(self[lo], self[hi], w, self.f_vmid[b], self.vmid)
+        return self[b]
+
+    def __contains__(self, b):
+        return b in self.f_vmid
+
+
+def band_curves(measured, f_vmid, vmid, bands=()):
+    return BandCurves(measured, f_vmid, vmid)
+
+
+def lock_vctrl(curve, f_target, vlo, vhi, scale=1.0):
+    """VCTRL in [vlo, vhi] where the band's curve (times scale) gives f_target, or None."""
+    g = lambda v: curve(v) * scale - f_target
+    if g(vlo) * g(vhi) > 0:
         return None
-    mid = (vlo + vhi) / 2
-    return float(min(found, key=lambda r: abs(r - mid)))
+    return float(brentq(g, vlo, vhi, xtol=1e-7))
 
 
 def filter_values(netlist, rscale, cscale):
@@ -262,101 +479,166 @@ def spice_number(text):
 
 def worst_over(rows, misses):
     """The rows' figures over the dies that lock: smallest and largest bandwidth (MHz) and
-    largest peaking (dB). A die that never locks (cal_fail, no lock point) has no
-    bandwidth: any miss sets the smallest bandwidth to 0 MHz, so the low row fails; the
-    high and peaking rows are taken over the dies that lock. An unstable loop comes as a
-    row of 0 MHz and PEAK_UNSTABLE_DB."""
+    largest peaking (dB). Any miss sets the smallest bandwidth to 0 MHz, so the low row
+    fails; the high and peaking rows are taken over the dies that lock. An unstable loop
+    comes as a row of 0 MHz and PEAK_UNSTABLE_DB."""
     if not rows:
         raise ValueError("no die locks")
     lo = 0.0 if misses else min(r["bw_mhz"] for r in rows)
     return lo, max(r["bw_mhz"] for r in rows), max(r["peak_db"] for r in rows)
 
 
+# ================================================================ one die's trim and loop
+
+class Die:
+    """What the trim and the loop see of one die: its ring table (band parabolas at VMID,
+    scaled by its frequency shift), its held wave and A_d at each N, its pump and helper."""
+
+    def __init__(self, name, fits, f_vmid, vlo, vmid, vhi, scale, a_d, waves, t_ck, pump, icp, rcal, vdd):
+        self.name, self.fits, self.f_vmid = name, fits, f_vmid
+        self.vlo, self.vmid, self.vhi, self.scale = vlo, vmid, vhi, scale
+        self.a_d, self.waves, self.t_ck = a_d, waves, t_ck         # {n: ...}
+        self.pump, self.icp, self.rcal, self.vdd = pump, icp, rcal, vdd
+
+    def f(self, band, v):
+        return self.fits[band](v) * self.scale
+
+    def vcal(self, code, sign, onull, d):
+        v = self.vmid + self.pump.avg_cal(code, sign, onull, d) * self.rcal
+        return float(np.clip(v, *VC_COMPLIANCE))
+
+
+def trim(die, n, ph):
+    """The trim on one die at N = n, counter phases ph (a dict of the counts' phases:
+    search, mid, cp, cm, fp, fm). Returns a dict of what it found, with 'fail' set to the
+    reason when the logic would end in cal_fail."""
+    d = 1 / n
+    out = {"n": n, "fail": None}
+    band, _ = band_search({b: f * die.scale for b, f in die.fits.f_vmid.items()}, n, ph["search"])
+    out["band"] = band
+    c_mid = count(die.f(band, die.vmid), ph["mid"], SEARCH_CYCLES)
+    cp = count(die.f(band, die.vcal(CODE_TRIM, 1, ONULL_MID, d)), ph["cp"], PICK_CYCLES)
+    cm = count(die.f(band, die.vcal(CODE_TRIM, -1, ONULL_MID, d)), ph["cm"], PICK_CYCLES)
+    dd, s = cp - cm, cp + cm - 12 * c_mid
+    out.update(c_mid=c_mid, cp=cp, cm=cm, d=dd, s=s)
+    if dd <= 0:
+        out["fail"] = f"D = {dd} counts in the pick pair"
+        return out
+    onull = onull_code(s, dd)
+    out["onull"] = onull
+    # the beat: ONULL steps from the null with PCAL high, PSGN = 1, until the ring runs
+    # BEAT_HZ above N f_ref; the step that lands nearest the aim
+    f_lock = n * F_REF
+    beats = {o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock for o in range(256)}
+    o_beat = min(beats, key=lambda o: abs(beats[o] - BEAT_HZ[1]))
+    f_beat = beats[o_beat]
+    out["f_beat_mhz"] = f_beat / 1e6
+    if not BEAT_HZ[0] <= f_beat <= BEAT_HZ[2]:
+        out["fail"] = f"no null code sets a {BEAT_HZ[0] / 1e6:.0f}-{BEAT_HZ[2] / 1e6:.0f} MHz beat (nearest {f_beat / 1e6:.1f} MHz)"
+        return out
+    lsb = die.vdd / 128
+    wave = die.waves[n]
+    a_nom = round_half_up(0.27 / lsb)           # the searches' seeds: the plan's A_d as a peak
+    p_hi, used = peak_search(wave, f_beat, ph["beat"], THR_MID + a_nom, True, lsb)
+    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, THR_MID - a_nom, False, lsb)
+    a = (p_hi - p_lo) / 2
+    out.update(p_hi=p_hi, p_lo=p_lo, a=a)
+    p1, _, fail = trim_codes(a, dd)
+    out["p1"] = p1
+    if fail:
+        out["fail"] = f"A = {a} THR steps, D = {dd}: no pick code"
+        return out
+    fp = count(die.f(band, die.vcal(p1, 1, onull, d)), ph["fp"], FINAL_CYCLES)
+    fm = count(die.f(band, die.vcal(p1, -1, onull, d)), ph["fm"], FINAL_CYCLES)
+    d1 = fp - fm
+    _, code, fail = trim_codes(a, dd, d1)
+    out.update(d1=d1, pcode=code, thr_sserr=THR_MID + round_half_up(SSERR_FRAC * a))
+    if fail:
+        out["fail"] = f"PCODE {code} from A = {a}, D1 = {d1} (cal_fail outside {CODE_MIN}..{CODE_MAX})"
+    return out
+
+
+def locked(die, n, t, base):
+    """The loop at the trim's code: the re-null holds the pump's zero at the held level 0,
+    so the pump's gain is its slope at its own zero and A_d the tap's slope at the crossing.
+    Returns the model's parameters and figures, or a string saying why it never locks."""
+    d = 1 / n
+    band, code = t["band"], t["pcode"]
+    v = lock_vctrl(die.fits[band], n * F_REF, die.vlo, die.vhi, die.scale)
+    if v is None:
+        return f"band {band} does not reach {n * F_REF / 1e9:.2f} GHz inside VLO..VHI"
+    kvco = die.fits[band].slope(v) * die.scale
+    z = die.pump.zero(code, ONULL_MID, d)
+    if z is None:
+        return f"the pump at code {code} has no zero inside its sweep"
+    onull = ONULL_MID + round_half_up(z / die.pump.null_lsb)
+    if not 0 <= onull <= 255:
+        return f"the pump's offset {1e3 * z:.0f} mV is past the null's range"
+    gm = die.pump.gm(code, 0.0, onull, d)
+    if gm <= 0:
+        return f"pump gain {gm:.3g} A/V at code {code}"
+    td = die.t_ck[n] + CK_TO_PEN_S + base["_switch_delay_s"]
+    p = loop.check_params(dict(base, N=n, Kvco_hz_per_v=kvco, A_d=die.a_d[n], gm_eff=gm, d=d, Td=max(td, 0.0),
+                               Icp=die.icp))
+    bw, peak = loop.sampled_bw_peak(p)
+    if not math.isfinite(bw):
+        bw, peak = 0.0, PEAK_UNSTABLE_DB
+    return {"n": n, "band": band, "vctrl": v, "code": code, "kvco": kvco, "a_d": die.a_d[n], "gm": gm,
+            "v0": z, "td": p["Td"], "k": loop.ct_gain(p), "bw_mhz": bw / 1e6, "peak_db": peak, "params": p}
+
+
+def evaluate(die, base, phase_sets):
+    """Trim and loop at each N and each set of counter phases; returns (rows, None) or
+    (rows so far, why the die never locks). Rows hold one entry a distinct (N, code)."""
+    rows, seen = [], set()
+    for n in N_RANGE:
+        for ph in phase_sets:
+            t = trim(die, n, ph)
+            if t["fail"]:
+                return rows, f"cal_fail at N = {n}: {t['fail']}"
+            if (n, t["pcode"]) in seen:
+                continue
+            seen.add((n, t["pcode"]))
+            got = locked(die, n, t, base)
+            if isinstance(got, str):
+                return rows, f"N = {n}: {got}"
+            rows.append(dict(got, trim=t))
+    return rows, None
+
+
+def phase_sets(phases):
+    """Counter phase sets: each count at each of `phases` in turn, the others at 0.5."""
+    keys = ("search", "mid", "cp", "cm", "fp", "fm")
+    out = [dict.fromkeys(keys, 0.5) | {"beat": 0.3}]
+    for key in keys:
+        for ph in phases:
+            if ph != 0.5:
+                out.append(dict(out[0], **{key: ph}))
+    return out
+
+
+def ka_nom_of(die, base, band, n=16):
+    """A x D1 at code 16 (continuous: the held wave's half peak-to-peak in THR steps, the
+    count difference over 128 cycles at f/2) that would give K0 R0 / R on this die; with A,
+    D1 and the locked row at code 16."""
+    d = 1 / n
+    wave = die.waves[n]
+    a = (max(wave) - min(wave)) / 2 / (die.vdd / 128)
+    d1 = (die.f(band, die.vcal(16, 1, ONULL_MID, d)) - die.f(band, die.vcal(16, -1, ONULL_MID, d))) \
+        * FINAL_CYCLES / (2 * F_REF)
+    got = locked(die, n, {"band": band, "pcode": 16}, base)
+    if isinstance(got, str):
+        raise BenchError(f"ka_nom: the matched die at code 16: {got}")
+    r = base["R"] * base["rscale"]
+    return a * d1 * K0 * R0 / (got["k"] * r), a, d1, got
+
+
 # ================================================================ decks
-
-def ring_deck(body, steps, name):
-    """A ring deck with a .control block: for each (band, VCTRL) the point is set, the
-    circuit reset, RING_STOP simulated and the waves written to name_k.txt."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for k, (band, volt, vectors) in enumerate(steps):
-        control += [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
-        control += ["reset", f"tran {RING_STEP} {RING_STOP:.3e} 0 {RING_STEP}",
-                    f"wrdata {name}_{k:03d}.txt {' '.join(vectors)}", "destroy all"]
-    control += ["echo RINGCLOCK DONE", ".endc"]
-    return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
-
-
-RING_VECTORS = ["v(p0)", "v(n0)", "v(vsp)", "v(vsn)"]
-
-
-def ring_point_files(run, jobs):
-    """Runs each ring point as its own deck, SEED_JOBS at a time; jobs {name: (deck body,
-    (band, vctrl))}; returns {name: wrdata file, or a string saying why it has none}. A
-    point whose deck finds no solution runs once more with the swing ladder's DC values as
-    Newton's first guess (NODESET_LADDER). At ss_cold some points of the ring deck (the
-    ring held by .ic) found no operating point from the default guess and some from that
-    one, each the other way about; no point met failed both."""
-    failed = seed_decks(run, {n: ring_deck(body, [(*pt, RING_VECTORS)], n) for n, (body, pt) in jobs.items()},
-                        minutes=10)
-    again = [n for n, why in failed.items() if why]
-    retry = seed_decks(run, {f"{n}g": ring_deck(nodeset_ladder(jobs[n][0]), [(*jobs[n][1], RING_VECTORS)], f"{n}g")
-                             for n in again}, minutes=10) if again else {}
-    out = {}
-    for n in jobs:
-        if not failed[n]:
-            out[n] = run.dir / f"{n}_000.txt"
-        elif not retry[f"{n}g"]:
-            out[n] = run.dir / f"{n}g_000.txt"
-        else:
-            out[n] = f"{failed[n]}; with the ladder's first guess {retry[f'{n}g']}"
-    return out
-
-
-NODESET_LADDER = ".nodeset v(vsw)={0.5*vdd}"
-
-
-def nodeset_ladder(body):
-    """The ring deck with the bias block's swing ladder node (ip/bias.sp: VSW at 0.5 VDD on
-    its own ladder, gates only, so that is its DC value) as Newton's first guess."""
-    return re.sub(r"(?im)^\.end\s*$", NODESET_LADDER + "\n.end", body, count=1)
-
-
-def ring_points(run, points, tag):
-    """{(band, vctrl): (f, A(level) as tap_figures gives it, held common mode)} for each
-    point of the matched ring, one deck a point, SEED_JOBS at a time."""
-    body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
-    points = list(dict.fromkeys(points))
-    names = {f"{tag}{i}": pt for i, pt in enumerate(points)}
-    files = ring_point_files(run, {n: (body, pt) for n, pt in names.items()})
-    out = {}
-    for n, pt in names.items():
-        path = files[n]
-        if isinstance(path, str):
-            raise BenchError(f"the matched ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {path}")
-        w = measure.read_wrdata(path, ["time"] + RING_VECTORS)
-        held = w["v(vsp)"] - w["v(vsn)"]
-        try:
-            f, curve = tap_figures(w["time"], w["v(p0)"] - w["v(n0)"], held, RING_FROM)
-        except measure.MeasureError as error:
-            raise BenchError(f"ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {error}") from None
-        cm = float(np.mean((w["v(vsp)"] + w["v(vsn)"])[w["time"] >= RING_FROM]) / 2)
-        out[pt] = (f, curve, cm)
-    return out
-
-
-MC_RING_CALLS = {"Xbias": "bias", "Xring": "ring", "Xiso": "isobuf", "Xisod": "isobuf", "Xpd": "sspd"}
-
-
-def seed_ring_deck(body, k):
-    """bench/tb_model_ring.sp with seed k's bias, ring, isobufs and sampler (mc_cells_mK.spice)."""
-    return seed_cells(body, k, MC_RING_CALLS)
-
 
 def judge_log(text, transient=True):
     """bench/measure.check_log, except that an operating point whose first Newton try met a
     singular matrix is accepted when any later stepping of the same operating point
-    completes (check_log accepts it only when the first stepping completes: with a seed's
-    ring, dynamic and true gmin stepping failed and source stepping completed)."""
+    completes."""
     lines = text.splitlines()
     keep = []
     for k, line in enumerate(lines):
@@ -377,15 +659,12 @@ def judge_log(text, transient=True):
 
 NO_POINT = re.compile(r"(?i)(gmin stepping failed|source stepping failed|transient op failed|"
                       r"no convergence|iteration limit|timestep too small)")
-SEED_JOBS = 2                  # ngspice processes at once for the seeds' decks
 
 
 def seed_decks(run, decks, minutes, transient=True, jobs=SEED_JOBS):
-    """Runs one deck a seed, `jobs` at a time, so that a seed whose circuit has no operating
-    point cannot stop the others: {name: None} for a deck that ran, {name: reason} for one
-    whose ngspice log says it found no solution (the seed is then a miss: that die never
-    locks). Any other failure (a time-out, a crash, an error that is not convergence)
-    stops the bench, as a check that can't run fails."""
+    """Runs one deck a die, `jobs` at a time: {name: None} for a deck that ran, {name:
+    reason} for one whose log says it found no solution (that die never locks). Any other
+    failure (a time-out, a crash, an error that is not convergence) stops the bench."""
     def one(name):
         try:
             run.ngspice_many({name: decks[name]}, minutes, transient, judge=lambda text: judge_log(text, transient))
@@ -402,35 +681,6 @@ def seed_decks(run, decks, minutes, transient=True, jobs=SEED_JOBS):
         return dict(pool.map(one, list(decks)))
 
 
-def mc_ring_points(run, samples, points, tag, skip=()):
-    """The same figures for each seed's ring + isobuf + sspd + bias (30 copies in one deck
-    spent minutes in gmin stepping for its operating point), one deck a point as
-    ring_point_files; {(band, vctrl): [(f, A(level)) or None for a ring that does not
-    oscillate, has no operating point or is not run (a seed in `skip`), ...]}."""
-    body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
-    seeds = {k: seed_ring_deck(body, k) for k in range(samples) if k not in skip}
-    files = ring_point_files(run, {f"{tag}{k}p{i}": (seeds[k], pt) for k in seeds for i, pt in enumerate(points)})
-    out = {pt: [] for pt in points}
-    for k in range(samples):
-        if k in skip:
-            for pt in points:
-                out[pt].append(None)
-            continue
-        for i, pt in enumerate(points):
-            path = files[f"{tag}{k}p{i}"]
-            if isinstance(path, str):
-                print(f"# seed {k}: ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {path}")
-                out[pt].append(None)
-                continue
-            w = measure.read_wrdata(path, ["time"] + RING_VECTORS)
-            try:
-                out[pt].append(tap_figures(w["time"], w["v(p0)"] - w["v(n0)"], w["v(vsp)"] - w["v(vsn)"], RING_FROM))
-            except measure.MeasureError as error:
-                print(f"# seed {k}: ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {error}")
-                out[pt].append(None)
-    return out
-
-
 def seed_cells(text, k, calls):
     """A deck with seed k's copies in place of the matched cells: calls {instance: cell}."""
     for inst, cell in calls.items():
@@ -440,110 +690,228 @@ def seed_cells(text, k, calls):
     return re.sub(r"(?im)^\.end\s*$", f".include mc_cells_m{k}.spice\n.end", text, count=1)
 
 
-PUMP_CODES = BITS                # step k of the code sweep (k = 1..5) sets PUMP_CODES[k - 1]
+def point_commands(band, volt, path, vdd, stop=RING_STOP):
+    """One ring point: BAND's and VCTRL's sources altered (no reset), a run from the kick."""
+    cmds = [f"alter Vb{bit} dc = {((band >> bit) & 1) * vdd:.4f}" for bit in range(5)] + [f"alter Vc dc = {volt:.5f}"]
+    return cmds + [f"tran {RING_STEP} {stop:.3e} 0 {RING_STEP}",
+                   f"wrdata {path} {' '.join(RING_VECTORS)}", "destroy all"]
 
 
-def pump_curves(run, vcm, vc, samples):
-    """sscp's output current against VSP - VSN (-+PUMP_SWEEP) for each slice alone, for
-    the matched pump and each seed's (bias and sscp copies). bench/tb_sscp.sp's sources,
-    with its five code sources made one selector (Vsel = 1..5 picks a code of
-    PUMP_CODES), one DC sweep a code. The slices add: at tt the
-    sum of the five matched slices met code 31's own sweep to 1.6e-5 of its full scale
-    (a run with code 31 in the selector; the check costs a sixth of this deck, about
-    25 s, so it is not repeated at every corner). One deck a die (the matched one, then
-    a seed's bias and sscp in place of the matched; 31 copies in one deck took 120 s at
-    tt and found no operating point at ss_cold), SEED_JOBS at a time. Returns
-    ({bit: (v, i)} matched, [{bit: (v, i)} or a string saying why it has none, per seed])."""
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp", vcm=f"{vcm:.4f}", vc=f"{vc:.4f}"), count=1)
-    for bit in range(5):
-        on = " || ".join(f"abs(v(sel) - {k + 1}) < 0.5" for k, c in enumerate(PUMP_CODES) if c >> bit & 1)
-        text, n = re.subn(rf"(?im)^Vb{bit}\s+p{bit}s\s+0\s+\{{b{bit}\*vdd\}}\s*$",
-                          f"Bb{bit} p{bit}s 0 V = ({on}) ? vdd : 0", text)
-        if n != 1:
-            raise BenchError(f"tb_sscp.sp: no line 'Vb{bit} p{bit}s 0 {{b{bit}*vdd}}' to make a selector of")
+def ring_read(path, vdd, need_curve=True, t_to=None):
+    """(f, A(level), held wave, CK after the crossing, held common mode) of one ring point,
+    read from RING_FROM (to t_to)."""
+    w = measure.read_wrdata(path, ["time"] + RING_VECTORS)
+    if t_to is not None:
+        keep = w["time"] <= t_to * (1 + 1e-9)
+        w = {k: v[keep] for k, v in w.items()}
+    tap, held = w["v(p0)"] - w["v(n0)"], w["v(vsp)"] - w["v(vsn)"]
+    late = w["time"] >= RING_FROM
+    f = period_frequency(w["time"][late], tap[late])
+    if not need_curve:
+        return f, None, None, None, None
+    _, curve = tap_figures(w["time"], tap, held, RING_FROM)
+    wave = held_wave(w["time"], tap, held, RING_FROM)
+    tck = ck_after_crossing(w["time"], tap, w["v(ck)"], vdd, RING_FROM)
+    cm = float(np.mean((w["v(vsp)"] + w["v(vsn)"])[w["time"] >= RING_FROM]) / 2)
+    return f, curve, wave, tck, cm
 
-    def sweep(body, name):
-        # one DC sweep a code, each from its own operating point: a nested sweep carried
-        # the solution from +PUMP_SWEEP at one code to -PUMP_SWEEP at the next, and seed 16
-        # at ss_cold found no point there (trouble at bias's VX), though every point solves
-        # from scratch
-        extra = ["Vsel sel 0 1", ".control", "set wr_singlescale", "set wr_vecnames"]
-        for j in range(1, len(PUMP_CODES) + 1):
-            extra += [f"alter Vsel dc = {j}", f"dc Vd {-PUMP_SWEEP} {PUMP_SWEEP} {PUMP_STEP}",
-                      f"wrdata {name}_c{j}.txt i(Vout)", "destroy all"]
-        extra += ["echo RINGCLOCK DONE", ".endc"]
-        return re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", body, count=1)
 
-    calls = {"Xb": "bias", "Xp": "sscp"}
-    decks = {"pump_codes": sweep(text, "pump_codes")}
-    decks.update({f"pump_m{k}": sweep(seed_cells(text, k, calls), f"pump_m{k}") for k in range(samples)})
-    failed = seed_decks(run, decks, minutes=5, transient=False)
-    if failed["pump_codes"]:
-        raise BenchError(f"the matched pump deck: {failed['pump_codes']}; see {run.dir / 'pump_codes.log'}")
+def tap_note(path):
+    """The tap's mean and swing after RING_FROM, for a seed whose tap gives no figure."""
+    try:
+        w = measure.read_wrdata(path, ["time", "v(p0)", "v(n0)"])
+    except measure.MeasureError:
+        return ""
+    tap = (w["v(p0)"] - w["v(n0)"])[w["time"] >= RING_FROM]
+    return f"; P0 - N0 {1e3 * np.mean(tap):+.0f} mV mean, {1e3 * np.ptp(tap):.0f} mV peak to peak"
+
+
+class MatchedRing:
+    """The matched ring at this corner in one ngspice process (pipe mode): points on demand."""
+
+    def __init__(self, run, vlo, vmid, vhi):
+        self.run, self.vlo, self.vmid, self.vhi = run, vlo, vmid, vhi
+        self.points, self.files, self.k = {}, {}, 0
+        body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+        text = re.sub(r"(?im)^\.end\s*$", ".control\nset wr_singlescale\nset wr_vecnames\necho RINGCLOCK READY\n.endc\n.end",
+                      body, count=1)
+        self.pipe = NgspicePipe(run, "ring_matched", text, minutes=20)
+        self.pipe.wait("RINGCLOCK READY")
+
+    def measure(self, pts, need_curve=False):
+        for pt in dict.fromkeys(pts):
+            if pt in self.points and (self.points[pt][1] is not None or not need_curve):
+                continue       # a point run again for its curve: the same run, its frequency unchanged
+            self.k += 1
+            path = f"ring_matched_{self.k:03d}.txt"
+            self.pipe.send(point_commands(*pt, path, self.run.vdd) + [f"echo RINGCLOCK MARK {self.k}"])
+            self.pipe.wait(f"RINGCLOCK MARK {self.k}")
+            self.files[pt] = path
+            try:
+                self.points[pt] = ring_read(self.run.dir / path, self.run.vdd, need_curve)
+            except measure.MeasureError as error:
+                raise BenchError(f"the matched ring at band {pt[0]}, VCTRL {pt[1]:.3f} V: {error}") from None
+
+    def f_vmid(self):
+        return {b: fig[0] for (b, v), fig in self.points.items() if v == self.vmid}
+
+    def search(self, scales=(1.0,), phases=(0.5,)):
+        """The bands the search picks for every N, frequency scale and counter phase, asking
+        the ring only for the bands it visits."""
+        for rnd in range(12):
+            need, picked = set(), set()
+            for n in N_RANGE:
+                for s in scales:
+                    for ph in phases:
+                        try:
+                            picked.add(band_search({b: f * s for b, f in self.f_vmid().items()}, n, ph)[0])
+                        except KeyError as missing:
+                            need.add((missing.args[0], self.vmid))
+            if not need:
+                return sorted(picked)
+            self.measure(sorted(need))
+        raise BenchError("band search did not finish in twelve rounds")
+
+    def close(self):
+        self.pipe.close(last=["echo RINGCLOCK DONE"])
+
+
+PUMP_CALLS = {"Xb": "bias", "Xf": "fllcp", "Xp": "sscp"}
+GROUP_VIN = (-0.1, 0.1)        # a seed's small slices, together (code 31 less code 16), read here
+
+
+def pump_control(name, vdd, pulsed=False):
+    """The .control block of one die's pump deck. Each analysis starts its own operating
+    point (about 0.4 s of gmin stepping at tt; a sweep point costs about 50 ms), so a seed's
+    deck holds four: code 16 swept (fllcp's up current beside it), code 31 at GROUP_VIN (the
+    small slices together), PCAL at +VDD/7 (fllcp's down current beside it) and -VDD/7. The
+    matched deck (pulsed) adds each small slice swept, the null's probes, sscp at code 16
+    with PEN pulsed at N = 16 and 12, and Rcal (lpf with PCAL high, a current into VCTRL)."""
+    def level(bit):
+        return f"{bit * vdd:.4f}"
+
+    def code(c):
+        return [f"alter Vc{b} dc = {level((c >> b) & 1)}" for b in range(5)]
+
+    def null(c):
+        return [f"alter Vo{b} dc = {level((c >> b) & 1)}" for b in range(8)]
+
+    sweep = f"dc Vin {-PUMP_SWEEP} {PUMP_SWEEP} {PUMP_STEP}"
+    c = [".control", "set wr_singlescale", "set wr_vecnames"]
+    c += [*code(16), sweep, f"wrdata {name}_c16.txt i(Vcp) i(Vfc)", "destroy all"]
+    c += [*code(31), f"dc Vin {GROUP_VIN[0]} {GROUP_VIN[1]} {GROUP_VIN[1] - GROUP_VIN[0]}",
+          f"wrdata {name}_c31.txt i(Vcp)", "destroy all", *code(16)]
+    c += [f"alter Vu dc = {level(0)}", f"alter Vd dc = {level(1)}"]
+    for sign, tag in ((1, "p"), (0, "m")):
+        c += [f"alter Vpcal dc = {level(1)}", f"alter Vpsgn dc = {level(sign)}", "op",
+              f"let ical_{tag} = i(Vcp)", f"echo ical_{tag} = $&ical_{tag}",
+              f"let ifc_{tag} = i(Vfc)", f"echo ifc_{tag} = $&ifc_{tag}", "destroy all"]
+    c += [f"alter Vpcal dc = {level(0)}"]
+    if pulsed:
+        for bit in BITS[:-1]:
+            c += [*code(bit), sweep, f"wrdata {name}_c{bit}.txt i(Vcp)", "destroy all"]
+        c += code(16)
+        for o, tag in ((ONULL_MID + NULL_PROBE, "hi"), (ONULL_MID - NULL_PROBE, "lo")):
+            c += [*null(o), sweep, f"wrdata {name}_null{tag}.txt i(Vcp)", "destroy all"]
+        c += null(ONULL_MID)
+        for sign, tag in ((1, "p"), (-1, "m")):
+            c += [f"alter Irc dc = {sign * RCAL_PROBE_A:.3e}", "op", f"let vr_{tag} = v(vrc)",
+                  f"echo vr_{tag} = $&vr_{tag}", "destroy all"]
+        # Irc off again: its current into the ladder's VMID moved the pump's gain 4 % at tt
+        c += ["alter Irc dc = 0"]
+        tref = 1 / F_REF
+        for n in PULSE_N:
+            width = 1 / (n * F_REF) - PULSE_RISE
+            c += [f"alter @Vpen[pulse] = [ 0 {vdd:.4f} 1e-9 {PULSE_RISE:.3e} {PULSE_RISE:.3e} {width:.4e} {tref:.4e} ]"]
+            for j, vin in enumerate(PULSE_VIN):
+                c += [f"alter Vin dc = {vin}", f"tran 2p {1e-9 + 2 * tref:.4e} 0 20p",
+                      f"wrdata {name}_pulse{n}_{j}.txt i(Vcp)", "destroy all"]
+    c += ["echo RINGCLOCK DONE", ".endc"]
+    return c
+
+
+def pump_deck(name, vdd, vc, vcm, pulsed=False, seed=None):
+    text = deck("tb_model_fllcp", vc=f"{vc:.4f}", vcm=f"{vcm:.4f}")
+    if seed is not None:
+        text = seed_cells(text, seed, PUMP_CALLS)
+    return re.sub(r"(?im)^\.end\s*$", "\n".join(pump_control(name, vdd, pulsed)) + "\n.end", text, count=1)
+
+
+def small_slices(matched_bits, group_m, group_s, vins=GROUP_VIN):
+    """A seed's slices 1, 2, 4 and 8 from the matched die's: the seed's small slices together
+    (code 31 less code 16 at vins) against the matched die's sum of them, as a gain and an
+    offset shared in proportion to weight: i_b = gain i_b,matched + offset b / 15."""
+    gm_, gs = np.asarray(group_m, dtype=float), np.asarray(group_s, dtype=float)
+    gain = (gs[-1] - gs[0]) / (gm_[-1] - gm_[0])
+    offset = float(np.mean(gs) - gain * np.mean(gm_))
+    return {b: (matched_bits[b][0], gain * np.asarray(matched_bits[b][1]) + offset * b / 15) for b in BITS[:-1]}
+
+
+def pump_figures(run, name, pulsed=False, matched=None):
+    """What one die's pump deck found: helper (up, down) A; the slices' DC curves (a seed's
+    small slices from the matched die's, `matched` its figures), the PCAL currents and the
+    null's step; for the matched die the pulsed runs and Rcal."""
+    log = (run.dir / f"{name}.log").read_text()
     points = int(round(2 * PUMP_SWEEP / PUMP_STEP)) + 1
 
-    def curves(name):
-        out = {}
-        for j, code in enumerate(PUMP_CODES, start=1):
-            w = read_sweep(run.dir / f"{name}_c{j}.txt", ["i(vout)"])
-            if len(w["v-sweep"]) != points:
-                raise BenchError(f"{name}_c{j}.txt: {len(w['v-sweep'])} rows, not {points}")
-            out[code] = (w["v-sweep"], w["i(vout)"])
-        return out
+    def curve(tag, n=points, col="i(vcp)"):
+        w = read_sweep(run.dir / f"{name}_{tag}.txt", [col])
+        if len(w["v-sweep"]) != n:
+            raise BenchError(f"{name}_{tag}.txt: {len(w['v-sweep'])} rows, not {n}")
+        return w["v-sweep"], w[col]
 
-    seeds = []
-    for k in range(samples):
-        why = failed[f"pump_m{k}"]
-        if why:
-            print(f"# seed {k}: the pump deck (bias and sscp): {why}")
-        seeds.append(f"the pump deck (bias and sscp) has {why}" if why else curves(f"pump_m{k}"))
-    return curves("pump_codes"), seeds
-
-
-def refbuf_delays(run):
-    """PEN's start after SMP's fall (Td) and PEN's duty (d), from bench/tb_refbuf.sp run
-    one cycle shorter (REF's second rise at 5 ns instead of the third at 9 ns; the
-    logic settles in ps from uic) at 2 ps steps."""
-    text = deck("tb_refbuf")
-    for old, new in ((r"\.tran 1p 13n 0 1p uic", ".tran 2p 8n 0 2p uic"), (r"td=8\.5n", "td=4.5n"),
-                     (r"from=8\.5n to=12\.5n", "from=4.5n to=8n")):
-        text, n = re.subn(old, new, text)
-        if not n:
-            raise BenchError(f"tb_refbuf.sp: no '{old}' to shorten")
-    text = re.sub(r"(?im)^\.endc\s*$", "echo RINGCLOCK DONE\n.endc", text, count=1)
-    log = run.ngspice("refbuf", text, minutes=5)
-    return figure(log, "pen_after_smp_ps") * 1e-12, figure(log, "pen_duty")
-
-
-def helper_currents(run, vc, samples):
-    """fllcp's up and down currents into VCTRL held at vc (bench/tb_model_fllcp.sp), the
-    matched pump and each seed's (fllcp and bias copies), one deck a die as pump_curves:
-    [(up, down) A, or a string saying why the seed has none], matched first."""
-    body = deck("tb_model_fllcp", vc=f"{vc:.4f}")
-    extra = [".control"]
-    for tag, (u, d) in (("up", (1, 0)), ("dn", (0, 1))):
-        extra += [f"alterparam upon = {u}", f"alterparam dnon = {d}", "reset", "op",
-                  f"let i_{tag} = i(Vout)", f"echo i_{tag} = $&i_{tag}"]
-    extra += ["echo RINGCLOCK DONE", ".endc"]
-
-    def ops(text):
-        return re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
-
-    decks = {"fllcp": ops(body)}
-    decks.update({f"fllcp_m{k}": ops(seed_cells(body, k, {"Xb": "bias", "Xf": "fllcp"})) for k in range(samples)})
-    failed = seed_decks(run, decks, minutes=5, transient=False)
-    if failed["fllcp"]:
-        raise BenchError(f"the matched helper deck: {failed['fllcp']}; see {run.dir / 'fllcp.log'}")
-    out = []
-    for name in decks:
-        if failed[name]:
-            print(f"# seed {name[len('fllcp_m'):]}: the helper deck (bias and fllcp): {failed[name]}")
-            out.append(f"the helper deck (bias and fllcp) has {failed[name]}")
-            continue
-        log = (run.dir / f"{name}.log").read_text()
-        # i(V) flows into the source's + node, VCTRL: the up current is +i, the down current -i
-        out.append((figure(log, "i_up"), -figure(log, "i_dn")))
+    # i(V) flows into the source's + node, VCTRL: a current into VCTRL is +i
+    up = float(np.mean(curve("c16", col="i(vfc)")[1]))
+    helper = (up, -figure(log, "ifc_m"))
+    bits = {16: curve("c16")}
+    v31, i31 = curve("c31", len(GROUP_VIN))
+    group = i31 - np.interp(v31, *bits[16])
+    cal = {1: figure(log, "ical_p"), -1: figure(log, "ical_m")}
+    out = {"helper": helper, "cal": cal, "group": group}
+    if pulsed:
+        bits.update({bit: curve(f"c{bit}") for bit in BITS[:-1]})
+        zeros = {tag: Pump._invert(*curve(f"null{tag}"), 0.0) for tag in ("hi", "lo")}
+        # a code above 128 adds (code - 128) LSB to the input: the zero moves down by that
+        out["null_lsb"] = (zeros["lo"] - zeros["hi"]) / (2 * NULL_PROBE)
+        out["rcal"] = (figure(log, "vr_p") - figure(log, "vr_m")) / (2 * RCAL_PROBE_A)
+        tref = 1 / F_REF
+        out["pulses"] = {}
+        for n in PULSE_N:
+            runs = []
+            for j in range(len(PULSE_VIN)):
+                wp = measure.read_wrdata(run.dir / f"{name}_pulse{n}_{j}.txt", ["time", "i(vcp)"])
+                runs.append(cycle_charge(wp["time"], wp["i(vcp)"], 1e-9 + tref, 1e-9 + 2 * tref))
+            out["pulses"][n] = runs
+    else:
+        group_m = [sum(np.interp(v, *matched["bits"][b]) for b in BITS[:-1]) for v in GROUP_VIN]
+        bits.update(small_slices(matched["bits"], group_m, group))
+        out["null_lsb"] = matched["null_lsb"]
+    out["bits"] = bits
     return out
+
+
+def cycle_charge(t, i, t0, t1):
+    """Charge (C) of a current over [t0, t1] and its time centre (s, from t0)."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise measure.MeasureError(f"the run covers {t[0]:.3g}-{t[-1]:.3g} s, not {t0:.3g}-{t1:.3g} s")
+    m = (t >= t0) & (t <= t1)
+    tt, ii = t[m], i[m]
+    q = float(np.trapezoid(ii, tt))
+    qt = float(np.trapezoid(ii * (tt - t0), tt))
+    return q, qt
+
+
+def pulse_timing(pulses, dc16, n, t_pen):
+    """From the matched pulsed runs at N = n (charges and moments at PULSE_VIN) and the DC
+    code-16 current at the same inputs: (gain, injection, PEN rise to the charge centre).
+    The centre is that of the difference between the outer inputs (injection cancels)."""
+    tref = 1 / F_REF
+    q = [r[0] for r in pulses[n]]
+    gain, inject = pulse_map(dc16, [x / tref for x in q], 1 / n)
+    (q_lo, m_lo), (q_hi, m_hi) = pulses[n][0], pulses[n][-1]
+    centre = (m_hi - m_lo) / (q_hi - q_lo)
+    return gain, inject, centre - t_pen
 
 
 # ================================================================ the bench
@@ -553,91 +921,11 @@ def cpu_seconds():
     return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-class Ring:
-    """The matched ring at this corner: band search and each picked band's parabola."""
-
-    def __init__(self, run, vlo, vmid, vhi):
-        self.run, self.vlo, self.vmid, self.vhi = run, vlo, vmid, vhi
-        self.points = {}
-
-    def measure(self, pts, tag):
-        pts = [p for p in dict.fromkeys(pts) if p not in self.points]
-        if pts:
-            self.points.update(ring_points(self.run, pts, tag))
-
-    def f_vmid(self):
-        return {b: fig[0] for (b, v), fig in self.points.items() if v == self.vmid}
-
-    def search(self):
-        """The band search for every N, asking the ring only for the bands it visits."""
-        for rnd in range(6):
-            need = []
-            for n in N_RANGE:
-                try:
-                    band_search(self.f_vmid(), n)
-                except KeyError as missing:
-                    need.append((missing.args[0], self.vmid))
-            if not need:
-                return {n: band_search(self.f_vmid(), n)[0] for n in N_RANGE}
-            self.measure(need, f"search{rnd}")
-        raise BenchError("band search did not finish in six rounds")
-
-    def bands(self, picked):
-        pts = [(b, v) for b in set(picked.values()) for v in (self.vlo, self.vmid, self.vhi)]
-        self.measure(pts, "bands")
-        return {b: sorted((v, *fig) for (bb, v), fig in self.points.items() if bb == b)
-                for b in set(picked.values())}
-
-
-def loop_params(base, n, kvco, a_d, gm):
-    return dict(base, N=n, Kvco_hz_per_v=kvco, A_d=a_d, gm_eff=gm)
-
-
-def trim_vctrl(bits_a, vmid, r_cal):
-    """VCTRL in the trim's two counts: VMID + I R_cal at the pump's input +-TRIM_VIN, held
-    inside the pump's compliance (a seed's pump offset of 0.5 uA alone moves it 0.3 V);
-    beyond the window the band's parabola is extrapolated by at most 0.06 V."""
-    return tuple(float(np.clip(vmid + pump_current(bits_a, CODE_TRIM, v) * r_cal, *VC_COMPLIANCE))
-                 for v in (TRIM_VIN, -TRIM_VIN))
-
-
-def trim_fails_on_pump(bits_a, vmid, r_cal):
-    """Why a die's trim fails whatever its ring, or None: when both counts hold VCTRL at the
-    same compliance limit (the pump's offset beyond its swing at +-TRIM_VIN), the ring runs
-    at one frequency in both, D = 0 at one counter phase, and the trim fails (cal_fail)."""
-    vp, vm = trim_vctrl(bits_a, vmid, r_cal)
-    if vp == vm:
-        return f"cal_fail (D = 0 counts: VCTRL held at {vp:.2f} V in both trim counts)"
-    return None
-
-
-def evaluate(base, n, fit, kvco, curve, bits_a, vmid, r_cal, phases=PHASES):
-    """One die at one N: the trim at every counter phase pair, the lock point at each code
-    it picks, the sampled model. Returns a list of result dicts (one per distinct code),
-    or a string saying why the die never locks."""
-    fp, fm = (np.polyval(fit, v) for v in trim_vctrl(bits_a, vmid, r_cal))
-    results, codes = [], {}
-    for up in phases:
-        for um in phases:
-            d = count(fp, up) - count(fm, um)
-            code, fail = trim_code(d)
-            if fail:
-                return f"cal_fail (D = {d} counts at N = {n})"
-            codes.setdefault(code, d)
-    for code, d in sorted(codes.items()):
-        lp = lock_point(bits_a, code, curve)
-        if lp is None:
-            return f"no lock point at code {code}, N = {n} (the held wave never reaches the pump's offset)"
-        gm, a_eff, v0 = lp
-        if gm <= 0:
-            return f"pump gain {gm:.3g} A/V at its offset, code {code}, N = {n}"
-        p = loop.check_params(loop_params(base, n, kvco, a_eff, gm))
-        bw, peak = loop.sampled_bw_peak(p)
-        if not math.isfinite(bw):          # a pole outside the unit circle
-            bw, peak = 0.0, PEAK_UNSTABLE_DB
-        results.append({"n": n, "code": code, "d": d, "kvco": kvco, "a_d": a_eff, "gm": gm, "v0": v0,
-                        "bw_mhz": bw / 1e6, "peak_db": peak})
-    return results
+def die_from(name, ring_fits, f_vmid, lims, scale, a_d, waves, t_ck, pf, pulse, rcal, vdd):
+    """A Die from its ring figures and its pump deck's figures (pf), with the matched
+    pulsed map `pulse` {n: (gain, injection, ...)} at the ratios PULSE_N."""
+    pump = Pump(pf["bits"], pf["cal"], pf["null_lsb"], pulse)
+    return Die(name, ring_fits, f_vmid, *lims, scale, a_d, waves, t_ck, pump, min(pf["helper"]), rcal, vdd)
 
 
 def bench_model(run):
@@ -647,32 +935,47 @@ def bench_model(run):
     sigma = float(os.environ.get("SIGNOFF_SIGMA_VT", "nan"))
     if samples < 2 or not sigma > 0:
         raise BenchError(f"SIGNOFF_MC_SAMPLES {samples} and SIGNOFF_SIGMA_VT {sigma} do not make a mismatch run")
+    vdd = run.vdd
     netlist = run.netlist.read_text()
-    vlo, vhi, vsw = window(run)
+    vlo, vhi, _ = window(run)
     vmid = (vlo + vhi) / 2
+    lims = (vlo, vmid, vhi)
     r_filt, c1, c2 = filter_values(netlist, 1.0, 1.0)
-    r_cal = R_CAL * rscale
 
-    # ---- the matched ring: band search, then each picked band at VMID -+ 0.1 V
-    ring = Ring(run, vlo, vmid, vhi)
-    ring.measure([(8, vmid), (16, vmid), (24, vmid)], "locate")
-    picked = ring.search()
-    rows = ring.bands(picked)
-    fits = {b: quad_fit([r[0] for r in rs], [r[1] for r in rs]) for b, rs in rows.items()}
-    lock = {}
-    for n in N_RANGE:
-        b = picked[n]
-        v = lock_vctrl(fits[b], n * F_REF, vlo, vhi)
-        if v is None:
-            raise BenchError(f"N = {n}: band {b} (the band search's pick) does not reach "
-                             f"{n * F_REF / 1e9:.2f} GHz inside {vlo:.3f}-{vhi:.3f} V")
-        lock[n] = (b, v)
-    # each lock point's own slope and sampler gain, from the ring at v -+ DV_LOCAL
-    near = {n: [(b, v - DV_LOCAL), (b, v + DV_LOCAL)] for n, (b, v) in lock.items()}
-    ring.measure([pt for pts in near.values() for pt in pts], "local")
-    kvco_at = {n: (ring.points[hi][0] - ring.points[lo][0]) / (2 * DV_LOCAL) for n, (lo, hi) in near.items()}
-    curve_at = {n: (ring.points[lo][1] + ring.points[hi][1]) / 2 for n, (lo, hi) in near.items()}
-    cm = (ring.points[near[16][0]][2] + ring.points[near[16][1]][2]) / 2
+    # ---- the matched ring: the bands the search can pick, their parabolas, the lock points
+    ring = MatchedRing(run, vlo, vmid, vhi)
+    try:
+        ring.measure([(8, vmid), (16, vmid), (24, vmid)])
+        picked = ring.search()
+        own = sorted({band_search(ring.f_vmid(), n)[0] for n in OWN_N})
+        ring.measure([(b, round(vmid + dv, 4)) for b in own for dv in (-CAL_DV, CAL_DV)])
+
+        def curves():
+            return band_curves({b: [(v, fig[0]) for (bb, v), fig in ring.points.items() if bb == b] for b in own},
+                               ring.f_vmid(), vmid, picked)
+
+        lock = {}
+        for n in N_RANGE:
+            b = band_search(ring.f_vmid(), n)[0]
+            v = lock_vctrl(curves()[b], n * F_REF, vlo, vhi)
+            if v is None:
+                raise BenchError(f"N = {n}: band {b} (the band search's pick) does not reach "
+                                 f"{n * F_REF / 1e9:.2f} GHz inside {vlo:.3f}-{vhi:.3f} V")
+            lock[n] = (b, round(v, 4))
+        # each lock point with its held wave; the own bands' -+ DV_LOCAL for the local slope
+        ring.measure(list(lock.values()), need_curve=True)
+        ring.measure([(b, round(v + dv, 4)) for n, (b, v) in lock.items() if b in own for dv in (-DV_LOCAL, DV_LOCAL)])
+        fits = curves()
+    finally:
+        ring.close()
+    print(f"# matched ring: {len(ring.points)} points, bands {picked}, {cpu_seconds() - cpu0:.0f} CPU-s so far")
+    f_vmid = ring.f_vmid()
+    at = {n: ring.points[lock[n]] for n in N_RANGE}      # (f, curve, wave, t_ck, cm)
+    a_d = {n: float(np.interp(0.0, LEVELS, at[n][1])) for n in N_RANGE}
+    waves = {n: at[n][2] for n in N_RANGE}
+    t_ck = {n: at[n][3] for n in N_RANGE}
+    cm = at[16][4]
+    f16_seedwindow = ring_read(run.dir / ring.files[lock[16]], vdd, False, SEED_STOP)[0]
 
     # ---- the seeds' copies (fixed seeds, the same draws at every corner)
     with_ring = netlist + "\n" + (ROOT / "ip" / "ring.sp").read_text()
@@ -681,110 +984,98 @@ def bench_model(run):
             f"* seed {k}: the loop's blocks with one threshold draw a FinFET line (written by bench/model_bench.py)\n"
             + mismatch_copies(with_ring, MC_CELLS, sigma, np.random.default_rng(MC_SEED0 + k), f"m{k}"))
 
-    # ---- pump, delays, helper
-    bits_nom, bits_mc = pump_curves(run, cm, vmid, samples)
-    td, duty = refbuf_delays(run)
-    helper = helper_currents(run, vmid, samples)
-    icp = min(helper[0])
-
-    base = {"_source": f"bench/model_bench.py at {run.corner} (schematic block figures; see the bench's docstring)",
-            "Kvco_hz_per_v": 0.0, "A_d": 0.0, "gm_eff": 0.0, "d": duty, "Td": td,
-            "R": r_filt, "C1": c1, "C2": c2, "N": 16, "f_ref": F_REF, "Icp": icp,
-            "rscale": rscale, "cscale": cscale}
-
-    # ---- matched die: trim and model at each N
-    rows_nom = []
-    for n in N_RANGE:
-        b, v = lock[n]
-        got = evaluate(base, n, fits[b], kvco_at[n], curve_at[n], bits_nom, vmid, r_cal)
-        if isinstance(got, str):
-            raise BenchError(f"the matched die does not lock: {got}")
-        for r in got:
-            print(f"# N {n}: band {b}, VCTRL {v:.4f} V, Kvco {r['kvco'] / 1e9:.4f} GHz/V, A_d {r['a_d']:.4f} V/rad, "
-                  f"D {r['d']}, PCODE {r['code']}, gm {r['gm'] * 1e6:.4f} uA/V, bw {r['bw_mhz']:.3f} MHz, "
-                  f"peak {r['peak_db']:.3f} dB")
-        rows_nom += got
-    lo, hi, peak = worst_over(rows_nom, 0)
-
-    # ---- seeds: each ring at the matched 4.0 GHz lock point -+ DV_LOCAL and at the 3.0 GHz one
-    b12, v12 = lock[12]
-    pts = near[16] + [(b12, v12)]
-    # a die whose pump or helper has no solution, or whose trim fails on the pump alone,
-    # never locks whatever its ring: its ring is not run
-    before = {}
+    # ---- each die's pump deck (the matched one pulsed too), each seed's ring at the 4.0 GHz lock point
+    ring_body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+    decks = {"pump": pump_deck("pump", vdd, vmid, cm, pulsed=True)}
+    decks.update({f"pump_m{k}": pump_deck(f"pump_m{k}", vdd, vmid, cm, seed=k) for k in range(samples)})
+    ring_calls = {"Xbias": "bias", "Xring": "ring", "Xpd": "sspd", "Xpdd": "sspd"}
+    ctl = ".control\nset wr_singlescale\nset wr_vecnames\n{}\necho RINGCLOCK DONE\n.endc\n.end"
     for k in range(samples):
-        why = [x for x in (bits_mc[k], helper[k + 1]) if isinstance(x, str)]
-        if not why and (trim := trim_fails_on_pump(bits_mc[k], vmid, r_cal)):
-            why = [f"{trim} at every N"]
-        if why:
-            before[k] = "; ".join(why)
-    mc = mc_ring_points(run, samples, pts, "mcring", skip=set(before))
-    nom_at = ring.points                        # the matched ring at the same points
+        cmds = "\n".join(point_commands(*lock[16], f"ring_m{k}.txt", vdd, SEED_STOP))
+        decks[f"ring_m{k}"] = re.sub(r"(?im)^\.end\s*$", ctl.format(cmds), seed_cells(ring_body, k, ring_calls), count=1)
+    failed = seed_decks(run, decks, minutes=10)
+    print(f"# pump decks and seed rings: {len(decks)} decks, {cpu_seconds() - cpu0:.0f} CPU-s so far")
+    if failed["pump"]:
+        raise BenchError(f"the matched pump deck: {failed['pump']}; see {run.dir / 'pump.log'}")
+    pf = pump_figures(run, "pump", pulsed=True)
+    rcal = pf["rcal"]
+    dc16 = [float(np.interp(v, *pf["bits"][16])) for v in PULSE_VIN]
+    pulse = {n: pulse_timing(pf["pulses"], dc16, n, 0.0) for n in PULSE_N}
+    base = {"_source": f"bench/model_bench.py at {run.corner} (schematic block figures; see the bench's docstring)",
+            "Kvco_hz_per_v": 0.0, "A_d": 0.0, "gm_eff": 0.0, "d": 1 / 16, "Td": 0.0,
+            "R": r_filt, "C1": c1, "C2": c2, "N": 16, "f_ref": F_REF, "Icp": 0.0,
+            "rscale": rscale, "cscale": cscale,
+            "_switch_delay_s": pulse[16][2] - 1 / (16 * F_REF) / 2}
+    matched = die_from("matched", fits, f_vmid, lims, 1.0, a_d, waves, t_ck, pf, pulse, rcal, vdd)
+
+    # ---- matched die: trim and loop at each N and counter phase
+    rows_nom, why = evaluate(matched, base, phase_sets(PHASES))
+    if why:
+        raise BenchError(f"the matched die does not lock: {why}")
+    for r in rows_nom:
+        t = r["trim"]
+        print(f"# N {r['n']}: band {r['band']}, VCTRL {r['vctrl']:.4f} V, Kvco {r['kvco'] / 1e9:.4f} GHz/V, "
+              f"A_d {r['a_d']:.4f} V/rad, D {t['d']}, S {t['s']}, ONULL {t['onull']}, beat {t['f_beat_mhz']:.1f} MHz, "
+              f"A {t['a']}, P1 {t['p1']}, D1 {t['d1']}, PCODE {r['code']}, gm {r['gm'] * 1e6:.4f} uA/V, "
+              f"Td {r['td'] * 1e9:.3f} ns, K {r['k']:.4g} /s, bw {r['bw_mhz']:.3f} MHz, peak {r['peak_db']:.3f} dB")
+    lo, hi, peak = worst_over(rows_nom, 0)
+    ka, a_cont, d1_cont, got16 = ka_nom_of(matched, base, lock[16][0])
+
+    # ---- seeds
     rows_mc, misses, mc_params = [], [], []
     for k in range(samples):
-        got_k = [mc[p][k] for p in pts]
-        if k in before:
-            misses.append(f"seed {k}: {before[k]}")
+        why = failed[f"pump_m{k}"] or failed[f"ring_m{k}"]
+        if not why:
+            try:
+                fk, curve, wave, tck, _ = ring_read(run.dir / f"ring_m{k}.txt", vdd)
+                pk = pump_figures(run, f"pump_m{k}", matched=pf)
+                scale = fk / f16_seedwindow
+                ak = float(np.interp(0.0, LEVELS, curve))
+                die = die_from(f"seed {k}", fits, f_vmid, lims, scale,
+                               {n: a_d[n] * ak / a_d[16] for n in N_RANGE},
+                               {n: waves[n] * (np.ptp(wave) / np.ptp(waves[16])) for n in N_RANGE},
+                               {n: t_ck[n] + tck - t_ck[16] for n in N_RANGE}, pk, pulse, rcal, vdd)
+            except (measure.MeasureError, ValueError) as error:
+                why = f"its ring or pump gives no figure ({error}{tap_note(run.dir / f'ring_m{k}.txt')})"
+        if not why:
+            rows, why = evaluate(die, base, phase_sets((0.5,)))
+        if why:
+            misses.append(f"seed {k}: {why}")
             mc_params.append({"_seed": k, "_miss": misses[-1]})
             continue
-        if any(g is None for g in got_k):
-            misses.append(f"seed {k}: the ring does not oscillate with a held wave at its lock points")
-            mc_params.append({"_seed": k, "_miss": misses[-1]})
-            continue
-        (fa, ca), (fb, cb), (f12, c12) = got_k
-        na, nb = nom_at[pts[0]], nom_at[pts[1]]
-        eps = (fa + fb) / (na[0] + nb[0]) - 1                  # the seed's frequency shift
-        kap = (fb - fa) / (nb[0] - na[0])                      # and its Kvco against the matched
-        c16 = (ca + cb) / 2                                    # its A(level) at 4.0 GHz
-        die = []
-        for n in N_RANGE:
-            b, v = lock[n]
-            fit = np.array(fits[b]) * kap
-            fit[2] += np.polyval(fits[b], v) * (1 + eps) - np.polyval(fit, v)
-            vs = lock_vctrl(fit, n * F_REF, vlo, vhi)
-            if vs is None:
-                misses.append(f"seed {k}: band {b} no longer reaches N = {n} inside the window")
-                die = None
-                break
-            w = (n - 12) / 4
-            got = evaluate(base, n, fit, kap * kvco_at[n], (1 - w) * c12 + w * c16, bits_mc[k], vmid, r_cal,
-                           phases=(0.5,))
-            if isinstance(got, str):
-                misses.append(f"seed {k}: {got}")
-                die = None
-                break
-            die += got
-        if die is None:
-            mc_params.append({"_seed": k, "_miss": misses[-1]})
-        else:
-            r = die[-1]
-            mc_params.append(dict(base, _seed=k, N=16, Kvco_hz_per_v=r["kvco"], A_d=r["a_d"], gm_eff=r["gm"],
-                                  Icp=min(helper[k + 1]), N_range=[12, 16], _pcode=r["code"], _v_offset=r["v0"]))
-            rows_mc += die
-            bws = [r["bw_mhz"] for r in die]
-            print(f"# seed {k}: f {100 * eps:+.2f} %, Kvco x{kap:.3f}, A_d {min(r['a_d'] for r in die):.4f}-"
-                  f"{max(r['a_d'] for r in die):.4f} V/rad, pump offset {1e3 * die[-1]['v0']:+.1f} mV, "
-                  f"codes {[r['code'] for r in die]}, bw {min(bws):.2f}-{max(bws):.2f} MHz, "
-                  f"peak {max(r['peak_db'] for r in die):.3f} dB")
+        rows_mc += rows
+        r16 = [r for r in rows if r["n"] == 16][0]
+        mc_params.append(cold_params(r16, k, die, lims, ring))
+        bws = [r["bw_mhz"] for r in rows]
+        print(f"# seed {k}: f {100 * (scale - 1):+.2f} %, A_d {ak:.4f} V/rad, pump zero {1e3 * r16['v0']:+.1f} mV, "
+              f"ONULL {r16['trim']['onull']}, A {r16['trim']['a']}, codes {[r['code'] for r in rows]}, "
+              f"bw {min(bws):.2f}-{max(bws):.2f} MHz, peak {max(r['peak_db'] for r in rows):.3f} dB")
     for m in misses:
         print(f"# miss: {m}")
-    mlo, mhi, mpeak = worst_over(rows_mc, len(misses))
-    llo = min(r["bw_mhz"] for r in rows_mc)
+    mlo, mhi, mpeak = worst_over(rows_mc, len(misses)) if rows_mc else (0.0, 0.0, PEAK_UNSTABLE_DB)
 
     r16 = [r for r in rows_nom if r["n"] == 16][0]
+    print(f"# KA_NOM: A {a_cont:.3f} THR steps x D1 {d1_cont:.2f} counts at code 16, K {got16['k']:.4g} /s, "
+          f"R {r_filt * rscale / 1e3:.3f} kohm: {ka:.1f} for K0 {K0:.3g} /s at 10 kohm; the trim used {KA_NOM}")
     print(f"vlo_v = {vlo:.4f}")
     print(f"vhi_v = {vhi:.4f}")
     print(f"held_cm_v = {cm:.4f}")
-    print(f"td_ns = {td * 1e9:.4f}")
-    print(f"pen_duty = {duty:.4f}")
-    print(f"icp_ua = {icp * 1e6:.4f}")
+    print(f"td_ns = {r16['td'] * 1e9:.4f}")
+    print(f"pen_to_charge_ns = {pulse[16][2] * 1e9:.4f}")
+    print(f"pulse_gain = {pulse[16][0]:.4f}")
+    print(f"icp_ua = {matched.icp * 1e6:.4f}")
+    print(f"rcal_kohm = {rcal / 1e3:.3f}")
+    print(f"null_lsb_mv = {matched.pump.null_lsb * 1e3:.4f}")
     print(f"r_kohm = {r_filt * rscale / 1e3:.4f}")
     print(f"c1_pf = {c1 * cscale * 1e12:.4f}")
     print(f"c2_pf = {c2 * cscale * 1e12:.5f}")
     for n in N_RANGE:
         print(f"band_n{n} = {lock[n][0]}")
-    print(f"a_d_n16 = {r16['a_d']:.4f}")
+    print(f"a_d_vprad = {a_d[16]:.4f}")
+    print(f"a_d_n12_vprad = {a_d[12]:.4f}")
     print(f"kvco_n16_ghz_per_v = {r16['kvco'] / 1e9:.4f}")
+    print(f"gm16_ua_per_v = {got16['gm'] * 1e6:.4f}")
+    print(f"ka_nom = {ka:.1f}")
     print(f"pcode_min = {min(r['code'] for r in rows_nom)}")
     print(f"pcode_max = {max(r['code'] for r in rows_nom)}")
     print(f"bw_lo_mhz = {lo:.4f}")
@@ -794,43 +1085,51 @@ def bench_model(run):
     print(f"bw_mc_lo_mhz = {mlo:.4f}")
     print(f"bw_mc_hi_mhz = {mhi:.4f}")
     print(f"peak_mc_db = {mpeak:.4f}")
-    print(f"bw_mc_locked_lo_mhz = {llo:.4f}")
-    # ---- the params for the cold start (format of model/params_first_cut.json), N = 16
-    params = dict(base, N=16, Kvco_hz_per_v=r16["kvco"], A_d=r16["a_d"], gm_eff=r16["gm"],
-                  N_range=[12, 16],
-                  _band_by_n={n: lock[n][0] for n in N_RANGE},
-                  _vctrl_by_n={n: round(lock[n][1], 5) for n in N_RANGE},
-                  _pcodes_by_n={n: sorted({r["code"] for r in rows_nom if r["n"] == n}) for n in N_RANGE},
-                  _window_v=[vlo, vmid, vhi],
-                  _ring_points=[[b, round(v, 5), f] for (b, v), (f, *_) in sorted(ring.points.items())],
-                  _not_measured="dz_narrow_s and dz_wide_s (pfd), sscmp's and vmon's thresholds: "
-                                "not measured by this bench yet (the loop model's defaults stand)")
-    loop.check_params(params)
+    if rows_mc:
+        print(f"bw_mc_locked_lo_mhz = {min(r['bw_mhz'] for r in rows_mc):.4f}")
+    params = cold_params(r16, None, matched, lims, ring, rows_nom)
     (run.dir / "model_params.json").write_text(json.dumps(params, indent=2) + "\n")
-    for q in mc_params:
-        if "_miss" not in q and q["Icp"] > 0:     # a seed whose helper gives no current has Icp <= 0
-            loop.check_params(q)
     (run.dir / "model_params_mc.json").write_text(json.dumps(mc_params, indent=1) + "\n")
-
-    # ---- the cold start: the RTL in Icarus around the plant at these parameters
+    print(f"# cpu before the cold starts: {cpu_seconds() - cpu0:.1f} s")
     cold_starts(params, mc_params)
     print(f"cpu_s = {cpu_seconds() - cpu0:.1f}")
 
 
-COLD_N = (12, 16)              # the cold start's rows take the worse of N = 12 and 16
+def cold_params(r, seed, die, lims, ring, rows=None):
+    """The model's parameters at N = 16 for the cold start (format of model/params_plan.json)
+    with the plant's measured keys, from a locked row r of this die: the pump's average
+    curve at code 16 (its zero moved to 0, the zero as _v_offset), Rcal / R, the ring table."""
+    p = dict(r["params"], N=16, N_range=[12, 16], _pcode=r["code"], _v_offset=r["v0"], _window_v=list(lims),
+             _ring_points=[[b, round(v, 5), f * die.scale] for (b, v), (f, *_) in sorted(ring.points.items())],
+             _onull=r["trim"]["onull"], _a_thr=r["trim"]["a"], _thr_sserr=r["trim"]["thr_sserr"])
+    if seed is not None:
+        p["_seed"] = seed
+    if rows is not None:
+        p["_pcodes_by_n"] = {n: sorted({x["code"] for x in rows if x["n"] == n}) for n in N_RANGE}
+        p["_band_by_n"] = {n: sorted({x["band"] for x in rows if x["n"] == n}) for n in N_RANGE}
+    for key in ("dz_narrow_s", "dz_wide_s", "k_spread"):   # not measured here: the plant's own stand
+        p.pop(key, None)
+    loop.check_params(p)
+    v = die.pump.bits[16][0]
+    p["pump_curve_v"] = [round(float(x - r["v0"]), 6) for x in v]
+    p["pump_curve_a"] = [float(die.pump.avg(16, x, ONULL_MID, 1 / 16)) for x in v]
+    p["rcal_ratio"] = die.rcal / (p["R"] * p["rscale"])
+    return p
+
+
+COLD_N = (12, 16)              # the matched die's cold starts; each seed's at N = 16
 COLD_JOBS = 2                  # Icarus runs at once, the cold starts shared among them
 
 
 def _cold_batch(jobs):
-    from bench.logic import cold_starts    # noqa: E402 (the logic bench's entry)
-    return cold_starts(jobs)
+    from bench.logic import cold_starts as batch    # noqa: E402 (the logic bench's entry)
+    return batch(jobs)
 
 
 def cold_start_figures(matched, seeds):
     """The rows' figures from the cold starts' lock times (us, inf for one that never
     locks): matched {n: us}; seeds [{n: us} or a string saying why the seed has no cold
-    start]. Returns (lock_us, lock_mc_us, misses): the worse N of the matched die; the
-    slowest seed (inf if any seed never locks); the seeds that never lock, as text."""
+    start]. Returns (lock_us, lock_mc_us, misses)."""
     lock = max(matched.values())
     misses, worst = [], 0.0
     for k, got in enumerate(seeds):
@@ -852,14 +1151,10 @@ def print_lock(name, us):
 
 
 def cold_starts(params, mc_params):
-    """bench/logic.py's cold_start at N = 12 and 16 for the matched die and each seed that
-    trims (a seed that never locks in the loop model, or whose helper gives no current,
-    has no cold start: a miss), COLD_JOBS at a time."""
+    """bench/logic.py's cold_start for the matched die (N = 12 and 16) and each seed that
+    trims (N = 16), COLD_JOBS simulator runs at a time."""
     jobs = [(params, n) for n in COLD_N]
-    # a seed's parameters carry its gains and pump offset but no ring table: it runs on
-    # the matched die's measured ring (bands, window, curve), as `bench/logic.py --seeds
-    # --ring-from` does, not on the plant's normalised law
-    ring = {key: params[key] for key in ("_ring_points", "_window_v") if key in params}
+    ring = {key: params[key] for key in ("_ring_points", "_window_v")}
     runs = {}
     for k, q in enumerate(mc_params):
         if "_miss" in q:
@@ -868,10 +1163,8 @@ def cold_starts(params, mc_params):
             runs[k] = f"no cold start (the helper gives {q['Icp']:.3g} A)"
         else:
             runs[k] = len(jobs)
-            jobs += [(dict(q, **ring), n) for n in COLD_N]
+            jobs.append((dict(q, **{key: q.get(key, v) for key, v in ring.items()}), 16))
     cpu0 = cpu_seconds()
-    # COLD_JOBS simulator runs, each with its share of the cold starts (one build and one
-    # start-up a run; each cold start from reset, bench/logic.py's cold_starts)
     shares = [jobs[j::COLD_JOBS] for j in range(COLD_JOBS)]
     with ProcessPoolExecutor(max_workers=COLD_JOBS) as pool:
         parts = list(pool.map(_cold_batch, shares))
@@ -879,10 +1172,7 @@ def cold_starts(params, mc_params):
     for j, part in enumerate(parts):
         got[j::COLD_JOBS] = part
     matched = dict(zip(COLD_N, got[:len(COLD_N)]))
-    seeds = [r if isinstance(r, str) else dict(zip(COLD_N, got[r:r + len(COLD_N)])) for r in runs.values()]
-    for k, r in enumerate(seeds):
-        if not isinstance(r, str):
-            print(f"# seed {k}: cold start " + ", ".join(f"N {n} {us:.3f} us" for n, us in r.items()))
+    seeds = [r if isinstance(r, str) else {16: got[r]} for r in runs.values()]
     lock, lock_mc, misses = cold_start_figures(matched, seeds)
     for m in misses:
         print(f"# cold start miss: {m}")
@@ -894,5 +1184,19 @@ def cold_starts(params, mc_params):
     print_lock("lock_mc_us", lock_mc)
 
 
+def export(run_dir, corner):
+    """tests/cases/model_params_CORNER.json from a run's model_params.json (the logic
+    bench's cases at each corner's gains, R5-12)."""
+    src = Path(run_dir) / "model_params.json"
+    p = json.loads(src.read_text())
+    loop.check_params(p)
+    dst = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+    shutil.copyfile(src, dst)
+    print(f"{dst.relative_to(ROOT)} from {src}")
+
+
 if __name__ == "__main__":
-    main(bench_model, sys.argv)
+    if len(sys.argv) == 4 and sys.argv[1] == "--export":
+        export(sys.argv[2], sys.argv[3])
+    else:
+        main(bench_model, sys.argv)

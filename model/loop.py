@@ -272,8 +272,7 @@ def is_stable(sys_d) -> bool:
 def jitter_transfer(p, f_hz, loop="ss"):
     """Complex H(e^{j 2 pi f T}) of the sampled loop at the frequencies f_hz."""
     sys_d = closed_loop(p, loop)
-    z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) / p["f_ref"])
-    return np.atleast_1d(sys_d(z))
+    return freq_response(sys_d, np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) / p["f_ref"]))
 
 
 # ------------------------------------------------------------ continuous estimate
@@ -319,11 +318,20 @@ def bandwidth_peaking(hfun, f_max, f_min=1e3, points=4000):
     return bw, max(0.0, 20 * math.log10(peak))
 
 
+def freq_response(sys_d, z):
+    """C (z I - A)^-1 B + D of a single-input, single-output state space at each z."""
+    A, B, C, D = (np.asarray(m, dtype=float) for m in (sys_d.A, sys_d.B, sys_d.C, sys_d.D))
+    z = np.atleast_1d(np.asarray(z, dtype=complex))
+    M = z[:, None, None] * np.eye(A.shape[0]) - A
+    x = np.linalg.solve(M, np.broadcast_to(B.astype(complex), (len(z),) + B.shape))
+    return (C @ x)[:, 0, 0] + D[0, 0]
+
+
 def sampled_bw_peak(p, loop="ss"):
     sys_d = closed_loop(p, loop)
     if not is_stable(sys_d):
         return math.nan, math.inf
-    w = lambda f: np.atleast_1d(sys_d(np.exp(2j * np.pi * f / p["f_ref"])))
+    w = lambda f: freq_response(sys_d, np.exp(2j * np.pi * np.asarray(f) / p["f_ref"]))
     return bandwidth_peaking(w, 0.4999 * p["f_ref"])
 
 

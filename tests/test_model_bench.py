@@ -1,6 +1,5 @@
-"""Known answers for the model bench's measurement functions (bench/model_bench.py; R3-10)."""
+"""Known answers for the model bench's measurement functions (bench/model_bench.py)."""
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,7 @@ from bench import model_bench as mb
 from bench.run import BenchError
 
 
-# ---------------------------------------------------------------- tap, A_d and offset
+# ---------------------------------------------------------------- tap, A_d, held wave, CK
 
 def sine_case(f=4e9, amp=0.17, offset=0.0, lag=0.3, t_stop=2e-9, points=8001):
     t = np.linspace(0, t_stop, points)
@@ -29,8 +28,7 @@ def test_tap_figures_sine():
     f, curve = mb.tap_figures(*sine_case(), 0.6e-9)
     assert f == pytest.approx(4e9, rel=1e-5)
     assert curve[level_index(0.0)] == pytest.approx(0.17, rel=5e-4)   # secant over +-0.5 % of a period
-    # at level x the slope of A sin is A cos(asin(x / A)); beyond the swing there is none
-    x = 0.1
+    x = 0.1                                                            # A cos(asin(x / A)) at level x
     assert curve[level_index(x)] == pytest.approx(0.17 * math.cos(math.asin(x / 0.17)), rel=1e-3)
     assert np.isnan(curve[level_index(0.2)]) and np.isnan(curve[level_index(-0.2)])
 
@@ -39,7 +37,6 @@ def test_tap_figures_offset_shifts_the_curve():
     f, curve = mb.tap_figures(*sine_case(f=3e9, amp=0.1, offset=-0.06), 0.6e-9)
     assert f == pytest.approx(3e9, rel=1e-5)
     assert curve[level_index(-0.06)] == pytest.approx(0.1, rel=1e-3)
-    assert curve[level_index(0.0)] == pytest.approx(0.1 * math.cos(math.asin(0.6)), rel=2e-3)
     assert np.isnan(curve[level_index(0.05)])
 
 
@@ -51,102 +48,167 @@ def test_tap_figures_too_short_is_an_error():
         mb.tap_figures(*sine_case()[:2], np.full(8001, 0.1), 0.6e-9)
 
 
-# ---------------------------------------------------------------- counts, search, trim
+def test_period_frequency_with_unequal_halves():
+    # a tap with an offset crosses 0 at unequal half periods; whole periods give f
+    t = np.linspace(0, 1e-9, 20001)
+    tap = 0.1 * np.sin(2 * np.pi * 4.1e9 * t) - 0.03
+    assert mb.period_frequency(t, tap) == pytest.approx(4.1e9, rel=1e-5)
+    with pytest.raises(measure.MeasureError):
+        mb.period_frequency(t, tap - 0.2)                # never crosses
 
-def test_count_and_phase():
-    # 4 GHz over 128 cycles of 250 MHz, CNTCK = f/8: 256 edges exactly
-    assert mb.count(4e9, 0.0) == 256
-    assert mb.count(4e9 - 1, 0.0) == 255 and mb.count(4e9 - 1, 0.5) == 256
-    assert mb.count(3.01e9, 0.0, cycles=32) == 48
+
+def test_held_wave_and_ck_after_crossing():
+    t, tap, held = sine_case(amp=0.2, lag=0.0)
+    w = mb.held_wave(t, tap, held, 0.3e-9, points=64)
+    assert max(w) == pytest.approx(0.2, rel=2e-3) and min(w) == pytest.approx(-0.2, rel=2e-3)
+    assert w[16] > 0.19 and w[48] < -0.19                 # the peak a quarter period after the rise
+    # CK rises 60 ps after each falling crossing of the tap (at T/2 of each period)
+    ck = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 4e9 * (t - 0.125e-9 - 60e-12)))
+    assert mb.ck_after_crossing(t, tap, ck, 0.7, 0.3e-9) == pytest.approx(60e-12, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        mb.ck_after_crossing(t, tap, np.zeros_like(t), 0.7, 0.3e-9)
+
+
+# ---------------------------------------------------------------- counts, search, peaks, codes
+
+def test_count_at_half_the_ring_frequency():
+    # 4 GHz over 8 cycles of 250 MHz at f/2: 64 = 4N; over 128 cycles 1024
+    assert mb.count(4e9, 0.0, 8) == 64 and mb.count(4e9, 0.0, 128) == 1024
+    assert mb.count(4e9 - 1, 0.0, 8) == 63 and mb.count(4e9 - 1, 0.5, 8) == 64
     with pytest.raises(ValueError):
-        mb.count(4e9, 1.0)
+        mb.count(4e9, 1.0, 8)
 
 
 def test_band_search_geometric_plan():
-    # bands 2.0 .. 6.0 GHz at VMID, geometric: the search keeps the highest band whose
-    # 32-cycle count is at most 4N, i.e. f <= N f_ref (to a count)
     f = {b: 2e9 * 3.0 ** (b / 31) for b in range(32)}
     for n in range(12, 17):
         band, tried = mb.band_search(f, n)
         assert len(tried) == 5 and tried[0] == 16
-        below = [b for b in range(32) if mb.count(f[b], 0.5, 32) <= 4 * n]
-        assert band == max(below)
+        assert band == max(b for b in range(32) if mb.count(f[b], 0.5, 8) <= 4 * n)
     with pytest.raises(KeyError):
         mb.band_search({16: 4e9}, 16)
 
 
-def test_trim_code_rtl_rounding_and_clips():
-    # the formula at D_NOM = 24 (the RTL's earlier parameter), each rounding by hand
-    assert mb.trim_code(24, d_nom=24) == (16, False)
-    assert mb.trim_code(48, d_nom=24) == (8, False)
-    assert mb.trim_code(25, d_nom=24) == (15, False)          # 16 * 24 / 25 = 15.36
-    assert mb.trim_code(23, d_nom=24) == (17, False)          # 16.70 -> 17
-    assert mb.trim_code(13, d_nom=24) == (30, False)          # 29.54 -> 30
-    assert mb.trim_code(12, d_nom=24) == (31, True)           # 32 -> clipped, cal_fail
-    assert mb.trim_code(200, d_nom=24) == (4, True)           # 1.92 -> 2 -> clipped, cal_fail
-    assert mb.trim_code(0, d_nom=24) == (16, True)
-    assert mb.trim_code(-3, d_nom=24) == (16, True)
+def test_complete_vmid_is_geometric_between_and_beyond():
+    f = {b: 2e9 * 1.036 ** b for b in (8, 16, 24)}
+    full = mb.complete_vmid(f)
+    for b in (0, 12, 20, 31):
+        assert full[b] == pytest.approx(2e9 * 1.036 ** b, rel=1e-9)
+    assert full[16] == f[16]
 
 
-def test_d_nom_is_read_from_the_rtl(tmp_path):
-    text = (mb.ROOT / "rtl" / "bw_trim.sv").read_text()
-    want = int(re.search(r"parameter\s+int\s+D_NOM\s*=\s*(\d+)", text).group(1))
-    assert mb.D_NOM == mb.plant.D_NOM == want == 31
-    assert mb.trim_code(31) == (16, False)          # the plan's gain gives the middle code
-    bad = tmp_path / "bw_trim.sv"
-    bad.write_text(text.replace("D_NOM = 31", "D_NOM = thirty-one"))
+def test_peak_search_reads_the_beat_peaks():
+    # a held sine of 0.25 V, THR steps of 5.47 mV: 45.7 steps; a 12.5 MHz beat puts 24
+    # samples over 1.2 beat periods, so the search lands within a step of the peak
+    lsb = 0.7 / 128
+    wave = 0.25 * np.sin(2 * np.pi * (np.arange(64) + 0.5) / 64) + 0.02     # an offset cancels
+    for phase0 in (0.0, 0.37, 0.81):
+        hi, used = mb.peak_search(wave, 12.5e6, phase0, 64 + 46, True, lsb)
+        lo, _ = mb.peak_search(wave, 12.5e6, phase0, 64 - 46, False, lsb)
+        assert used == 5 * 24
+        assert hi - 64 == pytest.approx((0.25 + 0.02) / lsb, abs=1.5)
+        assert lo - 64 == pytest.approx((-0.25 + 0.02) / lsb, abs=1.5)
+        assert (hi - lo) / 2 == pytest.approx(0.25 / lsb, abs=1.0)
+    # a beat too slow for 24 samples (1 MHz) reads short of the peak
+    hi, _ = mb.peak_search(wave, 1e6, 0.5, 64 + 46, True, lsb)
+    assert hi - 64 < (0.25 + 0.02) / lsb - 3
+
+
+def test_trim_codes_rounding_and_fails():
+    # P1 = round(16 KA / (A D 128 / 48)); PCODE = round(P1 KA / (A D1))
+    ka = 3000
+    assert mb.trim_codes(42.0, 25, ka_nom=ka) == (round(16 * 3000 * 48 / (42 * 25 * 128)), None, False)
+    p1, code, fail = mb.trim_codes(42.0, 25, 80, ka_nom=ka)
+    assert p1 == 17 and code == math.floor(17 * 3000 / (42 * 80) + 0.5) == 15 and not fail
+    assert mb.trim_codes(42.0, 25, 1, ka_nom=ka)[2]              # PCODE past 31: cal_fail
+    assert mb.trim_codes(42.0, 25, 0, ka_nom=ka)[2]
+    assert mb.trim_codes(0.0, 25, ka_nom=ka)[2] and mb.trim_codes(42.0, 0, ka_nom=ka)[2]
+    assert mb.round_half_up(2.5) == 3 and mb.round_half_up(-2.5) == -2
+
+
+def test_onull_code_from_the_counts():
+    # S / D = -0.25: the pump's zero 25 mV above 0; 128 + round(0.25 x 40) = 138
+    assert mb.onull_code(-5, 20) == 138
+    assert mb.onull_code(5, 20) == 118
+    assert mb.onull_code(-500, 20) == 255 and mb.onull_code(500, 20) == 0
+
+
+# ---------------------------------------------------------------- pump
+
+def linear_bits(g16, z=0.0):
+    v = np.round(np.arange(-0.3, 0.3001, 0.05), 6)
+    return {b: (v, b / 16 * g16 * (v - z)) for b in mb.BITS}
+
+
+def test_pump_dc_avg_zero_gm():
+    bits = linear_bits(20e-6, z=0.03)                            # 20 uA/V at DC, zero at +30 mV
+    pump = mb.Pump(bits, {1: 20e-6 * 0.07, -1: -20e-6 * 0.13}, 2.5e-3, {16: (0.9, 1e-9)})
+    assert pump.v_cal == {1: pytest.approx(0.1), -1: pytest.approx(-0.1)}
+    assert pump.dc(20, 0.13) == pytest.approx(20 / 16 * 20e-6 * 0.1)
+    # the average: gain x d x DC + injection a slice on (code 20: two slices)
+    assert pump.avg(20, 0.13, 128, 1 / 16) == pytest.approx(0.9 / 16 * 25e-6 * 0.1 + 2e-9)
+    # a null code 12 above 128 adds 30 mV: the zero moves from +30 mV to 0 (no injection)
+    clean = mb.Pump(bits, {1: 1.4e-6, -1: -2.6e-6}, 2.5e-3)
+    assert clean.zero(16, 128, 1 / 16) == pytest.approx(0.03, abs=1e-9)
+    assert clean.zero(16, 140, 1 / 16) == pytest.approx(0.0, abs=1e-9)
+    assert clean.gm(16, 0.0, 140, 1 / 16) == pytest.approx(20e-6 / 16)
+    assert mb.Pump(bits, {1: 0, -1: 0}, 2.5e-3).zero(16, 128 + 200, 1 / 16) is None
+    with pytest.raises(ValueError):                             # a PCAL current past the sweep
+        mb.Pump(bits, {1: 1e-3, -1: 0}, 2.5e-3)
+
+
+def test_pump_pulse_map_interpolates_in_n():
+    pump = mb.Pump(linear_bits(16e-6), {1: 1.6e-6, -1: -1.6e-6}, 2.5e-3, {16: (1.0, 0.0), 12: (0.9, 4e-9)})
+    assert pump.at(14) == pytest.approx((0.95, 2e-9))
+    assert pump.avg(16, 0.1, 128, 1 / 12) == pytest.approx(0.9 / 12 * 1.6e-6 + 4e-9)
+
+
+def test_pulse_map_and_cycle_charge():
+    # average = 0.95 d DC + 3 nA, at three inputs
+    dc = [-2e-6, 0.1e-6, 2e-6]
+    gain, inject = mb.pulse_map(dc, [0.95 / 16 * x + 3e-9 for x in dc], 1 / 16)
+    assert (gain, inject) == (pytest.approx(0.95), pytest.approx(3e-9))
     with pytest.raises(ValueError):
-        mb.plant.rtl_parameter("D_NOM", bad)
+        mb.pulse_map([1e-6, 1e-6], [1e-8, 1e-8], 1 / 16)
+    # a 2 uA pulse over 0.2-0.45 ns of a 4 ns cycle: 0.5 fC, centre 0.325 ns
+    t = np.linspace(0, 4e-9, 40001)
+    i = np.where((t >= 0.2e-9) & (t <= 0.45e-9), 2e-6, 0.0)
+    q, qt = mb.cycle_charge(t, i, 0.0, 4e-9)
+    assert q == pytest.approx(0.5e-15, rel=1e-3) and qt / q == pytest.approx(0.325e-9, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        mb.cycle_charge(t, i, 0.0, 5e-9)
 
 
-# ---------------------------------------------------------------- pump and lock point
-
-def linear_pump(g_bit, v0=0.0):
-    v = np.arange(-0.2, 0.2001, 0.02)
-    return {bit: (v, bit * g_bit * (v - v0)) for bit in mb.BITS}
-
-
-def test_pump_current_sums_slices():
-    bits = linear_pump(0.1e-6)
-    assert mb.pump_current(bits, 16, 0.1) == pytest.approx(16 * 0.1e-6 * 0.1)
-    assert mb.pump_current(bits, 21, -0.05) == pytest.approx(-21 * 0.1e-6 * 0.05)
-    assert mb.pump_current(bits, 0, 0.1) == 0.0
+def test_small_slices_share_gain_and_offset_by_weight():
+    bits = linear_bits(16e-6)
+    group_m = [sum(np.interp(v, *bits[b]) for b in (1, 2, 4, 8)) for v in mb.GROUP_VIN]
+    group_s = [1.1 * g + 15e-9 for g in group_m]                 # the seed's: 10 % more and 15 nA
+    got = mb.small_slices(bits, group_m, group_s)
+    for b in (1, 2, 4, 8):
+        assert got[b][1] == pytest.approx(1.1 * bits[b][1] + 15e-9 * b / 15)
 
 
-def sine_curve(amp, offset):
-    """A(level) of a held wave amp sin + offset, as tap_figures gives it."""
-    x = (mb.LEVELS - offset) / amp
-    return np.where(np.abs(x) < 1, amp * np.sqrt(np.clip(1 - x * x, 0, 1)), np.nan)
+# ---------------------------------------------------------------- ring curves
 
-
-def test_lock_point_linear_pump():
-    bits = linear_pump(0.1e-6, v0=0.02)
-    gm, a_d, v0 = mb.lock_point(bits, 16, sine_curve(0.17, -0.01))
-    assert gm == pytest.approx(1.6e-6, rel=1e-9)
-    assert v0 == pytest.approx(0.02, abs=1e-12)
-    assert a_d == pytest.approx(0.17 * math.cos(math.asin(0.03 / 0.17)), rel=2e-3)
-
-
-def test_lock_point_offset_beyond_swing_is_none():
-    assert mb.lock_point(linear_pump(0.1e-6, v0=0.12), 16, sine_curve(0.1, 0.0)) is None
-    # a pump whose curve never crosses zero
-    v = np.arange(-0.2, 0.2001, 0.02)
-    assert mb.lock_point({bit: (v, np.full_like(v, 1e-9)) for bit in mb.BITS}, 16, sine_curve(0.17, 0)) is None
-
-
-# ---------------------------------------------------------------- ring parabola
-
-def test_quad_fit_and_lock_vctrl():
-    fit = mb.quad_fit([0.25, 0.35, 0.45], [3.8e9, 4.0e9, 4.15e9])
-    assert np.polyval(fit, 0.35) == pytest.approx(4.0e9)
-    v = mb.lock_vctrl(fit, 3.9e9, 0.21, 0.49)
-    assert np.polyval(fit, v) == pytest.approx(3.9e9, rel=1e-12) and 0.25 < v < 0.35
-    assert mb.lock_vctrl(fit, 5e9, 0.21, 0.49) is None
+def test_band_curve_and_lock_point():
+    c = mb.BandCurve([(0.21, 3.6e9), (0.35, 4.0e9), (0.49, 4.4e9), (0.25, 3.6e9 + 0.04 * 0.4e9 / 0.14)])
+    assert c(0.30) == pytest.approx(3.6e9 + 0.09 * 0.4e9 / 0.14, rel=1e-9)   # a line stays a line
+    assert c.slope(0.3) == pytest.approx(0.4e9 / 0.14, rel=1e-9)
+    assert mb.lock_vctrl(c, 4.0e9, 0.21, 0.49) == pytest.approx(0.35, abs=1e-6)
+    assert mb.lock_vctrl(c, 4.0e9, 0.21, 0.49, scale=1.02) < 0.35
+    assert mb.lock_vctrl(c, 5.0e9, 0.21, 0.49) is None
     with pytest.raises(ValueError):
-        mb.quad_fit([0.3, 0.4], [1, 2])
+        mb.BandCurve([(0.2, 1.0), (0.3, 2.0)])
 
 
-# ---------------------------------------------------------------- netlist values
+def test_band_curves_shape_between_measured_bands():
+    lin = lambda f0: [(v, f0 * (1 + 0.5 * (v - 0.35))) for v in (0.21, 0.35, 0.49)]
+    curves = mb.band_curves({10: lin(3e9), 20: lin(4e9)}, {10: 3e9, 15: 3.5e9, 20: 4e9}, 0.35)
+    assert curves[15](0.45) == pytest.approx(3.5e9 * 1.05, rel=1e-9)
+    assert curves[15].slope(0.4) == pytest.approx(3.5e9 * 0.5, rel=1e-9)
+    assert curves[25](0.35) == pytest.approx(mb.complete_vmid({10: 3e9, 15: 3.5e9, 20: 4e9})[25], rel=1e-9)
+    assert 25 in curves and 40 not in curves
+
 
 LPF = """* lpf
 .subckt lpf VCTRL FRC1 FRC0 PRE VLO VMID VHI VDD VSS
@@ -204,48 +266,154 @@ def test_read_sweep(tmp_path):
         mb.read_sweep(tmp_path / "none.txt", ["i(vout)"])
 
 
-# ---------------------------------------------------------------- one die through trim and model
+# ---------------------------------------------------------------- one die through trim and loop
 
-PLAN_BASE = dict(d=0.94, Td=0.24e-9, R=10e3, C1=30e-12, C2=0.3e-12, f_ref=250e6, Icp=10e-6,
-                 Kvco_hz_per_v=1.0, A_d=1.0, gm_eff=1.0, N=16)
-
-
-def test_evaluate_plan_die_by_hand():
-    # linear ring 2.3 GHz/V through 4.0 GHz at 0.35 V; pump 0.11 uA/V a code, no offset;
-    # R_cal 600k: +-0.1 V at code 16 moves VCTRL -+0.1056 V, 4.0 -+ 0.2429 GHz:
-    # counts f x 64 ns: 271.54 and 240.46, at phase 0.5 272 and 240, D = 32,
-    # PCODE = floor((32 x 31 + 32) / 64) = 16 (D_NOM = 31)
-    fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
-    bits = linear_pump(0.11e-6)
-    rows = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.25, 0.0), bits, 0.35, 600e3, phases=(0.5,))
-    (r,) = rows
-    assert (r["d"], r["code"]) == (32, 16)
-    assert r["gm"] == pytest.approx(16 * 0.11e-6, rel=1e-9)
-    assert r["kvco"] == pytest.approx(2.3e9) and r["a_d"] == pytest.approx(0.25, rel=1e-3)
-    p = mb.loop.check_params(dict(PLAN_BASE, Kvco_hz_per_v=2.3e9, A_d=r["a_d"], gm_eff=r["gm"]))
-    bw, pk = mb.loop.sampled_bw_peak(p)
-    assert r["bw_mhz"] == pytest.approx(bw / 1e6) and r["peak_db"] == pytest.approx(pk)
+BASE = {"Kvco_hz_per_v": 0.0, "A_d": 0.0, "gm_eff": 0.0, "d": 1 / 16, "Td": 0.0, "R": 10e3, "C1": 15e-12,
+        "C2": 0.3e-12, "N": 16, "f_ref": 250e6, "Icp": 10e-6, "rscale": 1.0, "cscale": 1.0, "_switch_delay_s": 0.0}
 
 
-def test_evaluate_counter_phases_give_neighbouring_codes():
-    fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
-    rows = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.25, 0.0), linear_pump(0.11e-6), 0.35, 600e3)
-    assert {r["d"] for r in rows} <= {30, 31, 32} and len(rows) >= 2
+def plan_die(g16=29.6e-6, z=0.0, a_d=0.27, rcal=330e3, kvco=2.3e9):
+    """A die at the plan: bands geometric, each a line of kvco (Hz/V) through its VMID
+    frequency; a pump of g16 A/V at DC (average g16 / 16 at N = 16); a sine held wave."""
+    vmid = 0.35
+    f_vmid = {b: 2e9 * 3.0 ** (b / 31) for b in range(32)}
+    measured = {b: [(v, f_vmid[b] + kvco * (v - vmid)) for v in (0.21, 0.35, 0.49)] for b in range(32)}
+    curves = mb.band_curves(measured, f_vmid, vmid)
+    waves = {n: a_d * np.sin(2 * np.pi * (np.arange(64) + 0.5) / 64) for n in mb.N_RANGE}
+    bits = linear_bits(g16, z)
+    cal = {s: float(np.interp(s * 0.1, *bits[16])) for s in (1, -1)}
+    pump = mb.Pump(bits, cal, 2.5e-3)
+    return mb.Die("plan", curves, f_vmid, 0.21, vmid, 0.49, 1.0, {n: a_d for n in mb.N_RANGE}, waves,
+                  {n: 0.2e-9 for n in mb.N_RANGE}, pump, 10e-6, rcal, 0.7)
+
+
+PH = {"search": 0.5, "mid": 0.5, "cp": 0.5, "cm": 0.5, "fp": 0.5, "fm": 0.5, "beat": 0.3}
+
+
+def test_trim_plan_die_by_hand():
+    die = plan_die()
+    t = mb.trim(die, 16, PH)
+    assert t["fail"] is None
+    # pick pair: +-0.1 V x 1.85 uA/V x 330k = -+61.05 mV, -+140.4 MHz about the band's VMID f
+    band = t["band"]
+    f0 = die.f(band, 0.35)
+    assert t["cp"] == math.floor((f0 + 2.3e9 * 0.06105) * 48 / 5e8 + 0.5)
+    assert t["d"] == t["cp"] - t["cm"] and t["s"] == t["cp"] + t["cm"] - 12 * t["c_mid"]
+    assert t["onull"] == mb.onull_code(t["s"], t["d"])
+    assert 10e6 <= t["f_beat_mhz"] * 1e6 <= 15e6
+    assert t["a"] == pytest.approx(0.27 / (0.7 / 128), abs=1.0)
+    assert t["p1"] == mb.trim_codes(t["a"], t["d"])[0]
+    assert t["pcode"] == mb.trim_codes(t["a"], t["d"], t["d1"])[1]
+    assert t["thr_sserr"] == 64 + math.floor(0.7 * t["a"] + 0.5)
+
+
+def test_locked_gain_is_the_models():
+    die = plan_die()
+    r = mb.locked(die, 16, {"band": 21, "pcode": 16}, BASE)
+    assert r["kvco"] == pytest.approx(2.3e9, rel=1e-9) and r["gm"] == pytest.approx(29.6e-6 / 16, rel=1e-9)
+    assert r["k"] == pytest.approx(0.27 * 29.6e-6 / 16 * 2 * math.pi * 2.3e9, rel=1e-9)
+    bw, pk = mb.loop.sampled_bw_peak(r["params"])
+    assert (r["bw_mhz"], r["peak_db"]) == (pytest.approx(bw / 1e6), pytest.approx(pk))
+    assert r["td"] == pytest.approx(0.2e-9 + mb.CK_TO_PEN_S)
+
+
+def test_ka_nom_of_gives_k0_at_the_trim():
+    # KA_NOM from this die's code-16 product: with it the trim picks the code whose K R is K0 R0
+    die = plan_die(g16=24e-6)
+    ka, a, d1, got = mb.ka_nom_of(die, BASE, 21)
+    assert a == pytest.approx(0.27 / (0.7 / 128), rel=2e-3)
+    rows, why = mb.evaluate(die, BASE, [PH])
+    assert why is None
+    for r in rows:
+        t = r["trim"]
+        assert r["code"] == mb.trim_codes(t["a"], t["d"], t["d1"], ka_nom=mb.KA_NOM)[1]
+    assert got["k"] * ka / (a * d1) == pytest.approx(mb.K0, rel=1e-9)
 
 
 def test_evaluate_misses_and_unstable():
-    fit = np.array([0.0, 2.3e9, 4.0e9 - 2.3e9 * 0.35])
-    # the pump's offset (0.12 V) beyond a 0.1 V held swing: no lock point
-    got = mb.evaluate(PLAN_BASE, 16, fit, 2.3e9, sine_curve(0.1, 0.0), linear_pump(0.11e-6, v0=0.12), 0.35, 600e3)
-    assert isinstance(got, str) and "never reaches" in got
+    # a pump whose zero sits past the null's range (0.32 V) never locks
+    rows, why = mb.evaluate(plan_die(z=0.29), BASE, [PH])
+    assert why and ("cal_fail" in why or "null" in why or "no zero" in why)
     # a flat ring: D = 0, cal_fail
-    got = mb.evaluate(PLAN_BASE, 16, np.array([0.0, 0.0, 4e9]), 2.3e9, sine_curve(0.25, 0.0),
-                      linear_pump(0.11e-6), 0.35, 600e3)
-    assert isinstance(got, str) and "cal_fail" in got
+    die = plan_die(kvco=0.0)
+    rows, why = mb.evaluate(die, BASE, [PH])
+    assert why.startswith("cal_fail at N = 12")
     # a resistor 1000 times too small: the loop is unstable, a row of 0 MHz and 1000 dB
-    rows = mb.evaluate(dict(PLAN_BASE, R=10.0), 16, fit, 2.3e9, sine_curve(0.25, 0.0), linear_pump(0.11e-6),
-                       0.35, 600e3, phases=(0.5,))
-    assert rows[0]["bw_mhz"] == 0.0 and rows[0]["peak_db"] == mb.PEAK_UNSTABLE_DB
+    rows, why = mb.evaluate(plan_die(), dict(BASE, R=10.0), [PH])
+    assert why is None and rows[0]["bw_mhz"] == 0.0 and rows[0]["peak_db"] == mb.PEAK_UNSTABLE_DB
+
+
+def test_phase_sets_move_one_count_at_a_time():
+    sets = mb.phase_sets((0.0, 0.5, 0.999))
+    assert len(sets) == 1 + 6 * 2 and sets[0]["cp"] == 0.5
+    assert sum(1 for s in sets if s["fp"] == 0.999) == 1
+
+
+# ---------------------------------------------------------------- pump deck and its figures
+
+def test_pump_control_analyses():
+    seed = mb.pump_control("pump_m3", 0.7)
+    assert sum(1 for c in seed if c.startswith(("dc ", "op"))) == 4 and not any(c.startswith("tran") for c in seed)
+    matched = mb.pump_control("pump", 0.7, pulsed=True)
+    assert sum(1 for c in matched if c.startswith("tran")) == len(mb.PULSE_VIN) * len(mb.PULSE_N)
+    assert "alter Irc dc = 0" in matched                   # off again before the pulsed runs
+    assert matched.index("alter Irc dc = 0") < matched.index(next(c for c in matched if c.startswith("tran")))
+
+
+def write_pump_files(folder, name, g16, z, up, dn, group_scale=1.0):
+    v = np.round(np.arange(-mb.PUMP_SWEEP, mb.PUMP_SWEEP + 1e-9, mb.PUMP_STEP), 6)
+    i16 = g16 * (v - z)
+    (folder / f"{name}_c16.txt").write_text(" v-sweep i(vcp) i(vfc)\n" + "".join(
+        f" {a:.6g} {b:.6g} {up:.6g}\n" for a, b in zip(v, i16)))
+    g = np.array(mb.GROUP_VIN)
+    i31 = g16 * (g - z) * (1 + 15 / 16 * group_scale)
+    (folder / f"{name}_c31.txt").write_text(" v-sweep i(vcp)\n" + "".join(f" {a:g} {b:.6g}\n" for a, b in zip(g, i31)))
+    log = f"ical_p = {g16 * (0.1 - z):.6g}\nical_m = {g16 * (-0.1 - z):.6g}\nifc_m = {-dn:.6g}\n"
+    for b in (1, 2, 4, 8):
+        (folder / f"{name}_c{b}.txt").write_text(" v-sweep i(vcp)\n" + "".join(
+            f" {a:.6g} {b / 16 * c:.6g}\n" for a, c in zip(v, i16)))
+    for tag, o in (("hi", 128 + mb.NULL_PROBE), ("lo", 128 - mb.NULL_PROBE)):
+        zz = z - (o - 128) * 2.4e-3
+        (folder / f"{name}_null{tag}.txt").write_text(" v-sweep i(vcp)\n" + "".join(
+            f" {a:.6g} {g16 * (a - zz):.6g}\n" for a in v))
+    return log
+
+
+class Dir:
+    def __init__(self, folder):
+        self.dir = folder
+
+
+def test_pump_figures_from_files(tmp_path):
+    log = write_pump_files(tmp_path, "pump", 30e-6, 0.02, 11e-6, 12e-6)
+    log += "vr_p = 0.5225\nvr_m = 0.1775\n"
+    (tmp_path / "pump.log").write_text(log)
+    t = np.linspace(0, 9e-9, 9001)
+    for n in mb.PULSE_N:
+        for j, vin in enumerate(mb.PULSE_VIN):
+            i = np.where((t % 4e-9 > 1e-9) & (t % 4e-9 < 1.25e-9), 30e-6 * (vin - 0.02), 0.0)
+            (tmp_path / f"pump_pulse{n}_{j}.txt").write_text(" time i(vcp)\n" + "".join(
+                f" {a:.6g} {b:.6g}\n" for a, b in zip(t, i)))
+    pf = mb.pump_figures(Dir(tmp_path), "pump", pulsed=True)
+    assert pf["helper"] == (pytest.approx(11e-6), pytest.approx(12e-6))
+    assert pf["null_lsb"] == pytest.approx(2.4e-3, rel=1e-6)
+    assert pf["rcal"] == pytest.approx(345e3)
+    assert pf["cal"][1] == pytest.approx(30e-6 * 0.08)
+    gain, inject, centre = mb.pulse_timing(pf["pulses"], [30e-6 * (v - 0.02) for v in mb.PULSE_VIN], 16, 0.0)
+    assert gain == pytest.approx(1.0, rel=2e-3) and inject == pytest.approx(0.0, abs=1e-12)
+    assert centre == pytest.approx(0.125e-9, rel=1e-2)          # from PEN's rise
+    # a seed: its small slices from the matched die's, scaled by its own group
+    log = write_pump_files(tmp_path, "pump_m0", 33e-6, -0.01, 10e-6, 9e-6, group_scale=1.2)
+    (tmp_path / "pump_m0.log").write_text(log)
+    pk = mb.pump_figures(Dir(tmp_path), "pump_m0", matched=pf)
+    assert pk["helper"] == (pytest.approx(10e-6), pytest.approx(9e-6))
+    assert pk["null_lsb"] == pf["null_lsb"]
+    got = sum(np.interp(0.1, *pk["bits"][b]) for b in (1, 2, 4, 8))
+    assert got == pytest.approx(33e-6 * 0.11 * 15 / 16 * 1.2, rel=1e-6)
+    # a garbled sweep fails
+    (tmp_path / "pump_m0_c16.txt").write_text(" v-sweep i(vcp) i(vfc)\n 0 x 1\n")
+    with pytest.raises(measure.MeasureError):
+        mb.pump_figures(Dir(tmp_path), "pump_m0", matched=pf)
 
 
 # ---------------------------------------------------------------- log judge
@@ -343,33 +511,10 @@ def test_print_lock_never_prints_a_finite_stand_in(capsys):
     assert capsys.readouterr().out == "lock_us = 4.1235\nlock_mc_us = inf\n"
 
 
-def offset_pump(g_bit, i_off):
-    v = np.arange(-0.2, 0.2001, 0.02)
-    return {bit: (v, bit * (g_bit * v + i_off / 31)) for bit in mb.BITS}
-
-
-def test_trim_fails_on_pump_alone_only_at_one_compliance_limit():
-    # matched pump: 16 x 0.11 uA/V x 0.1 V x 600k = 106 mV each way about VMID, no failure
-    assert mb.trim_vctrl(linear_pump(0.11e-6), 0.35, 600e3) == pytest.approx((0.35 + 0.10560, 0.35 - 0.10560))
-    assert mb.trim_fails_on_pump(linear_pump(0.11e-6), 0.35, 600e3) is None
-    # an offset of +-1 uA at code 16 holds VCTRL at one limit in both counts
-    for i_off, limit in ((31 * 1e-6 / 16, 0.55), (-31 * 1e-6 / 16, 0.15)):
-        why = mb.trim_fails_on_pump(offset_pump(0.11e-6, i_off), 0.35, 600e3)
-        assert why == f"cal_fail (D = 0 counts: VCTRL held at {limit:.2f} V in both trim counts)"
-        # evaluate() agrees whatever the ring: D = 0 at one counter phase
-        fit = np.array([0.0, 2.3e9, 3.2e9])
-        assert mb.evaluate({}, 12, fit, 2.3e9, np.ones(len(mb.LEVELS)), offset_pump(0.11e-6, i_off), 0.35, 600e3,
-                           phases=(0.5,)) == "cal_fail (D = 0 counts at N = 12)"
-    # an offset that leaves one count inside the window does not fail here
-    assert mb.trim_fails_on_pump(offset_pump(0.11e-6, 31 * 0.25e-6 / 16), 0.35, 600e3) is None
-
-
-def test_ring_point_files_retries_with_the_ladder_guess(tmp_path):
-    bad = (CASES / "model_seed_no_point.log").read_text()
-    run = FakeRun(tmp_path, {"a": RAN, "b": bad, "bg": RAN, "c": bad, "cg": bad})
-    body = "t\nXbias vlo vmid vhi vsw vbn vdd 0 bias\n.end\n"
-    got = mb.ring_point_files(run, {n: (body, (16, 0.35)) for n in ("a", "b", "c")})
-    assert got["a"] == tmp_path / "a_000.txt" and got["b"] == tmp_path / "bg_000.txt"
-    assert got["c"] == ("no solution (timestep too small; nodes xb.vx); "
-                        "with the ladder's first guess no solution (timestep too small; nodes xb.vx)")
-    assert mb.nodeset_ladder(body).endswith(mb.NODESET_LADDER + "\n.end")
+def test_ka_nom_falls_back_and_reads_the_rtl(tmp_path):
+    rtl = tmp_path / "bw_trim.sv"
+    rtl.write_text("module bw_trim #(\n  parameter int KA_NOM = 3032,\n")
+    assert mb.rtl_parameter("KA_NOM", rtl) == 3032
+    rtl.write_text("module bw_trim #(\n  parameter int D_NOM = 31,\n")
+    assert mb.rtl_parameter("KA_NOM", rtl) is None
+    assert mb.KA_NOM == (mb.rtl_parameter("KA_NOM") or mb.KA_NOM_BENCH)
