@@ -578,7 +578,8 @@ def locked(die, n, t, base):
     if gm <= 0:
         return f"pump gain {gm:.3g} A/V at code {code}"
     td = die.t_ck[n] + CK_TO_PEN_S + base["_switch_delay_s"]
-    p = loop.check_params(dict(base, N=n, Kvco_hz_per_v=kvco, A_d=die.a_d[n], gm_eff=gm, d=d, Td=max(td, 0.0),
+    # the model's gm_eff is the transconductance while PEN is on: the average over d
+    p = loop.check_params(dict(base, N=n, Kvco_hz_per_v=kvco, A_d=die.a_d[n], gm_eff=gm / d, d=d, Td=max(td, 0.0),
                                Icp=die.icp))
     bw, peak = loop.sampled_bw_peak(p)
     if not math.isfinite(bw):
@@ -1074,7 +1075,7 @@ def bench_model(run):
     print(f"a_d_vprad = {a_d[16]:.4f}")
     print(f"a_d_n12_vprad = {a_d[12]:.4f}")
     print(f"kvco_n16_ghz_per_v = {r16['kvco'] / 1e9:.4f}")
-    print(f"gm16_ua_per_v = {got16['gm'] * 1e6:.4f}")
+    print(f"gm16_avg_ua_per_v = {got16['gm'] * 1e6:.4f}")
     print(f"ka_nom = {ka:.1f}")
     print(f"pcode_min = {min(r['code'] for r in rows_nom)}")
     print(f"pcode_max = {max(r['code'] for r in rows_nom)}")
@@ -1112,7 +1113,7 @@ def cold_params(r, seed, die, lims, ring, rows=None):
     loop.check_params(p)
     v = die.pump.bits[16][0]
     p["pump_curve_v"] = [round(float(x - r["v0"]), 6) for x in v]
-    p["pump_curve_a"] = [float(die.pump.avg(16, x, ONULL_MID, 1 / 16)) for x in v]
+    p["pump_curve_a"] = [float(die.pump.avg(16, x, ONULL_MID, 1 / 16) * 16) for x in v]   # while PEN is on
     p["rcal_ratio"] = die.rcal / (p["R"] * p["rscale"])
     return p
 
