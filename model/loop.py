@@ -8,11 +8,14 @@ At reference edge k (period T = 1/f_ref) the sampler holds
     v_k = A_d * sin(phi_k)       (sinusoidal detector, for large errors)
 
 where phi_k = phi_ref_k - phi_out(kT) is the output phase error in radians of the
-output clock. The transconductor drives the pump current
+output clock. The pump is pulsed: PEN lets it out for one ring period, d = 1/N of
+the reference cycle, from Td after the sampling edge, with its transconductance gm_eff:
 
     i(t) = gm_eff * v_k          for kT + Td <= t < kT + Td + d*T
 
-(PEN: a pulse of width d*T that starts Td after the sampling edge) into the filter
+so its average over a reference cycle (the charge per cycle per volt over T) is d gm_eff
+
+into the filter
 
     Z(s) = (1 + s R C1) / ( s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)) )
 
@@ -44,12 +47,13 @@ radians, i.e. as time: |H| = 1 at DC), evaluated on the unit circle z = e^{j 2 p
 
 Continuous estimate (the plan's form, for comparison)
 
-    G(s) = K Z(s) e^{-s tau} / s,   K = A_d gm_eff d (2 pi Kvco),   H = G / (1 + G)
+    G(s) = K Z(s) e^{-s tau} / s,   K = A_d (d gm_eff) (2 pi Kvco),   H = G / (1 + G)
 
 with tau = Td + d T / 2, the centroid of the pump pulse: a held sample acts, in the
 continuous limit, as the average current d*gm_eff*v_k delayed to the pulse centre.
-With the plan's PEN (pump on from ~0.24 ns after the sampling edge to the next edge,
-d = 0.94 at 250 MHz) tau = 2.12 ns, the plan's "Td ~ 2.1 ns".
+With the plan's PEN (one 4 GHz ring period from 0.25 ns after the sampling edge,
+d = 1/16) tau = 0.375 ns. Kvco goes about as f = N f_ref, so at a fixed
+transconductance K = A_d gm_eff Kvco / N holds over N.
 
 Helper loop (divider, PFD, pump; acquisition)
 ---------------------------------------------
@@ -66,8 +70,9 @@ Its damping is stated from the continuous second-order form with C2 neglected:
 
 (Kvco in Hz/V, Kvco_rad = 2 pi Kvco).
 
-Parameters (SI units): Kvco_hz_per_v, A_d (V/rad), gm_eff (A/V), d (0..1], Td (s, pump
-pulse start after the sampling edge), R (ohm), C1, C2 (F), N, f_ref (Hz), Icp (A);
+Parameters (SI units): Kvco_hz_per_v, A_d (V/rad), gm_eff (A/V, while PEN is on),
+d (the pulse's share of the cycle, 0 < d <= 1), Td (s, pump pulse start
+after the sampling edge), R (ohm), C1, C2 (F), N, f_ref (Hz), Icp (A);
 optional rscale, cscale (corner spread of R and of C1, C2; default 1), dz_narrow_s and
 dz_wide_s (helper dead zones, half widths in s), k_spread (trim residual on K for the
 spread, default 0.2), Kvco_range_hz_per_v and N_range (the helper's [min, max]).
@@ -249,7 +254,7 @@ def sampled_plant(p, loop="ss"):
 def loop_gain_per_rad(p, loop="ss"):
     """u per radian of output phase error (linear detector)."""
     if loop == "ss":
-        return p["gm_eff"] * p["A_d"]                           # A/rad
+        return p["gm_eff"] * p["A_d"]                           # A/rad, on the pulse
     return p["Icp"] / (2 * math.pi * p["N"] * p["f_ref"])      # C/rad
 
 
@@ -268,8 +273,7 @@ def is_stable(sys_d) -> bool:
 def jitter_transfer(p, f_hz, loop="ss"):
     """Complex H(e^{j 2 pi f T}) of the sampled loop at the frequencies f_hz."""
     sys_d = closed_loop(p, loop)
-    z = np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) / p["f_ref"])
-    return np.atleast_1d(sys_d(z))
+    return freq_response(sys_d, np.exp(2j * np.pi * np.asarray(f_hz, dtype=float) / p["f_ref"]))
 
 
 # ------------------------------------------------------------ continuous estimate
@@ -280,7 +284,7 @@ def ct_delay(p):
 
 
 def ct_gain(p):
-    """K = A_d gm_eff d (2 pi Kvco)."""
+    """K = A_d (d gm_eff) (2 pi Kvco), d gm_eff the pump's average gain."""
     return p["A_d"] * p["gm_eff"] * p["d"] * 2 * math.pi * p["Kvco_hz_per_v"]
 
 
@@ -315,11 +319,20 @@ def bandwidth_peaking(hfun, f_max, f_min=1e3, points=4000):
     return bw, max(0.0, 20 * math.log10(peak))
 
 
+def freq_response(sys_d, z):
+    """C (z I - A)^-1 B + D of a single-input, single-output state space at each z."""
+    A, B, C, D = (np.asarray(m, dtype=float) for m in (sys_d.A, sys_d.B, sys_d.C, sys_d.D))
+    z = np.atleast_1d(np.asarray(z, dtype=complex))
+    M = z[:, None, None] * np.eye(A.shape[0]) - A
+    x = np.linalg.solve(M, np.broadcast_to(B.astype(complex), (len(z),) + B.shape))
+    return (C @ x)[:, 0, 0] + D[0, 0]
+
+
 def sampled_bw_peak(p, loop="ss"):
     sys_d = closed_loop(p, loop)
     if not is_stable(sys_d):
         return math.nan, math.inf
-    w = lambda f: np.atleast_1d(sys_d(np.exp(2j * np.pi * f / p["f_ref"])))
+    w = lambda f: freq_response(sys_d, np.exp(2j * np.pi * np.asarray(f) / p["f_ref"]))
     return bandwidth_peaking(w, 0.4999 * p["f_ref"])
 
 
