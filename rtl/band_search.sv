@@ -12,6 +12,7 @@ module band_search #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         start,
+  input  logic         abort,    // back to idle, no result
   input  logic [2:0]   nsel,
   output logic [4:0]   band,
   output logic         busy,
@@ -58,7 +59,8 @@ module band_search #(
       fvalid <= 1'b0; done <= 1'b0; fail <= 1'b0;
     end else begin
       done <= 1'b0; fail <= 1'b0;
-      case (st)
+      if (abort) begin st <= IDLE; bitn <= 3'd5; fvalid <= 1'b0; end
+      else case (st)
         IDLE: if (start) begin
           keep <= '0; bitn <= 3'd4; s <= 1'b0; fvalid <= 1'b0; st <= SETTLE;
         end

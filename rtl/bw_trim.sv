@@ -5,13 +5,14 @@
 //   D = Cp - Cm; S = Cp + Cm - 12 C_mid (C_mid: the band search's 8-cycle count at VMID).
 //   ONULL_null = 128 - round(40 S / D)          (VDD/7 is 40 null LSBs of 2.5 mV)
 // A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref:
-//   ONULL = 128 + round((1920 N + 96 - 80 Cp) / D)   (an LSB moves Cp by D / 80;
-//   12.5 MHz is 1.2 counts over 48 cycles), settle 8, then CMPA's period at THR 64
-//   is checked: 17..24 cycles (10.4-14.7 MHz). On the first miss the node is counted
-//   (48 cycles, Cq) and ONULL moves along the secant through (128, Cp) and (ONULL, Cq)
-//   to the target count (the pick pair's D misleads where the pump saturates); on a
-//   later one by round((96 P - 1920) / (P D)) (the 12.5 MHz left over, the beat taken
-//   above N f_ref); N_TRY checks at most.
+//   ONULL = 128 + round((1920 N + 96 - 40 Kp) / D)   (an LSB moves Cp by D / 80;
+//   12.5 MHz is 1.2 counts over 48 cycles; Kp = the ring cycles of Cp's window, the
+//   count with its half bit), settle 8, then CMPA's period at THR 64
+//   is checked: 17..24 cycles (10.4-14.7 MHz). A miss moves ONULL by
+//   round((96 P - 1920) / (P D)) (the 12.5 MHz left over, the beat taken above N f_ref);
+//   a gross one (P under 8, past 31 MHz) once counts the node (48 cycles, Kq) and moves
+//   ONULL along the secant through (128, Kp) and (ONULL, Kq) to the target count (the
+//   pick pair's D misleads where the pump saturates); N_TRY checks at most.
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
@@ -38,6 +39,7 @@ module bw_trim #(
   input  logic         clk,
   input  logic         rst_n,
   input  logic         start,
+  input  logic         abort,    // back to idle (NSEL written): PCAL low, ONULL 128
   input  logic [2:0]   nsel,
   input  logic [W-1:0] cmid,     // C_mid
   input  logic         cmid_ok,  // C_mid is this start's (no band override): else no null
@@ -58,7 +60,8 @@ module bw_trim #(
   output logic [7:0]   fc_len,
   input  logic         fc_done,
   input  logic         fc_tmo,
-  input  logic [W-1:0] fc_count
+  input  logic [W-1:0] fc_count,
+  input  logic [W:0]   fc_cycles
 );
   localparam int DW = 24;       // divider width
   localparam int QW = 9;
@@ -70,8 +73,10 @@ module bw_trim #(
   logic  nul_pend;              // the null's division still to run (beat settle)
   logic [3:0]   s;
   logic [W-1:0] cp;
-  logic [W-1:0] cq;             // the beat's check count (PSGN 1, 48 cycles, ONULL moved)
+  logic [W:0]   kp;             // Cp's ring cycles
+  logic [W:0]   kq;             // the beat's check count's ring cycles (PSGN 1, 48 cycles)
   logic         bq;             // that count under way
+  logic         sdone;          // ... done once this trim
   logic signed [W+1:0]  dd;     // D of the pair just counted
   logic signed [W+1:0]  d48;    // the pick pair's D
   logic [W-1:0] d1;             // the final pair's D
@@ -112,7 +117,7 @@ module bw_trim #(
   assign dd = $signed({2'b00, cp}) - $signed({2'b00, fc_count});
 
   // the next division's operands (rounded: floor((2 num + den) / 2 den)) and sign
-  logic signed [W+7:0] bnum;    // 1920 N + 96 - 80 Cp (or Cq)
+  logic signed [W+7:0] bnum;    // 1920 N + 96 - 40 Kp (or Kq)
   logic [W+7:0]        babs;
   logic [W+7:0]        nabs;    // 40 |S|
   logic [W+5:0]        sabs;
@@ -121,16 +126,16 @@ module bw_trim #(
   logic [7:0]          mx;
   logic [W+7:0]        my;
   logic [7:0]          odev;    // |ONULL - 128|
-  logic [W-1:0]        cqp;     // |Cq - Cp|
+  logic [W:0]          kqp;     // |Kq - Kp|
   logic [DW-1:0]       dv_num_n, dv_den_n;
   assign bnum = $signed((W+8)'(1920 * 12 + 96)) + $signed((W+8)'(1920) * (W+8)'(nsel))
-              - $signed((W+8)'(80) * (W+8)'((dj == D_SEC) ? cq : cp));
+              - $signed((W+8)'(40) * (W+8)'((dj == D_SEC) ? kq : kp));
   assign babs = bnum[W+7] ? (W+8)'(-bnum) : (W+8)'(bnum);
   assign sabs = ss[W+5] ? (W+6)'(-ss) : (W+6)'(ss);
   assign nabs = (W+8)'(40) * (W+8)'(sabs);
   assign cnum = (t > 6'd20) ? 13'(96) * 13'(t) - 13'd1920 : 13'd1920 - 13'(96) * 13'(t);
   assign odev = onull[7] ? onull - 8'd128 : 8'd128 - onull;
-  assign cqp  = (cq > cp) ? cq - cp : cp - cq;
+  assign kqp  = (kq > kp) ? kq - kp : kp - kq;
   assign mx   = (dj == D_CORR) ? 8'(t) : (dj == D_SEC) ? odev : a2;
   assign my   = (dj == D_SEC) ? babs : (W+8)'(fin ? d1 : d48[W-1:0]);
   assign mul  = 28'(mx) * 28'(my);
@@ -145,9 +150,9 @@ module bw_trim #(
     case (dj)
       D_BEAT: begin n_num = DW'(babs); n_den = DW'(d48); n_neg = bnum[W+7]; end
       D_NULL: begin n_num = DW'(nabs); n_den = DW'(d48); n_neg = !ss[W+5]; end
-      D_SEC:  begin                      // secant through (128, Cp) and (ONULL, Cq)
+      D_SEC:  begin                      // secant through (128, Kp) and (ONULL, Kq)
         n_num = (mul[27:DW-2] != '0) ? {2'b0, {(DW-2){1'b1}}} : DW'(mul);
-        n_den = DW'(80) * DW'(cqp); n_neg = bnum[W+7] ^ !onull[7] ^ (cq < cp);
+        n_den = DW'(40) * DW'(kqp); n_neg = bnum[W+7] ^ !onull[7] ^ (kq < kp);
       end
       D_CORR: begin n_num = DW'(cnum); n_den = DW'(mul); n_neg = (t < 6'd20); end
       D_P1:   begin n_num = DW'(12 * KA_NOM); n_den = DW'(mul); end
@@ -170,7 +175,7 @@ module bw_trim #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
-      d48 <= '0; d1 <= '0; ss <= '0; cq <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
+      d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; sdone <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
       mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
@@ -183,10 +188,13 @@ module bw_trim #(
         if (rn_up && onull != 8'd255) onull <= onull + 8'd1;
         if (rn_dn && onull != 8'd0)   onull <= onull - 8'd1;
       end
-      case (st)
+      if (abort) begin
+        st <= IDLE; pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; bq <= 1'b0;
+        nul_pend <= 1'b0; fin <= 1'b0;
+      end else case (st)
         IDLE: if (start) begin
           pcal <= 1'b1; psgn <= 1'b1; fin <= 1'b0; s <= '0; onull <= 8'd128; thr_t <= 7'd64;
-          win_en <= 1'b0; tries <= '0; st <= SETTLE;
+          win_en <= 1'b0; tries <= '0; sdone <= 1'b0; st <= SETTLE;
         end
         SETTLE: if (s == 4'd7) st <= COUNT;
                 else s <= s + 4'd1;
@@ -194,11 +202,11 @@ module bw_trim #(
         else if (fc_done) begin
           s <= '0;
           if (bq) begin                      // the beat's check count
-            cq <= fc_count; bq <= 1'b0; st <= DIV;
-            if (fc_count == cp) dj <= D_CORR;
+            kq <= fc_cycles; bq <= 1'b0; st <= DIV;
+            if (fc_cycles == kp) dj <= D_CORR;
             else                dj <= D_SEC;
           end else if (psgn) begin
-            cp <= fc_count; psgn <= 1'b0; st <= SETTLE;
+            cp <= fc_count; kp <= fc_cycles; psgn <= 1'b0; st <= SETTLE;
           end else if (dd <= 0) st <= FAIL;
           else if (!fin) begin               // pick pair: the beat's ONULL first
             d48 <= dd;
@@ -254,8 +262,8 @@ module bw_trim #(
               thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
               any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
             end else if (tries == 3'(N_TRY - 1)) st <= FAIL;
-            else if (tries == '0 && onull != 8'd128) begin   // first miss: count where the node is
-              tries <= tries + 3'd1; bq <= 1'b1; s <= 4'd7; st <= SETTLE;
+            else if (t < 6'd8 && !sdone && onull != 8'd128) begin   // a beat past 31 MHz
+              tries <= tries + 3'd1; bq <= 1'b1; sdone <= 1'b1; s <= 4'd7; st <= SETTLE;
             end else begin
               tries <= tries + 3'd1; dj <= D_CORR; st <= DIV;
             end

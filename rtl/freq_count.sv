@@ -17,12 +17,14 @@ module freq_count #(
   input  logic         cntq1,
   input  logic         cntq0,
   input  logic         start,    // one-cycle pulse
+  input  logic         abort,    // back to idle, the chain stopped
   input  logic [7:0]   len,      // window in REFCK cycles
   output logic         cnten,
   output logic         busy,
   output logic         done,     // one cycle, count valid (combinational: the chain stands still)
   output logic         tmo,      // with done: no CNTCK edge in the window
-  output logic [W-1:0] count
+  output logic [W-1:0] count,
+  output logic [W:0]   cycles    // K, the ring cycles (the count with its half bit)
 );
   // CNTCK side
   logic [EW-1:0] e;
@@ -47,6 +49,8 @@ module freq_count #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= IDLE; n <= '0; e0 <= '0; u0 <= '0; cnten <= 1'b0;
+    end else if (abort) begin
+      st <= IDLE; cnten <= 1'b0;
     end else begin
       case (st)
         IDLE: if (start) begin
@@ -62,7 +66,6 @@ module freq_count #(
   assign busy  = (st != IDLE);
   assign done  = (st == STOP);
   assign tmo   = done && (de == '0);
-  assign count = k[W:1];
-  logic unused;
-  assign unused = k[0];
+  assign count  = k[W:1];
+  assign cycles = k;
 endmodule

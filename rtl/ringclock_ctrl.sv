@@ -38,9 +38,10 @@ module ringclock_ctrl (
   logic bs_start, bs_busy, bs_done, bs_fail, bs_fc_start;
   logic tr_start, tr_busy, tr_done, tr_fail, tr_fc_start, win_en;
   logic fc_done, fc_tmo, fc_busy, ld_en, ld_restart, lost, searching;
-  logic rn_sel, rn_mask, rn_up, rn_dn;
+  logic rn_sel, rn_mask, rn_up, rn_dn, abort;
   logic [7:0] tr_len;
   logic [W-1:0] fc_count, bs_fcount;
+  logic [W:0]   fc_cycles;
   logic bs_fvalid;
 
   regs u_regs (.clk(refck), .rst_n, .addr, .wdata, .we, .rdata, .nsel_strap,
@@ -48,26 +49,26 @@ module ringclock_ctrl (
     .pcode_val, .nsel, .nsel_wr);
 
   freq_count #(.W(W)) u_fc (.clk(refck), .rst_n, .cntck, .cntq1, .cntq0,
-    .start(bs_fc_start | tr_fc_start), .len(tr_busy ? tr_len : 8'd8), .cnten,
-    .busy(fc_busy), .done(fc_done), .tmo(fc_tmo), .count(fc_count));
+    .start(bs_fc_start | tr_fc_start), .abort, .len(tr_busy ? tr_len : 8'd8), .cnten,
+    .busy(fc_busy), .done(fc_done), .tmo(fc_tmo), .count(fc_count), .cycles(fc_cycles));
 
-  band_search #(.W(W)) u_bs (.clk(refck), .rst_n, .start(bs_start), .nsel,
+  band_search #(.W(W)) u_bs (.clk(refck), .rst_n, .start(bs_start), .abort, .nsel,
     .band(bs_band), .busy(bs_busy), .done(bs_done), .fail(bs_fail),
     .fcount(bs_fcount), .fvalid(bs_fvalid),
     .fc_start(bs_fc_start), .fc_done, .fc_tmo, .fc_count);
 
-  bw_trim #(.W(W)) u_tr (.clk(refck), .rst_n, .start(tr_start), .nsel,
+  bw_trim #(.W(W)) u_tr (.clk(refck), .rst_n, .start(tr_start), .abort, .nsel,
     .cmid(bs_fcount), .cmid_ok(bs_fvalid && !band_ov), .cmpa(cmpa_s),
     .rn_sel, .rn_up, .rn_dn, .pcal, .psgn, .pcode(tr_pcode), .onull, .thr, .win_en,
     .busy(tr_busy), .done(tr_done), .fail(tr_fail),
-    .fc_start(tr_fc_start), .fc_len(tr_len), .fc_done, .fc_tmo, .fc_count);
+    .fc_start(tr_fc_start), .fc_len(tr_len), .fc_done, .fc_tmo, .fc_count, .fc_cycles);
 
   renull u_rn (.clk(refck), .rst_n, .en(lock && !tr_busy), .sgn(sgn_s), .sel(rn_sel),
     .mask(rn_mask), .up(rn_up), .dn(rn_dn));
 
   seq u_seq (.clk(refck), .rst_n, .restart(nsel_wr), .band_ov, .pcode_ov,
     .bs_done, .bs_fail, .bs_band, .tr_done, .tr_fail, .lock, .vclo(vclo_s),
-    .vchi(vchi_s), .bs_start, .tr_start, .ld_en, .ld_restart, .band(seq_band),
+    .vchi(vchi_s), .abort, .bs_start, .tr_start, .ld_en, .ld_restart, .band(seq_band),
     .pre, .frc, .fllen, .cal_fail, .searching);
 
   lock_det u_ld (.clk(refck), .rst_n, .en(ld_en), .restart(ld_restart),

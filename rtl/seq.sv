@@ -1,8 +1,9 @@
 // seq: start-up sequencer. PRE: PRE high, FRC forcing VMID, 25 cycles (bias settle,
 // C1 precharge). BAND: band search (FRC VMID). TRIM: pump trim. RUN: helper
 // acquisition, handover and lock in lock_det. While locked, VCLO steps the band down
-// and VCHI up by one and re-acquires. A write of NSEL restarts from BAND. FAIL holds
-// cal_fail with SSEN low until a restart or reset.
+// and VCHI up by exactly one and re-acquires. A write of NSEL aborts every engine in
+// flight (abort, the cycle of the write) and restarts from BAND one cycle later (R5-9).
+// FAIL holds cal_fail with SSEN low until a restart or reset.
 module seq #(
   parameter int N_PRE = 25
 ) (
@@ -16,6 +17,7 @@ module seq #(
   input  logic       tr_done, tr_fail,
   input  logic       lock,
   input  logic       vclo, vchi,
+  output logic       abort,       // band search, trim and count back to idle
   output logic       bs_start, tr_start, ld_en, ld_restart,
   output logic [4:0] band,
   output logic       pre,
@@ -66,6 +68,7 @@ module seq #(
       endcase
     end
 
+  assign abort = restart && (st != PRE);
   assign searching = (st == BAND);
   assign pre   = (st == PRE);
   assign frc   = (st == PRE || st == BAND || st == FAIL) ? 2'b01 : 2'b00;

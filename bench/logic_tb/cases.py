@@ -510,6 +510,31 @@ async def nsel_16_to_12(dut):
 
 
 @cocotb.test()
+async def nsel_write_sweep(dut):
+    """R5-9: NSEL written from 16 to 12 at cycles 50 to 650 after reset (band search, pick
+    pair, beat and peak search, final pair): the engines in flight abort and the logic
+    locks at N = 12 within the cold-start limit of the write."""
+    notes, ok, worst = [], True, 0.0
+    for kw in [int(x) for x in os.environ.get("LOGIC_KW", "").split()] or range(50, 700, 100):
+        b = Bench(dut, params(), 16)
+        await b.start()
+        await b.run(kw)
+        b.write(3, 0)          # NSEL override value 0: N = 12
+        b.write(0, 0x04)       # NSEL override on
+        await b.run(2000)
+        k = b.locked_at(kw + 4)
+        t = b.us(k - kw) if k is not None else math.inf
+        good = (t <= LIMIT_US and b.tr["nsel"][-1] == 0 and not b.tr["cal_fail"][-1]
+                and abs(b.tr["freq"][b.end() - 1] / (12 * b.p["f_ref"]) - 1) < 1e-6)
+        ok &= good
+        worst = max(worst, t)
+        if not good:
+            notes.append(f"write at cycle {kw}: lock {t:.3f} us after it, cal_fail {b.tr['cal_fail'][-1]}")
+    record("nsel_write_sweep", ok, f"writes at cycles 50-650 in steps of 100: worst lock {worst:.3f} us "
+           "after the write" + ("; " + "; ".join(notes) if notes else ""), worst_relock_us=worst)
+
+
+@cocotb.test()
 async def loss_and_recovery(dut):
     """A disturbance while locked: VCTRL and C1 jump 60 mV (the ring 3.5 % fast). The loss
     must be seen and the loop lock again within the cold-start limit."""

@@ -58,7 +58,8 @@ A count is the ring over a window of REFCK cycles at f/2 (freq_count): CNTEN is 
 exactly the window; the CNTCK side counts CNTCK's rising edges E and is never cleared;
 at the window's start and one cycle after its end (the chain static) the logic reads E
 and u = {~CNTCK, CNTQ1, CNTQ0}; ring cycles K = 8 (E1 - E0) + u1 - u0 and the count is
-K / 2, so N f_ref gives 4N over 8 cycles, 24N over 48 and 64N over 128. No CNTCK edge in
+K / 2 (floor), so N f_ref gives 4N over 8 cycles, 24N over 48 and 64N over 128; the beat
+uses K itself (Kp). No CNTCK edge in
 a window is a dead ring: cal_fail (DR-10).
 
 ## Sequence
@@ -68,7 +69,7 @@ a window is a dead ring: cal_fail (DR-10).
 | PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
 | band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
-| beat | 11 + 11 + 25-40 | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 80 Cp) / D): the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P from rise to rise: 17..24 cycles (10.4-14.7 MHz) passes; on the first miss a 48-cycle count Cq there and ONULL along the secant through (128, Cp) and (ONULL, Cq), on later ones ONULL += round((96 P - 1920) / (P D)); cal_fail after 5 checks |
+| beat | 11 + 11 + 25-40 a check | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P from rise to rise: 17..24 cycles (10.4-14.7 MHz) passes; a miss moves ONULL by round((96 P - 1920) / (P D)); a gross one (P < 8) once counts the node (48 cycles, Kq) and moves ONULL along the secant through (128, Kp) and (ONULL, Kq); cal_fail after 5 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
@@ -77,7 +78,9 @@ a window is a dead ring: cal_fail (DR-10).
 | settle, lock | 96 and on | SSEN | FLAG ignored 4 cycles, SSERR 64; lock after 32 SSERR-low cycles; loss: FLAG, or SSERR in 2 of the last 8 counted cycles |
 | locked | | | re-null: one cycle in 16 THR at the mid code, SSERR of that sample and the next masked, SGN read; after 64 reads ONULL + 1 on at least 41 high, - 1 on at most 23; VCLO/VCHI step the band by exactly one (R5-10) and re-acquire |
 
-A write of NSEL restarts from band search (band override: from the trim).
+A write of NSEL aborts the band search, the trim and the count in flight (seq's abort, in
+the write's cycle) and restarts from band search a cycle later (band override: from the
+trim), R5-9.
 
 ## Design constants
 
@@ -124,6 +127,7 @@ with the null in force), and lock high.
 | slip_after_lock | one output cycle gained over 8 cycles drops lock, and the loop locks again |
 | drift_band_step | the ring drifts -10 % and +10 % while locked: the band steps, the loop locks again |
 | nsel_16_to_12 | NSEL written while locked: locks at 3.0 GHz within 5 us |
+| nsel_write_sweep | R5-9: NSEL written 16 to 12 at cycles 50 to 650 after reset, steps of 100 (band search, pick pair, beat, peak search, final pair): no cal_fail, locks at N = 12 within 5 us of the write |
 | loss_and_recovery | VCTRL and C1 jump 60 mV: loss seen, lock again within 5 us |
 | offset_null | pump offset -+0.2 V (3 sigma before the null): null residual within (12 + 2) / D counts of VDD/7, lock within 5 us, no loss |
 | trim_ad | A = A2 / 2 THR LSBs against the plant's A_d within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
@@ -134,18 +138,19 @@ gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
 
 | Figure | Value |
 |---|---|
-| cases, failures | 14, 0 |
+| cases, failures | 15, 1 (nsel_write_sweep: the write at cycle 150 locks 5.020 us after it) |
 | cold start N = 12 / 16 | 4.064 / 4.648 us (band 11 / 19, PCODE 25 / 19) |
 | handover sweep, worst | 4.752 us; frequency error at handover at most 499 ppm; no FLAG after SSEN |
 | trim end (PCAL falls), N = 16 | cycle 718 (2.87 us); helper to handover 369 cycles, lock 96 after |
 | A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5-14.5 MHz; PCODE 18-19 against the exact 18.77 |
 | offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.884 / 4.952 us |
 | renull_locked | ONULL +5 -> +2 in three steps at 8.56, 12.65, 16.75 us; largest phase move 0.60 degree; no loss |
-| run time | 113 CPU-s (113 s wall) |
-| fault sserr_window_off (tests/faults) | 11 of 14 cases fail |
+| nsel_16_to_12, nsel_write_sweep | 4.920 us; worst 5.020 us (write at cycle 150, in the pick pair: band search, trim 719 cycles, helper 366, lock 96 after handover, then the settle) |
+| run time | 124 CPU-s (120 s wall) |
+| fault sserr_window_off (tests/faults) | 12 of 15 cases fail |
 
-Cold starts off the plan (bench.logic.cold_starts, one run, commit "Trim: the beat's first
-miss ..."):
+Cold starts off the plan (bench.logic.cold_starts, one run, commit "Logic: NSEL write aborts
+..."):
 
 | Plant | N = 12 | N = 16 |
 |---|---|---|
@@ -153,9 +158,9 @@ miss ..."):
 | A_d 0.29 V/rad | 4.704 us | 4.380 us |
 | A_d 0.21 V/rad (past the seeded range: both searches go on 15 codes) | 5.564 us | 5.760 us |
 | rscale 1.2, cscale 1.1 | 5.556 us | 5.648 us |
-| pump +0.25 V, comparator -40 mV (past 3 sigma; the pick pair's -VDD/7 side saturates) | 5.236 us | 5.700 us |
-| pump -0.25 V, comparator +40 mV | 5.420 us | 6.104 us |
-| tt's measured ring (tests/cases), A_d 0.27 | 4.604 us | 5.172 us |
+| pump +0.25 V, comparator -40 mV (past 3 sigma; the pick pair's -VDD/7 side saturates) | 4.712 us | 5.596 us |
+| pump -0.25 V, comparator +40 mV | 5.016 us | 5.988 us |
+| tt's measured ring (tests/cases), A_d 0.27 | 4.604 us | 4.656 us |
 | Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) | cal_fail (a code past 31) | 4.600 us |
 
 The committed corner files (tests/cases/model_params_<corner>.json) are the design before
