@@ -8,7 +8,8 @@
 //   ONULL = 128 + round((1920 N + 96 - 40 Kp) / D)   (an LSB moves Cp by D / 80;
 //   12.5 MHz is 1.2 counts over 48 cycles; Kp = the ring cycles of Cp's window, the
 //   count with its half bit), settle 8, then CMPA's period at THR 64
-//   is checked: 17..24 cycles (10.4-14.7 MHz). A miss moves ONULL by
+//   is checked (from its first edge to the next of the same sense): 17..24 cycles
+//   (10.4-14.7 MHz). A miss moves ONULL by
 //   round((96 P - 1920) / (P D)) (the 12.5 MHz left over, the beat taken above N f_ref);
 //   a gross one (P under 8, past 31 MHz) once counts the node (48 cycles, Kq) and moves
 //   ONULL along the secant through (128, Kp) and (ONULL, Kq) to the target count (the
@@ -89,7 +90,7 @@ module bw_trim #(
   logic [6:0]   thr_t;          // THR while trimming
   logic [2:0]   tries;
   // CMPA's period
-  logic         cmpa_d, per_on;
+  logic         cmpa_d, per_on, pol;
   logic [5:0]   t;
   // peak search
   logic         sp;             // 0: P+, 1: P-
@@ -177,7 +178,7 @@ module bw_trim #(
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
       d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; sdone <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
-      mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; t <= '0;
+      mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
@@ -202,7 +203,7 @@ module bw_trim #(
         else if (fc_done) begin
           s <= '0;
           if (bq) begin                      // the beat's check count
-            kq <= fc_cycles; bq <= 1'b0; st <= DIV;
+            kq <= fc_cycles; bq <= 1'b0; st <= DIV; dv_start <= 1'b1;
             if (fc_cycles == kp) dj <= D_CORR;
             else                dj <= D_SEC;
           end else if (psgn) begin
@@ -212,9 +213,9 @@ module bw_trim #(
             d48 <= dd;
             ss  <= cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count})
                            - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
-            dj <= D_BEAT; st <= DIV;
+            dj <= D_BEAT; st <= DIV; dv_start <= 1'b1;
           end else begin                     // final pair: release, then the code
-            d1 <= dd[W-1:0]; dj <= D_CODE; st <= DIV;
+            d1 <= dd[W-1:0]; dj <= D_CODE; st <= DIV; dv_start <= 1'b1;
             pcal <= 1'b0; onull <= onn; done <= 1'b1;
           end
         end
@@ -255,8 +256,8 @@ module bw_trim #(
           end
         end
         PER: begin                           // CMPA's period at THR 64
-          if (cmpa && !cmpa_d && !per_on) begin per_on <= 1'b1; t <= 6'd1; end
-          else if (per_on && cmpa && !cmpa_d || t == 6'(P_TMO)) begin
+          if (cmpa != cmpa_d && !per_on) begin per_on <= 1'b1; pol <= cmpa; t <= 6'd1; end
+          else if (per_on && cmpa != cmpa_d && cmpa == pol || t == 6'(P_TMO)) begin
             if (t >= 6'(P_LO) && t <= 6'(P_HI)) begin
               sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
               thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
@@ -265,7 +266,7 @@ module bw_trim #(
             else if (t < 6'd8 && !sdone && onull != 8'd128) begin   // a beat past 31 MHz
               tries <= tries + 3'd1; bq <= 1'b1; sdone <= 1'b1; s <= 4'd7; st <= SETTLE;
             end else begin
-              tries <= tries + 3'd1; dj <= D_CORR; st <= DIV;
+              tries <= tries + 3'd1; dj <= D_CORR; st <= DIV; dv_start <= 1'b1;
             end
           end else t <= t + 6'd1;
         end
@@ -285,7 +286,7 @@ module bw_trim #(
             end else begin
               pm <= lo_n; a2 <= 8'(pp) - 8'(lo_n);
               if (pp <= lo_n) st <= FAIL;
-              else begin dj <= D_P1; st <= DIV; end
+              else begin dj <= D_P1; st <= DIV; dv_start <= 1'b1; end
             end
           end
         end

@@ -74,7 +74,7 @@ a window is a dead ring: cal_fail (DR-10).
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
 | code | 11, beside the helper | FLLEN | PCODE = round(2 P1 KA_NOM / (A2 D1)), cal_fail outside 1..31; THR window 64 + round(7 A2 / 20) (0.7 A), mid code (P+ + P-) / 2; SSERR counts from here (win_en) |
-| helper | about 370 (plan file, C1 30 pF) | FLLEN, DZW narrow | handover (DZW wide, SSEN) after 32 FLAG-low cycles, or 64 with no two FLAG cycles in a row |
+| helper | about 300-370 (plan file, C1 30 pF) | FLLEN, DZW narrow | handover (DZW wide, SSEN) after 32 FLAG-low cycles, or 64 with no two FLAG cycles in a row |
 | settle, lock | 96 and on | SSEN | FLAG ignored 4 cycles, SSERR 64; lock after 32 SSERR-low cycles; loss: FLAG, or SSERR in 2 of the last 8 counted cycles |
 | locked | | | re-null: one cycle in 16 THR at the mid code, SSERR of that sample and the next masked, SGN read; after 64 reads ONULL + 1 on at least 41 high, - 1 on at most 23; VCLO/VCHI step the band by exactly one (R5-10) and re-acquire |
 
@@ -138,30 +138,30 @@ gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
 
 | Figure | Value |
 |---|---|
-| cases, failures | 15, 1 (nsel_write_sweep: the write at cycle 150 locks 5.020 us after it) |
-| cold start N = 12 / 16 | 4.064 / 4.648 us (band 11 / 19, PCODE 25 / 19) |
-| handover sweep, worst | 4.752 us; frequency error at handover at most 499 ppm; no FLAG after SSEN |
-| trim end (PCAL falls), N = 16 | cycle 718 (2.87 us); helper to handover 369 cycles, lock 96 after |
-| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5-14.5 MHz; PCODE 18-19 against the exact 18.77 |
-| offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.884 / 4.952 us |
-| renull_locked | ONULL +5 -> +2 in three steps at 8.56, 12.65, 16.75 us; largest phase move 0.60 degree; no loss |
-| nsel_16_to_12, nsel_write_sweep | 4.920 us; worst 5.020 us (write at cycle 150, in the pick pair: band search, trim 719 cycles, helper 366, lock 96 after handover, then the settle) |
-| run time | 124 CPU-s (120 s wall) |
+| cases, failures | 15, 0 |
+| cold start N = 12 / 16 | 4.012 / 4.544 us (band 11 / 19, PCODE 25 / 19) |
+| handover sweep, worst | 4.640 us; frequency error at handover at most 537 ppm; no FLAG after SSEN |
+| trim end (PCAL falls), N = 16 | cycle 687 (2.75 us; the plan's 661); helper to handover 301 cycles (the plan's 220), lock 96 after |
+| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5 MHz; PCODE 19 against the exact 18.77 |
+| offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.828 / 4.844 us |
+| renull_locked | ONULL +5 -> +2 in three steps at 8.45, 12.54, 16.64 us; largest phase move 0.60 degree; no loss |
+| nsel_16_to_12, nsel_write_sweep | 3.952 us; worst 4.992 us (write at cycle 150, in the pick pair) |
+| run time | 109 CPU-s (111 s wall); `signoff sim signoff/ringclock.toml logic --corner tt`: met |
 | fault sserr_window_off (tests/faults) | 12 of 15 cases fail |
 
-Cold starts off the plan (bench.logic.cold_starts, one run, commit "Logic: NSEL write aborts
-..."):
+Cold starts off the plan (bench.logic.cold_starts, one run, commit "Trim: a division starts
+as its state is entered ..."):
 
 | Plant | N = 12 | N = 16 |
 |---|---|---|
-| C1 15 pF (the plan after R5; the file not yet moved) | 3.896 us | 4.012 us |
-| A_d 0.29 V/rad | 4.704 us | 4.380 us |
-| A_d 0.21 V/rad (past the seeded range: both searches go on 15 codes) | 5.564 us | 5.760 us |
-| rscale 1.2, cscale 1.1 | 5.556 us | 5.648 us |
-| pump +0.25 V, comparator -40 mV (past 3 sigma; the pick pair's -VDD/7 side saturates) | 4.712 us | 5.596 us |
-| pump -0.25 V, comparator +40 mV | 5.016 us | 5.988 us |
-| tt's measured ring (tests/cases), A_d 0.27 | 4.604 us | 4.656 us |
-| Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) | cal_fail (a code past 31) | 4.600 us |
+| C1 15 pF (the plan after R5; the file not yet moved) | 3.848 us | 3.936 us |
+| A_d 0.29 V/rad | 4.444 us | 4.408 us |
+| A_d 0.21 V/rad (past the seeded range: both searches go on 15 codes) | 5.508 us | 5.084 us |
+| rscale 1.2, cscale 1.1 | 5.484 us | 5.648 us |
+| pump +0.25 V, comparator -40 mV (past 3 sigma; the pick pair's -VDD/7 side saturates) | 5.312 us | 5.344 us |
+| pump -0.25 V, comparator +40 mV | 5.008 us | 5.856 us |
+| tt's measured ring (tests/cases), A_d 0.27 | 4.520 us | 4.988 us |
+| Kvco 1.7 GHz/V at 4 GHz (1.28 at 3 GHz) | cal_fail (a code past 31) | 4.444 us |
 
 The committed corner files (tests/cases/model_params_<corner>.json) are the design before
 R5 (A_d 0.05-0.17 V/rad): the trim now reads that A_d and asks a code past 31, cal_fail
