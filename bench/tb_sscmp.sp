@@ -5,7 +5,9 @@ sscmp bench: threshold DAC, CMPA / SSERR / SGN trip points, decision time, kick,
 * 60 ps) onto 7.3 fF holds, so the kick on a held node acts on the decision; PEN (a kit
 * INVx2) rises 0.12 ns after SMP falls, high 0.25 ns. The latches start low (.nodeset,
 * checked before PEN); the output is read 0.45 ns after PEN's rise. A bisection of 6
-* steps over +-20 mV about the nominal threshold gives each trip point to 0.6 mV.
+* steps over +-40 mV of the source's vd about the nominal threshold gives each trip point
+* to 1.25 mV; the trip is the held vd (VSP - VSN just before PEN), as the switch's charge
+* injection moves the held vd from the source's with the common mode.
 * CMPA at codes 10, 64, 118 (common mode 0.16 V) and 118 at 0.12 and 0.20 V; SSERR's
 * lower side (vd < -T) at code 118; SGN at 0.16 V.
 * Decision time: PEN's rise to CMPA's latch (HA at VDD/2) at 1 mV over the trip; the
@@ -117,6 +119,7 @@ compose jcode values 10 64 118 118 118 118 64
 compose jcm values 0.16 0.16 0.16 0.12 0.20 0.16 0.16
 let nj = 7
 let trip = vector(nj)
+let srcv = vector(nj)
 let preset_fail = 0
 let trip_at_edge = 0
 let j = 0
@@ -163,8 +166,9 @@ while j lt nj
   if jout[j] = 3
     let centre = 0
   end
-  let lo = centre - 0.02
-  let hi = centre + 0.02
+  let dh = 0
+  let lo = centre - 0.04
+  let hi = centre + 0.04
   let it = 0
   while it lt 6
     let mid = (lo + hi)/2
@@ -182,6 +186,9 @@ while j lt nj
       meas tran d0 find v(sgn) at=0.15n
       meas tran dq find v(sgn) at=0.65n
     end
+    meas tran vph find v(vsp) at=0.18n
+    meas tran vnh find v(vsnh) at=0.18n
+    let dh = vph - vnh - mid
     if d0 gt vv/2
       let preset_fail = preset_fail + 1
     end
@@ -194,8 +201,9 @@ while j lt nj
     destroy all
     let it = it + 1
   end
-  let trip[j] = (lo + hi)/2
-  if abs(trip[j] - centre) gt 0.018
+  let trip[j] = (lo + hi)/2 + dh
+  let srcv[j] = (lo + hi)/2
+  if abs(srcv[j] - centre) gt 0.037
     let trip_at_edge = trip_at_edge + 1
   end
   let j = j + 1

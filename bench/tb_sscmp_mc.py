@@ -10,8 +10,9 @@ seed, one after another:
 Each trial is one cycle as in bench/tb_sscmp.sp: the sampler's NMOS switch onto 7.3 fF
 holds at common mode 0.16 V, PEN from a kit INVx2, latches preset low by .nodeset (checked
 before PEN), decision read 0.45 ns after PEN's rise. Each offset is a bisection of
---steps steps over +-span: the vd at which A (VSP - VSN > 0), B (VSN - VSP > 0, read on
-its latch) and S (SGN) change. A bisection that ends at its bracket's edge fails the run.
+--steps steps over +-span of the source's vd: the held vd (VSP - VSN just before PEN) at
+which A (VSP - VSN > 0), B (VSN - VSP > 0, read on its latch) and S (SGN) change. A
+bisection that ends at its bracket's edge fails the run.
 """
 import argparse
 import os
@@ -50,13 +51,16 @@ def deck(cell, vdd, steps, span):
              ".nodeset v(x.ha)=0 v(x.hab)={vdd} v(x.hb)=0 v(x.hbb)={vdd} v(x.hs)=0 v(x.hsb)={vdd}",
              ".options method=trap rshunt=1e10", ".control", "let preset_fail = 0"]
     for name, node, up in JOBS:
-        lines += [f"let lo = {-span}", f"let hi = {span}", "let it = 0", f"while it lt {steps}",
+        lines += ["let dh = 0", f"let lo = {-span}", f"let hi = {span}", "let it = 0", f"while it lt {steps}",
                   "  let mid = (lo + hi)/2", "  alter vdt dc = mid", "  tran 2p 0.7n 0 2p",
                   f"  meas tran d0 find {node} at=0.15n", f"  meas tran dq find {node} at=0.65n",
+                  "  meas tran vph find v(vsp) at=0.18n", "  meas tran vnh find v(vsn) at=0.18n",
+                  "  let dh = vph - vnh - mid",
                   f"  if d0 gt {vdd / 2}", "    let preset_fail = preset_fail + 1", "  end",
                   f"  let high = dq gt {vdd / 2}", f"  if high = {up}", "    let hi = mid",
                   "  else", "    let lo = mid", "  end", "  destroy all", "  let it = it + 1", "end",
-                  f"let {name} = 1000*(lo + hi)/2", f"print {name}"]
+                  f"let {name} = 1000*((lo + hi)/2 + dh)", f"let src_{name} = 1000*(lo + hi)/2",
+                  f"print {name} src_{name}"]
     lines += ["print preset_fail", "echo RINGCLOCK DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -102,7 +106,7 @@ def main():
         if figs.get("preset_fail", 1) != 0:
             sys.exit(f"tb_sscmp_mc: {tag}: a latch did not start low")
         vals = [figs[n] for n in NAMES]
-        edge = [n for n, v in zip(NAMES, vals) if abs(v) > 1000 * span * (1 - 1.5 / 2 ** args.steps)]
+        edge = [n for n in NAMES if abs(figs[f"src_{n}"]) > 1000 * span * (1 - 1.5 / 2 ** args.steps)]
         if edge:
             sys.exit(f"tb_sscmp_mc: {tag}: {', '.join(edge)} at the bracket's edge (+-{args.span_mv:g} mV)")
         rows.append(vals)

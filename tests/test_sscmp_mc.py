@@ -14,7 +14,7 @@ def test_deck_bisects_each_comparator():
     text = mc.deck("sscmp_m3", 0.7, 6, 0.048)
     assert "X vsp vsn pen hi 0 0 0 0 0 0 sserr cmpa sgn vdd 0 sscmp_m3" in text
     for name in mc.NAMES:
-        assert f"let {name} = 1000*(lo + hi)/2" in text
+        assert f"let {name} = 1000*((lo + hi)/2 + dh)" in text
     assert text.count("while it lt 6") == 3
     assert text.count("tran 2p 0.7n 0 2p") == 3
     assert "let lo = -0.048" in text and "let hi = 0.048" in text

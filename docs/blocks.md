@@ -342,17 +342,22 @@ window.
 | DAC LSB (mV); over VDD/128 | 5.424; 0.992 |
 | DAC range (mV), code 0 / 127; code 64 | -347.1 / +341.7; -0.003 |
 | DAC steps (LSB), min / max; INL (LSB) | 0.997 / 1.003; 0.046 |
-| CMPA trip, code 10 / 64 / 118 at 0.16 V common mode (mV; nominal -295.3 / 0 / +295.3) | -290.0 / -0.3 / +290.0 |
-| CMPA trip at code 118, common mode 0.12 / 0.20 V (mV) | < 275.6 / > 315.0 (outside the +-20 mV bracket) |
-| SSERR lower trip, code 118 (mV) | -288.8 |
-| SGN trip (mV) | -0.3 |
+| CMPA trip, held vd, codes 10 / 64 / 118, 0.16 V (mV; nominal -295.3 / 0 / +295.3) | -280.7 / -0.65 / +279.6 |
+| CMPA trip gain (trip over nominal), 0.12 / 0.16 / 0.20 V | 0.878 / 0.949 / 1.031 |
+| SSERR lower trip, code 118 (mV) | -279.5 |
+| SGN trip (mV) | -0.65 |
 | decision, PEN's rise to the latch, 1 mV over the trip at code 118 (ps) | 94 |
 | evaluate window, PEN's rise to reset (ps) | 960 |
+| CMPA held through reset (fraction of VDD) | 1.00 |
+| kick on the holds by PEN's end, differential / common (mV, vd 280 mV) | -9.1 / +19.4 |
+| kick left after reset, differential / common (mV) | -0.05 / +0.59 |
+| input load on VSP, reset / evaluated (fF, 0.4 fF wire included) | 0.53 / 0.81 |
 
-All 128 codes at tt (a run of the deck's first version): steps 0.997-1.004 LSB,
-monotonic. Trip points to 0.6 mV (six bisection steps).
-Open: the threshold's gain follows the input common mode (failures.md); the other
-corners; the offsets over seeds (bench/tb_sscmp_mc.py, not yet run).
+Trips are held vd (VSP - VSN just before PEN) to 1.25 mV; the switch's charge injection
+makes the held vd about 10 mV smaller than the source's at 290 mV. All 128 codes at tt
+(a run of the deck's first version): steps 0.997-1.004 LSB, monotonic.
+Open: the threshold's gain follows the input common mode (failures.md); the offsets over
+seeds (bench/tb_sscmp_mc.py, written, not run: about 4 minutes a seed).
 
 ## vmon
 Ports `VCTRL VLO VHI REFCK VCLO VCHI VDD VSS`. A PMOS-input (low) and an NMOS-input (high)

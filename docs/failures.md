@@ -195,12 +195,14 @@ run-time deck outside the repository, docs/blocks.md):
 
 ## sscmp
 
-- **Threshold follows the input common mode.** Symptom (first interface): +175 / 155 /
-  210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed DAC: CMPA's trip at code
-  118 (nominal 295.3 mV) is 290.0 mV at 0.16 V, under 275.6 at 0.12 V and over 315.0 at
-  0.20 V (tb_sscmp.sp, tt): the threshold's gain moves about 7 % for 40 mV, and A_d's
-  read with it. Cause: the signal pair's transconductance follows its own common mode,
-  the reference pair's sits at the ladder's VDD/4. Not fixed.
+- **Threshold's gain follows the input common mode.** Symptom (first interface): +175 /
+  155 / 210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed DAC, CMPA's trip at
+  code 118 over its nominal 295.3 mV (held vd): 0.878 / 0.949 / 1.031 at 0.12 / 0.16 /
+  0.20 V (tb_sscmp.sp, tt); A_d's read moves with it. Cause: the signal pair sits at the
+  sampler's common mode, the reference pair at the ladder's VDD/4 (0.175 V); their
+  gains and kicks differ with the gap. A 20k source resistor on each input device (gm R
+  about 3) did not help (code 118: -18 mV at 0.12 V, +9 mV at 0.16 V, source vd, a deck
+  not committed). Not fixed: the ladder's centre should follow the sampler's common mode.
 - **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
   a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
   2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
