@@ -578,7 +578,8 @@ def locked(die, n, t, base):
     if gm <= 0:
         return f"pump gain {gm:.3g} A/V at code {code}"
     td = die.t_ck[n] + CK_TO_PEN_S + base["_switch_delay_s"]
-    p = loop.check_params(dict(base, N=n, Kvco_hz_per_v=kvco, A_d=die.a_d[n], gm_eff=gm, d=d, Td=max(td, 0.0),
+    # the model's gm_eff is the transconductance while PEN is on: the average over d
+    p = loop.check_params(dict(base, N=n, Kvco_hz_per_v=kvco, A_d=die.a_d[n], gm_eff=gm / d, d=d, Td=max(td, 0.0),
                                Icp=die.icp))
     bw, peak = loop.sampled_bw_peak(p)
     if not math.isfinite(bw):
@@ -1016,7 +1017,7 @@ def bench_model(run):
         t = r["trim"]
         print(f"# N {r['n']}: band {r['band']}, VCTRL {r['vctrl']:.4f} V, Kvco {r['kvco'] / 1e9:.4f} GHz/V, "
               f"A_d {r['a_d']:.4f} V/rad, D {t['d']}, S {t['s']}, ONULL {t['onull']}, beat {t['f_beat_mhz']:.1f} MHz, "
-              f"A {t['a']}, P1 {t['p1']}, D1 {t['d1']}, PCODE {r['code']}, gm {r['gm'] * 1e6:.4f} uA/V, "
+              f"A {t['a']}, P1 {t['p1']}, D1 {t['d1']}, PCODE {r['code']}, average gm {r['gm'] * 1e6:.4f} uA/V, "
               f"Td {r['td'] * 1e9:.3f} ns, K {r['k']:.4g} /s, bw {r['bw_mhz']:.3f} MHz, peak {r['peak_db']:.3f} dB")
     lo, hi, peak = worst_over(rows_nom, 0)
     ka, a_cont, d1_cont, got16 = ka_nom_of(matched, base, lock[16][0])
@@ -1074,7 +1075,7 @@ def bench_model(run):
     print(f"a_d_vprad = {a_d[16]:.4f}")
     print(f"a_d_n12_vprad = {a_d[12]:.4f}")
     print(f"kvco_n16_ghz_per_v = {r16['kvco'] / 1e9:.4f}")
-    print(f"gm16_ua_per_v = {got16['gm'] * 1e6:.4f}")
+    print(f"gm16_avg_ua_per_v = {got16['gm'] * 1e6:.4f}")
     print(f"ka_nom = {ka:.1f}")
     print(f"pcode_min = {min(r['code'] for r in rows_nom)}")
     print(f"pcode_max = {max(r['code'] for r in rows_nom)}")
@@ -1112,7 +1113,7 @@ def cold_params(r, seed, die, lims, ring, rows=None):
     loop.check_params(p)
     v = die.pump.bits[16][0]
     p["pump_curve_v"] = [round(float(x - r["v0"]), 6) for x in v]
-    p["pump_curve_a"] = [float(die.pump.avg(16, x, ONULL_MID, 1 / 16)) for x in v]
+    p["pump_curve_a"] = [float(die.pump.avg(16, x, ONULL_MID, 1 / 16) * 16) for x in v]   # while PEN is on
     p["rcal_ratio"] = die.rcal / (p["R"] * p["rscale"])
     return p
 

@@ -9,10 +9,11 @@ At reference edge k (period T = 1/f_ref) the sampler holds
 
 where phi_k = phi_ref_k - phi_out(kT) is the output phase error in radians of the
 output clock. The pump is pulsed: PEN lets it out for one ring period, d = 1/N of
-the reference cycle, from Td after the sampling edge. Its gain gm_eff is the average
-over a reference cycle (the charge per cycle per volt over T), so the pulse carries
+the reference cycle, from Td after the sampling edge, with its transconductance gm_eff:
 
-    i(t) = (gm_eff / d) * v_k    for kT + Td <= t < kT + Td + d*T
+    i(t) = gm_eff * v_k          for kT + Td <= t < kT + Td + d*T
+
+so its average over a reference cycle (the charge per cycle per volt over T) is d gm_eff
 
 into the filter
 
@@ -37,22 +38,22 @@ period m that the pulse overlaps (pulse piece [s0, s1] inside period m),
 
 the state at the edges obeys
 
-    x_{k+1} = Phi x_k + sum_m Gamma_m u_{k-m},     u_k = (gm_eff / d) * v_k.
+    x_{k+1} = Phi x_k + sum_m Gamma_m u_{k-m},     u_k = gm_eff * v_k.
 
 Delayed inputs u_{k-1}..u_{k-M} join the state when the pulse crosses an edge.
-Closing u_k = (gm_eff / d) A_d (phi_ref_k - phi_out_k) gives the jitter transfer
+Closing u_k = gm_eff A_d (phi_ref_k - phi_out_k) gives the jitter transfer
 H(z) = phi_out / phi_ref (output phase against the reference phase, both as output
 radians, i.e. as time: |H| = 1 at DC), evaluated on the unit circle z = e^{j 2 pi f T}.
 
 Continuous estimate (the plan's form, for comparison)
 
-    G(s) = K Z(s) e^{-s tau} / s,   K = A_d gm_eff (2 pi Kvco),   H = G / (1 + G)
+    G(s) = K Z(s) e^{-s tau} / s,   K = A_d (d gm_eff) (2 pi Kvco),   H = G / (1 + G)
 
 with tau = Td + d T / 2, the centroid of the pump pulse: a held sample acts, in the
-continuous limit, as the average current gm_eff*v_k delayed to the pulse centre.
+continuous limit, as the average current d*gm_eff*v_k delayed to the pulse centre.
 With the plan's PEN (one 4 GHz ring period from 0.25 ns after the sampling edge,
-d = 1/16) tau = 0.375 ns. Kvco goes about as f = N f_ref, so K at a fixed pulse
-current (gm_eff d N fixed) holds over N.
+d = 1/16) tau = 0.375 ns. Kvco goes about as f = N f_ref, so at a fixed
+transconductance K = A_d gm_eff Kvco / N holds over N.
 
 Helper loop (divider, PFD, pump; acquisition)
 ---------------------------------------------
@@ -69,8 +70,8 @@ Its damping is stated from the continuous second-order form with C2 neglected:
 
 (Kvco in Hz/V, Kvco_rad = 2 pi Kvco).
 
-Parameters (SI units): Kvco_hz_per_v, A_d (V/rad), gm_eff (A/V, averaged over a
-reference cycle), d (the pulse's share of the cycle, 0 < d <= 1), Td (s, pump pulse start
+Parameters (SI units): Kvco_hz_per_v, A_d (V/rad), gm_eff (A/V, while PEN is on),
+d (the pulse's share of the cycle, 0 < d <= 1), Td (s, pump pulse start
 after the sampling edge), R (ohm), C1, C2 (F), N, f_ref (Hz), Icp (A);
 optional rscale, cscale (corner spread of R and of C1, C2; default 1), dz_narrow_s and
 dz_wide_s (helper dead zones, half widths in s), k_spread (trim residual on K for the
@@ -253,7 +254,7 @@ def sampled_plant(p, loop="ss"):
 def loop_gain_per_rad(p, loop="ss"):
     """u per radian of output phase error (linear detector)."""
     if loop == "ss":
-        return p["gm_eff"] / p["d"] * p["A_d"]                  # A/rad, on the pulse
+        return p["gm_eff"] * p["A_d"]                           # A/rad, on the pulse
     return p["Icp"] / (2 * math.pi * p["N"] * p["f_ref"])      # C/rad
 
 
@@ -283,8 +284,8 @@ def ct_delay(p):
 
 
 def ct_gain(p):
-    """K = A_d gm_eff (2 pi Kvco)."""
-    return p["A_d"] * p["gm_eff"] * 2 * math.pi * p["Kvco_hz_per_v"]
+    """K = A_d (d gm_eff) (2 pi Kvco), d gm_eff the pump's average gain."""
+    return p["A_d"] * p["gm_eff"] * p["d"] * 2 * math.pi * p["Kvco_hz_per_v"]
 
 
 def ct_transfer(p, f_hz):

@@ -56,7 +56,7 @@ def test_sampled_matches_hand_second_order_with_fast_reference():
 
 def test_sampled_approaches_continuous_for_plan_loop():
     # the plan's filter and gain, Td = 0, d = 1, reference 100 x faster than 250 MHz
-    p = loop.check_params(dict(PLAN, Td=0.0, d=1.0, f_ref=25e9))
+    p = loop.check_params(dict(PLAN, Td=0.0, d=1.0, gm_eff=PLAN["gm_eff"] * PLAN["d"], f_ref=25e9))
     bw, pk = loop.sampled_bw_peak(p)
     bw_ct, pk_ct = loop.ct_bw_peak(p)
     assert bw == pytest.approx(bw_ct, rel=0.02)
@@ -66,7 +66,7 @@ def test_sampled_approaches_continuous_for_plan_loop():
 def test_sampled_delay_matches_continuous_delay():
     # a pulse that starts 2.1 ns late, spread over ~50 edges of a 25 GHz reference,
     # acts as the continuous loop with the pulse centroid's delay
-    p = loop.check_params(dict(PLAN, Td=2.1e-9, d=0.5, f_ref=25e9))
+    p = loop.check_params(dict(PLAN, Td=2.1e-9, d=0.5, gm_eff=PLAN["gm_eff"] * PLAN["d"] / 0.5, f_ref=25e9))
     bw, pk = loop.sampled_bw_peak(p)
     bw_ct, pk_ct = loop.ct_bw_peak(p)
     assert bw == pytest.approx(bw_ct, rel=0.02)
@@ -110,13 +110,12 @@ def test_continuous_estimate_reproduces_r6_5():
 
 
 def test_plan_gain_is_k0():
-    # K = A_d gm_eff 2 pi Kvco = 0.27 x 1.72 uA/V x 2 pi x 2.3 GHz/V = 6.711e3 /s (R6-5's K0)
+    # K = A_d d gm_eff 2 pi Kvco = 0.27 x 1.72 uA/V x 2 pi x 2.3 GHz/V = 6.711e3 /s (R6-5's K0)
     assert loop.ct_gain(loop.check_params(PLAN)) == pytest.approx(6.711e3, rel=1e-3)
 
 
-def test_pulse_carries_the_average_charge():
-    # gm_eff is the cycle's average: the pulse of width d T carries gm_eff / d, so one
-    # cycle's charge per volt of held error is gm_eff T whatever d
+def test_pulse_carries_d_times_its_transconductance():
+    # one cycle's charge per volt of held error is gm_eff d T whatever d
     p = loop.check_params(PLAN)
     A, B, _ = loop.plant(p)
     T = 1 / p["f_ref"]
@@ -125,7 +124,7 @@ def test_pulse_carries_the_average_charge():
         g = loop.pulse_gammas(A, B, T, q["Td"], d * T)
         u = loop.loop_gain_per_rad(q) / q["A_d"]            # A per volt on the pulse
         charge = sum(q["C1"] * gm[0, 0] + q["C2"] * gm[1, 0] for gm in g) * u
-        assert charge == pytest.approx(p["gm_eff"] * T, rel=1e-9)
+        assert charge == pytest.approx(p["gm_eff"] * d * T, rel=1e-9)
 
 
 # (b) the helper's damping by hand -----------------------------------------------------

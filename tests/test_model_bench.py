@@ -312,6 +312,7 @@ def test_locked_gain_is_the_models():
     r = mb.locked(die, 16, {"band": 21, "pcode": 16}, BASE)
     assert r["kvco"] == pytest.approx(2.3e9, rel=1e-9) and r["gm"] == pytest.approx(29.6e-6 / 16, rel=1e-9)
     assert r["k"] == pytest.approx(0.27 * 29.6e-6 / 16 * 2 * math.pi * 2.3e9, rel=1e-9)
+    assert r["params"]["gm_eff"] == pytest.approx(29.6e-6, rel=1e-9)          # while PEN is on
     bw, pk = mb.loop.sampled_bw_peak(r["params"])
     assert (r["bw_mhz"], r["peak_db"]) == (pytest.approx(bw / 1e6), pytest.approx(pk))
     assert r["td"] == pytest.approx(0.2e-9 + mb.CK_TO_PEN_S)
