@@ -63,8 +63,8 @@ ONULL_MID = 128                # offset binary: 128 is no null
 NULL_RATIO = 40                # (VDD/7) / LSB_null in the RTL's ONULL arithmetic: 0.1 V / 2.5 mV
 THR_MID = 64                   # sscmp's threshold code for T = 0; T = (THR - 64) VDD/128
 SEARCH_CYCLES, PICK_CYCLES, FINAL_CYCLES = 8, 48, 128
-BEAT_HZ = (10e6, 12.5e6, 15e6) # the A search's beat: lowest, aimed, highest
-PEAK_SAMPLES = 24              # samples a threshold step
+PEAK_SAMPLES = 24              # samples a threshold step, after PEAK_DROP
+PEAK_DROP = 3                  # samples dropped after a THR change (DAC and synchroniser)
 PEAK_STEPS = (8, 4, 2, 1)      # the seeded 4-step searches
 SSERR_FRAC = 0.7
 PHASES = (0.0, 0.5, 0.999)     # counter phases: where the first f/2 edge falls in a count
@@ -107,6 +107,10 @@ def rtl_parameter(name, path=None):
 # parameter wins where rtl/bw_trim.sv has one.
 KA_NOM_BENCH = 3600
 KA_NOM = rtl_parameter("KA_NOM") or KA_NOM_BENCH
+A_NOM = rtl_parameter("A_NOM") or 48             # the peak searches' seed, THR steps
+BEAT_PERIOD = (rtl_parameter("P_LO") or 17, rtl_parameter("P_HI") or 24)   # CMPA's period, cycles
+BEAT_TMO = rtl_parameter("P_TMO") or 48
+BEAT_TRIES = rtl_parameter("N_TRY") or 5
 
 
 # ================================================================ measurement functions
@@ -213,29 +217,69 @@ def band_search(f_vmid, n, phase=0.5):
 
 
 def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
-    """sscmp's seeded 4-step search on the held beat: wave is the held difference over one
-    ring period (uniform in phase), sampled once a reference cycle, so sample k sits at
-    phase0 + k f_beat / f_ref. A step tests THR on PEAK_SAMPLES new samples: `above` True
-    asks CMPA to fire at least once (P+), False in all of them (P-). From seed_thr the
-    steps 8, 4, 2, 1 go up on a pass and down on a fail; the answer is the largest THR
-    that passed. Returns (THR, samples used)."""
+    """sscmp's search on the held beat as rtl/bw_trim.sv runs it: wave is the held
+    difference over one ring period (uniform in phase), sampled once a reference cycle, so
+    sample k sits at phase0 + k f_beat / f_ref. A step at THR drops PEAK_DROP samples (DAC
+    and synchroniser), then takes up to PEAK_SAMPLES and ends at the one that decides it:
+    `above` True passes when CMPA fires once (P+), False when it fires in all (P-). A 4-step
+    search over 16 codes from seed_thr - 8 keeps the largest THR that passes; ending at its
+    range's edge it runs again 15 codes on (twice at most). Returns (THR, samples used)."""
     w = np.asarray(wave, dtype=float)
     k = [0]
 
     def test(thr):
-        idx = k[0] + np.arange(PEAK_SAMPLES)
-        k[0] += PEAK_SAMPLES
-        ph = (phase0 + idx * f_beat / f_ref) % 1.0
-        v = np.interp(ph * len(w), np.arange(len(w) + 1), np.append(w, w[0]))
-        fired = v > (thr - THR_MID) * lsb
-        return bool(fired.any() if above else fired.all())
+        k[0] += PEAK_DROP
+        for _ in range(PEAK_SAMPLES):
+            ph = (phase0 + k[0] * f_beat / f_ref) % 1.0
+            k[0] += 1
+            v = np.interp(ph * len(w), np.arange(len(w) + 1), np.append(w, w[0]))
+            fired = v > (thr - THR_MID) * lsb
+            if fired == above:
+                return above
+        return not above
 
-    thr = seed_thr
-    for step in PEAK_STEPS:
-        thr += step if test(thr) else -step
-    if not test(thr):
-        thr -= 1
-    return thr, k[0]
+    lo = seed_thr - 8
+    for rep in range(3):
+        x = lo
+        for b in PEAK_STEPS:
+            if test(x + b):
+                x += b
+        if rep < 2 and x == lo + 15:
+            lo += 15
+        elif rep < 2 and x == lo and not test(lo):
+            lo -= 15
+        else:
+            break
+    return x, k[0]
+
+
+def set_beat(fcount, cp, dd, n, f_at):
+    """The A dwell's null code as rtl/bw_trim.sv sets it: ONULL = 128 + round((1920 N + 96 -
+    80 Cp) / D) puts the node 12.5 MHz above N f_ref (1.2 counts over 48 cycles; a null step
+    moves Cp by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|) is checked against
+    BEAT_PERIOD; on a miss with a period under 8 cycles (a beat past 31 MHz; once) the node
+    is counted (fcount(onull), 48 cycles) and ONULL moves along the secant through (128, Cp)
+    to the target count, on any other miss by max(1, round(|96 P - 1920| / (P D))), down
+    for a period under 20 (the beat taken above N f_ref). f_at(onull) is the ring's beat (Hz). Returns (ONULL, beat,
+    tries), ONULL None after BEAT_TRIES checks; tries [(ONULL, beat, period), ...]."""
+    lo, hi = BEAT_PERIOD
+    o = ONULL_MID + round_half_up((1920 * n + 96 - 80 * cp) / dd)
+    tries, secant = [], False
+    for k in range(BEAT_TRIES):
+        o = min(max(o, 0), 255)
+        fb = f_at(o)
+        period = min(round_half_up(F_REF / abs(fb)), BEAT_TMO) if fb else BEAT_TMO
+        tries.append((o, fb, period))
+        if lo <= period <= hi:
+            return o, fb, tries
+        cq = fcount(o) if period < 8 and not secant and o != ONULL_MID else None
+        if cq is not None and cq != cp:                    # a beat past 31 MHz: the secant
+            secant = True
+            o = ONULL_MID + round_half_up((o - ONULL_MID) * (24 * n + 1.2 - cp) / (cq - cp))
+        else:                                              # one step at least, down under 20
+            step = max(round_half_up(abs(96 * period - 1920) / (period * dd)), 1)
+            o += -step if period < 20 else step
+    return None, fb, tries
 
 
 def trim_codes(a, d, d1=None, ka_nom=None):
@@ -526,21 +570,19 @@ def trim(die, n, ph):
         return out
     onull = onull_code(s, dd)
     out["onull"] = onull
-    # the beat: ONULL steps from the null with PCAL high, PSGN = 1, until the ring runs
-    # BEAT_HZ above N f_ref; the step that lands nearest the aim
+    # the A dwell: PCAL high, PSGN = 1, ONULL set for a 12.5 MHz beat and checked
     f_lock = n * F_REF
-    beats = {o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock for o in range(256)}
-    o_beat = min(beats, key=lambda o: abs(beats[o] - BEAT_HZ[1]))
-    f_beat = beats[o_beat]
+    o_beat, f_beat, tries = set_beat(lambda o: count(die.f(band, die.vcal(CODE_TRIM, 1, o, d)), ph["cp"], PICK_CYCLES),
+                              cp, dd, n, lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
     out["f_beat_mhz"] = f_beat / 1e6
-    if not BEAT_HZ[0] <= f_beat <= BEAT_HZ[2]:
-        out["fail"] = f"no null code sets a {BEAT_HZ[0] / 1e6:.0f}-{BEAT_HZ[2] / 1e6:.0f} MHz beat (nearest {f_beat / 1e6:.1f} MHz)"
+    if o_beat is None:
+        out["fail"] = (f"no beat of {BEAT_PERIOD[0]}-{BEAT_PERIOD[1]} cycles in {BEAT_TRIES} tries (ONULL, MHz, cycles: "
+                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p in tries) + f"; Cp {cp}, D {dd})")
         return out
     lsb = die.vdd / 128
     wave = die.waves[n]
-    a_nom = round_half_up(0.27 / lsb)           # the searches' seeds: the plan's A_d as a peak
-    p_hi, used = peak_search(wave, f_beat, ph["beat"], THR_MID + a_nom, True, lsb)
-    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, THR_MID - a_nom, False, lsb)
+    p_hi, used = peak_search(wave, f_beat, ph["beat"], THR_MID + A_NOM, True, lsb)
+    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, THR_MID - A_NOM, False, lsb)
     a = (p_hi - p_lo) / 2
     out.update(p_hi=p_hi, p_lo=p_lo, a=a)
     p1, _, fail = trim_codes(a, dd)

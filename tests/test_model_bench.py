@@ -103,15 +103,38 @@ def test_peak_search_reads_the_beat_peaks():
     lsb = 0.7 / 128
     wave = 0.25 * np.sin(2 * np.pi * (np.arange(64) + 0.5) / 64) + 0.02     # an offset cancels
     for phase0 in (0.0, 0.37, 0.81):
-        hi, used = mb.peak_search(wave, 12.5e6, phase0, 64 + 46, True, lsb)
-        lo, _ = mb.peak_search(wave, 12.5e6, phase0, 64 - 46, False, lsb)
-        assert used == 5 * 24
+        hi, used = mb.peak_search(wave, 12.5e6, phase0, 64 + 48, True, lsb)
+        lo, _ = mb.peak_search(wave, 12.5e6, phase0, 64 - 48, False, lsb)
+        assert 4 * mb.PEAK_DROP < used <= 5 * (mb.PEAK_DROP + mb.PEAK_SAMPLES)
         assert hi - 64 == pytest.approx((0.25 + 0.02) / lsb, abs=1.5)
         assert lo - 64 == pytest.approx((-0.25 + 0.02) / lsb, abs=1.5)
         assert (hi - lo) / 2 == pytest.approx(0.25 / lsb, abs=1.0)
-    # a beat too slow for 24 samples (1 MHz) reads short of the peak
-    hi, _ = mb.peak_search(wave, 1e6, 0.5, 64 + 46, True, lsb)
-    assert hi - 64 < (0.25 + 0.02) / lsb - 3
+    # a peak past the first 16 codes: the search runs again 15 codes on
+    hi, _ = mb.peak_search(wave * 1.5, 12.5e6, 0.2, 64 + 48, True, lsb)
+    assert hi - 64 == pytest.approx((0.375 + 0.03) / lsb, abs=1.5)
+    # a beat too slow for the samples (0.2 MHz: an eighth of a turn in the whole search)
+    # from past the peak never sees it
+    hi, _ = mb.peak_search(wave, 0.2e6, 0.5, 64 + 48, True, lsb)
+    assert hi - 64 < (0.02 + 0.1) / lsb
+
+
+def test_set_beat_lands_and_corrects():
+    # a node linear in the null code: each code moves the ring 3 MHz, 0.288 counts over 48
+    # cycles, so the pick pair's D is 23 (80 null steps)
+    n, f_ref = 16, 250e6
+    fcount = lambda beat: (lambda o: math.floor((n * f_ref + beat(o)) * 48 / (2 * f_ref) + 0.5))
+    # from 50 MHz below N f_ref the first code lands at 16 MHz (a 16-cycle period: a miss),
+    # one step down at 13 MHz
+    beat = lambda o: -50e6 + 3e6 * (o - 128)
+    o, fb, tries = mb.set_beat(fcount(beat), fcount(beat)(128), 23, n, beat)
+    assert (o, fb) == (149, pytest.approx(13e6)) and [x[0] for x in tries] == [150, 149]
+    # a ring twice as steep as the pick pair says: 38 MHz (period 7), the secant lands it
+    beat2 = lambda o: -100e6 + 6e6 * (o - 128)
+    o, fb, tries = mb.set_beat(fcount(beat2), fcount(beat2)(128), 23, n, beat2)
+    assert tries[0][2] < 8 and 10.4e6 <= fb <= 14.7e6
+    # a node that never moves: no beat after N_TRY checks, cal_fail
+    o, fb, tries = mb.set_beat(lambda o: 379, 379, 23, n, lambda o: -50e6)
+    assert o is None and len(tries) == mb.BEAT_TRIES
 
 
 def test_trim_codes_rounding_and_fails():
