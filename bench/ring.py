@@ -2,7 +2,8 @@
 """Bench `ring`: the ring's tuning table over the 32 bands and the control window VLO..VHI
 (cover_lo_ghz, cover_hi_ghz, overlap_min_pct, and Kvco at 4.0 GHz beside them); at the
 corner's 4.0 GHz band and VCTRL, the tap's amplitude and slope (A_d) and one cell's stage
-gain (DC transfer with the replica's VBP, bench/ring_gain.sp).
+gain (DC transfer with the replica's VBP, bench/ring_gain.sp) and the load's linearity
+(incremental R over 10-90 % of VSW: base, band segments 4 and 0, bench/tb_ring_load.sp).
 
 Each point runs from its own operating point and kick, read from 1 ns until at least
 three periods agree with themselves (bench/run.py, ring_sweep): a fast band stops at 2 ns,
@@ -40,6 +41,8 @@ def bench_ring(run):
     amp, a_d, _ = tap_swing(wave["time"], wave["v(p0)"] - wave["v(n0)"], read_from(t4))
     gain_log = run.ngspice("ringgain", deck("ring_gain", **band_bits(band), vc=f"{vc4:.5f}"),
                            minutes=2, transient=True)
+    # the load's linearity at that VCTRL: the base, the largest and the smallest segment
+    load_log = run.ngspice("ringload", deck("tb_ring_load", vc=f"{vc4:.5f}"), minutes=2, transient=True)
     with open(run.dir / "ring_table.csv", "w") as out:
         out.write("band,vctrl_v,f_hz,split_ppm,t_end_ns\n")
         out.writelines(f"{b},{v:.5f},{f:.6e},{s:.1f},{t * 1e9:.3f}\n" for b, v, f, s, t in rows)
@@ -57,6 +60,8 @@ def bench_ring(run):
     print(f"tap_ad_v_per_rad = {a_d:.4f}")
     print(f"stage_gain_4g = {figure(gain_log, 'stage_gain'):.3f}")
     print(f"stage_vbp_v = {figure(gain_log, 'gain_vbp'):.4f}")
+    for name in ("r_base_dev_pct", "r_seg4_dev_pct", "r_seg0_dev_pct"):
+        print(f"{name} = {figure(load_log, name):.1f}")
     print(f"ring_split_ppm_max = {max(abs(s) for _, _, _, s, _ in rows):.1f}")
     print(f"ring_sim_ns = {sum(t for _, _, _, _, t in rows) * 1e9:.1f}")
     print(f"ring_sweep_s = {sum(run.seconds.values()):.1f}")

@@ -21,37 +21,37 @@ Nt2R TR VBP xtR VDD pmos_lvt nfin=192    ; = ring_cell tail, lower
 NonR REP VSS TR VDD pmos_lvt nfin=224   ; on side: gate at the low level (VSS)
 NoffR VSS VSW TR VDD pmos_lvt nfin=224  ; off side: gate at the high level VSW, drain to VSS
 NdR REP REP VSS VSS nmos_slvt nfin=4
-Nu1R REP VHIG xu1R VSS nmos_lvt nfin=3
-Nu2R xu1R VHIG xu2R VSS nmos_lvt nfin=3
-NvcR xu2R VCTRL VSS VSS nmos_slvt nfin=3
+Nu1R REP VHIG xu1R VSS nmos_lvt nfin=4
+Nu2R xu1R VHIG xu2R VSS nmos_lvt nfin=4
+NvcR xu2R VCTRL VSS VSS nmos_slvt nfin=2
 Nf1R REP VHIG xf1R VSS nmos_lvt nfin=12
 Nf2R xf1R VHIG xf2R VSS nmos_rvt nfin=12
 Nf3R xf2R VHIG VSS VSS nmos_rvt nfin=12
 Ns4R REP BAND4 xs4R VSS nmos_lvt nfin=16
 Nr4aR xs4R VHIG xr4R VSS nmos_rvt nfin=16
 Nr4bR xr4R VHIG VSS VSS nmos_rvt nfin=16
-Nv4aR xs4R VHIG xv4R VSS nmos_lvt nfin=12
-Nv4bR xv4R VCTRL VSS VSS nmos_slvt nfin=6
+Nv4aR xs4R VHIG xv4R VSS nmos_lvt nfin=14
+Nv4bR xv4R VCTRL VSS VSS nmos_slvt nfin=4
 Nd4R REP REP xd4R VSS nmos_slvt nfin=8
 Nq4R xd4R BAND4 VSS VSS nmos_lvt nfin=24
 Ns3R REP BAND3 xs3R VSS nmos_lvt nfin=8
 Nr3aR xs3R VHIG xr3R VSS nmos_rvt nfin=8
 Nr3bR xr3R VHIG VSS VSS nmos_rvt nfin=8
-Nv3aR xs3R VHIG xv3R VSS nmos_lvt nfin=6
-Nv3bR xv3R VCTRL VSS VSS nmos_slvt nfin=3
+Nv3aR xs3R VHIG xv3R VSS nmos_lvt nfin=7
+Nv3bR xv3R VCTRL VSS VSS nmos_slvt nfin=2
 Nd3R REP REP xd3R VSS nmos_slvt nfin=4
 Nq3R xd3R BAND3 VSS VSS nmos_lvt nfin=12
 Ns2R REP BAND2 xs2R VSS nmos_lvt nfin=4
 Nr2aR xs2R VHIG xr2R VSS nmos_rvt nfin=4
 Nr2bR xr2R VHIG VSS VSS nmos_rvt nfin=4
-Nv2aR xs2R VHIG xv2R VSS nmos_lvt nfin=3
-Nv2bR xv2R VCTRL VSS VSS nmos_slvt nfin=2
+Nv2aR xs2R VHIG xv2R VSS nmos_lvt nfin=4
+Nv2bR xv2R VCTRL VSS VSS nmos_slvt nfin=1
 Nd2R REP REP xd2R VSS nmos_slvt nfin=2
 Nq2R xd2R BAND2 VSS VSS nmos_lvt nfin=6
 Ns1R REP BAND1 xs1R VSS nmos_lvt nfin=2
 Nr1aR xs1R VHIG xr1R VSS nmos_rvt nfin=2
 Nr1bR xr1R VHIG VSS VSS nmos_rvt nfin=2
-Nv1aR xs1R VHIG xv1R VSS nmos_lvt nfin=1
+Nv1aR xs1R VHIG xv1R VSS nmos_lvt nfin=2
 Nv1bR xv1R VCTRL VSS VSS nmos_slvt nfin=1
 Nd1R REP REP xd1R VSS nmos_slvt nfin=1
 Nq1R xd1R BAND1 VSS VSS nmos_lvt nfin=3

@@ -93,6 +93,31 @@ docs/blocks.md carries them.
   plot. Fix: two periods (valid above ~1.3 GHz); codes and levels in shell variables
   (`set`); `let f = 0` before every point.
 
+## ring_cell, ring_bias, ring bench (review R5-4, R5-5)
+
+- **Stage gain 1.46 at ss_hot (R5-4).** Cause: the 56-fin pair ran near 3.5 uA a fin,
+  moderate inversion; at 112 fins a side gm/ID was still 13 /V at ss_hot (gain 2.14 at
+  its 4 GHz band). Fix: pair 224 fins a side, about 1 uA a fin; tail a two-device stack
+  of 192 fins each; node capacitor 49 -> 55 fF. Gain 3.38 at tt (ring bench). A wider
+  pair (300) left the ss_hot tap where it was (A_d 0.241 against 0.242, scratch deck):
+  there the tap follows VSW, not the gain.
+- **Band segments bare triode stacks (R5-5).** Fix: each segment has its own slvt diode
+  on OUT (half a fin a unit, one fin at least) with its own switch to VSS (3x the diode)
+  and its own VCTRL stack. Incremental R over 10-90 % of VSW (tb_ring_load.sp, tt, the
+  4 GHz VCTRL): base 25 %, segment 4 19 %, segment 0 53 % (its one-fin diode is twice
+  the share; the upper half's R falls).
+- **Band 0 and 1 did not overlap.** Symptom: 0.5-1 % (DC tail current over the window,
+  tt). Cause: a base of about 10 LSB units against bit 0 at 1.3 units (its diode and
+  switch). Fix: base fixed stack 8 -> 12 fins: base about 13 units, overlap 5.9 %.
+- **Kvco/f 0.87 /V at 4 GHz (first commit).** Cause: VCTRL stacks with the bottom slvt
+  as wide as the uppers: f(VCTRL) compressive (0.87 /V in the lower half, 0.50 in the
+  upper, band 14, tt). Fix: uppers about 3.5-4x the bottom; DC tail current 0.50-0.55 /V
+  in both halves at every band.
+- **Operating point failed at band 0, VLO** ("Timestep too small; trouble with node
+  vsw"), also at band 31, VHI, with gmin and source stepping (scratch deck, tt). Cause:
+  the ring's balanced point at a stage gain of 3-4. Fix: `.options rshunt=1e10` in the
+  ring decks (35 pA at 0.35 V).
+
 ## bias, lpf, sscp
 
 - **lpf: force through the ladder too slow.** Symptom: an estimate from tau = R C
