@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Bench `pump`: the pump's full-scale current and linearity at code 16, and the spread
-of its gain over mismatch seeds of sscp and bias."""
+"""Bench `pump`: sscp as the loop sees it. Every current is the charge into VCTRL over one
+4 ns reference cycle with PEN one 0.25 ns pulse a cycle (from kit inverters), divided by 4 ns:
+the average current. The matched pump's gain per code, full scale, linearity, compliance,
+offset-null step and calibration input; then mc_samples fixed seeds of threshold mismatch on
+sscp and bias: the gain's spread and the input-referred offset before and after the null
+(each seed at the ONULL code nearest zero)."""
 import os
 import re
 import sys
@@ -10,36 +14,292 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
+from bench import measure  # noqa: E402
 from bench.run import BenchError, deck, figure, main, mismatch_copies  # noqa: E402
 
-
-def bench_pump(run):
-    """sscp at code 16 (bench/tb_sscp.sp, DC): the current at +-0.3 V and the linearity at
-    +-0.25 V (about +-A_d): the second review's case that the pump must stay linear to the
-    sampler's swing, so that handover's frequency error is inside the loop's pull-in."""
-    text = deck("tb_sscp")
-    text = re.sub(r"(?im)^\.endc\s*$", "echo RINGCLOCK DONE\n.endc", text, count=1)
-    log = run.ngspice("pump", text, minutes=20)
-    ifp, ifm = figure(log, "ifs_code16_p300mV_uA"), figure(log, "ifs_code16_m300mV_uA")
-    lin = min(figure(log, "lin_ratio_p250mV"), figure(log, "lin_ratio_m250mV"))
-    if ifp <= 0 or ifm >= 0:
-        raise BenchError(f"pump current has the wrong sign: {ifp} uA at +0.3 V, {ifm} uA at -0.3 V")
-    print(f"gm16_ua_per_v = {figure(log, 'gm_eff_code16_uA_per_V'):.4f}")
-    print(f"fs_min_ua = {min(ifp, -ifm):.4f}")
-    print(f"lin_min = {lin:.4f}")
-    pump_mismatch(run)
-
-
-# ---------------------------------------------------------------- the pump's gain under mismatch
-
+T_CYC = 4e-9           # reference cycle; PEN rises about 2 ns into each cycle
+T_EDGE = 20e-12        # edges of the schedule's steps, at each cycle's start
 MC_SEED0 = 1000        # seed k draws from numpy's default_rng(MC_SEED0 + k): fixed, the same at every corner
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_USED = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+LIN_RANGE_V = 0.25     # half-width of the range pump_linearity judges: the offset row's unit
+DV_GM = 0.05           # gm from +-50 mV (the pump is linear to 0.3 %)
+T_MAX = 10e-12         # largest time step: at 20 ps and above ngspice stopped at PEN's edges (tt)
 
 
-def pump_mismatch(run):
-    """The second review's case R2-1: sscp's gain at code 16 for $SIGNOFF_MC_SAMPLES fixed
-    seeds of threshold mismatch on sscp and bias (bias sets VBN), beside the matched pump,
-    in one DC sweep (+-10 mV, as tb_sscp.sp's gm_eff). The loop budget holds gm x R to
-    +-3 %; R does not move with mismatch, so the gain's spread is gm's."""
+# ---------------------------------------------------------------- kit cells and schedules
+
+def kit_cells(names, text):
+    """The kit cells `names` (with their PM_ parasitic subcircuits) from the kit's netlist
+    text, as ngspice with OSDI BSIM-CMG takes them: M lines named N..., W= dropped."""
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line)
+    blocks, cur, name = {}, None, None
+    for card in cards:
+        tok = card.split()
+        if tok and tok[0].lower() == ".subckt":
+            cur, name = [card], tok[1]
+        elif cur is not None:
+            cur.append(card)
+            if tok and tok[0].lower() == ".ends":
+                blocks[name] = cur
+                cur = None
+    out = []
+    for cell in names:
+        if cell not in blocks:
+            raise BenchError(f"kit cell {cell} is not in the kit's netlist")
+        for sub in [n for n in blocks if n.startswith(f"PM_{cell}%")] + [cell]:
+            for card in blocks[sub]:
+                tok = card.split()
+                if tok and tok[0][:1] in "Mm":
+                    card = "N" + re.sub(r"(?i)\s+W=\S+", "", card)
+                out.append(card)
+    return "\n".join(out) + "\n"
+
+
+def pwl(values, name_if_empty="source"):
+    """PWL text holding values[k] over cycle k, stepping at each cycle's start."""
+    if not len(values):
+        raise BenchError(f"{name_if_empty}: an empty schedule")
+    pts = [f"0 {values[0]:.6g}"]
+    for k in range(1, len(values)):
+        t = k * T_CYC
+        pts.append(f"{t:.6e} {values[k - 1]:.6g} {t + T_EDGE:.6e} {values[k]:.6g}")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def bits(code, n):
+    if not 0 <= code < 2 ** n:
+        raise BenchError(f"code {code} is not {n} bits")
+    return [(code >> b) & 1 for b in range(n)]
+
+
+def window_averages(t, i, cycles):
+    """Average current over each whole cycle k (charge over [k T, (k+1) T] / T), from a
+    waveform sampled at t; the cycles must lie inside t."""
+    t = np.asarray(t, float)
+    i = np.asarray(i, float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("window_averages: time must increase, one current a time")
+    q = np.concatenate([[0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)])
+    out = []
+    for k in cycles:
+        a, b = k * T_CYC, (k + 1) * T_CYC
+        if a < t[0] or b > t[-1] * (1 + 1e-9):
+            raise measure.MeasureError(f"cycle {k} ({a:.3e}-{b:.3e} s) is outside the run")
+        out.append((np.interp(b, t, q) - np.interp(a, t, q)) / T_CYC)
+    return np.array(out)
+
+
+def zero_crossing(v1, i1, v2, i2):
+    """Input where the current through (v1, i1), (v2, i2) is zero (linear)."""
+    if i1 == i2:
+        raise measure.MeasureError(f"no slope between {v1} V and {v2} V ({i1} A both)")
+    return v1 - i1 * (v2 - v1) / (i2 - i1)
+
+
+def nearest_zero(codes, currents):
+    """Of the measured (code, current) pairs, the one whose current is nearest zero, and
+    whether zero lies between two measured neighbouring codes (bracketed)."""
+    pairs = sorted(zip(codes, currents))
+    if len(pairs) < 2 or len({c for c, _ in pairs}) != len(pairs):
+        raise measure.MeasureError(f"nearest_zero: need distinct codes, got {codes}")
+    best = min(pairs, key=lambda p: abs(p[1]))
+    bracketed = any(a[1] * b[1] <= 0 and b[0] - a[0] == 1 for a, b in zip(pairs, pairs[1:]))
+    return best, bracketed
+
+
+# ---------------------------------------------------------------- decks
+
+def sched_sources(text, sched, vdd):
+    """tb_sscp.sp with its shared inputs stepped per cycle: Vd, the code, PCAL, PSGN and
+    (where the schedule has it) ONULL."""
+    def put(name, values):
+        nonlocal text
+        text, n = re.subn(rf"(?im)^({name}\s+\S+\s+0)\s+.*$", rf"\g<1> {pwl(values, name)}", text, count=1)
+        if n != 1:
+            raise BenchError(f"tb_sscp.sp: no source line {name} to step")
+    put("Vd", [c["vd"] for c in sched])
+    for b in range(5):
+        put(f"Vb{b}", [bits(c["code"], 5)[b] * vdd for c in sched])
+    if all("onull" in c for c in sched):
+        for b in range(8):
+            put(f"Vn{b}", [bits(c["onull"], 8)[b] * vdd for c in sched])
+    return text
+
+
+def tran_deck(run, sched, extra, meters, name):
+    """tb_sscp.sp pulsed over len(sched) cycles with the lines `extra`, writing the meters'
+    currents; returns {meter: average current a cycle (A)}."""
+    text = deck("tb_sscp", pulsed=1)
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", text, count=1)
+    text = sched_sources(text, sched, run.vdd)
+    if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
+        text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
+    stop = len(sched) * T_CYC
+    lines = extra + [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+                     f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
+                     f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),
+                     "echo RINGCLOCK DONE", ".endc"]
+    text = re.sub(r"(?im)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
+    run.ngspice(name, text, minutes=10)
+    w = measure.read_wrdata(run.dir / f"{name}.txt", [f"i({m})" for m in meters])
+    return {m: window_averages(w["time"], w[f"i({m})"], range(len(sched))) for m in meters}
+
+
+# the matched pump's schedule: (cycle tag, settings); cycle 0 settles from the operating point
+def nominal_schedule():
+    s = [("warm", dict(vd=0.0, code=16, onull=128))]
+    s += [(f"c16_{v:+.2f}", dict(vd=v, code=16, onull=128)) for v in (0.0, DV_GM, -DV_GM, 0.25, -0.25, 0.3, -0.3)]
+    for code in (1, 2, 4, 8, 31):
+        s += [(f"c{code}_{v:+.2f}", dict(vd=v, code=code, onull=128)) for v in (DV_GM, -DV_GM)]
+    s += [("c31_+0.30", dict(vd=0.3, code=31, onull=128)), ("c31_-0.30", dict(vd=-0.3, code=31, onull=128))]
+    s += [("n127", dict(vd=0.0, code=16, onull=127)), ("n129", dict(vd=0.0, code=16, onull=129))]
+    return s
+
+
+def compliance_schedule():
+    return [("warm", dict(vd=0.0, code=16, onull=128))] + [
+        (f"c16_{v:+.2f}", dict(vd=v, code=16, onull=128)) for v in (0.0, DV_GM, -DV_GM, 0.25, -0.25)]
+
+
+def pump_nominal(run):
+    """The matched pump at VCTRL 0.35 V through nominal_schedule(), then copies held at 0.15
+    and 0.55 V (compliance) through a short schedule; prints the figures, returns the
+    null's step (V)."""
+    ua = 1e6
+    sched = nominal_schedule()
+    avg = tran_deck(run, [c for _, c in sched], [], ["Vout"], "pump_nom")
+    a = dict(zip([t for t, _ in sched], avg["Vout"]))
+
+    def gm(at, code):
+        return (at[f"c{code}_{DV_GM:+.2f}"] - at[f"c{code}_{-DV_GM:+.2f}"]) / (2 * DV_GM)
+
+    g16 = gm(a, 16)
+    if not g16 > 0:
+        raise BenchError(f"pump: gm at code 16 is {g16} A/V, not positive")
+    i0 = a["c16_+0.00"]
+    for code in (1, 2, 4, 8, 16, 31):
+        print(f"gm_code{code}_ua_per_v = {gm(a, code) * ua:.4f}")
+    print(f"gm16_ua_per_v = {g16 * ua:.4f}")
+    print(f"gm_per_code_ua_per_v = {gm(a, 31) * ua / 31:.4f}")
+    ifp, ifm = a["c16_+0.30"], a["c16_-0.30"]
+    if ifp <= 0 or ifm >= 0:
+        raise BenchError(f"pump current has the wrong sign: {ifp} A at +0.3 V, {ifm} A at -0.3 V")
+    print(f"ifs_code16_p300mV_ua = {ifp * ua:.4f}")
+    print(f"ifs_code16_m300mV_ua = {ifm * ua:.4f}")
+    print(f"fs_min_ua = {min(ifp, -ifm) * ua:.4f}")
+    print(f"ifs_code31_p300mV_ua = {a['c31_+0.30'] * ua:.4f}")
+    print(f"ifs_code31_m300mV_ua = {a['c31_-0.30'] * ua:.4f}")
+
+    def lin(at, g):
+        z = at["c16_+0.00"]
+        return (at["c16_+0.25"] - z) / (g * 0.25), (at["c16_-0.25"] - z) / (g * -0.25)
+
+    lp, lm = lin(a, g16)
+    print(f"lin_p250mV = {lp:.4f}")
+    print(f"lin_m250mV = {lm:.4f}")
+    print(f"lin_min = {min(lp, lm):.4f}")
+    print(f"ioffset_code16_ua = {i0 * ua:.5f}")
+    print(f"voffset_code16_mv = {-i0 / g16 * 1e3:.3f}")
+    # the null's step: ONULL up moves the pump's zero to a lower input
+    lsb = (a["n129"] - a["n127"]) / 2 / g16
+    print(f"onull_lsb_mv = {lsb * 1e3:.4f}")
+    if not lsb > 0:
+        raise BenchError(f"pump: the null's step is {lsb} V, not positive")
+
+    # compliance: the same pump held at 0.15 and 0.55 V
+    sched = compliance_schedule()
+    extra = ["* compliance copies, VCTRL held at 0.15 and 0.55 V"]
+    for tag, vc in (("L", 0.15), ("H", 0.55)):
+        extra += [f"Xc{tag} VSP VSN PEN SSEN PCAL PSGN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 ONULL7 ONULL6 "
+                  f"ONULL5 ONULL4 ONULL3 ONULL2 ONULL1 ONULL0 VC{tag} VBN VDD 0 sscp", f"Vout{tag} VC{tag} 0 {vc}"]
+    avg = tran_deck(run, [c for _, c in sched], extra, ["VoutL", "VoutH"], "pump_vc")
+    for m, vc in (("VoutL", "0.15"), ("VoutH", "0.55")):
+        at = dict(zip([t for t, _ in sched], avg[m]))
+        g = gm(at, 16)
+        lp, lm = lin(at, g)
+        print(f"gm16_ua_per_v_vctrl_{vc} = {g * ua:.4f}")
+        print(f"gm16_vctrl_{vc}_rel = {g / g16:.4f}")
+        print(f"lin_p250mV_vctrl_{vc} = {lp:.4f}")
+        print(f"lin_m250mV_vctrl_{vc} = {lm:.4f}")
+    return lsb
+
+
+# ---------------------------------------------------------------- the seeds
+
+def seed_lines(k, codes, vdd):
+    """Seed k's bias and sscp copies on the shared inputs, with its own VCTRL source (Vom{k})
+    and ONULL sources (Vnm{k}_{b}), PWL over `codes` (one a cycle) or DC at codes[0]."""
+    # each pump its own PEN driver and input resistors, loaded as the matched pump's are
+    lines = [f"Xbm{k} VLOm{k} VMIDm{k} VHIm{k} VSWm{k} VBNm{k} VDD 0 bias_m{k}",
+             f"Xpm{k} VSPm{k} VSNm{k} PENm{k} SSEN PCAL PSGN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 "
+             + " ".join(f"ONm{k}_{b}" for b in range(7, -1, -1)) + f" VCm{k} VBNm{k} VDD 0 sscp_m{k}",
+             f"Vom{k} VCm{k} 0 {{vc}}",
+             f"Rspm{k} spx VSPm{k} 5k", f"Rsnm{k} snx VSNm{k} 5k",
+             f"Xpam{k} 0 VDD pens penbm{k} INVx1_ASAP7_75t_R", f"Xpbm{k} 0 VDD penbm{k} PENm{k} INVx2_ASAP7_75t_R",
+             f"Cplm{k} PENm{k} 0 1f", f"C_w_penbm{k} penbm{k} 0 0.3f", f"C_w_penm{k} PENm{k} 0 1.6f"]
+    for b in range(8):
+        level = [bits(c, 8)[b] * vdd for c in codes]
+        lines.append(f"Vnm{k}_{b} ONm{k}_{b} 0 " + (pwl(level) if len(codes) > 1 else f"{level[0]:.6g}"))
+    return lines
+
+
+def null_sources(tag):
+    return [f"Vn{b}" if tag == "nom" else f"Vnm{tag[1:]}_{b}" for b in range(8)]
+
+
+def meter(tag):
+    return "Vout" if tag == "nom" else f"Vom{tag[1:]}"
+
+
+def mc_tran(run, tags, sched, onull, name):
+    """Transient of the matched pump and the seeds, cycle k with the shared inputs of sched[k]
+    and each pump's ONULL code onull[tag][k]; returns {tag: average current a cycle}."""
+    extra = [".include pump_mc_cells.spice"]
+    for t in tags[1:]:
+        extra += seed_lines(int(t[1:]), onull[t], run.vdd)
+    nom = [dict(c, onull=o) for c, o in zip(sched, onull["nom"])]
+    avg = tran_deck(run, nom, extra, [meter(t) for t in tags], name)
+    return {t: avg[meter(t)] for t in tags}
+
+
+def mc_dc(run, tags, points, name):
+    """Operating points of the matched pump and the seeds (PEN held high), point j at input
+    points[j][0] with each pump's ONULL code points[j][1][tag]; returns {tag: [current]}."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp"), count=1)
+    if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
+        text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
+    extra = [".include pump_mc_cells.spice"]
+    for t in tags[1:]:
+        extra += seed_lines(int(t[1:]), [128], run.vdd)
+    extra += [".options klu", ".control"]
+    for j, (vd, codes) in enumerate(points):
+        extra.append(f"alter Vd dc = {vd:.6g}")
+        for t in tags:
+            extra += [f"alter {src} dc = {bit * run.vdd:.6g}" for src, bit in zip(null_sources(t), bits(codes[t], 8))]
+        extra.append("op")
+        extra += [f"echo mcdc_{j}_{t} = $&i({meter(t)})" for t in tags]
+        extra.append("destroy all")
+    extra += ["echo RINGCLOCK DONE", ".endc"]
+    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
+    log = run.ngspice(name, text, minutes=10, transient=False)
+    return {t: [figure(log, f"mcdc_{j}_{t}") for j in range(len(points))] for t in tags}
+
+
+def pump_mismatch(run, lsb_nom):
+    """mc_samples seeds of sigma_vt on every FinFET line of sscp and bias, beside the matched
+    pump. Transient at ONULL 128 (one cycle each at +-50 mV): each pump's average gm
+    (pump_gain_mismatch) and its offset before the null, -I(0)/gm. The null is searched on
+    operating points (PEN held high), each pump's average current taken as d I_dc + q, with
+    its duty d and switching charge q from the transient: first code from the offset and the
+    matched pump's step, then the code from the local step, then that code and its two
+    neighbours; the one nearest zero is the pump's null, as a trim would set it. A last
+    transient cycle at that code gives the offset after the null, -I/gm, as the loop sees it."""
     samples = int(os.environ.get("SIGNOFF_MC_SAMPLES", "0"))
     sigma = float(os.environ.get("SIGNOFF_SIGMA_VT", "nan"))
     if samples < 2 or not sigma > 0:
@@ -49,36 +309,104 @@ def pump_mismatch(run):
     copies = [mismatch_copies(netlist, ["sscp", "bias"], sigma, np.random.default_rng(MC_SEED0 + k), f"m{k}")
               for k in range(samples)]
     (run.dir / "pump_mc_cells.spice").write_text(
-        "* sscp and bias with one threshold draw a FinFET line (written by bench/pump.py)\n"
-        + "".join(copies))
-    # bench/tb_sscp.sp's sources and its matched pump (code 16, VCTRL 0.35 V), with one copy
-    # of bias and sscp a seed on the same inputs and a VCTRL source of its own
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp"), count=1)
-    extra = [".include pump_mc_cells.spice"]
-    for k in range(samples):
-        extra += [f"Xbm{k} VLOm{k} VMIDm{k} VHIm{k} VSWm{k} VBNm{k} VDD 0 bias_m{k}",
-                  f"Xpm{k} VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCm{k} VBNm{k} VDD 0 sscp_m{k}",
-                  f"Vom{k} VCm{k} 0 {{vc}}"]
-    meters = {"nom": "Vout", **{f"m{k}": f"Vom{k}" for k in range(samples)}}
-    extra += [".control", "dc Vd -0.01 0.01 0.01"]
-    for tag, meter in meters.items():                  # gm_eff as tb_sscp.sp takes it, uA/V
-        extra += [f"let i{tag} = i({meter})*1e6", f"meas dc ip{tag} FIND i{tag} AT=0.01",
-                  f"meas dc im{tag} FIND i{tag} AT=-0.01", f"let g{tag} = (ip{tag}-im{tag})/0.02",
-                  f"echo gm_{tag} = $&g{tag}"]
-    extra += ["echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
-    log = run.ngspice("pump_mc", text, minutes=10)
-    gm = {tag: figure(log, f"gm_{tag}") for tag in meters}
+        "* sscp and bias with one threshold draw a FinFET line (written by bench/pump.py)\n" + "".join(copies))
+    tags = ["nom"] + [f"m{k}" for k in range(samples)]
+
+    # transient at ONULL 128: average gm and the offset before the null
+    a1 = mc_tran(run, tags, [dict(vd=DV_GM, code=16), dict(vd=-DV_GM, code=16)],
+                 {t: [128, 128] for t in tags}, "pump_mc1")
+    gm = {t: (a1[t][0] - a1[t][1]) / (2 * DV_GM) for t in tags}
+    for t in tags:
+        if not gm[t] > 0:
+            raise BenchError(f"pump mismatch: {t}'s average gm at code 16 is {gm[t]} A/V")
+    iavg0 = {t: (a1[t][0] + a1[t][1]) / 2 for t in tags}
+    pre = {t: -iavg0[t] / gm[t] for t in tags}
+
+    # the same at DC: duty d = average gm / DC gm, switching charge q = average - d x DC
+    dc = mc_dc(run, tags, [(DV_GM, {t: 128 for t in tags}), (-DV_GM, {t: 128 for t in tags})], "pump_mcdc1")
+    duty = {t: gm[t] / ((dc[t][0] - dc[t][1]) / (2 * DV_GM)) for t in tags}
+    qavg = {t: iavg0[t] - duty[t] * (dc[t][0] + dc[t][1]) / 2 for t in tags}
+
+    def model(t, i_dc):
+        return duty[t] * i_dc + qavg[t]
+
+    c1 = {t: int(np.clip(128 - round(-pre[t] / lsb_nom), 0, 247)) for t in tags}
+    dc2 = mc_dc(run, tags, [(0.0, c1), (0.0, {t: c1[t] + 8 for t in tags})], "pump_mcdc2")
+    c2 = {}
+    for t in tags:
+        step = (dc2[t][1] - dc2[t][0]) / 8
+        if not step > 0:
+            raise BenchError(f"pump mismatch: {t}'s null step at code {c1[t]} is {step} A (DC)")
+        c2[t] = int(np.clip(round(c1[t] - model(t, dc2[t][0]) / (duty[t] * step)), 1, 254))
+    dc3 = mc_dc(run, tags, [(0.0, {t: c2[t] + d for t in tags}) for d in (-1, 0, 1)], "pump_mcdc3")
+    codes, unbracketed = {}, []
+    for t in tags:
+        (codes[t], _), ok = nearest_zero([c2[t] - 1, c2[t], c2[t] + 1], [model(t, i) for i in dc3[t]])
+        if not ok:
+            unbracketed.append(f"{t} (code {codes[t]})")
+
+    # the loop's view at the null: one transient cycle at zero input
+    a3 = mc_tran(run, tags, [dict(vd=0.0, code=16)], {t: [codes[t]] for t in tags}, "pump_mc2")
+    post = {t: -a3[t][0] / gm[t] for t in tags}
+
     nominal = gm.pop("nom")
-    if not nominal > 0:
-        raise BenchError(f"pump mismatch: the matched pump's gain is {nominal} uA/V")
-    rel = np.array(list(gm.values())) / nominal - 1
-    print(f"gm16_mc_nominal_ua_per_v = {nominal:.4f}")
+    rel = np.array([gm[t] / nominal - 1 for t in tags[1:]])
+    print(f"gm16_mc_nominal_ua_per_v = {nominal * 1e6:.4f}")
     print(f"gm16_mc_samples = {samples}")
     print(f"gm16_mc_sigma_pct = {100 * np.std(rel, ddof=1):.3f}")
     print(f"gm16_mc_3sigma_pct = {300 * np.std(rel, ddof=1):.3f}")
     print(f"gm16_mc_min_pct = {100 * rel.min():.3f}")
     print(f"gm16_mc_max_pct = {100 * rel.max():.3f}")
+    print(f"duty_nominal = {duty['nom']:.5f}")
+    print(f"duty_mc_spread_pct = {100 * np.std([duty[t] / duty['nom'] for t in tags[1:]], ddof=1):.3f}")
+    print(f"qsw_nominal_fc = {qavg['nom'] * T_CYC * 1e15:.4f}")
+    v_pre = np.array([pre[t] for t in tags[1:]])
+    v_post = np.array([post[t] for t in tags[1:]])
+    print(f"offset_nominal_pre_null_mv = {pre['nom'] * 1e3:.3f}")
+    print(f"offset_nominal_post_null_mv = {post['nom'] * 1e3:.3f}")
+    print(f"onull_nominal_code = {codes['nom']}")
+    print(f"offset_pre_null_sigma_mv = {1e3 * np.std(v_pre, ddof=1):.2f}")
+    print(f"offset_pre_null_3sigma_mv = {3e3 * np.std(v_pre, ddof=1):.2f}")
+    print(f"offset_pre_null_maxabs_mv = {1e3 * np.abs(v_pre).max():.2f}")
+    rms = np.sqrt(np.mean(v_post ** 2))
+    print(f"offset_post_null_rms_mv = {1e3 * rms:.3f}")
+    print(f"offset_post_null_3sigma_mv = {3e3 * rms:.3f}")
+    print(f"offset_post_null_maxabs_mv = {1e3 * np.abs(v_post).max():.3f}")
+    print(f"offset_post_null_3sigma_pct = {300 * rms / LIN_RANGE_V:.3f}")
+    print(f"onull_codes_min = {min(codes[t] for t in tags[1:])}")
+    print(f"onull_codes_max = {max(codes[t] for t in tags[1:])}")
+    print(f"onull_unbracketed = {len(unbracketed)}")
+    for t in unbracketed:
+        print(f"# seed {t}: zero not between two neighbouring codes (outside the null's range?)")
+
+
+def bench_pump(run):
+    if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
+        if not KIT_NETLIST.is_file():
+            raise BenchError(f"the kit's cell netlist {KIT_NETLIST} is missing")
+        (run.dir / "kitcells.spice").write_text(kit_cells(KIT_USED, KIT_NETLIST.read_text()))
+    # DC checks (leakage, supply) in the deck's own control block
+    # without the deck's rshunt: its 10 G a node read as 1.1 nS on VCTRL (0.63 nA at 0.55 V, tt);
+    # the transients keep it (their operating points with kit cells need it, known-traps)
+    text = re.sub(r"(?im)^\.options\s+rshunt=\S+\s*$", "", deck("tb_sscp"), count=1)
+    if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
+        text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
+    log = run.ngspice("pump_dc", text, minutes=5, transient=False)
+    leaks = [abs(figure(log, f"ileak_{w}_{s}300mV_nA_vctrl_{v}"))
+             for w in ("pen_low", "ssen_low") for s in "pm" for v in ("0.15", "0.55")]
+    print(f"ileak_max_na = {max(leaks):.4f}")
+    print(f"idd_sscp_ua = {figure(log, 'idd_sscp_ua'):.3f}")
+    print(f"gm16_dc_ua_per_v = {figure(log, 'gm16_dc_ua_per_v') * 1e6:.4f}")
+    for sign in "pm":
+        print(f"pcal_{sign}_input_v = {figure(log, f'pcal_{sign}_input_v'):.4f}")
+    print(f"pcal_vdd7_v = {run.vdd / 7:.4f}")
+    v0, v255 = figure(log, "onull_range_code0_v"), figure(log, "onull_range_code255_v")
+    print(f"onull_range_code0_mv = {v0 * 1e3:.2f}")
+    print(f"onull_range_code255_mv = {v255 * 1e3:.2f}")
+    print(f"onull_range_min_mv = {min(v0, -v255) * 1e3:.2f}")
+    print(f"onull_lsb_dc_avg_mv = {(v0 - v255) / 255 * 1e3:.4f}")
+    lsb = pump_nominal(run)
+    pump_mismatch(run, lsb)
 
 
 if __name__ == "__main__":

@@ -6,32 +6,34 @@
 *   PCODE4..0: gain code, binary. ONULL7..0: input-referred offset null, offset binary (128 = none).
 *   VCTRL: filter node, 0.15-0.55 V. VBN: bias's NMOS reference gate (2 uA in nfin=2 at tt).
 * Sign: VSP > VSN sources current into VCTRL.
-* Pair: lvt PMOS, split 5 uA tails, Rg between the sources; linear to about +-0.3 V.
-*   Output 1.35 x (I(M2) - I(M1)) at code 16, code/16 of that at other codes.
-* Null: each source node carries a binary resistor DAC switched between the rails (256 units,
-*   Thevenin VDD x code/256 on S2, VDD x (256-code)/256 on S1). Its input-referred step is
-*   VDD/128 x g/(g + 2/Rg), g the DAC's conductance: a ratio of resistors times VDD, whatever gm.
-* Mirrors: two-device stacks (drain side 4x wider: shields the ratio device from DIBL) over a
-*   source resistor (50 mV at 5 uA); the up path is D2 -> N3 -> P3 -> up slices, the down path
-*   D1 -> down slices.
+* Pair: lvt PMOS, split tails (7.6 uA at tt), Rg between the sources; linear to about +-0.3 V.
+*   Output 4/3 x (I(M2) - I(M1)) at code 16, code/16 of that at other codes.
+* Null: each source node carries a binary resistor DAC switched between the rails, 255 units of
+*   Ru/2^i plus fixed units that set its Thevenin level near the sources' (0.63 VDD at code 128).
+*   Code c moves S2's Thevenin current up and S1's down by VDD/Ru a code, so the input-referred
+*   step is 2 VDD / (Ru x G), G the sources' total conductance (2/Rg, the DAC's, the tails'):
+*   a ratio of resistors times VDD, whatever gm. VDD/294 at tt.
+* Mirrors: two-device stacks (drain side 2x wider: shields the ratio device from DIBL) over a
+*   source resistor (53 mV at 7.6 uA); the up path is D2 -> N3 -> P3 -> up slices, the down path
+*   D1 -> down slices. Slice i has 2^i ratio fins against the diodes' 12.
 * Output switches steer each slice to VCTRL or to the dump DMP; bias, pair and mirrors never switch.
 .subckt sscp VSP VSN PEN SSEN PCAL PSGN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 ONULL7 ONULL6 ONULL5 ONULL4 ONULL3 ONULL2 ONULL1 ONULL0 VCTRL VBN VDD VSS
-* --- tail bias: 5 uA from VBN into a degenerated PMOS diode ---
-Nbn PB VBN VSS VSS nmos_lvt nfin=2 $ 5 uA: 2.5x bias's nfin=2 diode
-Rrf VDD NR {80k*rscale} $ resistor-set part of the tails: (VDD - Vgs)/R
+* --- tail bias: VBN's PTAT copy plus a resistor-set part into a degenerated PMOS diode ---
+Nbn PB VBN VSS VSS nmos_lvt nfin=2 $ 2 uA at tt: a copy of bias's diode
+Rrf VDD NR {80k*rscale} $ resistor-set part, (VDD - Vgs)/R: holds the tails up at cold
 Nrf NR NR VSS VSS nmos_slvt nfin=2 $ diode of the resistor reference
 Nbr PB NR VSS VSS nmos_slvt nfin=2 $ copy into PB
-Npb PB PB PBR VDD pmos_lvt nfin=4 $ diode, 2.5 uA a fin
-Rpb VDD PBR {6k*rscale} $ 50 mV: tails copy through resistors
-* --- tails: 5 uA a side, degenerated (mismatch) ---
+Npb PB PB PBR VDD pmos_lvt nfin=4 $ diode, 7.6 uA at tt
+Rpb VDD PBR {6k*rscale} $ 46 mV: tails copy through resistors
+* --- tails: 7.6 uA a side at tt, degenerated (mismatch) ---
 Nt1 S1 PB T1R VDD pmos_lvt nfin=4 $ tail of M1
-Rt1 VDD T1R {6k*rscale} $ 50 mV degeneration
+Rt1 VDD T1R {6k*rscale} $ 46 mV degeneration
 Nt2 S2 PB T2R VDD pmos_lvt nfin=4 $ tail of M2
 Rt2 VDD T2R {6k*rscale} $ matched to Rt1
 * --- degenerated pair ---
 Nm1 D1 G1 S1 VDD pmos_lvt nfin=4 $ lvt: keeps S above the diodes at low input
 Nm2 D2 G2 S2 VDD pmos_lvt nfin=4 $ matched to Nm1
-Rg S1 S2 {200k*rscale} $ sets the gain with the DAC's g
+Rg S1 S2 {235k*rscale} $ sets the gain with the DAC's conductance
 * --- calibration input: VDD ladder, LP - LN = VDD/7 about 0.2 VDD ---
 Rla VDD LP {510k*rscale} $ 51 of 70 units: LP = 19/70 VDD
 Rlb LP LN {100k*rscale} $ 10 of 70 units: VDD/7
@@ -50,81 +52,81 @@ Ncap PCALB PCAL VDD VDD pmos_lvt nfin=1 $ static select pull-up
 Ncsn PSGNB PSGN VSS VSS nmos_lvt nfin=1 $ static select
 Ncsp PSGNB PSGN VDD VDD pmos_lvt nfin=1 $ static select pull-up
 * --- offset null: per bit two rail drivers, NB (not ONULLi) into S1's resistor, BB into S2's ---
-* resistors Ru/2^i, Ru = 22M; drivers sized so each switch is under 1 % of its resistor
+* resistors Ru/2^i, Ru = 20M; drivers sized so each switch is under 1 % of its resistor
 No0n NB0 ONULL0 VSS VSS nmos_lvt nfin=1 $ bit 0 driver
 No0p NB0 ONULL0 VDD VDD pmos_lvt nfin=1 $ bit 0 driver pull-up
 Nq0n BB0 NB0 VSS VSS nmos_lvt nfin=1 $ bit 0 driver
 Nq0p BB0 NB0 VDD VDD pmos_lvt nfin=1 $ bit 0 driver pull-up
-Rn10 NB0 S1 {24.2meg*rscale} $ weight 1
-Rn20 BB0 S2 {24.2meg*rscale} $ weight 1
+Rn10 NB0 S1 {20meg*rscale} $ weight 1
+Rn20 BB0 S2 {20meg*rscale} $ weight 1
 No1n NB1 ONULL1 VSS VSS nmos_lvt nfin=1 $ bit 1 driver
 No1p NB1 ONULL1 VDD VDD pmos_lvt nfin=1 $ bit 1 driver pull-up
 Nq1n BB1 NB1 VSS VSS nmos_lvt nfin=1 $ bit 1 driver
 Nq1p BB1 NB1 VDD VDD pmos_lvt nfin=1 $ bit 1 driver pull-up
-Rn11 NB1 S1 {12.1meg*rscale} $ weight 2
-Rn21 BB1 S2 {12.1meg*rscale} $ weight 2
+Rn11 NB1 S1 {10meg*rscale} $ weight 2
+Rn21 BB1 S2 {10meg*rscale} $ weight 2
 No2n NB2 ONULL2 VSS VSS nmos_lvt nfin=1 $ bit 2 driver
 No2p NB2 ONULL2 VDD VDD pmos_lvt nfin=1 $ bit 2 driver pull-up
 Nq2n BB2 NB2 VSS VSS nmos_lvt nfin=1 $ bit 2 driver
 Nq2p BB2 NB2 VDD VDD pmos_lvt nfin=1 $ bit 2 driver pull-up
-Rn12 NB2 S1 {6.05meg*rscale} $ weight 4
-Rn22 BB2 S2 {6.05meg*rscale} $ weight 4
+Rn12 NB2 S1 {5meg*rscale} $ weight 4
+Rn22 BB2 S2 {5meg*rscale} $ weight 4
 No3n NB3 ONULL3 VSS VSS nmos_lvt nfin=1 $ bit 3 driver
 No3p NB3 ONULL3 VDD VDD pmos_lvt nfin=1 $ bit 3 driver pull-up
 Nq3n BB3 NB3 VSS VSS nmos_lvt nfin=1 $ bit 3 driver
 Nq3p BB3 NB3 VDD VDD pmos_lvt nfin=1 $ bit 3 driver pull-up
-Rn13 NB3 S1 {3.025meg*rscale} $ weight 8
-Rn23 BB3 S2 {3.025meg*rscale} $ weight 8
+Rn13 NB3 S1 {2.5meg*rscale} $ weight 8
+Rn23 BB3 S2 {2.5meg*rscale} $ weight 8
 No4n NB4 ONULL4 VSS VSS nmos_lvt nfin=1 $ bit 4 driver
 No4p NB4 ONULL4 VDD VDD pmos_lvt nfin=1 $ bit 4 driver pull-up
 Nq4n BB4 NB4 VSS VSS nmos_lvt nfin=1 $ bit 4 driver
 Nq4p BB4 NB4 VDD VDD pmos_lvt nfin=1 $ bit 4 driver pull-up
-Rn14 NB4 S1 {1.512meg*rscale} $ weight 16
-Rn24 BB4 S2 {1.512meg*rscale} $ weight 16
+Rn14 NB4 S1 {1.25meg*rscale} $ weight 16
+Rn24 BB4 S2 {1.25meg*rscale} $ weight 16
 No5n NB5 ONULL5 VSS VSS nmos_lvt nfin=2 $ bit 5 driver
 No5p NB5 ONULL5 VDD VDD pmos_lvt nfin=2 $ bit 5 driver pull-up
 Nq5n BB5 NB5 VSS VSS nmos_lvt nfin=2 $ bit 5 driver
 Nq5p BB5 NB5 VDD VDD pmos_lvt nfin=2 $ bit 5 driver pull-up
-Rn15 NB5 S1 {756.2k*rscale} $ weight 32
-Rn25 BB5 S2 {756.2k*rscale} $ weight 32
+Rn15 NB5 S1 {625k*rscale} $ weight 32
+Rn25 BB5 S2 {625k*rscale} $ weight 32
 No6n NB6 ONULL6 VSS VSS nmos_lvt nfin=4 $ bit 6 driver
 No6p NB6 ONULL6 VDD VDD pmos_lvt nfin=4 $ bit 6 driver pull-up
 Nq6n BB6 NB6 VSS VSS nmos_lvt nfin=4 $ bit 6 driver
 Nq6p BB6 NB6 VDD VDD pmos_lvt nfin=4 $ bit 6 driver pull-up
-Rn16 NB6 S1 {378.1k*rscale} $ weight 64
-Rn26 BB6 S2 {378.1k*rscale} $ weight 64
+Rn16 NB6 S1 {312.5k*rscale} $ weight 64
+Rn26 BB6 S2 {312.5k*rscale} $ weight 64
 No7n NB7 ONULL7 VSS VSS nmos_lvt nfin=8 $ bit 7 driver
 No7p NB7 ONULL7 VDD VDD pmos_lvt nfin=8 $ bit 7 driver pull-up
 Nq7n BB7 NB7 VSS VSS nmos_lvt nfin=8 $ bit 7 driver
 Nq7p BB7 NB7 VDD VDD pmos_lvt nfin=8 $ bit 7 driver pull-up
-Rn17 NB7 S1 {189.1k*rscale} $ weight 128
-Rn27 BB7 S2 {189.1k*rscale} $ weight 128
-Rn1f VDD S1 {24.2meg*rscale} $ fixed unit: 128 is none
-Rh1 VDD S1 {268.9k*rscale} $ lifts the DAC to the sources' level
-Rh2 VDD S2 {268.9k*rscale} $ matched to Rh1
-Rn2f S2 VSS {24.2meg*rscale} $ fixed unit: 128 is none
-* --- mirrors: 0.6 uA a fin, 10k x 5 uA = 50 mV of degeneration ---
-Nd1a D1 D1 Nd1M VSS nmos_slvt nfin=16 $ down-path diode, drain side
-Nd1b Nd1M D1 D1R VSS nmos_slvt nfin=8 $ sets the ratio
+Rn17 NB7 S1 {156.25k*rscale} $ weight 128
+Rn27 BB7 S2 {156.25k*rscale} $ weight 128
+Rn1f VDD S1 {20meg*rscale} $ fixed unit: 128 is none
+Rh1 VDD S1 {222.222k*rscale} $ fixed units: the DAC's level at the sources'
+Rh2 VDD S2 {222.222k*rscale} $ matched to Rh1
+Rn2f S2 VSS {20meg*rscale} $ fixed unit: 128 is none
+* --- mirrors: 0.63 uA a fin, 53 mV of degeneration ---
+Nd1a D1 D1 Nd1M VSS nmos_slvt nfin=24 $ down-path diode, drain side
+Nd1b Nd1M D1 D1R VSS nmos_slvt nfin=12 $ sets the ratio
 Rd1 D1R VSS {7k*rscale} $ degeneration
-Nd2a D2 D2 Nd2M VSS nmos_slvt nfin=16 $ up-path diode, drain side
-Nd2b Nd2M D2 D2R VSS nmos_slvt nfin=8 $ sets the ratio
+Nd2a D2 D2 Nd2M VSS nmos_slvt nfin=24 $ up-path diode, drain side
+Nd2b Nd2M D2 D2R VSS nmos_slvt nfin=12 $ sets the ratio
 Rd2 D2R VSS {7k*rscale} $ degeneration
-Nn3a PG D2 Nn3M VSS nmos_slvt nfin=16 $ copy of I(M2), drain side
-Nn3b Nn3M D2 N3R VSS nmos_slvt nfin=8 $ sets the ratio
+Nn3a PG D2 Nn3M VSS nmos_slvt nfin=24 $ copy of I(M2), drain side
+Nn3b Nn3M D2 N3R VSS nmos_slvt nfin=12 $ sets the ratio
 Rn3 N3R VSS {7k*rscale} $ degeneration
-Np3a PG PG Np3M VDD pmos_slvt nfin=16 $ up-path PMOS diode, drain side
-Np3b Np3M PG P3R VDD pmos_slvt nfin=8 $ sets the ratio
+Np3a PG PG Np3M VDD pmos_slvt nfin=24 $ up-path PMOS diode, drain side
+Np3b Np3M PG P3R VDD pmos_slvt nfin=12 $ sets the ratio
 Rp3 VDD P3R {8k*rscale} $ degeneration
-* --- slices: weight 1.35 x 2^i/16; resistors set the ratio, fins the nearest whole number ---
+* --- slices: weight 4/3 x 2^i/16, 2^i fins over 7k x 12/2^i ---
 Nus0a U0 PG Nus0M VDD pmos_slvt nfin=2 $ up source, weight 1, drain side
 Nus0b Nus0M PG U0R VDD pmos_slvt nfin=1 $ sets the ratio
-Rus0 VDD U0R {93.43k*rscale} $ degeneration
+Rus0 VDD U0R {96k*rscale} $ degeneration
 Nuo0 U0 ONB0 VCTRL VDD pmos_lvt nfin=1 $ up to VCTRL when on
 Nud0 U0 ON0 DMP VDD pmos_lvt nfin=1 $ up to dump when off
 Nds0a W0 D1 Nds0M VSS nmos_slvt nfin=2 $ down sink, weight 1, drain side
 Nds0b Nds0M D1 W0R VSS nmos_slvt nfin=1 $ sets the ratio
-Rds0 W0R VSS {81.75k*rscale} $ degeneration
+Rds0 W0R VSS {84k*rscale} $ degeneration
 Ndo0 W0 ON0 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
 Ndd0 W0 ONB0 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng0a ONB0 PCODE0 Xg0 VSS nmos_lvt nfin=1 $ slice gate, minimum size
@@ -133,14 +135,14 @@ Ng0c ONB0 PCODE0 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng0d ONB0 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh0n ON0 ONB0 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh0p ON0 ONB0 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Nus1a U1 PG Nus1M VDD pmos_slvt nfin=2 $ up source, weight 2, drain side
-Nus1b Nus1M PG U1R VDD pmos_slvt nfin=1 $ sets the ratio
-Rus1 VDD U1R {46.72k*rscale} $ degeneration
+Nus1a U1 PG Nus1M VDD pmos_slvt nfin=4 $ up source, weight 2, drain side
+Nus1b Nus1M PG U1R VDD pmos_slvt nfin=2 $ sets the ratio
+Rus1 VDD U1R {48k*rscale} $ degeneration
 Nuo1 U1 ONB1 VCTRL VDD pmos_lvt nfin=1 $ up to VCTRL when on
 Nud1 U1 ON1 DMP VDD pmos_lvt nfin=1 $ up to dump when off
-Nds1a W1 D1 Nds1M VSS nmos_slvt nfin=2 $ down sink, weight 2, drain side
-Nds1b Nds1M D1 W1R VSS nmos_slvt nfin=1 $ sets the ratio
-Rds1 W1R VSS {40.88k*rscale} $ degeneration
+Nds1a W1 D1 Nds1M VSS nmos_slvt nfin=4 $ down sink, weight 2, drain side
+Nds1b Nds1M D1 W1R VSS nmos_slvt nfin=2 $ sets the ratio
+Rds1 W1R VSS {42k*rscale} $ degeneration
 Ndo1 W1 ON1 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
 Ndd1 W1 ONB1 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng1a ONB1 PCODE1 Xg1 VSS nmos_lvt nfin=1 $ slice gate, minimum size
@@ -149,14 +151,14 @@ Ng1c ONB1 PCODE1 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng1d ONB1 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh1n ON1 ONB1 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh1p ON1 ONB1 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Nus2a U2 PG Nus2M VDD pmos_slvt nfin=6 $ up source, weight 4, drain side
-Nus2b Nus2M PG U2R VDD pmos_slvt nfin=3 $ sets the ratio
-Rus2 VDD U2R {23.36k*rscale} $ degeneration
+Nus2a U2 PG Nus2M VDD pmos_slvt nfin=8 $ up source, weight 4, drain side
+Nus2b Nus2M PG U2R VDD pmos_slvt nfin=4 $ sets the ratio
+Rus2 VDD U2R {24k*rscale} $ degeneration
 Nuo2 U2 ONB2 VCTRL VDD pmos_lvt nfin=1 $ up to VCTRL when on
 Nud2 U2 ON2 DMP VDD pmos_lvt nfin=1 $ up to dump when off
-Nds2a W2 D1 Nds2M VSS nmos_slvt nfin=6 $ down sink, weight 4, drain side
-Nds2b Nds2M D1 W2R VSS nmos_slvt nfin=3 $ sets the ratio
-Rds2 W2R VSS {20.44k*rscale} $ degeneration
+Nds2a W2 D1 Nds2M VSS nmos_slvt nfin=8 $ down sink, weight 4, drain side
+Nds2b Nds2M D1 W2R VSS nmos_slvt nfin=4 $ sets the ratio
+Rds2 W2R VSS {21k*rscale} $ degeneration
 Ndo2 W2 ON2 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
 Ndd2 W2 ONB2 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng2a ONB2 PCODE2 Xg2 VSS nmos_lvt nfin=1 $ slice gate, minimum size
@@ -165,14 +167,14 @@ Ng2c ONB2 PCODE2 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng2d ONB2 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh2n ON2 ONB2 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh2p ON2 ONB2 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Nus3a U3 PG Nus3M VDD pmos_slvt nfin=10 $ up source, weight 8, drain side
-Nus3b Nus3M PG U3R VDD pmos_slvt nfin=5 $ sets the ratio
-Rus3 VDD U3R {11.68k*rscale} $ degeneration
+Nus3a U3 PG Nus3M VDD pmos_slvt nfin=16 $ up source, weight 8, drain side
+Nus3b Nus3M PG U3R VDD pmos_slvt nfin=8 $ sets the ratio
+Rus3 VDD U3R {12k*rscale} $ degeneration
 Nuo3 U3 ONB3 VCTRL VDD pmos_lvt nfin=1 $ up to VCTRL when on
 Nud3 U3 ON3 DMP VDD pmos_lvt nfin=1 $ up to dump when off
-Nds3a W3 D1 Nds3M VSS nmos_slvt nfin=10 $ down sink, weight 8, drain side
-Nds3b Nds3M D1 W3R VSS nmos_slvt nfin=5 $ sets the ratio
-Rds3 W3R VSS {10.22k*rscale} $ degeneration
+Nds3a W3 D1 Nds3M VSS nmos_slvt nfin=16 $ down sink, weight 8, drain side
+Nds3b Nds3M D1 W3R VSS nmos_slvt nfin=8 $ sets the ratio
+Rds3 W3R VSS {10.5k*rscale} $ degeneration
 Ndo3 W3 ON3 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
 Ndd3 W3 ONB3 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng3a ONB3 PCODE3 Xg3 VSS nmos_lvt nfin=1 $ slice gate, minimum size
@@ -181,15 +183,15 @@ Ng3c ONB3 PCODE3 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng3d ONB3 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh3n ON3 ONB3 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh3p ON3 ONB3 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Nus4a U4 PG Nus4M VDD pmos_slvt nfin=22 $ up source, weight 16, drain side
-Nus4b Nus4M PG U4R VDD pmos_slvt nfin=11 $ sets the ratio
-Rus4 VDD U4R {5.839k*rscale} $ degeneration
-Nuo4 U4 ONB4 VCTRL VDD pmos_lvt nfin=2 $ up to VCTRL when on
+Nus4a U4 PG Nus4M VDD pmos_slvt nfin=32 $ up source, weight 16, drain side
+Nus4b Nus4M PG U4R VDD pmos_slvt nfin=16 $ sets the ratio
+Rus4 VDD U4R {6k*rscale} $ degeneration
+Nuo4 U4 ONB4 VCTRL VDD pmos_lvt nfin=2 $ up to VCTRL when on; 2 fins: headroom at ss_hot
 Nud4 U4 ON4 DMP VDD pmos_lvt nfin=2 $ up to dump when off
-Nds4a W4 D1 Nds4M VSS nmos_slvt nfin=22 $ down sink, weight 16, drain side
-Nds4b Nds4M D1 W4R VSS nmos_slvt nfin=11 $ sets the ratio
-Rds4 W4R VSS {5.109k*rscale} $ degeneration
-Ndo4 W4 ON4 VCTRL VSS nmos_lvt nfin=2 $ down from VCTRL when on
+Nds4a W4 D1 Nds4M VSS nmos_slvt nfin=32 $ down sink, weight 16, drain side
+Nds4b Nds4M D1 W4R VSS nmos_slvt nfin=16 $ sets the ratio
+Rds4 W4R VSS {5.25k*rscale} $ degeneration
+Ndo4 W4 ON4 VCTRL VSS nmos_lvt nfin=2 $ down from VCTRL when on; 2 fins: headroom at ss_hot
 Ndd4 W4 ONB4 DMP VSS nmos_lvt nfin=2 $ down from dump when off
 Ng4a ONB4 PCODE4 Xg4 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng4b Xg4 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack

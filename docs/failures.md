@@ -915,3 +915,41 @@ merged: at ss_hot the loop bench's settle run ended on a ramp (wander 1.5635 deg
 ns, the tail fit found no end), so that corner's loop rows would have had no value. Cause
 not traced (A_d at ss_hot rose from 0.05 to 0.09 V/rad, which moves the tail's time
 constant; the run may simply need to be longer there).
+
+## sscp: the pulsed pump (R5-1, R5-8, R6-5)
+
+Figures from DC scratch decks (PEN held high, code 16, VCTRL 0.35 V, wscale = 2) unless
+they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
+
+- **Pair soft well before full swing.** Symptom: linearity 0.70 at +-0.25 V (tt) with 4 uA
+  tails and gm Rg/2 about 2. Cause: the on-side device went triode (its diode's drain at
+  0.27-0.33 V against a source of 0.35 V with the gate near 0 V), and the null DAC's
+  conductance to VDD/2 took common-mode current from the tails. Fix: lvt pair (sources 60 mV
+  higher), 12-fin diodes over 7k, the DAC's fixed units lifting its level to 0.63 VDD, tails
+  of 7.6 uA so that +-0.25 V is about 40 % of the steer: 0.974 (bench, tt).
+- **Tails at ss_cold.** Symptom: 2.8 uA against 5 uA at tt, linearity 0.88. Cause: bias's
+  constant-gm current falls with temperature. Fix: a resistor-set part, (VDD - Vgs)/R, beside
+  VBN's copy: linearity 1.00 at ss_cold.
+- **DIBL offset.** Symptom: 2.3 uA output offset at zero input with one-device mirrors. Cause:
+  N3's drain at 0.44 V against the D2 diode's 0.21 V. Fix: two-device stacks (drain side
+  2x): 0.1 uA.
+- **Offset before the null (R5-1).** One device at a time (+15 mV, tt): sigma 100 mV; the tails
+  40 mV each, the mirrors' ratio devices 23-30 mV, their drain-side devices 17-19 mV, the pair
+  15 mV. More source degeneration has no headroom at 0.665 V. Bench (tt, 30 seeds): sigma 124
+  mV, largest 285 mV against the null's +-0.29 V; the null leaves 2.1 mV at 3 sigma (0.8 %).
+- **Transients stopped at PEN's edges.** Symptom: "Timestep too small ... trouble with node
+  vbn" at a maximum step of 15 ps or more. Cause: a kit INVx1 as PEN's load, its output node
+  a fraction of a fF. Fix: 1 fF for sscmp's input; maximum step 10 ps.
+- **Transient stalled at a PCAL step.** The nominal deck ran 10 min at 104 ns (PCAL 0 to 1).
+  Fix: the calibration input measured at DC, where it is static.
+- **Seeds' deck read the matched gain 6 % low.** Cause: 31 pumps on one PEN driver slowed its
+  edges (duty 0.0577 against 0.0616). Fix: a PEN driver and input resistors per pump.
+- **Off leakage 0.43 nA at ss_hot** with lvt switches on VCTRL (the PMOS at VCTRL 0.55 V sits
+  at Vsg -0.115 V). Fix: rvt VCTRL switches, 4 fins on slice 4 for headroom: 0.11 nA.
+- **Small codes high (not fixed).** Average gm_eff at code 1 is 0.150 uA/V against 1/16 of code
+  16's 0.117 (bench, tt). Cause: the dump takes the other slices' signal current, moves with
+  the input, and each enabled slice's switched nodes carry that swing onto VCTRL every cycle.
+  A lower-impedance or VCTRL-following dump would remove it.
+- **Break-before-make at the output switches (not fixed).** Each edge leaves a slice's node
+  with neither path for about 20 ps: U4 to 0.59 V, W4 to 0.10 V. Skewed gate drivers did not
+  help (a PMOS switch turns off early in its gate's rise); a cross-coupled pair per slice would.
