@@ -944,8 +944,13 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   Fix: the calibration input measured at DC, where it is static.
 - **Seeds' deck read the matched gain 6 % low.** Cause: 31 pumps on one PEN driver slowed its
   edges (duty 0.0577 against 0.0616). Fix: a PEN driver and input resistors per pump.
-- **Off leakage 0.43 nA at ss_hot** with lvt switches on VCTRL (the PMOS at VCTRL 0.55 V sits
-  at Vsg -0.115 V). Fix: rvt VCTRL switches, 4 fins on slice 4 for headroom: 0.11 nA.
+- **Off leakage near the limit.** 0.43 nA at ss_hot, code 31, VCTRL 0.55 V with lvt switches on
+  VCTRL (the PMOS there sits at Vsg -0.115 V); 4-fin switches on slice 4 gave 0.57 nA. rvt VCTRL
+  switches gave 0.11 nA, but every transient ran 37x slower (1.2 ns: 30 s against 0.8 s, tt),
+  so they were not kept: lvt, 2 fins on slice 4.
+- **Leakage read 0.63 nA at tt in the bench.** Cause: the deck's `.options rshunt=1e10` put
+  about 1.1 nS on VCTRL. Fix: the DC checks run without it (0.024 nA); the transients keep it
+  (about 0.4 nA at 0.35 V in every average, 0.2 mV input-referred).
 - **Small codes high (not fixed).** Average gm_eff at code 1 is 0.150 uA/V against 1/16 of code
   16's 0.117 (bench, tt). Cause: the dump takes the other slices' signal current, moves with
   the input, and each enabled slice's switched nodes carry that swing onto VCTRL every cycle.
