@@ -101,15 +101,18 @@ while k < nc
   let tpr = 0
   let tpf = 0
   let tc1 = 0
+  let trg = 0
   meas tran tpr when v(pen)=$&vh rise=1 td=$&t0
   meas tran tpf when v(pen)=$&vh fall=1 td=$&tpr
   meas tran tc1 when v(ck)=$&vh rise=1 td=$&tsf
+  * the edge that started PEN: the last CK rise before PEN's rise (CK to PEN < Tck)
+  let tb = tpr - tck
+  meas tran trg when v(ck)=$&vh rise=1 td=$&tb
   let wid[k] = tpf - tpr
   let aft[k] = tpr - tsf
-  let off[k] = tc1 - tsf
-  let dly[k] = tpr - tc1
-  if tpr - tc1 > 0.5*tck
-    let dly[k] = tpr - tc1 - tck
+  let off[k] = trg - tsf
+  let dly[k] = tpr - trg
+  if trg > tc1 + 1e-12
     let hit[k] = 0
   else
     let hit[k] = 1
@@ -121,28 +124,21 @@ while k < nc
   let e = cnt[3*k]
   let f = cnt[3*k+1]
   let g = cnt[3*k+2]
-  echo "cycle_$&k: ck_after_smp_ps = $&c first_edge = $&d pen_after_smp_ps = $&b width_ps = $&a rises = $&e $&f $&g"
+  let c1 = 1e12*(tc1 - tsf)
+  echo "cycle_$&k: first_ck_after_smp_ps = $&c1 start_ck_after_smp_ps = $&c first_edge = $&d pen_after_smp_ps = $&b width_ps = $&a rises = $&e $&f $&g"
   let k = k + 1
 end
-* the aperture: the latest CK rise after SMP's fall that still went to the next edge, and the
-* earliest that was taken
-let miss_max = 0
-let hit_min = tck
+* the aperture: cycles whose first CK rise after SMP's fall did not start PEN (a later one
+* did), and the earliest CK rise against SMP's fall that started it (< 0: just before it)
 let nmiss = 0
 let k = 0
 while k < nc
   if hit[k] = 0
     let nmiss = nmiss + 1
-    if off[k] > miss_max
-      let miss_max = off[k]
-    end
-  else
-    if off[k] < hit_min
-      let hit_min = off[k]
-    end
   end
   let k = k + 1
 end
+let hit_min = vecmin(off)
 let smp_width_ps = (smp_fall - smp_rise)*1e12
 let bbm_on_ps = (smp_rise - smpb_fall)*1e12
 let bbm_off_ps = (smpb_rise - smp_fall)*1e12
@@ -159,8 +155,7 @@ let pen_after_smp_ps = 1e12*mean(aft)
 let pen_ck_delay_min_ps = 1e12*vecmin(dly)
 let pen_ck_delay_max_ps = 1e12*vecmax(dly)
 let pen_duty = mean(wid)/tref
-let aperture_miss_ps = 1e12*miss_max
-let aperture_hit_ps = 1e12*hit_min
+let start_ck_after_smp_min_ps = 1e12*hit_min
 let power_uw = -iavg*vsup*1e6
 echo "figures"
 echo "tck_ps = $&tck_ps"
@@ -180,8 +175,7 @@ echo "pen_after_smp_min_ps = $&pen_after_smp_min_ps"
 echo "pen_after_smp_max_ps = $&pen_after_smp_max_ps"
 echo "pen_duty = $&pen_duty"
 echo "first_edge_missed = $&nmiss"
-echo "aperture_miss_ps = $&aperture_miss_ps"
-echo "aperture_hit_ps = $&aperture_hit_ps"
+echo "start_ck_after_smp_min_ps = $&start_ck_after_smp_min_ps"
 echo "power_uw = $&power_uw"
 .endc
 .end

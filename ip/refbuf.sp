@@ -36,7 +36,9 @@ Xb1 VSS VDD smbn smb1 INVx1_ASAP7_75t_R
 Xb2 VSS VDD smb1 SMPB INVx2_ASAP7_75t_R ; drives two 8-fin dummy gates plus route
 * --- PEN: arm = d6, high from one inverter after SMP's fall until after REF falls (2 ns)
 Xf1 VSS VDD CK d6 qn1 DFFHQNx1_ASAP7_75t_R  ; qn1 falls at the first CK rise with the arm high
-Xf2 VSS VDD CK qn1 q2 DFFHQNx1_ASAP7_75t_R  ; q2 = NOT qn1 one CK period later
+Xq1 VSS VDD qn1 q1 INVx1_ASAP7_75t_R        ; q1 = arm taken
+Xf2 VSS VDD CK q1 qn2 DFFHQNx1_ASAP7_75t_R  ; qn2 = qn1 one CK period later: both edges of PEN start on a QN fall
+Xq2 VSS VDD qn2 q2 INVx1_ASAP7_75t_R        ; its delay stands in for the NOR's slower rise
 Xpn VSS VDD qn1 q2 pen0 NOR2x1_ASAP7_75t_R  ; high from edge k (qn1 falls) to edge k+1 (q2 rises)
 Xpb VSS VDD pen0 pen1 INVx1_ASAP7_75t_R
 Xpd VSS VDD pen1 PEN INVx2_ASAP7_75t_R      ; PEN routes to sscp and sscmp
@@ -63,6 +65,8 @@ C_w_smb1 smb1 0 {0.15f*wscale}
 C_w_SMPB SMPB 0 {0.6f*wscale}
 C_w_CK CK 0 {0.4f*wscale}
 C_w_qn1 qn1 0 {0.2f*wscale}
+C_w_q1 q1 0 {0.15f*wscale}
+C_w_qn2 qn2 0 {0.15f*wscale}
 C_w_q2 q2 0 {0.15f*wscale}
 C_w_pen0 pen0 0 {0.15f*wscale}
 C_w_pen1 pen1 0 {0.15f*wscale}
