@@ -36,7 +36,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -71,7 +70,7 @@ PHASES = (0.0, 0.5, 0.999)     # counter phases: where the first f/2 edge falls 
 VC_COMPLIANCE = (0.15, 0.55)   # sscp's output compliance: the calibration node stops there
 DV_LOCAL = 0.02                # the ring at each lock point -+ DV_LOCAL: local Kvco
 RING_STOP, RING_FROM = 1.3e-9, 0.35e-9  # a ring point: from the kick, read from 0.35 ns
-SEED_STOP = 1.0e-9             # a seed's ring point: 2.6 periods at 4 GHz read; the matched
+SEED_STOP = 0.9e-9             # a seed's ring point: 2.2 periods at 4 GHz read; the matched
                                # point's frequency is read over the same window
 OWN_N = (12, 14, 16)           # the lock bands measured across VCTRL; the others' shape interpolated
 CAL_DV = 0.1                   # an own band's points beside VMID: where the trim's counts run
@@ -105,7 +104,7 @@ def rtl_parameter(name, path=None):
 # KA_NOM: A x D1 at code 16 (A in THR steps, D1 over 128 cycles at f/2) that gives K0 with
 # R = 10 kohm, from tt's matched blocks (this bench prints ka_nom at each corner). The RTL's
 # parameter wins where rtl/bw_trim.sv has one.
-KA_NOM_BENCH = 3600
+KA_NOM_BENCH = 3955            # tt on the merged blocks (e33e1ed): A 47.35 x D1 96.45 x 6.7e3 / 7736
 KA_NOM = rtl_parameter("KA_NOM") or KA_NOM_BENCH
 A_NOM = rtl_parameter("A_NOM") or 48             # the peak searches' seed, THR steps
 BEAT_PERIOD = (rtl_parameter("P_LO") or 17, rtl_parameter("P_HI") or 24)   # CMPA's period, cycles
@@ -253,17 +252,18 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
     return x, k[0]
 
 
-def set_beat(fcount, cp, dd, n, f_at):
-    """The A dwell's null code as rtl/bw_trim.sv sets it: ONULL = 128 + round((1920 N + 96 -
-    80 Cp) / D) puts the node 12.5 MHz above N f_ref (1.2 counts over 48 cycles; a null step
-    moves Cp by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|) is checked against
+def set_beat(kcount, kp, dd, n, f_at):
+    """The A dwell's null code as rtl/bw_trim.sv sets it, in ring cycles K over 48 cycles
+    (freq_count's full resolution; the count is K / 2): ONULL = 128 + round((1920 N + 96 -
+    40 Kp) / D) puts the node 12.5 MHz above N f_ref (2.4 cycles over 48; a null step moves
+    the count by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|) is checked against
     BEAT_PERIOD; on a miss with a period under 8 cycles (a beat past 31 MHz; once) the node
-    is counted (fcount(onull), 48 cycles) and ONULL moves along the secant through (128, Cp)
-    to the target count, on any other miss by max(1, round(|96 P - 1920| / (P D))), down
-    for a period under 20 (the beat taken above N f_ref). f_at(onull) is the ring's beat (Hz). Returns (ONULL, beat,
-    tries), ONULL None after BEAT_TRIES checks; tries [(ONULL, beat, period), ...]."""
+    is counted (kcount(onull)) and ONULL moves along the secant through (128, Kp) to 48 N +
+    2.4, on any other miss by max(1, round(|96 P - 1920| / (P D))), down for a period under
+    20 (the beat taken above N f_ref). f_at(onull) is the ring's beat (Hz). Returns (ONULL,
+    beat, tries), ONULL None after BEAT_TRIES checks; tries [(ONULL, beat, period), ...]."""
     lo, hi = BEAT_PERIOD
-    o = ONULL_MID + round_half_up((1920 * n + 96 - 80 * cp) / dd)
+    o = ONULL_MID + round_half_up((1920 * n + 96 - 40 * kp) / dd)
     tries, secant = [], False
     for k in range(BEAT_TRIES):
         o = min(max(o, 0), 255)
@@ -272,10 +272,10 @@ def set_beat(fcount, cp, dd, n, f_at):
         tries.append((o, fb, period))
         if lo <= period <= hi:
             return o, fb, tries
-        cq = fcount(o) if period < 8 and not secant and o != ONULL_MID else None
-        if cq is not None and cq != cp:                    # a beat past 31 MHz: the secant
+        kq = kcount(o) if period < 8 and not secant and o != ONULL_MID else None
+        if kq is not None and kq != kp:                    # a beat past 31 MHz: the secant
             secant = True
-            o = ONULL_MID + round_half_up((o - ONULL_MID) * (24 * n + 1.2 - cp) / (cq - cp))
+            o = ONULL_MID + round_half_up((o - ONULL_MID) * (48 * n + 2.4 - kp) / (kq - kp))
         else:                                              # one step at least, down under 20
             step = max(round_half_up(abs(96 * period - 1920) / (period * dd)), 1)
             o += -step if period < 20 else step
@@ -572,12 +572,13 @@ def trim(die, n, ph):
     out["onull"] = onull
     # the A dwell: PCAL high, PSGN = 1, ONULL set for a 12.5 MHz beat and checked
     f_lock = n * F_REF
-    o_beat, f_beat, tries = set_beat(lambda o: count(die.f(band, die.vcal(CODE_TRIM, 1, o, d)), ph["cp"], PICK_CYCLES),
-                              cp, dd, n, lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
+    kcount = lambda o: math.floor(die.f(band, die.vcal(CODE_TRIM, 1, o, d)) * PICK_CYCLES / F_REF + ph["cp"])
+    o_beat, f_beat, tries = set_beat(kcount, kcount(ONULL_MID), dd, n,
+                                     lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
     out["f_beat_mhz"] = f_beat / 1e6
     if o_beat is None:
         out["fail"] = (f"no beat of {BEAT_PERIOD[0]}-{BEAT_PERIOD[1]} cycles in {BEAT_TRIES} tries (ONULL, MHz, cycles: "
-                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p in tries) + f"; Cp {cp}, D {dd})")
+                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p in tries) + f"; D {dd})")
         return out
     lsb = die.vdd / 128
     wave = die.waves[n]
@@ -630,23 +631,29 @@ def locked(die, n, t, base):
             "v0": z, "td": p["Td"], "k": loop.ct_gain(p), "bw_mhz": bw / 1e6, "peak_db": peak, "params": p}
 
 
-def evaluate(die, base, phase_sets):
-    """Trim and loop at each N and each set of counter phases; returns (rows, None) or
-    (rows so far, why the die never locks). Rows hold one entry a distinct (N, code)."""
-    rows, seen = [], set()
+def evaluate(die, base, phase_sets, every=False):
+    """Trim and loop at each N and each set of counter phases. Rows hold one entry a
+    distinct (N, code). Returns (rows, None) when the die locks everywhere; else (rows so
+    far, why it never locks), or with every (the matched die) (rows, [each failure])."""
+    rows, seen, whys = [], set(), []
     for n in N_RANGE:
         for ph in phase_sets:
             t = trim(die, n, ph)
-            if t["fail"]:
-                return rows, f"cal_fail at N = {n}: {t['fail']}"
-            if (n, t["pcode"]) in seen:
+            why = f"cal_fail at N = {n}: {t['fail']}" if t["fail"] else None
+            if not why and (n, t["pcode"]) in seen:
                 continue
-            seen.add((n, t["pcode"]))
-            got = locked(die, n, t, base)
-            if isinstance(got, str):
-                return rows, f"N = {n}: {got}"
-            rows.append(dict(got, trim=t))
-    return rows, None
+            if not why:
+                seen.add((n, t["pcode"]))
+                got = locked(die, n, t, base)
+                if isinstance(got, str):
+                    why = f"N = {n}: {got}"
+                else:
+                    rows.append(dict(got, trim=t))
+                    continue
+            if not every:
+                return rows, why
+            whys.append(f"{why} (counter phases {', '.join(f'{k} {v}' for k, v in ph.items() if v != 0.5)})")
+    return rows, (whys if every else None)
 
 
 def phase_sets(phases):
@@ -1052,16 +1059,16 @@ def bench_model(run):
     matched = die_from("matched", fits, f_vmid, lims, 1.0, a_d, waves, t_ck, pf, pulse, rcal, vdd)
 
     # ---- matched die: trim and loop at each N and counter phase
-    rows_nom, why = evaluate(matched, base, phase_sets(PHASES))
-    if why:
-        raise BenchError(f"the matched die does not lock: {why}")
+    rows_nom, fails_nom = evaluate(matched, base, phase_sets(PHASES), every=True)
+    for why in fails_nom:
+        print(f"# matched die, miss: {why}")
     for r in rows_nom:
         t = r["trim"]
         print(f"# N {r['n']}: band {r['band']}, VCTRL {r['vctrl']:.4f} V, Kvco {r['kvco'] / 1e9:.4f} GHz/V, "
               f"A_d {r['a_d']:.4f} V/rad, D {t['d']}, S {t['s']}, ONULL {t['onull']}, beat {t['f_beat_mhz']:.1f} MHz, "
               f"A {t['a']}, P1 {t['p1']}, D1 {t['d1']}, PCODE {r['code']}, average gm {r['gm'] * 1e6:.4f} uA/V, "
               f"Td {r['td'] * 1e9:.3f} ns, K {r['k']:.4g} /s, bw {r['bw_mhz']:.3f} MHz, peak {r['peak_db']:.3f} dB")
-    lo, hi, peak = worst_over(rows_nom, 0)
+    lo, hi, peak = worst_over(rows_nom, len(fails_nom)) if rows_nom else (0.0, math.inf, math.inf)
     ka, a_cont, d1_cont, got16 = ka_nom_of(matched, base, lock[16][0])
 
     # ---- seeds
@@ -1097,7 +1104,9 @@ def bench_model(run):
         print(f"# miss: {m}")
     mlo, mhi, mpeak = worst_over(rows_mc, len(misses)) if rows_mc else (0.0, 0.0, PEAK_UNSTABLE_DB)
 
-    r16 = [r for r in rows_nom if r["n"] == 16][0]
+    at16 = [r for r in rows_nom if r["n"] == 16]
+    r16 = at16[0] if at16 else dict(got16, trim={"onull": ONULL_MID, "a": A_NOM,
+                                                 "thr_sserr": THR_MID + round_half_up(SSERR_FRAC * A_NOM)})
     print(f"# KA_NOM: A {a_cont:.3f} THR steps x D1 {d1_cont:.2f} counts at code 16, K {got16['k']:.4g} /s, "
           f"R {r_filt * rscale / 1e3:.3f} kohm: {ka:.1f} for K0 {K0:.3g} /s at 10 kohm; the trim used {KA_NOM}")
     print(f"vlo_v = {vlo:.4f}")
@@ -1119,18 +1128,20 @@ def bench_model(run):
     print(f"kvco_n16_ghz_per_v = {r16['kvco'] / 1e9:.4f}")
     print(f"gm16_avg_ua_per_v = {got16['gm'] * 1e6:.4f}")
     print(f"ka_nom = {ka:.1f}")
-    print(f"pcode_min = {min(r['code'] for r in rows_nom)}")
-    print(f"pcode_max = {max(r['code'] for r in rows_nom)}")
+    if rows_nom:
+        print(f"pcode_min = {min(r['code'] for r in rows_nom)}")
+        print(f"pcode_max = {max(r['code'] for r in rows_nom)}")
+    print(f"matched_misses = {len(fails_nom)}")
     print(f"bw_lo_mhz = {lo:.4f}")
-    print(f"bw_hi_mhz = {hi:.4f}")
-    print(f"peak_db = {peak:.4f}")
+    print_lock("bw_hi_mhz", hi)
+    print_lock("peak_db", peak)
     print(f"mc_misses = {len(misses)}")
     print(f"bw_mc_lo_mhz = {mlo:.4f}")
     print(f"bw_mc_hi_mhz = {mhi:.4f}")
     print(f"peak_mc_db = {mpeak:.4f}")
     if rows_mc:
         print(f"bw_mc_locked_lo_mhz = {min(r['bw_mhz'] for r in rows_mc):.4f}")
-    params = cold_params(r16, None, matched, lims, ring, rows_nom)
+    params = cold_params(r16, None, matched, lims, ring, rows_nom, lock)
     (run.dir / "model_params.json").write_text(json.dumps(params, indent=2) + "\n")
     (run.dir / "model_params_mc.json").write_text(json.dumps(mc_params, indent=1) + "\n")
     print(f"# cpu before the cold starts: {cpu_seconds() - cpu0:.1f} s")
@@ -1138,7 +1149,7 @@ def bench_model(run):
     print(f"cpu_s = {cpu_seconds() - cpu0:.1f}")
 
 
-def cold_params(r, seed, die, lims, ring, rows=None):
+def cold_params(r, seed, die, lims, ring, rows=None, lock=None):
     """The model's parameters at N = 16 for the cold start (format of model/params_plan.json)
     with the plant's measured keys, from a locked row r of this die: the pump's average
     curve at code 16 (its zero moved to 0, the zero as _v_offset), Rcal / R, the ring table."""
@@ -1149,7 +1160,10 @@ def cold_params(r, seed, die, lims, ring, rows=None):
         p["_seed"] = seed
     if rows is not None:
         p["_pcodes_by_n"] = {n: sorted({x["code"] for x in rows if x["n"] == n}) for n in N_RANGE}
-        p["_band_by_n"] = {n: sorted({x["band"] for x in rows if x["n"] == n}) for n in N_RANGE}
+    if lock is not None:
+        p["_band_by_n"] = {n: b for n, (b, _) in lock.items()}
+        p["_vctrl_by_n"] = {n: round(lock_vctrl(die.fits[b], n * F_REF, die.vlo, die.vhi, die.scale), 5)
+                            for n, (b, _) in lock.items()}
     for key in ("dz_narrow_s", "dz_wide_s", "k_spread"):   # not measured here: the plant's own stand
         p.pop(key, None)
     loop.check_params(p)
@@ -1227,15 +1241,18 @@ def cold_starts(params, mc_params):
     print_lock("lock_mc_us", lock_mc)
 
 
-def export(run_dir, corner):
+def export(run_dir, corner, dest=None):
     """tests/cases/model_params_CORNER.json from a run's model_params.json (the logic
-    bench's cases at each corner's gains, R5-12)."""
+    bench's cases at each corner's gains, R5-12): checked by the plant, marked generated."""
+    from bench.logic_tb import plant    # noqa: E402 (the plant's check: model keys and its own)
     src = Path(run_dir) / "model_params.json"
     p = json.loads(src.read_text())
-    loop.check_params(p)
-    dst = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
-    shutil.copyfile(src, dst)
-    print(f"{dst.relative_to(ROOT)} from {src}")
+    plant.check(p)
+    p = {"_generated": f"by bench/model_bench.py (signoff sim signoff/ringclock.toml model --corner {corner}), "
+                       f"copied by: python3 bench/model_bench.py --export RUN_DIR {corner}; not edited by hand", **p}
+    dst = Path(dest) if dest else ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+    dst.write_text(json.dumps(p, indent=1) + "\n")
+    print(f"{dst} from {src}")
 
 
 if __name__ == "__main__":

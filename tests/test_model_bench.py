@@ -1,4 +1,5 @@
 """Known answers for the model bench's measurement functions (bench/model_bench.py)."""
+import json
 import math
 from pathlib import Path
 
@@ -120,20 +121,20 @@ def test_peak_search_reads_the_beat_peaks():
 
 def test_set_beat_lands_and_corrects():
     # a node linear in the null code: each code moves the ring 3 MHz, 0.288 counts over 48
-    # cycles, so the pick pair's D is 23 (80 null steps)
+    # cycles, so the pick pair's D is 23 (80 null steps); K counts ring cycles (2 a count)
     n, f_ref = 16, 250e6
-    fcount = lambda beat: (lambda o: math.floor((n * f_ref + beat(o)) * 48 / (2 * f_ref) + 0.5))
+    kcount = lambda beat: (lambda o: math.floor((n * f_ref + beat(o)) * 48 / f_ref + 0.5))
     # from 50 MHz below N f_ref the first code lands at 16 MHz (a 16-cycle period: a miss),
     # one step down at 13 MHz
     beat = lambda o: -50e6 + 3e6 * (o - 128)
-    o, fb, tries = mb.set_beat(fcount(beat), fcount(beat)(128), 23, n, beat)
+    o, fb, tries = mb.set_beat(kcount(beat), kcount(beat)(128), 23, n, beat)
     assert (o, fb) == (149, pytest.approx(13e6)) and [x[0] for x in tries] == [150, 149]
     # a ring twice as steep as the pick pair says: 38 MHz (period 7), the secant lands it
     beat2 = lambda o: -100e6 + 6e6 * (o - 128)
-    o, fb, tries = mb.set_beat(fcount(beat2), fcount(beat2)(128), 23, n, beat2)
+    o, fb, tries = mb.set_beat(kcount(beat2), kcount(beat2)(128), 23, n, beat2)
     assert tries[0][2] < 8 and 10.4e6 <= fb <= 14.7e6
     # a node that never moves: no beat after N_TRY checks, cal_fail
-    o, fb, tries = mb.set_beat(lambda o: 379, 379, 23, n, lambda o: -50e6)
+    o, fb, tries = mb.set_beat(lambda o: 758, 758, 23, n, lambda o: -50e6)
     assert o is None and len(tries) == mb.BEAT_TRIES
 
 
@@ -367,6 +368,14 @@ def test_evaluate_misses_and_unstable():
     assert why is None and rows[0]["bw_mhz"] == 0.0 and rows[0]["peak_db"] == mb.PEAK_UNSTABLE_DB
 
 
+def test_evaluate_every_collects_each_failure():
+    # a flat ring fails at every N and counter phase set: with every, each failure is listed
+    rows, whys = mb.evaluate(plan_die(kvco=0.0), BASE, [PH, dict(PH, cp=0.0)], every=True)
+    assert rows == [] and len(whys) == 2 * len(mb.N_RANGE) and "counter phases cp 0.0" in whys[1]
+    rows, whys = mb.evaluate(plan_die(), BASE, [PH], every=True)
+    assert whys == [] and len(rows) == len(mb.N_RANGE)
+
+
 def test_phase_sets_move_one_count_at_a_time():
     sets = mb.phase_sets((0.0, 0.5, 0.999))
     assert len(sets) == 1 + 6 * 2 and sets[0]["cp"] == 0.5
@@ -542,3 +551,18 @@ def test_ka_nom_falls_back_and_reads_the_rtl(tmp_path):
     rtl.write_text("module bw_trim #(\n  parameter int D_NOM = 31,\n")
     assert mb.rtl_parameter("KA_NOM", rtl) is None
     assert mb.KA_NOM == (mb.rtl_parameter("KA_NOM") or mb.KA_NOM_BENCH)
+
+
+def test_export_checks_and_marks(tmp_path):
+    src = Path(__file__).resolve().parent / "cases" / "model_params_tt.json"    # any plant-checked file
+    run = tmp_path / "run"
+    run.mkdir()
+    p = json.loads(src.read_text())
+    p.pop("_generated", None)
+    (run / "model_params.json").write_text(json.dumps(p))
+    mb.export(run, "tt", tmp_path / "out.json")
+    got = json.loads((tmp_path / "out.json").read_text())
+    assert got["_generated"].startswith("by bench/model_bench.py") and got["A_d"] == p["A_d"]
+    (run / "model_params.json").write_text(json.dumps(dict(p, R=-1.0)))
+    with pytest.raises(ValueError):
+        mb.export(run, "tt", tmp_path / "bad.json")

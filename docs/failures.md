@@ -929,3 +929,29 @@ merged: at ss_hot the loop bench's settle run ended on a ramp (wander 1.5635 deg
 ns, the tail fit found no end), so that corner's loop rows would have had no value. Cause
 not traced (A_d at ss_hot rose from 0.05 to 0.09 V/rad, which moves the tail's time
 constant; the run may simply need to be longer there).
+
+## Model bench on the R5 blocks (R6-5, R5-2, R5-3, R5-14)
+
+- Pulsed pump run stopped at PEN's first edge (timestep too small, trouble at VBN) with
+  trap at 20 ps steps and 15 ps edges; 5 ps steps ran but cost 12.7 s a run. Fix: gear
+  and 40 ps edges in bench/tb_model_fllcp.sp (3.3-4.0 s a run at tt).
+- Every deck's operating point began with a failed Newton try (100 iterations) before
+  gmin stepping; a pump deck of eleven analyses took 9 s at tt. Fix: `.options noopiter`
+  in both model decks, four analyses a seed (pump 3.9 -> 2.4 s, ring 5.1 -> 3.4 s, the
+  same figures to 1e-9).
+- Rcal's probe current (0.5 uA into lpf's VCTRL, returned to the ladder's VMID) moved the
+  pump's pulsed gain 4 % when left on: the calibration current loads the bias ladder that
+  sets the pump (an interaction for lpf and bias; the trim's 0.19 uA gives about 1.5 %).
+  Fix in the bench: the probe off again before the pulsed runs.
+- A seed's frequency from half periods was 1 % off: a tap with an offset crosses 0 at
+  unequal halves (129 and 114 ps). Fix: whole periods, rising and falling pooled.
+- The band's parabola through VLO, VMID, VHI gave Kvco 1.77 GHz/V where the ring's own
+  slope at the lock point was 2.37 (the old ring at tt). Fix: monotone cubic through
+  VMID -+ 0.1 V and the lock point -+ 20 mV of each measured band.
+- At tt on the merged blocks (e33e1ed) the trim's A dwell ends in cal_fail on the matched
+  die at one counter phase (N = 13) and on 16 of 30 seeds: from the pick pair's first code
+  the beat lands 50-77 MHz above N f_ref, the secant overshoots below, and the correction
+  (the period cannot tell the beat's sign) walks further down; near 0 MHz the steps of one
+  or two codes use up N_TRY = 5. Cause: the node's null step is not D / 80 where the pump's
+  offset sits (seeds' zeros +31 to +272 mV at code 16, one past the null's range). Open:
+  rtl/bw_trim.sv's beat search and sscp's offset (not the model's files).
