@@ -113,6 +113,13 @@ docs/blocks.md carries them.
   as wide as the uppers: f(VCTRL) compressive (0.87 /V in the lower half, 0.50 in the
   upper, band 14, tt). Fix: uppers about 3.5-4x the bottom; DC tail current 0.50-0.55 /V
   in both halves at every band.
+- **Kvco/f 0.75 /V at ss_cold (not fixed).** Symptom: band 25 at ss_cold, 3.651, 3.947,
+  4.347 GHz at VLO, VMID, VHI: 0.56 /V in the lower half, 0.75 in the upper, where 4.0 GHz
+  falls (ring bench); ss_hot 0.559, ff_cold 0.544. Cause: the slvt VCTRL devices sit near
+  threshold at -40 C, so f(VCTRL) is expansive there and compressive at 105 C (DC tail
+  current, upper half: 0.59-0.69 /V at ss_cold, 0.39-0.44 at ff_hot; the lower half
+  0.47-0.53 at every corner). Tried (DC only): rvt uppers, same fins: ss_cold 0.53-0.57
+  but tt 0.42-0.44 and ss_hot 0.39-0.43; rvt uppers 1.5x: as lvt. Fix: open.
 - **Operating point failed at band 0, VLO** ("Timestep too small; trouble with node
   vsw"), also at band 31, VHI, with gmin and source stepping (scratch deck, tt). Cause:
   the ring's balanced point at a stage gain of 3-4. Fix: `.options rshunt=1e10` in the
