@@ -24,99 +24,93 @@ The reference starts at every corner (VBN read at 1.9 us). Open: VBN's current m
 1.15-3.58 uA over corners and the pumps' currents with it; no run at wscale = 2.
 
 ## refbuf
-Ports `REF SMP SMPB PEN REFCK VDD VSS`. REF (0..VDD, 25 ps edges, behind 200 ohm) meets a
+Ports `REF CK SMP SMPB PEN REFCK VDD VSS`. REF (0..VDD, 25 ps edges, behind 200 ohm) meets a
 DC-coupled 2+2-fin inverter and a kit-cell chain. SMP is a pulse on REF's rise set by
-three inverters and an RC; SMPB its break-before-make complement; PEN is low from before
-SMP's rise to >= 150 ps after its fall; REFCK rises with REF. One cycle read at 9 ns.
+three inverters and an RC; SMPB its break-before-make complement; REFCK rises with REF.
+PEN: two kit flip-flops on CK (divbuf's ring clock); the first takes an arm that rises one
+inverter after SMP's fall and holds while REF is high, the second takes q1 one CK period
+later, and PEN = q1 AND NOT q2 (a NOR of qn1 and qn2 inverted), so PEN is high from the
+first CK rise after SMP's fall to the next: one pulse a reference cycle, duty 1/N. Both PEN
+edges start on a flip-flop's QN fall; the inverter on qn2 stands in for the NOR's slower
+rise (with q2 taken straight from a QN rise, PEN was 6.5 ps short at tt, 11.2 at ss_hot).
 
-| bench/tb_refbuf.sp | SMP width (ps) | PEN high after SMP fall (ps) | PEN fall to SMP rise (ps) | BBM on / off (ps) | REF to REFCK (ps) | power (uW) |
-|---|---|---|---|---|---|---|
-| tt | 57.3 | 232 | 17.2 | 18.7 / 19.4 | 55.2 | 7.6 |
-| ff_cold | 42.1 | 162 | 10.9 | 11.7 / 13.6 | 41.2 | 8.9 |
-| ss_cold | 73.5 | 298 | 23.8 | 26.2 / 24.9 | 67.6 | 6.5 |
+bench/tb_refbuf.sp: CK at N fref + fref/8, so over 8 reference cycles the first CK rise
+after SMP's fall takes 8 positions 31 ps apart (N = 16); PEN counted at 0.25, 0.5 and 0.75
+VDD in every cycle; SMP and SMPB edges from one cycle.
 
-Open: ss_hot and ff_hot not run on this netlist; SMP's width spans 1.75:1 against the
-2:1 window (40-80 ps); the plan's AC-coupled self-biased input is not in this cut.
+| tb_refbuf, N = 16 | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| CK period (ps) | 248.1 | 248.1 | 248.1 | 248.1 | 248.1 |
+| PEN pulses a cycle at 0.25 / 0.5 / 0.75 VDD | 1 | 1 | 1 | 1 | 1 |
+| PEN width - Tck (ps) | +1.6 .. +1.7 | -3.7 .. +2.7 | +2.3 .. +2.5 | +1.2 .. +1.4 | +1.5 .. +1.5 |
+| CK rise to PEN rise (ps) | 99.5-99.5 | 139.7-146.0 | 124.8-125.0 | 71.3-71.5 | 80.4-80.4 |
+| SMP's fall to PEN's rise (ps) | 120-337 | 141-352 | 133-350 | 73-290 | 98-315 |
+| earliest CK rise that started PEN, after SMP's fall (ps) | 20.1 | -5.0 | 8.3 | 1.7 | 17.3 |
+| cycles where the first CK rise after SMP's fall did not start PEN (of 8) | 0 | 0 | 0 | 0 | 0 |
+| SMP width (ps) | 60.7 | 77.8 | 78.1 | 44.5 | 50.4 |
+| SMPB break-before-make on / off (ps) | 17.0 / 31.4 | 27.2 / 45.3 | 24.9 / 39.8 | 9.9 / 21.7 | 12.3 / 25.0 |
+| REF to SMP / REFCK rise (ps) | 94.7 / 58.7 | 133.8 / 79.8 | 120.1 / 72.2 | 67.4 / 43.6 | 76.9 / 48.6 |
+| power (uW) | 18.8 | 16.5 | 16.3 | 21.5 | 22.1 |
 
-## isobuf
-Ports `INP INN VSW ISOP ISON VDD VSS`. Two degenerated PMOS stages from one ring tap
-(stage 1, slvt nfin=4 a side, is the tap's load) into sspd's holds (700 ohm loads); a
-replica tail servoed to VSW sets I0 x R2L = 0.4 VSW, so the output common mode and the
-linear range track VSW. VSW meets one gate.
-
-| bench/tb_sampler.sp (with sspd, refbuf; 4.0 GHz tap stand-in through 2 k) | A_d (V/rad) | held peaks (mV) | isobuf power (mW) |
-|---|---|---|---|
-| tt | 0.236 | +-189.6 | 0.31 |
-| ss_cold | 0.249 | +-203 | 0.233 |
-
-Open: A_d over corners (DR-2, +-8 %) is not met: the gain is mostly gm x R and the
-replica holds I x R, not gm (a gain replica or a limiter is the next step); A_d at tt is
-6 % under 0.25 V/rad, and with the real ring tap 0.18 V/rad at tt, 0.17 at ss_cold
-(bench/tb_dr7.sp, under sspd), as A_d follows the tap's amplitude; ff_hot, 3.0 GHz and
-reverse isolation (3 fC kick) not run; the tap-load dummy isobuf in ringclock.sp doubles
-the power (stage 1 alone would do).
+CK's 8 positions are 31 ps apart, so a CK rise inside the flip-flop's window next to SMP's
+fall was tried only where one of them fell there. The bench's SMP/SMPB loads are the first
+cut's sspd (36 / 48 fins); the committed sspd puts about 50 / 16 on them (not re-run).
+Open: N = 12..15 not run (PEN is one CK period by construction; the arm lasts 2 ns, six
+periods at 3.0 GHz).
 
 ## sspd
-Ports `ISOP ISON SMP SMPB VSP VSN VDD VSS`. NMOS switches (lvt, 16 fins) into 10 fF holds,
-half-size dummies on SMPB; no antiphase dummy sampler (DR-7). VSP/VSN sit at isobuf's
-common mode, so their loads are PMOS-input. VDD is unused inside.
+Ports `INP INN SMP SMPB VSP VSN VDD VSS`. INP/INN are ring tap P0/N0 itself (isobuf is
+gone). NMOS lvt switches (16 fins) into 8.5 fF holds (7.65 fF at cscale 0.9: kT/C 1.17 mV
+rms differential at 105 C, 1.10 with the 1 fF wire, against 1.2), half-size dummies on SMPB. An
+antiphase dummy sampler (equal switches and holds) tracks the tap while SMP is low, so the
+tap carries one hold a side through the cycle. Its switches take SMP inverted inside sspd
+(SMPB rises 31 ps after SMP's fall, 45 degrees past the crossing); its holds are shorted
+while SMP is high by two series devices (SMP, and SMP inverted twice), off before the dummy
+reconnects and on only after it is off. VSP/VSN sit at the tap's common mode (about
+0.15 V), so their loads are PMOS-input.
 
-| bench/tb_sampler.sp | kT/C, differential (mV rms; budget 1.1) | held offset (mV) |
+### with the real ring (bench/tb_dr7.sp)
+Ring (ip/ring.sp with today's ring_cell), bias, refbuf from REF behind 200 ohm with CK
+from divbuf; sspd on tap 0, divbuf on tap 1, outbuf on tap 2 (30 fF a side), a second sspd
+on tap 3 held with its antiphase sampler tracking (SMP at VSS), so tap 3 carries one hold a
+side and no kick; VSP/VSN loaded by 30 PMOS fins a side; VCTRL held through 10k with
+0.3 pF. Run 1: REF low, 14 ns (ring period, the tap's open slope). Run 2: REF period
+16 T0 (1 + 1/(16 ns)), so the sampling instant walks 360/ns degrees a cycle over one ring
+period. Edge shift of a sample: the line through the ring's quiet zero crossings after it
+against the line before it, read at SMP's fall (lines fit to 2.8-2.9 fs rms). Spur if a
+lock point's shift repeats each cycle: 20 log10(s / T0). Band and VCTRL from
+bench/tb_ring_op.sp at the corner (sspd tracking on tap 0).
+
+| tb_dr7, schematic | tt, dummy on SMPB (first cut) | tt, dummy on SMP inverted (committed) |
 |---|---|---|
-| tt | 0.907 | < 0.01 |
-| ss_cold | 0.765 | - |
+| band, VCTRL | 21, 0.3357 V | 21, 0.3357 V |
+| ring frequency, free (GHz); tap 0 peak differential (mV) | 4.0227; 236 | 4.0216; 236 |
+| samples a period (ns); SMP width (ps) | 16; 60.7 | 8; 60.6 |
+| tap 0 open slope at its crossing (V/rad) | 0.2341 | 0.2339 |
+| A_d, held curve, rising / falling crossing (V/rad) | 0.192 / 0.240 | 0.223 / 0.232 |
+| held peaks (mV) | +231.7 / -232.9 | +218.5 / -224.9 |
+| held zero crossings, tap phase (deg) | 11.9 / 193.2 | 15.1 / 193.4 |
+| edge shift a sample over the phases (ps) | -8.30 .. -2.19 | -4.03 .. -0.74 |
+| edge shift at the lock points (ps); spur if repeated (dBc) | -2.92 / -3.00; -38.6 / -38.4 | -1.33 / -0.98; -45.4 / -48.1 |
+| SMP's fall to PEN's rise; PEN width (ps) | 98-323; 231-242 | 98-309; 238-242 |
+| run time (s) | 1850 | 1064 |
 
-Open: track bandwidth (budget > 12 GHz) not simulated (in the DR-7 run below the
-sampled slope is 7-9 % under isobuf's open slope at tt, 17 % at ss_cold).
+ss_hot (band 31, VCTRL 0.420 V, tb_ring_op: 3.95 GHz, tap 43 mV peak at 3.5 ns): the ring
+decayed to a 75 uV tap in tb_dr7's 14 ns free run, so no sampler figure there
+(failures.md). A_d at 16 samples reads the same held curve as the 8-sample secant within
+about 2.5 % for a sine; the first cut's uneven phase steps (26-34 degrees, from its
+larger kicks) spread its two secants.
 
-### sampling path with the real ring (bench/tb_dr7.sp)
-DR-7's case: ring (real tap loads as in ringclock.sp: isobuf, divbuf, outbuf, a dummy
-isobuf), bias, refbuf from REF (25 ps edges, 200 ohm), isobuf on tap 0, sspd; VSP/VSN
-loaded by a PMOS gate stand-in of 24 + 6 fins a side (heavier than sscp's and sscmp's
-2 + 4); VCTRL held through 10k with 0.3 pF, no pump. Run 1: REF low, 14 ns (ring period,
-isobuf's open slope). Run 2: REF period 16 T0 (1 + 1/256), so the sampling instant walks
-22.5 degrees a cycle, 16 samples over one ring period (69.6 ns). Edge shift of sample k:
-the line through the ring's quiet zero crossings after it against the line before it,
-read at SMP's fall (lines fit to 0.3-0.4 fs rms; 2.3 fs in the first, settling interval).
-
-| bench/tb_dr7.sp, first version (below), schematic | tt | ss_cold |
-|---|---|---|
-| band, VCTRL | 17, 0.332 V | 28, 0.303 V |
-| ring frequency (GHz) | 4.00308 | 4.00279 |
-| tap 0 / isobuf output, peak differential, free (mV) | 262.1 / 162.7 | 233.6 / 173.0 |
-| isobuf open slope at its zero crossing (V/rad) | 0.1986 | 0.2107 |
-| SMP width (ps) | 57.0 | 73.4 |
-| A_d, held curve, secant at rising / falling zero crossing (V/rad) | 0.1846 / 0.1813 | 0.1737 / 0.1749 |
-| held peaks; mean over the 16 phases (mV) | +158.31 / -158.16; +0.164 | +163.91 / -163.43; +0.50 |
-| held zero crossings, tap phase (deg) | 32.90 / 213.25 (180.35 apart) | 40.17 / 220.20 (180.03 apart) |
-| edge shift a sample: mean; range (fs) | 0.00; -0.85 .. +2.11 | 0.62; -0.28 .. +6.74 (c) |
-| edge shift at the lock points (fs); spur if repeated each cycle | -0.65 / +0.03; < -110 dBc | 0.40 / 0.47; < -114 dBc |
-| run time (s) | 1243 | 1285 |
-
-(c) +6.74 fs is sample 1, in the settling interval (line residual 5.7 fs; 1.13 fs against
-the free run); samples 2-15: -0.24 .. +0.75 fs. At tt the 1-2 fs of samples 0 and 1 are
-also at their interval's residual.
-
-The figures come from the deck's first version, with the same circuit, sources and
-transients; its figure block failed after the runs (failures.md, sspd) and was then
-rewritten, so the committed deck was not re-run end to end. The phases, A_d and edge
-shifts were read from that version's waveforms by a short script outside the repository,
-with the committed deck's definitions. The committed figure block, run in ngspice on the
-tt waveforms (`load`), prints the same held curve, A_d 0.1847 / 0.1813 V/rad and zero
-crossings 32.90 / 213.26 deg, but shifts of -3.5 .. +3.3 fs (line residual 2.6 fs rms):
-ngspice's interpolated crossings resolve about 3 fs, so the fine edge-shift figures are
-the script's.
-
-Reading: the sampler leaves no offset at this resolution (mean 0.16 mV, 0.05 degree at
-0.18 V/rad; mismatch not included) and does not move the ring: under 2.1 fs at any phase,
-under 0.7 fs at the lock points, with no structure against phase above 0.3-0.4 fs (spur
-limit -32 dBc). The sampled slope is 7-9 % under isobuf's open slope at tt and 17 % at
-ss_cold, consistent with the track pole (about 14 ps, (700 ohm + ~400 ohm switch) x
-~12.5 fF, an estimate with no run). With the real tap (262 mV peak differential at tt
-against tb_sampler.sp's 350 mV stand-in) A_d is about 25 % under tb_sampler.sp's: A_d
-follows the ring's amplitude (isobuf's open item). Not run: ss_hot, ff_cold, ff_hot;
-N = 12 (3.0 GHz); a second SMP width at one corner; mismatch; the real sscp/sscmp on
-VSP/VSN; a free run as long as the kicked run; a separate reverse-isolation (3 fC) bench.
+Reading: A_d is the tap's own slope less 1-5 % (tracking 0.995 at tt in tb_ring_op).
+Every sample advances the ring (shift < 0 at every phase); switching the dummy on SMP
+inverted rather than SMPB took the lock points from -3.0 ps to -1.0/-1.3 ps. The walk of
+the sampling phase leaves the main hold at the previous sample's value (45 degrees back at
+ns = 8), not the common mode it holds at lock, so its reconnection kick here is not the
+locked one. Not run: R6-1's unshorted dummy (the same deck on an sspd without Nsa/Nsb);
+16 samples with the committed sspd; N = 12 (3.0 GHz); ss_cold, ff_cold, ff_hot; mismatch;
+the real sscp and sscmp on VSP/VSN; a locked run at a fixed phase; tb_sampler.sp (updated
+for the tap, not run). tb_ring_op at tt with the sspd loads: 3.999 GHz, tap 233 mV peak
+differential, A_d (tracking) 0.229 V/rad, tracking gain 0.995.
 
 ## sscp
 Ports `VSP VSN PEN SSEN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 VCTRL VBN VDD VSS`. A PMOS slvt

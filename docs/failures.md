@@ -33,6 +33,13 @@ docs/blocks.md carries them.
   inverter chain runs at 0.70x its tt delay at ff_cold. Fix: 18 stages; Rdl 7 k
   centres SMP's width (42.1 ps ff_cold to 73.5 ps ss_cold, tb_refbuf.sp).
 
+- **PEN short of a CK period.** Symptom: width Tck - 6.5 ps at tt, Tck - 11.2 ps at
+  ss_hot (-17.5 ps with CK at SMP's fall; tb_refbuf.sp, N = 16). Cause: PEN rose from
+  the first flip-flop's QN fall through the NOR's series PMOS and fell from the second's
+  QN rise through its NMOS. Fix: the second flip-flop takes q1, so both PEN edges start
+  on a QN fall, and an inverter on its output stands in for the NOR's slower rise:
+  Tck + 2.7 ps at ss_hot (-3.7 ps with CK at SMP's fall).
+
 ## isobuf
 
 - **Gain a third of the target.** Symptom: differential gain 0.33 at tt (isobuf alone,
@@ -64,6 +71,22 @@ docs/blocks.md carries them.
   drifts from the real free ring by ~50 fs per 16 cycles. Fix: shifts from lines fitted
   to each quiet interval of the kicked run (residual 0.3-0.4 fs rms), checked against
   the free run where both exist (sample 1: 1.80 against 2.11 fs).
+
+- **Antiphase dummy kicked the ring 3 ps a cycle (R6-1).** Symptom: with sspd on the tap
+  and the dummy sampler switched by SMPB, every sample advanced the ring 2.2-8.3 ps,
+  -2.9/-3.0 ps at the lock points (-38.5 dBc; tb_dr7.sp, tt, 16 samples). Cause: SMPB
+  rises 31 ps after SMP's fall (break-before-make for the half-size dummies), so the
+  dummy reconnected at the common mode 45 degrees past the crossing, and the tap went
+  unloaded for 48 ps a cycle. Fix: the dummy's switches take SMP inverted inside sspd,
+  its short is two series devices (SMP, SMP inverted twice): -1.3/-1.0 ps at the lock
+  points (-45/-48 dBc, 8 samples). Not fixed: the shift stays one-signed (-0.7 to -4.0
+  ps over the phases); its source is not yet separated (main hold reconnecting, channel
+  charge, the remaining gap).
+- **No ss_hot figures: the ring stops.** Symptom: at ss_hot (band 31, VCTRL 0.420 V from
+  tb_ring_op.sp, where the tap read 43 mV peak at 3.5 ns) tb_dr7.sp's ring decayed to a
+  75 uV tap by 14 ns, so A_d and the shifts are noise. Cause: today's ring_cell (stage
+  gain 1.46 at ss_hot, R5) with one 8.5 fF hold a side on taps 0 and 3. Not fixed here:
+  the cell is being redesigned; the deck is cell-agnostic and runs as it is.
 
 ## ring_cell, ring_bias, ring
 
