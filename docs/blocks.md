@@ -337,27 +337,33 @@ rise (NOR of PEN and a node S charged while PEN is high) until S decays through 
 6 fF, then reset for the rest of the cycle, so the reset's kick lands after the pump's
 window.
 
-| bench/tb_sscmp.sp, schematic, wscale 2 | tt |
-|---|---|
-| DAC LSB (mV); over VDD/128 | 5.424; 0.992 |
-| DAC range (mV), code 0 / 127; code 64 | -347.1 / +341.7; -0.003 |
-| DAC steps (LSB), min / max; INL (LSB) | 0.997 / 1.003; 0.046 |
-| CMPA trip, held vd, codes 10 / 64 / 118, 0.16 V (mV; nominal -295.3 / 0 / +295.3) | -280.7 / -0.65 / +279.6 |
-| CMPA trip gain (trip over nominal), 0.12 / 0.16 / 0.20 V | 0.878 / 0.949 / 1.031 |
-| SSERR lower trip, code 118 (mV) | -279.5 |
-| SGN trip (mV) | -0.65 |
-| decision, PEN's rise to the latch, 1 mV over the trip at code 118 (ps) | 94 |
-| evaluate window, PEN's rise to reset (ps) | 960 |
-| CMPA held through reset (fraction of VDD) | 1.00 |
-| kick on the holds by PEN's end, differential / common (mV, vd 280 mV) | -9.1 / +19.4 |
-| kick left after reset, differential / common (mV) | -0.05 / +0.59 |
-| input load on VSP, reset / evaluated (fF, 0.4 fF wire included) | 0.53 / 0.81 |
+| bench/tb_sscmp.sp, schematic, wscale 2 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| DAC LSB (mV); over VDD/128 | 5.424; 0.992 | 5.144; 0.990 | 5.140; 0.989 | 5.705; 0.993 | 5.698; 0.992 |
+| DAC range, code 0 / 127 (mV) | -347.1 / +341.7 | -329.2 / +324.1 | -329.0 / +323.8 | -365.1 / +359.4 | -364.6 / +359.0 |
+| DAC steps min / max; INL (LSB) | 0.997 / 1.003; 0.046 | 0.998 / 1.004; 0.056 | 0.979 / 1.002; 0.029 | 0.998 / 1.003; 0.039 | 0.973 / 1.002; 0.014 |
+| CMPA nominal at code 118 (mV) | 295.3 | 280.5 | 280.5 | 310.1 | 310.1 |
+| CMPA trip, codes 10 / 64 / 118, 0.16 V (mV) | -280.7 / -0.65 / +279.6 | -260.3 / 0.04 / +257.9 | -270.5 / -0.74 / +268.4 | -293.9 / -0.38 / +292.8 | -295.0 / -0.47 / +294.6 |
+| CMPA gain, code 118, 0.12 / 0.16 / 0.20 V | 0.878 / 0.949 / 1.031 | 0.854 / 0.919 / 0.896 | 0.889 / 0.959 / 1.001 | 0.880 / 0.945 / 1.045 | 0.888 / 0.952 / 1.028 |
+| SSERR lower trip, code 118 (mV) | -279.5 | -259.0 | -269.5 | -291.4 | -293.7 |
+| SGN trip (mV) | -0.65 | 0.04 | -0.74 | -0.38 | -0.47 |
+| trips at a bracket's edge | 0 | 1 | 1 | 1 | 0 |
+| decision at 1 mV, PEN to latch (ps) | 94 | 116 | 132 | 68 | 78 |
+| evaluate window (ps) | 960 | 1226 | 1012 | 794 | 847 |
+| CMPA held through reset (VDD) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| kick by PEN's end, diff / cm (mV) | -9.1 / +19.4 | -5.9 / +14.6 | -7.5 / +18.4 | -14.4 / +25.8 | -11.4 / +23.1 |
+| kick after reset, diff / cm (mV) | -0.05 / +0.59 | -0.13 / +1.63 | 0.02 / +0.15 | -0.08 / +1.30 | 0.13 / -0.09 |
+| input load VSP, reset / evaluated (fF) | 0.53 / 0.81 | 0.52 / 0.75 | 0.52 / 0.73 | 0.54 / 0.92 | 0.54 / 0.88 |
 
-Trips are held vd (VSP - VSN just before PEN) to 1.25 mV; the switch's charge injection
-makes the held vd about 10 mV smaller than the source's at 290 mV. All 128 codes at tt
-(a run of the deck's first version): steps 0.997-1.004 LSB, monotonic.
-Open: the threshold's gain follows the input common mode (failures.md); the offsets over
-seeds (bench/tb_sscmp_mc.py, written, not run: about 4 minutes a seed).
+Trips are the held vd (VSP - VSN just before PEN) to 1.25 mV; the bench's switch makes
+the held vd 10-20 mV smaller than its source's at 280 mV. A trip at a bracket's edge is
+no trip: code 118 at 0.20 V at ss_cold and ss_hot (the bench's nfin 4 NMOS switch does
+not pass 0.34 V at 0.665 V; the gain there is above the figure), at 0.12 V at ff_cold
+(below the figure). All 128 codes at tt (a run of the deck's first version): steps
+0.997-1.004 LSB, monotonic. The deck takes 10-13 CPU-minutes a corner.
+Open: the threshold's gain is under 1 and follows the input common mode (failures.md);
+the kick during PEN (the pump's window); the offsets over seeds (bench/tb_sscmp_mc.py,
+written, not run: about 4 CPU-minutes a seed).
 
 ## vmon
 Ports `VCTRL VLO VHI REFCK VCLO VCHI VDD VSS`. A PMOS-input (low) and an NMOS-input (high)

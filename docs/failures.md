@@ -195,14 +195,16 @@ run-time deck outside the repository, docs/blocks.md):
 
 ## sscmp
 
-- **Threshold's gain follows the input common mode.** Symptom (first interface): +175 /
-  155 / 210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed DAC, CMPA's trip at
-  code 118 over its nominal 295.3 mV (held vd): 0.878 / 0.949 / 1.031 at 0.12 / 0.16 /
-  0.20 V (tb_sscmp.sp, tt); A_d's read moves with it. Cause: the signal pair sits at the
-  sampler's common mode, the reference pair at the ladder's VDD/4 (0.175 V); their
-  gains and kicks differ with the gap. A 20k source resistor on each input device (gm R
-  about 3) did not help (code 118: -18 mV at 0.12 V, +9 mV at 0.16 V, source vd, a deck
-  not committed). Not fixed: the ladder's centre should follow the sampler's common mode.
+- **Threshold's gain is under 1 and follows the input common mode.** Symptom (first
+  interface): +175 / 155 / 210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed
+  DAC, CMPA's trip at code 118 over its nominal (held vd): 0.878 / 0.949 / 1.031 at 0.12
+  / 0.16 / 0.20 V at tt; 0.919-0.959 at 0.16 V over the five corners (tb_sscmp.sp); A_d's
+  read moves with it. Cause, not isolated: the signal pair sits at the sampler's common
+  mode, the reference pair at the ladder's VDD/4 (0.175 V), but the gain is under 1 even
+  near it, so a part proportional to vd acts too (the three comparators' kick on the 7.3
+  fF holds during integration: -9 mV by PEN's end at 280 mV, tt). A 20k source resistor
+  on each input device (gm R about 3) did not help (code 118: -18 mV at 0.12 V, +9 mV at
+  0.16 V, source vd, a deck not committed). Not fixed.
 - **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
   a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
   2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
