@@ -16,12 +16,14 @@ Vn sn 0 sin({(vlow+vsw)/2} {(vsw-vlow)/2} {fck} 0 0 90)
 Rp sp inp 2k
 Rn sn inn 2k
 Xb inp inn ck vdd 0 divbuf
-Xd ck vddd 0 0 vddd divck cntck vddd 0 div
+Xd ck vddd 0 0 vddd divck cntck cntq1 cntq0 vddd 0 div
 Xl1 0 vddd divck vddd vddd vddd ql1 DFFASRHQNx1_ASAP7_75t_R
 Xl2 0 vddd cntck 0 ql2 DFFHQNx1_ASAP7_75t_R
+Xl3 0 vddd 0 cntq1 ql3 DFFHQNx1_ASAP7_75t_R
+Xl4 0 vddd 0 cntq0 ql4 DFFHQNx1_ASAP7_75t_R
 * div's start state (its DC point is nearly singular otherwise: see tb_div.sp)
 .ic v(xd.u1)=0 v(xd.u2b)=0.7 v(xd.u3)=0 v(xd.dq)=0 v(xd.nb0)=0.7 v(xd.nb1)=0.7
-.ic v(xd.c1q)=0 v(xd.c2q)=0 v(xd.c3q)=0
+.ic v(xd.c1q)=0 v(xd.qn2)=0.7 v(xd.qn3)=0.7
 .options method=trap rshunt=1e9
 .control
 set noaskquit

@@ -1,4 +1,4 @@
-* div: the helper loop's divider, N = 12 + NSEL (12..16), and the counting clock CNTCK = CK/8.
+* div: the helper loop's divider, N = 12 + NSEL (12..16), and the counting chain CK/2, CK/4, CK/8.
 *
 * Prescaler: TSPC /4/5 of three flops (u1 u2 u3), MC = 1 divides by 5:
 *   u1 <= NOR(u2, u3)    u2 <= u1    u3 <= u2 AND MC
@@ -21,12 +21,18 @@
 * DIVCK: F4 retimes (k = 00) AND u2 on CK, A4 = NOR(KZB, U2B); high for 2 CK periods,
 *   rising one F4 delay plus two inverters after the CK edge (the counters' own
 *   delays do not reach it). KZB settles 2 CK periods after PO, before F4 samples.
-* CNTCK: a kit clock gate (glitch-free on CNTEN) and three TSPC toggle flops, /8.
-*   CNTEN low holds GCK low: nothing downstream switches.
+* Counting chain (R6-3): a kit clock gate, a TSPC toggle at CK/2 (CNTQ0) and two kit
+*   flip-flop toggles at CK/4 (CNTQ1) and CK/8 (CNTCK), each clocked by the inverse of the
+*   stage before: (CNTCK, CNTQ1, CNTQ0) counts the gated CK edges up, in binary.
+*   CNTEN low holds GCK low (the gate's latch: no runt pulse); the TSPC toggle is static
+*   with its clock low (its output keeper holds Q) and the kit flip-flops are static in
+*   either clock level, so all three outputs hold until CNTEN rises, and the restart
+*   makes no edge of its own. A TSPC stage would hold only with its clock low: at
+*   CK/4 and CK/8 that clock is the stage before's inverse, high in half the states.
 * Devices: lvt (Ioff 3 nA a fin at ff_hot keeps the dynamic nodes for the 1 ns of the
 * slowest /8 stage; slvt gives only 15% more current). Sizes from short sweeps of
 * the kit's devices (Ion 43/38 uA a fin N/P at tt, 33/29 at ss_cold).
-.subckt div CK NSEL2 NSEL1 NSEL0 CNTEN DIVCK CNTCK VDD VSS
+.subckt div CK NSEL2 NSEL1 NSEL0 CNTEN DIVCK CNTCK CNTQ1 CNTQ0 VDD VSS
 *
 * --- F1: u1 <= NOR(u2, u3) ---
 Nf1p1 F1X U2 VDD VDD pmos_lvt nfin=4     $ three-high PMOS stack: widest devices of the prescaler
@@ -113,7 +119,7 @@ Nk4n2 K4N DQB VSS VSS nmos_lvt nfin=1
 Nd2p DIVCK DQB VDD VDD pmos_lvt nfin=4   $ drives the PFD's flip-flop clock and the route
 Nd2n DIVCK DQB VSS VSS nmos_lvt nfin=3
 *
-* --- CNTCK: clock gate and three TSPC toggle flops ---
+* --- counting chain: clock gate, TSPC toggle at CK/2, kit flip-flop toggles at CK/4, CK/8 ---
 Xicg VSS VDD CNTEN VSS CK GCK ICGx1_ASAP7_75t_R            $ latch-based gate: no runt pulse when CNTEN moves
 Nc1p1 C1X C1Q VDD VDD pmos_lvt nfin=2    $ /2 at up to 6.5 GHz: stage 1 is an inverter of Q
 Nc1p2 C1A GCK C1X VDD pmos_lvt nfin=2    $ clock device
@@ -125,44 +131,19 @@ Nc1p5 C1Q C1B VDD VDD pmos_lvt nfin=2    $ output: own stage 1 and the next cloc
 Nc1n5 C1Q GCK C1W VSS nmos_lvt nfin=2    $ output clock device
 Nc1n6 C1W C1B VSS VSS nmos_lvt nfin=2    $ output pull-down
 Nc1ip C1K C1Q VDD VDD pmos_lvt nfin=2    $ static inverter: the next flop's clock
-Nc1in C1K C1Q VSS VSS nmos_lvt nfin=2   $ 2 fins as its PMOS: C1K drives the next flop's four clock gates and a keeper
+Nc1in C1K C1Q VSS VSS nmos_lvt nfin=2   $ 2 fins as its PMOS: C1K drives a flip-flop clock pin, the CNTQ0 driver and a keeper
 Nkc1p1 Kc1P C1K VDD VDD pmos_lvt nfin=1   $ keeper of C1Q: two stacked single fins (a doubled L),
-Nkc1p2 C1Q C1K Kc1P VDD pmos_lvt nfin=1   $ weak against the output stage; holds the /8 while CNTEN is low
+Nkc1p2 C1Q C1K Kc1P VDD pmos_lvt nfin=1   $ weak against the output stage; holds CNTQ0 while CNTEN is low
 Nkc1n1 C1Q C1K Kc1N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
 Nkc1n2 Kc1N C1K VSS VSS nmos_lvt nfin=1 $ same as Nkc1n1
-Nc2p1 C2X C2Q VDD VDD pmos_lvt nfin=1    $ /2 at up to 3.25 GHz: minimum fins
-Nc2p2 C2A C1K C2X VDD pmos_lvt nfin=1   $ clock device, minimum fins
-Nc2n1 C2A C2Q VSS VSS nmos_lvt nfin=1   $ pull-down, minimum fins
-Nc2p4 C2B C1K VDD VDD pmos_lvt nfin=1   $ precharge, minimum fins
-Nc2n3 C2B C2A C2Z VSS nmos_lvt nfin=1   $ evaluate, minimum fins
-Nc2n4 C2Z C1K VSS VSS nmos_lvt nfin=1   $ evaluate clock, minimum fins
-Nc2p5 C2Q C2B VDD VDD pmos_lvt nfin=2   $ output: 2 fins, drives its own stage 1, the clock inverter and the keeper
-Nc2n5 C2Q C1K C2W VSS nmos_lvt nfin=2   $ output clock device, as Nc2p5
-Nc2n6 C2W C2B VSS VSS nmos_lvt nfin=2   $ output pull-down, as Nc2p5
-Nc2ip C2K C2Q VDD VDD pmos_lvt nfin=1    $ static inverter: the third flop's clock
-Nc2in C2K C2Q VSS VSS nmos_lvt nfin=1   $ minimum fins: C2K clocks the third flop, at most 1.6 GHz
-Nkc2p1 Kc2P C2K VDD VDD pmos_lvt nfin=1   $ keeper of C2Q: two stacked single fins (a doubled L),
-Nkc2p2 C2Q C2K Kc2P VDD pmos_lvt nfin=1   $ weak against the output stage; as Nkc1
-Nkc2n1 C2Q C2K Kc2N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
-Nkc2n2 Kc2N C2K VSS VSS nmos_lvt nfin=1 $ same as Nkc2n1
-Nc3p1 C3X C3Q VDD VDD pmos_lvt nfin=1    $ /2 at up to 1.6 GHz: minimum fins
-Nc3p2 C3A C2K C3X VDD pmos_lvt nfin=1   $ clock device, minimum fins
-Nc3n1 C3A C3Q VSS VSS nmos_lvt nfin=1   $ pull-down, minimum fins
-Nc3p4 C3B C2K VDD VDD pmos_lvt nfin=1   $ precharge, minimum fins
-Nc3n3 C3B C3A C3Z VSS nmos_lvt nfin=1   $ evaluate, minimum fins
-Nc3n4 C3Z C2K VSS VSS nmos_lvt nfin=1   $ evaluate clock, minimum fins
-Nc3p5 C3Q C3B VDD VDD pmos_lvt nfin=2   $ output: 2 fins, drives its own stage 1, the CNTCK buffer and the keeper
-Nc3n5 C3Q C2K C3W VSS nmos_lvt nfin=2   $ output clock device, as Nc3p5
-Nc3n6 C3W C3B VSS VSS nmos_lvt nfin=2   $ output pull-down, as Nc3p5
-Nc3ip C3K C3Q VDD VDD pmos_lvt nfin=1    $ CNTCK buffer: static output
-Nc3in C3K C3Q VSS VSS nmos_lvt nfin=1   $ minimum fins: C3K drives only Nc4 and a keeper
-Nkc3p1 Kc3P C3K VDD VDD pmos_lvt nfin=1   $ keeper of C3Q: two stacked single fins (a doubled L),
-Nkc3p2 C3Q C3K Kc3P VDD pmos_lvt nfin=1   $ weak against the output stage; as Nkc1
-Nkc3n1 C3Q C3K Kc3N VSS nmos_lvt nfin=1 $ keeper NMOS side: two stacked single fins, as the PMOS side
-Nkc3n2 Kc3N C3K VSS VSS nmos_lvt nfin=1 $ same as Nkc3n1
-Nc4p CNTCK C3K VDD VDD pmos_lvt nfin=3   $ drives the logic's counter flop and its route
-Nc4n CNTCK C3K VSS VSS nmos_lvt nfin=2  $ pull-down of the CNTCK driver: 2 fins, an NMOS fin is the stronger (43 vs 38 uA, tt)
-*
+Xff2 VSS VDD C1K QN2 QN2 DFFHQNx1_ASAP7_75t_R              $ CK/4: toggles on C1Q falling, static when stopped
+Xff3 VSS VDD QN2 QN3 QN3 DFFHQNx1_ASAP7_75t_R              $ CK/8: toggles on Q2 falling (QN2 rising)
+Nq0p CNTQ0 C1K VDD VDD pmos_lvt nfin=3   $ CNTQ0 driver: the logic's latch and its route, up to 3.25 GHz
+Nq0n CNTQ0 C1K VSS VSS nmos_lvt nfin=2   $ 2 fins: an NMOS fin is the stronger
+Nq1p CNTQ1 QN2 VDD VDD pmos_lvt nfin=3   $ CNTQ1 driver: the logic's latch and its route
+Nq1n CNTQ1 QN2 VSS VSS nmos_lvt nfin=2   $ 2 fins: an NMOS fin is the stronger
+Nc4p CNTCK QN3 VDD VDD pmos_lvt nfin=3   $ CNTCK driver: the logic's counter flop and its route
+Nc4n CNTCK QN3 VSS VSS nmos_lvt nfin=2   $ 2 fins: an NMOS fin is the stronger
 * --- wire loads (estimated from fanout and length; the flops sit in one row) ---
 C_w_CK CK 0 {0.5f*wscale}
 C_w_NSEL2 NSEL2 0 {0.3f*wscale}
@@ -171,6 +152,8 @@ C_w_NSEL0 NSEL0 0 {0.2f*wscale}
 C_w_CNTEN CNTEN 0 {0.2f*wscale}
 C_w_DIVCK DIVCK 0 {0.3f*wscale}
 C_w_CNTCK CNTCK 0 {0.3f*wscale}
+C_w_CNTQ1 CNTQ1 0 {0.3f*wscale}
+C_w_CNTQ0 CNTQ0 0 {0.3f*wscale}
 C_w_F1X F1X 0 {0.15f*wscale}
 C_w_F1Y F1Y 0 {0.15f*wscale}
 C_w_F1A F1A 0 {0.2f*wscale}
@@ -222,29 +205,13 @@ C_w_C1B C1B 0 {0.15f*wscale}
 C_w_C1Z C1Z 0 {0.15f*wscale}
 C_w_C1W C1W 0 {0.15f*wscale}
 C_w_C1Q C1Q 0 {0.2f*wscale}
-C_w_C1K C1K 0 {0.2f*wscale}
-C_w_C2X C2X 0 {0.15f*wscale}
-C_w_C2A C2A 0 {0.15f*wscale}
-C_w_C2B C2B 0 {0.15f*wscale}
-C_w_C2Z C2Z 0 {0.15f*wscale}
-C_w_C2W C2W 0 {0.15f*wscale}
-C_w_C2Q C2Q 0 {0.2f*wscale}
-C_w_C2K C2K 0 {0.2f*wscale}
-C_w_C3X C3X 0 {0.15f*wscale}
-C_w_C3A C3A 0 {0.15f*wscale}
-C_w_C3B C3B 0 {0.15f*wscale}
-C_w_C3Z C3Z 0 {0.15f*wscale}
-C_w_C3W C3W 0 {0.15f*wscale}
-C_w_C3Q C3Q 0 {0.2f*wscale}
-C_w_C3K C3K 0 {0.15f*wscale}
+C_w_C1K C1K 0 {0.25f*wscale}
+C_w_QN2 QN2 0 {0.25f*wscale}
+C_w_QN3 QN3 0 {0.2f*wscale}
 C_w_K1P K1P 0 {0.15f*wscale}
 C_w_K1N K1N 0 {0.15f*wscale}
 C_w_K4P K4P 0 {0.15f*wscale}
 C_w_K4N K4N 0 {0.15f*wscale}
 C_w_Kc1P Kc1P 0 {0.15f*wscale}
 C_w_Kc1N Kc1N 0 {0.15f*wscale}
-C_w_Kc2P Kc2P 0 {0.15f*wscale}
-C_w_Kc2N Kc2N 0 {0.15f*wscale}
-C_w_Kc3P Kc3P 0 {0.15f*wscale}
-C_w_Kc3N Kc3N 0 {0.15f*wscale}
 .ends div
