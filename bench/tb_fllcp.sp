@@ -2,8 +2,9 @@ fllcp bench: pump current, up/down mismatch over compliance, off leakage, zeta
 * VBN: a resistor-fed nmos_lvt nfin=2 diode (the bias block's reference,
 * 2 uA at tt: 200k from VDD). UP/DN/FLLEN are driven through 200 ohm.
 * Part 1 (XA, VCTRL forced): DC current against VCTRL 0.15-0.55 V with UP
-* alone and DN alone, mismatch, and leakage with FLLEN low.
-* Part 2 (XB, into the loop filter R 10k + C1 30p, C2 0.3p): ten 1 ns UP
+* alone and DN alone, mismatch (over 0.15-0.55 V and over the window VLO..VHI,
+* 0.3-0.7 VDD), and leakage with FLLEN low.
+* Part 2 (XB, into the loop filter R 10k + C1 15p, C2 0.3p): ten 1 ns UP
 * pulses (5-42 ns) then ten 1 ns DN pulses (65-102 ns) at 250 MHz with 20 ps
 * edges; VCTRL read 18 ns after each train (6 R*C2) gives the charge moved,
 * switching charge included, as the pump current the loop sees.
@@ -42,7 +43,7 @@ Rub ub upb 200
 Rdb db dnb 200
 XB upb dnb ena vctrl vbn vdd 0 fllcp
 Rf vctrl vf {10k*rscale}
-Cf1 vf 0 {30p*cscale}
+Cf1 vf 0 {15p*cscale}
 Cf2 vctrl 0 {0.3p*cscale}
 .ic v(vf)=0.35 v(vctrl)=0.35
 C_w_vbn vbn 0 {0.15f*wscale}
@@ -81,6 +82,11 @@ let icp_dn_min_ua = 1e6*vecmin(id)
 let icp_dn_max_ua = 1e6*vecmax(id)
 let mis = 100*abs(iu - id)/(0.5*(iu + id))
 let mismatch_max_pct = vecmax(mis)
+let i1 = floor((0.3*vv - 0.15)/0.01 + 0.5)
+let i2 = floor((0.7*vv - 0.15)/0.01 + 0.5)
+let mwin = mis[i1,i2]
+let mismatch_win_max_pct = vecmax(mwin)
+print mismatch_win_max_pct
 let mismatch_035_pct = 100*(iu[20] - id[20])/(0.5*(iu[20] + id[20]))
 let mismatch_015_pct = 100*(iu[0] - id[0])/(0.5*(iu[0] + id[0]))
 let mismatch_055_pct = 100*(iu[40] - id[40])/(0.5*(iu[40] + id[40]))

@@ -8,7 +8,7 @@ HEADER_DIR holds header.spice (e.g. spec/pump/tt/ of `signoff sim signoff/ringcl
 pump --corner tt`) and its run folder's spice/.spiceinit two levels up. VBN comes from
 bench/tb_fllcp.sp's resistor-fed diode (200k from VDD), unmatched; with --bias each seed
 has its own copy of ip/bias.sp, drawn too, and takes VBN from it (review R3-9's case).
-zeta = (R/2) sqrt(min(Iup, Idn) C1 Kvco / N) at VCTRL 0.35 V, R = 10k rscale, C1 = 30p
+zeta = (R/2) sqrt(min(Iup, Idn) C1 Kvco / N) at VCTRL 0.35 V, R = 10k rscale, C1 = 15p
 cscale, Kvco = 2.3 GHz/V x 2 pi, N = 16 (as bench/tb_fllcp.sp).
 """
 import argparse
@@ -100,7 +100,7 @@ def main():
     k35 = int(np.argmin(abs(vc - 0.35)))
     mis = 100 * (iu - idn) / (0.5 * (iu + idn))               # % at every VCTRL
     mis_max = mis[np.argmax(abs(mis), axis=0), np.arange(mis.shape[1])]
-    r, c1 = 10e3 * p["rscale"], 30e-12 * p["cscale"]
+    r, c1 = 10e3 * p["rscale"], 15e-12 * p["cscale"]
     zeta = (r / 2) * np.sqrt(np.minimum(iu[k35], idn[k35]) * 1e-6 * c1 * 2.3e9 / 16)
     print(f"fllcp mismatch run: {samples} seeds, sigma_vt {1000 * sigma:g} mV, drawn {', '.join(drawn)}, "
           f"ip {args.ip}, run {out}")

@@ -218,22 +218,30 @@ CK loaded by div at N = 16; tap stand-in 0-0.35 V a side through 2 k.
 Open: not run on a real ring tap, nor at ss_hot, ff_cold or wscale = 2.
 
 ## div
-Ports `CK NSEL2 NSEL1 NSEL0 CNTEN DIVCK CNTCK VDD VSS`. TSPC /4/5 prescaler and a two-bit
-swallow counter of kit flip-flops, DIVCK retimed on CK (N = 12 + NSEL; NSEL2 = 1 gives 16);
-a kit clock gate and three TSPC toggles give CNTCK = CK/8, static while CNTEN is low.
-CK from divbuf; DIVCK loads a DFFASRHQNx1 clock pin, CNTCK a DFFHQNx1.
+Ports `CK NSEL2 NSEL1 NSEL0 CNTEN DIVCK CNTCK CNTQ1 CNTQ0 VDD VSS`. TSPC /4/5 prescaler and
+a two-bit swallow counter of kit flip-flops, DIVCK retimed on CK (N = 12 + NSEL; NSEL2 = 1
+gives 16), unchanged. Counting chain (R6-3): a kit clock gate on CNTEN, a TSPC toggle at
+CK/2 (CNTQ0) and kit DFFHQNx1 toggles at CK/4 (CNTQ1) and CK/8 (CNTCK), each clocked by the
+stage before's inverse: (CNTCK, CNTQ1, CNTQ0) counts the gated CK edges in binary. CNTEN
+low holds the gated clock low; the TSPC stage is then static (output keeper) and the kit
+flops are static at either clock level, so the outputs hold and the restart adds no edge.
+CK from divbuf; DIVCK loads a DFFASRHQNx1 clock pin, CNTCK a DFFHQNx1, CNTQ1/CNTQ0 a 2+2-fin
+gate each.
 
-| bench/tb_div.sp | tt (b) | ss_cold | ff_hot |
-|---|---|---|---|
-| N = 12, 16 at 4.0 GHz; 12, 15, 16 at 6.5 GHz; first period at N = 12 | exact | exact | exact |
-| CNTCK ratio at 4.0 / 6.5 GHz; CNTCK swing, CNTEN low | 8.000 / 8.000; 0.0 mV | same | same |
-| CK rise to DIVCK rise at 4 GHz (ps) | 25.4 | 29.5 | 22.3 |
-| divbuf + div power, N = 12, 4 GHz, CNTEN high / low (uW) | 58.8 / 48.2 | 44.4 / 35.6 | 81.2 / 68.1 |
+| bench/tb_div.sp, chain run at 6.5 GHz (schematic, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gated CK edges in two windows of 5 ns | 66 | 66 | 66 | 66 | 66 |
+| cnt_err: 8 x CNTCK edges + end state - start state - gated edges | 0 | 0 | 0 | 0 | 0 |
+| state change / outputs' summed swing while stopped, 3.4 ns with CK running (mV) | 0 / 0.0002 | 0 / 0.0002 | 0 / 0.0002 | 0 / 0.0004 | 0 / 0.0003 |
 
-(b) the bench one revision earlier: same netlists, DIVCK loaded by a DFFHQNx1.
-Open: decks with div need `.option rshunt=1e9` or `.ic` on its flop outputs; NSEL 5-7
-give N = 16, not 17-19; start-up from arbitrary states ran only in a deck not committed;
-ss_hot, ff_cold and wscale = 2 not run.
+Run: the deck's chain section alone at 6.5 GHz (the 4.0 GHz chain run and the ratio runs
+left out for CPU: the deck takes about 3.5 minutes a 20 ns run). At tt, the whole deck
+before its chain section was fixed, with 2 ps steps, gave N = 12 and 16 at 4.0 GHz, 16 at
+6.5 GHz exact, first period at N = 12 exact, CNTCK ratio 8.000, CK to DIVCK 33.5 ps, divbuf +
+div 72.6 / 52.6 uW with CNTEN high / low (N = 12, 4 GHz).
+Open: the ratio runs at the other corners with the new chain; a hold of microseconds at
+105 C is by construction (every node static) but not simulated (docs/failures.md); NSEL 5-7
+give N = 16, not 17-19.
 
 ## pfd
 Ports `REFCK DIVCK DZW UP DN FLAG VDD VSS`. REFCK (from refbuf) and DIVCK (a full-swing high
@@ -298,47 +306,31 @@ this pfd (the loop's run-time figures are the first cut's). Run times are wall a
 seconds on a shared machine.
 
 ## fllcp
-Ports `UP DN FLLEN VCTRL VBN VDD VSS`. Reference of about 2.3 uA defined by a resistor
-(RREF, 190k, from the stacked PMOS diode's gate at about 0.44 V to VSS, review R3-9); VBN is
-no longer used and stays in the port list. The diode is mirrored into self-cascode
-sources, up ~5.2x and down 5x, always on, steered to VCTRL (rvt switches) or to a dump
-diode; FLLEN low opens the reference and parks the source and sink gates at their rails.
+Ports `UP DN FLLEN VCTRL VBN VDD VSS`. Two resistor-defined references (R3-9): a stacked
+PMOS diode with RREFP 50k to VSS (8 uA) for the up source and a stacked NMOS diode fed by
+RREFN 56k from VDD (7.5 uA) for the down sink; each output is one 5x self-cascode mirror of
+its own diode (no PMOS-to-NMOS copy), near 8 uA a fin, steered to VCTRL (rvt switches) or
+to a dump diode. VBN is unused. Current about 28 uA at tt, so that the helper's zeta holds
+>= 0.7 with C1 = 15 pF (the arithmetic is in ip/fllcp.sp).
 
-Nominal: bench/tb_fllcp.sp on ip/fllcp.sp (schematic, wscale = 2), each corner's header
-as `signoff sim signoff/ringclock.toml pump --corner C` writes it (a run outside CI of
-the commit "fllcp: resistor-defined reference"; its folders are not kept).
-
-| bench/tb_fllcp.sp | Iup / Idn at 0.35 V (uA) | up/down mismatch, max over 0.15-0.55 V | off leakage, max (nA) | zeta N = 16 / 12 (Kvco 2.3 GHz/V) | Iup / Idn into the filter (uA) |
+| bench/tb_fllcp.sp (schematic, wscale = 2; C1 15p) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tt | 12.20 / 11.91 | 6.6 % | 0.189 | 1.13 / 1.31 | 12.08 / 12.40 |
-| ss_hot | 10.34 / 10.09 | 8.2 % | 0.389 | 1.19 / 1.37 | 10.37 / 10.91 |
-| ff_hot | 17.98 / 17.66 | 8.3 % | 0.242 | 1.16 / 1.34 | 17.56 / 17.68 |
-| ff_cold | 15.31 / 14.97 | 5.9 % | 0.198 | 0.96 / 1.11 | 14.85 / 14.76 |
-| ss_cold | 8.57 / 8.31 | 6.0 % | 0.182 | 1.19 / 1.38 | 9.46 / 10.67 |
+| Iup / Idn at 0.35 V (uA) | 28.0 / 28.5 | 20.2 / 20.7 | 21.7 / 21.8 | 37.5 / 38.6 | 39.9 / 39.9 |
+| up/down mismatch, max over VLO..VHI / over 0.15-0.55 V | 6.6 / 17.3 % | 5.1 / 21.0 % | 10.9 / 39.4 % | 5.8 / 8.2 % | 8.4 / 16.0 % |
+| off leakage, max (nA) | 0.20 | 0.19 | 0.51 | 0.21 | 0.28 |
+| zeta N = 16 / 12 (Kvco 2.3 GHz/V) | 1.23 / 1.42 | 1.31 / 1.52 | 1.23 / 1.42 | 1.08 / 1.25 | 1.23 / 1.42 |
+| Iup / Idn into the filter (uA) | 27.6 / 29.0 | 21.0 / 23.4 | 21.0 / 22.5 | 36.7 / 38.2 | 38.7 / 39.6 |
 
-Over mismatch: `python3 bench/tb_fllcp_mc.py HEADER_DIR OUT_DIR [--ip FILE] [--bias]`
-(30 fixed seeds, numpy default_rng(1000 + k), 15 mV a FinFET line on fllcp; VBN from the
-bench's unmatched resistor-fed diode; schematic, wscale = 2). "Before" is ip/fllcp.sp at
-commit d9d78c0 (VBN copied by one nmos_lvt nfin=2), "after" this schematic.
+| bench/tb_fllcp_mc.py, 30 seeds (outside CI) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Iup at 0.35 V: sigma, min (uA) | 3.90, 18.2 | 3.41, 11.7 | 2.50, 15.4 | 6.02, 22.4 | 4.55, 28.4 |
+| Idn at 0.35 V: sigma, min (uA) | 4.36, 18.0 | 3.80, 11.8 | 3.05, 14.4 | 6.25, 23.6 | 4.95, 27.7 |
+| up/down mismatch at 0.35 V: sigma, worst | 19.2 %, -48.7 % | 23.4 %, -60.3 % | 16.6 %, +41.6 % | 21.5 %, -57.0 % | 15.5 %, -37.8 % |
+| zeta N = 16: matched, min (seeds < 0.7) | 1.229, 0.985 (0) | 1.313, 0.998 (0) | 1.231, 1.002 (0) | 1.079, 0.834 (0) | 1.230, 1.025 (0) |
 
-| run (bench/tb_fllcp_mc.py, outside CI; folders not kept) | Iup at 0.35 V: sigma, min (uA) | Idn: sigma, min (uA) | up/down mismatch at 0.35 V: sigma, worst | zeta N = 16: matched, min (seeds < 0.7) |
-|---|---|---|---|---|
-| tt, before (fllcp_mc_before_tt) | 5.44, 2.95 | 7.42, 1.03 | 53.6 %, -101.6 % | 1.118, 0.334 (3) |
-| tt, before, bias drawn too (fllcp_mc_before_bias_tt) | 14.33, 0.17 | 14.93, 0.06 | 58.3 %, -115.4 % | 1.118, 0.077 (8) |
-| tt, after (fllcp_mc_after_tt) | 3.88, 5.69 | 5.45, 3.76 | 48.7 %, +113.8 % | 1.133, 0.637 (3) |
-| tt, after, bias drawn too (fllcp_mc_after_bias_tt) | same as after: VBN unused | | | |
-| ff_cold, before (fllcp_mc_before_ff_cold) | 8.31, 2.82 | 11.26, 0.71 | 63.3 %, +119.4 % | 0.970, 0.210 (8) |
-| ff_cold, after (fllcp_mc_after_ff_cold) | 5.98, 5.64 | 8.29, 3.56 | 57.8 %, +132.9 % | 0.964, 0.470 (9) |
-
-ff_cold is the worst corner (lowest nominal zeta). The resistor-defined reference removes
-the bias block's spread and the VBN copy's (the worst seed's current rose from 0.06 to
-3.6 uA), but the mirrors' own mismatch (about 30 % sigma each of up and down, 49-58 %
-sigma up/down) is not reduced. Open: helper zeta >= 0.7 and up/down mismatch < 10 %
-over mismatch are not met (3 seeds of 30 at tt and 9 at ff_cold under 0.7; 28-29 of 30
-over 10 %). A degenerated version (resistors of 35-60 mV in place of the triode source
-devices) gave at tt sigma 27.6 % up/down and zeta min 0.896 but broke the nominal
-compliance (docs/failures.md); the cure left is a trim or a calibrated (current-copier)
-sink. The leakage holds up to 55 pA of the bench's rshunt; the loop bench was not rerun.
+The last revision at 30 pF gave an up/down sigma of 48.7 % at tt and a worst zeta of 0.47
+at ff_cold. Open: the mismatch's sigma (15-23 %) is over the plan's 10 %; off leakage 0.51
+nA at ss_hot against 0.5 (the 24-fin up switch); nominal mismatch 10.9 % at ss_hot's VHI.
 
 ## sscmp
 Ports `VSP VSN PEN SSERR VDD VSS`. Two PMOS-input StrongARM comparators (2-fin pairs)

@@ -258,6 +258,18 @@ run-time deck outside the repository, docs/blocks.md):
   voltage from a `meas avg`.
 - **tb_divbuf.sp read the 2 GHz duty on the wrong edge** at tt. Fixed in the bench
   before the ss_cold and ff_hot runs; tt not rerun.
+- **div: a TSPC toggle at CK/4 or CK/8 does not hold when stopped.** Cause (by analysis,
+  before the f/2 chain was built): a TSPC stage is static only with its clock low, and
+  the clock of the second and third stages is the stage before's inverse, high in half
+  the held states, where the stage's middle nodes float. Fix: kit flip-flops (static in
+  both clock levels) at CK/4 and CK/8; the TSPC stage at CK/2 is clocked by the gated CK,
+  low while stopped, and its output keeper holds it.
+- **tb_div.sp: the chain's CNTEN windows came out inverted** (cnt_err 1 and 4, the
+  outputs moving while "stopped", tt): the PWL on the logic inverter's input was written
+  for CNTEN itself. Fixed; tt then gave cnt_err 0.
+- **tb_div.sp: a 5 us hold with CK stopped did not run.** "Timestep too small" at 13-26
+  ps, node inp, whatever the step, uic or not (ff_hot, a slow sine as the stopped CK).
+  Not solved; the hold is shown over 3.4 ns with CK running (cnt_stop_swing).
 
 ## outbuf
 
@@ -543,6 +555,10 @@ corner's signoff header, schematic, wscale = 2; runs outside CI, folders not kep
   resistance than the self-cascode, and at ss_hot (0.665 V, 105 C) the 115 mV of PMOS
   headroom leaves it out of saturation. Fix: self-cascodes kept; the mirrors' mismatch
   is open (trim or a calibrated sink).
+- **Helper zeta at C1 = 15 pF.** Symptom: over 30 seeds at ff_cold the weakest seed's zeta
+  was 0.27 at about 15 uA with two references (tb_fllcp_mc.py, a candidate). Cause: the
+  mirrors at 0.6 uA a fin, in weak inversion (sigma 40-45 %). Fix: 8 uA a fin (1/4-fin
+  diodes, 5/20-fin outputs), 30-40 uA: sigma 16 %, weakest zeta 0.83 at ff_cold.
 
 ## ring bench's CPU (R3-14)
 
