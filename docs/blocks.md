@@ -239,7 +239,11 @@ left out for CPU: the deck takes about 3.5 minutes a 20 ns run). At tt, the whol
 before its chain section was fixed, with 2 ps steps, gave N = 12 and 16 at 4.0 GHz, 16 at
 6.5 GHz exact, first period at N = 12 exact, CNTCK ratio 8.000, CK to DIVCK 33.5 ps, divbuf +
 div 72.6 / 52.6 uW with CNTEN high / low (N = 12, 4 GHz).
-Open: the ratio runs at the other corners with the new chain; a hold of microseconds at
+Whole deck at tt (820 s): N = 12, 16 at 4.0 GHz, 12, 15, 16 at 6.5 GHz exact, CNTCK ratio
+8.000 at both, CK to DIVCK 33.9 ps, 72.2 / 52.7 uW; chain at 6.5 GHz cnt_err 0, but at 4.0 GHz
+cnt_err = 8 over 40 gated edges (one CNTCK period; no state change while stopped): not
+yet traced (a real miscount or the edge count at the run's start).
+Open: the 4.0 GHz cnt_err; the ratio runs at the other corners with the new chain; a hold of microseconds at
 105 C is by construction (every node static) but not simulated (docs/failures.md); NSEL 5-7
 give N = 16, not 17-19.
 
