@@ -14,8 +14,8 @@ Measured here (schematic, this corner's header and netlist):
             +-VDD/7 and at two null codes (bench/tb_model_fllcp.sp, one deck a die); for the
             matched die the same pump with PEN pulsed, one ring period a reference cycle,
             gives the average over a cycle against the DC current and the charge's centre
-  filter    R, C1, C2 of ip/lpf.sp as the netlist states them; Rcal as lpf holds VCTRL
-            with PCAL high (its current-to-voltage at DC)
+  filter    R, C1, C2 and Rcal of ip/lpf.sp as the netlist states them (Rcal with the
+            VMID tap's RCAL_TAP)
   helper    fllcp's up and down currents at VMID (the same deck)
 The trim (the RTL's arithmetic on these blocks): band search at VMID, 5 trials of 8 counted
 cycles (f/2 resolution); pick pair at PCODE 16 through Rcal, 2 x 48 cycles: D, the offset S
@@ -78,7 +78,9 @@ RING_STEP = "6p"               # 42 steps a period at 4 GHz: f 0.17 % under a 2 
                                # same for every die, so a seed's shift against the matched holds
 PUMP_SWEEP, PUMP_STEP = 0.3, 0.05    # sscp's input sweep at DC, V
 NULL_PROBE = 32                # null codes 128 -+ 32 measure the null's step
-RCAL_PROBE_A = 0.5e-6          # the current that measures Rcal
+RCAL_TAP = 12.0e3              # VMID's ladder tap and the switch behind lpf's Rcal line: 330.0k
+                               # at tt with a probe current into VCTRL (318k on the line); the
+                               # probe's deck (lpf with PCAL high) had no operating point at ss_cold
 PULSE_VIN = (-0.1, 0.0, 0.1)   # the matched pump's pulsed points (V)
 PULSE_N = (16,)                # ... at these ratios (at tt 12 gave a gain 0.5 % above 16's)
 PULSE_RISE = 40e-12            # PEN's edges in the pulsed run (15 ps stopped ngspice at the first
@@ -495,19 +497,20 @@ def lock_vctrl(curve, f_target, vlo, vhi, scale=1.0):
     return float(brentq(g, vlo, vhi, xtol=1e-7))
 
 
-def filter_values(netlist, rscale, cscale):
-    """R, C1, C2 of lpf as the netlist states them (R1, C1, C2 of .subckt lpf), with the
-    corner's scales applied: (ohm, F, F)."""
+def filter_values(netlist, rscale, cscale, names=("R1", "C1", "C2")):
+    """R, C1, C2 of lpf as the netlist states them (R1, C1, C2 of .subckt lpf, or `names`),
+    with the corner's scales applied: (ohm, F, F)."""
     body = re.search(r"(?ims)^\.subckt\s+lpf\b(.*?)^\.ends", netlist)
     if not body:
         raise BenchError("no subcircuit lpf in the netlist")
     out = {}
-    for name, scale in (("R1", rscale), ("C1", cscale), ("C2", cscale)):
+    for name in names:
+        scale = rscale if name.upper().startswith("R") else cscale
         m = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*([0-9.]+)([a-z]*)\s*\*\s*([rc])scale\s*\}}", body.group(1))
         if not m:
             raise BenchError(f"lpf: no line {name} with a value {{X*rscale}} or {{X*cscale}}")
         out[name] = spice_number(m.group(1) + m.group(2)) * scale
-    return out["R1"], out["C1"], out["C2"]
+    return tuple(out[name] for name in names)
 
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
@@ -836,7 +839,7 @@ def pump_control(name, vdd, pulsed=False):
     deck holds four: code 16 swept (fllcp's up current beside it), code 31 at GROUP_VIN (the
     small slices together), PCAL at +VDD/7 (fllcp's down current beside it) and -VDD/7. The
     matched deck (pulsed) adds each small slice swept, the null's probes, sscp at code 16
-    with PEN pulsed at N = 16 and 12, and Rcal (lpf with PCAL high, a current into VCTRL)."""
+    with PEN pulsed at PULSE_N."""
     def level(bit):
         return f"{bit * vdd:.4f}"
 
@@ -864,11 +867,6 @@ def pump_control(name, vdd, pulsed=False):
         for o, tag in ((ONULL_MID + NULL_PROBE, "hi"), (ONULL_MID - NULL_PROBE, "lo")):
             c += [*null(o), sweep, f"wrdata {name}_null{tag}.txt i(Vcp)", "destroy all"]
         c += null(ONULL_MID)
-        for sign, tag in ((1, "p"), (-1, "m")):
-            c += [f"alter Irc dc = {sign * RCAL_PROBE_A:.3e}", "op", f"let vr_{tag} = v(vrc)",
-                  f"echo vr_{tag} = $&vr_{tag}", "destroy all"]
-        # Irc off again: its current into the ladder's VMID moved the pump's gain 4 % at tt
-        c += ["alter Irc dc = 0"]
         tref = 1 / F_REF
         for n in PULSE_N:
             width = 1 / (n * F_REF) - PULSE_RISE
@@ -923,7 +921,6 @@ def pump_figures(run, name, pulsed=False, matched=None):
         zeros = {tag: Pump._invert(*curve(f"null{tag}"), 0.0) for tag in ("hi", "lo")}
         # a code above 128 adds (code - 128) LSB to the input: the zero moves down by that
         out["null_lsb"] = (zeros["lo"] - zeros["hi"]) / (2 * NULL_PROBE)
-        out["rcal"] = (figure(log, "vr_p") - figure(log, "vr_m")) / (2 * RCAL_PROBE_A)
         tref = 1 / F_REF
         out["pulses"] = {}
         for n in PULSE_N:
@@ -1048,7 +1045,7 @@ def bench_model(run):
     if failed["pump"]:
         raise BenchError(f"the matched pump deck: {failed['pump']}; see {run.dir / 'pump.log'}")
     pf = pump_figures(run, "pump", pulsed=True)
-    rcal = pf["rcal"]
+    rcal = (filter_values(netlist, rscale, cscale, ("Rcal",))[0] + RCAL_TAP * rscale)
     dc16 = [float(np.interp(v, *pf["bits"][16])) for v in PULSE_VIN]
     pulse = {n: pulse_timing(pf["pulses"], dc16, n, 0.0) for n in PULSE_N}
     base = {"_source": f"bench/model_bench.py at {run.corner} (schematic block figures; see the bench's docstring)",

@@ -1,10 +1,10 @@
-tb_model_fllcp: one die's two pumps, fllcp and sscp, into VCTRL held at a voltage, and lpf's Rcal
-* The bench script (bench/model_bench.py) makes each control source below a function of one
-* swept variable and appends the .control block: one DC sweep gives fllcp's up and down
-* currents, sscp's current against VSP - VSN for each slice with PEN high, at PCAL +-VDD/7
-* and at two null codes, and Rcal (lpf with PCAL high, a current into VCTRL); for the matched
-* die sscp at code 16 with PEN pulsed, one ring period a reference cycle, gives the average
-* over a cycle. For a seed it swaps in that seed's bias, fllcp and sscp.
+tb_model_fllcp: one die's two pumps, fllcp and sscp, into VCTRL held at a voltage
+* The bench script (bench/model_bench.py) appends the .control block, which alters the
+* control sources below between analyses: fllcp's up and down currents, sscp's current
+* against VSP - VSN with PEN high at codes 16 and 31 (the matched die: each slice), at PCAL
+* +-VDD/7 and (matched) at two null codes; for the matched die sscp at code 16 with PEN
+* pulsed, one ring period a reference cycle, gives the average over a cycle. For a seed it
+* swaps in that seed's bias, fllcp and sscp.
 * VBN from the real bias block, as in the loop.
 .include header.spice
 .include cells.spice
@@ -49,11 +49,4 @@ Vo1 o1 0 0
 Vo0 o0 0 0
 Xp vsp vsn pen ssen pcal psgn c4 c3 c2 c1 c0 o7 o6 o5 o4 o3 o2 o1 o0 vcp vbn vdd 0 sscp
 Vcp vcp 0 {vc}
-* lpf with PCAL high: VCTRL returned to VMID through Rcal; Irc pushes a current into it
-Irc 0 vrc 0
-Vf1 frc1 0 0
-Vf0 frc0 0 0
-Vpre pre 0 0
-Vpl pcl 0 {vdd}
-Xl vrc frc1 frc0 pre pcl vlo vmid vhi vdd 0 lpf
 .end

@@ -248,6 +248,13 @@ def test_filter_values_scaled():
     assert r == pytest.approx(12e3) and c1 == pytest.approx(27e-12) and c2 == pytest.approx(0.27e-12)
 
 
+def test_filter_values_rcal():
+    lpf = LPF.replace("C2 VCTRL", "Rcal RCX VMID {318k*rscale}    $ to VMID in PCAL\nC2 VCTRL")
+    assert mb.filter_values(lpf, 1.2, 0.9, ("Rcal",)) == (pytest.approx(381.6e3),)
+    with pytest.raises(BenchError):
+        mb.filter_values(LPF, 1.0, 1.0, ("Rcal",))
+
+
 def test_filter_values_garbled():
     with pytest.raises(BenchError):
         mb.filter_values(LPF.replace("{10k*rscale}", "10k"), 1, 1)
@@ -389,8 +396,6 @@ def test_pump_control_analyses():
     assert sum(1 for c in seed if c.startswith(("dc ", "op"))) == 4 and not any(c.startswith("tran") for c in seed)
     matched = mb.pump_control("pump", 0.7, pulsed=True)
     assert sum(1 for c in matched if c.startswith("tran")) == len(mb.PULSE_VIN) * len(mb.PULSE_N)
-    assert "alter Irc dc = 0" in matched                   # off again before the pulsed runs
-    assert matched.index("alter Irc dc = 0") < matched.index(next(c for c in matched if c.startswith("tran")))
 
 
 def write_pump_files(folder, name, g16, z, up, dn, group_scale=1.0):
@@ -419,7 +424,6 @@ class Dir:
 
 def test_pump_figures_from_files(tmp_path):
     log = write_pump_files(tmp_path, "pump", 30e-6, 0.02, 11e-6, 12e-6)
-    log += "vr_p = 0.5225\nvr_m = 0.1775\n"
     (tmp_path / "pump.log").write_text(log)
     t = np.linspace(0, 9e-9, 9001)
     for n in mb.PULSE_N:
@@ -430,7 +434,6 @@ def test_pump_figures_from_files(tmp_path):
     pf = mb.pump_figures(Dir(tmp_path), "pump", pulsed=True)
     assert pf["helper"] == (pytest.approx(11e-6), pytest.approx(12e-6))
     assert pf["null_lsb"] == pytest.approx(2.4e-3, rel=1e-6)
-    assert pf["rcal"] == pytest.approx(345e3)
     assert pf["cal"][1] == pytest.approx(30e-6 * 0.08)
     gain, inject, centre = mb.pulse_timing(pf["pulses"], [30e-6 * (v - 0.02) for v in mb.PULSE_VIN], 16, 0.0)
     assert gain == pytest.approx(1.0, rel=2e-3) and inject == pytest.approx(0.0, abs=1e-12)

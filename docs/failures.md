@@ -955,3 +955,8 @@ constant; the run may simply need to be longer there).
   or two codes use up N_TRY = 5. Cause: the node's null step is not D / 80 where the pump's
   offset sits (seeds' zeros +31 to +272 mV at code 16, one past the null's range). Open:
   rtl/bw_trim.sv's beat search and sscp's offset (not the model's files).
+- At ss_cold the pump deck found no operating point (gmin, true gmin and source stepping
+  failed, trouble at VHI) while it held lpf with PCAL high for Rcal's probe; bias and lpf
+  alone fail the same way, the deck without lpf solves in 0.8 s. Fix in the bench: Rcal
+  from lpf's netlist line plus the VMID tap's 12 k (the tt probe's 330.0 k). lpf's DC
+  point with PCAL high at ss_cold is open for lpf's designer.
