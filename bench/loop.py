@@ -17,8 +17,8 @@ import numpy as np  # noqa: E402
 from bench import measure  # noqa: E402
 from bench.loop_lock import T_OUT, LockRun, lock_figures, model_agreement  # noqa: E402
 from bench.loop_settle import settle_deck, settle_figures  # noqa: E402
-from bench.run import (F_TARGET, BenchError, after, band_bits, diff_edges, edges,  # noqa: E402
-                       main, ring_bias_point, ring_table, window)
+from bench.run import (F_TARGET, BenchError, RingPipe, after, band_bits, diff_edges, edges,  # noqa: E402
+                       main, ring_bias_point, window)
 
 # ---------------------------------------------------------------- the loop
 
@@ -43,28 +43,36 @@ KVCO_PLAN = 2.3e9      # Hz/V at the nominal code (architecture.md, loop budget)
 
 def preset(run):
     """The band and VCTRL for 4.0 GHz at this corner: binary search over BAND at VMID, as
-    the logic's band search does, then VCTRL between the window's ends, then one secant."""
+    the logic's band search does, then VCTRL between the window's ends, then one secant.
+    Every point runs in one ngspice process (bench/run.py RingPipe) from its operating
+    point and kick, read until settled as the ring bench reads its table."""
     vlo, vhi, _ = window(run)
     vmid = (vlo + vhi) / 2
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        (_, _, f), = ring_table(run, [trial], [vmid], f"search{bit}")
-        if f <= F_TARGET:          # frequency rises with the band code
-            band = trial
-    candidates = [b for b in (band, band + 1) if b < 32]
-    for b in candidates:
-        rows = ring_table(run, [b], [vlo, vmid, vhi], f"band{b}")
-        f = [row[2] for row in rows]
-        if min(f) <= F_TARGET <= max(f):
-            break
-    else:
-        raise BenchError(f"no band reaches 4.0 GHz inside {vlo:.3f}-{vhi:.3f} V near band {band}")
-    volts = [row[1] for row in rows]
-    fit = np.polyfit(volts, f, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
-    vc = roots[0]
-    (_, _, f_vc), = ring_table(run, [b], [vc], "refine")
+    pipe = RingPipe(run, "preset", minutes=30)
+    try:
+        def f_at(b, v, tag):
+            (f, _, _), _ = pipe.point(b, v, run.dir / f"preset_{tag}.txt")
+            return f
+        band = 0
+        for bit in reversed(range(5)):
+            trial = band | (1 << bit)
+            if f_at(trial, vmid, f"search{bit}") <= F_TARGET:     # frequency rises with the band code
+                band = trial
+        for b in (x for x in (band, band + 1) if x < 32):
+            volts = [vlo, vmid, vhi]
+            f = [f_at(b, v, f"band{b}_{k}") for k, v in enumerate(volts)]
+            if min(f) <= F_TARGET <= max(f):
+                break
+        else:
+            raise BenchError(f"no band reaches 4.0 GHz inside {vlo:.3f}-{vhi:.3f} V near band {band}")
+        fit = np.polyfit(volts, f, 2)
+        roots = [r.real for r in np.roots(fit - np.array([0, 0, F_TARGET]))
+                 if abs(r.imag) < 1e-9 and vlo <= r.real <= vhi]
+        vc = roots[0]
+        f_vc = f_at(b, vc, "refine")
+    finally:
+        pipe.close()
+        run.seconds["preset"] = time.monotonic() - pipe.start
     slope = np.polyval(np.polyder(fit), vc)
     vc += (F_TARGET - f_vc) / slope
     fit = np.polyfit(volts + [vc - (F_TARGET - f_vc) / slope], f + [f_vc], 2)

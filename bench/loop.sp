@@ -106,7 +106,7 @@ Crefck refck 0 0.6f
 * steps of at most 3 ps (83 a 4 GHz cycle; every step at 2 ps took 709 s of CPU at tt):
 * the ring's frequency moves with the step, but every figure of this run reads the ring
 * against itself in the same run (presets, Kvco, the step), never against the ring bench
-.option method=trap
+.option method=trap klu
 .tran 1p {tstop} 0 3p uic
 .control
 * the phase part's first look; bench/loop_lock.py sends the rest through the pipe

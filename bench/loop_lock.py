@@ -209,7 +209,7 @@ def lock_figures(run, lock, ph, fit):
     offset, errors = measure.start_errors_deg(phases, held, lock_deg, slope)
     # the ring's count between the sampling instants, shifted to half a cycle off lock
     ring_counts = measure.lock_counts(smp - offset / 360 * T_OUT, tap, lock_deg, T_OUT)
-    count_err = measure.count_error(ring_counts, N_LOCK)
+    count_err = measure.lock_count_error(ring_counts, counts, N_LOCK)
     # VCTRL at the sampling edges: before the first pulse, and with the last one still on
     vct = np.interp(smp, t, w["v(vctrl)"])
     step = vct[-1] - vct[0]
@@ -238,6 +238,9 @@ def lock_figures(run, lock, ph, fit):
     print(f"vctrl_start_v = {lock.vc_start:.5f}")
     print(f"lock_free_ppm = {(lock.f_free / F_TARGET - 1) * 1e6:.1f}")
     print(f"lock_div_gap_ps = {lock.gap * 1e12:.1f}")
+    print("note: count_err is the larger of the ring's and the divider's count errors against N (R5-11)")
+    print(f"ring_count_err = {measure.count_error(ring_counts, N_LOCK)}")
+    print(f"div_count_err = {measure.count_error(counts, N_LOCK)}")
     print(f"count_err = {count_err}")
     print(f"ring_count_min = {ring_counts.min()}")
     print(f"ring_count_max = {ring_counts.max()}")

@@ -90,7 +90,7 @@ Crefck refck 0 0.6f
 * node phi the run needed 2 ps (at 4 ps it stopped at ff_cold); with the deviation only,
 * 5 ps runs through at ff_cold, while 8 and 10 ps stop at the first reference edge
 * ("Timestep too small", node ref; docs/failures.md)
-.option method=trap
+.option method=trap klu
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run

@@ -716,6 +716,13 @@ def count_error(counts, n):
     return int(np.max(np.abs(c - int(n))))
 
 
+def lock_count_error(ring_counts, div_counts, n):
+    """The lock run's count error (second review R5-11): the larger of the ring's counts
+    between sampling instants and the divider's counts between its own edges, each as
+    count_error against n. Both lists must hold a count."""
+    return max(count_error(ring_counts, n), count_error(div_counts, n))
+
+
 def correction_sign(start_err_deg, step_v, min_err_deg=1.0, min_step_v=0.0):
     """1 when VCTRL moved against the starting phase error (a leading ring, a positive
     error, needs VCTRL lower), -1 when it moved with it, 0 when it moved by min_step_v or

@@ -140,6 +140,25 @@ def test_lock_counts_refuses():
         m.count_error([], 16)
 
 
+def test_lock_count_error_takes_the_larger_either_way():
+    """R5-11: the divider's miscount counts even when the ring's count holds, and the
+    larger of two unequal errors wins in either order."""
+    assert m.lock_count_error([16] * 9, [16] * 8, 16) == 0
+    assert m.lock_count_error([16] * 9, [16, 17, 16], 16) == 1
+    assert m.lock_count_error([16, 15, 16], [16] * 8, 16) == 1
+    assert m.lock_count_error([16, 18], [15, 16], 16) == 2
+    assert m.lock_count_error([15, 16], [16, 18], 16) == 2
+
+
+def test_lock_count_error_refuses_garbled_counts():
+    with pytest.raises(MeasureError):
+        m.lock_count_error([16, 16], [], 16)
+    with pytest.raises(MeasureError):
+        m.lock_count_error([16, 16.5], [16], 16)
+    with pytest.raises(MeasureError):
+        m.lock_count_error([16], [np.nan], 16)
+
+
 # --------------------------------------------------------------------------------
 # correction_sign and the expected step
 
@@ -293,3 +312,4 @@ def test_equilibrium_deg_garbled(held, slope):
     from bench.run import BenchError
     with pytest.raises(BenchError):
         equilibrium_deg(held, slope)
+
