@@ -139,22 +139,37 @@ offset sd of 0.82 uA and a gm_eff sd of 62 %: neither is held. Input common mode
 0.20 V; no .noise; no wscale = 2.
 
 ## lpf
-Ports `VCTRL FRC1 FRC0 PRE VLO VMID VHI VDD VSS`. R 10k and a series transmission gate to
-C1 30 pF (`PLATE`), C2 0.3 pF on VCTRL. FRC != 00 opens the series gate (C1 keeps its
-charge) and ties VCTRL to a tap; PRE drives VCTRL from VMID and the plate from a switched
-1.5k/1.5k divider. Bias block on the taps, a 96-fin gate load on VCTRL; budget 32 ns.
+Ports `VCTRL FRC1 FRC0 PRE PCAL VLO VMID VHI VDD VSS`. R 10k and a series transmission gate
+to C1 15 pF (`PLATE`), C2 0.3 pF behind its own series gate (`P2`). Priority PRE > PCAL >
+FRC. FRC != 00 opens C1's gate and ties VCTRL to a tap. PCAL opens both gates (C1 and C2
+keep their charge) and returns VCTRL to VMID through Rcal, 318k x rscale (330k x rscale
+at VCTRL with the ladder's VMID tap), so the pump at code 16 moves VCTRL about +-60 mV.
+PRE drives VCTRL from VMID and the plate from a switched 1.5k/1.5k divider whose switch
+stacks have their middle node clamped to the far rail while PRE is low (off leakage).
 
-| bench/tb_lpf.sp | tt | ss_hot | ff_hot |
-|---|---|---|---|
-| settle to VLO from 0.55 V / to VHI from 0.15 V (ns) | 8.1 / 9.3 | 9.5 / 10.6 | 7.0 / 8.0 |
-| settle to VMID from 0.55 / 0.15 V (ns) | 7.8 / 7.4 | 9.6 / 8.4 | 6.2 / 6.5 |
-| PRE from 0 V: plate / VCTRL within 2 mV (ns) | 128 / 71 | 205 / 97 | 106 / 62 |
-| plate offset from VMID after PRE (mV) | 2.3 | -0.7 | 4.2 |
-| released leakage at 0.55 / 0.15 V (nA) | -0.14 / 0.10 | 1.0 / 4.2 | 2.8 / 5.2 |
+Bench: bias block on the taps; VCTRL loaded by 20 fF (ring gates) and 16 gate fins;
+PCAL run with FRC = 11 held (PCAL must win) and a pump stand-in of 0.25 ns pulses each
+4 ns, 0.185 uA average, +56 then -56 cycles; leakage at DC with VCTRL held.
 
-Open: the force path moves VCTRL only, not C1 (a departure from the plan, for speed);
-PRE takes 130-210 ns against the plan's 100 ns; charge injection at release not measured;
-the series gate adds to R and does not follow rscale; ss_cold and ff_cold not run.
+| bench/tb_lpf.sp (schematic, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| force to a tap, within 2 mV, worst of six runs (ns; budget 32) | 10.2 | 13.9 | 11.8 | 7.1 | 8.7 |
+| PRE from 0 V: plate / VCTRL within 2 mV of VMID (ns) | 93 / 56 | 129 / 83 | 175 / 83 | 50 / 32 | 74 / 47 |
+| plate offset from VMID at the end of PRE (mV) | 4.0 | 3.7 | -0.9 | 8.1 | 6.7 |
+| released leakage into VCTRL, largest over VLO..VHI / over 0.15-0.55 V (nA) | 0.13 / 0.16 | 0.08 / 0.11 | 0.26 / 2.17 | 0.15 / 0.17 | 0.33 / 0.75 |
+| PCAL: VCTRL - VMID at +0.185 / -0.185 uA (mV) | 61.1 / -61.0 | 73.5 / -73.3 | 73.4 / -73.3 | 48.8 / -48.8 | 48.8 / -48.8 |
+| PCAL: resistance seen at VCTRL (kohm; 330 x rscale) | 330.0 | 396.7 | 396.4 | 263.7 | 263.8 |
+| PCAL: residual of the -120 mV reversal in cycle 9 (% of the swing) | 2.4 | 4.3 | 4.3 | 1.0 | 1.0 |
+| PCAL: error of a settle 8 + count 48 window from that tail (%) | 0.15 | 0.30 | 0.31 | 0.05 | 0.05 |
+| PCAL: ripple on VCTRL (mV p-p) | 23.9 | 24.3 | 24.2 | 23.4 | 23.4 |
+| PCAL: C2 / plate drift while parked, 448 ns (mV) | -0.12 / 0.02 | -0.07 / 0.02 | -0.05 / 0.03 | -0.24 / 0.01 | -0.17 / 0.01 |
+| plate step at the release (mV) | -0.10 | -0.14 | -0.19 | -0.04 | -0.05 |
+
+The leakage in the window, 0.33 nA at most, holds a static error of about 0.04 degree
+(0.27 V/rad x 1.85 uA/V); the plain PRE stacks gave 4.2 nA at ss_hot. 2.17 nA at 0.55 V
+(ss_hot) is the PMOS force gates with VCTRL above VHI, outside the window.
+Open: PRE takes 175 ns at ss_hot to 2 mV against the plan's 100 ns (the divider's offset
+is pulled in through R C1); the series gates add about 1 % to R and do not follow rscale.
 
 ## ring_cell, ring_bias, ring
 Ports: ring_cell `INP INN OUTP OUTN VCTRL VHIG BAND4 BAND3 BAND2 BAND1 BAND0 VBP VDD VSS`;
@@ -326,19 +341,33 @@ compliance (docs/failures.md); the cure left is a trim or a calibrated (current-
 sink. The leakage holds up to 55 pA of the bench's rshunt; the loop bench was not rerun.
 
 ## sscmp
-Ports `VSP VSN PEN SSERR VDD VSS`. Two PMOS-input StrongARM comparators (2-fin pairs)
-against a reference pair on an internal 700k ladder (threshold VDD/4, 0.175 V at 0.7 V,
-centred on 0.2 V common mode), NOR latches; SSERR = A or B, evaluated on PEN's rise.
+Ports `VSP VSN PEN THR6 THR5 THR4 THR3 THR2 THR1 THR0 SSERR CMPA SGN VDD VSS`.
+Threshold DAC: a 129-tap ladder from VSS to VDD/2 (2.7k units, 128 units above it, 1 uA);
+two 7-level NMOS tree muxes take VRP = tap THR and VRN = tap 128 - THR, so
+VRP - VRN = (THR - 64) VDD/128 about VDD/4, monotonic by construction. Three PMOS-input
+StrongARMs (2-fin signal and reference pairs on one tail): A trips on VSP - VSN > VRP -
+VRN (CMPA), B on VSN - VSP > VRP - VRN, S on VSP - VSN > 0 (reference pair on the VDD/4
+tap; SGN); NOR latches hold each decision; SSERR = A or B. Evaluate window: from PEN's
+rise (NOR of PEN and a node S charged while PEN is high) until S decays through 120k /
+6 fF, then reset for the rest of the cycle, so the reset's kick lands after the pump's
+window.
 
-| bench/tb_sscmp.sp, tt (threshold within one 5-10 mV step under the value) | +threshold / -threshold (mV) | kick, common / differential (mV) |
-|---|---|---|
-| common mode 0.20 V | +175 / -175 | 8.7 / -2.4 |
-| common mode 0.15 / 0.25 V | +155 / +210 (positive side only) | - |
+| bench/tb_sscmp.sp, schematic, wscale 2 | tt |
+|---|---|
+| DAC LSB (mV); over VDD/128 | 5.424; 0.992 |
+| DAC range (mV), code 0 / 127; code 64 | -347.1 / +341.7; -0.003 |
+| DAC steps (LSB), min / max; INL (LSB) | 0.997 / 1.003; 0.046 |
+| CMPA trip, code 10 / 64 / 118 at 0.16 V common mode (mV; nominal -295.3 / 0 / +295.3) | -290.0 / -0.3 / +290.0 |
+| CMPA trip at code 118, common mode 0.12 / 0.20 V (mV) | < 275.6 / > 315.0 (outside the +-20 mV bracket) |
+| SSERR lower trip, code 118 (mV) | -288.8 |
+| SGN trip (mV) | -0.3 |
+| decision, PEN's rise to the latch, 1 mV over the trip at code 118 (ps) | 94 |
+| evaluate window, PEN's rise to reset (ps) | 960 |
 
-SSERR clears on the first evaluation at zero input after each ramp. Open: the threshold
-follows the common mode (0.7 A_d met near 0.2 V only); each evaluation kicks the 10 fF
-holds; ss_cold and ff_hot ran with the earlier 3-fin pairs only, ss_hot and ff_cold not
-at all; the bench does not print the input load (budget 0.5 fF); no mismatch run.
+All 128 codes at tt (a run of the deck's first version): steps 0.997-1.004 LSB,
+monotonic. Trip points to 0.6 mV (six bisection steps).
+Open: the threshold's gain follows the input common mode (failures.md); the other
+corners; the offsets over seeds (bench/tb_sscmp_mc.py, not yet run).
 
 ## vmon
 Ports `VCTRL VLO VHI REFCK VCLO VCHI VDD VSS`. A PMOS-input (low) and an NMOS-input (high)

@@ -103,6 +103,16 @@ docs/blocks.md carries them.
 - **lpf: released drift at ss_hot.** Symptom: 0.33 mV/us (10 nA) (tb_lpf.sp, ss_hot).
   Cause: single rvt PRE switches (24 and 16 fins) leaking into C1 at Vgs = 0. Fix:
   stacked switches: 4.2 nA, 0.14 mV/us.
+- **lpf: 4.2 nA into C1 at ss_hot (0.15 V).** Cause: the stacked PMOS PRE switch (24 fins
+  rvt) still leaked 4.3 nA at Vgs = 0 (found by removing device groups at DC). Fix: the
+  stacks' middle nodes clamped to the far rail while PRE is low (1-fin switch), half the
+  fins for the 15 pF C1: 0.26 nA in VLO..VHI at ss_hot (tb_lpf.sp).
+- **lpf: Rcal read 3.6 % high.** Symptom: 342k at VCTRL for 330k (tb_lpf.sp, tt). Cause:
+  the ladder's VMID tap (about 10k x rscale) and the switch in series. Fix: Rcal 318k:
+  330.0k at tt, within 0.2 % at every corner.
+- **tb_lpf.sp: no operating point at ss_cold; precharge aborted at ff_cold.** Cause: VCTRL
+  floating at DC (pA of leakage); "timestep too small" at PRE's edge with a 20 ps
+  maximum step. Fix: VCTRL held through Rk = 1 ohm for the operating points; 10 ps.
 - **sscp: PMOS lines named P...** Symptom: "model type mismatch". Cause: a FinFET line
   must start with N. Fix: PMOS names begin NP.
 - **sscp: offset and gain off in the first cut.** Symptom: output offset 0.29 uA and
@@ -195,14 +205,18 @@ run-time deck outside the repository, docs/blocks.md):
 
 ## sscmp
 
-- **Threshold follows the input common mode.** Symptom: +175 / 155 / 210 mV at common
-  mode 0.20 / 0.15 / 0.25 V (tb_sscmp.sp, tt, 2-fin pairs). Cause: in a shared-tail
-  two-pair comparator the signal pair's transconductance follows its own common mode,
-  the reference pair's sits at the ladder's 0.2 V. slvt inputs and a wider tail gave no
-  change. Not fixed.
+- **Threshold follows the input common mode.** Symptom (first interface): +175 / 155 /
+  210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed DAC: CMPA's trip at code
+  118 (nominal 295.3 mV) is 290.0 mV at 0.16 V, under 275.6 at 0.12 V and over 315.0 at
+  0.20 V (tb_sscmp.sp, tt): the threshold's gain moves about 7 % for 40 mV, and A_d's
+  read with it. Cause: the signal pair's transconductance follows its own common mode,
+  the reference pair's sits at the ladder's VDD/4. Not fixed.
 - **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
   a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
   2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
+- **Bench: bisection never moved (ngspice).** Symptom: every trip at its bracket's edge.
+  Cause: `>` in a control line is a redirection in ngspice (`let high = dq > x` wrote a
+  file). Fix: `gt` and `lt`.
 
 ## vmon
 
