@@ -15,7 +15,7 @@ from types import SimpleNamespace  # noqa: E402
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.loop_lock import T_OUT, LockRun, lock_figures, model_agreement  # noqa: E402
+from bench.loop_lock import T_OUT, LockRun, kick_windows, lock_figures, model_agreement  # noqa: E402
 from bench.loop_settle import settle_deck, settle_figures  # noqa: E402
 from bench.run import (F_TARGET, BenchError, RingPipe, after, band_bits, diff_edges, edges,  # noqa: E402
                        main, ring_bias_point, window)
@@ -38,6 +38,8 @@ PHASE_NS = 14
 PHASE_STEP_NS = 2
 PHASE_MAX_NS = 30
 PCODE_NOMINAL = 16
+ONULL_MATCHED = 128    # sscp's offset null at no offset (offset binary)
+THR_SHARE = 0.7        # SSERR's threshold: 0.7 of the sampler's peak, THR = 64 + 0.7 A (A in LSB)
 KVCO_PLAN = 2.3e9      # Hz/V at the nominal code (architecture.md, loop budget)
 
 
@@ -89,7 +91,8 @@ def bench_loop(run):
     print(f"pcode_preset = {pcode}")
     print(f"vctrl_preset_v = {vc:.4f}")
     print(f"kvco_ghz_per_v = {np.polyval(np.polyder(fit), vc) / 1e9:.4f}")
-    codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode}
+    # ONULL at the code the trim sets on a matched die (offset binary, 128 = no null)
+    codes = {**band_bits(band), "vc0": f"{vc:.5f}", "pcode": pcode, "onull": ONULL_MATCHED}
     bias = ring_bias_point(run, band, vc)
     codes.update({f"{name}0": f"{bias[name]:.5f}" for name in ("vhig", "vsw")})
     # the bias block at its operating point from t = 0, as on a die whose sequencer let it
@@ -103,7 +106,9 @@ def bench_loop(run):
 
         def settle():
             try:
-                run.ngspice_many({"settle": settle_deck(codes, ph, fit, pcode)}, minutes=80)
+                # about 63 CPU-minutes at tt on the R5 blocks (sscmp's threshold DAC alone is
+                # about half its FinFETs): 120 minutes of wall on a shared machine
+                run.ngspice_many({"settle": settle_deck(codes, ph, fit, pcode)}, minutes=120)
             except Exception as error:                     # handed to the main thread
                 failed.append(error)
         side = threading.Thread(target=settle)
@@ -122,20 +127,34 @@ def bench_loop(run):
     model_agreement(run, ph, fit, band, pcode, res, lock, held["held_lock"])
 
 
+def thr_code(a_d, vdd):
+    """sscmp's THR for the loop runs: 64 + THR_SHARE x A, A the sampler's peak (A_d, V a
+    radian, for v = A_d sin(phase)) in the DAC's steps of VDD/128, clipped to 65..127."""
+    try:
+        a, v = float(a_d), float(vdd)
+    except (TypeError, ValueError):
+        raise BenchError(f"thr_code: A_d {a_d!r} or VDD {vdd!r} is not a number") from None
+    if not (np.isfinite(a) and np.isfinite(v)) or a <= 0 or v <= 0:
+        raise BenchError(f"thr_code: A_d {a!r} V/rad and VDD {v!r} V must be positive")
+    return int(min(127, max(65, 64 + round(THR_SHARE * a / (v / 128)))))
+
+
 def phase_run(run, lock, vc, fit):
     """1. Phase part: the whole transistor loop with both pumps off, reference from 1 ns,
     run on until the ring's frequency has settled. It gives the ring's frequency at the
-    preset, the sampling instant after a REF edge, the isobuf delay, the tap and the
-    divider's edges."""
+    preset, the sampling instant after a REF edge, the tap (its stable crossing, slope,
+    amplitude), the ring clock CK's place on the tap and the divider's edges."""
     t_look = PHASE_NS
     while True:
         w = lock.wave
         tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
         # The frequency is read once the ring has stopped moving: its start from the initial
         # conditions pulls it by hundreds of ppm for some ns after the amplitude has settled
-        # (second review R3-2), so only the tail of 1 ns groups that agree within 50 ppm counts.
+        # (second review R3-2), so only the tail of 1 ns groups that agree within 50 ppm counts,
+        # each group of periods clear of the sampler's kicks.
         try:
-            f_loop, t_settled = measure.settled_frequency(tap, group=4, tol_ppm=50, min_groups=4)
+            f_loop, t_settled = measure.settled_frequency(tap, group=4, tol_ppm=50, min_groups=4,
+                                                          skip=kick_windows(w, run.vdd))
             div = edges(w, "v(divck)", run.vdd / 2)
             if not np.any(div > t_settled):
                 raise measure.MeasureError(f"no divided edge after {t_settled:.4g} s")
@@ -151,28 +170,35 @@ def phase_run(run, lock, vc, fit):
     ref = edges(w, "v(ref)", vdd / 2)
     hold = edges(w, "v(xpll.smp)", vdd / 2, "fall")
     refck = edges(w, "v(refck)", vdd / 2)
-    # The loop's stable point is the isobuf output's falling zero crossing: VSP > VSN
-    # charges VCTRL up, the ring gains phase, and the next sample lands later on the wave.
-    iso_v = w["v(xpll.isop)"] - w["v(xpll.ison)"]
-    iso = measure.crossings(w["time"], iso_v, 0.0, "fall")
+    # The loop's stable point is the tap's falling zero crossing (sspd samples P0/N0 itself):
+    # VSP > VSN charges VCTRL up, the ring gains phase, and the next sample lands later on
+    # the wave.
+    tap_v = w["v(xpll.p0)"] - w["v(xpll.n0)"]
+    fall = measure.crossings(w["time"], tap_v, 0.0, "fall")
     div = div[div > t_settled]
     late = w["time"] > t_settled
-    # A_d from the real tap: the isobuf output's slope at its falling zero crossings (V a
-    # radian of the ring), away from the sampler's edges, once settled
-    calm = iso[(iso > t_settled) & (np.min(np.abs(iso[:, None] - hold[None, :]), axis=1) > T_OUT)]
+    # A_d from the real tap: its slope at the falling zero crossings (V a radian of the
+    # ring), away from the sampler's edges, once settled
+    calm = fall[(fall > t_settled) & (np.min(np.abs(fall[:, None] - hold[None, :]), axis=1) > T_OUT)]
     if not calm.size:
-        raise BenchError("phase run: no isobuf crossing away from the sampler's edges once settled")
+        raise BenchError("phase run: no falling tap crossing away from the sampler's edges once settled")
+    ck = edges(w, "v(xpll.ck)", vdd / 2)
+    ck = ck[ck > t_settled]
+    if not ck.size:
+        raise BenchError(f"phase run: no rising CK edge after {t_settled:.4g} s")
     # PEN's rise after the sampling edge: the lock part raises SSEN between the two
     pen = edges(w, "v(xpll.pen)", vdd / 2)
     held = hold[(hold > ref[0]) & (hold < pen[-1])] if pen.size else hold[:0]
     if not held.size:
         raise BenchError("phase run: no PEN rise after a sampling edge")
     d_pen = after(pen, held[-1]) - held[-1]
-    a_d = -np.median(np.interp(calm, w["time"], np.gradient(iso_v, w["time"]))) / (2 * np.pi * f_loop)
+    a_d = -np.median(np.interp(calm, w["time"], np.gradient(tap_v, w["time"]))) / (2 * np.pi * f_loop)
     ph = SimpleNamespace(
         d_hold=after(hold, ref[-1]) - ref[-1],               # REF edge -> sampling instant
         d_refck=after(refck, ref[-1]) - ref[-1],             # REF edge -> REFCK edge
-        d_iso=(after(iso, tap[-4]) - tap[-4]) % T_OUT,       # ring tap -> isobuf output
+        d_lock=(after(fall, tap[-4]) - tap[-4]) % T_OUT,     # tap's rising -> falling crossing
+        d_ck=(ck[-1] - tap[tap < ck[-1]][-1]) % T_OUT,       # tap's rising crossing -> CK's rise
+        thr=thr_code(a_d, vdd),
         tdiv=(div[-1] - tap[tap < div[-1]][-1]) % T_OUT,     # divider delay modulo an output cycle
         vamp=(np.max(w["v(xpll.p0)"][late]) - np.min(w["v(xpll.p0)"][late])) / 2,
         vcm=np.mean(w["v(xpll.p0)"][late]),
@@ -188,7 +214,9 @@ def phase_run(run, lock, vc, fit):
     print(f"vctrl_lock_v = {ph.vc_lock:.5f}")
     print(f"hold_delay_ps = {ph.d_hold * 1e12:.1f}")
     print(f"refck_delay_ps = {ph.d_refck * 1e12:.1f}")
-    print(f"isobuf_delay_ps = {ph.d_iso * 1e12:.1f}")
+    print(f"tap_fall_ps = {ph.d_lock * 1e12:.1f}")
+    print(f"ck_delay_ps = {ph.d_ck * 1e12:.1f}")
+    print(f"thr_code = {ph.thr}")
     print(f"pen_delay_ps = {d_pen * 1e12:.1f}")
     print(f"tap_amp_mv = {ph.vamp * 1e3:.1f}")
     print(f"ad_tap_v_per_rad = {a_d:.4f}")

@@ -8,13 +8,14 @@ ringclock loop: the whole PLL in transistors at N = 16 (4.0 GHz) from preset cod
 * The bench script sets the .params below (band, preset VCTRL, codes). Every analog block
 * is its transistor schematic with stated wire loads; the logic's outputs are static levels
 * here, since the logic (rtl/) holds them still through a locked run: BAND and PCODE preset, NSEL = 4
-* (N = 16), SSEN high, DZW wide, FLLEN high, FRC released, PRE low, CNTEN low.
+* (N = 16), SSEN high, DZW wide, FLLEN high, FRC released, PRE low, CNTEN low, PCAL and
+* PSGN low, ONULL at the trim's code (128 on a matched die), THR at 0.7 of the sampler's peak.
 .include header.spice
 .include cells.spice
 .include ip/ring.sp
 .include ip/ringclock.sp
 .param band4=1 band3=0 band2=0 band1=0 band0=0 vc0=0.35
-.param pcode=16 ssen=1 fllen=1 tref0=1n ton=1 tstop=100n
+.param pcode=16 ssen=1 fllen=1 tref0=1n ton=1 tstop=100n onull=128 thr=64
 VDD vdd 0 {vdd}
 * the reference: a 250 MHz square wave, 0..VDD, 25 ps edges, through 200 ohm
 Vref refs 0 pulse(0 {vdd} {tref0} 25p 25p {2n-25p} 4n)
@@ -66,13 +67,53 @@ Rfrc1 lows frc1 1k
 Rfrc0 lows frc0 1k
 Rpre lows pre 1k
 Rcnten lows cnten 1k
+Rpcal lows pcal 1k
+Rpsgn lows psgn 1k
+* ONULL (offset binary, 128 = none) and THR (offset binary, 64 = 0)
+.param on7='floor(onull/128)' on6='floor(onull/64)-2*floor(onull/128)' on5='floor(onull/32)-2*floor(onull/64)'
+.param on4='floor(onull/16)-2*floor(onull/32)' on3='floor(onull/8)-2*floor(onull/16)' on2='floor(onull/4)-2*floor(onull/8)'
+.param on1='floor(onull/2)-2*floor(onull/4)' on0='onull-2*floor(onull/2)'
+Von7 on7s 0 {on7*vdd}
+Ron7 on7s on7 1k
+Von6 on6s 0 {on6*vdd}
+Ron6 on6s on6 1k
+Von5 on5s 0 {on5*vdd}
+Ron5 on5s on5 1k
+Von4 on4s 0 {on4*vdd}
+Ron4 on4s on4 1k
+Von3 on3s 0 {on3*vdd}
+Ron3 on3s on3 1k
+Von2 on2s 0 {on2*vdd}
+Ron2 on2s on2 1k
+Von1 on1s 0 {on1*vdd}
+Ron1 on1s on1 1k
+Von0 on0s 0 {on0*vdd}
+Ron0 on0s on0 1k
+.param th6='floor(thr/64)' th5='floor(thr/32)-2*floor(thr/64)' th4='floor(thr/16)-2*floor(thr/32)'
+.param th3='floor(thr/8)-2*floor(thr/16)' th2='floor(thr/4)-2*floor(thr/8)' th1='floor(thr/2)-2*floor(thr/4)'
+.param th0='thr-2*floor(thr/2)'
+Vth6 th6s 0 {th6*vdd}
+Rth6 th6s th6 1k
+Vth5 th5s 0 {th5*vdd}
+Rth5 th5s th5 1k
+Vth4 th4s 0 {th4*vdd}
+Rth4 th4s th4 1k
+Vth3 th3s 0 {th3*vdd}
+Rth3 th3s th3 1k
+Vth2 th2s 0 {th2*vdd}
+Rth2 th2s th2 1k
+Vth1 th1s 0 {th1*vdd}
+Rth1 th1s th1 1k
+Vth0 th0s 0 {th0*vdd}
+Rth0 th0s th0 1k
 Xpll ref clkp clkn vctrl b4 b3 b2 b1 b0 pc4 pc3 pc2 pc1 pc0 ns2 ns1 ns0
-+ ssen fllen dzw frc1 frc0 pre cnten sserr vclo vchi flag divck cntck refck vdd 0 ringclock
++ ssen fllen dzw frc1 frc0 pre cnten pcal psgn on7 on6 on5 on4 on3 on2 on1 on0 th6 th5 th4 th3 th2 th1 th0
++ sserr vclo vchi flag divck cntck refck cmpa sgn vdd 0 ringclock
 * The bench's preset of VCTRL and C1's plate between the phase and the lock part (as the
 * .ic below presets them at the start): a source through two ideal switches, closed for
 * wpre from tpre (the script closes them at the first preset and opens them at ton; until
 * then they stay open).
-* Off, each leaks under 1 fA (1e15 ohm); on, 1 ohm charges C1 (30 pF) in 30 ps.
+* Off, each leaks under 1 fA (1e15 ohm); on, 1 ohm charges C1 (15 pF) in 15 ps.
 .param vpre=0.35 tpre=1 wpre=0.3n
 Vpre vpres 0 {vpre}
 Spv vpres vctrl prec 0 swpre
@@ -89,19 +130,22 @@ Cvchi vchi 0 0.6f
 Cflag flag 0 0.6f
 Cdivck divck 0 0.6f
 Ccntck cntck 0 0.6f
+Ccmpa cmpa 0 0.6f
+Csgn sgn 0 0.6f
 Crefck refck 0 0.6f
 * preset: VCTRL and the filter's plate at the 4.0 GHz value; a kick starts the ring.
 * The run starts from these initial conditions (uic) with the supply on: the whole loop
 * has no operating point worth solving (an oscillator, dynamic flops) and ngspice spends
 * minutes failing to find one.
-.ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
+* (C2 sits behind its own series gate, lpf's node P2)
+.ic v(vctrl)={vc0} v(xpll.xlpf.plate)={vc0} v(xpll.xlpf.p2)={vc0} v(xpll.p0)=0.3 v(xpll.n0)=0.05
 * VSW and VHIG start at their operating point (the bench script reads it from the ring's
-* deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2). The replica loops'
-* VBP nodes are left to their amplifiers: forced at t = 0 against amplifiers starting from
-* zero, isobuf's replica latched with no output at ss_cold (docs/failures.md).
+* deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2). The ring replica's
+* VBP node is left to its amplifier: forced at t = 0 against an amplifier starting from zero,
+* a replica latched with no output at ss_cold (docs/failures.md).
 .param vsw0=0.35 vhig0=0.7
 .ic v(xpll.vsw)={vsw0} v(xpll.xring.vhig)={vhig0}
-.save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison)
+.save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.ck)
 + v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(flag) v(xpll.pen)
 * steps of at most 3 ps (83 a 4 GHz cycle; every step at 2 ps took 709 s of CPU at tt):
 * the ring's frequency moves with the step, but every figure of this run reads the ring
@@ -114,7 +158,7 @@ stop when time > 14n
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.isop) v(xpll.ison) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(xpll.pen)
+wrdata loop.txt v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.ck) v(xpll.smp) v(xpll.vsp) v(xpll.vsn) v(xpll.pen)
 echo RINGCLOCK PAUSED
 .endc
 .end

@@ -25,7 +25,7 @@ from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, NgspicePipe, b
                        edges, figure)
 
 LOCK_CYCLES = 10
-# The lock part's aimed starting phase error off the isobuf output's zero crossing, inside
+# The lock part's aimed starting phase error off the tap's falling zero crossing, inside
 # the sampler's linear range, and its sign: the ring lags, so the loop must raise VCTRL
 # against the pump's dump onto VCTRL each cycle (second review R3-5), which pulls it down;
 # one sign only (the CPU budget, R3-14). The pump's offset holds the settled loop some
@@ -38,9 +38,22 @@ FREE_NS = 2.0          # after each preset the ring runs free this long (0.5 ns 
 MODEL_CYCLES = 10      # the model comparison: the phase error at ten sampling instants
 
 LOOP_VECTORS = ["time", "v(clkp)", "v(ref)", "v(divck)", "v(refck)", "v(vctrl)", "i(vdd)",
-                "v(xpll.p0)", "v(xpll.n0)", "v(xpll.isop)", "v(xpll.ison)", "v(xpll.smp)",
+                "v(xpll.p0)", "v(xpll.n0)", "v(xpll.ck)", "v(xpll.smp)",
                 "v(xpll.vsp)", "v(xpll.vsn)", "v(xpll.pen)"]
 WRDATA = "wrdata loop.txt " + " ".join(LOOP_VECTORS[1:])
+
+
+def kick_windows(w, vdd):
+    """The windows in which the sampler kicks the ring's tap (its switches and dummy
+    connect and part once a reference cycle, stepping the ring's phase): from 20 ps before
+    each rise of SMP to one output period after its fall."""
+    rise, fall = edges(w, "v(xpll.smp)", vdd / 2), edges(w, "v(xpll.smp)", vdd / 2, "fall")
+    out = []
+    for r in rise:
+        later = fall[fall > r]
+        end = later[0] if later.size else r + 0.2e-9
+        out.append((r - 20e-12, end + T_OUT))
+    return out
 
 
 class LockRun(NgspicePipe):
@@ -57,6 +70,7 @@ class LockRun(NgspicePipe):
             raise BenchError("bench/loop.sp: no single 'stop when time > ...' line in its control block")
         super().__init__(run, "lock", text, minutes)
         self.t_now = 0.0
+        self.onull = int(codes.get("onull", 128))
         self.cpu = {}
         self._wait("RINGCLOCK PAUSED", first_look_ns * 1e-9)
 
@@ -79,12 +93,13 @@ class LockRun(NgspicePipe):
 
     # ------------------------------------------------------------ the lock part
 
-    def free_run(self, vc, t_stop=None, first=False):
+    def free_run(self, vc, t_stop=None, first=False, thr=None):
         """Presets VCTRL and C1's plate to vc, lets the ring run free to t_stop (at least
         HOLD_NS + FREE_NS on) and fits its edges there: (t_fit0, t0, period, wave), the line
         through the tap's edges from t_fit0 on. The first preset closes the preset switches
         and raises SSEN; both stay so through the free runs (the pump runs, its current into
-        the preset source) until the lock part's step opens the switches (lock_part)."""
+        the preset source) until the lock part's step opens the switches (lock_part). The
+        first also sets sscmp's THR to `thr` (the phase part runs at the deck's 64)."""
         t_pre = self.t_now + 10e-12
         t_free = t_pre + HOLD_NS * 1e-9
         t_stop = max(t_stop or 0.0, t_free + FREE_NS * 1e-9)
@@ -93,10 +108,12 @@ class LockRun(NgspicePipe):
             self.t_switch = t_pre
             alters += [f"alter @vprec[pulse] = [ 0 1 {t_pre:.6e} 10p 10p 1 2 ]",
                        f"alter @vssen[pulse] = [ 0 {self.run.vdd} {t_pre + 20e-12:.6e} 20p 20p 1 2 ]"]
+            if thr is not None:
+                alters += [f"alter @vth{bit}[dc] = {((int(thr) >> bit) & 1) * self.run.vdd}" for bit in range(7)]
         w = self.advance(t_stop, alters)
         tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
         t_fit0 = t_free + 0.5e-9                        # the ring after the preset's step
-        t0, period = measure.edge_line(tap, t_fit0, t_stop, T_OUT)
+        t0, period = measure.edge_line(tap, t_fit0, t_stop, T_OUT, skip=kick_windows(w, self.run.vdd))
         return t_fit0, t0, period, w
 
     def lock_part(self, ph):
@@ -104,7 +121,7 @@ class LockRun(NgspicePipe):
         free for FREE_NS and its frequency read; a second preset by the secant through the
         phase part's and that frequency (the whole loop's ring has its own gain, not the ring
         bench's), the ring free again, its frequency and phase read; REF's next edge placed
-        LOCK_ERR_DEG past the isobuf output's stable zero crossing with the divided edge next
+        LOCK_ERR_DEG past the tap's stable (falling) zero crossing with the divided edge next
         to REFCK (and its edge one period before, which samples the free ring at the same
         phase), the preset switches opened and FLLEN raised after the step's first sampling
         instant and before PEN's pulse, then LOCK_CYCLES cycles. SSEN rises at the first
@@ -112,7 +129,7 @@ class LockRun(NgspicePipe):
         charge onto VCTRL (0.6 mV at tt, docs/failures.md), which the preset source takes, so
         that the step starts with the pump running as in a locked loop, a phase error only."""
         vdd = self.run.vdd
-        _, _, period, _ = self.free_run(ph.vc_lock, first=True)
+        _, _, period, _ = self.free_run(ph.vc_lock, first=True, thr=ph.thr)
         f1 = 1 / period
         self.kvco_loop = (f1 - ph.f_loop) / (ph.vc_lock - ph.vc0)
         if not 0.3 * ph.kvco_fit < self.kvco_loop < 3 * ph.kvco_fit:
@@ -132,15 +149,17 @@ class LockRun(NgspicePipe):
         f_free = 1 / period
         t = w["time"]
         tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
-        iso = measure.crossings(t, w["v(xpll.isop)"] - w["v(xpll.ison)"], 0.0, "fall")
-        iso = iso[(iso > t_fit0) & (iso <= t2)]
+        fall = measure.crossings(t, w["v(xpll.p0)"] - w["v(xpll.n0)"], 0.0, "fall")
+        # on the ring's line from the last kick on (edge_line's t0)
+        t_clear = max([t_fit0] + [b for _, b in kick_windows(w, vdd) if b < t2])
+        fall = fall[(fall > t_clear) & (fall <= t2)]
         smp = edges(w, "v(xpll.smp)", vdd / 2, "fall")
-        iso = iso[np.min(np.abs(iso[:, None] - smp[None, :]), axis=1) > T_OUT] if smp.size else iso
-        if not iso.size:
-            raise BenchError("lock: no isobuf crossing in the free-running part")
+        fall = fall[np.min(np.abs(fall[:, None] - smp[None, :]), axis=1) > T_OUT] if smp.size else fall
+        if not fall.size:
+            raise BenchError("lock: no falling tap crossing in the free-running part")
         # the crossings' place on the ring's line (circular mean of their offsets from it)
-        off = np.angle(np.mean(np.exp(2j * np.pi * (iso - t0) / period))) / (2 * np.pi) * period
-        t_iso = t0 + off % period
+        off = np.angle(np.mean(np.exp(2j * np.pi * (fall - t0) / period))) / (2 * np.pi) * period
+        t_fall = t0 + off % period
         # the divided edge: the divider counts the ring's cycles through the preset, so its
         # edges follow the ring's line every N_LOCK edges, each its delay after the ring's
         # edge that made it
@@ -158,7 +177,7 @@ class LockRun(NgspicePipe):
         # to the step's +49 mV the pump sank current for the first 1.5 ns of its first
         # pulse, docs/failures.md), which a loop stepped from lock does not see.
         t_min = t2 + 0.1e-9 + 1 / F_REF
-        tref0, gap = measure.lock_start_ref(t_iso, period, div_edge, t_min, ph.d_hold, ph.d_refck,
+        tref0, gap = measure.lock_start_ref(t_fall, period, div_edge, t_min, ph.d_hold, ph.d_refck,
                                             LOCK_ERR_DEG, N_LOCK, 1 / F_REF)
         ton = tref0 + ph.d_hold + ph.d_pen / 3          # after the first sample, PEN still low
         t_end = tref0 + (LOCK_CYCLES + 0.25) / F_REF
@@ -196,15 +215,15 @@ def lock_figures(run, lock, ph, fit):
     smp = smp[smp > ref[0]]
     held = np.array([w["v(xpll.vsp)"][k] - w["v(xpll.vsn)"][k] for k in t.searchsorted(smp + 20e-12)])
     tap = diff_edges(w, "v(xpll.p0)", "v(xpll.n0)")
-    # The loop's stable point: the ring's phase at the isobuf output's falling zero
-    # crossing, and that output's slope there, read from the cycles the sampler does not
-    # load (more than an output period from its edges).
-    iso_v = w["v(xpll.isop)"] - w["v(xpll.ison)"]
-    iso = measure.crossings(t, iso_v, 0.0, "fall")
-    iso = iso[(iso > ref[0]) & (iso < tap[-1])]
-    iso = iso[np.min(np.abs(iso[:, None] - smp[None, :]), axis=1) > T_OUT]
-    lock_deg = measure.circular_median_deg(measure.ring_phase_deg(tap, iso))
-    slope = -np.median(np.interp(iso, t, np.gradient(iso_v, t))) * T_OUT / 360   # V a degree
+    # The loop's stable point: the ring's phase at the tap's falling zero crossing, and the
+    # tap's slope there, read from the cycles away from the sampler's edges (more than an
+    # output period from them).
+    tap_v = w["v(xpll.p0)"] - w["v(xpll.n0)"]
+    fall = measure.crossings(t, tap_v, 0.0, "fall")
+    fall = fall[(fall > ref[0]) & (fall < tap[-1])]
+    fall = fall[np.min(np.abs(fall[:, None] - smp[None, :]), axis=1) > T_OUT]
+    lock_deg = measure.circular_median_deg(measure.ring_phase_deg(tap, fall))
+    slope = -np.median(np.interp(fall, t, np.gradient(tap_v, t))) * T_OUT / 360   # V a degree
     phases = measure.ring_phase_deg(tap, smp)
     offset, errors = measure.start_errors_deg(phases, held, lock_deg, slope)
     # the ring's count between the sampling instants, shifted to half a cycle off lock
@@ -222,7 +241,9 @@ def lock_figures(run, lock, ph, fit):
         return np.trapezoid(w["v(vctrl)"][k], t[k]) / (t[k][-1] - t[k][0])
     first = mean_v(ref[0], ref[1]) - mean_v(ref[0] - 2e-9, ref[0])
     pump = pump_plan(run)
-    expected = measure.expected_vctrl_step(held[:-1], pump["gm"], pump["d"], 1 / F_REF, pump["c1"], pump["r"])
+    # PEN is one ring period from about 0.25 ns after each sample: no pulse is on at a sampling edge
+    expected = measure.expected_vctrl_step(held[:-1], pump["gm"], pump["d"], 1 / F_REF, pump["c1"], pump["r"],
+                                           last_on=False)
     t0, t1 = ref[1], ref[-1]
     power = measure.avg_power(t, w["i(vdd)"], vdd, t0, t1)
     # a cubic trend takes the remaining settling out of the short window (measure.spur_dbc)
@@ -289,25 +310,64 @@ def corner_scales():
 
 # ---------------------------------------------------------------- the model against it
 
-def pump_dc(run, pcode, vcm, vc):
-    """The pump's gm (A/V) and offset (A) at the loop's code, held common mode and VCTRL: a
-    short DC run of bench/tb_sscp.sp (its sources and pump, +-10 mV as its gm_eff)."""
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck(
-        "tb_sscp", **{f"b{bit}": (pcode >> bit) & 1 for bit in range(5)}, vcm=f"{vcm:.5f}", vc=f"{vc:.5f}"),
-        count=1)
-    control = [".control", "dc Vd -0.01 0.01 0.01", "let iout = i(Vout)",
-               "meas dc ip FIND iout AT=0.01", "meas dc im FIND iout AT=-0.01", "meas dc i0 FIND iout AT=0",
-               "let gm = (ip-im)/0.02", "echo gm_loop = $&gm", "echo ioff_loop = $&i0",
-               "echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", text, count=1)
-    log = run.ngspice("pumpdc", text, minutes=5, transient=False)
+PUMP_DC = """loop bench: sscp's DC gain and offset at the loop's code, held common mode and VCTRL
+.include header.spice
+.include cells.spice
+VDD vdd 0 {vdd}
+Xb vlo vmid vhi vsw vbn vdd 0 bias
+* held inputs VSP/VSN = vcm +- vd/2 through 5 kohm (the sampler's switch), VCTRL held by
+* Vout (its current: the pump's, positive into VCTRL), logic levels through 1 kohm, PEN high
+Vd vdn 0 0
+Vcm cm 0 {vcm}
+Esp spx cm vdn 0 0.5
+Esn snx cm vdn 0 -0.5
+Rsp spx vsp 5k
+Rsn snx vsn 5k
+Vout vctrl 0 {vc}
+Xp vsp vsn pen ssen pcal psgn PCODE ONULL vctrl vbn vdd 0 sscp
+LEVELS
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+Rpen hi pen 1k
+Rssen hi ssen 1k
+Rpcal lo pcal 1k
+Rpsgn lo psgn 1k
+.control
+dc Vd -0.01 0.01 0.01
+let iout = i(Vout)
+meas dc ip FIND iout AT=0.01
+meas dc im FIND iout AT=-0.01
+meas dc i0 FIND iout AT=0
+let gm = (ip-im)/0.02
+echo gm_loop = $&gm
+echo ioff_loop = $&i0
+echo RINGCLOCK DONE
+.endc
+.end
+"""
+
+
+def pump_dc_deck(pcode, onull, vcm, vc):
+    """PUMP_DC for the loop's PCODE and ONULL (logic levels through 1 kohm)."""
+    bits = [(f"pc{b}", (int(pcode) >> b) & 1) for b in range(4, -1, -1)]
+    bits += [(f"on{b}", (int(onull) >> b) & 1) for b in range(7, -1, -1)]
+    levels = "\n".join(f"R{name} {'hi' if v else 'lo'} {name} 1k" for name, v in bits)
+    return (PUMP_DC.replace("{vcm}", f"{vcm:.5f}").replace("{vc}", f"{vc:.5f}")
+            .replace("PCODE", " ".join(n for n, _ in bits[:5])).replace("ONULL", " ".join(n for n, _ in bits[5:]))
+            .replace("LEVELS", levels))
+
+
+def pump_dc(run, pcode, onull, vcm, vc):
+    """The pump's gm (A/V) and offset (A) with PEN held high, at the loop's code and null,
+    held common mode and VCTRL: +-10 mV about vcm (as the pump bench takes gm_eff)."""
+    log = run.ngspice("pumpdc", pump_dc_deck(pcode, onull, vcm, vc), minutes=5, transient=False)
     return figure(log, "gm_loop"), figure(log, "ioff_loop")
 
 
 def equilibrium_deg(held_lock_v, slope_v_per_deg):
     """The loop's settled phase error (degrees, the lock part's sign: positive when the ring
     leads) from the sampler's held voltage once settled: the held voltage is -slope x error
-    about the isobuf output's zero crossing, and the pump's offset, DC and the charge its
+    about the tap's falling zero crossing, and the pump's offset, DC and the charge its
     slices move at each enable, holds the settled loop at -held_lock / slope, not at zero."""
     try:
         h, s = float(held_lock_v), float(slope_v_per_deg)
@@ -327,18 +387,18 @@ def model_agreement(run, ph, fit, band, pcode, res, lock, held_lock):
     step. Both start from the lock part's first sampling instant with its measured error
     and the ring's residual frequency error after the preset (read while it ran free),
     each error taken about the loop's own settled error (equilibrium_deg, from the settle
-    run's held voltage at lock, held_lock, over the lock part's isobuf slope): the pump's
+    run's held voltage at lock, held_lock, over the lock part's tap slope): the pump's
     offset holds the loop there, which the model, with no offset, puts at zero. The model
     takes this corner's gains: Kvco of the whole loop's ring (the secant through the lock
     part's two presets; the ring bench's fit, whose loads differ (R3-11), is printed beside),
-    A_d from the isobuf output's slope in the phase part, gm from a DC run of sscp at the
+    A_d from the tap's slope in the phase part, gm from a DC run of sscp at the
     loop's code, held common mode and VCTRL, PEN's duty and delay from the lock part, R,
     C1 and C2 from ip/lpf.sp with this corner's spread. The figure is the largest gap of
     the phase error over MODEL_CYCLES sampling instants, as a share of the step."""
     from model import loop as model
     kvco_fit = float(np.polyval(np.polyder(fit), lock.vc_start))
     kvco = lock.kvco_loop
-    gm, ioff = pump_dc(run, pcode, res.vcm, lock.vc_start)
+    gm, ioff = pump_dc(run, pcode, lock.onull, res.vcm, lock.vc_start)
     if not gm > 0:
         raise BenchError(f"model agreement: the pump's gm at code {pcode} is {gm} A/V")
     t, pen = res.pen

@@ -10,12 +10,17 @@ import numpy as np  # noqa: E402
 from bench import measure  # noqa: E402
 from bench.run import F_TARGET, N_LOCK, BenchError, bias_ic, deck, edges  # noqa: E402
 
-SETTLE_NS = 420       # the loop's slow tail (R C1 = 300 ns) must fit before the last 20 cycles
+# The run lasts what lock_settled needs: model/loop.py at the plan's gains (C1 15 pF, zeta
+# about 1.5) from START_DEG comes within 1 degree of its settled value 344 ns after the first
+# sample (376 ns at x0.8 of the gain, 316 at x1.2). With C1 halved the tail's tau halves
+# (about 133 ns against 282) but starts twice as far out (13 against 6 degrees), so the run
+# is 400 ns, not half of the 420 it was.
+SETTLE_NS = 400
 TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-1)
 OSC_ROUT = 1000        # ohm: the tap's output resistance in the settle deck (Rp, Rn)
 OSC_CVCTRL = 1e-15     # F: the ring's VCTRL gates in the settle deck (Cvcg)
 TMAX = "5p"           # the largest step: 50 a 4 GHz cycle (bench/loop_settle.sp)
-# The starting phase error, off the isobuf output's zero crossing: a quarter of an output
+# The starting phase error, off the tap's falling zero crossing: a quarter of an output
 # cycle. lock_start asks 45 degrees or more; CI's starts fell 0.5 to 7.3 degrees short of
 # their aim (the pump's offset moves the lock point). Past the sampler's linear range (about
 # 45 degrees) the held error saturates and the pull-in charges the plate the longer (from 90
@@ -32,7 +37,7 @@ def settle_deck(codes, ph, fit, pcode):
     "Timestep too small" at ff_cold (docs/failures.md)."""
     tref0 = 4e-9
     t_h = tref0 + ph.d_hold
-    phi0 = (F_TARGET * ph.d_iso + START_DEG / 360 - F_TARGET * t_h) % N_LOCK
+    phi0 = (F_TARGET * ph.d_lock + START_DEG / 360 - F_TARGET * t_h) % N_LOCK
     phi_th = phi0 + F_TARGET * t_h                     # the phase at the first sample
     phi_e = N_LOCK * math.ceil((phi_th - N_LOCK / 2 - ph.tdiv * F_TARGET) / N_LOCK) + ph.tdiv * F_TARGET
     phidiv0 = phi_e - N_LOCK / 2                       # the divided edge next to that sample, less half
@@ -42,7 +47,8 @@ def settle_deck(codes, ph, fit, pcode):
                 k2=f"{k2:.6e}", phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{ph.vcm:.5f}",
                 vamp=f"{ph.vamp:.5f}", tdiv=f"{ph.tdiv:.4e}", tref0=f"{tref0:.4e}",
                 tstop=f"{SETTLE_NS}n", tmax=TMAX, pcode=pcode, vsw0=codes["vsw0"],
-                rout=OSC_ROUT, cvctrl=OSC_CVCTRL, ring_slope=f"{ph.tap_slope:.6e}")
+                rout=OSC_ROUT, cvctrl=OSC_CVCTRL, ring_slope=f"{ph.tap_slope:.6e}",
+                tck=f"{ph.d_ck:.4e}", onull=codes["onull"], thr=ph.thr)
     if "bias_op" in codes:
         text = re.sub(r"(?im)^\.end\s*$", bias_ic(codes["bias_op"]) + "\n.end", text, count=1)
     return text
@@ -123,8 +129,8 @@ def settle_figures(run):
 def oscillator_fit(run, w):
     """The behavioural oscillator against the real ring at this corner (second review R3-3):
     the tap's differential slope at its zero crossings (the sampler's gain follows it) in
-    the phase run's ring, in the sine the deck writes and at isobuf's input in this run
-    (behind the output resistance and isobuf's load), and the output resistance and VCTRL
+    the phase run's ring, in the sine the deck writes and at the sampler's input in this
+    run (behind the output resistance and the sampler's load), and the output resistance and VCTRL
     load the deck uses."""
     deck_file = run.dir / "settle.sp"
     vamp, f0 = deck_param(deck_file, "vamp"), deck_param(deck_file, "f0")

@@ -606,14 +606,30 @@ def vctrl_at(table, f_target, vlo=None, vhi=None):
 # between samples and the sign of the correction
 
 
-def settled_frequency(edges, group=4, tol_ppm=50.0, min_groups=4):
+def _kicked(starts, ends, skip):
+    """True for each period [starts, ends] that overlaps a window (a, b) of skip."""
+    out = np.zeros(starts.size, dtype=bool)
+    for w in skip:
+        try:
+            a, b = (float(x) for x in w)
+        except (TypeError, ValueError):
+            raise MeasureError(f"skip window {w!r} is not a pair of times") from None
+        if not (math.isfinite(a) and math.isfinite(b)) or b < a:
+            raise MeasureError(f"skip window ({a!r}, {b!r}) is not an interval")
+        out |= (ends > a) & (starts < b)
+    return out
+
+
+def settled_frequency(edges, group=4, tol_ppm=50.0, min_groups=4, skip=()):
     """(f, t_from): the mean frequency of same-direction edges from the point where the
     oscillator has stopped moving, and that point's time.
 
-    The edges are taken in groups of `group` periods; the settled part is the longest
-    tail of groups whose frequencies all lie within tol_ppm of one another (max - min),
-    so a slow drift fails as well as a jump. It must hold min_groups groups at least,
-    else the run is too short for a settled frequency and this raises.
+    The periods that overlap a window of `skip` ((start, end) pairs: the sampler's kicks,
+    which step the ring's phase once a reference cycle) are left out; the others are taken
+    in groups of `group` periods, in order; the settled part is the longest tail of groups
+    whose frequencies all lie within tol_ppm of one another (max - min), so a slow drift
+    fails as well as a jump. It must hold min_groups groups at least, else the run is too
+    short for a settled frequency and this raises.
     """
     e = _increasing(_vec(edges, "edges", 2), "edges")
     group, min_groups = int(group), int(min_groups)
@@ -621,24 +637,29 @@ def settled_frequency(edges, group=4, tol_ppm=50.0, min_groups=4):
         raise MeasureError(f"settled_frequency: group {group} and min_groups {min_groups} "
                            "must be at least 1 and 2")
     tol = _positive(tol_ppm, "tol_ppm") * 1e-6
-    n = (e.size - 1) // group
+    starts, periods = e[:-1], np.diff(e)
+    keep = ~_kicked(starts, e[1:], skip)
+    starts, periods = starts[keep], periods[keep]
+    n = periods.size // group
     if n < min_groups:
-        raise MeasureError(f"settled_frequency: {e.size} edges make {n} groups of {group} "
-                           f"periods, need {min_groups}")
-    start = e.size - 1 - n * group             # the last edge closes the last group
-    f = np.array([group / (e[start + (j + 1) * group] - e[start + j * group]) for j in range(n)])
+        raise MeasureError(f"settled_frequency: {e.size} edges ({periods.size} periods clear of "
+                           f"the skipped windows) make {n} groups of {group} periods, need {min_groups}")
+    first = periods.size - n * group           # the last period closes the last group
+    f = np.array([group / periods[first + j * group:first + (j + 1) * group].sum() for j in range(n)])
     s = n - 1
     while s > 0:
         tail = f[s - 1:]
         if tail.max() - tail.min() > tol * np.median(tail):
             break
         s -= 1
+    t_from = float(starts[first + s * group])
     if n - s < min_groups:
         raise MeasureError(f"settled_frequency: only the last {n - s} groups of {group} periods "
-                           f"(from {e[start + s * group]:.4g} s) agree within {tol_ppm} ppm, "
+                           f"(from {t_from:.4g} s) agree within {tol_ppm} ppm, "
                            f"need {min_groups}: the oscillator is still moving; groups' "
                            f"ppm against the last: {np.round((f / f[-1] - 1) * 1e6, 1).tolist()}")
-    return frequency(e[start + s * group:]), float(e[start + s * group])
+    tail = periods[first + s * group:]
+    return float(tail.size / tail.sum()), t_from
 
 
 def ring_phase_deg(out_edges, instants):
@@ -669,8 +690,8 @@ def start_errors_deg(phases, held, lock_deg, slope_v_per_deg):
     """(offset_deg, errors_deg): the ring's phase error at each sampling instant.
 
     phases: the ring's phase at the sampling clock's edges (ring_phase_deg); lock_deg: its
-    phase at the isobuf output's falling zero crossing, the loop's stable point; held: the
-    sampler's held voltage at each edge; slope_v_per_deg: the isobuf output's falling
+    phase at the tap's falling zero crossing, the loop's stable point; held: the
+    sampler's held voltage at each edge; slope_v_per_deg: the tap's falling
     slope at its crossing, a positive V per degree of the ring. The sampler takes its value
     a fixed delay before its clock's edge: offset_deg is that delay (the circular median
     over the samples of phase - lock + held / slope, since a positive held voltage is a
@@ -743,21 +764,26 @@ def correction_sign(start_err_deg, step_v, min_err_deg=1.0, min_step_v=0.0):
     return 1 if err * step < 0 else -1
 
 
-def expected_vctrl_step(held, gm, d, t_ref, c1, r):
+def expected_vctrl_step(held, gm, d, t_ref, c1, r, last_on=True):
     """VCTRL's step (V) at a sampling instant after the pump's pulses on `held` (V, one a
-    reference cycle, the last one's pulse still on): the plate's share gm d t_ref / C1
-    times their sum, plus the last pulse's current through R."""
+    reference cycle): the plate's share gm d t_ref / C1 times their sum, plus, with
+    last_on, the last pulse's current through R (a pulse still on at the instant; a pump
+    whose pulse ends before the next sample leaves only the plate's share)."""
     h = _vec(held, "held", 1)
     gm, d, t_ref, c1, r = (_positive(x, name) for x, name in
                            ((gm, "gm"), (d, "d"), (t_ref, "t_ref"), (c1, "c1"), (r, "r")))
-    return float(gm * (d * t_ref / c1 * h.sum() + r * h[-1]))
+    return float(gm * (d * t_ref / c1 * h.sum() + (r * h[-1] if last_on else 0.0)))
 
 
-def edge_line(edges, t_from, t_to, period_guess):
+def edge_line(edges, t_from, t_to, period_guess, skip=()):
     """(t0, period): the straight line t = t0 + period * j through a periodic edge train's
     edges inside [t_from, t_to], each numbered j from its distance to the first edge of the
     window over period_guess, which must be within a quarter period (no edge missed or
-    doubled). Least squares; raises with fewer than four edges."""
+    doubled). Least squares; raises with fewer than four edges. A period that overlaps a
+    window of `skip` ((start, end) pairs: the sampler's kicks) splits the edges into
+    segments, each with its own offset and one common period; t0 is the last segment's
+    (the line the edges follow from the last kick on), and that segment must hold two
+    edges at least."""
     e = _increasing(_vec(edges, "edges", 1), "edges")
     guess = _positive(period_guess, "period_guess")
     e = e[(e >= t_from) & (e <= t_to)]
@@ -768,14 +794,19 @@ def edge_line(edges, t_from, t_to, period_guess):
         raise MeasureError(f"edge_line: edge spacings {np.round(steps, 3).tolist()} periods "
                            "are not one period each (a missed or extra edge)")
     j = np.arange(e.size, dtype=float)
-    period, t0 = np.polyfit(j, e, 1)
-    return float(t0), float(period)
+    seg = np.concatenate(([0], np.cumsum(_kicked(e[:-1], e[1:], skip))))
+    segs = np.unique(seg)
+    if np.count_nonzero(seg == segs[-1]) < 2:
+        raise MeasureError("edge_line: the last segment after a skipped window holds under two edges")
+    cols = [j] + [(seg == k).astype(float) for k in segs]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), e, rcond=None)
+    return float(coef[-1]), float(coef[0])
 
 
 def lock_start_ref(t_iso, period, div_edge, t_min, hold_delay, refck_delay, aim_deg,
                    n=16, t_ref=4e-9):
     """The lock part's first reference edge, from a free-running ring's extrapolated
-    isobuf zero crossings t_iso + period * k (the loop's stable point).
+    falling tap crossings t_iso + period * k (the loop's stable point).
 
     The sampling instant (the edge plus hold_delay) is placed aim_deg of an output period
     past a crossing; of the n crossings a reference period allows, the one that puts a

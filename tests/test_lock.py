@@ -94,6 +94,40 @@ def test_start_errors_refuses():
         m.start_errors_deg([200.0], [0.01], float("nan"), 3e-3)
 
 
+def kicked_ring(n, kick=12e-12, every=16, first=5):
+    """A 4 GHz ring whose phase steps forward by `kick` once every `every` periods (the
+    sampler's kick), and the windows around those steps."""
+    e = ring(n)
+    k = np.arange(first, n, every)
+    for i in k:
+        e[i:] -= kick
+    windows = [(e[i - 1] + 0.1 * T, e[i] - 0.1 * T) for i in k]
+    return e, windows
+
+
+def test_settled_frequency_skips_the_kicks():
+    e, windows = kicked_ring(200)
+    f, _ = m.settled_frequency(e, group=4, tol_ppm=50, min_groups=4, skip=windows)
+    assert f == pytest.approx(1 / T, rel=1e-9)
+    with pytest.raises(MeasureError, match="still moving"):
+        m.settled_frequency(e, group=4, tol_ppm=50, min_groups=4)      # the kicks unskipped
+    with pytest.raises(MeasureError):
+        m.settled_frequency(e, skip=[(1e-9, 0.5e-9)])                   # not an interval
+    with pytest.raises(MeasureError):
+        m.settled_frequency(e, skip=[(1e-9,)])                          # not a pair
+
+
+def test_edge_line_across_a_kick():
+    e, windows = kicked_ring(40, first=20)
+    t0, period = m.edge_line(e, e[2], e[35], T, skip=windows)
+    assert period == pytest.approx(T, rel=1e-9)
+    assert t0 == pytest.approx(e[2] - 12e-12, abs=1e-16)                 # the line after the kick
+    t0_plain, period_plain = m.edge_line(e, e[2], e[35], T)
+    assert abs(period_plain / T - 1) > 1e-3                             # the kick bends a plain fit
+    with pytest.raises(MeasureError, match="last segment"):
+        m.edge_line(e, e[2], e[20] + 1e-13, T, skip=windows)
+
+
 # --------------------------------------------------------------------------------
 # lock_counts and count_error
 
@@ -192,6 +226,27 @@ def test_expected_vctrl_step_known_answer():
         m.expected_vctrl_step(held, 2e-6, 0.94, 4e-9, -30e-12, 10e3)
 
 
+def test_expected_vctrl_step_pulse_over_before_the_sample():
+    # 32 uA/V for 1/16 of 4 ns on -20 mV: 160 fC a cycle, 10.667 uV on 15 pF; no R term
+    held = [-0.02] * 9
+    got = m.expected_vctrl_step(held, 32e-6, 1 / 16, 4e-9, 15e-12, 10e3, last_on=False)
+    assert got == pytest.approx(9 * -10.6667e-6, rel=1e-4)
+    on = m.expected_vctrl_step(held, 32e-6, 1 / 16, 4e-9, 15e-12, 10e3)
+    assert on - got == pytest.approx(32e-6 * 10e3 * -0.02, rel=1e-9)
+
+
+def test_thr_code_known_answer_and_clip():
+    from bench.loop import thr_code
+    from bench.run import BenchError
+    # A_d 0.27 V/rad at 0.7 V: A = 0.27 / (0.7 / 128) = 49.4 steps; 64 + 0.7 x 49.4 = 98.6
+    assert thr_code(0.27, 0.7) == 99
+    assert thr_code(0.05, 0.665) == 64 + round(0.7 * 0.05 / (0.665 / 128))
+    assert thr_code(2.0, 0.7) == 127 and thr_code(1e-6, 0.7) == 65
+    for a_d, vdd in ((0.0, 0.7), (-0.2, 0.7), (float("nan"), 0.7), ("x", 0.7), (0.27, 0.0)):
+        with pytest.raises(BenchError):
+            thr_code(a_d, vdd)
+
+
 # --------------------------------------------------------------------------------
 # the merged run: the ring's line, REF's placement, PEN's timing, the model's gap, lpf
 
@@ -280,7 +335,7 @@ def test_model_gap_pct_known_answer_both_orders():
 def test_lpf_values_reads_the_filter():
     from pathlib import Path
     r, c1, c2 = m.lpf_values((Path(__file__).resolve().parents[1] / "ip" / "lpf.sp").read_text())
-    assert (r, c1, c2) == pytest.approx((10e3, 30e-12, 0.3e-12))
+    assert (r, c1, c2) == pytest.approx((10e3, 15e-12, 0.3e-12))
     text = "R1 VCTRL RB {4.7k*rscale}\nC1 PLATE VSS {20p*cscale}\nC2 VCTRL VSS {0.5p*cscale}\n"
     assert m.lpf_values(text) == pytest.approx((4.7e3, 20e-12, 0.5e-12))
     with pytest.raises(MeasureError, match="not one"):
@@ -313,3 +368,14 @@ def test_equilibrium_deg_garbled(held, slope):
     with pytest.raises(BenchError):
         equilibrium_deg(held, slope)
 
+
+def test_pump_dc_deck_codes():
+    from bench.loop_lock import pump_dc_deck
+    text = pump_dc_deck(19, 128, 0.21, 0.38)
+    xp = [line for line in text.splitlines() if line.startswith("Xp ")]
+    assert xp == ["Xp vsp vsn pen ssen pcal psgn pc4 pc3 pc2 pc1 pc0 on7 on6 on5 on4 on3 on2 on1 on0 "
+                  "vctrl vbn vdd 0 sscp"]
+    levels = {line.split()[2]: line.split()[1] for line in text.splitlines() if line.startswith(("Rpc", "Ron"))}
+    assert [levels[f"pc{b}"] for b in range(4, -1, -1)] == ["hi", "lo", "lo", "hi", "hi"]      # 19
+    assert [levels[f"on{b}"] for b in range(7, -1, -1)] == ["hi"] + ["lo"] * 7                # 128
+    assert "Vcm cm 0 0.21000" in text and "Vout vctrl 0 0.38000" in text and "{vc" not in text
