@@ -33,6 +33,13 @@ docs/blocks.md carries them.
   inverter chain runs at 0.70x its tt delay at ff_cold. Fix: 18 stages; Rdl 7 k
   centres SMP's width (42.1 ps ff_cold to 73.5 ps ss_cold, tb_refbuf.sp).
 
+- **PEN short of a CK period.** Symptom: width Tck - 6.5 ps at tt, Tck - 11.2 ps at
+  ss_hot (-17.5 ps with CK at SMP's fall; tb_refbuf.sp, N = 16). Cause: PEN rose from
+  the first flip-flop's QN fall through the NOR's series PMOS and fell from the second's
+  QN rise through its NMOS. Fix: the second flip-flop takes q1, so both PEN edges start
+  on a QN fall, and an inverter on its output stands in for the NOR's slower rise:
+  Tck + 2.7 ps at ss_hot (-3.7 ps with CK at SMP's fall).
+
 ## isobuf
 
 - **Gain a third of the target.** Symptom: differential gain 0.33 at tt (isobuf alone,
@@ -65,6 +72,22 @@ docs/blocks.md carries them.
   to each quiet interval of the kicked run (residual 0.3-0.4 fs rms), checked against
   the free run where both exist (sample 1: 1.80 against 2.11 fs).
 
+- **Antiphase dummy kicked the ring 3 ps a cycle (R6-1).** Symptom: with sspd on the tap
+  and the dummy sampler switched by SMPB, every sample advanced the ring 2.2-8.3 ps,
+  -2.9/-3.0 ps at the lock points (-38.5 dBc; tb_dr7.sp, tt, 16 samples). Cause: SMPB
+  rises 31 ps after SMP's fall (break-before-make for the half-size dummies), so the
+  dummy reconnected at the common mode 45 degrees past the crossing, and the tap went
+  unloaded for 48 ps a cycle. Fix: the dummy's switches take SMP inverted inside sspd,
+  its short is two series devices (SMP, SMP inverted twice): -1.3/-1.0 ps at the lock
+  points (-45/-48 dBc, 8 samples). Not fixed: the shift stays one-signed (-0.7 to -4.0
+  ps over the phases); its source is not yet separated (main hold reconnecting, channel
+  charge, the remaining gap).
+- **No ss_hot figures: the ring stops.** Symptom: at ss_hot (band 31, VCTRL 0.420 V from
+  tb_ring_op.sp, where the tap read 43 mV peak at 3.5 ns) tb_dr7.sp's ring decayed to a
+  75 uV tap by 14 ns, so A_d and the shifts are noise. Cause: today's ring_cell (stage
+  gain 1.46 at ss_hot, R5) with one 8.5 fF hold a side on taps 0 and 3. Not fixed here:
+  the cell is being redesigned; the deck is cell-agnostic and runs as it is.
+
 ## ring_cell, ring_bias, ring
 
 - **Ring at 30-38 GHz.** Cause: with device and wire capacitance only (~5 fF a node) a
@@ -92,6 +115,38 @@ docs/blocks.md carries them.
   printed f = 0 under 1.74 GHz; `let` vectors vanished when each `tran` opened a new
   plot. Fix: two periods (valid above ~1.3 GHz); codes and levels in shell variables
   (`set`); `let f = 0` before every point.
+
+## ring_cell, ring_bias, ring bench (review R5-4, R5-5)
+
+- **Stage gain 1.46 at ss_hot (R5-4).** Cause: the 56-fin pair ran near 3.5 uA a fin,
+  moderate inversion; at 112 fins a side gm/ID was still 13 /V at ss_hot (gain 2.14 at
+  its 4 GHz band). Fix: pair 224 fins a side, about 1 uA a fin; tail a two-device stack
+  of 192 fins each; node capacitor 49 -> 55 fF. Gain 3.38 at tt (ring bench). A wider
+  pair (300) left the ss_hot tap where it was (A_d 0.241 against 0.242, scratch deck):
+  there the tap follows VSW, not the gain.
+- **Band segments bare triode stacks (R5-5).** Fix: each segment has its own slvt diode
+  on OUT (half a fin a unit, one fin at least) with its own switch to VSS (3x the diode)
+  and its own VCTRL stack. Incremental R over 10-90 % of VSW (tb_ring_load.sp, tt, the
+  4 GHz VCTRL): base 25 %, segment 4 19 %, segment 0 53 % (its one-fin diode is twice
+  the share; the upper half's R falls).
+- **Band 0 and 1 did not overlap.** Symptom: 0.5-1 % (DC tail current over the window,
+  tt). Cause: a base of about 10 LSB units against bit 0 at 1.3 units (its diode and
+  switch). Fix: base fixed stack 8 -> 12 fins: base about 13 units, overlap 5.9 %.
+- **Kvco/f 0.87 /V at 4 GHz (first commit).** Cause: VCTRL stacks with the bottom slvt
+  as wide as the uppers: f(VCTRL) compressive (0.87 /V in the lower half, 0.50 in the
+  upper, band 14, tt). Fix: uppers about 3.5-4x the bottom; DC tail current 0.50-0.55 /V
+  in both halves at every band.
+- **Kvco/f 0.75 /V at ss_cold (not fixed).** Symptom: band 25 at ss_cold, 3.651, 3.947,
+  4.347 GHz at VLO, VMID, VHI: 0.56 /V in the lower half, 0.75 in the upper, where 4.0 GHz
+  falls (ring bench); ss_hot 0.559, ff_cold 0.544. Cause: the slvt VCTRL devices sit near
+  threshold at -40 C, so f(VCTRL) is expansive there and compressive at 105 C (DC tail
+  current, upper half: 0.59-0.69 /V at ss_cold, 0.39-0.44 at ff_hot; the lower half
+  0.47-0.53 at every corner). Tried (DC only): rvt uppers, same fins: ss_cold 0.53-0.57
+  but tt 0.42-0.44 and ss_hot 0.39-0.43; rvt uppers 1.5x: as lvt. Fix: open.
+- **Operating point failed at band 0, VLO** ("Timestep too small; trouble with node
+  vsw"), also at band 31, VHI, with gmin and source stepping (scratch deck, tt). Cause:
+  the ring's balanced point at a stage gain of 3-4. Fix: `.options rshunt=1e10` in the
+  ring decks (35 pA at 0.35 V).
 
 ## bias, lpf, sscp
 
@@ -205,12 +260,16 @@ run-time deck outside the repository, docs/blocks.md):
 
 ## sscmp
 
-- **Threshold follows the input common mode.** Symptom (first interface): +175 / 155 /
-  210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed DAC: CMPA's trip at code
-  118 (nominal 295.3 mV) is 290.0 mV at 0.16 V, under 275.6 at 0.12 V and over 315.0 at
-  0.20 V (tb_sscmp.sp, tt): the threshold's gain moves about 7 % for 40 mV, and A_d's
-  read with it. Cause: the signal pair's transconductance follows its own common mode,
-  the reference pair's sits at the ladder's VDD/4. Not fixed.
+- **Threshold's gain is under 1 and follows the input common mode.** Symptom (first
+  interface): +175 / 155 / 210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed
+  DAC, CMPA's trip at code 118 over its nominal (held vd): 0.878 / 0.949 / 1.031 at 0.12
+  / 0.16 / 0.20 V at tt; 0.919-0.959 at 0.16 V over the five corners (tb_sscmp.sp); A_d's
+  read moves with it. Cause, not isolated: the signal pair sits at the sampler's common
+  mode, the reference pair at the ladder's VDD/4 (0.175 V), but the gain is under 1 even
+  near it, so a part proportional to vd acts too (the three comparators' kick on the 7.3
+  fF holds during integration: -9 mV by PEN's end at 280 mV, tt). A 20k source resistor
+  on each input device (gm R about 3) did not help (code 118: -18 mV at 0.12 V, +9 mV at
+  0.16 V, source vd, a deck not committed). Not fixed.
 - **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
   a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
   2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
@@ -929,3 +988,71 @@ merged: at ss_hot the loop bench's settle run ended on a ramp (wander 1.5635 deg
 ns, the tail fit found no end), so that corner's loop rows would have had no value. Cause
 not traced (A_d at ss_hot rose from 0.05 to 0.09 V/rad, which moves the tail's time
 constant; the run may simply need to be longer there).
+
+## sscp: the pulsed pump (R5-1, R5-8, R6-5)
+
+Figures from DC scratch decks (PEN held high, code 16, VCTRL 0.35 V, wscale = 2) unless
+they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
+
+- **Pair soft well before full swing.** Symptom: linearity 0.70 at +-0.25 V (tt) with 4 uA
+  tails and gm Rg/2 about 2. Cause: the on-side device went triode (its diode's drain at
+  0.27-0.33 V against a source of 0.35 V with the gate near 0 V), and the null DAC's
+  conductance to VDD/2 took common-mode current from the tails. Fix: lvt pair (sources 60 mV
+  higher), 12-fin diodes over 7k, the DAC's fixed units lifting its level to 0.63 VDD, tails
+  of 7.6 uA so that +-0.25 V is about 40 % of the steer: 0.974 (bench, tt).
+- **Tails at ss_cold.** Symptom: 2.8 uA against 5 uA at tt, linearity 0.88. Cause: bias's
+  constant-gm current falls with temperature. Fix: a resistor-set part, (VDD - Vgs)/R, beside
+  VBN's copy: linearity 1.00 at ss_cold.
+- **DIBL offset.** Symptom: 2.3 uA output offset at zero input with one-device mirrors. Cause:
+  N3's drain at 0.44 V against the D2 diode's 0.21 V. Fix: two-device stacks (drain side
+  2x): 0.1 uA.
+- **Offset before the null (R5-1).** One device at a time (+15 mV, tt): sigma 100 mV; the tails
+  40 mV each, the mirrors' ratio devices 23-30 mV, their drain-side devices 17-19 mV, the pair
+  15 mV. More source degeneration has no headroom at 0.665 V. Bench (tt, 30 seeds): sigma 124
+  mV, largest 285 mV against the null's +-0.29 V; the null leaves 2.1 mV at 3 sigma (0.8 %).
+- **Transients stopped at PEN's edges.** Symptom: "Timestep too small ... trouble with node
+  vbn" at a maximum step of 15 ps or more. Cause: a kit INVx1 as PEN's load, its output node
+  a fraction of a fF. Fix: 1 fF for sscmp's input; maximum step 10 ps.
+- **Transient stalled at a PCAL step.** The nominal deck ran 10 min at 104 ns (PCAL 0 to 1).
+  Fix: the calibration input measured at DC, where it is static.
+- **Seeds' deck read the matched gain 6 % low.** Cause: 31 pumps on one PEN driver slowed its
+  edges (duty 0.0577 against 0.0616). Fix: a PEN driver and input resistors per pump.
+- **Off leakage near the limit.** 0.43 nA at ss_hot, code 31, VCTRL 0.55 V with lvt switches on
+  VCTRL (the PMOS there sits at Vsg -0.115 V); 4-fin switches on slice 4 gave 0.57 nA. rvt VCTRL
+  switches gave 0.11 nA, but every transient ran 37x slower (1.2 ns: 30 s against 0.8 s, tt),
+  so they were not kept: lvt, 2 fins on slice 4.
+- **Leakage read 0.63 nA at tt in the bench.** Cause: the deck's `.options rshunt=1e10` put
+  about 1.1 nS on VCTRL. Fix: the DC checks run without it (0.024 nA); the transients keep it
+  (about 0.4 nA at 0.35 V in every average, 0.2 mV input-referred).
+- **Small codes high (not fixed).** Average gm_eff at code 1 is 0.150 uA/V against 1/16 of code
+  16's 0.117 (bench, tt). Cause: the dump takes the other slices' signal current, moves with
+  the input, and each enabled slice's switched nodes carry that swing onto VCTRL every cycle.
+  A lower-impedance or VCTRL-following dump would remove it.
+- **Break-before-make at the output switches (not fixed).** Each edge leaves a slice's node
+  with neither path for about 20 ps: U4 to 0.59 V, W4 to 0.10 V. Skewed gate drivers did not
+  help (a PMOS switch turns off early in its gate's rise); a cross-coupled pair per slice would.
+## Model bench on the R5 blocks (R6-5, R5-2, R5-3, R5-14)
+
+- Pulsed pump run stopped at PEN's first edge (timestep too small, trouble at VBN) with
+  trap at 20 ps steps and 15 ps edges; 5 ps steps ran but cost 12.7 s a run. Fix: gear
+  and 40 ps edges in bench/tb_model_fllcp.sp (3.3-4.0 s a run at tt).
+- Every deck's operating point began with a failed Newton try (100 iterations) before
+  gmin stepping; a pump deck of eleven analyses took 9 s at tt. Fix: `.options noopiter`
+  in both model decks, four analyses a seed (pump 3.9 -> 2.4 s, ring 5.1 -> 3.4 s, the
+  same figures to 1e-9).
+- Rcal's probe current (0.5 uA into lpf's VCTRL, returned to the ladder's VMID) moved the
+  pump's pulsed gain 4 % when left on: the calibration current loads the bias ladder that
+  sets the pump (an interaction for lpf and bias; the trim's 0.19 uA gives about 1.5 %).
+  Fix in the bench: the probe off again before the pulsed runs.
+- A seed's frequency from half periods was 1 % off: a tap with an offset crosses 0 at
+  unequal halves (129 and 114 ps). Fix: whole periods, rising and falling pooled.
+- The band's parabola through VLO, VMID, VHI gave Kvco 1.77 GHz/V where the ring's own
+  slope at the lock point was 2.37 (the old ring at tt). Fix: monotone cubic through
+  VMID -+ 0.1 V and the lock point -+ 20 mV of each measured band.
+- At tt on the merged blocks (e33e1ed) the trim's A dwell ends in cal_fail on the matched
+  die at one counter phase (N = 13) and on 16 of 30 seeds: from the pick pair's first code
+  the beat lands 50-77 MHz above N f_ref, the secant overshoots below, and the correction
+  (the period cannot tell the beat's sign) walks further down; near 0 MHz the steps of one
+  or two codes use up N_TRY = 5. Cause: the node's null step is not D / 80 where the pump's
+  offset sits (seeds' zeros +31 to +272 mV at code 16, one past the null's range). Open:
+  rtl/bw_trim.sv's beat search and sscp's offset (not the model's files).
