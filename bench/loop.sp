@@ -108,7 +108,7 @@ Vth0 th0s 0 {th0*vdd}
 Rth0 th0s th0 1k
 Xpll ref clkp clkn vctrl b4 b3 b2 b1 b0 pc4 pc3 pc2 pc1 pc0 ns2 ns1 ns0
 + ssen fllen dzw frc1 frc0 pre cnten pcal psgn on7 on6 on5 on4 on3 on2 on1 on0 th6 th5 th4 th3 th2 th1 th0
-+ sserr vclo vchi flag divck cntck refck cmpa sgn vdd 0 ringclock
++ sserr vclo vchi flag divck cntck cntq1 cntq0 refck cmpa sgn vdd 0 ringclock
 * The bench's preset of VCTRL and C1's plate between the phase and the lock part (as the
 * .ic below presets them at the start): a source through two ideal switches, closed for
 * wpre from tpre (the script closes them at the first preset and opens them at ton; until
@@ -130,6 +130,8 @@ Cvchi vchi 0 0.6f
 Cflag flag 0 0.6f
 Cdivck divck 0 0.6f
 Ccntck cntck 0 0.6f
+Ccntq1 cntq1 0 0.6f
+Ccntq0 cntq0 0 0.6f
 Ccmpa cmpa 0 0.6f
 Csgn sgn 0 0.6f
 Crefck refck 0 0.6f
