@@ -868,6 +868,9 @@ def pump_control(name, vdd, pulsed=False):
             c += [*null(o), sweep, f"wrdata {name}_null{tag}.txt i(Vcp)", "destroy all"]
         c += null(ONULL_MID)
         tref = 1 / F_REF
+        # the pulsed runs' operating point with PEN low, as the pulse starts (with PEN's DC
+        # value high, ss_cold stopped at the initial time point: trouble at VBN)
+        c += ["alter Vpen dc = 0"]
         for n in PULSE_N:
             width = 1 / (n * F_REF) - PULSE_RISE
             c += [f"alter @Vpen[pulse] = [ 0 {vdd:.4f} 1e-9 {PULSE_RISE:.3e} {PULSE_RISE:.3e} {width:.4e} {tref:.4e} ]"]
@@ -995,7 +998,8 @@ def bench_model(run):
         ring.measure([(8, vmid), (16, vmid), (24, vmid)])
         picked = ring.search()
         own = sorted({band_search(ring.f_vmid(), n)[0] for n in OWN_N})
-        ring.measure([(b, round(vmid + dv, 4)) for b in own for dv in (-CAL_DV, CAL_DV)])
+        # (a band the search keeps no bit of, band 0, is never tried: its VMID point here)
+        ring.measure([(b, v) for b in own for v in (round(vmid - CAL_DV, 4), vmid, round(vmid + CAL_DV, 4))])
 
         def curves():
             return band_curves({b: [(v, fig[0]) for (bb, v), fig in ring.points.items() if bb == b] for b in own},

@@ -396,6 +396,7 @@ def test_pump_control_analyses():
     assert sum(1 for c in seed if c.startswith(("dc ", "op"))) == 4 and not any(c.startswith("tran") for c in seed)
     matched = mb.pump_control("pump", 0.7, pulsed=True)
     assert sum(1 for c in matched if c.startswith("tran")) == len(mb.PULSE_VIN) * len(mb.PULSE_N)
+    assert matched.index("alter Vpen dc = 0") < matched.index(next(c for c in matched if c.startswith("tran")))
 
 
 def write_pump_files(folder, name, g16, z, up, dn, group_scale=1.0):

@@ -960,3 +960,8 @@ constant; the run may simply need to be longer there).
   alone fail the same way, the deck without lpf solves in 0.8 s. Fix in the bench: Rcal
   from lpf's netlist line plus the VMID tap's 12 k (the tt probe's 330.0 k). lpf's DC
   point with PCAL high at ss_cold is open for lpf's designer.
+- At ss_cold the matched pump deck's pulsed runs stop at their first time point (trouble at
+  VBN), with PEN's DC value low as well as high, gear or trap, 5-20 ps steps; one DC
+  analysis of the matched deck failed too. The model bench has no figure at ss_cold. Open.
+- At ff_cold the band search kept no bit at N = 12 (band 0, never tried), which had no
+  VMID point for its curve. Fix: each measured band's VMID point run with its others.
