@@ -640,6 +640,12 @@ def evaluate(die, base, phase_sets, every=False):
     far, why it never locks), or with every (the matched die) (rows, [each failure])."""
     rows, seen, whys = [], set(), []
     for n in N_RANGE:
+        if n not in die.a_d:
+            why = f"N = {n}: no lock point (the matched ring does not reach {n * F_REF / 1e9:.2f} GHz in its band)"
+            if not every:
+                return rows, why
+            whys.append(why)
+            continue
         for ph in phase_sets:
             t = trim(die, n, ph)
             why = f"cal_fail at N = {n}: {t['fail']}" if t["fail"] else None
@@ -1005,14 +1011,17 @@ def bench_model(run):
             return band_curves({b: [(v, fig[0]) for (bb, v), fig in ring.points.items() if bb == b] for b in own},
                                ring.f_vmid(), vmid, picked)
 
-        lock = {}
+        lock, unreached = {}, {}
         for n in N_RANGE:
             b = band_search(ring.f_vmid(), n)[0]
             v = lock_vctrl(curves()[b], n * F_REF, vlo, vhi)
-            if v is None:
-                raise BenchError(f"N = {n}: band {b} (the band search's pick) does not reach "
-                                 f"{n * F_REF / 1e9:.2f} GHz inside {vlo:.3f}-{vhi:.3f} V")
+            if v is None:             # no lock at this N on any die: each die's miss
+                unreached[n] = (f"N = {n}: band {b} (the band search's pick) does not reach "
+                                f"{n * F_REF / 1e9:.2f} GHz inside {vlo:.3f}-{vhi:.3f} V")
+                continue
             lock[n] = (b, round(v, 4))
+        if 16 not in lock:
+            raise BenchError(unreached[16])
         # each lock point with its held wave; the own bands' -+ DV_LOCAL for the local slope
         ring.measure(list(lock.values()), need_curve=True)
         ring.measure([(b, round(v + dv, 4)) for n, (b, v) in lock.items() if b in own for dv in (-DV_LOCAL, DV_LOCAL)])
@@ -1021,10 +1030,10 @@ def bench_model(run):
         ring.close()
     print(f"# matched ring: {len(ring.points)} points, bands {picked}, {cpu_seconds() - cpu0:.0f} CPU-s so far")
     f_vmid = ring.f_vmid()
-    at = {n: ring.points[lock[n]] for n in N_RANGE}      # (f, curve, wave, t_ck, cm)
-    a_d = {n: float(np.interp(0.0, LEVELS, at[n][1])) for n in N_RANGE}
-    waves = {n: at[n][2] for n in N_RANGE}
-    t_ck = {n: at[n][3] for n in N_RANGE}
+    at = {n: ring.points[lock[n]] for n in lock}      # (f, curve, wave, t_ck, cm)
+    a_d = {n: float(np.interp(0.0, LEVELS, at[n][1])) for n in lock}
+    waves = {n: at[n][2] for n in lock}
+    t_ck = {n: at[n][3] for n in lock}
     cm = at[16][4]
     f16_seedwindow = ring_read(run.dir / ring.files[lock[16]], vdd, False, SEED_STOP)[0]
 
@@ -1083,9 +1092,9 @@ def bench_model(run):
                 scale = fk / f16_seedwindow
                 ak = float(np.interp(0.0, LEVELS, curve))
                 die = die_from(f"seed {k}", fits, f_vmid, lims, scale,
-                               {n: a_d[n] * ak / a_d[16] for n in N_RANGE},
-                               {n: waves[n] * (np.ptp(wave) / np.ptp(waves[16])) for n in N_RANGE},
-                               {n: t_ck[n] + tck - t_ck[16] for n in N_RANGE}, pk, pulse, rcal, vdd)
+                               {n: a_d[n] * ak / a_d[16] for n in lock},
+                               {n: waves[n] * (np.ptp(wave) / np.ptp(waves[16])) for n in lock},
+                               {n: t_ck[n] + tck - t_ck[16] for n in lock}, pk, pulse, rcal, vdd)
             except (measure.MeasureError, ValueError) as error:
                 why = f"its ring or pump gives no figure ({error}{tap_note(run.dir / f'ring_m{k}.txt')})"
         if not why:
@@ -1122,10 +1131,11 @@ def bench_model(run):
     print(f"r_kohm = {r_filt * rscale / 1e3:.4f}")
     print(f"c1_pf = {c1 * cscale * 1e12:.4f}")
     print(f"c2_pf = {c2 * cscale * 1e12:.5f}")
-    for n in N_RANGE:
+    for n in lock:
         print(f"band_n{n} = {lock[n][0]}")
     print(f"a_d_vprad = {a_d[16]:.4f}")
-    print(f"a_d_n12_vprad = {a_d[12]:.4f}")
+    if 12 in a_d:
+        print(f"a_d_n12_vprad = {a_d[12]:.4f}")
     print(f"kvco_n16_ghz_per_v = {r16['kvco'] / 1e9:.4f}")
     print(f"gm16_avg_ua_per_v = {got16['gm'] * 1e6:.4f}")
     print(f"ka_nom = {ka:.1f}")

@@ -383,6 +383,15 @@ def test_evaluate_every_collects_each_failure():
     assert whys == [] and len(rows) == len(mb.N_RANGE)
 
 
+def test_evaluate_an_unreached_n_is_a_miss():
+    die = plan_die()
+    del die.a_d[12]                     # the matched ring did not reach 3.0 GHz in its band
+    rows, whys = mb.evaluate(die, BASE, [PH], every=True)
+    assert len(whys) == 1 and whys[0].startswith("N = 12: no lock point") and len(rows) == 4
+    rows, why = mb.evaluate(die, BASE, [PH])
+    assert why.startswith("N = 12: no lock point") and rows == []
+
+
 def test_phase_sets_move_one_count_at_a_time():
     sets = mb.phase_sets((0.0, 0.5, 0.999))
     assert len(sets) == 1 + 6 * 2 and sets[0]["cp"] == 0.5
