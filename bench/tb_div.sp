@@ -7,11 +7,13 @@ tb_div: divbuf + div, division ratios at 4.0 and 6.5 GHz, the counting chain, po
 * Power is the VDD current of divbuf and div only; loads and drivers have their own supply.
 * The divider's start state is set by .ic on its flop outputs (a state that is not
 * in the divide cycle); the ratios are read after 3 ns, the settling from the start.
-* Counting chain runs: CNTEN (param cm = 1) high 2-7 ns, low 7-12 ns, high 12-17 ns, low
-* after; state = 4 CNTCK + 2 CNTQ1 + CNTQ0. cnt_err = 8 x (CNTCK rising edges) + end state
-* - start state - (GCK rising edges): 0 when every gated CK edge is counted once, none twice
-* and the stop and restart make no edge. cnt_stop_swing: the three outputs' summed swing
-* while stopped (8.5-11.9 ns).
+* Counting chain runs: CNTEN (param cm = 1) high 2-5 ns, low 5-7 ns, high 7-10 ns, low
+* after; state = 4 CNTCK + 2 CNTQ1 + CNTQ0, an up-counter of gated CK edges. Edges are
+* counted from 1.9 ns, where the start state is read, to 10.9 ns, where the end state is:
+* cnt_err = 8 x (CNTCK falling edges, the counter's wraps) + end state - start state -
+* (GCK rising edges); cnt_q0_err = CNTQ0 transitions - GCK rising edges. Both are 0 when
+* every gated CK edge is counted once, none twice, and the stop and restart make no edge.
+* cnt_stop_swing: the three outputs' summed swing while stopped (5.5-6.9 ns, CK running).
 .include header.spice
 .include cells.spice
 .param fck=4e9 n2=0 n1=0 n0=0 en=1 cm=0
@@ -27,7 +29,7 @@ Xd ck nsel2 nsel1 nsel0 cnten divck cntck cntq1 cntq0 vdd 0 div
 V2 s2 0 {vdd*(1-n2)}
 V1 s1 0 {vdd*(1-n1)}
 V0 s0 0 {vdd*(1-n0)}
-Ve se 0 PWL(0 {vdd*(1-en*(1-cm))} 2n {vdd*(1-en*(1-cm))} 2.02n {vdd*(1-en)} 7n {vdd*(1-en)} 7.02n {vdd*(1-en*(1-cm))} 12n {vdd*(1-en*(1-cm))} 12.02n {vdd*(1-en)} 17n {vdd*(1-en)} 17.02n {vdd*(1-en*(1-cm))})
+Ve se 0 PWL(0 {vdd*(1-en*(1-cm))} 2n {vdd*(1-en*(1-cm))} 2.02n {vdd*(1-en)} 5n {vdd*(1-en)} 5.02n {vdd*(1-en*(1-cm))} 7n {vdd*(1-en*(1-cm))} 7.02n {vdd*(1-en)} 10n {vdd*(1-en)} 10.02n {vdd*(1-en*(1-cm))})
 Xi2 0 vddl s2 nsel2 INVx1_ASAP7_75t_R
 Xi1 0 vddl s1 nsel1 INVx1_ASAP7_75t_R
 Xi0 0 vddl s0 nsel0 INVx1_ASAP7_75t_R
@@ -41,7 +43,8 @@ Nl3p vddl cntq1 vddl vddl pmos_lvt nfin=2
 Nl4n 0 cntq0 0 0 nmos_lvt nfin=2
 Nl4p vddl cntq0 vddl vddl pmos_lvt nfin=2
 * start state: u1 u2 u3 = 0 0 1 (mid /5 extension), counter k = 11 (outside P = 3), chain
-* at 0 (QN3, QN2 high, C1Q low)
+* at 0 (QN3, QN2 high, C1Q low); .ic does not reach the kit flops' inner latches, which may
+* flip QN2 and QN3 once at the start (CNTEN low): the chain's start state is read at 1.9 ns
 .ic v(xd.u1)=0 v(xd.u2b)=0.7 v(xd.u3)=0.7 v(xd.dq)=0.7 v(xd.nb0)=0 v(xd.nb1)=0
 .ic v(xd.c1q)=0 v(xd.qn2)=0.7 v(xd.qn3)=0.7
 * The TSPC flops' dynamic nodes leave the DC operating point nearly singular: a 1 Gohm
@@ -146,59 +149,67 @@ let n_ratio_12_6g5 = (d3-d1)/2/tck
 let cnt_ratio_6g5 = (k2-k1)/4/tck
 print n_ratio_12_6g5
 print cnt_ratio_6g5
-* ---- counting chain at 4.0 and 6.5 GHz: two windows with a stop between (N = 12)
-foreach f 4e9 6.5e9
-  alterparam fck=$f
+* ---- counting chain at 3.0, 4.0 and 6.5 GHz: two windows with a stop between (N = 12)
+foreach tag 3g0 4g0 6g5
+  if $tag = 3g0
+    alterparam fck=3e9
+  end
+  if $tag = 4g0
+    alterparam fck=4e9
+  end
+  if $tag = 6g5
+    alterparam fck=6.5e9
+  end
   alterparam cm=1
   reset
-  tran 3p 20n
+  tran 3p 11n
+  let n = length(time)
+  let w = time[1,n-1] gt 1.9n
+  let w = w * (time[1,n-1] lt 10.9n)
   let g = v(xd.gck) gt 0.35
-  let n = length(g)
-  let gu = g[1,n-1] - g[0,n-2]
-  let up = gu gt 0.5
-  let ngck = mean(up)*length(up)
+  let up = (g[1,n-1] - g[0,n-2]) gt 0.5
+  let uw = up*w
+  let ngck = mean(uw)*length(uw)
   let kk = v(cntck) gt 0.35
-  let ku = kk[1,n-1] - kk[0,n-2]
-  let kup = ku gt 0.5
-  let nk = mean(kup)*length(kup)
+  let kdn = (kk[0,n-2] - kk[1,n-1]) gt 0.5
+  let kw = kdn*w
+  let nk = mean(kw)*length(kw)
+  let qq = v(cntq0) gt 0.35
+  let qt = abs(qq[1,n-1] - qq[0,n-2]) gt 0.5
+  let qw = qt*w
+  let nq0 = mean(qw)*length(qw)
   meas tran a0 FIND v(cntck) AT=1.9n
   meas tran a1 FIND v(cntq1) AT=1.9n
   meas tran a2 FIND v(cntq0) AT=1.9n
-  meas tran b0 FIND v(cntck) AT=19.9n
-  meas tran b1 FIND v(cntq1) AT=19.9n
-  meas tran b2 FIND v(cntq0) AT=19.9n
-  meas tran h0 FIND v(cntck) AT=8.5n
-  meas tran h1 FIND v(cntq1) AT=8.5n
-  meas tran h2 FIND v(cntq0) AT=8.5n
-  meas tran e0 FIND v(cntck) AT=11.9n
-  meas tran e1 FIND v(cntq1) AT=11.9n
-  meas tran e2 FIND v(cntq0) AT=11.9n
+  meas tran b0 FIND v(cntck) AT=10.9n
+  meas tran b1 FIND v(cntq1) AT=10.9n
+  meas tran b2 FIND v(cntq0) AT=10.9n
+  meas tran h0 FIND v(cntck) AT=5.5n
+  meas tran h1 FIND v(cntq1) AT=5.5n
+  meas tran h2 FIND v(cntq0) AT=5.5n
+  meas tran e0 FIND v(cntck) AT=6.9n
+  meas tran e1 FIND v(cntq1) AT=6.9n
+  meas tran e2 FIND v(cntq0) AT=6.9n
   let s0 = 4*(a0 gt 0.35) + 2*(a1 gt 0.35) + (a2 gt 0.35)
   let s1 = 4*(b0 gt 0.35) + 2*(b1 gt 0.35) + (b2 gt 0.35)
   let sh = 4*(h0 gt 0.35) + 2*(h1 gt 0.35) + (h2 gt 0.35)
   let se = 4*(e0 gt 0.35) + 2*(e1 gt 0.35) + (e2 gt 0.35)
   let cerr = 8*nk + s1 - s0 - ngck
+  let qerr = nq0 - ngck
   let herr = se - sh
-  meas tran q0mn MIN v(cntq0) FROM=8.5n TO=11.9n
-  meas tran q0mx MAX v(cntq0) FROM=8.5n TO=11.9n
-  meas tran q1mn MIN v(cntq1) FROM=8.5n TO=11.9n
-  meas tran q1mx MAX v(cntq1) FROM=8.5n TO=11.9n
-  meas tran kmn MIN v(cntck) FROM=8.5n TO=11.9n
-  meas tran kmx MAX v(cntck) FROM=8.5n TO=11.9n
-  let hsw = (q0mx - q0mn) + (q1mx - q1mn) + (kmx - kmn)
-  if $f = 4e9
-    echo "cnt_gck_edges_4g0 = $&ngck"
-    echo "cnt_err_4g0 = $&cerr"
-    echo "cnt_stop_change_4g0 = $&herr"
-    let hswm = hsw*1e3
-    echo "cnt_stop_swing_4g0_mv = $&hswm"
-  else
-    echo "cnt_gck_edges_6g5 = $&ngck"
-    echo "cnt_err_6g5 = $&cerr"
-    echo "cnt_stop_change_6g5 = $&herr"
-    let hswm = hsw*1e3
-    echo "cnt_stop_swing_6g5_mv = $&hswm"
-  end
+  meas tran q0mn MIN v(cntq0) FROM=5.5n TO=6.9n
+  meas tran q0mx MAX v(cntq0) FROM=5.5n TO=6.9n
+  meas tran q1mn MIN v(cntq1) FROM=5.5n TO=6.9n
+  meas tran q1mx MAX v(cntq1) FROM=5.5n TO=6.9n
+  meas tran kmn MIN v(cntck) FROM=5.5n TO=6.9n
+  meas tran kmx MAX v(cntck) FROM=5.5n TO=6.9n
+  let hswm = ((q0mx - q0mn) + (q1mx - q1mn) + (kmx - kmn))*1e3
+  echo "cnt_start_state_$tag = $&s0"
+  echo "cnt_gck_edges_$tag = $&ngck"
+  echo "cnt_err_$tag = $&cerr"
+  echo "cnt_q0_err_$tag = $&qerr"
+  echo "cnt_stop_change_$tag = $&herr"
+  echo "cnt_stop_swing_mv_$tag = $&hswm"
   destroy all
 end
 echo RINGCLOCK DONE

@@ -333,6 +333,15 @@ run-time deck outside the repository, docs/blocks.md):
 - **tb_div.sp: a 5 us hold with CK stopped did not run.** "Timestep too small" at 13-26
   ps, node inp, whatever the step, uic or not (ff_hot, a slow sine as the stopped CK).
   Not solved; the hold is shown over 3.4 ns with CK running (cnt_stop_swing).
+- **tb_div.sp: cnt_err 8 at 4.0 GHz (tt), 0 at 6.5 GHz.** The chain counted right: the
+  bench's count was wrong. Cause: `.ic` sets QN2 and QN3 but not the kit flops' inner
+  latches, which flip them at 12-14 ps (CNTEN low, first gated edge at 2.1 ns), so the
+  start state read at 1.9 ns is 6, not 0; the bench counted CNTCK's rising edges from
+  t = 0 (that start-up edge included) as the counter's wraps, which only come out right
+  when the rises happen to equal the falls (6.5 GHz). Fix (bench): edges counted from the
+  start state's read to the end state's, wraps as CNTCK's falling edges, and a second
+  check, CNTQ0 transitions = gated edges; the chain-only deck at tt gave cnt_err 8 with
+  the old count and 0 with the new, at 4.0 GHz (24 gated edges).
 
 ## outbuf
 
