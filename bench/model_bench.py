@@ -1112,7 +1112,8 @@ def bench_model(run):
               f"bw {min(bws):.2f}-{max(bws):.2f} MHz, peak {max(r['peak_db'] for r in rows):.3f} dB")
     for m in misses:
         print(f"# miss: {m}")
-    mlo, mhi, mpeak = worst_over(rows_mc, len(misses)) if rows_mc else (0.0, 0.0, PEAK_UNSTABLE_DB)
+    # no seed that locks: no high bandwidth or peaking to give (inf: no value, a failed row)
+    mlo, mhi, mpeak = worst_over(rows_mc, len(misses)) if rows_mc else (0.0, math.inf, math.inf)
 
     at16 = [r for r in rows_nom if r["n"] == 16]
     r16 = at16[0] if at16 else dict(got16, trim={"onull": ONULL_MID, "a": A_NOM,
@@ -1148,8 +1149,8 @@ def bench_model(run):
     print_lock("peak_db", peak)
     print(f"mc_misses = {len(misses)}")
     print(f"bw_mc_lo_mhz = {mlo:.4f}")
-    print(f"bw_mc_hi_mhz = {mhi:.4f}")
-    print(f"peak_mc_db = {mpeak:.4f}")
+    print_lock("bw_mc_hi_mhz", mhi)
+    print_lock("peak_mc_db", mpeak)
     if rows_mc:
         print(f"bw_mc_locked_lo_mhz = {min(r['bw_mhz'] for r in rows_mc):.4f}")
     params = cold_params(r16, None, matched, lims, ring, rows_nom, lock)
