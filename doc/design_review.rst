@@ -232,3 +232,85 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - not built
      - none yet
      - open
+
+Review of the corners (R5-1 to R5-14) and of the plan's changes after it (R6-1 to R6-5)
+--------------------------------------------------------------------------------------
+
+The rows issue 13 owes (R5-1 to R5-5, R5-7, R5-8, R5-14, R6-1 to R6-5). Block runs are
+schematic at wscale = 2, outside CI unless they name the CI run; ``signoff sim
+signoff/ringclock.toml BENCH --corner C`` is a bench run at one corner.
+
+.. list-table:: Review of the corners and of the plan's changes after it
+   :header-rows: 1
+   :widths: 6 18 28 34 14
+
+   * - #
+     - finding
+     - run that settles it
+     - result
+     - status
+   * - R5-1
+     - the pump's offset is six weak-inversion mirrors of equal weight
+     - pump bench (``signoff sim ... pump``, five corners): the offset over 30 seeds before and after the null, row pump_offset_null; the model bench's seeds
+     - sscp is a pulsed transconductor (degenerated lvt pair steering its whole tail, stacked resistor-degenerated mirrors, 2^i-fin slices, PEN one ring period) with an 8-bit resistor null (LSB 2.25-2.53 mV). Offset before the null sigma 115-133 mV (largest 276-302 mV); after it 0.84-1.75 % of the 0.25 V linear range at 3 sigma (row met at five corners). The model bench finds the seeds' pump zeros all positive at tt (+31 to +272 mV, mean about +130 mV): a systematic part, so one seed at tt and one at ss_hot lie past the null's range
+     - built; systematic offset open (signoff/pending)
+   * - R5-2
+     - isobuf spreads A_d 2.7x
+     - isobuf removed; sspd on ring tap P0/N0 with an antiphase dummy sampler (shorted holds); ring bench prints the tap's slope; model bench prints model.a_d_vprad
+     - ring bench, five corners: A_d 0.259-0.284 V/rad (tt 0.2804); model bench (tap loaded by sspd and its dummy): tt 0.2506, ss_hot 0.2309, ff_cold 0.2580 V/rad, -7.9/+3.0 % about tt, inside the +-10 % budget (ss_cold has no model-bench figure, ff_hot not run by the model bench outside CI)
+     - met where run
+   * - R5-3
+     - the trim cannot see A_d, and its counts use a third of the gain window
+     - sscmp with a signed 7-bit threshold DAC, CMPA and SGN; rtl/bw_trim.sv: pick and final count pairs through Rcal at f/2 resolution, A from both peaks of a set beat on CMPA; logic bench case trim_ad; model bench runs the same trim on the blocks
+     - logic bench (RTL around the plant): A read within -0.47/+0.62 % over 3 beat phases x 2 offset signs. Model bench at tt: the trim's beat search ends in cal_fail for 16 of 30 seeds and for one counter phase of the matched die at N = 13 (the beat's sign unread); sscmp's threshold gain is 0.92-0.96 at a 0.16 V common mode (tb_sscmp.sp), a gain error of A in the trim
+     - built; bandwidth rows open (signoff/pending)
+   * - R5-4
+     - the ring cell has too little gain at ss_hot
+     - ring bench prints ring.stage_gain_4g (project row ring_stage_gain, min 2.3) and the tap's amplitude at each corner's 4.0 GHz band
+     - pair 224 fins, two-device tail: stage gain 3.415 (tt), 3.498 (ss_cold), 2.473 (ss_hot), 4.794 (ff_cold), 2.823 (ff_hot); tap 253-297 mV differential peak (ring bench, five corners, schematic)
+     - met
+   * - R5-5
+     - the band segments are still bare triode stacks
+     - every band segment its own slvt diode on OUT with its own switch and its own VCTRL stack; ring bench prints the load's incremental-R spread (bench/tb_ring_load.sp) at the 4 GHz band
+     - R spread over 10-90 % of the swing, base / segment 4 / segment 0: 25.3 / 19.2 / 53.4 % (tt), 47 / 40.7 / 60.9 % (ss_cold), 11.9 / 9.7 / 58 % (ff_hot) (ring bench; ss_hot and ff_cold not printed); bare segments were 92-115 %. Segment 0's one-fin diode is twice its share (over-corrected)
+     - improved; the paper's < 10 % not reached (issue 7)
+   * - R5-7
+     - temperature drift after lock costs a loss of lock
+     - tools/drift.py: the ring at each corner's 4.0 GHz band and lock VCTRL at the corner's temperature and +-20 K, and at vmon's trips; table in docs/datasheet.md
+     - see docs/datasheet.md, "Temperature drift after lock" (schematic ring runs); a band step re-acquires (logic bench case drift_band_step, RTL)
+     - stated in the datasheet
+   * - R5-8
+     - at ss_hot the loop cannot pull in what handover admits
+     - logic bench's handover cases; pump bench's full scale
+     - the pump's average full scale at code 16 is 0.367 uA at ss_hot and 0.435 at ss_cold (0.506 at tt) against 0.45 (pump bench), so the proportional step there is under the plan's; the logic bench's handover cases pass at the plan's gains and have not been run at the corners' measured gains (issue 14)
+     - open (pump_full_scale on signoff/pending)
+   * - R5-14
+     - CI costs about twice its budget
+     - /usr/bin/time around ``make check`` in .ci/run; docs/runtime.md
+     - see docs/runtime.md for the CI run of this tree; the mismatch rows' figures are named for the bench ``model`` in the locked limits (model.bw_mc_lo_mhz and the rest), so the seeds cannot move to a bench of their own and the filter fault still reruns them
+     - see signoff/pending ci-cpu-budget
+   * - R6-1
+     - neither way of holding the tap's load constant works as first written
+     - bench/tb_dr7.sp: ring with sspd at the 4.0 GHz band, the ring's edge shift each reference cycle at the lock points; the loop bench's spur row
+     - tb_dr7.sp at tt on the earlier ring cell: -1.33 / -0.98 ps a cycle at the lock points, spur -45.4 / -48.1 dBc with the dummy on SMP inverted (-38.6 dBc with the dummy on SMPB, which rose 31 ps after SMP's fall). On the new ring cell in the whole transistor loop at tt the sampler advanced the ring 10.8-12.9 ps a cycle (spur -25.2 dBc, loop bench outside CI)
+     - open: see the loop bench's spur row
+   * - R6-2
+     - the A_d search cannot find the peak during the counts
+     - rtl/bw_trim.sv: its own dwell at a beat the logic sets and checks (CMPA's period, 17-24 cycles), 24 samples a step, both peaks on CMPA; logic bench case trim_ad; model bench
+     - RTL: within 2 % of the plant's A_d over 3 start phases and both offset signs. On the blocks the beat's first aim lands 50-77 MHz off and the search runs out of tries for 16 of 30 seeds at tt (model bench)
+     - built; open on the blocks
+   * - R6-3
+     - counts of +-2 % at the picked code do not fit the start-up budget
+     - div: a TSPC ripple stage at f/2 (CNTQ0), then f/4 (CNTQ1) and f/8 (CNTCK) as kit flip-flops, static while CNTEN is low; bench/tb_div.sp at 3.0, 4.0 and 6.5 GHz; the logic's counts at f/2 resolution; cold starts in the logic bench
+     - chain count error 0 at 6.5 GHz at five corners (tb_div.sp); logic bench cold starts 4.012 us (N = 12) and 4.544 us (N = 16), RTL at the plan's gains
+     - built
+   * - R6-4
+     - a re-null while locked would trip loss of lock and step the phase
+     - sscmp's SGN on its own comparator; rtl/renull.sv reads SGN in one cycle of 16 that lock_det masks and steps ONULL by one LSB (2.25-2.53 mV) only on a majority of 64 reads; logic bench case renull_locked
+     - RTL: three steps while locked, largest phase move 0.60 degree, no loss of lock
+     - built
+   * - R6-5
+     - the loop budget still assumed the old pump
+     - model/loop.py re-centred (duty 1/N, Td 0.25 ns, K0 6.7e3 /s, C1 15 pF): ``python3 -m model.loop --params model/params_plan.json --spread``
+     - 11.54-18.98 MHz, peaking <= 1.045 dB over x0.8-1.2 and the R/C corners (model, plan gains); tt 14.92 MHz, 0.68 dB
+     - settled on the plan's gains
