@@ -257,11 +257,28 @@ def corner_drift(corner, out, budget, start_band):
             "f_by_temp": {t: f_t[t] for t in temps}}
 
 
+def read_rows(path):
+    """drift.csv's rows with their numbers as floats (band as int)."""
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    out = []
+    for r in rows:
+        row = {k: float(v) for k, v in r.items() if k not in ("corner", "band", "f_by_temp")}
+        if not all(math.isfinite(v) or k.startswith("held") for k, v in row.items()):
+            raise ValueError(f"{path}: a bad value in {r['corner']}")
+        out.append({**row, "corner": r["corner"], "band": int(r["band"])})
+    return out
+
+
 def table_md(rows):
     lines = ["| corner | band | lock VCTRL (V) | df/dT (ppm/K) | window at the trips (%) | drift held up (K) | drift held down (K) |",
              "|---|---|---|---|---|---|---|"]
     for r in rows:
-        slope = f"{r['ppm_per_k']:.0f} ({r['ppm_per_k_down']:.0f} below, {r['ppm_per_k_up']:.0f} above)"
+        slope = f"{r['ppm_per_k']:.0f}"
+        if T_MIN < r["temp_c"] < T_MAX:
+            slope += f" ({r['ppm_per_k_down']:.0f} below, {r['ppm_per_k_up']:.0f} above)"
         lines.append(f"| {r['corner']} ({r['temp_c']:g} C) | {r['band']} | {r['vctrl_lock_v']:.4f} | {slope} | "
                      f"{r['window_lo_pct']:+.1f} / {r['window_hi_pct']:+.1f} | "
                      f"{held_text(r['held_up_k'], range_left(r['temp_c'], 1))} | "
@@ -276,7 +293,14 @@ def main(argv=None):
     ap.add_argument("--out", default="/work/runs/h-drift")
     ap.add_argument("--cpu-minutes", type=float, default=15.0)
     ap.add_argument("--start-band", type=int, default=17)
+    ap.add_argument("--table-only", action="store_true", help="the table again from OUT/drift.csv")
     args = ap.parse_args(argv)
+    if args.table_only:
+        try:
+            print(table_md(read_rows(Path(args.out) / "drift.csv")))
+        except (OSError, KeyError, ValueError) as error:
+            sys.exit(f"drift: {error}")
+        return
     locked = tomllib.loads((ROOT / "signoff" / "ringclock.limits.toml").read_text())["corner"]
     by_name = {c["name"]: c for c in locked}
     names = args.corners or list(by_name)
