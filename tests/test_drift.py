@@ -105,3 +105,16 @@ def test_nearest_three():
     assert sorted(drift.nearest_three(pts, 0.327)) == [(0.23, 3.77e9), (0.327, 3.99e9), (0.35, 4.05e9)]
     with pytest.raises(ValueError):
         drift.nearest_three(pts[:2], 0.3)
+
+
+def test_read_rows_and_table(tmp_path):
+    head = ("corner,temp_c,band,vctrl_lock_v,f_lock_hz,f_trip_lo_hz,f_trip_hi_hz,ppm_per_k,ppm_per_k_up,"
+            "ppm_per_k_down,window_lo_pct,window_hi_pct,held_up_k,held_down_k,f_by_temp\n")
+    good = tmp_path / "good.csv"
+    good.write_text(head + "tt,25.0,17,0.33,4e9,3.77e9,4.32e9,-938,-854,-1021,-5.8,8.1,87.8,60.7,{}\n")
+    table = drift.table_md(drift.read_rows(good))
+    assert "| tt (25 C) | 17 | 0.3300 | -938 (-1021 below, -854 above) | -5.8 / +8.1 | > 80 (range end) | 61 |" in table
+    bad = tmp_path / "bad.csv"
+    bad.write_text(head + "tt,25.0,17,x,4e9,3.77e9,4.32e9,-938,-854,-1021,-5.8,8.1,87.8,60.7,{}\n")
+    with pytest.raises(ValueError):
+        drift.read_rows(bad)
