@@ -19,18 +19,18 @@ ASAP7 FinFETs, kit cells, R and C in `ip/`, with stated wire loads on every net;
 nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout.
 
 ```
- REF -->[refbuf]--SMP/SMPB----------+                         (sub-sampling loop)
- 200 ohm   |  \--PEN----------+     |
-           |                  v     v
-           |   [sscp] <-VSP/VSN-[sspd]<--ISO--[isobuf]<--+
-           |     | PCODE[4:0], SSEN   |                   |   VCTRL
-           |     v                    +->[sscmp]-SSERR    |  +------+
-           |   VCTRL --[lpf]--------------------------+---+->[ring: 4 x ring_cell + ring_bias]
-           |     ^  FRC, PRE    [vmon]-VCLO/VCHI      |  BAND[4:0]  |
-           |     |                                                   +-->[outbuf]--> CLKP/CLKN
-           +--REFCK-->[pfd]-UP/DN->[fllcp]  (DZW: narrow/wide)       |    (30 fF each)
-                        ^  \FLAG                                     +-->[divbuf]-->[div]--DIVCK (f/N)
-                        +---------DIVCK----------------------------------------------+ \-CNTCK (f/8)
+ REF -->[refbuf]--SMP/SMPB---------------+                    (sub-sampling loop)
+ 200 ohm   |  \--PEN (one ring period)--+ |
+           |                           v v
+           |   [sscp] <---VSP/VSN-----[sspd]<----tap P0/N0------+
+           |     | PCODE, ONULL, PCAL      |                     |   VCTRL
+           |     v                         +->[sscmp]-SSERR,CMPA,SGN  +------+
+           |   VCTRL --[lpf]---------------------------------+---+->[ring: 4 x ring_cell + ring_bias]
+           |     ^  FRC, PRE, PCAL   [vmon]-VCLO/VCHI        |  BAND[4:0]  |
+           |     |                                                        +-->[outbuf]--> CLKP/CLKN
+           +--REFCK-->[pfd]-UP/DN->[fllcp]  (DZW: narrow/wide)            |    (30 fF each)
+                        ^  \FLAG                                          +-->[divbuf]--CK-->[div]--DIVCK (f/N)
+                        +---------DIVCK-----------------------------------------------------+ \-CNTQ0/CNTQ1/CNTCK (f/2, f/4, f/8)
 ```
 
 ## Results
