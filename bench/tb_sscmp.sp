@@ -1,16 +1,17 @@
 sscmp bench: threshold DAC, CMPA / SSERR / SGN trip points, decision time, kick, input load
 * The DAC: VRP - VRN (op, PEN low) at 27 codes, three about each major transition and
 * the ends: LSB, range, steps (all 128 codes at tt: docs/blocks.md).
-* Trip points: each trial is one cycle through the sampler's NMOS switch (nfin 4, SMP
-* 60 ps) onto 7.3 fF holds, so the kick on a held node acts on the decision; PEN (a kit
+* Trip points: each trial is one cycle through a transmission gate (nfin 4 each, SMP
+* 60 ps; an NMOS alone did not pass 0.34 V at ss) onto 7.3 fF holds, so the kick on a held node acts on the decision; PEN (a kit
 * INVx2) rises 0.12 ns after SMP falls, high 0.25 ns. The latches start low (.nodeset,
 * checked before PEN); the output is read 0.45 ns after PEN's rise. A bisection of 6
 * steps over +-40 mV of the source's vd about the nominal threshold gives each trip point
 * to 1.25 mV; the trip is the held vd (VSP - VSN just before PEN), as the switch's charge
 * injection moves the held vd from the source's with the common mode.
-* CMPA at codes 10, 64, 118 (common mode 0.16 V) and 118 at 0.12 and 0.20 V; SSERR's
-* lower side (vd < -T) at code 118; SGN at 0.16 V.
-* Decision time: PEN's rise to CMPA's latch (HA at VDD/2) at 1 mV over the trip; the
+* CMPA at codes 10, 64, 118 (common mode 0.16 V), 118 at 0.12 and 0.20 V and at the
+* reference's own common mode (65/256 VDD); SSERR's lower side (vd < -T) at code 118;
+* SGN at 0.16 V.
+* Decision time: PEN's rise to CMPA's latch (HA at VDD/2) at 1 mV (source) over the trip; the
 * evaluate window (PEN's rise to EVB's); kick on the holds; CMPA held after the window.
 .include header.spice
 .include cells.spice
@@ -27,11 +28,14 @@ Vdt vdt 0 0
 Bps vps 0 V = v(cm) + (v(vdt))/2
 Bns vns 0 V = v(cm) - (v(vdt))/2
 Vsmp smp 0 pwl(0 0 0.01n 0 0.02n {vdd} 0.07n {vdd} 0.08n 0)
+Vsmpb smpb 0 pwl(0 {vdd} 0.01n {vdd} 0.02n 0 0.07n 0 0.08n {vdd})
 Vpn pens0 0 pwl(0 {vdd} 0.19n {vdd} 0.21n 0 0.44n 0 0.46n {vdd})
 Vpdc pens pens0 0
 XDP 0 vdd pens pen INVx2_ASAP7_75t_R
 NSWP vps smp vsph 0 nmos_lvt nfin=4
 NSWN vns smp vsnh 0 nmos_lvt nfin=4
+NSPP vps smpb vsph vdd pmos_lvt nfin=4
+NSPN vns smpb vsnh vdd pmos_lvt nfin=4
 Chp vsph 0 {7.3f*cscale}
 Chn vsnh 0 {7.3f*cscale}
 Vacp vsph vsp dc 0 ac 0
@@ -42,6 +46,7 @@ XL3 0 vdd sgn sgnb INVx1_ASAP7_75t_R
 C_w_vps vps 0 {0.15f*wscale}
 C_w_vns vns 0 {0.15f*wscale}
 C_w_smp smp 0 {0.15f*wscale}
+C_w_smpb smpb 0 {0.15f*wscale}
 C_w_pens pens 0 {0.15f*wscale}
 C_w_vsph vsph 0 {0.15f*wscale}
 C_w_sserrb sserrb 0 {0.15f*wscale}
@@ -114,10 +119,11 @@ let dac_inl_lsb = vecmax(abs(inl))
 print dac_lsb_mv dac_lsb_over_nom dac_step_min_lsb dac_step_max_lsb
 print dac_min_mv dac_max_mv dac_zero_mv dac_inl_lsb
 * ---- trip points: job = (output 1 CMPA / 2 SSERR / 3 SGN, code, common mode) ----
-compose jout values 1 1 1 1 1 2 3
-compose jcode values 10 64 118 118 118 118 64
-compose jcm values 0.16 0.16 0.16 0.12 0.20 0.16 0.16
-let nj = 7
+compose jout values 1 1 1 1 1 2 3 1
+compose jcode values 10 64 118 118 118 118 64 118
+compose jcm values 0.16 0.16 0.16 0.12 0.20 0.16 0.16 0.16
+let jcm[7] = 65*vv/256
+let nj = 8
 let trip = vector(nj)
 let srcv = vector(nj)
 let preset_fail = 0
@@ -226,11 +232,12 @@ let cmpa_gain = (trip[2] - trip[0])/(tnom[2] - tnom[0])
 let cmpa_gain_cm120 = (trip[3] - trip[1])/(tnom[2] - tnom[1])
 let cmpa_gain_cm160 = (trip[2] - trip[1])/(tnom[2] - tnom[1])
 let cmpa_gain_cm200 = (trip[4] - trip[1])/(tnom[2] - tnom[1])
-print cmpa_lsb_mv cmpa_gain cmpa_gain_cm120 cmpa_gain_cm160 cmpa_gain_cm200
+let cmpa_gain_cmref = (trip[7] - trip[1])/(tnom[2] - tnom[1])
+print cmpa_lsb_mv cmpa_gain cmpa_gain_cm120 cmpa_gain_cm160 cmpa_gain_cm200 cmpa_gain_cmref
 print preset_fail trip_at_edge
 * ---- decision time, window, kick and hold at code 118, common mode 0.16 V ----
 alter vcm dc = 0.16
-let vt = trip[2] + 0.001
+let vt = srcv[2] + 0.001
 alter vdt dc = vt
 tran 2p 1.6n 0 2p
 meas tran tpen when v(pen)=0.5*vv rise=1

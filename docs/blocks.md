@@ -335,44 +335,50 @@ compliance (docs/failures.md); the cure left is a trim or a calibrated (current-
 sink. The leakage holds up to 55 pA of the bench's rshunt; the loop bench was not rerun.
 
 ## sscmp
-Ports `VSP VSN PEN THR6 THR5 THR4 THR3 THR2 THR1 THR0 SSERR CMPA SGN VDD VSS`.
-Threshold DAC: a 129-tap ladder from VSS to VDD/2 (2.7k units, 128 units above it, 1 uA);
-two 7-level NMOS tree muxes take VRP = tap THR and VRN = tap 128 - THR, so
-VRP - VRN = (THR - 64) VDD/128 about VDD/4, monotonic by construction. Three PMOS-input
-StrongARMs (2-fin signal and reference pairs on one tail): A trips on VSP - VSN > VRP -
-VRN (CMPA), B on VSN - VSP > VRP - VRN, S on VSP - VSN > 0 (reference pair on the VDD/4
-tap; SGN); NOR latches hold each decision; SSERR = A or B. Evaluate window: from PEN's
-rise (NOR of PEN and a node S charged while PEN is high) until S decays through 120k /
-6 fF, then reset for the rest of the cycle, so the reset's kick lands after the pump's
-window.
+Ports `VSP VSN PEN THR6 THR5 THR4 THR3 THR2 THR1 THR0 SSERR CMPA SGN VDD VSS`; 112 FinFETs
+(the first cut's 548). Threshold DAC: two 256-unit strings VDD..VSS (20k units, 0.14 uA
+each, unit VDD/256). Each string from VSS: a fixed foot (1 unit P, 2 units N), a fine
+section of 1, 2 and 4 units with rvt bypass switches (bits 2..0; in on bits high for P, low
+for N), a 16-tap coarse ladder of 8-unit steps, the fine complement (lvt bypass, so the
+string stays 256 units), the top resistor. The fine section lifts the coarse ladder; a
+4-level rvt tree takes tap THR[6:3] (VRP) or 15 - THR[6:3] (VRN), carrying no current. VRP
+sits THR + 1 units up, VRN 129 - THR, so VRP - VRN = (THR - 64) VDD/128 about 65/256 VDD.
+Three PMOS-input StrongARMs (2-fin signal and reference pairs on one tail): A trips on VSP
+- VSN > VRP - VRN (CMPA), B on VSN - VSP > VRP - VRN, S on VSP - VSN > 0 (reference pair
+on a VDD/4 divider; SGN); NOR latches hold each decision; SSERR = A or B. Evaluate window:
+from PEN's rise (NOR of PEN and a node S charged while PEN is high) until S decays through
+120k / 6 fF, then reset for the rest of the cycle, so the reset's kick lands after the
+pump's window.
 
 | bench/tb_sscmp.sp, schematic, wscale 2 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| DAC LSB (mV); over VDD/128 | 5.424; 0.992 | 5.144; 0.990 | 5.140; 0.989 | 5.705; 0.993 | 5.698; 0.992 |
-| DAC range, code 0 / 127 (mV) | -347.1 / +341.7 | -329.2 / +324.1 | -329.0 / +323.8 | -365.1 / +359.4 | -364.6 / +359.0 |
-| DAC steps min / max; INL (LSB) | 0.997 / 1.003; 0.046 | 0.998 / 1.004; 0.056 | 0.979 / 1.002; 0.029 | 0.998 / 1.003; 0.039 | 0.973 / 1.002; 0.014 |
-| CMPA nominal at code 118 (mV) | 295.3 | 280.5 | 280.5 | 310.1 | 310.1 |
-| CMPA trip, codes 10 / 64 / 118, 0.16 V (mV) | -280.7 / -0.65 / +279.6 | -260.3 / 0.04 / +257.9 | -270.5 / -0.74 / +268.4 | -293.9 / -0.38 / +292.8 | -295.0 / -0.47 / +294.6 |
-| CMPA gain, code 118, 0.12 / 0.16 / 0.20 V | 0.878 / 0.949 / 1.031 | 0.854 / 0.919 / 0.896 | 0.889 / 0.959 / 1.001 | 0.880 / 0.945 / 1.045 | 0.888 / 0.952 / 1.028 |
-| SSERR lower trip, code 118 (mV) | -279.5 | -259.0 | -269.5 | -291.4 | -293.7 |
-| SGN trip (mV) | -0.65 | 0.04 | -0.74 | -0.38 | -0.47 |
-| trips at a bracket's edge | 0 | 1 | 1 | 1 | 0 |
-| decision at 1 mV, PEN to latch (ps) | 94 | 116 | 132 | 68 | 78 |
-| evaluate window (ps) | 960 | 1226 | 1012 | 794 | 847 |
-| CMPA held through reset (VDD) | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| kick by PEN's end, diff / cm (mV) | -9.1 / +19.4 | -5.9 / +14.6 | -7.5 / +18.4 | -14.4 / +25.8 | -11.4 / +23.1 |
-| kick after reset, diff / cm (mV) | -0.05 / +0.59 | -0.13 / +1.63 | 0.02 / +0.15 | -0.08 / +1.30 | 0.13 / -0.09 |
-| input load VSP, reset / evaluated (fF) | 0.53 / 0.81 | 0.52 / 0.75 | 0.52 / 0.73 | 0.54 / 0.92 | 0.54 / 0.88 |
+| DAC LSB (mV); over VDD/128 | 5.424; 0.992 | not run | not run | not run | not run |
+| DAC range, code 0 / 127 (mV) | -347.2 / +341.7 | not run | not run | not run | not run |
+| DAC steps min / max; INL (LSB) | 0.952 / 1.245; 0.157 | not run | not run | not run | not run |
+| CMPA nominal at code 118 (mV) | 295.3 | not run | not run | not run | not run |
+| CMPA trip, codes 10 / 64 / 118, 0.16 V (mV) | -281.0 / 0.43 / +280.1 | not run | not run | not run | not run |
+| CMPA gain, code 118, 0.12 / 0.16 / 0.20 V | 0.871 / 0.947 / 1.056 | not run | not run | not run | not run |
+| CMPA gain, code 118, at 65/256 VDD | 0.993 | not run | not run | not run | not run |
+| SSERR lower trip, code 118 (mV) | -279.8 | not run | not run | not run | not run |
+| SGN trip (mV) | 0.43 | not run | not run | not run | not run |
+| trips at a bracket's edge; latch presets failed | 0; 0 | not run | not run | not run | not run |
+| decision at 1 mV, PEN to latch (ps) | not read (bench bug) | not run | not run | not run | not run |
+| evaluate window (ps) | not read (bench bug) | not run | not run | not run | not run |
+| CMPA held through reset (VDD) | not read (bench bug) | not run | not run | not run | not run |
+| kick by PEN's end, diff / cm (mV) | -9.2 / +19.2 | not run | not run | not run | not run |
+| kick after reset, diff / cm (mV) | -0.05 / +0.58 | not run | not run | not run | not run |
+| input load VSP, reset / evaluated (fF) | 0.53 / 0.81 | not run | not run | not run | not run |
 
-Trips are the held vd (VSP - VSN just before PEN) to 1.25 mV; the bench's switch makes
-the held vd 10-20 mV smaller than its source's at 280 mV. A trip at a bracket's edge is
-no trip: code 118 at 0.20 V at ss_cold and ss_hot (the bench's nfin 4 NMOS switch does
-not pass 0.34 V at 0.665 V; the gain there is above the figure), at 0.12 V at ff_cold
-(below the figure). All 128 codes at tt (a run of the deck's first version): steps
-0.997-1.004 LSB, monotonic. The deck takes 10-13 CPU-minutes a corner.
-Open: the threshold's gain is under 1 and follows the input common mode (failures.md);
-the kick during PEN (the pump's window); the offsets over seeds (bench/tb_sscmp_mc.py,
-written, not run: about 4 CPU-minutes a seed).
+Trips are the held vd (VSP - VSN just before PEN) to 1.25 mV, the holds charged through a
+transmission gate (an NMOS alone did not pass 0.34 V at ss). The gain at the reference's
+own common mode is 0.993 (tt): its spread over 0.12-0.20 V is the two pairs' overdrive
+ratio (failures.md), still open. DAC, 40 codes about every coarse step at tt and ff_hot:
+steps 0.969 / 0.968 min, 1.205 / 1.177 max (decks not committed); the largest step is
+63 -> 64, the fine section's full swing. Decision time, window and hold at tt: not read,
+the deck set the source vd 1 mV over the held trip, below it (fixed after the tt run).
+The deck takes 4.4 CPU-minutes at tt (10-13 with the first cut's 508-FinFET DAC).
+Open: the gain over the common mode; the kick during PEN (the pump's window); the offsets
+over seeds (bench/tb_sscmp_mc.py, written, not run).
 
 ## vmon
 Ports `VCTRL VLO VHI REFCK VCLO VCHI VDD VSS`. A PMOS-input (low) and an NMOS-input (high)

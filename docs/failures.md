@@ -264,12 +264,25 @@ run-time deck outside the repository, docs/blocks.md):
   interface): +175 / 155 / 210 mV at common mode 0.20 / 0.15 / 0.25 V. With the signed
   DAC, CMPA's trip at code 118 over its nominal (held vd): 0.878 / 0.949 / 1.031 at 0.12
   / 0.16 / 0.20 V at tt; 0.919-0.959 at 0.16 V over the five corners (tb_sscmp.sp); A_d's
-  read moves with it. Cause, not isolated: the signal pair sits at the sampler's common
-  mode, the reference pair at the ladder's VDD/4 (0.175 V), but the gain is under 1 even
-  near it, so a part proportional to vd acts too (the three comparators' kick on the 7.3
-  fF holds during integration: -9 mV by PEN's end at 280 mV, tt). A 20k source resistor
-  on each input device (gm R about 3) did not help (code 118: -18 mV at 0.12 V, +9 mV at
-  0.16 V, source vd, a deck not committed). Not fixed.
+  read moves with it. Cause (second cut, tb_sscmp.sp, tt): the reference pair sits at the
+  DAC's common mode (65/256 VDD, 0.178 V), the signal pair at the held one; on one tail
+  the trip is vd = T (Vov of the reference pair over Vov of the signal pair). At 0.178 V
+  the gain is 0.993; 0.871 / 0.947 / 1.056 at 0.12 / 0.16 / 0.20 V, about 2.3 % per 10 mV
+  of difference. The kick is not the cause once VRP / VRN carry the holds' 7.3 fF (without
+  it the gain was 0.85 with the tree's 1 MOhm source). A 20k source resistor on each input
+  device (gm R about 3) did not help (a deck not committed). Not fixed: the reference's
+  common mode must follow the held one (a string whose foot follows (VSP + VSN)/2 through
+  a gate-only sense), or a preamp.
+- **Bypass-string DAC not monotonic (second cut, first try).** Symptom: two strings with
+  bits 6..0 as binary segments (64..1 units) each with a bypass switch: the 63 -> 64 step
+  0.70 LSB at tt (4-fin lvt, 50k units), 0.01 LSB with 8 fins and 100k (all 128 codes, op,
+  decks not committed). Cause: the off switch across the 64-unit segment leaks a share of
+  the string's 30-60 nA; leak error times Ron error per segment does not depend on nfin or
+  the unit, about one unit at the corners' extremes. Fix: bypass switches only for bits
+  2..0 (at most 4 units, near VSS), the coarse bits by a 16-tap tree without current.
+- **DAC step at 63 -> 64 at ff_hot.** Symptom: 0.54 LSB with lvt tree switches (ff_hot, 40
+  codes, op). Cause: the 15 off branches of each tree leak into coarse taps of about 1 MOhm.
+  Fix: rvt tree and rvt fine bypass: 0.968 LSB (ff_hot).
 - **Input load over 0.5 fF.** Symptom: 0.59 fF a side with PEN high (.ac at 1 GHz, tt,
   a deck not committed). Cause: two 3-fin gates plus Miller in the latched state. Fix:
   2-fin pairs: 0.46 fF (latched), 0.29 fF (reset), 0.2 fF of it the leaf's wire load.
