@@ -352,30 +352,31 @@ pump's window.
 
 | bench/tb_sscmp.sp, schematic, wscale 2 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| DAC LSB (mV); over VDD/128 | 5.424; 0.992 | not run | not run | not run | not run |
-| DAC range, code 0 / 127 (mV) | -347.2 / +341.7 | not run | not run | not run | not run |
-| DAC steps min / max; INL (LSB) | 0.952 / 1.245; 0.157 | not run | not run | not run | not run |
-| CMPA nominal at code 118 (mV) | 295.3 | not run | not run | not run | not run |
-| CMPA trip, codes 10 / 64 / 118, 0.16 V (mV) | -281.0 / 0.43 / +280.1 | not run | not run | not run | not run |
-| CMPA gain, code 118, 0.12 / 0.16 / 0.20 V | 0.871 / 0.947 / 1.056 | not run | not run | not run | not run |
-| CMPA gain, code 118, at 65/256 VDD | 0.993 | not run | not run | not run | not run |
-| SSERR lower trip, code 118 (mV) | -279.8 | not run | not run | not run | not run |
-| SGN trip (mV) | 0.43 | not run | not run | not run | not run |
-| trips at a bracket's edge; latch presets failed | 0; 0 | not run | not run | not run | not run |
-| decision at 1 mV, PEN to latch (ps) | not read (bench bug) | not run | not run | not run | not run |
-| evaluate window (ps) | not read (bench bug) | not run | not run | not run | not run |
-| CMPA held through reset (VDD) | not read (bench bug) | not run | not run | not run | not run |
-| kick by PEN's end, diff / cm (mV) | -9.2 / +19.2 | not run | not run | not run | not run |
-| kick after reset, diff / cm (mV) | -0.05 / +0.58 | not run | not run | not run | not run |
-| input load VSP, reset / evaluated (fF) | 0.53 / 0.81 | not run | not run | not run | not run |
+| DAC LSB (mV); over VDD/128 | 5.424; 0.992 | 5.145; 0.990 | not run | not run | not run |
+| DAC range, code 0 / 127 (mV) | -347.2 / +341.7 | -329.3 / +324.1 | not run | not run | not run |
+| DAC steps min / max; INL (LSB) | 0.952 / 1.245; 0.157 | 0.948 / 1.283; 0.182 | not run | not run | not run |
+| CMPA nominal at code 118 (mV) | 295.3 | 280.5 | not run | not run | not run |
+| CMPA trip, codes 10 / 64 / 118, 0.16 V (mV) | -281.0 / 0.43 / +280.1 | -260.9 / 1.19 / +258.5 | not run | not run | not run |
+| CMPA gain, code 118, 0.12 / 0.16 / 0.20 V | 0.871 / 0.947 / 1.056 | 0.843 / 0.917 / 0.969 | not run | not run | not run |
+| CMPA gain, code 118, at 65/256 VDD | 0.993 | 0.939 | not run | not run | not run |
+| SSERR lower trip, code 118 (mV) | -279.8 | -260.0 | not run | not run | not run |
+| SGN trip (mV) | 0.43 | -0.06 | not run | not run | not run |
+| trips at a bracket's edge; latch presets failed | 0; 0 | 1; 0 | not run | not run | not run |
+| decision at 1 mV, PEN to latch (ps) | not read (bench bug) | not read (bench bug) | not run | not run | not run |
+| evaluate window (ps) | not read (bench bug) | not read (bench bug) | not run | not run | not run |
+| CMPA held through reset (VDD) | not read (bench bug) | not read (bench bug) | not run | not run | not run |
+| kick by PEN's end, diff / cm (mV) | -9.2 / +19.2 | -5.9 / +14.4 | not run | not run | not run |
+| kick after reset, diff / cm (mV) | -0.05 / +0.58 | -0.10 / +1.54 | not run | not run | not run |
+| input load VSP, reset / evaluated (fF) | 0.53 / 0.81 | 0.52 / 0.75 | not run | not run | not run |
 
 Trips are the held vd (VSP - VSN just before PEN) to 1.25 mV, the holds charged through a
-transmission gate (an NMOS alone did not pass 0.34 V at ss). The gain at the reference's
-own common mode is 0.993 (tt): its spread over 0.12-0.20 V is the two pairs' overdrive
-ratio (failures.md), still open. DAC, 40 codes about every coarse step at tt and ff_hot:
+transmission gate (an NMOS alone did not pass 0.34 V at ss); the trip at a bracket's edge
+at ss_cold is code 118 at 0.12 V (the gain is below the figure). The gain at the reference's
+own common mode is 0.993 at tt, 0.939 at ss_cold (a part that is not the common mode acts
+there): its spread over 0.12-0.20 V is the two pairs' overdrive ratio (failures.md), open. DAC, 40 codes about every coarse step at tt and ff_hot:
 steps 0.969 / 0.968 min, 1.205 / 1.177 max (decks not committed); the largest step is
-63 -> 64, the fine section's full swing. Decision time, window and hold at tt: not read,
-the deck set the source vd 1 mV over the held trip, below it (fixed after the tt run).
+63 -> 64, the fine section's full swing. Decision time, window and hold at tt and ss_cold: not read,
+the deck set the source vd 1 mV over the held trip, below it (fixed after these runs).
 The deck takes 4.4 CPU-minutes at tt (10-13 with the first cut's 508-FinFET DAC).
 Open: the gain over the common mode; the kick during PEN (the pump's window); the offsets
 over seeds (bench/tb_sscmp_mc.py, written, not run).
