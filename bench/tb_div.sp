@@ -150,16 +150,8 @@ let cnt_ratio_6g5 = (k2-k1)/4/tck
 print n_ratio_12_6g5
 print cnt_ratio_6g5
 * ---- counting chain at 3.0, 4.0 and 6.5 GHz: two windows with a stop between (N = 12)
-foreach tag 3g0 4g0 6g5
-  if $tag = 3g0
-    alterparam fck=3e9
-  end
-  if $tag = 4g0
-    alterparam fck=4e9
-  end
-  if $tag = 6g5
-    alterparam fck=6.5e9
-  end
+foreach f 3e9 4e9 6.5e9
+  alterparam fck=$f
   alterparam cm=1
   reset
   tran 3p 11n
@@ -204,12 +196,30 @@ foreach tag 3g0 4g0 6g5
   meas tran kmn MIN v(cntck) FROM=5.5n TO=6.9n
   meas tran kmx MAX v(cntck) FROM=5.5n TO=6.9n
   let hswm = ((q0mx - q0mn) + (q1mx - q1mn) + (kmx - kmn))*1e3
-  echo "cnt_start_state_$tag = $&s0"
-  echo "cnt_gck_edges_$tag = $&ngck"
-  echo "cnt_err_$tag = $&cerr"
-  echo "cnt_q0_err_$tag = $&qerr"
-  echo "cnt_stop_change_$tag = $&herr"
-  echo "cnt_stop_swing_mv_$tag = $&hswm"
+  if $f = 3e9
+    echo "cnt_start_state_3g0 = $&s0"
+    echo "cnt_gck_edges_3g0 = $&ngck"
+    echo "cnt_err_3g0 = $&cerr"
+    echo "cnt_q0_err_3g0 = $&qerr"
+    echo "cnt_stop_change_3g0 = $&herr"
+    echo "cnt_stop_swing_mv_3g0 = $&hswm"
+  end
+  if $f = 4e9
+    echo "cnt_start_state_4g0 = $&s0"
+    echo "cnt_gck_edges_4g0 = $&ngck"
+    echo "cnt_err_4g0 = $&cerr"
+    echo "cnt_q0_err_4g0 = $&qerr"
+    echo "cnt_stop_change_4g0 = $&herr"
+    echo "cnt_stop_swing_mv_4g0 = $&hswm"
+  end
+  if $f = 6.5e9
+    echo "cnt_start_state_6g5 = $&s0"
+    echo "cnt_gck_edges_6g5 = $&ngck"
+    echo "cnt_err_6g5 = $&cerr"
+    echo "cnt_q0_err_6g5 = $&qerr"
+    echo "cnt_stop_change_6g5 = $&herr"
+    echo "cnt_stop_swing_mv_6g5 = $&hswm"
+  end
   destroy all
 end
 echo RINGCLOCK DONE

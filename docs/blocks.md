@@ -222,22 +222,28 @@ flops are static at either clock level, so the outputs hold and the restart adds
 CK from divbuf; DIVCK loads a DFFASRHQNx1 clock pin, CNTCK a DFFHQNx1, CNTQ1/CNTQ0 a 2+2-fin
 gate each.
 
-| bench/tb_div.sp, chain run at 6.5 GHz (schematic, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| bench/tb_div.sp chain section (schematic, wscale = 2), 3.0 / 4.0 / 6.5 GHz | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gated CK edges in two windows of 5 ns | 66 | 66 | 66 | 66 | 66 |
-| cnt_err: 8 x CNTCK edges + end state - start state - gated edges | 0 | 0 | 0 | 0 | 0 |
-| state change / outputs' summed swing while stopped, 3.4 ns with CK running (mV) | 0 / 0.0002 | 0 / 0.0002 | 0 / 0.0002 | 0 / 0.0004 | 0 / 0.0003 |
+| gated CK edges in two windows of 3 ns | 18 / 24 / 39 | 18 / 24 / - | 18 / 24 / 39 | 18 / 24 / - | 18 / 24 / - |
+| cnt_err: 8 x CNTCK falls + end state - start state - gated edges | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / - |
+| cnt_q0_err: CNTQ0 transitions - gated edges | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / - |
+| state change while stopped (1.4 ns, CK running) | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / 0 | 0 / 0 / - | 0 / 0 / - |
 
-Run: the deck's chain section alone at 6.5 GHz (the 4.0 GHz chain run and the ratio runs
-left out for CPU: the deck takes about 3.5 minutes a 20 ns run). At tt, the whole deck
-before its chain section was fixed, with 2 ps steps, gave N = 12 and 16 at 4.0 GHz, 16 at
-6.5 GHz exact, first period at N = 12 exact, CNTCK ratio 8.000, CK to DIVCK 33.5 ps, divbuf +
-div 72.6 / 52.6 uW with CNTEN high / low (N = 12, 4 GHz).
-Whole deck at tt (820 s): N = 12, 16 at 4.0 GHz, 12, 15, 16 at 6.5 GHz exact, CNTCK ratio
-8.000 at both, CK to DIVCK 33.9 ps, 72.2 / 52.7 uW; chain at 6.5 GHz cnt_err 0, but at 4.0 GHz
-cnt_err = 8 over 40 gated edges (one CNTCK period; no state change while stopped): not
-yet traced (a real miscount or the edge count at the run's start).
-Open: the 4.0 GHz cnt_err; the ratio runs at the other corners with the new chain; a hold of microseconds at
+Run: the deck's chain section alone (its ratio runs left out for CPU; 1.5-3 CPU-minutes an
+11 ns run), one corner at a time; ss_hot's 6.5 GHz column from a run of the same count
+stopped after that case. The start state is 6 at every run: `.ic` does not reach
+the kit flops' inner latches, which flip QN2 and QN3 at 12-14 ps, before the first gated
+edge (2.1 ns); the count starts where the start state is read.
+At 6.5 GHz, ss_cold, ff_cold and ff_hot were not rerun with the new count (CPU): the earlier
+chain runs (two 5 ns windows, 66 gated edges, every corner) went from state 6 to 7 after
+33 edges and to 0 after 66, each (start + edges) mod 8, and held while stopped.
+The 4.0 GHz cnt_err of 8 (the whole deck at tt) was the bench's count, not the chain
+(docs/failures.md): the old count gave 8 again on the chain-only deck at tt, 4.0 GHz.
+Earlier, at tt, the whole deck (820 s, 2 ps steps): N = 12, 16 at 4.0 GHz, 12, 15, 16 at
+6.5 GHz exact, first period at N = 12 exact, CNTCK ratio 8.000 at both, CK to DIVCK 33.9 ps,
+divbuf + div 72.2 / 52.7 uW with CNTEN high / low (N = 12, 4 GHz); not rerun since (the
+netlist is unchanged, the bench changed in its chain section only).
+Open: the ratio runs at the other corners with the new chain; a hold of microseconds at
 105 C is by construction (every node static) but not simulated (docs/failures.md); NSEL 5-7
 give N = 16, not 17-19.
 
