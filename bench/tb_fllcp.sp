@@ -10,8 +10,10 @@ fllcp bench: pump current, up/down mismatch over compliance, off leakage, zeta
 * switching charge included, as the pump current the loop sees.
 * zeta = (R/2) sqrt(Icp C1 Kvco / (2 pi N)), Kvco = 2.3 GHz/V x 2 pi,
 * from the smaller of the measured up and down currents at VCTRL 0.35 V,
-* with this corner's R and C1. rshunt (10 Gohm a node, for the cold operating
-* point) adds up to 55 pA to the leakage read at the forced node.
+* with this corner's R and C1. rshunt is 10 Gohm a node (for the cold operating
+* points); the leakage is the pump pin's current, the forced node's own shunt taken
+* out (up to 55 pA). The shunts on the pump's inner nodes still add to it: 0.46 nA at
+* ss_hot here, 0.35 nA with 1 Tohm a node, where the cold operating points fail.
 .include header.spice
 .include cells.spice
 VDD vdd 0 {vdd}
@@ -110,12 +112,12 @@ print inet_both_na
 * off leakage (FLLEN low), UP and DN both high, then both low
 alter vea dc = 0
 dc vctl 0.15 0.55 0.01
-let l1 = vecmax(abs(i(vctl)))
+let l1 = vecmax(abs(-i(vctl) - v(vca)/1e10))
 set l1 = "$&l1"
 alter vua dc = 0
 alter vda dc = 0
 dc vctl 0.15 0.55 0.01
-let l2 = vecmax(abs(i(vctl)))
+let l2 = vecmax(abs(-i(vctl) - v(vca)/1e10))
 let leak_off_na = 1e9*max($l1, l2)
 print leak_off_na
 * part 2: into the filter

@@ -321,7 +321,7 @@ to a dump diode. VBN is unused. Current about 28 uA at tt, so that the helper's 
 |---|---|---|---|---|---|
 | Iup / Idn at 0.35 V (uA) | 28.0 / 28.5 | 20.2 / 20.7 | 21.7 / 21.8 | 37.5 / 38.6 | 39.9 / 39.9 |
 | up/down mismatch, max over VLO..VHI / over 0.15-0.55 V | 6.6 / 17.3 % | 5.1 / 21.0 % | 10.9 / 39.4 % | 5.8 / 8.2 % | 8.4 / 16.0 % |
-| off leakage, max (nA) | 0.20 | 0.19 | 0.51 | 0.21 | 0.28 |
+| off leakage, max (nA), the pump pin (f) | 0.15 | 0.14 | 0.46 | 0.16 | 0.23 |
 | zeta N = 16 / 12 (Kvco 2.3 GHz/V) | 1.23 / 1.42 | 1.31 / 1.52 | 1.23 / 1.42 | 1.08 / 1.25 | 1.23 / 1.42 |
 | Iup / Idn into the filter (uA) | 27.6 / 29.0 | 21.0 / 23.4 | 21.0 / 22.5 | 36.7 / 38.2 | 38.7 / 39.6 |
 
@@ -333,8 +333,15 @@ to a dump diode. VBN is unused. Current about 28 uA at tt, so that the helper's 
 | zeta N = 16: matched, min (seeds < 0.7) | 1.229, 0.985 (0) | 1.313, 0.998 (0) | 1.231, 1.002 (0) | 1.079, 0.834 (0) | 1.230, 1.025 (0) |
 
 The last revision at 30 pF gave an up/down sigma of 48.7 % at tt and a worst zeta of 0.47
-at ff_cold. Open: the mismatch's sigma (15-23 %) is over the plan's 10 %; off leakage 0.51
-nA at ss_hot against 0.5 (the 24-fin up switch); nominal mismatch 10.9 % at ss_hot's VHI.
+at ff_cold. (f) The forced node's own 10 Gohm shunt taken out; the shunts on the pump's
+inner nodes still add about 0.1 nA at ss_hot (0.350 nA with 1 Tohm a node, a DC run that
+converges at tt, ss_hot and ff_hot only: 0.039 and 0.121 nA there). Before, with the
+forced node's shunt: 0.20 / 0.19 / 0.51 / 0.21 / 0.28 nA. The leak is the up switch's
+subthreshold current at 0.115 V of reverse gate drive (VCTRL 0.55 V); a stacked switch
+did not cure it (docs/failures.md). tb_fllcp.sp at all five corners after this change:
+every other figure as in the table. Open: the mismatch's sigma (15-23 %) is over the plan's
+10 %; off leakage 0.46 nA at ss_hot, 8 % under 0.5 as read; nominal mismatch 10.9 % at
+ss_hot's VHI.
 
 ## sscmp
 Ports `VSP VSN PEN THR6 THR5 THR4 THR3 THR2 THR1 THR0 SSERR CMPA SGN VDD VSS`.

@@ -257,6 +257,18 @@ run-time deck outside the repository, docs/blocks.md):
 - **Transient current misread (bench).** Symptom: 66 / 126 uA. Cause: VCTRL read 2.5 ns
   after the last pulse, before C2's charge had shared into C1 (R C2 = 3 ns). Fix: read
   18 ns after each train: 11.8 / 12.1 uA (tb_fllcp.sp, tt).
+- **Off leakage 0.51 nA at ss_hot (VCTRL 0.55 V, limit 0.5), mostly the bench's.** The
+  read included rshunt (10 Gohm a node): 55 pA on the forced node itself and about 0.1 nA
+  more through the pump's inner nodes, which sit on currents of tens of pA; with 1 Tohm a
+  node ss_hot reads 0.350 nA (tt 0.039, ff_hot 0.121), currents and mismatch unchanged,
+  but the cold corners' FLLEN-low operating point does not converge at 0.1 or 1 Tohm.
+  What the pump leaks is the up switch's subthreshold current at only 0.115 V of reverse
+  gate drive (without the switch: 0.14 nA). Tried, on DC sweeps at ss_hot: the up switch
+  stacked with a 48-fin rvt (0.47 nA, window mismatch 12.7 %) or a 24- or 32-fin lvt
+  enable device (0.59-0.67 nA: the gain of a stack is DIBL alone at 105 C, and the wider
+  device loses it); the dump switches opened with FLLEN low so SP (and SN) float (1.7-2.1 nA:
+  the off source's own leakage pulls SP to 0.61 V). Fix (bench): the leakage is the pump
+  pin's current, the forced node's shunt taken out: 0.46 nA at ss_hot (tb_fllcp.sp).
 
 ## sscmp
 
