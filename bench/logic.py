@@ -43,7 +43,7 @@ CASES = ("reset_xz", "cold_start_n12", "cold_start_n16", "cal_fail_dead_ring",
          "cal_fail_out_of_band", "handover_freq_error", "handover_phase_sweep",
          "slip_after_lock", "drift_band_step", "nsel_16_to_12", "nsel_write_sweep",
          "loss_and_recovery",
-         "offset_null", "trim_ad", "renull_locked")
+         "offset_null", "trim_ad", "trim_beat", "renull_locked")
 
 
 class LogicError(Exception):

@@ -9,11 +9,14 @@
 //   12.5 MHz is 1.2 counts over 48 cycles; Kp = the ring cycles of Cp's window, the
 //   count with its half bit), settle 8, then CMPA's period at THR 64
 //   is checked (from its first edge to the next of the same sense): 17..24 cycles
-//   (10.4-14.7 MHz). A miss moves ONULL by
-//   round((96 P - 1920) / (P D)) (the 12.5 MHz left over, the beat taken above N f_ref);
-//   a gross one (P under 8, past 31 MHz) once counts the node (48 cycles, Kq) and moves
-//   ONULL along the secant through (128, Kp) and (ONULL, Kq) to the target count (the
-//   pick pair's D misleads where the pump saturates); N_TRY checks at most.
+//   (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq): its
+//   sign is Kq against 48 N, which the period cannot tell. The beat left over, 40 dK:
+//     far (P < 8 or |Kq - 48 N| >= 5):  E = 1920 N + 96 - 40 Kq
+//     no period (under 5.2 MHz):        E = 96
+//     else:                             E = 96 - sgn 1920 / P
+//   and ONULL moves by round(E sO / (40 sK)), the slope sK / sO (ring cycles a code)
+//   measured: the last two counted points (from (128, Kp)) when 4 cycles or more apart
+//   and rising, else the one before (first 40 codes to D). N_TRY checks at most.
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
@@ -30,12 +33,12 @@
 // re-null while locked (renull), which steps ONULL by one (up, dn).
 module bw_trim #(
   parameter int W      = 12,
-  parameter int KA_NOM = 3295, // A D for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref) = 1066.3 x 18.29 x 330e3 x 5.12e-7
+  parameter int KA_NOM = 3955, // A D1 for K0, tt blocks: 47.35 x 96.45 x 6.7e3 / 7736 (3295 x peak 1.033 A_d x chord 1.16 K)
   parameter int A_NOM  = 48,   // the peak search's seed, THR LSBs: A_d 0.25-0.29 V over VDD / 128
   parameter int P_LO   = 17,   // CMPA period, REFCK cycles, at a beat of 14.7 MHz
   parameter int P_HI   = 24,   // ... and at 10.4 MHz
   parameter int P_TMO  = 48,   // no period within this: a beat under 5.2 MHz
-  parameter int N_TRY  = 5     // beat checks before cal_fail
+  parameter int N_TRY  = 6     // beat checks before cal_fail
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -66,8 +69,8 @@ module bw_trim #(
 );
   localparam int DW = 24;       // divider width
   localparam int QW = 9;
-  typedef enum logic [3:0] {IDLE, SETTLE, COUNT, DIV, BEAT, PER, PEAK, FAIL} st_t;
-  typedef enum logic [2:0] {D_BEAT, D_NULL, D_SEC, D_CORR, D_P1, D_CODE} dj_t;
+  typedef enum logic [3:0] {IDLE, SETTLE, COUNT, DIV, BEAT, PER, PEAK, SLOPE, FAIL} st_t;
+  typedef enum logic [2:0] {D_BEAT, D_NULL, D_CORR, D_P1, D_CODE} dj_t;
   st_t   st;
   dj_t   dj;                    // the division under way
   logic  fin;                   // the final pair (else the pick pair)
@@ -77,7 +80,10 @@ module bw_trim #(
   logic [W:0]   kp;             // Cp's ring cycles
   logic [W:0]   kq;             // the beat's check count's ring cycles (PSGN 1, 48 cycles)
   logic         bq;             // that count under way
-  logic         sdone;          // ... done once this trim
+  logic [7:0]   oa;             // the last counted point's ONULL ...
+  logic [W:0]   ka;             // ... and ring cycles
+  logic [7:0]   so;             // slope: codes ...
+  logic [9:0]   sk;             // ... over ring cycles
   logic signed [W+1:0]  dd;     // D of the pair just counted
   logic signed [W+1:0]  d48;    // the pick pair's D
   logic [W-1:0] d1;             // the final pair's D
@@ -122,24 +128,37 @@ module bw_trim #(
   logic [W+7:0]        babs;
   logic [W+7:0]        nabs;    // 40 |S|
   logic [W+5:0]        sabs;
-  logic [12:0]         cnum;    // |96 P - 1920|
-  logic [27:0]         mul;     // A2 D (D48 or D1), P D48, or |ONULL - 128| |bnum|
-  logic [7:0]          mx;
-  logic [W+7:0]        my;
-  logic [7:0]          odev;    // |ONULL - 128|
-  logic [W:0]          kqp;     // |Kq - Kp|
+  logic [DW-1:0]       mul;     // A2 D (D48 or D1)
+  logic signed [W+7:0] ks;      // 40 Kq - 1920 N
+  logic                far, tmo_p;
+  logic signed [W+7:0] enum_s;  // E (times P where the period gives it)
+  logic [W+7:0]        eabs;
+  logic [6:0]          eden;    // P or 1
+  logic signed [8:0]   dob;     // ONULL - oa
+  logic signed [W+1:0] dkb;     // Kq - ka
+  logic [8:0]          dabs;
+  logic [W+1:0]        kabs;
   logic [DW-1:0]       dv_num_n, dv_den_n;
   assign bnum = $signed((W+8)'(1920 * 12 + 96)) + $signed((W+8)'(1920) * (W+8)'(nsel))
-              - $signed((W+8)'(40) * (W+8)'((dj == D_SEC) ? kq : kp));
+              - $signed((W+8)'(40) * (W+8)'((dj == D_CORR) ? kq : kp));
   assign babs = bnum[W+7] ? (W+8)'(-bnum) : (W+8)'(bnum);
   assign sabs = ss[W+5] ? (W+6)'(-ss) : (W+6)'(ss);
   assign nabs = (W+8)'(40) * (W+8)'(sabs);
-  assign cnum = (t > 6'd20) ? 13'(96) * 13'(t) - 13'd1920 : 13'd1920 - 13'(96) * 13'(t);
-  assign odev = onull[7] ? onull - 8'd128 : 8'd128 - onull;
-  assign kqp  = (kq > kp) ? kq - kp : kp - kq;
-  assign mx   = (dj == D_CORR) ? 8'(t) : (dj == D_SEC) ? odev : a2;
-  assign my   = (dj == D_SEC) ? babs : (W+8)'(fin ? d1 : d48[W-1:0]);
-  assign mul  = 28'(mx) * 28'(my);
+  assign mul  = DW'(a2) * DW'(fin ? d1 : d48[W-1:0]);
+  // the beat left over after a check (D_CORR)
+  assign ks    = (W+8)'(96) - bnum;
+  assign tmo_p = (t == 6'(P_TMO));
+  assign far   = (t < 6'd8) || (ks >= $signed((W+8)'(200))) || (ks <= -$signed((W+8)'(200)));
+  assign enum_s = far   ? bnum
+                : tmo_p ? $signed((W+8)'(96))
+                : $signed((W+8)'(96) * (W+8)'(t)) - (ks < 0 ? -$signed((W+8)'(1920)) : $signed((W+8)'(1920)));
+  assign eden  = (far || tmo_p) ? 7'd1 : 7'(t);
+  assign eabs  = enum_s[W+7] ? (W+8)'(-enum_s) : (W+8)'(enum_s);
+  // the slope from the last counted point
+  assign dob   = $signed({1'b0, onull}) - $signed({1'b0, oa});
+  assign dkb   = $signed({1'b0, kq}) - $signed({1'b0, ka});
+  assign dabs  = dob[8] ? 9'(-dob) : 9'(dob);
+  assign kabs  = dkb[W+1] ? (W+2)'(-dkb) : (W+2)'(dkb);
   assign dv_num_n = (n_num << 1) + n_den;
   assign dv_den_n = n_den << 1;
 
@@ -151,11 +170,8 @@ module bw_trim #(
     case (dj)
       D_BEAT: begin n_num = DW'(babs); n_den = DW'(d48); n_neg = bnum[W+7]; end
       D_NULL: begin n_num = DW'(nabs); n_den = DW'(d48); n_neg = !ss[W+5]; end
-      D_SEC:  begin                      // secant through (128, Kp) and (ONULL, Kq)
-        n_num = (mul[27:DW-2] != '0) ? {2'b0, {(DW-2){1'b1}}} : DW'(mul);
-        n_den = DW'(40) * DW'(kqp); n_neg = bnum[W+7] ^ !onull[7] ^ (kq < kp);
-      end
-      D_CORR: begin n_num = DW'(cnum); n_den = DW'(mul); n_neg = (t < 6'd20); end
+      D_CORR: begin n_num = DW'(eabs) * DW'(so); n_den = DW'(40) * DW'(sk) * DW'(eden);
+                    n_neg = enum_s[W+7]; end
       D_P1:   begin n_num = DW'(12 * KA_NOM); n_den = DW'(mul); end
       D_CODE: begin n_num = DW'(20'(2 * KA_NOM) * 20'(p1)); n_den = DW'(mul); end
       default: ;
@@ -176,9 +192,9 @@ module bw_trim #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
-      d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; sdone <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
+      d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
-      mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
+      oa <= 8'd128; ka <= '0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
@@ -195,22 +211,21 @@ module bw_trim #(
       end else case (st)
         IDLE: if (start) begin
           pcal <= 1'b1; psgn <= 1'b1; fin <= 1'b0; s <= '0; onull <= 8'd128; thr_t <= 7'd64;
-          win_en <= 1'b0; tries <= '0; sdone <= 1'b0; st <= SETTLE;
+          win_en <= 1'b0; tries <= '0; st <= SETTLE;
         end
         SETTLE: if (s == 4'd7) st <= COUNT;
                 else s <= s + 4'd1;
         COUNT: if (fc_tmo) st <= FAIL;
         else if (fc_done) begin
           s <= '0;
-          if (bq) begin                      // the beat's check count
-            kq <= fc_cycles; bq <= 1'b0; st <= DIV; dv_start <= 1'b1;
-            if (fc_cycles == kp) dj <= D_CORR;
-            else                dj <= D_SEC;
+          if (bq) begin                      // the beat's check count; DIV starts next cycle
+            kq <= fc_cycles; bq <= 1'b0; dj <= D_CORR; st <= SLOPE;
           end else if (psgn) begin
             cp <= fc_count; kp <= fc_cycles; psgn <= 1'b0; st <= SETTLE;
           end else if (dd <= 0) st <= FAIL;
           else if (!fin) begin               // pick pair: the beat's ONULL first
-            d48 <= dd;
+            d48 <= dd; oa <= 8'd128; ka <= kp; so <= 8'd40;
+            sk <= (dd > 1023) ? 10'd1023 : 10'(dd);
             ss  <= cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count})
                            - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
             dj <= D_BEAT; st <= DIV; dv_start <= 1'b1;
@@ -227,7 +242,7 @@ module bw_trim #(
               onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
             end
-            D_SEC, D_CORR: begin
+            D_CORR: begin
               onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
               s <= '0; st <= BEAT;
             end
@@ -263,10 +278,8 @@ module bw_trim #(
               thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
               any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
             end else if (tries == 3'(N_TRY - 1)) st <= FAIL;
-            else if (t < 6'd8 && !sdone && onull != 8'd128) begin   // a beat past 31 MHz
-              tries <= tries + 3'd1; bq <= 1'b1; sdone <= 1'b1; s <= 4'd7; st <= SETTLE;
-            end else begin
-              tries <= tries + 3'd1; dj <= D_CORR; st <= DIV; dv_start <= 1'b1;
+            else begin                       // count the node: the beat's sign
+              tries <= tries + 3'd1; bq <= 1'b1; s <= 4'd7; st <= SETTLE;
             end
           end else t <= t + 6'd1;
         end
@@ -289,6 +302,13 @@ module bw_trim #(
               else begin dj <= D_P1; st <= DIV; dv_start <= 1'b1; end
             end
           end
+        end
+        SLOPE: begin                         // the last two points, 4 cycles apart and rising
+          if (dabs != '0 && kabs >= (W+2)'(4) && (dob[8] == dkb[W+1])) begin
+            so <= (dabs > 9'd255) ? 8'd255 : dabs[7:0];
+            sk <= (kabs > (W+2)'(1023)) ? 10'd1023 : kabs[9:0];
+          end
+          oa <= onull; ka <= kq; st <= DIV;
         end
         FAIL: begin
           pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; code <= 5'd16;

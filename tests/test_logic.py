@@ -75,16 +75,18 @@ def test_divider_count_closed_form(p, nsel):
 
 
 def test_sampler_and_sserr(p):
-    """sscmp at THR 96 (T = 0.175 V = 0.7 A_d): SSERR outside +-T, CMPA above T, SGN above 0."""
+    """sscmp at THR 96 (T = 0.175 V): SSERR outside +-T, CMPA above T, SGN above 0."""
     pl = P.Plant(p)
     pl.ph = -0.25 % 1.0                      # output a quarter cycle behind: e = +pi/2
     assert pl.phase_error_rad() == pytest.approx(math.pi / 2)
-    assert pl.held() == pytest.approx(p["A_d"])
+    assert pl.held() == pytest.approx(p["A_d"] * p["peak_ratio"])
     sserr, *_ = pl.cycle(IDLE)
     assert sserr == 1
     pl.ph = 0.25                              # ahead: e = -pi/2
-    assert pl.held() == pytest.approx(-p["A_d"])
-    for deg, want in ((40.0, 0), (-40.0, 0), (50.0, 1), (-50.0, 1)):   # asin(0.7) = 44.4 deg
+    assert pl.held() == pytest.approx(-p["A_d"] * p["peak_ratio"])
+    h = 1e-6
+    assert (pl.wave(h) - pl.wave(-h)) / (2 * h) == pytest.approx(p["A_d"], rel=1e-6)  # slope A_d
+    for deg, want in ((35.0, 0), (-35.0, 0), (55.0, 1), (-55.0, 1)):   # T near 0.65 A_d
         pl.ph = (-deg / 360) % 1.0
         assert pl.cycle(IDLE)[0] == want
         assert pl.cmpa == int(deg > 0 and want) and pl.sgn == int(deg > 0)
@@ -199,13 +201,15 @@ def test_pcal_pair_and_ka_nom(p):
         return out[0] - out[1]
     pl = P.Plant(p)
     dv = pl.cal_node(1) - pl.cal_node(0)
-    assert dv == pytest.approx(p["d"] * 0.98 * p["gm_eff"] * 2 * 0.1 * 330e3, rel=1e-6)
+    assert dv == pytest.approx(p["pcal_gain"] * p["d"] * 0.98 * p["gm_eff"] * 2 * 0.1 * 330e3,
+                               rel=1e-6)
     kv = pl.ring_lin(20, pl.vmid)[1] * 4.0e9 / P.band_centres(p)[20]
     want = dv * kv / 2 * 128 / p["f_ref"]
     assert abs(pair(p) - want) <= 1
     assert abs(pair(p, 24) - want * 24 / 16) <= 1.5
-    ka = 6.7e3 / (2 * math.pi) * 128 / 7 * 330e3 * 128 / 250e6
-    assert P.KA_NOM == round(ka)
+    ka = 6.7e3 / (2 * math.pi) * 128 / 7 * 330e3 * 128 / 250e6     # peak A_d, chord the locked gain
+    assert P.KA_NOM == round(47.35 * 96.45 * 6.7e3 / 7736)           # the tt blocks
+    assert P.KA_NOM == pytest.approx(ka * 1.033 * 1.16, rel=0.005)
 
 
 def test_garbled_parameters_fail(p):
@@ -277,8 +281,12 @@ def test_measured_ring_from_the_model_bench():
         v = pl.vctrl_for(b, n * q["f_ref"])
         assert v == pytest.approx(raw["_vctrl_by_n"][str(n)], abs=0.012)
         assert pl.ring_hz(b, v) == pytest.approx(n * q["f_ref"], rel=1e-9)
-    k12 = pl.ring_lin(raw["_band_by_n"]["12"], pl.vctrl_for(raw["_band_by_n"]["12"], 3e9))[1]
-    assert k12 == pytest.approx(2.475e9, rel=0.02)      # not 0.75 of the 4 GHz gain
+    b12 = raw["_band_by_n"]["12"]
+    k12 = pl.ring_lin(b12, pl.vctrl_for(b12, 3e9))[1]
+    pts = sorted((v, f) for b, v, f in raw["_ring_points"] if b == b12)
+    chord = [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(pts, pts[1:])
+             if f0 <= 3e9 <= f1]                        # the file's own points about 3 GHz
+    assert chord and k12 == pytest.approx(chord[0], rel=1e-6)
     with pytest.raises(P.PlantError, match="ring_points"):
         P.check(dict(raw, _ring_points=[[17, 0.2, 3.9e9], [17, 0.35, 4.0e9]]))
 
@@ -295,7 +303,7 @@ def test_pump_offset_and_gain_code_from_the_model_bench():
     h = 1e-3
     slope = (pl.pump16(v0 + h) - pl.pump16(v0 - h)) / (2 * h)     # the tt shape: chord 0.98 to 0.25 V
     assert slope == pytest.approx(0.98 * s["gm_eff"] * 16 / s["_pcode"], rel=1e-6)
-    assert pl.amp == s["A_d"]                  # the held wave's peak and crossing slope
+    assert pl.amp == s["A_d"]                  # the held wave's crossing slope
     plan = P.load()
     assert P.Plant(plan).amp == plan["A_d"] and P.Plant(plan).v0 == 0.0
 

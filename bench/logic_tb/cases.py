@@ -365,8 +365,9 @@ async def handover_freq_error(dut):
     curve (ss_hot, the smallest full scale: bench/tb_sscp.sp, docs/blocks.md). The
     sub-sampling loop must capture it: no loss of lock after handover, locked within
     1 degree of its settled phase before the run ends (time printed)."""
+    g = params()["gm_eff"] / 1.75e-6     # measured on the pump before R5 (tt gm 1.75 uA/V)
     curve = {"pump_curve_v": [-0.3, -0.25, 0.0, 0.25, 0.3],
-             "pump_curve_a": [-0.398e-6, -0.332e-6, 0.0197e-6, 0.3715e-6, 0.437e-6]}
+             "pump_curve_a": [g * x for x in (-0.398e-6, -0.332e-6, 0.0197e-6, 0.3715e-6, 0.437e-6)]}
     notes, ok, figs = [], True, {}
     for n in (12, 16):
         for sign in (+1, -1):
@@ -615,7 +616,7 @@ async def trim_ad(dut):
             tr = dut.u_tr
             a2 = int(tr.a2.value)
             a = a2 / 2 * b.p["vdd_v"] / 128
-            err = a / b.plant.amp - 1
+            err = a / b.plant.peak - 1          # the peak, r A_d
             worst = max(worst, abs(err))
             good = "end" in seen and abs(err) <= 0.02 and not b.tr["cal_fail"][-1]
             ok &= good
@@ -634,6 +635,48 @@ async def trim_ad(dut):
                          f"{seen.get('beat', math.nan) / 1e6:.1f} MHz, PCODE {code} (exact {exact:.2f})")
     figs["worst_a_err_pct"] = 100 * worst
     record("trim_ad", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
+
+
+@cocotb.test()
+async def trim_beat(dut):
+    """The beat search off its first aim (R6-2; the model bench's blocks): the pump's gain
+    differs either side of zero (x k+ above, x k- below), so the pick pair's chord misjudges
+    the slope and the first ONULL lands about +55, -56 and +1 MHz off N f_ref. The search
+    must read the beat's sign, aim from the measured slope and calibrate: A within 2 % of
+    the plant's peak, no cal_fail; first-aim beat, checks and trim end printed."""
+    notes, ok, figs, worst = [], True, {}, 0.0
+    gm = params()["gm_eff"]
+    for tag, kp, km in (("above", 1.5, 3.0), ("below", 2.0, 1.0), ("zero", 0.5, 3.0)):
+        p = params(pump_curve_v=[-0.3, 0.0, 0.3], pump_curve_a=[-0.3 * gm * km, 0.0, 0.3 * gm * kp])
+        b = Bench(dut, p, 16)
+        await b.start()
+        seen = {}
+
+        def hook(b, o, seen=seen):
+            pl = b.plant
+            if o["pcal"] and (o["onull"] != P.ONULL_ZERO or "peak" in seen) and "first" not in seen:
+                pl.vnull = P.ONULL_STEP_V * (o["onull"] - P.ONULL_ZERO)
+                f = pl.freq_scale * pl.ring_lin(o["band"], pl.cal_node(1, o["pcode"]))[0]
+                seen["first"] = f - b.p["f_ref"] * 16
+            if o["pcal"] and o["thr"] != P.THR_ZERO and "peak" not in seen:
+                seen["peak"] = b.k
+                seen["tries"] = int(dut.u_tr.tries.value)
+            if "peak" in seen and not o["pcal"] and "end" not in seen:
+                seen["end"] = b.k
+        await b.run(1500, hook, until=lambda b, o: "end" in seen and b.k > seen["end"] + 20)
+        a = int(dut.u_tr.a2.value) / 2 * b.p["vdd_v"] / 128
+        err = a / b.plant.peak - 1
+        worst = max(worst, abs(err))
+        good = "end" in seen and abs(err) <= 0.02 and not any(b.tr["cal_fail"])
+        ok &= good
+        figs[f"{tag}_first_mhz"] = seen.get("first", math.nan) / 1e6
+        figs[f"{tag}_checks"] = seen.get("tries", -1) + 1
+        figs[f"{tag}_a_err_pct"] = 100 * err
+        figs[f"{tag}_trim_end"] = seen.get("end", -1)
+        notes.append(f"{tag}: first aim {seen.get('first', math.nan) / 1e6:+.1f} MHz, "
+                     f"{seen.get('tries', -1) + 1} checks, A {100 * err:+.2f} %, trim end cycle "
+                     f"{seen.get('end', -1)}, cal_fail {int(any(b.tr['cal_fail']))}")
+    record("trim_beat", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
 
 
 @cocotb.test()

@@ -38,10 +38,13 @@ Dividers. DIVCK = f/N with N = 12 + NSEL. The counting chain is an up-counter of
 cycles, q = cycles mod 8 with CNTQ0 its bit 0 (f/2), CNTQ1 bit 1 (f/4) and CNTCK bit 2
 (f/8); it runs while CNTEN is high and holds its state while CNTEN is low.
 
-Sampler and sscmp. At each reference edge the sampler holds v = A_d sin(e), e the
-output phase error (phi_ref - phi_out, radians of the output); the reference's phase
-is the ring's phase 0 (A_d is the tap's slope at the crossing and the held wave's
-peak). With THR's threshold T = (THR - 64) VDD / 128 and the comparator's offset v_c
+Sampler and sscmp. At each reference edge the sampler holds
+
+    v = A_d (h1 sin e + h3 sin 3e),   h1 = (3 r + 1) / 4,  h3 = (1 - r) / 4
+
+e the output phase error (phi_ref - phi_out, radians of the output); the reference's
+phase is the ring's phase 0. A_d is the slope at the crossing and r A_d the peak
+(r = peak_ratio, 1.033 on the tt blocks: the trim's peak search reads r A_d). With THR's threshold T = (THR - 64) VDD / 128 and the comparator's offset v_c
 (cmp_offset_v), latched at that edge:
 
     CMPA = v > T + v_c,   SSERR = CMPA or v < -T + v_c,   SGN = v > v_s
@@ -63,7 +66,10 @@ scales it to code 16. The pump's input offset v0 (pump_offset_v: the model bench
 Pump trim (PCAL). The pump's input is +-VDD/7 from a ladder (PSGN picks the sign) and
 the ring's control is the calibration node, its average current into Rcal:
 
-    v_cal = VMID + d curve(+-VDD/7 - v0 + vnull) PCODE / 16 Rcal
+    v_cal = VMID + g_cal d curve(+-VDD/7 - v0 + vnull) PCODE / 16 Rcal
+
+g_cal (pcal_gain, 1.16 on the tt blocks) is the calibration chord's gain over the
+locked loop's: the blocks' D1 is 16 % above d gm Rcal at the lock point.
 
 held inside the pump's output compliance (pump_vmin_v..pump_vmax_v), taken as settled
 at once (lpf: within 8 cycles); Rcal = rcal_ratio R rscale, a resistor of the filter's
@@ -135,6 +141,8 @@ PLANT_DEFAULTS = {
     "ring_points": None,       # measured ring [[band, VCTRL, f], ...]; None: the file's _ring_points, else bands
     "window_v": None,          # VLO, VMID, VHI (V); None: the file's _window_v, else 0.3, 0.5, 0.7 of vdd_v
     "gm_code": None,           # the code gm_eff was read at; None: _pcode, _pcodes_by_n at N, else 16
+    "pcal_gain": 1.16,         # PCAL chord's gain over the locked gain (tt blocks: D1 16 % high)
+    "peak_ratio": 1.033,       # held wave's peak over A_d, its crossing slope (tt blocks)
 }
 
 # The pfd's dead zones (half widths) where the parameter file gives none: the plan's
@@ -253,11 +261,13 @@ def check(raw) -> dict:
             raise PlantError("pump_curve_v and pump_curve_a differ in length")
         if any(b <= a for a, b in zip(p["pump_curve_v"], p["pump_curve_v"][1:])):
             raise PlantError("pump_curve_v must rise")
-    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "pfd_min_pulse_s", "rcal_ratio"):
+    for k in ("vdd_v", "ring_f0_hz", "ring_f31_hz", "pfd_min_pulse_s", "rcal_ratio", "pcal_gain"):
         if p[k] <= 0:
             raise PlantError(f"parameter {k} must be positive, got {p[k]}")
     if not 0 <= p["pump_vmin_v"] < p["pump_vmax_v"] <= p["vdd_v"]:
         raise PlantError("the pump's compliance must satisfy 0 <= pump_vmin_v < pump_vmax_v <= vdd_v")
+    if not 1 <= p["peak_ratio"] <= 1.2:
+        raise PlantError(f"parameter peak_ratio must be 1..1.2, got {p['peak_ratio']}")
     if p["ring_scale"] < 0:
         raise PlantError("parameter ring_scale must not be negative")
     if p["Td"] + p["d"] / p["f_ref"] > 1 / p["f_ref"] * (1 + 1e-9):
@@ -348,7 +358,10 @@ class Plant:
             self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
         self.v0 = p["pump_offset_v"]
         self.vnull = 0.0               # the logic's offset null, V (ONULL)
-        self.amp = p["A_d"]
+        self.amp = p["A_d"]            # the held wave's slope at the crossing
+        r = p["peak_ratio"]            # sin e plus a third harmonic: slope A_d at 0, peak r A_d
+        self.h1, self.h3 = (3 * r + 1) / 4, (1 - r) / 4
+        self.peak = r * self.amp
         self.lsb_thr = p["vdd_v"] / 128
         self.cmpa = self.sgn = 0       # sscmp's latches at the last edge
         ratio = p["rcal_ratio"]
@@ -433,7 +446,7 @@ class Plant:
         voltage at which the pump's current is zero, asin(v / A_d)."""
         key = (self.vnull, self.v0)
         if getattr(self, "_settled_key", None) != key:
-            lo, hi = -self.amp, self.amp
+            lo, hi = -self.peak, self.peak
             if self.pump16(lo) * self.pump16(hi) > 0:
                 v = lo if abs(self.pump16(lo)) < abs(self.pump16(hi)) else hi
             else:
@@ -444,15 +457,26 @@ class Plant:
                     else:
                         lo = v
             self._settled_key = key
-            self._settled = math.degrees(math.asin(max(-1.0, min(1.0, v / self.amp))))
+            elo, ehi = -math.pi / 2, math.pi / 2          # the wave rises over +-pi/2
+            for _ in range(60):
+                e = (elo + ehi) / 2
+                if self.wave(e) < v:
+                    elo = e
+                else:
+                    ehi = e
+            self._settled = math.degrees((elo + ehi) / 2)
         return self._settled
 
+    def wave(self, e):
+        """The held voltage at phase error e: A_d (h1 sin e + h3 sin 3e)."""
+        return self.amp * (self.h1 * math.sin(e) + self.h3 * math.sin(3 * e))
+
     def held(self):
-        return self.amp * math.sin(self.phase_error_rad())
+        return self.wave(self.phase_error_rad())
 
     def cal_node(self, psgn, pcode=16):
         vin = self.p["vdd_v"] * PCAL_FRAC * (1 if psgn else -1)
-        v = self.vmid + self.p["d"] * self.pump16(vin) * pcode / 16 * self.rcal
+        v = self.vmid + self.p["pcal_gain"] * self.p["d"] * self.pump16(vin) * pcode / 16 * self.rcal
         return min(max(v, self.p["pump_vmin_v"]), self.p["pump_vmax_v"])
 
     def chain(self):

@@ -69,7 +69,7 @@ a window is a dead ring: cal_fail (DR-10).
 | PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
 | band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
-| beat | 11 + 11 + 25-40 a check | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz) passes; a miss moves ONULL by round((96 P - 1920) / (P D)); a gross one (P < 8) once counts the node (48 cycles, Kq) and moves ONULL along the secant through (128, Kp) and (ONULL, Kq); cal_fail after 5 checks |
+| beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; ONULL moves by round(E sO / (40 sK)) (at least one code), the slope sK / sO the last two counted points' (from (128, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 40); cal_fail after 6 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
@@ -86,9 +86,9 @@ trim), R5-9.
 
 | Constant | Where | Value | Meaning |
 |---|---|---|---|
-| KA_NOM | bw_trim.sv | 3295 | A D (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s: (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref); the model designer sets it |
+| KA_NOM | bw_trim.sv | 3955 | A D1 (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s on the tt blocks: 47.35 x 96.45 x 6.7e3 / 7736 (K at code 16, R 10 k); the earlier 3295, (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref), took the peak as A_d and the chord's gain as the locked one, the blocks give 1.033 and 1.16 of them (ff_cold 3410, ss_hot 2966 the same way) |
 | A_NOM | bw_trim.sv | 48 | peak search seed and the window without a trim: A_d 0.25-0.29 V over VDD / 128 |
-| P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 5 | the beat's CMPA period, REFCK cycles, and checks before cal_fail |
+| P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 6 | the beat's CMPA period, REFCK cycles, and checks before cal_fail |
 | TIE | renull.sv | 8 | re-null tie band (of 64 reads) |
 | N_QUIET, N_ISO, N_SETTLE, N_LOCK, N_BLANK | lock_det.sv | 32, 64, 64, 32, 4 | handover and lock |
 | TOL_PCT | band_search.sv | 8 | band search's final count against 4N |
@@ -101,10 +101,11 @@ logic_bench and logic_cases, RTL): builds rtl/*.sv in Icarus (cocotb 2.x runner)
 runs the cases of bench/logic_tb/cases.py around the plant of bench/logic_tb/plant.py,
 the loop model's equations (model/loop.py) per reference cycle: ring f(BAND, VCTRL) per
 band, divider (N = 12 + NSEL) and the counting chain (ring cycles mod 8, CNTCK its bit 2,
-held while CNTEN is low), the sampler (A_d sin of the phase error), the pulsed pump (its
+held while CNTEN is low), the sampler (slope A_d at the crossing, peak peak_ratio A_d,
+1.033 on the tt blocks, by a third harmonic), the pulsed pump (its
 current curve times PCODE / 16 for d T each cycle, its input offset and ONULL's 2.5 mV
-steps), PCAL (the average current from +-VDD/7 into Rcal = 33 R to VMID, the filter
-parked), sscmp (CMPA, SSERR, SGN against THR's signed threshold with a comparator offset),
+steps), PCAL (the average current from +-VDD/7 into Rcal = 33 R to VMID times pcal_gain,
+the chord's gain over the locked one, 1.16 on the tt blocks; the filter parked), sscmp (CMPA, SSERR, SGN against THR's signed threshold with a comparator offset),
 the pfd's dead zones (pulse past the zone, FLAG) and fllcp, vmon's window, the filter R,
 C1, C2 exactly discretised. Gains come from a model parameter file (default
 model/params_plan.json); the plant's own keys and defaults are in plant.py. Prints
@@ -122,7 +123,7 @@ with the null in force), and lock high.
 | reset_xz | no X/Z on any output in reset, through a cold start, at every read address, in a reset while locked |
 | cold_start_n12, cold_start_n16 | lock within 5 us, no loss, frequency error at handover under 0.13 % |
 | cal_fail_dead_ring, cal_fail_out_of_band | cal_fail with SSEN low (no CNTCK edge; ring x0.5, x3) |
-| handover_freq_error | +-0.13 % at handover with ss_hot's measured pump curve, N = 12 and 16: no loss |
+| handover_freq_error | +-0.13 % at handover with ss_hot's measured pump curve (the pump before R5, scaled by the plan's gm over its tt 1.75 uA/V), N = 12 and 16: no loss |
 | handover_phase_sweep | 8 handover phases, N = 12 and 16, each locked within 5 us with no loss |
 | slip_after_lock | one output cycle gained over 8 cycles drops lock, and the loop locks again |
 | drift_band_step | the ring drifts -10 % and +10 % while locked: the band steps, the loop locks again |
@@ -130,7 +131,8 @@ with the null in force), and lock high.
 | nsel_write_sweep | R5-9: NSEL written 16 to 12 at cycles 50 to 650 after reset, steps of 100 (band search, pick pair, beat, peak search, final pair): no cal_fail, locks at N = 12 within 5 us of the write |
 | loss_and_recovery | VCTRL and C1 jump 60 mV: loss seen, lock again within 5 us |
 | offset_null | pump offset -+0.2 V (3 sigma before the null): null residual within (12 + 2) / D counts of VDD/7, lock within 5 us, no loss |
-| trim_ad | A = A2 / 2 THR LSBs against the plant's A_d within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
+| trim_ad | A = A2 / 2 THR LSBs against the plant's peak (peak_ratio A_d) within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
+| trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), first aims +55, -56, +1 MHz off N f_ref: A within 2 % of the plant's peak, no cal_fail; first aim, checks and trim end printed |
 | renull_locked | locked at the plan's gains, the re-null steps ONULL; lock held to the end, the phase within 1 degree of its value before each step for 1000 cycles after it |
 
 Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.25 V/rad,
