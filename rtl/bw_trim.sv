@@ -16,7 +16,8 @@
 //     else:                             E = 96 - sgn 1920 / P
 //   and ONULL moves by round(E sO / (40 sK)), the slope sK / sO (ring cycles a code)
 //   measured: the last two counted points (from (128, Kp)) when 4 cycles or more apart
-//   and rising, else the one before (first 40 codes to D). N_TRY checks at most.
+//   and rising, else the one before (first 40 codes to D), doubled when a move too close
+//   to measure fell short. N_TRY checks at most.
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
@@ -84,6 +85,7 @@ module bw_trim #(
   logic [W:0]   ka;             // ... and ring cycles
   logic [7:0]   so;             // slope: codes ...
   logic [9:0]   sk;             // ... over ring cycles
+  logic         eneg;           // the last move was down
   logic signed [W+1:0]  dd;     // D of the pair just counted
   logic signed [W+1:0]  d48;    // the pick pair's D
   logic [W-1:0] d1;             // the final pair's D
@@ -194,7 +196,7 @@ module bw_trim #(
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
       d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
-      oa <= 8'd128; ka <= '0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
+      oa <= 8'd128; ka <= '0; eneg <= 1'b0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
@@ -239,11 +241,11 @@ module bw_trim #(
         end else if (dv_done) begin
           case (dj)
             D_BEAT: begin
-              onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1;
+              onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1; eneg <= n_neg;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
             end
             D_CORR: begin
-              onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
+              onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q); eneg <= n_neg;
               s <= '0; st <= BEAT;
             end
             D_P1: begin
@@ -307,6 +309,8 @@ module bw_trim #(
           if (dabs != '0 && kabs >= (W+2)'(4) && (dob[8] == dkb[W+1])) begin
             so <= (dabs > 9'd255) ? 8'd255 : dabs[7:0];
             sk <= (kabs > (W+2)'(1023)) ? 10'd1023 : kabs[9:0];
+          end else if (dabs != '0 && enum_s[W+7] == eneg && !so[7]) begin
+            so <= so << 1;                   // short of it, same side: twice the step
           end
           oa <= onull; ka <= kq; st <= DIV;
         end

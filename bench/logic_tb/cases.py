@@ -654,10 +654,13 @@ async def trim_beat(dut):
 
         def hook(b, o, seen=seen):
             pl = b.plant
-            if o["pcal"] and (o["onull"] != P.ONULL_ZERO or "peak" in seen) and "first" not in seen:
+            if (o["pcal"] and o["onull"] != P.ONULL_ZERO and "peak" not in seen
+                    and o["onull"] != seen.get("on")):
+                seen["on"] = o["onull"]
                 pl.vnull = P.ONULL_STEP_V * (o["onull"] - P.ONULL_ZERO)
                 f = pl.freq_scale * pl.ring_lin(o["band"], pl.cal_node(1, o["pcode"]))[0]
-                seen["first"] = f - b.p["f_ref"] * 16
+                seen.setdefault("path", []).append((f - b.p["f_ref"] * 16) / 1e6)
+                seen.setdefault("first", f - b.p["f_ref"] * 16)
             if o["pcal"] and o["thr"] != P.THR_ZERO and "peak" not in seen:
                 seen["peak"] = b.k
                 seen["tries"] = int(dut.u_tr.tries.value)
@@ -674,7 +677,7 @@ async def trim_beat(dut):
         figs[f"{tag}_a_err_pct"] = 100 * err
         figs[f"{tag}_trim_end"] = seen.get("end", -1)
         notes.append(f"{tag}: first aim {seen.get('first', math.nan) / 1e6:+.1f} MHz, "
-                     f"{seen.get('tries', -1) + 1} checks, A {100 * err:+.2f} %, trim end cycle "
+                     f"{seen.get('tries', -1) + 1} checks ({', '.join(f'{x:+.1f}' for x in seen.get('path', []))} MHz), A {100 * err:+.2f} %, trim end cycle "
                      f"{seen.get('end', -1)}, cal_fail {int(any(b.tr['cal_fail']))}")
     record("trim_beat", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
 

@@ -135,24 +135,30 @@ with the null in force), and lock high.
 | trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), first aims +55, -56, +1 MHz off N f_ref: A within 2 % of the plant's peak, no cal_fail; first aim, checks and trim end printed |
 | renull_locked | locked at the plan's gains, the re-null steps ONULL; lock held to the end, the phase within 1 degree of its value before each step for 1000 cycles after it |
 
-Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.25 V/rad,
-gm_eff 1.75 uA/V at d 0.94, C1 30 pF; `python3 bench/logic.py`, branch h-rtl):
+Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.27 V/rad,
+gm_eff 27.52 uA/V at d 0.0625, C1 15 pF; pcal_gain 1.16, peak_ratio 1.033;
+`python3 bench/logic.py`, branch h-rtl2):
 
 | Figure | Value |
 |---|---|
-| cases, failures | 15, 0 |
-| cold start N = 12 / 16 | 4.012 / 4.544 us (band 11 / 19, PCODE 25 / 19) |
-| handover sweep, worst | 4.640 us; frequency error at handover at most 537 ppm; no FLAG after SSEN |
-| trim end (PCAL falls), N = 16 | cycle 687 (2.75 us; the plan's 661); helper to handover 301 cycles (the plan's 220), lock 96 after |
-| A error over trim_ad's 6 runs | -0.47 % to +0.62 %; beat 11.5 MHz; PCODE 19 against the exact 18.77 |
-| offset_null, -+0.2 V | ONULL +85 / -75 after the trim, residual -12.5 mV both; lock 4.828 / 4.844 us |
-| renull_locked | ONULL +5 -> +2 in three steps at 8.45, 12.54, 16.64 us; largest phase move 0.60 degree; no loss |
-| nsel_16_to_12, nsel_write_sweep | 3.952 us; worst 4.992 us (write at cycle 150, in the pick pair) |
-| run time | 109 CPU-s (111 s wall); `signoff sim signoff/ringclock.toml logic --corner tt`: met |
-| fault sserr_window_off (tests/faults) | 12 of 15 cases fail |
+| cases, failures | 16, 0 |
+| cold start N = 12 / 16 | 3.936 / 4.132 us (band 11 / 19, PCODE 22 / 17); handover 3.552 / 3.748 us |
+| handover sweep, worst | 4.212 us; frequency error at handover at most 968 ppm; no FLAG after SSEN |
+| A error over trim_ad's 6 runs | -0.98 % to 0.00 % of the peak; beat 12.5 MHz; PCODE 17 against the exact 16.63 (K0 at the locked gain) |
+| trim_beat (first aim +55.2 / -56.2 / +1.4 MHz) | 3 / 2 / 3 checks (+55.2, +16.2, +10.6; -56.2, +10.6; +1.4, +8.8, +12.5 MHz); A -0.98 / 0.00 / 0.00 %; trim end cycle 884 / 785 / 902 |
+| offset_null, -+0.2 V | ONULL +87 / -74 after the trim, residual -17.5 / -15.0 mV; lock 4.284 / 4.164 us |
+| renull_locked | ONULL +6 -> +3 in three steps at 8.24, 12.34, 16.44 us; largest phase move 0.57 degree; no loss |
+| nsel_16_to_12, nsel_write_sweep | 3.820 us; worst 4.304 us |
+| run time | 106 CPU-s (146 s wall, beside pytest) |
+| fault sserr_window_off (tests/faults) | 9 of 16 cases fail |
 
-Cold starts off the plan (bench.logic.cold_starts, one run, commit "Trim: a division starts
-as its state is entered ..."):
+A check that misses costs a count (49 cycles) and a division beside the 8 settle cycles
+more than the first: trim_beat's trims end 95-215 cycles (0.4-0.9 us) after a first-aim
+pass, so a die whose first aim misses by 50 MHz locks near 4.6-5.0 us at N = 16 on the
+plan's other gains.
+
+Cold starts off the plan (bench.logic.cold_starts, one run on the earlier plan file and RTL,
+commit "Trim: a division starts as its state is entered ..."; not run again):
 
 | Plant | N = 12 | N = 16 |
 |---|---|---|
