@@ -69,7 +69,7 @@ a window is a dead ring: cal_fail (DR-10).
 | PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
 | band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
-| beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; ONULL moves by round(E sO / (40 sK)) (at least one code), the slope sK / sO the last two counted points' (from (128, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 40); cal_fail after 6 checks |
+| beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; ONULL moves by round(E sO / (40 sK)) (at least one code), the slope sK / sO the last two counted points' (from (128, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 40), doubled when a move too short to measure it left the beat on the same side; cal_fail after 6 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
