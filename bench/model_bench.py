@@ -19,7 +19,8 @@ Measured here (schematic, this corner's header and netlist):
   helper    fllcp's up and down currents at VMID (the same deck)
 The trim (the RTL's arithmetic on these blocks): band search at VMID, 5 trials of 8 counted
 cycles (f/2 resolution); pick pair at PCODE 16 through Rcal, 2 x 48 cycles: D, the offset S
-and ONULL; A from the held beat's peaks on sscmp (24 samples a step, seeded 4-step
+and ONULL; the beat search (set_beat: CMPA's period checked, a miss counted for its sign and
+moved along the measured slope, N_TRY checks); A from the held beat's peaks on sscmp (24 samples a step, seeded 4-step
 searches, THR steps VDD/128); P1 = round(16 KA_NOM / (A D 128/48)); final pair at P1, 2 x
 128 cycles: D1; PCODE = round(P1 KA_NOM / (A D1)), cal_fail outside 1..31. Locked, the
 re-null holds the pump's zero at the held level 0, where A_d and gm are read.
@@ -111,7 +112,7 @@ KA_NOM = rtl_parameter("KA_NOM") or KA_NOM_BENCH
 A_NOM = rtl_parameter("A_NOM") or 48             # the peak searches' seed, THR steps
 BEAT_PERIOD = (rtl_parameter("P_LO") or 17, rtl_parameter("P_HI") or 24)   # CMPA's period, cycles
 BEAT_TMO = rtl_parameter("P_TMO") or 48
-BEAT_TRIES = rtl_parameter("N_TRY") or 5
+BEAT_TRIES = rtl_parameter("N_TRY") or 6
 
 
 # ================================================================ measurement functions
@@ -254,34 +255,91 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
     return x, k[0]
 
 
+def rtl_round(num, den):
+    """bw_trim's rounded division of magnitudes, floor((2 num + den) / 2 den), on udiv's
+    24-bit operands; its 9-bit quotient saturates at 511."""
+    mask = (1 << 24) - 1
+    num2, den2 = ((num << 1) + den) & mask, (den << 1) & mask
+    if den2 == 0 or (num2 >> 9) >= den2:
+        return 511
+    return num2 // den2
+
+
+def beat_left(kq, period, n):
+    """The beat left over after a missed check, as bw_trim's D_CORR takes it: (E, P or 1),
+    E = 40 dK (times P where the period gives it). Far (P < 8 or |Kq - 48 N| >= 5 ring
+    cycles): 1920 N + 96 - 40 Kq, from the count; no period (BEAT_TMO, under 5.2 MHz): 96,
+    a fixed step up; else 96 P - sgn(Kq - 48 N) 1920, the period signed by the count."""
+    bnum = 1920 * n + 96 - 40 * kq
+    ks = 40 * kq - 1920 * n
+    if period < 8 or abs(ks) >= 200:
+        return bnum, 1
+    if period == BEAT_TMO:
+        return 96, 1
+    return 96 * period - (-1920 if ks < 0 else 1920), period
+
+
+def beat_slope(o, kq, oa, ka, so, sk, e, eneg):
+    """bw_trim's SLOPE state: the last two counted points (oa, ka) and (o, kq), 4 ring
+    cycles or more apart and rising, give the slope sk / so (so codes held to 255, sk ring
+    cycles to 1023); else a move too short to measure that left the beat on the same side
+    (E's sign the last move's, eneg: down) doubles so (while under 128). Returns (so, sk)."""
+    do, dk = o - oa, kq - ka
+    if do != 0 and abs(dk) >= 4 and (do < 0) == (dk < 0):
+        return min(abs(do), 255), min(abs(dk), 1023)
+    if do != 0 and (e < 0) == eneg and so < 128:
+        return 2 * so, sk
+    return so, sk
+
+
+def beat_move(o, e, den, so, sk):
+    """ONULL after a miss: round(|E| so / (40 sk den)) codes, one at least, E's way, held
+    to 0..255."""
+    q = max(rtl_round(abs(e) * so, 40 * sk * den), 1)
+    return min(max(o - q if e < 0 else o + q, 0), 255)
+
+
+# the beat search's REFCK cycles (rtl/README.md's sequence): a division 11, the settle 11
+# (the null's division beside the first), CMPA's period its first edge (half a period on
+# average) and one period, P_TMO at most; a miss adds the node's count 49, SLOPE 1 and a
+# division
+BEAT_DIV_CYCLES, BEAT_SETTLE_CYCLES, BEAT_COUNT_CYCLES = 11, 11, 49
+
+
+def period_cycles(period):
+    return min(round_half_up(1.5 * period), BEAT_TMO)
+
+
 def set_beat(kcount, kp, dd, n, f_at):
     """The A dwell's null code as rtl/bw_trim.sv sets it, in ring cycles K over 48 cycles
     (freq_count's full resolution; the count is K / 2): ONULL = 128 + round((1920 N + 96 -
     40 Kp) / D) puts the node 12.5 MHz above N f_ref (2.4 cycles over 48; a null step moves
-    the count by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|) is checked against
-    BEAT_PERIOD; on a miss with a period under 8 cycles (a beat past 31 MHz; once) the node
-    is counted (kcount(onull)) and ONULL moves along the secant through (128, Kp) to 48 N +
-    2.4, on any other miss by max(1, round(|96 P - 1920| / (P D))), down for a period under
-    20 (the beat taken above N f_ref). f_at(onull) is the ring's beat (Hz). Returns (ONULL,
-    beat, tries), ONULL None after BEAT_TRIES checks; tries [(ONULL, beat, period), ...]."""
+    the count by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|, BEAT_TMO at most) is
+    checked against BEAT_PERIOD. A miss counts the node (kcount(onull): the beat's sign),
+    takes the slope (beat_slope; first D / 40 from (128, Kp)) and moves ONULL by the beat
+    left over (beat_left, beat_move); BEAT_TRIES checks at most. f_at(onull) is the ring's
+    beat (Hz). Returns (ONULL, beat, tries, cycles), ONULL None after BEAT_TRIES checks;
+    tries [(ONULL, beat, period, Kq or None), ...]; cycles from the pick pair's end to the
+    last check's end."""
     lo, hi = BEAT_PERIOD
-    o = ONULL_MID + round_half_up((1920 * n + 96 - 40 * kp) / dd)
-    tries, secant = [], False
+    b = 1920 * n + 96 - 40 * kp
+    o = min(max(ONULL_MID + (-1 if b < 0 else 1) * rtl_round(abs(b), dd), 0), 255)
+    oa, ka, so, sk, eneg = ONULL_MID, kp, 40, min(dd, 1023), b < 0
+    tries, cycles = [], BEAT_DIV_CYCLES
     for k in range(BEAT_TRIES):
-        o = min(max(o, 0), 255)
         fb = f_at(o)
         period = min(round_half_up(F_REF / abs(fb)), BEAT_TMO) if fb else BEAT_TMO
-        tries.append((o, fb, period))
-        if lo <= period <= hi:
-            return o, fb, tries
-        kq = kcount(o) if period < 8 and not secant and o != ONULL_MID else None
-        if kq is not None and kq != kp:                    # a beat past 31 MHz: the secant
-            secant = True
-            o = ONULL_MID + round_half_up((o - ONULL_MID) * (48 * n + 2.4 - kp) / (kq - kp))
-        else:                                              # one step at least, down under 20
-            step = max(round_half_up(abs(96 * period - 1920) / (period * dd)), 1)
-            o += -step if period < 20 else step
-    return None, fb, tries
+        cycles += BEAT_SETTLE_CYCLES + period_cycles(period)
+        if lo <= period <= hi or k == BEAT_TRIES - 1:
+            tries.append((o, fb, period, None))
+            return (o if lo <= period <= hi else None), fb, tries, cycles
+        kq = kcount(o)
+        tries.append((o, fb, period, kq))
+        e, den = beat_left(kq, period, n)
+        so, sk = beat_slope(o, kq, oa, ka, so, sk, e, eneg)
+        oa, ka = o, kq
+        o, eneg = beat_move(o, e, den, so, sk), e < 0
+        cycles += BEAT_COUNT_CYCLES + 1 + BEAT_DIV_CYCLES
 
 
 def trim_codes(a, d, d1=None, ka_nom=None):
@@ -576,12 +634,13 @@ def trim(die, n, ph):
     # the A dwell: PCAL high, PSGN = 1, ONULL set for a 12.5 MHz beat and checked
     f_lock = n * F_REF
     kcount = lambda o: math.floor(die.f(band, die.vcal(CODE_TRIM, 1, o, d)) * PICK_CYCLES / F_REF + ph["cp"])
-    o_beat, f_beat, tries = set_beat(kcount, kcount(ONULL_MID), dd, n,
-                                     lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
-    out["f_beat_mhz"] = f_beat / 1e6
+    o_beat, f_beat, tries, beat_cycles = set_beat(kcount, kcount(ONULL_MID), dd, n,
+                                                  lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
+    out.update(f_beat_mhz=f_beat / 1e6, checks=len(tries), beat_cycles=beat_cycles,
+               beat_path_mhz=[round(fb / 1e6, 1) for _, fb, _, _ in tries])
     if o_beat is None:
         out["fail"] = (f"no beat of {BEAT_PERIOD[0]}-{BEAT_PERIOD[1]} cycles in {BEAT_TRIES} tries (ONULL, MHz, cycles: "
-                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p in tries) + f"; D {dd})")
+                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p, _ in tries) + f"; D {dd})")
         return out
     lsb = die.vdd / 128
     wave = die.waves[n]
@@ -1075,7 +1134,8 @@ def bench_model(run):
     for r in rows_nom:
         t = r["trim"]
         print(f"# N {r['n']}: band {r['band']}, VCTRL {r['vctrl']:.4f} V, Kvco {r['kvco'] / 1e9:.4f} GHz/V, "
-              f"A_d {r['a_d']:.4f} V/rad, D {t['d']}, S {t['s']}, ONULL {t['onull']}, beat {t['f_beat_mhz']:.1f} MHz, "
+              f"A_d {r['a_d']:.4f} V/rad, D {t['d']}, S {t['s']}, ONULL {t['onull']}, beat {t['f_beat_mhz']:.1f} MHz "
+              f"({t['checks']} checks, {t['beat_cycles']} cycles), "
               f"A {t['a']}, P1 {t['p1']}, D1 {t['d1']}, PCODE {r['code']}, average gm {r['gm'] * 1e6:.4f} uA/V, "
               f"Td {r['td'] * 1e9:.3f} ns, K {r['k']:.4g} /s, bw {r['bw_mhz']:.3f} MHz, peak {r['peak_db']:.3f} dB")
     lo, hi, peak = worst_over(rows_nom, len(fails_nom)) if rows_nom else (0.0, math.inf, math.inf)
@@ -1108,7 +1168,7 @@ def bench_model(run):
         mc_params.append(cold_params(r16, k, die, lims, ring))
         bws = [r["bw_mhz"] for r in rows]
         print(f"# seed {k}: f {100 * (scale - 1):+.2f} %, A_d {ak:.4f} V/rad, pump zero {1e3 * r16['v0']:+.1f} mV, "
-              f"ONULL {r16['trim']['onull']}, A {r16['trim']['a']}, codes {[r['code'] for r in rows]}, "
+              f"ONULL {r16['trim']['onull']}, beat checks {r16['trim']['checks']}, A {r16['trim']['a']}, codes {[r['code'] for r in rows]}, "
               f"bw {min(bws):.2f}-{max(bws):.2f} MHz, peak {max(r['peak_db'] for r in rows):.3f} dB")
     for m in misses:
         print(f"# miss: {m}")

@@ -119,23 +119,79 @@ def test_peak_search_reads_the_beat_peaks():
     assert hi - 64 < (0.02 + 0.1) / lsb
 
 
+def test_beat_left_far_period_and_none():
+    # N 16, 48 N = 768 ring cycles over 48. +55 MHz: Kq = floor(48 x 4055 / 250) = 778,
+    # 10 cycles off (far): E = 30816 - 31120 = -304 (7.6 cycles too many)
+    assert mb.beat_left(778, 5, 16) == (-304, 1)
+    # -56 MHz: Kq = floor(757.2) = 757, far: E = 30816 - 30280 = +536
+    assert mb.beat_left(757, 4, 16) == (536, 1)
+    # +1.4 MHz: no period in 48 cycles, Kq 768: a fixed step up, E = 96
+    assert mb.beat_left(768, mb.BEAT_TMO, 16) == (96, 1)
+    # +8.8 MHz: P 28, Kq 769 (1 cycle above): 96 x 28 - 1920 = 768 over 28 (3.7 MHz to go)
+    assert mb.beat_left(769, 28, 16) == (768, 28)
+    # -10 MHz: P 25, Kq 766 (below): 96 x 25 + 1920 = 4320 over 25 (22.5 MHz up)
+    assert mb.beat_left(766, 25, 16) == (4320, 25)
+    # a period under 8 is far whatever the count
+    assert mb.beat_left(769, 7, 16) == (30816 - 40 * 769, 1)
+
+
+def test_beat_slope_measured_kept_or_doubled():
+    # (128, 752) to (150, 778): 22 codes, 26 cycles, rising: measured
+    assert mb.beat_slope(150, 778, 128, 752, 40, 23, -304, False) == (22, 26)
+    # unequal values in both orders: falling to (120, 757) from (128, 760) is 3 cycles, too
+    # close: kept (E up, the last move down: not the same side)
+    assert mb.beat_slope(120, 757, 128, 760, 40, 23, 536, True) == (40, 23)
+    assert mb.beat_slope(136, 763, 128, 760, 40, 23, 536, True) == (40, 23)
+    # short of it on the same side (moved up, still below): twice the codes
+    assert mb.beat_slope(129, 769, 128, 768, 40, 23, 768, False) == (80, 23)
+    assert mb.beat_slope(129, 769, 128, 768, 160, 23, 768, False) == (160, 23)   # so 128 or more: kept
+    # apart but falling (a count against the move): not measured; the beat still on the
+    # side the move left (up after up) doubles, on the other kept
+    assert mb.beat_slope(150, 740, 128, 752, 40, 23, 96, False) == (80, 23)
+    assert mb.beat_slope(150, 740, 128, 752, 40, 23, 96, True) == (40, 23)
+    # the same code counted again: nothing to measure, kept
+    assert mb.beat_slope(128, 790, 128, 752, 40, 23, -304, True) == (40, 23)
+
+
+def test_beat_move_hand_worked():
+    # +55 MHz at (150, 778) with the slope 22 / 26: round(304 x 22 / 1040) = round(6.43): 144
+    assert mb.beat_move(150, -304, 1, 22, 26) == 144
+    # -56 MHz at 120 with 40 / 23: round(536 x 40 / 920) = round(23.3): 143
+    assert mb.beat_move(120, 536, 1, 40, 23) == 143
+    # +1.4 MHz at 150 with 22 / 16: round(96 x 22 / 640) = round(3.3): 153
+    assert mb.beat_move(150, 96, 1, 22, 16) == 153
+    # +8.8 MHz with 40 / 23: round(768 x 40 / (920 x 28)) = round(1.19): one; doubled: two
+    assert mb.beat_move(129, 768, 28, 40, 23) == 130
+    assert mb.beat_move(129, 768, 28, 80, 23) == 131
+    # a move under half a code is one code; the code held to 0..255
+    assert mb.beat_move(200, 1, 1, 1, 1000) == 201
+    assert mb.beat_move(250, 30816, 1, 255, 1) == 255 and mb.beat_move(3, -30816, 1, 255, 1) == 0
+    # half a code rounds away from zero either way (floor((2 num + den) / 2 den))
+    assert mb.beat_move(100, 60, 1, 1, 1) == 102 and mb.beat_move(100, -60, 1, 1, 1) == 98
+
+
+def test_rtl_round_and_saturation():
+    assert mb.rtl_round(304 * 22, 40 * 26) == 6 and mb.rtl_round(5, 2) == 3 and mb.rtl_round(3, 2) == 2
+    assert mb.rtl_round(10**6, 1) == 511 and mb.rtl_round(5, 0) == 511
+
+
 def test_set_beat_lands_and_corrects():
-    # a node linear in the null code: each code moves the ring 3 MHz, 0.288 counts over 48
-    # cycles, so the pick pair's D is 23 (80 null steps); K counts ring cycles (2 a count)
+    # a node linear in the null code: each code moves the ring 3 MHz, 0.576 ring cycles over
+    # 48 cycles; the pick pair's D 23 (about 80 null steps, right within 4 %)
     n, f_ref = 16, 250e6
     kcount = lambda beat: (lambda o: math.floor((n * f_ref + beat(o)) * 48 / f_ref + 0.5))
-    # from 50 MHz below N f_ref the first code lands at 16 MHz (a 16-cycle period: a miss),
-    # one step down at 13 MHz
     beat = lambda o: -50e6 + 3e6 * (o - 128)
-    o, fb, tries = mb.set_beat(kcount(beat), kcount(beat)(128), 23, n, beat)
-    assert (o, fb) == (149, pytest.approx(13e6)) and [x[0] for x in tries] == [150, 149]
-    # a ring twice as steep as the pick pair says: 38 MHz (period 7), the secant lands it
-    beat2 = lambda o: -100e6 + 6e6 * (o - 128)
-    o, fb, tries = mb.set_beat(kcount(beat2), kcount(beat2)(128), 23, n, beat2)
-    assert tries[0][2] < 8 and 10.4e6 <= fb <= 14.7e6
+    o, fb, tries, cycles = mb.set_beat(kcount(beat), kcount(beat)(128), 23, n, beat)
+    assert o is not None and 10.4e6 <= fb <= 14.7e6 and cycles > 0
+    # a ring twice as steep above 4.0 GHz as below (the pick pair's chord misjudges it): the
+    # first aim lands at +32 MHz (period 8), the count's sign and the measured slope bring it in
+    steep = lambda o: -50e6 + 3e6 * (o - 128) if -50e6 + 3e6 * (o - 128) < 0 else 2 * (-50e6 + 3e6 * (o - 128))
+    o, fb, tries, cycles = mb.set_beat(kcount(steep), kcount(steep)(128), 23, n, steep)
+    assert tries[0][2] == 8 and tries[0][1] == pytest.approx(32e6) and o is not None and 10.4e6 <= fb <= 14.7e6
+    assert len(tries) <= mb.BEAT_TRIES and tries[0][3] is not None and tries[-1][3] is None
     # a node that never moves: no beat after N_TRY checks, cal_fail
-    o, fb, tries = mb.set_beat(lambda o: 758, 758, 23, n, lambda o: -50e6)
-    assert o is None and len(tries) == mb.BEAT_TRIES
+    o, fb, tries, cycles = mb.set_beat(lambda o: 758, 758, 23, n, lambda o: -50e6)
+    assert o is None and len(tries) == mb.BEAT_TRIES == 6
 
 
 def test_trim_codes_rounding_and_fails():
