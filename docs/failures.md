@@ -1106,6 +1106,17 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   or two codes use up N_TRY = 5. Cause: the node's null step is not D / 80 where the pump's
   offset sits (seeds' zeros +31 to +272 mV at code 16, one past the null's range). Open:
   rtl/bw_trim.sv's beat search and sscp's offset (not the model's files).
+- With rtl/bw_trim.sv's new beat search (a miss counted for its sign, the measured slope,
+  N_TRY 6; commit 715a80a), mirrored in set_beat: at tt the matched die trims at every N
+  and counter phase (the rows printed: 1-3 checks, 51-272 cycles), 28 of 30 seeds trim. Seed 1 at N = 12
+  ends in cal_fail: ONULL alternates 122 (+8.0 MHz, P 31) and 124 (+19.9 MHz, P 13). Cause:
+  a code moves this node about 6 MHz, more than the pass band's 4.3 MHz; two codes apart
+  the points are 2.3 ring cycles, under the 4 that re-measure the slope, each move flips
+  the beat's side (no doubling), and the kept slope rounds each correction to two codes, so
+  123 is never tried. Open: rtl/bw_trim.sv (a step that flips the side could halve).
+- The same run: the bench's ka_nom at tt is 2943 (A 47.75 x D1 80.71 at code 16, K 8774 /s)
+  against the RTL's KA_NOM 3955 (D1 96.45, K 7736 /s): codes 16-18, bandwidth 17.4-23.2 MHz,
+  over the 20 MHz row. Open: KA_NOM against the merged blocks (rtl/, not this bench).
 - At ss_cold the pump deck found no operating point (gmin, true gmin and source stepping
   failed, trouble at VHI) while it held lpf with PCAL high for Rcal's probe; bias and lpf
   alone fail the same way, the deck without lpf solves in 0.8 s. Fix in the bench: Rcal
