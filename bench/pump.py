@@ -113,6 +113,51 @@ def nearest_zero(codes, currents):
     return best, bracketed
 
 
+def read_sweep(path):
+    """A DC sweep written by wrdata (wr_singlescale, wr_vecnames): (input, current) arrays.
+    Raises on a missing or empty file, a ragged or non-numeric row, or an input that does
+    not increase."""
+    p = Path(path)
+    if not p.is_file():
+        raise measure.MeasureError(f"{p}: no such file")
+    rows = [ln.split() for ln in p.read_text(errors="replace").splitlines() if ln.strip()]
+    if len(rows) < 3 or any(len(r) != 2 for r in rows):
+        raise measure.MeasureError(f"{p}: not a header and two or more rows of two columns")
+    try:
+        v, i = np.array([[float(x) for x in r] for r in rows[1:]]).T
+    except ValueError:
+        raise measure.MeasureError(f"{p}: a non-numeric row") from None
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i)) and np.all(np.diff(v) > 0)):
+        raise measure.MeasureError(f"{p}: the input does not increase, or a value is not finite")
+    return v, i
+
+
+def sweep_zero(v, i):
+    """Input of the sweep's one zero current (linear between samples), or None where the
+    current keeps its sign; raises where it changes sign more than once."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 2:
+        raise measure.MeasureError("sweep_zero: one current an input, two or more")
+    on = [k for k in range(len(i)) if i[k] == 0]
+    flips = [k for k in range(len(i) - 1) if i[k] * i[k + 1] < 0]
+    if len(on) + len(flips) > 1:
+        raise measure.MeasureError(f"sweep_zero: the current is zero or changes sign {len(on) + len(flips)} times")
+    if on:
+        return float(v[on[0]])
+    if not flips:
+        return None
+    k = flips[0]
+    return float(zero_crossing(v[k], i[k], v[k + 1], i[k + 1]))
+
+
+def unmeasured(missing, names, reason):
+    """Prints each figure of `names` as unmeasured, with the reason, and notes it: the bench
+    goes on with what it can measure and fails at its end."""
+    for n in names:
+        print(f"# {n} unmeasured: {reason}")
+    missing.append(f"{', '.join(names)} ({reason})")
+
+
 # ---------------------------------------------------------------- decks
 
 def sched_sources(text, sched, vdd):
@@ -167,10 +212,10 @@ def compliance_schedule():
         (f"c16_{v:+.2f}", dict(vd=v, code=16, onull=128)) for v in (0.0, DV_GM, -DV_GM, 0.25, -0.25)]
 
 
-def pump_nominal(run):
+def pump_nominal(run, missing):
     """The matched pump at VCTRL 0.35 V through nominal_schedule(), then copies held at 0.15
     and 0.55 V (compliance) through a short schedule; prints the figures, returns the
-    null's step (V)."""
+    null's step (V), or None where it is not positive (noted in missing)."""
     ua = 1e6
     sched = nominal_schedule()
     avg = tran_deck(run, [c for _, c in sched], [], ["Vout"], "pump_nom")
@@ -188,11 +233,12 @@ def pump_nominal(run):
     print(f"gm16_ua_per_v = {g16 * ua:.4f}")
     print(f"gm_per_code_ua_per_v = {gm(a, 31) * ua / 31:.4f}")
     ifp, ifm = a["c16_+0.30"], a["c16_-0.30"]
-    if ifp <= 0 or ifm >= 0:
-        raise BenchError(f"pump current has the wrong sign: {ifp} A at +0.3 V, {ifm} A at -0.3 V")
     print(f"ifs_code16_p300mV_ua = {ifp * ua:.4f}")
     print(f"ifs_code16_m300mV_ua = {ifm * ua:.4f}")
-    print(f"fs_min_ua = {min(ifp, -ifm) * ua:.4f}")
+    if ifp <= 0 or ifm >= 0:
+        unmeasured(missing, ["fs_min_ua"], f"the current has the wrong sign: {ifp} A at +0.3 V, {ifm} A at -0.3 V")
+    else:
+        print(f"fs_min_ua = {min(ifp, -ifm) * ua:.4f}")
     print(f"ifs_code31_p300mV_ua = {a['c31_+0.30'] * ua:.4f}")
     print(f"ifs_code31_m300mV_ua = {a['c31_-0.30'] * ua:.4f}")
 
@@ -210,7 +256,8 @@ def pump_nominal(run):
     lsb = (a["n129"] - a["n127"]) / 2 / g16
     print(f"onull_lsb_mv = {lsb * 1e3:.4f}")
     if not lsb > 0:
-        raise BenchError(f"pump: the null's step is {lsb} V, not positive")
+        unmeasured(missing, ["the seeds' null"], f"the matched pump's null step is {lsb} V, not positive")
+        lsb = None
 
     # compliance: the same pump held at 0.15 and 0.55 V
     sched = compliance_schedule()
@@ -381,6 +428,7 @@ def pump_mismatch(run, lsb_nom):
 
 
 def bench_pump(run):
+    missing = []
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
         if not KIT_NETLIST.is_file():
             raise BenchError(f"the kit's cell netlist {KIT_NETLIST} is missing")
@@ -400,13 +448,26 @@ def bench_pump(run):
     for sign in "pm":
         print(f"pcal_{sign}_input_v = {figure(log, f'pcal_{sign}_input_v'):.4f}")
     print(f"pcal_vdd7_v = {run.vdd / 7:.4f}")
-    v0, v255 = figure(log, "onull_range_code0_v"), figure(log, "onull_range_code255_v")
-    print(f"onull_range_code0_mv = {v0 * 1e3:.2f}")
-    print(f"onull_range_code255_mv = {v255 * 1e3:.2f}")
-    print(f"onull_range_min_mv = {min(v0, -v255) * 1e3:.2f}")
-    print(f"onull_lsb_dc_avg_mv = {(v0 - v255) / 255 * 1e3:.4f}")
-    lsb = pump_nominal(run)
-    pump_mismatch(run, lsb)
+    # the null's range: where the current is zero at ONULL 0 and 255
+    zero = {}
+    for code in (0, 255):
+        zero[code] = sweep_zero(*read_sweep(run.dir / f"onull_code{code}.txt"))
+        if zero[code] is None:
+            unmeasured(missing, [f"onull_range_code{code}_mv"], f"no zero current at ONULL {code} over -0.4..0.4 V")
+        else:
+            print(f"onull_range_code{code}_mv = {zero[code] * 1e3:.2f}")
+    if None in zero.values():
+        unmeasured(missing, ["onull_range_min_mv", "onull_lsb_dc_avg_mv"], "a code's zero is unmeasured")
+    else:
+        print(f"onull_range_min_mv = {min(zero[0], -zero[255]) * 1e3:.2f}")
+        print(f"onull_lsb_dc_avg_mv = {(zero[0] - zero[255]) / 255 * 1e3:.4f}")
+    lsb = pump_nominal(run, missing)
+    if lsb is None:
+        unmeasured(missing, ["gm16_mc_3sigma_pct", "offset_post_null_3sigma_pct"], "no null step from the matched pump")
+    else:
+        pump_mismatch(run, lsb)
+    if missing:
+        raise BenchError("unmeasured: " + "; ".join(missing))
 
 
 if __name__ == "__main__":

@@ -134,12 +134,14 @@ let vcal = (i(Vout)-$i0v)/$gmdcv
 echo "pcal_m_input_v = $&vcal"
 destroy all
 alterparam pcal=0
-* the null's range: the input at which the current is zero at ONULL 0 and 255
+* the null's range: the current over the input at ONULL 0 and 255, written for
+* bench/pump.py, which finds its zero (a block that misses it still gives every other figure)
+set wr_singlescale
+set wr_vecnames
 alterparam n7=0
 reset
-dc Vd 0.2 0.4 0.005
-meas dc vz0 WHEN i(Vout)=0
-echo "onull_range_code0_v = $&vz0"
+dc Vd -0.4 0.4 0.005
+wrdata onull_code0.txt i(Vout)
 destroy all
 alterparam n7=1
 alterparam n6=1
@@ -150,9 +152,8 @@ alterparam n2=1
 alterparam n1=1
 alterparam n0=1
 reset
-dc Vd -0.4 -0.2 0.005
-meas dc vz255 WHEN i(Vout)=0
-echo "onull_range_code255_v = $&vz255"
+dc Vd -0.4 0.4 0.005
+wrdata onull_code255.txt i(Vout)
 destroy all
 echo RINGCLOCK DONE
 .endc

@@ -89,3 +89,30 @@ def test_schedules_name_every_cycle_once():
         tags = [t for t, _ in sched]
         assert len(tags) == len(set(tags))
         assert all(0 <= c["code"] < 32 and 0 <= c["onull"] < 256 for _, c in sched)
+
+
+def test_sweep_zero_finds_one_crossing_in_either_direction():
+    v = np.linspace(-0.4, 0.4, 161)
+    assert pump.sweep_zero(v, 2e-6 * (v - 0.2875)) == pytest.approx(0.2875)
+    assert pump.sweep_zero(v, -2e-6 * (v + 0.2925)) == pytest.approx(-0.2925)
+    # a current that keeps its sign: unmeasured, not a number
+    assert pump.sweep_zero(v, 1e-6 + 0 * v) is None
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_zero(v, np.sin(20 * v) + 0.1)
+    with pytest.raises(measure.MeasureError):
+        pump.sweep_zero(v, v[:5])
+
+
+def test_read_sweep_reads_and_rejects(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep i(vout)\n -4.0e-01 -1e-6\n -3.95e-01 -0.9e-6\n -3.9e-01 -0.8e-6\n")
+    v, i = pump.read_sweep(good)
+    assert list(v) == pytest.approx([-0.4, -0.395, -0.39]) and i[0] == pytest.approx(-1e-6)
+    for text in (" v-sweep i(vout)\n 0.1 1\n 0.2\n 0.3 1\n", " v-sweep i(vout)\n 0.1 1\n 0.2 x\n 0.3 1\n",
+                 " v-sweep i(vout)\n 0.2 1\n 0.1 1\n 0.3 1\n", ""):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            pump.read_sweep(bad)
+    with pytest.raises(measure.MeasureError):
+        pump.read_sweep(tmp_path / "none.txt")

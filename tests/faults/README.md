@@ -6,3 +6,4 @@ its first lines say that it is a deliberate test bug. None is ever applied to th
 | patch | planted bug | must fail |
 |---|---|---|
 | `lpf_r_ohms.patch` | ip/lpf.sp's zero resistor typed in ohms where kilohms were meant (`{10*rscale}` for `{10k*rscale}`): the model bench reads R from the netlist, the loop loses its zero and the sampled model finds a pole outside the unit circle, printed as peaking 1000 dB | `spec:peaking` (met at tt without it: 0.71 dB, model bench) |
+| `sscp_rg_short.patch` | ip/sscp.sp's degeneration resistor Rg one zero short (`{23.5k*rscale}` for `{235k*rscale}`): the pair's gain rises 2.4x, its current saturates inside the sampler's swing | `spec:pump_linearity` (met at tt without it: 0.974; with it lin_min 0.860, pump bench, tt) |
