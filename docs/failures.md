@@ -1053,16 +1053,16 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   16's 0.117 (bench, tt). Cause: the dump takes the other slices' signal current, moves with
   the input, and each enabled slice's switched nodes carry that swing onto VCTRL every cycle.
   A lower-impedance or VCTRL-following dump would remove it.
-- **Systematic pulsed offset (R6-5).** Symptom: the model bench's seeds' zeros at +31 to
-  +272 mV (tt); the matched block's pulsed zero +27 mV at tt against 3 mV at DC (scratch deck:
-  PEN from kit INVx1/INVx2, vcm 0.16 V, code 16, ONULL 128, VCTRL 0.35 V, +-50 mV for gm).
-  Cause: ON lags ONB by an inverter, so the down path broke before it made at PEN's rise:
-  W4 fell toward VSS with neither path and Ndo4 drew it back up from VCTRL, a sinking charge
-  every cycle (the up path's gap is at the fall, into DMP). DMP's level (0.338 V) is not it.
-  Fix: the down dump switch on ONBB = not ON (both gaps at the fall, into DMP); Nh4n 2 fins
-  (down window as long as up's); Rp3 8k -> 7.8k (up path 1.3 % high at DC). Matched zero
-  (scratch deck): tt +8.2, ff_hot -13.0 mV; the rest of the edge charge spreads 22 mV over
-  corners (tt +14.6 to ff_hot -4.4 before the trim), so +-10 mV is not met at every corner.
+- **Systematic pulsed offset (R6-5, not fixed).** Symptom: the model bench's seeds' zeros at
+  +31 to +272 mV (tt); the matched block's pulsed zero +27 mV at tt against -3 mV from its DC
+  current (scratch deck: PEN from kit INVx1/INVx2, vcm 0.16 V, code 16, ONULL 128, VCTRL
+  0.35 V, +-50 mV for gm). Cause: ON lags ONB by an inverter, so the down path breaks before it
+  makes at PEN's rise: W4 falls toward VSS with neither path and Ndo4 draws it back up from
+  VCTRL, a sinking charge every cycle (the up path's gap is at the fall, into DMP). DMP's level
+  (0.338 V against 0.35 V) is not it. Tried: the down dump switch on ONBB = not ON (both gaps
+  at the fall, into DMP), Nh4n 2 fins, Rp3 7.8k: scratch-deck zeros +8.2 mV tt, -13.0 ff_hot
+  (22 mV spread left over corners). Not kept: the pump bench's pulsed run then stopped at
+  PEN's first rise at tt (timestep too small at vout#branch, trap with klu, 10 ps).
 ## Model bench on the R5 blocks (R6-5, R5-2, R5-3, R5-14)
 
 - Pulsed pump run stopped at PEN's first edge (timestep too small, trouble at VBN) with
