@@ -152,6 +152,8 @@ Crefck refck 0 0.6f
 * steps of at most 3 ps (83 a 4 GHz cycle; every step at 2 ps took 709 s of CPU at tt):
 * the ring's frequency moves with the step, but every figure of this run reads the ring
 * against itself in the same run (presets, Kvco, the step), never against the ring bench
+* (a 5 ps cap scatters the phase part's 1 ns frequency reads by +-60 ppm: at tt it had not
+* settled within 50 ppm by 30 ns, on main d29d5fc's blocks)
 .option method=trap klu
 .tran 1p {tstop} 0 3p uic
 .control
