@@ -159,19 +159,19 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - open
    * - R3-5
      - sscp: offset under mismatch beyond full scale
-     - model bench seeds; lock run's first pump pulse
-     - the model bench's seeds (model with block gains from the schematic, CI run of commit 855f3a0) show offsets about +-1 uA (three times full scale) and 18-27 of 30 seeds that never lock. Attempt 1 (docs/failures.md, not merged): a resistor null ONULL5..0 on rtl/bw_trim.sv's code, 4.93 mV a step, with full scale met at ss; the offset is 3 sigma 792 mV at tt against the null's +-160 mV (20 of 30 seeds beyond it), one 15 mV line on slice 4's mirrors alone giving about 145 mV
-     - open: the mirrors' offset (R4-4)
+     - pump bench over 30 seeds before and after the null (row pump_offset_null); see R5-1
+     - superseded by R5-1: the pulsed pump with its 8-bit null leaves 0.84-1.75 % of the linear range at 3 sigma (pump bench, five corners, schematic); the matched pump's own zero (+24.9 mV at tt) and the seeds' positive zeros in the model bench are open (signoff/pending sscp-offset)
+     - see R5-1
    * - R3-6
      - sscmp can never assert SSERR
-     - not run
-     - none yet
-     - open
+     - tb_sscmp.sp at five corners (first cut) and tt, ss_cold (second cut); rtl/bw_trim.sv sets SSERR's window from the measured peak after the null
+     - sscmp has a signed 7-bit threshold DAC (LSB 0.990-0.992 VDD/128, range -329..+324 mV at ss_cold) and SSERR = either side of +-T; the window is 0.7 of the peak the trim measured (RTL). Threshold gain 0.92-0.96 at the sampler's common mode (signoff/pending sscmp-gain)
+     - built; gain open
    * - R3-7
      - ring_bias: replica misses the tail headroom at ss_hot
-     - model bench: A_d at the real tap per corner
-     - A_d 0.168 (tt), 0.049 (ss_hot), 0.276 (ff_cold), 0.134 (ff_hot) V/rad (schematic, model bench, CI run of commit 855f3a0); bandwidth_low (model) missed at tt, ss_hot and ff_hot. The replica's tail sits 5 mV from the cells' at ss_hot: headroom is not the cause; the 56-fin pair steers only part of the tail at 4 GHz there (bench/tb_ring_op.sp, schematic, outside CI). Attempt 1: 168-fin pairs, tap slope 0.249-0.289 V/rad over corners, not kept (the ring bench's ss_cold point at band 0, VHI found no operating point). isobuf's gain (0.41-0.93 over corners) was the larger term. Attempt 2: isobuf as two source followers, gain 0.74-0.87, A_d 0.087-0.268 V/rad, bw_lo met at tt; not merged, its ss_hot settle run ended on a ramp (docs/failures.md)
-     - open
+     - ring bench: stage gain and the tap's amplitude at each corner's 4.0 GHz band; see R5-4
+     - superseded by R5-4: stage gain 2.473-4.794, tap 253-297 mV, A_d 0.259-0.284 V/rad over five corners (ring bench, schematic)
+     - met (R5-4)
    * - R3-8
      - vmon: comparator offset swamps its margin
      - bench/tb_vmon.sp at five corners; bench/tb_vmon_mc.py (30 seeds in one transient) committed with tests of its functions, its run not finished (2 ps steps ran past 28 minutes at tt)
@@ -189,14 +189,14 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - settled for the functions added; older printing code in bench/pump.py keeps its arithmetic inline
    * - R3-11
      - the ring bench does not load blocks with their next stage
-     - not run
-     - none yet
-     - open
+     - ring bench loads each tap with its next stage: P0/N0 sspd, P1/N1 divbuf, P2/N2 outbuf, P3/N3 a second sspd
+     - built into bench/ring.py and the loop decks (the ring bench of this tree at five corners, schematic)
+     - done
    * - R3-12
      - the linearized load is not linear as built
-     - not run (issue 7)
-     - none yet
-     - open
+     - ring bench prints the load's incremental-R spread at the 4 GHz band (bench/tb_ring_load.sp); see R5-5
+     - every band segment carries its own diode and switch; spread 11.9-47 % (base) and 9.7-40.7 % (segment 4) over tt, ss_cold, ff_hot; segment 0 over-corrected (53-61 %)
+     - partly done (issue 7 owns the linearity run)
    * - R3-13
      - outbuf duty at the real ss_hot tap
      - not run (issue 8's duty bench)
