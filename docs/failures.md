@@ -1134,3 +1134,23 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   analysis of the matched deck failed too. The model bench has no figure at ss_cold. Open.
 - At ff_cold the band search kept no bit at N = 12 (band 0, never tried), which had no
   VMID point for its curve. Fix: each measured band's VMID point run with its others.
+
+## Loop bench on the R5 blocks (R5-14, R6-1)
+
+- **The sampler advances the ring.** Symptom: in the whole transistor loop at tt (loop bench,
+  R5 blocks with sspd's dummy on SMPB) the ring period holding SMP is 10-12 ps short every
+  reference cycle; the loop pulls about -3400 ppm instead of correcting its -16.6 degree step:
+  correction_sign -1, spur -25.21 dBc, model_err 526 %. Cause, in a short ring-and-sampler run
+  (tb_dr7 loads): at SMP's rise the main hold, still at the last sample (the common mode),
+  meets the tap near its peak and shares charge; the limiting ring turns that into a phase
+  advance (about 2.5 ps a cycle there; the rest of the loop's 11 ps not traced). Fix tried: a
+  ping-pong sspd (two hold pairs swapped just after SMP's fall, both at the common mode at
+  lock): 1.0-1.5 ps a cycle at tt, ss_hot, ff_cold; on branch h-kick, not merged (A_d not
+  measured, flops start in an unknown state, refbuf's PEN must move about 60 ps later).
+- **Lock run at 5 ps steps.** Symptom: the phase part's 1 ns frequency reads scatter +-60 ppm
+  and never settle within 50 ppm by 30 ns (tt, bench failed after 469 CPU-s). Cause: the
+  step size. Kept at 3 ps.
+- **Settle run from 60 degrees.** model/loop.py (C1 15 pF, x0.8 gain) settles within 1
+  degree 320 ns after the first sample from 60 degrees against 376 ns from 90; a 60-degree,
+  350 ns settle run is on branch h-top2, not merged (its tt run had not ended at the
+  freeze). The bench keeps 90 degrees and 400 ns.
