@@ -117,10 +117,12 @@ and pytest (`.ci/run` installs them).
 
 | folder | what |
 |---|---|
-| `ip/` | one block a file (the fifteen leaves), and the parents `ring.sp` and `ringclock.sp`; rules in `ip/README.md` |
-| `bench/` | the plain ngspice decks; one script a bench (`ring.py`, `loop.py` with `loop_lock.py` and `loop_settle.py`, `pump.py`) over the shared run module `run.py`; the measurement code `measure.py`; the block decks `tb_*.sp` |
+| `ip/` | one block a file (the fourteen leaves), and the parents `ring.sp` and `ringclock.sp`; rules and ports in `ip/README.md` |
+| `bench/` | the plain ngspice decks; one script a bench (`ring.py`, `loop.py` with `loop_lock.py` and `loop_settle.py`, `pump.py`, `model_bench.py`, `logic.py` with `logic_tb/`) over the shared run module `run.py`; the measurement code `measure.py`; the block decks `tb_*.sp` |
+| `rtl/` | the logic (synthesisable SystemVerilog, one module a file); ports, registers and the start-up sequence in `rtl/README.md` |
 | `model/` | the sampled z-domain loop model (`python3 -m model.loop --params model/params_plan.json`) |
-| `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`docs/devtables.md`) |
+| `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`docs/devtables.md`); `results_table.py`: the table below from a sign-off run's folder; `crossings.py`: the corner crossings (`make crossings`); `drift.py`: the temperature drift a lock holds (docs/datasheet.md) |
 | `tests/` | pytest: measurement code, model, structural rules of every leaf; `tests/cases/` inputs the project writes |
-| `docs/` | datasheet, design review table, failures, run times, plots |
+| `docs/` | datasheet, blocks' figures, failures, run times, plots |
+| `doc/` | the design review table (`design_review.rst`) |
 | `signoff/` | the configuration, the locked limits, the open list |
