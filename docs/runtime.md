@@ -142,3 +142,21 @@ the lpf_r_ohms fault), the faults 561 s wall in all. Per corner in
 the rehearsal: ring bench 963-1054 s of ngspice time (two processes), model bench 431-493 CPU-s
 (ss_cold: stopped at 10 minutes), and the loop bench's settle run at 5 ps steps with the
 merged phase and lock run. The model bench runs twice (its fault reruns it at every corner).
+
+## The R5 blocks (issue 13)
+
+Bench costs on the R5 tree (isobuf removed, sspd on the tap, pulsed sscp, 224-fin ring cell,
+sscmp's 112-FinFET DAC, C1 15 pF), schematic, wscale = 2, on a shared machine unless said.
+
+| run | CPU | note |
+|---|---|---|
+| loop, `signoff sim ... loop --corner tt` (R5 blocks, sscmp's 548-FinFET DAC) | 5141 CPU-s (86 CPU-minutes): phase part 354, lock run about 1180, settle run about 3500 | the settle run at its 5 ps cap all through; larger caps fail Newton at refbuf's logic edges |
+| loop, the same on the old blocks with the preset's ring points in one process and KLU | 2640 CPU-s | preset 193 -> 92 CPU-s |
+| loop, lock run at 5 ps steps (tt) | failed after 469 CPU-s | the phase part's frequency reads scatter +-60 ppm |
+| loop in the CI rehearsal of commit 22c1d71, phase part | 262-361 CPU-s a corner | settle runs about 30 CPU-minutes at 10:45 and still going at tt, ss_cold, ss_hot; stopped at ff_cold and ff_hot (pending) |
+| ring, CI rehearsal of commit 22c1d71 | ring_sweep_s 1799-2126 s a corner (two processes, shared 8 cores) | the new cell costs 1.45x the old per simulated ns |
+| model, CI rehearsal of commit 22c1d71 | 351-397 CPU-s a corner (tt, ss_hot, ff_hot) | ss_cold and ff_cold stopped early (pending) |
+| pump, `signoff sim ... pump` | 4.4-6.2 CPU-minutes a corner | 30 seeds of 31 pumps in transients |
+| logic (16 cases) | 106 CPU-s | |
+| sscmp's bench (tb_sscmp.sp) | 4.4 CPU-minutes at tt (was 10-13) | outside CI |
+| drift (tools/drift.py, five corners, 52 ring points) | 872 CPU-s | outside CI |
