@@ -1154,3 +1154,11 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   degree 320 ns after the first sample from 60 degrees against 376 ns from 90; a 60-degree,
   350 ns settle run is on branch h-top2, not merged (its tt run had not ended at the
   freeze). The bench keeps 90 degrees and 400 ns.
+
+## sscmp: a megohm written as milliohm (found in the CI rehearsal of commit 22c1d71)
+
+Symptom: the loop bench's lock run at tt reads power_mw = 102085.8 (i(vdd) -145.8 A from the
+first time point on). Cause: sscmp's S-reference divider is written `{3.6M*rscale}` and
+`{1.2M*rscale}`; ngspice reads M as milli, so VDD sees 4.8 milliohm to VSS. The reference's
+ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale}` and
+`{1.2meg*rscale}`; not made in this tree (found after the freeze for the CI run).
