@@ -35,66 +35,69 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Figures of the CI run of commit 0bf82d3 ("pending from the final tree's bench runs",
-`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/ringclock.toml` at the
-five corners of the locked limits, every corner at wscale = 2: doubled wire loads stand
-in for layout), written from that run's folder by `python3 tools/results_table.py
-build/signoff/ringclock`. That run ended SIGNOFF FAIL: the ring bench stopped at ss_hot
-and ff_hot on its own settling gate (a point read from 1 ns still drifting at 8 ns), so
-the band rows had no value there. The next commit (89422bc) reads a late point's last 4
-ns and looks on to 16 ns; the cells marked * are from `signoff sim signoff/ringclock.toml
-ring --corner ss_hot|ff_hot` on that commit (schematic), and the same command at tt,
-ss_cold and ff_cold gave the CI run's figures exactly. No whole CI run has been made of
-89422bc. Every row not met stands in `signoff/pending` with its reason; "-" is a corner
-with no value. power and lock_typical are judged at tt alone (their other cells are the
-same runs' printed figures); cold_start_mismatch prints inf where a seed never locks.
+Figures of the CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone with shared
+beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
+the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout),
+written from that run's folder by `python3 tools/results_table.py
+build/signoff/ringclock`. The commits after it change signoff/pending and documents only.
+"-" is a corner with no value: the model bench stopped at ss_cold (its matched ring deck:
+timestep too small) and ff_cold (the search's band at N = 16 does not reach 4.0 GHz at
+code 16 inside VLO..VHI), and the loop bench's settle run stopped at ff_cold and ff_hot
+(timestep too small at node ref), so those corners' loop rows have no value. power reads
+102 W because sscmp's S-reference divider is written in milliohm (signoff/pending power).
+Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
+judged at tt alone (their other cells are the same runs' printed figures);
+cold_start_mismatch prints inf where a seed never locks.
 
 The loop rows come from the specification's two-run scheme (docs/runtime.md): the
 settle run has a behavioural oscillator and divider fitted to the corner (every other
-block transistors, 420 ns from 90 degrees, 5 ps steps); the lock run is ten reference
-cycles of the whole loop on transistors alone (3 ps steps), started in lock from a
--15 degree step after a phase part that runs until the ring's frequency has settled. The
-model rows come from the model bench: the blocks that set the loop measured on the
+block transistors, 400 ns from 90 degrees, 5 ps steps); the lock run is ten reference
+cycles of the whole loop on transistors alone (3 ps steps), started in lock from a step.
+The model rows come from the model bench: the blocks that set the loop measured on the
 schematic at the corner, the trim as rtl/bw_trim.sv runs it, model/loop.py's sampled
-loop, and the cold start through the RTL in Icarus around the plant at the corner's
-gains; its mismatch rows take 30 fixed seeds of 15 mV a FinFET line.
+loop, and the cold start through the RTL in Icarus at the corner's gains; its mismatch
+rows take 30 fixed seeds of 15 mV a FinFET line.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| band_low | <= 3.0 GHz | 1.6774 | 1.1226 | 1.3153* | 2.6290 | 2.1042* | schematic, ring bench |
-| band_high | >= 4.0 GHz | 5.7776 | 4.4633 | 4.3560* | 8.8205 | 6.3700* | schematic, ring bench |
-| band_overlap | >= 3.0 % | 8.208 | 8.577 | 8.219* | 8.067 | 7.390* | schematic, ring bench |
-| bandwidth_low | >= 10.0 MHz | 9.6073 | 12.0453 | 2.8786 | 20.761 | 7.757 | model (block gains from the schematic) |
-| bandwidth_high | <= 20.0 MHz | 14.8695 | 17.0673 | 5.9715 | 28.0225 | 10.7054 | model (block gains from the schematic) |
-| peaking | <= 1.5 dB | 0.5267 | 0.3707 | 1.2121 | 0.4275 | 0.6727 | model (block gains from the schematic) |
-| cold_start | <= 5.0 us | 4.088 | 4.832 | 4.876 | 3.76 | 4.02 | model (block gains from the schematic) |
-| bandwidth_mismatch_low | >= 10.0 MHz | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | model (block gains from the schematic) |
-| bandwidth_mismatch_high | <= 20.0 MHz | 22.8289 | 31.9823 | 6.1299 | 61.3782 | 15.4881 | model (block gains from the schematic) |
-| peaking_mismatch | <= 1.5 dB | 0.6762 | 1.0239 | 1.1852 | 3.3912 | 0.6504 | model (block gains from the schematic) |
-| cold_start_mismatch | <= 5.0 us | inf | inf | inf | inf | inf | model (block gains from the schematic) |
+| band_low | <= 3.0 GHz | 1.6136 | 1.1845 | 1.2493 | 2.5167 | 1.9225 | schematic, ring bench |
+| band_high | >= 4.0 GHz | 6.1555 | 4.685 | 4.6558 | 9.4507 | 6.9547 | schematic, ring bench |
+| band_overlap | >= 3.0 % | 7.598 | 10.795 | 6.6 | 7.959 | 4.455 | schematic, ring bench |
+| bandwidth_low | >= 10.0 MHz | 17.4453 | - | 19.3083 | - | 11.1800 | model (block gains from the schematic) |
+| bandwidth_high | <= 20.0 MHz | 23.2261 | - | 24.4882 | - | 22.8088 | model (block gains from the schematic) |
+| peaking | <= 1.5 dB | 0.6232 | - | 0.5527 | - | 0.9190 | model (block gains from the schematic) |
+| cold_start | <= 5.0 us | 4.4760 | - | 4.1840 | - | 4.9240 | model (block gains from the schematic) |
+| bandwidth_mismatch_low | >= 10.0 MHz | 0.0000 | - | 0.0000 | - | 0.0000 | model (block gains from the schematic) |
+| bandwidth_mismatch_high | <= 20.0 MHz | 41.1041 | - | 28.1111 | - | 25.3947 | model (block gains from the schematic) |
+| peaking_mismatch | <= 1.5 dB | 0.6371 | - | 0.5531 | - | 0.8776 | model (block gains from the schematic) |
+| cold_start_mismatch | <= 5.0 us | inf | - | inf | - | inf | model (block gains from the schematic) |
 | jitter | <= 4.0 ps | - | - | - | - | - | noise |
 | jitter_stretch | <= 3.0 ps | - | - | - | - | - | noise |
-| spur | <= -32.0 dBc | -63.46 | -65.78 | -65.17 | -64.69 | -69.38 | lock run: schematic, transistors alone |
-| spur_stretch | <= -35.0 dBc | -63.46 | -65.78 | -65.17 | -64.69 | -69.38 | lock run: schematic, transistors alone |
+| spur | <= -32.0 dBc | -29.56 | -26.69 | -27.74 | - | - | lock run: schematic, transistors alone |
+| spur_stretch | <= -35.0 dBc | -29.56 | -26.69 | -27.74 | - | - | lock run: schematic, transistors alone |
 | duty_low | >= 47.0 % | - | - | - | - | - | duty |
 | duty_high | <= 53.0 % | - | - | - | - | - | duty |
-| power | <= 20.0 mW | 2.6328 | 2.2644 | 2.1986 | 2.9519 | 3.4100 | lock run: schematic, transistors alone |
-| lock_typical | <= 1.0 deg | 0.7244 | 0.4774 | 1.1778 | 0.4237 | 1.0310 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_corners | <= 1.0 deg | 0.7244 | 0.4774 | 1.1778 | 0.4237 | 1.031 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_frequency | <= 100.0 ppm | 6.481 | 4.278 | 10.097 | 3.792 | 9.416 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_start | >= 45.0 deg | 88.571 | 82.027 | 89.1 | 85.752 | 84.113 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_settled | <= 1.0 deg | 2.3164 | 2.1577 | 0.9277 | 0.9515 | 3.1296 | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_count | <= 0 cycles | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | lock run: schematic, transistors alone |
-| lock_sign | >= 1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | lock run: schematic, transistors alone |
-| model_agreement | <= 20.0 % | 4.09 | 5.28 | 79.96 | 3.77 | 4.53 | model against the lock run (schematic) |
+| power | <= 20.0 mW | 102085.8148 | 76777.4687 | 76777.3433 | - | - | lock run: schematic, transistors alone |
+| lock_typical | <= 1.0 deg | 0.4576 | 0.4141 | 0.5961 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_corners | <= 1.0 deg | 0.4576 | 0.4141 | 0.5961 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100.0 ppm | 4.280 | 3.878 | 5.588 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_start | >= 45.0 deg | 80.542 | 73.287 | 75.788 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_settled | <= 1.0 deg | 0.6348 | 0.7173 | 0.9057 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_count | <= 0 cycles | 0 | 0 | 0 | - | - | lock run: schematic, transistors alone |
+| lock_sign | >= 1 | -1 | -1 | -1 | - | - | lock run: schematic, transistors alone |
+| model_agreement | <= 20.0 % | 4670.48 | 1442.52 | 1430.26 | - | - | model against the lock run (schematic) |
 | logic_bench | <= 0 cases | 0.0 | - | - | - | - | RTL, logic bench |
-| logic_cases | >= 6 cases | 12.0 | - | - | - | - | RTL, logic bench |
+| logic_cases | >= 6 cases | 16.0 | - | - | - | - | RTL, logic bench |
 | logic_routed | <= 0 violations | - | - | - | - | - | flow |
 | logic_setup | >= 0.0 ns | - | - | - | - | - | flow |
 | logic_hold | >= 0.0 ns | - | - | - | - | - | flow |
-| pump_full_scale | >= 0.45 uA | 0.5109 | 0.3933 | 0.3978 | 0.6521 | 0.6138 | schematic, pump bench |
-| pump_gain_mismatch | <= 3 % | 158.275 | 227.978 | 123.89 | 214.334 | 115.84 | schematic, pump bench |
-| pump_linearity | >= 0.95 | 0.9816 | 0.9639 | 0.9803 | 0.9817 | 0.9855 | schematic, pump bench |
+| ring_stage_gain | >= 2.3 | 3.352 | 3.399 | 2.402 | 4.637 | 2.767 | schematic, ring bench |
+| ring_tap_amplitude | mV | 268.0 | 253.9 | 239.5 | 282.4 | 268.0 | schematic, ring bench |
+| ring_tap_slope | V/rad | 0.2587 | 0.245 | 0.2364 | 0.2616 | 0.2616 | schematic, ring bench |
+| pump_full_scale | >= 0.45 uA | 0.5057 | 0.4352 | 0.3672 | 0.6739 | 0.5958 | schematic, pump bench |
+| pump_gain_mismatch | <= 3 % | 51.954 | 92.784 | 33.652 | 65.41 | 22.977 | schematic, pump bench |
+| pump_linearity | >= 0.95 | 0.9744 | 0.9952 | 0.9719 | 0.9862 | 0.9585 | schematic, pump bench |
+| pump_offset_null | <= 10 % | 0.835 | 1.753 | 1.137 | 1.649 | 1.231 | schematic, pump bench |
 
 Not built yet (signoff/pending): the noise bench (jitter), the duty bench, the logic's
 layout (flow).
