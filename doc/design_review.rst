@@ -292,7 +292,7 @@ signoff/ringclock.toml BENCH --corner C`` is a bench run at one corner.
    * - R6-1
      - neither way of holding the tap's load constant works as first written
      - bench/tb_dr7.sp: ring with sspd at the 4.0 GHz band, the ring's edge shift each reference cycle at the lock points; the loop bench's spur row
-     - tb_dr7.sp at tt on the earlier ring cell: -1.33 / -0.98 ps a cycle at the lock points, spur -45.4 / -48.1 dBc with the dummy on SMP inverted (-38.6 dBc with the dummy on SMPB, which rose 31 ps after SMP's fall). On the new ring cell in the whole transistor loop at tt the sampler advanced the ring 10.8-12.9 ps a cycle (spur -25.2 dBc, loop bench outside CI)
+     - tb_dr7.sp at tt on the earlier ring cell: -1.33 / -0.98 ps a cycle at the lock points, spur -45.4 / -48.1 dBc with the dummy on SMP inverted (-38.6 dBc with the dummy on SMPB, which rose 31 ps after SMP's fall). On the new ring cell in the whole transistor loop at tt the sampler advanced the ring 10.8-12.9 ps a cycle (spur -25.2 dBc, loop bench outside CI); with the dummy on SMP inverted the CI rehearsal of commit 22c1d71 gives -29.56 (tt), -26.69 (ss_cold), -27.74 (ss_hot) dBc and correction_sign -1 at the three. A ping-pong sspd (branch h-kick, not merged) gave -45.2 to -48.5 dBc in a short ring-and-sampler run
      - open: see the loop bench's spur row
    * - R6-2
      - the A_d search cannot find the peak during the counts
