@@ -10,7 +10,7 @@ VCTRL at the corner's temperature and at +-20 K (clipped to -40..105 C) for df/d
 loop holds 4.0 GHz by moving VCTRL while f at the trips still brackets it; each side's
 slope (T0 to T0 + 20 K, T0 - 20 K to T0) is taken at the trips too, extrapolated linearly.
 
-    python3 tools/drift.py [--corners tt ss_hot] [--out /work/runs/h-drift] [--cpu-minutes 15]
+    python3 tools/drift.py [--corners tt ss_hot] [--out build/drift] [--cpu-minutes 15]
 
 Each point runs from its own operating point and kick and is read until settled
 (bench/run.py, RingPipe). One ngspice process at a time. Writes OUT/drift.csv and prints
@@ -290,7 +290,7 @@ def main(argv=None):
     import tomllib
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+")
-    ap.add_argument("--out", default="/work/runs/h-drift")
+    ap.add_argument("--out", default="build/drift")
     ap.add_argument("--cpu-minutes", type=float, default=15.0)
     ap.add_argument("--start-band", type=int, default=17)
     ap.add_argument("--table-only", action="store_true", help="the table again from OUT/drift.csv")
