@@ -17,21 +17,21 @@ signoff:
 	signoff run $(CONFIG)
 
 # The ring's tuning table and the transistor loop at the typical corner, then the plots
-# docs/tuning_tt.png and docs/lock_tt.png from those two runs.
+# doc/tuning_tt.png and doc/lock_tt.png from those two runs.
 demo:
 	signoff sim $(CONFIG) ring loop --corner tt --out $(DEMO)
 	$(MAKE) plots
 
 plots:
-	$(PYTHON) bench/plots.py $(DEMO) docs
+	$(PYTHON) bench/plots.py $(DEMO) doc
 
 # gm/ID and delay tables of the kit's devices, used to size the blocks.
 tables:
-	$(PYTHON) tools/devtables.py --corner tt --out docs/devtables.md
+	$(PYTHON) tools/devtables.py --corner tt --out doc/devtables.md
 
 # Each block's short deck at the corner crossings the specification's ranges allow, beside
 # tt, ss_cold and ff_hot (not part of CI; about 30 CPU-minutes). Writes build/crossings/;
-# docs/crossings.md records the table.
+# doc/crossings.md records the table.
 crossings:
 	$(PYTHON) tools/crossings.py
 

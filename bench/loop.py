@@ -22,7 +22,7 @@ from bench.run import (F_TARGET, BenchError, RingPipe, after, band_bits, diff_ed
 
 # ---------------------------------------------------------------- the loop
 
-# The whole loop in transistors runs at about 20 s of CPU a nanosecond at tt (docs/runtime.md):
+# The whole loop in transistors runs at about 20 s of CPU a nanosecond at tt (doc/runtime.md):
 # hours for a settling run. So the specification's two-run scheme serves, each figure naming
 # its run:
 #   phase and lock run (bench/loop.sp, transistors alone, one ngspice run): the phase part

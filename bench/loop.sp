@@ -144,7 +144,7 @@ Crefck refck 0 0.6f
 * VSW and VHIG start at their operating point (the bench script reads it from the ring's
 * deck): VSW's ladder has a 400 ns time constant (100 k x 2 pF x 2). The ring replica's
 * VBP node is left to its amplifier: forced at t = 0 against an amplifier starting from zero,
-* a replica latched with no output at ss_cold (docs/failures.md).
+* a replica latched with no output at ss_cold (doc/failures.md).
 .param vsw0=0.35 vhig0=0.7
 .ic v(xpll.vsw)={vsw0} v(xpll.xring.vhig)={vhig0}
 .save v(clkp) v(ref) v(divck) v(refck) v(vctrl) i(vdd) v(xpll.p0) v(xpll.n0) v(xpll.ck)

@@ -126,7 +126,7 @@ class LockRun(NgspicePipe):
         phase), the preset switches opened and FLLEN raised after the step's first sampling
         instant and before PEN's pulse, then LOCK_CYCLES cycles. SSEN rises at the first
         preset, with the switches closed: the pump's first enable after the phase part dumps
-        charge onto VCTRL (0.6 mV at tt, docs/failures.md), which the preset source takes, so
+        charge onto VCTRL (0.6 mV at tt, doc/failures.md), which the preset source takes, so
         that the step starts with the pump running as in a locked loop, a phase error only."""
         vdd = self.run.vdd
         _, _, period, _ = self.free_run(ph.vc_lock, first=True, thr=ph.thr)
@@ -175,7 +175,7 @@ class LockRun(NgspicePipe):
         # step's held voltage when the switches open. Its mirrors, at about 25 nA a fin
         # (R3-5), lag a jump of the held voltage (from the free run's sample, -115 mV at tt,
         # to the step's +49 mV the pump sank current for the first 1.5 ns of its first
-        # pulse, docs/failures.md), which a loop stepped from lock does not see.
+        # pulse, doc/failures.md), which a loop stepped from lock does not see.
         t_min = t2 + 0.1e-9 + 1 / F_REF
         tref0, gap = measure.lock_start_ref(t_fall, period, div_edge, t_min, ph.d_hold, ph.d_refck,
                                             LOCK_ERR_DEG, N_LOCK, 1 / F_REF)

@@ -25,7 +25,7 @@ TMAX = "5p"           # the largest step: 50 a 4 GHz cycle (bench/loop_settle.sp
 # their aim (the pump's offset moves the lock point). Past the sampler's linear range (about
 # 45 degrees) the held error saturates and the pull-in charges the plate the longer (from 90
 # degrees 72 % of the held error's integral at tt came before the phase reached 45,
-# docs/failures.md), and the loop's tail (tau about R C1) grows with that charge. A 60-degree
+# doc/failures.md), and the loop's tail (tau about R C1) grows with that charge. A 60-degree
 # start shortens that tail (tt 1.5512 deg against 2.34), but by a milder stimulus, not a
 # better loop, so the bench keeps 90: the tail is the loop's to shorten (R3-7, R4-3).
 START_DEG = 90
@@ -34,7 +34,7 @@ def settle_deck(codes, ph, fit, pcode):
     """3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
     divider; the oscillator starts START_DEG off its lock point. The first reference edge
     at 4 ns: at 1 ns, amid the blocks' start from initial conditions, ngspice stopped with
-    "Timestep too small" at ff_cold (docs/failures.md)."""
+    "Timestep too small" at ff_cold (doc/failures.md)."""
     tref0 = 4e-9
     t_h = tref0 + ph.d_hold
     phi0 = (F_TARGET * ph.d_lock + START_DEG / 360 - F_TARGET * t_h) % N_LOCK
@@ -76,7 +76,7 @@ def output_phase(w, phi0):
 def settle_figures(run):
     """The settle run's figures: start error, phase wander, frequency error, and the distance
     from the settled value at the end (lock_settled); the output phase against time goes to
-    loop_phase.csv (docs/lock_tt.png)."""
+    loop_phase.csv (doc/lock_tt.png)."""
     w = measure.read_wrdata(run.dir / "settle.txt", ["time", "v(phi)", "v(ref)", "v(vctrl)", "v(xlpf.plate)",
                                                      "v(smp)", "v(vsp)", "v(vsn)", "v(p0)", "v(n0)"])
     t = w["time"]

@@ -1,6 +1,6 @@
 ringclock settling run: behavioural oscillator and divider, every other block in transistors
 * The specification's two-run scheme (the whole transistor loop takes hours a corner at
-* ASAP7's time steps, docs/runtime.md): this run settles the loop from a phase error with
+* ASAP7's time steps, doc/runtime.md): this run settles the loop from a phase error with
 * the ring and the divider replaced by behaviour fitted to the ring bench at this corner;
 * bench/loop.sp runs ten reference cycles on transistors alone, started in lock.
 * Transistors here: bias, refbuf, sspd, sscp, lpf, sscmp, vmon, pfd, fllcp. Behaviour: the
@@ -17,7 +17,7 @@ Rref refs ref 200
 * cycles is f0 time + phi0 + v(phi); the node phi integrates only the deviation
 * f(VCTRL) - f0 = k1 (VCTRL - vc0) + k2 (VCTRL - vc0)^2 from zero. (Integrating the whole
 * phase, the node grew to about 1700 cycles, and ngspice's relative tolerances on it let
-* the phase drift unless the step was capped at 2 ps: docs/failures.md.) The tap is a
+* the phase drift unless the step was capped at 2 ps: doc/failures.md.) The tap is a
 * differential sine of the ring's amplitude and common mode behind the ring's output
 * resistance, loaded by the sampler as in the loop.
 Cphi phi 0 1
@@ -33,7 +33,7 @@ Cn0 n0 0 0.5f
 * held low while the phase is below phidiv0 (half a divided cycle before the first edge
 * that meets the reference), so that no divided edge comes before the first REF edge;
 * DIVCK behind 1 kohm (div's output driver): driven straight from the B-source, pfd's gate
-* currents followed the phase's rounding error and ngspice stopped (docs/failures.md)
+* currents followed the phase's rounding error and ngspice stopped (doc/failures.md)
 Bdiv divs 0 V = {vdd}*(0.5 + 0.5*tanh(60*sin(2*pi*({f0}*time + {phi0} + v(phi) - {tdiv}*{f0})/16)))
 + *(0.5 + 0.5*tanh(100*({f0}*time + {phi0} + v(phi) - {phidiv0})))
 Rdiv divs divck 1k
@@ -138,7 +138,7 @@ Crefck refck 0 0.6f
 * and Newton then fails at any step ("Timestep too small", node ref: 10, 20 and 40 ps caps,
 * also with REF driven straight, a supply ramp, gear, itl4 = 200 or 50 ps REF edges); trtol
 * = 1 runs a 10 ps cap through but shrinks the steps at the edges to the same cost
-* (docs/failures.md). KLU: the same waveforms as Sparse, about 10 % less CPU.
+* (doc/failures.md). KLU: the same waveforms as Sparse, about 10 % less CPU.
 .option method=trap klu
 .tran 1p {tstop} 0 {tmax} uic
 .control

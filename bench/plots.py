@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Small PNG plots from a `make demo` run (signoff sim ring loop --corner tt):
 
-    docs/tuning_tt.png   the ring's 32 bands over the control window (schematic, tt)
-    docs/lock_tt.png     output phase against the reference and VCTRL in the loop bench's settle run
+    doc/tuning_tt.png   the ring's 32 bands over the control window (schematic, tt)
+    doc/lock_tt.png     output phase against the reference and VCTRL in the loop bench's settle run
                          (behavioural oscillator and divider, other blocks schematic, tt)
 
 usage: plots.py RUN_FOLDER OUT_FOLDER, RUN_FOLDER holding spec/ring/tt and spec/loop/tt (from

@@ -178,7 +178,7 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
         t, diff = wave["time"], wave["v(p0)"] - wave["v(n0)"]
         # past the start-up from .ic: the first edge comes by 0.6 ns and the amplitude has
         # settled within 1 ns (band 0 at VLO, ss_cold, 1.12 GHz); from 1 ns the frequency
-        # agrees within 130 ppm with the 2-5 ns window at tt and ss_cold (docs/runtime.md)
+        # agrees within 130 ppm with the 2-5 ns window at tt and ss_cold (doc/runtime.md)
         late = t >= 0.25 * t[-1]
         edges = measure.crossings(t[late], diff[late], 0.0, "rise")
         if len(edges) < 3:             # two periods at least: 1.12 GHz gives 3 edges in 3 ns
@@ -192,7 +192,7 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 # Each point runs from its own operating point and .ic kick: the operating point (about
 # 0.6 s of CPU) sets the replica bias loop's VBP for the point at once, whereas a step of
 # VCTRL inside one run leaves that loop 1.3-2 ns to settle, longer than the 1 ns start-up
-# (docs/failures.md, ring bench). The run pauses at looks and goes on only until its read
+# (doc/failures.md, ring bench). The run pauses at looks and goes on only until its read
 # has settled, so a fast band stops at 2 ns; a fixed run had to last for the slowest point.
 # The split gate (200 ppm) sits under the 1-4 ns reads' own worst split (173 ppm at tt,
 # 237 ppm at ss_cold), which no check held before.

@@ -64,7 +64,7 @@ Rsrc refs ref 200
 Xrb ref ck smp smpb pen refck vdd 0 refbuf
 Xpd p0 n0 smp smpb vsp vsn vdd 0 sspd
 * sscp and sscmp input gates (transistor stand-in, ~1.5 fF a side, channel at a pair's source
-* ~0.55 V; Cgg ~50 aF a fin, docs/devtables.md): 24 + 6 fins a side. The blocks as drawn have
+* ~0.55 V; Cgg ~50 aF a fin, doc/devtables.md): 24 + 6 fins a side. The blocks as drawn have
 * 2 + 4 fins a side, so this load is heavier than the real one.
 Vcp cps 0 0.55
 Ncpp cps vsp cps vdd pmos_lvt nfin=24

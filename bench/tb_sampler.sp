@@ -23,7 +23,7 @@ Rck cks ck 300
 Cckl ck 0 4f
 Xrb ref ck smp smpb pen refck vdd 0 refbuf
 Xpd tp tn smp smpb vsp vsn vdd 0 sspd
-* next stages (transistor stand-ins, channel at a pair's source ~0.55 V; Cgg ~50 aF/fin, docs/devtables.md):
+* next stages (transistor stand-ins, channel at a pair's source ~0.55 V; Cgg ~50 aF/fin, doc/devtables.md):
 * sscp's PMOS input pair, ~1 fF a side (20 fins); sscmp's two 3-fin PMOS gates a side (6 fins, ~0.3 fF)
 Vcp cps 0 0.55
 Ncpp cps vsp cps vdd pmos_lvt nfin=20

@@ -1,6 +1,6 @@
 sscmp bench: threshold DAC, CMPA / SSERR / SGN trip points, decision time, kick, input load
 * The DAC: VRP - VRN (op, PEN low) at 27 codes, three about each major transition and
-* the ends: LSB, range, steps (all 128 codes at tt: docs/blocks.md).
+* the ends: LSB, range, steps (all 128 codes at tt: doc/blocks.md).
 * Trip points: each trial is one cycle through a transmission gate (nfin 4 each, SMP
 * 60 ps; an NMOS alone did not pass 0.34 V at ss) onto 7.3 fF holds, so the kick on a held node acts on the decision; PEN (a kit
 * INVx2) rises 0.12 ns after SMP falls, high 0.25 ns. The latches start low (.nodeset,

@@ -13,7 +13,7 @@ VLO + 20 mV + span, then from VHI - 20 mV - span up to VHI - 20 mV + span. The l
 the high trip VHI - VCTRL where VCHI first rises (both read from the step that made the
 decision; positive = inside the window; the target is 20 mV, DR-6). A copy whose output
 does not change inside the sweep fails the run. The step is at most 2 ps, with rshunt, as
-docs/failures.md has it for decks with kit cells (10 ps stops at the first edges).
+doc/failures.md has it for decks with kit cells (10 ps stops at the first edges).
 """
 import argparse
 import os

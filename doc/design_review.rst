@@ -59,8 +59,8 @@ First review (DR-1 to DR-11)
      - settled: no offset, no kick at the zero crossing. New finding: A_d follows the ring's amplitude (0.18 V/rad at tt against 0.25), which is DR-2's open item
    * - DR-8
      - verification did not fit 30 minutes
-     - run times in docs/runtime.md
-     - the whole transistor loop runs at about 20 s of CPU a nanosecond at tt: the settling run would take hours, so the two-run scheme serves (docs/runtime.md)
+     - run times in doc/runtime.md
+     - the whole transistor loop runs at about 20 s of CPU a nanosecond at tt: the settling run would take hours, so the two-run scheme serves (doc/runtime.md)
      - settled: two-run scheme in ``bench/loop.py``
    * - DR-9
      - kT/C budget line
@@ -108,7 +108,7 @@ plan. The resistor-degenerated pump stays linear to the sampler's swing: +0.515/
 at code 16 for +-0.3 V at tt, +0.437/-0.398 uA at ss_hot, linearity 0.98 at +-0.25 V
 (tb_sscp.sp, schematic); ss_hot's -0.398 uA is under the 0.45 uA the case asks for.
 The logic bench's case handover_freq_error (RTL, around the plant with the pump's ss_hot
-curve from docs/blocks.md typed in) passes at +-0.13 % at N = 12 and 16: lock 0.87-1.02 us
+curve from doc/blocks.md typed in) passes at +-0.13 % at N = 12 and 16: lock 0.87-1.02 us
 after handover with no loss of lock. The same case at each corner's measured gains waits
 for the model bench's cold start (signoff/pending: handover-cases).
 
@@ -140,7 +140,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-1
      - the lock figure is a drift rate, not settling
      - loop bench, settle run (behavioural oscillator and divider, other blocks schematic): ``settle_err_deg`` from an exponential fit of the phase's last 200 ns and from the held error's tail, the larger of the two (bench/measure.py, tests/test_settle.py)
-     - tt 2.3164, ss_cold 2.1577, ss_hot 0.9277, ff_cold 0.9515, ff_hot 3.1296 deg against 1.0 (settle run: behavioural oscillator and divider, other blocks schematic, 5 ps steps; CI run of commit 0bf82d3). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt). Three recorded attempts in docs/failures.md (preset; a 60-degree start and a 540 ns run, neither kept)
+     - tt 2.3164, ss_cold 2.1577, ss_hot 0.9277, ff_cold 0.9515, ff_hot 3.1296 deg against 1.0 (settle run: behavioural oscillator and divider, other blocks schematic, 5 ps steps; CI run of commit 0bf82d3). The plate and VCTRL already start at the settled state; the tail is the phase step's own (R C1 about 266 ns at tt). Three recorded attempts in doc/failures.md (preset; a 60-degree start and a 540 ns run, neither kept)
      - open: lock_settled on signoff/pending; needs R3-7 then R4-3
    * - R3-2
      - the ten-cycle transistor run's count and sign gate nothing
@@ -155,7 +155,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-4
      - bias: the reference is defined by about 43 mV
      - bench/tb_bias.sp at five corners; the reference current over the model bench's 30 seeds (bias alone, schematic, runs outside CI); the loop bench at tt
-     - attempt 1 (docs/failures.md): I = 0.3 VDD / Rb through a two-stage resistor-loaded amplifier, defined by 194-223 mV against 64 mV of 3-sigma offset; over 30 seeds at ss_cold 0.056-3.45 -> 1.34-1.78 uA. Not kept: the loop's settle run at tt did not settle with it (wander 9.5 deg, 86 ppm at 420 ns, the block's nets preset at their operating point). The model bench's stop at ss_cold was its 31-copy pump deck's sweep, now a deck a die, and does not depend on it
+     - attempt 1 (doc/failures.md): I = 0.3 VDD / Rb through a two-stage resistor-loaded amplifier, defined by 194-223 mV against 64 mV of 3-sigma offset; over 30 seeds at ss_cold 0.056-3.45 -> 1.34-1.78 uA. Not kept: the loop's settle run at tt did not settle with it (wander 9.5 deg, 86 ppm at 420 ns, the block's nets preset at their operating point). The model bench's stop at ss_cold was its 31-copy pump deck's sweep, now a deck a die, and does not depend on it
      - open
    * - R3-5
      - sscp: offset under mismatch beyond full scale
@@ -175,7 +175,7 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
    * - R3-8
      - vmon: comparator offset swamps its margin
      - bench/tb_vmon.sp at five corners; bench/tb_vmon_mc.py (30 seeds in one transient) committed with tests of its functions, its run not finished (2 ps steps ran past 28 minutes at tt)
-     - matched trips 17.8-22.7 mV inside the window at five corners (schematic, outside CI). Attempt 1, an auto-zeroed preamp before each StrongARM, not kept: 18-28 mV of hysteresis at ss_cold and ff_hot and 27-34 nA drawn from VCTRL (docs/failures.md)
+     - matched trips 17.8-22.7 mV inside the window at five corners (schematic, outside CI). Attempt 1, an auto-zeroed preamp before each StrongARM, not kept: 18-28 mV of hysteresis at ss_cold and ff_hot and 27-34 nA drawn from VCTRL (doc/failures.md)
      - open
    * - R3-9
      - fllcp: mirrors move about 40 % under mismatch
@@ -204,8 +204,8 @@ Review of the first loop (R3-1 to R3-14) and of the plan's changes (R4-1 to R4-5
      - open
    * - R3-14
      - CI time
-     - docs/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table read a point until settled (commit caae78f); CI's CPU under /usr/bin/time
-     - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes, then 226.0 in the CI run of commit 0bf82d3 with the ring table read until settled, the lock run at 3 ps and the model bench's decks a die; that run's ring bench stopped early at two corners, so a whole run of the mended tree is estimated at about 235 (docs/runtime.md)
+     - doc/runtime.md: settle run integrates the phase's deviation (5 ps steps), phase and lock runs merged, ring table read a point until settled (commit caae78f); CI's CPU under /usr/bin/time
+     - settle run at tt 1999 -> 761 CPU-s (schematic runs outside CI); the whole of CI 275.2 and 337.2 CPU-minutes, then 226.0 in the CI run of commit 0bf82d3 with the ring table read until settled, the lock run at 3 ps and the model bench's decks a die; that run's ring bench stopped early at two corners, so a whole run of the mended tree is estimated at about 235 (doc/runtime.md)
      - see signoff/pending ci-cpu-budget
    * - R4-1
      - a trim integrating into the filter is too slow and measures the wrong path
@@ -276,8 +276,8 @@ signoff/ringclock.toml BENCH --corner C`` is a bench run at one corner.
      - improved; the paper's < 10 % not reached (issue 7)
    * - R5-7
      - temperature drift after lock costs a loss of lock
-     - tools/drift.py: the ring at each corner's 4.0 GHz band and lock VCTRL at the corner's temperature and +-20 K, and at vmon's trips; table in docs/datasheet.md
-     - see docs/datasheet.md, "Temperature drift after lock" (schematic ring runs); a band step re-acquires (logic bench case drift_band_step, RTL)
+     - tools/drift.py: the ring at each corner's 4.0 GHz band and lock VCTRL at the corner's temperature and +-20 K, and at vmon's trips; table in doc/datasheet.md
+     - see doc/datasheet.md, "Temperature drift after lock" (schematic ring runs); a band step re-acquires (logic bench case drift_band_step, RTL)
      - stated in the datasheet
    * - R5-8
      - at ss_hot the loop cannot pull in what handover admits
@@ -286,8 +286,8 @@ signoff/ringclock.toml BENCH --corner C`` is a bench run at one corner.
      - open (pump_full_scale on signoff/pending)
    * - R5-14
      - CI costs about twice its budget
-     - /usr/bin/time around ``make check`` in .ci/run; docs/runtime.md
-     - see docs/runtime.md for the CI run of this tree; the mismatch rows' figures are named for the bench ``model`` in the locked limits (model.bw_mc_lo_mhz and the rest), so the seeds cannot move to a bench of their own and the filter fault still reruns them
+     - /usr/bin/time around ``make check`` in .ci/run; doc/runtime.md
+     - see doc/runtime.md for the CI run of this tree; the mismatch rows' figures are named for the bench ``model`` in the locked limits (model.bw_mc_lo_mhz and the rest), so the seeds cannot move to a bench of their own and the filter fault still reruns them
      - see signoff/pending ci-cpu-budget
    * - R6-1
      - neither way of holding the tap's load constant works as first written

@@ -9,11 +9,11 @@
 *   its output stays a sine around its trip (mean out = trip). A clipped output has mean
 *   VDD*duty instead, so the offset leaks into the duty. S1 stays unclipped; the first
 *   clipping stage (S2) sees S1's larger swing, which lowers the leak (one stage: duty
-*   sigma 0.75%; two: 0.51%, tb_outbuf tt, 10 seeds, docs/notes/outbuf.md).
+*   sigma 0.75%; two: 0.51%, tb_outbuf tt, 10 seeds, doc/notes/outbuf.md).
 * Cross-coupled inverter pairs on S2, S3 and S4 outputs make the sides switch together: a
 *   duty error common to both (tap shape, P/N skew at a corner) cancels, and each side's own
 *   error is shared with the other.
-* Sizes from docs/devtables.md (tt): P/N fins about 5:4 (ID 4.1 vs 5.8 uA a fin at VDD/2,
+* Sizes from doc/devtables.md (tt): P/N fins about 5:4 (ID 4.1 vs 5.8 uA a fin at VDD/2,
 *   30 vs 37 uA at full drive) puts every trip near VDD/2.
 .subckt outbuf INP INN CLKP CLKN VDD VSS
 * --- S1: linear self-biased inverter

@@ -8,7 +8,7 @@
 * REFCK full-swing reference clock (PFD, vmon, logic)
 .subckt refbuf REF CK SMP SMPB PEN REFCK VDD VSS
 * --- input: DC-coupled inverter (REF is full swing); the AC-coupled self-biased version
-*     left ngspice without an operating point (docs/notes/sampler.md, F1)
+*     left ngspice without an operating point (doc/notes/sampler.md, F1)
 Nin0n ea REF VSS VSS nmos_lvt nfin=2   ; 2 fins: ~0.5 fF on REF, 200 ohm x ~1 fF << 25 ps edge
 Nin0p ea REF VDD VDD pmos_lvt nfin=2   ; equal fins: trip point near VDD/2, the middle of REF's edge
 Xin1 VSS VDD ea eb INVx2_ASAP7_75t_R    ; restores full swing

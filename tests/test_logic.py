@@ -243,7 +243,7 @@ def test_bench_script_refuses(tmp_path, capsys):
 
 def test_pfd_zones_default_to_the_plan_where_unmeasured():
     """The model bench's file has no pfd zones; the model's default of 0 would make the
-    wide zone flag every edge and drop the sub-sampling loop at once (docs/failures.md)."""
+    wide zone flag every edge and drop the sub-sampling loop at once (doc/failures.md)."""
     raw = json.loads((P.ROOT / "tests" / "cases" / "model_params_tt.json").read_text())
     assert "dz_wide_s" not in raw
     q = P.check(raw)

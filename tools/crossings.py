@@ -54,7 +54,7 @@ KIT_NETLIST = MODELS.parent / "netlist" / "asap7sc7p5t_28_R.sp"
 GUARD_MINUTES = 20          # a deck still running after this fails (no deck takes near it)
 
 # Each block's short deck, in run order. tb_dr7.sp is not run: it takes about 21 minutes a
-# corner (docs/blocks.md: 1243 s at tt), so five corners would be 100 minutes; the sampling
+# corner (doc/blocks.md: 1243 s at tt), so five corners would be 100 minutes; the sampling
 # path (refbuf, isobuf, sspd) is run by tb_sampler.sp instead.
 DECKS = ["bias", "refbuf", "sampler", "sscp", "lpf", "ring", "ring_op", "ring_load",
          "divbuf", "div", "pfd", "fllcp", "sscmp", "vmon", "outbuf"]

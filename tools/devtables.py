@@ -5,7 +5,7 @@ Sweeps the kit's FinFETs (nfin = 1, L = 20 nm) with ngspice and writes a Markdow
 page: gm/ID tables at VDS = VDD/2 and 0.1 V, gate capacitance, triode resistance
 and a delay table (fanout-4 inverter, resistor-loaded differential pair).
 
-    python3 tools/devtables.py [--corner tt] [--kit asap7] [--out docs/devtables.md]
+    python3 tools/devtables.py [--corner tt] [--kit asap7] [--out doc/devtables.md]
 
 ngspice runs with -b in a temporary folder outside the repository. Needs numpy.
 """
@@ -256,7 +256,7 @@ def main():
     ap.add_argument("--kit", default="asap7")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--out", default=os.path.normpath(os.path.join(
-        os.path.dirname(os.path.abspath(__file__)), "..", "docs", "devtables.md")))
+        os.path.dirname(os.path.abspath(__file__)), "..", "doc", "devtables.md")))
     a = ap.parse_args()
     if a.kit not in KITS:
         sys.exit(f"devtables: kit '{a.kit}' is not supported (only: {', '.join(KITS)})")

@@ -362,7 +362,7 @@ def inject_at_handover(action):
 @cocotb.test()
 async def handover_freq_error(dut):
     """Second review R2-2: handover at +-0.13 % frequency error with the pump's measured
-    curve (ss_hot, the smallest full scale: bench/tb_sscp.sp, docs/blocks.md). The
+    curve (ss_hot, the smallest full scale: bench/tb_sscp.sp, doc/blocks.md). The
     sub-sampling loop must capture it: no loss of lock after handover, locked within
     1 degree of its settled phase before the run ends (time printed)."""
     g = params()["gm_eff"] / 1.75e-6     # measured on the pump before R5 (tt gm 1.75 uA/V)

@@ -54,7 +54,7 @@ phase is the ring's phase 0. A_d is the slope at the crossing and r A_d the peak
 Sub-sampling pump. i(v) = curve(v) PCODE / 16 while SSEN is high, on [Td, Td + d T]
 after the edge. curve is the pump's current at code 16 against its input, linear
 between table points and flat beyond the end points (saturation). The default table
-is the shape measured at tt (bench/tb_sscp.sp, docs/blocks.md: linearity 0.98 at
+is the shape measured at tt (bench/tb_sscp.sp, doc/blocks.md: linearity 0.98 at
 +-0.25 V, 0.976 and 0.969 of gm x 0.3 V at +0.3 and -0.3 V) scaled to gm_eff; a
 parameter file may give the measured table itself (pump_curve_v, pump_curve_a).
 The model's gm_eff is the pump's gain at the code the model was run at (gm_code: the
@@ -119,7 +119,7 @@ ONULL_ZERO = 128           # ONULL's code for no null
 THR_ZERO = 64              # THR's code for T = 0; VDD / 128 a step (sscmp)
 
 # Shape of the pump's measured curve at tt, code 16, in units of gm_eff x v (bench/tb_sscp.sp,
-# docs/blocks.md): 0.969 at -0.3 V, 0.98 at -0.25 and +0.25 V, 0.976 at +0.3 V.
+# doc/blocks.md): 0.969 at -0.3 V, 0.98 at -0.25 and +0.25 V, 0.976 at +0.3 V.
 _SHAPE_V = (-0.3, -0.25, 0.0, 0.25, 0.3)
 _SHAPE_G = (0.969, 0.98, 1.0, 0.98, 0.976)
 
@@ -209,7 +209,7 @@ def check(raw) -> dict:
         p[k] = v
     # The pfd's zones: the model's default of 0 means "no zone" to the linear model, but a
     # pfd with no wide zone flags every divided edge more than a runt off the reference
-    # and drops the sub-sampling loop at once (docs/failures.md). A file without them
+    # and drops the sub-sampling loop at once (doc/failures.md). A file without them
     # (the model bench does not measure the pfd yet) gets the pfd's design values.
     for k in PFD_ZONES:
         if k not in raw:

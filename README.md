@@ -1,7 +1,7 @@
 # ringclock
 
 ```
-make demo     # the ring's bands and the transistor loop at tt; writes docs/tuning_tt.png, docs/lock_tt.png
+make demo     # the ring's bands and the transistor loop at tt; writes doc/tuning_tt.png, doc/lock_tt.png
 make check    # the tests, then the whole sign-off at every corner (what CI runs)
 ```
 
@@ -49,7 +49,7 @@ Every row not met stands in `signoff/pending` with its reason. power and lock_ty
 judged at tt alone (their other cells are the same runs' printed figures);
 cold_start_mismatch prints inf where a seed never locks.
 
-The loop rows come from the specification's two-run scheme (docs/runtime.md): the
+The loop rows come from the specification's two-run scheme (doc/runtime.md): the
 settle run has a behavioural oscillator and divider fitted to the corner (every other
 block transistors, 400 ns from 90 degrees, 5 ps steps); the lock run is ten reference
 cycles of the whole loop on transistors alone (3 ps steps), started in lock from a step.
@@ -102,8 +102,8 @@ rows take 30 fixed seeds of 15 mV a FinFET line.
 Not built yet (signoff/pending): the noise bench (jitter), the duty bench, the logic's
 layout (flow).
 
-The blocks' own figures are in docs/blocks.md, the design review's runs in
-doc/design_review.rst, the failures met in docs/failures.md.
+The blocks' own figures are in doc/blocks.md, the design review's runs in
+doc/design_review.rst, the failures met in doc/failures.md.
 
 ## Sign-off
 
@@ -124,8 +124,7 @@ and pytest (`.ci/run` installs them).
 | `bench/` | the plain ngspice decks; one script a bench (`ring.py`, `loop.py` with `loop_lock.py` and `loop_settle.py`, `pump.py`, `model_bench.py`, `logic.py` with `logic_tb/`) over the shared run module `run.py`; the measurement code `measure.py`; the block decks `tb_*.sp` |
 | `rtl/` | the logic (synthesisable SystemVerilog, one module a file); ports, registers and the start-up sequence in `rtl/README.md` |
 | `model/` | the sampled z-domain loop model (`python3 -m model.loop --params model/params_plan.json`) |
-| `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`docs/devtables.md`); `results_table.py`: the table below from a sign-off run's folder; `crossings.py`: the corner crossings (`make crossings`); `drift.py`: the temperature drift a lock holds (docs/datasheet.md) |
+| `tools/` | `devtables.py`: gm/ID and delay tables of the kit's devices (`doc/devtables.md`); `results_table.py`: the table below from a sign-off run's folder; `crossings.py`: the corner crossings (`make crossings`); `drift.py`: the temperature drift a lock holds (doc/datasheet.md) |
 | `tests/` | pytest: measurement code, model, structural rules of every leaf; `tests/cases/` inputs the project writes |
-| `docs/` | datasheet, blocks' figures, failures, run times, plots |
-| `doc/` | the design review table (`design_review.rst`) |
+| `doc/` | the one documents folder: datasheet, blocks' figures, design review table (`design_review.rst`), failures, run times, plots |
 | `signoff/` | the configuration, the locked limits, the open list |

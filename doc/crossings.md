@@ -4,7 +4,7 @@ Each block's short deck (bench/tb_*.sp) run once, outside CI, at the crossings o
 specification's ranges that the locked corners do not take, beside tt. Every figure is
 **schematic**: ngspice 45, ASAP7 BSIM-CMG through OSDI, the netlists of ip/ at this branch's
 commit, wscale = 2, no mismatch drawn, `.option seed=1`. Budgets are the plan's block
-budgets (../shared/architecture.md, docs/blocks.md); a limit row of the specification is
+budgets (../shared/architecture.md, doc/blocks.md); a limit row of the specification is
 named where one applies. What was not run is listed below the table.
 
 ## The run
@@ -30,13 +30,13 @@ error (bench.measure.check_log) is reported as failing; its figures are still co
 | tt | tt | 25 | 0.700 | 1.0 | 1.0 | locked corner, the reference column |
 | x1_ss_cold_rclow | ss | -40 | 0.665 | 0.8 | 0.9 | slow devices, cold, low supply; R and C against the devices |
 | x2_ff_hot_lowv | ff | 105 | 0.665 | 1.2 | 1.1 | fast devices, hot, low supply; R and C against the devices |
-| x3_ss_hot_chigh | ss | 105 | 0.665 | 1.2 | 1.1 | added: the ring's top band is lowest at ss_hot (4.50 GHz, docs/blocks.md), which the locked corners give cscale 0.9; the ranges allow 1.1, which loads the ring's 49 fF nodes more |
+| x3_ss_hot_chigh | ss | 105 | 0.665 | 1.2 | 1.1 | added: the ring's top band is lowest at ss_hot (4.50 GHz, doc/blocks.md), which the locked corners give cscale 0.9; the ranges allow 1.1, which loads the ring's 49 fF nodes more |
 
 Not run, with the reason:
 - ss_cold and ff_hot (the neighbours): the tt column alone took 30.5 CPU-minutes (tb_ring.sp
   over 32 codes 795 s, tb_div.sp 329 s, tb_sampler.sp 238 s, each over the brief's 3 minutes),
-  and the crossings came first. Their figures at wscale = 1 are in docs/blocks.md.
-- tb_dr7.sp at every corner: about 21 minutes a corner (1243 s at tt, docs/blocks.md);
+  and the crossings came first. Their figures at wscale = 1 are in doc/blocks.md.
+- tb_dr7.sp at every corner: about 21 minutes a corner (1243 s at tt, doc/blocks.md);
   tb_sampler.sp runs the same sampling path (refbuf, isobuf, sspd) on a tap stand-in.
 - tb_div.sp and tb_divbuf.sp at x1: neither the two cells nor their decks hold an R or C, so at
   x1 they are the locked ss_cold's circuit (ss, -40 C, 0.665 V).
@@ -129,7 +129,7 @@ Run time of each corner (tools/crossings.py, one ngspice process at a time):
 
 A bold cell is outside the budget beside it; "(deck fails)" marks figures of a deck whose
 log holds an error. Kvco / f is the secant between VMID - 50 mV and VMID over the frequency
-reached, not the window chord of docs/blocks.md.
+reached, not the window chord of doc/blocks.md.
 
 ## Verdicts
 
@@ -155,7 +155,7 @@ is inside it.
   8.3 ns at most, error under 2 mV, so the force path works there.
 - ring (tb_ring.sp, tb_ring_op.sp, tb_ring_load.sp): oscillates at every point run at x1, x2
   and x3; 4.0 GHz reached in band 22 (x1) and 18 (x2) at VCTRL 0.326 / 0.315 V. x1 **misses**
-  rise / fall within 10 % (12.5 %; docs/blocks.md has 12 % at ss_cold, so this is the slow
+  rise / fall within 10 % (12.5 %; doc/blocks.md has 12 % at ss_cold, so this is the slow
   corner's open item, not the crossing's) and the load linearity (chord difference 17.7 %
   against 10 %; open at every corner, 11.1 % at tt). x2 works (rise / fall 2.1 %, chord 7.6 %).
   Band reach 1.34-5.27 GHz (x1), 1.80-5.68 GHz (x2), overlaps of the pairs run >= 7.8 %.
@@ -178,7 +178,7 @@ is inside it.
   adds up to 55 pA).
 - sscmp: **works** at x1 and x2 (switches at 175 / 175 mV, SSERR clears at zero input). Its
   threshold over tb_sampler.sp's held peak is 1.16 / 0.98 against the plan's 0.7 A_d (0.95 at
-  tt): the threshold is fixed at VDD/4 (open item in docs/blocks.md), with a tap stand-in.
+  tt): the threshold is fixed at VDD/4 (open item in doc/blocks.md), with a tap stand-in.
 - vmon: **works** at x1 and x2: trips 18.4-19.6 mV (x1) and 17.2-20.7 mV (x2) inside the
   window (20 mV; 2 mV steps).
 - outbuf: **works** at x1 and x2: duty 50.1 % (no mismatch drawn), 10.5 / 8.5 ps edges.

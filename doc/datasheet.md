@@ -5,7 +5,7 @@ Pre-layout: every figure is from schematic netlists with stated wire loads at ws
 (nothing analog is drawn; the wscale = 2 table is open in signoff/pending), or from the
 model where marked. The specification's rows, with the run that made each figure, are
 in the README's results table (a CI run of `signoff run` at the five corners); the
-blocks' own figures are in docs/blocks.md.
+blocks' own figures are in doc/blocks.md.
 
 ## Operating point at tt, 4.0 GHz (schematic; loop bench in the CI run of commit "Pump bench: gm_eff over mc_samples fixed seeds of threshold mismatch on sscp and bias")
 

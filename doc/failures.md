@@ -3,7 +3,7 @@
 Each failure met so far, one entry each: symptom, cause, fix. Figures are schematic
 (ngspice 45, ASAP7 BSIM-CMG through OSDI, wscale = 1) unless marked model, and name the
 deck and corner that made them. "Not fixed" entries are open; the block's open list in
-docs/blocks.md carries them.
+doc/blocks.md carries them.
 
 ## Kit cells (every block and deck that holds them)
 
@@ -204,7 +204,7 @@ First cut (kit flip-flops):
   of 50. The loop's run time (loop, below) led to the second cut.
 
 Second cut (own resettable TSPC-style flops, no kit cells; "speed deck" is the pfd-alone
-run-time deck outside the repository, docs/blocks.md):
+run-time deck outside the repository, doc/blocks.md):
 
 - **P1. Speed deck stopped at a PWL corner.** Symptom: "Timestep too small" (trouble at
   refck, xdr.n_m0_d or vdzw#branch) at a PWL corner (e.g. 34.99 ns) while every node was
@@ -437,7 +437,7 @@ run-time deck outside the repository, docs/blocks.md):
   behavioural oscillator and divider; bench/loop.sp: ten reference cycles on
   transistors alone), and pfd redrawn as the project's own transistors with no kit
   cell: 5.2 times faster alone (115 s against 22 s for 40 ns at tt, a speed deck
-  outside the repository; docs/blocks.md, pfd).
+  outside the repository; doc/blocks.md, pfd).
 - **Sampler held nothing for 130 ns.** Symptom: in the first settling run (tt) VSP-VSN
   stayed at 0.0 mV for the first 30 reference cycles, then the loop started. Cause: the
   run starts from `uic`, and VSW (bias block: 200 k / 200 k with 2 pF) rises with a
@@ -625,7 +625,7 @@ model/params_plan.json (`python3 bench/logic.py`, RTL).
   search at ff_cold stopped with "Transient op failed" after gmin and source stepping
   failed, singular at the internal nodes of the sscp/sscmp gate-load devices (FinFETs
   with drain and source tied, as bench/tb_dr7.sp loads VSP/VSN). Fix: the loads as
-  1.5 fF capacitors a side (30 fins at about 50 aF a fin, docs/devtables.md).
+  1.5 fF capacitors a side (30 fins at about 50 aF a fin, doc/devtables.md).
 - **Model bench: the band's parabola misread the local Kvco.** Symptom: at tt the Kvco
   at 4.0 GHz read 2.149 GHz/V from a parabola through VMID -+ 0.1 V and 1.923 GHz/V from
   one through VLO, VMID and VHI (11 % apart; the loop's bandwidth moves with it). Cause:

@@ -42,7 +42,7 @@ names its run:
 |---|---|
 | ring: 32 bands at VLO and VHI plus the 4.0 GHz bands at VMID, two ngspice processes, 5 ns a point | about 9 min wall alone at tt; 18 min a corner in CI with all ten bench runs sharing 8 cores (`ring_sweep_s`, summed over the two processes, 1075-1113 s) |
 | loop: preset search, phase run (18 ns), then the lock run (51 ns) beside the settle run (320 ns, 4 ps steps) | in CI, tt: phase 378 s, lock 743 s, settle 910 s; about 25 min a corner with the preset search |
-| loop, settle run alone (bench/loop_settle.sp, 420 ns), ff_cold, with three other ngspice runs on the machine | 4 ps steps: stopped at 44 ns (docs/failures.md); 3 ps steps: about 23 min; 2 ps steps (the committed deck): about 34 min |
+| loop, settle run alone (bench/loop_settle.sp, 420 ns), ff_cold, with three other ngspice runs on the machine | 4 ps steps: stopped at 44 ns (doc/failures.md); 3 ps steps: about 23 min; 2 ps steps (the committed deck): about 34 min |
 | loop at tt (`signoff sim ... loop --corner tt`, 420 ns settle run with 4 ps steps, beside an ff_cold loop bench) | phase 217 s, lock 649 s, settle 1025 s |
 | one duty seed (bench/tb_outbuf.sp with delvtrand, ss_cold) | 13 s (9-16 s over the five corners); 30 seeds at one corner about 6.5 min |
 | loop in CI, 420 ns settle runs with 2 ps steps (commit "Settle run: the behavioural divider drives DIVCK through 1 kohm") | phase 244-381 s, lock 800-897 s, settle 2362-2473 s a corner, the five corners side by side |
@@ -108,7 +108,7 @@ settle deck and of the loop bench from the branches merged in commit 621e01f:
 The 5 ps step moves the settle run's lock point: 170 ns cuts at tt sit 0.41, 0.95 and
 1.70 deg from the 2 ps deck at 3, 4 and 5 ps (the new deck at 2 ps matches the old one
 within 0.002 deg). Every settle figure keeps its side of its limit; 8 and 10 ps stopped at
-ff_cold ("Timestep too small" at the first REF edge). docs/failures.md has the record.
+ff_cold ("Timestep too small" at the first REF edge). doc/failures.md has the record.
 
 | bench | CPU a corner (helper runs) |
 |---|---|

@@ -4,7 +4,7 @@ One section per leaf of `ip/` (ring_cell and ring_bias with their parent ring). 
 figure is **schematic**: ngspice 45, ASAP7 BSIM-CMG through OSDI, no layout, wscale = 1
 and no mismatch unless stated. Each table's first header cell names the deck that made
 it; its rows or columns name the corner. Limits quoted are the plan's block budgets.
-Design failures are in docs/failures.md.
+Design failures are in doc/failures.md.
 
 ## bias
 Ports `VLO VMID VHI VSW VBN VDD VSS`. A 12k/8k/8k/12k ladder from VDD gives VLO, VMID, VHI
@@ -238,13 +238,13 @@ At 6.5 GHz, ss_cold, ff_cold and ff_hot were not rerun with the new count (CPU):
 chain runs (two 5 ns windows, 66 gated edges, every corner) went from state 6 to 7 after
 33 edges and to 0 after 66, each (start + edges) mod 8, and held while stopped.
 The 4.0 GHz cnt_err of 8 (the whole deck at tt) was the bench's count, not the chain
-(docs/failures.md): the old count gave 8 again on the chain-only deck at tt, 4.0 GHz.
+(doc/failures.md): the old count gave 8 again on the chain-only deck at tt, 4.0 GHz.
 Earlier, at tt, the whole deck (820 s, 2 ps steps): N = 12, 16 at 4.0 GHz, 12, 15, 16 at
 6.5 GHz exact, first period at N = 12 exact, CNTCK ratio 8.000 at both, CK to DIVCK 33.9 ps,
 divbuf + div 72.2 / 52.7 uW with CNTEN high / low (N = 12, 4 GHz); not rerun since (the
 netlist is unchanged, the bench changed in its chain section only).
 Open: the ratio runs at the other corners with the new chain; a hold of microseconds at
-105 C is by construction (every node static) but not simulated (docs/failures.md); NSEL 5-7
+105 C is by construction (every node static) but not simulated (doc/failures.md); NSEL 5-7
 give N = 16, not 17-19.
 
 ## pfd
@@ -338,7 +338,7 @@ inner nodes still add about 0.1 nA at ss_hot (0.350 nA with 1 Tohm a node, a DC 
 converges at tt, ss_hot and ff_hot only: 0.039 and 0.121 nA there). Before, with the
 forced node's shunt: 0.20 / 0.19 / 0.51 / 0.21 / 0.28 nA. The leak is the up switch's
 subthreshold current at 0.115 V of reverse gate drive (VCTRL 0.55 V); a stacked switch
-did not cure it (docs/failures.md). tb_fllcp.sp at all five corners after this change:
+did not cure it (doc/failures.md). tb_fllcp.sp at all five corners after this change:
 every other figure as in the table. Open: the mismatch's sigma (15-23 %) is over the plan's
 10 %; off leakage 0.46 nA at ss_hot, 8 % under 0.5 as read; nominal mismatch 10.9 % at
 ss_hot's VHI.
