@@ -10,7 +10,7 @@ VCTRL at the corner's temperature and at +-20 K (clipped to -40..105 C) for df/d
 loop holds 4.0 GHz by moving VCTRL while f at the trips still brackets it; each side's
 slope (T0 to T0 + 20 K, T0 - 20 K to T0) is taken at the trips too, extrapolated linearly.
 
-    python3 tools/drift.py [--corners tt ss_hot] [--out build/drift] [--cpu-minutes 15]
+    python3 tools/drift.py [--corners tt ss_hot] [--out build/drift]
 
 Each point runs from its own operating point and kick and is read until settled
 (bench/run.py, RingPipe). One ngspice process at a time. Writes OUT/drift.csv and prints
@@ -23,9 +23,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench import measure  # noqa: E402
+from bench.model_bench import lock_vctrl as root_on_curve  # noqa: E402
 from bench.run import F_TARGET, BenchError, RingPipe  # noqa: E402
 from tools import crossings  # noqa: E402
 
@@ -71,20 +74,11 @@ def lock_vctrl(points, f_target):
         raise ValueError(f"lock_vctrl: f not monotonic over {pts}")
     if not min(f0, f2) <= f_target <= max(f0, f2):
         raise ValueError(f"lock_vctrl: {f_target:.6g} Hz outside {min(f0, f2):.6g}..{max(f0, f2):.6g} Hz")
-    # f - f_target = a x^2 + b x + c with x = v - v1, through the three points
-    d01, d12 = (f1 - f0) / (v1 - v0), (f2 - f1) / (v2 - v1)
-    a = (d12 - d01) / (v2 - v0)
-    b = d01 + a * (v1 - v0)
-    c = f1 - f_target
-    disc = max(b * b - 4 * a * c, 0.0)
-    q = -0.5 * (b + math.copysign(math.sqrt(disc), b))   # the stable root pair
-    roots = [v1 + c / q] if q != 0 else [v1]
-    if a != 0:
-        roots.append(v1 + q / a)
-    inside = [r for r in roots if v0 - 1e-12 <= r <= v2 + 1e-12]
-    if not inside:
+    curve = np.poly1d(np.polyfit([v0, v1, v2], [f0, f1, f2], 2))   # through the three points
+    v = root_on_curve(curve, f_target, v0, v2)
+    if v is None:
         raise ValueError(f"lock_vctrl: no root of the quadratic inside {v0}..{v2} V")
-    return min(inside, key=lambda r: abs(r - v1))
+    return v
 
 
 def nearest_three(points, v):
@@ -173,14 +167,14 @@ class Folder:
         self.seconds = {}
 
 
-class Budget:
-    def __init__(self, minutes):
-        self.limit, self.used = minutes * 60, 0.0
+class Cpu:
+    """ngspice CPU seconds summed over the runs (reported; the runs are bounded by count)."""
+
+    def __init__(self):
+        self.used = 0.0
 
     def charge(self, seconds):
         self.used += seconds
-        if self.used > self.limit:
-            raise BenchError(f"CPU budget of {self.limit / 60:g} minutes spent ({self.used:.0f} s)")
 
 
 class Ring:
@@ -291,7 +285,6 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+")
     ap.add_argument("--out", default="build/drift")
-    ap.add_argument("--cpu-minutes", type=float, default=15.0)
     ap.add_argument("--start-band", type=int, default=17)
     ap.add_argument("--table-only", action="store_true", help="the table again from OUT/drift.csv")
     args = ap.parse_args(argv)
@@ -309,7 +302,7 @@ def main(argv=None):
         sys.exit(f"drift: no corner {', '.join(unknown)} in signoff/ringclock.limits.toml")
     out = Path(args.out).resolve()
     os.environ["SPICE_USERINIT_DIR"] = str(crossings.spiceinit(out / "spice"))
-    budget, rows = Budget(args.cpu_minutes), []
+    budget, rows = Cpu(), []
     try:
         for n in names:
             rows.append(corner_drift(by_name[n], out, budget, args.start_band))
