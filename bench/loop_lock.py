@@ -310,51 +310,19 @@ def corner_scales():
 
 # ---------------------------------------------------------------- the model against it
 
-PUMP_DC = """loop bench: sscp's DC gain and offset at the loop's code, held common mode and VCTRL
-.include header.spice
-.include cells.spice
-VDD vdd 0 {vdd}
-Xb vlo vmid vhi vsw vbn vdd 0 bias
-* held inputs VSP/VSN = vcm +- vd/2 through 5 kohm (the sampler's switch), VCTRL held by
-* Vout (its current: the pump's, positive into VCTRL), logic levels through 1 kohm, PEN high
-Vd vdn 0 0
-Vcm cm 0 {vcm}
-Esp spx cm vdn 0 0.5
-Esn snx cm vdn 0 -0.5
-Rsp spx vsp 5k
-Rsn snx vsn 5k
-Vout vctrl 0 {vc}
-Xp vsp vsn pen ssen pcal psgn PCODE ONULL vctrl vbn vdd 0 sscp
-LEVELS
-Vlo lo 0 0
-Vhi hi 0 {vdd}
-Rpen hi pen 1k
-Rssen hi ssen 1k
-Rpcal lo pcal 1k
-Rpsgn lo psgn 1k
-.control
-dc Vd -0.01 0.01 0.01
-let iout = i(Vout)
-meas dc ip FIND iout AT=0.01
-meas dc im FIND iout AT=-0.01
-meas dc i0 FIND iout AT=0
-let gm = (ip-im)/0.02
-echo gm_loop = $&gm
-echo ioff_loop = $&i0
-echo RINGCLOCK DONE
-.endc
-.end
-"""
-
-
 def pump_dc_deck(pcode, onull, vcm, vc):
-    """PUMP_DC for the loop's PCODE and ONULL (logic levels through 1 kohm)."""
-    bits = [(f"pc{b}", (int(pcode) >> b) & 1) for b in range(4, -1, -1)]
-    bits += [(f"on{b}", (int(onull) >> b) & 1) for b in range(7, -1, -1)]
-    levels = "\n".join(f"R{name} {'hi' if v else 'lo'} {name} 1k" for name, v in bits)
-    return (PUMP_DC.replace("{vcm}", f"{vcm:.5f}").replace("{vc}", f"{vc:.5f}")
-            .replace("PCODE", " ".join(n for n, _ in bits[:5])).replace("ONULL", " ".join(n for n, _ in bits[5:]))
-            .replace("LEVELS", levels))
+    """bench/tb_sscp.sp at the loop's PCODE and ONULL, held common mode and VCTRL, PEN held
+    high, with a control block of its own: gm from +-10 mV (as the pump bench's DC gm) and the
+    current at zero input."""
+    params = {f"b{bit}": (int(pcode) >> bit) & 1 for bit in range(5)}
+    params.update({f"n{bit}": (int(onull) >> bit) & 1 for bit in range(8)})
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp", **params, vcm=f"{vcm:.5f}", vc=f"{vc:.5f}"),
+                  count=1)
+    control = [".control", "dc Vd -0.01 0.01 0.01", "let iout = i(Vout)",
+               "meas dc ip FIND iout AT=0.01", "meas dc im FIND iout AT=-0.01", "meas dc i0 FIND iout AT=0",
+               "let gm = (ip-im)/0.02", "echo gm_loop = $&gm", "echo ioff_loop = $&i0",
+               "echo RINGCLOCK DONE", ".endc"]
+    return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", text, count=1)
 
 
 def pump_dc(run, pcode, onull, vcm, vc):

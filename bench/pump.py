@@ -16,11 +16,11 @@ import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
 from bench.run import BenchError, deck, figure, main, mismatch_copies  # noqa: E402
+from tools import crossings  # noqa: E402
 
 T_CYC = 4e-9           # reference cycle; PEN rises about 2 ns into each cycle
 T_EDGE = 20e-12        # edges of the schedule's steps, at each cycle's start
 MC_SEED0 = 1000        # seed k draws from numpy's default_rng(MC_SEED0 + k): fixed, the same at every corner
-KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
 KIT_USED = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LIN_RANGE_V = 0.25     # half-width of the range pump_linearity judges: the offset row's unit
 DV_GM = 0.05           # gm from +-50 mV (the pump is linear to 0.3 %)
@@ -28,38 +28,6 @@ T_MAX = 10e-12         # largest time step: at 20 ps and above ngspice stopped a
 
 
 # ---------------------------------------------------------------- kit cells and schedules
-
-def kit_cells(names, text):
-    """The kit cells `names` (with their PM_ parasitic subcircuits) from the kit's netlist
-    text, as ngspice with OSDI BSIM-CMG takes them: M lines named N..., W= dropped."""
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
-    blocks, cur, name = {}, None, None
-    for card in cards:
-        tok = card.split()
-        if tok and tok[0].lower() == ".subckt":
-            cur, name = [card], tok[1]
-        elif cur is not None:
-            cur.append(card)
-            if tok and tok[0].lower() == ".ends":
-                blocks[name] = cur
-                cur = None
-    out = []
-    for cell in names:
-        if cell not in blocks:
-            raise BenchError(f"kit cell {cell} is not in the kit's netlist")
-        for sub in [n for n in blocks if n.startswith(f"PM_{cell}%")] + [cell]:
-            for card in blocks[sub]:
-                tok = card.split()
-                if tok and tok[0][:1] in "Mm":
-                    card = "N" + re.sub(r"(?i)\s+W=\S+", "", card)
-                out.append(card)
-    return "\n".join(out) + "\n"
-
 
 def pwl(values, name_if_empty="source"):
     """PWL text holding values[k] over cycle k, stepping at each cycle's start."""
@@ -430,9 +398,11 @@ def pump_mismatch(run, lsb_nom):
 def bench_pump(run):
     missing = []
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
-        if not KIT_NETLIST.is_file():
-            raise BenchError(f"the kit's cell netlist {KIT_NETLIST} is missing")
-        (run.dir / "kitcells.spice").write_text(kit_cells(KIT_USED, KIT_NETLIST.read_text()))
+        try:
+            cells = crossings.kit_cells(KIT_USED)
+        except (OSError, SystemExit) as error:
+            raise BenchError(f"the kit's cells {KIT_USED}: {error}") from None
+        (run.dir / "kitcells.spice").write_text("\n".join(cells) + "\n")
     # DC checks (leakage, supply) in the deck's own control block
     # without the deck's rshunt: its 10 G a node read as 1.1 nS on VCTRL (0.63 nA at 0.55 V, tt);
     # the transients keep it (their operating points with kit cells need it, known-traps)

@@ -372,10 +372,11 @@ def test_equilibrium_deg_garbled(held, slope):
 def test_pump_dc_deck_codes():
     from bench.loop_lock import pump_dc_deck
     text = pump_dc_deck(19, 128, 0.21, 0.38)
-    xp = [line for line in text.splitlines() if line.startswith("Xp ")]
-    assert xp == ["Xp vsp vsn pen ssen pcal psgn pc4 pc3 pc2 pc1 pc0 on7 on6 on5 on4 on3 on2 on1 on0 "
-                  "vctrl vbn vdd 0 sscp"]
-    levels = {line.split()[2]: line.split()[1] for line in text.splitlines() if line.startswith(("Rpc", "Ron"))}
-    assert [levels[f"pc{b}"] for b in range(4, -1, -1)] == ["hi", "lo", "lo", "hi", "hi"]      # 19
-    assert [levels[f"on{b}"] for b in range(7, -1, -1)] == ["hi"] + ["lo"] * 7                # 128
-    assert "Vcm cm 0 0.21000" in text and "Vout vctrl 0 0.38000" in text and "{vc" not in text
+    params = {}
+    for line in text.splitlines():               # the last .param of a name wins in ngspice
+        if line.startswith(".param"):
+            params.update(kv.split("=") for kv in line.split()[1:])
+    assert [params[f"b{b}"] for b in range(4, -1, -1)] == ["1", "0", "0", "1", "1"]            # 19
+    assert [params[f"n{b}"] for b in range(7, -1, -1)] == ["1"] + ["0"] * 7                    # 128
+    assert params["vcm"] == "0.21000" and params["vc"] == "0.38000" and params["pulsed"] == "0"
+    assert text.count(".control") == 1 and "echo gm_loop" in text and "dc Vd -0.01 0.01 0.01" in text

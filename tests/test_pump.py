@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from bench import measure, pump
+from tools import crossings
 from bench.run import BenchError
 
 T = pump.T_CYC
@@ -75,13 +76,13 @@ M0 a b c d nmos_rvt W=1e-08 nfin=1
 
 
 def test_kit_cells_renames_devices_and_drops_w():
-    out = pump.kit_cells(["INVx1_ASAP7_75t_R"], KIT)
+    out = "\n".join(crossings.kit_cells(["INVx1_ASAP7_75t_R"], KIT))
     assert "NM0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=3" in out
     assert "NM1 N_M1_d N_M1_g VDD VDD pmos_rvt L=2e-08 nfin=3" in out
     assert "W=" not in out and "BUFx2" not in out
     assert out.index(".subckt PM_INVx1_ASAP7_75t_R%A") < out.index(".subckt INVx1_ASAP7_75t_R")
-    with pytest.raises(BenchError):
-        pump.kit_cells(["NAND9_ASAP7_75t_R"], KIT)
+    with pytest.raises(SystemExit):
+        crossings.kit_cells(["NAND9_ASAP7_75t_R"], KIT)
 
 
 def test_schedules_name_every_cycle_once():

@@ -106,12 +106,13 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def kit_cells(names):
-    """The kit's standard cells `names` from its SPICE netlist, in the form signoff's cells.spice
+def kit_cells(names, text=None):
+    """The kit's standard cells `names` from its SPICE netlist (or `text`, a netlist of the same
+    form), in the form signoff's cells.spice
     gives them: continuations joined, comments dropped, each M device an OSDI instance N<name>
     without W (BSIM-CMG takes nfin), with the cell's PM_ parasitic subcircuits before it."""
     blocks, name, body, last = {}, None, [], None
-    for raw in KIT_NETLIST.read_text().splitlines():
+    for raw in (KIT_NETLIST.read_text() if text is None else text).splitlines():
         if raw.startswith("+") and last is not None:
             body[last] += " " + raw[1:].strip()
             continue
