@@ -160,4 +160,4 @@ sscmp's 112-FinFET DAC, C1 15 pF), schematic, wscale = 2, on a shared machine un
 | logic (16 cases) | 106 CPU-s | |
 | sscmp's bench (tb_sscmp.sp) | 4.4 CPU-minutes at tt (was 10-13) | outside CI |
 | drift (tools/drift.py, five corners, 52 ring points) | 872 CPU-s | outside CI |
-| CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone, shared beside it, empty HOME; /usr/bin/time around `make check`) | 440.2 CPU-minutes (user 26343.4 s, system 68.8 s): over the 240 budget | 75.1 min on 8 cores (spec check 3682 s, faults 756 s) |
+| CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone, shared beside it, empty HOME; /usr/bin/time around `make check`), not on a quiet machine: a loop bench run at tt beside it for about its first 50 minutes and a model bench run at tt for 6 minutes | 440.2 CPU-minutes (user 26343.4 s, system 68.8 s): over the 240 budget | 75.1 min on 8 cores (spec check 3682 s, faults 756 s) |
