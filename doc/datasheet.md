@@ -9,6 +9,9 @@ blocks' own figures are in doc/blocks.md.
 
 ## Operating point at tt, 4.0 GHz (schematic; loop bench in the CI run of commit "Pump bench: gm_eff over mc_samples fixed seeds of threshold mismatch on sscp and bias")
 
+These figures are of the first loop (isobuf, the old pump and ring cell), before the R5
+blocks; the R5 tree's figures are in the README's table (the CI rehearsal of commit 22c1d71).
+
 | quantity | value | run |
 |---|---|---|
 | band for 4.0 GHz | 16 of 0-31 (17 on the ring bench's table, whose loads differ slightly) | loop bench, preset search on the ring deck |
