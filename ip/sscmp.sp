@@ -158,8 +158,8 @@ NNT3_0A VRN B6P TN2_0 VSS nmos_rvt nfin=1  $ tree
 NNT3_0B VRN B6N TN2_1 VSS nmos_rvt nfin=1  $ tree
 CRP VRP VSS {7.3f*cscale}                     $ as the holds: the kick matches
 CRN VRN VSS {7.3f*cscale}                     $ as the holds
-RST VDD SREF {3.6M*rscale}                   $ S's reference: VDD/4
-RSB SREF VSS {1.2M*rscale}                   $ a quarter of the divider
+RST VDD SREF {3.6meg*rscale}                 $ S's reference: VDD/4
+RSB SREF VSS {1.2meg*rscale}                 $ a quarter of the divider
 CCM SREF VSS {10f*cscale}                    $ holds against the kick
 * --- comparator A: trips when VSP - VSN > VRP - VRN ---
 NTA TA EVB VDD VDD pmos_lvt nfin=12          $ tail: T stays near VDD, full overdrive

@@ -1161,4 +1161,4 @@ Symptom: the loop bench's lock run at tt reads power_mw = 102085.8 (i(vdd) -145.
 first time point on). Cause: sscmp's S-reference divider is written `{3.6M*rscale}` and
 `{1.2M*rscale}`; ngspice reads M as milli, so VDD sees 4.8 milliohm to VSS. The reference's
 ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale}` and
-`{1.2meg*rscale}`; not made in this tree (found after the freeze for the CI run).
+`{1.2meg*rscale}`.
