@@ -5,6 +5,10 @@ make demo     # the ring's bands and the transistor loop at tt; writes doc/tunin
 make check    # the tests, then the whole sign-off at every corner (what CI runs)
 ```
 
+Both make their own Python environment (build/venv, with numpy, scipy, control,
+matplotlib, pytest and cocotb) when it is missing and put it first on the benches' PATH;
+they need ngspice, Icarus Verilog, `signoff` and the kit under $PDK_ROOT on the machine.
+
 ringclock is a 3.0 to 4.0 GHz sub-sampling ring PLL on ASAP7 FinFETs at 0.7 V (+-5%,
 -40 to 105 C) that clocks the track-and-hold of a time-interleaved ADC. Reference
 250 MHz, N = 12 to 16 in 250 MHz steps. Locked, a sampler reads the ring's differential
@@ -113,8 +117,8 @@ the benches of `signoff/ringclock.toml` at the five corners of the locked limits
 to the specification. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the open list `signoff/pending`,
 which CI prints on every run; nothing else is skipped. It also needs ngspice 45 with
-the ASAP7 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, control, matplotlib
-and pytest (`.ci/run` installs them).
+the ASAP7 kit under `$PDK_ROOT`, and Python 3.11; the Python packages go into build/venv
+(`make venv`, which make check, make demo and `.ci/run` run first).
 
 ## Layout of the repository
 
