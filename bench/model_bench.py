@@ -107,7 +107,7 @@ def rtl_parameter(name, path=None):
 # KA_NOM: A x D1 at code 16 (A in THR steps, D1 over 128 cycles at f/2) that gives K0 with
 # R = 10 kohm, from tt's matched blocks (this bench prints ka_nom at each corner). The RTL's
 # parameter wins where rtl/bw_trim.sv has one.
-KA_NOM_BENCH = 3955            # tt on the merged blocks (e33e1ed): A 47.35 x D1 96.45 x 6.7e3 / 7736
+KA_NOM_BENCH = 2943            # tt blocks (CI rehearsal of 22c1d71, model.ka_nom): A 47.75 x D1 80.71 x 6.7e3 / 8774
 KA_NOM = rtl_parameter("KA_NOM") or KA_NOM_BENCH
 A_NOM = rtl_parameter("A_NOM") or 48             # the peak searches' seed, THR steps
 BEAT_PERIOD = (rtl_parameter("P_LO") or 17, rtl_parameter("P_HI") or 24)   # CMPA's period, cycles
@@ -280,10 +280,10 @@ def beat_left(kq, period, n):
 
 
 def beat_slope(o, kq, oa, ka, so, sk, e, eneg):
-    """bw_trim's SLOPE state: the last two counted points (oa, ka) and (o, kq), 4 ring
-    cycles or more apart and rising, give the slope sk / so (so codes held to 255, sk ring
-    cycles to 1023); else a move too short to measure that left the beat on the same side
-    (E's sign the last move's, eneg: down) doubles so (while under 128). Returns (so, sk)."""
+    """bw_trim's SLOPE state, in half codes: the last two counted points (oa, ka) and (o, kq),
+    4 ring cycles or more apart and rising, give the slope sk / so (so half codes held to 255,
+    sk ring cycles to 1023); else a move too short to measure that left the beat on the same
+    side (E's sign the last move's, eneg: down) doubles so (while under 128). Returns (so, sk)."""
     do, dk = o - oa, kq - ka
     if do != 0 and abs(dk) >= 4 and (do < 0) == (dk < 0):
         return min(abs(do), 255), min(abs(dk), 1023)
@@ -292,11 +292,35 @@ def beat_slope(o, kq, oa, ka, so, sk, e, eneg):
     return so, sk
 
 
+BEAT_OMAX = 510                # half codes: ONULL 255 with no dither
+
+
 def beat_move(o, e, den, so, sk):
-    """ONULL after a miss: round(|E| so / (40 sk den)) codes, one at least, E's way, held
-    to 0..255."""
+    """The secant's aim after a miss, half codes: round(|E| so / (40 sk den)), one at least,
+    E's way, held to 0..BEAT_OMAX."""
     q = max(rtl_round(abs(e) * so, 40 * sk * den), 1)
-    return min(max(o - q if e < 0 else o + q, 0), 255)
+    return min(max(o - q if e < 0 else o + q, 0), BEAT_OMAX)
+
+
+def beat_bracket(o, e, den, lo, hi):
+    """The bracket after a miss at half code o: E >= 0 (the beat under 12.5 MHz) makes o the
+    lower end, else the upper; each end (o, |E|, den) or None. Returns (lo, hi)."""
+    end = (o, abs(e), den)
+    return (end, hi) if e >= 0 else (lo, end)
+
+
+def beat_next(aim, lo, hi):
+    """The next half code from the secant's aim and the bracket: the aim when it falls
+    strictly inside, else the bracket's midpoint (floor). With both ends one half code or
+    less apart no code is left between them: (the nearer end, True), nearer by |E| / den
+    (the lower on a tie). Returns (half code, closed)."""
+    if lo is None or hi is None:
+        return aim, False
+    if hi[0] - lo[0] <= 1:
+        return (lo[0] if lo[1] * hi[2] <= hi[1] * lo[2] else hi[0]), True
+    if lo[0] < aim < hi[0]:
+        return aim, False
+    return (lo[0] + hi[0]) // 2, False
 
 
 # the beat search's REFCK cycles (rtl/README.md's sequence): a division 11, the settle 11
@@ -310,36 +334,47 @@ def period_cycles(period):
     return min(round_half_up(1.5 * period), BEAT_TMO)
 
 
-def set_beat(kcount, kp, dd, n, f_at):
-    """The A dwell's null code as rtl/bw_trim.sv sets it, in ring cycles K over 48 cycles
-    (freq_count's full resolution; the count is K / 2): ONULL = 128 + round((1920 N + 96 -
-    40 Kp) / D) puts the node 12.5 MHz above N f_ref (2.4 cycles over 48; a null step moves
-    the count by D / 80); CMPA's period (REFCK cycles, f_ref / |beat|, BEAT_TMO at most) is
-    checked against BEAT_PERIOD. A miss counts the node (kcount(onull): the beat's sign),
-    takes the slope (beat_slope; first D / 40 from (128, Kp)) and moves ONULL by the beat
-    left over (beat_left, beat_move); BEAT_TRIES checks at most. f_at(onull) is the ring's
-    beat (Hz). Returns (ONULL, beat, tries, cycles), ONULL None after BEAT_TRIES checks;
-    tries [(ONULL, beat, period, Kq or None), ...]; cycles from the pick pair's end to the
-    last check's end."""
-    lo, hi = BEAT_PERIOD
+def beat_first(kp, dd, n):
+    """The first aim, half codes: 256 + round(2 (1920 N + 96 - 40 Kp) / D), held to
+    0..BEAT_OMAX (the node 12.5 MHz above N f_ref; a null code moves Cp by D / 80)."""
     b = 1920 * n + 96 - 40 * kp
-    o = min(max(ONULL_MID + (-1 if b < 0 else 1) * rtl_round(abs(b), dd), 0), 255)
-    oa, ka, so, sk, eneg = ONULL_MID, kp, 40, min(dd, 1023), b < 0
+    return min(max(2 * ONULL_MID + (-1 if b < 0 else 1) * rtl_round(2 * abs(b), dd), 0), BEAT_OMAX), b < 0
+
+
+def set_beat(kcount, kp, dd, n, f_at):
+    """The A dwell's null as rtl/bw_trim.sv sets it, in half codes o (ONULL o // 2, one more
+    on every other REFCK cycle when o is odd: the node's average moves half a step) and ring
+    cycles K over 48 cycles (freq_count's full resolution; the count is K / 2): the first aim
+    (beat_first), then CMPA's period (REFCK cycles, f_ref / |beat|, BEAT_TMO at most) checked
+    against BEAT_PERIOD. A miss counts the node (kcount(o): the beat's sign), takes the slope
+    (beat_slope; first D / 80 from (256, Kp)), the beat left over (beat_left), the bracket
+    (beat_bracket) and the next code (beat_move's aim kept inside the bracket, beat_next);
+    when the bracket has closed the search ends on its nearer end, checked already.
+    BEAT_TRIES checks at most. f_at(o) is the ring's beat (Hz). Returns (o, beat, tries,
+    cycles), o None after BEAT_TRIES checks; tries [(o, beat, period, Kq or None), ...];
+    cycles from the pick pair's end to the search's end."""
+    lo_p, hi_p = BEAT_PERIOD
+    o, eneg = beat_first(kp, dd, n)
+    oa, ka, so, sk = 2 * ONULL_MID, kp, 2 * NULL_RATIO, min(dd, 1023)
+    lo = hi = None
     tries, cycles = [], BEAT_DIV_CYCLES
     for k in range(BEAT_TRIES):
         fb = f_at(o)
         period = min(round_half_up(F_REF / abs(fb)), BEAT_TMO) if fb else BEAT_TMO
         cycles += BEAT_SETTLE_CYCLES + period_cycles(period)
-        if lo <= period <= hi or k == BEAT_TRIES - 1:
+        if lo_p <= period <= hi_p or k == BEAT_TRIES - 1:
             tries.append((o, fb, period, None))
-            return (o if lo <= period <= hi else None), fb, tries, cycles
+            return (o if lo_p <= period <= hi_p else None), fb, tries, cycles
         kq = kcount(o)
         tries.append((o, fb, period, kq))
         e, den = beat_left(kq, period, n)
         so, sk = beat_slope(o, kq, oa, ka, so, sk, e, eneg)
-        oa, ka = o, kq
-        o, eneg = beat_move(o, e, den, so, sk), e < 0
+        lo, hi = beat_bracket(o, e, den, lo, hi)
+        oa, ka, eneg = o, kq, e < 0
+        o, closed = beat_next(beat_move(o, e, den, so, sk), lo, hi)
         cycles += BEAT_COUNT_CYCLES + 1 + BEAT_DIV_CYCLES
+        if closed:
+            return o, f_at(o), tries, cycles
 
 
 def trim_codes(a, d, d1=None, ka_nom=None):
@@ -633,14 +668,16 @@ def trim(die, n, ph):
     out["onull"] = onull
     # the A dwell: PCAL high, PSGN = 1, ONULL set for a 12.5 MHz beat and checked
     f_lock = n * F_REF
-    kcount = lambda o: math.floor(die.f(band, die.vcal(CODE_TRIM, 1, o, d)) * PICK_CYCLES / F_REF + ph["cp"])
-    o_beat, f_beat, tries, beat_cycles = set_beat(kcount, kcount(ONULL_MID), dd, n,
-                                                  lambda o: die.f(band, die.vcal(CODE_TRIM, 1, o, d)) - f_lock)
+    f_half = lambda o: (die.f(band, die.vcal(CODE_TRIM, 1, o // 2, d))
+                        + die.f(band, die.vcal(CODE_TRIM, 1, o // 2 + o % 2, d))) / 2   # half codes
+    kcount = lambda o: math.floor(f_half(o) * PICK_CYCLES / F_REF + ph["cp"])
+    o_beat, f_beat, tries, beat_cycles = set_beat(kcount, kcount(2 * ONULL_MID), dd, n,
+                                                  lambda o: f_half(o) - f_lock)
     out.update(f_beat_mhz=f_beat / 1e6, checks=len(tries), beat_cycles=beat_cycles,
                beat_path_mhz=[round(fb / 1e6, 1) for _, fb, _, _ in tries])
     if o_beat is None:
         out["fail"] = (f"no beat of {BEAT_PERIOD[0]}-{BEAT_PERIOD[1]} cycles in {BEAT_TRIES} tries (ONULL, MHz, cycles: "
-                       + ", ".join(f"{o} {fb / 1e6:.1f} {p}" for o, fb, p, _ in tries) + f"; D {dd})")
+                       + ", ".join(f"{o / 2:g} {fb / 1e6:.1f} {p}" for o, fb, p, _ in tries) + f"; D {dd})")
         return out
     lsb = die.vdd / 128
     wave = die.waves[n]

@@ -4,8 +4,10 @@
 // Pick pair, PCODE 16, ONULL 128: settle 8 + count 48 at PSGN 1 (Cp) and 0 (Cm).
 //   D = Cp - Cm; S = Cp + Cm - 12 C_mid (C_mid: the band search's 8-cycle count at VMID).
 //   ONULL_null = 128 - round(40 S / D)          (VDD/7 is 40 null LSBs of 2.5 mV)
-// A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref:
-//   ONULL = 128 + round((1920 N + 96 - 40 Kp) / D)   (an LSB moves Cp by D / 80;
+// A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref, in half
+//   codes O (ONULL = O / 2, one more on every other cycle when O is odd: half a step on
+//   the node's average, finer than the pass band below at every block's D):
+//   O = 256 + round(2 (1920 N + 96 - 40 Kp) / D)   (a code moves Cp by D / 80;
 //   12.5 MHz is 1.2 counts over 48 cycles; Kp = the ring cycles of Cp's window, the
 //   count with its half bit), settle 8, then CMPA's period at THR 64
 //   is checked (from its first edge to the next of the same sense): 17..24 cycles
@@ -14,10 +16,13 @@
 //     far (P < 8 or |Kq - 48 N| >= 5):  E = 1920 N + 96 - 40 Kq
 //     no period (under 5.2 MHz):        E = 96
 //     else:                             E = 96 - sgn 1920 / P
-//   and ONULL moves by round(E sO / (40 sK)), the slope sK / sO (ring cycles a code)
-//   measured: the last two counted points (from (128, Kp)) when 4 cycles or more apart
-//   and rising, else the one before (first 40 codes to D), doubled when a move too close
-//   to measure fell short. N_TRY checks at most.
+//   and O aims round(E sO / (40 sK)) on, the slope sK / sO (ring cycles a half code)
+//   measured: the last two counted points (from (256, Kp)) when 4 cycles or more apart
+//   and rising, else the one before (first 80 half codes to D), doubled when a move too
+//   close to measure fell short. Each miss is an end of a bracket (E >= 0 the lower end);
+//   an aim outside the bracket takes its midpoint, so the search cannot cycle. A bracket
+//   one half code wide has no code in the pass band: the search ends on its nearer end
+//   (|E| / P), checked already. N_TRY checks at most.
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
@@ -34,7 +39,7 @@
 // re-null while locked (renull), which steps ONULL by one (up, dn).
 module bw_trim #(
   parameter int W      = 12,
-  parameter int KA_NOM = 3955, // A D1 for K0, tt blocks: 47.35 x 96.45 x 6.7e3 / 7736 (3295 x peak 1.033 A_d x chord 1.16 K)
+  parameter int KA_NOM = 2943, // A D1 for K0, tt blocks (model.ka_nom): 47.75 x 80.71 x 6.7e3 / 8774 (3295 x peak 1.019 A_d x chord 0.876 K)
   parameter int A_NOM  = 48,   // the peak search's seed, THR LSBs: A_d 0.25-0.29 V over VDD / 128
   parameter int P_LO   = 17,   // CMPA period, REFCK cycles, at a beat of 14.7 MHz
   parameter int P_HI   = 24,   // ... and at 10.4 MHz
@@ -81,9 +86,11 @@ module bw_trim #(
   logic [W:0]   kp;             // Cp's ring cycles
   logic [W:0]   kq;             // the beat's check count's ring cycles (PSGN 1, 48 cycles)
   logic         bq;             // that count under way
-  logic [7:0]   oa;             // the last counted point's ONULL ...
+  logic [8:0]   ob;             // the beat's ONULL, half codes
+  logic         bt, dith;       // ONULL from ob; its half step's phase
+  logic [8:0]   oa;             // the last counted point's half code ...
   logic [W:0]   ka;             // ... and ring cycles
-  logic [7:0]   so;             // slope: codes ...
+  logic [7:0]   so;             // slope: half codes ...
   logic [9:0]   sk;             // ... over ring cycles
   logic         eneg;           // the last move was down
   logic signed [W+1:0]  dd;     // D of the pair just counted
@@ -93,6 +100,11 @@ module bw_trim #(
   logic [7:0]   onn;            // ONULL_null
   logic [4:0]   p1, code;
   logic [6:0]   pp, pm;         // P+, P-
+  // the beat's bracket: half code, |E| and its divisor (P or 1) at each end
+  logic         lo_v, hi_v;
+  logic [8:0]   lo_o, hi_o;
+  logic [W+7:0] lo_e, hi_e;
+  logic [6:0]   lo_d, hi_d;
   logic [7:0]   a2;
   logic [6:0]   win, mid;
   logic [6:0]   thr_t;          // THR while trimming
@@ -115,6 +127,13 @@ module bw_trim #(
   logic          n_neg;
 
 
+  function automatic logic [8:0] half_add(input logic [8:0] o, input logic neg,
+                                          input logic [QW-1:0] q);
+    logic signed [QW+2:0] v;
+    v = $signed({3'b000, o}) + (neg ? -$signed({3'b000, q}) : $signed({3'b000, q}));
+    return (v < 0) ? 9'd0 : (v > 510) ? 9'd510 : v[8:0];
+  endfunction
+
   function automatic logic [7:0] onull_add(input logic [7:0] o, input logic neg,
                                            input logic [QW-1:0] q);
     logic signed [QW+2:0] v;
@@ -136,9 +155,9 @@ module bw_trim #(
   logic signed [W+7:0] enum_s;  // E (times P where the period gives it)
   logic [W+7:0]        eabs;
   logic [6:0]          eden;    // P or 1
-  logic signed [8:0]   dob;     // ONULL - oa
+  logic signed [9:0]   dob;     // ob - oa
   logic signed [W+1:0] dkb;     // Kq - ka
-  logic [8:0]          dabs;
+  logic [9:0]          dabs;
   logic [W+1:0]        kabs;
   logic [DW-1:0]       dv_num_n, dv_den_n;
   assign bnum = $signed((W+8)'(1920 * 12 + 96)) + $signed((W+8)'(1920) * (W+8)'(nsel))
@@ -157,12 +176,22 @@ module bw_trim #(
   assign eden  = (far || tmo_p) ? 7'd1 : 7'(t);
   assign eabs  = enum_s[W+7] ? (W+8)'(-enum_s) : (W+8)'(enum_s);
   // the slope from the last counted point
-  assign dob   = $signed({1'b0, onull}) - $signed({1'b0, oa});
+  assign dob   = $signed({1'b0, ob}) - $signed({1'b0, oa});
   assign dkb   = $signed({1'b0, kq}) - $signed({1'b0, ka});
-  assign dabs  = dob[8] ? 9'(-dob) : 9'(dob);
+  assign dabs  = dob[9] ? 10'(-dob) : 10'(dob);
   assign kabs  = dkb[W+1] ? (W+2)'(-dkb) : (W+2)'(dkb);
   assign dv_num_n = (n_num << 1) + n_den;
   assign dv_den_n = n_den << 1;
+
+  // the next half code: the secant's aim inside the bracket, else its midpoint
+  logic [8:0]  aim, nxt, near;
+  logic        closed;
+  logic [9:0]  mid2;
+  assign aim    = half_add(ob, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
+  assign closed = lo_v && hi_v && ($signed({1'b0, hi_o}) - $signed({1'b0, lo_o}) <= 10'sd1);
+  assign near   = (27'(lo_e) * 27'(hi_d) <= 27'(hi_e) * 27'(lo_d)) ? lo_o : hi_o;
+  assign mid2   = 10'(lo_o) + 10'(hi_o);
+  assign nxt    = (!(lo_v && hi_v) || (aim > lo_o && aim < hi_o)) ? aim : mid2[9:1];
 
   udiv #(.NW(DW), .QW(QW)) u_div (.clk, .rst_n, .start(dv_start), .num(dv_num_n), .den(dv_den_n),
     .busy(dv_busy), .done(dv_done), .q(dv_q));
@@ -170,7 +199,7 @@ module bw_trim #(
   always_comb begin
     n_num = '0; n_den = '0; n_neg = 1'b0;
     case (dj)
-      D_BEAT: begin n_num = DW'(babs); n_den = DW'(d48); n_neg = bnum[W+7]; end
+      D_BEAT: begin n_num = DW'(babs) << 1; n_den = DW'(d48); n_neg = bnum[W+7]; end
       D_NULL: begin n_num = DW'(nabs); n_den = DW'(d48); n_neg = !ss[W+5]; end
       D_CORR: begin n_num = DW'(eabs) * DW'(so); n_den = DW'(40) * DW'(sk) * DW'(eden);
                     n_neg = enum_s[W+7]; end
@@ -196,24 +225,27 @@ module bw_trim #(
       st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
       d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
-      oa <= 8'd128; ka <= '0; eneg <= 1'b0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
+      ob <= 9'd256; bt <= 1'b0; dith <= 1'b0; oa <= 9'd256; ka <= '0;
+      lo_v <= 1'b0; hi_v <= 1'b0; lo_o <= '0; hi_o <= '0; lo_e <= '0; hi_e <= '0; lo_d <= '0; hi_d <= '0; eneg <= 1'b0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
       sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
     end else begin
       done <= 1'b0; fail <= 1'b0; dv_start <= 1'b0;
       cmpa_d <= cmpa;
+      dith <= !dith;
+      if (bt) onull <= ob[8:1] + {7'd0, ob[0] & dith};   // overridden below where set
       if (st == IDLE && win_en) begin      // re-null while locked
         if (rn_up && onull != 8'd255) onull <= onull + 8'd1;
         if (rn_dn && onull != 8'd0)   onull <= onull - 8'd1;
       end
       if (abort) begin
-        st <= IDLE; pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; bq <= 1'b0;
+        st <= IDLE; pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; bq <= 1'b0; bt <= 1'b0;
         nul_pend <= 1'b0; fin <= 1'b0;
       end else case (st)
         IDLE: if (start) begin
           pcal <= 1'b1; psgn <= 1'b1; fin <= 1'b0; s <= '0; onull <= 8'd128; thr_t <= 7'd64;
-          win_en <= 1'b0; tries <= '0; st <= SETTLE;
+          win_en <= 1'b0; tries <= '0; bt <= 1'b0; st <= SETTLE;
         end
         SETTLE: if (s == 4'd7) st <= COUNT;
                 else s <= s + 4'd1;
@@ -226,7 +258,7 @@ module bw_trim #(
             cp <= fc_count; kp <= fc_cycles; psgn <= 1'b0; st <= SETTLE;
           end else if (dd <= 0) st <= FAIL;
           else if (!fin) begin               // pick pair: the beat's ONULL first
-            d48 <= dd; oa <= 8'd128; ka <= kp; so <= 8'd40;
+            d48 <= dd; oa <= 9'd256; ka <= kp; so <= 8'd80; lo_v <= 1'b0; hi_v <= 1'b0;
             sk <= (dd > 1023) ? 10'd1023 : 10'(dd);
             ss  <= cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count})
                            - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
@@ -241,16 +273,23 @@ module bw_trim #(
         end else if (dv_done) begin
           case (dj)
             D_BEAT: begin
-              onull <= onull_add(8'd128, n_neg, dv_q); psgn <= 1'b1; eneg <= n_neg;
+              ob <= half_add(9'd256, n_neg, dv_q); bt <= 1'b1; psgn <= 1'b1; eneg <= n_neg;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
             end
             D_CORR: begin
-              onull <= onull_add(onull, n_neg, (dv_q == '0) ? QW'(1) : dv_q); eneg <= n_neg;
-              s <= '0; st <= BEAT;
+              eneg <= n_neg; s <= '0;
+              if (closed) begin              // no code between: the nearer end, checked
+                ob <= near;
+                sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
+                thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
+                any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
+              end else begin
+                ob <= nxt; st <= BEAT;
+              end
             end
             D_P1: begin
               p1 <= (dv_q == '0) ? 5'd1 : (dv_q > 9'd31) ? 5'd31 : dv_q[4:0];
-              onull <= onn; psgn <= 1'b1; fin <= 1'b1; s <= '0; st <= SETTLE;
+              onull <= onn; bt <= 1'b0; psgn <= 1'b1; fin <= 1'b1; s <= '0; st <= SETTLE;
             end
             default: begin                   // D_CODE
               code <= (dv_q == '0) ? 5'd1 : (dv_q > 9'd31) ? 5'd31 : dv_q[4:0];
@@ -307,15 +346,17 @@ module bw_trim #(
         end
         SLOPE: begin                         // the last two points, 4 cycles apart and rising
           if (dabs != '0 && kabs >= (W+2)'(4) && (dob[8] == dkb[W+1])) begin
-            so <= (dabs > 9'd255) ? 8'd255 : dabs[7:0];
+            so <= (dabs > 10'd255) ? 8'd255 : dabs[7:0];
             sk <= (kabs > (W+2)'(1023)) ? 10'd1023 : kabs[9:0];
           end else if (dabs != '0 && enum_s[W+7] == eneg && !so[7]) begin
             so <= so << 1;                   // short of it, same side: twice the step
           end
-          oa <= onull; ka <= kq; st <= DIV;
+          if (!enum_s[W+7]) begin lo_v <= 1'b1; lo_o <= ob; lo_e <= eabs; lo_d <= eden; end
+          else              begin hi_v <= 1'b1; hi_o <= ob; hi_e <= eabs; hi_d <= eden; end
+          oa <= ob; ka <= kq; st <= DIV;
         end
         FAIL: begin
-          pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; code <= 5'd16;
+          pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; code <= 5'd16; bt <= 1'b0;
           done <= 1'b1; fail <= 1'b1; st <= IDLE;
         end
         default: st <= IDLE;

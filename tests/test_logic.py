@@ -208,8 +208,8 @@ def test_pcal_pair_and_ka_nom(p):
     assert abs(pair(p) - want) <= 1
     assert abs(pair(p, 24) - want * 24 / 16) <= 1.5
     ka = 6.7e3 / (2 * math.pi) * 128 / 7 * 330e3 * 128 / 250e6     # peak A_d, chord the locked gain
-    assert P.KA_NOM == round(47.35 * 96.45 * 6.7e3 / 7736)           # the tt blocks
-    assert P.KA_NOM == pytest.approx(ka * 1.033 * 1.16, rel=0.005)
+    assert P.KA_NOM == round(47.752 * 80.71 * 6.7e3 / 8774)          # the tt blocks (model.ka_nom)
+    assert P.KA_NOM == pytest.approx(ka * p["peak_ratio"] * p["pcal_gain"], rel=0.005)
 
 
 def test_garbled_parameters_fail(p):

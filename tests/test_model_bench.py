@@ -163,11 +163,60 @@ def test_beat_move_hand_worked():
     # +8.8 MHz with 40 / 23: round(768 x 40 / (920 x 28)) = round(1.19): one; doubled: two
     assert mb.beat_move(129, 768, 28, 40, 23) == 130
     assert mb.beat_move(129, 768, 28, 80, 23) == 131
-    # a move under half a code is one code; the code held to 0..255
+    # a move under half a step is one half code; held to 0..510 (ONULL 255)
     assert mb.beat_move(200, 1, 1, 1, 1000) == 201
-    assert mb.beat_move(250, 30816, 1, 255, 1) == 255 and mb.beat_move(3, -30816, 1, 255, 1) == 0
+    assert mb.beat_move(500, 30816, 1, 255, 1) == 510 and mb.beat_move(3, -30816, 1, 255, 1) == 0
     # half a code rounds away from zero either way (floor((2 num + den) / 2 den))
     assert mb.beat_move(100, 60, 1, 1, 1) == 102 and mb.beat_move(100, -60, 1, 1, 1) == 98
+
+
+def test_beat_first_in_half_codes():
+    # N 16, Kp 752 (16 cycles under): b = 30816 - 30080 = 736, D 23: 256 + round(1472 / 23) = 320
+    assert mb.beat_first(752, 23, 16) == (320, False)
+    # above: Kp 790, b = -784: 256 - round(1568 / 23) = 256 - 68 = 188
+    assert mb.beat_first(790, 23, 16) == (188, True)
+    # held to 0..510
+    assert mb.beat_first(0, 1, 16)[0] == 510 and mb.beat_first(2000, 1, 16)[0] == 0
+
+
+def test_beat_bracket_ends_by_sign():
+    lo, hi = mb.beat_bracket(244, 34, 31, None, None)          # under: the lower end
+    assert (lo, hi) == ((244, 34, 31), None)
+    lo, hi = mb.beat_bracket(248, -29, 13, lo, hi)             # over: the upper end
+    assert (lo, hi) == ((244, 34, 31), (248, 29, 13))
+    assert mb.beat_bracket(250, 0, 20, None, None)[0] == (250, 0, 20)   # E 0 counts as under
+
+
+def test_beat_next_inside_midpoint_and_closed():
+    lo, hi = (244, 34, 31), (248, 29, 13)
+    assert mb.beat_next(246, lo, hi) == (246, False)           # inside: the aim
+    assert mb.beat_next(248, lo, hi) == (246, False)           # on an end: the midpoint
+    assert mb.beat_next(200, lo, hi) == (246, False)
+    assert mb.beat_next(300, None, hi) == (300, False)         # one end only: the aim
+    # one half code apart: the nearer by |E| / P, both orders
+    assert mb.beat_next(245, (244, 34, 31), (245, 29, 13)) == (244, True)   # 1.10 < 2.23
+    assert mb.beat_next(245, (244, 96, 1), (245, 29, 13)) == (245, True)    # 96 > 2.23
+    assert mb.beat_next(245, (244, 10, 1), (245, 10, 1)) == (244, True)     # a tie: the lower
+    # crossed ends (a count against the period): closed, never a cycle
+    assert mb.beat_next(245, (250, 10, 1), (240, 20, 1))[1] is True
+
+
+def test_set_beat_never_cycles_on_a_coarse_null():
+    # seed 1 at tt (CI rehearsal of 22c1d71): a code moved the beat 5.9 MHz, and the
+    # whole-code search went 122 (8.0 MHz) -> 124 (19.9) -> 122 ... until cal_fail; the half
+    # code between lands 14 MHz
+    n, f_ref = 12, 250e6
+    beat = lambda o: -3.5e6 + 5.85e6 * (o / 2 - 120)
+    kcount = lambda o: math.floor((n * f_ref + beat(o)) * 48 / f_ref + 0.5)
+    o, fb, tries, _ = mb.set_beat(kcount, kcount(256), 28, n, beat)
+    assert o is not None and 10.2e6 <= fb <= 15.2e6 and len(tries) <= mb.BEAT_TRIES
+    # a step wider than the pass band even in half codes: the bracket closes on the nearer end
+    beat = lambda o: -30e6 + 11e6 * (o - 256)
+    kcount = lambda o: math.floor((n * f_ref + beat(o)) * 48 / f_ref + 0.5)
+    o, fb, tries, _ = mb.set_beat(kcount, kcount(256), 28, n, beat)
+    assert o is not None and abs(fb - 12.5e6) <= 5.5e6
+    codes = [t[0] for t in tries]
+    assert len(codes) == len(set(codes))                       # no code checked twice
 
 
 def test_rtl_round_and_saturation():
@@ -176,18 +225,18 @@ def test_rtl_round_and_saturation():
 
 
 def test_set_beat_lands_and_corrects():
-    # a node linear in the null code: each code moves the ring 3 MHz, 0.576 ring cycles over
-    # 48 cycles; the pick pair's D 23 (about 80 null steps, right within 4 %)
+    # a node linear in the null code (half codes o): each code moves the ring 3 MHz, 0.576
+    # ring cycles over 48 cycles; the pick pair's D 23 (about 80 null steps, right within 4 %)
     n, f_ref = 16, 250e6
     kcount = lambda beat: (lambda o: math.floor((n * f_ref + beat(o)) * 48 / f_ref + 0.5))
-    beat = lambda o: -50e6 + 3e6 * (o - 128)
-    o, fb, tries, cycles = mb.set_beat(kcount(beat), kcount(beat)(128), 23, n, beat)
-    assert o is not None and 10.4e6 <= fb <= 14.7e6 and cycles > 0
+    beat = lambda o: -50e6 + 3e6 * (o / 2 - 128)
+    o, fb, tries, cycles = mb.set_beat(kcount(beat), kcount(beat)(256), 23, n, beat)
+    assert o == 299 and fb == pytest.approx(14.5e6) and len(tries) == 1 and cycles > 0
     # a ring twice as steep above 4.0 GHz as below (the pick pair's chord misjudges it): the
-    # first aim lands at +32 MHz (period 8), the count's sign and the measured slope bring it in
-    steep = lambda o: -50e6 + 3e6 * (o - 128) if -50e6 + 3e6 * (o - 128) < 0 else 2 * (-50e6 + 3e6 * (o - 128))
-    o, fb, tries, cycles = mb.set_beat(kcount(steep), kcount(steep)(128), 23, n, steep)
-    assert tries[0][2] == 8 and tries[0][1] == pytest.approx(32e6) and o is not None and 10.4e6 <= fb <= 14.7e6
+    # first aim lands at +29 MHz (period 9), the count's sign and the measured slope bring it in
+    steep = lambda o: beat(o) if beat(o) < 0 else 2 * beat(o)
+    o, fb, tries, cycles = mb.set_beat(kcount(steep), kcount(steep)(256), 23, n, steep)
+    assert tries[0][2] == 9 and tries[0][1] == pytest.approx(29e6) and o is not None and 10.2e6 <= fb <= 15.2e6
     assert len(tries) <= mb.BEAT_TRIES and tries[0][3] is not None and tries[-1][3] is None
     # a node that never moves: no beat after N_TRY checks, cal_fail
     o, fb, tries, cycles = mb.set_beat(lambda o: 758, 758, 23, n, lambda o: -50e6)

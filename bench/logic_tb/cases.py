@@ -637,48 +637,88 @@ async def trim_ad(dut):
     record("trim_ad", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
 
 
+ST_PER, ST_PEAK, ST_SLOPE = 5, 6, 7    # bw_trim's states
+
+
+def beat_replay(kp, d48, n, checks, final):
+    """bench/model_bench.py's mirror of the beat search (set_beat) fed the RTL's own
+    measurements: checks [(half code, period, Kq), ...] of each miss, final the half code
+    the search ended on. Returns None when the mirror picks the RTL's codes, else why not."""
+    from bench import model_bench as mb
+    seen = [c[0] for c in checks] + [final]
+    k = [0]
+
+    def f_at(o):
+        i = k[0]
+        if i >= len(seen) or o != seen[i]:
+            raise ValueError(f"check {i}: mirror half code {o}, RTL {seen[i] if i < len(seen) else 'none'}")
+        return mb.F_REF / (checks[i][1] if i < len(checks) else (mb.BEAT_PERIOD[0] + mb.BEAT_PERIOD[1]) // 2)
+
+    def kcount(o):
+        k[0] += 1
+        return checks[k[0] - 1][2]
+    try:
+        o, _, tries, _ = mb.set_beat(kcount, kp, d48, n, f_at)
+    except ValueError as exc:
+        return str(exc)
+    misses = [t for t in tries if t[3] is not None]
+    if o != final or len(misses) != len(checks):
+        return f"mirror ends on {o} after {len(misses)} misses, RTL on {final} after {len(checks)}"
+    return None
+
+
 @cocotb.test()
 async def trim_beat(dut):
     """The beat search off its first aim (R6-2; the model bench's blocks): the pump's gain
     differs either side of zero (x k+ above, x k- below), so the pick pair's chord misjudges
-    the slope and the first ONULL lands about +55, -56 and +1 MHz off N f_ref. The search
-    must read the beat's sign, aim from the measured slope and calibrate: A within 2 % of
-    the plant's peak, no cal_fail; first-aim beat, checks and trim end printed."""
+    the slope and the first ONULL lands well off N f_ref; "coarse" and "wide" take the null's
+    step x2 and x4 (5.6 and 11 MHz a code, wider than the pass band, where a whole-code
+    search cycled between two codes). The search must read the beat's sign, aim from the measured slope, keep
+    inside its bracket and calibrate: A within 2 % of the plant's peak, no cal_fail, and the
+    model bench's mirror (set_beat) fed the RTL's periods and counts picks the same half
+    codes; first-aim beat, checks and trim end printed."""
     notes, ok, figs, worst = [], True, {}, 0.0
     gm = params()["gm_eff"]
-    for tag, kp, km in (("above", 1.5, 3.0), ("below", 2.0, 1.0), ("zero", 0.5, 3.0)):
+    for tag, kp, km, step in (("above", 1.5, 3.0, 1.0), ("below", 2.0, 1.0, 1.0), ("zero", 0.5, 3.0, 1.0),
+                              ("coarse", 2.0, 1.0, 2.0), ("wide", 2.0, 1.0, 4.0)):
         p = params(pump_curve_v=[-0.3, 0.0, 0.3], pump_curve_a=[-0.3 * gm * km, 0.0, 0.3 * gm * kp])
         b = Bench(dut, p, 16)
+        b.plant.null_gain = step
         await b.start()
-        seen = {}
+        seen = {"path": [], "checks": []}
 
         def hook(b, o, seen=seen):
-            pl = b.plant
-            if (o["pcal"] and o["onull"] != P.ONULL_ZERO and "peak" not in seen
-                    and o["onull"] != seen.get("on")):
-                seen["on"] = o["onull"]
-                pl.vnull = P.ONULL_STEP_V * (o["onull"] - P.ONULL_ZERO)
-                f = pl.freq_scale * pl.ring_lin(o["band"], pl.cal_node(1, o["pcode"]))[0]
-                seen.setdefault("path", []).append((f - b.p["f_ref"] * 16) / 1e6)
+            pl, tr = b.plant, dut.u_tr
+            st, ob = int(tr.st.value), int(tr.ob.value)
+            if o["pcal"] and int(tr.bt.value) and "peak" not in seen and ob != seen.get("on"):
+                seen["on"] = ob
+                f = sum(pl.freq_scale * pl.ring_lin(o["band"], pl.cal_node(1, o["pcode"], ob // 2 + h))[0]
+                        for h in (0, ob % 2)) / 2
+                seen["path"].append((f - b.p["f_ref"] * 16) / 1e6)
                 seen.setdefault("first", f - b.p["f_ref"] * 16)
-            if o["pcal"] and o["thr"] != P.THR_ZERO and "peak" not in seen:
+            if st == ST_SLOPE:
+                seen["checks"].append((ob, int(tr.t.value), int(tr.kq.value)))
+            if st == ST_PEAK and "peak" not in seen:
                 seen["peak"] = b.k
-                seen["tries"] = int(dut.u_tr.tries.value)
+                seen["final"] = ob
+                seen["kp"], seen["d48"] = int(tr.kp.value), int(tr.d48.value.to_signed())
             if "peak" in seen and not o["pcal"] and "end" not in seen:
                 seen["end"] = b.k
         await b.run(1500, hook, until=lambda b, o: "end" in seen and b.k > seen["end"] + 20)
         a = int(dut.u_tr.a2.value) / 2 * b.p["vdd_v"] / 128
         err = a / b.plant.peak - 1
         worst = max(worst, abs(err))
-        good = "end" in seen and abs(err) <= 0.02 and not any(b.tr["cal_fail"])
+        why = (beat_replay(seen["kp"], seen["d48"], 16, seen["checks"], seen["final"]) if "peak" in seen
+               else "no peak search")
+        good = "end" in seen and abs(err) <= 0.02 and not any(b.tr["cal_fail"]) and why is None
         ok &= good
         figs[f"{tag}_first_mhz"] = seen.get("first", math.nan) / 1e6
-        figs[f"{tag}_checks"] = seen.get("tries", -1) + 1
+        figs[f"{tag}_checks"] = len(seen["checks"]) + 1
         figs[f"{tag}_a_err_pct"] = 100 * err
         figs[f"{tag}_trim_end"] = seen.get("end", -1)
         notes.append(f"{tag}: first aim {seen.get('first', math.nan) / 1e6:+.1f} MHz, "
-                     f"{seen.get('tries', -1) + 1} checks ({', '.join(f'{x:+.1f}' for x in seen.get('path', []))} MHz), A {100 * err:+.2f} %, trim end cycle "
-                     f"{seen.get('end', -1)}, cal_fail {int(any(b.tr['cal_fail']))}")
+                     f"{len(seen['checks']) + 1} checks ({', '.join(f'{x:+.1f}' for x in seen['path'])} MHz), A {100 * err:+.2f} %, trim end cycle "
+                     f"{seen.get('end', -1)}, cal_fail {int(any(b.tr['cal_fail']))}, mirror {why or 'the same'}")
     record("trim_beat", ok, f"worst A error {100 * worst:.2f} %; " + "; ".join(notes), **figs)
 
 

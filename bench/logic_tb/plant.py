@@ -44,7 +44,7 @@ Sampler and sscmp. At each reference edge the sampler holds
 
 e the output phase error (phi_ref - phi_out, radians of the output); the reference's
 phase is the ring's phase 0. A_d is the slope at the crossing and r A_d the peak
-(r = peak_ratio, 1.033 on the tt blocks: the trim's peak search reads r A_d). With THR's threshold T = (THR - 64) VDD / 128 and the comparator's offset v_c
+(r = peak_ratio, 1.019 on the tt blocks: the trim's peak search reads r A_d). With THR's threshold T = (THR - 64) VDD / 128 and the comparator's offset v_c
 (cmp_offset_v), latched at that edge:
 
     CMPA = v > T + v_c,   SSERR = CMPA or v < -T + v_c,   SGN = v > v_s
@@ -68,8 +68,9 @@ the ring's control is the calibration node, its average current into Rcal:
 
     v_cal = VMID + g_cal d curve(+-VDD/7 - v0 + vnull) PCODE / 16 Rcal
 
-g_cal (pcal_gain, 1.16 on the tt blocks) is the calibration chord's gain over the
-locked loop's: the blocks' D1 is 16 % above d gm Rcal at the lock point.
+g_cal (pcal_gain, 0.876 on the tt blocks) is the calibration chord's gain over the
+locked loop's: the blocks' D1 is 12 % below d gm Rcal at the lock point (model bench at tt,
+KA_NOM 2943 = 3295 x peak 1.019 x chord 0.876).
 
 held inside the pump's output compliance (pump_vmin_v..pump_vmax_v), taken as settled
 at once (lpf: within 8 cycles); Rcal = rcal_ratio R rscale, a resistor of the filter's
@@ -141,8 +142,8 @@ PLANT_DEFAULTS = {
     "ring_points": None,       # measured ring [[band, VCTRL, f], ...]; None: the file's _ring_points, else bands
     "window_v": None,          # VLO, VMID, VHI (V); None: the file's _window_v, else 0.3, 0.5, 0.7 of vdd_v
     "gm_code": None,           # the code gm_eff was read at; None: _pcode, _pcodes_by_n at N, else 16
-    "pcal_gain": 1.16,         # PCAL chord's gain over the locked gain (tt blocks: D1 16 % high)
-    "peak_ratio": 1.033,       # held wave's peak over A_d, its crossing slope (tt blocks)
+    "pcal_gain": 0.876,        # PCAL chord's gain over the locked gain (tt blocks: KA_NOM / (3295 x 1.019))
+    "peak_ratio": 1.019,       # held wave's peak over A_d, its crossing slope (tt blocks: A 47.75 / 46.85)
 }
 
 # The pfd's dead zones (half widths) where the parameter file gives none: the plan's
@@ -358,6 +359,7 @@ class Plant:
             self.cv, self.ca = list(p["pump_curve_v"]), list(p["pump_curve_a"])
         self.v0 = p["pump_offset_v"]
         self.vnull = 0.0               # the logic's offset null, V (ONULL)
+        self.null_gain = 1.0           # the null's step over ONULL_STEP_V (a case's coarse DAC)
         self.amp = p["A_d"]            # the held wave's slope at the crossing
         r = p["peak_ratio"]            # sin e plus a third harmonic: slope A_d at 0, peak r A_d
         self.h1, self.h3 = (3 * r + 1) / 4, (1 - r) / 4
@@ -399,11 +401,11 @@ class Plant:
         self.freq_scale = 1.0          # drift (DR-6 case): every band times this
 
     # ------------------------------------------------------------------ pieces
-    def pump16(self, v):
+    def pump16(self, v, vnull=None):
         """Sub-sampling pump current at code 16 for input v (A), saturating at the ends;
-        zero at the input offset v0."""
+        zero at the input offset v0; vnull the null (default this cycle's)."""
         cv, ca = self.cv, self.ca
-        v = v - self.v0 + self.vnull
+        v = v - self.v0 + (self.vnull if vnull is None else vnull)
         if v <= cv[0]:
             return ca[0]
         if v >= cv[-1]:
@@ -474,9 +476,15 @@ class Plant:
     def held(self):
         return self.wave(self.phase_error_rad())
 
-    def cal_node(self, psgn, pcode=16):
+    def null_v(self, onull):
+        """The null's input-referred voltage at code onull."""
+        return self.null_gain * ONULL_STEP_V * (onull - ONULL_ZERO)
+
+    def cal_node(self, psgn, pcode=16, onull=None):
+        """The calibration node (V) at this cycle's null, or at code onull."""
         vin = self.p["vdd_v"] * PCAL_FRAC * (1 if psgn else -1)
-        v = self.vmid + self.p["pcal_gain"] * self.p["d"] * self.pump16(vin) * pcode / 16 * self.rcal
+        i = self.pump16(vin, None if onull is None else self.null_v(onull))
+        v = self.vmid + self.p["pcal_gain"] * self.p["d"] * i * pcode / 16 * self.rcal
         return min(max(v, self.p["pump_vmin_v"]), self.p["pump_vmax_v"])
 
     def chain(self):
@@ -493,7 +501,7 @@ class Plant:
         level); sscmp's CMPA and SGN at the edge are left in self.cmpa, self.sgn."""
         p = self.p
         n_div = 12 + o["nsel"]
-        self.vnull = ONULL_STEP_V * (o.get("onull", ONULL_ZERO) - ONULL_ZERO)
+        self.vnull = self.null_v(o.get("onull", ONULL_ZERO))
         if o["frc"] == 1 or o["pre"]:
             self.v1 = self.v2 = self.vmid
         v = self.held()

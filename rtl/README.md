@@ -69,7 +69,7 @@ a window is a dead ring: cal_fail (DR-10).
 | PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
 | band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
-| beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | ONULL = 128 + round((1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (an LSB moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; ONULL moves by round(E sO / (40 sK)) (at least one code), the slope sK / sO the last two counted points' (from (128, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 40), doubled when a move too short to measure it left the beat on the same side; cal_fail after 6 checks |
+| beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | in half codes O (ONULL = O / 2, one more on every other REFCK cycle when O is odd: half a step on the node's average): O = 256 + round(2 (1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (a code moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; O aims round(E sO / (40 sK)) on (at least one half code), the slope sK / sO the last two counted points' (from (256, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 80), doubled when a move too short to measure it left the beat on the same side; each miss is an end of a bracket (E >= 0 the lower), an aim not strictly inside it takes its midpoint, and a bracket one half code wide ends the search on its nearer end (\|E\| / P, checked already); cal_fail after 6 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
 | P1 | 11 | | P1 = round(12 KA_NOM / (A2 D)), held to 1..31 |
 | final pair | 2 x (8 + 128 + 1) = 274 | PCAL, PSGN 1 then 0, PCODE P1, ONULL_null | D1; PCAL falls as the last count ends |
@@ -86,7 +86,7 @@ trim), R5-9.
 
 | Constant | Where | Value | Meaning |
 |---|---|---|---|
-| KA_NOM | bw_trim.sv | 3955 | A D1 (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s on the tt blocks: 47.35 x 96.45 x 6.7e3 / 7736 (K at code 16, R 10 k); the earlier 3295, (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref), took the peak as A_d and the chord's gain as the locked one, the blocks give 1.033 and 1.16 of them (ff_cold 3410, ss_hot 2966 the same way) |
+| KA_NOM | bw_trim.sv | 2943 | A D1 (THR LSBs x 128-cycle counts at code 16) for K0 = 6.7e3 /s on the tt blocks (model bench, CI rehearsal of 22c1d71, model.ka_nom): 47.75 x 80.71 x 6.7e3 / 8774 (K at code 16, R 10 k); (K0 / 2 pi)(128 / 7)(Rcal 330 k)(128 / f_ref) = 3295 takes the peak as A_d and the chord's gain as the locked one, the blocks give 1.019 and 0.876 of them (ss_hot 2889, ff_hot 3729 the same way); the logic bench's plant runs at these two |
 | A_NOM | bw_trim.sv | 48 | peak search seed and the window without a trim: A_d 0.25-0.29 V over VDD / 128 |
 | P_LO, P_HI, P_TMO, N_TRY | bw_trim.sv | 17, 24, 48, 6 | the beat's CMPA period, REFCK cycles, and checks before cal_fail |
 | TIE | renull.sv | 8 | re-null tie band (of 64 reads) |
@@ -132,7 +132,7 @@ with the null in force), and lock high.
 | loss_and_recovery | VCTRL and C1 jump 60 mV: loss seen, lock again within 5 us |
 | offset_null | pump offset -+0.2 V (3 sigma before the null): null residual within (12 + 2) / D counts of VDD/7, lock within 5 us, no loss |
 | trim_ad | A = A2 / 2 THR LSBs against the plant's peak (peak_ratio A_d) within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
-| trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), first aims +55, -56, +1 MHz off N f_ref: A within 2 % of the plant's peak, no cal_fail; first aim, checks and trim end printed |
+| trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), and the null's step x2 and x4 on the second ("coarse", "wide": 5.6 and 11 MHz a code, wider than the pass band): A within 2 % of the plant's peak, no cal_fail, and bench/model_bench.py's set_beat fed the RTL's periods and counts picks the RTL's half codes; first aim, checks and trim end printed |
 | renull_locked | locked at the plan's gains, the re-null steps ONULL; lock held to the end, the phase within 1 degree of its value before each step for 1000 cycles after it |
 
 Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.27 V/rad,
