@@ -673,14 +673,15 @@ async def trim_beat(dut):
     differs either side of zero (x k+ above, x k- below), so the pick pair's chord misjudges
     the slope and the first ONULL lands well off N f_ref; "coarse" and "wide" take the null's
     step x2 and x4 (5.6 and 11 MHz a code, wider than the pass band, where a whole-code
-    search cycled between two codes). The search must read the beat's sign, aim from the measured slope, keep
+    search cycled between two codes); "closed" (x8, 22 MHz a code) leaves no half code in the
+    band, so the search ends on its bracket's nearer end (A printed, not judged there). The search must read the beat's sign, aim from the measured slope, keep
     inside its bracket and calibrate: A within 2 % of the plant's peak, no cal_fail, and the
     model bench's mirror (set_beat) fed the RTL's periods and counts picks the same half
     codes; first-aim beat, checks and trim end printed."""
     notes, ok, figs, worst = [], True, {}, 0.0
     gm = params()["gm_eff"]
     for tag, kp, km, step in (("above", 1.5, 3.0, 1.0), ("below", 2.0, 1.0, 1.0), ("zero", 0.5, 3.0, 1.0),
-                              ("coarse", 2.0, 1.0, 2.0), ("wide", 2.0, 1.0, 4.0)):
+                              ("coarse", 2.0, 1.0, 2.0), ("wide", 2.0, 1.0, 4.0), ("closed", 1.5, 1.0, 8.0)):
         p = params(pump_curve_v=[-0.3, 0.0, 0.3], pump_curve_a=[-0.3 * gm * km, 0.0, 0.3 * gm * kp])
         b = Bench(dut, p, 16)
         b.plant.null_gain = step
@@ -707,10 +708,12 @@ async def trim_beat(dut):
         await b.run(1500, hook, until=lambda b, o: "end" in seen and b.k > seen["end"] + 20)
         a = int(dut.u_tr.a2.value) / 2 * b.p["vdd_v"] / 128
         err = a / b.plant.peak - 1
-        worst = max(worst, abs(err))
+        if tag != "closed":
+            worst = max(worst, abs(err))
         why = (beat_replay(seen["kp"], seen["d48"], 16, seen["checks"], seen["final"]) if "peak" in seen
                else "no peak search")
-        good = "end" in seen and abs(err) <= 0.02 and not any(b.tr["cal_fail"]) and why is None
+        good = ("end" in seen and (abs(err) <= 0.02 or tag == "closed") and not any(b.tr["cal_fail"])
+                and why is None)
         ok &= good
         figs[f"{tag}_first_mhz"] = seen.get("first", math.nan) / 1e6
         figs[f"{tag}_checks"] = len(seen["checks"]) + 1

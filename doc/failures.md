@@ -1162,3 +1162,25 @@ first time point on). Cause: sscmp's S-reference divider is written `{3.6M*rscal
 `{1.2M*rscale}`; ngspice reads M as milli, so VDD sees 4.8 milliohm to VSS. The reference's
 ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale}` and
 `{1.2meg*rscale}`.
+
+## The trim on the CI rehearsal's blocks (R5-3, R4-1, R4-2)
+
+- **Beat search in a limit cycle.** Symptom: seed 1 at tt (model bench, CI rehearsal of
+  22c1d71) and the logic bench's trim_beat at chord 0.865 end in cal_fail, ONULL 122 (+8.0
+  MHz) and 124 (+19.9 MHz) in turn. Cause: a code moves the node 5.6-6 MHz, more than the
+  pass band (17-24 cycles, about 5 MHz), and nothing kept the search between codes it had
+  tried. Fix: half codes (ONULL one higher on every other cycle) and a bracket of the misses,
+  its midpoint when the secant aims outside, its nearer end when it is one half code wide.
+  Seed 1 now trims; logic bench 16 of 16 (a null step x2 and x4 included).
+- **KA_NOM 1.35x high.** Symptom: bandwidth_high 23.23 (tt), 24.49 MHz (ss_hot). Cause: KA_NOM
+  3955 from an earlier run's blocks; these give 2943 (A 47.75 x D1 80.71, K 8774 /s at code
+  16). Fix: KA_NOM 2943, the logic plant at peak 1.019 and chord 0.876: tt 11.62-15.46, ss_hot
+  14.76-18.01 MHz.
+- **Codes under 16 lose the null.** Symptom: with KA_NOM 2943 the trim picks 12-15 (no MSB
+  slice): seed 11 at tt reads PCODE 28 at N = 14 (39.98 MHz), seed 8 at ss_hot 21-23 (27.29
+  MHz), seed 2 has no pump zero at code 14, seed 15 PCODE 59. Cause: sscp's slices 1-8 have a
+  zero apart from slice 16's (matched die +36 mV at tt; seeds 2, 8, 11 +150 to +300 mV and
+  more), so the null the pick pair sets at code 16 leaves the final pair's node on sscp's
+  0.15 V compliance and D1 low. Seed 15's pick pair clips at 0.55 V (zero about +215 mV at
+  code 16). Tried in the mirror alone, not kept: a re-null from the final pair and a second
+  count (seed 11 overshoots to ONULL 247 and still reads 28). Open: sscp.

@@ -132,25 +132,26 @@ with the null in force), and lock high.
 | loss_and_recovery | VCTRL and C1 jump 60 mV: loss seen, lock again within 5 us |
 | offset_null | pump offset -+0.2 V (3 sigma before the null): null residual within (12 + 2) / D counts of VDD/7, lock within 5 us, no loss |
 | trim_ad | A = A2 / 2 THR LSBs against the plant's peak (peak_ratio A_d) within 2 %, ring phase at reset 0, 1/3, 2/3 of a cycle, pump and comparator offsets +0.1 V/+20 mV and -0.1 V/-20 mV; beat and PCODE printed |
-| trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), and the null's step x2 and x4 on the second ("coarse", "wide": 5.6 and 11 MHz a code, wider than the pass band): A within 2 % of the plant's peak, no cal_fail, and bench/model_bench.py's set_beat fed the RTL's periods and counts picks the RTL's half codes; first aim, checks and trim end printed |
+| trim_beat | the pump's gain x k+ above zero, x k- below (1.5, 3; 2, 1; 0.5, 3), and the null's step x2, x4 and x8 on the second ("coarse", "wide": 5.6 and 11 MHz a code, wider than the pass band; "closed": 22 MHz, no half code in the band, the search ends on its bracket's nearer end, A not judged): A within 2 % of the plant's peak, no cal_fail, and bench/model_bench.py's set_beat fed the RTL's periods and counts picks the RTL's half codes; first aim, checks and trim end printed |
 | renull_locked | locked at the plan's gains, the re-null steps ONULL; lock held to the end, the phase within 1 degree of its value before each step for 1000 cycles after it |
 
 Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.27 V/rad,
-gm_eff 27.52 uA/V at d 0.0625, C1 15 pF; pcal_gain 1.16, peak_ratio 1.033;
-`python3 bench/logic.py`, branch h-rtl2):
+gm_eff 27.52 uA/V at d 0.0625, C1 15 pF; pcal_gain 0.876, peak_ratio 1.019, the tt blocks';
+`signoff sim signoff/ringclock.toml logic`, branch s3-trim):
 
 | Figure | Value |
 |---|---|
 | cases, failures | 16, 0 |
-| cold start N = 12 / 16 | 3.936 / 4.132 us (band 11 / 19, PCODE 22 / 17); handover 3.552 / 3.748 us |
-| handover sweep, worst | 4.212 us; frequency error at handover at most 968 ppm; no FLAG after SSEN |
-| A error over trim_ad's 6 runs | -0.98 % to 0.00 % of the peak; beat 12.5 MHz; PCODE 17 against the exact 16.63 (K0 at the locked gain) |
-| trim_beat (first aim +55.2 / -56.2 / +1.4 MHz) | 3 / 2 / 3 checks (+55.2, +16.2, +10.6; -56.2, +10.6; +1.4, +8.8, +12.5 MHz); A -0.98 / 0.00 / 0.00 %; trim end cycle 884 / 785 / 902 |
-| offset_null, -+0.2 V | ONULL +87 / -74 after the trim, residual -17.5 / -15.0 mV; lock 4.284 / 4.164 us |
-| renull_locked | ONULL +6 -> +3 in three steps at 8.24, 12.34, 16.44 us; largest phase move 0.57 degree; no loss |
-| nsel_16_to_12, nsel_write_sweep | 3.820 us; worst 4.304 us |
-| run time | 106 CPU-s (146 s wall, beside pytest) |
-| fault sserr_window_off (tests/faults) | 9 of 16 cases fail |
+| cold start N = 12 / 16 | 3.876 / 3.852 us (band 11 / 19, PCODE 22 / 17); handover 3.492 / 3.468 us |
+| handover sweep, worst | 3.968 us; frequency error at handover at most 304 ppm; no FLAG after SSEN |
+| A error over trim_ad's 6 runs | -0.62 % of the peak in each; beat 12.2 MHz; PCODE 17 against the exact 16.63 (K0 at the locked gain) |
+| trim_beat (first aim +39.3 / -28.0 / -11.2 MHz; null step x2, x4 from -140.1, -313.9 MHz) | 3 / 2 / 1 / 4 / 4 checks, each ending +11.3 to +12.0 MHz; A -0.62 to +0.38 %; the mirror picks the RTL's half codes in all six |
+| trim_beat "closed" (null step x8) | 6 checks (-414.8, -28.0, +39.3, +5.7, +22.5 MHz, then the nearer end +5.7): no cal_fail, A -7.57 % (24 samples over half a beat) |
+| offset_null, -+0.2 V | ONULL +86 / -74 after the trim, residual -15.0 / -15.0 mV; lock 3.984 / 3.916 us |
+| renull_locked | ONULL +6 -> +3 in three steps at 7.96, 12.06, 16.16 us; largest phase move 0.57 degree; no loss |
+| nsel_16_to_12, nsel_write_sweep | 3.628 us; worst 4.708 us |
+| run time | 111 CPU-s (112 s wall) |
+| fault sserr_window_off (tests/faults) | 10 of 16 cases fail |
 
 A check that misses costs a count (49 cycles) and a division beside the 8 settle cycles
 more than the first: trim_beat's trims end 95-215 cycles (0.4-0.9 us) after a first-aim
