@@ -1184,3 +1184,10 @@ ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale
   0.15 V compliance and D1 low. Seed 15's pick pair clips at 0.55 V (zero about +215 mV at
   code 16). Tried in the mirror alone, not kept: a re-null from the final pair and a second
   count (seed 11 overshoots to ONULL 247 and still reads 28). Open: sscp.
+- **ff_hot under 10 MHz at N = 12.** Symptom: with KA_NOM 2943, ff_hot reads 8.53-16.09 MHz
+  (bandwidth_low 8.53 at N = 12, PCODE 17). Cause: the band search keeps the band just under
+  N f_ref at VMID, so the lock sits above VMID, here 0.463 V (VHI 0.515) where Kvco is 0.94
+  GHz/V against about 2 at VMID, where the trim's pairs count. The blocks' own ka_nom spans
+  2889 (ss_hot) to 3729 (ff_hot) and the three corners' bandwidths at 2943 span 8.53-18.01
+  MHz, more than 2:1, so no one KA_NOM fits them. Open: a band search that rounds to the
+  nearest band (lock within half a band step of VMID), or a ring more linear to VHI.
