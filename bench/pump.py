@@ -25,6 +25,8 @@ KIT_USED = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LIN_RANGE_V = 0.25     # half-width of the range pump_linearity judges: the offset row's unit
 DV_GM = 0.05           # gm from +-50 mV (the pump is linear to 0.3 %)
 T_MAX = 10e-12         # largest time step: at 20 ps and above ngspice stopped at PEN's edges (tt)
+GROUP = 8              # pumps a seeds' deck: 31 in one deck cost 2.3 CPU-s a pump-cycle, 8 cost 1.5
+PAR_DECKS = 2          # seeds' decks run side by side
 
 
 # ---------------------------------------------------------------- kit cells and schedules
@@ -145,23 +147,49 @@ def sched_sources(text, sched, vdd):
     return text
 
 
-def tran_deck(run, sched, extra, meters, name):
+def tran_text(run, sched, extra, meters, name, matched=True):
     """tb_sscp.sp pulsed over len(sched) cycles with the lines `extra`, writing the meters'
-    currents; returns {meter: average current a cycle (A)}."""
+    currents to NAME.txt; without the matched pump (its Xp line) where matched is False."""
     text = deck("tb_sscp", pulsed=1)
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", text, count=1)
     text = sched_sources(text, sched, run.vdd)
+    if not matched:
+        text, n = re.subn(r"(?im)^Xp\s.*\n", "", text, count=1)
+        if n != 1:
+            raise BenchError("tb_sscp.sp: no matched pump Xp to leave out")
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
         text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
     stop = len(sched) * T_CYC
-    lines = extra + [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+    # noopiter: the first Newton from zero never converged here; straight to gmin stepping
+    lines = extra + [".options method=trap klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
                      f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
                      f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),
                      "echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
-    run.ngspice(name, text, minutes=10)
+    return re.sub(r"(?im)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
+
+
+def read_averages(run, name, meters, cycles):
     w = measure.read_wrdata(run.dir / f"{name}.txt", [f"i({m})" for m in meters])
-    return {m: window_averages(w["time"], w[f"i({m})"], range(len(sched))) for m in meters}
+    return {m: window_averages(w["time"], w[f"i({m})"], range(cycles)) for m in meters}
+
+
+def tran_deck(run, sched, extra, meters, name):
+    """tran_text's deck run; returns {meter: average current a cycle (A)}."""
+    run.ngspice(name, tran_text(run, sched, extra, meters, name), minutes=10)
+    return read_averages(run, name, meters, len(sched))
+
+
+def groups(tags):
+    """The pumps in decks of GROUP, the matched one ("nom") in the first."""
+    return [tags[k:k + GROUP] for k in range(0, len(tags), GROUP)]
+
+
+def run_groups(run, decks, transient):
+    """Runs {name: text} PAR_DECKS at a time; returns {name: log}."""
+    names, logs = list(decks), {}
+    for k in range(0, len(names), PAR_DECKS):
+        logs.update(run.ngspice_many({n: decks[n] for n in names[k:k + PAR_DECKS]}, 10, transient))
+    return logs
 
 
 # the matched pump's schedule: (cycle tag, settings); cycle 0 settles from the operating point
@@ -274,36 +302,60 @@ def meter(tag):
 
 def mc_tran(run, tags, sched, onull, name):
     """Transient of the matched pump and the seeds, cycle k with the shared inputs of sched[k]
-    and each pump's ONULL code onull[tag][k]; returns {tag: average current a cycle}."""
-    extra = [".include pump_mc_cells.spice"]
-    for t in tags[1:]:
-        extra += seed_lines(int(t[1:]), onull[t], run.vdd)
+    and each pump's ONULL code onull[tag][k]; the pumps in groups(tags), one deck a group;
+    returns {tag: average current a cycle}."""
+    decks, meters = {}, {}
     nom = [dict(c, onull=o) for c, o in zip(sched, onull["nom"])]
-    avg = tran_deck(run, nom, extra, [meter(t) for t in tags], name)
-    return {t: avg[meter(t)] for t in tags}
+    for g, part in enumerate(groups(tags)):
+        extra = [".include pump_mc_cells.spice"]
+        for t in part:
+            if t != "nom":
+                extra += seed_lines(int(t[1:]), onull[t], run.vdd)
+        gname = f"{name}_g{g}"
+        meters[gname] = [meter(t) for t in part]
+        decks[gname] = tran_text(run, nom, extra, meters[gname], gname, matched="nom" in part)
+    run_groups(run, decks, True)
+    out = {}
+    for gname, ms in meters.items():
+        avg = read_averages(run, gname, ms, len(sched))
+        out.update({t: avg[meter(t)] for t in tags if meter(t) in ms})
+    return out
 
 
 def mc_dc(run, tags, points, name):
     """Operating points of the matched pump and the seeds (PEN held high), point j at input
-    points[j][0] with each pump's ONULL code points[j][1][tag]; returns {tag: [current]}."""
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp"), count=1)
+    points[j][0] with each pump's ONULL code points[j][1][tag]; the pumps in groups(tags),
+    one deck a group; returns {tag: [current]}."""
+    base = re.sub(r"(?ims)^\.control\b.*?^\.endc[ \t]*\n", "", deck("tb_sscp"), count=1)
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
-        text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
-    extra = [".include pump_mc_cells.spice"]
-    for t in tags[1:]:
-        extra += seed_lines(int(t[1:]), [128], run.vdd)
-    extra += [".options klu", ".control"]
-    for j, (vd, codes) in enumerate(points):
-        extra.append(f"alter Vd dc = {vd:.6g}")
-        for t in tags:
-            extra += [f"alter {src} dc = {bit * run.vdd:.6g}" for src, bit in zip(null_sources(t), bits(codes[t], 8))]
-        extra.append("op")
-        extra += [f"echo mcdc_{j}_{t} = $&i({meter(t)})" for t in tags]
-        extra.append("destroy all")
-    extra += ["echo RINGCLOCK DONE", ".endc"]
-    text = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
-    log = run.ngspice(name, text, minutes=10, transient=False)
-    return {t: [figure(log, f"mcdc_{j}_{t}") for j in range(len(points))] for t in tags}
+        base = base.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
+    decks = {}
+    for g, part in enumerate(groups(tags)):
+        text = base
+        if "nom" not in part:
+            text, n = re.subn(r"(?im)^Xp\s.*\n", "", text, count=1)
+            if n != 1:
+                raise BenchError("tb_sscp.sp: no matched pump Xp to leave out")
+        extra = [".include pump_mc_cells.spice"]
+        for t in part:
+            if t != "nom":
+                extra += seed_lines(int(t[1:]), [128], run.vdd)
+        extra += [".options klu noopiter", ".control"]
+        for j, (vd, codes) in enumerate(points):
+            extra.append(f"alter Vd dc = {vd:.6g}")
+            for t in part:
+                extra += [f"alter {src} dc = {bit * run.vdd:.6g}" for src, bit in zip(null_sources(t), bits(codes[t], 8))]
+            extra.append("op")
+            extra += [f"echo mcdc_{j}_{t} = $&i({meter(t)})" for t in part]
+            extra.append("destroy all")
+        extra += ["echo RINGCLOCK DONE", ".endc"]
+        decks[f"{name}_g{g}"] = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
+    logs = run_groups(run, decks, False)
+    out = {}
+    for g, part in enumerate(groups(tags)):
+        log = logs[f"{name}_g{g}"]
+        out.update({t: [figure(log, f"mcdc_{j}_{t}") for j in range(len(points))] for t in part})
+    return out
 
 
 def pump_mismatch(run, lsb_nom):
@@ -406,7 +458,7 @@ def bench_pump(run):
     # DC checks (leakage, supply) in the deck's own control block
     # without the deck's rshunt: its 10 G a node read as 1.1 nS on VCTRL (0.63 nA at 0.55 V, tt);
     # the transients keep it (their operating points with kit cells need it, known-traps)
-    text = re.sub(r"(?im)^\.options\s+rshunt=\S+\s*$", "", deck("tb_sscp"), count=1)
+    text = re.sub(r"(?im)^\.options\s+rshunt=\S+\s*$", ".options noopiter", deck("tb_sscp"), count=1)
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
         text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
     log = run.ngspice("pump_dc", text, minutes=5, transient=False)

@@ -117,3 +117,12 @@ def test_read_sweep_reads_and_rejects(tmp_path):
             pump.read_sweep(bad)
     with pytest.raises(measure.MeasureError):
         pump.read_sweep(tmp_path / "none.txt")
+
+
+def test_groups_keep_every_pump_once_with_the_matched_one_first():
+    tags = ["nom"] + [f"m{k}" for k in range(30)]
+    parts = pump.groups(tags)
+    assert parts[0][0] == "nom"
+    assert [t for p in parts for t in p] == tags
+    assert all(0 < len(p) <= pump.GROUP for p in parts)
+    assert pump.groups(["nom"]) == [["nom"]]

@@ -1088,6 +1088,39 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   at the fall, into DMP), Nh4n 2 fins, Rp3 7.8k: scratch-deck zeros +8.2 mV tt, -13.0 ff_hot
   (22 mV spread left over corners). Not kept: the pump bench's pulsed run then stopped at
   PEN's first rise at tt (timestep too small at vout#branch, trap with klu, 10 ps).
+- **Pulsed offset, second attempt (R5-1, not fixed).** The down dump switch on ONBB = not ON
+  (five inverters, no other change): the tt deck's operating point needed source stepping (both
+  gmin methods failed) and the run stopped at PEN's first rise, "timestep too small ... vbn",
+  with trap at 10 and 5 ps, gear at 10 ps, itl4 100, reltol 1e-4 or 1 fF on ONBB; VCTRL held
+  through 100 ohm and 100 fF passed the edge but ran about 40x slower (scratch decks). Dump
+  switches of the other type (PMOS on ON for the down path, NMOS on ONB for the up: no gap and
+  no new node) ran cleanly but left the zero at +24.4 mV with gm16 2.31 uA/V and linearity 0.873:
+  W4 parks at 0.075 V (the PMOS passes no low level). Not kept. Left: U4 and W4 park at 0.426 and
+  0.286 V against VCTRL 0.35 V and share charge with it at every rise; a dump held at VCTRL's
+  level would remove that and the small codes' error.
+- **Pump bench CPU (R5-14).** Symptom: 385 CPU-s at tt (`signoff sim`, one deck at a time).
+  Cause: the seeds' 31 pumps in one deck cost 2.3 CPU-s a pump and cycle against 1.5 in a deck
+  of 8 (every step iterates the whole matrix while any pump switches), and each operating point
+  began with a 100-iteration Newton that never converged before gmin stepping. Fix: the seeds in
+  decks of 8 pumps, two side by side, and `noopiter` in every pump deck: 309 CPU-s at tt, 322 at
+  ss_hot; matched figures unchanged, seeds' figures within numerical noise (tt gm 3 sigma 51.95
+  -> 52.00 %, post-null offset 0.835 -> 0.902 %; ss_hot 33.65 -> 33.69, 1.137 -> 1.152). Tried: a
+  40-50 ps largest step (gear, 40 ps PEN edges) stopped at PEN's first edge; 50 ps with 10 ps
+  breakpoints round each pulse ran (23 against 30 s) but moved gm16 0.3 % and the null step 3 %:
+  not kept. Left: 3 cycles of 31 pumps at 400 steps a cycle (the 10 ps cap), about 60 %.
+- **Full scale at ss (R5-8, not fixed).** ss_hot's two signs average 0.419 uA (0.3672 and
+  0.4706): even with a zero offset it misses 0.45. Its gm16 1.454 uA/V is 0.775 of tt's: 1/1.2
+  by design (rscale), 0.945 from the DC gain (the pair's 2/gm and the up path's headroom at
+  0.665 V) and 0.98 from the duty. 0.45 uA needs about 1.56 uA/V at ss_hot with tt held at
+  1.85-1.88 (R6-5): the loss outside rscale must halve. Not attempted in this session.
+- **Gain mismatch (R2-1, analysis, no third attempt).** 23-93 % at 3 sigma against 3 %. The
+  mirrors' twelve lines (D1, D2, N3, P3 and slice 4's up and down stacks) carry the spread; 3 %
+  at 3 sigma needs each under about 0.3 % at 15 mV, an effective overdrive plus degeneration of
+  about 5 V, which 0.665 V cannot hold. Only a per-die gain measurement reaches it: the trim
+  (rtl/bw_trim.sv) already sets PCODE from the pump's gain counted through PCAL, so the loop sees
+  the post-trim spread (the model bench's mismatch rows); the row as locked judges the raw
+  pump at code 16.
+
 ## Model bench on the R5 blocks (R6-5, R5-2, R5-3, R5-14)
 
 - Pulsed pump run stopped at PEN's first edge (timestep too small, trouble at VBN) with
