@@ -25,7 +25,7 @@ KIT_USED = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 LIN_RANGE_V = 0.25     # half-width of the range pump_linearity judges: the offset row's unit
 DV_GM = 0.05           # gm from +-50 mV (the pump is linear to 0.3 %)
 T_MAX = 10e-12         # largest time step: at 20 ps and above ngspice stopped at PEN's edges (tt)
-GROUP = 8              # pumps a seeds' deck: 31 in one deck cost 2.3 CPU-s a pump-cycle, 8 cost 1.5
+GROUP = 8              # pumps a seeds' deck: first transient 133 CPU-s in one deck, 104 in four (tt)
 PAR_DECKS = 2          # seeds' decks run side by side
 
 

@@ -133,6 +133,8 @@ Currents are averages over a 4 ns cycle with PEN one 0.25 ns pulse. VSP > VSN ch
 
 "-": not copied from that run's log. Open: pump_full_scale at the ss corners and
 pump_gain_mismatch (signoff/pending); the matched zero's cause is in doc/failures.md.
+The bench's seeds run in four decks of 8 pumps (tt: gm 3 sigma 52.00 %, post-null offset
+0.902 %; ss_hot 33.69 %, 1.152 %; ff_cold 65.39 %, 1.47 %); it costs 309-327 CPU-s a corner.
 
 ## lpf
 Ports `VCTRL FRC1 FRC0 PRE PCAL VLO VMID VHI VDD VSS`. R 10k and a series transmission gate

@@ -1098,16 +1098,20 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   W4 parks at 0.075 V (the PMOS passes no low level). Not kept. Left: U4 and W4 park at 0.426 and
   0.286 V against VCTRL 0.35 V and share charge with it at every rise; a dump held at VCTRL's
   level would remove that and the small codes' error.
-- **Pump bench CPU (R5-14).** Symptom: 385 CPU-s at tt (`signoff sim`, one deck at a time).
-  Cause: the seeds' 31 pumps in one deck cost 2.3 CPU-s a pump and cycle against 1.5 in a deck
-  of 8 (every step iterates the whole matrix while any pump switches), and each operating point
-  began with a 100-iteration Newton that never converged before gmin stepping. Fix: the seeds in
-  decks of 8 pumps, two side by side, and `noopiter` in every pump deck: 309 CPU-s at tt, 322 at
-  ss_hot; matched figures unchanged, seeds' figures within numerical noise (tt gm 3 sigma 51.95
-  -> 52.00 %, post-null offset 0.835 -> 0.902 %; ss_hot 33.65 -> 33.69, 1.137 -> 1.152). Tried: a
+- **Pump bench CPU (R5-14, not met).** Symptom: 266-385 CPU-s a corner (`signoff sim`, shared
+  machine). Cause: three transient cycles of 31 pumps at 400 steps a cycle (the 10 ps cap), the
+  whole matrix iterated while any pump switches, and every operating point began with a
+  100-iteration Newton that never converged before gmin stepping. Fix: `noopiter` in every pump
+  deck and the seeds in decks of 8, two side by side (same decks timed one after another: the
+  seeds' first transient 133 -> 104 CPU-s at tt, 91 -> 94 at ss_hot; their first operating
+  points 19.9 -> 15.3 at ss_hot). Whole bench, base against this (each run once, load varying):
+  tt 385 / 309, ss_hot 266 / 322, ff_cold 361 / 327 CPU-s; matched figures unchanged, the
+  seeds' within numerical noise (gm 3 sigma tt 51.95 -> 52.00 %, ss_hot 33.65 -> 33.69, ff_cold
+  65.41 -> 65.39; post-null offset 0.835 -> 0.902, 1.137 -> 1.152, 1.649 -> 1.47 %). Tried: a
   40-50 ps largest step (gear, 40 ps PEN edges) stopped at PEN's first edge; 50 ps with 10 ps
   breakpoints round each pulse ran (23 against 30 s) but moved gm16 0.3 % and the null step 3 %:
-  not kept. Left: 3 cycles of 31 pumps at 400 steps a cycle (the 10 ps cap), about 60 %.
+  not kept. Left: the transient cycles, about 60 %; the null search's operating points could run
+  as one DC sweep a deck (a second point from the first's solution: 4.1 -> 1.9 CPU-s, 8 pumps).
 - **Full scale at ss (R5-8, not fixed).** ss_hot's two signs average 0.419 uA (0.3672 and
   0.4706): even with a zero offset it misses 0.45. Its gm16 1.454 uA/V is 0.775 of tt's: 1/1.2
   by design (rscale), 0.945 from the DC gain (the pair's 2/gm and the up path's headroom at
