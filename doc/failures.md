@@ -686,6 +686,21 @@ its 10 kohm during the step), not kept.
   4.4641 -> 4.4633 GHz, overlap 8.206 -> 8.208 and 8.575 -> 8.577 %, Kvco at 4 GHz
   1.8743 -> 1.8736 and 1.9462 -> 1.9461 GHz/V (tt, ss_cold); cover_lo, band_4g same.
 
+## ring bench's CPU on the R5 cell (R5-14)
+
+- **The table read a ring still creeping.** Symptom: the 2.0 ns reads at tt sat +36 to
+  +390 ppm above the same point run 5-8 ns (band 0 at VLO +36, band 16 at VLO +390, band 31
+  at VHI +160); most stopped just under the 200 ppm split gate, the low bands ran to 5-6 ns.
+  Cause: from the kicked operating point each off segment's diode node (XDk: diode on
+  OUT, its switch off, no other DC path) sits at its output's forced level (0.04 or
+  0.29 V) and creeps to the running 0.24 V over about 5 ns, moving f up to 870 ppm (band
+  16 at VLO); on the top bands the kick's charge on VHIG and VBP moves f about 200 ppm for
+  1-2 ns. Fix: bench/ring_tune.sp starts XDk at the level the last point ran at and holds
+  VHIG and VBP by 10 pF for 0.25 ns; the read starts one whole period after the kick.
+  Those three points now read -9, -7 and +39 ppm from their 5-8 ns runs. Tried and not
+  kept: all eight taps started from a running snapshot (band 0 at VLO read +51 to +158 ppm
+  through 2.5 ns; the loads' held nodes start off their running level).
+
 ## Logic bench at the model bench's gains (bench/logic_tb/plant.py, RTL)
 
 `python3 bench/logic.py --case cold_start --params tests/cases/model_params_<corner>.json
