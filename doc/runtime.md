@@ -181,7 +181,7 @@ Newton try (`noopiter`: 299 against 401 iterations, the same table).
 |---|---|---|
 | tt: CPU (load) | 1334.7 s (load about 5) | 794.8 s (load 7-8; ngspice alone 1098.5 s before `noopiter`, load 9-11) |
 | tt: simulated ns, largest split | 168.5, 192.8 ppm | 105.0, 58.0 ppm |
-| ss_cold: CPU | see below | 1085.3 s (ring_sweep_cpu_s 1065.1; load 7-9) |
+| ss_cold: CPU | 1400.3 s (load about 7; the same table as the CI rehearsal) | 1085.3 s (ring_sweep_cpu_s 1065.1; load 7-9) |
 | ss_cold: simulated ns, largest split | 182.8, 192.1 ppm (CI rehearsal) | 137.3, 169.4 ppm |
 
 Figures before -> after, tt: cover 1.6136-6.1555 -> 1.6136-6.1547 GHz, overlap 7.598 ->
