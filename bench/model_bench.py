@@ -4,16 +4,19 @@ bandwidth trim as rtl/bw_trim.sv runs it and the sampled loop model for N = 12 t
 matched and over mc_samples fixed seeds of threshold mismatch.
 
 Measured here (schematic, this corner's header and netlist):
-  ring      f(BAND, VCTRL) at VMID for the band search, at VLO, VMID and VHI in each band
-            the search can pick, and at each lock point -+ DV_LOCAL (bench/tb_model_ring.sp,
-            one ngspice process in pipe mode): the band's parabola, the local Kvco
+  ring      f(BAND, VCTRL) at VMID for the band search, at VMID -+ CAL_DV in the bands
+            picked at N = 12, 14, 16, and at each lock point -+ DV_LOCAL (bench/tb_model_ring.sp,
+            one ngspice process in pipe mode): the band's monotone cubic, straight past its
+            points to VLO and VHI, the local Kvco; every point and seed starts its operating
+            point from the ring deck's own (band 16, VMID) as .nodeset
   A_d       the sampler on the real tap (sspd on P0/N0, held in track): the slope of VSP -
             VSN where it crosses, times T / 2 pi, and the held wave over a period, whose
             peaks the trim's search reads; CK's rise after the crossing the loop locks on
   pump      sscp's current at DC (PEN high) against VSP - VSN for each slice, with PCAL at
             +-VDD/7 and at two null codes (bench/tb_model_fllcp.sp, one deck a die); for the
             matched die the same pump with PEN pulsed, one ring period a reference cycle,
-            gives the average over a cycle against the DC current and the charge's centre
+            from the DC deck's state, gives the average over a cycle against the DC current
+            and the charge's centre
   filter    R, C1, C2 and Rcal of ip/lpf.sp as the netlist states them (Rcal with the
             VMID tap's RCAL_TAP)
   helper    fllcp's up and down currents at VMID (the same deck)
@@ -468,8 +471,14 @@ def read_sweep(path, names):
     return out
 
 
+EXTRAP_SPAN = 0.05             # V: the chord a band's curve continues along past its points
+
+
 class BandCurve:
-    """One band's f(VCTRL): monotone cubic (PCHIP) through its measured points."""
+    """One band's f(VCTRL): monotone cubic (PCHIP) through its measured points; past them a
+    line along the chord from the end point to the nearest point EXTRAP_SPAN or more in
+    (PCHIP's own end cubic, on the 1.5 mV between a lock point's +20 mV and VMID + 0.1 V,
+    fell from 4.04 to 1.40 GHz at VHI at ff_cold)."""
 
     def __init__(self, points):
         pts = sorted(dict(points).items())
@@ -477,14 +486,23 @@ class BandCurve:
             raise ValueError("a band needs three points for its curve")
         v, f = (np.array(x, dtype=float) for x in zip(*pts))
         self.v, self.f = v, f
-        self.p = PchipInterpolator(v, f, extrapolate=True)
+        self.p = PchipInterpolator(v, f, extrapolate=False)
         self.dp = self.p.derivative()
+        lo = next((j for j in range(1, len(v)) if v[j] - v[0] >= EXTRAP_SPAN), len(v) - 1)
+        hi = next((j for j in range(len(v) - 2, -1, -1) if v[-1] - v[j] >= EXTRAP_SPAN), 0)
+        self.ends = ((v[0], f[0], (f[lo] - f[0]) / (v[lo] - v[0])),
+                     (v[-1], f[-1], (f[-1] - f[hi]) / (v[-1] - v[hi])))
+
+    def _end(self, v):
+        return self.ends[0] if v < self.v[0] else self.ends[1] if v > self.v[-1] else None
 
     def __call__(self, v):
-        return float(self.p(v))
+        end = self._end(v)
+        return float(self.p(v)) if end is None else float(end[1] + end[2] * (v - end[0]))
 
     def slope(self, v):
-        return float(self.dp(v))
+        end = self._end(v)
+        return float(self.dp(v)) if end is None else float(end[2])
 
 
 class ShapedCurve:
@@ -844,25 +862,82 @@ def tap_note(path):
     return f"; P0 - N0 {1e3 * np.mean(tap):+.0f} mV mean, {1e3 * np.ptp(tap):.0f} mV peak to peak"
 
 
+STATE_BAND = 16               # the ring's operating-point deck: the middle band at VMID
+# nodes the nodesets leave alone: those a point's sources set, the kick's, device-internal nodes
+STATE_SKIP = re.compile(r"^(b[0-4]s?|vcs|vctrl|p0|n0)$|#")
+
+
+def read_state(path):
+    """Node voltages at the first point of an ascii rawfile (ngspice `write` with filetype
+    ascii): {node: V}, voltages only. Raises on a file that is not one, a missing point or
+    a value that is not a finite number."""
+    p = Path(path)
+    if not p.is_file():
+        raise measure.MeasureError(f"{p}: no such file")
+    lines = p.read_text(errors="replace").splitlines()
+    try:
+        nvar = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        k = lines.index("Variables:")
+        head = [lines[k + 1 + j].split() for j in range(nvar)]
+        vals = lines.index("Values:")
+        first = [lines[vals + 1].split()[1]] + [lines[vals + 1 + j].strip() for j in range(1, nvar)]
+        values = [float(x) for x in first]
+    except (StopIteration, ValueError, IndexError):
+        raise measure.MeasureError(f"{p}: not an ascii rawfile with one point at least") from None
+    if not all(math.isfinite(x) for x in values):
+        raise measure.MeasureError(f"{p}: NaN or inf in the first point")
+    out = {}
+    for (_, name, kind, *_), v in zip(head, values):
+        m = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and m:
+            out[m.group(1)] = v
+    if not out:
+        raise measure.MeasureError(f"{p}: no node voltages")
+    return out
+
+
+def nodesets(state, skip=STATE_SKIP):
+    """.nodeset lines from a state {node: V}, less the nodes `skip` matches."""
+    return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(state.items()) if not skip.search(n))
+
+
+def with_lines(text, lines):
+    """A deck with `lines` added just before its .end."""
+    return re.sub(r"(?im)^\.end\s*$", lambda _: lines + "\n.end", text, count=1)
+
+
+def ring_state(run, vmid):
+    """The matched ring's operating point with the kick held (.ic, as each point's transient
+    starts) at STATE_BAND and VMID, from its own deck: .nodeset lines for every other
+    point's and each seed's operating point, which then starts beside its solution (at
+    ss_cold band 26's operating point was not found from scratch: gmin and source stepping
+    failed, trouble at VSW)."""
+    body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+    cmds = ["set filetype=ascii", *point_commands(STATE_BAND, vmid, "", run.vdd)[:6],
+            "tran 1p 2p 0 1p", "write ring_state.raw", "destroy all", "echo RINGCLOCK DONE"]
+    run.ngspice("ring_state", with_lines(body, ".control\n" + "\n".join(cmds) + "\n.endc"), minutes=5)
+    return read_state(run.dir / "ring_state.raw")
+
+
 class MatchedRing:
     """The matched ring at this corner in one ngspice process (pipe mode): points on demand."""
 
-    def __init__(self, run, vlo, vmid, vhi):
+    def __init__(self, run, vlo, vmid, vhi, state=""):
         self.run, self.vlo, self.vmid, self.vhi = run, vlo, vmid, vhi
         self.points, self.files, self.k = {}, {}, 0
-        body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+        body = with_lines((ROOT / "bench" / "tb_model_ring.sp").read_text(), state)
         text = re.sub(r"(?im)^\.end\s*$", ".control\nset wr_singlescale\nset wr_vecnames\necho RINGCLOCK READY\n.endc\n.end",
                       body, count=1)
         self.pipe = NgspicePipe(run, "ring_matched", text, minutes=20)
         self.pipe.wait("RINGCLOCK READY")
 
-    def measure(self, pts, need_curve=False):
+    def measure(self, pts, need_curve=False, stop=RING_STOP):
         for pt in dict.fromkeys(pts):
             if pt in self.points and (self.points[pt][1] is not None or not need_curve):
-                continue       # a point run again for its curve: the same run, its frequency unchanged
+                continue       # a point run again for its curve: read again to RING_STOP
             self.k += 1
             path = f"ring_matched_{self.k:03d}.txt"
-            self.pipe.send(point_commands(*pt, path, self.run.vdd) + [f"echo RINGCLOCK MARK {self.k}"])
+            self.pipe.send(point_commands(*pt, path, self.run.vdd, stop) + [f"echo RINGCLOCK MARK {self.k}"])
             self.pipe.wait(f"RINGCLOCK MARK {self.k}")
             self.files[pt] = path
             try:
@@ -932,25 +1007,60 @@ def pump_control(name, vdd, pulsed=False):
         for o, tag in ((ONULL_MID + NULL_PROBE, "hi"), (ONULL_MID - NULL_PROBE, "lo")):
             c += [*null(o), sweep, f"wrdata {name}_null{tag}.txt i(Vcp)", "destroy all"]
         c += null(ONULL_MID)
-        tref = 1 / F_REF
-        # the pulsed runs' operating point with PEN low, as the pulse starts (with PEN's DC
-        # value high, ss_cold stopped at the initial time point: trouble at VBN)
-        c += ["alter Vpen dc = 0"]
-        for n in PULSE_N:
-            width = 1 / (n * F_REF) - PULSE_RISE
-            c += [f"alter @Vpen[pulse] = [ 0 {vdd:.4f} 1e-9 {PULSE_RISE:.3e} {PULSE_RISE:.3e} {width:.4e} {tref:.4e} ]"]
-            for j, vin in enumerate(PULSE_VIN):
-                c += [f"alter Vin dc = {vin}", f"tran 2p {1e-9 + 2 * tref:.4e} 0 20p",
-                      f"wrdata {name}_pulse{n}_{j}.txt i(Vcp)", "destroy all"]
+        # the pulsed runs' start: this state (code 16, no null, PEN high), written for pulse_control
+        c += ["set filetype=ascii", "op", f"write {name}_state.raw", "destroy all"]
     c += ["echo RINGCLOCK DONE", ".endc"]
     return c
 
 
-def pump_deck(name, vdd, vc, vcm, pulsed=False, seed=None):
+def pulse_control(name, vdd):
+    """The matched pump's pulsed runs (sscp at code 16, PEN one ring period a reference cycle,
+    at PULSE_N and PULSE_VIN), each from the state the DC deck wrote (.ic, uic): at ss_cold
+    the transient's own operating point was found with PEN neither low nor high (trouble at
+    VBN), though every DC operating point of the same deck was; the first reference cycle
+    settles, the second is read."""
+    tref = 1 / F_REF
+    c = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for n in PULSE_N:
+        width = 1 / (n * F_REF) - PULSE_RISE
+        c += [f"alter @Vpen[pulse] = [ 0 {vdd:.4f} 1e-9 {PULSE_RISE:.3e} {PULSE_RISE:.3e} {width:.4e} {tref:.4e} ]"]
+        for j, vin in enumerate(PULSE_VIN):
+            c += [f"alter Vin dc = {vin}", f"tran 2p {1e-9 + 2 * tref:.4e} 0 20p uic",
+                  f"wrdata {name}_pulse{n}_{j}.txt i(Vcp)", "destroy all"]
+    return c + ["echo RINGCLOCK DONE", ".endc"]
+
+
+# Newton from the nodesets first: the decks' noopiter goes straight to gmin stepping, which at
+# ss_cold failed from them (seed 19's ring, seed 14's pump: trouble at VSW, VBN)
+OP_FIRST_TRY = ".options noopiter=0"
+PUMP_SKIP = re.compile(r"#|^pen$")
+
+
+def pump_deck(name, vdd, vc, vcm, pulsed=False, seed=None, state="", ics=None):
+    """One die's pump deck: with `state` (.nodeset lines) Newton tried first from them; with
+    `ics` (a state {node: V}) the matched pulsed runs from it, else the DC analyses of
+    pump_control."""
     text = deck("tb_model_fllcp", vc=f"{vc:.4f}", vcm=f"{vcm:.4f}")
     if seed is not None:
         text = seed_cells(text, seed, PUMP_CALLS)
-    return re.sub(r"(?im)^\.end\s*$", "\n".join(pump_control(name, vdd, pulsed)) + "\n.end", text, count=1)
+    if ics is not None:
+        lines = "\n".join(f".ic v({n})={v:.6g}" for n, v in sorted(ics.items()) if not PUMP_SKIP.search(n))
+        control = pulse_control(name, vdd)
+    else:
+        lines, control = ("\n".join([state, OP_FIRST_TRY]) if state else ""), pump_control(name, vdd, pulsed)
+    return with_lines(text, lines + "\n" + "\n".join(control))
+
+
+def bias_nodesets(state):
+    """.nodeset lines for the pump deck's bias (instance Xb, its outputs at the top) from the
+    ring deck's state (instance Xbias)."""
+    out = {}
+    for n, v in state.items():
+        if n.startswith("xbias."):
+            out["xb." + n[len("xbias."):]] = v
+        elif n in ("vlo", "vmid", "vhi", "vsw", "vbn"):
+            out[n] = v
+    return nodesets(out)
 
 
 def small_slices(matched_bits, group_m, group_s, vins=GROUP_VIN):
@@ -1058,7 +1168,9 @@ def bench_model(run):
     r_filt, c1, c2 = filter_values(netlist, 1.0, 1.0)
 
     # ---- the matched ring: the bands the search can pick, their parabolas, the lock points
-    ring = MatchedRing(run, vlo, vmid, vhi)
+    ring_op = ring_state(run, vmid)
+    state = nodesets(ring_op) + "\n" + OP_FIRST_TRY
+    ring = MatchedRing(run, vlo, vmid, vhi, state)
     try:
         ring.measure([(8, vmid), (16, vmid), (24, vmid)])
         picked = ring.search()
@@ -1104,18 +1216,39 @@ def bench_model(run):
             + mismatch_copies(with_ring, MC_CELLS, sigma, np.random.default_rng(MC_SEED0 + k), f"m{k}"))
 
     # ---- each die's pump deck (the matched one pulsed too), each seed's ring at the 4.0 GHz lock point
-    ring_body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+    plain_body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
+    ring_body = with_lines(plain_body, state)
     decks = {"pump": pump_deck("pump", vdd, vmid, cm, pulsed=True)}
     decks.update({f"pump_m{k}": pump_deck(f"pump_m{k}", vdd, vmid, cm, seed=k) for k in range(samples)})
     ring_calls = {"Xbias": "bias", "Xring": "ring", "Xpd": "sspd", "Xpdd": "sspd"}
     ctl = ".control\nset wr_singlescale\nset wr_vecnames\n{}\necho RINGCLOCK DONE\n.endc\n.end"
-    for k in range(samples):
+
+    def seed_ring(k, body):
         cmds = "\n".join(point_commands(*lock[16], f"ring_m{k}.txt", vdd, SEED_STOP))
-        decks[f"ring_m{k}"] = re.sub(r"(?im)^\.end\s*$", ctl.format(cmds), seed_cells(ring_body, k, ring_calls), count=1)
+        return re.sub(r"(?im)^\.end\s*$", ctl.format(cmds), seed_cells(body, k, ring_calls), count=1)
+
+    decks.update({f"ring_m{k}": seed_ring(k, ring_body) for k in range(samples)})
     failed = seed_decks(run, decks, minutes=10)
+    # a deck with no operating point runs once more: a seed's ring from scratch (gmin
+    # stepping: seeds 16 and 24 at ss_cold), a pump from bias's nodesets, Newton first (at tt
+    # six seeds' pump zeros moved 13-127 mV when every pump deck started so)
+    again = [name for name in decks if failed[name]]
+    if again:
+        print(f"# no operating point in {', '.join(again)}: run again")
+        bias = bias_nodesets(ring_op)
+        retry = {}
+        for name in again:
+            k = None if name == "pump" else int(name.rsplit("_m", 1)[1])
+            retry[name] = (seed_ring(k, plain_body) if name.startswith("ring") else
+                           pump_deck(name, vdd, vmid, cm, pulsed=name == "pump", state=bias, seed=k))
+        failed.update(seed_decks(run, retry, minutes=10))
     print(f"# pump decks and seed rings: {len(decks)} decks, {cpu_seconds() - cpu0:.0f} CPU-s so far")
     if failed["pump"]:
         raise BenchError(f"the matched pump deck: {failed['pump']}; see {run.dir / 'pump.log'}")
+    pulse_deck = pump_deck("pump", vdd, vmid, cm, ics=read_state(run.dir / "pump_state.raw"))
+    failed = dict(failed, **seed_decks(run, {"pump_pulse": pulse_deck}, minutes=10, jobs=1))
+    if failed["pump_pulse"]:
+        raise BenchError(f"the matched pump's pulsed runs: {failed['pump_pulse']}; see {run.dir / 'pump_pulse.log'}")
     pf = pump_figures(run, "pump", pulsed=True)
     rcal = (filter_values(netlist, rscale, cscale, ("Rcal",))[0] + RCAL_TAP * rscale)
     dc16 = [float(np.interp(v, *pf["bits"][16])) for v in PULSE_VIN]

@@ -281,6 +281,19 @@ def test_band_curve_and_lock_point():
         mb.BandCurve([(0.2, 1.0), (0.3, 2.0)])
 
 
+def test_band_curve_goes_straight_past_clustered_end_points():
+    # ff_cold's band 5: the lock point +20 mV sits 1.5 mV past VMID + 0.1 V
+    pts = [(0.2675, 3.5673e9), (0.3675, 3.8132e9), (0.429, 3.9695e9), (0.449, 4.0089e9),
+           (0.4675, 4.0409e9), (0.469, 4.0438e9)]
+    c = mb.BandCurve(pts)
+    chord = (4.0438e9 - 3.8132e9) / (0.469 - 0.3675)    # to VMID, the first point 50 mV in
+    assert c(0.5145) == pytest.approx(4.0438e9 + chord * 0.0455, rel=1e-9)
+    assert c.slope(0.5) == pytest.approx(chord, rel=1e-9)
+    low = (3.8132e9 - 3.5673e9) / 0.1
+    assert c(0.2205) == pytest.approx(3.5673e9 - low * 0.047, rel=1e-9)
+    assert mb.lock_vctrl(c, 4.0e9, 0.2205, 0.5145) == pytest.approx(0.4444, abs=1e-3)
+
+
 def test_band_curves_shape_between_measured_bands():
     lin = lambda f0: [(v, f0 * (1 + 0.5 * (v - 0.35))) for v in (0.21, 0.35, 0.49)]
     curves = mb.band_curves({10: lin(3e9), 20: lin(4e9)}, {10: 3e9, 15: 3.5e9, 20: 4e9}, 0.35)
@@ -460,8 +473,10 @@ def test_pump_control_analyses():
     seed = mb.pump_control("pump_m3", 0.7)
     assert sum(1 for c in seed if c.startswith(("dc ", "op"))) == 4 and not any(c.startswith("tran") for c in seed)
     matched = mb.pump_control("pump", 0.7, pulsed=True)
-    assert sum(1 for c in matched if c.startswith("tran")) == len(mb.PULSE_VIN) * len(mb.PULSE_N)
-    assert matched.index("alter Vpen dc = 0") < matched.index(next(c for c in matched if c.startswith("tran")))
+    assert not any(c.startswith("tran") for c in matched) and "write pump_state.raw" in matched
+    pulses = mb.pulse_control("pump", 0.7)
+    trans = [c for c in pulses if c.startswith("tran")]
+    assert len(trans) == len(mb.PULSE_VIN) * len(mb.PULSE_N) and all(c.endswith(" uic") for c in trans)
 
 
 def write_pump_files(folder, name, g16, z, up, dn, group_scale=1.0):
@@ -521,6 +536,66 @@ def test_pump_figures_from_files(tmp_path):
 # ---------------------------------------------------------------- log judge
 
 RAN = "No. of Data Rows : 501\nRINGCLOCK DONE\n"
+
+
+RAW = """Title: t
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vsw)\tvoltage
+\t2\tv(xring.xb.sa)\tvoltage
+\t3\tv(b3)\tvoltage
+\t4\tvdd#branch\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t3.325e-01
+\t1.5e-01
+\t6.65e-01
+\t-1.0e-04
+
+ 1\t1.0e-12
+\t3.3e-01
+\t1.4e-01
+\t6.65e-01
+\t-1.0e-04
+"""
+
+
+def test_read_state_first_point_voltages(tmp_path):
+    (tmp_path / "s.raw").write_text(RAW)
+    got = mb.read_state(tmp_path / "s.raw")
+    assert got == {"vsw": 0.3325, "xring.xb.sa": 0.15, "b3": 0.665}
+    lines = mb.nodesets(got).splitlines()
+    assert lines == [".nodeset v(vsw)=0.3325", ".nodeset v(xring.xb.sa)=0.15"]   # b3 is a point's own
+    deck = mb.with_lines("t\nR1 a 0 1\n.end\n", "\n".join(lines))
+    assert deck.splitlines()[-1] == ".end" and ".nodeset v(vsw)=0.3325" in deck
+
+
+def test_read_state_garbled(tmp_path):
+    for text in ("", RAW.replace("Values:", "Valeurs:"), RAW.replace("3.325e-01", "x"),
+                 RAW.replace("1.5e-01", "nan")):
+        (tmp_path / "g.raw").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            mb.read_state(tmp_path / "g.raw")
+    with pytest.raises(measure.MeasureError):
+        mb.read_state(tmp_path / "none.raw")
+
+
+def test_bias_nodesets_rename_the_instance():
+    got = mb.bias_nodesets({"xbias.r1": 0.2, "vbn": 0.3, "xring.xb.sa": 0.1, "xbias.n#di": 0.0})
+    assert got.splitlines() == [".nodeset v(vbn)=0.3", ".nodeset v(xb.r1)=0.2"]
+
+
+def test_pump_deck_dc_and_pulsed_parts():
+    dc = mb.pump_deck("pump", 0.7, 0.35, 0.17, pulsed=True, state=".nodeset v(vbn)=0.3")
+    assert ".nodeset v(vbn)=0.3" in dc and mb.OP_FIRST_TRY in dc and "\ntran " not in dc
+    plain = mb.pump_deck("pump_m2", 0.7, 0.35, 0.17)
+    assert ".nodeset" not in plain and mb.OP_FIRST_TRY not in plain
+    pulsed = mb.pump_deck("pump", 0.7, 0.35, 0.17, ics={"vbn": 0.3, "pen": 0.7, "xp.a#di": 0.1})
+    assert ".ic v(vbn)=0.3" in pulsed and ".ic v(pen)" not in pulsed and "#di" not in pulsed
+    assert pulsed.count(" uic") == len(mb.PULSE_VIN) * len(mb.PULSE_N) and pulsed.rstrip().endswith(".end")
 
 
 def test_judge_log_accepts_a_later_stepping():

@@ -1131,7 +1131,30 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   point with PCAL high at ss_cold is open for lpf's designer.
 - At ss_cold the matched pump deck's pulsed runs stop at their first time point (trouble at
   VBN), with PEN's DC value low as well as high, gear or trap, 5-20 ps steps; one DC
-  analysis of the matched deck failed too. The model bench has no figure at ss_cold. Open.
+  analysis of the matched deck failed too. Fix (below): the pulsed runs from the DC deck's
+  state.
+- At ss_cold the matched ring stopped at band 26's operating point (gmin, true gmin and
+  source stepping failed, trouble at VSW; seven other bands had solved), and with that
+  fixed seed 19's ring and seed 14's pump found none (VSW, VBN). Cause: each point's
+  operating point from scratch, and noopiter sent even a good start straight to gmin
+  stepping. Fix: one operating point of the ring deck (band 16, VMID, the kick held) as
+  .nodeset for every ring point and seed, Newton tried first; a pump deck with no
+  operating point runs once more from bias's nodes so set; the pulsed runs start from the
+  DC deck's state at code 16, PEN high (.ic, uic). The bench now ends at ss_cold.
+- Every pump deck started from bias's nodesets moved six tt seeds' pump zeros by 13-127 mV
+  (seed 0: -40.2 to +86.5 mV; the matched pump and the seeds' rings unchanged): the DC
+  point a seed's pump deck finds depends on where Newton starts. Only a deck that finds
+  none is so started now. Open: whether sscp has two DC points there (not traced).
+- At ff_cold ka_nom stopped: "band 5 does not reach 4.00 GHz inside VLO..VHI", though band
+  5 gives 4.009 GHz at 0.449 V. Cause: the band's PCHIP extrapolated its end cubic, fitted
+  over the 1.5 mV between VMID + 0.1 V and the lock point + 20 mV, out to VHI: 1.40 GHz
+  there. Fix: a straight chord past the end points (to the first point 50 mV in); band 5
+  then locks at 0.444 V (ff_cold). Measuring the bands at VLO and VHI as well (six points,
+  about 36 CPU-s) moved tt's band 10 curve enough that its beat search at N = 13 (one
+  counter phase) fell into a limit cycle (ONULL 131/134); not kept.
+- KLU in the ring decks (the same seed ring as Sparse to 1 ppb, about 5 % less CPU) lost
+  ff_cold's band 4 operating point (true gmin stepping singular at a ring cell's internal
+  node, source stepping failed); Sparse solves it. Not kept.
 - At ff_cold the band search kept no bit at N = 12 (band 0, never tried), which had no
   VMID point for its curve. Fix: each measured band's VMID point run with its others.
 
