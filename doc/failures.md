@@ -1141,10 +1141,11 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   .nodeset for every ring point and seed, Newton tried first; a pump deck with no
   operating point runs once more from bias's nodes so set; the pulsed runs start from the
   DC deck's state at code 16, PEN high (.ic, uic). The bench now ends at ss_cold.
-- Every pump deck started from bias's nodesets moved six tt seeds' pump zeros by 13-127 mV
-  (seed 0: -40.2 to +86.5 mV; the matched pump and the seeds' rings unchanged): the DC
-  point a seed's pump deck finds depends on where Newton starts. Only a deck that finds
-  none is so started now. Open: whether sscp has two DC points there (not traced).
+- With the straight chord, tt's matched rows hold (17.44-23.23 MHz, 0.623 dB) but the
+  seeds move (misses 2 -> 4, highest 41.10 -> 29.31 MHz): a seed whose null sits far from
+  128 puts the trim's calibration node past VMID + 0.1 V (to the 0.55 V compliance), where
+  no band is measured, so its counts follow the chord, not PCHIP's end cubic. Open: the
+  measured bands at the trim's compliance ends (0.15, 0.55 V), six points a corner.
 - At ff_cold ka_nom stopped: "band 5 does not reach 4.00 GHz inside VLO..VHI", though band
   5 gives 4.009 GHz at 0.449 V. Cause: the band's PCHIP extrapolated its end cubic, fitted
   over the 1.5 mV between VMID + 0.1 V and the lock point + 20 mV, out to VHI: 1.40 GHz
