@@ -108,7 +108,7 @@ def bench_loop(run):
             try:
                 # about 63 CPU-minutes at tt on the R5 blocks (sscmp's threshold DAC alone is
                 # about half its FinFETs): 120 minutes of wall on a shared machine
-                run.ngspice_many({"settle": settle_deck(codes, ph, fit, pcode)}, minutes=120)
+                run.ngspice_many({"settle": settle_deck(codes, ph, fit, pcode, run.corner)}, minutes=120)
             except Exception as error:                     # handed to the main thread
                 failed.append(error)
         side = threading.Thread(target=settle)

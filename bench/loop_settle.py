@@ -19,18 +19,23 @@ SETTLE_NS = 400
 TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-1)
 OSC_ROUT = 1000        # ohm: the tap's output resistance in the settle deck (Rp, Rn)
 OSC_CVCTRL = 1e-15     # F: the ring's VCTRL gates in the settle deck (Cvcg)
-TMAX = "5p"           # the largest step: 50 a 4 GHz cycle (bench/loop_settle.sp)
+# The largest step: 50 a 4 GHz cycle; 3 ps at the ff corners, where the clocked latches
+# regenerate fastest and a 5 ps step ends in a Newton failure the run does not recover
+# from (doc/failures.md, "Settle run stopped at both ff corners")
+TMAX = "5p"
+TMAX_CORNER = {"ff_cold": "3p", "ff_hot": "3p"}
 # The starting phase error, off the tap's falling zero crossing: a quarter of an output
-# cycle. lock_start asks 45 degrees or more; CI's starts fell 0.5 to 7.3 degrees short of
-# their aim (the pump's offset moves the lock point). Past the sampler's linear range (about
-# 45 degrees) the held error saturates and the pull-in charges the plate the longer (from 90
-# degrees 72 % of the held error's integral at tt came before the phase reached 45,
-# doc/failures.md), and the loop's tail (tau about R C1) grows with that charge. A 60-degree
-# start shortens that tail (tt 1.5512 deg against 2.34), but by a milder stimulus, not a
-# better loop, so the bench keeps 90: the tail is the loop's to shorten (R3-7, R4-3).
+# cycle. lock_start asks 45 degrees or more; CI's starts fell 9.5 to 16.7 degrees short of
+# their aim (the lock point's offset; from 60 ss_cold would start at about 43). Past the
+# sampler's linear range (about 45 degrees) the held error saturates and the pull-in
+# charges the plate the longer (from 90 degrees 72 % of the held error's integral at tt
+# came before the phase reached 45, doc/failures.md), and the loop's tail (tau about R C1)
+# grows with that charge. A 60-degree start shortens that tail (tt 1.5512 deg against
+# 2.34), but by a milder stimulus, not a better loop, so the bench keeps 90: the tail is
+# the loop's to shorten (R3-7, R4-3).
 START_DEG = 90
 
-def settle_deck(codes, ph, fit, pcode):
+def settle_deck(codes, ph, fit, pcode, corner="tt"):
     """3. Settle run: behavioural oscillator and divider fitted to this corner's ring and
     divider; the oscillator starts START_DEG off its lock point. The first reference edge
     at 4 ns: at 1 ns, amid the blocks' start from initial conditions, ngspice stopped with
@@ -46,7 +51,7 @@ def settle_deck(codes, ph, fit, pcode):
     text = deck("loop_settle", vc0=f"{ph.vc_lock:.5f}", f0=f"{F_TARGET:.6e}", k1=f"{k1:.6e}",
                 k2=f"{k2:.6e}", phi0=f"{phi0:.6f}", phidiv0=f"{phidiv0:.6f}", vcm=f"{ph.vcm:.5f}",
                 vamp=f"{ph.vamp:.5f}", tdiv=f"{ph.tdiv:.4e}", tref0=f"{tref0:.4e}",
-                tstop=f"{SETTLE_NS}n", tmax=TMAX, pcode=pcode, vsw0=codes["vsw0"],
+                tstop=f"{SETTLE_NS}n", tmax=TMAX_CORNER.get(corner, TMAX), pcode=pcode, vsw0=codes["vsw0"],
                 rout=OSC_ROUT, cvctrl=OSC_CVCTRL, ring_slope=f"{ph.tap_slope:.6e}",
                 tck=f"{ph.d_ck:.4e}", onull=codes["onull"], thr=ph.thr)
     if "bias_op" in codes:

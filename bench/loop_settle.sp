@@ -133,7 +133,7 @@ Crefck refck 0 0.6f
 .param vsw0=0.35
 .ic v(vsw)={vsw0}
 .save v(phi) v(ref) v(vctrl) v(xlpf.plate) v(smp) v(p0) v(n0) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr) v(ck) v(pen)
-* steps of at most tmax (the bench script's 5 ps: 50 a 4 GHz cycle). The cap sets every step
+* steps of at most tmax (the bench script's 5 ps, 3 ps at the ff corners). The cap sets every step
 * between the reference's edges; a larger cap lets a long step into a logic edge of refbuf
 * and Newton then fails at any step ("Timestep too small", node ref: 10, 20 and 40 ps caps,
 * also with REF driven straight, a supply ramp, gear, itl4 = 200 or 50 ps REF edges); trtol

@@ -2,6 +2,7 @@
 held error (bench/measure.py, second review R3-1), and the output phase of the
 behavioural oscillator (bench/loop_settle.py). Closed-form answers."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -193,6 +194,19 @@ def test_deck_param_last_wins(tmp_path):
     with pytest.raises(BenchError, match="no .param tmax"):
         ls.deck_param(deck, "tmax")
 
+
+
+def test_settle_deck_step_cap_by_corner():
+    from types import SimpleNamespace
+    ph = SimpleNamespace(d_hold=113e-12, d_lock=120e-12, tdiv=88e-12, vc_lock=0.427, vcm=0.18,
+                         vamp=0.14, tap_slope=6.6e9, d_ck=60e-12, thr=96)
+    codes = {"vsw0": "0.36750", "onull": 128}
+    fit = np.array([-6.3e8, 2.5e9, 3.1e9])
+    caps = {}
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        text = ls.settle_deck(codes, ph, fit, 18, corner)
+        caps[corner] = re.findall(r"(?m)^\.param tmax=(\S+)$", text)[-1]
+    assert caps == {"tt": "5p", "ss_cold": "5p", "ss_hot": "5p", "ff_cold": "3p", "ff_hot": "3p"}
 
 # --------------------------------------------------------------------------------
 # crossing_slope: the tap's slope at its rising zero crossings (R3-3)

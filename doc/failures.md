@@ -1153,7 +1153,24 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
 - **Settle run from 60 degrees.** model/loop.py (C1 15 pF, x0.8 gain) settles within 1
   degree 320 ns after the first sample from 60 degrees against 376 ns from 90; a 60-degree,
   350 ns settle run is on branch h-top2, not merged (its tt run had not ended at the
-  freeze). The bench keeps 90 degrees and 400 ns.
+  freeze). The bench keeps 90 degrees and 400 ns: the starts fall short of their aim by
+  the lock point's offset (CI rehearsal of 22c1d71 from 90: tt 80.54, ss_cold 73.29,
+  ss_hot 75.79 degrees), so a 60-degree aim gives about 51, 43 and 46 against lock_start's
+  45 on the present sampler.
+- **Settle run stopped at both ff corners.** Symptom: in the CI rehearsal of 22c1d71 the
+  settle run stopped at ff_cold (12.04 ns) and ff_hot (272.2 ns), "Timestep too small",
+  trouble with node ref. Cause, as far as found: Newton fails on a 5 ps step through a
+  clocked latch's decision, and ngspice's OSDI devices start each retry from the failed
+  iterate (no predictor), so every shorter step fails too (then "singular matrix"); the
+  node named is the first one checked. The rehearsal's ff_cold deck cut at 14 ns stopped at
+  12.0425 ns (REFCK rising into vmon and pfd, DIVCK 3 ps ahead of it); without vmon at 8.0425 ns
+  (the same edge), without pfd at 12.4175 ns (refbuf's flops, CK falling, PEN high), gear at
+  4.3475 ns (sscmp deciding at the first PEN), xmu 0.45 at 4.0675 ns, a 4 ps cap at
+  12.167 ns; itl4 = 100 and sscmp's divider in megohm stopped at the same instant as before.
+  Fix: a 3 ps cap at ff_cold and ff_hot (the lock run holds the same blocks at 3 ps at both
+  ff corners); tt and ss stay at 5 ps. `signoff sim ... loop --corner ff_cold` then ran to
+  the end (settle run 3621 s, start 78.599 deg, wander 0.3349 deg, 3.242 ppm, settle_err
+  0.2889 deg), at about 1.7 times the settle run's CPU of a 5 ps cap.
 
 ## sscmp: a megohm written as milliohm (found in the CI rehearsal of commit 22c1d71)
 
