@@ -202,3 +202,13 @@ periods and three read periods; the operating point (about 2 CPU-s, 70 a corner)
 4.0 GHz point's re-run (about 1.3 ns) stay. CPU on this shared machine moves with its
 load (7.9 CPU-s a simulated ns at load 5 before, 7.6 at load 7-8 after), so the cut is
 best read from the simulated ns: -38 % at tt, -25 % at ss_cold.
+
+## Other benches after the cuts of this round (runs by bench, schematic, wscale = 2, machine shared)
+
+| run | CPU | note |
+|---|---|---|
+| pump, `signoff sim ... pump` at tt / ss_hot / ff_cold (seeds in decks of 8 pumps, two side by side; `noopiter`) | 309 / 322 / 327 CPU-s (before 385 / 266 / 361, runs under other loads) | seeds' first transient tt 133 -> 104 CPU-s in back-to-back runs; about 60 % of the bench is three transient cycles of 31 pumps at a 10 ps cap |
+| model, `signoff sim ... model` at ss_cold / ff_cold / tt (both corners now run to the end) | 478 / 444 / 551 CPU-s | a seed ring at ss_cold: about 1.75 CPU-s operating point, 2.75 CPU-s transient |
+| loop, `signoff sim ... loop --corner ff_cold` (the settle run at a 3 ps cap at both ff corners) | 5207 CPU-s (phase 377.9, lock 1518.0, settle about 3500) | 70 min wall; at a 5 ps cap the settle run stopped at 12 ns (doc/failures.md) |
+| loop, settle run profile at tt (400 ns, 5 ps cap) | 81204 points, 97.5 % at the cap; 3.09 Newton iterations a step; device evaluation 80 % of CPU | 1102 FinFETs: sscmp 356, refbuf 278, sscp 138, pfd 132, lpf 74, vmon 74, fllcp 32, sspd 12, bias 6 |
+| loop, `signoff sim ... loop --corner tt` on the ping-pong sspd (branch s3-kick, a scratch copy of its decks; not merged: with the ring bench of this round its sampler stops the ring table at tt, singular matrix at its flops) | about 69 CPU-minutes (phase 294, lock 1357 CPU-s) | |
