@@ -1284,3 +1284,15 @@ ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale
   2889 (ss_hot) to 3729 (ff_hot) and the three corners' bandwidths at 2943 span 8.53-18.01
   MHz, more than 2:1, so no one KA_NOM fits them. Open: a band search that rounds to the
   nearest band (lock within half a band step of VMID), or a ring more linear to VHI.
+
+## sspd ping-pong (R6-1), not merged
+
+- **Ring table stops on the ping-pong sampler.** Symptom: with branch s3-kick's sspd (two
+  hold pairs swapped by two FinFET master-slave flops, the loop at tt on a copy of its decks:
+  correction_sign +1, spur -72.88 dBc, power 2.487 mW) merged onto this round's ring bench,
+  `signoff sim ... ring --corner tt` stopped at its 2nd process ("singular matrix", node
+  n.xpdd.ndy1p, a dummy device whose drain and source are one net) and the model bench's
+  matched ring the same; and decks that hold SMP high let both pairs track (the slaves keep
+  their operating-point state). Cause not traced (the dummy MOS capacitors' lone node under
+  the ring bench's `noopiter` start is the first suspect). Fix: none yet; the merge was
+  taken back and the sampler stays on branch s3-kick.
