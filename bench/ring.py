@@ -5,9 +5,9 @@ corner's 4.0 GHz band and VCTRL, the tap's amplitude and slope (A_d) and one cel
 gain (DC transfer with the replica's VBP, bench/ring_gain.sp) and the load's linearity
 (incremental R over 10-90 % of VSW: base, band segments 4 and 0, bench/tb_ring_load.sp).
 
-Each point runs from its own operating point and kick, started near its running state,
-and is read from one whole period after the kick until at least three periods agree with
-themselves (bench/run.py, ring_sweep): a fast band stops near 1 ns, the slowest near 3 ns. ring_split_ppm_max is the largest gap between the frequency
+Each point runs from its own operating point and kick, read from 1 ns until at least
+three periods agree with themselves (bench/run.py, ring_sweep): a fast band stops at 2 ns,
+the slowest at 4 ns or later. ring_split_ppm_max is the largest gap between the frequency
 over a read's first and second half: the ring had settled that far."""
 import sys
 from pathlib import Path
@@ -15,8 +15,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import measure  # noqa: E402
-from bench.run import (BANDS, F_TARGET, RING_WINDOW, BenchError, band_bits, deck, figure, main,  # noqa: E402
-                       ring_start, ring_sweep, tap_swing, window)
+from bench.run import (BANDS, F_TARGET, BenchError, band_bits, deck, figure, main, read_from,  # noqa: E402
+                       ring_sweep, tap_swing, window)
 
 RING_JOBS = 2          # ngspice processes for the ring's 64-point table (CI has 8 cores, 10 bench runs)
 
@@ -38,8 +38,7 @@ def bench_ring(run):
     # the 4.0 GHz point once more, for the tap's waveform, and one cell's DC gain there
     (_, _, f4, _, t4), = ring_sweep(run, [(band, vc4)], "ring4g")
     wave = measure.read_wrdata(run.dir / "ring4g_000.txt", ["time", "v(p0)", "v(n0)"])
-    t, tap = wave["time"], wave["v(p0)"] - wave["v(n0)"]
-    amp, a_d, _ = tap_swing(t, tap, max(ring_start(t, tap), t4 - RING_WINDOW))
+    amp, a_d, _ = tap_swing(wave["time"], wave["v(p0)"] - wave["v(n0)"], read_from(t4))
     gain_log = run.ngspice("ringgain", deck("ring_gain", **band_bits(band), vc=f"{vc4:.5f}"),
                            minutes=2, transient=True)
     # the load's linearity at that VCTRL: the base, the largest and the smallest segment
@@ -66,7 +65,6 @@ def bench_ring(run):
     print(f"ring_split_ppm_max = {max(abs(s) for _, _, _, s, _ in rows):.1f}")
     print(f"ring_sim_ns = {sum(t for _, _, _, _, t in rows) * 1e9:.1f}")
     print(f"ring_sweep_s = {sum(run.seconds.values()):.1f}")
-    print(f"ring_sweep_cpu_s = {sum(run.ring_cpu.values()):.1f}")   # ngspice user + system, table and 4.0 GHz point
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ ring tuning: the four-stage ring with the loads it has in the loop, one band and
 .include cells.spice
 .include ip/ring.sp
 .param band4=1 band3=0 band2=0 band1=0 band0=0 vc=0.35
-.param xd4=0 xd3=0 xd2=0 xd1=0 xd0=0
 VDD vdd 0 {vdd}
 Xbias vlo vmid vhi vsw vbn vdd 0 bias
 * BAND bits: static logic levels through 1 kohm (the output resistance of a logic driver)
@@ -36,32 +35,8 @@ Cck ck 0 1f
 Cclkp clkp 0 30f
 Cclkn clkn 0 30f
 * the ring's balanced point has a high DC loop gain: 10 Gohm to ground at every node lets
-* the operating point converge (35 pA at 0.35 V); its first Newton try never does (100
-* iterations of about 400), so gmin stepping starts at once
-.options rshunt=1e10 noopiter
+* the operating point converge (35 pA at 0.35 V)
+.options rshunt=1e10
 * a kick to start the ring away from its balanced operating point
 .ic v(p0)=0.3 v(n0)=0.05
-* Start near the running state. An off segment's diode node (XDk: diode on OUT, switch
-* off) floats; from the kicked operating point it sits at its output's level (0.04 or
-* 0.29 V at tt) and creeps to the running 0.24 V over 5 ns, moving f 470 ppm (band 0).
-* The bench sets XDk to the level the last point ran at (0 where the segment is on).
-.ic v(xring.xc0.xd4p)={xd4} v(xring.xc0.xd4n)={xd4} v(xring.xc0.xd3p)={xd3} v(xring.xc0.xd3n)={xd3}
-+ v(xring.xc0.xd2p)={xd2} v(xring.xc0.xd2n)={xd2} v(xring.xc0.xd1p)={xd1} v(xring.xc0.xd1n)={xd1}
-+ v(xring.xc0.xd0p)={xd0} v(xring.xc0.xd0n)={xd0}
-.ic v(xring.xc1.xd4p)={xd4} v(xring.xc1.xd4n)={xd4} v(xring.xc1.xd3p)={xd3} v(xring.xc1.xd3n)={xd3}
-+ v(xring.xc1.xd2p)={xd2} v(xring.xc1.xd2n)={xd2} v(xring.xc1.xd1p)={xd1} v(xring.xc1.xd1n)={xd1}
-+ v(xring.xc1.xd0p)={xd0} v(xring.xc1.xd0n)={xd0}
-.ic v(xring.xc2.xd4p)={xd4} v(xring.xc2.xd4n)={xd4} v(xring.xc2.xd3p)={xd3} v(xring.xc2.xd3n)={xd3}
-+ v(xring.xc2.xd2p)={xd2} v(xring.xc2.xd2n)={xd2} v(xring.xc2.xd1p)={xd1} v(xring.xc2.xd1n)={xd1}
-+ v(xring.xc2.xd0p)={xd0} v(xring.xc2.xd0n)={xd0}
-.ic v(xring.xc3.xd4p)={xd4} v(xring.xc3.xd4n)={xd4} v(xring.xc3.xd3p)={xd3} v(xring.xc3.xd3n)={xd3}
-+ v(xring.xc3.xd2p)={xd2} v(xring.xc3.xd2n)={xd2} v(xring.xc3.xd1p)={xd1} v(xring.xc3.xd1n)={xd1}
-+ v(xring.xc3.xd0p)={xd0} v(xring.xc3.xd0n)={xd0}
-* VHIG and VBP held at their operating point by 10 pF for the kick's first 0.25 ns, then
-* let go over 10 ps: the kick's charge on them otherwise moves f about 200 ppm (band 31).
-* At DC the capacitors are open, so the operating point is the deck's own.
-Cpinh pinh 0 10p
-Bpinh xring.vhig pinh i=v(xring.vhig,pinh)*max(0,min(1,(250p-time)/10p))
-Cpinb pinb 0 10p
-Bpinb xring.vbp pinb i=v(xring.vbp,pinb)*max(0,min(1,(250p-time)/10p))
 .end

@@ -146,15 +146,9 @@ def window(run):
     return got["vlo"], got["vhi"], got["vsw"]
 
 
-def ring_point(band, volt, xd=None):
-    """The commands that set one point (alterparam takes one parameter a command). With xd
-    (volts), each off segment's diode node starts there and each on segment's at 0
-    (bench/ring_tune.sp, XDk)."""
-    values = {**band_bits(band), "vc": f"{volt:.5f}"}
-    if xd is not None:
-        values.update({f"xd{bit}": 0 if on else f"{xd:.4f}" for bit, on in
-                       ((bit, (band >> bit) & 1) for bit in range(5))})
-    return [f"alterparam {key} = {value}" for key, value in values.items()]
+def ring_point(band, volt):
+    """The commands that set one point (alterparam takes one parameter a command)."""
+    return [f"alterparam {key} = {value}" for key, value in {**band_bits(band), "vc": f"{volt:.5f}"}.items()]
 
 
 def ring_deck(steps, last="echo RINGCLOCK DONE"):
@@ -195,14 +189,13 @@ def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):
 
 # ---------------------------------------------------------------- the ring bench's table
 
-# Each point runs from its own operating point and .ic kick: the operating point sets the
-# replica bias loop's VBP for the point at once, whereas a step of VCTRL inside one run
-# leaves that loop 1.3-2 ns to settle (doc/failures.md, ring bench). The deck starts the
-# point near its running state (bench/ring_tune.sp: the off segments' diode nodes at the
-# level the last point ran at, VHIG and VBP held through the kick's first 0.25 ns), so
-# the read starts one whole period after the kick, not at 1 ns (doc/runtime.md). The run
-# pauses where the read will hold RING_PERIODS periods and goes on only until it has
-# settled. The split gate (200 ppm) sits under the 1-4 ns reads' own worst split.
+# Each point runs from its own operating point and .ic kick: the operating point (about
+# 0.6 s of CPU) sets the replica bias loop's VBP for the point at once, whereas a step of
+# VCTRL inside one run leaves that loop 1.3-2 ns to settle, longer than the 1 ns start-up
+# (doc/failures.md, ring bench). The run pauses at looks and goes on only until its read
+# has settled, so a fast band stops at 2 ns; a fixed run had to last for the slowest point.
+# The split gate (200 ppm) sits under the 1-4 ns reads' own worst split (173 ppm at tt,
+# 237 ppm at ss_cold), which no check held before.
 RING_FROM = 1e-9        # start-up from the .ic kick, never read (first edge by 0.6 ns at 1.12 GHz)
 RING_LOOKS = [t * 1e-9 for t in (2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 16.0)]  # the last: the run's end
 # A look reads the last RING_WINDOW of the run (from RING_FROM up to 5 ns): a point still
@@ -211,41 +204,6 @@ RING_LOOKS = [t * 1e-9 for t in (2.0, 2.25, 2.5, 2.75, 3.0, 3.5, 4.0, 5.0, 6.0, 
 RING_WINDOW = 4e-9
 RING_PERIODS = 3        # periods read at least (1.12 GHz, band 0 at VLO, ss_cold: to 3.7 ns)
 RING_SPLIT_PPM = 200.0  # the read's first and second half agree within this: the ring has settled
-RING_START = 0.4e-9     # the read's first edge no earlier: VHIG and VBP let go at 0.25 ns
-RING_FIRST_LOOK = 0.6e-9  # a 6 GHz point's second edge and release are past by then
-RING_LOOK_MIN = 0.05e-9   # a look at least this far past the last
-RING_XD_START = 0.245   # an off segment's running diode node (V), tt, for a pipe's first point
-RING_XD_NODES = [f"v(xring.xc0.xd{bit}{side})" for bit in range(5) for side in "pn"]
-
-
-def ring_start(t, diff):
-    """Where a point's read starts: just before (a quarter period) the tap's second rising
-    zero crossing after the kick, or its first at or past RING_START if that is later. The
-    kick's first period runs 2500-4600 ppm slow and is never read. Raises MeasureError
-    while no such crossing has come."""
-    edges = measure.crossings(t, diff, 0.0, "rise")
-    k = max(1, int(np.searchsorted(edges, RING_START)))
-    if k >= len(edges):
-        raise measure.MeasureError(f"ring_start: {len(edges)} rising crossings, none yet past the kick")
-    return edges[k] - 0.25 * (edges[k] - edges[k - 1])
-
-
-def ring_xd(wave, band, t_from):
-    """The level the off segments' diode nodes ran at over the read (mean of both sides
-    of cell 0's off segments after t_from), for the next point's start; None where every
-    segment is on. Raises MeasureError on a level outside 0..1 V."""
-    off = [bit for bit in range(5) if not (band >> bit) & 1]
-    if not off:
-        return None
-    t = np.asarray(wave["time"], dtype=float)
-    late = t >= t_from
-    if late.sum() < 2:
-        raise measure.MeasureError(f"ring_xd: {late.sum()} samples after {t_from:.3e} s")
-    level = float(np.mean([np.trapezoid(np.asarray(wave[f"v(xring.xc0.xd{bit}{side})"])[late], t[late])
-                           for bit in off for side in "pn"]) / (t[late][-1] - t[late][0]))
-    if not 0.0 <= level <= 1.0:
-        raise measure.MeasureError(f"ring_xd: diode nodes at {level:.3f} V")
-    return level
 
 
 def ring_read(t, diff, t_from):
@@ -371,15 +329,12 @@ class NgspicePipe:
 
 class RingPipe(NgspicePipe):
     """bench/ring_tune.sp in an NgspicePipe: point() sets a (band, VCTRL), resets the
-    circuit and runs it from its operating point and kick, pausing (`stop when`, `resume`)
-    where the read will hold RING_PERIODS periods, until the read has settled; its log is
-    NAME.log. Each point starts its off segments' diode nodes at the level the last point
-    ran at (RING_XD_START for the first)."""
+    circuit and runs it from its operating point and kick to each look of RING_LOOKS in
+    turn (`stop when`, `resume`) until the read has settled; its log is NAME.log."""
 
     def __init__(self, run, name, minutes):
         super().__init__(run, name, ring_deck([], last="echo RINGCLOCK READY"), minutes)
         self.marks = 0
-        self.xd = RING_XD_START
         self.wait("RINGCLOCK READY")
 
     def _send(self, cmds):
@@ -392,51 +347,29 @@ class RingPipe(NgspicePipe):
     def point(self, band, volt, path):
         """Runs one point to the first look at which its read has settled; returns the read
         (f_hz, split_ppm, periods) and the look's time. Raises if it never settles."""
-        names = ["time", "v(p0)", "v(n0)", *RING_XD_NODES]
-        wrdata = f"wrdata {path.name} {' '.join(names[1:])}"
-        cmds = ["delete all", "destroy all", *ring_point(band, volt, self.xd), "reset"]
-        end, look, read = RING_LOOKS[-1], RING_FIRST_LOOK, None
-        for k in range(len(RING_LOOKS) + 64):         # looks: each at least RING_LOOK_MIN on
+        wrdata = f"wrdata {path.name} v(p0) v(n0)"
+        cmds = ["delete all", "destroy all", *ring_point(band, volt), "reset"]
+        for k, look in enumerate(RING_LOOKS):
             if k == 0:
-                cmds += [f"stop when time > {look:.4e}", f"tran 1p {end:.4e} 0 2p", wrdata]
+                cmds += [f"stop when time > {look:.4e}", f"tran 1p {RING_LOOKS[-1]:.4e} 0 2p", wrdata]
             else:
                 cmds += ["delete all", f"stop when time > {look:.4e}", "resume", wrdata]
             self._send(cmds)
             cmds = []
-            wave = measure.read_wrdata(path, names)
-            t, diff = wave["time"], wave["v(p0)"] - wave["v(n0)"]
+            wave = measure.read_wrdata(path, ["time", "v(p0)", "v(n0)"])
             # a stop lands on the first step past its time; the last look is the run's end
-            if t[-1] < look * (1 - 1e-9):
+            if wave["time"][-1] < look * (1 - 1e-9):
                 raise BenchError(f"{self.name}: band {band}, VCTRL {volt:.3f} V reached "
-                                 f"{t[-1]:.4e} s, not {look:.4e} s")
+                                 f"{wave['time'][-1]:.4e} s, not {look:.4e} s")
             try:
-                t_from = max(ring_start(t, diff), look - RING_WINDOW)
-                read = ring_read(t, diff, t_from)
+                read = ring_read(wave["time"], wave["v(p0)"] - wave["v(n0)"], read_from(look))
             except measure.MeasureError:
-                read = None                     # under two periods past the start yet
-            if read is not None and ring_settled(read):
-                xd = ring_xd(wave, band, t_from)
-                if xd is not None:
-                    self.xd = xd
-                return read, t[-1]
-            if look >= end:
-                break
-            # the next look: where the read holds RING_PERIODS periods (a quarter period
-            # spare), or further on by a quarter of the run so far if it has not settled
-            edges = measure.crossings(t, diff, 0.0, "rise")
-            if (read is None or read[2] < RING_PERIODS) and len(edges) >= 2:
-                period = edges[-1] - edges[-2]
-                k_start = max(1, int(np.searchsorted(edges, RING_START)))
-                first = edges[k_start] if k_start < len(edges) else max(RING_START, edges[-1]) + period
-                look_next = first + (RING_PERIODS + 0.25) * period
-            elif read is None:
-                look_next = look + 0.25e-9
-            else:
-                look_next = look * 1.25
-            look = min(end, max(look + RING_LOOK_MIN, look_next))
-        if read is None:
-            raise BenchError(f"ring does not oscillate at band {band}, VCTRL {volt:.3f} V")
-        raise BenchError(f"ring at band {band}, VCTRL {volt:.3f} V has not settled by {end:.1e} s: "
+                if look < RING_LOOKS[-1]:
+                    continue                    # under two periods yet
+                raise BenchError(f"ring does not oscillate at band {band}, VCTRL {volt:.3f} V") from None
+            if ring_settled(read):
+                return read, wave["time"][-1]
+        raise BenchError(f"ring at band {band}, VCTRL {volt:.3f} V has not settled by {RING_LOOKS[-1]:.1e} s: "
                          f"{read[2]} periods read, halves {read[1]:+.0f} ppm apart "
                          f"(at least {RING_PERIODS} periods within {RING_SPLIT_PPM:.0f} ppm)")
 
@@ -465,13 +398,8 @@ def ring_sweep(run, points, tag, jobs=1, minutes=50):
             errors.append(error)
         finally:
             if pipe is not None:
-                try:
-                    cpu = pipe.cpu_seconds()         # before quit: read from /proc
-                except (OSError, ValueError, IndexError):
-                    cpu = float("nan")
                 pipe.close()
                 run.seconds[name] = time.monotonic() - pipe.start
-                run.ring_cpu = {**getattr(run, "ring_cpu", {}), name: cpu}
         if not errors and "RINGCLOCK DONE" not in (run.dir / f"{name}.log").read_text():
             errors.append(BenchError(f"{name}: ngspice did not finish; see {run.dir / name}.log"))
 

@@ -686,21 +686,6 @@ its 10 kohm during the step), not kept.
   4.4641 -> 4.4633 GHz, overlap 8.206 -> 8.208 and 8.575 -> 8.577 %, Kvco at 4 GHz
   1.8743 -> 1.8736 and 1.9462 -> 1.9461 GHz/V (tt, ss_cold); cover_lo, band_4g same.
 
-## ring bench's CPU on the R5 cell (R5-14)
-
-- **The table read a ring still creeping.** Symptom: the 2.0 ns reads at tt sat +36 to
-  +390 ppm above the same point run 5-8 ns (band 0 at VLO +36, band 16 at VLO +390, band 31
-  at VHI +160); most stopped just under the 200 ppm split gate, the low bands ran to 5-6 ns.
-  Cause: from the kicked operating point each off segment's diode node (XDk: diode on
-  OUT, its switch off, no other DC path) sits at its output's forced level (0.04 or
-  0.29 V) and creeps to the running 0.24 V over about 5 ns, moving f up to 870 ppm (band
-  16 at VLO); on the top bands the kick's charge on VHIG and VBP moves f about 200 ppm for
-  1-2 ns. Fix: bench/ring_tune.sp starts XDk at the level the last point ran at and holds
-  VHIG and VBP by 10 pF for 0.25 ns; the read starts one whole period after the kick.
-  Those three points now read -9, -7 and +39 ppm from their 5-8 ns runs. Tried and not
-  kept: all eight taps started from a running snapshot (band 0 at VLO read +51 to +158 ppm
-  through 2.5 ns; the loads' held nodes start off their running level).
-
 ## Logic bench at the model bench's gains (bench/logic_tb/plant.py, RTL)
 
 `python3 bench/logic.py --case cold_start --params tests/cases/model_params_<corner>.json
@@ -1285,14 +1270,15 @@ ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale
   MHz, more than 2:1, so no one KA_NOM fits them. Open: a band search that rounds to the
   nearest band (lock within half a band step of VMID), or a ring more linear to VHI.
 
-## sspd ping-pong (R6-1), not merged
+## Ring bench start near the running state, and the ping-pong sspd: taken back
 
-- **Ring table stops on the ping-pong sampler.** Symptom: with branch s3-kick's sspd (two
-  hold pairs swapped by two FinFET master-slave flops, the loop at tt on a copy of its decks:
-  correction_sign +1, spur -72.88 dBc, power 2.487 mW) merged onto this round's ring bench,
-  `signoff sim ... ring --corner tt` stopped at its 2nd process ("singular matrix", node
-  n.xpdd.ndy1p, a dummy device whose drain and source are one net) and the model bench's
-  matched ring the same; and decks that hold SMP high let both pairs track (the slaves keep
-  their operating-point state). Cause not traced (the dummy MOS capacitors' lone node under
-  the ring bench's `noopiter` start is the first suspect). Fix: none yet; the merge was
-  taken back and the sampler stays on branch s3-kick.
+- **Ring table stops: singular matrix.** Symptom: the ring bench of branch s3-ring (each point
+  started near its running state: off segments' diode nodes set by .ic to the last point's
+  level, VHIG and VBP held 0.25 ns, `noopiter`; tt 1334.7 -> 794.8 CPU-s, ss_cold 1400.3 ->
+  1085.3 CPU-s) stopped at ss_hot (node n.xring.xc2.nq1n) and ff_cold (n.xring.xc1.nq4p) in
+  the CI run of commit 6706b61, "Warning: singular matrix" at a point's operating point; it
+  had been run at tt and ss_cold only. With branch s3-kick's ping-pong sspd on top it stopped
+  at tt too (n.xpdd.ndy1p). Cause not traced (the forced start under `noopiter` is the
+  first suspect). Fix: none yet; the ring bench is back to the rehearsal's, and the ping-pong
+  sspd (on a copy of the loop decks at tt: correction_sign +1, spur -72.88 dBc, power 2.487
+  mW, the settle figures met) stays on branch s3-kick until it is run with that bench.

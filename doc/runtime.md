@@ -162,47 +162,6 @@ sscmp's 112-FinFET DAC, C1 15 pF), schematic, wscale = 2, on a shared machine un
 | drift (tools/drift.py, five corners, 52 ring points) | 872 CPU-s | outside CI |
 | CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone, shared beside it, empty HOME; /usr/bin/time around `make check`), not on a quiet machine: a loop bench run at tt beside it for about its first 50 minutes and a model bench run at tt for 6 minutes | 440.2 CPU-minutes (user 26343.4 s, system 68.8 s): over the 240 budget | 75.1 min on 8 cores (spec check 3682 s, faults 756 s) |
 
-## The ring's table on the R5 cell: each point started near its running state (R5-14)
-
-Profile (bench/ring_tune.sp alone, tt, `rusage all`, machine shared): a simulated ns costs
-about 6.8 CPU-s: 503 accepted steps a ns, every one at the 2 ps cap, none rejected, 3.0
-Newton iterations a step, 90 % of it in device evaluation (matrix factor and solve 5 %).
-A point's operating point costs about 2 CPU-s (about 400 iterations: the first Newton try
-fails after 100, then gmin stepping), 10 % of a 2 ns point. The start-up was the rest: the
-reads still crept (per period after the kick, band 0 at VLO: +465, +220, +114, +53, +25
-ppm against the point's 5-8 ns run), so 45 of 69 points stopped at the first look (2.0 ns)
-and the low bands ran to 5-6 ns. Cause and fix in doc/failures.md: the off segments' diode
-nodes start at the level the last point ran at, VHIG and VBP are held through the kick's
-first 0.25 ns, the read starts one period after the kick (past 0.4 ns) and each look is
-set where the read will hold its three periods; the operating point skips its first
-Newton try (`noopiter`: 299 against 401 iterations, the same table).
-
-| `signoff sim signoff/ringclock.toml ring --corner C`, schematic, wscale = 2, /usr/bin/time user + sys, machine shared | before (commit 1bd3d70) | after |
-|---|---|---|
-| tt: CPU (load) | 1334.7 s (load about 5) | 794.8 s (load 7-8; ngspice alone 1098.5 s before `noopiter`, load 9-11) |
-| tt: simulated ns, largest split | 168.5, 192.8 ppm | 105.0, 58.0 ppm |
-| ss_cold: CPU | 1400.3 s (load about 7; the same table as the CI rehearsal) | 1085.3 s (ring_sweep_cpu_s 1065.1; load 7-9) |
-| ss_cold: simulated ns, largest split | 182.8, 192.1 ppm (CI rehearsal) | 137.3, 169.4 ppm |
-
-Figures before -> after, tt: cover 1.6136-6.1555 -> 1.6136-6.1547 GHz, overlap 7.598 ->
-7.592 %, Kvco 2.1958 -> 2.1995 GHz/V (0.5490 -> 0.5499 /V), band 17 both, VCTRL 0.3259 ->
-0.3263 V, f 3.9829 -> 3.9832 GHz, tap 268.0 mV both, A_d 0.2587 -> 0.2590 V/rad, stage gain
-3.352 both, load deviations 25.2 / 19.3 / 53.4 % both. ss_cold: cover 1.1845-4.6850 ->
-1.1842-4.6846 GHz, overlap 10.795 -> 10.793 %, Kvco 3.1440 -> 3.1424 GHz/V (0.7860 ->
-0.7856), band 28 both, VCTRL 0.3398 -> 0.3399 V, f 4.0056 -> 4.0057 GHz, tap 253.9 mV both,
-A_d 0.2450 -> 0.2456, stage gain 3.399 both, load deviations 46.8 / 41.0 / 52.2 -> 46.9 /
-41.1 / 55.4 % (segment 0's figure moves 3 points for 0.1 mV of VCTRL). Against the old
-table every point reads -398 to +26 ppm (mean -212) at tt and -389 to -30 ppm (mean -194)
-at ss_cold: the old reads sat above the settled ring (three tt points against their 5-8 ns
-runs: old +36, +390, +160 ppm; new -9, -7, +39 ppm). The rows' margins are 1000 times
-that (cover 3.0 / 4.0 GHz, overlap 3 %).
-
-What is left: at ss_cold the low bands (1.18-1.8 GHz) still need 2.7-4.2 ns, two kick
-periods and three read periods; the operating point (about 2 CPU-s, 70 a corner) and the
-4.0 GHz point's re-run (about 1.3 ns) stay. CPU on this shared machine moves with its
-load (7.9 CPU-s a simulated ns at load 5 before, 7.6 at load 7-8 after), so the cut is
-best read from the simulated ns: -38 % at tt, -25 % at ss_cold.
-
 ## Other benches after the cuts of this round (runs by bench, schematic, wscale = 2, machine shared)
 
 | run | CPU | note |
