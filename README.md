@@ -43,19 +43,19 @@ Figures of the CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone with s
 beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
 the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout),
 written from that run's folder by `python3 tools/results_table.py
-build/signoff/ringclock`. The commits after it change signoff/pending and documents only.
-"-" is a corner with no value: the model bench stopped at ss_cold (its matched ring deck:
-timestep too small) and ff_cold (the search's band at N = 16 does not reach 4.0 GHz at
-code 16 inside VLO..VHI), and the loop bench's settle run stopped at ff_cold and ff_hot
-(timestep too small at node ref), so those corners' loop rows have no value. power reads
-102 W because sscmp's S-reference divider is written in milliohm (signoff/pending power).
-Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
-judged at tt alone (their other cells are the same runs' printed figures);
-cold_start_mismatch prints inf where a seed never locks.
+build/signoff/ringclock`. The tree has moved since (signoff/pending holds the newer
+figures with their runs): sscmp's S-reference divider is in megohm now (the table's 102 W
+was that slip; the lock run reads about 2.5 mW), the trim's KA_NOM is 2943 (the model rows
+at tt, ss_cold, ff_cold and ff_hot in the CI run of commit 6706b61: bandwidth 8.53-19.12
+MHz), the model bench runs at ss_cold and ff_cold and stops at ss_hot, and the settle run
+steps at 3 ps at both ff corners (ff_cold's lock rows met). "-" is a corner with no value
+in the rehearsal. Every row not met stands in `signoff/pending` with its reason. power
+and lock_typical are judged at tt alone (their other cells are the same runs' printed
+figures); cold_start_mismatch prints inf where a seed never locks.
 
 The loop rows come from the specification's two-run scheme (doc/runtime.md): the
 settle run has a behavioural oscillator and divider fitted to the corner (every other
-block transistors, 400 ns from 90 degrees, 5 ps steps); the lock run is ten reference
+block transistors, 400 ns from 90 degrees, 5 ps steps, 3 ps at ff); the lock run is ten reference
 cycles of the whole loop on transistors alone (3 ps steps), started in lock from a step.
 The model rows come from the model bench: the blocks that set the loop measured on the
 schematic at the corner, the trim as rtl/bw_trim.sv runs it, model/loop.py's sampled
