@@ -1088,30 +1088,17 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   at the fall, into DMP), Nh4n 2 fins, Rp3 7.8k: scratch-deck zeros +8.2 mV tt, -13.0 ff_hot
   (22 mV spread left over corners). Not kept: the pump bench's pulsed run then stopped at
   PEN's first rise at tt (timestep too small at vout#branch, trap with klu, 10 ps).
-- **Pulsed offset, second attempt (R5-1, not fixed).** The down dump switch on ONBB = not ON
-  (five inverters, no other change): the tt deck's operating point needed source stepping (both
-  gmin methods failed) and the run stopped at PEN's first rise, "timestep too small ... vbn",
-  with trap at 10 and 5 ps, gear at 10 ps, itl4 100, reltol 1e-4 or 1 fF on ONBB; VCTRL held
-  through 100 ohm and 100 fF passed the edge but ran about 40x slower (scratch decks). Dump
-  switches of the other type (PMOS on ON for the down path, NMOS on ONB for the up: no gap and
-  no new node) ran cleanly but left the zero at +24.4 mV with gm16 2.31 uA/V and linearity 0.873:
-  W4 parks at 0.075 V (the PMOS passes no low level). Not kept. Left: U4 and W4 park at 0.426 and
-  0.286 V against VCTRL 0.35 V and share charge with it at every rise; a dump held at VCTRL's
-  level would remove that and the small codes' error.
-- **Pump bench CPU (R5-14, not met).** Symptom: 266-385 CPU-s a corner (`signoff sim`, shared
-  machine). Cause: three transient cycles of 31 pumps at 400 steps a cycle (the 10 ps cap), the
-  whole matrix iterated while any pump switches, and every operating point began with a
-  100-iteration Newton that never converged before gmin stepping. Fix: `noopiter` in every pump
-  deck and the seeds in decks of 8, two side by side (same decks timed one after another: the
-  seeds' first transient 133 -> 104 CPU-s at tt, 91 -> 94 at ss_hot; their first operating
-  points 19.9 -> 15.3 at ss_hot). Whole bench, base against this (each run once, load varying):
-  tt 385 / 309, ss_hot 266 / 322, ff_cold 361 / 327 CPU-s; matched figures unchanged, the
-  seeds' within numerical noise (gm 3 sigma tt 51.95 -> 52.00 %, ss_hot 33.65 -> 33.69, ff_cold
-  65.41 -> 65.39; post-null offset 0.835 -> 0.902, 1.137 -> 1.152, 1.649 -> 1.47 %). Tried: a
-  40-50 ps largest step (gear, 40 ps PEN edges) stopped at PEN's first edge; 50 ps with 10 ps
-  breakpoints round each pulse ran (23 against 30 s) but moved gm16 0.3 % and the null step 3 %:
-  not kept. Left: the transient cycles, about 60 %; the null search's operating points could run
-  as one DC sweep a deck (a second point from the first's solution: 4.1 -> 1.9 CPU-s, 8 pumps).
+- **Pulsed offset, second attempt (R5-1, not fixed).** Symptom: the zero stays at +24.9 mV
+  (tt). Tried: the down dump switch on a new signal not-ON (the transient then stops at PEN's
+  first rise, "timestep too small ... vbn", whatever the step or method); dump switches of the
+  other type (clean run, but +24.4 mV, gm16 2.31 uA/V, linearity 0.873). Not kept. Cause left:
+  the slice nodes U4 and W4 park at 0.426 and 0.286 V against VCTRL 0.35 V and share charge
+  with it at each rise; next, a dump held at VCTRL's level.
+- **Pump bench CPU (R5-14, not met).** Symptom: 266-385 CPU-s a corner. Cause: three
+  transient cycles of 31 pumps at a 10 ps cap (about 60 %), and each operating point began
+  with a 100-iteration Newton that never converged. Fix: `noopiter` and the seeds in decks of 8
+  (tt 385 -> 309 CPU-s, the figures unchanged). A 50 ps cap with breakpoints moved gm16 0.3 %:
+  not kept. Left: the null search's operating points as one DC sweep a deck.
 - **Full scale at ss (R5-8, not fixed).** ss_hot's two signs average 0.419 uA (0.3672 and
   0.4706): even with a zero offset it misses 0.45. Its gm16 1.454 uA/V is 0.775 of tt's: 1/1.2
   by design (rscale), 0.945 from the DC gain (the pair's 2/gm and the up path's headroom at
@@ -1219,27 +1206,12 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   ss_hot 75.79 degrees), so a 60-degree aim gives about 51, 43 and 46 against lock_start's
   45 on the present sampler.
 - **Settle run stopped at both ff corners.** Symptom: in the CI rehearsal of 22c1d71 the
-  settle run stopped at ff_cold (12.04 ns) and ff_hot (272.2 ns), "Timestep too small",
-  trouble with node ref. Cause, as far as found: Newton fails on a 5 ps step through a
-  clocked latch's decision, and ngspice's OSDI devices start each retry from the failed
-  iterate (no predictor), so every shorter step fails too (then "singular matrix"); the
-  node named is the first one checked. The rehearsal's ff_cold deck cut at 14 ns stopped at
-  12.0425 ns (REFCK rising into vmon and pfd, DIVCK 3 ps ahead of it); without vmon at 8.0425 ns
-  (the same edge), without pfd at 12.4175 ns (refbuf's flops, CK falling, PEN high), gear at
-  4.3475 ns (sscmp deciding at the first PEN), xmu 0.45 at 4.0675 ns, a 4 ps cap at
-  12.167 ns; itl4 = 100 and sscmp's divider in megohm stopped at the same instant as before.
-  Fix: a 3 ps cap at ff_cold and ff_hot (the lock run holds the same blocks at 3 ps at both
-  ff corners); tt and ss stay at 5 ps. `signoff sim ... loop --corner ff_cold` then ran to
-  the end (settle run 3621 s, start 78.599 deg, wander 0.3349 deg, 3.242 ppm, settle_err
-  0.2889 deg), at about 1.7 times the settle run's CPU of a 5 ps cap.
-
-## sscmp: a megohm written as milliohm (found in the CI rehearsal of commit 22c1d71)
-
-Symptom: the loop bench's lock run at tt reads power_mw = 102085.8 (i(vdd) -145.8 A from the
-first time point on). Cause: sscmp's S-reference divider is written `{3.6M*rscale}` and
-`{1.2M*rscale}`; ngspice reads M as milli, so VDD sees 4.8 milliohm to VSS. The reference's
-ratio (VDD/4) was right, so no comparator figure showed it. Fix: `{3.6meg*rscale}` and
-`{1.2meg*rscale}`.
+  settle run stopped at ff_cold (12.04 ns) and ff_hot (272.2 ns), "Timestep too small" at
+  node ref. Cause, as far as found: Newton fails on a 5 ps step through a clocked latch's
+  decision and each shorter retry starts from the failed iterate; the node named is only the
+  first checked (without vmon or pfd, with gear, xmu or itl4 the run still stopped). Fix: a
+  3 ps cap at both ff corners, where the lock run already holds the same blocks at 3 ps; the
+  CI run of 6706b61 ran both to the end, at about 1.7 times the settle run's CPU.
 
 ## The trim on the CI rehearsal's blocks (R5-3, R4-1, R4-2)
 
