@@ -22,7 +22,7 @@ import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
 from bench.run import (F_REF, F_TARGET, N_LOCK, ROOT, BenchError, NgspicePipe, bias_ic, deck, diff_edges,  # noqa: E402
-                       edges, figure)
+                       edges, figure, with_lines)
 
 LOCK_CYCLES = 10
 # The lock part's aimed starting phase error off the tap's falling zero crossing, inside
@@ -64,7 +64,7 @@ class LockRun(NgspicePipe):
         params = {k: v for k, v in codes.items() if k != "bias_op"}
         text = deck("loop", ssen=1, fllen=1, tref0="1n", ton="1", **params)
         if "bias_op" in codes:
-            text = re.sub(r"(?im)^\.end\s*$", bias_ic(codes["bias_op"], "xpll.") + "\n.end", text, count=1)
+            text = with_lines(text, bias_ic(codes["bias_op"], "xpll."))
         text, n = re.subn(r"(?m)^stop when time > \S+$", f"stop when time > {first_look_ns}n", text)
         if n != 1:
             raise BenchError("bench/loop.sp: no single 'stop when time > ...' line in its control block")
@@ -322,7 +322,7 @@ def pump_dc_deck(pcode, onull, vcm, vc):
                "meas dc ip FIND iout AT=0.01", "meas dc im FIND iout AT=-0.01", "meas dc i0 FIND iout AT=0",
                "let gm = (ip-im)/0.02", "echo gm_loop = $&gm", "echo ioff_loop = $&i0",
                "echo RINGCLOCK DONE", ".endc"]
-    return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", text, count=1)
+    return with_lines(text, "\n".join(control))
 
 
 def pump_dc(run, pcode, onull, vcm, vc):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import F_TARGET, N_LOCK, BenchError, bias_ic, deck, edges  # noqa: E402
+from bench.run import F_TARGET, N_LOCK, BenchError, bias_ic, deck, edges, with_lines  # noqa: E402
 
 # The run lasts what lock_settled needs: model/loop.py at the plan's gains (C1 15 pF, zeta
 # about 1.5) from START_DEG comes within 1 degree of its settled value 344 ns after the first
@@ -55,7 +55,7 @@ def settle_deck(codes, ph, fit, pcode, corner="tt"):
                 rout=OSC_ROUT, cvctrl=OSC_CVCTRL, ring_slope=f"{ph.tap_slope:.6e}",
                 tck=f"{ph.d_ck:.4e}", onull=codes["onull"], thr=ph.thr)
     if "bias_op" in codes:
-        text = re.sub(r"(?im)^\.end\s*$", bias_ic(codes["bias_op"]) + "\n.end", text, count=1)
+        text = with_lines(text, bias_ic(codes["bias_op"]))
     return text
 
 

@@ -53,7 +53,7 @@ from scipy.optimize import brentq  # noqa: E402
 
 from bench import measure  # noqa: E402
 from bench.run import (F_REF, BenchError, NgspicePipe, deck, figure, main,  # noqa: E402
-                       mismatch_copies, window)
+                       mismatch_copies, window, with_lines)
 from model import loop  # noqa: E402
 
 N_RANGE = range(12, 17)        # N = 12 + NSEL
@@ -860,7 +860,7 @@ def seed_cells(text, k, calls):
         text, n = re.subn(rf"(?im)^({inst}\s.*\s){cell}\s*$", rf"\g<1>{cell}_m{k}", text)
         if n != 1:
             raise BenchError(f"{n} lines '{inst} ... {cell}' in the deck, not one")
-    return re.sub(r"(?im)^\.end\s*$", f".include mc_cells_m{k}.spice\n.end", text, count=1)
+    return with_lines(text, f".include mc_cells_m{k}.spice")
 
 
 def point_commands(band, volt, path, vdd, stop=RING_STOP):
@@ -936,11 +936,6 @@ def read_state(path):
 def nodesets(state, skip=STATE_SKIP):
     """.nodeset lines from a state {node: V}, less the nodes `skip` matches."""
     return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(state.items()) if not skip.search(n))
-
-
-def with_lines(text, lines):
-    """A deck with `lines` added just before its .end."""
-    return re.sub(r"(?im)^\.end\s*$", lambda _: lines + "\n.end", text, count=1)
 
 
 def ring_state(run, vmid):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import BenchError, deck, figure, main, mismatch_copies  # noqa: E402
+from bench.run import BenchError, deck, figure, main, mismatch_copies, with_lines  # noqa: E402
 from tools import crossings  # noqa: E402
 
 T_CYC = 4e-9           # reference cycle; PEN rises about 2 ns into each cycle
@@ -165,7 +165,7 @@ def tran_text(run, sched, extra, meters, name, matched=True):
                      f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
                      f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),
                      "echo RINGCLOCK DONE", ".endc"]
-    return re.sub(r"(?im)^\.end\s*$", "\n".join(lines) + "\n.end", text, count=1)
+    return with_lines(text, "\n".join(lines))
 
 
 def read_averages(run, name, meters, cycles):
@@ -349,7 +349,7 @@ def mc_dc(run, tags, points, name):
             extra += [f"echo mcdc_{j}_{t} = $&i({meter(t)})" for t in part]
             extra.append("destroy all")
         extra += ["echo RINGCLOCK DONE", ".endc"]
-        decks[f"{name}_g{g}"] = re.sub(r"(?im)^\.end\s*$", "\n".join(extra) + "\n.end", text, count=1)
+        decks[f"{name}_g{g}"] = with_lines(text, "\n".join(extra))
     logs = run_groups(run, decks, False)
     out = {}
     for g, part in enumerate(groups(tags)):

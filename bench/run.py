@@ -132,7 +132,12 @@ def deck(name, **params):
     text = (ROOT / "bench" / f"{name}.sp").read_text()
     lines = "\n".join(f".param {key}={value}" for key, value in params.items())
     # The last .param wins in ngspice: this run's values go right before .end.
-    return re.sub(r"(?im)^\.end\s*$", lines + "\n.end", text, count=1)
+    return with_lines(text, lines)
+
+
+def with_lines(text, lines):
+    """A deck with `lines` added just before its .end (taken as they are: no regex escapes)."""
+    return re.sub(r"(?im)^\.end\s*$", lambda _: lines + "\n.end", text, count=1)
 
 
 def band_bits(band):
@@ -159,7 +164,7 @@ def ring_deck(steps, last="echo RINGCLOCK DONE"):
         control += [*ring_point(band, volt), "reset", *lines]
     control += [last, ".endc"]
     body = (ROOT / "bench" / "ring_tune.sp").read_text()
-    return re.sub(r"(?im)^\.end\s*$", "\n".join(control) + "\n.end", body, count=1)
+    return with_lines(body, "\n".join(control))
 
 
 def ring_table(run, bands, volts, tag, t_stop="5n", jobs=1):

@@ -127,18 +127,12 @@ module bw_trim #(
   logic          n_neg;
 
 
-  function automatic logic [8:0] half_add(input logic [8:0] o, input logic neg,
-                                          input logic [QW-1:0] q);
+  // o -+ q held to 0..top (ONULL: top 255; half codes: 510)
+  function automatic logic [8:0] sat_add(input logic [8:0] o, input logic neg,
+                                         input logic [QW-1:0] q, input logic [8:0] top);
     logic signed [QW+2:0] v;
     v = $signed({3'b000, o}) + (neg ? -$signed({3'b000, q}) : $signed({3'b000, q}));
-    return (v < 0) ? 9'd0 : (v > 510) ? 9'd510 : v[8:0];
-  endfunction
-
-  function automatic logic [7:0] onull_add(input logic [7:0] o, input logic neg,
-                                           input logic [QW-1:0] q);
-    logic signed [QW+2:0] v;
-    v = $signed({3'b000, o}) + (neg ? -$signed({3'b000, q}) : $signed({3'b000, q}));
-    return (v < 0) ? 8'd0 : (v > 255) ? 8'd255 : v[7:0];
+    return (v < 0) ? 9'd0 : (v > $signed({3'b000, top})) ? top : v[8:0];
   endfunction
 
   // the pair just counted
@@ -187,7 +181,7 @@ module bw_trim #(
   logic [8:0]  aim, nxt, near;
   logic        closed;
   logic [9:0]  mid2;
-  assign aim    = half_add(ob, n_neg, (dv_q == '0) ? QW'(1) : dv_q);
+  assign aim    = sat_add(ob, n_neg, (dv_q == '0) ? QW'(1) : dv_q, 9'd510);
   assign closed = lo_v && hi_v && ($signed({1'b0, hi_o}) - $signed({1'b0, lo_o}) <= 10'sd1);
   assign near   = (27'(lo_e) * 27'(hi_d) <= 27'(hi_e) * 27'(lo_d)) ? lo_o : hi_o;
   assign mid2   = 10'(lo_o) + 10'(hi_o);
@@ -219,6 +213,13 @@ module bw_trim #(
   logic [6:0] up15, dn15;
   assign up15 = (lo0 > 7'd97) ? 7'd112 : lo0 + 7'd15;
   assign dn15 = (lo0 < 7'd15) ? 7'd0 : lo0 - 7'd15;
+
+  // the peak search's start: P+ first, seeded at A_NOM
+  task automatic peak_start();
+    sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
+    thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
+    any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
+  endtask
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -273,16 +274,14 @@ module bw_trim #(
         end else if (dv_done) begin
           case (dj)
             D_BEAT: begin
-              ob <= half_add(9'd256, n_neg, dv_q); bt <= 1'b1; psgn <= 1'b1; eneg <= n_neg;
+              ob <= sat_add(9'd256, n_neg, dv_q, 9'd510); bt <= 1'b1; psgn <= 1'b1; eneg <= n_neg;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
             end
             D_CORR: begin
               eneg <= n_neg; s <= '0;
               if (closed) begin              // no code between: the nearer end, checked
                 ob <= near;
-                sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
-                thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
-                any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
+                peak_start();
               end else begin
                 ob <= nxt; st <= BEAT;
               end
@@ -305,7 +304,7 @@ module bw_trim #(
             dv_start <= 1'b1;
           end
           if (nul_pend && dv_done) begin
-            onn <= onull_add(8'd128, n_neg, dv_q); nul_pend <= 1'b0;
+            onn <= 8'(sat_add(9'd128, n_neg, dv_q, 9'd255)); nul_pend <= 1'b0;
           end
           if (s == 4'd8 && !nul_pend) begin
             thr_t <= 7'd64; per_on <= 1'b0; t <= '0; st <= PER;
@@ -315,9 +314,7 @@ module bw_trim #(
           if (cmpa != cmpa_d && !per_on) begin per_on <= 1'b1; pol <= cmpa; t <= 6'd1; end
           else if (per_on && cmpa != cmpa_d && cmpa == pol || t == 6'(P_TMO)) begin
             if (t >= 6'(P_LO) && t <= 6'(P_HI)) begin
-              sp <= 1'b0; lo0 <= 7'(64 + A_NOM - 8); lo <= 7'(64 + A_NOM - 8);
-              thr_t <= 7'(64 + A_NOM); j <= 2'd3; rep <= '0; c <= '0;
-              any_f <= 1'b0; all_f <= 1'b1; st <= PEAK;
+              peak_start();
             end else if (tries == 3'(N_TRY - 1)) st <= FAIL;
             else begin                       // count the node: the beat's sign
               tries <= tries + 3'd1; bq <= 1'b1; s <= 4'd7; st <= SETTLE;

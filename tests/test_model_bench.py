@@ -9,7 +9,7 @@ import pytest
 
 from bench import measure
 from bench import model_bench as mb
-from bench.run import BenchError
+from bench.run import BenchError, with_lines
 
 
 # ---------------------------------------------------------------- tap, A_d, held wave, CK
@@ -618,7 +618,7 @@ def test_read_state_first_point_voltages(tmp_path):
     assert got == {"vsw": 0.3325, "xring.xb.sa": 0.15, "b3": 0.665}
     lines = mb.nodesets(got).splitlines()
     assert lines == [".nodeset v(vsw)=0.3325", ".nodeset v(xring.xb.sa)=0.15"]   # b3 is a point's own
-    deck = mb.with_lines("t\nR1 a 0 1\n.end\n", "\n".join(lines))
+    deck = with_lines("t\nR1 a 0 1\n.end\n", "\n".join(lines))
     assert deck.splitlines()[-1] == ".end" and ".nodeset v(vsw)=0.3325" in deck
 
 
