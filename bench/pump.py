@@ -340,7 +340,8 @@ def mc_dc(run, tags, points, name):
         for t in part:
             if t != "nom":
                 extra += seed_lines(int(t[1:]), [128], run.vdd)
-        extra += [".options klu noopiter", ".control"]
+        # Sparse, not KLU: KLU finds the matrix singular where Sparse solves (sscp_rg_short)
+        extra += [".options noopiter", ".control"]
         for j, (vd, codes) in enumerate(points):
             extra.append(f"alter Vd dc = {vd:.6g}")
             for t in part:
