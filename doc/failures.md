@@ -1102,8 +1102,10 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
 - **Fault copy crashed the pump bench.** Symptom: with tests/faults/sscp_rg_short.patch applied, the
   seeds' operating points stopped ("singular matrix" at n.xpm15.nd1a#t, tt), so the fault's
   pump_linearity had no value and the fault caught nothing (the project's CI run of e132a00).
-  Cause: KLU; the same deck on Sparse solves (Newton first or not). Fix: those DC decks on
-  Sparse; tt's figures unchanged, the fault's copy reads linearity 0.8602.
+  Cause: KLU; the same deck on Sparse solves (Newton first or not). At ff_cold the seeds'
+  transient then failed its start under KLU ("Timestep too small", vbn). Fix: every pump deck
+  on Sparse (the seeds' transient about 1.3x the CPU); tt and ff_cold's figures unchanged, the
+  fault's copy reads linearity 0.8602 (tt) and 0.8671 (ff_cold).
 - **Full scale at ss (R5-8, not fixed).** ss_hot's two signs average 0.419 uA (0.3672 and
   0.4706): even with a zero offset it misses 0.45. Its gm16 1.454 uA/V is 0.775 of tt's: 1/1.2
   by design (rscale), 0.945 from the DC gain (the pair's 2/gm and the up path's headroom at
