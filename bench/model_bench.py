@@ -8,7 +8,8 @@ Measured here (schematic, this corner's header and netlist):
             picked at N = 12, 14, 16, and at each lock point -+ DV_LOCAL (bench/tb_model_ring.sp,
             one ngspice process in pipe mode): the band's monotone cubic, straight past its
             points to VLO and VHI, the local Kvco; every point and seed starts its operating
-            point from the ring deck's own (band 16, VMID) as .nodeset
+            point from the ring deck's own at VMID as .nodeset, each band segment's nodes
+            from band 16 or 15 (every bit flipped), whichever has the point's bit
   A_d       the sampler on the real tap (sspd on P0/N0, held in track): the slope of VSP -
             VSN where it crosses, times T / 2 pi, and the held wave over a period, whose
             peaks the trim's search reads; CK's rise after the crossing the loop locks on
@@ -900,8 +901,12 @@ def tap_note(path):
 
 
 STATE_BAND = 16               # the ring's operating-point deck: the middle band at VMID
+STATE_FLIP = 15               # ... then every band bit flipped, from band 16's as .nodeset
 # nodes the nodesets leave alone: those a point's sources set, the kick's, device-internal nodes
 STATE_SKIP = re.compile(r"^(b[0-4]s?|vcs|vctrl|p0|n0)$|#")
+# a band segment's nodes behind its switches (ring_cell's xs, xr, xv, xd of bit b, P and N
+# sides; ring_bias's replica): band 16's values pinned them wrong at any other band
+BAND_NODE = re.compile(r"^xring\.(?:xc\d\.x[sdrv]([0-4])[pn]|xb\.x[sdrv]([0-4])r)$")
 
 
 def read_state(path):
@@ -939,34 +944,67 @@ def nodesets(state, skip=STATE_SKIP):
 
 
 def ring_state(run, vmid):
-    """The matched ring's operating point with the kick held (.ic, as each point's transient
-    starts) at STATE_BAND and VMID, from its own deck: .nodeset lines for every other
-    point's and each seed's operating point, which then starts beside its solution (at
-    ss_cold band 26's operating point was not found from scratch: gmin and source stepping
-    failed, trouble at VSW)."""
+    """The matched ring's operating points with the kick held (.ic, as each point's transient
+    starts) at VMID from its own deck: {band: state} at STATE_BAND from scratch and at
+    STATE_FLIP from STATE_BAND's as .nodeset (gmin stepping: Newton from a state with every
+    bit's segment wrong does not converge). At ss_cold band 26's operating point was not
+    found from scratch (gmin and source stepping failed, trouble at VSW)."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
-    cmds = ["set filetype=ascii", *point_commands(STATE_BAND, vmid, "", run.vdd)[:6],
-            "tran 1p 2p 0 1p", "write ring_state.raw", "destroy all", "echo RINGCLOCK DONE"]
-    run.ngspice("ring_state", with_lines(body, ".control\n" + "\n".join(cmds) + "\n.endc"), minutes=5)
-    return read_state(run.dir / "ring_state.raw")
+    states = {}
+    for band, name, lines in ((STATE_BAND, "ring_state", ""), (STATE_FLIP, "ring_state_flip", None)):
+        if lines is None:
+            lines = nodesets(states[STATE_BAND]) + "\n"
+        cmds = ["set filetype=ascii", *point_commands(band, vmid, "", run.vdd)[:6],
+                "tran 1p 2p 0 1p", f"write {name}.raw", "destroy all", "echo RINGCLOCK DONE"]
+        run.ngspice(name, with_lines(body, lines + ".control\n" + "\n".join(cmds) + "\n.endc"), minutes=5)
+        states[band] = read_state(run.dir / f"{name}.raw")
+    return states
+
+
+def band_nodesets(states, band):
+    """.nodeset lines, Newton first, for a ring point at `band` from ring_state's states:
+    each band segment's nodes from the state whose bit is the band's, every other node from
+    STATE_BAND's. (With band 16's everywhere Newton failed at every other band, and its
+    last iterate left gmin stepping a singular matrix at ss_hot.)"""
+    out = dict(states[STATE_BAND])
+    for n in out:
+        m = BAND_NODE.match(n)
+        if m:
+            bit = int(m.group(1) or m.group(2))
+            out[n] = next(s[n] for b, s in states.items() if (b >> bit) & 1 == (band >> bit) & 1)
+    return nodesets(out) + "\n" + OP_FIRST_TRY
 
 
 class MatchedRing:
-    """The matched ring at this corner in one ngspice process (pipe mode): points on demand."""
+    """The matched ring at this corner in one ngspice process (pipe mode): points on demand,
+    each band's from its own deck (band_nodesets), loaded when the band changes."""
 
-    def __init__(self, run, vlo, vmid, vhi, state=""):
+    def __init__(self, run, vlo, vmid, vhi, states):
         self.run, self.vlo, self.vmid, self.vhi = run, vlo, vmid, vhi
         self.points, self.files, self.k = {}, {}, 0
-        body = with_lines((ROOT / "bench" / "tb_model_ring.sp").read_text(), state)
-        text = re.sub(r"(?im)^\.end\s*$", ".control\nset wr_singlescale\nset wr_vecnames\necho RINGCLOCK READY\n.endc\n.end",
-                      body, count=1)
-        self.pipe = NgspicePipe(run, "ring_matched", text, minutes=20)
+        self.states, self.band = states, STATE_BAND
+        body = with_lines(self.deck(STATE_BAND),
+                          ".control\nset wr_singlescale\nset wr_vecnames\necho RINGCLOCK READY\n.endc")
+        self.pipe = NgspicePipe(run, "ring_matched", body, minutes=20)
         self.pipe.wait("RINGCLOCK READY")
+
+    def deck(self, band):
+        return with_lines((ROOT / "bench" / "tb_model_ring.sp").read_text(), band_nodesets(self.states, band))
+
+    def load(self, band):
+        """The circuit with `band`'s nodesets in place of the one loaded."""
+        if band != self.band:
+            name = f"ring_matched_b{band}.sp"
+            if not (self.run.dir / name).is_file():
+                (self.run.dir / name).write_text(self.deck(band))
+            self.pipe.send(["remcirc", f"source {name}"])
+            self.band = band
 
     def measure(self, pts, need_curve=False, stop=RING_STOP):
         for pt in dict.fromkeys(pts):
             if pt in self.points and (self.points[pt][1] is not None or not need_curve):
                 continue       # a point run again for its curve: read again to RING_STOP
+            self.load(pt[0])
             self.k += 1
             path = f"ring_matched_{self.k:03d}.txt"
             self.pipe.send(point_commands(*pt, path, self.run.vdd, stop) + [f"echo RINGCLOCK MARK {self.k}"])
@@ -1200,9 +1238,8 @@ def bench_model(run):
     r_filt, c1, c2 = filter_values(netlist, 1.0, 1.0)
 
     # ---- the matched ring: the bands the search can pick, their parabolas, the lock points
-    ring_op = ring_state(run, vmid)
-    state = nodesets(ring_op) + "\n" + OP_FIRST_TRY
-    ring = MatchedRing(run, vlo, vmid, vhi, state)
+    ring_ops = ring_state(run, vmid)
+    ring = MatchedRing(run, vlo, vmid, vhi, ring_ops)
     try:
         ring.measure([(8, vmid), (16, vmid), (24, vmid)])
         picked = ring.search()
@@ -1249,7 +1286,7 @@ def bench_model(run):
 
     # ---- each die's pump deck (the matched one pulsed too), each seed's ring at the 4.0 GHz lock point
     plain_body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
-    ring_body = with_lines(plain_body, state)
+    ring_body = with_lines(plain_body, band_nodesets(ring_ops, lock[16][0]))
     decks = {"pump": pump_deck("pump", vdd, vmid, cm, pulsed=True)}
     decks.update({f"pump_m{k}": pump_deck(f"pump_m{k}", vdd, vmid, cm, seed=k) for k in range(samples)})
     ring_calls = {"Xbias": "bias", "Xring": "ring", "Xpd": "sspd", "Xpdd": "sspd"}
@@ -1266,7 +1303,7 @@ def bench_model(run):
     again = [name for name in decks if failed[name]]
     if again:
         print(f"# no operating point in {', '.join(again)}: run again")
-        bias = bias_nodesets(ring_op)
+        bias = bias_nodesets(ring_ops[STATE_BAND])
         retry = {}
         for name in again:
             k = None if name == "pump" else int(name.rsplit("_m", 1)[1])

@@ -632,6 +632,41 @@ def test_read_state_garbled(tmp_path):
         mb.read_state(tmp_path / "none.raw")
 
 
+def test_band_nodesets_take_each_bit_from_its_state():
+    s16 = {"vsw": 0.33, "xring.xc0.xs4p": 0.17, "xring.xc0.xs1p": 1e-5, "xring.xc3.xd1n": 0.04,
+           "xring.xb.xd4r": 0.02, "xring.xb.xv1r": 8e-6, "xring.xc0.xf1p": 0.19, "xring.xc0.xd1p#di": 0.1}
+    s15 = dict(s16, **{"vsw": 0.9, "xring.xc0.xs4p": 1e-5, "xring.xc0.xs1p": 0.16, "xring.xc3.xd1n": 4e-5,
+                       "xring.xb.xd4r": 0.3, "xring.xb.xv1r": 0.14, "xring.xc0.xf1p": 0.9})
+    got = dict(x.split("=") for x in mb.band_nodesets({16: s16, 15: s15}, 18).splitlines()[:-1])
+    assert got == {".nodeset v(vsw)": "0.33", ".nodeset v(xring.xc0.xs4p)": "0.17",      # bit 4 on: band 16's
+                   ".nodeset v(xring.xc0.xs1p)": "0.16", ".nodeset v(xring.xc3.xd1n)": "4e-05",  # bit 1 on: 15's
+                   ".nodeset v(xring.xb.xd4r)": "0.02", ".nodeset v(xring.xb.xv1r)": "0.14",
+                   ".nodeset v(xring.xc0.xf1p)": "0.19"}                              # no band's: 16's
+    assert mb.band_nodesets({16: s16, 15: s15}, 18).splitlines()[-1] == mb.OP_FIRST_TRY
+    assert mb.band_nodesets({16: s16, 15: s15}, 16) == mb.nodesets(s16) + "\n" + mb.OP_FIRST_TRY
+
+
+class _Pipe:
+    def __init__(self):
+        self.sent = []
+
+    def send(self, cmds):
+        self.sent += cmds
+
+
+def test_matched_ring_loads_a_band_once_and_only_on_a_change(tmp_path, monkeypatch):
+    ring = mb.MatchedRing.__new__(mb.MatchedRing)
+    ring.run = type("R", (), {"dir": tmp_path})()
+    ring.states, ring.band, ring.pipe = {16: {"vsw": 0.33}, 15: {"vsw": 0.9}}, 16, _Pipe()
+    for band in (16, 18, 18, 8, 18):
+        ring.load(band)
+    assert ring.pipe.sent == ["remcirc", "source ring_matched_b18.sp", "remcirc", "source ring_matched_b8.sp",
+                              "remcirc", "source ring_matched_b18.sp"]
+    deck = (tmp_path / "ring_matched_b18.sp").read_text()
+    assert ".nodeset v(vsw)=0.33" in deck and mb.OP_FIRST_TRY in deck and deck.rstrip().endswith(".end")
+    assert "\n.control" not in deck.lower()
+
+
 def test_bias_nodesets_rename_the_instance():
     got = mb.bias_nodesets({"xbias.r1": 0.2, "vbn": 0.3, "xring.xb.sa": 0.1, "xbias.n#di": 0.0})
     assert got.splitlines() == [".nodeset v(vbn)=0.3", ".nodeset v(xb.r1)=0.2"]
