@@ -951,9 +951,8 @@ def ring_state(run, vmid):
     found from scratch (gmin and source stepping failed, trouble at VSW)."""
     body = (ROOT / "bench" / "tb_model_ring.sp").read_text()
     states = {}
-    for band, name, lines in ((STATE_BAND, "ring_state", ""), (STATE_FLIP, "ring_state_flip", None)):
-        if lines is None:
-            lines = nodesets(states[STATE_BAND]) + "\n"
+    for band, name in ((STATE_BAND, "ring_state"), (STATE_FLIP, "ring_state_flip")):
+        lines = nodesets(states[STATE_BAND]) + "\n" if states else ""
         cmds = ["set filetype=ascii", *point_commands(band, vmid, "", run.vdd)[:6],
                 "tran 1p 2p 0 1p", f"write {name}.raw", "destroy all", "echo RINGCLOCK DONE"]
         run.ngspice(name, with_lines(body, lines + ".control\n" + "\n".join(cmds) + "\n.endc"), minutes=5)
@@ -962,17 +961,19 @@ def ring_state(run, vmid):
 
 
 def band_nodesets(states, band):
-    """.nodeset lines, Newton first, for a ring point at `band` from ring_state's states:
-    each band segment's nodes from the state whose bit is the band's, every other node from
-    STATE_BAND's. (With band 16's everywhere Newton failed at every other band, and its
-    last iterate left gmin stepping a singular matrix at ss_hot.)"""
+    """.nodeset lines for a ring point at `band` from ring_state's states: each band
+    segment's nodes from the state whose bit is the band's, every other node from
+    STATE_BAND's. Gmin stepping from them (the deck's noopiter), not Newton first: Newton
+    ends within reltol, 58 uV off on VBP at ff_hot's band 5, enough to move N = 12's Kvco
+    0.7 %. (With band 16's everywhere Newton first failed at every other band, and its last
+    iterate left gmin stepping a singular matrix at ss_hot.)"""
     out = dict(states[STATE_BAND])
     for n in out:
         m = BAND_NODE.match(n)
         if m:
             bit = int(m.group(1) or m.group(2))
             out[n] = next(s[n] for b, s in states.items() if (b >> bit) & 1 == (band >> bit) & 1)
-    return nodesets(out) + "\n" + OP_FIRST_TRY
+    return nodesets(out)
 
 
 class MatchedRing:
@@ -1100,8 +1101,9 @@ def pulse_control(name, vdd):
     return c + ["echo RINGCLOCK DONE", ".endc"]
 
 
-# Newton from the nodesets first: the decks' noopiter goes straight to gmin stepping, which at
-# ss_cold failed from them (seed 19's ring, seed 14's pump: trouble at VSW, VBN)
+# Newton from the nodesets first, for a pump deck run again from bias's nodes: the deck's
+# noopiter goes straight to gmin stepping, which at ss_cold failed from them (seed 14's pump,
+# trouble at VBN). The ring decks step gmin from their band's nodesets (band_nodesets).
 OP_FIRST_TRY = ".options noopiter=0"
 PUMP_SKIP = re.compile(r"#|^pen$")
 

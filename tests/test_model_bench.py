@@ -637,13 +637,12 @@ def test_band_nodesets_take_each_bit_from_its_state():
            "xring.xb.xd4r": 0.02, "xring.xb.xv1r": 8e-6, "xring.xc0.xf1p": 0.19, "xring.xc0.xd1p#di": 0.1}
     s15 = dict(s16, **{"vsw": 0.9, "xring.xc0.xs4p": 1e-5, "xring.xc0.xs1p": 0.16, "xring.xc3.xd1n": 4e-5,
                        "xring.xb.xd4r": 0.3, "xring.xb.xv1r": 0.14, "xring.xc0.xf1p": 0.9})
-    got = dict(x.split("=") for x in mb.band_nodesets({16: s16, 15: s15}, 18).splitlines()[:-1])
+    got = dict(x.split("=") for x in mb.band_nodesets({16: s16, 15: s15}, 18).splitlines())
     assert got == {".nodeset v(vsw)": "0.33", ".nodeset v(xring.xc0.xs4p)": "0.17",      # bit 4 on: band 16's
                    ".nodeset v(xring.xc0.xs1p)": "0.16", ".nodeset v(xring.xc3.xd1n)": "4e-05",  # bit 1 on: 15's
                    ".nodeset v(xring.xb.xd4r)": "0.02", ".nodeset v(xring.xb.xv1r)": "0.14",
                    ".nodeset v(xring.xc0.xf1p)": "0.19"}                              # no band's: 16's
-    assert mb.band_nodesets({16: s16, 15: s15}, 18).splitlines()[-1] == mb.OP_FIRST_TRY
-    assert mb.band_nodesets({16: s16, 15: s15}, 16) == mb.nodesets(s16) + "\n" + mb.OP_FIRST_TRY
+    assert mb.band_nodesets({16: s16, 15: s15}, 16) == mb.nodesets(s16)   # gmin stepping from them: no Newton first
 
 
 class _Pipe:
@@ -663,7 +662,7 @@ def test_matched_ring_loads_a_band_once_and_only_on_a_change(tmp_path, monkeypat
     assert ring.pipe.sent == ["remcirc", "source ring_matched_b18.sp", "remcirc", "source ring_matched_b8.sp",
                               "remcirc", "source ring_matched_b18.sp"]
     deck = (tmp_path / "ring_matched_b18.sp").read_text()
-    assert ".nodeset v(vsw)=0.33" in deck and mb.OP_FIRST_TRY in deck and deck.rstrip().endswith(".end")
+    assert ".nodeset v(vsw)=0.33" in deck and mb.OP_FIRST_TRY not in deck and deck.rstrip().endswith(".end")
     assert "\n.control" not in deck.lower()
 
 
