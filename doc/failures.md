@@ -1180,12 +1180,16 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
 - At ss_hot the matched ring deck stopped at band 18 (singular matrix at sspd's dummy,
   n.xpdd.ndn#t, in true gmin stepping). Cause: the nodesets pinned each band segment's
   nodes behind its switches (ring_cell's xs, xr, xv, xd; ring_bias's replica) at band 16's
-  values, wrong at every other band, so Newton failed at every point off band 16 (29 of 30
-  at tt, every seed ring) and gmin stepping began from its last iterate; at ss_hot that
-  start was singular. Fix: a second state at band 15 (every bit flipped, found from band
-  16's by gmin stepping); a point's segment nodes come from the state with its bit, one
-  deck a band (the matched pipe loads it when the band changes). Newton then converges at
-  every matched point and seed but one (ss_hot, tt); tt's figures move by the start only.
+  values, wrong at every other band, so Newton first failed at every point off band 16
+  (29 of 30 at tt, every seed ring) and gmin stepping began from its last iterate; at
+  ss_hot that start was singular. Fix: a second state at band 15 (every bit flipped, found
+  from band 16's by gmin stepping); a point's segment nodes come from the state with its
+  bit, one deck a band (the matched pipe loads it when the band changes); gmin stepping
+  from them, not Newton first.
+- With those nodesets Newton first converged at every point (tt 238.7 -> 182.5 CPU-s) but
+  stopped within reltol: VBP 58 uV off the true point (reltol 1e-5 run) at ff_hot's band
+  5, which moved N = 12's Kvco 0.7 % and the cold start 4.944 -> 5.004 us. Gmin stepping
+  from the same nodesets lands on it: ff_hot's printed figures as before, to the digit.
 - KLU in the ring decks (the same seed ring as Sparse to 1 ppb, about 5 % less CPU) lost
   ff_cold's band 4 operating point (true gmin stepping singular at a ring cell's internal
   node, source stepping failed); Sparse solves it. Not kept.
