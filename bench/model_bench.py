@@ -1301,7 +1301,7 @@ def bench_model(run):
     decks.update({f"ring_m{k}": seed_ring(k, ring_body) for k in range(samples)})
     failed = seed_decks(run, decks, minutes=10)
     # a deck with no operating point runs once more: a seed's ring from scratch (gmin
-    # stepping: seeds 16 and 24 at ss_cold), a pump from bias's nodesets, Newton first
+    # stepping: seed 19 at ss_cold), a pump from bias's nodesets, Newton first
     again = [name for name in decks if failed[name]]
     if again:
         print(f"# no operating point in {', '.join(again)}: run again")

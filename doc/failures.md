@@ -1189,7 +1189,9 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
 - With those nodesets Newton first converged at every point (tt 238.7 -> 182.5 CPU-s) but
   stopped within reltol: VBP 58 uV off the true point (reltol 1e-5 run) at ff_hot's band
   5, which moved N = 12's Kvco 0.7 % and the cold start 4.944 -> 5.004 us. Gmin stepping
-  from the same nodesets lands on it: ff_hot's printed figures as before, to the digit.
+  from the same nodesets lands on it: tt's, ss_cold's and ff_hot's rows as before to the
+  last digit, CPU as before (tt 241.1, ss_cold 267.9, ff_hot 240.2 CPU-s); at ss_cold seed
+  19's ring found no point from them and ran again from scratch (16 and 24 did before).
 - KLU in the ring decks (the same seed ring as Sparse to 1 ppb, about 5 % less CPU) lost
   ff_cold's band 4 operating point (true gmin stepping singular at a ring cell's internal
   node, source stepping failed); Sparse solves it. Not kept.
