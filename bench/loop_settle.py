@@ -19,9 +19,9 @@ SETTLE_NS = 400
 TAIL_NS = 200         # the settled value from a fit of the run's last part (R3-1)
 OSC_ROUT = 1000        # ohm: the tap's output resistance in the settle deck (Rp, Rn)
 OSC_CVCTRL = 1e-15     # F: the ring's VCTRL gates in the settle deck (Cvcg)
-# The largest step: 50 a 4 GHz cycle; 3 ps at the ff corners, where the clocked latches
-# regenerate fastest and a 5 ps step ends in a Newton failure the run does not recover
-# from (doc/failures.md, "Settle run stopped at both ff corners")
+# The largest step: 50 a 4 GHz cycle; 3 ps at the ff corners, where the logic edges are
+# fastest and a 5 ps step across one leaves a NaN Newton iterate no retry recovers from
+# (doc/failures.md, "Settle run's step cap: the stop is a NaN iterate")
 TMAX = "5p"
 TMAX_CORNER = {"ff_cold": "3p", "ff_hot": "3p"}
 # The starting phase error, off the tap's falling zero crossing: a quarter of an output

@@ -134,11 +134,10 @@ Crefck refck 0 0.6f
 .ic v(vsw)={vsw0}
 .save v(phi) v(ref) v(vctrl) v(xlpf.plate) v(smp) v(p0) v(n0) v(divck) v(vsp) v(vsn) v(up) v(dn) v(flag) v(sserr) v(ck) v(pen)
 * steps of at most tmax (the bench script's 5 ps, 3 ps at the ff corners). The cap sets every step
-* between the reference's edges; a larger cap lets a long step into a logic edge of refbuf
-* and Newton then fails at any step ("Timestep too small", node ref: 10, 20 and 40 ps caps,
-* also with REF driven straight, a supply ramp, gear, itl4 = 200 or 50 ps REF edges); trtol
-* = 1 runs a 10 ps cap through but shrinks the steps at the edges to the same cost
-* (doc/failures.md). KLU: the same waveforms as Sparse, about 10 % less CPU.
+* between the reference's edges; with a larger cap a step across a logic edge (refbuf's kit
+* cells, pfd's flops, sscmp, sscp) leaves a NaN Newton iterate, BSIM-CMG having no limiting,
+* and every shorter retry is NaN again: "Timestep too small", node ref being only the first
+* node listed (doc/failures.md). KLU: the same waveforms as Sparse, about 10 % less CPU.
 .option method=trap klu
 .tran 1p {tstop} 0 {tmax} uic
 .control

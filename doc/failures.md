@@ -1212,6 +1212,24 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   first checked (without vmon or pfd, with gear, xmu or itl4 the run still stopped). Fix: a
   3 ps cap at both ff corners, where the lock run already holds the same blocks at 3 ps; the
   CI run of 6706b61 ran both to the end, at about 1.7 times the settle run's CPU.
+- **Settle run's step cap: the stop is a NaN iterate (R3-14).** Symptom: the ff_cold settle
+  deck (written by this branch's loop bench) stops at 12.04 ns with a 5 ps cap and at 4.06 ns
+  with 10 ps; the tt deck at 4.09 ns with 8 ps, 4.37 ns with 10 ps ("trouble with node ref").
+  Cause: with `set ngdebug` ngspice prints "non-convergence, node ref is nan" at every retry
+  (Sparse as KLU): a Newton iterate of a step across a logic edge became NaN and every shorter
+  retry, down to 1e-23 s, is NaN again; ref is only the first node listed. bsimcmg.va has no
+  $limit, so nothing bounds an iterate. The failing step follows whichever block switches in
+  it: refbuf's kit cells first (REFCK, SMPB), pfd's flop (QBM), then, with refbuf mended,
+  pfd (QAM, R0-R3), sscmp, or SMP's fall with sscp. A lone DFFHQNx1 on the deck's CK stops
+  at 5 and 10 ps; 0.05 fF on each of its 32 source and drain nodes (the kit cells' diffusion
+  nodes carry aF of extracted capacitance; the ASAP7 cards have no junctions) runs it at
+  both; on its 12 stack nodes alone, or on the other 20, only at 5 ps. In the deck 0.1 fF on
+  the kit cells' 269 such nodes moves the 5 ps stop to 32.4 ns; 0.3 fF on all 3550 kit-cell
+  nodes runs 40 ns at 5 ps, but delays REFCK about 0.2 ns and still stops at 10 ps (refbuf
+  and sspd run; adding sscp, pfd and fllcp, or sscmp and vmon, each stops it). Not cured:
+  no one node or latch; the margin grows with C/h on every switching node. itl4 = 4 or 6,
+  trtol = 1 or 3 (0.16 ns), gear (lone flop), PWL breakpoints every 5 or 20 ps after REF's
+  edges (4.07, 6.07, 13.1 ns): all stop at 10 ps. The caps stay (5 ps, 3 ps at ff).
 
 ## The trim on the CI rehearsal's blocks (R5-3, R4-1, R4-2)
 
