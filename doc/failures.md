@@ -1214,7 +1214,8 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   CI run of 6706b61 ran both to the end, at about 1.7 times the settle run's CPU.
 - **Settle run's step cap: the stop is a NaN iterate (R3-14).** Symptom: the ff_cold settle
   deck (written by this branch's loop bench) stops at 12.04 ns with a 5 ps cap and at 4.06 ns
-  with 10 ps; the tt deck at 4.09 ns with 8 ps, 4.37 ns with 10 ps ("trouble with node ref").
+  with 10 ps (8.16 ns with 4 ps); the tt deck at 4.45, 4.09 and 4.37 ns with 6, 8 and 10 ps,
+  ss_cold's at 8.45 and 4.51 ns with 8 and 10 ps ("trouble with node ref").
   Cause: with `set ngdebug` ngspice prints "non-convergence, node ref is nan" at every retry
   (Sparse as KLU): a Newton iterate of a step across a logic edge became NaN and every shorter
   retry, down to 1e-23 s, is NaN again; ref is only the first node listed. bsimcmg.va has no

@@ -171,3 +171,33 @@ sscmp's 112-FinFET DAC, C1 15 pF), schematic, wscale = 2, on a shared machine un
 | loop, `signoff sim ... loop --corner ff_cold` (the settle run at a 3 ps cap at both ff corners) | 5207 CPU-s (phase 377.9, lock 1518.0, settle about 3500) | 70 min wall; at a 5 ps cap the settle run stopped at 12 ns (doc/failures.md) |
 | loop, settle run profile at tt (400 ns, 5 ps cap) | 81204 points, 97.5 % at the cap; 3.09 Newton iterations a step; device evaluation 80 % of CPU | 1102 FinFETs: sscmp 356, refbuf 278, sscp 138, pfd 132, lpf 74, vmon 74, fllcp 32, sspd 12, bias 6 |
 | loop, `signoff sim ... loop --corner tt` on the ping-pong sspd (branch s3-kick, a scratch copy of its decks; not merged: with the ring bench of this round its sampler stops the ring table at tt, singular matrix at its flops) | about 69 CPU-minutes (phase 294, lock 1357 CPU-s) | |
+
+## Settle run: the step cap (R3-14)
+
+The settle deck alone (`ngspice -b settle.sp`, copies of the decks this branch's loop bench
+wrote at tt and ff_cold, the step cap set by a last `.param tmax`), user + system CPU, up
+to three such runs side by side on the shared machine:
+
+| run | CPU | figures |
+|---|---|---|
+| tt, 400 ns, 5 ps cap (the bench's) | 1405 CPU-s, 81202 points | start 80.519 deg, wander 0.4575 deg, 4.279 ppm, settle_err 0.6347 deg |
+| tt, 400 ns, 4 ps cap | 1837 CPU-s, 101201 points | start 79.625 deg, wander 0.4867 deg, 4.551 ppm, settle_err 0.7040 deg |
+| tt, 400 ns, 3 ps cap | 2160 CPU-s, 134402 points | start 79.065 deg, wander 0.4732 deg, 4.429 ppm, settle_err 0.6385 deg |
+| tt, 400 ns, 5 ps cap and breakpoints every 2 ps over each REF rise's first 150 ps | 1889 CPU-s, 111662 points | start 78.475 deg, wander 0.3938 deg, 3.640 ppm, settle_err 1.0646 deg (fit 0.4549) |
+| tt, 6, 8 and 10 ps caps | stopped at 4.45, 4.09 and 4.37 ns | |
+| ss_cold, 8 and 10 ps caps | stopped at 8.45 and 4.51 ns | |
+| ff_cold, 4, 5 and 10 ps caps | stopped at 8.16, 12.04 and 4.06 ns | |
+| ff_cold, 30 ns at 3 ps | 153.6 CPU-s | |
+
+Over 3, 4 and 5 ps at tt the figures read against the run's own settled value scatter
+with the cap, without a trend: wander 0.4575-0.4867 deg, settle_err 0.6347-0.7040 deg,
+4.28-4.55 ppm (3 and 5 ps agree within 0.016 deg, 0.004 deg and 0.15 ppm; 4 ps reads
+settle_err 0.07 deg higher). The lock point converges: from 50 ns on the 5 ps run's phase
+sits 1.35-1.47 deg and the 4 ps run's 0.51-0.55 deg from the 3 ps run's, and the start
+error reads that much more. So a shorter cap would not bring these figures closer than
+about 0.07 deg; the cap is set by Newton, with little margin: 6 ps already stops at tt's
+first reference edge, 4 ps at ff_cold's second (doc/failures.md, "Settle run's step cap:
+the stop is a NaN iterate"). Short steps about the sampling edge alone bring the 5 ps lock
+point within 0.25 deg of 3 ps's for 200 ns but move the tail (settle_err 1.06 deg from the
+held error), so the deck keeps one cap. The caps stay 5 ps, and 3 ps at the ff corners;
+the settle run's CPU is not cut.
