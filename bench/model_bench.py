@@ -228,7 +228,8 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
     and synchroniser), then takes up to PEAK_SAMPLES and ends at the one that decides it:
     `above` True passes when CMPA fires once (P+), False when it fires in all (P-). A 4-step
     search over 16 codes from seed_thr - 8 keeps the largest THR that passes; ending at its
-    range's edge it runs again 15 codes on (twice at most). Returns (THR, samples used)."""
+    range's edge it runs again 15 codes on (twice at most, never back the way it came).
+    Returns (THR, samples used)."""
     w = np.asarray(wave, dtype=float)
     k = [0]
 
@@ -243,19 +244,24 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
                 return above
         return not above
 
-    lo = seed_thr - 8
+    lo, went = seed_thr - 8, 0
     for rep in range(3):
         x = lo
         for b in PEAK_STEPS:
             if test(x + b):
                 x += b
-        if rep < 2 and x == lo + 15:
-            lo += 15
-        elif rep < 2 and x == lo and not test(lo):
-            lo -= 15
+        if rep < 2 and x == lo + 15 and went >= 0:
+            lo, went = lo + 15, 1
+        elif rep < 2 and x == lo and went <= 0 and not test(lo):
+            lo, went = lo - 15, -1
         else:
             break
     return x, k[0]
+
+
+def pm_seed(p_hi):
+    """P-'s search seed: P+ mirrored about THR_MID, held to 8..119 (bw_trim's pm_s)."""
+    return min(max(2 * THR_MID - p_hi, 8), 119)
 
 
 def rtl_round(num, den):
@@ -700,7 +706,7 @@ def trim(die, n, ph):
     lsb = die.vdd / 128
     wave = die.waves[n]
     p_hi, used = peak_search(wave, f_beat, ph["beat"], THR_MID + A_NOM, True, lsb)
-    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, THR_MID - A_NOM, False, lsb)
+    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, pm_seed(p_hi), False, lsb)
     a = (p_hi - p_lo) / 2
     out.update(p_hi=p_hi, p_lo=p_lo, a=a)
     p1, _, fail = trim_codes(a, dd)

@@ -160,8 +160,9 @@ def tran_text(run, sched, extra, meters, name, matched=True):
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
         text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
     stop = len(sched) * T_CYC
-    # noopiter: the first Newton from zero never converged here; straight to gmin stepping
-    lines = extra + [".options method=trap klu noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
+    # noopiter: the first Newton from zero never converged here; straight to gmin stepping.
+    # Sparse, not KLU: KLU's gmin stepping found the seeds' deck singular at ss_cold (dump gates on RCs)
+    lines = extra + [".options method=trap noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
                      f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
                      f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),
                      "echo RINGCLOCK DONE", ".endc"]

@@ -26,8 +26,9 @@
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
-// search over 16 codes seeded at 64 +- A_NOM, repeated 15 codes on when it ends at its
-// range's edge (twice at most). A2 = P+ - P-
+// search over 16 codes, P+'s seeded at 64 + A_NOM and P-'s at 128 - P+ (the held wave
+// about symmetric), repeated 15 codes on when it ends at its range's edge (twice at most,
+// never back the way it came). A2 = P+ - P-
 // (twice A in THR LSBs; both offsets cancel).
 // Picked code P1 = round(16 KA_NOM / (A D 128/48)) = round(12 KA_NOM / (A2 D)), 1..31.
 // Final pair at P1 and ONULL_null: settle 8 + count 128 each way, D1. PCAL falls and done
@@ -117,6 +118,7 @@ module bw_trim #(
   logic [6:0]   lo, lo0;
   logic [1:0]   j;              // step 8, 4, 2, 1
   logic [1:0]   rep;
+  logic         rdn;            // the last repeat went down
   logic [4:0]   c;
   logic         any_f, all_f, any_n, all_n, pred, decided;
   logic [6:0]   lo_n;
@@ -213,6 +215,11 @@ module bw_trim #(
   logic [6:0] up15, dn15;
   assign up15 = (lo0 > 7'd97) ? 7'd112 : lo0 + 7'd15;
   assign dn15 = (lo0 < 7'd15) ? 7'd0 : lo0 - 7'd15;
+  // P-'s seed: P+ mirrored about 64, held to 8..119
+  logic [7:0] pm_c;
+  logic [6:0] pm_s;
+  assign pm_c = 8'd128 - {1'b0, lo_n};
+  assign pm_s = (pm_c < 8'd8) ? 7'd8 : (pm_c > 8'd119) ? 7'd119 : pm_c[6:0];
 
   // the peak search's start: P+ first, seeded at A_NOM
   task automatic peak_start();
@@ -228,7 +235,7 @@ module bw_trim #(
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
       ob <= 9'd256; bt <= 1'b0; dith <= 1'b0; oa <= 9'd256; ka <= '0;
       lo_v <= 1'b0; hi_v <= 1'b0; lo_o <= '0; hi_o <= '0; lo_e <= '0; hi_e <= '0; lo_d <= '0; hi_d <= '0; eneg <= 1'b0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
-      sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
+      sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; rdn <= 1'b0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
     end else begin
@@ -327,13 +334,13 @@ module bw_trim #(
             c <= '0; any_f <= 1'b0; all_f <= 1'b1;
             if (j != 2'd0) begin
               lo <= lo_n; j <= j - 2'd1; thr_t <= lo_n + (7'd4 >> (2'd3 - j));
-            end else if (lo_n == lo0 + 7'd15 && lo0 < 7'd112 && rep != 2'd2) begin
-              rep <= rep + 2'd1; lo0 <= up15; lo <= up15; thr_t <= up15 + 7'd8; j <= 2'd3;
-            end else if (lo_n == lo0 && lo0 != 7'd0 && rep != 2'd2) begin
-              rep <= rep + 2'd1; lo0 <= dn15; lo <= dn15; thr_t <= dn15 + 7'd8; j <= 2'd3;
+            end else if (lo_n == lo0 + 7'd15 && lo0 < 7'd112 && rep != 2'd2 && !(rep != 2'd0 && rdn)) begin
+              rep <= rep + 2'd1; rdn <= 1'b0; lo0 <= up15; lo <= up15; thr_t <= up15 + 7'd8; j <= 2'd3;
+            end else if (lo_n == lo0 && lo0 != 7'd0 && rep != 2'd2 && !(rep != 2'd0 && !rdn)) begin
+              rep <= rep + 2'd1; rdn <= 1'b1; lo0 <= dn15; lo <= dn15; thr_t <= dn15 + 7'd8; j <= 2'd3;
             end else if (!sp) begin
               pp <= lo_n; sp <= 1'b1; rep <= '0; j <= 2'd3;
-              lo0 <= 7'(64 - A_NOM - 8); lo <= 7'(64 - A_NOM - 8); thr_t <= 7'(64 - A_NOM);
+              lo0 <= pm_s - 7'd8; lo <= pm_s - 7'd8; thr_t <= pm_s;
             end else begin
               pm <= lo_n; a2 <= 8'(pp) - 8'(lo_n);
               if (pp <= lo_n) st <= FAIL;
