@@ -1094,6 +1094,18 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   other type (clean run, but +24.4 mV, gm16 2.31 uA/V, linearity 0.873). Not kept. Cause left:
   the slice nodes U4 and W4 park at 0.426 and 0.286 V against VCTRL 0.35 V and share charge
   with it at each rise; next, a dump held at VCTRL's level.
+- **Pulsed offset, third attempt (R6-5, kept).** Cause: W4's gap at PEN's rise (Ndd4 off on ONB,
+  Ndo4 on a stage later on ON) draws about I x t_inv from VCTRL every cycle; the down path's
+  window ends a stage after the up path's. Fix: Ndd's gate is ONB through 150k (OND): make
+  before break at the rise, both gaps at the fall open into DMP. One matched pump, scratch deck
+  (the bench's schedule): zero +24.8 -> +2.7 mV (tt), +26.7 -> +12.1 (ss_cold), +17.1 -> -7.5
+  (ff_hot); 200k gives -0.8, +9.5, -12.2. The rest moves with DMP against VCTRL during the
+  overlap (DMP 0.323 V at ss_cold, 0.355 at ff_hot): an OTA follower holding DMP at VCTRL (8-16 uA
+  tail) left +7.8 to +10.9 (ss_cold) and -8 to -9 mV (ff_hot), since the up and down paths leave
+  DMP a stage apart, so it was not kept. The inverter form of OND (not ON) stopped every transient
+  at PEN's edges (KLU and Sparse alike in the model's pulsed deck); the RC does not. KLU's gmin
+  stepping then found the seeds' deck singular at ss_cold, so the pump bench's transients run on
+  Sparse (about 40 % more CPU a deck).
 - **Pump bench CPU (R5-14, not met).** Symptom: 266-385 CPU-s a corner. Cause: three
   transient cycles of 31 pumps at a 10 ps cap (about 60 %), and each operating point began
   with a 100-iteration Newton that never converged. Fix: `noopiter` and the seeds in decks of 8
@@ -1234,6 +1246,31 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   0.15 V compliance and D1 low. Seed 15's pick pair clips at 0.55 V (zero about +215 mV at
   code 16). Tried in the mirror alone, not kept: a re-null from the final pair and a second
   count (seed 11 overshoots to ONULL 247 and still reads 28). Open: sscp.
+- **Codes under 16: the zeros agree in the circuit.** The matched pump's pulsed zero is the same
+  at every code (scratch deck, tt, before the fix: +24.8, +21.1, +21.3, +21.6, +24.7 mV at codes
+  16, 15, 12, 8, 1), but the model bench's Pump charges every enabled slice code 16's switching
+  charge (injection x slices on), so its zeros read +26.9, +125.3, +77.1, +57.2 mV at 16, 15, 12,
+  8: that, more than the slices' own spread, put the seeds' final pairs on the compliance. That spread
+  of the small slices' DC zero from slice 16's is sigma 58 mV (-89 to +141 mV, tt). With the
+  pulsed zero near 0 (sscp, third attempt) every seed trims and locks at tt.
+- **Peak search repeats.** Symptom: after the fix the slowest seeds' cold starts read 5.0-6.2 us
+  (tt: seeds 10, 12, 20, 21, 28). Cause: A far from A_NOM (about 40 or 63 steps against 48) sent
+  both peaks' searches past their first window, and a peak on a window's edge went down and back
+  up (seed 28). Fix: P- seeded at 128 - P+, a repeat never turning back: only seed 10 stays over,
+  5.584 us (its beat takes four checks).
+- **A pick pair near the pump's saturation.** Symptom: ff_hot seed 5 (zero about -200 mV) ends in
+  cal_fail in the RTL's cold start: P1 27, PCODE past 31. Cause: at ONULL 128 one count of the
+  pick pair sits 300 mV off the pump's zero, on its saturated end, so S and D, the null and P1
+  are wrong and the final pair runs onto the compliance. Fix: where |S| > 1.25 D the pair counts
+  again at its first null (112 cycles more, only for such seeds): seed 5 locks in 4.74 us.
+- **Left open after these fixes (model bench, 30 seeds).** Every seed trims and locks at tt,
+  ss_cold and ff_hot; at ff_cold seed 2 does not: its small slices' DC zero is +280 mV (slice 16's
+  +144 mV), so at code 11 it sits at the null's and the sweep's edge. Seeds 8 and 11 (small
+  slices +90 and +141 mV from slice 16 at tt) still read PCODE high at P1 under 16
+  (bandwidth_mismatch_high 22.50 MHz at ss_cold, 20.12 at tt). Both want the small slices'
+  spread cut in sscp (sigma 58 mV, 15 mV a device line on mirrors of 53 mV degeneration) or a
+  null taken at P1. Cold starts over 5 us: matched ss_cold 5.352, seeds to 5.58 (tt), 6.50
+  (ss_cold), 5.08 (ff_hot); the beat search's checks and the re-count set them.
 - **ff_hot under 10 MHz at N = 12.** Symptom: with KA_NOM 2943, ff_hot reads 8.53-16.09 MHz
   (bandwidth_low 8.53 at N = 12, PCODE 17). Cause: the band search keeps the band just under
   N f_ref at VMID, so the lock sits above VMID, here 0.463 V (VHI 0.515) where Kvco is 0.94
