@@ -1269,8 +1269,9 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   slices +90 and +141 mV from slice 16 at tt) still read PCODE high at P1 under 16
   (bandwidth_mismatch_high 22.50 MHz at ss_cold, 20.12 at tt). Both want the small slices'
   spread cut in sscp (sigma 58 mV, 15 mV a device line on mirrors of 53 mV degeneration) or a
-  null taken at P1. Cold starts over 5 us: matched ss_cold 5.352, seeds to 5.58 (tt), 6.50
-  (ss_cold), 5.08 (ff_hot); the beat search's checks and the re-count set them.
+  null taken at P1. Cold starts over 5 us: matched ss_cold 5.352 (4.70 with the old sscp: its
+  beat search now takes three checks, not two), seeds to 5.58 (tt), 6.50 (ss_cold), 5.08
+  (ff_hot); the beat search's checks and the re-count set them.
 - **ff_hot under 10 MHz at N = 12.** Symptom: with KA_NOM 2943, ff_hot reads 8.53-16.09 MHz
   (bandwidth_low 8.53 at N = 12, PCODE 17). Cause: the band search keeps the band just under
   N f_ref at VMID, so the lock sits above VMID, here 0.463 V (VHI 0.515) where Kvco is 0.94
