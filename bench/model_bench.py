@@ -229,8 +229,7 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
     and synchroniser), then takes up to PEAK_SAMPLES and ends at the one that decides it:
     `above` True passes when CMPA fires once (P+), False when it fires in all (P-). A 4-step
     search over 16 codes from seed_thr - 8 keeps the largest THR that passes; ending at its
-    range's edge it runs again 15 codes on (twice at most, never back the way it came).
-    Returns (THR, samples used)."""
+    range's edge it runs again 15 codes on (twice at most). Returns (THR, samples used)."""
     w = np.asarray(wave, dtype=float)
     k = [0]
 
@@ -245,24 +244,19 @@ def peak_search(wave, f_beat, phase0, seed_thr, above, lsb, f_ref=F_REF):
                 return above
         return not above
 
-    lo, went = seed_thr - 8, 0
+    lo = seed_thr - 8
     for rep in range(3):
         x = lo
         for b in PEAK_STEPS:
             if test(x + b):
                 x += b
-        if rep < 2 and x == lo + 15 and went >= 0:
-            lo, went = lo + 15, 1
-        elif rep < 2 and x == lo and went <= 0 and not test(lo):
-            lo, went = lo - 15, -1
+        if rep < 2 and x == lo + 15:
+            lo += 15
+        elif rep < 2 and x == lo and not test(lo):
+            lo -= 15
         else:
             break
     return x, k[0]
-
-
-def pm_seed(p_hi):
-    """P-'s search seed: P+ mirrored about THR_MID, held to 8..119 (bw_trim's pm_s)."""
-    return min(max(2 * THR_MID - p_hi, 8), 119)
 
 
 def rtl_round(num, den):
@@ -344,15 +338,14 @@ def period_cycles(period):
     return min(round_half_up(1.5 * period), BEAT_TMO)
 
 
-def beat_first(kp, dd, n, base=ONULL_MID):
-    """The first aim, half codes: 2 base + round(2 (1920 N + 96 - 40 Kp) / D), held to
-    0..BEAT_OMAX (the node 12.5 MHz above N f_ref; a null code moves Cp by D / 80; base the
-    ONULL Kp was counted at)."""
+def beat_first(kp, dd, n):
+    """The first aim, half codes: 256 + round(2 (1920 N + 96 - 40 Kp) / D), held to
+    0..BEAT_OMAX (the node 12.5 MHz above N f_ref; a null code moves Cp by D / 80)."""
     b = 1920 * n + 96 - 40 * kp
-    return min(max(2 * base + (-1 if b < 0 else 1) * rtl_round(2 * abs(b), dd), 0), BEAT_OMAX), b < 0
+    return min(max(2 * ONULL_MID + (-1 if b < 0 else 1) * rtl_round(2 * abs(b), dd), 0), BEAT_OMAX), b < 0
 
 
-def set_beat(kcount, kp, dd, n, f_at, base=ONULL_MID):
+def set_beat(kcount, kp, dd, n, f_at):
     """The A dwell's null as rtl/bw_trim.sv sets it, in half codes o (ONULL o // 2, one more
     on every other REFCK cycle when o is odd: the node's average moves half a step) and ring
     cycles K over 48 cycles (freq_count's full resolution; the count is K / 2): the first aim
@@ -365,8 +358,8 @@ def set_beat(kcount, kp, dd, n, f_at, base=ONULL_MID):
     cycles), o None after BEAT_TRIES checks; tries [(o, beat, period, Kq or None), ...];
     cycles from the pick pair's end to the search's end."""
     lo_p, hi_p = BEAT_PERIOD
-    o, eneg = beat_first(kp, dd, n, base)
-    oa, ka, so, sk = 2 * base, kp, 2 * NULL_RATIO, min(dd, 1023)
+    o, eneg = beat_first(kp, dd, n)
+    oa, ka, so, sk = 2 * ONULL_MID, kp, 2 * NULL_RATIO, min(dd, 1023)
     lo = hi = None
     tries, cycles = [], BEAT_DIV_CYCLES
     for k in range(BEAT_TRIES):
@@ -404,16 +397,9 @@ def trim_codes(a, d, d1=None, ka_nom=None):
     return p1, code, not CODE_MIN <= code <= CODE_MAX
 
 
-def onull_code(s, d, base=ONULL_MID):
-    """ONULL = base - round((S / D) (VDD/7) / LSB_null), held to 0..255 (base the ONULL the
-    pair counted at), the rounding bw_trim's: of the magnitude, half up."""
-    q = rtl_round(NULL_RATIO * abs(s), d)
-    return min(max(base - q if s > 0 else base + q, 0), 255)
-
-
-def repick(s, d):
-    """bw_trim counts the pick pair again at its null when |S| > 1.25 D."""
-    return d > 0 and 4 * abs(s) > 5 * d
+def onull_code(s, d):
+    """ONULL = 128 - round((S / D) (VDD/7) / LSB_null), held to 0..255."""
+    return min(max(ONULL_MID - round_half_up(s / d * NULL_RATIO), 0), 255)
 
 
 class Pump:
@@ -693,25 +679,19 @@ def trim(die, n, ph):
     cp = count(die.f(band, die.vcal(CODE_TRIM, 1, ONULL_MID, d)), ph["cp"], PICK_CYCLES)
     cm = count(die.f(band, die.vcal(CODE_TRIM, -1, ONULL_MID, d)), ph["cm"], PICK_CYCLES)
     dd, s = cp - cm, cp + cm - 12 * c_mid
-    base = ONULL_MID
-    if repick(s, dd):                      # far off: the pair again at its first null
-        base = onull_code(s, dd)
-        cp = count(die.f(band, die.vcal(CODE_TRIM, 1, base, d)), ph["cp"], PICK_CYCLES)
-        cm = count(die.f(band, die.vcal(CODE_TRIM, -1, base, d)), ph["cm"], PICK_CYCLES)
-        dd, s = cp - cm, cp + cm - 12 * c_mid
-    out.update(c_mid=c_mid, cp=cp, cm=cm, d=dd, s=s, pick_null=base)
+    out.update(c_mid=c_mid, cp=cp, cm=cm, d=dd, s=s)
     if dd <= 0:
         out["fail"] = f"D = {dd} counts in the pick pair"
         return out
-    onull = onull_code(s, dd, base)
+    onull = onull_code(s, dd)
     out["onull"] = onull
     # the A dwell: PCAL high, PSGN = 1, ONULL set for a 12.5 MHz beat and checked
     f_lock = n * F_REF
     f_half = lambda o: (die.f(band, die.vcal(CODE_TRIM, 1, o // 2, d))
                         + die.f(band, die.vcal(CODE_TRIM, 1, o // 2 + o % 2, d))) / 2   # half codes
     kcount = lambda o: math.floor(f_half(o) * PICK_CYCLES / F_REF + ph["cp"])
-    o_beat, f_beat, tries, beat_cycles = set_beat(kcount, kcount(2 * base), dd, n,
-                                                  lambda o: f_half(o) - f_lock, base)
+    o_beat, f_beat, tries, beat_cycles = set_beat(kcount, kcount(2 * ONULL_MID), dd, n,
+                                                  lambda o: f_half(o) - f_lock)
     out.update(f_beat_mhz=f_beat / 1e6, checks=len(tries), beat_cycles=beat_cycles,
                beat_path_mhz=[round(fb / 1e6, 1) for _, fb, _, _ in tries])
     if o_beat is None:
@@ -721,7 +701,7 @@ def trim(die, n, ph):
     lsb = die.vdd / 128
     wave = die.waves[n]
     p_hi, used = peak_search(wave, f_beat, ph["beat"], THR_MID + A_NOM, True, lsb)
-    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, pm_seed(p_hi), False, lsb)
+    p_lo, _ = peak_search(wave, f_beat, (ph["beat"] + used * f_beat / F_REF) % 1.0, THR_MID - A_NOM, False, lsb)
     a = (p_hi - p_lo) / 2
     out.update(p_hi=p_hi, p_lo=p_lo, a=a)
     p1, _, fail = trim_codes(a, dd)

@@ -161,8 +161,7 @@ def tran_text(run, sched, extra, meters, name, matched=True):
         text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
     stop = len(sched) * T_CYC
     # noopiter: the first Newton from zero never converged here; straight to gmin stepping.
-    # Sparse, not KLU (about 1.3x the CPU): KLU's start failed on sscp_rg_short's copy (ff_cold)
-    # and on the seeds' deck at ss_cold
+    # Sparse, not KLU (about 1.3x the CPU): KLU's start failed at ff_cold on sscp_rg_short's copy
     lines = extra + [".options method=trap noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
                      f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
                      f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),

@@ -17,9 +17,6 @@
 *   source resistor (53 mV at 7.6 uA); the up path is D2 -> N3 -> P3 -> up slices, the down path
 *   D1 -> down slices. Slice i has 2^i ratio fins against the diodes' 12.
 * Output switches steer each slice to VCTRL or to the dump DMP; bias, pair and mirrors never switch.
-*   Make before break onto VCTRL: the down path's dump switch takes ONB through an RC (OND, about a
-*   stage late), so it opens after its VCTRL switch (ON, a stage after ONB) closes; the up path's
-*   dump switch opens on ON after its VCTRL switch closes on ONB. At PEN's fall the gaps open into DMP.
 .subckt sscp VSP VSN PEN SSEN PCAL PSGN PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 ONULL7 ONULL6 ONULL5 ONULL4 ONULL3 ONULL2 ONULL1 ONULL0 VCTRL VBN VDD VSS
 * --- tail bias: VBN's PTAT copy plus a resistor-set part into a degenerated PMOS diode ---
 Nbn PB VBN VSS VSS nmos_lvt nfin=2 $ 2 uA at tt: a copy of bias's diode
@@ -131,14 +128,13 @@ Nds0a W0 D1 Nds0M VSS nmos_slvt nfin=2 $ down sink, weight 1, drain side
 Nds0b Nds0M D1 W0R VSS nmos_slvt nfin=1 $ sets the ratio
 Rds0 W0R VSS {84k*rscale} $ degeneration
 Ndo0 W0 ON0 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
-Ndd0 W0 OND0 DMP VSS nmos_lvt nfin=1 $ down from dump when off
+Ndd0 W0 ONB0 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng0a ONB0 PCODE0 Xg0 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng0b Xg0 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack
 Ng0c ONB0 PCODE0 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng0d ONB0 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh0n ON0 ONB0 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh0p ON0 ONB0 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Rk0 ONB0 OND0 {150k*rscale} $ Ndd0 opens after Ndo0 closes
 Nus1a U1 PG Nus1M VDD pmos_slvt nfin=4 $ up source, weight 2, drain side
 Nus1b Nus1M PG U1R VDD pmos_slvt nfin=2 $ sets the ratio
 Rus1 VDD U1R {48k*rscale} $ degeneration
@@ -148,14 +144,13 @@ Nds1a W1 D1 Nds1M VSS nmos_slvt nfin=4 $ down sink, weight 2, drain side
 Nds1b Nds1M D1 W1R VSS nmos_slvt nfin=2 $ sets the ratio
 Rds1 W1R VSS {42k*rscale} $ degeneration
 Ndo1 W1 ON1 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
-Ndd1 W1 OND1 DMP VSS nmos_lvt nfin=1 $ down from dump when off
+Ndd1 W1 ONB1 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng1a ONB1 PCODE1 Xg1 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng1b Xg1 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack
 Ng1c ONB1 PCODE1 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng1d ONB1 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh1n ON1 ONB1 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh1p ON1 ONB1 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Rk1 ONB1 OND1 {150k*rscale} $ Ndd1 opens after Ndo1 closes
 Nus2a U2 PG Nus2M VDD pmos_slvt nfin=8 $ up source, weight 4, drain side
 Nus2b Nus2M PG U2R VDD pmos_slvt nfin=4 $ sets the ratio
 Rus2 VDD U2R {24k*rscale} $ degeneration
@@ -165,14 +160,13 @@ Nds2a W2 D1 Nds2M VSS nmos_slvt nfin=8 $ down sink, weight 4, drain side
 Nds2b Nds2M D1 W2R VSS nmos_slvt nfin=4 $ sets the ratio
 Rds2 W2R VSS {21k*rscale} $ degeneration
 Ndo2 W2 ON2 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
-Ndd2 W2 OND2 DMP VSS nmos_lvt nfin=1 $ down from dump when off
+Ndd2 W2 ONB2 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng2a ONB2 PCODE2 Xg2 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng2b Xg2 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack
 Ng2c ONB2 PCODE2 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng2d ONB2 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh2n ON2 ONB2 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh2p ON2 ONB2 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Rk2 ONB2 OND2 {150k*rscale} $ Ndd2 opens after Ndo2 closes
 Nus3a U3 PG Nus3M VDD pmos_slvt nfin=16 $ up source, weight 8, drain side
 Nus3b Nus3M PG U3R VDD pmos_slvt nfin=8 $ sets the ratio
 Rus3 VDD U3R {12k*rscale} $ degeneration
@@ -182,14 +176,13 @@ Nds3a W3 D1 Nds3M VSS nmos_slvt nfin=16 $ down sink, weight 8, drain side
 Nds3b Nds3M D1 W3R VSS nmos_slvt nfin=8 $ sets the ratio
 Rds3 W3R VSS {10.5k*rscale} $ degeneration
 Ndo3 W3 ON3 VCTRL VSS nmos_lvt nfin=1 $ down from VCTRL when on
-Ndd3 W3 OND3 DMP VSS nmos_lvt nfin=1 $ down from dump when off
+Ndd3 W3 ONB3 DMP VSS nmos_lvt nfin=1 $ down from dump when off
 Ng3a ONB3 PCODE3 Xg3 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng3b Xg3 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack
 Ng3c ONB3 PCODE3 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng3d ONB3 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh3n ON3 ONB3 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh3p ON3 ONB3 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Rk3 ONB3 OND3 {150k*rscale} $ Ndd3 opens after Ndo3 closes
 Nus4a U4 PG Nus4M VDD pmos_slvt nfin=32 $ up source, weight 16, drain side
 Nus4b Nus4M PG U4R VDD pmos_slvt nfin=16 $ sets the ratio
 Rus4 VDD U4R {6k*rscale} $ degeneration
@@ -199,14 +192,13 @@ Nds4a W4 D1 Nds4M VSS nmos_slvt nfin=32 $ down sink, weight 16, drain side
 Nds4b Nds4M D1 W4R VSS nmos_slvt nfin=16 $ sets the ratio
 Rds4 W4R VSS {5.25k*rscale} $ degeneration
 Ndo4 W4 ON4 VCTRL VSS nmos_lvt nfin=2 $ down from VCTRL when on; 2 fins: headroom at ss_hot
-Ndd4 W4 OND4 DMP VSS nmos_lvt nfin=2 $ down from dump when off
+Ndd4 W4 ONB4 DMP VSS nmos_lvt nfin=2 $ down from dump when off
 Ng4a ONB4 PCODE4 Xg4 VSS nmos_lvt nfin=1 $ slice gate, minimum size
 Ng4b Xg4 EN VSS VSS nmos_lvt nfin=1 $ slice gate stack
 Ng4c ONB4 PCODE4 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Ng4d ONB4 EN VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
 Nh4n ON4 ONB4 VSS VSS nmos_lvt nfin=1 $ slice gate
 Nh4p ON4 ONB4 VDD VDD pmos_lvt nfin=1 $ slice gate pull-up
-Rk4 ONB4 OND4 {150k*rscale} $ Ndd4 opens after Ndo4 closes
 * --- enable: EN = PEN and SSEN ---
 Nea ENB PEN Xe VSS nmos_lvt nfin=1 $ enable, minimum size
 Neb Xe SSEN VSS VSS nmos_lvt nfin=1 $ enable stack
@@ -279,7 +271,6 @@ C_w_U0R U0R 0 {0.15f*wscale}
 C_w_ONB0 ONB0 0 {0.15f*wscale}
 C_w_VCTRL VCTRL 0 {1.0f*wscale}
 C_w_ON0 ON0 0 {0.15f*wscale}
-C_w_OND0 OND0 0 {0.15f*wscale}
 C_w_DMP DMP 0 {0.5f*wscale}
 C_w_W0 W0 0 {0.15f*wscale}
 C_w_Nds0M Nds0M 0 {0.15f*wscale}
@@ -292,7 +283,6 @@ C_w_Nus1M Nus1M 0 {0.15f*wscale}
 C_w_U1R U1R 0 {0.15f*wscale}
 C_w_ONB1 ONB1 0 {0.15f*wscale}
 C_w_ON1 ON1 0 {0.15f*wscale}
-C_w_OND1 OND1 0 {0.15f*wscale}
 C_w_W1 W1 0 {0.15f*wscale}
 C_w_Nds1M Nds1M 0 {0.15f*wscale}
 C_w_W1R W1R 0 {0.15f*wscale}
@@ -303,7 +293,6 @@ C_w_Nus2M Nus2M 0 {0.15f*wscale}
 C_w_U2R U2R 0 {0.15f*wscale}
 C_w_ONB2 ONB2 0 {0.15f*wscale}
 C_w_ON2 ON2 0 {0.15f*wscale}
-C_w_OND2 OND2 0 {0.15f*wscale}
 C_w_W2 W2 0 {0.15f*wscale}
 C_w_Nds2M Nds2M 0 {0.15f*wscale}
 C_w_W2R W2R 0 {0.15f*wscale}
@@ -314,7 +303,6 @@ C_w_Nus3M Nus3M 0 {0.15f*wscale}
 C_w_U3R U3R 0 {0.15f*wscale}
 C_w_ONB3 ONB3 0 {0.15f*wscale}
 C_w_ON3 ON3 0 {0.15f*wscale}
-C_w_OND3 OND3 0 {0.15f*wscale}
 C_w_W3 W3 0 {0.15f*wscale}
 C_w_Nds3M Nds3M 0 {0.15f*wscale}
 C_w_W3R W3R 0 {0.15f*wscale}
@@ -325,7 +313,6 @@ C_w_Nus4M Nus4M 0 {0.15f*wscale}
 C_w_U4R U4R 0 {0.15f*wscale}
 C_w_ONB4 ONB4 0 {0.15f*wscale}
 C_w_ON4 ON4 0 {0.15f*wscale}
-C_w_OND4 OND4 0 {0.15f*wscale}
 C_w_W4 W4 0 {0.15f*wscale}
 C_w_Nds4M Nds4M 0 {0.15f*wscale}
 C_w_W4R W4R 0 {0.15f*wscale}

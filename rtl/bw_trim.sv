@@ -4,10 +4,6 @@
 // Pick pair, PCODE 16, ONULL 128: settle 8 + count 48 at PSGN 1 (Cp) and 0 (Cm).
 //   D = Cp - Cm; S = Cp + Cm - 12 C_mid (C_mid: the band search's 8-cycle count at VMID).
 //   ONULL_null = 128 - round(40 S / D)          (VDD/7 is 40 null LSBs of 2.5 mV)
-//   Where |S| > 1.25 D (an offset past about 125 mV, where one count of the pair runs
-//   near the pump's saturation) the pair counts once more at that ONULL_null, and S and D
-//   come from the second pair, ONULL_null from it about the first; the beat's half codes
-//   below then start from twice that code, not 256.
 // A_d dwell, PSGN 1: ONULL moves the node to a beat of 12.5 MHz above N f_ref, in half
 //   codes O (ONULL = O / 2, one more on every other cycle when O is odd: half a step on
 //   the node's average, finer than the pass band below at every block's D):
@@ -30,9 +26,8 @@
 // Peak search, 24 samples a step, the first 3 after a THR change dropped (DAC and
 // synchroniser): P+ = largest THR at which CMPA fires at least once, P- = largest THR at
 // which it fires in all 24 (a step ends at the sample that decides it). Each is a 4-step
-// search over 16 codes, P+'s seeded at 64 + A_NOM and P-'s at 128 - P+ (the held wave
-// about symmetric), repeated 15 codes on when it ends at its range's edge (twice at most,
-// never back the way it came). A2 = P+ - P-
+// search over 16 codes seeded at 64 +- A_NOM, repeated 15 codes on when it ends at its
+// range's edge (twice at most). A2 = P+ - P-
 // (twice A in THR LSBs; both offsets cancel).
 // Picked code P1 = round(16 KA_NOM / (A D 128/48)) = round(12 KA_NOM / (A2 D)), 1..31.
 // Final pair at P1 and ONULL_null: settle 8 + count 128 each way, D1. PCAL falls and done
@@ -86,8 +81,6 @@ module bw_trim #(
   dj_t   dj;                    // the division under way
   logic  fin;                   // the final pair (else the pick pair)
   logic  nul_pend;              // the null's division still to run (beat settle)
-  logic  rp;                    // the pick pair counted again at a first null
-  logic [7:0] pn;               // the ONULL the pick pair counted at
   logic [3:0]   s;
   logic [W-1:0] cp;
   logic [W:0]   kp;             // Cp's ring cycles
@@ -124,7 +117,6 @@ module bw_trim #(
   logic [6:0]   lo, lo0;
   logic [1:0]   j;              // step 8, 4, 2, 1
   logic [1:0]   rep;
-  logic         rdn;            // the last repeat went down
   logic [4:0]   c;
   logic         any_f, all_f, any_n, all_n, pred, decided;
   logic [6:0]   lo_n;
@@ -143,14 +135,8 @@ module bw_trim #(
     return (v < 0) ? 9'd0 : (v > $signed({3'b000, top})) ? top : v[8:0];
   endfunction
 
-  // the pair just counted, and its S
-  logic signed [W+5:0] sn;
-  logic [W+5:0]        snabs;
-  logic                big;      // |S| > 1.25 D: count the pick pair again at its null
+  // the pair just counted
   assign dd = $signed({2'b00, cp}) - $signed({2'b00, fc_count});
-  assign sn = cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count}) - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
-  assign snabs = sn[W+5] ? (W+6)'(-sn) : (W+6)'(sn);
-  assign big = !rp && (dd > 0) && ((W+8)'(4) * (W+8)'(snabs) > (W+8)'(5) * (W+8)'(dd[W:0]));
 
   // the next division's operands (rounded: floor((2 num + den) / 2 den)) and sign
   logic signed [W+7:0] bnum;    // 1920 N + 96 - 40 Kp (or Kq)
@@ -227,11 +213,6 @@ module bw_trim #(
   logic [6:0] up15, dn15;
   assign up15 = (lo0 > 7'd97) ? 7'd112 : lo0 + 7'd15;
   assign dn15 = (lo0 < 7'd15) ? 7'd0 : lo0 - 7'd15;
-  // P-'s seed: P+ mirrored about 64, held to 8..119
-  logic [7:0] pm_c;
-  logic [6:0] pm_s;
-  assign pm_c = 8'd128 - {1'b0, lo_n};
-  assign pm_s = (pm_c < 8'd8) ? 7'd8 : (pm_c > 8'd119) ? 7'd119 : pm_c[6:0];
 
   // the peak search's start: P+ first, seeded at A_NOM
   task automatic peak_start();
@@ -242,12 +223,12 @@ module bw_trim #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; rp <= 1'b0; pn <= 8'd128; s <= '0; cp <= '0;
+      st <= IDLE; dj <= D_BEAT; fin <= 1'b0; nul_pend <= 1'b0; s <= '0; cp <= '0;
       d48 <= '0; d1 <= '0; ss <= '0; kq <= '0; kp <= '0; bq <= 1'b0; onn <= 8'd128; p1 <= 5'd16; code <= 5'd16; pp <= 7'(64 + A_NOM);
       pm <= 7'(64 - A_NOM); a2 <= 8'(2 * A_NOM); win <= 7'(64 + (7 * A_NOM + 5) / 10);
       ob <= 9'd256; bt <= 1'b0; dith <= 1'b0; oa <= 9'd256; ka <= '0;
       lo_v <= 1'b0; hi_v <= 1'b0; lo_o <= '0; hi_o <= '0; lo_e <= '0; hi_e <= '0; lo_d <= '0; hi_d <= '0; eneg <= 1'b0; so <= 8'd40; sk <= '0; mid <= 7'd64; thr_t <= 7'd64; tries <= '0; cmpa_d <= 1'b0; per_on <= 1'b0; pol <= 1'b0; t <= '0;
-      sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; rdn <= 1'b0; c <= '0; any_f <= 1'b0;
+      sp <= 1'b0; lo <= '0; lo0 <= '0; j <= '0; rep <= '0; c <= '0; any_f <= 1'b0;
       all_f <= 1'b1; dv_start <= 1'b0;
       pcal <= 1'b0; psgn <= 1'b0; onull <= 8'd128; win_en <= 1'b1; done <= 1'b0; fail <= 1'b0;
     end else begin
@@ -265,7 +246,6 @@ module bw_trim #(
       end else case (st)
         IDLE: if (start) begin
           pcal <= 1'b1; psgn <= 1'b1; fin <= 1'b0; s <= '0; onull <= 8'd128; thr_t <= 7'd64;
-          rp <= 1'b0; pn <= 8'd128;
           win_en <= 1'b0; tries <= '0; bt <= 1'b0; st <= SETTLE;
         end
         SETTLE: if (s == 4'd7) st <= COUNT;
@@ -278,12 +258,11 @@ module bw_trim #(
           end else if (psgn) begin
             cp <= fc_count; kp <= fc_cycles; psgn <= 1'b0; st <= SETTLE;
           end else if (dd <= 0) st <= FAIL;
-          else if (!fin && big) begin        // pick pair far off: its null, then again
-            d48 <= dd; ss <= sn; rp <= 1'b1; dj <= D_NULL; st <= DIV; dv_start <= 1'b1;
-          end else if (!fin) begin           // pick pair: the beat's ONULL first
-            d48 <= dd; oa <= {pn, 1'b0}; ka <= kp; so <= 8'd80; lo_v <= 1'b0; hi_v <= 1'b0;
+          else if (!fin) begin               // pick pair: the beat's ONULL first
+            d48 <= dd; oa <= 9'd256; ka <= kp; so <= 8'd80; lo_v <= 1'b0; hi_v <= 1'b0;
             sk <= (dd > 1023) ? 10'd1023 : 10'(dd);
-            ss  <= sn;
+            ss  <= cmid_ok ? $signed({6'b0, cp}) + $signed({6'b0, fc_count})
+                           - $signed((W+6)'(12) * (W+6)'(cmid)) : '0;
             dj <= D_BEAT; st <= DIV; dv_start <= 1'b1;
           end else begin                     // final pair: release, then the code
             d1 <= dd[W-1:0]; dj <= D_CODE; st <= DIV; dv_start <= 1'b1;
@@ -295,13 +274,8 @@ module bw_trim #(
         end else if (dv_done) begin
           case (dj)
             D_BEAT: begin
-              ob <= sat_add({pn, 1'b0}, n_neg, dv_q, 9'd510); bt <= 1'b1; psgn <= 1'b1; eneg <= n_neg;
+              ob <= sat_add(9'd256, n_neg, dv_q, 9'd510); bt <= 1'b1; psgn <= 1'b1; eneg <= n_neg;
               dj <= D_NULL; nul_pend <= 1'b1; s <= '0; st <= BEAT;
-            end
-            D_NULL: begin                    // the first null: the pick pair again there
-              pn <= 8'(sat_add({1'b0, pn}, n_neg, dv_q, 9'd255));
-              onull <= 8'(sat_add({1'b0, pn}, n_neg, dv_q, 9'd255));
-              psgn <= 1'b1; s <= '0; st <= SETTLE;
             end
             D_CORR: begin
               eneg <= n_neg; s <= '0;
@@ -330,7 +304,7 @@ module bw_trim #(
             dv_start <= 1'b1;
           end
           if (nul_pend && dv_done) begin
-            onn <= 8'(sat_add({1'b0, pn}, n_neg, dv_q, 9'd255)); nul_pend <= 1'b0;
+            onn <= 8'(sat_add(9'd128, n_neg, dv_q, 9'd255)); nul_pend <= 1'b0;
           end
           if (s == 4'd8 && !nul_pend) begin
             thr_t <= 7'd64; per_on <= 1'b0; t <= '0; st <= PER;
@@ -353,13 +327,13 @@ module bw_trim #(
             c <= '0; any_f <= 1'b0; all_f <= 1'b1;
             if (j != 2'd0) begin
               lo <= lo_n; j <= j - 2'd1; thr_t <= lo_n + (7'd4 >> (2'd3 - j));
-            end else if (lo_n == lo0 + 7'd15 && lo0 < 7'd112 && rep != 2'd2 && !(rep != 2'd0 && rdn)) begin
-              rep <= rep + 2'd1; rdn <= 1'b0; lo0 <= up15; lo <= up15; thr_t <= up15 + 7'd8; j <= 2'd3;
-            end else if (lo_n == lo0 && lo0 != 7'd0 && rep != 2'd2 && !(rep != 2'd0 && !rdn)) begin
-              rep <= rep + 2'd1; rdn <= 1'b1; lo0 <= dn15; lo <= dn15; thr_t <= dn15 + 7'd8; j <= 2'd3;
+            end else if (lo_n == lo0 + 7'd15 && lo0 < 7'd112 && rep != 2'd2) begin
+              rep <= rep + 2'd1; lo0 <= up15; lo <= up15; thr_t <= up15 + 7'd8; j <= 2'd3;
+            end else if (lo_n == lo0 && lo0 != 7'd0 && rep != 2'd2) begin
+              rep <= rep + 2'd1; lo0 <= dn15; lo <= dn15; thr_t <= dn15 + 7'd8; j <= 2'd3;
             end else if (!sp) begin
               pp <= lo_n; sp <= 1'b1; rep <= '0; j <= 2'd3;
-              lo0 <= pm_s - 7'd8; lo <= pm_s - 7'd8; thr_t <= pm_s;
+              lo0 <= 7'(64 - A_NOM - 8); lo <= 7'(64 - A_NOM - 8); thr_t <= 7'(64 - A_NOM);
             end else begin
               pm <= lo_n; a2 <= 8'(pp) - 8'(lo_n);
               if (pp <= lo_n) st <= FAIL;

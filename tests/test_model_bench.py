@@ -119,30 +119,6 @@ def test_peak_search_reads_the_beat_peaks():
     assert hi - 64 < (0.02 + 0.1) / lsb
 
 
-def test_peak_search_p_minus_seeded_from_p_plus():
-    # a held sine of 0.22 V (40 steps, off A_NOM's 48): P- seeded from P+ mirrored about 64
-    # needs no repeat, so it spends fewer samples than one seeded at 64 - A_NOM
-    lsb = 0.7 / 128
-    wave = 0.22 * np.sin(2 * np.pi * (np.arange(64) + 0.5) / 64) + 0.01
-    hi, _ = mb.peak_search(wave, 12.5e6, 0.3, 64 + 48, True, lsb)
-    lo, used = mb.peak_search(wave, 12.5e6, 0.3, mb.pm_seed(hi), False, lsb)
-    lo_old, used_old = mb.peak_search(wave, 12.5e6, 0.3, 64 - 48, False, lsb)
-    assert lo == pytest.approx(lo_old, abs=1)
-    assert lo - 64 == pytest.approx((-0.22 + 0.01) / lsb, abs=1.5)
-    assert used < used_old
-    assert mb.pm_seed(127) == 8 and mb.pm_seed(0) == 119 and mb.pm_seed(100) == 28
-
-
-def test_peak_search_on_a_window_edge():
-    # a peak exactly on the first window's lower edge: found there, one window at most
-    # more (rtl/bw_trim.sv, which does not test the edge, repeats down once, never back up)
-    lsb = 0.7 / 128
-    wave = np.full(64, (104 - 64 + 0.5) * lsb)          # CMPA fires at THR 104, not at 105
-    hi, used = mb.peak_search(wave, 12.5e6, 0.0, 112, True, lsb)
-    assert hi == 104
-    assert used <= 2 * 4 * (mb.PEAK_DROP + mb.PEAK_SAMPLES) + mb.PEAK_DROP + mb.PEAK_SAMPLES
-
-
 def test_beat_left_far_period_and_none():
     # N 16, 48 N = 768 ring cycles over 48. +55 MHz: Kq = floor(48 x 4055 / 250) = 778,
     # 10 cycles off (far): E = 30816 - 31120 = -304 (7.6 cycles too many)

@@ -1094,7 +1094,7 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   other type (clean run, but +24.4 mV, gm16 2.31 uA/V, linearity 0.873). Not kept. Cause left:
   the slice nodes U4 and W4 park at 0.426 and 0.286 V against VCTRL 0.35 V and share charge
   with it at each rise; next, a dump held at VCTRL's level.
-- **Pulsed offset, third attempt (R6-5, kept).** Cause: W4's gap at PEN's rise (Ndd4 off on ONB,
+- **Pulsed offset, third attempt (R6-5, taken back).** Cause: W4's gap at PEN's rise (Ndd4 off on ONB,
   Ndo4 on a stage later on ON) draws about I x t_inv from VCTRL every cycle; the down path's
   window ends a stage after the up path's. Fix: Ndd's gate is ONB through 150k (OND): make
   before break at the rise, both gaps at the fall open into DMP. One matched pump, scratch deck
@@ -1313,6 +1313,16 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   null taken at P1. Cold starts over 5 us: matched ss_cold 5.352 (4.70 with the old sscp: its
   beat search now takes three checks, not two), seeds to 5.58 (tt), 6.50 (ss_cold), 5.08
   (ff_hot); the beat search's checks and the re-count set them.
+- **Taken back (cold start).** The three fixes above were merged (commit b58b3d6) and taken
+  back in the next commit: the matched cold start rose over 5 us, 5.352 us at ss_cold with
+  them, and with sscp's fix alone on the old trim 5.272 (ss_cold) and 5.152 us (ss_hot)
+  against 4.668 and 4.316 (`signoff sim ... model --corner C` of each tree); cold_start is
+  met at all five corners without them. sscp's fix alone: every seed trims at tt, ss_cold
+  and ss_hot (bandwidth_mismatch_low 11.24, 11.14, 12.59 MHz), seed 2 still misses at
+  ff_cold; the pump bench (all five corners) keeps its met rows, pump_linearity 0.9508 at
+  ss_hot. Next: the beat search's checks on the re-centred null, then both back.
+  The model bench's Pump charges every enabled slice code 16's switching charge, where the
+  circuit's scales with slice weight (bench/model_bench.py, `Pump.avg`): open.
 - **ff_hot under 10 MHz at N = 12.** Symptom: with KA_NOM 2943, ff_hot reads 8.53-16.09 MHz
   (bandwidth_low 8.53 at N = 12, PCODE 17). Cause: the band search keeps the band just under
   N f_ref at VMID, so the lock sits above VMID, here 0.463 V (VHI 0.515) where Kvco is 0.94
