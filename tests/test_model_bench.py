@@ -274,8 +274,8 @@ def test_pump_dc_avg_zero_gm():
     pump = mb.Pump(bits, {1: 20e-6 * 0.07, -1: -20e-6 * 0.13}, 2.5e-3, {16: (0.9, 1e-9)})
     assert pump.v_cal == {1: pytest.approx(0.1), -1: pytest.approx(-0.1)}
     assert pump.dc(20, 0.13) == pytest.approx(20 / 16 * 20e-6 * 0.1)
-    # the average: gain x d x DC + injection a slice on (code 20: two slices)
-    assert pump.avg(20, 0.13, 128, 1 / 16) == pytest.approx(0.9 / 16 * 25e-6 * 0.1 + 2e-9)
+    # the average: gain x d x DC + code 16's injection x code / 16 (code 20: 1.25x, not two slices' 2x)
+    assert pump.avg(20, 0.13, 128, 1 / 16) == pytest.approx(0.9 / 16 * 25e-6 * 0.1 + 1.25e-9)
     # a null code 12 above 128 adds 30 mV: the zero moves from +30 mV to 0 (no injection)
     clean = mb.Pump(bits, {1: 1.4e-6, -1: -2.6e-6}, 2.5e-3)
     assert clean.zero(16, 128, 1 / 16) == pytest.approx(0.03, abs=1e-9)

@@ -1313,6 +1313,12 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   null taken at P1. Cold starts over 5 us: matched ss_cold 5.352 (4.70 with the old sscp: its
   beat search now takes three checks, not two), seeds to 5.58 (tt), 6.50 (ss_cold), 5.08
   (ff_hot); the beat search's checks and the re-count set them.
+- **The model's pump injection by slice count (kept).** Symptom: the model bench's zeros at
+  codes under 16 read +57 to +125 mV where the circuit's are +21 to +25 mV (above). Cause:
+  `Pump.avg` added code 16's injection once a slice on; a slice's charge scales with its
+  weight. Fix: injection x code / 16. Model bench at the five corners: every seed trims and
+  locks at tt, ss_cold, ss_hot and ff_hot (ff_cold: seed 2); the matched rows move under 1 MHz,
+  cold start as before; bandwidth_mismatch_high 19.89 (tt) to 21.83 MHz (ss_cold).
 - **Taken back (cold start).** The three fixes above were merged (commit b58b3d6) and taken
   back in the next commit: the matched cold start rose over 5 us, 5.352 us at ss_cold with
   them, and with sscp's fix alone on the old trim 5.272 (ss_cold) and 5.152 us (ss_hot)
@@ -1321,8 +1327,7 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   and ss_hot (bandwidth_mismatch_low 11.24, 11.14, 12.59 MHz), seed 2 still misses at
   ff_cold; the pump bench (all five corners) keeps its met rows, pump_linearity 0.9508 at
   ss_hot. Next: the beat search's checks on the re-centred null, then both back.
-  The model bench's Pump charges every enabled slice code 16's switching charge, where the
-  circuit's scales with slice weight (bench/model_bench.py, `Pump.avg`): open.
+  The model bench's injection by slice count: mended (above).
 - **ff_hot under 10 MHz at N = 12.** Symptom: with KA_NOM 2943, ff_hot reads 8.53-16.09 MHz
   (bandwidth_low 8.53 at N = 12, PCODE 17). Cause: the band search keeps the band just under
   N f_ref at VMID, so the lock sits above VMID, here 0.463 V (VHI 0.515) where Kvco is 0.94
