@@ -39,19 +39,14 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Figures of the CI rehearsal of commit 22c1d71 (`.ci/run` on a clean clone with shared
+Figures of the CI rehearsal of commit 4ce5c92 (`.ci/run` on a clean clone with shared
 beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
-the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout),
-written from that run's folder by `python3 tools/results_table.py
-build/signoff/ringclock`. The tree has moved since (signoff/pending holds the newer
-figures with their runs): sscmp's S-reference divider is in megohm now (the table's 102 W
-was that slip; the lock run reads about 2.5 mW), the trim's KA_NOM is 2943 (the model rows
-at tt, ss_cold, ff_cold and ff_hot in the CI run of commit 6706b61: bandwidth 8.53-19.12
-MHz), the model bench runs at ss_cold and ff_cold and stops at ss_hot, and the settle run
-steps at 3 ps at both ff corners (ff_cold's lock rows met). "-" is a corner with no value
-in the rehearsal. Every row not met stands in `signoff/pending` with its reason. power
-and lock_typical are judged at tt alone (their other cells are the same runs' printed
-figures); cold_start_mismatch prints inf where a seed never locks.
+the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout;
+SIGNOFF OPEN, 385.6 CPU-minutes, 64 minutes on 8 cores), written from that run's folder by
+`python3 tools/results_table.py build/signoff/ringclock`. "-" is a row with no bench yet.
+Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
+judged at tt alone (their other cells are the same runs' printed figures);
+cold_start_mismatch prints inf where a seed never locks.
 
 The loop rows come from the specification's two-run scheme (doc/runtime.md): the
 settle run has a behavioural oscillator and divider fitted to the corner (every other
@@ -67,29 +62,29 @@ rows take 30 fixed seeds of 15 mV a FinFET line.
 | band_low | <= 3.0 GHz | 1.6136 | 1.1845 | 1.2493 | 2.5167 | 1.9225 | schematic, ring bench |
 | band_high | >= 4.0 GHz | 6.1555 | 4.685 | 4.6558 | 9.4507 | 6.9547 | schematic, ring bench |
 | band_overlap | >= 3.0 % | 7.598 | 10.795 | 6.6 | 7.959 | 4.455 | schematic, ring bench |
-| bandwidth_low | >= 10.0 MHz | 17.4453 | - | 19.3083 | - | 11.1800 | model (block gains from the schematic) |
-| bandwidth_high | <= 20.0 MHz | 23.2261 | - | 24.4882 | - | 22.8088 | model (block gains from the schematic) |
-| peaking | <= 1.5 dB | 0.6232 | - | 0.5527 | - | 0.9190 | model (block gains from the schematic) |
-| cold_start | <= 5.0 us | 4.4760 | - | 4.1840 | - | 4.9240 | model (block gains from the schematic) |
-| bandwidth_mismatch_low | >= 10.0 MHz | 0.0000 | - | 0.0000 | - | 0.0000 | model (block gains from the schematic) |
-| bandwidth_mismatch_high | <= 20.0 MHz | 41.1041 | - | 28.1111 | - | 25.3947 | model (block gains from the schematic) |
-| peaking_mismatch | <= 1.5 dB | 0.6371 | - | 0.5531 | - | 0.8776 | model (block gains from the schematic) |
-| cold_start_mismatch | <= 5.0 us | inf | - | inf | - | inf | model (block gains from the schematic) |
+| bandwidth_low | >= 10.0 MHz | 11.9519 | 12.9746 | 13.6524 | 8.8168 | 9.0406 | model (block gains from the schematic) |
+| bandwidth_high | <= 20.0 MHz | 15.2341 | 16.3373 | 16.6262 | 13.8236 | 16.7885 | model (block gains from the schematic) |
+| peaking | <= 1.5 dB | 0.7951 | 0.6128 | 0.6877 | 1.2803 | 1.0698 | model (block gains from the schematic) |
+| cold_start | <= 5.0 us | 4.304 | 4.668 | 4.316 | 4.308 | 4.944 | model (block gains from the schematic) |
+| bandwidth_mismatch_low | >= 10.0 MHz | 11.3364 | 10.4928 | 12.683 | 0.0 | 9.1973 | model (block gains from the schematic) |
+| bandwidth_mismatch_high | <= 20.0 MHz | 19.8906 | 21.8289 | 21.577 | 20.1735 | 20.3408 | model (block gains from the schematic) |
+| peaking_mismatch | <= 1.5 dB | 0.825 | 0.7069 | 0.721 | 1.3901 | 1.0572 | model (block gains from the schematic) |
+| cold_start_mismatch | <= 5.0 us | 5.3880 | 6.4240 | 5.8600 | inf | 5.0920 | model (block gains from the schematic) |
 | jitter | <= 4.0 ps | - | - | - | - | - | noise |
 | jitter_stretch | <= 3.0 ps | - | - | - | - | - | noise |
-| spur | <= -32.0 dBc | -29.56 | -26.69 | -27.74 | - | - | lock run: schematic, transistors alone |
-| spur_stretch | <= -35.0 dBc | -29.56 | -26.69 | -27.74 | - | - | lock run: schematic, transistors alone |
+| spur | <= -32.0 dBc | -29.56 | -26.69 | -27.74 | -32.35 | -31.59 | lock run: schematic, transistors alone |
+| spur_stretch | <= -35.0 dBc | -29.56 | -26.69 | -27.74 | -32.35 | -31.59 | lock run: schematic, transistors alone |
 | duty_low | >= 47.0 % | - | - | - | - | - | duty |
 | duty_high | <= 53.0 % | - | - | - | - | - | duty |
-| power | <= 20.0 mW | 102085.8148 | 76777.4687 | 76777.3433 | - | - | lock run: schematic, transistors alone |
-| lock_typical | <= 1.0 deg | 0.4576 | 0.4141 | 0.5961 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_corners | <= 1.0 deg | 0.4576 | 0.4141 | 0.5961 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_frequency | <= 100.0 ppm | 4.280 | 3.878 | 5.588 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_start | >= 45.0 deg | 80.542 | 73.287 | 75.788 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_settled | <= 1.0 deg | 0.6348 | 0.7173 | 0.9057 | - | - | settle run: behavioural oscillator and divider, other blocks schematic |
-| lock_count | <= 0 cycles | 0 | 0 | 0 | - | - | lock run: schematic, transistors alone |
-| lock_sign | >= 1 | -1 | -1 | -1 | - | - | lock run: schematic, transistors alone |
-| model_agreement | <= 20.0 % | 4670.48 | 1442.52 | 1430.26 | - | - | model against the lock run (schematic) |
+| power | <= 20.0 mW | 2.4815 | 2.2952 | 2.1698 | 2.5443 | 3.0836 | lock run: schematic, transistors alone |
+| lock_typical | <= 1.0 deg | 0.4575 | 0.4144 | 0.5961 | 0.3349 | 0.4510 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_corners | <= 1.0 deg | 0.4575 | 0.4144 | 0.5961 | 0.3349 | 0.451 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_frequency | <= 100.0 ppm | 4.279 | 3.88 | 5.588 | 3.242 | 4.27 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_start | >= 45.0 deg | 80.519 | 73.311 | 75.788 | 78.599 | 75.642 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_settled | <= 1.0 deg | 0.6347 | 0.7173 | 0.9057 | 0.2889 | 0.4988 | settle run: behavioural oscillator and divider, other blocks schematic |
+| lock_count | <= 0 cycles | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | lock run: schematic, transistors alone |
+| lock_sign | >= 1 | -1.0 | -1.0 | -1.0 | -1.0 | -1.0 | lock run: schematic, transistors alone |
+| model_agreement | <= 20.0 % | 4668.23 | 1433.41 | 1430.28 | 11490.18 | 54713.87 | model against the lock run (schematic) |
 | logic_bench | <= 0 cases | 0.0 | - | - | - | - | RTL, logic bench |
 | logic_cases | >= 6 cases | 16.0 | - | - | - | - | RTL, logic bench |
 | logic_routed | <= 0 violations | - | - | - | - | - | flow |
@@ -99,9 +94,9 @@ rows take 30 fixed seeds of 15 mV a FinFET line.
 | ring_tap_amplitude | mV | 268.0 | 253.9 | 239.5 | 282.4 | 268.0 | schematic, ring bench |
 | ring_tap_slope | V/rad | 0.2587 | 0.245 | 0.2364 | 0.2616 | 0.2616 | schematic, ring bench |
 | pump_full_scale | >= 0.45 uA | 0.5057 | 0.4352 | 0.3672 | 0.6739 | 0.5958 | schematic, pump bench |
-| pump_gain_mismatch | <= 3 % | 51.954 | 92.784 | 33.652 | 65.41 | 22.977 | schematic, pump bench |
+| pump_gain_mismatch | <= 3 % | 52.002 | 92.899 | 33.695 | 65.391 | 22.997 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9744 | 0.9952 | 0.9719 | 0.9862 | 0.9585 | schematic, pump bench |
-| pump_offset_null | <= 10 % | 0.835 | 1.753 | 1.137 | 1.649 | 1.231 | schematic, pump bench |
+| pump_offset_null | <= 10 % | 0.902 | 1.751 | 1.152 | 1.47 | 1.182 | schematic, pump bench |
 
 Not built yet (signoff/pending): the noise bench (jitter), the duty bench, the logic's
 layout (flow).
