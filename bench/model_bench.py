@@ -405,10 +405,9 @@ def onull_code(s, d):
 class Pump:
     """One die's sscp: the average current over a reference cycle at each code, input and
     null, from its DC curves: average = gain d I_dc + injection x code / 16, with the
-    matched pulsed run's gain and injection at code 16 (pulse_map): a slice's switching
-    charge scales with its weight, as its switches do (the matched pump's pulsed zero is
-    +21 to +25 mV at codes 1, 8, 12, 15 and 16 at tt, doc/failures.md). bits {1: (v, i), ...} at DC;
-    cal {+1: i, -1: i} at code 16 with PCAL high; null_lsb in V (input-referred)."""
+    matched pulsed run's gain and injection at code 16 (pulse_map); a slice's switching
+    charge scales with its weight (doc/failures.md). bits {1: (v, i), ...} at DC; cal
+    {+1: i, -1: i} at code 16 with PCAL high; null_lsb in V (input-referred)."""
 
     def __init__(self, bits, cal, null_lsb, pulse=None):
         self.bits, self.cal, self.null_lsb = bits, cal, null_lsb

@@ -29,6 +29,11 @@ GROUP = 8              # pumps a seeds' deck: first transient 133 CPU-s in one d
 PAR_DECKS = 2          # seeds' decks run side by side
 
 
+# The decks' solver: noopiter, as the first Newton from zero never converged here; Sparse,
+# not KLU (about 1.2x the CPU), as KLU's start failed on the sscp_rg_short copy (singular
+# at tt, "timestep too small" at ff_cold)
+SOLVE = "noopiter"
+
 # ---------------------------------------------------------------- kit cells and schedules
 
 def pwl(values, name_if_empty="source"):
@@ -160,9 +165,7 @@ def tran_text(run, sched, extra, meters, name, matched=True):
     if "INVx1_ASAP7_75t_R" not in run.netlist.read_text():
         text = text.replace(".include cells.spice\n", ".include cells.spice\n.include kitcells.spice\n", 1)
     stop = len(sched) * T_CYC
-    # noopiter: the first Newton from zero never converged here; straight to gmin stepping.
-    # Sparse, not KLU (about 1.3x the CPU): KLU's start failed at ff_cold on sscp_rg_short's copy
-    lines = extra + [".options method=trap noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines = extra + [f".options method=trap {SOLVE}", ".control", "set wr_singlescale", "set wr_vecnames",
                      f"tran 1p {stop:.4e} 0 {T_MAX:.0e}",
                      f"wrdata {name}.txt " + " ".join(f"i({m})" for m in meters),
                      "echo RINGCLOCK DONE", ".endc"]
@@ -341,8 +344,7 @@ def mc_dc(run, tags, points, name):
         for t in part:
             if t != "nom":
                 extra += seed_lines(int(t[1:]), [128], run.vdd)
-        # Sparse, not KLU: KLU finds the matrix singular where Sparse solves (sscp_rg_short)
-        extra += [".options noopiter", ".control"]
+        extra += [f".options {SOLVE}", ".control"]
         for j, (vd, codes) in enumerate(points):
             extra.append(f"alter Vd dc = {vd:.6g}")
             for t in part:

@@ -653,7 +653,7 @@ class _Pipe:
         self.sent += cmds
 
 
-def test_matched_ring_loads_a_band_once_and_only_on_a_change(tmp_path, monkeypatch):
+def test_matched_ring_loads_a_band_once_and_only_on_a_change(tmp_path):
     ring = mb.MatchedRing.__new__(mb.MatchedRing)
     ring.run = type("R", (), {"dir": tmp_path})()
     ring.states, ring.band, ring.pipe = {16: {"vsw": 0.33}, 15: {"vsw": 0.9}}, 16, _Pipe()

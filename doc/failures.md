@@ -1094,18 +1094,12 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   other type (clean run, but +24.4 mV, gm16 2.31 uA/V, linearity 0.873). Not kept. Cause left:
   the slice nodes U4 and W4 park at 0.426 and 0.286 V against VCTRL 0.35 V and share charge
   with it at each rise; next, a dump held at VCTRL's level.
-- **Pulsed offset, third attempt (R6-5, taken back).** Cause: W4's gap at PEN's rise (Ndd4 off on ONB,
-  Ndo4 on a stage later on ON) draws about I x t_inv from VCTRL every cycle; the down path's
-  window ends a stage after the up path's. Fix: Ndd's gate is ONB through 150k (OND): make
-  before break at the rise, both gaps at the fall open into DMP. One matched pump, scratch deck
-  (the bench's schedule): zero +24.8 -> +2.7 mV (tt), +26.7 -> +12.1 (ss_cold), +17.1 -> -7.5
-  (ff_hot); 200k gives -0.8, +9.5, -12.2. The rest moves with DMP against VCTRL during the
-  overlap (DMP 0.323 V at ss_cold, 0.355 at ff_hot): an OTA follower holding DMP at VCTRL (8-16 uA
-  tail) left +7.8 to +10.9 (ss_cold) and -8 to -9 mV (ff_hot), since the up and down paths leave
-  DMP a stage apart, so it was not kept. The inverter form of OND (not ON) stopped every transient
-  at PEN's edges (KLU and Sparse alike in the model's pulsed deck); the RC does not. KLU's gmin
-  stepping then found the seeds' deck singular at ss_cold, so the pump bench's transients run on
-  Sparse (about 40 % more CPU a deck).
+- **Pulsed offset, third attempt (R6-5, taken back).** Cause: W4's gap at PEN's rise (Ndd4 off on
+  ONB, Ndo4 on a stage later on ON) draws about I x t_inv from VCTRL every cycle. Fix tried:
+  Ndd's gate on ONB through 150k (make before break): pulsed zero +24.8 -> +2.7 mV (tt), +12.1
+  (ss_cold), -7.5 (ff_hot), pump bench schematic. An OTA holding DMP at VCTRL left +-9 mV and an
+  inverter-made OND stopped every transient: neither kept. Taken back with the trim changes
+  below (cold start).
 - **Pump bench CPU (R5-14, not met).** Symptom: 266-385 CPU-s a corner. Cause: three
   transient cycles of 31 pumps at a 10 ps cap (about 60 %), and each operating point began
   with a 100-iteration Newton that never converged. Fix: `noopiter` and the seeds in decks of 8
@@ -1116,8 +1110,8 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   pump_linearity had no value and the fault caught nothing (the project's CI run of e132a00).
   Cause: KLU; the same deck on Sparse solves (Newton first or not). At ff_cold the seeds'
   transient then failed its start under KLU ("Timestep too small", vbn). Fix: every pump deck
-  on Sparse (the seeds' transient about 1.3x the CPU); tt and ff_cold's figures unchanged, the
-  fault's copy reads linearity 0.8602 (tt) and 0.8671 (ff_cold).
+  on Sparse (the seeds' transient about 1.2x the CPU); the pump bench's figures unchanged at
+  all five corners, the fault's copy fails linearity at all five, 0.7821-0.8671 (schematic).
 - **Full scale at ss (R5-8, not fixed).** ss_hot's two signs average 0.419 uA (0.3672 and
   0.4706): even with a zero offset it misses 0.45. Its gm16 1.454 uA/V is 0.775 of tt's: 1/1.2
   by design (rscale), 0.945 from the DC gain (the pair's 2/gm and the up path's headroom at
@@ -1246,25 +1240,13 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   first checked (without vmon or pfd, with gear, xmu or itl4 the run still stopped). Fix: a
   3 ps cap at both ff corners, where the lock run already holds the same blocks at 3 ps; the
   CI run of 6706b61 ran both to the end, at about 1.7 times the settle run's CPU.
-- **Settle run's step cap: the stop is a NaN iterate (R3-14).** Symptom: the ff_cold settle
-  deck (written by this branch's loop bench) stops at 12.04 ns with a 5 ps cap and at 4.06 ns
-  with 10 ps (8.16 ns with 4 ps); the tt deck at 4.45, 4.09 and 4.37 ns with 6, 8 and 10 ps,
-  ss_cold's at 8.45 and 4.51 ns with 8 and 10 ps ("trouble with node ref").
-  Cause: with `set ngdebug` ngspice prints "non-convergence, node ref is nan" at every retry
-  (Sparse as KLU): a Newton iterate of a step across a logic edge became NaN and every shorter
-  retry, down to 1e-23 s, is NaN again; ref is only the first node listed. bsimcmg.va has no
-  $limit, so nothing bounds an iterate. The failing step follows whichever block switches in
-  it: refbuf's kit cells first (REFCK, SMPB), pfd's flop (QBM), then, with refbuf mended,
-  pfd (QAM, R0-R3), sscmp, or SMP's fall with sscp. A lone DFFHQNx1 on the deck's CK stops
-  at 5 and 10 ps; 0.05 fF on each of its 32 source and drain nodes (the kit cells' diffusion
-  nodes carry aF of extracted capacitance; the ASAP7 cards have no junctions) runs it at
-  both; on its 12 stack nodes alone, or on the other 20, only at 5 ps. In the deck 0.1 fF on
-  the kit cells' 269 such nodes moves the 5 ps stop to 32.4 ns; 0.3 fF on all 3550 kit-cell
-  nodes runs 40 ns at 5 ps, but delays REFCK about 0.2 ns and still stops at 10 ps (refbuf
-  and sspd run; adding sscp, pfd and fllcp, or sscmp and vmon, each stops it). Not cured:
-  no one node or latch; the margin grows with C/h on every switching node. itl4 = 4 or 6,
-  trtol = 1 or 3 (0.16 ns), gear (lone flop), PWL breakpoints every 5 or 20 ps after REF's
-  edges (4.07, 6.07, 13.1 ns): all stop at 10 ps. The caps stay (5 ps, 3 ps at ff).
+- **Settle run's step cap: the stop is a NaN iterate (R3-14, not cured).** Symptom: the settle
+  deck stops at caps of 6-10 ps at tt, 8-10 at ss_cold and 4-10 at ff_cold ("trouble with node
+  ref"). Cause: with `set ngdebug`, a Newton iterate of a step across a logic edge turns NaN and
+  every shorter retry is NaN again; bsimcmg.va has no $limit, and the kit cells' diffusion
+  nodes carry aF (no junctions in the cards). No single node: refbuf's kit cells, pfd, sscmp,
+  sscp in turn. 0.3 fF probes on every kit-cell node ran 5 ps at ff_cold but not 10 ps;
+  itl4, trtol, gear and breakpoints did not help. Fix: none; the caps stay (doc/runtime.md).
 
 ## The trim on the CI rehearsal's blocks (R5-3, R4-1, R4-2)
 
@@ -1316,7 +1298,7 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
 - **The model's pump injection by slice count (kept).** Symptom: the model bench's zeros at
   codes under 16 read +57 to +125 mV where the circuit's are +21 to +25 mV (above). Cause:
   `Pump.avg` added code 16's injection once a slice on; a slice's charge scales with its
-  weight. Fix: injection x code / 16. Model bench at the five corners: every seed trims and
+  weight. Fix: injection x code / 16. CI rehearsal of 4ce5c92 (model): every seed trims and
   locks at tt, ss_cold, ss_hot and ff_hot (ff_cold: seed 2); the matched rows move under 1 MHz,
   cold start as before; bandwidth_mismatch_high 19.89 (tt) to 21.83 MHz (ss_cold).
 - **Taken back (cold start).** The three fixes above were merged (commit b58b3d6) and taken
