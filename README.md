@@ -42,7 +42,8 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 Figures of the CI rehearsal of commit 4ce5c92 (`.ci/run` on a clean clone with shared
 beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
 the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout;
-SIGNOFF OPEN, 385.6 CPU-minutes, 64 minutes on 8 cores), written from that run's folder by
+SIGNOFF OPEN, 385.6 CPU-minutes, 64 minutes on 8 cores; the CI rehearsal of commit f2c30a4
+gave the same figures in 395.9 CPU-minutes), written from that run's folder by
 `python3 tools/results_table.py build/signoff/ringclock`. "-" is a row with no bench yet.
 Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
 judged at tt alone (their other cells are the same runs' printed figures);
