@@ -132,6 +132,31 @@ def test_filter_keeps_charge(p):
     assert pl2.C1 * pl2.v1 + pl2.C2 * pl2.v2 - q0 == pytest.approx(i * p["d"] / p["f_ref"], rel=1e-6)
 
 
+@pytest.mark.parametrize("frc, pre, pcal, tap", [
+    (1, 0, 0, "vlo"), (2, 0, 0, "vhi"), (3, 0, 0, "vmid"),     # lpf: 01 VLO, 10 VHI, 11 VMID
+    (1, 1, 0, "vmid"), (0, 1, 1, "vmid"),                      # PRE over all
+    (3, 0, 1, None), (0, 0, 0, None)])                         # PCAL over FRC; released
+def test_lpf_decode(p, frc, pre, pcal, tap):
+    """FRC, PRE and PCAL as ip/lpf.sp decodes them: a force holds VCTRL on its tap and the
+    ring runs there, C1 keeps its charge; PRE puts both plates at VMID."""
+    pl = P.Plant(p)
+    pl.v1, pl.v2 = 0.30, 0.40
+    o = dict(IDLE, frc=frc, pre=pre, pcal=pcal, cnten=1)
+    _, tog = run(pl, o, 32)
+    if tap is None and not pcal:
+        assert pl.v1 == pytest.approx(pl.v2, abs=2e-3)           # released: R joins them
+        return
+    if pcal and not pre:
+        assert (pl.v1, pl.v2) == (0.30, 0.40)                    # parked
+        return
+    v = getattr(pl, tap)
+    assert pl.v2 == v
+    assert pl.v1 == (v if pre else 0.30)
+    f = P.Plant(p).ring_lin(IDLE["band"], v)[0]
+    rises = sum(1 for _, lvl in tog if lvl == 1)
+    assert abs(rises - P.count_window(f, 32, p["f_ref"])) <= 1
+
+
 @pytest.mark.parametrize("early", [40e-12, 65e-12, 100e-12, 300e-12])
 def test_pfd_dead_zone(p, early):
     """Ring at 16 f_ref, divided edge `early` before each REFCK edge: a DN pulse of that

@@ -90,8 +90,10 @@ pulse ended (the model's impulse form), while FLLEN is high.
 vmon. VCLO = VCTRL < VLO + 20 mV, VCHI = VCTRL > VHI - 20 mV at the reference edge;
 VLO, VMID, VHI = 0.3, 0.5, 0.7 of VDD (the bias block's ladder).
 
-lpf force path. FRC = 01 holds both plates at VMID (the plan's 8-cycle force path,
-taken as settled at once); PRE comes with it.
+lpf's controls, decoded as ip/lpf.sp decodes them, priority PRE > PCAL > FRC. PRE holds
+VCTRL and C1's plate at VMID. PCAL (PRE low) parks the filter as above. FRC[1:0] (PRE and
+PCAL low) = 01 holds VCTRL at VLO, 10 at VHI, 11 at VMID, while C1's plate keeps its
+charge; 00 releases the filter. A force is taken as settled at once (lpf: 8 cycles).
 
 Parameter names are the model's (model/params_*.json); the plant's own, with their
 defaults, are in PLANT_DEFAULTS.
@@ -480,6 +482,15 @@ class Plant:
         """The null's input-referred voltage at code onull."""
         return self.null_gain * ONULL_STEP_V * (onull - ONULL_ZERO)
 
+    def lpf_hold(self, o):
+        """The tap VCTRL is held at under lpf's decode (PRE > PCAL > FRC), or None when the
+        filter is released or parked for PCAL."""
+        if o["pre"]:
+            return self.vmid
+        if o["pcal"] or not o["frc"]:
+            return None
+        return {1: self.vlo, 2: self.vhi, 3: self.vmid}[o["frc"]]
+
     def cal_node(self, psgn, pcode=16, onull=None):
         """The calibration node (V) at this cycle's null, or at code onull."""
         vin = self.p["vdd_v"] * PCAL_FRAC * (1 if psgn else -1)
@@ -502,8 +513,11 @@ class Plant:
         p = self.p
         n_div = 12 + o["nsel"]
         self.vnull = self.null_v(o.get("onull", ONULL_ZERO))
-        if o["frc"] == 1 or o["pre"]:
-            self.v1 = self.v2 = self.vmid
+        hold = self.lpf_hold(o)
+        if hold is not None:
+            self.v2 = hold
+            if o["pre"]:
+                self.v1 = self.vmid
         v = self.held()
         t = (o.get("thr", THR_ZERO) - THR_ZERO) * self.lsb_thr
         vc = p["cmp_offset_v"]
@@ -514,7 +528,7 @@ class Plant:
         vchi = int(self.v2 > self.vhi - p["vmon_margin_v"])
         i_ss = self.pump16(v) * o["pcode"] / 16 if (o["ssen"] and not o["pcal"]) else 0.0
         dz = p["dz_wide_s"] if o["dzw"] else p["dz_narrow_s"]
-        icp = p["Icp"] if o["fllen"] else 0.0
+        icp = p["Icp"] if o["fllen"] and hold is None else 0.0   # a held VCTRL takes no charge
         flag = 0
 
         def pulse(width, sign):
@@ -532,7 +546,10 @@ class Plant:
         fs = self.freq_scale
         for (t0, dt, on, Phi, G) in self.pieces:
             x0, x1 = self.v1, self.v2
-            if o["pcal"]:                       # ring on the calibration node, filter held
+            if hold is not None:                # VCTRL on a tap, C1 held (or precharged)
+                self.v2 = hold
+                dth = fs * self.ring_lin(o["band"], hold)[0] * dt
+            elif o["pcal"]:                     # ring on the calibration node, filter held
                 dth = fs * self.ring_lin(o["band"], self.cal_node(o["psgn"], o["pcode"]))[0] * dt
             else:
                 u = i_ss if on else 0.0
