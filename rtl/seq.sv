@@ -21,7 +21,7 @@ module seq #(
   output logic       bs_start, tr_start, ld_en, ld_restart,
   output logic [4:0] band,
   output logic       pre,
-  output logic [1:0] frc,         // 00 free, 01 VMID
+  output logic [1:0] frc,         // 00 free, 01 VLO, 10 VHI, 11 VMID (lpf)
   output logic       fllen,
   output logic       cal_fail,
   output logic       searching
@@ -71,7 +71,7 @@ module seq #(
   assign abort = restart && (st != PRE);
   assign searching = (st == BAND);
   assign pre   = (st == PRE);
-  assign frc   = (st == PRE || st == BAND || st == FAIL) ? 2'b01 : 2'b00;
+  assign frc   = (st == PRE || st == BAND || st == FAIL) ? 2'b11 : 2'b00;
   assign fllen = (st == RUN);
   assign ld_en = (st == RUN);
 endmodule
