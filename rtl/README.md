@@ -31,7 +31,7 @@ loop model.
 | ssen | out | sub-sampling pump enable |
 | fllen | out | helper pump enable |
 | dzw | out | PFD dead zone: 0 narrow, 1 wide |
-| frc[1:0] | out | VCTRL force: 00 free, 01 VMID (10 VLO, 11 VHI reserved) |
+| frc[1:0] | out | VCTRL force, as lpf decodes it: 00 free, 01 VLO, 10 VHI, 11 VMID; 11 in PRE, band search and FAIL, 00 elsewhere |
 | pre | out | C1 precharge (first 25 cycles) |
 | cnten | out | counting chain enable (exactly the count's window) |
 | pcal | out | pump calibration: inputs from the +-VDD/7 ladder, output into Rcal, C1 and C2 parked |
@@ -66,8 +66,8 @@ a window is a dead ring: cal_fail (DR-10).
 
 | Step | REFCK cycles (plan gains, N = 16) | Outputs | What |
 |---|---|---|---|
-| PRE | 25 | PRE, FRC VMID | bias settle, C1 precharge |
-| band search | 5 x (2 + 8 + 1) = 55 | FRC VMID, BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
+| PRE | 25 | PRE, FRC 11 (VMID) | bias settle, C1 precharge |
+| band search | 5 x (2 + 8 + 1) = 55 | FRC 11 (VMID), BAND trial | MSB first; keep a bit when count <= 4N; the last kept trial is the band and its count C_mid (more than 8 % off 4N: cal_fail); band 0 counted again only when no bit is kept |
 | pick pair | 2 x (8 + 48 + 1) = 114 | PCAL, PSGN 1 then 0, PCODE 16, ONULL 128, THR 64 | Cp, Cm; D = Cp - Cm (<= 0: cal_fail); S = Cp + Cm - 12 C_mid (0 with a band override) |
 | beat | 11 + 11 + 25-40 a check; a miss 49 + 1 + 11 more | PCAL, PSGN 1, PCODE 16, THR 64 | in half codes O (ONULL = O / 2, one more on every other REFCK cycle when O is odd: half a step on the node's average): O = 256 + round(2 (1920 N + 96 - 40 Kp) / D), Kp = 2 Cp with its half bit: the node at N f_ref + 12.5 MHz (a code moves Cp by D / 80); settle 8 beside ONULL_null = 128 - round(40 S / D); CMPA's period P (first edge to the next of the same sense): 17..24 cycles (10.4-14.7 MHz, either sign) passes. A miss counts the node (48 cycles, Kq), whose sign against 48 N the period cannot give; the beat left over E = 40 dK is 1920 N + 96 - 40 Kq when far (P < 8 or \|Kq - 48 N\| >= 5), 96 with no period (under 5.2 MHz), else 96 - sgn 1920 / P; O aims round(E sO / (40 sK)) on (at least one half code), the slope sK / sO the last two counted points' (from (256, Kp)) when 4 ring cycles or more apart and rising, else the one before (first D / 80), doubled when a move too short to measure it left the beat on the same side; each miss is an end of a bracket (E >= 0 the lower), an aim not strictly inside it takes its midpoint, and a bracket one half code wide ends the search on its nearer end (\|E\| / P, checked already); cal_fail after 6 checks |
 | A_d peak search | about 190 | PCAL, PSGN 1, THR search | 24 samples a step after 3 dropped, a step ending at its deciding sample; P+ = largest THR at which CMPA fires at least once, P- = largest THR at which it fires in all 24; 4-step searches seeded at 64 +- A_NOM, 15 codes on (twice at most) when one ends at its range's edge; A2 = P+ - P- (<= 0: cal_fail) |
@@ -106,7 +106,7 @@ held while CNTEN is low), the sampler (slope A_d at the crossing, peak peak_rati
 current curve times PCODE / 16 for d T each cycle, its input offset and ONULL's 2.5 mV
 steps), PCAL (the average current from +-VDD/7 into Rcal = 33 R to VMID times pcal_gain,
 the chord's gain over the locked one, 1.16 on the tt blocks; the filter parked), sscmp (CMPA, SSERR, SGN against THR's signed threshold with a comparator offset),
-the pfd's dead zones (pulse past the zone, FLAG) and fllcp, vmon's window, the filter R,
+the pfd's dead zones (pulse past the zone, FLAG) and fllcp, vmon's window, lpf's decode of FRC, PRE and PCAL (ip/lpf.sp's priority), the filter R,
 C1, C2 exactly discretised. Gains come from a model parameter file (default
 model/params_plan.json); the plant's own keys and defaults are in plant.py. Prints
 `cases`, `failures` and a `note:` line per failed case (a failing case stays in as a
@@ -137,7 +137,7 @@ with the null in force), and lock high.
 
 Results (RTL, plant at model/params_plan.json as committed: K 2.3 GHz/V, A_d 0.27 V/rad,
 gm_eff 27.52 uA/V at d 0.0625, C1 15 pF; pcal_gain 0.876, peak_ratio 1.019, the tt blocks';
-`signoff sim signoff/ringclock.toml logic`, branch s3-trim):
+`signoff sim signoff/ringclock.toml logic` on the commit "seq: drive FRC 11 (lpf's VMID) ..."):
 
 | Figure | Value |
 |---|---|
@@ -149,8 +149,8 @@ gm_eff 27.52 uA/V at d 0.0625, C1 15 pF; pcal_gain 0.876, peak_ratio 1.019, the 
 | trim_beat "closed" (null step x8) | 6 checks (-414.8, -28.0, +39.3, +5.7, +22.5 MHz, then the nearer end +5.7): no cal_fail, A -7.57 % (24 samples over half a beat) |
 | offset_null, -+0.2 V | ONULL +86 / -74 after the trim, residual -15.0 / -15.0 mV; lock 3.984 / 3.916 us |
 | renull_locked | ONULL +6 -> +3 in three steps at 7.96, 12.06, 16.16 us; largest phase move 0.57 degree; no loss |
-| nsel_16_to_12, nsel_write_sweep | 3.628 us; worst 4.708 us |
-| run time | 111 CPU-s (112 s wall) |
+| nsel_16_to_12, nsel_write_sweep | 3.568 us; worst 4.708 us |
+| run time | 47 CPU-s (47 s wall) |
 | fault sserr_window_off (tests/faults) | 10 of 16 cases fail |
 
 A check that misses costs a count (49 cycles) and a division beside the 8 settle cycles
@@ -181,7 +181,7 @@ times 12: up to 12 / D counts of VDD/7, about +-50 mV at D = 24 (the plan file's
 -12.5 mV in these runs; the re-null then walks it out at one step (0.6 degree) in about
 4.1 us.
 
-Plant simplifications: FRC VMID and the calibration node settle at once; the filter holds
+Plant simplifications: a force and the calibration node settle at once; the filter holds
 its charge while PCAL is high; helper charge lands as an impulse; the pump is linear in its
 code (no slice errors); its offset null an input-referred shift; the pfd's zones are the
 plan's unless the file gives them; SGN's latch its own offset (sgn_offset_v); no DAC
