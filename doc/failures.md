@@ -1330,3 +1330,24 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   first suspect). Fix: none yet; the ring bench is back to the rehearsal's, and the ping-pong
   sspd (on a copy of the loop decks at tt: correction_sign +1, spur -72.88 dBc, power 2.487
   mW, the settle figures met) stays on branch s3-kick until it is run with that bench.
+
+## Force bench (bench/force.py, issue 21)
+
+The logic's force codes from rtl/ in Icarus on lpf with the bias block (bench/tb_force.sp,
+schematic, wscale = 2); `signoff sim signoff/ringclock.toml force --corner C`.
+
+- **Band search at VLO.** Symptom: VCTRL 140 mV from VMID in band search and FAIL at tt
+  (133-147 mV over the five corners). Cause: seq drives FRC 01 in PRE, band search and FAIL
+  and means VMID by it; lpf decodes 01 as VLO and 11 as VMID (PRE hides it: PRE forces
+  VMID whatever FRC says). Fix: seq drives 11 (made in rtl/ apart from this bench).
+- **PRE read after 8 cycles missed 5 mV.** Symptom: with FRC 11, VCTRL 9.69 mV (ss_cold) and
+  7.98 mV (ss_hot) from the VMID node 32 ns into PRE, from 0.6 V. Cause: PRE ties VCTRL to
+  the plate through R while the divider precharges C1 (the plate at 0.459 V then, VMID
+  0.333 V); the logic holds PRE 25 cycles. Fix: PRE is read at its end as the RTL holds it (24
+  cycles after the code's edge): 0.66-2.02 mV.
+- **Timestep too small at PRE's edge.** Symptom: "timestep too small, trouble with node vhi"
+  5-40 ps after the code's 20 ps edge, on codes with PRE only: with a 10 ps largest step at
+  ff_cold (trap) and tt (gear), with 50 ps edges at ss_cold, with the edge in 5 ps pieces
+  and a 20 ps step at four corners. Cause not traced (not the taps' gate loads: it stops
+  without them too). Fix: a 5 ps largest step (trap), which ran every code of both trees
+  at the five corners; it costs 45-57 CPU-s a corner.
