@@ -314,3 +314,21 @@ signoff/ringclock.toml BENCH --corner C`` is a bench run at one corner.
      - model/loop.py re-centred (duty 1/N, Td 0.25 ns, K0 6.7e3 /s, C1 15 pF): ``python3 -m model.loop --params model/params_plan.json --spread``
      - 11.54-18.98 MHz, peaking <= 1.045 dB over x0.8-1.2 and the R/C corners (model, plan gains); tt 14.92 MHz, 0.68 dB
      - settled on the plan's gains
+
+Found by the project's benches
+------------------------------
+
+.. list-table:: Found by the project's benches
+   :header-rows: 1
+   :widths: 6 18 28 34 14
+
+   * - #
+     - fault
+     - run that settles it
+     - result
+     - status
+   * - B-1
+     - the logic's VMID force was lpf's VLO code
+     - force bench (row force_tap); logic bench with lpf's decode
+     - seq drives 11: 0.66-2.02 mV at five corners; 16 cases pass
+     - settled

@@ -169,16 +169,15 @@ The leakage in the window, 0.33 nA at most, holds a static error of about 0.04 d
 Open: PRE takes 175 ns at ss_hot to 2 mV against the plan's 100 ns (the divider's offset
 is pulled in through R C1); the series gates add about 1 % to R and do not follow rscale.
 
-Force bench (bench/force.py, row force_tap, issue 21): the codes rtl/ drives in PRE, band
+Force bench (bench/force.py, row force_tap): the codes rtl/ drives in PRE, band
 search and FAIL (Icarus: a dead ring to cal_fail, NSEL written in FAIL, a live ring) on lpf
 with the bias block, VCTRL against the VMID node 8 cycles after the code (PRE at its end,
 24 cycles), from VCTRL and the plate at 0.6 and 0.1 V; worst start, mV.
 
 | bench/force.py (schematic + RTL, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| seq driving FRC 11: PRE / band search, FAIL | 0.76 / 0.01 | 2.02 / 0.06 | 1.14 / 0.05 | 0.66 / 0.00 | 0.76 / 0.01 |
+| PRE / band search, FAIL (seq drives FRC 11) | 0.76 / 0.01 | 2.02 / 0.06 | 1.14 / 0.05 | 0.66 / 0.00 | 0.76 / 0.01 |
 | PRE read after 8 cycles instead (not judged) | 4.80 | 9.69 | 7.98 | 2.18 | 3.49 |
-| seq driving FRC 01 (VLO on this decode): band search, FAIL | 140.00 | 133.02 | 133.01 | 147.00 | 147.02 |
 | CPU-s (three corners at once) | 49.1 | 56.9 | 49.3 | 44.8 | 50.9 |
 
 In PRE the plate pulls the VMID node itself through R and the force gate: 43 mV above

@@ -1331,15 +1331,23 @@ they name the pump bench (`signoff sim signoff/ringclock.toml pump --corner C`).
   sspd (on a copy of the loop decks at tt: correction_sign +1, spur -72.88 dBc, power 2.487
   mW, the settle figures met) stays on branch s3-kick until it is run with that bench.
 
-## Force bench (bench/force.py, issue 21)
+## seq and lpf: the force code (logic bench, force bench)
 
-The logic's force codes from rtl/ in Icarus on lpf with the bias block (bench/tb_force.sp,
-schematic, wscale = 2); `signoff sim signoff/ringclock.toml force --corner C`.
+The logic bench (`signoff sim signoff/ringclock.toml logic`, RTL around the plant) and the
+force bench (the logic's codes from rtl/ in Icarus on lpf with the bias block,
+bench/tb_force.sp, schematic, wscale = 2; `signoff sim signoff/ringclock.toml force --corner C`).
 
-- **Band search at VLO.** Symptom: VCTRL 140 mV from VMID in band search and FAIL at tt
-  (133-147 mV over the five corners). Cause: seq drives FRC 01 in PRE, band search and FAIL
-  and means VMID by it; lpf decodes 01 as VLO and 11 as VMID (PRE hides it: PRE forces
-  VMID whatever FRC says). Fix: seq drives 11 (made in rtl/ apart from this bench).
+- **Band search at VLO.** Symptom: VCTRL 140 mV under VMID in band search and FAIL at tt
+  (133-147 mV over the five corners, force bench); with the plant decoding as lpf, 14 of
+  the logic bench's 16 cases fail (cold starts never lock: bands 14 / 22 at N = 12 / 16,
+  PCODE 16; offset_null's ONULL -40 and +0, residuals +300 and -200 mV). Cause: seq drove
+  FRC 01 in PRE, band search and FAIL and meant VMID by it; lpf decodes 01 as VLO and 11 as
+  VMID (PRE hides it: PRE forces VMID whatever FRC says). The plant decoded FRC as the logic
+  meant it, and no bench put the logic's code on the transistor lpf. Fix: seq drives 11; the
+  plant decodes FRC, PRE and PCAL as lpf does; the force bench's row force_tap (0.66-2.02
+  mV) and its fault seq_frc_vlo. Logic bench after it: 16 cases pass, cold starts as before
+  (3.876 / 3.852 us); nsel_16_to_12 3.568 us (3.628 while the plant reset C1 in band search).
+  The model bench's rows are unchanged at the five corners.
 - **PRE read after 8 cycles missed 5 mV.** Symptom: with FRC 11, VCTRL 9.69 mV (ss_cold) and
   7.98 mV (ss_hot) from the VMID node 32 ns into PRE, from 0.6 V. Cause: PRE ties VCTRL to
   the plate through R while the divider precharges C1 (the plate at 0.459 V then, VMID
