@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 RUN = {"ring": "schematic, ring bench", "pump": "schematic, pump bench", "logic": "RTL, logic bench",
        "model": "model (block gains from the schematic)",
-       "loop": "schematic, loop bench"}
+       "loop": "schematic, loop bench", "force": "schematic (lpf, bias) and RTL, force bench"}
 SETTLE = {"phase_wander_deg", "freq_err_ppm", "start_err_deg", "settle_err_deg"}
 
 

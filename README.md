@@ -39,11 +39,10 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Figures of the CI rehearsal of commit 4ce5c92 (`.ci/run` on a clean clone with shared
+Figures of the CI rehearsal of commit 2545d7d (`.ci/run` on a clean clone with shared
 beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
 the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout;
-SIGNOFF OPEN, 385.6 CPU-minutes, 64 minutes on 8 cores; the CI rehearsal of commit f2c30a4
-gave the same figures in 395.9 CPU-minutes), written from that run's folder by
+SIGNOFF OPEN, 427.3 CPU-minutes, 71 minutes on 8 cores), written from that run's folder by
 `python3 tools/results_table.py build/signoff/ringclock`. "-" is a row with no bench yet.
 Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
 judged at tt alone (their other cells are the same runs' printed figures);
@@ -56,7 +55,8 @@ cycles of the whole loop on transistors alone (3 ps steps), started in lock from
 The model rows come from the model bench: the blocks that set the loop measured on the
 schematic at the corner, the trim as rtl/bw_trim.sv runs it, model/loop.py's sampled
 loop, and the cold start through the RTL in Icarus at the corner's gains; its mismatch
-rows take 30 fixed seeds of 15 mV a FinFET line.
+rows take 30 fixed seeds of 15 mV a FinFET line. force_tap puts the codes the logic (RTL
+in Icarus) drives in PRE, band search and FAIL on lpf with the bias block (schematic).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
@@ -98,6 +98,7 @@ rows take 30 fixed seeds of 15 mV a FinFET line.
 | pump_gain_mismatch | <= 3 % | 52.002 | 92.899 | 33.695 | 65.391 | 22.997 | schematic, pump bench |
 | pump_linearity | >= 0.95 | 0.9744 | 0.9952 | 0.9719 | 0.9862 | 0.9585 | schematic, pump bench |
 | pump_offset_null | <= 10 % | 0.902 | 1.751 | 1.152 | 1.47 | 1.182 | schematic, pump bench |
+| force_tap | <= 5 mV | 0.755 | 2.02 | 1.143 | 0.663 | 0.755 | schematic (lpf, bias) and RTL, force bench |
 
 Not built yet (signoff/pending): the noise bench (jitter), the duty bench, the logic's
 layout (flow).
