@@ -9,7 +9,6 @@ VCTRL is read against the node voltage of the tap the logic means: in BAND and F
 reference cycles after the code's edge, in PRE at the end of PRE as the logic holds it.
 Prints each state's codes and error, and vctrl_err_mv, the largest over all."""
 import re
-import resource
 import subprocess
 import sys
 from collections import namedtuple
@@ -18,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import measure  # noqa: E402
-from bench.run import ROOT, BenchError, deck, main, with_lines  # noqa: E402
+from bench.run import ROOT, BenchError, cpu_seconds, deck, main, with_lines  # noqa: E402
 
 # The tap the logic means in each state (rtl/README.md, Sequence: "PRE, FRC VMID", band
 # search "FRC VMID"; FAIL keeps the force of PRE and band search).
@@ -200,11 +199,6 @@ def figures(codes, reads, volts):
         worst = max(worst, e)
     lines.append(("vctrl_err_mv", worst))
     return lines
-
-
-def cpu_seconds():
-    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def bench_force(run):

@@ -40,7 +40,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
@@ -53,8 +52,8 @@ from scipy.interpolate import PchipInterpolator  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 from bench import measure  # noqa: E402
-from bench.run import (F_REF, BenchError, NgspicePipe, deck, figure, main,  # noqa: E402
-                       mismatch_copies, window, with_lines)
+from bench.run import (F_REF, BenchError, NgspicePipe, cpu_seconds, deck, figure,  # noqa: E402
+                       main, mismatch_copies, window, with_lines)
 from model import loop  # noqa: E402
 
 N_RANGE = range(12, 17)        # N = 12 + NSEL
@@ -1213,11 +1212,6 @@ def pulse_timing(pulses, dc16, n, t_pen):
 
 
 # ================================================================ the bench
-
-def cpu_seconds():
-    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
-
 
 def die_from(name, ring_fits, f_vmid, lims, scale, a_d, waves, t_ck, pf, pulse, rcal, vdd):
     """A Die from its ring figures and its pump deck's figures (pf), with the matched

@@ -10,6 +10,7 @@ A simulation that fails, aborts or prints an error stops the bench with a non-ze
 import os
 import queue
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -101,6 +102,12 @@ class Run:
                     proc.kill()
                 log.close()
         return logs
+
+
+def cpu_seconds():
+    """This process's and its waited-for children's user and system CPU, seconds."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def ngspice_batch(folder, name, env, minutes):

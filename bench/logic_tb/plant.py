@@ -547,7 +547,6 @@ class Plant:
         for (t0, dt, on, Phi, G) in self.pieces:
             x0, x1 = self.v1, self.v2
             if hold is not None:                # VCTRL on a tap, C1 held (or precharged)
-                self.v2 = hold
                 dth = fs * self.ring_lin(o["band"], hold)[0] * dt
             elif o["pcal"]:                     # ring on the calibration node, filter held
                 dth = fs * self.ring_lin(o["band"], self.cal_node(o["psgn"], o["pcode"]))[0] * dt

@@ -172,16 +172,20 @@ is pulled in through R C1); the series gates add about 1 % to R and do not follo
 Force bench (bench/force.py, row force_tap): the codes rtl/ drives in PRE, band
 search and FAIL (Icarus: a dead ring to cal_fail, NSEL written in FAIL, a live ring) on lpf
 with the bias block, VCTRL against the VMID node 8 cycles after the code (PRE at its end,
-24 cycles), from VCTRL and the plate at 0.6 and 0.1 V; worst start, mV.
+24 cycles), from VCTRL and the plate at 0.6 and 0.1 V; worst start, mV. Schematic (lpf and
+bias, wscale = 2) with the RTL's codes; `signoff sim signoff/ringclock.toml force --corner C`
+on seq driving FRC 11, the same figures in the CI rehearsal of commit 2545d7d, whose CPU row
+this is.
 
-| bench/force.py (schematic + RTL, wscale = 2) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| bench/force.py | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| PRE / band search, FAIL (seq drives FRC 11) | 0.76 / 0.01 | 2.02 / 0.06 | 1.14 / 0.05 | 0.66 / 0.00 | 0.76 / 0.01 |
+| PRE / band search, FAIL | 0.76 / 0.01 | 2.02 / 0.06 | 1.14 / 0.05 | 0.66 / 0.00 | 0.76 / 0.01 |
 | PRE read after 8 cycles instead (not judged) | 4.80 | 9.69 | 7.98 | 2.18 | 3.49 |
-| CPU-s (three corners at once) | 49.1 | 56.9 | 49.3 | 44.8 | 50.9 |
+| CPU-s | 51.4 | 58.1 | 50.2 | 45.7 | 43.4 |
 
 In PRE the plate pulls the VMID node itself through R and the force gate: 43 mV above
-its ladder value after 8 cycles from 0.6 V at tt, 7 mV at PRE's end.
+its ladder value after 8 cycles from 0.6 V at tt, 7 mV at PRE's end (the bench's printed
+reads, schematic).
 
 ## ring_cell, ring_bias, ring
 Ports: ring_cell `INP INN OUTP OUTN VCTRL VHIG BAND4 BAND3 BAND2 BAND1 BAND0 VBP VDD VSS`;

@@ -1354,8 +1354,7 @@ bench/tb_force.sp, schematic, wscale = 2; `signoff sim signoff/ringclock.toml fo
   0.333 V); the logic holds PRE 25 cycles. Fix: PRE is read at its end as the RTL holds it (24
   cycles after the code's edge): 0.66-2.02 mV.
 - **Timestep too small at PRE's edge.** Symptom: "timestep too small, trouble with node vhi"
-  5-40 ps after the code's 20 ps edge, on codes with PRE only: with a 10 ps largest step at
-  ff_cold (trap) and tt (gear), with 50 ps edges at ss_cold, with the edge in 5 ps pieces
-  and a 20 ps step at four corners. Cause not traced (not the taps' gate loads: it stops
-  without them too). Fix: a 5 ps largest step (trap), which ran every code of both trees
-  at the five corners; it costs 45-57 CPU-s a corner.
+  5-40 ps after a code with PRE rises, with a 10 ps largest step (ff_cold, tt). Cause not
+  traced (not the taps' gate loads: it stops without them too; gear and slower edges stop
+  too). Fix: a 5 ps largest step, which runs every code at the five corners (43-61 CPU-s a
+  corner).
