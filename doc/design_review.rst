@@ -330,5 +330,5 @@ Found by the project's benches
    * - B-1
      - the logic's VMID force was lpf's VLO code
      - force bench (row force_tap); logic bench with lpf's decode
-     - seq drives 11. CI rehearsal of 2545d7d: 0.66-2.02 mV, five corners (schematic, RTL codes); 16 cases pass (RTL)
+     - seq drives 11. CI rehearsal of 7548c6e: 0.66-2.02 mV, five corners (schematic, RTL codes); 16 cases pass (RTL)
      - settled

@@ -39,10 +39,11 @@ nothing analog is drawn, and doubled wire loads (wscale = 2) stand in for layout
 
 ## Results
 
-Figures of the CI rehearsal of commit 2545d7d (`.ci/run` on a clean clone with shared
+Figures of the CI rehearsal of commit 7548c6e (`.ci/run` on a clean clone with shared
 beside it and an empty HOME, `signoff run signoff/ringclock.toml` at the five corners of
 the locked limits, every corner at wscale = 2: doubled wire loads stand in for layout;
-SIGNOFF OPEN, 427.3 CPU-minutes, 71 minutes on 8 cores), written from that run's folder by
+SIGNOFF OPEN, 463.7 CPU-minutes, 77 minutes on 8 cores; the rehearsal of 2545d7d gave the
+same figures in 427.3), written from that run's folder by
 `python3 tools/results_table.py build/signoff/ringclock`. "-" is a row with no bench yet.
 Every row not met stands in `signoff/pending` with its reason. power and lock_typical are
 judged at tt alone (their other cells are the same runs' printed figures);

@@ -174,14 +174,14 @@ search and FAIL (Icarus: a dead ring to cal_fail, NSEL written in FAIL, a live r
 with the bias block, VCTRL against the VMID node 8 cycles after the code (PRE at its end,
 24 cycles), from VCTRL and the plate at 0.6 and 0.1 V; worst start, mV. Schematic (lpf and
 bias, wscale = 2) with the RTL's codes; `signoff sim signoff/ringclock.toml force --corner C`
-on seq driving FRC 11, the same figures in the CI rehearsal of commit 2545d7d, whose CPU row
-this is.
+on seq driving FRC 11, the same figures in the CI rehearsals of commits 2545d7d and 7548c6e;
+the CPU row is 7548c6e's.
 
 | bench/force.py | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRE / band search, FAIL | 0.76 / 0.01 | 2.02 / 0.06 | 1.14 / 0.05 | 0.66 / 0.00 | 0.76 / 0.01 |
 | PRE read after 8 cycles instead (not judged) | 4.80 | 9.69 | 7.98 | 2.18 | 3.49 |
-| CPU-s | 51.4 | 58.1 | 50.2 | 45.7 | 43.4 |
+| CPU-s | 58.7 | 53.7 | 58.5 | 55.7 | 50.6 |
 
 In PRE the plate pulls the VMID node itself through R and the force gate: 43 mV above
 its ladder value after 8 cycles from 0.6 V at tt, 7 mV at PRE's end (the bench's printed

@@ -175,6 +175,7 @@ sscmp's 112-FinFET DAC, C1 15 pF), schematic, wscale = 2, on a shared machine un
 | CI rehearsal of commit 4ce5c92 (`.ci/run` on a clean clone, shared beside it, empty HOME; /usr/bin/time around `make check`; a quiet 8-core machine, nothing else running; pump decks on Sparse, the model bench's start from each band's nodesets) | 385.6 CPU-minutes (user 23060.5 s, system 75.0 s): 1.6 times the 240 budget | 63.9 min wall for `make check`, 64.3 min for the whole of `.ci/run` (00:29:41 to 01:33:58); faults 500 s; SIGNOFF OPEN, rc 0 |
 | CI rehearsal of commit f2c30a4 (the same as 4ce5c92 with text and one constant moved; `.ci/run` on a clean clone, shared beside it, empty HOME, CI=true; nothing else running on 8 cores) | 395.9 CPU-minutes (user 23676.3 s, system 76.4 s): 1.6 times the 240 budget, about 198 minutes on 2 cores | 66.4 min wall for `make check`, 66.8 min for the whole of `.ci/run` (01:44:22 to 02:51:12); spec 3496 s, faults 448 s; SIGNOFF OPEN, rc 0; every figure the same as 4ce5c92's |
 | CI rehearsal of commit 2545d7d (f2c30a4 with the force bench, its row force_tap and its fault seq_frc_vlo, seq's FRC 11 and the plant's lpf decode; `.ci/run` on a clean clone, shared beside it, empty HOME, CI=true; nothing else running on 8 cores) | 427.3 CPU-minutes (user 25555.1 s, system 85.6 s): 1.8 times the 240 budget, about 214 minutes on 2 cores | 71.2 min wall for `make check`, 71.7 min for the whole of `.ci/run` (16:25:22 to 17:37:05); spec 3638 s, faults 588 s; SIGNOFF OPEN, rc 0; pytest 382 passed; the force bench 43.4-58.1 CPU-s a corner (again 43.3-61.0 in its fault); every other figure the same as 4ce5c92's |
+| CI rehearsal of commit 7548c6e (2545d7d with review mends: one cpu_seconds for two benches, the plant's force pinned once a cycle, text; the same command, nothing else started on 8 cores) | 463.7 CPU-minutes (user 27730.3 s, system 92.8 s): 1.9 times the 240 budget, about 232 minutes on 2 cores | 77.0 min wall for `make check`, 77.5 min for the whole of `.ci/run` (17:56:45 to 19:14:15); spec 4024 s, faults 544 s; SIGNOFF OPEN, rc 0; pytest 382 passed; every figure the same as 2545d7d's, but each deck took 10-20 % more CPU (model 306-339 against 232-298 CPU-s a corner, lock run 1062-1182 against 1001-1083, force 51-59 against 43-58): the same decks on a machine running slower, whose cause this run cannot tell |
 
 ## Settle run: the step cap (R3-14)
 
